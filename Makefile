@@ -1,0 +1,56 @@
+# ============================================================================
+# Makefile               Bausel netlists, tests and sweeps
+# ============================================================================
+
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PYTHON  ?= python3
+CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+export PYTHONPATH := $(CURDIR)/model
+
+.PHONY: all netlist test clean osc loop full-settling signoff
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+# Each run keeps undo in memory, because parallel xschem runs that start in
+# the same second otherwise fail.
+
+netlist: $(NETLIST)
+
+build/netlist/%.spice: cells/%.sch $(wildcard symbols/*.sym) xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------------
+# Benches outside signoff
+# ----------------------------------------------------------------------------
+# CORNER picks tt, ss or ff. Each run leaves its log in build/.
+
+CORNER ?= tt
+
+osc: netlist
+	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/osc.py | tee build/osc_$(CORNER).log
+
+loop: netlist
+	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py | tee build/loop_$(CORNER).log
+
+full-settling: netlist
+	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full-settling | tee build/full_settling_$(CORNER).log
+
+signoff: netlist
+	signoff run signoff/bausel.toml
+
+clean:
+	rm -rf build

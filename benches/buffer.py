@@ -1,0 +1,149 @@
+# ============================================================================
+# buffer.py              output buffer duty cycle and power bench
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from bausel import measure, spice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Stimulus and load
+# ----------------------------------------------------------------------------
+# The ring stand-in swings from vdd down to a point of the control window
+# with edges of a quarter period, and its node carries 10 fF, a part of the
+# ring output's own capacitance. The duty figure is the worst over the
+# window's two ends and its middle. The 20 fF load spreads with cap_scale.
+
+FREQUENCY  = 5.0e9
+WINDOW     = 0.25
+SOURCE_OHM = 100
+RING_NODE  = 10e-15
+EDGE_SHARE = 0.25
+LOAD       = 20e-15
+MAX_STEP   = 1e-12
+SETTLE     = 4
+CYCLES     = 10
+
+
+def deck(corner, low, step=MAX_STEP):
+    period = 1 / FREQUENCY
+    edge = EDGE_SHARE * period
+    flat = period / 2 - edge
+    stop = (SETTLE + CYCLES + 0.5) * period
+    return f"""* buffer bench
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+
+vdd vdd 0 {corner.vdd}
+vss vss 0 0
+vrp srcp 0 pulse({low} {corner.vdd} 0 {edge} {edge} {flat} {period})
+vrn srcn 0 pulse({corner.vdd} {low} 0 {edge} {edge} {flat} {period})
+rrp srcp inp {SOURCE_OHM}
+rrn srcn inn {SOURCE_OHM}
+crp inp 0 {RING_NODE}
+crn inn 0 {RING_NODE}
+
+xbuf inp inn out vdd vss buffer
+cload out 0 {{{LOAD}*cap_scale}}
+
+.control
+tran {step / 4} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(out) i(vdd)
+echo bench_done = 1
+.endc
+.end
+"""
+
+# ----------------------------------------------------------------------------
+# Duty cycle
+# ----------------------------------------------------------------------------
+
+
+def duty_cycle(rises, falls):
+    """Mean high time over period, in percent, over the whole cycles from the first rise."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise measure.MeasurementError("edge times hold NaN or infinite values")
+    if rises.size < 2:
+        raise measure.MeasurementError(f"{rises.size} rising edges, duty needs at least 2")
+    shares = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise measure.MeasurementError(f"{inside.size} falling edges in the cycle from "
+                                           f"{start:.4e} s")
+        shares.append((inside[0] - start) / (end - start))
+    return 100 * float(np.mean(shares))
+
+
+def worst_duty(duties):
+    """The duty cycle farthest from 50 %."""
+    duties = [float(duty) for duty in duties]
+    if not duties or not np.all(np.isfinite(duties)):
+        raise measure.MeasurementError(f"no usable duty cycle in {duties}")
+    return max(duties, key=lambda duty: abs(duty - 50))
+
+
+def run_retrying(make_deck, workdir, name, step):
+    """Run make_deck(step), halving the step up to twice when ngspice loses it.
+
+    ASAP7 through OSDI has stopped with 'Timestep too small' at a 2 ps or 4 ps
+    step in these blocks, with no change of tolerance curing it, and passed
+    at half the step.
+    """
+    for attempt in range(3):
+        try:
+            return spice.run_deck(make_deck(step), workdir, name), step
+        except spice.SimulationError as error:
+            if attempt == 2 or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name}: step lost at {step:.1e} s, repeated at {step / 2:.1e} s")
+            step = step / 2
+
+
+def run(corner, name, low):
+    result, step = run_retrying(lambda step: deck(corner, low, step),
+                                spice.run_dir(f"buffer/{corner.name}_{name}"), name, MAX_STEP)
+    spice.log_cpu(name, result, steps=int((SETTLE + CYCLES) / FREQUENCY / step))
+    t, out, supply = measure.read_waves(result.workdir / "waves.txt",
+                                        ["time", "v(out)", "i(vdd)"])
+    start = SETTLE / FREQUENCY
+    half = corner.vdd / 2
+    rises = measure.crossings(t, out, half, "rise")
+    falls = measure.crossings(t, out, half, "fall")
+    rises = rises[rises > start]
+    duty = duty_cycle(rises, falls)
+    power = measure.average_power(t, supply, corner.vdd, rises[0], rises[-1])
+    return duty, power, result.cpu_s
+
+
+def main():
+    local = os.environ.get("BAUSEL_CORNER", "tt")
+    corner = spice.bench_corner(workdir=spice.run_dir(f"buffer/{local}"), cells=["buffer"])
+    lows = {"low": WINDOW, "mid": corner.vdd / 2, "high": corner.vdd - WINDOW}
+
+    cpu = 0
+    duties = []
+    for name, low in lows.items():
+        duty, power, seconds = run(corner, name, low)
+        cpu += seconds
+        duties.append(duty)
+        print(f"buffer_duty_{name}_pct = {duty:.2f}")
+        if name == "mid":
+            print(f"buffer_power_uw = {power * 1e6:.1f}")
+    print(f"buffer_duty_pct = {worst_duty(duties):.2f}")
+    print(f"buffer_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

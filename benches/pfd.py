@@ -1,0 +1,173 @@
+# ============================================================================
+# pfd.py                 pfd block bench, loaded by the pump pair
+# ============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from bausel import spice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+PERIOD       = 4e-9
+EDGE         = 20e-12
+SOURCE_OHM   = 100
+FIRST_EDGE   = 1e-9
+HOLD_CYCLES  = 10
+HOLD_SKEW    = 200e-12
+SKEWS        = (0.0, 0.0, -5e-12, 0.0, 5e-12)
+VBN          = 0.42
+VBN_OHM      = 1000
+VBP_OHM      = 300
+C1           = 24e-12
+BAND         = 4
+
+
+def clock(name, vdd, rises):
+    """A clock through SOURCE_OHM, rising at the given times, high for half a period."""
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + PERIOD / 2
+        points += [f"{rise} 0", f"{rise + EDGE} {vdd}", f"{fall} {vdd}", f"{fall + EDGE} 0"]
+    return (f"v{name} src_{name} 0 pwl({' '.join(points)})\n"
+            f"r{name} src_{name} {name} {SOURCE_OHM}\n")
+
+
+def deck(corner, ref_rises, fb_rises, hold_until, stop, step):
+    vdd = corner.vdd
+    bits = "".join(f"vband{k} band{k} 0 {vdd if (BAND >> k) & 1 else 0}\n" for k in range(3))
+    release = (f"pwl(0 {vdd} {hold_until} {vdd} {hold_until + EDGE} 0)" if hold_until < stop
+               else f"dc {vdd}")
+    return f"""* pfd bench
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+
+vdd vdd 0 {vdd}
+vpfd vdd_pfd 0 {vdd}
+vss vss 0 0
+{clock("ref", vdd, ref_rises)}{clock("fb", vdd, fb_rises)}
+vhold src_hold 0 {release}
+rhold src_hold hold {SOURCE_OHM}
+xpfd ref fb hold up upb dn dnb vdd_pfd vss pfd
+
+* pump pair as the load
+vbias bias 0 {VBN}
+rbias bias vbn {VBN_OHM}
+{bits}xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
+c1 vctl 0 {{{C1}*cap_scale}}
+.ic v(vctl)={vdd / 2}
+rbp vbp vbp_source {VBP_OHM}
+vbp vbp_source 0 {vdd / 2}
+
+.control
+tran {step / 5} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(up) v(dn) v(upb) v(dnb) i(vpfd)
+echo bench_done = 1
+.endc
+.end
+"""
+
+
+def pulses(time, wave, threshold):
+    """Start and end times of every high pulse, by linear interpolation."""
+    high = wave > threshold
+    edges = np.nonzero(high[1:] != high[:-1])[0]
+    crossings = []
+    for k in edges:
+        share = (threshold - wave[k]) / (wave[k + 1] - wave[k])
+        crossings.append((time[k] + share * (time[k + 1] - time[k]), bool(high[k + 1])))
+    starts = [t for t, rising in crossings if rising]
+    ends = [t for t, rising in crossings if not rising]
+    return [(start, min((end for end in ends if end > start), default=np.inf)) for start in starts]
+
+
+def width_in(found, start, stop):
+    inside = [end - begin for begin, end in found if start <= begin < stop]
+    return sum(inside)
+
+# ----------------------------------------------------------------------------
+# Hold test
+# ----------------------------------------------------------------------------
+# ref leads fb by HOLD_SKEW, which would give wide up pulses without hold.
+
+
+def hold_test(corner, workdir):
+    rises = [FIRST_EDGE + k * PERIOD for k in range(HOLD_CYCLES)]
+    stop = FIRST_EDGE + HOLD_CYCLES * PERIOD
+    text = deck(corner, rises, [t + HOLD_SKEW for t in rises], stop, stop, 10e-12)
+    result = spice.run_deck(text, workdir / "hold", "hold")
+    spice.log_cpu("hold test", result)
+    waves = result.waves()
+    half = corner.vdd / 2
+    count = sum(len(pulses(waves["time"], waves[name], half)) for name in ("v(up)", "v(dn)"))
+    peak = max(waves["v(up)"].max(), waves["v(dn)"].max())
+    return dict(hold_pulses=count, hold_peak_mv=1e3 * peak, hold_cycles=HOLD_CYCLES)
+
+# ----------------------------------------------------------------------------
+# Reset width and dead zone
+# ----------------------------------------------------------------------------
+
+
+def skew_test(corner, workdir):
+    rises = [FIRST_EDGE + k * PERIOD for k in range(len(SKEWS))]
+    fb_rises = [t + skew for t, skew in zip(rises, SKEWS)]
+    stop = FIRST_EDGE + len(SKEWS) * PERIOD
+    text = deck(corner, rises, fb_rises, 0.5e-9, stop, 1e-12)
+    result = spice.run_deck(text, workdir / "skew", "skew")
+    spice.log_cpu("skew test", result, steps=int(stop / 1e-12))
+    waves = result.waves()
+    half = corner.vdd / 2
+    up = pulses(waves["time"], waves["v(up)"], half)
+    dn = pulses(waves["time"], waves["v(dn)"], half)
+    values = {}
+    for k, (rise, skew) in enumerate(zip(rises, SKEWS)):
+        if k == 0:
+            continue
+        start, stop_cycle = rise - PERIOD / 4, rise + 3 * PERIOD / 4
+        up_width = width_in(up, start, stop_cycle)
+        dn_width = width_in(dn, start, stop_cycle)
+        label = {0: "0", 5e-12: "p5", -5e-12: "m5"}[skew]
+        values[f"net_ps_{label}"] = 1e12 * (up_width - dn_width)
+        if skew == 0:
+            values["reset_ps"] = 1e12 * 0.5 * (up_width + dn_width)
+    values["deadzone_gain"] = (values["net_ps_p5"] - values["net_ps_m5"]) / 10
+    window = (waves["time"] > rises[1]) & (waves["time"] < rises[-1])
+    time = waves["time"][window]
+    current = np.trapezoid(waves["i(vpfd)"][window], time) / (time[-1] - time[0])
+    values["p_pfd_uw"] = -1e6 * corner.vdd * current
+    return values
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("BAUSEL_CORNER", "tt")
+
+
+def main():
+    argparse.ArgumentParser().parse_args()
+    workdir = spice.run_dir(f"pump/pfd_{corner_name()}")
+    corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump"])
+    print(f"corner = {corner.name}", flush=True)
+    values = {}
+    values.update(skew_test(corner, workdir))
+    values.update(hold_test(corner, workdir))
+    for name, value in values.items():
+        print(f"{name:<16} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,193 @@
+.. ============================================================================
+.. design_review.rst     review findings and the runs that cover them
+.. ============================================================================
+
+=========================
+Bausel design review
+=========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit work by reviewers who had no part in
+it. Each finding below is a case that failed on the plan, with the fix now in
+the architecture and the test or run that covers it. The last column says
+whether that test or run exists in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 17 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R0
+     - Scaling the pump ratio with N doubles the bandwidth from N = 10 to 20
+     - high
+     - x_p and x_i stay constant over N
+     - model rows bandwidth and peaking at N = 10 and 20
+     - no
+   * - R1
+     - With only vctl preset, the proportional path holds a wrong band in phase during the search
+     - high
+     - hold also keeps the pfd in reset
+     - pfd bench with hold high (hold_pulses); logic-bench case with the proportional path
+     - pfd: yes; logic: no
+   * - R2
+     - One pump ratio gives 100 MHz of bandwidth and 14 dB of peaking
+     - high
+     - separate ratios for pump_int and pump_prop, both mirrored from the replica
+     - loop bench log prints the gains and currents used
+     - yes
+   * - R3
+     - The loop table disagreed with itself
+     - medium
+     - one set of numbers, set on the sampled model
+     - loopdesign tests against the table; model bandwidth rows
+     - tests: yes; rows: no
+   * - R4
+     - Lock-time margin was 40 ns at ss, N = 10
+     - medium
+     - 120-cycle search, closer bands, 1.5 µs budget
+     - lock_time row
+     - no
+   * - R5
+     - The count handshake hangs when fb_clk stops
+     - high
+     - free-running Gray counter sampled in the ref_clk domain
+     - logic-bench cases with fb_clk stopped and doubled
+     - no
+   * - R6
+     - A window relative to vdd broke the 0.15 V tail floor at 0.665 V
+     - medium
+     - window 0.25 V to vdd - 0.25 V
+     - osc bench at every corner, pump currents at both window ends
+     - yes
+   * - R7
+     - cal_fail judged at the window centre, and the compare wrapped past band 7
+     - medium
+     - cal_fail after 2 µs without lock, no compare at band 7
+     - logic-bench cases at both range ends and out of range
+     - no
+   * - R8
+     - A change of P had no defined path
+     - high
+     - P or BAND writes rerun hold and search, divp loads P at terminal count, bad P refused
+     - divider bench loading each P from reset; logic-bench cases
+     - divider: yes; logic: no
+   * - R9
+     - Range had no margin and the band arithmetic was wrong
+     - high
+     - 1.9 to 7.0 GHz at tt with overlapping bands
+     - range and overlap rows at every corner; wire-load study
+     - rows: yes; study: no
+   * - R10
+     - The proportional pump's mismatch makes a spur
+     - high
+     - replica-feedback cancellation on both pumps, 30 ps reset pulse
+     - spe bench (prop_net_ps); reference_spur row
+     - spur: yes; spe: no
+   * - R11
+     - A 3 µA integrating pump left leakage and noise out
+     - medium
+     - C_1 = 24 pF, I_i of 10 to 20 µA, a leakage line in the budget
+     - spe bench at ss with the hold switch in place
+     - no
+   * - R12
+     - settled_ns counted a static offset as unsettled
+     - medium
+     - settling judged about the mean of the last 20 cycles (offset_ps)
+     - loop bench; measurement tests
+     - yes
+   * - R13
+     - The loop run's step could not resolve the spur, and a full run takes 55 minutes
+     - high
+     - two-run form, 1 ps step on transistors, full settling run as a make target
+     - loop bench at every corner with time per step in its log
+     - yes
+   * - R14
+     - A count within ±1 showed lock on a loop railed 2 % short
+     - medium
+     - locked needs the four-window running sum within ±1
+     - logic-bench case railed 2 % short
+     - no
+   * - R15
+     - Continuous equations understate the sampled loop's bandwidth
+     - high
+     - targets set on a sampled model
+     - loopdesign tests; bandwidth rows; model agreement row
+     - tests: yes; rows: no
+   * - R16
+     - Loop gain and band plan disagreed by 3.2 times
+     - high
+     - x_p, y and x_i set from the measured gains of the band
+     - osc bench prints K_VCO / f_out per band; loop bench prints I_p R and lowest vbp
+     - yes
+   * - R17
+     - The transistor run did not start in lock
+     - high
+     - open-loop trim to 0.02 %, spur and power before the move
+     - loop bench prints the trimmed frequency error
+     - yes
+   * - R18
+     - A reference move swept an output edge across and miscounted
+     - high
+     - count from the interpolated output phase
+     - measurement tests with an edge across the reference edge; lock_count row
+     - yes
+   * - R19
+     - CI could not finish on 2 cores
+     - high
+     - open-loop spe per seed, a 200 CPU-minute budget with a line per bench
+     - each bench logs its CPU time; the README records the whole
+     - yes
+   * - R20
+     - Peaking failed inside the plan's own spread
+     - medium
+     - ω_c / 2π = 10.2 MHz with 15 % less integral gain
+     - bandwidth, peaking and lock_time rows
+     - no
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan and the specification raised the cases below.
+Nothing had been simulated for them. Each entry says what was found when the
+shortest run was made, or why none could be made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Case
+     - Finding and fix
+     - Covered by
+   * - S1
+     - Tail-only band legs are cancelled by the bias amplifier, so every band coincides
+     - held for the plan; each band leg is a matched slice of load, pair and tail in the ring stage,
+       the replica and the half-buffer, and the pump has band ports with matching mirror legs
+     - osc bench, band spacing at every corner
+   * - S2
+     - The proportional path was modelled with the vctl gain, but its pulse moves vbp alone
+     - held for the plan; the loop bench fits the behavioural ring to separate vbp and vbn gains, and the
+       pump_prop current is set from the gain measured by injecting current at vbp
+     - loop bench fit lines; osc gain run
+   * - S3
+     - Loss of lock misses a loop railed up to 6 % off frequency
+     - the sequencer is not built yet; its description carries a running count sum after lock that
+       trips outside ±2
+     - pending (sequencer)
+   * - S4
+     - Bias start-up and the hold switch are never simulated
+     - the pump bench measures the hold settling of 26.4 pF from both rails; a start-up bench from en
+       low is not built yet
+     - pump bench; pending (startup_bench)
+   * - S5
+     - The lock row cannot fail because the run is shorter than the limit
+     - held for the plan; the settling measurement raises unless all of the last 20 cycles lie within
+       ±10 ps of their mean with a count of N
+     - measurement tests; loop bench

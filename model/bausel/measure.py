@@ -1,0 +1,361 @@
+# ============================================================================
+# measure.py             loop figures from simulated waveforms
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+
+def _vector(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasurementError(f"{name} has {array.size} values, needs at least {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _increasing(name, values, minimum=1):
+    array = _vector(name, values, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise MeasurementError(f"{name} is not strictly increasing")
+    return array
+
+
+def _waveform(t, v, name="signal"):
+    t = _increasing("time", t, 2)
+    v = _vector(name, v, 2)
+    if t.size != v.size:
+        raise MeasurementError(f"time has {t.size} samples but {name} has {v.size}")
+    return t, v
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise MeasurementError(f"{name} is not finite")
+    return number
+
+
+def _positive(name, value):
+    number = _number(name, value)
+    if number <= 0:
+        raise MeasurementError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _whole(name, value, minimum):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise MeasurementError(f"{name} must be an integer, got {value!r}")
+    if value < minimum:
+        raise MeasurementError(f"{name} must be at least {minimum}, got {value}")
+    return int(value)
+
+
+def _window(t, t_start, t_stop):
+    t_start = _number("t_start", t_start)
+    t_stop = _number("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise MeasurementError(f"empty window {t_start:.4e} to {t_stop:.4e} s")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasurementError(f"window {t_start:.4e} to {t_stop:.4e} s lies outside the "
+                               f"data, {t[0]:.4e} to {t[-1]:.4e} s")
+    return t_start, t_stop
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, interpolated linearly between samples.
+
+    A sample exactly at level counts as above it. A waveform that never
+    crosses gives an empty array.
+    """
+    t, v = _waveform(t, v)
+    level = _number("level", level)
+    if edge not in ("rise", "fall", "both"):
+        raise MeasurementError(f"edge must be rise, fall or both, got {edge!r}")
+
+    above = v >= level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    picked = {"rise": rising, "fall": falling, "both": rising | falling}[edge]
+
+    index = np.flatnonzero(picked)
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, t_start=None):
+    """Mean frequency over the rising crossings at or after t_start."""
+    edges = crossings(t, v, level, "rise")
+    if t_start is not None:
+        edges = edges[edges >= _number("t_start", t_start)]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} rising edges, frequency needs at least 3")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+# ----------------------------------------------------------------------------
+# Output phase and cycle counts
+# ----------------------------------------------------------------------------
+
+
+def output_phase(ref_edges, out_edges):
+    """Output phase phi(k) in output cycles at each reference edge.
+
+    phi is the index of the last output edge at or before the reference edge
+    plus the fraction of the way to the next one. A reference edge outside the
+    span of the output edges raises, because its phase would be extrapolated.
+    Trim the reference edges to that span first.
+    """
+    ref = _increasing("reference edges", ref_edges, 1)
+    out = _increasing("output edges", out_edges, 2)
+    if ref[0] < out[0] or ref[-1] > out[-1]:
+        raise MeasurementError(f"reference edges {ref[0]:.4e} to {ref[-1]:.4e} s reach outside "
+                               f"the output edges {out[0]:.4e} to {out[-1]:.4e} s")
+
+    last = np.searchsorted(out, ref, side="right") - 1
+    last = np.minimum(last, out.size - 2)
+    return last + (ref - out[last]) / (out[last + 1] - out[last])
+
+
+def cycle_counts(phi):
+    """Output cycles in each reference cycle, round(phi(k+1) - phi(k))."""
+    phi = _increasing("output phase", phi, 2)
+    return np.rint(np.diff(phi)).astype(int)
+
+
+def count_error(phi, n):
+    """Largest |count - n| over the reference cycles of phi."""
+    n = _whole("n", n, 1)
+    return int(np.max(np.abs(cycle_counts(phi) - n)))
+
+# ----------------------------------------------------------------------------
+# Phase error, settling and correction
+# ----------------------------------------------------------------------------
+
+
+def phase_errors(ref_edges, fb_edges):
+    """fb_edge - ref_edge in seconds at each reference edge, positive when fb is late.
+
+    Each reference edge pairs with the nearest feedback edge in time, and an
+    exact tie goes to the earlier feedback edge. A feedback edge can serve two
+    reference edges when the loop slips, which shows as a jump of one period.
+    A reference edge beyond either end of the feedback edges pairs only within
+    half of the neighbouring feedback period, and raises otherwise, because
+    its own partner may be missing from the run.
+    """
+    ref = _increasing("reference edges", ref_edges, 1)
+    fb = _increasing("feedback edges", fb_edges, 2)
+
+    # nearest feedback edge
+    later = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    earlier = later - 1
+    late = fb[later] - ref
+    early = fb[earlier] - ref
+    errors = np.where(late < -early, late, early)
+
+    # partners beyond the feedback edges
+    first_half = (fb[1] - fb[0]) / 2
+    last_half = (fb[-1] - fb[-2]) / 2
+    if np.any(fb[0] - ref > first_half) or np.any(ref - fb[-1] > last_half):
+        raise MeasurementError("a reference edge lies over half a feedback period beyond the "
+                               f"feedback edges {fb[0]:.4e} to {fb[-1]:.4e} s")
+    return errors
+
+
+def settling(times, errors, band=10e-12, tail=20, counts=None, n=None):
+    """Settled time and final offset of a phase error record.
+
+    offset is the mean error over the last tail reference edges. The settled
+    time is the first reference edge from which every error stays within
+    band of offset and, when counts are given, every cycle from that edge on
+    counts n. counts[k] is the cycle that starts at times[k], so there is one
+    count fewer than edges. A record whose tail is not settled raises.
+    """
+    times = _increasing("reference edge times", times, 2)
+    errors = _vector("phase errors", errors, 2)
+    if errors.size != times.size:
+        raise MeasurementError(f"{times.size} edge times but {errors.size} phase errors")
+    band = _positive("band", band)
+    tail = _whole("tail", tail, 2)
+    if tail > errors.size:
+        raise MeasurementError(f"tail of {tail} cycles but only {errors.size} phase errors")
+
+    # edges off the final mean or miscounted
+    outside = np.abs(errors - np.mean(errors[-tail:])) > band
+    if counts is not None or n is not None:
+        if counts is None or n is None:
+            raise MeasurementError("counts and n go together")
+        n = _whole("n", n, 1)
+        counts = _vector("counts", counts, 1)
+        if counts.size != errors.size - 1:
+            raise MeasurementError(f"{counts.size} counts for {errors.size} edges, "
+                                   f"needs {errors.size - 1}")
+        outside[:-1] |= counts != n
+
+    # tail must be settled
+    offset = float(np.mean(errors[-tail:]))
+    if np.any(outside[-tail:]):
+        raise MeasurementError(f"not settled: the last {tail} cycles leave +-{band:.3g} s "
+                               f"of their mean {offset:.4g} s or miscount")
+    bad = np.flatnonzero(outside)
+    first = bad[-1] + 1 if bad.size else 0
+    return float(times[first]), offset
+
+
+def correction(errors, move_index, cycles=5, threshold=10e-12):
+    """Drop of the phase error over cycles after a reference move, signed.
+
+    e0 is the first error at or after move_index that differs from the last
+    error before move_index by more than threshold, so an index one cycle
+    early still finds the first error the pfd sees after the move. The result
+    is (e0 - e[cycles later]) * sign(e0), positive when the loop corrects. If
+    the static offset outweighs the move, sign(e0) is not the move's sign and
+    the figure would read a correct loop as wrong, so that case raises.
+    """
+    errors = _vector("phase errors", errors, 2)
+    move_index = _whole("move_index", move_index, 1)
+    cycles = _whole("cycles", cycles, 1)
+    threshold = _positive("threshold", threshold)
+    if move_index >= errors.size:
+        raise MeasurementError(f"move_index {move_index} is past the {errors.size} errors")
+
+    # first error showing the move
+    before = errors[move_index - 1]
+    shown = np.flatnonzero(np.abs(errors[move_index:] - before) > threshold)
+    if shown.size == 0:
+        raise MeasurementError(f"no error after index {move_index} shows a move beyond "
+                               f"{threshold:.3g} s")
+    first = move_index + shown[0]
+    if first + cycles >= errors.size:
+        raise MeasurementError(f"the move shows at index {first}, but {cycles} more cycles "
+                               f"are not in the {errors.size} errors")
+
+    start = errors[first]
+    if np.sign(start) != np.sign(start - before):
+        raise MeasurementError(f"the first error after the move, {start:.4g} s, has the "
+                               f"opposite sign to the move from {before:.4g} s")
+    return float((start - errors[first + cycles]) * np.sign(start))
+
+# ----------------------------------------------------------------------------
+# Spectrum and power
+# ----------------------------------------------------------------------------
+
+
+def _bin_amplitude(samples, k):
+    phase = -2j * np.pi * k * np.arange(samples.size) / samples.size
+    return 2 * np.abs(np.sum(samples * np.exp(phase))) / samples.size
+
+
+def sideband_dbc(t, v, f_carrier, f_offset, t_start, t_stop):
+    """Larger sideband at f_carrier +- f_offset, in dBc, by coherent single-bin DFT.
+
+    The window must hold a whole number of periods of both frequencies. The
+    waveform is resampled linearly onto at least twice the density of its
+    median time step in the window, and no coarser than 64 points a carrier
+    period. A window whose carrier is under a quarter of half the peak-to-peak
+    swing is taken as the wrong carrier and raises.
+    """
+    t, v = _waveform(t, v)
+    f_carrier = _positive("f_carrier", f_carrier)
+    f_offset = _positive("f_offset", f_offset)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    span = t_stop - t_start
+
+    # whole periods of both
+    carrier_periods = span * f_carrier
+    offset_periods = span * f_offset
+    for name, periods in (("carrier", carrier_periods), ("offset", offset_periods)):
+        if abs(periods - round(periods)) > 1e-6:
+            raise MeasurementError(f"window of {span:.6e} s holds {periods:.6f} {name} periods, "
+                                   "not a whole number")
+    carrier_bin = round(carrier_periods)
+    offset_bin = round(offset_periods)
+    if offset_bin >= carrier_bin:
+        raise MeasurementError("f_offset must be below f_carrier")
+
+    # uniform resampling
+    inside = t[(t >= t_start) & (t <= t_stop)]
+    if inside.size < 8 * carrier_bin:
+        raise MeasurementError(f"{inside.size} samples in the window are too few for "
+                               f"{carrier_bin} carrier periods")
+    count = max(64 * carrier_bin, int(np.ceil(2 * span / np.median(np.diff(inside)))))
+    grid = t_start + span * np.arange(count) / count
+    samples = np.interp(grid, t, v)
+
+    # carrier and sidebands
+    carrier = _bin_amplitude(samples, carrier_bin)
+    swing = np.ptp(samples) / 2
+    if swing == 0 or carrier < 0.25 * swing:
+        raise MeasurementError(f"no carrier at {f_carrier:.6g} Hz in the window")
+    upper = _bin_amplitude(samples, carrier_bin + offset_bin)
+    lower = _bin_amplitude(samples, carrier_bin - offset_bin)
+    return float(20 * np.log10(max(upper, lower) / carrier))
+
+
+def average_power(t, i_supply, vdd, t_start, t_stop):
+    """Supply power in W over the window, vdd times the mean current drawn.
+
+    i_supply is ngspice's i(vdd), the current into the source's + node, so a
+    drawn current is negative and gives positive power. A source that takes
+    current in gives negative power.
+    """
+    t, current = _waveform(t, i_supply, "supply current")
+    vdd = _positive("vdd", vdd)
+    t_start, t_stop = _window(t, t_start, t_stop)
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, current)
+    mean = np.trapezoid(values, times) / (t_stop - t_start)
+    return float(-vdd * mean)
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+
+def read_waves(path, names):
+    """Named columns of an ngspice wrdata file with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing waveform file {path}")
+    with open(path) as handle:
+        header = [name.lower() for name in handle.readline().split()]
+        rows = [line for line in handle if line.strip()]
+    if not header or not rows:
+        raise MeasurementError(f"empty waveform file {path}")
+    try:
+        data = np.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"garbled waveform file {path}: {error}") from None
+    if data.shape[1] != len(header):
+        raise MeasurementError(f"garbled waveform file {path}")
+
+    columns = []
+    for name in names:
+        if name.lower() not in header:
+            raise MeasurementError(f"{path} has no column {name}, only {' '.join(header)}")
+        column = data[:, header.index(name.lower())]
+        columns.append(_vector(f"{name} in {path.name}", column, 2))
+    return columns
