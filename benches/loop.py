@@ -63,6 +63,18 @@ def deck_head(title, corner, extra=()):
     return lines
 
 
+def ring_kick(ring, top):
+    """Initial state with one edge travelling the ring, so it starts in its fundamental mode.
+
+    Each stage inverts. Stages 1 to 3 hold their settled levels and the last
+    stage is the one switching, so no second edge can start elsewhere.
+    """
+    high, low = "{vdd}", "{vdd/2}"
+    levels = {f"{ring}p2": high, f"{ring}n2": low, f"{ring}p3": low, f"{ring}n3": high,
+              f"{ring}p4": high, f"{ring}n4": low, f"{top}outp": high, f"{top}outn": low}
+    return " ".join(f"v({node})={level}" for node, level in levels.items())
+
+
 def logic_sources(band, hold=0, en=1, div_rstb=1, p_code=P_CODE):
     """Static control pins, each through 1 kohm like a sequencer output."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(3)}
@@ -118,7 +130,7 @@ def chain_deck(corner, band, vctl, tstop, with_loads=True):
               "xdivp d2 p0 p1 p2 p3 div_rstb fb vdd 0 divp",
               "xbuf outp outn clk_out vdd 0 buffer",
               "cload clk_out 0 20f",
-              f".ic v(vctl)={vctl:.6f} v(outp)={{vdd}} v(outn)={{vdd/2}}"]
+              f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')}"]
     lines += control_block("waves.txt", tstop, 1e-12,
                            ["v(outp)", "v(outn)", "v(fb)", "v(vbp)", "v(vbn)", "v(vctl)",
                             "v(clk_out)"])
@@ -137,10 +149,10 @@ def chain_run(corner, band, vctl, tstop, label):
     ring_edges = measure.crossings(t, diff, 0.0, "rise")
     fb_edges = measure.crossings(t, waves["v(fb)"], corner.vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > ring_edges[0]]
-    if fb_edges.size == 0:
-        raise SimulationError(f"{label}: no feedback edge after the ring started")
-    before = ring_edges[np.searchsorted(ring_edges, fb_edges[0]) - 1]
-    return dict(freq=freq, divider_delay=float(fb_edges[0] - before), vbp=float(np.mean(waves["v(vbp)"][late])),
+    delay = None
+    if fb_edges.size:
+        delay = float(fb_edges[0] - ring_edges[np.searchsorted(ring_edges, fb_edges[0]) - 1])
+    return dict(freq=freq, divider_delay=delay, vbp=float(np.mean(waves["v(vbp)"][late])),
                 vbn=float(np.mean(waves["v(vbn)"][late])),
                 fb_edges=fb_edges, result=result)
 
@@ -178,6 +190,11 @@ def trim(corner, band, window, centre_run):
         points.append((vctl, error, run))
         print(f"trim {attempt}: vctl {vctl:.5f} V, frequency error {1e2 * error:+.4f} %")
         if abs(error) < TRIM_TOL:
+            if run["divider_delay"] is None:
+                raise SimulationError(f"trim {attempt}: no feedback edge after the ring started")
+            if len(points) > 1:
+                (v1, e1, _), (v2, e2, _) = points[-2], points[-1]
+                print(f"K_VCO near the preset: {F_TARGET * (e2 - e1) / (v2 - v1) / 1e9:.2f} GHz/V")
             return vctl, error, run
         if len(points) == 1:
             # frequency falls as vctl rises, because vctl gates the loads
@@ -200,7 +217,7 @@ def ring_gain_deck(corner, band, vbp, vbn, tstop):
               "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
               "xbuf outp outn clk_out vdd 0 buffer", "cload clk_out 0 20f",
-              ".ic v(outp)={vdd} v(outn)={vdd/2}"]
+              f".ic {ring_kick('xring.', '')}"]
     lines += control_block("waves.txt", tstop, 1e-12, ["v(outp)", "v(outn)", "i(vbp_src)",
                                                        "i(vbn_src)"])
     return "\n".join(lines) + "\n"
@@ -293,7 +310,7 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, node_ic=""
     lines += reference_pwl(ref_edges, corner.vdd)
     lines += ["xpll ref_clk band0 band1 band2 p0 p1 p2 p3 hold div_rstb en clk_out fb_clk vdd 0 pll",
               "cload clk_out 0 20f",
-              f".ic v(xpll.vctl)={vctl:.6f} v(xpll.outp)={{vdd}} v(xpll.outn)={{vdd/2}} {node_ic}"]
+              f".ic v(xpll.vctl)={vctl:.6f} {ring_kick('xpll.xring.', 'xpll.')} {node_ic}"]
     lines += control_block("waves.txt", tstop, tmax,
                            ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "i(vsupply)",
                             "v(xpll.vctl)", "v(xpll.vbp)"])
@@ -318,7 +335,7 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
     waves = result.waves()
     t = waves["time"]
     half = corner.vdd / 2
-    return dict(t=t, waves=waves, refs=measure.crossings(t, waves["v(ref_clk)"], half, "rise"),
+    return dict(t=t, waves=waves, edges=edges, refs=measure.crossings(t, waves["v(ref_clk)"], half, "rise"),
                 fbs=measure.crossings(t, waves["v(fb_clk)"], half, "rise"),
                 outs=measure.crossings(t, waves["v(clk_out)"], half, "rise"), result=result)
 
@@ -328,8 +345,9 @@ def transistor_figures(corner, run):
     move_index = TRAN_SETTLE + TRAN_WINDOW
     errors = measure.phase_errors(refs, fbs)
     phi = measure.output_phase(refs[(refs > outs[0]) & (refs < outs[-1])], outs)
-    start = refs[TRAN_SETTLE]
-    stop = refs[TRAN_SETTLE + TRAN_WINDOW]
+    # the window is set by the source's own edges, so it holds whole periods
+    start = run["edges"][TRAN_SETTLE]
+    stop = run["edges"][TRAN_SETTLE + TRAN_WINDOW]
     spur = measure.sideband_dbc(t, waves["v(clk_out)"], F_TARGET, F_REF, start, stop)
     power = measure.average_power(t, waves["i(vsupply)"], corner.vdd, start, stop)
     correction = measure.correction(errors, move_index, cycles=5)
@@ -353,7 +371,7 @@ def main(argv=None):
     CORNER_NAME[0] = corner.name
     window = (0.25, corner.vdd - 0.25)
     print(f"corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C, window {window[0]:.3f} "
-          f"to {window[1]:.3f} V")
+          f"to {window[1]:.3f} V, C_1 {C_1 * 1e12:.0f} pF times cap_scale, N {N_DIV}")
 
     # preset band and trim
     band, centre_run = choose_band(corner, window)

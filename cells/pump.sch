@@ -169,55 +169,55 @@ C {lab_pin.sym} 1080 870 0 1 {name=l95 lab=rep_int}
 C {lab_pin.sym} 1080 930 0 1 {name=l96 lab=vss}
 T {replica node, keeps its pole above crossover} 1040 945 0 0 0.15 0.15 {}
 T {---- proportional pump ----} -40 1010 0 0 0.25 0.25 {}
-C {pfet.sym} 0 1100 0 0 {name=MP31 model=pmos_lvt l=40n nfin=19}
+C {pfet.sym} 0 1100 0 0 {name=MP31 model=pmos_lvt l=40n nfin=10}
 C {lab_pin.sym} -20 1100 0 0 {name=l97 lab=pref}
 C {lab_pin.sym} 20 1070 0 1 {name=l98 lab=nref_prop}
 C {lab_pin.sym} 20 1130 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 20 1100 0 1 {name=l100 lab=vdd}
-T {feeds the sink diode, 19 fins set I_p for the measured vbp gain} -40 1145 0 0 0.15 0.15 {}
-C {nfet.sym} 360 1100 0 0 {name=MN31 model=nmos_lvt l=40n nfin=15}
+T {feeds the sink diode, 10 fins give I_p near 28 uA for the measured vbp gain} -40 1145 0 0 0.15 0.15 {}
+C {nfet.sym} 360 1100 0 0 {name=MN31 model=nmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 340 1100 0 0 {name=l101 lab=nref_prop}
 C {lab_pin.sym} 380 1070 0 1 {name=l102 lab=nref_prop}
 C {lab_pin.sym} 380 1130 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 380 1100 0 1 {name=l104 lab=vss}
 T {sink mirror diode} 320 1145 0 0 0.15 0.15 {}
-C {nfet.sym} 720 1100 0 0 {name=MN32 model=nmos_lvt l=40n nfin=15}
+C {nfet.sym} 720 1100 0 0 {name=MN32 model=nmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 700 1100 0 0 {name=l105 lab=nref_prop}
 C {lab_pin.sym} 740 1070 0 1 {name=l106 lab=sink_prop}
 C {lab_pin.sym} 740 1130 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 740 1100 0 1 {name=l108 lab=vss}
-T {sink, I_p = feed x 15/15} 680 1145 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 1100 0 0 {name=MN33 model=nmos_slvt l=20n nfin=30}
+T {sink, I_p = feed x 8/8} 680 1145 0 0 0.15 0.15 {}
+C {nfet.sym} 1080 1100 0 0 {name=MN33 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 1060 1100 0 0 {name=l109 lab=up}
 C {lab_pin.sym} 1100 1070 0 1 {name=l110 lab=vbp}
 C {lab_pin.sym} 1100 1130 0 1 {name=l111 lab=sink_prop}
 C {lab_pin.sym} 1100 1100 0 1 {name=l112 lab=vss}
 T {up sinks, since a lower vctl speeds the ring} 1040 1145 0 0 0.15 0.15 {}
-C {nfet.sym} 1440 1100 0 0 {name=MN34 model=nmos_slvt l=20n nfin=30}
+C {nfet.sym} 1440 1100 0 0 {name=MN34 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 1420 1100 0 0 {name=l113 lab=upb}
 C {lab_pin.sym} 1460 1070 0 1 {name=l114 lab=rep_prop}
 C {lab_pin.sym} 1460 1130 0 1 {name=l115 lab=sink_prop}
 C {lab_pin.sym} 1460 1100 0 1 {name=l116 lab=vss}
 T {steers idle sink current into the replica node} 1400 1145 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 1100 0 0 {name=MP32 model=pmos_lvt l=40n nfin=13}
+C {pfet.sym} 1800 1100 0 0 {name=MP32 model=pmos_lvt l=40n nfin=7}
 C {lab_pin.sym} 1780 1100 0 0 {name=l117 lab=pref}
 C {lab_pin.sym} 1820 1070 0 1 {name=l118 lab=source_prop}
 C {lab_pin.sym} 1820 1130 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 1820 1100 0 1 {name=l120 lab=vdd}
 T {fixed source share, kept below the sink at every corner} 1760 1145 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1300 0 0 {name=MP33 model=pmos_lvt l=40n nfin=11}
+C {pfet.sym} 0 1300 0 0 {name=MP33 model=pmos_lvt l=40n nfin=6}
 C {lab_pin.sym} -20 1300 0 0 {name=l121 lab=trim_prop}
 C {lab_pin.sym} 20 1270 0 1 {name=l122 lab=source_prop}
 C {lab_pin.sym} 20 1330 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=vdd}
 T {trim share, amplifier closes the gap to the sink} -40 1345 0 0 0.15 0.15 {}
-C {pfet.sym} 360 1300 0 0 {name=MP34 model=pmos_slvt l=20n nfin=30}
+C {pfet.sym} 360 1300 0 0 {name=MP34 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 340 1300 0 0 {name=l125 lab=dnb}
 C {lab_pin.sym} 380 1270 0 1 {name=l126 lab=vbp}
 C {lab_pin.sym} 380 1330 0 1 {name=l127 lab=source_prop}
 C {lab_pin.sym} 380 1300 0 1 {name=l128 lab=vdd}
 T {dn sources, slvt for drive at the window bottom} 320 1345 0 0 0.15 0.15 {}
-C {pfet.sym} 720 1300 0 0 {name=MP35 model=pmos_slvt l=20n nfin=30}
+C {pfet.sym} 720 1300 0 0 {name=MP35 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 700 1300 0 0 {name=l129 lab=dn}
 C {lab_pin.sym} 740 1270 0 1 {name=l130 lab=rep_prop}
 C {lab_pin.sym} 740 1330 0 1 {name=l131 lab=source_prop}
