@@ -37,6 +37,7 @@ TRAN_SETTLE     = 2            # transistor run: cycles before the spur window
 TRAN_WINDOW     = 8            # cycles for spur and power
 TRAN_AFTER      = 6            # cycles after the move
 START_NS        = 2.0          # ring start-up before the first reference edge
+Y_HALF_BUFFER   = 4            # half-buffer gm is a ring stage's over y
 CHAIN_STOP      = 6e-9         # open-loop chain runs
 SETTLE_STEP     = 2e-12        # settling run's largest step
 START_PULSE     = {"hold": 0.10e-9, "div_rstb": 0.20e-9}
@@ -66,11 +67,12 @@ def deck_head(title, corner, extra=()):
 def ring_kick(ring, top):
     """Initial state with one edge travelling the ring, so it starts in its fundamental mode.
 
-    Each stage inverts. Stages 1 to 3 hold their settled levels and the last
-    stage is the one switching, so no second edge can start elsewhere.
+    Each stage follows its input and the crossed return inverts. The first
+    stage has just switched low and the second is switching, so no second
+    edge can start elsewhere.
     """
     high, low = "{vdd}", "{vdd/2}"
-    levels = {f"{ring}p2": high, f"{ring}n2": low, f"{ring}p3": low, f"{ring}n3": high,
+    levels = {f"{ring}p2": low, f"{ring}n2": high, f"{ring}p3": high, f"{ring}n3": low,
               f"{ring}p4": high, f"{ring}n4": low, f"{top}outp": high, f"{top}outn": low}
     return " ".join(f"v({node})={level}" for node, level in levels.items())
 
@@ -255,6 +257,55 @@ def gate_loads(corner, band, vbp, vbn):
     log_cpu("gate_load", result)
     return result.values["cbp"], result.values["cbn"]
 
+def loop_gains(corner, band, vctl):
+    """Pump currents, a ring stage's tail current and the vbp impedance at the preset.
+
+    vctl is held and the pump outputs sit on 0 V sources at vctl and vbp.
+    up and then dn are asserted for 1 ns each through the pump's own switches,
+    and each current is the mean over the pulse's last 0.6 ns. The ring has
+    its own supply source, so a stage's tail current is a quarter of it at
+    the operating point, and R is the change of vbp for 1 uA drawn out of it.
+    """
+    edge = 20e-12
+    up_on, dn_on, width = 0.5e-9, 2.0e-9, 1e-9
+
+    def pulse(start, high):
+        low = "0" if high else "{vdd}"
+        top = "{vdd}" if high else "0"
+        return (f"pwl(0 {low} {start:.4e} {low} {start + edge:.4e} {top} "
+                f"{start + width:.4e} {top} {start + width + edge:.4e} {low})")
+
+    lines = deck_head("loop gains", corner)
+    lines += logic_sources(band)
+    lines += [f"vctl_src vctl 0 {vctl:.6f}",
+              "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
+              "vring vdd vdd_ring 0",
+              "xring vbp vbn band0 band1 band2 outp outn vdd_ring 0 ring",
+              "vint vctl pump_int 0", "vprop vbp pump_prop 0",
+              "xpump up upb dn dnb pump_int pump_prop vbn hold band0 band1 band2 vdd 0 pump",
+              f"vup up 0 {pulse(up_on, True)}", f"vupb upb 0 {pulse(up_on, False)}",
+              f"vdn dn 0 {pulse(dn_on, True)}", f"vdnb dnb 0 {pulse(dn_on, False)}",
+              "iprobe vbp 0 0",
+              ".control",
+              "op", "let vbp_idle = v(vbp)", "let tail_ua = 1e6*i(vring)/4",
+              "print vbp_idle tail_ua",
+              "alter iprobe dc = 1e-6", "op", "let vbp_drawn = v(vbp)", "print vbp_drawn",
+              "alter iprobe dc = 0",
+              "tran 1e-12 3.2e-9 0 1e-12"]
+    for name, start in (("up", up_on), ("dn", dn_on)):
+        window = f"from={start + 0.4e-9:.4e} to={start + width:.4e}"
+        lines += [f"meas tran int_{name} avg i(vint) {window}",
+                  f"meas tran prop_{name} avg i(vprop) {window}"]
+    lines += ["echo bench_done = 1", ".endc", ".end"]
+    result = run_deck("\n".join(lines) + "\n", run_dir("gains"), "gains")
+    log_cpu("loop gains", result)
+    values = result.values
+    i_int = (abs(values["int_up"]) + abs(values["int_dn"])) / 2
+    i_prop = (abs(values["prop_up"]) + abs(values["prop_dn"])) / 2
+    return dict(tail=values["tail_ua"] * 1e-6,
+                r_vbp=(values["vbp_idle"] - values["vbp_drawn"]) / 1e-6,
+                i_int=i_int, i_prop=i_prop, up=values["int_up"], dn=values["int_dn"])
+
 # ----------------------------------------------------------------------------
 # Settling run: pfd, pump and biasgen transistors, ring and dividers fitted
 # ----------------------------------------------------------------------------
@@ -380,6 +431,15 @@ def main(argv=None):
     print(f"preset_vctl = {vctl:.5f}")
     print(f"trim_error_pct = {1e2 * error:.5f}")
 
+    # loop gains as built
+    gains = loop_gains(corner, band, vctl)
+    print(f"I_D {gains['tail'] * 1e6:.1f} uA a stage, I_i {gains['i_int'] * 1e6:.2f} uA "
+          f"(x_i {gains['i_int'] / gains['tail']:.4f}), I_p {gains['i_prop'] * 1e6:.2f} uA "
+          f"(x_p {gains['i_prop'] / gains['tail']:.4f}), R {gains['r_vbp']:.0f} ohm "
+          f"(g_m {Y_HALF_BUFFER / gains['r_vbp'] * 1e3:.2f} mS for y = {Y_HALF_BUFFER}), "
+          f"I_p R {gains['i_prop'] * gains['r_vbp'] * 1e3:.1f} mV, up {gains['up'] * 1e6:+.2f} uA "
+          f"into vctl, dn {gains['dn'] * 1e6:+.2f} uA")
+
     # fitted ring for the settling run
     f0, kp, kn = ring_gains(corner, band, trimmed["vbp"], trimmed["vbn"])
     cbp, cbn = gate_loads(corner, band, trimmed["vbp"], trimmed["vbn"])
@@ -389,6 +449,10 @@ def main(argv=None):
     f_scale = trimmed["freq"] / f0
     fit = (trimmed["freq"], kp * f_scale, kn * f_scale, trimmed["vbp"], trimmed["vbn"], cbp, cbn,
            trimmed["divider_delay"])
+    g_p = abs(kp) * gains["r_vbp"]
+    omega_c = g_p * gains["i_prop"] / N_DIV
+    print(f"proportional gain through the fitted ring: G_p {g_p / 1e12:.2f} GHz/mA, "
+          f"omega_c / 2 pi {omega_c / 2 / np.pi / 1e6:.2f} MHz")
     print(f"divider delay: {trimmed['divider_delay'] * 1e12:.1f} ps from a ring edge to fb_clk, modulo an output period")
 
     if args.full_settling:

@@ -161,7 +161,7 @@ def main():
     argparse.ArgumentParser().parse_args()
     workdir = spice.run_dir(f"pump/pfd_{corner_name()}")
     corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump"])
-    print(f"corner = {corner.name}", flush=True)
+    print(f"corner {corner.name}", flush=True)
     values = {}
     values.update(skew_test(corner, workdir))
     values.update(hold_test(corner, workdir))

@@ -280,7 +280,7 @@ def main():
     args = parser.parse_args()
     workdir = spice.run_dir(f"pump/pump_{corner_name()}")
     corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump"])
-    print(f"corner = {corner.name}, band {args.band}", flush=True)
+    print(f"corner {corner.name}, band {args.band}", flush=True)
 
     values = dict(band=args.band)
     values.update(currents(corner, args.band, workdir))

@@ -168,26 +168,33 @@ shortest run was made, or why none could be made yet.
      - Covered by
    * - S1
      - Tail-only band legs are cancelled by the bias amplifier, so every band coincides
-     - held for the plan; each band leg is a matched slice of load, pair and tail in the ring stage,
-       the replica and the half-buffer, and the pump has band ports with matching mirror legs
-     - osc bench, band spacing at every corner
+     - held for the plan. Each band leg is a matched slice of load, input pair and tail in the ring stage,
+       the replica and the half-buffer, and the pump has band ports with matching mirror legs. The osc
+       bench shows eight distinct bands at every corner, and the loop bench measures the same ratios
+       x_i = 0.021 and x_p = 0.056 of a stage's tail current at tt, ss and ff
+     - osc bench; loop bench log
    * - S2
      - The proportional path was modelled with the vctl gain, but its pulse moves vbp alone
-     - held for the plan; the loop bench fits the behavioural ring to separate vbp and vbn gains, and the
-       pump_prop current is set from the gain measured by injecting current at vbp
-     - loop bench fit lines; osc gain run
+     - held for the plan. The vbp gain is measured apart from the vctl gain (current injected at vbp, and
+       separate vbp and vbn gains in the loop bench's fit). The transistor loop answers a proportional pulse
+       about 1.7 times more strongly than the static vbp gain predicts, so the settling run's fitted ring is
+       still too slow in its proportional path (see the design notes). The model that must use the
+       measured gain is not built yet
+     - osc_gain bench; loop bench fit lines; pending (model, model_agreement)
    * - S3
      - Loss of lock misses a loop railed up to 6 % off frequency
-     - the sequencer is not built yet; its description carries a running count sum after lock that
-       trips outside ±2
+     - not built yet. The sequencer's pending entry carries the rule: after lock the count error keeps
+       accumulating and loss of lock is declared when the sum leaves ±2
      - pending (sequencer)
    * - S4
      - Bias start-up and the hold switch are never simulated
-     - the pump bench measures the hold settling of 26.4 pF from both rails; a start-up bench from en
-       low is not built yet
-     - pump bench; pending (startup_bench)
+     - partly covered. The pump bench brings 24 pF × cap_scale to 1 % of the centre in 34.5, 56.2 and
+       20.9 ns at tt, ss and ff, inside the 64 ns of the search's hold, and it is an own row of the
+       configuration. The bias starts in 5.6, 7.9 and 4.5 ns after en rises (osc_gain). A bench of
+       biasgen, ring, hold switch and C_1 together, from en low with vctl at each rail, is not built yet
+     - pump bench with a goal on hold_settle_ns; pending (startup_bench)
    * - S5
      - The lock row cannot fail because the run is shorter than the limit
-     - held for the plan; the settling measurement raises unless all of the last 20 cycles lie within
-       ±10 ps of their mean with a count of N
+     - fixed. The settling measurement raises unless all of the last 20 cycles lie within ±10 ps of their
+       mean with a count of N, so a run that has not settled prints no settled_ns and fails the row
      - measurement tests; loop bench

@@ -105,8 +105,10 @@ def bench_corner(default="tt", workdir=None, cells=None):
     """signoff's corner when run by signoff, else a local one."""
     if "SIGNOFF_HEADER" in os.environ:
         return signoff_corner()
-    return local_corner(os.environ.get("BAUSEL_CORNER", default),
-                        workdir or ROOT / "build" / "runs", cells)
+
+    # one folder a corner, because runs of several corners go on at once
+    name = os.environ.get("BAUSEL_CORNER", default)
+    return local_corner(name, workdir or ROOT / "build" / "runs" / f"corner_{name}", cells)
 
 
 def run_dir(name):

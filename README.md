@@ -28,7 +28,39 @@ ref_clk --->|  pfd  |------->| pump_int  |---+--->|  biasgen  |--------->| ring 
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from a schematic run on the ASAP7 models (no layout exists), unless it is marked as
+behavioural. The runs are named in the last column: **osc** is the oscillator bench (biasgen and ring with the
+real div2 and buffer as loads), **settling** is the loop bench's settling run (pfd, pump and biasgen as
+transistors, ring and dividers behavioural and fitted at that corner), **transistor** is the loop bench's
+16-cycle run with every block as transistors at a 1 ps step, and **full settling** is the 250 ns settling run
+with every block as transistors (`make full-settling`). The osc and loop figures come from `make osc` and
+`make loop` at each corner on this tree, before the CI run, which repeats them under `signoff run`.
+
+RESULTS_ROWS
+
+The rows of the specification not listed here (bandwidth, peaking, lock time, jitter, static phase error,
+duty cycle under mismatch, model agreement, the sequencer's bench and flow) have not been run, because the
+phase-domain model, the mismatch benches and the sequencer are not built yet. They stand in signoff/pending.
+
+The loop as built has these parameters at the preset, printed by the loop bench.
+
+LOOP_ROWS
+
+The block benches outside signoff gave the following at tt (benches/pfd.py, benches/pump.py,
+benches/div.py, benches/buffer.py, benches/osc_gain.py).
+
+| Figure | Value | Bench |
+|---|---|---|
+| pfd reset pulse | 31.6 ps | pfd |
+| up or dn pulses with hold high, 10 reference cycles | 0 | pfd |
+| pump up/dn mismatch at both window ends, int / prop (vbn 0.42 V) | 0.30 / 0.44 % | pump |
+| hold settling of 24 pF to 1 % of the centre, from either rail | 34.5 ns | pump |
+| vctl leakage with hold off | 0.05 nA | pump |
+| divp divides by 5 to 10 from reset | all | div |
+| div2 highest input frequency (sweep top) | at least 10 GHz | div |
+| buffer duty cycle at 5 GHz into 20 fF, no mismatch | 50.04 % | buffer |
+| ring and biasgen start-up after en rises | 5.6 ns | osc_gain |
+| proportional-path gain for current into vbp | -45.6 GHz/mA | osc_gain |
 
 ## 3. Running
 
@@ -36,8 +68,9 @@ The project needs ngspice 45, xschem, Python 3 with the packages in requirements
 `$PDK_ROOT/asap7`, and `signoff`, the sign-off tool, on the PATH. Only a run whose last line is
 `SIGNOFF PASS` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-The main job and the tests are run as follows.
+The packages are installed once, and then the main job and the tests are run as follows.
 
+    python3 -m pip install -r requirements.txt         # set-up
     make netlist && signoff run signoff/bausel.toml     # netlists, then every bench at every corner
     make test                                          # netlists and the pytest suite
 
@@ -45,7 +78,13 @@ The main job and the tests are run as follows.
 `signoff sim signoff/bausel.toml loop --corner tt`. The 250 ns settling run with every block as transistors is
 `make full-settling`.
 
-## 4. Layout of the tree
+## 4. Run time
+
+Each bench logs its CPU time. The loop bench at one corner takes CI_LOOP_CPU CPU-minutes, against the 25 of
+the plan's budget, because its chain runs and the 16-cycle transistor run dominate. The whole CI run took
+CI_WALL minutes of wall time on 8 cores, with CI_CPU CPU-minutes in all, against the 200 CPU-minute budget.
+
+## 5. Layout of the tree
 
 The tree is laid out as follows.
 

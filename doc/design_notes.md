@@ -32,14 +32,31 @@ increase. The waveform reader keeps the later row of each repeated time and fail
 A settling run with a 10 ps largest step stopped with "timestep too small" just after hold was released.
 The settling run keeps a 2 ps step.
 
-## 6. First loop was underdamped
+## 6. The fitted ring under-represents the proportional path
 
-The first settling run at tt corrected 13 % of the phase error a cycle, where the sampled design asks for
-about 25 %, and overshot by 10 ps before a slow tail. The proportional pump was sized from a guessed gain.
-Its feeder, mirror, copy, trim and steering devices were scaled by 1.9 from the fitted vbp gain, after
-which the settling run corrected 26 % a cycle and overshot by 3.3 ps.
+The first settling run at tt removed 13 % of the phase error a cycle, where the sampled design asks for
+about 25 %, and overshot by 10 ps before a slow tail. Scaling pump_prop by 1.9 brought the settling run to
+26 % a cycle. Two short transistor runs with a 30 ps reference move, one with each pump, then removed about
+24 % a cycle with the original pump and about 34 % with the scaled one, so the transistor loop already had
+the planned proportional gain and the scaled pump was reverted. The static gain measured by injecting
+current into vbp (45.6 GHz/mA at tt) and the pulse current of pump_prop at the preset (15.6 µA) give a
+crossover of only 5.7 MHz, while 24 % a cycle corresponds to about 9.5 MHz. The transistor ring therefore
+answers a proportional pulse about 1.7 times more strongly than its static gain says, and the behavioural
+ring, fitted to static vbp and vbn gains, follows the static gain. Until the fit includes that dynamic
+response, the settling run's loop is more damped and slower than the transistor loop, and the model
+agreement row stays open.
 
-## 7. Block design failures
+## 7. Runs of several corners shared one header
+
+Loop benches run at tt, ss and ff at once gave frequencies that jumped by 20 % between nearby values of
+vctl, and a band 2 that ran faster than band 4. Each local run wrote its corner's header into the same
+folder, so a deck could read another corner's models and supply. Local runs now keep one folder a corner.
+Under signoff every run has its own header, so signoff runs were not affected. While this was traced, the
+start state of the ring in the loop decks was changed from a kick on the last stage to the state of a
+single travelling edge in every stage (each stage follows its input and the crossed return inverts), so
+that no run can start with two edges in the ring.
+
+## 8. Block design failures
 
 The block benches met these failures on the way.
 
