@@ -396,9 +396,9 @@ def transistor_figures(corner, run):
     move_index = TRAN_SETTLE + TRAN_WINDOW
     errors = measure.phase_errors(refs, fbs)
     phi = measure.output_phase(refs[(refs > outs[0]) & (refs < outs[-1])], outs)
-    # the window is set by the source's own edges, so it holds whole periods
+    # whole reference periods from the source's own edge, ending before the move
     start = run["edges"][TRAN_SETTLE]
-    stop = run["edges"][TRAN_SETTLE + TRAN_WINDOW]
+    stop = start + TRAN_WINDOW / F_REF
     spur = measure.sideband_dbc(t, waves["v(clk_out)"], F_TARGET, F_REF, start, stop)
     power = measure.average_power(t, waves["i(vsupply)"], corner.vdd, start, stop)
     correction = measure.correction(errors, move_index, cycles=5)

@@ -26,9 +26,13 @@ def pwl_waveform(line):
 
 
 def synthetic_run(errors, beta=0.0, current=-1e-3, start=5e-9):
-    """A run dict as transistor_run returns, from a known error sequence."""
+    """A run dict as transistor_run returns, from a known error sequence.
+
+    The reference edges carry the bench's 30 ps move, as the transistor run's do.
+    """
     count = len(errors)
     edges = start + T_REF * np.arange(count)
+    edges[loop.TRAN_SETTLE + loop.TRAN_WINDOW:] += loop.MOVE
     t = np.arange(0, edges[-1] + T_REF / 2, 1e-12)
     phase = 2 * np.pi * 5e9 * (t - start) + beta * np.sin(2 * np.pi * 250e6 * (t - start))
     clk = VDD / 2 * (1 + np.tanh(np.sin(phase) / 0.05))

@@ -56,7 +56,26 @@ start state of the ring in the loop decks was changed from a kick on the last st
 single travelling edge in every stage (each stage follows its input and the crossed return inverts), so
 that no run can start with two edges in the ring.
 
-## 8. Block design failures
+## 8. Static offset and reference spur on transistors
+
+The 16-cycle transistor runs lock with a count of exactly 20 and correct the 30 ps move by 15.4 to 15.9 ps
+in five cycles, but the phase error settles toward a static offset of about +20 ps at tt (+25 ps at ss,
++15 ps at ff), with fb_clk late. The settling run, whose pfd, pump and biasgen are the same transistors
+but whose fb_clk is behavioural, settles to -2.4 ps at tt. At that offset pump_prop's up and dn pulses
+differ by about 20 ps each cycle, and vbp dips by 8 mV after every reference edge. The reference spur
+comes out at -34.96 dBc at tt and -33.6 dBc at ss (limit -35 dBc), and -37.7 dBc at ff, which fits the
+plan's estimate of -33.8 dBc for a 12 ps net proportional pulse. This is the first recorded attempt at
+the spur row. The offset has to be traced (divider output against the pfd's fb input, charge injection of
+the pump's steering switches, the trim amplifiers' start) before the pump or pfd is changed.
+
+## 9. Spur window ran into the reference move
+
+The first loop bench runs failed their spur measurement because the window ended on the reference edge
+that carries the 30 ps move, so it held 160.15 carrier periods. The window now spans exactly eight
+reference periods from the source's own edge, and the bench's test moves its reference edges as the
+transistor run does.
+
+## 10. Block design failures
 
 The block benches met these failures on the way.
 
