@@ -94,25 +94,8 @@ def worst_duty(duties):
     return max(duties, key=lambda duty: abs(duty - 50))
 
 
-def run_retrying(make_deck, workdir, name, step):
-    """Run make_deck(step), halving the step up to twice when ngspice loses it.
-
-    ASAP7 through OSDI has stopped with 'Timestep too small' at a 2 ps or 4 ps
-    step in these blocks, with no change of tolerance curing it, and passed
-    at half the step.
-    """
-    for attempt in range(3):
-        try:
-            return spice.run_deck(make_deck(step), workdir, name), step
-        except spice.SimulationError as error:
-            if attempt == 2 or "timestep too small" not in str(error).lower():
-                raise
-            print(f"{name}: step lost at {step:.1e} s, repeated at {step / 2:.1e} s")
-            step = step / 2
-
-
 def run(corner, name, low):
-    result, step = run_retrying(lambda step: deck(corner, low, step),
+    result, step = spice.run_retrying(lambda step: deck(corner, low, step),
                                 spice.run_dir(f"buffer/{corner.name}_{name}"), name, MAX_STEP)
     spice.log_cpu(name, result, steps=int((SETTLE + CYCLES) / FREQUENCY / step))
     t, out, supply = measure.read_waves(result.workdir / "waves.txt",

@@ -102,25 +102,8 @@ def periods_ok(edges, period, count, tolerance=TOLERANCE):
     return spans.size >= count and bool(np.all(np.abs(spans / period - 1) < tolerance))
 
 
-def run_retrying(make_deck, workdir, name, step):
-    """Run make_deck(step), halving the step up to twice when ngspice loses it.
-
-    ASAP7 through OSDI has stopped with 'Timestep too small' at a 2 ps or 4 ps
-    step in these blocks, with no change of tolerance curing it, and passed
-    at half the step.
-    """
-    for attempt in range(3):
-        try:
-            return spice.run_deck(make_deck(step), workdir, name), step
-        except spice.SimulationError as error:
-            if attempt == 2 or "timestep too small" not in str(error).lower():
-                raise
-            print(f"{name}: step lost at {step:.1e} s, repeated at {step / 2:.1e} s")
-            step = step / 2
-
-
 def run(corner, name, frequency, p, stop, release):
-    result, step = run_retrying(lambda step: deck(corner, frequency, p, stop, release, step),
+    result, step = spice.run_retrying(lambda step: deck(corner, frequency, p, stop, release, step),
                                 spice.run_dir(f"div/{corner.name}_{name}"), name, MAX_STEP)
     spice.log_cpu(name, result, steps=int(stop / step))
     t, inp, inn, div2_out, fb_clk, supply = measure.read_waves(

@@ -118,28 +118,10 @@ echo bench_done = 1
 # ----------------------------------------------------------------------------
 
 
-def run_retrying(make_deck, workdir, name, step):
-    """Run make_deck(step), repeated at half the step, twice at most, when ngspice loses the step.
-
-    ASAP7 runs of the ring with the output buffer have stopped with
-    'Timestep too small' inside the buffer at a 4 ps or 2 ps step and passed
-    at half of it.
-    """
-    for attempt in range(3):
-        try:
-            return spice.run_deck(make_deck(step), workdir, name), step
-        except spice.SimulationError:
-            log = workdir / f"{name}.log"
-            if attempt == 2 or not log.exists() or "Timestep too small" not in log.read_text():
-                raise
-            print(f"{name}: step lost at {step:.1e} s, repeated at {step / 2:.1e} s")
-            step = step / 2
-
-
 def simulate(corner, name, band, vctl, step, stop, extra):
     """Waveforms, rising edges after SETTLE, and the period that all crossings suggest."""
     workdir = spice.run_dir(f"osc/{corner.name}/{name}")
-    result, step = run_retrying(
+    result, step = spice.run_retrying(
         lambda step: deck(corner, band, vctl, step, stop, extra),
         workdir, name, step)
     spice.log_cpu(name, result, steps=int(stop / step))

@@ -79,7 +79,7 @@ def startup(corner, band, vctl):
     enable = (f"ven src_en 0 pwl(0 0 {START_AT} 0 {START_AT + LOGIC_EDGE} {vdd})\n"
               f"ren src_en en {osc.LOGIC_OHM}\n")
     workdir = spice.run_dir(f"osc/{corner.name}/gain_start")
-    result, step = osc.run_retrying(
+    result, step = spice.run_retrying(
         lambda step: osc.deck(corner, band, vctl, step, START_STOP, enable=enable, kick=False),
         workdir, "start", START_STEP)
     spice.log_cpu("start", result, steps=int(START_STOP / step))

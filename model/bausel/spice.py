@@ -171,6 +171,25 @@ def run_deck(deck_text, workdir, name="deck", timeout_s=3600, end_time=None):
     return Result(log, cpu, wall, values, workdir)
 
 
+def run_retrying(make_deck, workdir, name, step):
+    """Run make_deck(step), repeated at half the step, twice at most, when ngspice loses the step.
+
+    ASAP7 through OSDI has stopped with 'Timestep too small' at a 2 ps or
+    4 ps step in the converters of div2 and the buffer, with no change of
+    tolerance curing it, and passed at half the step.
+    """
+    workdir = Path(workdir)
+    for attempt in range(3):
+        try:
+            return run_deck(make_deck(step), workdir, name), step
+        except SimulationError:
+            log = workdir / f"{name}.log"
+            if attempt == 2 or not log.exists() or "Timestep too small" not in log.read_text():
+                raise
+            print(f"{name}: step lost at {step:.1e} s, repeated at {step / 2:.1e} s")
+            step = step / 2
+
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

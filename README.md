@@ -36,7 +36,26 @@ transistors, ring and dividers behavioural and fitted at that corner), **transis
 with every block as transistors (`make full-settling`). The osc and loop figures come from `make osc` and
 `make loop` at each corner on this tree, before the CI run, which repeats them under `signoff run`.
 
-RESULTS_ROWS
+The results against the specification's rows follow in this table.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| range_low, lowest frequency of band 0 | at most 2.5 GHz | 1.266 GHz | 2.158 GHz | 0.634 GHz | osc |
+| range_high, highest frequency of band 7 | at least 5.0 GHz | 9.373 GHz | 7.283 GHz | 11.723 GHz | osc |
+| band_overlap, least overlap of adjacent bands | at least 10 % | 94.7 % | 88.9 % | 97.9 % | osc |
+| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 132.0 ns | 60.0 ns | 140.0 ns | settling (behavioural ring and dividers) |
+| offset_ps, mean error of the last 20 cycles | | -2.40 ps | +1.79 ps | -7.08 ps | settling (behavioural ring and dividers) |
+| lock_count, cycles per reference cycle minus N | 0 | 0 | 0 | 0 | transistor |
+| lock_correction, error removed in 5 cycles after a 30 ps move | at least 5 ps | 15.9 ps | 15.9 ps | 15.4 ps | transistor |
+| reference_spur at 5 GHz | at most -35 dBc | **-34.96 dBc, unmet** | **-33.6 dBc, unmet** | -37.7 dBc | transistor |
+| power at 5 GHz | at most 20 mW (tt) | 1.35 mW | 1.10 mW | 1.86 mW | transistor |
+
+The transistor runs start from a trim to within 0.011 % (tt), 0.005 % (ss) and 0.003 % (ff) of 5 GHz. They
+settle toward a static offset of about +20 ps at tt, and the proportional pulse that this offset leaves in
+every cycle sets the spur (see doc/design_notes.md, note 8). The full settling run at tt is reported below
+with its run time.
+
+FULL_SETTLING
 
 The rows of the specification not listed here (bandwidth, peaking, lock time, jitter, static phase error,
 duty cycle under mismatch, model agreement, the sequencer's bench and flow) have not been run, because the
@@ -44,7 +63,21 @@ phase-domain model, the mismatch benches and the sequencer are not built yet. Th
 
 The loop as built has these parameters at the preset, printed by the loop bench.
 
-LOOP_ROWS
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| preset band for 5 GHz | 4 | 5 | 3 |
+| preset vctl | 0.3536 V | 0.3344 V | 0.3688 V |
+| K_VCO at the preset (vctl) | -29.6 GHz/V | -19.3 GHz/V | -38.0 GHz/V |
+| I_D, one ring stage's tail | 279.6 µA | 250.4 µA | 361.0 µA |
+| I_i, integrating pump (x_i) | 5.95 µA (0.0213) | 5.41 µA (0.0216) | 7.69 µA (0.0213) |
+| I_p, proportional pump (x_p) | 15.6 µA (0.0558) | 14.0 µA (0.0559) | 20.3 µA (0.0562) |
+| R at vbp (g_m of a stage for y = 4) | 1356 Ω (2.95 mS) | 1926 Ω (2.08 mS) | 921 Ω (4.34 mS) |
+| I_p R | 21.2 mV | 27.0 mV | 18.7 mV |
+| lowest vbp in the settling run | 0.349 V | 0.330 V | 0.363 V |
+| C_1 | 24 pF | 26.4 pF | 21.6 pF |
+
+The pump ratios x_i and x_p hold within 1.5 % over the corners, because both pumps are mirrored from the
+ring's own tail slices. The control window is 0.25 V to vdd - 0.25 V at every corner.
 
 The block benches outside signoff gave the following at tt (benches/pfd.py, benches/pump.py,
 benches/div.py, benches/buffer.py, benches/osc_gain.py).
