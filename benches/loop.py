@@ -369,7 +369,7 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, node_ic=""
 
 
 def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, label,
-                   step=0.0, move_at=None, move=0.0):
+                   step=0.0, move_at=None, move=0.0, tmax=1e-12):
     """Reference edges follow the trimmed open-loop run's fb edges, plus a step or a move."""
     period = 1 / F_REF
     fb = trimmed["fb_edges"]
@@ -381,8 +381,9 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
     if move_at is not None:
         edges[move_at:] += move
     tstop = edges[-1] + period / 2
-    result = run_deck(transistor_deck(corner, band, vctl, edges, tstop), run_dir(label), "loop")
-    log_cpu(label, result, steps=int(tstop / 1e-12))
+    result = run_deck(transistor_deck(corner, band, vctl, edges, tstop, tmax), run_dir(label),
+                      "loop", timeout_s=4 * 3600)
+    log_cpu(label, result, steps=int(tstop / tmax))
     waves = result.waves()
     t = waves["time"]
     half = corner.vdd / 2
@@ -407,6 +408,24 @@ def transistor_figures(corner, run):
     return dict(count_error=measure.count_error(phi, N_DIV), spur=spur, power=power,
                 correction=correction)
 
+def full_settling(corner, band, vctl, trimmed, step):
+    """The settling run with every block as transistors, from the same preset."""
+    run = transistor_run(corner, band, vctl, trimmed, SETTLE_CYCLES, 0, "full_settling",
+                         step=STEP_PS, tmax=step)
+    refs, outs = run["refs"], run["outs"]
+    inside = (refs > outs[0]) & (refs < outs[-1])
+    errors = measure.phase_errors(refs, run["fbs"])[inside]
+    phi = measure.output_phase(refs[inside], outs)
+    counts = measure.cycle_counts(phi)
+    for k, error in enumerate(errors):
+        print(f"full settling cycle {k:2d}: phase error {error * 1e12:+7.2f} ps")
+    settled, offset = measure.settling(refs[inside], errors, 10e-12, 20, counts, N_DIV)
+    print(f"run: full transistor settling run, largest step {step * 1e12:.1f} ps")
+    print(f"full_settled_ns = {(settled - refs[0]) * 1e9:.2f}")
+    print(f"full_offset_ps = {offset * 1e12:.2f}")
+    print(f"full_cpu_s = {run['result'].cpu_s:.1f}")
+    return 0
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -416,6 +435,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full-settling", action="store_true",
                         help="run the 250 ns settling run with every block as transistors")
+    parser.add_argument("--preset", nargs=2, type=float, metavar=("BAND", "VCTL"),
+                        help="skip the band search and trim, and start from this preset")
+    parser.add_argument("--step", type=float, default=1e-12,
+                        help="largest step of the full settling run")
     args = parser.parse_args(argv)
 
     corner = bench_corner(cells=CELLS)
@@ -425,11 +448,21 @@ def main(argv=None):
           f"to {window[1]:.3f} V, C_1 {C_1 * 1e12:.0f} pF times cap_scale, N {N_DIV}")
 
     # preset band and trim
-    band, centre_run = choose_band(corner, window)
-    vctl, error, trimmed = trim(corner, band, window, centre_run)
+    if args.preset:
+        band, vctl = int(args.preset[0]), args.preset[1]
+        trimmed = chain_run(corner, band, vctl, CHAIN_STOP, "preset")
+        error = trimmed["freq"] / F_TARGET - 1
+        if trimmed["divider_delay"] is None:
+            raise SimulationError("preset run: no feedback edge after the ring started")
+    else:
+        band, centre_run = choose_band(corner, window)
+        vctl, error, trimmed = trim(corner, band, window, centre_run)
     print(f"preset_band = {band}")
     print(f"preset_vctl = {vctl:.5f}")
     print(f"trim_error_pct = {1e2 * error:.5f}")
+
+    if args.full_settling:
+        return full_settling(corner, band, vctl, trimmed, args.step)
 
     # loop gains as built
     gains = loop_gains(corner, band, vctl)
@@ -455,22 +488,6 @@ def main(argv=None):
           f"omega_c / 2 pi {omega_c / 2 / np.pi / 1e6:.2f} MHz")
     print(f"divider delay: {trimmed['divider_delay'] * 1e12:.1f} ps from a ring edge to fb_clk, modulo an output period")
 
-    if args.full_settling:
-        run = transistor_run(corner, band, vctl, trimmed, SETTLE_CYCLES, 0, "full_settling",
-                             step=STEP_PS)
-        errors = measure.phase_errors(run["refs"], run["fbs"])
-        refs = run["refs"]
-        phi = measure.output_phase(refs[(refs > run["outs"][0]) & (refs < run["outs"][-1])],
-                                   run["outs"])
-        counts = measure.cycle_counts(phi)
-        refs_in = refs[(refs > run["outs"][0]) & (refs < run["outs"][-1])]
-        errors_in = errors[(refs > run["outs"][0]) & (refs < run["outs"][-1])]
-        settled, offset = measure.settling(refs_in, errors_in, 10e-12, 20, counts, N_DIV)
-        print("run: full transistor settling run")
-        print(f"full_settled_ns = {(settled - refs[0]) * 1e9:.2f}")
-        print(f"full_offset_ps = {offset * 1e12:.2f}")
-        print(f"full_cpu_s = {run['result'].cpu_s:.1f}")
-        return 0
 
     settle = settling_run(corner, band, vctl, trimmed["vbp"], fit)
     print("run: settling run (pfd, pump, biasgen transistors; ring and dividers fitted)")

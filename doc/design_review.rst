@@ -34,7 +34,8 @@ whether that test or run exists in the project yet.
      - With only vctl preset, the proportional path holds a wrong band in phase during the search
      - high
      - hold also keeps the pfd in reset
-     - pfd bench with hold high (hold_pulses); logic-bench case with the proportional path
+     - pfd bench with hold high (hold_pulses), run by the test suite at tt; logic-bench case with the
+       proportional path
      - pfd: yes; logic: no
    * - R2
      - One pump ratio gives 100 MHz of bandwidth and 14 dB of peaking
@@ -189,10 +190,10 @@ shortest run was made, or why none could be made yet.
    * - S4
      - Bias start-up and the hold switch are never simulated
      - partly covered. The pump bench brings 24 pF × cap_scale to 1 % of the centre in 34.5, 56.2 and
-       20.9 ns at tt, ss and ff, inside the 64 ns of the search's hold, and it is an own row of the
-       configuration. The bias starts in 5.6, 7.9 and 4.5 ns after en rises (osc_gain). A bench of
+       20.9 ns at tt, ss and ff, inside the 64 ns of the search's hold, and the test suite runs that
+       bench at tt and holds it to 64 ns. The bias starts in 5.6, 7.9 and 4.5 ns after en rises (osc_gain). A bench of
        biasgen, ring, hold switch and C_1 together, from en low with vctl at each rail, is not built yet
-     - pump bench with a goal on hold_settle_ns; pending (startup_bench)
+     - pump bench, run by the test suite at tt; pending (startup_bench)
    * - S5
      - The lock row cannot fail because the run is shorter than the limit
      - fixed. The settling measurement raises unless all of the last 20 cycles lie within ±10 ps of their
