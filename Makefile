@@ -46,8 +46,11 @@ osc: netlist
 loop: netlist
 	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py | tee build/loop_$(CORNER).log
 
+# STEP sets the largest step (default 1 ps), PRESET="BAND VCTL" skips the band search and trim
 full-settling: netlist
-	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full-settling | tee build/full_settling_$(CORNER).log
+	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full-settling \
+	    $(if $(STEP),--step $(STEP)) $(if $(PRESET),--preset $(PRESET)) \
+	    | tee build/full_settling_$(CORNER).log
 
 signoff: netlist
 	signoff run signoff/bausel.toml

@@ -33,8 +33,9 @@ behavioural. The runs are named in the last column: **osc** is the oscillator be
 real div2 and buffer as loads), **settling** is the loop bench's settling run (pfd, pump and biasgen as
 transistors, ring and dividers behavioural and fitted at that corner), **transistor** is the loop bench's
 16-cycle run with every block as transistors at a 1 ps step, and **full settling** is the 250 ns settling run
-with every block as transistors (`make full-settling`). The osc and loop figures come from `make osc` and
-`make loop` at each corner on this tree, before the CI run, which repeats them under `signoff run`.
+with every block as transistors (`make full-settling`). The figures were read from the logs of
+`signoff run signoff/bausel.toml` in a clean-clone run of .ci/run on this tree, and they agree with the
+local runs of benches/osc.py and benches/loop.py at each corner.
 
 The results against the specification's rows follow in this table.
 
@@ -55,7 +56,9 @@ settle toward a static offset of about +20 ps at tt, and the proportional pulse 
 every cycle sets the spur (see doc/design_notes.md, note 8). The full settling run at tt is reported below
 with its run time.
 
-FULL_SETTLING
+The full settling run at tt (`make full-settling`, every block as transistors, 250 ns from the same preset
+with the reference delayed by 100 ps) was started at a 1 ps and at a 2 ps largest step. Neither had finished
+when this was written, so no figure of it is given here, and it stands in signoff/pending.
 
 The rows of the specification not listed here (bandwidth, peaking, lock time, jitter, static phase error,
 duty cycle under mismatch, model agreement, the sequencer's bench and flow) have not been run, because the
@@ -113,9 +116,12 @@ The packages are installed once, and then the main job and the tests are run as 
 
 ## 4. Run time
 
-Each bench logs its CPU time. The loop bench at one corner takes CI_LOOP_CPU CPU-minutes, against the 25 of
-the plan's budget, because its chain runs and the 16-cycle transistor run dominate. The whole CI run took
-CI_WALL minutes of wall time on 8 cores, with CI_CPU CPU-minutes in all, against the 200 CPU-minute budget.
+Each bench logs its CPU time. The loop bench at one corner takes about 40 CPU-minutes, against the 25 of the
+plan's budget: six open-loop chain runs take 9, the settling run 7.5 and the 16-cycle transistor run 22,
+at 13 to 19 ms a step. The oscillator bench takes 2.3 CPU-minutes at tt and ss and 6 at ff, where runs
+that lose their step are repeated at half the step. The whole CI run of the previous commit took 41.5 minutes of wall time on
+8 cores, with 136.6 CPU-minutes in all, inside the 200 CPU-minute budget, so a machine with 2 cores
+needs about 70 minutes.
 
 ## 5. Layout of the tree
 
