@@ -56,9 +56,11 @@ settle toward a static offset of about +20 ps at tt, and the proportional pulse 
 every cycle sets the spur (see doc/design_notes.md, note 8). The full settling run at tt is reported below
 with its run time.
 
-The full settling run at tt (`make full-settling`, every block as transistors, 250 ns from the same preset
-with the reference delayed by 100 ps) was started at a 1 ps and at a 2 ps largest step. Neither had finished
-when this was written, so no figure of it is given here, and it stands in signoff/pending.
+The full settling run at tt (`make full-settling STEP=2e-12 PRESET="4 0.35359"`, every block as
+transistors, 250 ns from the same preset with the reference delayed by 100 ps, largest step 2 ps) settled
+in 160 ns to an offset of +5.0 ps, with a count of exactly 20 in each of the last 20 cycles. Its first
+error was -87.2 ps, and it took 42.6 CPU-minutes. The same run at a 1 ps step had not finished when the
+session ended, so the 2 ps figure has not been compared with it.
 
 The rows of the specification not listed here (bandwidth, peaking, lock time, jitter, static phase error,
 duty cycle under mismatch, model agreement, the sequencer's bench and flow) have not been run, because the
@@ -119,8 +121,8 @@ The packages are installed once, and then the main job and the tests are run as 
 Each bench logs its CPU time. The loop bench at one corner takes about 40 CPU-minutes, against the 25 of the
 plan's budget: six open-loop chain runs take 9, the settling run 7.5 and the 16-cycle transistor run 22,
 at 13 to 19 ms a step. The oscillator bench takes 2.3 CPU-minutes at tt and ss and 6 at ff, where runs
-that lose their step are repeated at half the step. The whole CI run of the previous commit took 41.5 minutes of wall time on
-8 cores, with 136.6 CPU-minutes in all, inside the 200 CPU-minute budget, so a machine with 2 cores
+that lose their step are repeated at half the step. The whole CI run took 43.8 minutes of wall time on
+8 cores, with 140.5 CPU-minutes in all, inside the 200 CPU-minute budget, so a machine with 2 cores
 needs about 70 minutes.
 
 ## 5. Layout of the tree
