@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -45,10 +46,8 @@ START_PULSE     = {"hold": 0.10e-9, "div_rstb": 0.20e-9}
 
 
 def run_dir(label):
-    return spice.run_dir(f"loop_{CORNER_NAME[0]}/{label}")
-
-
-CORNER_NAME = ["tt"]
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("BAUSEL_CORNER", "tt")
+    return spice.run_dir(f"loop_{corner}/{label}")
 
 # ----------------------------------------------------------------------------
 # Deck pieces
@@ -355,13 +354,13 @@ def settling_run(corner, band, vctl, vbp, fit, cycles=SETTLE_CYCLES, tmax=SETTLE
 # ----------------------------------------------------------------------------
 
 
-def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, node_ic=""):
+def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12):
     lines = deck_head("transistor loop run", corner, [PLL_SPICE])
     lines += logic_sources(band)
     lines += reference_pwl(ref_edges, corner.vdd)
     lines += ["xpll ref_clk band0 band1 band2 p0 p1 p2 p3 hold div_rstb en clk_out fb_clk vdd 0 pll",
               "cload clk_out 0 20f",
-              f".ic v(xpll.vctl)={vctl:.6f} {ring_kick('xpll.xring.', 'xpll.')} {node_ic}"]
+              f".ic v(xpll.vctl)={vctl:.6f} {ring_kick('xpll.xring.', 'xpll.')}"]
     lines += control_block("waves.txt", tstop, tmax,
                            ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "i(vsupply)",
                             "v(xpll.vctl)", "v(xpll.vbp)"])
@@ -442,7 +441,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corner = bench_corner(cells=CELLS)
-    CORNER_NAME[0] = corner.name
     window = (0.25, corner.vdd - 0.25)
     print(f"corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C, window {window[0]:.3f} "
           f"to {window[1]:.3f} V, C_1 {C_1 * 1e12:.0f} pF times cap_scale, N {N_DIV}")
