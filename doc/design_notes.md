@@ -75,7 +75,19 @@ that carries the 30 ps move, so it held 160.15 carrier periods. The window now s
 reference periods from the source's own edge, and the bench's test moves its reference edges as the
 transistor run does.
 
-## 10. Block design failures
+## 10. Goals on benches that no row uses
+
+The first clean-clone CI run failed its goals, because signoff runs no bench that no specification row
+uses, so the pfd and pump benches never ran and their figures were missing. The three checks (no pulse
+under hold, hold settling within 64 ns, vctl leakage under 3 nA) now run as tests in the suite, which runs
+both benches at tt, and the benches left the configuration.
+
+## 11. Full settling run cut by the runner's time-out
+
+The first 250 ns run with every block as transistors was stopped by the runner's one-hour limit. The
+transistor runs now allow four hours, and the make target can start from a given preset and step.
+
+## 12. Block design failures
 
 The block benches met these failures on the way.
 
