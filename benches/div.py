@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bausel import measure, spice  # noqa: E402
+from junction import junction_terms  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus and load
@@ -76,8 +78,8 @@ xdiv2 inp inn div2_out div2_outb vdd vss div2
 xdivp div2_out p0 p1 p2 p3 rstb fb_clk vdd vss divp
 
 * fb_clk load, a copy of the pfd's fb input pair
-nlp fb_stack fb_clk vdd vdd pmos_lvt l=20n nfin=2
-nln fb_foot fb_clk vss vss nmos_lvt l=20n nfin=2
+nlp fb_stack fb_clk vdd vdd pmos_lvt l=20n nfin=2 {junction_terms("pfet", 2)}
+nln fb_foot fb_clk vss vss nmos_lvt l=20n nfin=2 {junction_terms("nfet", 2)}
 cw1 fb_stack 0 {{cwire}}
 cw2 fb_foot 0 {{cwire}}
 

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="N@name @pinlist @model l=@l nfin=@nfin"
+format="N@name @pinlist @model l=@l nfin=@nfin asej=\{ @nfin * 27e-9 * 34e-9 \} adej=\{ @nfin * 27e-9 * 34e-9 \} psej=\{ @nfin * 27e-9 + 68e-9 \} pdej=\{ @nfin * 27e-9 + 68e-9 \}"
 template="name=M1 model=pmos_lvt l=20n nfin=2"}
 V {}
 S {}
