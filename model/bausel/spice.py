@@ -134,16 +134,98 @@ class Result:
         return read_wrdata(self.workdir / name)
 
 
+ANALYSIS = re.compile(r"^\s*(tran|op|ac|dc|noise|tf|pz|sens)\b", re.I)
+FAILURES = (r"simulation\(s\) aborted", r"simulation not started", r"stepping failed",
+            r"Timestep too small", r"simulation interrupted", r"doAnalyses: .*abort",
+            r"incomplete or empty netlist", r"^Error")
+STATUS = re.compile(r"^\s*sim_status\s*=\s*(\S+)", re.M)
+
+
+def control_plan(deck_text):
+    """Deck with sim_status echoed after each analysis, the analysis count and the waveform stops.
+
+    The stops map each wrdata file to the stop time of the last tran before it.
+    """
+    lines, count, stops = [], 0, {}
+    inside, tstop = False, None
+    for line in deck_text.splitlines():
+        lines.append(line)
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif inside and ANALYSIS.match(line):
+            count += 1
+            lines.append("echo sim_status = $sim_status")
+            if word.startswith("tran"):
+                fields = line.split()
+                tstop = spice_number(fields[2]) if len(fields) > 2 else None
+        elif inside and word.startswith("wrdata"):
+            fields = line.split()
+            if len(fields) < 2 or tstop is None:
+                raise SimulationError(f"wrdata without a tran before it: {line.strip()}")
+            stops[fields[1]] = tstop
+    return "\n".join(lines) + "\n", count, stops
+
+
+def singular_outside_stepping(log):
+    """First singular-matrix warning outside a gmin or source stepping.
+
+    Inside a stepping the warning is routine, and a stepping that fails says
+    so by itself.
+    """
+    stepping = False
+    for line in log.splitlines():
+        if re.search(r"starting .*stepping", line, flags=re.I):
+            stepping = True
+        elif re.search(r"stepping (completed|failed)", line, flags=re.I):
+            stepping = False
+        elif not stepping and re.search(r"singular matrix", line, flags=re.I):
+            return line.strip()
+    return None
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SimulationError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def last_time(path):
+    with open(path, "rb") as handle:
+        handle.seek(0, 2)
+        handle.seek(max(0, handle.tell() - 4096))
+        rows = handle.read().decode(errors="replace").split("\n")
+    rows = [row for row in rows if row.strip()]
+    try:
+        return float(rows[-1].split()[0])
+    except (IndexError, ValueError):
+        raise SimulationError(f"garbled last row in {path}") from None
+
+
 def run_deck(deck_text, workdir, name="deck", timeout_s=3600, end_time=None):
     """Run one ngspice deck in batch mode on one thread.
 
-    The deck's .control block must print 'bench_done = 1' as its last action,
-    because ASAP7 runs can abort with exit code 0; without that line the run
-    fails. Values printed as 'name = number' are returned.
+    ngspice can abort an analysis, print so, carry on with the control block
+    and exit 0. A run therefore fails on any abort or stepping message, on a
+    singular matrix that stepping did not resolve, on a sim_status other than
+    0 after any analysis, on a waveform file that stops short of its tran's
+    stop time (or end_time), and when the deck's last line 'bench_done = 1'
+    is missing. Values printed as 'name = number' are returned.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_path()}\n")
+    deck_text, analyses, stops = control_plan(deck_text)
+    for wave in stops:
+        for path in (workdir / wave, workdir / f"{wave}.data"):
+            path.unlink(missing_ok=True)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -153,21 +235,48 @@ def run_deck(deck_text, workdir, name="deck", timeout_s=3600, end_time=None):
                               text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran over {timeout_s} s") from None
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = proc.stdout + proc.stderr
+    where = f"{workdir}/{name}.log"
     (workdir / f"{name}.log").write_text(log)
     values = parse_values(log)
     if proc.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {proc.returncode}, see {workdir}/{name}.log")
-    for pattern in (r"^Error", r"simulation interrupted", r"Timestep too small",
-                    r"doAnalyses: .*abort", r"incomplete or empty netlist"):
+        raise SimulationError(f"{name}: ngspice exit {proc.returncode}, see {where}")
+
+    # messages
+    for pattern in FAILURES:
         hit = re.search(pattern, log, flags=re.M | re.I)
         if hit:
-            raise SimulationError(f"{name}: '{hit.group(0)}' in {workdir}/{name}.log")
+            raise SimulationError(f"{name}: '{hit.group(0)}' in {where}")
+    singular = singular_outside_stepping(log)
+    if singular:
+        raise SimulationError(f"{name}: '{singular}' in {where}")
+
+    # status after each analysis
+    status = STATUS.findall(log)
+    if len(status) < analyses:
+        raise SimulationError(f"{name}: {len(status)} sim_status lines for {analyses} "
+                              f"analyses in {where}")
+    bad = [text for text in status if text != "0"]
+    if bad:
+        raise SimulationError(f"{name}: sim_status = {bad[0]} in {where}")
     if values.get("bench_done") != 1.0:
-        raise SimulationError(f"{name}: run did not reach its end, see {workdir}/{name}.log")
+        raise SimulationError(f"{name}: run did not reach its end, see {where}")
+
+    # waveforms reach their stop
+    for wave, tstop in stops.items():
+        path = workdir / wave
+        if not path.exists():
+            raise SimulationError(f"{name}: missing waveform file {path}")
+        wanted = end_time if end_time is not None else tstop
+        reached = last_time(path)
+        if reached < wanted * (1 - 1e-9):
+            raise SimulationError(f"{name}: {wave} stops at {reached:.6e} s, short of "
+                                  f"{wanted:.6e} s")
     return Result(log, cpu, wall, values, workdir)
 
 
@@ -209,15 +318,23 @@ def read_wrdata(path):
         raise SimulationError(f"missing waveform file {path}")
     with open(path) as handle:
         names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
-    if not names or data.size == 0 or data.shape[1] != len(names):
+        rows = [line for line in handle if line.strip()]
+    if not rows:
+        raise SimulationError(f"empty waveform file {path}")
+    try:
+        data = np.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"garbled waveform file {path}: {error}") from None
+    if not names or data.size == 0 or data.shape[1] != len(names) or len(data) < 2:
         raise SimulationError(f"garbled waveform file {path}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"NaN or infinite value in {path}")
 
     # ngspice writes a breakpoint's time twice; keep the later row of each
     time = data[:, 0]
-    keep = np.append(np.diff(time) > 0, True)
     if np.any(np.diff(time) < 0):
         raise SimulationError(f"time runs backwards in {path}")
+    keep = np.append(np.diff(time) > 0, True)
     data = data[keep]
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
