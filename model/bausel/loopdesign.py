@@ -49,12 +49,17 @@ def omega_n_target(n):
 # Sampled loop
 # ----------------------------------------------------------------------------
 # Phase error e[k] = t_fb[k] - t_ref[k] at reference edge k. The pulse of
-# width |e[k]| gives the proportional step kp e[k] at once and moves the
-# integral state u, which shifts the following edge from the same cycle on:
+# width |e[k]| kicks vbp with the charge of the proportional step kp e[k] and
+# moves the integral state u, which shifts the following edge from the same
+# cycle on. C_2 at vbp spreads the kick over the cycles that follow with
+# a = exp(-T / (R C_2)), so that a share (1 - a) of what is still pending
+# lands in each cycle:
 #     u[k+1] = u[k] + ki e[k]
-#     e[k+1] = e[k] - kp e[k] - u[k+1]          (reference fixed)
-# so G(z) = kp / (z - 1) + ki z / (z - 1)^2 with kp = omega_c T and
-# ki = (omega_n T)^2.
+#     w[k+1] = a w[k] + kp e[k]
+#     e[k+1] = e[k] - (1 - a) w[k+1] - u[k+1]      (reference fixed)
+# so G(z) = kp (1 - a) z / ((z - 1)(z - a)) + ki z / (z - 1)^2 with
+# kp = omega_c T and ki = (omega_n T)^2. Without the pole a = 0 and the
+# proportional term is kp / (z - 1).
 
 
 @dataclass(frozen=True)
@@ -62,21 +67,24 @@ class SampledLoop:
     omega_c: float
     omega_n: float
     f_ref: float = F_REF
+    pole_hz: float = math.inf
 
     def __post_init__(self):
         positive("omega_c", self.omega_c)
         positive("omega_n", self.omega_n)
         positive("f_ref", self.f_ref)
+        if not self.pole_hz > 0:
+            raise LoopDesignError(f"pole_hz must be positive or infinite, got {self.pole_hz!r}")
         if max(abs(pole) for pole in self.poles()) >= 1:
             raise LoopDesignError(f"sampled loop is unstable: kp = {self.kp:.3g}, ki = {self.ki:.3g}")
 
     @classmethod
-    def from_circuit(cls, k_vco, g_p, i_p, i_i, n, c_1, f_ref=F_REF):
+    def from_circuit(cls, k_vco, g_p, i_p, i_i, n, c_1, f_ref=F_REF, pole_hz=math.inf):
         """Loop from K_VCO (Hz/V), G_p (Hz/A), pump currents, N and C_1."""
         k_vco, g_p = same_sign_gains(k_vco, g_p)
         i_p, i_i = positive("I_p", i_p), positive("I_i", i_i)
         n, c_1 = positive("N", n), positive("C_1", c_1)
-        return cls(g_p * i_p / n, math.sqrt(k_vco * i_i / (n * c_1)), f_ref)
+        return cls(g_p * i_p / n, math.sqrt(k_vco * i_i / (n * c_1)), f_ref, pole_hz)
 
     @property
     def kp(self):
@@ -90,18 +98,26 @@ class SampledLoop:
     def zeta(self):
         return self.omega_c / (2 * self.omega_n)
 
+    @property
+    def spread(self):
+        """Share a of a pending proportional kick that is still pending one cycle later."""
+        return math.exp(-2 * math.pi * self.pole_hz / self.f_ref)
+
     def denominator(self):
-        """Characteristic polynomial (z - 1)^2 + kp (z - 1) + ki z, highest power first."""
-        return np.array([1.0, self.kp + self.ki - 2, 1 - self.kp])
+        """(z - 1)^2 (z - a) + numerator, highest power first."""
+        a, landed = self.spread, self.kp * (1 - self.spread)
+        return np.array([1.0, landed + self.ki - 2 - a, 1 + 2 * a - landed - self.ki * a, -a])
 
     def numerator(self):
-        return np.array([0.0, self.kp + self.ki, -self.kp])
+        a, landed = self.spread, self.kp * (1 - self.spread)
+        return np.array([0.0, landed + self.ki, -(landed + self.ki * a), 0.0])
 
     def poles(self):
         return np.roots(self.denominator())
 
     def open_loop(self, z):
-        return self.kp / (z - 1) + self.ki * z / (z - 1) ** 2
+        a = self.spread
+        return self.kp * (1 - a) * z / ((z - 1) * (z - a)) + self.ki * z / (z - 1) ** 2
 
     def closed_loop(self, f):
         """Reference phase to divider phase, H = G / (1 + G), on the unit circle."""
@@ -141,12 +157,14 @@ class SampledLoop:
             raise LoopDesignError(f"cycles must be at least 1, got {cycles}")
         if not math.isfinite(step):
             raise LoopDesignError(f"step must be finite, got {step!r}")
+        a = self.spread
         errors = np.empty(cycles)
-        error, drift = float(step), 0.0
+        error, drift, pending = float(step), 0.0, 0.0
         for k in range(cycles):
             errors[k] = error
             drift += self.ki * error
-            error -= self.kp * error + drift
+            pending = a * pending + self.kp * error
+            error -= (1 - a) * pending + drift
         return errors
 
 
