@@ -73,7 +73,7 @@ class SampledLoop:
         positive("omega_c", self.omega_c)
         positive("omega_n", self.omega_n)
         positive("f_ref", self.f_ref)
-        if not self.pole_hz > 0:
+        if not isinstance(self.pole_hz, (int, float)) or not self.pole_hz > 0:
             raise LoopDesignError(f"pole_hz must be positive or infinite, got {self.pole_hz!r}")
         if max(abs(pole) for pole in self.poles()) >= 1:
             raise LoopDesignError(f"sampled loop is unstable: kp = {self.kp:.3g}, ki = {self.ki:.3g}")
@@ -115,14 +115,22 @@ class SampledLoop:
     def poles(self):
         return np.roots(self.denominator())
 
-    def open_loop(self, z):
+    def proportional_gain(self, z):
         a = self.spread
-        return self.kp * (1 - a) * z / ((z - 1) * (z - a)) + self.ki * z / (z - 1) ** 2
+        return self.kp * (1 - a) * z / ((z - 1) * (z - a))
+
+    def integral_gain(self, z):
+        return self.ki * z / (z - 1) ** 2
+
+    def open_loop(self, z):
+        return self.proportional_gain(z) + self.integral_gain(z)
+
+    def unit_circle(self, f):
+        return np.exp(2j * np.pi * np.asarray(f, dtype=float) / self.f_ref)
 
     def closed_loop(self, f):
         """Reference phase to divider phase, H = G / (1 + G), on the unit circle."""
-        z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / self.f_ref)
-        gain = self.open_loop(z)
+        gain = self.open_loop(self.unit_circle(f))
         return gain / (1 + gain)
 
     def magnitude_db(self, f):
