@@ -19,30 +19,46 @@ C {ipin.sym} 960 -120 0 0 {name=p9 lab=band2}
 C {iopin.sym} 1080 -120 0 0 {name=p10 lab=vdd}
 C {iopin.sym} 1200 -120 0 0 {name=p11 lab=vss}
 T {base slice, 4 units, always on} 0 -20 0 0 0.25 0.25 {}
-C {pfet.sym} 40 260 0 0 {name=MLDP_B model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 20 260 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} 60 230 0 1 {name=l2 lab=outp}
-C {lab_pin.sym} 60 290 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 60 260 0 1 {name=l4 lab=vdd}
-T {diode load, 4 fins a unit, slvt for drive at 0.25 V} 0 305 0 0 0.15 0.15 {}
-C {pfet.sym} 340 260 0 0 {name=MLBP_B model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 320 260 0 0 {name=l5 lab=vbp}
-C {lab_pin.sym} 360 230 0 1 {name=l6 lab=outp}
-C {lab_pin.sym} 360 290 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 360 260 0 1 {name=l8 lab=vdd}
-T {bias load, l=40n for flicker} 300 305 0 0 0.15 0.15 {}
-C {pfet.sym} 640 260 0 0 {name=MLBN_B model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 620 260 0 0 {name=l9 lab=vbp}
-C {lab_pin.sym} 660 230 0 1 {name=l10 lab=outn}
-C {lab_pin.sym} 660 290 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 660 260 0 1 {name=l12 lab=vdd}
-T {bias load, l=40n for flicker} 600 305 0 0 0.15 0.15 {}
-C {pfet.sym} 940 260 0 0 {name=MLDN_B model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 920 260 0 0 {name=l13 lab=outn}
-C {lab_pin.sym} 960 230 0 1 {name=l14 lab=outn}
-C {lab_pin.sym} 960 290 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 960 260 0 1 {name=l16 lab=vdd}
-T {diode load, matches MLDP} 900 305 0 0 0.15 0.15 {}
+C {pfet.sym} 40 260 0 0 {name=MLDP_B_1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 260 0 0 {name=l207 lab=outp}
+C {lab_pin.sym} 60 230 0 1 {name=l208 lab=outp}
+C {lab_pin.sym} 60 290 0 1 {name=l209 lab=ldp_b_1}
+C {lab_pin.sym} 60 260 0 1 {name=l210 lab=vdd}
+C {pfet.sym} 40 320 0 0 {name=MLDP_B_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 320 0 0 {name=l211 lab=outp}
+C {lab_pin.sym} 60 350 0 1 {name=l212 lab=vdd}
+C {lab_pin.sym} 60 320 0 1 {name=l213 lab=vdd}
+T {diode load, 4 fins a unit, slvt for drive at 0.25 V, 2 x 20 nm} 0 365 0 0 0.15 0.15 {}
+C {pfet.sym} 340 260 0 0 {name=MLBP_B_1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 320 260 0 0 {name=l214 lab=vbp}
+C {lab_pin.sym} 360 230 0 1 {name=l215 lab=outp}
+C {lab_pin.sym} 360 290 0 1 {name=l216 lab=lbp_b_1}
+C {lab_pin.sym} 360 260 0 1 {name=l217 lab=vdd}
+C {pfet.sym} 340 320 0 0 {name=MLBP_B_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 320 320 0 0 {name=l218 lab=vbp}
+C {lab_pin.sym} 360 350 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 360 320 0 1 {name=l220 lab=vdd}
+T {bias load, 2 x 20 nm for flicker} 300 365 0 0 0.15 0.15 {}
+C {pfet.sym} 640 260 0 0 {name=MLBN_B_1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 620 260 0 0 {name=l221 lab=vbp}
+C {lab_pin.sym} 660 230 0 1 {name=l222 lab=outn}
+C {lab_pin.sym} 660 290 0 1 {name=l223 lab=lbn_b_1}
+C {lab_pin.sym} 660 260 0 1 {name=l224 lab=vdd}
+C {pfet.sym} 640 320 0 0 {name=MLBN_B_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 620 320 0 0 {name=l225 lab=vbp}
+C {lab_pin.sym} 660 350 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 660 320 0 1 {name=l227 lab=vdd}
+T {bias load, 2 x 20 nm for flicker} 600 365 0 0 0.15 0.15 {}
+C {pfet.sym} 940 260 0 0 {name=MLDN_B_1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 920 260 0 0 {name=l228 lab=outn}
+C {lab_pin.sym} 960 230 0 1 {name=l229 lab=outn}
+C {lab_pin.sym} 960 290 0 1 {name=l230 lab=ldn_b_1}
+C {lab_pin.sym} 960 260 0 1 {name=l231 lab=vdd}
+C {pfet.sym} 940 320 0 0 {name=MLDN_B_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 920 320 0 0 {name=l232 lab=outn}
+C {lab_pin.sym} 960 350 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 960 320 0 1 {name=l234 lab=vdd}
+T {diode load, matches MLDP, 2 x 20 nm} 900 365 0 0 0.15 0.15 {}
 C {nfet.sym} 190 420 0 0 {name=MINN_B model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 170 420 0 0 {name=l17 lab=inn}
 C {lab_pin.sym} 210 390 0 1 {name=l18 lab=outp}
@@ -55,12 +71,16 @@ C {lab_pin.sym} 810 390 0 1 {name=l22 lab=outn}
 C {lab_pin.sym} 810 450 0 1 {name=l23 lab=cs_b}
 C {lab_pin.sym} 810 420 0 1 {name=l24 lab=vss}
 T {input, matches MINN} 750 465 0 0 0.15 0.15 {}
-C {nfet.sym} 460 740 0 0 {name=MT_B model=nmos_lvt l=40n nfin=48}
-C {lab_pin.sym} 440 740 0 0 {name=l25 lab=vbn}
-C {lab_pin.sym} 480 710 0 1 {name=l26 lab=cs_b}
-C {lab_pin.sym} 480 770 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 480 740 0 1 {name=l28 lab=vss}
-T {tail, 12 fins a unit, l=40n as pump mirror} 420 785 0 0 0.15 0.15 {}
+C {nfet.sym} 460 740 0 0 {name=MT_B_1 model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 440 740 0 0 {name=l235 lab=vbn}
+C {lab_pin.sym} 480 710 0 1 {name=l236 lab=cs_b}
+C {lab_pin.sym} 480 770 0 1 {name=l237 lab=t_b_1}
+C {lab_pin.sym} 480 740 0 1 {name=l238 lab=vss}
+C {nfet.sym} 460 800 0 0 {name=MT_B_2 model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 440 800 0 0 {name=l239 lab=vbn}
+C {lab_pin.sym} 480 830 0 1 {name=l240 lab=vss}
+C {lab_pin.sym} 480 800 0 1 {name=l241 lab=vss}
+T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 420 845 0 0 0.15 0.15 {}
 T {1x slice, on with band0} 1300 -20 0 0 0.25 0.25 {}
 C {pfet.sym} 1760 100 0 0 {name=MSP_1 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1740 100 0 0 {name=l29 lab=band0b}
@@ -74,30 +94,46 @@ C {lab_pin.sym} 1780 550 0 1 {name=l34 lab=cs_1}
 C {lab_pin.sym} 1780 610 0 1 {name=l35 lab=tl_1}
 C {lab_pin.sym} 1780 580 0 1 {name=l36 lab=vss}
 T {tail switch, 20 fins a unit, small drop} 1720 625 0 0 0.15 0.15 {}
-C {pfet.sym} 1340 260 0 0 {name=MLDP_1 model=pmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 1320 260 0 0 {name=l37 lab=outp}
-C {lab_pin.sym} 1360 230 0 1 {name=l38 lab=outp}
-C {lab_pin.sym} 1360 290 0 1 {name=l39 lab=top_1}
-C {lab_pin.sym} 1360 260 0 1 {name=l40 lab=vdd}
-T {diode load, 4 fins a unit, slvt for drive at 0.25 V} 1300 305 0 0 0.15 0.15 {}
-C {pfet.sym} 1640 260 0 0 {name=MLBP_1 model=pmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 1620 260 0 0 {name=l41 lab=vbp}
-C {lab_pin.sym} 1660 230 0 1 {name=l42 lab=outp}
-C {lab_pin.sym} 1660 290 0 1 {name=l43 lab=top_1}
-C {lab_pin.sym} 1660 260 0 1 {name=l44 lab=vdd}
-T {bias load, l=40n for flicker} 1600 305 0 0 0.15 0.15 {}
-C {pfet.sym} 1940 260 0 0 {name=MLBN_1 model=pmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 1920 260 0 0 {name=l45 lab=vbp}
-C {lab_pin.sym} 1960 230 0 1 {name=l46 lab=outn}
-C {lab_pin.sym} 1960 290 0 1 {name=l47 lab=top_1}
-C {lab_pin.sym} 1960 260 0 1 {name=l48 lab=vdd}
-T {bias load, l=40n for flicker} 1900 305 0 0 0.15 0.15 {}
-C {pfet.sym} 2240 260 0 0 {name=MLDN_1 model=pmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 2220 260 0 0 {name=l49 lab=outn}
-C {lab_pin.sym} 2260 230 0 1 {name=l50 lab=outn}
-C {lab_pin.sym} 2260 290 0 1 {name=l51 lab=top_1}
-C {lab_pin.sym} 2260 260 0 1 {name=l52 lab=vdd}
-T {diode load, matches MLDP} 2200 305 0 0 0.15 0.15 {}
+C {pfet.sym} 1340 260 0 0 {name=MLDP_1_1 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1320 260 0 0 {name=l242 lab=outp}
+C {lab_pin.sym} 1360 230 0 1 {name=l243 lab=outp}
+C {lab_pin.sym} 1360 290 0 1 {name=l244 lab=ldp_1_1}
+C {lab_pin.sym} 1360 260 0 1 {name=l245 lab=vdd}
+C {pfet.sym} 1340 320 0 0 {name=MLDP_1_2 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1320 320 0 0 {name=l246 lab=outp}
+C {lab_pin.sym} 1360 350 0 1 {name=l247 lab=top_1}
+C {lab_pin.sym} 1360 320 0 1 {name=l248 lab=vdd}
+T {diode load, 4 fins a unit, slvt for drive at 0.25 V, 2 x 20 nm} 1300 365 0 0 0.15 0.15 {}
+C {pfet.sym} 1640 260 0 0 {name=MLBP_1_1 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1620 260 0 0 {name=l249 lab=vbp}
+C {lab_pin.sym} 1660 230 0 1 {name=l250 lab=outp}
+C {lab_pin.sym} 1660 290 0 1 {name=l251 lab=lbp_1_1}
+C {lab_pin.sym} 1660 260 0 1 {name=l252 lab=vdd}
+C {pfet.sym} 1640 320 0 0 {name=MLBP_1_2 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1620 320 0 0 {name=l253 lab=vbp}
+C {lab_pin.sym} 1660 350 0 1 {name=l254 lab=top_1}
+C {lab_pin.sym} 1660 320 0 1 {name=l255 lab=vdd}
+T {bias load, 2 x 20 nm for flicker} 1600 365 0 0 0.15 0.15 {}
+C {pfet.sym} 1940 260 0 0 {name=MLBN_1_1 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1920 260 0 0 {name=l256 lab=vbp}
+C {lab_pin.sym} 1960 230 0 1 {name=l257 lab=outn}
+C {lab_pin.sym} 1960 290 0 1 {name=l258 lab=lbn_1_1}
+C {lab_pin.sym} 1960 260 0 1 {name=l259 lab=vdd}
+C {pfet.sym} 1940 320 0 0 {name=MLBN_1_2 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1920 320 0 0 {name=l260 lab=vbp}
+C {lab_pin.sym} 1960 350 0 1 {name=l261 lab=top_1}
+C {lab_pin.sym} 1960 320 0 1 {name=l262 lab=vdd}
+T {bias load, 2 x 20 nm for flicker} 1900 365 0 0 0.15 0.15 {}
+C {pfet.sym} 2240 260 0 0 {name=MLDN_1_1 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 2220 260 0 0 {name=l263 lab=outn}
+C {lab_pin.sym} 2260 230 0 1 {name=l264 lab=outn}
+C {lab_pin.sym} 2260 290 0 1 {name=l265 lab=ldn_1_1}
+C {lab_pin.sym} 2260 260 0 1 {name=l266 lab=vdd}
+C {pfet.sym} 2240 320 0 0 {name=MLDN_1_2 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 2220 320 0 0 {name=l267 lab=outn}
+C {lab_pin.sym} 2260 350 0 1 {name=l268 lab=top_1}
+C {lab_pin.sym} 2260 320 0 1 {name=l269 lab=vdd}
+T {diode load, matches MLDP, 2 x 20 nm} 2200 365 0 0 0.15 0.15 {}
 C {nfet.sym} 1490 420 0 0 {name=MINN_1 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1470 420 0 0 {name=l53 lab=inn}
 C {lab_pin.sym} 1510 390 0 1 {name=l54 lab=outp}
@@ -110,12 +146,16 @@ C {lab_pin.sym} 2110 390 0 1 {name=l58 lab=outn}
 C {lab_pin.sym} 2110 450 0 1 {name=l59 lab=cs_1}
 C {lab_pin.sym} 2110 420 0 1 {name=l60 lab=vss}
 T {input, matches MINN} 2050 465 0 0 0.15 0.15 {}
-C {nfet.sym} 1760 740 0 0 {name=MT_1 model=nmos_lvt l=40n nfin=12}
-C {lab_pin.sym} 1740 740 0 0 {name=l61 lab=vbn}
-C {lab_pin.sym} 1780 710 0 1 {name=l62 lab=tl_1}
-C {lab_pin.sym} 1780 770 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1780 740 0 1 {name=l64 lab=vss}
-T {tail, 12 fins a unit, l=40n as pump mirror} 1720 785 0 0 0.15 0.15 {}
+C {nfet.sym} 1760 740 0 0 {name=MT_1_1 model=nmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 1740 740 0 0 {name=l270 lab=vbn}
+C {lab_pin.sym} 1780 710 0 1 {name=l271 lab=tl_1}
+C {lab_pin.sym} 1780 770 0 1 {name=l272 lab=t_1_1}
+C {lab_pin.sym} 1780 740 0 1 {name=l273 lab=vss}
+C {nfet.sym} 1760 800 0 0 {name=MT_1_2 model=nmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 1740 800 0 0 {name=l274 lab=vbn}
+C {lab_pin.sym} 1780 830 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 1780 800 0 1 {name=l276 lab=vss}
+T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 1720 845 0 0 0.15 0.15 {}
 T {2x slice, on with band1} 2600 -20 0 0 0.25 0.25 {}
 C {pfet.sym} 3060 100 0 0 {name=MSP_2 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 3040 100 0 0 {name=l65 lab=band1b}
@@ -129,30 +169,46 @@ C {lab_pin.sym} 3080 550 0 1 {name=l70 lab=cs_2}
 C {lab_pin.sym} 3080 610 0 1 {name=l71 lab=tl_2}
 C {lab_pin.sym} 3080 580 0 1 {name=l72 lab=vss}
 T {tail switch, 20 fins a unit, small drop} 3020 625 0 0 0.15 0.15 {}
-C {pfet.sym} 2640 260 0 0 {name=MLDP_2 model=pmos_slvt l=40n nfin=8}
-C {lab_pin.sym} 2620 260 0 0 {name=l73 lab=outp}
-C {lab_pin.sym} 2660 230 0 1 {name=l74 lab=outp}
-C {lab_pin.sym} 2660 290 0 1 {name=l75 lab=top_2}
-C {lab_pin.sym} 2660 260 0 1 {name=l76 lab=vdd}
-T {diode load, 4 fins a unit, slvt for drive at 0.25 V} 2600 305 0 0 0.15 0.15 {}
-C {pfet.sym} 2940 260 0 0 {name=MLBP_2 model=pmos_slvt l=40n nfin=8}
-C {lab_pin.sym} 2920 260 0 0 {name=l77 lab=vbp}
-C {lab_pin.sym} 2960 230 0 1 {name=l78 lab=outp}
-C {lab_pin.sym} 2960 290 0 1 {name=l79 lab=top_2}
-C {lab_pin.sym} 2960 260 0 1 {name=l80 lab=vdd}
-T {bias load, l=40n for flicker} 2900 305 0 0 0.15 0.15 {}
-C {pfet.sym} 3240 260 0 0 {name=MLBN_2 model=pmos_slvt l=40n nfin=8}
-C {lab_pin.sym} 3220 260 0 0 {name=l81 lab=vbp}
-C {lab_pin.sym} 3260 230 0 1 {name=l82 lab=outn}
-C {lab_pin.sym} 3260 290 0 1 {name=l83 lab=top_2}
-C {lab_pin.sym} 3260 260 0 1 {name=l84 lab=vdd}
-T {bias load, l=40n for flicker} 3200 305 0 0 0.15 0.15 {}
-C {pfet.sym} 3540 260 0 0 {name=MLDN_2 model=pmos_slvt l=40n nfin=8}
-C {lab_pin.sym} 3520 260 0 0 {name=l85 lab=outn}
-C {lab_pin.sym} 3560 230 0 1 {name=l86 lab=outn}
-C {lab_pin.sym} 3560 290 0 1 {name=l87 lab=top_2}
-C {lab_pin.sym} 3560 260 0 1 {name=l88 lab=vdd}
-T {diode load, matches MLDP} 3500 305 0 0 0.15 0.15 {}
+C {pfet.sym} 2640 260 0 0 {name=MLDP_2_1 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2620 260 0 0 {name=l277 lab=outp}
+C {lab_pin.sym} 2660 230 0 1 {name=l278 lab=outp}
+C {lab_pin.sym} 2660 290 0 1 {name=l279 lab=ldp_2_1}
+C {lab_pin.sym} 2660 260 0 1 {name=l280 lab=vdd}
+C {pfet.sym} 2640 320 0 0 {name=MLDP_2_2 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2620 320 0 0 {name=l281 lab=outp}
+C {lab_pin.sym} 2660 350 0 1 {name=l282 lab=top_2}
+C {lab_pin.sym} 2660 320 0 1 {name=l283 lab=vdd}
+T {diode load, 4 fins a unit, slvt for drive at 0.25 V, 2 x 20 nm} 2600 365 0 0 0.15 0.15 {}
+C {pfet.sym} 2940 260 0 0 {name=MLBP_2_1 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2920 260 0 0 {name=l284 lab=vbp}
+C {lab_pin.sym} 2960 230 0 1 {name=l285 lab=outp}
+C {lab_pin.sym} 2960 290 0 1 {name=l286 lab=lbp_2_1}
+C {lab_pin.sym} 2960 260 0 1 {name=l287 lab=vdd}
+C {pfet.sym} 2940 320 0 0 {name=MLBP_2_2 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2920 320 0 0 {name=l288 lab=vbp}
+C {lab_pin.sym} 2960 350 0 1 {name=l289 lab=top_2}
+C {lab_pin.sym} 2960 320 0 1 {name=l290 lab=vdd}
+T {bias load, 2 x 20 nm for flicker} 2900 365 0 0 0.15 0.15 {}
+C {pfet.sym} 3240 260 0 0 {name=MLBN_2_1 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 3220 260 0 0 {name=l291 lab=vbp}
+C {lab_pin.sym} 3260 230 0 1 {name=l292 lab=outn}
+C {lab_pin.sym} 3260 290 0 1 {name=l293 lab=lbn_2_1}
+C {lab_pin.sym} 3260 260 0 1 {name=l294 lab=vdd}
+C {pfet.sym} 3240 320 0 0 {name=MLBN_2_2 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 3220 320 0 0 {name=l295 lab=vbp}
+C {lab_pin.sym} 3260 350 0 1 {name=l296 lab=top_2}
+C {lab_pin.sym} 3260 320 0 1 {name=l297 lab=vdd}
+T {bias load, 2 x 20 nm for flicker} 3200 365 0 0 0.15 0.15 {}
+C {pfet.sym} 3540 260 0 0 {name=MLDN_2_1 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 3520 260 0 0 {name=l298 lab=outn}
+C {lab_pin.sym} 3560 230 0 1 {name=l299 lab=outn}
+C {lab_pin.sym} 3560 290 0 1 {name=l300 lab=ldn_2_1}
+C {lab_pin.sym} 3560 260 0 1 {name=l301 lab=vdd}
+C {pfet.sym} 3540 320 0 0 {name=MLDN_2_2 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 3520 320 0 0 {name=l302 lab=outn}
+C {lab_pin.sym} 3560 350 0 1 {name=l303 lab=top_2}
+C {lab_pin.sym} 3560 320 0 1 {name=l304 lab=vdd}
+T {diode load, matches MLDP, 2 x 20 nm} 3500 365 0 0 0.15 0.15 {}
 C {nfet.sym} 2790 420 0 0 {name=MINN_2 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 2770 420 0 0 {name=l89 lab=inn}
 C {lab_pin.sym} 2810 390 0 1 {name=l90 lab=outp}
@@ -165,12 +221,16 @@ C {lab_pin.sym} 3410 390 0 1 {name=l94 lab=outn}
 C {lab_pin.sym} 3410 450 0 1 {name=l95 lab=cs_2}
 C {lab_pin.sym} 3410 420 0 1 {name=l96 lab=vss}
 T {input, matches MINN} 3350 465 0 0 0.15 0.15 {}
-C {nfet.sym} 3060 740 0 0 {name=MT_2 model=nmos_lvt l=40n nfin=24}
-C {lab_pin.sym} 3040 740 0 0 {name=l97 lab=vbn}
-C {lab_pin.sym} 3080 710 0 1 {name=l98 lab=tl_2}
-C {lab_pin.sym} 3080 770 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 3080 740 0 1 {name=l100 lab=vss}
-T {tail, 12 fins a unit, l=40n as pump mirror} 3020 785 0 0 0.15 0.15 {}
+C {nfet.sym} 3060 740 0 0 {name=MT_2_1 model=nmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 3040 740 0 0 {name=l305 lab=vbn}
+C {lab_pin.sym} 3080 710 0 1 {name=l306 lab=tl_2}
+C {lab_pin.sym} 3080 770 0 1 {name=l307 lab=t_2_1}
+C {lab_pin.sym} 3080 740 0 1 {name=l308 lab=vss}
+C {nfet.sym} 3060 800 0 0 {name=MT_2_2 model=nmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 3040 800 0 0 {name=l309 lab=vbn}
+C {lab_pin.sym} 3080 830 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 3080 800 0 1 {name=l311 lab=vss}
+T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 3020 845 0 0 0.15 0.15 {}
 T {4x slice, on with band2} 3900 -20 0 0 0.25 0.25 {}
 C {pfet.sym} 4360 100 0 0 {name=MSP_4 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 4340 100 0 0 {name=l101 lab=band2b}
@@ -184,30 +244,46 @@ C {lab_pin.sym} 4380 550 0 1 {name=l106 lab=cs_4}
 C {lab_pin.sym} 4380 610 0 1 {name=l107 lab=tl_4}
 C {lab_pin.sym} 4380 580 0 1 {name=l108 lab=vss}
 T {tail switch, 20 fins a unit, small drop} 4320 625 0 0 0.15 0.15 {}
-C {pfet.sym} 3940 260 0 0 {name=MLDP_4 model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 3920 260 0 0 {name=l109 lab=outp}
-C {lab_pin.sym} 3960 230 0 1 {name=l110 lab=outp}
-C {lab_pin.sym} 3960 290 0 1 {name=l111 lab=top_4}
-C {lab_pin.sym} 3960 260 0 1 {name=l112 lab=vdd}
-T {diode load, 4 fins a unit, slvt for drive at 0.25 V} 3900 305 0 0 0.15 0.15 {}
-C {pfet.sym} 4240 260 0 0 {name=MLBP_4 model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 4220 260 0 0 {name=l113 lab=vbp}
-C {lab_pin.sym} 4260 230 0 1 {name=l114 lab=outp}
-C {lab_pin.sym} 4260 290 0 1 {name=l115 lab=top_4}
-C {lab_pin.sym} 4260 260 0 1 {name=l116 lab=vdd}
-T {bias load, l=40n for flicker} 4200 305 0 0 0.15 0.15 {}
-C {pfet.sym} 4540 260 0 0 {name=MLBN_4 model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 4520 260 0 0 {name=l117 lab=vbp}
-C {lab_pin.sym} 4560 230 0 1 {name=l118 lab=outn}
-C {lab_pin.sym} 4560 290 0 1 {name=l119 lab=top_4}
-C {lab_pin.sym} 4560 260 0 1 {name=l120 lab=vdd}
-T {bias load, l=40n for flicker} 4500 305 0 0 0.15 0.15 {}
-C {pfet.sym} 4840 260 0 0 {name=MLDN_4 model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 4820 260 0 0 {name=l121 lab=outn}
-C {lab_pin.sym} 4860 230 0 1 {name=l122 lab=outn}
-C {lab_pin.sym} 4860 290 0 1 {name=l123 lab=top_4}
-C {lab_pin.sym} 4860 260 0 1 {name=l124 lab=vdd}
-T {diode load, matches MLDP} 4800 305 0 0 0.15 0.15 {}
+C {pfet.sym} 3940 260 0 0 {name=MLDP_4_1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 3920 260 0 0 {name=l312 lab=outp}
+C {lab_pin.sym} 3960 230 0 1 {name=l313 lab=outp}
+C {lab_pin.sym} 3960 290 0 1 {name=l314 lab=ldp_4_1}
+C {lab_pin.sym} 3960 260 0 1 {name=l315 lab=vdd}
+C {pfet.sym} 3940 320 0 0 {name=MLDP_4_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 3920 320 0 0 {name=l316 lab=outp}
+C {lab_pin.sym} 3960 350 0 1 {name=l317 lab=top_4}
+C {lab_pin.sym} 3960 320 0 1 {name=l318 lab=vdd}
+T {diode load, 4 fins a unit, slvt for drive at 0.25 V, 2 x 20 nm} 3900 365 0 0 0.15 0.15 {}
+C {pfet.sym} 4240 260 0 0 {name=MLBP_4_1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 4220 260 0 0 {name=l319 lab=vbp}
+C {lab_pin.sym} 4260 230 0 1 {name=l320 lab=outp}
+C {lab_pin.sym} 4260 290 0 1 {name=l321 lab=lbp_4_1}
+C {lab_pin.sym} 4260 260 0 1 {name=l322 lab=vdd}
+C {pfet.sym} 4240 320 0 0 {name=MLBP_4_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 4220 320 0 0 {name=l323 lab=vbp}
+C {lab_pin.sym} 4260 350 0 1 {name=l324 lab=top_4}
+C {lab_pin.sym} 4260 320 0 1 {name=l325 lab=vdd}
+T {bias load, 2 x 20 nm for flicker} 4200 365 0 0 0.15 0.15 {}
+C {pfet.sym} 4540 260 0 0 {name=MLBN_4_1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 4520 260 0 0 {name=l326 lab=vbp}
+C {lab_pin.sym} 4560 230 0 1 {name=l327 lab=outn}
+C {lab_pin.sym} 4560 290 0 1 {name=l328 lab=lbn_4_1}
+C {lab_pin.sym} 4560 260 0 1 {name=l329 lab=vdd}
+C {pfet.sym} 4540 320 0 0 {name=MLBN_4_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 4520 320 0 0 {name=l330 lab=vbp}
+C {lab_pin.sym} 4560 350 0 1 {name=l331 lab=top_4}
+C {lab_pin.sym} 4560 320 0 1 {name=l332 lab=vdd}
+T {bias load, 2 x 20 nm for flicker} 4500 365 0 0 0.15 0.15 {}
+C {pfet.sym} 4840 260 0 0 {name=MLDN_4_1 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 4820 260 0 0 {name=l333 lab=outn}
+C {lab_pin.sym} 4860 230 0 1 {name=l334 lab=outn}
+C {lab_pin.sym} 4860 290 0 1 {name=l335 lab=ldn_4_1}
+C {lab_pin.sym} 4860 260 0 1 {name=l336 lab=vdd}
+C {pfet.sym} 4840 320 0 0 {name=MLDN_4_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 4820 320 0 0 {name=l337 lab=outn}
+C {lab_pin.sym} 4860 350 0 1 {name=l338 lab=top_4}
+C {lab_pin.sym} 4860 320 0 1 {name=l339 lab=vdd}
+T {diode load, matches MLDP, 2 x 20 nm} 4800 365 0 0 0.15 0.15 {}
 C {nfet.sym} 4090 420 0 0 {name=MINN_4 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 4070 420 0 0 {name=l125 lab=inn}
 C {lab_pin.sym} 4110 390 0 1 {name=l126 lab=outp}
@@ -220,74 +296,143 @@ C {lab_pin.sym} 4710 390 0 1 {name=l130 lab=outn}
 C {lab_pin.sym} 4710 450 0 1 {name=l131 lab=cs_4}
 C {lab_pin.sym} 4710 420 0 1 {name=l132 lab=vss}
 T {input, matches MINN} 4650 465 0 0 0.15 0.15 {}
-C {nfet.sym} 4360 740 0 0 {name=MT_4 model=nmos_lvt l=40n nfin=48}
-C {lab_pin.sym} 4340 740 0 0 {name=l133 lab=vbn}
-C {lab_pin.sym} 4380 710 0 1 {name=l134 lab=tl_4}
-C {lab_pin.sym} 4380 770 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 4380 740 0 1 {name=l136 lab=vss}
-T {tail, 12 fins a unit, l=40n as pump mirror} 4320 785 0 0 0.15 0.15 {}
+C {nfet.sym} 4360 740 0 0 {name=MT_4_1 model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 4340 740 0 0 {name=l340 lab=vbn}
+C {lab_pin.sym} 4380 710 0 1 {name=l341 lab=tl_4}
+C {lab_pin.sym} 4380 770 0 1 {name=l342 lab=t_4_1}
+C {lab_pin.sym} 4380 740 0 1 {name=l343 lab=vss}
+C {nfet.sym} 4360 800 0 0 {name=MT_4_2 model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 4340 800 0 0 {name=l344 lab=vbn}
+C {lab_pin.sym} 4380 830 0 1 {name=l345 lab=vss}
+C {lab_pin.sym} 4380 800 0 1 {name=l346 lab=vss}
+T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 4320 845 0 0 0.15 0.15 {}
 T {load capacitors and band complements} 5200 -20 0 0 0.25 0.25 {}
-C {nfet.sym} 5240 260 0 0 {name=MCNP model=nmos_lvt l=100n nfin=72}
-C {lab_pin.sym} 5220 260 0 0 {name=l137 lab=outp}
-C {lab_pin.sym} 5260 230 0 1 {name=l138 lab=vss}
-C {lab_pin.sym} 5260 290 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 5260 260 0 1 {name=l140 lab=vss}
-T {NMOS load cap, with MCPP sets the range} 5200 305 0 0 0.15 0.15 {}
-C {nfet.sym} 5540 260 0 0 {name=MCNN model=nmos_lvt l=100n nfin=72}
-C {lab_pin.sym} 5520 260 0 0 {name=l141 lab=outn}
-C {lab_pin.sym} 5560 230 0 1 {name=l142 lab=vss}
-C {lab_pin.sym} 5560 290 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 5560 260 0 1 {name=l144 lab=vss}
-T {matches MCNP} 5500 305 0 0 0.15 0.15 {}
-C {pfet.sym} 5840 260 0 0 {name=MCPP model=pmos_lvt l=100n nfin=144}
-C {lab_pin.sym} 5820 260 0 0 {name=l145 lab=outp}
-C {lab_pin.sym} 5860 230 0 1 {name=l146 lab=vdd}
-C {lab_pin.sym} 5860 290 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 5860 260 0 1 {name=l148 lab=vdd}
-T {PMOS load cap, narrows the bands at ff} 5800 305 0 0 0.15 0.15 {}
-C {pfet.sym} 6140 260 0 0 {name=MCPN model=pmos_lvt l=100n nfin=144}
-C {lab_pin.sym} 6120 260 0 0 {name=l149 lab=outn}
-C {lab_pin.sym} 6160 230 0 1 {name=l150 lab=vdd}
-C {lab_pin.sym} 6160 290 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 6160 260 0 1 {name=l152 lab=vdd}
-T {matches MCPP} 6100 305 0 0 0.15 0.15 {}
-C {pfet.sym} 5240 420 0 0 {name=MBP0 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5220 420 0 0 {name=l153 lab=band0}
-C {lab_pin.sym} 5260 390 0 1 {name=l154 lab=band0b}
-C {lab_pin.sym} 5260 450 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 5260 420 0 1 {name=l156 lab=vdd}
-T {complement, static, minimum drive} 5200 465 0 0 0.15 0.15 {}
-C {nfet.sym} 5240 580 0 0 {name=MBN0 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5220 580 0 0 {name=l157 lab=band0}
-C {lab_pin.sym} 5260 550 0 1 {name=l158 lab=band0b}
-C {lab_pin.sym} 5260 610 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 5260 580 0 1 {name=l160 lab=vss}
-T {complement, static, minimum drive} 5200 625 0 0 0.15 0.15 {}
-C {pfet.sym} 5540 420 0 0 {name=MBP1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5520 420 0 0 {name=l161 lab=band1}
-C {lab_pin.sym} 5560 390 0 1 {name=l162 lab=band1b}
-C {lab_pin.sym} 5560 450 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 5560 420 0 1 {name=l164 lab=vdd}
-T {complement, static, minimum drive} 5500 465 0 0 0.15 0.15 {}
-C {nfet.sym} 5540 580 0 0 {name=MBN1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5520 580 0 0 {name=l165 lab=band1}
-C {lab_pin.sym} 5560 550 0 1 {name=l166 lab=band1b}
-C {lab_pin.sym} 5560 610 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 5560 580 0 1 {name=l168 lab=vss}
-T {complement, static, minimum drive} 5500 625 0 0 0.15 0.15 {}
-C {pfet.sym} 5840 420 0 0 {name=MBP2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5820 420 0 0 {name=l169 lab=band2}
-C {lab_pin.sym} 5860 390 0 1 {name=l170 lab=band2b}
-C {lab_pin.sym} 5860 450 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 5860 420 0 1 {name=l172 lab=vdd}
-T {complement, static, minimum drive} 5800 465 0 0 0.15 0.15 {}
-C {nfet.sym} 5840 580 0 0 {name=MBN2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5820 580 0 0 {name=l173 lab=band2}
-C {lab_pin.sym} 5860 550 0 1 {name=l174 lab=band2b}
-C {lab_pin.sym} 5860 610 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 5860 580 0 1 {name=l176 lab=vss}
-T {complement, static, minimum drive} 5800 625 0 0 0.15 0.15 {}
+C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5220 260 0 0 {name=l347 lab=outp}
+C {lab_pin.sym} 5260 230 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 5260 290 0 1 {name=l349 lab=cnp_1}
+C {lab_pin.sym} 5260 260 0 1 {name=l350 lab=vss}
+C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5220 320 0 0 {name=l351 lab=outp}
+C {lab_pin.sym} 5260 350 0 1 {name=l352 lab=cnp_2}
+C {lab_pin.sym} 5260 320 0 1 {name=l353 lab=vss}
+C {nfet.sym} 5240 380 0 0 {name=MCNP_3 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5220 380 0 0 {name=l354 lab=outp}
+C {lab_pin.sym} 5260 410 0 1 {name=l355 lab=cnp_3}
+C {lab_pin.sym} 5260 380 0 1 {name=l356 lab=vss}
+C {nfet.sym} 5240 440 0 0 {name=MCNP_4 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5220 440 0 0 {name=l357 lab=outp}
+C {lab_pin.sym} 5260 470 0 1 {name=l358 lab=cnp_4}
+C {lab_pin.sym} 5260 440 0 1 {name=l359 lab=vss}
+C {nfet.sym} 5240 500 0 0 {name=MCNP_5 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5220 500 0 0 {name=l360 lab=outp}
+C {lab_pin.sym} 5260 530 0 1 {name=l361 lab=vss}
+C {lab_pin.sym} 5260 500 0 1 {name=l362 lab=vss}
+T {NMOS load cap, with MCPP sets the range, 5 x 20 nm} 5200 545 0 0 0.15 0.15 {}
+C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5520 260 0 0 {name=l363 lab=outn}
+C {lab_pin.sym} 5560 230 0 1 {name=l364 lab=vss}
+C {lab_pin.sym} 5560 290 0 1 {name=l365 lab=cnn_1}
+C {lab_pin.sym} 5560 260 0 1 {name=l366 lab=vss}
+C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5520 320 0 0 {name=l367 lab=outn}
+C {lab_pin.sym} 5560 350 0 1 {name=l368 lab=cnn_2}
+C {lab_pin.sym} 5560 320 0 1 {name=l369 lab=vss}
+C {nfet.sym} 5540 380 0 0 {name=MCNN_3 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5520 380 0 0 {name=l370 lab=outn}
+C {lab_pin.sym} 5560 410 0 1 {name=l371 lab=cnn_3}
+C {lab_pin.sym} 5560 380 0 1 {name=l372 lab=vss}
+C {nfet.sym} 5540 440 0 0 {name=MCNN_4 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5520 440 0 0 {name=l373 lab=outn}
+C {lab_pin.sym} 5560 470 0 1 {name=l374 lab=cnn_4}
+C {lab_pin.sym} 5560 440 0 1 {name=l375 lab=vss}
+C {nfet.sym} 5540 500 0 0 {name=MCNN_5 model=nmos_lvt l=20n nfin=72}
+C {lab_pin.sym} 5520 500 0 0 {name=l376 lab=outn}
+C {lab_pin.sym} 5560 530 0 1 {name=l377 lab=vss}
+C {lab_pin.sym} 5560 500 0 1 {name=l378 lab=vss}
+T {matches MCNP, 5 x 20 nm} 5500 545 0 0 0.15 0.15 {}
+C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 5820 260 0 0 {name=l379 lab=outp}
+C {lab_pin.sym} 5860 230 0 1 {name=l380 lab=vdd}
+C {lab_pin.sym} 5860 290 0 1 {name=l381 lab=cpp_1}
+C {lab_pin.sym} 5860 260 0 1 {name=l382 lab=vdd}
+C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 5820 320 0 0 {name=l383 lab=outp}
+C {lab_pin.sym} 5860 350 0 1 {name=l384 lab=cpp_2}
+C {lab_pin.sym} 5860 320 0 1 {name=l385 lab=vdd}
+C {pfet.sym} 5840 380 0 0 {name=MCPP_3 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 5820 380 0 0 {name=l386 lab=outp}
+C {lab_pin.sym} 5860 410 0 1 {name=l387 lab=cpp_3}
+C {lab_pin.sym} 5860 380 0 1 {name=l388 lab=vdd}
+C {pfet.sym} 5840 440 0 0 {name=MCPP_4 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 5820 440 0 0 {name=l389 lab=outp}
+C {lab_pin.sym} 5860 470 0 1 {name=l390 lab=cpp_4}
+C {lab_pin.sym} 5860 440 0 1 {name=l391 lab=vdd}
+C {pfet.sym} 5840 500 0 0 {name=MCPP_5 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 5820 500 0 0 {name=l392 lab=outp}
+C {lab_pin.sym} 5860 530 0 1 {name=l393 lab=vdd}
+C {lab_pin.sym} 5860 500 0 1 {name=l394 lab=vdd}
+T {PMOS load cap, narrows the bands at ff, 5 x 20 nm} 5800 545 0 0 0.15 0.15 {}
+C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 6120 260 0 0 {name=l395 lab=outn}
+C {lab_pin.sym} 6160 230 0 1 {name=l396 lab=vdd}
+C {lab_pin.sym} 6160 290 0 1 {name=l397 lab=cpn_1}
+C {lab_pin.sym} 6160 260 0 1 {name=l398 lab=vdd}
+C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 6120 320 0 0 {name=l399 lab=outn}
+C {lab_pin.sym} 6160 350 0 1 {name=l400 lab=cpn_2}
+C {lab_pin.sym} 6160 320 0 1 {name=l401 lab=vdd}
+C {pfet.sym} 6140 380 0 0 {name=MCPN_3 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 6120 380 0 0 {name=l402 lab=outn}
+C {lab_pin.sym} 6160 410 0 1 {name=l403 lab=cpn_3}
+C {lab_pin.sym} 6160 380 0 1 {name=l404 lab=vdd}
+C {pfet.sym} 6140 440 0 0 {name=MCPN_4 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 6120 440 0 0 {name=l405 lab=outn}
+C {lab_pin.sym} 6160 470 0 1 {name=l406 lab=cpn_4}
+C {lab_pin.sym} 6160 440 0 1 {name=l407 lab=vdd}
+C {pfet.sym} 6140 500 0 0 {name=MCPN_5 model=pmos_lvt l=20n nfin=144}
+C {lab_pin.sym} 6120 500 0 0 {name=l408 lab=outn}
+C {lab_pin.sym} 6160 530 0 1 {name=l409 lab=vdd}
+C {lab_pin.sym} 6160 500 0 1 {name=l410 lab=vdd}
+T {matches MCPP, 5 x 20 nm} 6100 545 0 0 0.15 0.15 {}
+C {pfet.sym} 5240 820 0 0 {name=MBP0 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5220 820 0 0 {name=l153 lab=band0}
+C {lab_pin.sym} 5260 790 0 1 {name=l154 lab=band0b}
+C {lab_pin.sym} 5260 850 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 5260 820 0 1 {name=l156 lab=vdd}
+T {complement, static, minimum drive} 5200 865 0 0 0.15 0.15 {}
+C {nfet.sym} 5240 980 0 0 {name=MBN0 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5220 980 0 0 {name=l157 lab=band0}
+C {lab_pin.sym} 5260 950 0 1 {name=l158 lab=band0b}
+C {lab_pin.sym} 5260 1010 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 5260 980 0 1 {name=l160 lab=vss}
+T {complement, static, minimum drive} 5200 1025 0 0 0.15 0.15 {}
+C {pfet.sym} 5540 820 0 0 {name=MBP1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5520 820 0 0 {name=l161 lab=band1}
+C {lab_pin.sym} 5560 790 0 1 {name=l162 lab=band1b}
+C {lab_pin.sym} 5560 850 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 5560 820 0 1 {name=l164 lab=vdd}
+T {complement, static, minimum drive} 5500 865 0 0 0.15 0.15 {}
+C {nfet.sym} 5540 980 0 0 {name=MBN1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5520 980 0 0 {name=l165 lab=band1}
+C {lab_pin.sym} 5560 950 0 1 {name=l166 lab=band1b}
+C {lab_pin.sym} 5560 1010 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 5560 980 0 1 {name=l168 lab=vss}
+T {complement, static, minimum drive} 5500 1025 0 0 0.15 0.15 {}
+C {pfet.sym} 5840 820 0 0 {name=MBP2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5820 820 0 0 {name=l169 lab=band2}
+C {lab_pin.sym} 5860 790 0 1 {name=l170 lab=band2b}
+C {lab_pin.sym} 5860 850 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 5860 820 0 1 {name=l172 lab=vdd}
+T {complement, static, minimum drive} 5800 865 0 0 0.15 0.15 {}
+C {nfet.sym} 5840 980 0 0 {name=MBN2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5820 980 0 0 {name=l173 lab=band2}
+C {lab_pin.sym} 5860 950 0 1 {name=l174 lab=band2b}
+C {lab_pin.sym} 5860 1010 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 5860 980 0 1 {name=l176 lab=vss}
+T {complement, static, minimum drive} 5800 1025 0 0 0.15 0.15 {}
 T {wire loads} 0 880 0 0 0.25 0.25 {}
+T {Stack nodes are shared diffusion with no wiring, so they carry no wire load.} 0 905 0 0 0.15 0.15 {}
 C {cap.sym} 40 960 0 0 {name=CW1 value=\{cwire\}}
 C {lab_pin.sym} 40 930 0 1 {name=l177 lab=outp}
 C {lab_pin.sym} 40 990 0 1 {name=l178 lab=vss}
