@@ -18,12 +18,16 @@ X4  p4    n4    outp  outn  vbp vbn band0 band1 band2 vdd vss vco_cell
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
+* The outputs carry theirs here too, so that the trim decks and the loop
+* build the same ring.
 
-CW1 p2  vss {cwire}
-CW2 n2  vss {cwire}
-CW3 p3  vss {cwire}
-CW4 n3  vss {cwire}
-CW5 p4  vss {cwire}
-CW6 n4  vss {cwire}
+CW1 p2   vss {cwire}
+CW2 n2   vss {cwire}
+CW3 p3   vss {cwire}
+CW4 n3   vss {cwire}
+CW5 p4   vss {cwire}
+CW6 n4   vss {cwire}
+CW7 outp vss {cwire}
+CW8 outn vss {cwire}
 
 .ends ring
