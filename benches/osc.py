@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -33,6 +34,14 @@ BANDS        = range(8)
 # Step and length at each window end. The runs start in full swing from
 # the kick, so two or three periods after SETTLE give the frequency.
 RUNS = {"lo": (2e-12, 1.0e-9), "hi": (2e-12, 2.2e-9)}
+
+# vco_cell DC transfer at band 0
+RAILS        = ("vdd", "vss")
+BAND_PORTS   = ("band0", "band1", "band2")
+CM_GUESS     = 0.15
+CM_PASSES    = 4
+SWEEP_POINTS = 200
+SLOPE_SPAN   = 0.01
 
 
 def has_buffer():
@@ -163,6 +172,142 @@ def measure_point(corner, name, band, vctl, step, stop, extra=""):
         vbn_ripple=float(np.ptp(vbn[inside])))
 
 # ----------------------------------------------------------------------------
+# vco_cell DC gain and swing at band 0
+# ----------------------------------------------------------------------------
+
+
+def subckt_block(netlist, name):
+    """Lines of one .subckt block, with continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text, flags=re.M | re.S | re.I)
+    if not match:
+        raise measure.MeasurementError(f"no .subckt {name} in the cell netlist")
+    return match.group(0).splitlines()
+
+
+def without_slices(netlist, name="vco_cell", copy="vco_base"):
+    """A copy of the cell with every element that the band controls reach taken out.
+
+    The band ports reach a device through its gate, and a net through a
+    channel or a capacitor. Ports and rails stop the search, so the base
+    slice, which meets the band slices only at the outputs, stays whole.
+    """
+    lines = subckt_block(netlist, name)
+    ports = lines[0].split()[2:]
+    stop = set(ports) | set(RAILS)
+    elements = []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].upper()
+        if kind == "N" and len(fields) >= 6:
+            elements.append((line, fields[1], fields[2], fields[3]))
+        elif kind == "C" and len(fields) >= 4:
+            elements.append((line, fields[1], None, fields[2]))
+        else:
+            raise measure.MeasurementError(f"unexpected line in {name}: {line}")
+
+    reached = set(BAND_PORTS)
+    taken = set()
+    while True:
+        before = len(taken)
+        for index, (line, first, gate, second) in enumerate(elements):
+            channel = {first, second}
+            if gate in reached or channel & (reached - stop):
+                taken.add(index)
+                reached |= channel - stop
+        if len(taken) == before:
+            break
+    if not taken or len(taken) == len(elements):
+        raise measure.MeasurementError(f"found {len(taken)} band slice elements of "
+                                       f"{len(elements)} in {name}")
+    kept = [element[0] for index, element in enumerate(elements) if index not in taken]
+    return "\n".join([f".subckt {copy} {' '.join(ports)}"] + kept + [f".ends {copy}"]) + "\n", \
+        len(taken)
+
+
+def gain_and_swing(vin, vod, centre, reach):
+    """Slope of vod against vin at centre, and half the change of vod from centre - reach to centre + reach."""
+    vin, vod = np.asarray(vin, dtype=float), np.asarray(vod, dtype=float)
+    if vin.ndim != 1 or vin.shape != vod.shape or vin.size < 5:
+        raise measure.MeasurementError("needs a sweep of five points or more")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vod)) and np.all(np.diff(vin) > 0)):
+        raise measure.MeasurementError("the sweep must be finite and rising")
+    if not (vin[0] <= centre - reach and centre + reach <= vin[-1]) or reach <= SLOPE_SPAN:
+        raise measure.MeasurementError(f"sweep {vin[0]:.4f} to {vin[-1]:.4f} V does not reach "
+                                       f"{centre:.4f} ± {reach:.4f} V")
+    near = np.abs(vin - centre) <= SLOPE_SPAN
+    if near.sum() < 3:
+        raise measure.MeasurementError("too few sweep points near the centre")
+    gain = np.polyfit(vin[near], vod[near], 1)[0]
+    ends = np.interp([centre - reach, centre + reach], vin, vod)
+    return float(gain), float((ends[1] - ends[0]) / 2)
+
+
+def dc_deck(corner, cell, extra):
+    """One cell at band 0, with vbp and vbn from biasgen at the window middle.
+
+    The common input level is set to the cell's own balanced output level by
+    a few operating points, then inp sweeps with inn held there.
+    """
+    vdd = corner.vdd
+    middle = sum(window(vdd)) / 2
+    bits = "".join(logic_level(f"b{k}", f"band{k}", 0, vdd) for k in range(3))
+    return f"""* vco_cell DC transfer
+.include {corner.header}
+.include {corner.netlist}
+{extra}
+.options rshunt=1e9
+
+vdd vdd 0 {vdd}
+{bits}{logic_level("en", "en", 1, vdd)}
+vctl src_vctl 0 {middle}
+rctl src_vctl vctl {VCTL_OHM}
+
+xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen
+xcell inp inn outp outn vbp vbn band0 band1 band2 vdd 0 {cell}
+vin inp 0 dc {vdd - CM_GUESS}
+vcm inn 0 dc {vdd - CM_GUESS}
+
+.control
+let level = {vdd - CM_GUESS}
+repeat {CM_PASSES}
+alter vcm dc = level
+alter vin dc = level
+op
+let level = v(outp)
+end
+let centre = level
+let reach = {vdd} - level
+let low = centre - reach - 0.02
+let high = centre + reach + 0.02
+let step = (high - low) / {SWEEP_POINTS}
+print centre reach
+dc vin $&low $&high $&step
+set wr_singlescale
+set wr_vecnames
+wrdata dc.txt v(inp) v(outp) v(outn)
+echo bench_done = 1
+.endc
+.end
+"""
+
+
+def cell_dc(corner):
+    """DC gain and swing of vco_cell at band 0, and of its copy without the band slices."""
+    copy, removed = without_slices(Path(corner.netlist).read_text())
+    figures = {}
+    for label, cell, extra in (("cell", "vco_cell", ""), ("base", "vco_base", copy)):
+        workdir = spice.run_dir(f"osc/{corner.name}/dc_{label}")
+        result = spice.run_deck(dc_deck(corner, cell, extra), workdir, "dc")
+        spice.log_cpu(f"dc_{label}", result)
+        vin, outp, outn = measure.read_waves(workdir / "dc.txt", ["v-sweep", "v(outp)", "v(outn)"])
+        figures[label] = gain_and_swing(vin, outp - outn, result.values["centre"],
+                                        result.values["reach"])
+    return figures, removed
+
+# ----------------------------------------------------------------------------
 # Band figures
 # ----------------------------------------------------------------------------
 
@@ -232,6 +377,13 @@ def main():
     print(f"vbp_min_v = {vbp_min:.4f}")
     print(f"vbn_ripple_mv = {1e3 * max(result['vbn_ripple'] for result in results.values()):.2f}")
     print(f"power_max_mw = {power * 1e3:.3f}")
+
+    figures, removed = cell_dc(corner)
+    print(f"vco_cell at band 0 against a copy without its {removed} band slice elements")
+    for label in ("cell", "base"):
+        gain, swing = figures[label]
+        print(f"vco_dc_gain_b0_{label} = {gain:.3f}")
+        print(f"vco_dc_swing_b0_{label}_v = {swing:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"osc_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"fmin_ghz = {bands[0][0] / 1e9:.4f}")

@@ -82,18 +82,30 @@ C {lab_pin.sym} 480 830 0 1 {name=l240 lab=vss}
 C {lab_pin.sym} 480 800 0 1 {name=l241 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 420 845 0 0 0.15 0.15 {}
 T {1x slice, on with band0} 1300 -20 0 0 0.25 0.25 {}
-C {pfet.sym} 1760 100 0 0 {name=MSP_1 model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1740 100 0 0 {name=l29 lab=band0b}
-C {lab_pin.sym} 1780 70 0 1 {name=l30 lab=top_1}
-C {lab_pin.sym} 1780 130 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1780 100 0 1 {name=l32 lab=vdd}
-T {load switch, 16 fins a unit, small drop} 1720 145 0 0 0.15 0.15 {}
-C {nfet.sym} 1760 580 0 0 {name=MSN_1 model=nmos_lvt l=20n nfin=20}
-C {lab_pin.sym} 1740 580 0 0 {name=l33 lab=band0}
-C {lab_pin.sym} 1780 550 0 1 {name=l34 lab=cs_1}
-C {lab_pin.sym} 1780 610 0 1 {name=l35 lab=tl_1}
-C {lab_pin.sym} 1780 580 0 1 {name=l36 lab=vss}
-T {tail switch, 20 fins a unit, small drop} 1720 625 0 0 0.15 0.15 {}
+C {pfet.sym} 1610 100 0 0 {name=MSPP_1 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1590 100 0 0 {name=l411 lab=band0b}
+C {lab_pin.sym} 1630 70 0 1 {name=l412 lab=topp_1}
+C {lab_pin.sym} 1630 130 0 1 {name=l413 lab=vdd}
+C {lab_pin.sym} 1630 100 0 1 {name=l414 lab=vdd}
+T {load switch, 8 fins a unit a side, small drop} 1570 145 0 0 0.15 0.15 {}
+C {pfet.sym} 1910 100 0 0 {name=MSPN_1 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1890 100 0 0 {name=l415 lab=band0b}
+C {lab_pin.sym} 1930 70 0 1 {name=l416 lab=topn_1}
+C {lab_pin.sym} 1930 130 0 1 {name=l417 lab=vdd}
+C {lab_pin.sym} 1930 100 0 1 {name=l418 lab=vdd}
+T {load switch, 8 fins a unit a side, small drop} 1870 145 0 0 0.15 0.15 {}
+C {nfet.sym} 1610 580 0 0 {name=MSNP_1 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 1590 580 0 0 {name=l419 lab=band0}
+C {lab_pin.sym} 1630 550 0 1 {name=l420 lab=csp_1}
+C {lab_pin.sym} 1630 610 0 1 {name=l421 lab=tl_1}
+C {lab_pin.sym} 1630 580 0 1 {name=l422 lab=vss}
+T {tail switch, 10 fins a unit a side, small drop} 1570 625 0 0 0.15 0.15 {}
+C {nfet.sym} 1910 580 0 0 {name=MSNN_1 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 1890 580 0 0 {name=l423 lab=band0}
+C {lab_pin.sym} 1930 550 0 1 {name=l424 lab=csn_1}
+C {lab_pin.sym} 1930 610 0 1 {name=l425 lab=tl_1}
+C {lab_pin.sym} 1930 580 0 1 {name=l426 lab=vss}
+T {tail switch, 10 fins a unit a side, small drop} 1870 625 0 0 0.15 0.15 {}
 C {pfet.sym} 1340 260 0 0 {name=MLDP_1_1 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1320 260 0 0 {name=l242 lab=outp}
 C {lab_pin.sym} 1360 230 0 1 {name=l243 lab=outp}
@@ -101,7 +113,7 @@ C {lab_pin.sym} 1360 290 0 1 {name=l244 lab=ldp_1_1}
 C {lab_pin.sym} 1360 260 0 1 {name=l245 lab=vdd}
 C {pfet.sym} 1340 320 0 0 {name=MLDP_1_2 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1320 320 0 0 {name=l246 lab=outp}
-C {lab_pin.sym} 1360 350 0 1 {name=l247 lab=top_1}
+C {lab_pin.sym} 1360 350 0 1 {name=l247 lab=topp_1}
 C {lab_pin.sym} 1360 320 0 1 {name=l248 lab=vdd}
 T {diode load, 4 fins a unit, slvt for drive at 0.25 V, 2 x 20 nm} 1300 365 0 0 0.15 0.15 {}
 C {pfet.sym} 1640 260 0 0 {name=MLBP_1_1 model=pmos_slvt l=20n nfin=4}
@@ -111,7 +123,7 @@ C {lab_pin.sym} 1660 290 0 1 {name=l251 lab=lbp_1_1}
 C {lab_pin.sym} 1660 260 0 1 {name=l252 lab=vdd}
 C {pfet.sym} 1640 320 0 0 {name=MLBP_1_2 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1620 320 0 0 {name=l253 lab=vbp}
-C {lab_pin.sym} 1660 350 0 1 {name=l254 lab=top_1}
+C {lab_pin.sym} 1660 350 0 1 {name=l254 lab=topp_1}
 C {lab_pin.sym} 1660 320 0 1 {name=l255 lab=vdd}
 T {bias load, 2 x 20 nm for flicker} 1600 365 0 0 0.15 0.15 {}
 C {pfet.sym} 1940 260 0 0 {name=MLBN_1_1 model=pmos_slvt l=20n nfin=4}
@@ -121,7 +133,7 @@ C {lab_pin.sym} 1960 290 0 1 {name=l258 lab=lbn_1_1}
 C {lab_pin.sym} 1960 260 0 1 {name=l259 lab=vdd}
 C {pfet.sym} 1940 320 0 0 {name=MLBN_1_2 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1920 320 0 0 {name=l260 lab=vbp}
-C {lab_pin.sym} 1960 350 0 1 {name=l261 lab=top_1}
+C {lab_pin.sym} 1960 350 0 1 {name=l261 lab=topn_1}
 C {lab_pin.sym} 1960 320 0 1 {name=l262 lab=vdd}
 T {bias load, 2 x 20 nm for flicker} 1900 365 0 0 0.15 0.15 {}
 C {pfet.sym} 2240 260 0 0 {name=MLDN_1_1 model=pmos_slvt l=20n nfin=4}
@@ -131,19 +143,19 @@ C {lab_pin.sym} 2260 290 0 1 {name=l265 lab=ldn_1_1}
 C {lab_pin.sym} 2260 260 0 1 {name=l266 lab=vdd}
 C {pfet.sym} 2240 320 0 0 {name=MLDN_1_2 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 2220 320 0 0 {name=l267 lab=outn}
-C {lab_pin.sym} 2260 350 0 1 {name=l268 lab=top_1}
+C {lab_pin.sym} 2260 350 0 1 {name=l268 lab=topn_1}
 C {lab_pin.sym} 2260 320 0 1 {name=l269 lab=vdd}
 T {diode load, matches MLDP, 2 x 20 nm} 2200 365 0 0 0.15 0.15 {}
 C {nfet.sym} 1490 420 0 0 {name=MINN_1 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1470 420 0 0 {name=l53 lab=inn}
 C {lab_pin.sym} 1510 390 0 1 {name=l54 lab=outp}
-C {lab_pin.sym} 1510 450 0 1 {name=l55 lab=cs_1}
+C {lab_pin.sym} 1510 450 0 1 {name=l55 lab=csp_1}
 C {lab_pin.sym} 1510 420 0 1 {name=l56 lab=vss}
 T {input, 12 fins a unit keep cs high} 1450 465 0 0 0.15 0.15 {}
 C {nfet.sym} 2090 420 0 0 {name=MINP_1 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 2070 420 0 0 {name=l57 lab=inp}
 C {lab_pin.sym} 2110 390 0 1 {name=l58 lab=outn}
-C {lab_pin.sym} 2110 450 0 1 {name=l59 lab=cs_1}
+C {lab_pin.sym} 2110 450 0 1 {name=l59 lab=csn_1}
 C {lab_pin.sym} 2110 420 0 1 {name=l60 lab=vss}
 T {input, matches MINN} 2050 465 0 0 0.15 0.15 {}
 C {nfet.sym} 1760 740 0 0 {name=MT_1_1 model=nmos_lvt l=20n nfin=12}
@@ -157,18 +169,30 @@ C {lab_pin.sym} 1780 830 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 1780 800 0 1 {name=l276 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 1720 845 0 0 0.15 0.15 {}
 T {2x slice, on with band1} 2600 -20 0 0 0.25 0.25 {}
-C {pfet.sym} 3060 100 0 0 {name=MSP_2 model=pmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 3040 100 0 0 {name=l65 lab=band1b}
-C {lab_pin.sym} 3080 70 0 1 {name=l66 lab=top_2}
-C {lab_pin.sym} 3080 130 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 3080 100 0 1 {name=l68 lab=vdd}
-T {load switch, 16 fins a unit, small drop} 3020 145 0 0 0.15 0.15 {}
-C {nfet.sym} 3060 580 0 0 {name=MSN_2 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 3040 580 0 0 {name=l69 lab=band1}
-C {lab_pin.sym} 3080 550 0 1 {name=l70 lab=cs_2}
-C {lab_pin.sym} 3080 610 0 1 {name=l71 lab=tl_2}
-C {lab_pin.sym} 3080 580 0 1 {name=l72 lab=vss}
-T {tail switch, 20 fins a unit, small drop} 3020 625 0 0 0.15 0.15 {}
+C {pfet.sym} 2910 100 0 0 {name=MSPP_2 model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 2890 100 0 0 {name=l427 lab=band1b}
+C {lab_pin.sym} 2930 70 0 1 {name=l428 lab=topp_2}
+C {lab_pin.sym} 2930 130 0 1 {name=l429 lab=vdd}
+C {lab_pin.sym} 2930 100 0 1 {name=l430 lab=vdd}
+T {load switch, 8 fins a unit a side, small drop} 2870 145 0 0 0.15 0.15 {}
+C {pfet.sym} 3210 100 0 0 {name=MSPN_2 model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 3190 100 0 0 {name=l431 lab=band1b}
+C {lab_pin.sym} 3230 70 0 1 {name=l432 lab=topn_2}
+C {lab_pin.sym} 3230 130 0 1 {name=l433 lab=vdd}
+C {lab_pin.sym} 3230 100 0 1 {name=l434 lab=vdd}
+T {load switch, 8 fins a unit a side, small drop} 3170 145 0 0 0.15 0.15 {}
+C {nfet.sym} 2910 580 0 0 {name=MSNP_2 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 2890 580 0 0 {name=l435 lab=band1}
+C {lab_pin.sym} 2930 550 0 1 {name=l436 lab=csp_2}
+C {lab_pin.sym} 2930 610 0 1 {name=l437 lab=tl_2}
+C {lab_pin.sym} 2930 580 0 1 {name=l438 lab=vss}
+T {tail switch, 10 fins a unit a side, small drop} 2870 625 0 0 0.15 0.15 {}
+C {nfet.sym} 3210 580 0 0 {name=MSNN_2 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 3190 580 0 0 {name=l439 lab=band1}
+C {lab_pin.sym} 3230 550 0 1 {name=l440 lab=csn_2}
+C {lab_pin.sym} 3230 610 0 1 {name=l441 lab=tl_2}
+C {lab_pin.sym} 3230 580 0 1 {name=l442 lab=vss}
+T {tail switch, 10 fins a unit a side, small drop} 3170 625 0 0 0.15 0.15 {}
 C {pfet.sym} 2640 260 0 0 {name=MLDP_2_1 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2620 260 0 0 {name=l277 lab=outp}
 C {lab_pin.sym} 2660 230 0 1 {name=l278 lab=outp}
@@ -176,7 +200,7 @@ C {lab_pin.sym} 2660 290 0 1 {name=l279 lab=ldp_2_1}
 C {lab_pin.sym} 2660 260 0 1 {name=l280 lab=vdd}
 C {pfet.sym} 2640 320 0 0 {name=MLDP_2_2 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2620 320 0 0 {name=l281 lab=outp}
-C {lab_pin.sym} 2660 350 0 1 {name=l282 lab=top_2}
+C {lab_pin.sym} 2660 350 0 1 {name=l282 lab=topp_2}
 C {lab_pin.sym} 2660 320 0 1 {name=l283 lab=vdd}
 T {diode load, 4 fins a unit, slvt for drive at 0.25 V, 2 x 20 nm} 2600 365 0 0 0.15 0.15 {}
 C {pfet.sym} 2940 260 0 0 {name=MLBP_2_1 model=pmos_slvt l=20n nfin=8}
@@ -186,7 +210,7 @@ C {lab_pin.sym} 2960 290 0 1 {name=l286 lab=lbp_2_1}
 C {lab_pin.sym} 2960 260 0 1 {name=l287 lab=vdd}
 C {pfet.sym} 2940 320 0 0 {name=MLBP_2_2 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2920 320 0 0 {name=l288 lab=vbp}
-C {lab_pin.sym} 2960 350 0 1 {name=l289 lab=top_2}
+C {lab_pin.sym} 2960 350 0 1 {name=l289 lab=topp_2}
 C {lab_pin.sym} 2960 320 0 1 {name=l290 lab=vdd}
 T {bias load, 2 x 20 nm for flicker} 2900 365 0 0 0.15 0.15 {}
 C {pfet.sym} 3240 260 0 0 {name=MLBN_2_1 model=pmos_slvt l=20n nfin=8}
@@ -196,7 +220,7 @@ C {lab_pin.sym} 3260 290 0 1 {name=l293 lab=lbn_2_1}
 C {lab_pin.sym} 3260 260 0 1 {name=l294 lab=vdd}
 C {pfet.sym} 3240 320 0 0 {name=MLBN_2_2 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 3220 320 0 0 {name=l295 lab=vbp}
-C {lab_pin.sym} 3260 350 0 1 {name=l296 lab=top_2}
+C {lab_pin.sym} 3260 350 0 1 {name=l296 lab=topn_2}
 C {lab_pin.sym} 3260 320 0 1 {name=l297 lab=vdd}
 T {bias load, 2 x 20 nm for flicker} 3200 365 0 0 0.15 0.15 {}
 C {pfet.sym} 3540 260 0 0 {name=MLDN_2_1 model=pmos_slvt l=20n nfin=8}
@@ -206,19 +230,19 @@ C {lab_pin.sym} 3560 290 0 1 {name=l300 lab=ldn_2_1}
 C {lab_pin.sym} 3560 260 0 1 {name=l301 lab=vdd}
 C {pfet.sym} 3540 320 0 0 {name=MLDN_2_2 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 3520 320 0 0 {name=l302 lab=outn}
-C {lab_pin.sym} 3560 350 0 1 {name=l303 lab=top_2}
+C {lab_pin.sym} 3560 350 0 1 {name=l303 lab=topn_2}
 C {lab_pin.sym} 3560 320 0 1 {name=l304 lab=vdd}
 T {diode load, matches MLDP, 2 x 20 nm} 3500 365 0 0 0.15 0.15 {}
 C {nfet.sym} 2790 420 0 0 {name=MINN_2 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 2770 420 0 0 {name=l89 lab=inn}
 C {lab_pin.sym} 2810 390 0 1 {name=l90 lab=outp}
-C {lab_pin.sym} 2810 450 0 1 {name=l91 lab=cs_2}
+C {lab_pin.sym} 2810 450 0 1 {name=l91 lab=csp_2}
 C {lab_pin.sym} 2810 420 0 1 {name=l92 lab=vss}
 T {input, 12 fins a unit keep cs high} 2750 465 0 0 0.15 0.15 {}
 C {nfet.sym} 3390 420 0 0 {name=MINP_2 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 3370 420 0 0 {name=l93 lab=inp}
 C {lab_pin.sym} 3410 390 0 1 {name=l94 lab=outn}
-C {lab_pin.sym} 3410 450 0 1 {name=l95 lab=cs_2}
+C {lab_pin.sym} 3410 450 0 1 {name=l95 lab=csn_2}
 C {lab_pin.sym} 3410 420 0 1 {name=l96 lab=vss}
 T {input, matches MINN} 3350 465 0 0 0.15 0.15 {}
 C {nfet.sym} 3060 740 0 0 {name=MT_2_1 model=nmos_lvt l=20n nfin=24}
@@ -232,18 +256,30 @@ C {lab_pin.sym} 3080 830 0 1 {name=l310 lab=vss}
 C {lab_pin.sym} 3080 800 0 1 {name=l311 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 3020 845 0 0 0.15 0.15 {}
 T {4x slice, on with band2} 3900 -20 0 0 0.25 0.25 {}
-C {pfet.sym} 4360 100 0 0 {name=MSP_4 model=pmos_lvt l=20n nfin=64}
-C {lab_pin.sym} 4340 100 0 0 {name=l101 lab=band2b}
-C {lab_pin.sym} 4380 70 0 1 {name=l102 lab=top_4}
-C {lab_pin.sym} 4380 130 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 4380 100 0 1 {name=l104 lab=vdd}
-T {load switch, 16 fins a unit, small drop} 4320 145 0 0 0.15 0.15 {}
-C {nfet.sym} 4360 580 0 0 {name=MSN_4 model=nmos_lvt l=20n nfin=80}
-C {lab_pin.sym} 4340 580 0 0 {name=l105 lab=band2}
-C {lab_pin.sym} 4380 550 0 1 {name=l106 lab=cs_4}
-C {lab_pin.sym} 4380 610 0 1 {name=l107 lab=tl_4}
-C {lab_pin.sym} 4380 580 0 1 {name=l108 lab=vss}
-T {tail switch, 20 fins a unit, small drop} 4320 625 0 0 0.15 0.15 {}
+C {pfet.sym} 4210 100 0 0 {name=MSPP_4 model=pmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 4190 100 0 0 {name=l443 lab=band2b}
+C {lab_pin.sym} 4230 70 0 1 {name=l444 lab=topp_4}
+C {lab_pin.sym} 4230 130 0 1 {name=l445 lab=vdd}
+C {lab_pin.sym} 4230 100 0 1 {name=l446 lab=vdd}
+T {load switch, 8 fins a unit a side, small drop} 4170 145 0 0 0.15 0.15 {}
+C {pfet.sym} 4510 100 0 0 {name=MSPN_4 model=pmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 4490 100 0 0 {name=l447 lab=band2b}
+C {lab_pin.sym} 4530 70 0 1 {name=l448 lab=topn_4}
+C {lab_pin.sym} 4530 130 0 1 {name=l449 lab=vdd}
+C {lab_pin.sym} 4530 100 0 1 {name=l450 lab=vdd}
+T {load switch, 8 fins a unit a side, small drop} 4470 145 0 0 0.15 0.15 {}
+C {nfet.sym} 4210 580 0 0 {name=MSNP_4 model=nmos_lvt l=20n nfin=40}
+C {lab_pin.sym} 4190 580 0 0 {name=l451 lab=band2}
+C {lab_pin.sym} 4230 550 0 1 {name=l452 lab=csp_4}
+C {lab_pin.sym} 4230 610 0 1 {name=l453 lab=tl_4}
+C {lab_pin.sym} 4230 580 0 1 {name=l454 lab=vss}
+T {tail switch, 10 fins a unit a side, small drop} 4170 625 0 0 0.15 0.15 {}
+C {nfet.sym} 4510 580 0 0 {name=MSNN_4 model=nmos_lvt l=20n nfin=40}
+C {lab_pin.sym} 4490 580 0 0 {name=l455 lab=band2}
+C {lab_pin.sym} 4530 550 0 1 {name=l456 lab=csn_4}
+C {lab_pin.sym} 4530 610 0 1 {name=l457 lab=tl_4}
+C {lab_pin.sym} 4530 580 0 1 {name=l458 lab=vss}
+T {tail switch, 10 fins a unit a side, small drop} 4470 625 0 0 0.15 0.15 {}
 C {pfet.sym} 3940 260 0 0 {name=MLDP_4_1 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 3920 260 0 0 {name=l312 lab=outp}
 C {lab_pin.sym} 3960 230 0 1 {name=l313 lab=outp}
@@ -251,7 +287,7 @@ C {lab_pin.sym} 3960 290 0 1 {name=l314 lab=ldp_4_1}
 C {lab_pin.sym} 3960 260 0 1 {name=l315 lab=vdd}
 C {pfet.sym} 3940 320 0 0 {name=MLDP_4_2 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 3920 320 0 0 {name=l316 lab=outp}
-C {lab_pin.sym} 3960 350 0 1 {name=l317 lab=top_4}
+C {lab_pin.sym} 3960 350 0 1 {name=l317 lab=topp_4}
 C {lab_pin.sym} 3960 320 0 1 {name=l318 lab=vdd}
 T {diode load, 4 fins a unit, slvt for drive at 0.25 V, 2 x 20 nm} 3900 365 0 0 0.15 0.15 {}
 C {pfet.sym} 4240 260 0 0 {name=MLBP_4_1 model=pmos_slvt l=20n nfin=16}
@@ -261,7 +297,7 @@ C {lab_pin.sym} 4260 290 0 1 {name=l321 lab=lbp_4_1}
 C {lab_pin.sym} 4260 260 0 1 {name=l322 lab=vdd}
 C {pfet.sym} 4240 320 0 0 {name=MLBP_4_2 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 4220 320 0 0 {name=l323 lab=vbp}
-C {lab_pin.sym} 4260 350 0 1 {name=l324 lab=top_4}
+C {lab_pin.sym} 4260 350 0 1 {name=l324 lab=topp_4}
 C {lab_pin.sym} 4260 320 0 1 {name=l325 lab=vdd}
 T {bias load, 2 x 20 nm for flicker} 4200 365 0 0 0.15 0.15 {}
 C {pfet.sym} 4540 260 0 0 {name=MLBN_4_1 model=pmos_slvt l=20n nfin=16}
@@ -271,7 +307,7 @@ C {lab_pin.sym} 4560 290 0 1 {name=l328 lab=lbn_4_1}
 C {lab_pin.sym} 4560 260 0 1 {name=l329 lab=vdd}
 C {pfet.sym} 4540 320 0 0 {name=MLBN_4_2 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 4520 320 0 0 {name=l330 lab=vbp}
-C {lab_pin.sym} 4560 350 0 1 {name=l331 lab=top_4}
+C {lab_pin.sym} 4560 350 0 1 {name=l331 lab=topn_4}
 C {lab_pin.sym} 4560 320 0 1 {name=l332 lab=vdd}
 T {bias load, 2 x 20 nm for flicker} 4500 365 0 0 0.15 0.15 {}
 C {pfet.sym} 4840 260 0 0 {name=MLDN_4_1 model=pmos_slvt l=20n nfin=16}
@@ -281,19 +317,19 @@ C {lab_pin.sym} 4860 290 0 1 {name=l335 lab=ldn_4_1}
 C {lab_pin.sym} 4860 260 0 1 {name=l336 lab=vdd}
 C {pfet.sym} 4840 320 0 0 {name=MLDN_4_2 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 4820 320 0 0 {name=l337 lab=outn}
-C {lab_pin.sym} 4860 350 0 1 {name=l338 lab=top_4}
+C {lab_pin.sym} 4860 350 0 1 {name=l338 lab=topn_4}
 C {lab_pin.sym} 4860 320 0 1 {name=l339 lab=vdd}
 T {diode load, matches MLDP, 2 x 20 nm} 4800 365 0 0 0.15 0.15 {}
 C {nfet.sym} 4090 420 0 0 {name=MINN_4 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 4070 420 0 0 {name=l125 lab=inn}
 C {lab_pin.sym} 4110 390 0 1 {name=l126 lab=outp}
-C {lab_pin.sym} 4110 450 0 1 {name=l127 lab=cs_4}
+C {lab_pin.sym} 4110 450 0 1 {name=l127 lab=csp_4}
 C {lab_pin.sym} 4110 420 0 1 {name=l128 lab=vss}
 T {input, 12 fins a unit keep cs high} 4050 465 0 0 0.15 0.15 {}
 C {nfet.sym} 4690 420 0 0 {name=MINP_4 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 4670 420 0 0 {name=l129 lab=inp}
 C {lab_pin.sym} 4710 390 0 1 {name=l130 lab=outn}
-C {lab_pin.sym} 4710 450 0 1 {name=l131 lab=cs_4}
+C {lab_pin.sym} 4710 450 0 1 {name=l131 lab=csn_4}
 C {lab_pin.sym} 4710 420 0 1 {name=l132 lab=vss}
 T {input, matches MINN} 4650 465 0 0 0.15 0.15 {}
 C {nfet.sym} 4360 740 0 0 {name=MT_4_1 model=nmos_lvt l=20n nfin=48}
@@ -443,28 +479,28 @@ C {cap.sym} 360 960 0 0 {name=CW3 value=\{cwire\}}
 C {lab_pin.sym} 360 930 0 1 {name=l181 lab=cs_b}
 C {lab_pin.sym} 360 990 0 1 {name=l182 lab=vss}
 C {cap.sym} 520 960 0 0 {name=CW4 value=\{cwire\}}
-C {lab_pin.sym} 520 930 0 1 {name=l183 lab=top_1}
+C {lab_pin.sym} 520 930 0 1 {name=l183 lab=topp_1}
 C {lab_pin.sym} 520 990 0 1 {name=l184 lab=vss}
 C {cap.sym} 680 960 0 0 {name=CW5 value=\{cwire\}}
-C {lab_pin.sym} 680 930 0 1 {name=l185 lab=cs_1}
+C {lab_pin.sym} 680 930 0 1 {name=l185 lab=csp_1}
 C {lab_pin.sym} 680 990 0 1 {name=l186 lab=vss}
 C {cap.sym} 840 960 0 0 {name=CW6 value=\{cwire\}}
 C {lab_pin.sym} 840 930 0 1 {name=l187 lab=tl_1}
 C {lab_pin.sym} 840 990 0 1 {name=l188 lab=vss}
 C {cap.sym} 1000 960 0 0 {name=CW7 value=\{cwire\}}
-C {lab_pin.sym} 1000 930 0 1 {name=l189 lab=top_2}
+C {lab_pin.sym} 1000 930 0 1 {name=l189 lab=topp_2}
 C {lab_pin.sym} 1000 990 0 1 {name=l190 lab=vss}
 C {cap.sym} 1160 960 0 0 {name=CW8 value=\{cwire\}}
-C {lab_pin.sym} 1160 930 0 1 {name=l191 lab=cs_2}
+C {lab_pin.sym} 1160 930 0 1 {name=l191 lab=csp_2}
 C {lab_pin.sym} 1160 990 0 1 {name=l192 lab=vss}
 C {cap.sym} 1320 960 0 0 {name=CW9 value=\{cwire\}}
 C {lab_pin.sym} 1320 930 0 1 {name=l193 lab=tl_2}
 C {lab_pin.sym} 1320 990 0 1 {name=l194 lab=vss}
 C {cap.sym} 1480 960 0 0 {name=CW10 value=\{cwire\}}
-C {lab_pin.sym} 1480 930 0 1 {name=l195 lab=top_4}
+C {lab_pin.sym} 1480 930 0 1 {name=l195 lab=topp_4}
 C {lab_pin.sym} 1480 990 0 1 {name=l196 lab=vss}
 C {cap.sym} 40 1100 0 0 {name=CW11 value=\{cwire\}}
-C {lab_pin.sym} 40 1070 0 1 {name=l197 lab=cs_4}
+C {lab_pin.sym} 40 1070 0 1 {name=l197 lab=csp_4}
 C {lab_pin.sym} 40 1130 0 1 {name=l198 lab=vss}
 C {cap.sym} 200 1100 0 0 {name=CW12 value=\{cwire\}}
 C {lab_pin.sym} 200 1070 0 1 {name=l199 lab=tl_4}
@@ -478,3 +514,21 @@ C {lab_pin.sym} 520 1130 0 1 {name=l204 lab=vss}
 C {cap.sym} 680 1100 0 0 {name=CW15 value=\{cwire\}}
 C {lab_pin.sym} 680 1070 0 1 {name=l205 lab=band2b}
 C {lab_pin.sym} 680 1130 0 1 {name=l206 lab=vss}
+C {cap.sym} 840 1100 0 0 {name=CW16 value=\{cwire\}}
+C {lab_pin.sym} 840 1070 0 1 {name=l459 lab=topn_1}
+C {lab_pin.sym} 840 1130 0 1 {name=l460 lab=vss}
+C {cap.sym} 1000 1100 0 0 {name=CW17 value=\{cwire\}}
+C {lab_pin.sym} 1000 1070 0 1 {name=l461 lab=csn_1}
+C {lab_pin.sym} 1000 1130 0 1 {name=l462 lab=vss}
+C {cap.sym} 1160 1100 0 0 {name=CW18 value=\{cwire\}}
+C {lab_pin.sym} 1160 1070 0 1 {name=l463 lab=topn_2}
+C {lab_pin.sym} 1160 1130 0 1 {name=l464 lab=vss}
+C {cap.sym} 1320 1100 0 0 {name=CW19 value=\{cwire\}}
+C {lab_pin.sym} 1320 1070 0 1 {name=l465 lab=csn_2}
+C {lab_pin.sym} 1320 1130 0 1 {name=l466 lab=vss}
+C {cap.sym} 1480 1100 0 0 {name=CW20 value=\{cwire\}}
+C {lab_pin.sym} 1480 1070 0 1 {name=l467 lab=topn_4}
+C {lab_pin.sym} 1480 1130 0 1 {name=l468 lab=vss}
+C {cap.sym} 40 1240 0 0 {name=CW21 value=\{cwire\}}
+C {lab_pin.sym} 40 1210 0 1 {name=l469 lab=csn_4}
+C {lab_pin.sym} 40 1270 0 1 {name=l470 lab=vss}

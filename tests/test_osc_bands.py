@@ -59,3 +59,84 @@ def test_overlap_gap_is_negative():
 def test_overlap_garbled(bands):
     with pytest.raises(MeasurementError):
         osc.least_overlap(bands)
+
+# ----------------------------------------------------------------------------
+# Copy of vco_cell without its band slices
+# ----------------------------------------------------------------------------
+
+CELL = """* made-up cell
+.subckt cell inp inn outp outn vbp vbn band0 band1 band2 vdd vss
+NMIN_B outp inn cs_b vss nmos_lvt l=20n nfin=4
+NMT_B cs_b vbn vss vss nmos_lvt l=20n nfin=4
+NMLD_B outp outp vdd vdd pmos_lvt l=20n
++ nfin=4
+NMBP0 band0b band0 vdd vdd pmos_lvt l=20n nfin=2
+NMSP_1 top_1 band0b vdd vdd pmos_lvt l=20n nfin=4
+NMLD_1 outp outp top_1 vdd pmos_lvt l=20n nfin=1
+NMSN_1 cs_1 band0 tl_1 vss nmos_lvt l=20n nfin=4
+NMIN_1 outp inn cs_1 vss nmos_lvt l=20n nfin=1
+NMT_1_1 tl_1 vbn t_1_1 vss nmos_lvt l=20n nfin=1
+NMT_1_2 t_1_1 vbn vss vss nmos_lvt l=20n nfin=1
+CW1 outp vss {cwire}
+CW2 top_1 vss {cwire}
+CW3 band0b vss {cwire}
+.ends cell
+"""
+
+
+def test_without_slices_keeps_the_base():
+    text, removed = osc.without_slices(CELL, name="cell", copy="base")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt base inp inn outp outn vbp vbn band0 band1 band2 vdd vss"
+    assert lines[-1] == ".ends base"
+    assert [line.split()[0] for line in lines[1:-1]] == ["NMIN_B", "NMT_B", "NMLD_B", "CW1"]
+    assert "nfin=4" in lines[3]
+    assert removed == 9
+
+
+def test_without_slices_garbled():
+    with pytest.raises(MeasurementError):
+        osc.without_slices(CELL, name="vco_cell")
+    with pytest.raises(MeasurementError):
+        osc.without_slices(CELL.replace("band0", "bias0"), name="cell")
+    with pytest.raises(MeasurementError):
+        osc.without_slices(CELL.replace("CW3", "XU3 band0b vss cap\nCW3"), name="cell")
+
+# ----------------------------------------------------------------------------
+# DC gain and swing
+# ----------------------------------------------------------------------------
+
+
+def transfer(gain, limit, centre=0.55, span=0.35, points=201):
+    vin = np.linspace(centre - span, centre + span, points)
+    return vin, limit * np.tanh(gain * (vin - centre) / limit)
+
+
+def test_gain_and_swing_known_stage():
+    vin, vod = transfer(6.0, 0.34)
+    gain, swing = osc.gain_and_swing(vin, vod, 0.55, 0.15)
+    assert gain == pytest.approx(6.0, rel=0.01)
+    assert swing == pytest.approx(0.34 * np.tanh(6.0 * 0.15 / 0.34), rel=1e-3)
+
+
+def test_gain_and_swing_half_gain_and_inverted():
+    vin, vod = transfer(3.0, 0.34)
+    assert osc.gain_and_swing(vin, vod, 0.55, 0.15)[0] == pytest.approx(3.0, rel=0.01)
+    gain, swing = osc.gain_and_swing(vin, -vod, 0.55, 0.15)
+    assert gain < 0 and swing < 0
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "falling", "reach"])
+def test_gain_and_swing_garbled(change):
+    vin, vod = transfer(6.0, 0.34)
+    centre, reach = 0.55, 0.15
+    if change == "short":
+        vin, vod = vin[:3], vod[:3]
+    elif change == "nan":
+        vod[10] = np.nan
+    elif change == "falling":
+        vin = vin[::-1]
+    else:
+        reach = 0.5
+    with pytest.raises(MeasurementError):
+        osc.gain_and_swing(vin, vod, centre, reach)
