@@ -57,3 +57,13 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Sequencer bench
+# ----------------------------------------------------------------------------
+
+.PHONY: logic
+
+logic:
+	@mkdir -p build
+	$(PYTHON) benches/logic.py | tee build/logic.log

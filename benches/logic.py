@@ -1,0 +1,89 @@
+# ============================================================================
+# logic.py               sequencer bench around the plant, and reset test
+# ============================================================================
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from bausel.lockrun import LockRunError, run_cocotb  # noqa: E402
+
+CASES_DIR = ROOT / "tests" / "cases"
+BENCH_DIR = ROOT / "tests" / "logic"
+CORNERS   = ("tt", "ss", "ff")
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+
+def cases():
+    listed = [{"name": f"lock_{corner}_n{n}", "kind": "lock", "corner": corner, "n": n}
+              for corner in CORNERS for n in range(10, 21, 2)]
+    listed += [
+        {"name": "target_far_out_of_range", "kind": "far", "corner": "tt"},
+        {"name": "target_0p5pct_beyond_band7", "kind": "short", "corner": "tt", "margin": 0.005},
+        {"name": "target_1p2pct_beyond_band7", "kind": "short", "corner": "tt", "margin": 0.012},
+        {"name": "lost_twice_soon_after_lock", "kind": "repeat_loss", "corner": "tt"},
+        {"name": "fb_clk_stopped", "kind": "stopped", "corner": "tt"},
+        {"name": "fb_clk_twice_rate", "kind": "double", "corner": "tt"},
+        {"name": "railed_1pct_short_after_lock", "kind": "rail", "corner": "tt", "n": 20},
+        {"name": "p_written_while_locked", "kind": "write_p", "corner": "tt"},
+        {"name": "p_4_and_11_refused", "kind": "bad_p", "corner": "tt"},
+        {"name": "reset_mid_search", "kind": "reset_mid_search", "corner": "tt"},
+        {"name": "band_override", "kind": "override", "corner": "tt"},
+    ]
+    return listed
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")) / "logic"
+    fits = {corner: str(CASES_DIR / f"band_table_{corner}.json") for corner in CORNERS}
+    missing = [path for path in fits.values() if not Path(path).exists()]
+    if missing:
+        print(f"logic bench: missing band tables {missing}", file=sys.stderr)
+        return 1
+    try:
+        results = run_cocotb(["reset", "bench"], BENCH_DIR, workdir,
+                             {"fits": fits, "cases": cases()})
+    except LockRunError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    # Cases
+    failures = 0
+    listed = results["bench"]["cases"]
+    if len(listed) != len(cases()):
+        print(f"logic bench: {len(listed)} of {len(cases())} cases reported", file=sys.stderr)
+        return 1
+    for case in listed:
+        failed = [check for check in case["checks"] if not check[1]]
+        failures += len(failed)
+        verdict = "pass" if not failed else f"FAIL ({len(failed)} of {len(case['checks'])} checks)"
+        notes = "; ".join(case["notes"])
+        print(f"case {case['name']}: {verdict}, {len(case['checks'])} checks"
+              + (f", {notes}" if notes else ""))
+        for label, _, detail in failed:
+            print(f"    failed: {label} ({detail})")
+
+    # Reset test
+    reset = results["reset"]
+    for line in reset["record"]:
+        print(f"    unknown: {line}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cases = {len(listed)}")
+    print(f"checks = {sum(len(case['checks']) for case in listed)}")
+    print(f"logic_cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"unknown_outputs = {reset['unknown_outputs']}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

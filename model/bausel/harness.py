@@ -1,0 +1,215 @@
+# ============================================================================
+# harness.py             cocotb harness: sequencer closed around the plant
+# ============================================================================
+
+from cocotb.triggers import Timer
+
+from bausel.plant import Plant
+
+PERIOD_PS  = 4000
+READ_DELAY = 1
+OUTPUTS    = ("band", "p_sel", "hold", "div_rstb", "en", "rdata", "locked", "cal_fail")
+
+ADDR_CTRL   = 0
+ADDR_BAND   = 1
+ADDR_STATUS = 2
+ADDR_COUNT  = 3
+
+
+def bits(handle):
+    return str(handle.value).lower()
+
+
+def known(handle):
+    return all(bit in "01" for bit in bits(handle))
+
+
+def number(handle):
+    text = bits(handle)
+    if not all(bit in "01" for bit in text):
+        raise ValueError(f"{handle._name} is unknown ({text})")
+    return int(text, 2)
+
+# ----------------------------------------------------------------------------
+# Harness
+# ----------------------------------------------------------------------------
+
+
+class Harness:
+    """Drives clk, rst_n, the register bus and fb_clk from one coroutine.
+
+    One coroutine owns every input, so each clk edge and fb_clk toggle is
+    placed in time order and no two drivers race at the same time step.
+    The outputs are read READ_DELAY after each rising clk edge and steer the
+    plant over the following reference period.
+    """
+
+    def __init__(self, dut, plant=None, fb_mode="plant", fb_period_ps=None):
+        self.dut = dut
+        self.plant = plant
+        self.fb_mode = fb_mode
+        self.fb_period_ps = fb_period_ps
+        self.now_ps = 0
+        self.cycle = 0
+        self.writes = []
+        self.reset_cycles = 0
+        self.fb_level = 0
+        self.fb_next_ps = None
+        self.pending = []
+        self.release_ps = None
+
+        # Record, one entry a reference cycle
+        self.history = []
+        self.release_cycle = None
+        self.psel_changes_unheld = 0
+        self.unknown_cycles = 0
+
+    async def _wait_until(self, time_ps):
+        if time_ps > self.now_ps:
+            await Timer(time_ps - self.now_ps, unit="ps")
+            self.now_ps = time_ps
+
+    async def start(self):
+        from cocotb.simtime import get_sim_time
+        dut = self.dut
+        dut.clk.value = 0
+        dut.rst_n.value = 0
+        dut.fb_clk.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.we.value = 0
+        await Timer(PERIOD_PS // 2, unit="ps")
+        self.now_ps = int(get_sim_time(unit="ps"))
+        self.next_edge_ps = self.now_ps + PERIOD_PS // 2
+        self.pending = []
+        if self.plant is not None:
+            self.plant.start_time = self.plant.time = self.next_edge_ps * 1e-12
+
+    def write(self, addr, data):
+        self.writes.append((addr, data))
+
+    def reset(self, cycles=4):
+        self.reset_cycles = cycles
+
+    async def read(self, addr):
+        """Register value, read between edges without disturbing the bus."""
+        self.dut.addr.value = addr
+        await self._wait_until(self.now_ps + READ_DELAY)
+        value = number(self.dut.rdata)
+        return value
+
+    def outputs(self):
+        dut = self.dut
+        state = {name: bits(getattr(dut, name)) for name in OUTPUTS}
+        state["known"] = all(known(getattr(dut, name)) for name in OUTPUTS)
+        return state
+
+    # ------------------------------------------------------------------------
+    # Run
+    # ------------------------------------------------------------------------
+
+    async def run(self, cycles, hook=None):
+        dut = self.dut
+        for _ in range(cycles):
+            edge = self.next_edge_ps
+            await self._fb_until(edge)
+            await self._wait_until(edge)
+            dut.clk.value = 1
+
+            # Bus and reset for the next edge
+            await self._wait_until(edge + READ_DELAY)
+            if self.reset_cycles > 0:
+                dut.rst_n.value = 0
+                self.reset_cycles -= 1
+                self.release_cycle = None
+            else:
+                if str(dut.rst_n.value) != "1":
+                    self.release_cycle = self.cycle
+                    self.release_ps = edge + READ_DELAY
+                dut.rst_n.value = 1
+            if self.writes:
+                addr, data = self.writes.pop(0)
+                dut.addr.value, dut.wdata.value, dut.we.value = addr, data, 1
+            else:
+                dut.we.value = 0
+            await self._wait_until(edge + 2 * READ_DELAY)
+
+            # Outputs after the edge
+            state = self.outputs()
+            state["cycle"] = self.cycle
+            state["time_ps"] = edge
+            previous = self.history[-1] if self.history else None
+            if previous and state["known"] and previous["known"]:
+                if state["p_sel"] != previous["p_sel"] and not (state["hold"] == "1" and previous["hold"] == "1"):
+                    self.psel_changes_unheld += 1
+            if not state["known"] and self.release_cycle is not None and self.cycle > self.release_cycle + 2:
+                self.unknown_cycles += 1
+            self.history.append(state)
+
+            # Plant over the coming period
+            toggles = []
+            if self.fb_mode == "plant" and self.plant is not None:
+                self.plant.time = edge * 1e-12
+                if state["known"]:
+                    toggles = self.plant.cycle(int(state["band"], 2), int(state["p_sel"], 2),
+                                               hold=state["hold"] == "1",
+                                               div_rstb=state["div_rstb"] == "1",
+                                               en=state["en"] == "1")
+                else:
+                    toggles = self.plant.cycle(0, None, hold=True, div_rstb=False, en=False)
+            self.pending = [(max(round(time * 1e12), edge + 2 * READ_DELAY + 1), level)
+                            for time, level in toggles]
+
+            if hook is not None:
+                await hook(self, state)
+
+            # Falling clk edge
+            fall = edge + PERIOD_PS // 2
+            await self._fb_until(fall)
+            await self._wait_until(fall)
+            dut.clk.value = 0
+            self.next_edge_ps = edge + PERIOD_PS
+            self.cycle += 1
+
+    async def _fb_until(self, limit_ps):
+        """fb_clk toggles up to and including limit_ps."""
+        dut = self.dut
+        if self.fb_mode == "plant":
+            while self.pending and self.pending[0][0] <= limit_ps:
+                time_ps, level = self.pending.pop(0)
+                await self._wait_until(time_ps)
+                dut.fb_clk.value = level
+        elif self.fb_mode == "clock":
+            if self.fb_next_ps is None:
+                self.fb_next_ps = self.now_ps + self.fb_period_ps // 2
+            while self.fb_next_ps <= limit_ps:
+                await self._wait_until(self.fb_next_ps)
+                self.fb_level ^= 1
+                dut.fb_clk.value = self.fb_level
+                self.fb_next_ps += self.fb_period_ps // 2
+
+    # ------------------------------------------------------------------------
+    # Record queries
+    # ------------------------------------------------------------------------
+
+    def rise_cycles(self, name, start=0):
+        """Cycles at which a one-bit output rose, from cycle start on."""
+        rises = []
+        for before, after in zip(self.history[start:], self.history[start + 1:]):
+            if before[name] == "0" and after[name] == "1":
+                rises.append(after["cycle"])
+        return rises
+
+    def fall_cycles(self, name, start=0):
+        falls = []
+        for before, after in zip(self.history[start:], self.history[start + 1:]):
+            if before[name] == "1" and after[name] == "0":
+                falls.append(after["cycle"])
+        return falls
+
+
+def make_plant(fit, n, seed=1, **options):
+    """Plant with a start phase drawn from a fixed seed."""
+    import numpy as np
+    generator = np.random.default_rng(seed)
+    return Plant(fit, n, start_phase=float(generator.uniform(0, n)), **options)

@@ -1,0 +1,46 @@
+# ============================================================================
+# lockcase.py            cocotb run of one lock from reset
+# ============================================================================
+
+import json
+import os
+import time
+
+import cocotb
+
+from bausel.harness import ADDR_CTRL, Harness, make_plant
+
+
+@cocotb.test()
+async def lock_from_reset(dut):
+    config = json.loads(open(os.environ["BAUSEL_LOGIC_CONFIG"]).read())
+    started = time.process_time()
+    plant = make_plant(config["fit"], config["n"], seed=config["seed"])
+    harness = Harness(dut, plant)
+    await harness.start()
+    harness.reset(4)
+
+    # P is written as soon as the register block leaves reset
+    await harness.run(8)
+    harness.write(ADDR_CTRL, (config["n"] // 2) << 4 | 0x3)
+    await harness.run(config["cycles"] - 8)
+
+    # Record
+    rises = harness.rise_cycles("locked")
+    last = harness.history[-1]
+    period_s = 1 / plant.f_ref
+    references, errors = plant.phase_errors()
+    results = {
+        "release_s": harness.release_ps * 1e-12,
+        "locked_s": harness.history[rises[0]]["time_ps"] * 1e-12 if rises else None,
+        "locked_falls": len(harness.fall_cycles("locked", rises[0])) if rises else 0,
+        "cal_fail": last["cal_fail"] == "1",
+        "band": int(last["band"], 2),
+        "edge_s": [float(value) for value in plant.fb_rises],
+        "error_s": [float(value) for value in errors],
+        "cycles": harness.cycle,
+        "period_s": period_s,
+        "cpu_s": time.process_time() - started,
+    }
+    with open(os.path.join(os.environ["BAUSEL_LOGIC_RESULTS"], "lockcase.json"), "w") as stream:
+        json.dump(results, stream)

@@ -1,0 +1,450 @@
+// ============================================================================
+// sequencer.sv           Bausel start-up, band search and lock detection
+// ============================================================================
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fb_clk,
+    output logic [2:0] band,
+    output logic [3:0] p_sel,
+    output logic       hold,
+    output logic       div_rstb,
+    output logic       en,
+    input  logic [1:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       we,
+    output logic [7:0] rdata,
+    output logic       locked,
+    output logic       cal_fail
+);
+
+    // ------------------------------------------------------------------------
+    // Timing in reference cycles
+    // ------------------------------------------------------------------------
+
+    localparam int START_CYCLES      = 16;
+    localparam int SETTLE_CYCLES     = 4;
+    localparam int STEP_WINDOW       = 16;
+    localparam int LAST_WINDOW       = 32;
+    localparam int LOCK_WINDOW       = 32;
+    localparam int LOCK_WINDOWS      = 4;
+    localparam int EARLY_LOSS        = 16;
+    localparam int CAL_TIMEOUT       = 500;
+
+    localparam int STEP_END          = SETTLE_CYCLES + STEP_WINDOW;
+    localparam int LAST_END          = SETTLE_CYCLES + LAST_WINDOW;
+
+    localparam logic [3:0] P_RESET   = 4'd10;
+    localparam logic [3:0] P_LOW     = 4'd5;
+    localparam logic [3:0] P_HIGH    = 4'd10;
+
+    localparam logic [1:0] ADDR_CTRL   = 2'd0;
+    localparam logic [1:0] ADDR_BAND   = 2'd1;
+    localparam logic [1:0] ADDR_STATUS = 2'd2;
+    localparam logic [1:0] ADDR_COUNT  = 2'd3;
+
+    typedef enum logic [2:0] {
+        S_OFF, S_START, S_STEP, S_LAST, S_TRACK, S_LOST, S_FAIL
+    } state_t;
+
+    // ------------------------------------------------------------------------
+    // Reset synchronisers
+    // ------------------------------------------------------------------------
+
+    logic [1:0] reset_chain;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_chain <= 2'b00;
+        else        reset_chain <= {reset_chain[0], 1'b1};
+
+    assign reset_n = reset_chain[1];
+
+    // The counter leaves reset on fb_clk edges of its own, so a stopped
+    // divider keeps it at zero.
+    logic [1:0] fb_reset_chain;
+    logic       fb_reset_n;
+
+    always_ff @(posedge fb_clk or negedge rst_n)
+        if (!rst_n) fb_reset_chain <= 2'b00;
+        else        fb_reset_chain <= {fb_reset_chain[0], 1'b1};
+
+    assign fb_reset_n = fb_reset_chain[1];
+
+    // ------------------------------------------------------------------------
+    // Feedback counter (fb_clk domain)
+    // ------------------------------------------------------------------------
+
+    logic [7:0] fb_binary, fb_binary_next, fb_gray;
+
+    assign fb_binary_next = fb_binary + 8'd1;
+
+    always_ff @(posedge fb_clk or negedge fb_reset_n)
+        if (!fb_reset_n) begin
+            fb_binary <= '0;
+            fb_gray   <= '0;
+        end else begin
+            fb_binary <= fb_binary_next;
+            fb_gray   <= fb_binary_next ^ (fb_binary_next >> 1);
+        end
+
+    // ------------------------------------------------------------------------
+    // Count sampling (clk domain)
+    // ------------------------------------------------------------------------
+
+    logic [7:0] gray_meta, gray_sync, fb_sample;
+
+    function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
+        logic [7:0] binary;
+        binary = gray;
+        for (int shift = 1; shift < 8; shift = shift * 2)
+            binary = binary ^ (binary >> shift);
+        return binary;
+    endfunction
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+            fb_sample <= '0;
+        end else begin
+            gray_meta <= fb_gray;
+            gray_sync <= gray_meta;
+            fb_sample <= gray_to_binary(gray_sync);
+        end
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    //  addr  name    bits  field            access  reset
+    //  0     CTRL    0     enable           rw      1
+    //                1     relock on loss   rw      1
+    //                7:4   P (5 to 10)      rw      10
+    //  1     BAND    2:0   override band    rw      0
+    //                7     override enable  rw      0
+    //  2     STATUS  0     locked           r       0
+    //                1     cal_done         r       0
+    //                2     cal_fail         r       0
+    //                5:3   band             r       0
+    //                6     bad write        r/w1c   0
+    //  3     COUNT   7:0   last window      r       0
+    //
+    // A CTRL write with P outside 5 to 10 is refused whole and sets bad
+    // write. An accepted write of CTRL or BAND restarts the sequence.
+
+    logic       ctrl_enable, ctrl_relock;
+    logic [3:0] ctrl_p;
+    logic [2:0] override_band;
+    logic       override_enable;
+    logic       cal_done, bad_write;
+    logic [7:0] last_count;
+
+    logic       write_ctrl, write_band, write_status, p_valid, restart;
+
+    assign p_valid      = (wdata[7:4] >= P_LOW) && (wdata[7:4] <= P_HIGH);
+    assign write_ctrl   = we && (addr == ADDR_CTRL) && p_valid;
+    assign write_band   = we && (addr == ADDR_BAND);
+    assign write_status = we && (addr == ADDR_STATUS);
+    assign restart      = write_ctrl || write_band;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            ctrl_enable     <= 1'b1;
+            ctrl_relock     <= 1'b1;
+            ctrl_p          <= P_RESET;
+            override_band   <= '0;
+            override_enable <= 1'b0;
+            bad_write       <= 1'b0;
+        end else begin
+            if (write_ctrl) begin
+                ctrl_enable <= wdata[0];
+                ctrl_relock <= wdata[1];
+                ctrl_p      <= wdata[7:4];
+            end
+            if (write_band) begin
+                override_band   <= wdata[2:0];
+                override_enable <= wdata[7];
+            end
+            if (we && (addr == ADDR_CTRL) && !p_valid)
+                bad_write <= 1'b1;
+            else if (write_status && wdata[6])
+                bad_write <= 1'b0;
+        end
+
+    always_comb
+        case (addr)
+            ADDR_CTRL:   rdata = {ctrl_p, 2'b00, ctrl_relock, ctrl_enable};
+            ADDR_BAND:   rdata = {override_enable, 4'b0000, override_band};
+            ADDR_STATUS: rdata = {1'b0, bad_write, band, cal_fail, cal_done, locked};
+            default:     rdata = last_count;
+        endcase
+
+    // ------------------------------------------------------------------------
+    // Sequence state
+    // ------------------------------------------------------------------------
+
+    state_t     state;
+    logic       track_entry;
+    logic [5:0] timer;
+    logic [1:0] bit_index;
+    logic [2:0] chosen;
+    logic [2:0] measured_band;
+    logic [7:0] measured_count;
+    logic [7:0] window_start;
+    logic [7:0] window_count;
+
+    logic signed [9:0] lock_sum, lock_sum_next;
+    logic [2:0]        good_windows;
+    logic [4:0]        windows_since_lock;
+
+    logic [8:0] cal_timer;
+    logic       cal_timer_running;
+    logic       failed_valid;
+    logic [2:0] failed_band;
+    logic [3:0] failed_p;
+
+    assign window_count  = fb_sample - window_start;
+    assign lock_sum_next = lock_sum + $signed({2'b00, window_count}) - 10'sd32;
+
+    // Band search decisions
+    logic [2:0] trial, chosen_next;
+    logic [7:0] low_distance, high_distance;
+
+    assign trial       = chosen | (3'b001 << bit_index);
+    assign chosen_next = (window_count < STEP_WINDOW) ? trial : chosen;
+
+    // The last step's 16-cycle count is doubled so that both bands are
+    // judged on the 32-cycle scale.
+    function automatic logic [7:0] distance(input logic [7:0] count);
+        return (count > 8'd32) ? count - 8'd32 : 8'd32 - count;
+    endfunction
+
+    function automatic logic [7:0] doubled(input logic [7:0] count);
+        return (count > 8'd127) ? 8'hff : count << 1;
+    endfunction
+
+    always_comb begin
+        if (band == chosen) begin
+            low_distance  = distance(window_count);
+            high_distance = distance(doubled(measured_count));
+        end else begin
+            low_distance  = distance(doubled(measured_count));
+            high_distance = distance(window_count);
+        end
+    end
+
+    // Lock tests
+    logic lock_inside, loss_outside, early_loss, repeat_failure, timeout;
+
+    assign lock_inside    = (lock_sum_next >= -10'sd1) && (lock_sum_next <= 10'sd1);
+    assign loss_outside   = (lock_sum_next < -10'sd2) || (lock_sum_next > 10'sd2);
+    assign early_loss     = windows_since_lock < EARLY_LOSS;
+    assign repeat_failure = failed_valid && (failed_band == band) && (failed_p == p_sel);
+    assign timeout        = cal_timer_running && (cal_timer == CAL_TIMEOUT - 1) && !locked;
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            state              <= S_START;
+            timer              <= '0;
+            bit_index          <= 2'd2;
+            chosen             <= '0;
+            band               <= 3'b100;
+            p_sel              <= P_RESET;
+            hold               <= 1'b1;
+            div_rstb           <= 1'b0;
+            en                 <= 1'b0;
+            track_entry        <= 1'b0;
+            locked             <= 1'b0;
+            cal_fail           <= 1'b0;
+            cal_done           <= 1'b0;
+            measured_band      <= '0;
+            measured_count     <= '0;
+            window_start       <= '0;
+            last_count         <= '0;
+            lock_sum           <= '0;
+            good_windows       <= '0;
+            windows_since_lock <= '0;
+            cal_timer          <= '0;
+            cal_timer_running  <= 1'b0;
+            failed_valid       <= 1'b0;
+            failed_band        <= '0;
+            failed_p           <= '0;
+        end else if (restart) begin
+            if (write_ctrl ? wdata[0] : ctrl_enable) state <= S_START;
+            else                                     state <= S_OFF;
+            timer             <= '0;
+            hold              <= 1'b1;
+            div_rstb          <= 1'b0;
+            track_entry       <= 1'b0;
+            locked            <= 1'b0;
+            cal_fail          <= 1'b0;
+            cal_done          <= 1'b0;
+            cal_timer         <= '0;
+            cal_timer_running <= 1'b0;
+            failed_valid      <= 1'b0;
+        end else begin
+            en <= (state != S_OFF);
+
+            // 2 us timer from the first release
+            if (cal_timer_running) begin
+                if (cal_timer == CAL_TIMEOUT - 1) cal_timer_running <= 1'b0;
+                cal_timer <= cal_timer + 9'd1;
+            end
+
+            case (state)
+                S_OFF: begin
+                    en       <= 1'b0;
+                    hold     <= 1'b1;
+                    div_rstb <= 1'b0;
+                end
+
+                // Start window
+                S_START: begin
+                    hold     <= 1'b1;
+                    div_rstb <= 1'b0;
+                    locked   <= 1'b0;
+                    cal_done <= 1'b0;
+                    timer    <= timer + 6'd1;
+
+                    // p_sel moves one cycle after hold so that it never changes
+                    // on the same edge as hold.
+                    if (timer == 6'd1) p_sel <= ctrl_p;
+
+                    if (timer == START_CYCLES - 1) begin
+                        timer    <= '0;
+                        div_rstb <= 1'b1;
+                        if (override_enable) begin
+                            band        <= override_band;
+                            state       <= S_TRACK;
+                            track_entry <= 1'b1;
+                            hold        <= 1'b0;
+                        end else begin
+                            bit_index <= 2'd2;
+                            chosen    <= '0;
+                            band      <= 3'b100;
+                            state     <= S_STEP;
+                        end
+                    end
+                end
+
+                // Binary search step
+                S_STEP: begin
+                    timer <= timer + 6'd1;
+                    if (timer == SETTLE_CYCLES) window_start <= fb_sample;
+                    if (timer == STEP_END) begin
+                        last_count     <= window_count;
+                        measured_count <= window_count;
+                        measured_band  <= trial;
+                        chosen         <= chosen_next;
+                    end
+                    if (timer == STEP_END + 1) begin
+                        timer <= '0;
+                        if (bit_index != 2'd0) begin
+                            bit_index <= bit_index - 2'd1;
+                            band      <= chosen | (3'b001 << (bit_index - 2'd1));
+                        end else if (chosen == 3'd7) begin
+                            band        <= chosen;
+                            state       <= S_TRACK;
+                            track_entry <= 1'b1;
+                            hold        <= 1'b0;
+                        end else begin
+                            band  <= (measured_band == chosen) ? chosen + 3'd1 : chosen;
+                            state <= S_LAST;
+                        end
+                    end
+                end
+
+                // Compare with the next band up
+                S_LAST: begin
+                    timer <= timer + 6'd1;
+                    if (timer == SETTLE_CYCLES) window_start <= fb_sample;
+                    if (timer == LAST_END) begin
+                        last_count     <= window_count;
+                        measured_count <= window_count;
+                        band           <= (high_distance < low_distance) ? chosen + 3'd1 : chosen;
+                    end
+                    if (timer == LAST_END + 1) begin
+                        timer       <= '0;
+                        state       <= S_TRACK;
+                        track_entry <= 1'b1;
+                        hold        <= 1'b0;
+                    end
+                end
+
+                // Lock windows
+                S_TRACK: begin
+                    if (track_entry) begin
+                        track_entry        <= 1'b0;
+                        cal_done           <= 1'b1;
+                        window_start       <= fb_sample;
+                        timer              <= '0;
+                        lock_sum           <= '0;
+                        good_windows       <= '0;
+                        windows_since_lock <= '0;
+                        if (!cal_timer_running && cal_timer == 9'd0) cal_timer_running <= 1'b1;
+                    end else begin
+                        timer <= timer + 6'd1;
+                        if (timer == LOCK_WINDOW - 1) begin
+                            timer        <= '0;
+                            window_start <= fb_sample;
+                            last_count   <= window_count;
+
+                            if (!locked) begin
+                                if (lock_inside) begin
+                                    lock_sum     <= lock_sum_next;
+                                    good_windows <= good_windows + 3'd1;
+                                    if (good_windows == LOCK_WINDOWS - 1) begin
+                                        locked             <= 1'b1;
+                                        windows_since_lock <= '0;
+                                    end
+                                end else begin
+                                    lock_sum     <= '0;
+                                    good_windows <= '0;
+                                end
+                            end else begin
+                                lock_sum <= lock_sum_next;
+                                if (windows_since_lock != 5'd31)
+                                    windows_since_lock <= windows_since_lock + 5'd1;
+                                if (loss_outside) begin
+                                    locked <= 1'b0;
+                                    if (early_loss && repeat_failure) begin
+                                        cal_fail <= 1'b1;
+                                        state    <= S_FAIL;
+                                        hold     <= 1'b1;
+                                    end else begin
+                                        if (early_loss) begin
+                                            failed_valid <= 1'b1;
+                                            failed_band  <= band;
+                                            failed_p     <= p_sel;
+                                        end
+                                        if (ctrl_relock) state <= S_START;
+                                        else             state <= S_LOST;
+                                        hold  <= ctrl_relock;
+                                        timer <= '0;
+                                    end
+                                end
+                            end
+                        end
+                    end
+                end
+
+                S_LOST: hold <= 1'b0;
+
+                default: hold <= 1'b1;
+            endcase
+
+            // Timer expiry wins over any other step
+            if (timeout && state != S_OFF && state != S_FAIL) begin
+                cal_fail <= 1'b1;
+                locked   <= 1'b0;
+                state    <= S_FAIL;
+                hold     <= 1'b1;
+            end
+        end
+
+endmodule

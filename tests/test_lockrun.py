@@ -1,0 +1,113 @@
+# ============================================================================
+# test_lockrun.py        lock time measurement and one Icarus lock
+# ============================================================================
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bausel import lockrun
+from bausel.lockrun import LockRunError, lock_time_from, settled_time
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 4e-9
+PS = 1e-12
+
+
+def decay(amplitude, offset=0.0, count=400, constant=20):
+    times = PERIOD * np.arange(count)
+    return times, offset + amplitude * np.exp(-np.arange(count) / constant)
+
+# ----------------------------------------------------------------------------
+# Settling about the final mean
+# ----------------------------------------------------------------------------
+# 100 ps * exp(-k / 20) leaves +-10 ps last at k = 46 (20 ln 10 = 46.05).
+
+
+def test_settled_known_answer():
+    times, errors = decay(100 * PS)
+    settled, mean = settled_time(times, errors)
+    assert settled == pytest.approx(47 * PERIOD)
+    assert abs(mean) < 1e-15
+
+
+def test_settled_tracks_amplitude():
+    times, errors = decay(200 * PS)
+    settled, _ = settled_time(times, errors)
+    assert settled == pytest.approx(math.ceil(20 * math.log(20)) * PERIOD)
+
+
+def test_settled_about_a_static_offset():
+    times, errors = decay(-100 * PS, offset=30 * PS)
+    settled, mean = settled_time(times, errors)
+    assert settled == pytest.approx(47 * PERIOD)
+    assert mean == pytest.approx(30 * PS, rel=1e-6)
+
+
+def test_lock_time_takes_the_later_event():
+    times, errors = decay(100 * PS)
+    late_lock = 80 * PERIOD
+    total, locked, _ = lock_time_from(PERIOD, late_lock, times, errors)
+    assert total == pytest.approx(79 * PERIOD)
+    assert locked == pytest.approx(79 * PERIOD)
+    total, locked, _ = lock_time_from(PERIOD, 10 * PERIOD, times, errors)
+    assert total == pytest.approx(46 * PERIOD)
+    assert locked == pytest.approx(9 * PERIOD)
+
+# ----------------------------------------------------------------------------
+# Bad records
+# ----------------------------------------------------------------------------
+
+
+def test_never_locked_fails():
+    times, errors = decay(100 * PS)
+    with pytest.raises(LockRunError, match="never"):
+        lock_time_from(0.0, None, times, errors)
+
+
+def test_still_moving_at_the_end_fails():
+    times, errors = decay(100 * PS)
+    errors[-5] += 50 * PS
+    with pytest.raises(LockRunError, match="last"):
+        settled_time(times, errors)
+
+
+def test_short_record_fails():
+    times, errors = decay(100 * PS, count=60)
+    with pytest.raises(LockRunError, match="too few"):
+        settled_time(times, errors)
+
+
+def test_garbled_record_fails():
+    times, errors = decay(100 * PS)
+    errors[10] = np.nan
+    with pytest.raises(LockRunError, match="NaN"):
+        settled_time(times, errors)
+    with pytest.raises(LockRunError, match="matching"):
+        settled_time(times, errors[:-1])
+    with pytest.raises(LockRunError, match="increasing"):
+        settled_time(times[::-1], decay(100 * PS)[1])
+
+
+def test_missing_icarus_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    fit = json.loads((CASES / "band_table_tt.json").read_text())
+    with pytest.raises(LockRunError, match="iverilog"):
+        lockrun.lock_time(fit, 20, tmp_path / "run")
+
+# ----------------------------------------------------------------------------
+# One lock in Icarus
+# ----------------------------------------------------------------------------
+
+
+def test_lock_time_at_n20_on_the_tt_table(tmp_path):
+    fit = json.loads((CASES / "band_table_tt.json").read_text())
+    result = lockrun.lock_time(fit, 20, tmp_path / "run")
+    assert result["band"] == 4
+    assert not result["cal_fail"]
+    assert 500 < result["lock_time_ns"] < 2000
+    assert result["locked_ns"] <= result["lock_time_ns"]
+    assert abs(result["final_error_ps"]) < 1

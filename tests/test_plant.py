@@ -1,0 +1,170 @@
+# ============================================================================
+# test_plant.py          known-answer tests of the loop plant
+# ============================================================================
+
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bausel.plant import Plant, PlantError
+
+CASES = Path(__file__).parent / "cases"
+FIT = json.loads((CASES / "band_table_tt.json").read_text())
+PERIOD = 4e-9
+
+
+def run(plant, cycles, band, hold=False, p_sel=None):
+    toggles = []
+    for _ in range(cycles):
+        toggles += plant.cycle(band, p_sel, hold=hold)
+    return toggles
+
+
+def centre_frequency(band):
+    entry = FIT["bands"][band]
+    return float(np.interp(FIT["vctl_hold_v"], entry["vctl_v"], entry["freq_hz"]))
+
+# ----------------------------------------------------------------------------
+# Open loop under hold
+# ----------------------------------------------------------------------------
+
+
+def test_hold_count_follows_the_band_table():
+    plant = Plant(FIT, 20, start_vctl=0.30)
+    run(plant, 200, 4, hold=True)
+    expected = 200 * centre_frequency(4) / (20 * FIT["f_ref_hz"])
+    assert plant.vctl == FIT["vctl_hold_v"]
+    assert abs(len(plant.fb_rises) - expected) <= 1
+    assert 190 < expected < 200
+
+
+def test_count_scales_with_n():
+    counts = {}
+    for n in (10, 20):
+        plant = Plant(FIT, n)
+        run(plant, 100, 2, hold=True)
+        counts[n] = len(plant.fb_rises)
+    assert abs(counts[10] - 2 * counts[20]) <= 2
+
+
+def test_toggles_alternate_and_rises_are_recorded():
+    plant = Plant(FIT, 20)
+    toggles = run(plant, 20, 4, hold=True)
+    levels = [level for _, level in toggles]
+    assert levels[:4] == [1, 0, 1, 0]
+    assert [time for time, level in toggles if level] == plant.fb_rises
+
+
+def test_divider_reset_stops_fb_clk():
+    plant = Plant(FIT, 20)
+    toggles = []
+    for _ in range(20):
+        toggles += plant.cycle(4, hold=True, div_rstb=False)
+    assert toggles == []
+
+# ----------------------------------------------------------------------------
+# Pumps
+# ----------------------------------------------------------------------------
+
+
+def test_single_up_pulse_moves_vctl_down_and_phase_ahead():
+    plant = Plant(FIT, 20)
+    plant.up = True
+    width = 100e-12
+    frequency = plant.ring_frequency(4, plant.vctl)
+    drive = plant.k_p * plant.i_prop
+    plant._advance(width, frequency, drive, hold=False)
+    plant.up = False
+    plant._advance(20 * plant.tau, frequency, 0.0, hold=False)
+    charge_v = FIT["i_int_a"] * width / FIT["c_1_f"]
+    assert plant.vctl == pytest.approx(FIT["vctl_hold_v"] - charge_v, rel=1e-9)
+    excess = plant.phase - frequency * (width + 20 * plant.tau)
+    assert excess == pytest.approx(plant.k_p * FIT["i_prop_a"] * width, rel=1e-6)
+    assert excess > 0
+
+
+def test_c2_pole_spreads_the_kick():
+    plant = Plant(FIT, 20)
+    plant.up = True
+    plant._advance(50e-12, 0.0, plant.k_p * plant.i_prop, hold=False)
+    plant.up = False
+    early = plant.phase
+    plant._advance(plant.tau, 0.0, 0.0, hold=False)
+    total = plant.k_p * FIT["i_prop_a"] * 50e-12
+    assert early < 0.1 * total
+    assert plant.phase - early == pytest.approx((total - early) * (1 - np.exp(-1)), rel=0.05)
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+
+def test_locked_plant_stays_locked():
+    plant = Plant(FIT, 20, start_phase=7.0)
+    run(plant, 16, 4, hold=True)
+    run(plant, 600, 4)
+    _, errors = plant.phase_errors()
+    assert np.max(np.abs(errors[-100:])) < 1e-12
+    rises = np.asarray(plant.fb_rises)
+    assert np.allclose(np.diff(rises[-100:]), PERIOD, atol=1e-13)
+    assert 0.25 < plant.vctl < 0.45
+
+
+def test_swapped_pump_sign_diverges():
+    plant = Plant(FIT, 20, start_phase=7.0, pump_sign=-1.0)
+    run(plant, 16, 4, hold=True)
+    run(plant, 600, 4)
+    assert plant.vctl in (0.0, FIT["vdd"])
+    rises = np.asarray(plant.fb_rises)
+    assert abs(np.sum(np.diff(rises[-101:])) / 100 - PERIOD) > 0.05 * PERIOD
+
+
+def test_unreachable_target_rails_vctl():
+    plant = Plant(FIT, 20, scale=0.45)
+    run(plant, 16, 7, hold=True)
+    run(plant, 400, 7)
+    middle = plant.vctl
+    run(plant, 400, 7)
+    assert plant.vctl < middle < FIT["window_v"][0]
+    rises = np.asarray(plant.fb_rises)
+    assert np.sum(np.diff(rises[-101:])) / 100 > 1.02 * PERIOD
+
+# ----------------------------------------------------------------------------
+# Bad fits
+# ----------------------------------------------------------------------------
+
+
+def test_missing_key_fails():
+    fit = copy.deepcopy(FIT)
+    del fit["i_int_a"]
+    with pytest.raises(PlantError, match="i_int_a"):
+        Plant(fit, 20)
+
+
+def test_missing_band_fails():
+    fit = copy.deepcopy(FIT)
+    fit["bands"] = fit["bands"][:7]
+    with pytest.raises(PlantError, match="bands 0 to 7"):
+        Plant(fit, 20)
+
+
+def test_rising_band_table_fails():
+    fit = copy.deepcopy(FIT)
+    fit["bands"][3]["freq_hz"] = fit["bands"][3]["freq_hz"][::-1]
+    with pytest.raises(PlantError, match="fall"):
+        Plant(fit, 20)
+
+
+def test_garbled_value_fails():
+    fit = copy.deepcopy(FIT)
+    fit["c_1_f"] = "24p"
+    with pytest.raises(PlantError, match="c_1_f"):
+        Plant(fit, 20)
+
+
+def test_odd_n_fails():
+    with pytest.raises(PlantError):
+        Plant(FIT, 15)
