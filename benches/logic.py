@@ -32,6 +32,7 @@ def cases():
         {"name": "fb_clk_stopped", "kind": "stopped", "corner": "tt"},
         {"name": "fb_clk_twice_rate", "kind": "double", "corner": "tt"},
         {"name": "railed_1pct_short_after_lock", "kind": "rail", "corner": "tt", "n": 20},
+        {"name": "railed_with_relock_off", "kind": "rail", "corner": "tt", "n": 20, "relock": False},
         {"name": "p_written_while_locked", "kind": "write_p", "corner": "tt"},
         {"name": "p_4_and_11_refused", "kind": "bad_p", "corner": "tt"},
         {"name": "reset_mid_search", "kind": "reset_mid_search", "corner": "tt"},

@@ -293,7 +293,7 @@ module sequencer (
             // 2 us timer from the first release
             if (cal_timer_running) begin
                 if (cal_timer == CAL_TIMEOUT - 1) cal_timer_running <= 1'b0;
-                cal_timer <= cal_timer + 9'd1;
+                else                              cal_timer <= cal_timer + 9'd1;
             end
 
             case (state)
@@ -386,7 +386,11 @@ module sequencer (
                         lock_sum           <= '0;
                         good_windows       <= '0;
                         windows_since_lock <= '0;
-                        if (!cal_timer_running && cal_timer == 9'd0) cal_timer_running <= 1'b1;
+                        // The timer starts at 1 because hold fell one cycle ago.
+                        if (!cal_timer_running && cal_timer == 9'd0) begin
+                            cal_timer_running <= 1'b1;
+                            cal_timer         <= 9'd1;
+                        end
                     end else begin
                         timer <= timer + 6'd1;
                         if (timer == LOCK_WINDOW - 1) begin

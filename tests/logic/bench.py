@@ -177,16 +177,18 @@ async def case_fb(dut, case, fit, mode, period_ps, expect_count, expect_band):
                and release - since == expected, f"{release - since if release is not None else None}")
     case.check("never locked", not harness.rise_cycles("locked"))
     case.check("cal_fail 500 cycles after release",
-               release is not None and fail is not None and abs(fail - release - LOCK_BUDGET) <= 2,
+               release is not None and fail is not None and fail - release == LOCK_BUDGET,
                f"{fail - release if fail is not None and release is not None else None} cycles")
     window = await harness.read(ADDR_COUNT)
     case.note(f"COUNT {count} in the search, {window} in the last window")
     return harness
 
 
-async def case_rail(dut, case, fit, n):
+async def case_rail(dut, case, fit, n, relock=True):
     """The locked band drifts until its top is 1 % short of the target."""
     harness, plant = await start(dut, fit, n)
+    if not relock:
+        harness.write(ADDR_CTRL, (n // 2) << 4 | 0x1)
     await harness.run(700)
     rise = lock_checks(case, harness, plant, fit, n, harness.release_cycle)
     railed = int(harness.history[-1]["band"], 2)
@@ -200,6 +202,12 @@ async def case_rail(dut, case, fit, n):
     await harness.run(1600, drift)
     loss = first_after(harness.fall_cycles("locked"), drift_start)
     case.check("loss of lock after the drift", loss is not None)
+    if not relock:
+        searches = [cycle for cycle in harness.rise_cycles("hold") if cycle >= drift_start]
+        last = harness.history[-1]
+        case.check("no search with relock off", not searches, searches[:3])
+        case.check("locked and cal_fail low", last["locked"] == "0" and last["cal_fail"] == "0")
+        return harness
     if loss is not None:
         case.note(f"loss {(loss - drift_start) * 4} ns after the drift began")
         again = first_after(harness.rise_cycles("locked"), loss)
@@ -359,7 +367,7 @@ async def run_case(dut, spec, fits):
         elif kind == "double":
             harness = await case_fb(dut, case, fit, "clock", 2000, 64, 0)
         elif kind == "rail":
-            harness = await case_rail(dut, case, fit, spec["n"])
+            harness = await case_rail(dut, case, fit, spec["n"], spec.get("relock", True))
         elif kind == "repeat_loss":
             harness = await case_repeat_loss(dut, case, fit)
         elif kind == "write_p":
