@@ -1,0 +1,68 @@
+# ============================================================================
+# test_logic_bench.py    record queries and decoders of the logic bench
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent / "logic"))
+
+import bench  # noqa: E402
+from bausel.harness import Harness, number  # noqa: E402
+
+
+class Record:
+    """A harness with a made-up history and no simulator."""
+
+    def __init__(self, levels):
+        self.harness = Harness(dut=None)
+        self.harness.history = [{"cycle": cycle, "locked": level} for cycle, level in enumerate(levels)]
+
+
+def test_rises_and_falls_in_order():
+    harness = Record("0011100110").harness
+    assert harness.rise_cycles("locked") == [2, 7]
+    assert harness.fall_cycles("locked") == [5, 9]
+    assert harness.rise_cycles("locked", start=3) == [7]
+
+
+def test_unknown_levels_are_no_edges():
+    harness = Record("0x1z10").harness
+    assert harness.rise_cycles("locked") == []
+    assert harness.fall_cycles("locked") == [5]
+
+
+def test_status_decode_each_field():
+    assert bench.status_fields(0x01) == dict(locked=1, cal_done=0, cal_fail=0, band=0, bad_write=0)
+    assert bench.status_fields(0x02)["cal_done"] == 1
+    assert bench.status_fields(0x04)["cal_fail"] == 1
+    assert bench.status_fields(0x30)["band"] == 6
+    assert bench.status_fields(0x40) == dict(locked=0, cal_done=0, cal_fail=0, band=0, bad_write=1)
+
+
+def test_first_after_picks_the_next_cycle():
+    assert bench.first_after([3, 9, 20], 4) == 9
+    assert bench.first_after([3, 9, 20], 21) is None
+
+
+def test_short_of_reach_counts_the_proportional_path():
+    import json
+    fit = json.loads((Path(__file__).parent / "cases" / "band_table_tt.json").read_text())
+    scale = bench.scale_short_of(fit, 20, 7, 0.01)
+    reach = scale * 9.3730e9 + bench.proportional_reach(fit, 20)
+    assert reach * 1.01 == pytest.approx(5e9, rel=1e-9)
+    assert bench.proportional_reach(fit, 20) == pytest.approx(4.9e13 * 15.6e-6)
+
+
+class Handle:
+    def __init__(self, text):
+        self.value = text
+        self._name = "rdata"
+
+
+def test_number_rejects_unknown_bits():
+    assert number(Handle("00100000")) == 32
+    with pytest.raises(ValueError, match="unknown"):
+        number(Handle("0010x000"))
