@@ -2,6 +2,8 @@
 # harness.py             cocotb harness: sequencer closed around the plant
 # ============================================================================
 
+import numpy as np
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
 from bausel.plant import Plant
@@ -70,7 +72,6 @@ class Harness:
             self.now_ps = time_ps
 
     async def start(self):
-        from cocotb.simtime import get_sim_time
         dut = self.dut
         dut.clk.value = 0
         dut.rst_n.value = 0
@@ -210,6 +211,5 @@ class Harness:
 
 def make_plant(fit, n, seed=1, **options):
     """Plant with a start phase drawn from a fixed seed."""
-    import numpy as np
     generator = np.random.default_rng(seed)
     return Plant(fit, n, start_phase=float(generator.uniform(0, n)), **options)
