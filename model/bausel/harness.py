@@ -92,12 +92,15 @@ class Harness:
     def reset(self, cycles=4):
         self.reset_cycles = cycles
 
-    async def read(self, addr):
-        """Register value, read between edges without disturbing the bus."""
+    async def read_bits(self, addr):
+        """rdata at addr as text, read between edges."""
         self.dut.addr.value = addr
         await self._wait_until(self.now_ps + READ_DELAY)
-        value = number(self.dut.rdata)
-        return value
+        return bits(self.dut.rdata)
+
+    async def read(self, addr):
+        await self.read_bits(addr)
+        return number(self.dut.rdata)
 
     def outputs(self):
         dut = self.dut

@@ -77,7 +77,7 @@ def require_icarus():
                            "install the iverilog package")
 
 
-def run_cocotb(test_modules, test_dir, workdir, config):
+def run_cocotb(test_modules, test_dir, workdir, config, rtl=RTL):
     """Compile the sequencer, run cocotb modules with config, and return each one's results.
 
     Each module writes MODULE.json into the folder named by BAUSEL_LOGIC_RESULTS.
@@ -102,13 +102,20 @@ def run_cocotb(test_modules, test_dir, workdir, config):
         sys.path.insert(0, str(MODEL_DIR))
     runner = get_runner("icarus")
     build_dir = workdir / "sim_build"
-    runner.build(sources=[RTL], hdl_toplevel=TOPLEVEL, build_dir=build_dir,
-                 timescale=TIMESCALE, always=True, log_file=workdir / "build.log")
-    xml = runner.test(test_module=list(test_modules), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
-                      test_dir=test_dir, results_xml=str(workdir / "results.xml"),
-                      extra_env={"BAUSEL_LOGIC_CONFIG": str(config_path),
-                                 "BAUSEL_LOGIC_RESULTS": str(results_dir)},
-                      log_file=workdir / "sim.log", seed=1)
+    try:
+        runner.build(sources=[rtl], hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+                     timescale=TIMESCALE, always=True, log_file=workdir / "build.log")
+    except (SystemExit, Exception) as error:
+        raise LockRunError(f"Icarus could not build {rtl} ({error}, log: {workdir / 'build.log'})") from None
+    # The runner exits when a test fails, which must not end the caller.
+    try:
+        xml = runner.test(test_module=list(test_modules), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+                          test_dir=test_dir, results_xml=str(workdir / "results.xml"),
+                          extra_env={"BAUSEL_LOGIC_CONFIG": str(config_path),
+                                     "BAUSEL_LOGIC_RESULTS": str(results_dir)},
+                          log_file=workdir / "sim.log", seed=1)
+    except SystemExit as error:
+        raise LockRunError(f"the cocotb run failed ({error}, log: {workdir / 'sim.log'})") from None
     tests, failed = get_results(xml)
     if failed:
         raise LockRunError(f"{failed} of {tests} cocotb tests failed (log: {workdir / 'sim.log'})")

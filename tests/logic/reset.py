@@ -16,7 +16,7 @@ async def unknown_bits(harness, label, record):
     """Unknown output bits, with rdata read at every address."""
     count = 0
     for addr in range(4):
-        await harness.read(addr)
+        await harness.read_bits(addr)
         for name in OUTPUTS:
             if name == "rdata" or addr == 0:
                 text = bits(getattr(harness.dut, name))
