@@ -10,6 +10,8 @@ import cocotb
 
 from bausel.harness import ADDR_CTRL, Harness, make_plant
 
+P_RESET = 10
+
 
 @cocotb.test()
 async def lock_from_reset(dut):
@@ -22,7 +24,8 @@ async def lock_from_reset(dut):
 
     # P is written as soon as the register block leaves reset
     await harness.run(8)
-    harness.write(ADDR_CTRL, (config["n"] // 2) << 4 | 0x3)
+    if config["n"] // 2 != P_RESET:
+        harness.write(ADDR_CTRL, (config["n"] // 2) << 4 | 0x3)
     await harness.run(config["cycles"] - 8)
 
     # Record

@@ -37,10 +37,13 @@ is on. Beyond the band table's end points the frequency is held at the end
 value, so a loop railed at the window edge gains nothing more from vctl.
 
 lock_time(fit, n, workdir, seed) in model/bausel/lockrun.py resets the
-sequencer, writes P = N/2 eight cycles later, runs 1200 reference cycles and
+sequencer, writes P = N/2 eight cycles later (unless N is 20, the reset
+value), runs 1200 reference cycles and
 returns the later of the rise of locked and the settling of the phase error
 within ±10 ps of the mean of its last 50 edges, counted from the release of
-rst_n. The seed sets the ring's start phase. It raises LockRunError when
+rst_n. The seed sets the ring's start phase, which the divider's reset in the
+start window makes of little account (seeds 1 to 4 at ss and N = 10 all gave
+1904 ns). Each call takes about 0.5 CPU-seconds after the build. It raises LockRunError when
 locked never rises or falls again, when cal_fail is set, or when the phase
 error still leaves ±10 ps within the last 100 edges.
 
@@ -54,7 +57,7 @@ band tables (tests/cases/band_table_{tt,ss,ff}.json) with seed 1.
 | 14 | 1100 ns (band 0) | 1340 ns (band 1) | 1016 ns (band 0) |
 | 16 | 1020 ns (band 2) | 1016 ns (band 2) | 1016 ns (band 1) |
 | 18 | 1016 ns (band 3) | 1248 ns (band 3) | 1016 ns (band 2) |
-| 20 | 1016 ns (band 4) | 1016 ns (band 5) | 1016 ns (band 3) |
+| 20 | 1004 ns (band 4) | 1004 ns (band 5) | 1004 ns (band 3) |
 
 ## 3. Notes from the bench
 
