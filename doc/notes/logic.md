@@ -38,14 +38,14 @@ value, so a loop railed at the window edge gains nothing more from vctl.
 
 lock_time(fit, n, workdir, seed) in model/bausel/lockrun.py resets the
 sequencer, writes P = N/2 eight cycles later (unless N is 20, the reset
-value), runs 1200 reference cycles and
-returns the later of the rise of locked and the settling of the phase error
-within ±10 ps of the mean of its last 50 edges, counted from the release of
-rst_n. The seed sets the ring's start phase, which the divider's reset in the
-start window makes of little account (seeds 1 to 4 at ss and N = 10 all gave
-1904 ns). Each call takes about 0.5 CPU-seconds after the build. It raises LockRunError when
-locked never rises or falls again, when cal_fail is set, or when the phase
-error still leaves ±10 ps within the last 100 edges.
+value), runs 1200 reference cycles and returns the later of the rise of locked
+and the settling of the phase error within ±10 ps of the mean of its last 50
+edges, counted from the release of rst_n. The seed sets the ring's start
+phase, which the divider's reset in the start window makes of little account
+(seeds 1 to 4 at ss and N = 10 all gave 1904 ns). Each call takes about 0.5
+CPU-seconds after the build. It raises LockRunError when locked never rises or
+falls again, when cal_fail is set, or when the phase error still leaves ±10 ps
+within the last 100 edges.
 
 The lock times below were printed by `python3 -m bausel.lockrun` on the typed
 band tables (tests/cases/band_table_{tt,ss,ff}.json) with seed 1.
