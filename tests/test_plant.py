@@ -168,3 +168,9 @@ def test_garbled_value_fails():
 def test_odd_n_fails():
     with pytest.raises(PlantError):
         Plant(FIT, 15)
+
+
+def test_p_outside_divp_range_fails():
+    plant = Plant(FIT, 20)
+    with pytest.raises(PlantError, match="P = 4"):
+        plant.cycle(4, 4, hold=True)

@@ -7,6 +7,10 @@ import math
 import numpy as np
 
 
+P_RANGE    = (5, 10)
+MAX_EVENTS = 10000
+
+
 class PlantError(ValueError):
     pass
 
@@ -125,6 +129,8 @@ class Plant:
         """Reference edge at self.time, then one period. Returns fb_clk toggles (time, level)."""
         period = 1 / self.f_ref
         end = self.time + period
+        if p_sel is not None and not P_RANGE[0] <= int(p_sel) <= P_RANGE[1]:
+            raise PlantError(f"divp cannot load P = {p_sel}")
         self.n = 2 * int(p_sel) if p_sel is not None else self.n_request
 
         # Divider reset and release
@@ -147,7 +153,9 @@ class Plant:
             self._check_reset()
 
         toggles = []
-        while self.time < end:
+        for _ in range(MAX_EVENTS):
+            if self.time >= end:
+                break
             step_end = end
             if self.up != self.dn:
                 step_end = min(step_end, self.time + period / 32)
@@ -184,6 +192,8 @@ class Plant:
             if self.reset_at is not None and self.reset_at <= self.time + 1e-18:
                 self.up = self.dn = False
                 self.reset_at = None
+        else:
+            raise PlantError(f"more than {MAX_EVENTS} events in one reference cycle")
         self.time = end
         return toggles
 
