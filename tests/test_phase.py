@@ -206,3 +206,15 @@ def test_fit_unchanged():
 def test_pole_rejects(pole_hz):
     with pytest.raises(LoopDesignError):
         LoopModel(9.8 * MHZ, 3.58 * MHZ, pole_hz=pole_hz)
+
+
+def test_fit_currents_by_n():
+    fit = corner_fit(i_prop_by_n_a={"10": 20e-6, "20": 30e-6},
+                     i_int_by_n_a={"10": 4e-6, "20": 8e-6})
+    low = LoopModel.from_fit(fit, 10)
+    high = LoopModel.from_fit(fit, 20)
+    assert low.omega_c == pytest.approx(20e-6 * 5e13 / 10)
+    assert high.omega_c == pytest.approx(30e-6 * 6e13 / 20)
+    assert low.omega_n == pytest.approx(math.sqrt(4e-6 * 1.5e10 / (10 * 24e-12)))
+    with pytest.raises(FitError):
+        LoopModel.from_fit(corner_fit(i_prop_by_n_a={"10": 20e-6}), 20)

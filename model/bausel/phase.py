@@ -45,6 +45,12 @@ def fit_per_n(fit, key, n, sign=+1):
         raise FitError(f"fit {key} has no entry for N = {n}")
     return fit_number(table, str(n), sign)
 
+def fit_current(fit, name, n):
+    """Pump current at N's own bias where the fit has it, else the loop's bias at 5 GHz."""
+    if isinstance(fit, dict) and f"{name}_by_n_a" in fit:
+        return fit_per_n(fit, f"{name}_by_n_a", n)
+    return fit_number(fit, f"{name}_a")
+
 # ----------------------------------------------------------------------------
 # Loop model
 # ----------------------------------------------------------------------------
@@ -60,8 +66,8 @@ class LoopModel(SampledLoop):
     @classmethod
     def from_fit(cls, fit, n):
         n = divide_ratio(n)
-        i_prop = fit_number(fit, "i_prop_a")
-        i_int = fit_number(fit, "i_int_a")
+        i_prop = fit_current(fit, "i_prop", n)
+        i_int = fit_current(fit, "i_int", n)
         k_p = fit_per_n(fit, "k_p_cycles_per_c", n)
         k_vco = fit_per_n(fit, "k_vco_hz_per_v", n, sign=-1)
         c_1 = fit_number(fit, "c_1_f")
