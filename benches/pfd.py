@@ -24,11 +24,11 @@ FIRST_EDGE   = 1e-9
 HOLD_CYCLES  = 10
 HOLD_SKEW    = 200e-12
 SKEWS        = (0.0, 0.0, -5e-12, 0.0, 5e-12)
-VBN          = 0.42
-VBN_OHM      = 1000
+VBN_LOAD     = 0.5e-12
 VBP_OHM      = 300
 C1           = 24e-12
 BAND         = 4
+VCTL         = 0.354
 
 
 def clock(name, vdd, rises):
@@ -41,9 +41,10 @@ def clock(name, vdd, rises):
             f"r{name} src_{name} {name} {SOURCE_OHM}\n")
 
 
-def deck(corner, ref_rises, fb_rises, hold_until, stop, step):
+def deck(corner, bias, ref_rises, fb_rises, hold_until, stop, step):
     vdd = corner.vdd
-    bits = "".join(f"vband{k} band{k} 0 {vdd if (BAND >> k) & 1 else 0}\n" for k in range(3))
+    band, vctl = bias
+    bits = "".join(f"vband{k} band{k} 0 {vdd if (band >> k) & 1 else 0}\n" for k in range(3))
     release = (f"pwl(0 {vdd} {hold_until} {vdd} {hold_until + EDGE} 0)" if hold_until < stop
                else f"dc {vdd}")
     return f"""* pfd bench
@@ -59,9 +60,12 @@ vhold src_hold 0 {release}
 rhold src_hold hold {SOURCE_OHM}
 xpfd ref fb hold up upb dn dnb vdd_pfd vss pfd
 
-* pump pair as the load
-vbias bias 0 {VBN}
-rbias bias vbn {VBN_OHM}
+* pump pair as the load, biased from biasgen at the loop's band and vctl
+ven en 0 {vdd}
+vctl_bias vctl_bias 0 {vctl}
+xbias vctl_bias vbp_bias vbn band0 band1 band2 en vdd vss biasgen
+cbias vbn 0 {VBN_LOAD}
+cbias_vbp vbp_bias 0 {VBN_LOAD}
 {bits}xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
 c1 vctl 0 {{{C1}*cap_scale}}
 .ic v(vctl)={vdd / 2}
@@ -102,10 +106,10 @@ def width_in(found, start, stop):
 # ref leads fb by HOLD_SKEW, which would give wide up pulses without hold.
 
 
-def hold_test(corner, workdir):
+def hold_test(corner, bias, workdir):
     rises = [FIRST_EDGE + k * PERIOD for k in range(HOLD_CYCLES)]
     stop = FIRST_EDGE + HOLD_CYCLES * PERIOD
-    text = deck(corner, rises, [t + HOLD_SKEW for t in rises], stop, stop, 10e-12)
+    text = deck(corner, bias, rises, [t + HOLD_SKEW for t in rises], stop, stop, 10e-12)
     result = spice.run_deck(text, workdir / "hold", "hold")
     spice.log_cpu("hold test", result)
     waves = result.waves()
@@ -119,11 +123,11 @@ def hold_test(corner, workdir):
 # ----------------------------------------------------------------------------
 
 
-def skew_test(corner, workdir):
+def skew_test(corner, bias, workdir):
     rises = [FIRST_EDGE + k * PERIOD for k in range(len(SKEWS))]
     fb_rises = [t + skew for t, skew in zip(rises, SKEWS)]
     stop = FIRST_EDGE + len(SKEWS) * PERIOD
-    text = deck(corner, rises, fb_rises, 0.5e-9, stop, 1e-12)
+    text = deck(corner, bias, rises, fb_rises, 0.5e-9, stop, 1e-12)
     result = spice.run_deck(text, workdir / "skew", "skew")
     spice.log_cpu("skew test", result, steps=int(stop / 1e-12))
     waves = result.waves()
@@ -158,13 +162,17 @@ def corner_name():
 
 
 def main():
-    argparse.ArgumentParser().parse_args()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", type=int, default=BAND)
+    parser.add_argument("--vctl", type=float, default=VCTL)
+    args = parser.parse_args()
+    bias = (args.band, args.vctl)
     workdir = spice.run_dir(f"pump/pfd_{corner_name()}")
-    corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump"])
-    print(f"corner {corner.name}", flush=True)
+    corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump", "biasgen"])
+    print(f"corner {corner.name}, band {args.band}, biasgen vctl {args.vctl:.4f} V", flush=True)
     values = {}
-    values.update(skew_test(corner, workdir))
-    values.update(hold_test(corner, workdir))
+    values.update(skew_test(corner, bias, workdir))
+    values.update(hold_test(corner, bias, workdir))
     for name, value in values.items():
         print(f"{name:<16} = {value:.4g}")
 

@@ -16,11 +16,11 @@ from bausel import spice  # noqa: E402
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
-# vbn comes from a bias source through a resistance with the ring's tail gates
-# as its load, and vbp through the half-buffer's output resistance.
+# vbn comes from biasgen at the loop's band and vctl, with the ring's tail
+# gates as its load, and vbp through the half-buffer's output resistance.
 
-VBN           = 0.42
-VBN_OHM       = 1000
+BAND          = 4
+VCTL          = 0.354
 VBN_LOAD      = 0.5e-12
 VBP_OHM       = 300
 C1            = 24e-12
@@ -52,16 +52,18 @@ def band_bits(code, vdd):
     return "".join(f"vband{k} band{k} 0 {vdd if (code >> k) & 1 else 0}\n" for k in range(3))
 
 
-def common(corner, code):
+def common(corner, code, vctl):
     return f""".include {corner.header}
 .include {corner.netlist}
 .options method=trap
 
 vdd vdd 0 {corner.vdd}
 vss vss 0 0
-vbias bias 0 {VBN}
-rbias bias vbn {VBN_OHM}
+ven en 0 {corner.vdd}
+vctl_bias vctl_bias 0 {vctl}
+xbias vctl_bias vbp_bias vbn band0 band1 band2 en vdd vss biasgen
 cbias vbn 0 {VBN_LOAD}
+cbias_vbp vbp_bias 0 {VBN_LOAD}
 {band_bits(code, corner.vdd)}"""
 
 
@@ -82,7 +84,7 @@ def outputs(level, vdd):
 # operating point, because a one-sided pulse displaces the replica node for
 # longer than the trim loop's settling time.
 
-def current_deck(corner, code, level, kind):
+def current_deck(corner, code, vctl, level, kind):
     vdd = corner.vdd
     edges = (PULSE_START, PULSE_START + PULSE)
     up_edges = edges if kind in ("up", "both") else ()
@@ -91,7 +93,7 @@ def current_deck(corner, code, level, kind):
         f"meas tran q_{pin} integ i(vm{pin[0]}) from={PULSE_START + SKIP} to={PULSE_START + PULSE}"
         for pin in ("int", "prop"))
     return f"""* pump current, {kind}
-{common(corner, code)}
+{common(corner, code, vctl)}
 {logic("up", "up", vdd, up_edges)}{logic("upb", "upb", vdd, up_edges, True)}\
 {logic("dn", "dn", vdd, dn_edges)}{logic("dnb", "dnb", vdd, dn_edges, True)}\
 {logic("hold", "hold", vdd)}
@@ -106,13 +108,13 @@ echo bench_done = 1
 """
 
 
-def currents(corner, code, workdir):
+def currents(corner, code, vctl, workdir):
     values = {}
     span = PULSE - SKIP
     for end, level in (("lo", WINDOW_MARGIN), ("hi", corner.vdd - WINDOW_MARGIN)):
         found = {}
         for kind in ("up", "dn", "both"):
-            result = spice.run_deck(current_deck(corner, code, level, kind), workdir,
+            result = spice.run_deck(current_deck(corner, code, vctl, level, kind), workdir,
                                     f"current_{end}_{kind}")
             spice.log_cpu(f"{kind} current at {level:.3f} V", result)
             for pin in ("int", "prop"):
@@ -137,11 +139,11 @@ def currents(corner, code, workdir):
 # ----------------------------------------------------------------------------
 
 
-def charge_deck(corner, code):
+def charge_deck(corner, code, vctl):
     vdd = corner.vdd
     edges = [k * PERIOD / 2 + 0.5e-9 for k in range(8)]
     return f"""* pump net charge, pfd at zero skew
-{common(corner, code)}
+{common(corner, code, vctl)}
 {logic("ref", "ref", vdd, edges)}{logic("fb", "fb", vdd, edges)}\
 {logic("hold", "hold", vdd, (0.3e-9,), True)}
 vpfd vdd_pfd 0 {vdd}
@@ -164,8 +166,8 @@ echo bench_done = 1
 """
 
 
-def charge(corner, code, workdir, currents_found):
-    result = spice.run_deck(charge_deck(corner, code), workdir, "charge")
+def charge(corner, code, vctl, workdir, currents_found):
+    result = spice.run_deck(charge_deck(corner, code, vctl), workdir, "charge")
     spice.log_cpu("net charge", result)
     values = {}
     for pin in ("int", "prop"):
@@ -182,7 +184,7 @@ def charge(corner, code, workdir, currents_found):
 # ----------------------------------------------------------------------------
 
 
-def hold_deck(corner, code):
+def hold_deck(corner, code, vctl):
     vdd = corner.vdd
     pumps = ""
     for start, level in (("low", 0.0), ("high", vdd)):
@@ -192,7 +194,7 @@ def hold_deck(corner, code):
                   f".ic v(vctl_{start})={level}\n"
                   f"rbp_{start} vbp_{start} vbp_source {VBP_OHM}\n")
     return f"""* hold settling
-{common(corner, code)}
+{common(corner, code, vctl)}
 vidle idle 0 0
 vbp vbp_source 0 {vdd / 2}
 {logic("hold", "hold", vdd, (0.1e-9,))}
@@ -218,8 +220,8 @@ def settle_time(time, wave):
     return time[outside[-1] + 1]
 
 
-def hold(corner, code, workdir):
-    result = spice.run_deck(hold_deck(corner, code), workdir, "hold")
+def hold(corner, code, vctl, workdir):
+    result = spice.run_deck(hold_deck(corner, code, vctl), workdir, "hold")
     spice.log_cpu("hold settling", result)
     waves = result.waves("hold.txt")
     time = waves["time"] - 0.1e-9
@@ -234,10 +236,10 @@ def hold(corner, code, workdir):
 # ----------------------------------------------------------------------------
 
 
-def leak_deck(corner, code):
+def leak_deck(corner, code, vctl):
     vdd = corner.vdd
     return f"""* vctl leakage
-{common(corner, code)}
+{common(corner, code, vctl)}
 vup up 0 0
 vupb upb 0 {vdd}
 vhold hold 0 0
@@ -259,8 +261,8 @@ echo bench_done = 1
 """
 
 
-def leak(corner, code, workdir):
-    result = spice.run_deck(leak_deck(corner, code), workdir, "leak")
+def leak(corner, code, vctl, workdir):
+    result = spice.run_deck(leak_deck(corner, code, vctl), workdir, "leak")
     spice.log_cpu("leakage", result)
     found = [abs(value) for key, value in result.values.items() if key.startswith("leak_at_")]
     return dict(leak_na=max(found) * 1e9)
@@ -276,17 +278,18 @@ def corner_name():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=4)
+    parser.add_argument("--band", type=int, default=BAND)
+    parser.add_argument("--vctl", type=float, default=VCTL)
     args = parser.parse_args()
     workdir = spice.run_dir(f"pump/pump_{corner_name()}")
-    corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump"])
-    print(f"corner {corner.name}, band {args.band}", flush=True)
+    corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump", "biasgen"])
+    print(f"corner {corner.name}, band {args.band}, biasgen vctl {args.vctl:.4f} V", flush=True)
 
     values = dict(band=args.band)
-    values.update(currents(corner, args.band, workdir))
-    values.update(charge(corner, args.band, workdir, values))
-    values.update(hold(corner, args.band, workdir))
-    values.update(leak(corner, args.band, workdir))
+    values.update(currents(corner, args.band, args.vctl, workdir))
+    values.update(charge(corner, args.band, args.vctl, workdir, values))
+    values.update(hold(corner, args.band, args.vctl, workdir))
+    values.update(leak(corner, args.band, args.vctl, workdir))
     for name, value in values.items():
         print(f"{name:<24} = {value:.4g}")
 
