@@ -31,6 +31,9 @@ SETTLE     = 4
 CYCLES     = 10
 
 
+# The stop time is printed to seven digits, as wrdata prints it, because the
+# runner checks that the waveform reaches the stop time of the deck.
+
 def deck(corner, low, step=MAX_STEP):
     period = 1 / FREQUENCY
     edge = EDGE_SHARE * period
@@ -54,7 +57,7 @@ xbuf inp inn out vdd vss buffer
 cload out 0 {{{LOAD}*cap_scale}}
 
 .control
-tran {step / 4} {stop} 0 {step}
+tran {step / 4} {stop:.6e} 0 {step}
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(out) i(vdd)

@@ -59,7 +59,9 @@ def logic_level(name, node, high, vdd):
 
 
 # rshunt puts 10 Gohm on every node, at most 70 pA, because the operating
-# point does not converge with the TSPC dynamic nodes floating.
+# point does not converge with the TSPC dynamic nodes floating. The stop
+# time is printed to seven digits, as wrdata prints it, because the runner
+# checks that the waveform reaches the stop time of the deck.
 
 def deck(corner, frequency, p, stop, release, step):
     """div2 and divp from the ring stand-in, fb_clk loaded by a pfd clock input copy."""
@@ -84,7 +86,7 @@ cw1 fb_stack 0 {{cwire}}
 cw2 fb_foot 0 {{cwire}}
 
 .control
-tran {step / 4} {stop} 0 {step}
+tran {step / 4} {stop:.6e} 0 {step}
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(inp) v(inn) v(div2_out) v(fb_clk) i(vdd)

@@ -20,6 +20,7 @@ from bausel import measure, spice  # noqa: E402
 # ----------------------------------------------------------------------------
 
 RING_DECK    = spice.ROOT / "spice" / "ring.spice"
+CELLS        = ["vco_cell", "biasgen", "div2", "buffer"]
 WINDOW_EDGE  = 0.25
 VCTL_OHM     = 1e3
 VCTL_CAP     = 1e-12
@@ -31,9 +32,18 @@ MIN_EDGES    = 3
 MAX_STOP     = 8e-9
 BANDS        = range(8)
 
-# Step and length at each window end. The runs start in full swing from
-# the kick, so two or three periods after SETTLE give the frequency.
-RUNS = {"lo": (2e-12, 1.0e-9), "hi": (2e-12, 2.2e-9)}
+# Step and length of a run follow the period expected there. The runs start
+# in full swing from the kick, so MIN_EDGES rising edges after SETTLE give
+# the frequency. A step of 2 ps moved a 5 GHz ring's period by 0.3 %.
+STEPS_A_CYCLE = 64
+MIN_STEP      = 2e-12
+MAX_STEP      = 5e-12
+COARSE        = 1.5
+
+# First guesses at the fast end of bands 0 and 7, and of a band's span over
+# the window. A wrong guess costs a second run, never a wrong figure.
+FAST_GUESS   = {0: 2.5e9, 7: 7.0e9}
+SPAN_GUESS   = 4.0
 
 # vco_cell DC transfer at band 0
 RAILS        = ("vdd", "vss")
@@ -42,13 +52,6 @@ CM_GUESS     = 0.15
 CM_PASSES    = 4
 SWEEP_POINTS = 200
 SLOPE_SPAN   = 0.01
-
-
-def has_buffer():
-    return (spice.ROOT / "cells" / "buffer.sch").exists() or "SIGNOFF_HEADER" in os.environ
-
-
-BUFFER = has_buffer()
 
 
 def window(vdd):
@@ -65,28 +68,22 @@ def logic_level(name, node, high, vdd):
 
 
 def output_loads():
-    """div2 on the last stage, and the output buffer or a stand-in of its input."""
-    text = ("xdiv2 outp outn div_out div_outb vddl 0 div2\n"
+    """div2 and the output buffer on the last stage."""
+    return ("xdiv2 outp outn div_out div_outb vddl 0 div2\n"
             f"cdiv1 div_out 0 {DIV_LOAD}\n"
-            f"cdiv2 div_outb 0 {DIV_LOAD}\n")
-    if BUFFER:
-        return text + ("xbuf outp outn clk_out vddl 0 buffer\n"
-                       f"cbuf clk_out 0 {{{BUFFER_LOAD}*cap_scale}}\n")
-
-    # Two minimum inverters stand in for the buffer input until it is built.
-    return text + ("nbp1 bufp outp vddl vddl pmos_lvt l=20n nfin=2\n"
-                   "nbn1 bufp outp 0 0 nmos_lvt l=20n nfin=2\n"
-                   "nbp2 bufn outn vddl vddl pmos_lvt l=20n nfin=2\n"
-                   "nbn2 bufn outn 0 0 nmos_lvt l=20n nfin=2\n"
-                   "cbw1 bufp 0 {cwire}\n"
-                   "cbw2 bufn 0 {cwire}\n")
+            f"cdiv2 div_outb 0 {DIV_LOAD}\n"
+            "xbuf outp outn clk_out vddl 0 buffer\n"
+            f"cbuf clk_out 0 {{{BUFFER_LOAD}*cap_scale}}\n")
 
 
 def deck(corner, band, vctl, step, stop, extra="", enable=None, kick=True):
     """biasgen and ring at one band and vctl, kicked from one stage at t = 0.
 
     The operating point fails at ff without rshunt, in div2 and in the ring
-    with its bias. 1 Gohm on each node draws under 1 nA.
+    with its bias. 1 Gohm on each node draws under 1 nA. vbp starts at vctl,
+    where the replica loop puts it, because at ff the operating point
+    otherwise needs source stepping after a failed gmin stepping, and the
+    runner fails a run on any failed stepping.
     """
     vdd = corner.vdd
     bits = "".join(logic_level(f"b{k}", f"band{k}", (band >> k) & 1, vdd) for k in range(3))
@@ -96,6 +93,7 @@ def deck(corner, band, vctl, step, stop, extra="", enable=None, kick=True):
 .include {corner.netlist}
 .include {RING_DECK}
 .options method=trap rshunt=1e9
+.nodeset v(vbp)={vctl}
 
 vddr vddr 0 {vdd}
 vddb vddb 0 {vdd}
@@ -143,16 +141,33 @@ def simulate(corner, name, band, vctl, step, stop, extra):
     return result, columns, edges[edges >= SETTLE], period
 
 
-def measure_point(corner, name, band, vctl, step, stop, extra=""):
+def run_plan(period):
+    """Largest step and stop time of a run expected to oscillate with this period.
+
+    Both are rounded to whole tenths of a picosecond and whole picoseconds,
+    because wrdata prints seven digits and the runner checks that the
+    waveform reaches the stop time it reads from the deck.
+    """
+    step = float(np.clip(period / STEPS_A_CYCLE, MIN_STEP, MAX_STEP))
+    stop = min(SETTLE + (MIN_EDGES + 1) * period, MAX_STOP)
+    return round(step * 1e13) / 1e13, np.ceil(stop * 1e12 - 1e-6) / 1e12
+
+
+def measure_point(corner, name, band, vctl, guess, extra=""):
     """Frequency, supply currents and bias of one run, averaged after start-up.
 
-    A run too short for MIN_EDGES rising edges is repeated once, long enough
-    for them at the period it showed.
+    The run is planned for the guessed frequency. It is repeated once, planned
+    for the period it showed, when it was too short for MIN_EDGES rising
+    edges or its step was too coarse for that period.
     """
+    step, stop = run_plan(1 / guess)
     result, columns, edges, period = simulate(corner, name, band, vctl, step, stop, extra)
-    if edges.size < MIN_EDGES:
-        longer = MAX_STOP if period is None else SETTLE + (MIN_EDGES + 0.5) * period
-        if stop < longer <= MAX_STOP:
+    if period is None:
+        period = (MAX_STOP - SETTLE) / (MIN_EDGES + 1)
+    coarse = step > MIN_STEP and step > COARSE * period / STEPS_A_CYCLE
+    if edges.size < MIN_EDGES or coarse:
+        step, longer = run_plan(period)
+        if edges.size >= MIN_EDGES or stop < longer:
             result, columns, edges, period = simulate(corner, name, band, vctl, step, longer,
                                                       extra)
     if edges.size < MIN_EDGES:
@@ -227,6 +242,32 @@ def without_slices(netlist, name="vco_cell", copy="vco_base"):
         len(taken)
 
 
+def read_table(path, names):
+    """Named columns of a table that ngspice's print wrote to a file."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"missing table {path}")
+    header, rows = None, []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["Index"]:
+            if header is not None and fields != header:
+                raise measure.MeasurementError(f"{path} changes its columns")
+            header = fields
+        elif fields and fields[0].isdigit():
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise measure.MeasurementError(f"garbled row in {path}: {line}") from None
+    if header is None or not rows or any(len(row) != len(header) for row in rows):
+        raise measure.MeasurementError(f"no table or a garbled one in {path}")
+    data = np.array(rows)
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise measure.MeasurementError(f"{path} has no column {', '.join(missing)}")
+    return [data[:, header.index(name)] for name in names]
+
+
 def gain_and_swing(vin, vod, centre, reach):
     """Slope of vod against vin at centre, and half the change of vod from centre - reach to centre + reach."""
     vin, vod = np.asarray(vin, dtype=float), np.asarray(vod, dtype=float)
@@ -259,6 +300,7 @@ def dc_deck(corner, cell, extra):
 .include {corner.netlist}
 {extra}
 .options rshunt=1e9
+.nodeset v(vbp)={middle}
 
 vdd vdd 0 {vdd}
 {bits}{logic_level("en", "en", 1, vdd)}
@@ -285,9 +327,9 @@ let high = centre + reach + 0.02
 let step = (high - low) / {SWEEP_POINTS}
 print centre reach
 dc vin $&low $&high $&step
-set wr_singlescale
-set wr_vecnames
-wrdata dc.txt v(inp) v(outp) v(outn)
+set width=200
+set height=100000
+print v(outp) v(outn) > dc.txt
 echo bench_done = 1
 .endc
 .end
@@ -302,7 +344,7 @@ def cell_dc(corner):
         workdir = spice.run_dir(f"osc/{corner.name}/dc_{label}")
         result = spice.run_deck(dc_deck(corner, cell, extra), workdir, "dc")
         spice.log_cpu(f"dc_{label}", result)
-        vin, outp, outn = measure.read_waves(workdir / "dc.txt", ["v-sweep", "v(outp)", "v(outn)"])
+        vin, outp, outn = read_table(workdir / "dc.txt", ["v-sweep", "v(outp)", "v(outn)"])
         figures[label] = gain_and_swing(vin, outp - outn, result.values["centre"],
                                         result.values["reach"])
     return figures, removed
@@ -338,29 +380,45 @@ def least_overlap(bands):
     return float(100 * np.min(shares))
 
 
+def interpolate(frequency, band, end):
+    """Frequency of a band at one window end, linear between the outer bands."""
+    first, last = BANDS[0], BANDS[-1]
+    share = (band - first) / (last - first)
+    return (1 - share) * frequency[(first, end)] + share * frequency[(last, end)]
+
+
 def main():
     local = os.environ.get("BAUSEL_CORNER", "tt")
     corner = spice.bench_corner(workdir=spice.run_dir(f"osc/{local}"),
-                                cells=["vco_cell", "biasgen", "div2"]
-                                + (["buffer"] if BUFFER else []))
+                                cells=CELLS)
     low, high = window(corner.vdd)
-    if not BUFFER:
-        print("buffer stand-in: two minimum inverters on outp and outn")
+    jobs = max(1, min(int(os.environ.get("BAUSEL_JOBS", "1")), 2))
+    ends = {"lo": low, "hi": high}
+    frequency = {}
 
-    points = [(band, vctl) for band in BANDS for vctl in (low, high)]
-    jobs = int(os.environ.get("BAUSEL_JOBS", "1"))
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
-        futures = {}
-        for band, vctl in points:
-            end = "lo" if vctl == low else "hi"
-            futures[(band, vctl)] = pool.submit(measure_point, corner, f"b{band}_{end}", band,
-                                                vctl, *RUNS[end])
-        try:
-            results = {point: future.result() for point, future in futures.items()}
-        except Exception:
-            for future in futures.values():
-                future.cancel()
-            raise
+    def run(points, guesses):
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {point: pool.submit(measure_point, corner, f"b{point[0]}_{point[1]}",
+                                          point[0], ends[point[1]], guesses[point])
+                       for point in points}
+            try:
+                done = {point: future.result() for point, future in futures.items()}
+            except Exception:
+                for future in futures.values():
+                    future.cancel()
+                raise
+        frequency.update({point: result["f"] for point, result in done.items()})
+        return done
+
+    # outer bands first, then the rest from their frequencies
+    first, last = BANDS[0], BANDS[-1]
+    results = run([(first, "lo"), (last, "lo")],
+                  {(first, "lo"): FAST_GUESS[0], (last, "lo"): FAST_GUESS[7]})
+    results |= run([(first, "hi"), (last, "hi")],
+                   {(band, "hi"): frequency[(band, "lo")] / SPAN_GUESS for band in (first, last)})
+    rest = [(band, end) for band in BANDS[1:-1] for end in ends]
+    results |= run(rest, {point: interpolate(frequency, *point) for point in rest})
+    results = {(band, ends[end]): result for (band, end), result in results.items()}
 
     bands = []
     for band in BANDS:

@@ -24,7 +24,6 @@ MAX_TRIES    = 6
 VCTL_STEP    = 0.010
 INJECT       = 10e-6
 Y_RATIO      = 4
-STEP, STOP   = osc.RUNS["lo"]
 START_AT     = 0.2e-9
 START_STOP   = 40e-9
 START_STEP   = 4e-12
@@ -33,7 +32,7 @@ SETTLED_MV   = 5e-3
 
 
 def point(corner, name, band, vctl, extra=""):
-    return osc.measure_point(corner, name, band, vctl, STEP, STOP, extra)
+    return osc.measure_point(corner, name, band, vctl, TARGET, extra)
 
 # ----------------------------------------------------------------------------
 # Band and vctl for the target
@@ -98,9 +97,7 @@ def startup(corner, band, vctl):
 
 def main():
     local = os.environ.get("BAUSEL_CORNER", "tt")
-    corner = spice.bench_corner(workdir=spice.run_dir(f"osc/{local}"),
-                                cells=["vco_cell", "biasgen", "div2"]
-                                + (["buffer"] if osc.BUFFER else []))
+    corner = spice.bench_corner(workdir=spice.run_dir(f"osc/{local}"), cells=osc.CELLS)
     low, high = osc.window(corner.vdd)
 
     band = pick_band(corner, (low + high) / 2)

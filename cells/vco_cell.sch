@@ -82,30 +82,30 @@ C {lab_pin.sym} 480 830 0 1 {name=l240 lab=vss}
 C {lab_pin.sym} 480 800 0 1 {name=l241 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 420 845 0 0 0.15 0.15 {}
 T {1x slice, on with band0} 1300 -20 0 0 0.25 0.25 {}
-C {pfet.sym} 1610 100 0 0 {name=MSPP_1 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 1610 100 0 0 {name=MSPP_1 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1590 100 0 0 {name=l411 lab=band0b}
 C {lab_pin.sym} 1630 70 0 1 {name=l412 lab=topp_1}
 C {lab_pin.sym} 1630 130 0 1 {name=l413 lab=vdd}
 C {lab_pin.sym} 1630 100 0 1 {name=l414 lab=vdd}
-T {load switch, 8 fins a unit a side, small drop} 1570 145 0 0 0.15 0.15 {}
-C {pfet.sym} 1910 100 0 0 {name=MSPN_1 model=pmos_lvt l=20n nfin=8}
+T {load switch, 16 fins a unit a side, carries the slice when steered} 1570 145 0 0 0.15 0.15 {}
+C {pfet.sym} 1910 100 0 0 {name=MSPN_1 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1890 100 0 0 {name=l415 lab=band0b}
 C {lab_pin.sym} 1930 70 0 1 {name=l416 lab=topn_1}
 C {lab_pin.sym} 1930 130 0 1 {name=l417 lab=vdd}
 C {lab_pin.sym} 1930 100 0 1 {name=l418 lab=vdd}
-T {load switch, 8 fins a unit a side, small drop} 1870 145 0 0 0.15 0.15 {}
-C {nfet.sym} 1610 580 0 0 {name=MSNP_1 model=nmos_lvt l=20n nfin=10}
+T {load switch, matches MSPP} 1870 145 0 0 0.15 0.15 {}
+C {nfet.sym} 1610 580 0 0 {name=MSNP_1 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1590 580 0 0 {name=l419 lab=band0}
 C {lab_pin.sym} 1630 550 0 1 {name=l420 lab=csp_1}
 C {lab_pin.sym} 1630 610 0 1 {name=l421 lab=tl_1}
 C {lab_pin.sym} 1630 580 0 1 {name=l422 lab=vss}
-T {tail switch, 10 fins a unit a side, small drop} 1570 625 0 0 0.15 0.15 {}
-C {nfet.sym} 1910 580 0 0 {name=MSNN_1 model=nmos_lvt l=20n nfin=10}
+T {tail switch, 20 fins a unit a side, carries the slice when steered} 1570 625 0 0 0.15 0.15 {}
+C {nfet.sym} 1910 580 0 0 {name=MSNN_1 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1890 580 0 0 {name=l423 lab=band0}
 C {lab_pin.sym} 1930 550 0 1 {name=l424 lab=csn_1}
 C {lab_pin.sym} 1930 610 0 1 {name=l425 lab=tl_1}
 C {lab_pin.sym} 1930 580 0 1 {name=l426 lab=vss}
-T {tail switch, 10 fins a unit a side, small drop} 1870 625 0 0 0.15 0.15 {}
+T {tail switch, matches MSNP} 1870 625 0 0 0.15 0.15 {}
 C {pfet.sym} 1340 260 0 0 {name=MLDP_1_1 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1320 260 0 0 {name=l242 lab=outp}
 C {lab_pin.sym} 1360 230 0 1 {name=l243 lab=outp}
@@ -169,30 +169,30 @@ C {lab_pin.sym} 1780 830 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 1780 800 0 1 {name=l276 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 1720 845 0 0 0.15 0.15 {}
 T {2x slice, on with band1} 2600 -20 0 0 0.25 0.25 {}
-C {pfet.sym} 2910 100 0 0 {name=MSPP_2 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 2910 100 0 0 {name=MSPP_2 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2890 100 0 0 {name=l427 lab=band1b}
 C {lab_pin.sym} 2930 70 0 1 {name=l428 lab=topp_2}
 C {lab_pin.sym} 2930 130 0 1 {name=l429 lab=vdd}
 C {lab_pin.sym} 2930 100 0 1 {name=l430 lab=vdd}
-T {load switch, 8 fins a unit a side, small drop} 2870 145 0 0 0.15 0.15 {}
-C {pfet.sym} 3210 100 0 0 {name=MSPN_2 model=pmos_lvt l=20n nfin=16}
+T {load switch, 16 fins a unit a side, carries the slice when steered} 2870 145 0 0 0.15 0.15 {}
+C {pfet.sym} 3210 100 0 0 {name=MSPN_2 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 3190 100 0 0 {name=l431 lab=band1b}
 C {lab_pin.sym} 3230 70 0 1 {name=l432 lab=topn_2}
 C {lab_pin.sym} 3230 130 0 1 {name=l433 lab=vdd}
 C {lab_pin.sym} 3230 100 0 1 {name=l434 lab=vdd}
-T {load switch, 8 fins a unit a side, small drop} 3170 145 0 0 0.15 0.15 {}
-C {nfet.sym} 2910 580 0 0 {name=MSNP_2 model=nmos_lvt l=20n nfin=20}
+T {load switch, matches MSPP} 3170 145 0 0 0.15 0.15 {}
+C {nfet.sym} 2910 580 0 0 {name=MSNP_2 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 2890 580 0 0 {name=l435 lab=band1}
 C {lab_pin.sym} 2930 550 0 1 {name=l436 lab=csp_2}
 C {lab_pin.sym} 2930 610 0 1 {name=l437 lab=tl_2}
 C {lab_pin.sym} 2930 580 0 1 {name=l438 lab=vss}
-T {tail switch, 10 fins a unit a side, small drop} 2870 625 0 0 0.15 0.15 {}
-C {nfet.sym} 3210 580 0 0 {name=MSNN_2 model=nmos_lvt l=20n nfin=20}
+T {tail switch, 20 fins a unit a side, carries the slice when steered} 2870 625 0 0 0.15 0.15 {}
+C {nfet.sym} 3210 580 0 0 {name=MSNN_2 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 3190 580 0 0 {name=l439 lab=band1}
 C {lab_pin.sym} 3230 550 0 1 {name=l440 lab=csn_2}
 C {lab_pin.sym} 3230 610 0 1 {name=l441 lab=tl_2}
 C {lab_pin.sym} 3230 580 0 1 {name=l442 lab=vss}
-T {tail switch, 10 fins a unit a side, small drop} 3170 625 0 0 0.15 0.15 {}
+T {tail switch, matches MSNP} 3170 625 0 0 0.15 0.15 {}
 C {pfet.sym} 2640 260 0 0 {name=MLDP_2_1 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2620 260 0 0 {name=l277 lab=outp}
 C {lab_pin.sym} 2660 230 0 1 {name=l278 lab=outp}
@@ -256,30 +256,30 @@ C {lab_pin.sym} 3080 830 0 1 {name=l310 lab=vss}
 C {lab_pin.sym} 3080 800 0 1 {name=l311 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 3020 845 0 0 0.15 0.15 {}
 T {4x slice, on with band2} 3900 -20 0 0 0.25 0.25 {}
-C {pfet.sym} 4210 100 0 0 {name=MSPP_4 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 4210 100 0 0 {name=MSPP_4 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 4190 100 0 0 {name=l443 lab=band2b}
 C {lab_pin.sym} 4230 70 0 1 {name=l444 lab=topp_4}
 C {lab_pin.sym} 4230 130 0 1 {name=l445 lab=vdd}
 C {lab_pin.sym} 4230 100 0 1 {name=l446 lab=vdd}
-T {load switch, 8 fins a unit a side, small drop} 4170 145 0 0 0.15 0.15 {}
-C {pfet.sym} 4510 100 0 0 {name=MSPN_4 model=pmos_lvt l=20n nfin=32}
+T {load switch, 16 fins a unit a side, carries the slice when steered} 4170 145 0 0 0.15 0.15 {}
+C {pfet.sym} 4510 100 0 0 {name=MSPN_4 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 4490 100 0 0 {name=l447 lab=band2b}
 C {lab_pin.sym} 4530 70 0 1 {name=l448 lab=topn_4}
 C {lab_pin.sym} 4530 130 0 1 {name=l449 lab=vdd}
 C {lab_pin.sym} 4530 100 0 1 {name=l450 lab=vdd}
-T {load switch, 8 fins a unit a side, small drop} 4470 145 0 0 0.15 0.15 {}
-C {nfet.sym} 4210 580 0 0 {name=MSNP_4 model=nmos_lvt l=20n nfin=40}
+T {load switch, matches MSPP} 4470 145 0 0 0.15 0.15 {}
+C {nfet.sym} 4210 580 0 0 {name=MSNP_4 model=nmos_lvt l=20n nfin=80}
 C {lab_pin.sym} 4190 580 0 0 {name=l451 lab=band2}
 C {lab_pin.sym} 4230 550 0 1 {name=l452 lab=csp_4}
 C {lab_pin.sym} 4230 610 0 1 {name=l453 lab=tl_4}
 C {lab_pin.sym} 4230 580 0 1 {name=l454 lab=vss}
-T {tail switch, 10 fins a unit a side, small drop} 4170 625 0 0 0.15 0.15 {}
-C {nfet.sym} 4510 580 0 0 {name=MSNN_4 model=nmos_lvt l=20n nfin=40}
+T {tail switch, 20 fins a unit a side, carries the slice when steered} 4170 625 0 0 0.15 0.15 {}
+C {nfet.sym} 4510 580 0 0 {name=MSNN_4 model=nmos_lvt l=20n nfin=80}
 C {lab_pin.sym} 4490 580 0 0 {name=l455 lab=band2}
 C {lab_pin.sym} 4530 550 0 1 {name=l456 lab=csn_4}
 C {lab_pin.sym} 4530 610 0 1 {name=l457 lab=tl_4}
 C {lab_pin.sym} 4530 580 0 1 {name=l458 lab=vss}
-T {tail switch, 10 fins a unit a side, small drop} 4470 625 0 0 0.15 0.15 {}
+T {tail switch, matches MSNP} 4470 625 0 0 0.15 0.15 {}
 C {pfet.sym} 3940 260 0 0 {name=MLDP_4_1 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 3920 260 0 0 {name=l312 lab=outp}
 C {lab_pin.sym} 3960 230 0 1 {name=l313 lab=outp}
@@ -343,130 +343,83 @@ C {lab_pin.sym} 4380 830 0 1 {name=l345 lab=vss}
 C {lab_pin.sym} 4380 800 0 1 {name=l346 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 4320 845 0 0 0.15 0.15 {}
 T {load capacitors and band complements} 5200 -20 0 0 0.25 0.25 {}
-C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5220 260 0 0 {name=l347 lab=outp}
-C {lab_pin.sym} 5260 230 0 1 {name=l348 lab=vss}
-C {lab_pin.sym} 5260 290 0 1 {name=l349 lab=cnp_1}
-C {lab_pin.sym} 5260 260 0 1 {name=l350 lab=vss}
-C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5220 320 0 0 {name=l351 lab=outp}
-C {lab_pin.sym} 5260 350 0 1 {name=l352 lab=cnp_2}
-C {lab_pin.sym} 5260 320 0 1 {name=l353 lab=vss}
-C {nfet.sym} 5240 380 0 0 {name=MCNP_3 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5220 380 0 0 {name=l354 lab=outp}
-C {lab_pin.sym} 5260 410 0 1 {name=l355 lab=cnp_3}
-C {lab_pin.sym} 5260 380 0 1 {name=l356 lab=vss}
-C {nfet.sym} 5240 440 0 0 {name=MCNP_4 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5220 440 0 0 {name=l357 lab=outp}
-C {lab_pin.sym} 5260 470 0 1 {name=l358 lab=cnp_4}
-C {lab_pin.sym} 5260 440 0 1 {name=l359 lab=vss}
-C {nfet.sym} 5240 500 0 0 {name=MCNP_5 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5220 500 0 0 {name=l360 lab=outp}
-C {lab_pin.sym} 5260 530 0 1 {name=l361 lab=vss}
-C {lab_pin.sym} 5260 500 0 1 {name=l362 lab=vss}
-T {NMOS load cap, with MCPP sets the range, 5 x 20 nm} 5200 545 0 0 0.15 0.15 {}
-C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5520 260 0 0 {name=l363 lab=outn}
-C {lab_pin.sym} 5560 230 0 1 {name=l364 lab=vss}
-C {lab_pin.sym} 5560 290 0 1 {name=l365 lab=cnn_1}
-C {lab_pin.sym} 5560 260 0 1 {name=l366 lab=vss}
-C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5520 320 0 0 {name=l367 lab=outn}
-C {lab_pin.sym} 5560 350 0 1 {name=l368 lab=cnn_2}
-C {lab_pin.sym} 5560 320 0 1 {name=l369 lab=vss}
-C {nfet.sym} 5540 380 0 0 {name=MCNN_3 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5520 380 0 0 {name=l370 lab=outn}
-C {lab_pin.sym} 5560 410 0 1 {name=l371 lab=cnn_3}
-C {lab_pin.sym} 5560 380 0 1 {name=l372 lab=vss}
-C {nfet.sym} 5540 440 0 0 {name=MCNN_4 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5520 440 0 0 {name=l373 lab=outn}
-C {lab_pin.sym} 5560 470 0 1 {name=l374 lab=cnn_4}
-C {lab_pin.sym} 5560 440 0 1 {name=l375 lab=vss}
-C {nfet.sym} 5540 500 0 0 {name=MCNN_5 model=nmos_lvt l=20n nfin=72}
-C {lab_pin.sym} 5520 500 0 0 {name=l376 lab=outn}
-C {lab_pin.sym} 5560 530 0 1 {name=l377 lab=vss}
-C {lab_pin.sym} 5560 500 0 1 {name=l378 lab=vss}
-T {matches MCNP, 5 x 20 nm} 5500 545 0 0 0.15 0.15 {}
-C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 5820 260 0 0 {name=l379 lab=outp}
-C {lab_pin.sym} 5860 230 0 1 {name=l380 lab=vdd}
-C {lab_pin.sym} 5860 290 0 1 {name=l381 lab=cpp_1}
-C {lab_pin.sym} 5860 260 0 1 {name=l382 lab=vdd}
-C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 5820 320 0 0 {name=l383 lab=outp}
-C {lab_pin.sym} 5860 350 0 1 {name=l384 lab=cpp_2}
-C {lab_pin.sym} 5860 320 0 1 {name=l385 lab=vdd}
-C {pfet.sym} 5840 380 0 0 {name=MCPP_3 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 5820 380 0 0 {name=l386 lab=outp}
-C {lab_pin.sym} 5860 410 0 1 {name=l387 lab=cpp_3}
-C {lab_pin.sym} 5860 380 0 1 {name=l388 lab=vdd}
-C {pfet.sym} 5840 440 0 0 {name=MCPP_4 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 5820 440 0 0 {name=l389 lab=outp}
-C {lab_pin.sym} 5860 470 0 1 {name=l390 lab=cpp_4}
-C {lab_pin.sym} 5860 440 0 1 {name=l391 lab=vdd}
-C {pfet.sym} 5840 500 0 0 {name=MCPP_5 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 5820 500 0 0 {name=l392 lab=outp}
-C {lab_pin.sym} 5860 530 0 1 {name=l393 lab=vdd}
-C {lab_pin.sym} 5860 500 0 1 {name=l394 lab=vdd}
-T {PMOS load cap, narrows the bands at ff, 5 x 20 nm} 5800 545 0 0 0.15 0.15 {}
-C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 6120 260 0 0 {name=l395 lab=outn}
-C {lab_pin.sym} 6160 230 0 1 {name=l396 lab=vdd}
-C {lab_pin.sym} 6160 290 0 1 {name=l397 lab=cpn_1}
-C {lab_pin.sym} 6160 260 0 1 {name=l398 lab=vdd}
-C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 6120 320 0 0 {name=l399 lab=outn}
-C {lab_pin.sym} 6160 350 0 1 {name=l400 lab=cpn_2}
-C {lab_pin.sym} 6160 320 0 1 {name=l401 lab=vdd}
-C {pfet.sym} 6140 380 0 0 {name=MCPN_3 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 6120 380 0 0 {name=l402 lab=outn}
-C {lab_pin.sym} 6160 410 0 1 {name=l403 lab=cpn_3}
-C {lab_pin.sym} 6160 380 0 1 {name=l404 lab=vdd}
-C {pfet.sym} 6140 440 0 0 {name=MCPN_4 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 6120 440 0 0 {name=l405 lab=outn}
-C {lab_pin.sym} 6160 470 0 1 {name=l406 lab=cpn_4}
-C {lab_pin.sym} 6160 440 0 1 {name=l407 lab=vdd}
-C {pfet.sym} 6140 500 0 0 {name=MCPN_5 model=pmos_lvt l=20n nfin=144}
-C {lab_pin.sym} 6120 500 0 0 {name=l408 lab=outn}
-C {lab_pin.sym} 6160 530 0 1 {name=l409 lab=vdd}
-C {lab_pin.sym} 6160 500 0 1 {name=l410 lab=vdd}
-T {matches MCPP, 5 x 20 nm} 6100 545 0 0 0.15 0.15 {}
-C {pfet.sym} 5240 820 0 0 {name=MBP0 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5220 820 0 0 {name=l153 lab=band0}
-C {lab_pin.sym} 5260 790 0 1 {name=l154 lab=band0b}
-C {lab_pin.sym} 5260 850 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 5260 820 0 1 {name=l156 lab=vdd}
-T {complement, static, minimum drive} 5200 865 0 0 0.15 0.15 {}
-C {nfet.sym} 5240 980 0 0 {name=MBN0 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5220 980 0 0 {name=l157 lab=band0}
-C {lab_pin.sym} 5260 950 0 1 {name=l158 lab=band0b}
-C {lab_pin.sym} 5260 1010 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 5260 980 0 1 {name=l160 lab=vss}
-T {complement, static, minimum drive} 5200 1025 0 0 0.15 0.15 {}
-C {pfet.sym} 5540 820 0 0 {name=MBP1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5520 820 0 0 {name=l161 lab=band1}
-C {lab_pin.sym} 5560 790 0 1 {name=l162 lab=band1b}
-C {lab_pin.sym} 5560 850 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 5560 820 0 1 {name=l164 lab=vdd}
-T {complement, static, minimum drive} 5500 865 0 0 0.15 0.15 {}
-C {nfet.sym} 5540 980 0 0 {name=MBN1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5520 980 0 0 {name=l165 lab=band1}
-C {lab_pin.sym} 5560 950 0 1 {name=l166 lab=band1b}
-C {lab_pin.sym} 5560 1010 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 5560 980 0 1 {name=l168 lab=vss}
-T {complement, static, minimum drive} 5500 1025 0 0 0.15 0.15 {}
-C {pfet.sym} 5840 820 0 0 {name=MBP2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5820 820 0 0 {name=l169 lab=band2}
-C {lab_pin.sym} 5860 790 0 1 {name=l170 lab=band2b}
-C {lab_pin.sym} 5860 850 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 5860 820 0 1 {name=l172 lab=vdd}
-T {complement, static, minimum drive} 5800 865 0 0 0.15 0.15 {}
-C {nfet.sym} 5840 980 0 0 {name=MBN2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5820 980 0 0 {name=l173 lab=band2}
-C {lab_pin.sym} 5860 950 0 1 {name=l174 lab=band2b}
-C {lab_pin.sym} 5860 1010 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 5860 980 0 1 {name=l176 lab=vss}
-T {complement, static, minimum drive} 5800 1025 0 0 0.15 0.15 {}
+T {Each cap is a pair in series, because one device with drain and source on a rail leaves its internal drain node singular at the operating point.} 5200 10 0 0 0.15 0.15 {}
+C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=96}
+C {lab_pin.sym} 5220 260 0 0 {name=l471 lab=outp}
+C {lab_pin.sym} 5260 230 0 1 {name=l472 lab=vss}
+C {lab_pin.sym} 5260 290 0 1 {name=l473 lab=cnp_1}
+C {lab_pin.sym} 5260 260 0 1 {name=l474 lab=vss}
+C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=96}
+C {lab_pin.sym} 5220 320 0 0 {name=l475 lab=outp}
+C {lab_pin.sym} 5260 350 0 1 {name=l476 lab=vss}
+C {lab_pin.sym} 5260 320 0 1 {name=l477 lab=vss}
+T {NMOS load cap, with MCPP sets the range, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
+C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=96}
+C {lab_pin.sym} 5520 260 0 0 {name=l478 lab=outn}
+C {lab_pin.sym} 5560 230 0 1 {name=l479 lab=vss}
+C {lab_pin.sym} 5560 290 0 1 {name=l480 lab=cnn_1}
+C {lab_pin.sym} 5560 260 0 1 {name=l481 lab=vss}
+C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=96}
+C {lab_pin.sym} 5520 320 0 0 {name=l482 lab=outn}
+C {lab_pin.sym} 5560 350 0 1 {name=l483 lab=vss}
+C {lab_pin.sym} 5560 320 0 1 {name=l484 lab=vss}
+T {matches MCNP} 5500 365 0 0 0.15 0.15 {}
+C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=192}
+C {lab_pin.sym} 5820 260 0 0 {name=l485 lab=outp}
+C {lab_pin.sym} 5860 230 0 1 {name=l486 lab=vdd}
+C {lab_pin.sym} 5860 290 0 1 {name=l487 lab=cpp_1}
+C {lab_pin.sym} 5860 260 0 1 {name=l488 lab=vdd}
+C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=192}
+C {lab_pin.sym} 5820 320 0 0 {name=l489 lab=outp}
+C {lab_pin.sym} 5860 350 0 1 {name=l490 lab=vdd}
+C {lab_pin.sym} 5860 320 0 1 {name=l491 lab=vdd}
+T {PMOS load cap, narrows the bands at ff} 5800 365 0 0 0.15 0.15 {}
+C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=192}
+C {lab_pin.sym} 6120 260 0 0 {name=l492 lab=outn}
+C {lab_pin.sym} 6160 230 0 1 {name=l493 lab=vdd}
+C {lab_pin.sym} 6160 290 0 1 {name=l494 lab=cpn_1}
+C {lab_pin.sym} 6160 260 0 1 {name=l495 lab=vdd}
+C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=192}
+C {lab_pin.sym} 6120 320 0 0 {name=l496 lab=outn}
+C {lab_pin.sym} 6160 350 0 1 {name=l497 lab=vdd}
+C {lab_pin.sym} 6160 320 0 1 {name=l498 lab=vdd}
+T {matches MCPP} 6100 365 0 0 0.15 0.15 {}
+C {pfet.sym} 5240 420 0 0 {name=MBP0 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5220 420 0 0 {name=l153 lab=band0}
+C {lab_pin.sym} 5260 390 0 1 {name=l154 lab=band0b}
+C {lab_pin.sym} 5260 450 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 5260 420 0 1 {name=l156 lab=vdd}
+T {complement, static, minimum drive} 5200 465 0 0 0.15 0.15 {}
+C {nfet.sym} 5240 580 0 0 {name=MBN0 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5220 580 0 0 {name=l157 lab=band0}
+C {lab_pin.sym} 5260 550 0 1 {name=l158 lab=band0b}
+C {lab_pin.sym} 5260 610 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 5260 580 0 1 {name=l160 lab=vss}
+T {complement, static, minimum drive} 5200 625 0 0 0.15 0.15 {}
+C {pfet.sym} 5540 420 0 0 {name=MBP1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5520 420 0 0 {name=l161 lab=band1}
+C {lab_pin.sym} 5560 390 0 1 {name=l162 lab=band1b}
+C {lab_pin.sym} 5560 450 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 5560 420 0 1 {name=l164 lab=vdd}
+T {complement, static, minimum drive} 5500 465 0 0 0.15 0.15 {}
+C {nfet.sym} 5540 580 0 0 {name=MBN1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5520 580 0 0 {name=l165 lab=band1}
+C {lab_pin.sym} 5560 550 0 1 {name=l166 lab=band1b}
+C {lab_pin.sym} 5560 610 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 5560 580 0 1 {name=l168 lab=vss}
+T {complement, static, minimum drive} 5500 625 0 0 0.15 0.15 {}
+C {pfet.sym} 5840 420 0 0 {name=MBP2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5820 420 0 0 {name=l169 lab=band2}
+C {lab_pin.sym} 5860 390 0 1 {name=l170 lab=band2b}
+C {lab_pin.sym} 5860 450 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 5860 420 0 1 {name=l172 lab=vdd}
+T {complement, static, minimum drive} 5800 465 0 0 0.15 0.15 {}
+C {nfet.sym} 5840 580 0 0 {name=MBN2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5820 580 0 0 {name=l173 lab=band2}
+C {lab_pin.sym} 5860 550 0 1 {name=l174 lab=band2b}
+C {lab_pin.sym} 5860 610 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 5860 580 0 1 {name=l176 lab=vss}
+T {complement, static, minimum drive} 5800 625 0 0 0.15 0.15 {}
 T {wire loads} 0 880 0 0 0.25 0.25 {}
 T {Stack nodes are shared diffusion with no wiring, so they carry no wire load.} 0 905 0 0 0.15 0.15 {}
 C {cap.sym} 40 960 0 0 {name=CW1 value=\{cwire\}}

@@ -140,3 +140,107 @@ def test_gain_and_swing_garbled(change):
         reach = 0.5
     with pytest.raises(MeasurementError):
         osc.gain_and_swing(vin, vod, centre, reach)
+
+# ----------------------------------------------------------------------------
+# Run plans
+# ----------------------------------------------------------------------------
+
+
+def test_run_plan_steps_and_stops():
+    step, stop = osc.run_plan(200e-12)
+    assert step == pytest.approx(3.1e-12)
+    assert stop == pytest.approx(0.3e-9 + 4 * 200e-12)
+    assert osc.run_plan(201.1e-12)[1] == pytest.approx(1.105e-9)
+    assert f"{osc.run_plan(207.3e-12)[1]:.6e}" == "1.130000e-09"
+    assert osc.run_plan(100e-12)[0] == pytest.approx(2e-12)
+    assert osc.run_plan(2e-9) == pytest.approx((5e-12, 8e-9))
+
+
+def test_interpolate_between_outer_bands():
+    frequency = {(0, "lo"): 2e9, (7, "lo"): 9e9, (0, "hi"): 1e9, (7, "hi"): 0.3e9}
+    assert osc.interpolate(frequency, 3, "lo") == pytest.approx(5e9)
+    assert osc.interpolate(frequency, 7, "hi") == pytest.approx(0.3e9)
+    assert osc.interpolate(frequency, 0, "hi") == pytest.approx(1e9)
+
+
+def fake_run(period, stop):
+    t = np.arange(0, stop, period / 100)
+    outp = np.sin(2 * np.pi * t / period)
+    flat = np.full_like(t, 0.3)
+    columns = [t, outp, -outp, flat, flat, -np.full_like(t, 1e-3), -np.full_like(t, 1e-4)]
+    edges = np.arange(0, stop, period)
+    both = np.sort(np.concatenate((edges, edges + period / 2)))
+    both = both[both < stop]
+    return columns, edges[edges >= osc.SETTLE], (2 * (both[-1] - both[-2]) if both.size >= 2
+                                                 else None)
+
+
+@pytest.mark.parametrize("period, guess, runs", [(0.5e-9, 2e9, 1), (0.5e-9, 8e9, 2),
+                                                  (0.5e-9, 0.5e9, 1), (0.5e-9, 20e9, 2),
+                                                  (0.2e-9, 2e9, 2), (0.2e-9, 5e9, 1)])
+def test_measure_point_repeats_a_short_or_coarse_run(monkeypatch, period, guess, runs):
+    calls = []
+
+    def simulate(corner, name, band, vctl, step, stop, extra):
+        calls.append((step, stop))
+        columns, edges, seen = fake_run(period, stop)
+        return None, columns, edges, seen
+
+    monkeypatch.setattr(osc, "simulate", simulate)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    result = osc.measure_point(corner, "b0_lo", 0, 0.25, guess)
+    assert result["f"] == pytest.approx(1 / period, rel=1e-6)
+    assert len(calls) == runs
+    if runs == 2:
+        assert calls[-1] == pytest.approx(osc.run_plan(period))
+
+
+def test_measure_point_fails_without_edges(monkeypatch):
+    monkeypatch.setattr(osc, "simulate", lambda *args: (type("R", (), {"workdir": "x"})(),
+                                                        None, np.array([]), None))
+    with pytest.raises(osc.spice.SimulationError):
+        osc.measure_point(type("Corner", (), {"vdd": 0.7})(), "b0_lo", 0, 0.25, 2e9)
+
+# ----------------------------------------------------------------------------
+# Tables printed by ngspice
+# ----------------------------------------------------------------------------
+
+TABLE = """                          * vco_cell DC transfer
+                          DC transfer characteristic  Sun Dec 20 22:45:23  2026
+------------------------------------------------------------------------
+Index   v-sweep         v(outp)         v(outn)
+------------------------------------------------------------------------
+0\t1.000000e-01\t6.000000e-01\t3.000000e-01\t
+1\t2.000000e-01\t5.000000e-01\t4.000000e-01\t
+2\t3.000000e-01\t4.000000e-01\t5.000000e-01\t
+"""
+
+
+def test_read_table_known_columns(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(TABLE)
+    vin, outn = osc.read_table(path, ["v-sweep", "v(outn)"])
+    assert vin == pytest.approx([0.1, 0.2, 0.3])
+    assert outn == pytest.approx([0.3, 0.4, 0.5])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    TABLE.replace("5.000000e-01\t4.000000e-01", "5.000000e-01"),
+    TABLE.replace("4.000000e-01\t5.000000e-01", "4.0e-01\tnot"),
+    TABLE.split("0\t1.0")[0],
+])
+def test_read_table_garbled(tmp_path, text):
+    path = tmp_path / "dc.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        osc.read_table(path, ["v-sweep", "v(outp)"])
+
+
+def test_read_table_missing_file_or_column(tmp_path):
+    with pytest.raises(MeasurementError):
+        osc.read_table(tmp_path / "none.txt", ["v-sweep"])
+    path = tmp_path / "dc.txt"
+    path.write_text(TABLE)
+    with pytest.raises(MeasurementError):
+        osc.read_table(path, ["v(inp)"])

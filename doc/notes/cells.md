@@ -51,3 +51,67 @@ The junctions add 2.2 to 3.5 times the overlap capacitance of the drain. The osc
 (`BAUSEL_CORNER=tt python3 benches/osc.py`, cells otherwise unchanged) moved from 1.265 to 9.373 GHz
 without them to 1.158 to 8.935 GHz with them, about 5 % slower, because the MOS load capacitors and the
 next stage's gates carry most of each ring node's charge.
+
+## 3. Series stacks
+
+Every device of vco_cell and biasgen that was drawn longer than 20 nm is now a series stack of 20 nm devices
+with the same fin count, two for 40 nm and five for 100 nm (the reference device MRN of biasgen). The stack
+devices carry the name of the old device with the suffix _1 at the drain end, and the internal nodes are
+named after the device (for example ldp_b_1). Stack nodes are shared diffusion with no routing, so they
+carry junction terms but no wire load.
+
+## 4. Band slices
+
+An off band slice must join neither ring output to the other. Each of the 1x, 2x and 4x slices of vco_cell
+therefore has its load switch split into one switch a side (MSPP and MSPN, feeding topp and topn) and its
+tail switch split in the same way (MSNP and MSNN, from csp and csn to the slice's tail). With the slice off,
+each input device and each pair of loads sits on its own floating node, so no path runs between outp and
+outn. A switch of each side carries the whole slice current when the stage is fully steered, so each side
+is as wide as the shared switch was, 16 fins a unit for the load switch and 20 fins a unit for the tail
+switch. This keeps the biasgen replica (one side at half size, 8 and 10 fins a unit) matched to the ring
+without any change to biasgen. Switches of half that width cost 12 % of the top frequency of band 7.
+
+The oscillator bench compares vco_cell at band 0 with a copy of its netlist from which every element that
+the band controls reach has been removed. Both are biased by biasgen at the middle of the window, and the
+input common level is the cell's own balanced output level. The DC gain is the slope of the differential
+output against inp at that level, and the swing is half the change of the differential output while inp
+moves by vdd less that level either side of it. The figures follow, from the oscillator bench at each
+corner. The first line is the stacked cell before the split, with the shared switches of the first
+loop, run at tt with the same bench code.
+
+| Cell | Corner | Gain, off slices in place | Gain, no slices | Swing, off slices in place | Swing, no slices |
+|---|---|---|---|---|---|
+| shared switches | tt | 4.151 | 6.361 | 0.228 V | 0.337 V |
+| split switches | tt | 6.355 | 6.361 | 0.337 V | 0.337 V |
+| split switches | ss | 3.648 | 3.654 | 0.294 V | 0.295 V |
+| split switches | ff | 9.663 | 9.694 | 0.362 V | 0.362 V |
+
+## 5. Ring sizing after the junction terms and stacks
+
+The junction terms and the stacks slowed the ring from 1.16 to 8.94 GHz to 0.65 to 5.22 GHz at tt, which
+would have left range_high short at ss. The MOS load capacitors carry about 60 % of each output node's
+charge, so they were resized rather than the stage. Each capacitor is now a pair of 20 nm devices in
+series, 96 fins each for the NMOS capacitor and 192 for the PMOS one. A single device with its drain and
+source on one rail leaves BSIM-CMG's internal drain node singular at the operating point, which the
+runner refuses, and the pair avoids it.
+
+The oscillator bench gave these figures (`signoff sim signoff/bausel.toml osc --corner C`, two runs at a
+time). CPU time is the bench's own osc_cpu_s.
+
+| Corner | range_low | range_high | band_overlap | K_VCO / f_out | Highest power | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 0.669 GHz | 7.688 GHz | 90.4 % | 5.65 to 6.00 per V | 2.23 mW | 123 s |
+| ss | 0.905 GHz | 5.739 GHz | 76.4 % | 4.17 to 4.49 per V | 1.38 mW | 129 s |
+| ff | 0.434 GHz | 10.097 GHz | 96.0 % | 6.39 to 6.68 per V | 3.77 mW | 167 s |
+
+Every band spans 2.1:1 (ss) to 8.5:1 (ff) over the window, and vbp stays at or above 0.250 V.
+
+## 6. Oscillator bench runs
+
+Each run of the oscillator bench is planned for the frequency expected at its point. The largest step is
+a 64th of the expected period, kept within 2 to 5 ps, and the run lasts 0.3 ns plus four periods. The fast
+ends of bands 0 and 7 are run first from fixed guesses, their slow ends next from a span of 4, and the
+other bands from a straight line between them. A run that shows fewer than three rising edges after
+0.3 ns, or whose step was more than 1.5 times too coarse for the period it showed, is repeated once at the
+plan for that period. At tt the planned runs moved the band ends by at most 0.2 % against runs at a 2 ps
+step. A 10 ps step lost its time step at ff, so the largest step is 5 ps.
