@@ -47,8 +47,12 @@ CPU-seconds after the build. It raises LockRunError when locked never rises or
 falls again, when cal_fail is set, or when the phase error still leaves ±10 ps
 within the last 100 edges.
 
-The lock times below were printed by `python3 -m bausel.lockrun` on the typed
-band tables (tests/cases/band_table_{tt,ss,ff}.json) with seed 1.
+The band tables in tests/cases were typed from the osc bench at each corner on
+the tree at commit 73a714e, before the vco_cell slice switches were split and
+its long devices became 20 nm stacks. On the tree at commit 50499b7 the osc
+bench stopped at tt on a singular matrix in band 0 and at ss on its waveform
+end check in band 2, so the tables were not typed again. The lock times below
+were printed by `python3 -m bausel.lockrun` on these tables with seed 1.
 
 | N | tt | ss | ff |
 |---|---|---|---|
