@@ -140,3 +140,47 @@ def test_gain_and_swing_garbled(change):
         reach = 0.5
     with pytest.raises(MeasurementError):
         osc.gain_and_swing(vin, vod, centre, reach)
+
+# ----------------------------------------------------------------------------
+# Tables printed by ngspice
+# ----------------------------------------------------------------------------
+
+TABLE = """                          * vco_cell DC transfer
+                          DC transfer characteristic  Sun Dec 20 22:45:23  2026
+------------------------------------------------------------------------
+Index   v-sweep         v(outp)         v(outn)
+------------------------------------------------------------------------
+0\t1.000000e-01\t6.000000e-01\t3.000000e-01\t
+1\t2.000000e-01\t5.000000e-01\t4.000000e-01\t
+2\t3.000000e-01\t4.000000e-01\t5.000000e-01\t
+"""
+
+
+def test_read_table_known_columns(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(TABLE)
+    vin, outn = osc.read_table(path, ["v-sweep", "v(outn)"])
+    assert vin == pytest.approx([0.1, 0.2, 0.3])
+    assert outn == pytest.approx([0.3, 0.4, 0.5])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    TABLE.replace("5.000000e-01\t4.000000e-01", "5.000000e-01"),
+    TABLE.replace("4.000000e-01\t5.000000e-01", "4.0e-01\tnot"),
+    TABLE.split("0\t1.0")[0],
+])
+def test_read_table_garbled(tmp_path, text):
+    path = tmp_path / "dc.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        osc.read_table(path, ["v-sweep", "v(outp)"])
+
+
+def test_read_table_missing_file_or_column(tmp_path):
+    with pytest.raises(MeasurementError):
+        osc.read_table(tmp_path / "none.txt", ["v-sweep"])
+    path = tmp_path / "dc.txt"
+    path.write_text(TABLE)
+    with pytest.raises(MeasurementError):
+        osc.read_table(path, ["v(inp)"])
