@@ -191,13 +191,39 @@ def test_frequency_noise_is_phase_noise_over_f_squared():
     assert by_frequency == pytest.approx(by_phase)
 
 
+FLAT = (np.geomspace(1e3, 1e10, 8), np.full(8, 1e-24))
+
+
 def test_pump_noise_is_low_passed():
     f = np.array([1e4, 1e8])
-    shaped = pump_to_output(loop(), f, [1e-24, 1e-24], 6e-6, 0.01, "integral")
-    assert shaped[0] == pytest.approx(0.01 * 1e-24 / 6e-6 ** 2, rel=1e-3)
+    shaped = pump_to_output(loop(), f, *FLAT, 6e-6, 0.01, "integral")
+    # 4 ns of 1 pA/rtHz on for 1 % against 6 uA: 0.01 1e-24 (4e-9)^2 / 36e-12
+    assert shaped[0] == pytest.approx(4.444e-33, rel=1e-3)
     assert shaped[1] < 0.05 * shaped[0]
-    prop = pump_to_output(loop(), f, [1e-24, 1e-24], 25e-6, 0.01, "proportional")
-    assert prop[0] < 0.01 * 0.01 * 1e-24 / 25e-6 ** 2
+    prop = pump_to_output(loop(), f, *FLAT, 25e-6, 0.01, "proportional")
+    assert prop[0] < 0.01 * 0.01 * 1e-24 * 16e-18 / 25e-6 ** 2
+
+
+def test_pump_flicker_is_gated_twice():
+    freqs = np.geomspace(1e3, 1e10, 29)
+    psd = 1e-24 + 1e-21 * (1e3 / freqs)
+    f = np.array([1e4])
+    shaped = pump_to_output(loop(), f, freqs, psd, 6e-6, 0.01, "integral")
+    white_only = pump_to_output(loop(), f, *FLAT, 6e-6, 0.01, "integral")
+    # the flicker excess at 10 kHz is 1e-22, a hundred times the floor, but it
+    # is gated by d^2, so it adds as much as the floor does
+    assert shaped[0] == pytest.approx(2 * white_only[0], rel=0.02)
+
+
+@pytest.mark.parametrize("freqs, psd, duty", [
+    (np.geomspace(1e5, 1e10, 8), np.full(8, 1e-24), 0.01),
+    (FLAT[0], np.full(8, -1e-24), 0.01),
+    (FLAT[0], FLAT[1], 0.0),
+    (FLAT[0], FLAT[1], 1.5),
+])
+def test_pump_noise_rejects(freqs, psd, duty):
+    with pytest.raises(NoiseError):
+        pump_to_output(loop(), np.array([1e6]), freqs, psd, 6e-6, duty, "integral")
 
 
 def test_phase_noise_level():

@@ -8,6 +8,7 @@ import numpy as np
 
 BAND_LOW  = 10e3
 BAND_HIGH = 125e6
+WHITE_AT  = 1e9                # white floor read here, far above every flicker corner
 
 
 class NoiseError(ValueError):
@@ -136,13 +137,28 @@ class NodeNoise:
 
     @property
     def white(self):
-        return self.psd[:, -1]
+        return np.array([spectrum_at(self.freqs, row, WHITE_AT) for row in self.psd])
 
     def flicker(self, f):
         """Excess over the white floor at f, for each bias point."""
-        log_f = np.log(self.freqs)
-        level = np.array([np.exp(np.interp(math.log(f), log_f, np.log(row))) for row in self.psd])
+        level = np.array([spectrum_at(self.freqs, row, f) for row in self.psd])
         return np.maximum(level - self.white, 0.0)
+
+
+def spectrum_at(freqs, psd, f):
+    """A spectrum read between its points on log scales."""
+    return np.exp(np.interp(np.log(f), np.log(freqs), np.log(psd)))
+
+
+def check_spectrum(freqs, psd):
+    freqs = vector("noise frequencies", freqs, 2)
+    psd = vector("noise spectrum", psd, 2)
+    if freqs.size != psd.size or np.any(psd <= 0) or np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise NoiseError("noise spectrum must be positive on positive, rising frequencies")
+    if freqs[0] > BAND_LOW or freqs[-1] < 10 * BAND_HIGH:
+        raise NoiseError(f"noise frequencies {freqs[0]:.3g} to {freqs[-1]:.3g} Hz "
+                         f"do not span {BAND_LOW:.0e} to {10 * BAND_HIGH:.0e} Hz")
+    return freqs, psd
 
 
 def ring_phase_psd(f, isf_phases, isf, node_noise, nodes):
@@ -161,9 +177,12 @@ def ring_phase_psd(f, isf_phases, isf, node_noise, nodes):
 # ----------------------------------------------------------------------------
 # Every source is carried as output time error (s^2/Hz). The ring and the
 # bias generator are high-passed by 1 - H. A pump's noise is referred to a
-# phase error through its own current and the share d of the cycle it is on,
-# then passed by its own path, G_path / (1 + G). d S is used at every
-# offset, which overstates gated flicker (d^2 S).
+# phase error through the charge it adds in a reference cycle T while it is
+# on for a share d of the cycle, e = T i / I, and
+# then passed by its own path, G_path / (1 + G). Gating keeps d of the white
+# floor W, folded from every harmonic of the reference, but only d^2 of the
+# flicker excess F, which lies below the reference:
+#     S_e = (d W + d^2 F) T^2 / I^2
 
 
 def offsets(points=400):
@@ -180,10 +199,20 @@ def frequency_to_output(loop, f, frequency_psd, f_out):
     return ring_to_output(loop, f, phase_psd, f_out)
 
 
-def pump_to_output(loop, f, current_psd, current, duty, path):
+def pump_to_output(loop, f, freqs, current_psd, current, duty, path):
+    """Pump output current noise (A^2/Hz at freqs) to output time error at offsets f."""
+    freqs, current_psd = check_spectrum(freqs, current_psd)
+    duty = positive("duty", duty)
+    if duty > 1:
+        raise NoiseError(f"duty must be at most 1, got {duty}")
+    f = np.asarray(f, dtype=float)
+    white = spectrum_at(freqs, current_psd, WHITE_AT)
+    excess = np.maximum(spectrum_at(freqs, current_psd, f) - white, 0.0)
+    gated = duty * white + duty ** 2 * excess
+
     z = loop.unit_circle(f)
     gain = {"integral": loop.integral_gain, "proportional": loop.proportional_gain}[path](z)
-    error_psd = duty * np.asarray(current_psd) / positive("pump current", current) ** 2
+    error_psd = gated / (loop.f_ref * positive("pump current", current)) ** 2
     return error_psd * np.abs(gain / (1 + loop.open_loop(z))) ** 2
 
 
