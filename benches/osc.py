@@ -286,6 +286,14 @@ def gain_and_swing(vin, vod, centre, reach):
     return float(gain), float((ends[1] - ends[0]) / 2)
 
 
+def losses(cell, base):
+    """Shares of the copy's gain and swing, in percent, that the cell falls short of it."""
+    values = np.array([*cell, *base], dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)) or np.any(values[2:] <= 0):
+        raise measure.MeasurementError(f"needs a positive gain and swing of the copy, got {base}")
+    return tuple(float(100 * (1 - mine / theirs)) for mine, theirs in zip(cell, base))
+
+
 def dc_deck(corner, cell, extra):
     """One cell at band 0, with vbp and vbn from biasgen at the window middle.
 
@@ -442,6 +450,9 @@ def main():
         gain, swing = figures[label]
         print(f"vco_dc_gain_b0_{label} = {gain:.3f}")
         print(f"vco_dc_swing_b0_{label}_v = {swing:.4f}")
+    gain_loss, swing_loss = losses(figures["cell"], figures["base"])
+    print(f"vco_dc_gain_loss_pct = {gain_loss:.2f}")
+    print(f"vco_dc_swing_loss_pct = {swing_loss:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"osc_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"fmin_ghz = {bands[0][0] / 1e9:.4f}")

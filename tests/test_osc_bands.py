@@ -244,3 +244,20 @@ def test_read_table_missing_file_or_column(tmp_path):
     path.write_text(TABLE)
     with pytest.raises(MeasurementError):
         osc.read_table(path, ["v(inp)"])
+
+# ----------------------------------------------------------------------------
+# Losses against the copy without slices
+# ----------------------------------------------------------------------------
+
+
+def test_losses_known_shares():
+    assert osc.losses((4.0, 0.25), (5.0, 0.5)) == pytest.approx((20.0, 50.0))
+    assert osc.losses((5.0, 0.5), (4.0, 0.25)) == pytest.approx((-25.0, -100.0))
+    assert osc.losses((6.0, 0.3), (6.0, 0.3)) == pytest.approx((0.0, 0.0))
+
+
+@pytest.mark.parametrize("cell, base", [((4.0, 0.25), (0.0, 0.5)), ((4.0, 0.25), (5.0, -0.5)),
+                                        ((np.nan, 0.25), (5.0, 0.5)), ((4.0,), (5.0, 0.5))])
+def test_losses_garbled(cell, base):
+    with pytest.raises(MeasurementError):
+        osc.losses(cell, base)

@@ -86,6 +86,12 @@ loop, run at tt with the same bench code.
 | split switches | ss | 3.648 | 3.654 | 0.294 V | 0.295 V |
 | split switches | ff | 9.663 | 9.694 | 0.362 V | 0.362 V |
 
+The same comparison runs alone as the vco_dc bench (benches/vco_dc.py, about 5 CPU-seconds a corner), whose
+gain_loss_pct and swing_loss_pct must stay at or below 2 %. It gave 0.08 %, 0.15 % and 0.32 % of gain at tt,
+ss and ff. The fault band_slice_loads_joined labels the outn loads of the 4x slice onto the outp side's
+switch node, and the bench then gave gain losses of 23.4 %, 31.9 % and 12.4 % (run by hand on a patched
+copy).
+
 ## 5. Ring sizing after the junction terms and stacks
 
 The junction terms and the stacks slowed the ring from 1.16 to 8.94 GHz to 0.65 to 5.22 GHz at tt, which
