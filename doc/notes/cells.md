@@ -121,3 +121,22 @@ other bands from a straight line between them. A run that shows fewer than three
 0.3 ns, or whose step was more than 1.5 times too coarse for the period it showed, is repeated once at the
 plan for that period. At tt the planned runs moved the band ends by at most 0.2 % against runs at a 2 ps
 step. A 10 ps step lost its time step at ff, so the largest step is 5 ps.
+
+## 7. Failures met
+
+Each note gives a failure met while these changes were made, with its cause and its fix.
+
+1. The stacks slowed the ring by 44 %. Two 20 nm devices in series carry less current than the 40 nm device
+   they replace, and five 20 nm gates hold more charge than one 100 nm gate. The MOS load capacitors were
+   halved in gate area to bring the top of band 7 back to 7.7 GHz at tt.
+2. Splitting the band switches per side at half their width cost 12 % of the top frequency. A side's switch
+   carries the whole slice current when the stage is steered, so each side now has the full width, which
+   also matches the biasgen replica.
+3. A MOS capacitor drawn as one device with drain, source and body on a rail gave "singular matrix" at its
+   internal drain node in the operating point, which the runner refuses. Each capacitor is a series pair.
+4. At ff the operating point of some oscillator runs needed source stepping after a failed gmin stepping,
+   which the runner refuses. A nodeset of vbp at vctl lets Newton converge directly.
+5. The runner checks that a waveform reaches the stop time printed in the deck, and wrdata prints seven
+   digits, so a stop time with more digits failed. Stop times are rounded (osc) or printed to seven digits
+   (div, buffer).
+6. A 10 ps largest step lost its time step in the slow runs at ff. The largest step is 5 ps.
