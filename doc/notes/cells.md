@@ -126,9 +126,9 @@ step. A 10 ps step lost its time step at ff, so the largest step is 5 ps.
 
 Each note gives a failure met while these changes were made, with its cause and its fix.
 
-1. The stacks slowed the ring by 44 %. Two 20 nm devices in series carry less current than the 40 nm device
+1. The stacks slowed the ring by 42 to 44 %. Two 20 nm devices in series carry less current than the 40 nm device
    they replace, and five 20 nm gates hold more charge than one 100 nm gate. The MOS load capacitors were
-   halved in gate area to bring the top of band 7 back to 7.7 GHz at tt.
+   cut to about half their gate area to bring the top of band 7 back to 7.7 GHz at tt.
 2. Splitting the band switches per side at half their width cost 12 % of the top frequency. A side's switch
    carries the whole slice current when the stage is steered, so each side now has the full width, which
    also matches the biasgen replica.
