@@ -1,0 +1,104 @@
+# ============================================================================
+# test_startup_bench.py  start-up bench decks and hold pulse count
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import startup  # noqa: E402
+
+from bausel.measure import MeasurementError  # noqa: E402
+from bausel.spice import Corner  # noqa: E402
+
+VDD = 0.7
+
+
+def corner():
+    return Corner("tt", VDD, 25, Path("header.spice"), Path("cells.spice"))
+
+
+def pulse_train(rises, width=30e-12, span=50e-9, step=1e-12):
+    time = np.arange(0, span, step)
+    wave = np.zeros(time.size)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + width)] = VDD
+    return time, wave
+
+# ----------------------------------------------------------------------------
+# Hold pulses
+# ----------------------------------------------------------------------------
+
+
+def test_quiet_outputs_count_no_pulse():
+    time, quiet = pulse_train([])
+    count, peak, cycles = startup.hold_pulses({"time": time, "v(up)": quiet, "v(dn)": quiet}, VDD)
+    assert (count, peak) == (0, 0.0)
+    assert cycles == int((50e-9 - startup.FIRST_CLOCK) // startup.PERIOD)
+
+
+def test_pulses_on_up_and_dn_are_each_counted():
+    time, up = pulse_train([10e-9, 14e-9, 18e-9])
+    _, dn = pulse_train([30e-9])
+    count, peak, _ = startup.hold_pulses({"time": time, "v(up)": up, "v(dn)": dn}, VDD)
+    assert count == 4
+    assert peak == pytest.approx(VDD)
+
+
+def test_glitch_below_half_supply_is_not_a_pulse():
+    time, up = pulse_train([10e-9])
+    up = 0.4 * up
+    count, peak, _ = startup.hold_pulses({"time": time, "v(up)": up, "v(dn)": 0 * up}, VDD)
+    assert count == 0
+    assert peak == pytest.approx(0.4 * VDD)
+
+
+def test_run_shorter_than_ten_cycles_fails():
+    time, quiet = pulse_train([], span=30e-9)
+    with pytest.raises(MeasurementError, match="fewer than"):
+        startup.hold_pulses({"time": time, "v(up)": quiet, "v(dn)": quiet}, VDD)
+
+
+def test_missing_output_fails():
+    time, quiet = pulse_train([])
+    with pytest.raises(KeyError):
+        startup.hold_pulses({"time": time, "v(up)": quiet}, VDD)
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_start_deck_sets_each_rail_and_holds(level):
+    text = startup.start_deck(corner(), 4, level)
+    assert (f".ic v(vctl)={level} v(xpump.trim_int)={level} "
+            f"v(xpump.trim_prop)={level}") in text
+    assert "v_hold hold_drv 0 {vdd}" in text
+    assert "c1 vctl vdd" in text
+    assert f"tran {startup.STEP:.4e} {startup.EN_RISE + startup.SPAN:.4e}" in text
+
+
+def test_final_deck_raises_en_and_sets_no_rail():
+    text = startup.final_deck(corner(), 4)
+    assert f"alter v_en_final dc = {VDD}" in text
+    assert ".ic" not in text
+    assert text.index("alter v_en_final") < text.index("\nop\n")
+
+
+def test_band_code_reaches_the_band_pins():
+    text = startup.start_deck(corner(), 5, 0.0)
+    assert "v_band0 band0_drv 0 {vdd}" in text
+    assert "v_band1 band1_drv 0 0" in text
+    assert "v_band2 band2_drv 0 {vdd}" in text
+
+
+def test_leak_deck_releases_hold_and_steps_the_window():
+    text = startup.leak_deck(corner(), 4)
+    assert "v_hold hold 0 0" in text
+    for level in (0.25, VDD / 2, VDD - 0.25):
+        assert f"alter v_vctl dc = {level:.4f}" in text
