@@ -50,11 +50,26 @@ def test_clean_run_passes(stub, tmp_path):
     assert (tmp_path / "run" / "deck.sp").read_text().count("sim_status = $sim_status") == 2
 
 
-def test_stepping_that_completes_passes(stub, tmp_path):
-    stub.setenv("STUB_LOG", "Note: Starting dynamic gmin stepping\\n"
-                "Warning: singular matrix:  check node n.x1.nm1#di\\n"
-                "Note: Dynamic gmin stepping completed")
+@pytest.mark.parametrize("message", [
+    "Note: Starting dynamic gmin stepping\\nWarning: singular matrix:  check node n.x1.nm1#di\\n"
+    "Note: Dynamic gmin stepping completed",
+    "Warning: singular matrix:  check node n.x1.nm1#di\\nNote: Starting dynamic gmin stepping\\n"
+    "Note: Dynamic gmin stepping completed",
+    "Note: Starting dynamic gmin stepping\\nWarning: Dynamic gmin stepping failed\\n"
+    "Note: Starting true gmin stepping\\nWarning: True gmin stepping failed\\n"
+    "Note: Starting source stepping\\nNote: Source stepping completed",
+])
+def test_stepping_that_completes_passes(stub, tmp_path, message):
+    stub.setenv("STUB_LOG", message)
     assert run_deck(DECK, tmp_path / "run").values["bench_done"] == 1
+
+
+def test_singular_matrix_after_stepping_fails(stub, tmp_path):
+    stub.setenv("STUB_LOG", "Note: Starting dynamic gmin stepping\\n"
+                "Note: Dynamic gmin stepping completed\\n"
+                "Warning: singular matrix:  check node n.x1.nm1#di")
+    with pytest.raises(SimulationError, match="singular"):
+        run_deck(DECK, tmp_path / "run")
 
 # ----------------------------------------------------------------------------
 # Failed runs
@@ -68,7 +83,7 @@ def test_stepping_that_completes_passes(stub, tmp_path):
     ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21", "0"),
     ("Warning: singular matrix:  check node n.x1.nm1#di", "0"),
     ("Warning: Dynamic gmin stepping failed", "0"),
-    ("Warning: source stepping failed", "0"),
+    ("Warning: Dynamic gmin stepping failed\\nWarning: source stepping failed", "0"),
     ("", "1"),
     ("", "-1"),
 ])
@@ -81,6 +96,17 @@ def test_failed_analysis_fails(stub, tmp_path, message, status):
 
 def test_short_waveform_fails(stub, tmp_path):
     stub.setenv("STUB_STOP", "3e-9")
+    with pytest.raises(SimulationError, match="short of"):
+        run_deck(DECK, tmp_path / "run")
+
+
+def test_waveform_rounded_to_seven_digits_passes(stub, tmp_path):
+    stub.setenv("STUB_STOP", "3.9999998e-9")
+    assert run_deck(DECK, tmp_path / "run").values["bench_done"] == 1
+
+
+def test_waveform_one_step_short_fails(stub, tmp_path):
+    stub.setenv("STUB_STOP", "3.999e-9")
     with pytest.raises(SimulationError, match="short of"):
         run_deck(DECK, tmp_path / "run")
 

@@ -135,9 +135,9 @@ class Result:
 
 
 ANALYSIS = re.compile(r"^\s*(tran|op|ac|dc|noise|tf|pz|sens)\b", re.I)
-FAILURES = (r"simulation\(s\) aborted", r"simulation not started", r"stepping failed",
-            r"Timestep too small", r"simulation interrupted", r"doAnalyses: .*abort",
-            r"incomplete or empty netlist", r"^Error")
+FAILURES = (r"simulation\(s\) aborted", r"simulation not started", r"Timestep too small",
+            r"simulation interrupted", r"doAnalyses: .*abort", r"incomplete or empty netlist",
+            r"^Error")
 STATUS = re.compile(r"^\s*sim_status\s*=\s*(\S+)", re.M)
 
 
@@ -169,21 +169,23 @@ def control_plan(deck_text):
     return "\n".join(lines) + "\n", count, stops
 
 
-def singular_outside_stepping(log):
-    """First singular-matrix warning outside a gmin or source stepping.
+def unresolved_singular(log):
+    """First singular-matrix or stepping-failure warning that no completed stepping followed.
 
-    Inside a stepping the warning is routine, and a stepping that fails says
-    so by itself.
+    ngspice warns of a singular matrix on its first Newton attempt and then
+    steps gmin, and when gmin stepping fails it steps the sources. Either is
+    routine once a stepping completes, which must happen before the analysis
+    reports its status.
     """
-    stepping = False
+    pending = None
     for line in log.splitlines():
-        if re.search(r"starting .*stepping", line, flags=re.I):
-            stepping = True
-        elif re.search(r"stepping (completed|failed)", line, flags=re.I):
-            stepping = False
-        elif not stepping and re.search(r"singular matrix", line, flags=re.I):
-            return line.strip()
-    return None
+        if re.search(r"stepping completed", line, flags=re.I):
+            pending = None
+        elif re.search(r"singular matrix|stepping failed", line, flags=re.I):
+            pending = pending or line.strip()
+        elif STATUS.match(line) and pending:
+            return pending
+    return pending
 
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -252,7 +254,7 @@ def run_deck(deck_text, workdir, name="deck", timeout_s=3600, end_time=None):
         hit = re.search(pattern, log, flags=re.M | re.I)
         if hit:
             raise SimulationError(f"{name}: '{hit.group(0)}' in {where}")
-    singular = singular_outside_stepping(log)
+    singular = unresolved_singular(log)
     if singular:
         raise SimulationError(f"{name}: '{singular}' in {where}")
 
@@ -274,7 +276,8 @@ def run_deck(deck_text, workdir, name="deck", timeout_s=3600, end_time=None):
             raise SimulationError(f"{name}: missing waveform file {path}")
         wanted = end_time if end_time is not None else tstop
         reached = last_time(path)
-        if reached < wanted * (1 - 1e-9):
+        # wrdata prints about seven digits, so the last time may round below the stop
+        if reached < wanted * (1 - 1e-6):
             raise SimulationError(f"{name}: {wave} stops at {reached:.6e} s, short of "
                                   f"{wanted:.6e} s")
     return Result(log, cpu, wall, values, workdir)
