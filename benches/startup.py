@@ -80,8 +80,10 @@ def circuit(corner, band):
     """
     lines = [f"* start-up from en low, band {band}",
              f".include {corner.header}", f".include {corner.netlist}", f".include {RING_SPICE}",
-             # the middle nodes of off stacks float, so every node gets a shunt
-             ".options method=trap rshunt=1e10",
+             # The middle nodes of off stacks float, so every node gets a shunt.
+             # The operating point goes straight to gmin stepping, because a first
+             # Newton pass can stop on a singular ring load capacitor before it.
+             ".options method=trap rshunt=1e10 noopiter",
              "vsupply vdd 0 {vdd}",
              "vmeter_bias vdd vdd_bias 0",
              "vmeter_pump vdd vdd_pump 0"]
