@@ -3,6 +3,8 @@
 # ============================================================================
 
 import argparse
+import math
+import resource
 import sys
 from pathlib import Path
 
@@ -11,9 +13,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import measure                                        # noqa: E402
-from bausel.blocks import (C_1, F_REF, START_NS, chain_run,       # noqa: E402
-                           control_block, deck_head, gate_loads, logic_sources,
-                           loop_gains, reference_pwl, ring_gains, ring_kick, run_dir)
+from bausel.blocks import (C_1, C_2, F_REF, START_NS, START_PULSE,  # noqa: E402
+                           chain_run,
+                           control_block, deck_head, gate_loads, kick, logic_sources,
+                           loop_gains, reference_pwl, ring_kick, run_dir)
+from bausel.phase import LoopModel                                # noqa: E402
 from bausel.spice import ROOT, SimulationError, bench_corner, log_cpu, run_deck  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -23,40 +27,52 @@ from bausel.spice import ROOT, SimulationError, bench_corner, log_cpu, run_deck 
 N_DIV      = 20
 F_TARGET   = N_DIV * F_REF
 STEP_PS    = 100e-12           # settling run's phase step
-MOVE       = 30e-12            # transistor run's reference move
+MOVE       = 30e-12            # reference move of the transistor run
 TRIM_TOL   = 2e-4              # trimmed frequency error
+TRIM_RUNS  = 2                 # trim runs after the band choice
+GAIN_GUESS = 6.0               # |d ln f / d vctl| in 1/V, for the first trim step
 CELLS      = ["pfd", "pump", "biasgen", "vco_cell", "div2", "divp", "buffer"]
 PLL_SPICE  = ROOT / "spice" / "pll.spice"
 BEHAV      = ROOT / "spice" / "behavioural.spice"
+OMEGA_C    = 2 * math.pi * 9.8e6
 
 SETTLE_CYCLES   = 62           # 248 ns of reference after the preset
-TRAN_SETTLE     = 2            # transistor run: cycles before the spur window
-TRAN_WINDOW     = 8            # cycles for spur and power
-TRAN_AFTER      = 6            # cycles after the move
-Y_HALF_BUFFER   = 4            # half-buffer gm is a ring stage's over y
-CHAIN_STOP      = 6e-9         # open-loop chain runs
 SETTLE_STEP     = 2e-12        # settling run's largest step
+COMPARE_CYCLES  = 40           # settling cycles compared with the model
+MOVE_BEFORE     = 1            # settling continuation: cycles before the move
+TRAN_SETTLE     = 2            # transistor run: cycles before the spur window
+TRAN_WINDOW     = 4            # cycles for spur and power
+TRAN_AFTER      = 6            # cycles after the move
+TRAN_TAIL       = 0.5e-9       # run on past the last reference edge
+DRIFT_LIMIT     = 2e-12        # phase error drift across the spur window
+Y_HALF_BUFFER   = 4            # half-buffer gm is a ring stage's over y
+BAND_STOP       = 3.0e-9       # band choice runs
+BAND_START      = 1.0e-9
+CHAIN_STOP      = 6.8e-9       # trim runs, long enough for the first fb edge
+LOOP_NODES      = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
+LOOP_BLOCKS     = ["xpfd.", "xpump.", "xbias."]
 
 # ----------------------------------------------------------------------------
 # Band choice and trim
 # ----------------------------------------------------------------------------
 
 
-def choose_band(corner, window):
+def choose_band(corner):
     """Sequencer-like binary search at the window centre, then the nearer neighbour."""
     centre = corner.vdd / 2
     cache = {}
 
     def freq(band):
         if band not in cache:
-            cache[band] = chain_run(corner, band, centre, CHAIN_STOP, f"band{band}")
-        return cache[band]
+            cache[band] = chain_run(corner, band, centre, BAND_STOP, f"band{band}",
+                                    t_start=BAND_START)
+        return cache[band]["freq"]
 
     band = 0
     for bit in (4, 2, 1):
-        if freq(band | bit)["freq"] <= F_TARGET:
+        if freq(band | bit) <= F_TARGET:
             band |= bit
-    if band < 7 and abs(freq(band + 1)["freq"] - F_TARGET) < abs(freq(band)["freq"] - F_TARGET):
+    if band < 7 and abs(freq(band + 1) - F_TARGET) < abs(freq(band) - F_TARGET):
         band += 1
     for code, run in sorted(cache.items()):
         print(f"band {code} at the window centre: {run['freq'] / 1e9:.4f} GHz")
@@ -64,101 +80,209 @@ def choose_band(corner, window):
 
 
 def trim(corner, band, window, centre_run):
-    """Secant search of vctl until the chain runs within TRIM_TOL of N f_REF."""
-    low, high = window
-    points = []
-    vctl = corner.vdd / 2
-    for attempt in range(5):
-        run = centre_run if attempt == 0 else chain_run(corner, band, vctl, CHAIN_STOP,
-                                                        f"trim{attempt}")
-        error = run["freq"] / F_TARGET - 1
-        points.append((vctl, error, run))
-        print(f"trim {attempt}: vctl {vctl:.5f} V, frequency error {1e2 * error:+.4f} %")
-        if abs(error) < TRIM_TOL:
-            if run["divider_delay"] is None:
-                raise SimulationError(f"trim {attempt}: no feedback edge after the ring started")
-            if len(points) > 1:
-                (v1, e1, _), (v2, e2, _) = points[-2], points[-1]
-                print(f"K_VCO near the preset: {F_TARGET * (e2 - e1) / (v2 - v1) / 1e9:.2f} GHz/V")
-            return vctl, error, run
-        if len(points) == 1:
-            # frequency falls as vctl rises, because vctl gates the loads
-            step = 0.01 if error > 0 else -0.01
-            vctl = vctl + step
-            vctl = float(np.clip(vctl, low, high))
-            continue
-        (v1, e1, _), (v2, e2, _) = points[-2], points[-1]
-        if e2 == e1:
-            break
-        vctl = float(np.clip(v2 - e2 * (v2 - v1) / (e2 - e1), low, high))
-    raise SimulationError(f"trim did not reach {TRIM_TOL:.0e}: best {min(abs(p[1]) for p in points):.2e}")
+    """Secant search on ln f, at most TRIM_RUNS runs after the band choice.
 
+    The first step takes |d ln f / d vctl| as GAIN_GUESS. Frequency falls as
+    vctl rises, because vctl gates the loads.
+    """
+    low, high = window
+    vctl = corner.vdd / 2
+    points = [(vctl, math.log(centre_run["freq"] / F_TARGET), centre_run)]
+    print(f"trim 0: vctl {vctl:.5f} V, frequency error "
+          f"{1e2 * (centre_run['freq'] / F_TARGET - 1):+.4f} % (band choice run)")
+    for attempt in range(1, TRIM_RUNS + 1):
+        (v1, e1, _), (v2, e2, _) = points[-2:] if len(points) > 1 else (points[0], points[0])
+        if len(points) == 1:
+            vctl = v2 + e2 / GAIN_GUESS
+        else:
+            vctl = v2 - e2 * (v2 - v1) / (e2 - e1)
+        vctl = float(np.clip(vctl, low, high))
+        run = chain_run(corner, band, vctl, CHAIN_STOP, f"trim{attempt}")
+        error = math.log(run["freq"] / F_TARGET)
+        points.append((vctl, error, run))
+        print(f"trim {attempt}: vctl {vctl:.5f} V, frequency error {1e2 * math.expm1(error):+.4f} %")
+        if abs(error) < TRIM_TOL:
+            break
+    vctl, error, run = min(points[1:], key=lambda point: abs(point[1]))
+    if run["divider_delay"] is None:
+        raise SimulationError("trim: no feedback edge after the ring started")
+    if abs(error) >= TRIM_TOL:
+        print(f"trim short of {1e2 * TRIM_TOL:.2f} % after {TRIM_RUNS} runs; the settling "
+              "run moves vctl to the fitted lock point")
+    (v1, _, r1), (v2, _, r2) = points[-2:]
+    slopes = dict(k_vco=(r2["freq"] - r1["freq"]) / (v2 - v1),
+                  a_p=(r2["vbp"] - r1["vbp"]) / (v2 - v1),
+                  a_n=(r2["vbn"] - r1["vbn"]) / (v2 - v1))
+    return vctl, math.expm1(error), run, slopes
+
+# ----------------------------------------------------------------------------
+# Fitted ring
+# ----------------------------------------------------------------------------
+
+
+def ring_fit(trimmed, slopes, response):
+    """kp and kn of the fitted ring from the kick and the trim's K_VCO.
+
+    The kick fixes the phase gained for the vbp and vbn excursions it made,
+    and the trim points fix the slow gain through vctl:
+        kp A_p + kn A_n = gained
+        kp a_p + kn a_n = K_VCO
+    """
+    matrix = np.array([[response["area_vbp"], response["area_vbn"]],
+                       [slopes["a_p"], slopes["a_n"]]])
+    target = np.array([response["gained"], slopes["k_vco"]])
+    scale = np.abs(matrix).max(axis=1, keepdims=True)
+    if abs(np.linalg.det(matrix / scale)) < 1e-3:
+        raise measure.MeasurementError(f"ring fit is singular: {matrix.tolist()}")
+    kp, kn = np.linalg.solve(matrix, target)
+    return dict(f0=trimmed["freq"], kp=float(kp), kn=float(kn), vbp0=trimmed["vbp"],
+                vbn0=trimmed["vbn"], vdd0=trimmed["vdd"], tdiv=trimmed["divider_delay"],
+                supply=trimmed["supply"])
 
 # ----------------------------------------------------------------------------
 # Settling run: pfd, pump and biasgen transistors, ring and dividers fitted
 # ----------------------------------------------------------------------------
 
 
-def settling_run(corner, band, vctl, vbp, fit, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP, label="settling"):
-    f0, kp, kn, vbp0, vbn0, cbp, cbn, tdiv = fit
-    period = 1 / F_REF
-    first = 1e-9
-    # fb rises when f0 (t - tdiv) + phase0 crosses a multiple of N, so the
-    # open-loop edges are known and the reference is placed after them
-    phase0 = N_DIV / 4
-    fb_first = tdiv + (N_DIV - phase0) / f0
-    fb_edges = fb_first + np.arange(cycles + 2) * N_DIV / f0
-    ref_edges = fb_edges + STEP_PS
-    ref_edges = ref_edges[ref_edges > first]
-    lines = deck_head("settling run", corner, [BEHAV])
-    lines += logic_sources(band)
+def settling_deck(corner, band, fit, ref_edges, tstop, ic, phase0, tmax, save_state):
+    lines = deck_head("settling run", corner, [BEHAV], package=True, decap=True)
+    # a continued run starts settled, so it takes no start pulses
+    lines += logic_sources(band, pulses={} if not save_state else START_PULSE)
     lines += reference_pwl(ref_edges, corner.vdd)
     lines += ["xpfd ref_clk fb hold up upb dn dnb vdd 0 pfd",
               "xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd 0 pump",
-              f"c1 vctl 0 {{{C_1}*cap_scale}}",
+              f"c1 vctl vdd {{{C_1}*cap_scale}}",
+              f"c2 vbp vdd {{{C_2}*cap_scale}}",
               "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
-              f"xvco vbp vbn fb vdd 0 vcodiv_b f0={f0:.6e} kp={kp:.6e} kn={kn:.6e} "
-              f"vbp0={vbp0:.6f} vbn0={vbn0:.6f} ndiv={N_DIV} cvbp={cbp:.4e} cvbn={cbn:.4e} "
-              f"tdiv={tdiv:.4e} phase0={phase0}",
-              f".ic v(vctl)={vctl:.6f} v(vbp)={vbp:.6f}"]
-    tstop = ref_edges[-1] + period / 2
+              f"xvco vbp vbn fb vdd 0 vcodiv_b f0={fit['f0']:.9e} kp={fit['kp']:.6e} "
+              f"kn={fit['kn']:.6e} vbp0={fit['vbp0']:.6f} vbn0={fit['vbn0']:.6f} "
+              f"vdd0={fit['vdd0']:.6f} ndiv={N_DIV} "
+              f"cvbp={fit['cbp']:.4e} cvbn={fit['cbn']:.4e} tdiv={fit['tdiv']:.4e} "
+              f"phase0={phase0:.9f}",
+              # the fitted blocks draw their supply current here, so that vdd
+              # sits where it does in the transistor run
+              f"iblocks vdd 0 dc {fit['supply']:.6e}"]
+    lines += [f"cw_{node} {node} 0 {{cwire}}" for node in LOOP_NODES]
+    lines += [f".ic {ic}"]
+    prints = ["wrnodev final.ic"] if save_state else []
     lines += control_block("waves.txt", tstop, tmax,
-                           ["v(ref_clk)", "v(fb)", "v(vbp)", "v(vctl)", "v(xvco.dev)"])
-    result = run_deck("\n".join(lines) + "\n", run_dir(label), "settling")
-    log_cpu("settling run", result)
-    waves = result.waves()
+                           ["v(ref_clk)", "v(fb)", "v(vbp)", "v(vctl)", "v(xvco.dev)"], prints)
+    return "\n".join(lines) + "\n"
+
+
+def read_state(path):
+    """Node voltages written by wrnodev, as a dict of node name to volts."""
+    state = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(".ic"):
+            name, _, value = line[3:].partition("=")
+            name = name.strip()
+            if not (name.startswith("v(") and name.endswith(")")):
+                raise measure.MeasurementError(f"unparsed state line: {line}")
+            state[name[2:-1]] = float(value)
+    if not state:
+        raise measure.MeasurementError(f"no node voltages in {path}")
+    return state
+
+
+def loop_state(state, prefix=""):
+    """.ic text of the pfd, pump and biasgen nodes, device-internal nodes left out.
+
+    vdd is held at its settled value too, because C_1 and C_2 hang from vdd
+    and must start with the charge they had, whatever the new operating
+    point draws from the supply.
+    """
+    picked = {name: value for name, value in state.items() if "#" not in name
+              and (name in LOOP_NODES or name.startswith(tuple(LOOP_BLOCKS)))}
+    missing = [name for name in LOOP_NODES + ["vdd"] if name not in state]
+    if missing:
+        raise measure.MeasurementError(f"settled state lacks {missing}")
+    text = " ".join(f"v({prefix}{name})={value:.6f}" for name, value in sorted(picked.items()))
+    return f"{text} v(vdd)={state['vdd']:.6f}"
+
+
+def settling_errors(corner, waves, f0, fb_offset=0.0):
     t = waves["time"]
     refs = measure.crossings(t, waves["v(ref_clk)"], corner.vdd / 2, "rise")
     fbs = measure.crossings(t, waves["v(fb)"], corner.vdd / 2, "rise")
     errors = measure.phase_errors(refs, fbs)
-    phase = f0 * refs + np.interp(refs, t, waves["v(xvco.dev)"])
-    counts = measure.cycle_counts(phase)
-    settled, offset = measure.settling(refs, errors, band=10e-12, tail=20, counts=counts, n=N_DIV)
-    lowest_vbp = float(np.min(waves["v(vbp)"][t > refs[0]]))
-    return dict(settled=settled - refs[0], offset=offset, errors=errors, refs=refs,
-                lowest_vbp=lowest_vbp)
+    phase = f0 * refs + np.interp(refs, t, waves["v(xvco.dev)"]) + fb_offset
+    return refs, errors, measure.cycle_counts(phase)
+
+
+def settling_run(corner, band, vctl, fit, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP):
+    """100 ps step at the preset, then the same loop continued across a 30 ps move.
+
+    The fitted ring's divider phase is f0 (t - tdiv) + dev + phase0 output
+    cycles, so its open-loop fb edges are known and the reference is placed
+    a step after them, at the reference's own period.
+    """
+    f0, tdiv, period = fit["f0"], fit["tdiv"], 1 / F_REF
+    first = 1e-9
+    phase0 = N_DIV / 4
+    fb_first = tdiv + (N_DIV - phase0) / f0
+    ref_edges = fb_first + STEP_PS + np.arange(cycles + 2) * period
+    ref_edges = ref_edges[ref_edges > first]
+    tstop = ref_edges[-1] + period / 2
+    deck = settling_deck(corner, band, fit, ref_edges, tstop,
+                         f"v(vctl)={vctl:.6f} v(vbp)={fit['vbp0']:.6f}", phase0, tmax, True)
+    result = run_deck(deck, run_dir("settling"), "settling")
+    log_cpu("settling run", result, steps=int(tstop / tmax))
+    waves = result.waves()
+    refs, errors, counts = settling_errors(corner, waves, f0)
+    try:
+        settled, offset = measure.settling(refs, errors, band=10e-12, tail=20, counts=counts,
+                                           n=N_DIV)
+    except measure.MeasurementError as failure:
+        # the later runs still start from the final state, and the bench fails at its end
+        settled, offset = None, float(np.mean(errors[-20:]))
+        print(f"settling run: {failure}")
+    lowest_vbp = float(np.min(waves["v(vbp)"][waves["time"] > refs[0]]))
+    state = read_state(result.workdir / "final.ic")
+
+    # continuation across the move, with the fitted ring's phase carried over
+    carried = (phase0 + f0 * tstop + state["xvco.dev_d"]) % N_DIV
+    next_edges = ref_edges[-1] + period * np.arange(1, MOVE_BEFORE + TRAN_AFTER + 2) - tstop
+    next_edges[MOVE_BEFORE:] += MOVE
+    move_stop = next_edges[-1] + period / 2
+    deck = settling_deck(corner, band, fit, next_edges, move_stop, loop_state(state), carried,
+                         tmax, False)
+    moved = run_deck(deck, run_dir("settling_move"), "settling")
+    log_cpu("settling move run", moved, steps=int(move_stop / tmax))
+    _, move_errors, _ = settling_errors(corner, moved.waves(), f0)
+    correction = measure.correction(move_errors, MOVE_BEFORE, cycles=5)
+    return dict(settled=None if settled is None else settled - refs[0], offset=offset, errors=errors, refs=refs,
+                lowest_vbp=lowest_vbp, state=state, correction=correction,
+                move_errors=move_errors, cpu_s=result.cpu_s + moved.cpu_s)
 
 # ----------------------------------------------------------------------------
 # Transistor run: every block as transistors, started in lock
 # ----------------------------------------------------------------------------
 
 
-def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12):
-    lines = deck_head("transistor loop run", corner, [PLL_SPICE])
-    lines += logic_sources(band)
+def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None):
+    lines = deck_head("transistor loop run", corner, [PLL_SPICE], package=True)
+    if state is None:
+        lines += logic_sources(band)
+        ic = f"v(xpll.vctl)={vctl:.6f}"
+    else:
+        # pfd, pumps and biasgen start settled, so only the dividers need
+        # their reset at the start
+        lines += logic_sources(band, pulses={"div_rstb": 0.20e-9})
+        ic = loop_state(state, "xpll.")
     lines += reference_pwl(ref_edges, corner.vdd)
     lines += ["xpll ref_clk band0 band1 band2 p0 p1 p2 p3 hold div_rstb en clk_out fb_clk vdd 0 pll",
               "cload clk_out 0 20f",
-              f".ic v(xpll.vctl)={vctl:.6f} {ring_kick('xpll.xring.', 'xpll.')}"]
+              f".ic {ic} {ring_kick('xpll.xring.', 'xpll.')}"]
     lines += control_block("waves.txt", tstop, tmax,
-                           ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "i(vsupply)",
+                           ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "i(vsupply)", "v(vdd)",
                             "v(xpll.vctl)", "v(xpll.vbp)"])
     return "\n".join(lines) + "\n"
 
 
 def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, label,
-                   step=0.0, move_at=None, move=0.0, tmax=1e-12):
-    """Reference edges follow the trimmed open-loop run's fb edges, plus a step or a move."""
+                   step=0.0, move_at=None, move=0.0, tmax=1e-12, state=None, tail=None):
+    """Reference edges on the trimmed open-loop run's fb edges, less the settled offset."""
     period = 1 / F_REF
     fb = trimmed["fb_edges"]
     fb = fb[fb > START_NS * 1e-9]
@@ -168,9 +292,9 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
     edges = fb[0] + np.arange(count + 1) * period + step
     if move_at is not None:
         edges[move_at:] += move
-    tstop = edges[-1] + period / 2
-    result = run_deck(transistor_deck(corner, band, vctl, edges, tstop, tmax), run_dir(label),
-                      "loop", timeout_s=4 * 3600)
+    tstop = edges[-1] + (period / 2 if tail is None else tail)
+    result = run_deck(transistor_deck(corner, band, vctl, edges, tstop, tmax, state),
+                      run_dir(label), "loop", timeout_s=4 * 3600)
     log_cpu(label, result, steps=int(tstop / tmax))
     waves = result.waves()
     t = waves["time"]
@@ -184,17 +308,26 @@ def transistor_figures(corner, run):
     refs, outs, fbs, t, waves = run["refs"], run["outs"], run["fbs"], run["t"], run["waves"]
     move_index = TRAN_SETTLE + TRAN_WINDOW
     errors = measure.phase_errors(refs, fbs)
-    phi = measure.output_phase(refs[(refs > outs[0]) & (refs < outs[-1])], outs)
-    # whole reference periods from the source's own edge, ending before the move
+    inside = (refs > outs[0]) & (refs < outs[-1])
+    phi = measure.output_phase(refs[inside], outs)
+
+    # whole reference periods from the source's own edge, ending at the move
     start = run["edges"][TRAN_SETTLE]
     stop = start + TRAN_WINDOW / F_REF
-    spur = measure.sideband_dbc(t, waves["v(clk_out)"], F_TARGET, F_REF, start, stop)
+    spur = measure.sideband_dbc(t, waves["v(clk_out)"], F_TARGET, F_REF, start, stop,
+                                detrend=True, level=corner.vdd / 2)
     power = measure.average_power(t, waves["i(vsupply)"], corner.vdd, start, stop)
+    ripple = None
+    if "v(vdd)" in waves:
+        ripple = measure.tone_amplitude(t, waves["v(vdd)"], F_REF, start, stop)
+    drift = measure.drift(errors[TRAN_SETTLE:move_index])
     correction = measure.correction(errors, move_index, cycles=5)
     for k, error in enumerate(errors):
         print(f"transistor cycle {k:2d}: phase error {error * 1e12:+7.2f} ps")
     return dict(count_error=measure.count_error(phi, N_DIV), spur=spur, power=power,
-                correction=correction)
+                correction=correction, drift=drift, ripple=ripple, errors=errors,
+                move_index=move_index)
+
 
 def full_settling(corner, band, vctl, trimmed, step):
     """The settling run with every block as transistors, from the same preset."""
@@ -215,12 +348,43 @@ def full_settling(corner, band, vctl, trimmed, step):
     return 0
 
 # ----------------------------------------------------------------------------
+# Model comparison
+# ----------------------------------------------------------------------------
+
+
+def model_fit(corner, gains, response, slopes):
+    """The corner fit of the loop model, from this bench's own runs at N = 20."""
+    scale = float(corner.params.get("cap_scale", 1))
+    return {"corner": corner.name, "run": f"loop bench at {corner.name} (benches/loop.py)",
+            "f_ref_hz": F_REF, "vdd": corner.vdd,
+            "i_int_a": gains["i_int"], "i_prop_a": gains["i_prop"],
+            "k_p_cycles_per_c": {str(N_DIV): response["k_p"]},
+            "k_vco_hz_per_v": {str(N_DIV): slopes["k_vco"]},
+            "c_1_f": C_1 * scale, "c_2_f": C_2 * scale, "r_vbp_ohm": gains["r_vbp"]}
+
+
+def model_error(model, measured, step):
+    """Largest |model - measured| over a step response, as a share of the step.
+
+    measured holds the error at each reference edge less its final offset,
+    the first entry being the first edge that shows the step.
+    """
+    measured = np.asarray(measured, dtype=float)
+    predicted = model.step_errors(float(measured[0]), measured.size)
+    return float(np.max(np.abs(predicted - measured)) / abs(step))
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
 
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Bausel loop bench at N = 20")
     parser.add_argument("--full-settling", action="store_true",
                         help="run the 250 ns settling run with every block as transistors")
     parser.add_argument("--preset", nargs=2, type=float, metavar=("BAND", "VCTL"),
@@ -232,7 +396,8 @@ def main(argv=None):
     corner = bench_corner(cells=CELLS)
     window = (0.25, corner.vdd - 0.25)
     print(f"corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C, window {window[0]:.3f} "
-          f"to {window[1]:.3f} V, C_1 {C_1 * 1e12:.0f} pF times cap_scale, N {N_DIV}")
+          f"to {window[1]:.3f} V, C_1 {C_1 * 1e12:.0f} pF and C_2 {C_2 * 1e12:.0f} pF times "
+          f"cap_scale, N {N_DIV}")
 
     # preset band and trim
     if args.preset:
@@ -241,13 +406,17 @@ def main(argv=None):
         error = trimmed["freq"] / F_TARGET - 1
         if trimmed["divider_delay"] is None:
             raise SimulationError("preset run: no feedback edge after the ring started")
-    else:
-        band, centre_run = choose_band(corner, window)
-        vctl, error, trimmed = trim(corner, band, window, centre_run)
+        if args.full_settling:
+            return full_settling(corner, band, vctl, trimmed, args.step)
+        raise SimulationError("--preset serves the full settling run only")
+    band, centre_run = choose_band(corner)
+    vctl, error, trimmed, slopes = trim(corner, band, window, centre_run)
     print(f"preset_band = {band}")
     print(f"preset_vctl = {vctl:.5f}")
     print(f"trim_error_pct = {1e2 * error:.5f}")
-
+    print(f"K_VCO {slopes['k_vco'] / 1e9:.2f} GHz/V (K_VCO / f_out "
+          f"{slopes['k_vco'] / trimmed['freq']:.2f} per V), dvbp/dvctl {slopes['a_p']:.3f}, "
+          f"dvbn/dvctl {slopes['a_n']:.3f}, supply {trimmed['supply'] * 1e3:.3f} mA")
     if args.full_settling:
         return full_settling(corner, band, vctl, trimmed, args.step)
 
@@ -260,36 +429,75 @@ def main(argv=None):
           f"I_p R {gains['i_prop'] * gains['r_vbp'] * 1e3:.1f} mV, up {gains['up'] * 1e6:+.2f} uA "
           f"into vctl, dn {gains['dn'] * 1e6:+.2f} uA")
 
+    # proportional kick
+    response = kick(corner, band, vctl, N_DIV, r_vbp=gains["r_vbp"], base=trimmed)
+    i_needed = OMEGA_C * N_DIV / response["k_p"]
+    print(f"kick: {response['charge'] * 1e15:.3f} fC against the trim run, "
+          f"{response['shift']:.5f} output cycles")
+    print(f"k_p_kick = {response['k_p']:.4e}")
+    print(f"k_p_static = {response['k_p_static']:.4e}")
+    print(f"k_p_ratio = {response['ratio']:.3f}")
+    print(f"c2_pole_mhz = {response['pole_hz'] / 1e6:.1f}")
+    print(f"omega_c / 2 pi from the kick: {gains['i_prop'] * response['k_p'] / N_DIV / 2 / math.pi / 1e6:.2f} MHz; "
+          f"I_p for 9.8 MHz {i_needed * 1e6:.2f} uA")
+    print(f"ip_scale = {i_needed / gains['i_prop']:.3f}")
+
     # fitted ring for the settling run
-    f0, kp, kn = ring_gains(corner, band, trimmed["vbp"], trimmed["vbn"])
-    cbp, cbn = gate_loads(corner, band, trimmed["vbp"], trimmed["vbn"])
-    print(f"fit: f0 {f0 / 1e9:.4f} GHz, kp {kp / 1e9:.3f} GHz/V, kn {kn / 1e9:.3f} GHz/V, "
-          f"vbp0 {trimmed['vbp']:.4f} V, vbn0 {trimmed['vbn']:.4f} V, "
-          f"cvbp {cbp * 1e15:.1f} fF, cvbn {cbn * 1e15:.1f} fF")
-    f_scale = trimmed["freq"] / f0
-    fit = (trimmed["freq"], kp * f_scale, kn * f_scale, trimmed["vbp"], trimmed["vbn"], cbp, cbn,
-           trimmed["divider_delay"])
-    g_p = abs(kp) * gains["r_vbp"]
-    omega_c = g_p * gains["i_prop"] / N_DIV
-    print(f"proportional gain through the fitted ring: G_p {g_p / 1e12:.2f} GHz/mA, "
-          f"omega_c / 2 pi {omega_c / 2 / np.pi / 1e6:.2f} MHz")
-    print(f"divider delay: {trimmed['divider_delay'] * 1e12:.1f} ps from a ring edge to fb_clk, modulo an output period")
+    fit = ring_fit(trimmed, slopes, response)
+    fit["cbp"], fit["cbn"] = gate_loads(corner, band, trimmed["vbp"], trimmed["vbn"])
+    print(f"fit: f0 {fit['f0'] / 1e9:.5f} GHz, kp {fit['kp'] / 1e9:.3f} GHz/V (quasi-static "
+          f"{response['dfdvbp'] / 1e9:.3f}), kn {fit['kn'] / 1e9:.3f} GHz/V, vbp0 {fit['vbp0']:.4f} V, "
+          f"vbn0 {fit['vbn0']:.4f} V, cvbp {fit['cbp'] * 1e15:.1f} fF, cvbn {fit['cbn'] * 1e15:.1f} fF, "
+          f"divider delay {fit['tdiv'] * 1e12:.1f} ps")
 
-
-    settle = settling_run(corner, band, vctl, trimmed["vbp"], fit)
+    settle = settling_run(corner, band, vctl, fit)
     print("run: settling run (pfd, pump, biasgen transistors; ring and dividers fitted)")
     print(f"lowest_vbp_v = {settle['lowest_vbp']:.4f}")
-    print(f"offset_ps = {settle['offset'] * 1e12:.2f}")
-    print(f"settled_ns = {settle['settled'] * 1e9:.2f}")
+    failures = []
+    if settle["settled"] is None:
+        failures.append("the settling run did not settle")
+    else:
+        print(f"offset_ps = {settle['offset'] * 1e12:.2f}")
+        print(f"settled_ns = {settle['settled'] * 1e9:.2f}")
+    print(f"settled vctl {settle['state']['vctl']:.5f} V, vbp {settle['state']['vbp']:.5f} V")
+    print(f"settling_correction_ps = {settle['correction'] * 1e12:.2f}")
 
     run = transistor_run(corner, band, vctl, trimmed, TRAN_SETTLE + TRAN_WINDOW, TRAN_AFTER,
-                         "transistor", move_at=TRAN_SETTLE + TRAN_WINDOW, move=MOVE)
+                         "transistor", step=-settle["offset"], move_at=TRAN_SETTLE + TRAN_WINDOW,
+                         move=MOVE, state=settle["state"], tail=TRAN_TAIL)
     figures = transistor_figures(corner, run)
-    print("run: transistor run (every block as transistors, 1 ps step)")
+    print("run: transistor run (every block as transistors, 1 ps step, started from the "
+          "settling run's final state)")
+    print(f"drift_ps = {figures['drift'] * 1e12:.2f}")
     print(f"count_error = {figures['count_error']}")
     print(f"correction_ps = {figures['correction'] * 1e12:.2f}")
     print(f"spur_dbc = {figures['spur']:.2f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
+    print(f"ripple_250m_mv = {figures['ripple'] * 1e3:.4f}")
+    agreement = abs(settle["correction"] / figures["correction"] - 1)
+    print(f"correction_agreement_pct = {1e2 * agreement:.1f}")
+
+    # model against both runs
+    model = LoopModel.from_fit(model_fit(corner, gains, response, slopes), N_DIV)
+    print(f"model: {model.describe()}")
+    errors, first = figures["errors"], figures["move_index"]
+    shown = first + int(np.flatnonzero(np.abs(errors[first:] - errors[first - 1]) > 10e-12)[0])
+    before = errors[first - 1]
+    transistor_share = model_error(model, errors[shown:shown + TRAN_AFTER] - before, MOVE)
+    settling_share = model_error(model, settle["errors"][:COMPARE_CYCLES] - settle["offset"],
+                                 STEP_PS)
+    print(f"model against the transistor run's {TRAN_AFTER} cycles after the move: "
+          f"{1e2 * transistor_share:.1f} %")
+    print(f"model against the settling run's first {COMPARE_CYCLES} cycles: "
+          f"{1e2 * settling_share:.1f} %")
+    print(f"model_error_pct = {1e2 * max(transistor_share, settling_share):.1f}")
+
+    print(f"cpu_total_min = {cpu_minutes():.1f}")
+    if abs(figures["drift"]) > DRIFT_LIMIT:
+        failures.append(f"the phase error drifts {figures['drift'] * 1e12:.2f} ps across the "
+                        f"spur window, over {DRIFT_LIMIT * 1e12:.0f} ps")
+    if failures:
+        raise measure.MeasurementError(", and ".join(failures))
     return 0
 
 
@@ -297,5 +505,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (SimulationError, measure.MeasurementError) as failure:
+        print(f"cpu_total_min = {cpu_minutes():.1f}")
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -138,9 +138,14 @@ rvbn   vbn_t vbn {rn}
 * delays dev by tdiv, so each fb edge follows its own output edge by tdiv
 * even while the frequency moves. dev is held at 0 for the operating point
 * only. fb rises once every ndiv output cycles, with 10-90 % edges of tedge.
+* kp is fitted to the proportional kick of the transistor chain, not to a
+* static sweep of vbp, and kn then makes the slow gain through vctl match
+* the trim's K_VCO, so that one fit serves both loop paths. vbp acts
+* against vdd (vdd0 in the fitted run), because the loads hang from vdd and
+* the settling run's supply drop differs from the chain's.
 
 .subckt vcodiv_b vbp vbn fb vdd vss
-+ f0=5g kp=-14g kn=2g vbp0=0.35 vbn0=0.45 ndiv=20
++ f0=5g kp=-14g kn=2g vbp0=0.35 vbn0=0.45 vdd0=0.7 ndiv=20
 + cvbp=50f cvbn=100f tdiv=60p phase0=0 tedge=20p rout=200
 
 .param sharpness = {2.197*ndiv/(6.283185307179586*f0*tedge)}
@@ -150,7 +155,7 @@ cgp vbp vss {cvbp}
 cgn vbn vss {cvbn}
 
 * phase deviation
-bdev vss dev I = {1e-12*(kp*(v(vbp,vss) - vbp0) + kn*(v(vbn,vss) - vbn0)) - (time > 0 ? 0 : 1e3*v(dev,vss))}
+bdev vss dev I = {1e-12*(kp*(v(vbp,vdd) - vbp0 + vdd0) + kn*(v(vbn,vss) - vbn0)) - (time > 0 ? 0 : 1e3*v(dev,vss))}
 cdev dev vss 1p
 
 * divider delay

@@ -2,23 +2,33 @@
 * pll.spice            Bausel loop, every analog block as transistors
 * ============================================================================
 * Needs the leaf cells (pfd pump biasgen vco_cell div2 divp buffer) and
-* ring.spice. C_1 is an ideal capacitor with the corner's spread.
+* ring.spice. C_1, C_2 and the decoupling are ideal with the corner's spread.
 
 .subckt pll ref_clk band0 band1 band2 p0 p1 p2 p3 hold div_rstb en clk_out fb_clk vdd vss
-+ c1=24p
++ c1=24p c2=1p cdecap=1n
 
 * ----------------------------------------------------------------------------
 * Phase detector and pumps
 * ----------------------------------------------------------------------------
 xpfd    ref_clk fb_clk hold up upb dn dnb vdd vss                 pfd
 xpump   up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
-c1      vctl vss {c1*cap_scale}
 
 * ----------------------------------------------------------------------------
 * Bias and oscillator
 * ----------------------------------------------------------------------------
 xbias   vctl vbp vbn band0 band1 band2 en vdd vss                 biasgen
 xring   vbp vbn band0 band1 band2 outp outn vdd vss               ring
+
+* ----------------------------------------------------------------------------
+* Loop capacitors and decoupling
+* ----------------------------------------------------------------------------
+* C_1 and C_2 go to vdd, because the ring's speed follows vdd - vctl and
+* vdd - vbp, so supply ripple must move both nodes with it. cdecap with the
+* supply's 1 nH resonates at 159 MHz, below the reference, with Q near 1.
+
+c1      vctl vdd {c1*cap_scale}
+c2      vbp  vdd {c2*cap_scale}
+cdecap  vdd  vss {cdecap*cap_scale}
 
 * ----------------------------------------------------------------------------
 * Feedback divider and output buffer
@@ -37,8 +47,6 @@ cw_dnb    dnb       vss {cwire}
 cw_vctl   vctl      vss {cwire}
 cw_vbp    vbp       vss {cwire}
 cw_vbn    vbn       vss {cwire}
-cw_outp   outp      vss {cwire}
-cw_outn   outn      vss {cwire}
 cw_d2     div2_out  vss {cwire}
 cw_d2b    div2_outb vss {cwire}
 cw_fb     fb_clk    vss {cwire}

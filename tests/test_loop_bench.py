@@ -85,9 +85,10 @@ def test_figures_of_a_clean_loop():
 
 
 def test_spur_of_a_known_modulation():
+    # the detrending line takes up about 0.35 dB of a modulation over 4 periods
     beta = 0.02
     figures = loop.transistor_figures(Corner, synthetic_run(moved_errors(), beta=beta))
-    assert figures["spur"] == pytest.approx(20 * np.log10(beta / 2), abs=0.2)
+    assert figures["spur"] == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
 
 
 def test_correction_sign_follows_the_loop():
@@ -112,3 +113,99 @@ def test_too_short_run_fails():
     run = synthetic_run(moved_errors()[:loop.TRAN_SETTLE + 3])
     with pytest.raises((measure.MeasurementError, IndexError)):
         loop.transistor_figures(Corner, run)
+
+# ----------------------------------------------------------------------------
+# Settled state, ring fit and model comparison
+# ----------------------------------------------------------------------------
+
+STATE = """* Intermediate Transient Solution
+* Circuit: * settling run
+* Recorded at simulation time: 2.5e-07
+.ic v(vctl) = 0.3512
+.ic v(vdd) = 0.6981
+.ic v(vbp) = 0.3498
+.ic v(vbn) = 0.334
+.ic v(up) = 0
+.ic v(upb) = 0.7
+.ic v(dn) = 0
+.ic v(dnb) = 0.7
+.ic v(xpump.trim_int) = 0.41
+.ic v(xpfd.n3) = 0.69
+.ic v(xvco.dev_d) = -1.25
+.ic v(n.xpump.nm1#di) = 0.2
+.ic v(ref_clk) = 0
+"""
+
+
+def test_settled_state_maps_into_the_pll(tmp_path):
+    path = tmp_path / "final.ic"
+    path.write_text(STATE)
+    state = loop.read_state(path)
+    assert state["xvco.dev_d"] == -1.25
+    text = loop.loop_state(state, "xpll.")
+    assert "v(xpll.vctl)=0.351200" in text
+    assert "v(xpll.xpump.trim_int)=0.410000" in text
+    assert "v(xpll.xpfd.n3)=0.690000" in text
+    assert "v(vdd)=0.698100" in text and "xpll.vdd" not in text
+    for left_out in ("xvco", "#", "ref_clk"):
+        assert left_out not in text
+
+
+def test_settled_state_without_loop_nodes_fails(tmp_path):
+    path = tmp_path / "final.ic"
+    path.write_text(STATE.replace(".ic v(vbp) = 0.3498\n", ""))
+    with pytest.raises(measure.MeasurementError):
+        loop.loop_state(loop.read_state(path))
+
+
+@pytest.mark.parametrize("text", ["", "* nothing\n", ".ic vctl = 0.35\n"])
+def test_garbled_state_fails(tmp_path, text):
+    path = tmp_path / "final.ic"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        loop.read_state(path)
+
+
+def test_ring_fit_solves_both_gains():
+    kp, kn = -30e9, 12e9
+    response = {"area_vbp": -3e-12, "area_vbn": 1e-13}
+    response["gained"] = kp * response["area_vbp"] + kn * response["area_vbn"]
+    slopes = {"a_p": 0.98, "a_n": -0.4}
+    slopes["k_vco"] = kp * slopes["a_p"] + kn * slopes["a_n"]
+    trimmed = {"freq": 5e9, "vbp": 0.35, "vbn": 0.33, "divider_delay": 66e-12, "supply": 2e-3,
+               "vdd": 0.698}
+    fit = loop.ring_fit(trimmed, slopes, response)
+    assert fit["kp"] == pytest.approx(kp, rel=1e-9)
+    assert fit["kn"] == pytest.approx(kn, rel=1e-9)
+
+
+def test_ring_fit_fails_when_singular():
+    response = {"area_vbp": -3e-12, "area_vbn": 0.0, "gained": 0.1}
+    slopes = {"a_p": 1.0, "a_n": 0.0, "k_vco": -3e10}
+    trimmed = {"freq": 5e9, "vbp": 0.35, "vbn": 0.33, "divider_delay": 66e-12, "supply": 2e-3,
+               "vdd": 0.698}
+    with pytest.raises(measure.MeasurementError):
+        loop.ring_fit(trimmed, slopes, response)
+
+
+class Model:
+    """A loop that removes a fixed share of the error each cycle."""
+
+    def __init__(self, rate):
+        self.rate = rate
+
+    def step_errors(self, step, cycles):
+        return step * self.rate ** np.arange(cycles)
+
+
+def test_model_error_of_a_matching_loop_is_zero():
+    measured = -30 * PS * 0.7 ** np.arange(6)
+    assert loop.model_error(Model(0.7), measured, 30 * PS) == pytest.approx(0, abs=1e-12)
+
+
+def test_model_error_is_a_share_of_the_step():
+    measured = -30 * PS * 0.7 ** np.arange(6)
+    share = loop.model_error(Model(0.5), measured, 30 * PS)
+    worst = np.max(np.abs(0.5 ** np.arange(6) - 0.7 ** np.arange(6)))
+    assert share == pytest.approx(worst, rel=1e-9)
+    assert loop.model_error(Model(0.5), 2 * measured, 60 * PS) == pytest.approx(share, rel=1e-9)

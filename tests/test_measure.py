@@ -9,8 +9,8 @@ import pytest
 from scipy.special import jv
 
 from bausel.measure import (MeasurementError, average_power, correction, count_error,
-                            crossings, cycle_counts, frequency, output_phase, phase_errors,
-                            read_waves, settling, sideband_dbc)
+                            crossings, cycle_counts, drift, frequency, output_phase,
+                            phase_errors, read_waves, settling, sideband_dbc, tone_amplitude)
 
 CASES = Path(__file__).parent / "cases"
 T_REF = 4e-9
@@ -511,6 +511,71 @@ def test_power_rejects_bad_arguments(vdd, start, stop):
 def test_power_rejects_garbled(t, current):
     with pytest.raises(MeasurementError):
         average_power(t, current, 0.7, 0.0, 5e-9)
+
+# ----------------------------------------------------------------------------
+# Detrended spur, supply tone and drift
+# ----------------------------------------------------------------------------
+
+SPAN = 16e-9
+
+
+def offset_clock(offset, beta=0.0, step=1e-12):
+    """5 GHz clock off by a relative frequency offset, with optional 250 MHz phase modulation."""
+    t = np.arange(0, SPAN + 50e-12, step)
+    phase = 2 * np.pi * 5e9 * (1 + offset) * t + beta * np.sin(2 * np.pi * 250e6 * t)
+    return t, square(phase)
+
+
+def test_frequency_offset_reads_no_spur_once_detrended():
+    t, v = offset_clock(1e-3)
+    raw = sideband_dbc(t, v, 5e9, 250e6, 0.0, SPAN)
+    clean = sideband_dbc(t, v, 5e9, 250e6, 0.0, SPAN, detrend=True, level=0.35)
+    assert raw > -45
+    assert clean < -70
+
+
+# A line fitted over whole modulation periods takes up a little of the
+# modulation itself, about 0.35 dB here, so the bound is 0.5 dB.
+@pytest.mark.parametrize("offset", [0.0, -1e-3])
+def test_detrend_keeps_a_known_modulation(offset):
+    beta = 0.02
+    t, v = offset_clock(offset, beta=beta)
+    spur = sideband_dbc(t, v, 5e9, 250e6, 0.0, SPAN, detrend=True, level=0.35)
+    assert spur == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
+
+
+def test_detrend_needs_a_level():
+    t, v = offset_clock(0.0)
+    with pytest.raises(MeasurementError):
+        sideband_dbc(t, v, 5e9, 250e6, 0.0, SPAN, detrend=True)
+
+
+def test_tone_amplitude_of_a_known_ripple():
+    t = np.arange(0, SPAN + 10e-12, 1e-12)
+    v = 0.69 + 1e-3 * np.sin(2 * np.pi * 250e6 * t + 0.4) + 5e-3 * np.sin(2 * np.pi * 5e9 * t)
+    assert tone_amplitude(t, v, 250e6, 0.0, SPAN) == pytest.approx(1e-3, rel=0.01)
+    assert tone_amplitude(t, v, 5e9, 0.0, SPAN) == pytest.approx(5e-3, rel=0.01)
+
+
+def test_tone_amplitude_rejects_a_broken_window():
+    t = np.arange(0, SPAN + 10e-12, 1e-12)
+    v = np.sin(2 * np.pi * 250e6 * t)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(t, v, 250e6, 0.0, SPAN * 0.9)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(t, v, 250e6, 0.0, 2 * SPAN)
+
+
+@pytest.mark.parametrize("slope", [0.5 * PS, -0.7 * PS])
+def test_drift_of_a_linear_error(slope):
+    errors = 3 * PS + slope * np.arange(4)
+    assert drift(errors) == pytest.approx(4 * slope, rel=1e-9)
+
+
+def test_drift_ignores_a_constant_offset_and_needs_three_points():
+    assert drift([5 * PS] * 4) == pytest.approx(0, abs=1e-18)
+    with pytest.raises(MeasurementError):
+        drift([1 * PS, 2 * PS])
 
 # ----------------------------------------------------------------------------
 # wrdata files

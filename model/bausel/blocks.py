@@ -18,9 +18,17 @@ from bausel.spice import ROOT, log_cpu, run_deck
 F_REF       = 250e6
 P_CODE      = 10
 C_1         = 24e-12
+C_2         = 1e-12
+DECAP       = 1e-9             # the IP's own decoupling, as in pll.spice
+R_SUPPLY    = 1.0              # grid and package
+L_SUPPLY    = 1e-9
 START_NS    = 2.0              # ring start-up before the first reference edge
 RING_SPICE  = ROOT / "spice" / "ring.spice"
 START_PULSE = {"hold": 0.10e-9, "div_rstb": 0.20e-9}
+KICK_START  = 3.0e-9           # after the ring has started
+KICK_WIDTH  = 100e-12          # about a 30 ps error plus the pfd's reset overlap
+KICK_STOP   = 9.0e-9           # a kick pair without a base run
+TAIL_STEP   = 0.6e-9           # spacing of the three shifts that extrapolate the tail
 
 
 def run_dir(label):
@@ -34,12 +42,19 @@ def run_dir(label):
 # ----------------------------------------------------------------------------
 
 
-def deck_head(title, corner, extra=()):
+def deck_head(title, corner, extra=(), package=False, decap=False):
+    """Title, corner, cells and the supply, ideal or through the grid and package."""
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {RING_SPICE}"]
     lines += [f".include {path}" for path in extra]
-    lines += [".options method=trap rshunt=1e10",
-              "vsupply vdd 0 {vdd}"]
+    lines += [".options method=trap rshunt=1e10"]
+    if not package:
+        return lines + ["vsupply vdd 0 {vdd}"]
+    lines += ["vsupply supply 0 {vdd}",
+              f"rsupply supply supply_l {R_SUPPLY:g}",
+              f"lsupply supply_l vdd {L_SUPPLY:g}"]
+    if decap:
+        lines += [f"cdecap vdd 0 {{{DECAP:g}*cap_scale}}"]
     return lines
 
 
@@ -56,7 +71,7 @@ def ring_kick(ring, top):
     return " ".join(f"v({node})={level}" for node, level in levels.items())
 
 
-def logic_sources(band, hold=0, en=1, div_rstb=1, p_code=P_CODE):
+def logic_sources(band, hold=0, en=1, div_rstb=1, p_code=P_CODE, pulses=START_PULSE):
     """Static control pins, each through 1 kohm like a sequencer output."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(3)}
     bits.update({f"p{k}": (p_code >> k) & 1 for k in range(4)})
@@ -64,10 +79,10 @@ def logic_sources(band, hold=0, en=1, div_rstb=1, p_code=P_CODE):
     lines = []
     for name, level in bits.items():
         value = "{vdd}" if level else "0"
-        if name in START_PULSE:
+        if name in pulses:
             # TSPC nodes float at DC, so the operating point is taken with
             # hold high and the divider in reset, as after the sequencer's start
-            release = START_PULSE[name]
+            release = pulses[name]
             first, last = ("{vdd}", value) if name == "hold" else ("0", value)
             value = f"pwl(0 {first} {release:.3e} {first} {release + 20e-12:.3e} {last})"
         lines += [f"v_{name} {name}_drv 0 {value}", f"r_{name} {name}_drv {name} 1k"]
@@ -98,44 +113,77 @@ def control_block(waves, tstop, tmax, vectors, prints=()):
 # ----------------------------------------------------------------------------
 
 
-def chain_deck(corner, band, vctl, tstop, p_code=P_CODE):
-    """biasgen, ring, dividers and buffer open loop, vctl held on C_1."""
-    lines = deck_head("open-loop chain", corner)
+def pump_drive(sign, edge=20e-12):
+    """up and dn pins of the pump, each through 500 ohm like a pfd output.
+
+    sign 1 pulses up (charge drawn out of vbp), -1 pulses dn and 0 pulses
+    neither, with the same breakpoints, so that the runs step alike until
+    the kick.
+    """
+    on, off = KICK_START, KICK_START + KICK_WIDTH
+    lines = []
+    for pin, active in (("up", sign > 0), ("dn", sign < 0)):
+        high = "{vdd}" if active else "0"
+        low = "0" if active else "{vdd}"
+        lines += [f"v_{pin} {pin}_drv 0 pwl(0 0 {on:.4e} 0 {on + edge:.4e} {high} "
+                  f"{off:.4e} {high} {off + edge:.4e} 0)",
+                  f"v_{pin}b {pin}b_drv 0 pwl(0 {{vdd}} {on:.4e} {{vdd}} {on + edge:.4e} {low} "
+                  f"{off:.4e} {low} {off + edge:.4e} {{vdd}})",
+                  f"r_{pin} {pin}_drv {pin} 500", f"r_{pin}b {pin}b_drv {pin}b 500"]
+    return lines
+
+
+def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0):
+    """biasgen, ring, dividers and buffer open loop, vctl held on C_1.
+
+    The supply, loop capacitors, loads and wire loads are those of pll.spice,
+    so that the trim and the loop run the same ring. pump_int's output sits
+    on a source at vctl, so that a kick (sign 1 or -1) reaches only vbp,
+    through the 0 V probe vprop.
+    """
+    lines = deck_head("open-loop chain", corner, package=True, decap=True)
     lines += logic_sources(band, p_code=p_code)
     lines += ["xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
               "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
-              "xpump upq upbq dnq dnbq vctl vbp vbn hold band0 band1 band2 vdd 0 pump",
-              "vupq upq 0 0", "vupbq upbq 0 {vdd}", "vdnq dnq 0 0", "vdnbq dnbq 0 {vdd}",
-              f"c1 vctl 0 {{{C_1}*cap_scale}}",
+              "xpump up upb dn dnb pump_int pump_prop vbn hold band0 band1 band2 vdd 0 pump",
+              f"vint pump_int 0 {vctl:.6f}", "vprop vbp pump_prop 0",
+              f"c1 vctl vdd {{{C_1}*cap_scale}}",
+              f"c2 vbp vdd {{{C_2}*cap_scale}}",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
               "xdivp d2 p0 p1 p2 p3 div_rstb fb vdd 0 divp",
               "xbuf outp outn clk_out vdd 0 buffer",
-              "cload clk_out 0 20f",
-              f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')}"]
+              "cload clk_out 0 20f"]
+    lines += pump_drive(sign)
+    lines += [f"cw_{node} {node} 0 {{cwire}}"
+              for node in ("vctl", "vbp", "vbn", "d2", "d2b", "fb", "clk_out")]
+    lines += [f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')}"]
     lines += control_block("waves.txt", tstop, 1e-12,
                            ["v(outp)", "v(outn)", "v(fb)", "v(vbp)", "v(vbn)", "v(vctl)",
-                            "v(clk_out)"])
+                            "v(clk_out)", "i(vsupply)", "i(vprop)", "v(vdd)"])
     return "\n".join(lines) + "\n"
 
 
-def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE):
+def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE, t_start=START_NS * 1e-9):
     result = run_deck(chain_deck(corner, band, vctl, tstop, p_code), run_dir(label), "chain")
     log_cpu(label, result, steps=int(tstop / 1e-12))
     waves = result.waves()
     t = waves["time"]
     diff = waves["v(outp)"] - waves["v(outn)"]
-    t0 = START_NS * 1e-9
-    freq = measure.frequency(t, diff, 0.0, t_start=t0)
-    late = t > t0
+    freq = measure.frequency(t, diff, 0.0, t_start=t_start)
+    late = t > t_start
     ring_edges = measure.crossings(t, diff, 0.0, "rise")
     fb_edges = measure.crossings(t, waves["v(fb)"], corner.vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > ring_edges[0]]
     delay = None
     if fb_edges.size:
         delay = float(fb_edges[0] - ring_edges[np.searchsorted(ring_edges, fb_edges[0]) - 1])
+    supply = measure.average_power(t, waves["i(vsupply)"], 1.0, t_start, t[-1])
     return dict(freq=freq, divider_delay=delay, vbp=float(np.mean(waves["v(vbp)"][late])),
-                vbn=float(np.mean(waves["v(vbn)"][late])),
-                fb_edges=fb_edges, result=result)
+                vbn=float(np.mean(waves["v(vbn)"][late])), supply=supply,
+                vdd=float(np.mean(waves["v(vdd)"][late])),
+                fb_edges=fb_edges, result=result, band=band, vctl=vctl, p_code=p_code,
+                tstop=tstop)
+
 
 # ----------------------------------------------------------------------------
 # Ring and pump gains at the bias point
@@ -188,7 +236,7 @@ def gate_loads(corner, band, vbp, vbn):
     log_cpu("gate_load", result)
     return result.values["cbp"], result.values["cbn"]
 
-def loop_gains(corner, band, vctl):
+def loop_gains(corner, band, vctl, p_code=P_CODE):
     """Pump currents, a ring stage's tail current and the vbp impedance at the preset.
 
     vctl is held and the pump outputs sit on 0 V sources at vctl and vbp.
@@ -207,7 +255,7 @@ def loop_gains(corner, band, vctl):
                 f"{start + width:.4e} {top} {start + width + edge:.4e} {low})")
 
     lines = deck_head("loop gains", corner)
-    lines += logic_sources(band)
+    lines += logic_sources(band, p_code=p_code)
     lines += [f"vctl_src vctl 0 {vctl:.6f}",
               "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
               "vring vdd vdd_ring 0",
@@ -236,3 +284,124 @@ def loop_gains(corner, band, vctl):
     return dict(tail=values["tail_ua"] * 1e-6,
                 r_vbp=(values["vbp_idle"] - values["vbp_drawn"]) / 1e-6,
                 i_int=i_int, i_prop=i_prop, up=values["int_up"], dn=values["int_dn"])
+
+# ----------------------------------------------------------------------------
+# Proportional kick
+# ----------------------------------------------------------------------------
+
+
+def tail_limit(values):
+    """Limit of a geometric tail from its last three samples (Aitken)."""
+    first, second, third = values
+    step, last_step = second - first, third - second
+    ratio = last_step / step if step else 0.0
+    if not 0 <= ratio < 0.9:
+        raise measure.MeasurementError(f"kick response does not settle: steps {step:.3e}, "
+                                       f"{last_step:.3e}")
+    return third + last_step * ratio / (1 - ratio)
+
+
+def kick_response(up, dn, start=KICK_START, span=TAIL_STEP):
+    """k_p and the ring's own gains from an up kick and a dn kick of the same chain.
+
+    Each argument holds time, the differential output and vbp, vbn and the
+    probe current i(vprop) (positive out of vbp). Output edges of the two
+    runs are compared one to one, so the start-up drift common to both drops
+    out. The phase gained by the up run over the dn run is extrapolated to
+    its limit, over the charge drawn out of vbp in the up run less that in
+    the dn run. The ring's gain seen by the kick, kp_ring (Hz/V), is the phase
+    gained over the integral of the vbp difference up to the last edge, less
+    what vbn moved. dF/dvbp is the ring's gain over the slow tail, where vbp
+    drifts back over many output cycles.
+    """
+    runs = []
+    for waves in (up, dn):
+        t = measure._increasing("time", waves["time"], 2)
+        edges = measure.crossings(t, waves["diff"], 0.0, "rise")
+        if edges.size < 8:
+            raise measure.MeasurementError(f"{edges.size} output edges in a kick run")
+        idle = (t > start - 1.0e-9) & (t < start - 0.1e-9)
+        if not np.any(idle):
+            raise measure.MeasurementError("no idle time before the kick")
+        current = waves["i(vprop)"] - np.mean(waves["i(vprop)"][idle])
+        after = t > start - 0.1e-9
+        charge = float(np.trapezoid(current[after], t[after]))
+        runs.append(dict(t=t, edges=edges, charge=charge, vbp=waves["vbp"], vbn=waves["vbn"]))
+    up_run, dn_run = runs
+    count = min(up_run["edges"].size, dn_run["edges"].size)
+    edges_up, edges_dn = up_run["edges"][:count], dn_run["edges"][:count]
+    before = edges_up < start
+    if before.sum() < 3 or abs(edges_up[before][-1] - edges_dn[before][-1]) > 1e-14:
+        raise measure.MeasurementError("the two kick runs differ before the kick")
+    period = float(np.mean(np.diff(edges_up[before])))
+    gained = (edges_dn - edges_up) / period
+
+    # limit of the phase gained
+    last = edges_up[-1]
+    samples = [float(np.interp(last - k * span, edges_up, gained)) for k in (2, 1, 0)]
+    shift = tail_limit(samples)
+    charge = up_run["charge"] - dn_run["charge"]
+    if charge <= 0:
+        raise measure.MeasurementError(f"the up kick drew no more charge than the dn kick "
+                                       f"({charge:.3e} C)")
+
+    # vbp and vbn differences on a common grid
+    grid = np.linspace(start - 0.1e-9, last, 4000)
+    dvbp = np.interp(grid, up_run["t"], up_run["vbp"]) - np.interp(grid, dn_run["t"], dn_run["vbp"])
+    dvbn = np.interp(grid, up_run["t"], up_run["vbn"]) - np.interp(grid, dn_run["t"], dn_run["vbn"])
+    area_bp = float(np.trapezoid(dvbp, grid))
+    area_bn = float(np.trapezoid(dvbn, grid))
+
+    # slow tail: cycle frequency difference against the cycle's mean vbp difference
+    tail = (edges_up[:-1] > last - 3 * span)
+    freq_gap = 1 / np.diff(edges_up) - 1 / np.diff(edges_dn)
+    mean_dvbp = np.array([np.mean(dvbp[(grid >= a) & (grid < b)]) if np.any((grid >= a) & (grid < b))
+                          else np.nan for a, b in zip(edges_up[:-1], edges_up[1:])])
+    use = tail & np.isfinite(mean_dvbp)
+    if use.sum() < 3:
+        raise measure.MeasurementError("too few output cycles in the kick's tail")
+    dfdvbp = float(np.sum(freq_gap[use] * mean_dvbp[use]) / np.sum(mean_dvbp[use] ** 2))
+    return dict(k_p=shift / charge, shift=shift, charge=charge, gained=float(gained[-1]),
+                area_vbp=area_bp, area_vbn=area_bn, period=period, dfdvbp=dfdvbp)
+
+
+def kick_waves(result):
+    data = result.waves()
+    return {"time": data["time"], "diff": data["v(outp)"] - data["v(outn)"],
+            "vbp": data["v(vbp)"], "vbn": data["v(vbn)"], "i(vprop)": data["i(vprop)"]}
+
+
+def kick(corner, band, vctl, n, r_vbp=None, base=None, dfdvbn=0.0):
+    """k_p in output cycles per coulomb, open loop with C_2.
+
+    An up kick is compared with a dn kick, or with base, a chain_run at the
+    same band, vctl and N that takes the place of the dn kick. k_p_static is
+    R dF/dvbp, with R from loop_gains when not given. kp_ring is the ring
+    gain (Hz/V) that a fitted ring needs, under the same vbp and vbn, for
+    the kick's own phase shift.
+    """
+    p_code = n // 2
+    if r_vbp is None:
+        r_vbp = loop_gains(corner, band, vctl, p_code=p_code)["r_vbp"]
+    tstop = KICK_STOP
+    runs = [(1, "up"), (-1, "dn")]
+    waves = {}
+    cpu = 0.0
+    if base is not None:
+        if (base["band"], base["vctl"], base["p_code"]) != (band, vctl, p_code):
+            raise measure.MeasurementError("the base run is not at the kick's band, vctl and N")
+        tstop, runs = base["tstop"], runs[:1]
+        waves["dn"] = kick_waves(base["result"])
+    for sign, name in runs:
+        label = f"kick_n{n}_{name}"
+        result = run_deck(chain_deck(corner, band, vctl, tstop, p_code, sign), run_dir(label),
+                          "kick")
+        log_cpu(label, result, steps=int(tstop / 1e-12))
+        cpu += result.cpu_s
+        waves[name] = kick_waves(result)
+    response = kick_response(waves["up"], waves["dn"])
+    k_static = abs(r_vbp * response["dfdvbp"])
+    pole = 1 / (2 * np.pi * r_vbp * C_2 * float(corner.params.get("cap_scale", 1)))
+    kp_ring = (response["gained"] - dfdvbn * response["area_vbn"]) / response["area_vbp"]
+    return dict(response, k_p_static=k_static, ratio=response["k_p"] / k_static,
+                pole_hz=pole, r_vbp=r_vbp, kp_ring=kp_ring, cpu_s=cpu)

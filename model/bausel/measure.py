@@ -267,7 +267,24 @@ def _bin_amplitude(samples, k):
     return 2 * np.abs(np.sum(samples * np.exp(phase))) / samples.size
 
 
-def sideband_dbc(t, v, f_carrier, f_offset, t_start, t_stop):
+def _whole_periods(span, frequency, name):
+    periods = span * frequency
+    if abs(periods - round(periods)) > 1e-6:
+        raise MeasurementError(f"window of {span:.6e} s holds {periods:.6f} {name} periods, "
+                               "not a whole number")
+    return round(periods)
+
+
+def _uniform(t, v, t_start, t_stop, points, warp=1.0):
+    """v on a uniform grid over the window, read at t_start + warp (u - t_start)."""
+    span = t_stop - t_start
+    inside = t[(t >= t_start) & (t <= t_stop)]
+    count = max(points, int(np.ceil(2 * span / np.median(np.diff(inside)))))
+    grid = t_start + span * np.arange(count) / count
+    return np.interp(t_start + warp * (grid - t_start), t, v)
+
+
+def sideband_dbc(t, v, f_carrier, f_offset, t_start, t_stop, detrend=False, level=None):
     """Larger sideband at f_carrier +- f_offset, in dBc, by coherent single-bin DFT.
 
     The window must hold a whole number of periods of both frequencies. The
@@ -275,6 +292,12 @@ def sideband_dbc(t, v, f_carrier, f_offset, t_start, t_stop):
     median time step in the window, and no coarser than 64 points a carrier
     period. A window whose carrier is under a quarter of half the peak-to-peak
     swing is taken as the wrong carrier and raises.
+
+    With detrend, the window's linear phase trend is removed first: a line
+    is fitted to the rising crossings of level inside the window, and the
+    waveform is read on a time axis stretched so that the fitted period
+    becomes exactly 1 / f_carrier. A frequency offset then leaks into no
+    sideband, while phase modulation within the window is kept.
     """
     t, v = _waveform(t, v)
     f_carrier = _positive("f_carrier", f_carrier)
@@ -283,27 +306,31 @@ def sideband_dbc(t, v, f_carrier, f_offset, t_start, t_stop):
     span = t_stop - t_start
 
     # whole periods of both
-    carrier_periods = span * f_carrier
-    offset_periods = span * f_offset
-    for name, periods in (("carrier", carrier_periods), ("offset", offset_periods)):
-        if abs(periods - round(periods)) > 1e-6:
-            raise MeasurementError(f"window of {span:.6e} s holds {periods:.6f} {name} periods, "
-                                   "not a whole number")
-    carrier_bin = round(carrier_periods)
-    offset_bin = round(offset_periods)
+    carrier_bin = _whole_periods(span, f_carrier, "carrier")
+    offset_bin = _whole_periods(span, f_offset, "offset")
     if offset_bin >= carrier_bin:
         raise MeasurementError("f_offset must be below f_carrier")
-
-    # uniform resampling
     inside = t[(t >= t_start) & (t <= t_stop)]
     if inside.size < 8 * carrier_bin:
         raise MeasurementError(f"{inside.size} samples in the window are too few for "
                                f"{carrier_bin} carrier periods")
-    count = max(64 * carrier_bin, int(np.ceil(2 * span / np.median(np.diff(inside)))))
-    grid = t_start + span * np.arange(count) / count
-    samples = np.interp(grid, t, v)
+
+    # linear phase trend
+    warp = 1.0
+    if detrend:
+        if level is None:
+            raise MeasurementError("detrend needs the crossing level")
+        edges = crossings(t, v, level, "rise")
+        edges = edges[(edges >= t_start) & (edges <= t_stop)]
+        if edges.size < max(8, carrier_bin // 2):
+            raise MeasurementError(f"{edges.size} edges in the window, too few to detrend")
+        period = np.polyfit(np.arange(edges.size), edges, 1)[0]
+        warp = period * f_carrier
+        if abs(warp - 1) > 0.01:
+            raise MeasurementError(f"carrier period {period:.6e} s is over 1 % off {f_carrier:.6g} Hz")
 
     # carrier and sidebands
+    samples = _uniform(t, v, t_start, t_stop, 64 * carrier_bin, warp)
     carrier = _bin_amplitude(samples, carrier_bin)
     swing = np.ptp(samples) / 2
     if swing == 0 or carrier < 0.25 * swing:
@@ -311,6 +338,26 @@ def sideband_dbc(t, v, f_carrier, f_offset, t_start, t_stop):
     upper = _bin_amplitude(samples, carrier_bin + offset_bin)
     lower = _bin_amplitude(samples, carrier_bin - offset_bin)
     return float(20 * np.log10(max(upper, lower) / carrier))
+
+
+def tone_amplitude(t, v, frequency, t_start, t_stop):
+    """Peak amplitude of v at frequency over a window of whole periods, by single-bin DFT."""
+    t, v = _waveform(t, v)
+    frequency = _positive("frequency", frequency)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    index = _whole_periods(t_stop - t_start, frequency, "tone")
+    inside = t[(t >= t_start) & (t <= t_stop)]
+    if inside.size < 8 * index:
+        raise MeasurementError(f"{inside.size} samples in the window are too few")
+    samples = _uniform(t, v, t_start, t_stop, 64 * index)
+    return float(_bin_amplitude(samples, index))
+
+
+def drift(errors):
+    """Phase error drift over a window: the fitted slope times the number of cycles."""
+    errors = _vector("phase errors", errors, 3)
+    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    return float(slope * errors.size)
 
 
 def average_power(t, i_supply, vdd, t_start, t_stop):
