@@ -85,18 +85,20 @@ def test_fit_text_round_trip():
 # ----------------------------------------------------------------------------
 
 
-def test_ring_frequency_one_period():
+def test_ring_frequency_half_period():
     t = np.linspace(0, 1e-9, 10001)
     v = np.sin(2 * math.pi * 3.7e9 * t + 0.3)
     assert ring_frequency(t, v, 0.0) == pytest.approx(3.7e9, rel=1e-5)
-    assert ring_frequency(t, v, 0.6e-9) == pytest.approx(3.7e9, rel=1e-5)
+    # crossings near 0.792 and 0.927 ns leave one half period
+    assert ring_frequency(t, v, 0.75e-9) == pytest.approx(3.7e9, rel=1e-5)
     with pytest.raises(CornerFitError):
-        ring_frequency(t, v, 0.9e-9)
+        ring_frequency(t, v, 0.93e-9)
 
 
 def test_ring_frequency_uneven_duty():
-    t = np.linspace(0, 2e-9, 20001)
-    v = np.sin(2 * math.pi * 2e9 * t) + 0.5
+    # 3 whole periods and a half: the odd half is dropped, so the offset cancels
+    t = np.linspace(0, 1.85e-9, 20001)
+    v = np.sin(2 * math.pi * 2e9 * t - 0.4) + 0.5
     assert ring_frequency(t, v, 0.0) == pytest.approx(2e9, rel=1e-4)
 
 

@@ -13,6 +13,10 @@ BANDS = 8
 class CornerFitError(ValueError):
     pass
 
+
+class ShortRecord(CornerFitError):
+    pass
+
 # ----------------------------------------------------------------------------
 # Waveform reading
 # ----------------------------------------------------------------------------
@@ -35,13 +39,20 @@ def differential_crossings(t, v, edge="rise"):
 
 
 def ring_frequency(t, v, t_start):
-    """Frequency from whole periods of both crossings after t_start; one period is enough."""
+    """Frequency from the crossings of a differential output after t_start.
+
+    A differential ring crosses zero twice a period at even spacing, so one
+    half period is enough. An even number of half periods is used where
+    there are more, so that an uneven duty cycle cancels.
+    """
     crossings = differential_crossings(t, v, "both")
     crossings = crossings[crossings >= t_start]
-    if crossings.size < 3:
-        raise CornerFitError(f"{crossings.size} crossings after {t_start:.3e} s, a period needs 3")
-    periods = crossings[2:] - crossings[:-2]
-    return 1.0 / float(np.mean(periods))
+    if crossings.size < 2:
+        raise ShortRecord(f"{crossings.size} crossings after {t_start:.3e} s, a half period needs 2")
+    halves = crossings.size - 1
+    if halves > 1 and halves % 2:
+        halves -= 1
+    return halves / (2.0 * float(crossings[halves] - crossings[0]))
 
 
 def pulse_widths(t, v, level):
