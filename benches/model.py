@@ -468,7 +468,7 @@ def main():
         # one Newton step from the table's straight-line vctl to the target
         corrected = vctl + (n * F_REF - gain["freq"]) / gain["k_vco"]
         points[n] = dict(band=band, vctl=corrected, **gain)
-        print(f"N = {n}: band {band}, table vctl {vctl:.4f} V runs {gain['freq'] / 1e9:.4f} GHz, "
+        print(f"N {n}: band {band}, table vctl {vctl:.4f} V runs {gain['freq'] / 1e9:.4f} GHz, "
               f"K_VCO {gain['k_vco'] / 1e9:.2f} GHz/V ({gain['k_vco'] / gain['freq']:.2f} /V), "
               f"vctl for {n * F_REF / 1e9:.2f} GHz {corrected:.4f} V, "
               f"vbp {gain['vbp']:.4f} V, vbn {gain['vbn']:.4f} V")
@@ -482,7 +482,7 @@ def main():
         kick = blocks.kick(corner, point["band"], point["vctl"], n, r_vbp=gains["r_vbp"])
         point.update(i_int=gains["i_int"], i_prop=gains["i_prop"], r_vbp=gains["r_vbp"],
                      tail=gains["tail"], k_p=kick["k_p"])
-        print(f"N = {n}: I_D {gains['tail'] * 1e6:.2f} uA, I_i {gains['i_int'] * 1e6:.3f} uA "
+        print(f"N {n}: I_D {gains['tail'] * 1e6:.2f} uA, I_i {gains['i_int'] * 1e6:.3f} uA "
               f"(x_i {gains['i_int'] / gains['tail']:.4f}), I_p {gains['i_prop'] * 1e6:.3f} uA "
               f"(x_p {gains['i_prop'] / gains['tail']:.4f}), R {gains['r_vbp']:.0f} ohm, "
               f"I_p R {gains['i_prop'] * gains['r_vbp'] * 1e3:.1f} mV, k_p {kick['k_p']:.4e} cycles/C "
@@ -508,14 +508,14 @@ def main():
         "c_1_f": C_1 * cap_scale, "c_2_f": C_2 * cap_scale, "r_vbp_ohm": high["r_vbp"],
         "reset_width_s": width, "divider_delay_s": delay,
     }
-    print("fit = " + cornerfit.fit_text(fit))
+    print("corner fit: " + cornerfit.fit_text(fit))
 
     # loop model
     models = {n: LoopModel.from_fit(fit, n) for n in N_POINTS}
     for n, model in models.items():
         needed = OMEGA_C_TARGET * n / points[n]["k_p"]
         print("model " + model.describe())
-        print(f"N = {n}: omega_c/2pi = {OMEGA_C_TARGET / 2 / math.pi / 1e6:.1f} MHz needs I_p "
+        print(f"N {n}: omega_c/2pi = {OMEGA_C_TARGET / 2 / math.pi / 1e6:.1f} MHz needs I_p "
               f"{needed * 1e6:.2f} uA, {needed / points[n]['i_prop']:.2f} times the measured I_p")
 
     # random jitter at N = 20, an estimate
