@@ -474,11 +474,9 @@ def main():
               f"vbp {gain['vbp']:.4f} V, vbn {gain['vbn']:.4f} V")
 
     # pump currents and the kick at each operating point
-    if not hasattr(blocks, "kick"):
-        raise SimulationError("blocks.kick is not in this tree, so k_p cannot be measured")
     for n in N_POINTS:
         point = points[n]
-        gains = blocks.loop_gains(corner, point["band"], point["vctl"])
+        gains = blocks.loop_gains(corner, point["band"], point["vctl"], p_code=n // 2)
         kick = blocks.kick(corner, point["band"], point["vctl"], n, r_vbp=gains["r_vbp"])
         point.update(i_int=gains["i_int"], i_prop=gains["i_prop"], r_vbp=gains["r_vbp"],
                      tail=gains["tail"], k_p=kick["k_p"])
