@@ -499,6 +499,7 @@ def main():
         "i_int_a": high["i_int"], "i_prop_a": high["i_prop"],
         "i_int_by_n_a": {str(n): points[n]["i_int"] for n in N_POINTS},
         "i_prop_by_n_a": {str(n): points[n]["i_prop"] for n in N_POINTS},
+        "r_vbp_by_n_ohm": {str(n): points[n]["r_vbp"] for n in N_POINTS},
         "k_p_cycles_per_c": {str(n): points[n]["k_p"] for n in N_POINTS},
         "k_vco_hz_per_v": {str(n): points[n]["k_vco"] for n in N_POINTS},
         "operating_points": {str(n): {"band": points[n]["band"], "vctl_v": round(points[n]["vctl"], 5)}

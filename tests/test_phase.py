@@ -218,3 +218,11 @@ def test_fit_currents_by_n():
     assert low.omega_n == pytest.approx(math.sqrt(4e-6 * 1.5e10 / (10 * 24e-12)))
     with pytest.raises(FitError):
         LoopModel.from_fit(corner_fit(i_prop_by_n_a={"10": 20e-6}), 20)
+
+
+def test_fit_pole_by_n():
+    fit = corner_fit(r_vbp_by_n_ohm={"10": 2400.0, "20": 1350.0})
+    assert LoopModel.from_fit(fit, 10).pole_hz == pytest.approx(1 / (2 * math.pi * 2400 * 1e-12))
+    assert LoopModel.from_fit(fit, 20).pole_hz == pytest.approx(1 / (2 * math.pi * 1350 * 1e-12))
+    with pytest.raises(FitError):
+        LoopModel.from_fit(corner_fit(r_vbp_by_n_ohm={"10": 2400.0, "20": -1.0}), 20)

@@ -45,11 +45,11 @@ def fit_per_n(fit, key, n, sign=+1):
         raise FitError(f"fit {key} has no entry for N = {n}")
     return fit_number(table, str(n), sign)
 
-def fit_current(fit, name, n):
-    """Pump current at N's own bias where the fit has it, else the loop's bias at 5 GHz."""
-    if isinstance(fit, dict) and f"{name}_by_n_a" in fit:
-        return fit_per_n(fit, f"{name}_by_n_a", n)
-    return fit_number(fit, f"{name}_a")
+def fit_at_n(fit, name, unit, n):
+    """A value at N's own bias where the fit has it, else at the loop's bias at 5 GHz."""
+    if isinstance(fit, dict) and f"{name}_by_n_{unit}" in fit:
+        return fit_per_n(fit, f"{name}_by_n_{unit}", n)
+    return fit_number(fit, f"{name}_{unit}")
 
 # ----------------------------------------------------------------------------
 # Loop model
@@ -66,13 +66,13 @@ class LoopModel(SampledLoop):
     @classmethod
     def from_fit(cls, fit, n):
         n = divide_ratio(n)
-        i_prop = fit_current(fit, "i_prop", n)
-        i_int = fit_current(fit, "i_int", n)
+        i_prop = fit_at_n(fit, "i_prop", "a", n)
+        i_int = fit_at_n(fit, "i_int", "a", n)
         k_p = fit_per_n(fit, "k_p_cycles_per_c", n)
         k_vco = fit_per_n(fit, "k_vco_hz_per_v", n, sign=-1)
         c_1 = fit_number(fit, "c_1_f")
         c_2 = fit_number(fit, "c_2_f")
-        r_vbp = fit_number(fit, "r_vbp_ohm")
+        r_vbp = fit_at_n(fit, "r_vbp", "ohm", n)
         f_ref = fit_number(fit, "f_ref_hz")
 
         omega_c = i_prop * k_p / n

@@ -41,7 +41,7 @@ follow.
 | operating_points | the band the sequencer's search picks at the window centre for 2.5 and 5.0 GHz, and the vctl of the band table for the target, moved by one Newton step on the measured K_VCO |
 | k_vco_hz_per_v | runs at vctl ± 5 mV about the table's vctl, 1 ps step |
 | i_int_a, i_prop_a, r_vbp_ohm | loop_gains at the N = 20 operating point |
-| i_int_by_n_a, i_prop_by_n_a | loop_gains at each operating point, which the model uses for its own N |
+| i_int_by_n_a, i_prop_by_n_a, r_vbp_by_n_ohm | loop_gains at each operating point, which the model uses for its own N |
 | k_p_cycles_per_c | the kick of the block runs at each operating point |
 | c_1_f, c_2_f | 24 pF and 1 pF times cap_scale |
 | reset_width_s | up and dn pulse widths of the pfd loaded by the pump, ref and fb rising together |
