@@ -86,22 +86,37 @@ The parts are added in magnitude.
 
 ## 5. Run time
 
-The table below lists the CPU time of the bench's parts in one run at tt
-without the kick of the block runs (k_p from a stand-in), which is the
-bench's own share.
+The table below lists the CPU time of the bench's parts in its run at tt
+(signoff sim, model bench at tt, before the vbp impedance was carried per
+N, which changes no run).
 
 | Part | Runs | CPU |
 |---|---|---|
 | band table | 24 points at a 4 ps step | 98 s |
-| K_VCO | 4 runs of 0.75 ns at 1 ps | 33 s |
-| loop_gains | N = 10 and 20 | 85 s |
-| charge kicks | 20 kicks and two bias steps, 16 ns at 1 ps | 119 s |
+| K_VCO | 4 runs of 0.75 ns at 1 ps | 37 s |
+| loop_gains | N = 10 and 20 | 81 s |
+| kick | an up and a dn run of 9 ns at 1 ps at N = 10 and 20 | 564 s |
+| charge kicks | 20 kicks and two bias steps, 20355 steps at 1 ps | 114 s |
 | device noise | 19 .noise decks | 5 s |
-| supply | 2 ring runs and one pump run | 22 s |
+| supply | 2 ring runs and one pump run | 19 s |
 | pfd reset width and divider delay | | 23 s |
-| lock time | lockrun at N = 10 to 20 | about 12 s |
-| total | | 398 s |
+| lock time | lockrun at N = 10 to 20 | about 10 s |
+| total | | 950 s |
 
-The kick at N = 10 and 20 comes on top of this, so the bench meets the
-10 CPU-minutes of its budget line only if both kicks together take less
-than about 200 s.
+The bench runs over the 10 CPU-minutes of its budget line. The kick takes
+60 % of it, and its 9 ns runs are the first lever.
+
+## 6. Failures met
+
+The failures below were met while the bench was built, each with its cause
+and fix.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| a second transient in one deck failed the runner | its operating point starts from the last run's end, where ngspice warns of a singular matrix before it steps gmin | one run a deck |
+| noise spectra could not be written | the runner checks every wrdata file against a transient's stop time | the spectrum points are printed one by one and read from the log |
+| pump noise came out 1e17 too large | the charge of a noise current over a reference cycle was referred without the period | S_e = (d W + d^2 F) T^2 / I^2, with a test worked by hand |
+| pump flicker overstated a hundredfold | gated flicker was taken as d S | the flicker excess is gated as d^2 |
+| band table runs held no period after the stacked cells landed | run lengths were set from the earlier, faster ring | band 0 repeats a short run, and each band spans a period of the band below |
+| ring outputs loaded twice | the output wire loads moved into ring.spice | the bench's own copies were removed |
+| C_2's pole at N = 10 was placed with N = 20's vbp impedance | the fit held one R | the fit carries R at each N |
