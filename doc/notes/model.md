@@ -115,7 +115,7 @@ and fix.
 |---|---|---|
 | a second transient in one deck failed the runner | its operating point starts from the last run's end, where ngspice warns of a singular matrix before it steps gmin | one run a deck |
 | noise spectra could not be written | the runner checks every wrdata file against a transient's stop time | the spectrum points are printed one by one and read from the log |
-| pump noise came out 1e17 too large | the charge of a noise current over a reference cycle was referred without the period | S_e = (d W + d^2 F) T^2 / I^2, with a test worked by hand |
+| pump noise was referred in the wrong unit (1/Hz for s^2/Hz) | the charge of a noise current over a reference cycle was referred without the period | S_e = (d W + d^2 F) T^2 / I^2, with a test worked by hand |
 | pump flicker overstated a hundredfold | gated flicker was taken as d S | the flicker excess is gated as d^2 |
 | band table runs held no period after the stacked cells landed | run lengths were set from the earlier, faster ring | band 0 repeats a short run, and each band spans a period of the band below |
 | ring outputs loaded twice | the output wire loads moved into ring.spice | the bench's own copies were removed |
