@@ -84,11 +84,51 @@ switches on, see a 10 mV step inside one run, because their trims would
 settle again in a second operating point and are far slower than 10 MHz.
 The parts are added in magnitude.
 
-## 5. Run time
+## 5. Figures
 
-The table below lists the CPU time of the bench's parts in its run at tt
-(signoff sim, model bench at tt, before the vbp impedance was carried per
-N, which changes no run).
+The figures below come from `signoff sim signoff/bausel.toml model` at each
+corner on the tree at commit fb4e850, with pump_prop at 12 legs. rj_ps is
+an estimate (section 3), and dj_ps is peak to peak.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_n10_mhz | 9.41 | 9.91 | 9.01 | 10 to 17 |
+| bw_n20_mhz | 12.90 | 10.47 | 12.69 | 10 to 17 |
+| peak_n10_db | 0.67 | 0.41 | 1.17 | at most 1.5 |
+| peak_n20_db | 0.62 | 0.52 | 0.98 | at most 1.5 |
+| lock_time_ns | 1308 | 1904 | 1016 | at most 2000 |
+| rj_ps | 5.39 | 6.04 | 4.70 | at most 4 at tt (stretch 3) |
+| dj_ps | 50.9 | 46.8 | 72.2 | stretch at most 3 |
+| CPU of the bench | 977 s | 1056 s | 844 s | 600 s (budget line) |
+
+The operating points and loop values of the same runs are given in the next
+table.
+
+| Value | tt N = 10 | tt N = 20 | ss N = 10 | ss N = 20 | ff N = 10 | ff N = 20 |
+|---|---|---|---|---|---|---|
+| band | 2 | 7 | 3 | 7 | 1 | 5 |
+| K_VCO / f (1/V) | -6.16 | -5.84 | -4.62 | -3.40 | -7.35 | -6.65 |
+| I_p (µA) | 21.9 | 38.9 | 19.4 | 40.1 | 27.5 | 47.6 |
+| R (Ω) | 2390 | 1350 | 3252 | 1777 | 1777 | 1034 |
+| k_p (cycles/C) | 2.08e13 | 3.20e13 | 2.44e13 | 2.59e13 | 1.51e13 | 2.46e13 |
+| kick over static | 1.03 | 1.01 | 1.03 | 1.01 | 1.03 | 0.97 |
+| ω_c / 2π (MHz) | 7.25 | 9.89 | 7.55 | 8.26 | 6.59 | 9.30 |
+
+ω_c is not held over N, because k_p I_p / N at N = 10 is 0.65 to 0.90 of
+its value at N = 20. Scaling I_p by 1.2 at every N puts both bandwidths
+inside 10 to 17 MHz at every corner on the model (tt 11.3 and 15.7 MHz, ss
+12.2 and 12.7 MHz, ff 10.5 and 15.1 MHz).
+
+The biasgen's vbp and vbn noise, through the ring's df/dvbp and df/dvbn,
+is the largest part of rj_ps (tt: ring 1.62, biasgen 4.55, pump_int 2.38,
+pump_prop 0.29 ps rms). The ring and biasgen's supply sensitivity (tt:
+-0.78 GHz/V with vctl and vbp held to vdd) is most of dj_ps.
+
+## 6. Run time
+
+The table below lists the CPU time of the bench's parts in an earlier run
+at tt (signoff sim, model bench at tt, before the vbp impedance was carried
+per N, which changes no run).
 
 | Part | Runs | CPU |
 |---|---|---|
@@ -106,7 +146,7 @@ N, which changes no run).
 The bench runs over the 10 CPU-minutes of its budget line. The kick takes
 60 % of it, and its 9 ns runs are the first lever.
 
-## 6. Failures met
+## 7. Failures met
 
 The failures below were met while the bench was built, each with its cause
 and fix.
