@@ -210,7 +210,7 @@ def settling_errors(corner, waves, f0, fb_offset=0.0):
     return refs, errors, measure.cycle_counts(phase)
 
 
-def settling_run(corner, band, vctl, fit, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP):
+def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP):
     """100 ps step at the preset, then the same loop continued across a 30 ps move.
 
     The fitted ring's divider phase is f0 (t - tdiv) + dev + phase0 output
@@ -225,7 +225,7 @@ def settling_run(corner, band, vctl, fit, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP
     ref_edges = ref_edges[ref_edges > first]
     tstop = ref_edges[-1] + period / 2
     deck = settling_deck(corner, band, fit, ref_edges, tstop,
-                         f"v(vctl)={vctl:.6f} v(vbp)={fit['vbp0']:.6f}", phase0, tmax, True)
+                         f"v(vctl)={vctl:.6f} v(vbp)={vbp:.6f}", phase0, tmax, True)
     result = run_deck(deck, run_dir("settling"), "settling")
     log_cpu("settling run", result, steps=int(tstop / tmax))
     waves = result.waves()
@@ -289,7 +289,11 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
     if fb.size < 1:
         raise SimulationError("trim run gave no feedback edge after the ring started")
     count = cycles_before + cycles_after
-    edges = fb[0] + np.arange(count + 1) * period + step
+
+    # the ring reaches its first fb edge after a fixed count of output cycles,
+    # so at the locked frequency that edge comes earlier by the trim's error
+    first = fb[0] * trimmed["freq"] / F_TARGET if state is not None else fb[0]
+    edges = first + np.arange(count + 1) * period + step
     if move_at is not None:
         edges[move_at:] += move
     tstop = edges[-1] + (period / 2 if tail is None else tail)
@@ -450,7 +454,10 @@ def main(argv=None):
           f"vbn0 {fit['vbn0']:.4f} V, cvbp {fit['cbp'] * 1e15:.1f} fF, cvbn {fit['cbn'] * 1e15:.1f} fF, "
           f"divider delay {fit['tdiv'] * 1e12:.1f} ps")
 
-    settle = settling_run(corner, band, vctl, fit)
+    # start at the fitted lock point, so that only the step is left to settle
+    shift = (F_TARGET - fit["f0"]) / slopes["k_vco"]
+    print(f"settling run starts at vctl {vctl + shift:.5f} V")
+    settle = settling_run(corner, band, vctl + shift, fit, fit["vbp0"] + slopes["a_p"] * shift)
     print("run: settling run (pfd, pump, biasgen transistors; ring and dividers fitted)")
     print(f"lowest_vbp_v = {settle['lowest_vbp']:.4f}")
     failures = []
