@@ -499,7 +499,6 @@ def main(argv=None):
           f"{1e2 * settling_share:.1f} %")
     print(f"model_error_pct = {1e2 * max(transistor_share, settling_share):.1f}")
 
-    print(f"cpu_total_min = {cpu_minutes():.1f}")
     if abs(figures["drift"]) > DRIFT_LIMIT:
         failures.append(f"the phase error drifts {figures['drift'] * 1e12:.2f} ps across the "
                         f"spur window, over {DRIFT_LIMIT * 1e12:.0f} ps")
@@ -510,8 +509,9 @@ def main(argv=None):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (SimulationError, measure.MeasurementError) as failure:
-        print(f"cpu_total_min = {cpu_minutes():.1f}")
         print(f"loop bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+        code = 1
+    print(f"cpu_total_min = {cpu_minutes():.1f}")
+    sys.exit(code)

@@ -1,0 +1,108 @@
+# Loop bench notes
+
+## 1. Runs of the loop bench
+
+The loop bench (benches/loop.py) measures its own blocks at N = 20 and then runs the settling run and the
+transistor run of architecture section 7. Its runs are listed in the following table in the order the bench
+makes them.
+
+| Run | Deck | Length | Step |
+|---|---|---|---|
+| band choice | open-loop chain at the window centre, three or four bands | 3 ns | 1 ps |
+| trim | open-loop chain, at most two runs after the band choice | 6.8 ns | 1 ps |
+| loop gains | biasgen, ring and pump, operating points and 1 ns pump pulses | 3.2 ns | 1 ps |
+| kick | the trim deck with one 100 ps up pulse of the pump's own switches | 6.8 ns | 1 ps |
+| gate load | ring input capacitance at 100 MHz | AC | |
+| settling run | pfd, pump and biasgen as transistors, fitted ring and dividers, 100 ps step | 62 cycles | 2 ps |
+| settling move | the settling run continued from its final state across a 30 ps move | 8 cycles | 2 ps |
+| transistor run | every block as transistors from the settling run's final state | 12 cycles | 1 ps |
+
+The open-loop chain, the kick and the transistor run use one netlist: the ring of ring.spice with its wire
+loads, both dividers, the buffer with its 20 fF load, C_1 and C_2 to vdd, and vdd fed through 1 Ω and 1 nH
+with 1 nF of decoupling. The trim runs last 6.8 ns because the divider gives its first fb_clk edge near 6 ns
+after its reset.
+
+## 2. Proportional gain
+
+k_p is the output phase gained per coulomb drawn out of vbp by a pump_prop-shaped pulse, with C_2 in place.
+The kicked run is compared edge by edge with the last trim run, which is the same deck without the pulse, so
+the slow start-up drift of both runs drops out. The phase gained still rises with C_2's time constant and a
+slower tail from the bias generator when the run ends, so the last three values, 0.6 ns apart, are
+extrapolated to their limit as a geometric series. The charge is the integral of the pump_prop current
+through a 0 V probe, less its idle value.
+
+The static value R dF/dvbp takes R from the loop gains run (1 µA drawn out of vbp at the operating point) and
+dF/dvbp from the kick's own tail, where vbp drifts back over many output cycles. The pump_prop current
+needed for ω_c / 2π = 9.8 MHz is 2π · 9.8 MHz · N / k_p.
+
+## 3. Fitted ring of the settling run
+
+The fitted ring's frequency is f0 + kp ((vbp - vdd) - (vbp0 - vdd0)) + kn (vbn - vbn0). kp and kn solve two
+conditions: the phase the kick gained for the vbp and vbn excursions it made in the transistor chain, and
+the trim's K_VCO through the measured dvbp/dvctl and dvbn/dvctl. The fitted ring then answers both the
+proportional kick and the slow integral path as the transistor chain does.
+
+## 4. Design failures met
+
+The failures below were met while the bench was rebuilt, each with its cause and fix.
+
+1. A kick measured from one run, by straight-line fits of the output edges before and after the pulse,
+   moved by 10 % with the fitting windows. vbp was still creeping by 0.02 mV during the first 10 ns, and the
+   kick's tail outlasts C_2's 1.3 ns time constant. The kicked run is now compared edge by edge with an
+   identical run without the pulse, and the tail is extrapolated.
+2. ngspice warns of a singular matrix on its first Newton attempt, before it prints that gmin stepping
+   starts, and at ss the operating point of the band choice run needed source stepping after both gmin
+   steppings failed. The runner now fails on such a warning only when no stepping completes before the
+   analysis prints its sim_status.
+3. The end check compared the last time of a waveform with its stop time to 1e-9, tighter than the seven
+   digits that wrdata prints, and failed a complete osc run at ss. It now allows 1e-6.
+4. ngspice's stop and resume in batch mode did not resume the transient after wrnodev, so the settling
+   run's state before the 30 ps move could not be saved in one run. The settling run ends settled, writes
+   its node voltages, and a second run continues from them across the move, with the fitted ring's phase
+   carried over.
+5. The first transistor run from the settled state drifted by 15 ps across the spur window, away from
+   lock at a steady rate. vctl started at its settled value, but the transistor run's operating point drew
+   a different supply current, and the drop of vdd after the operating point took vctl with it through
+   C_1. The fitted ring also acted on vbp against ground while the transistor ring acts against vdd. vdd
+   is now held at its settled value for the operating point, so that C_1 and C_2 start with their settled
+   charge, and the fitted ring acts on vbp - vdd. The next runs no longer ran off frequency, but they
+   still drift (section 5).
+6. With pump_prop at 13.3 µA (before its legs were scaled) the settling run at tt overshot a 100 ps step
+   by 46 ps and had not settled within 62 cycles. ω_c / 2π was 4.4 MHz from the kick. pump_prop was then
+   scaled by the kick's factor.
+
+## 5. Results with the 12-leg pump_prop
+
+The bench was run at tt under signoff (`signoff sim signoff/bausel.toml loop --corner tt`) and at ss as a
+local run (`BAUSEL_CORNER=ss python3 benches/loop.py`), both on the cells of main at e8b7b12. The figures
+they printed are given in the following table.
+
+| Figure | tt | ss |
+|---|---|---|
+| band, trimmed vctl | 7, 0.34879 V | 7, 0.29464 V |
+| trim error | +0.0009 % | -0.48 % (trim short after two runs) |
+| I_p, I_i, R at vbp | 39.9 µA, 6.41 µA, 1338 Ω | 40.5 µA, 6.71 µA, 1775 Ω |
+| k_p from the kick, ratio to R dF/dvbp | 3.18e13 /C, 1.001 | 2.58e13 /C, 0.997 |
+| C_2 pole | 119.0 MHz | 81.5 MHz |
+| ω_c / 2π from the kick | 10.09 MHz | 8.32 MHz |
+| I_p scale for 9.8 MHz | 0.972 | 1.178 |
+| settled_ns, offset_ps (settling run) | 140.0 ns, 10.34 ps | 156.0 ns, 29.83 ps |
+| 5-cycle correction, settling run | 23.23 ps | 19.16 ps |
+| 5-cycle correction, transistor run | 22.65 ps | 17.19 ps |
+| drift across the spur window | -3.00 ps | -7.73 ps |
+| count_error | 0 | 0 |
+| spur_dbc (detrended) | -52.15 dBc | -41.44 dBc |
+| power_mw | 1.446 mW | 1.347 mW |
+| 250 MHz ripple on vdd | 5.8 µV | 5.1 µV |
+| model_error_pct | 21.7 % (7.5 % on the move) | 23.9 % (18.1 % on the move) |
+| CPU time of the bench | 32.3 min | 33.0 min |
+
+Both runs fail the bench on the drift limit of 2 ps, so signoff reads none of their figures. In both the
+transistor run starts at the settling run's offset and relaxes toward a smaller offset with the integral
+path's time constant. Extrapolated as a geometric series from its first six errors, it goes at tt from
++12.2 ps toward about +4 ps, and at ss from +35.7 ps toward about +17 ps. The pfd and pumps are transistors
+in both runs, so the difference lies in what drives them. The fitted divider's fb edge takes 20 ps from 10
+to 90 %, against 7.1 ps for divp in the tt trim run, and the settling run's supply carries no ripple.
+
+The machine ran at a load near 8 during these runs, and a step of the transistor run cost 16.1 ms at tt
+against 11.4 ms in an earlier tt run at lower load, so the CPU times above are high by about a third.
