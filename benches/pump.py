@@ -137,6 +137,9 @@ def currents(corner, code, vctl, workdir):
 # ----------------------------------------------------------------------------
 # Net charge with the pfd driving at zero skew
 # ----------------------------------------------------------------------------
+# hold is pulsed for the pfd alone, whose TSPC nodes float at DC. The pump
+# starts from its operating point with hold low, because under hold its trims
+# are preset and take about 150 ns to settle after release.
 
 
 def charge_deck(corner, code, vctl):
@@ -146,10 +149,11 @@ def charge_deck(corner, code, vctl):
 {common(corner, code, vctl)}
 {logic("ref", "ref", vdd, edges)}{logic("fb", "fb", vdd, edges)}\
 {logic("hold", "hold", vdd, (0.3e-9,), True)}
+vhold_pump hold_pump 0 0
 vpfd vdd_pfd 0 {vdd}
 vpump vdd_pump 0 {vdd}
 xpfd ref fb hold up upb dn dnb vdd_pfd vss pfd
-xpump up upb dn dnb vctl_pin vbp_pin vbn hold band0 band1 band2 vdd_pump vss pump
+xpump up upb dn dnb vctl_pin vbp_pin vbn hold_pump band0 band1 band2 vdd_pump vss pump
 {outputs(vdd / 2, vdd)}
 .control
 tran {STEP / 5} {0.5e-9 + 4 * PERIOD} 0 1e-12
