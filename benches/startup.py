@@ -214,8 +214,12 @@ def run(corner, band, workdir, step=STEP):
         pulses.append(hold_pulses({"time": waves["time"], "v(up)": waves["up"],
                                    "v(dn)": waves["dn"]}, vdd))
     # hold is high from the start of each run
-    hold_settle = max(settle.settle_time(waves["time"], waves["vctl"], finals["vctl"], 0.0)
-                      for waves in runs.values())
+    try:
+        hold_settle = max(settle.settle_time(waves["time"], waves["vctl"], finals["vctl"], 0.0)
+                          for waves in runs.values())
+    except settle.Unsettled as error:
+        print(f"unsettled: {error}; hold_settle_ns is the span of the run, a lower bound")
+        hold_settle = EN_RISE + SPAN
 
     # leakage
     result = spice.run_deck(leak_deck(corner, band), workdir / "leak", "leak")
@@ -234,10 +238,22 @@ def run(corner, band, workdir, step=STEP):
     for name, value in values.items():
         print(f"{name:<16} = {value:.6g}", flush=True)
 
-    judged = {name: finals[name] for name in SIGNALS}
-    worst, worst_run, worst_signal, _ = settle.worst_settling(runs, judged, EN_RISE)
+    return dict(settled_ns=settled_ns(runs, {name: finals[name] for name in SIGNALS}))
+
+
+def settled_ns(runs, finals):
+    """Worst settling over the runs, from en rising.
+
+    An unsettled or drifting run settles after its end at the earliest, so
+    the run's span is given as a lower bound, which is above the limit.
+    """
+    try:
+        worst, worst_run, worst_signal, _ = settle.worst_settling(runs, finals, EN_RISE)
+    except settle.Unsettled as error:
+        print(f"unsettled: {error}; settled_ns is the span of the run, a lower bound")
+        return SPAN * 1e9
     print(f"slowest: {worst_signal} from the {worst_run} rail")
-    return dict(settled_ns=worst * 1e9)
+    return worst * 1e9
 
 # ----------------------------------------------------------------------------
 # Main

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from bausel.measure import MeasurementError
-from bausel.settle import check_still, drift, settle_time, worst_settling
+from bausel.settle import Unsettled, check_still, drift, settle_time, worst_settling
 
 START = 1e-9
 SPAN  = 70e-9
@@ -46,9 +46,9 @@ def test_negative_final_value_uses_its_magnitude():
 
 def test_one_microsecond_exponential_is_unsettled():
     t, v = exponential(1e-6)
-    with pytest.raises(MeasurementError, match="not settled"):
+    with pytest.raises(Unsettled, match="not settled"):
         settle_time(t, v, 0.4, START)
-    with pytest.raises(MeasurementError, match="still moves"):
+    with pytest.raises(Unsettled, match="still moves"):
         check_still(t, v, 0.4, "trim")
 
 
@@ -58,7 +58,7 @@ def test_slow_slew_ending_inside_band_fails_drift():
     v = 0.388 + 0.17e-3 * (t * 1e9)
     final = v[-1] + 0.002
     assert drift(t, v, final) == pytest.approx(0.17e-3 * 10 / final, rel=1e-3)
-    with pytest.raises(MeasurementError, match="still moves"):
+    with pytest.raises(Unsettled, match="still moves"):
         check_still(t, v, final, "trim")
 
 
@@ -101,8 +101,16 @@ def test_worst_signal_in_either_order():
 
 def test_one_unsettled_run_fails_the_whole():
     waves = runs_of(3e-9, 1e-6)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(Unsettled):
         worst_settling(waves, {"trim": 0.4}, START)
+
+
+def test_garbled_input_is_not_read_as_unsettled():
+    waves = runs_of(3e-9, 3e-9)
+    waves["low"]["trim"] = waves["low"]["trim"][:-1]
+    with pytest.raises(MeasurementError) as caught:
+        worst_settling(waves, {"trim": 0.4}, START)
+    assert not isinstance(caught.value, Unsettled)
 
 # ----------------------------------------------------------------------------
 # Missing or garbled input

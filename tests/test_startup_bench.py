@@ -102,3 +102,33 @@ def test_leak_deck_releases_hold_and_steps_the_window():
     assert "v_hold hold 0 0" in text
     for level in (0.25, VDD / 2, VDD - 0.25):
         assert f"alter v_vctl dc = {level:.4f}" in text
+
+# ----------------------------------------------------------------------------
+# Settling figure
+# ----------------------------------------------------------------------------
+
+
+def start_runs(tau_low, tau_high, final=0.4):
+    runs = {}
+    for label, tau in (("low", tau_low), ("high", tau_high)):
+        time = np.linspace(0, startup.EN_RISE + startup.SPAN, 14001)
+        after = np.clip(time - startup.EN_RISE, 0, None)
+        runs[label] = {"time": time, "trim": final * (1 - np.exp(-after / tau))}
+    return runs
+
+
+def test_settled_figure_is_the_slower_rail():
+    figure = startup.settled_ns(start_runs(4e-9, 8e-9), {"trim": 0.4})
+    assert figure == pytest.approx(8 * np.log(100), rel=1e-3)
+
+
+def test_slow_trim_reads_as_the_run_span():
+    figure = startup.settled_ns(start_runs(4e-9, 1e-6), {"trim": 0.4})
+    assert figure == pytest.approx(startup.SPAN * 1e9)
+    assert figure > 64
+
+
+def test_missing_signal_is_not_a_figure():
+    with pytest.raises(MeasurementError):
+        startup.settled_ns(start_runs(4e-9, 8e-9), {"vctl": 0.35})
+

@@ -11,6 +11,10 @@ DRIFT_SPAN    = 10e-9
 DRIFT_LIMIT   = 0.001
 DRIFT_POINTS  = 1001
 
+
+class Unsettled(MeasurementError):
+    """A waveform outside its band at the end, or still drifting."""
+
 # ----------------------------------------------------------------------------
 # One waveform
 # ----------------------------------------------------------------------------
@@ -44,8 +48,7 @@ def settle_time(t, v, final, t_start, tolerance=TOLERANCE):
         return 0.0
     last = outside[-1]
     if last == values.size - 1:
-        raise MeasurementError(f"not settled: {values[-1]:.6g} at the end, final value "
-                               f"{final:.6g}")
+        raise Unsettled(f"not settled: {values[-1]:.6g} at the end, final value {final:.6g}")
 
     # interpolate the last entry into the band
     edge = final + np.sign(values[last] - final) * tolerance * abs(final)
@@ -75,8 +78,8 @@ def check_still(t, v, final, name, span=DRIFT_SPAN, limit=DRIFT_LIMIT):
     """Raise when v still moves by more than limit over the last span."""
     moved = drift(t, v, final, span)
     if moved > limit:
-        raise MeasurementError(f"{name} still moves by {100 * moved:.3f} % over the last "
-                               f"{span * 1e9:.0f} ns, above {100 * limit:.1f} %")
+        raise Unsettled(f"{name} still moves by {100 * moved:.3f} % over the last "
+                        f"{span * 1e9:.0f} ns, above {100 * limit:.1f} %")
     return moved
 
 # ----------------------------------------------------------------------------
