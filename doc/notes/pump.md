@@ -9,44 +9,72 @@ at vctl. pump_prop is built of repeated legs, each a 2-fin sink from the 10-fin 
 fixed source from pref and a 1-fin trim source. The fixed source carries half of a leg's sink current, so
 the trim gate sits near pref at every corner. I_p scales with the leg count and nothing else needs to
 change, because the feed, the diode and the preset replica work per leg. The up and dn switches of
-pump_prop (16 fins) are sized for up to sixteen legs.
+pump_prop keep the 16 fins of the 5-leg pump.
 
 Every device longer than 20 nm is a series stack of 20 nm gates, and the stack's middle node is named
 after the device (mn12_mid). Middle nodes carry no wire load, since a stack shares its diffusion.
 
 The pump figures at the loop's bias follow in this table. They are from benches/pump.py and benches/pfd.py
-at tt, with vbn from biasgen at band 4 and vctl 0.354 V.
+at tt, with vbn from biasgen at band 4 and vctl 0.354 V. The 5-leg column was run before the junction terms
+and the stacks of biasgen and vco_cell. The 12-leg column is the pump as it stands (pfd bench before the
+last change to the hold switch, which it does not see).
 
 | Figure | 5 legs | 12 legs |
 |---|---|---|
-| I_i, mean of up and dn | 4.56 µA | see section 4 |
-| I_p, mean of up and dn | 12.1 µA | see section 4 |
-| pump_int up/dn mismatch, worst window end | 0.11 % | |
-| pump_prop up/dn mismatch, worst window end | 0.35 % | |
-| pfd reset pulse | 31.5 ps | |
-| pfd and pump net pulse at zero skew, int / prop | -3.4 ps / -5.7 ps | |
+| I_i, mean of up and dn | 4.56 µA | 4.64 µA |
+| I_p, mean of up and dn | 12.1 µA | 29.3 µA |
+| pump_int up/dn mismatch, worst window end | 0.11 % | 0.14 % |
+| pump_prop up/dn mismatch, worst window end | 0.35 % | 0.31 % |
+| net pulse at zero skew with the pfd driving, int / prop | -3.4 ps / -5.7 ps | -8.0 ps / +0.3 ps |
+| pump power at zero skew | 37.3 µW | 49.8 µW |
+| hold settling of C_1 from either rail (pump bench) | 34.5 ns | 17.4 ns |
+| vctl leakage with hold low, worst of three points | 0.048 nA | 0.088 nA |
+| pfd reset pulse | 31.5 ps | 39.0 ps |
+| up and dn pulses under hold, 10 cycles | 0 | 0 |
+
+The net pulse of the 5-leg column was taken 8 to 16 ns after hold fell, which with the trim preset is
+inside the trims' settling after release. The pump in the net charge run therefore now starts from its own
+operating point with hold low, and only the pfd is released from hold. The -8.0 ps of pump_int is larger
+than the 5 ps that the static error budget gives the pump pair. Its cause has not been traced.
 
 ## 2. Trim preset under hold
 
 The trim amplifiers run on about 0.4 µA and drive 3 pF (trim_int) and 2 pF (trim_prop), so from a rail they
 slew at about 0.15 mV/ns and take 1.5 to 1.9 µs to settle. While hold is high, each trim node is therefore
 connected to a replica of its own balance. The replica is a fixed share from pref, a trim share wired as a
-diode and a sink, all scaled up from the pump (24 times for pump_int, 24 legs for pump_prop), so its diode
+diode and a sink, all scaled up from the pump (24 times for pump_int, 48 legs for pump_prop), so its diode
 voltage is the trim gate voltage at which source and sink currents are equal. The scale sets both the pull
 down from the upper rail (k times the sink current) and the small-signal pull, k times the trim device's
-g_m. The diode is a little wider than k times the trim device (26 times, 25 legs) to make up for its lower
-drain voltage, which leaves the preset within 1 mV of the trim loop's own value at tt, ss and ff.
+g_m. The diode is a little wider than k times the trim device (27 times, 50 legs) to make up for its lower
+drain voltage, which leaves the preset within 1.2 mV of the trim loop's own value at tt, ss and ff
+(operating points at vctl = vdd/2, band 4).
 
 When hold falls, the replica's sink and its diode and fixed share are switched off and the replica node is
 parked at vss. The preset switch is a PMOS alone, so that with the replica parked it sits with its gate
-0.28 V beyond its source and leaks about 1.6 nA at ss. A transmission gate was tried first: its PMOS had
+0.28 V beyond its source and leaks at most 1.4 nA at ss. A transmission gate was tried first. Its PMOS had
 zero gate drive once the replica node floated to vdd, leaked 0.34 µA at ss and pulled the trim amplifier
 out of its range.
 
-After release the trim loop moves each trim by at most 1.5 mV and settles within about 150 ns, without
-ringing, on a run of biasgen and the pump with the pumps idle, C_1 to vdd and 1 pF at vbp.
+After release the trim loop settles without ringing, on a run of biasgen and the pump with the pumps idle,
+C_1 to vdd and 1 pF at vbp. At tt each trim moves by at most 1.5 mV and settles within about 150 ns. At ss
+the opening preset switches kick trim_int by 2.1 mV and trim_prop by 3.4 mV, and the loop brings both back
+within 1 mV of their final values in about 200 ns.
 
-## 3. Start-up bench
+## 3. Hold switch and centre generator
+
+Under hold, vctl is tied through MN56 and MP56 to the centre node, which MN51 and MN52 hold at vdd/2. At ss
+the generator's output resistance with 40 fins a side was 439 Ω, which with 26.4 pF gave an 11.6 ns time
+constant and left vctl still moving at the end of a 70 ns start. With 80 fins a side it is 219 Ω. The
+generator draws 0.48 mA at tt and 0.35 mA at ss while hold is high, and nothing after.
+
+After hold, MN55 parks the centre node at vbp, which biasgen's half-buffer holds within a few tenths of a
+millivolt of vctl, so that the 80-fin hold switch sits at almost zero drain voltage. The centre node was
+parked at rep_int before. At ss the lower half (MN52, gate at vss) leaks 0.15 µA, and through rep_int the
+trim loop turned that into a steady 0.15 µA error of pump_int at vctl. Against an I_i of about 4.5 µA the
+loop would cancel it with a net pulse of roughly 130 ps a cycle (an estimate from the current ratio, not a
+loop run). In vbp it shifts the half-buffer's output by about 0.2 mV.
+
+## 4. Start-up bench
 
 benches/startup.py runs biasgen, the ring, the pfd and the pump with C_1 (24 pF times cap_scale, vctl to
 vdd). en rises at 1 ns through 1 kΩ with a 20 ps edge, hold is high throughout, and ref and fb run at
@@ -56,8 +84,13 @@ with en high.
 
 The judged signals are vctl, trim_int, trim_prop and the supply currents of biasgen and of the pump.
 settled_ns is the latest time, over both runs, at which any of them enters 1 % of its final value and
-stays there, counted from en rising. A run in which any judged signal still drifts by more than 0.1 % over
-its last 10 ns (the slope of a least-squares line, so that ring ripple does not count) fails the bench.
+stays there, counted from en rising. A judged signal that ends outside its band, or still drifts by more
+than 0.1 % over its last 10 ns (the slope of a least-squares line, so that ring ripple does not count),
+has not settled within the run, and settled_ns is then printed as the run's span of 70 ns, a lower bound
+that fails the 64 ns row. A missing or garbled waveform fails the bench.
+
+The starts run at a 20 ps largest step. At tt a 10 ps step gave settled_ns of 45.156 ns in 245 CPU-seconds
+and 20 ps gave 45.154 ns in 149 CPU-seconds, and no printed settling time moved by more than 0.25 ns.
 hold_settle_ns is the settling of vctl alone, counted from the start of the run, when hold is already high.
 hold_pulses counts up and dn pulses crossing vdd/2 over both runs (17 reference cycles each). leak_na is
 the largest current into vctl with hold low, en high and both pumps idle, at 0.25 V, vdd/2 and vdd - 0.25 V.
@@ -67,19 +100,30 @@ converters stop the run with 'Timestep too small' (the same fault that run_retry
 block benches), and the bench judges bias nodes only. With them at a 2 ps step, the first start had run
 for 3.5 CPU-minutes without finishing, against 3 CPU-minutes a corner in the budget.
 
-## 4. Results
+## 5. Results
 
-The figures of the start-up bench follow in this table, from `signoff sim signoff/bausel.toml startup`.
+The figures of the start-up bench follow in this table, from `signoff sim signoff/bausel.toml startup
+--corner tt` (then ss and ff) on the merged leaf cells. CPU time is the bench's own ngspice time, an
+operating point, two 71 ns starts and the leakage points.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| settled_ns | | | |
-| hold_settle_ns | | | |
-| hold_pulses | | | |
-| leak_na | | | |
-| CPU time | | | |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| settled_ns | at most 64 | 31.2 | 41.6 | 20.6 |
+| slowest signal | | trim_int, upper rail | trim_int, upper rail | trim_int, upper rail |
+| hold_settle_ns | at most 64 | 17.1 | 28.0 | 10.3 |
+| hold_pulses over 17 cycles | 0 | 0 | 0 | 0 |
+| leak_na | at most 3 | 0.073 | 0.332 | 0.155 |
+| CPU time | 3 minutes | 139 s | 133 s | 149 s |
 
-## 5. Design failures met
+With the trim preset switch of pump_int drained into an unconnected net (tests/faults/trim_preset_open.patch),
+the same run at tt ends with trim_int 64 % from its final value from either rail and still moving by 2.1 %
+over the last 10 ns, and settled_ns reads 70 ns, which misses the row.
+
+Before the preset, with the trim amplifiers alone, trim_int and trim_prop started from the low rail
+reached 0.148 V and 0.175 V of their 0.4255 V and 0.3798 V after 70 ns at tt (the first start-up run,
+without the ring).
+
+## 6. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
   en. The cause was div2 and the buffer on the ring, which fail the same way at any step above 2 ps. They
@@ -90,3 +134,8 @@ The figures of the start-up bench follow in this table, from `signoff sim signof
 - A preset replica at 8 times the pump with an 8-fin switch left both trims unsettled after 70 ns. From
   the upper rail it slewed at about 3 mV/ns, because its pull down is its sink current, and near its end
   it settled with a time constant near 10 ns. The scale went to 24 and the preset switch to 32 fins.
+- vctl at ss settled to 1 % only at 55 ns and still moved by 0.3 % over the last 10 ns, with every bias
+  current behind it. The centre generator and the hold switch went from 40 to 80 fins a side.
+- The centre generator's leakage reached rep_int through MN55 and offset pump_int by 0.15 µA at ss, which
+  neither the start-up nor the pump bench's leakage figure can see, since both measure vctl. MN55 now parks
+  the centre at vbp.
