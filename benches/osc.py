@@ -19,18 +19,18 @@ from bausel import measure, spice  # noqa: E402
 # Bench settings
 # ----------------------------------------------------------------------------
 
-RING_DECK    = spice.ROOT / "spice" / "ring.spice"
-CELLS        = ["vco_cell", "biasgen", "div2", "buffer"]
-WINDOW_EDGE  = 0.25
-VCTL_OHM     = 1e3
-VCTL_CAP     = 1e-12
-LOGIC_OHM    = 200
-BUFFER_LOAD  = 20e-15
-DIV_LOAD     = 1e-15
-SETTLE       = 0.3e-9
-MIN_EDGES    = 3
-MAX_STOP     = 8e-9
-BANDS        = range(8)
+RING_DECK     = spice.ROOT / "spice" / "ring.spice"
+CELLS         = ["vco_cell", "biasgen", "div2", "buffer"]
+WINDOW_EDGE   = 0.25
+VCTL_OHM      = 1e3
+VCTL_CAP      = 1e-12
+LOGIC_OHM     = 200
+BUFFER_LOAD   = 20e-15
+DIV_LOAD      = 1e-15
+SETTLE        = 0.3e-9
+MIN_EDGES     = 3
+MAX_STOP      = 8e-9
+BANDS         = range(8)
 
 # Step and length of a run follow the period expected there. The runs start
 # in full swing from the kick, so MIN_EDGES rising edges after SETTLE give
@@ -42,16 +42,16 @@ COARSE        = 1.5
 
 # First guesses at the fast end of bands 0 and 7, and of a band's span over
 # the window. A wrong guess costs a second run, never a wrong figure.
-FAST_GUESS   = {0: 2.5e9, 7: 7.0e9}
-SPAN_GUESS   = 4.0
+FAST_GUESS    = {0: 2.5e9, 7: 7.0e9}
+SPAN_GUESS    = 4.0
 
 # vco_cell DC transfer at band 0
-RAILS        = ("vdd", "vss")
-BAND_PORTS   = ("band0", "band1", "band2")
-CM_GUESS     = 0.15
-CM_PASSES    = 4
-SWEEP_POINTS = 200
-SLOPE_SPAN   = 0.01
+RAILS         = ("vdd", "vss")
+BAND_PORTS    = ("band0", "band1", "band2")
+CM_GUESS      = 0.15
+CM_PASSES     = 4
+SWEEP_POINTS  = 200
+SLOPE_SPAN    = 0.01
 
 
 def window(vdd):
@@ -397,8 +397,7 @@ def interpolate(frequency, band, end):
 
 def main():
     local = os.environ.get("BAUSEL_CORNER", "tt")
-    corner = spice.bench_corner(workdir=spice.run_dir(f"osc/{local}"),
-                                cells=CELLS)
+    corner = spice.bench_corner(workdir=spice.run_dir(f"osc/{local}"), cells=CELLS)
     low, high = window(corner.vdd)
     jobs = max(1, min(int(os.environ.get("BAUSEL_JOBS", "1")), 2))
     ends = {"lo": low, "hi": high}
@@ -421,7 +420,7 @@ def main():
     # outer bands first, then the rest from their frequencies
     first, last = BANDS[0], BANDS[-1]
     results = run([(first, "lo"), (last, "lo")],
-                  {(first, "lo"): FAST_GUESS[0], (last, "lo"): FAST_GUESS[7]})
+                  {(band, "lo"): FAST_GUESS[band] for band in (first, last)})
     results |= run([(first, "hi"), (last, "hi")],
                    {(band, "hi"): frequency[(band, "lo")] / SPAN_GUESS for band in (first, last)})
     rest = [(band, end) for band in BANDS[1:-1] for end in ends]

@@ -106,9 +106,9 @@ time). CPU time is the bench's own osc_cpu_s.
 
 | Corner | range_low | range_high | band_overlap | K_VCO / f_out | Highest power | CPU time |
 |---|---|---|---|---|---|---|
-| tt | 0.669 GHz | 7.688 GHz | 90.4 % | 5.65 to 6.00 per V | 2.23 mW | 123 s |
-| ss | 0.905 GHz | 5.739 GHz | 76.4 % | 4.17 to 4.49 per V | 1.38 mW | 129 s |
-| ff | 0.434 GHz | 10.097 GHz | 96.0 % | 6.39 to 6.68 per V | 3.77 mW | 167 s |
+| tt | 0.669 GHz | 7.688 GHz | 90.4 % | 5.65 to 6.00 per V | 2.23 mW | 97 s |
+| ss | 0.905 GHz | 5.739 GHz | 76.4 % | 4.17 to 4.49 per V | 1.38 mW | 110 s |
+| ff | 0.434 GHz | 10.097 GHz | 96.0 % | 6.39 to 6.68 per V | 3.77 mW | 157 s |
 
 Every band spans 2.1:1 (ss) to 8.5:1 (ff) over the window, and vbp stays at or above 0.250 V.
 
