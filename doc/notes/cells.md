@@ -112,6 +112,9 @@ time). CPU time is the bench's own osc_cpu_s.
 
 Every band spans 2.1:1 (ss) to 8.5:1 (ff) over the window, and vbp stays at or above 0.250 V.
 
+With every wire load doubled (`--at cwire=0.3e-15`) the same bench at ss gave range_high 5.701 GHz,
+range_low 0.896 GHz and band_overlap 76.3 %.
+
 ## 6. Oscillator bench runs
 
 Each run of the oscillator bench is planned for the frequency expected at its point. The largest step is
