@@ -86,11 +86,11 @@ loop, run at tt with the same bench code.
 | split switches | ss | 3.648 | 3.654 | 0.294 V | 0.295 V |
 | split switches | ff | 9.663 | 9.694 | 0.362 V | 0.362 V |
 
-The same comparison runs alone as the vco_dc bench (benches/vco_dc.py, about 5 CPU-seconds a corner), whose
-gain_loss_pct and swing_loss_pct must stay at or below 2 %. It gave 0.08 %, 0.15 % and 0.32 % of gain at tt,
-ss and ff. The fault band_slice_loads_joined labels the outn loads of the 4x slice onto the outp side's
-switch node, and the bench then gave gain losses of 23.4 %, 31.9 % and 12.4 % (run by hand on a patched
-copy).
+The oscillator bench prints the shares of the copy's gain and swing that the cell falls short of
+(gain_loss_pct and swing_loss_pct), and both must stay at or below 2 %. They were 0.08 %, 0.15 % and 0.32 %
+of gain at tt, ss and ff. The fault band_slice_loads_joined labels the outn loads of the 4x slice onto the
+outp side's switch node, and the same comparison on a copy with that patch, run by hand, gave gain losses
+of 23.4 %, 31.9 % and 12.4 %.
 
 ## 5. Ring sizing after the junction terms and stacks
 
