@@ -94,12 +94,13 @@ of 23.4 %, 31.9 % and 12.4 %.
 
 ## 5. Ring sizing after the junction terms and stacks
 
-The junction terms and the stacks slowed the ring from 1.16 to 8.94 GHz to 0.65 to 5.22 GHz at tt, which
-would have left range_high short at ss. The MOS load capacitors carry about 60 % of each output node's
-charge, so they were resized rather than the stage. Each capacitor is now a pair of 20 nm devices in
+The stacks slowed the ring, already carrying its junction terms, from 1.16 to 8.94 GHz to 0.65 to
+5.22 GHz at tt, which would have left range_high short at ss. Runs at tt with the MOS load capacitors
+scaled showed that they carried about three quarters of each output node's charge, so they were resized
+rather than the stage. Each capacitor is now a pair of 20 nm devices in
 series, 96 fins each for the NMOS capacitor and 192 for the PMOS one. A single device with its drain and
-source on one rail leaves BSIM-CMG's internal drain node singular at the operating point, which the
-runner refuses, and the pair avoids it.
+source on one rail leaves BSIM-CMG's internal drain node singular at the operating point, and the pair
+avoids it.
 
 The oscillator bench gave these figures (`signoff sim signoff/bausel.toml osc --corner C`, two runs at a
 time). CPU time is the bench's own osc_cpu_s.
@@ -129,17 +130,18 @@ step. A 10 ps step lost its time step at ff, so the largest step is 5 ps.
 
 Each note gives a failure met while these changes were made, with its cause and its fix.
 
-1. The stacks slowed the ring by 42 to 44 %. Two 20 nm devices in series carry less current than the 40 nm device
-   they replace, and five 20 nm gates hold more charge than one 100 nm gate. The MOS load capacitors were
-   cut to about half their gate area to bring the top of band 7 back to 7.7 GHz at tt.
+1. The stacks slowed the ring by 42 to 44 %. Two 20 nm devices in series carry less current than the
+   40 nm device they replace, and five 20 nm gates hold more charge than one 100 nm gate. The MOS load
+   capacitors were cut to about half their gate area to bring the top of band 7 back to 7.7 GHz at tt.
 2. Splitting the band switches per side at half their width cost 12 % of the top frequency. A side's switch
    carries the whole slice current when the stage is steered, so each side now has the full width, which
    also matches the biasgen replica.
 3. A MOS capacitor drawn as one device with drain, source and body on a rail gave "singular matrix" at its
-   internal drain node in the operating point, which the runner refuses. Each capacitor is a series pair.
+   internal drain node in the operating point, which the runner then refused. Each capacitor is a series
+   pair.
 4. At ff the operating point of some oscillator runs needed source stepping after a failed gmin stepping,
-   which the runner refuses. A nodeset of vbp at vctl lets Newton converge directly.
-5. The runner checks that a waveform reaches the stop time printed in the deck, and wrdata prints seven
-   digits, so a stop time with more digits failed. Stop times are rounded (osc) or printed to seven digits
+   which the runner then refused. A nodeset of vbp at vctl removed the failed stepping in every run at ff.
+5. The runner checked that a waveform reaches the stop time printed in the deck without allowing for
+   the seven digits that wrdata prints, so a stop time with more digits failed. Stop times are rounded (osc) or printed to seven digits
    (div, buffer).
 6. A 10 ps largest step lost its time step in the slow runs at ff. The largest step is 5 ps.
