@@ -140,7 +140,8 @@ Each note gives a failure met while these changes were made, with its cause and 
    internal drain node in the operating point, which the runner then refused. Each capacitor is a series
    pair.
 4. At ff the operating point of some oscillator runs needed source stepping after a failed gmin stepping,
-   which the runner then refused. A nodeset of vbp at vctl removed the failed stepping in every run at ff.
+   which the runner then refused. A nodeset of vbp at vctl removed the failed stepping in every run at
+   ff.
 5. The runner checked that a waveform reaches the stop time printed in the deck without allowing for
    the seven digits that wrdata prints, so a stop time with more digits failed. Stop times are rounded (osc) or printed to seven digits
    (div, buffer).
