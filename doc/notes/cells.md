@@ -143,6 +143,6 @@ Each note gives a failure met while these changes were made, with its cause and 
    which the runner then refused. A nodeset of vbp at vctl removed the failed stepping in every run at
    ff.
 5. The runner checked that a waveform reaches the stop time printed in the deck without allowing for
-   the seven digits that wrdata prints, so a stop time with more digits failed. Stop times are rounded (osc) or printed to seven digits
-   (div, buffer).
+   the seven digits that wrdata prints, so a stop time with more digits failed. Stop times are rounded
+   (osc) or printed to seven digits (div, buffer).
 6. A 10 ps largest step lost its time step in the slow runs at ff. The largest step is 5 ps.
