@@ -108,7 +108,7 @@ whether that test or run exists in the project yet.
      - high
      - two-run form, 1 ps step on transistors, full settling run as a make target
      - loop bench at every corner with time per step in its log
-     - yes
+     - partial: the full settling run has not run at each corner on the present cells
    * - R14
      - A count within ±1 showed lock on a loop railed 2 % short
      - medium
@@ -132,7 +132,7 @@ whether that test or run exists in the project yet.
      - high
      - open-loop trim to 0.02 %, spur and power before the move
      - loop bench prints the trimmed frequency error
-     - yes
+     - partial: started from the settled state (R22), drift still judged (R21)
    * - R18
      - A reference move swept an output edge across and miscounted
      - high
@@ -199,3 +199,142 @@ shortest run was made, or why none could be made yet.
      - fixed. The settling measurement raises unless all of the last 20 cycles lie within ±10 ps of their
        mean with a count of N, so a run that has not settled prints no settled_ns and fails the row
      - measurement tests; loop bench
+
+3. Findings on the first loop
+=============================
+
+The first closed loop on transistors was reviewed as built, with its
+netlists, benches, measurement code and the logs of a clean-clone CI run.
+R35 to R39 come from a further reading of the revised plan. The last column
+says whether the covering test or run exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 17 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R21
+     - The trim decks built the ring without the output wire loads of the loop, so the loop ran 0.12 % slow
+       and held about +20 ps
+     - high
+     - the ring's output wire loads live in ring.spice, and trim, kick and transistor run share one deck
+     - loop bench prints the drift of the phase error across the spur window (loop.drift_ps, goal at most
+       2 ps)
+     - @R21
+   * - R22
+     - The transistor run started from an operating point with hold high, not in lock
+     - high
+     - the transistor run starts from every pfd, pump and biasgen node of the settled settling run
+     - drift figure of R21
+     - @R22
+   * - R23
+     - The runner accepted an aborted simulation
+     - high
+     - the runner fails on abort messages, unresolved stepping failures, a non-zero sim_status and a short
+       waveform, and removes old waveform files first
+     - tests/test_runner.py with a stub ngspice for each case
+     - yes
+   * - R24
+     - C_1 to vss turned supply ripple into control error
+     - high
+     - C_1 between vctl and vdd
+     - model bench dj_ps from supply sensitivities; loop bench prints the 250 MHz ripple on vdd
+     - yes
+   * - R25
+     - The proportional gain was taken from a static injection
+     - high
+     - k_p from a pump_prop-shaped kick with C_2 in place at N = 10 and 20, I_p resized from it (12 legs)
+     - model and loop bench kick lines; settling and transistor 5-cycle corrections printed side by side
+     - yes
+   * - R26
+     - An off band slice joined the ring's outputs (band 0 gain 6.1 to 3.7)
+     - high
+     - the load and tail switches of every slice are split per side
+     - osc bench figures osc.gain_loss_pct and osc.swing_loss_pct (goals at most 2 %), fault
+       band_slice_loads_joined
+     - yes
+   * - R27
+     - The pump trims took 1 to 2 µs to settle from a rail
+     - high
+     - each trim is preset under hold from a replica of its own balance
+     - startup row at every corner, fault trim_preset_open
+     - yes
+   * - R28
+     - The pfd and pump benches ran at 2.6 times the loop's pump current
+     - medium
+     - both benches take vbn from biasgen at the loop's band and vctl
+     - benches/pfd.py and benches/pump.py outside signoff
+     - yes
+   * - R29
+     - No junction capacitance, and gate lengths the kit cannot draw
+     - high
+     - ASEJ, ADEJ, PSEJ and PDEJ per fin in the symbols, every device a 20 nm gate or a stack of them
+     - benches/junction.py and its test; osc, startup, model and loop benches measured again
+     - yes
+   * - R30
+     - The supply was ideal
+     - medium
+     - the loop decks feed vdd through 1 Ω and 1 nH, pll.spice holds 1 nF of decoupling
+     - loop bench prints the 250 MHz ripple on vdd
+     - yes
+   * - R31
+     - The spur window sat on a moving loop
+     - high
+     - the linear phase trend is removed before the transform, and the drift is judged
+     - measurement test that a pure frequency offset reads no spur; loop.drift_ps goal
+     - @R31
+   * - R32
+     - A test judged what signoff judges
+     - medium
+     - the hold, hold-settling and leakage checks are startup bench figures with goals, and the test went
+     - startup bench goals at every corner
+     - yes
+   * - R33
+     - The pending list and this table overstated the full settling run
+     - medium
+     - the full settling run stays pending at each corner until it has run there, trimmed at its own step;
+       R13 and R17 read partial
+     - signoff/pending
+     - yes
+   * - R34
+     - Schematic writers in the product
+     - medium
+     - the writers and the behavioural loop script left the tree
+     - none needed
+     - yes
+   * - R35
+     - 2 pF at vbp pushed the bandwidth past 17 MHz
+     - high
+     - C_2 of 1 pF, its pole carried by the model and printed
+     - bandwidth and peaking rows at every corner
+     - @R35
+   * - R36
+     - C_2 to vss undid R24 for vbp
+     - high
+     - C_2 between vbp and vdd
+     - model bench dj_ps
+     - yes
+   * - R37
+     - A loop railed just short cycled between lock and search
+     - medium
+     - a second failed attempt at the same band and P sets cal_fail, and the 2 µs timer is not restarted
+     - logic bench cases at 0.5 % and 1.2 % beyond band 7 and a repeated loss after lock
+     - yes
+   * - R38
+     - The start-up row could not fail a slow trim
+     - high
+     - final values from an operating point, and a run still moving by 0.1 % over its last 10 ns reads
+       unsettled
+     - measurement test with a 1 µs exponential; startup row
+     - yes
+   * - R39
+     - The CPU budget was over before the work started
+     - high
+     - levers chosen and each bench's CPU time logged
+     - README run-time table
+     - @R39
