@@ -86,31 +86,35 @@ loop, run at tt with the same bench code.
 | split switches | ss | 3.648 | 3.654 | 0.294 V | 0.295 V |
 | split switches | ff | 9.663 | 9.694 | 0.362 V | 0.362 V |
 
-The same comparison runs alone as the vco_dc bench (benches/vco_dc.py, about 5 CPU-seconds a corner), whose
-gain_loss_pct and swing_loss_pct must stay at or below 2 %. It gave 0.08 %, 0.15 % and 0.32 % of gain at tt,
-ss and ff. The fault band_slice_loads_joined labels the outn loads of the 4x slice onto the outp side's
-switch node, and the bench then gave gain losses of 23.4 %, 31.9 % and 12.4 % (run by hand on a patched
-copy).
+The oscillator bench prints the shares of the copy's gain and swing that the cell falls short of
+(gain_loss_pct and swing_loss_pct), and both must stay at or below 2 %. They were 0.08 %, 0.15 % and 0.32 %
+of gain at tt, ss and ff. The fault band_slice_loads_joined labels the outn loads of the 4x slice onto the
+outp side's switch node, and the same comparison on a copy with that patch, run by hand, gave gain losses
+of 23.4 %, 31.9 % and 12.4 %.
 
 ## 5. Ring sizing after the junction terms and stacks
 
-The junction terms and the stacks slowed the ring from 1.16 to 8.94 GHz to 0.65 to 5.22 GHz at tt, which
-would have left range_high short at ss. The MOS load capacitors carry about 60 % of each output node's
-charge, so they were resized rather than the stage. Each capacitor is now a pair of 20 nm devices in
+The stacks slowed the ring, already carrying its junction terms, from 1.16 to 8.94 GHz to 0.65 to
+5.22 GHz at tt, which would have left range_high short at ss. Runs at tt with the MOS load capacitors
+scaled showed that they carried about three quarters of each output node's charge, so they were resized
+rather than the stage. Each capacitor is now a pair of 20 nm devices in
 series, 96 fins each for the NMOS capacitor and 192 for the PMOS one. A single device with its drain and
-source on one rail leaves BSIM-CMG's internal drain node singular at the operating point, which the
-runner refuses, and the pair avoids it.
+source on one rail leaves BSIM-CMG's internal drain node singular at the operating point, and the pair
+avoids it.
 
 The oscillator bench gave these figures (`signoff sim signoff/bausel.toml osc --corner C`, two runs at a
 time). CPU time is the bench's own osc_cpu_s.
 
 | Corner | range_low | range_high | band_overlap | K_VCO / f_out | Highest power | CPU time |
 |---|---|---|---|---|---|---|
-| tt | 0.669 GHz | 7.688 GHz | 90.4 % | 5.65 to 6.00 per V | 2.23 mW | 123 s |
-| ss | 0.905 GHz | 5.739 GHz | 76.4 % | 4.17 to 4.49 per V | 1.38 mW | 129 s |
-| ff | 0.434 GHz | 10.097 GHz | 96.0 % | 6.39 to 6.68 per V | 3.77 mW | 167 s |
+| tt | 0.669 GHz | 7.688 GHz | 90.4 % | 5.65 to 6.00 per V | 2.23 mW | 97 s |
+| ss | 0.905 GHz | 5.739 GHz | 76.4 % | 4.17 to 4.49 per V | 1.38 mW | 110 s |
+| ff | 0.434 GHz | 10.097 GHz | 96.0 % | 6.39 to 6.68 per V | 3.77 mW | 157 s |
 
 Every band spans 2.1:1 (ss) to 8.5:1 (ff) over the window, and vbp stays at or above 0.250 V.
+
+With every wire load doubled (`--at cwire=0.3e-15`) the same bench at ss gave range_high 5.701 GHz,
+range_low 0.896 GHz and band_overlap 76.3 %.
 
 ## 6. Oscillator bench runs
 
@@ -126,17 +130,19 @@ step. A 10 ps step lost its time step at ff, so the largest step is 5 ps.
 
 Each note gives a failure met while these changes were made, with its cause and its fix.
 
-1. The stacks slowed the ring by 42 to 44 %. Two 20 nm devices in series carry less current than the 40 nm device
-   they replace, and five 20 nm gates hold more charge than one 100 nm gate. The MOS load capacitors were
-   cut to about half their gate area to bring the top of band 7 back to 7.7 GHz at tt.
+1. The stacks slowed the ring by 42 to 44 %. Two 20 nm devices in series carry less current than the
+   40 nm device they replace, and five 20 nm gates hold more charge than one 100 nm gate. The MOS load
+   capacitors were cut to about half their gate area to bring the top of band 7 back to 7.7 GHz at tt.
 2. Splitting the band switches per side at half their width cost 12 % of the top frequency. A side's switch
    carries the whole slice current when the stage is steered, so each side now has the full width, which
    also matches the biasgen replica.
 3. A MOS capacitor drawn as one device with drain, source and body on a rail gave "singular matrix" at its
-   internal drain node in the operating point, which the runner refuses. Each capacitor is a series pair.
+   internal drain node in the operating point, which the runner then refused. Each capacitor is a series
+   pair.
 4. At ff the operating point of some oscillator runs needed source stepping after a failed gmin stepping,
-   which the runner refuses. A nodeset of vbp at vctl lets Newton converge directly.
-5. The runner checks that a waveform reaches the stop time printed in the deck, and wrdata prints seven
-   digits, so a stop time with more digits failed. Stop times are rounded (osc) or printed to seven digits
-   (div, buffer).
+   which the runner then refused. A nodeset of vbp at vctl removed the failed stepping in every run at
+   ff.
+5. The runner checked that a waveform reaches the stop time printed in the deck without allowing for
+   the seven digits that wrdata prints, so a stop time with more digits failed. Stop times are rounded
+   (osc) or printed to seven digits (div, buffer).
 6. A 10 ps largest step lost its time step in the slow runs at ff. The largest step is 5 ps.
