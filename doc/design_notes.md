@@ -100,3 +100,32 @@ The block benches met these failures on the way.
 | divp | stage-3 dip to 0.31 V when a flip-flop holds a high at ff | weak evaluate devices | two-fin evaluate devices, and only static copies are read |
 | buffer | 48.2 % duty into 20 fF | slow rise of a 9/9-fin driver | an 8-fin taper and a 34P/28N driver |
 | buffer | 0.9 % duty sigma under mismatch | 4-fin converters | 10-fin converters |
+
+## 13. Failures met while the review's repairs went in
+
+The repairs of the first loop's review (junction areas, 20 nm stacks, split band slices, trim presets, the
+runner's failure rules, C_1 and C_2 to vdd, the kick) met the failures below. Each block's own notes in
+doc/notes/ give the figures.
+
+| Block | Failure | Cause | Fix |
+|---|---|---|---|
+| ring | the stacks slowed the ring by 42 to 44 % | two 20 nm gates in series carry less than one 40 nm gate, and five hold more charge than one 100 nm gate | MOS load capacitors cut to about half their gate area, band 7 back to 7.7 GHz at tt |
+| ring | split band switches at half width cost 12 % of the top frequency | one side carries the whole slice current when the stage is steered | each side at full width, which also keeps the biasgen replica matched |
+| ring | singular matrix in the operating point at a MOS capacitor | one device with drain, source and body on a rail leaves an internal node undefined | each load capacitor is a series pair |
+| ring | failed gmin stepping at ff | vbp started far from its solution | a nodeset of vbp at vctl |
+| runner | a complete waveform read as short | the end check allowed less than the seven digits that wrdata prints | the check allows 1e-6 of the stop time |
+| runner | a routine singular-matrix warning failed operating points | ngspice warns before it steps gmin or the sources | a warning fails the run only when no stepping completes before the analysis reports its status |
+| pump | the start-up run lost its time step at a 10 ps step | div2 and the buffer on the ring need steps of 2 ps | the start-up bench judges bias nodes only and leaves them off the ring |
+| pump | a trim preset through a transmission gate leaked 0.34 µA at ss | the floating replica node left its PMOS at zero gate drive | the replica is parked at vss after hold and the switch is a PMOS alone |
+| pump | both trims unsettled after 70 ns with an 8 times replica | its pull down from the upper rail is its sink current | a 24 times replica and a 32-fin preset switch |
+| pump | vctl at ss still moving after 70 ns | the centre generator and hold switch were too weak at 0.665 V | both doubled to 80 fins a side |
+| pump | 0.15 µA of centre-generator leakage into rep_int at ss | the idle centre node was parked at rep_int | it is parked at vbp |
+| loop | a kick measured by line fits moved by 10 % with the windows | vbp still crept and the kick's tail outlasts C_2's time constant | the kicked run is compared edge by edge with an identical run without the pulse, and the tail is extrapolated |
+| loop | the transistor run drifted off lock at a steady rate | the operating point drew another supply current, and vdd's drop moved vctl through C_1 | vdd is held at its settled value for the operating point, and the fitted ring acts on vbp - vdd |
+| loop | the settling run overshot 100 ps by 46 ps | ω_c / 2π was 4.4 MHz by the kick with five pump_prop legs | pump_prop scaled by the kick's factor |
+| model | the bandwidth at N = 10 fell to 9.0 to 9.9 MHz with 12 legs | k_p I_p / N at N = 10 is 0.65 to 0.90 of its value at N = 20, so ω_c is not held over N | pump_prop at 15 legs, a factor of 1.25 |
+| model | a second transient in one deck failed the runner | its operating point starts from the first run's end | one run a deck |
+| model | pump noise referred in the wrong unit, and its flicker overstated a hundredfold | the reference period was left out, and gated flicker was taken as d S | S_e = (d W + d^2 F) T^2 / I^2 with a test worked by hand |
+| logic | targets just past band 7 locked with a static offset | pump_prop holds vbp off its bias while up is on | the bench takes band 7's reach as its table top plus k_p I_p |
+| logic | the cal_fail timer fired at 501 and 502 cycles | it started on the cycle after hold fell | it starts at 1 on that cycle |
+| logic | Icarus refused a conditional between two enum constants | a limit of that simulator | the state updates are written as if and else |
