@@ -73,36 +73,43 @@ The failures below were met while the bench was rebuilt, each with its cause and
 
 ## 5. Results with the 12-leg pump_prop
 
-The bench was run at tt under signoff (`signoff sim signoff/bausel.toml loop --corner tt`) and at ss as a
-local run (`BAUSEL_CORNER=ss python3 benches/loop.py`), both on the cells of main at e8b7b12. The figures
-they printed are given in the following table.
+The bench was run under signoff at tt and ff (`signoff sim signoff/bausel.toml loop --corner tt`, and
+`--corner ff`) and at ss as a local run (`BAUSEL_CORNER=ss python3 benches/loop.py`), all on the cells of
+main at e8b7b12. The ss run also had the start of the settling run at the fitted lock point and the first
+reference edge placed for the locked ring, which the tt run did not yet have (its trim was 0.0009 % off, so
+neither moves its figures). The figures the runs printed are given in the following table.
 
-| Figure | tt | ss |
-|---|---|---|
-| band, trimmed vctl | 7, 0.34879 V | 7, 0.29464 V |
-| trim error | +0.0009 % | -0.48 % (trim short after two runs) |
-| I_p, I_i, R at vbp | 39.9 µA, 6.41 µA, 1338 Ω | 40.5 µA, 6.71 µA, 1775 Ω |
-| k_p from the kick, ratio to R dF/dvbp | 3.18e13 /C, 1.001 | 2.58e13 /C, 0.997 |
-| C_2 pole | 119.0 MHz | 81.5 MHz |
-| ω_c / 2π from the kick | 10.09 MHz | 8.32 MHz |
-| I_p scale for 9.8 MHz | 0.972 | 1.178 |
-| settled_ns, offset_ps (settling run) | 140.0 ns, 10.34 ps | 156.0 ns, 29.83 ps |
-| 5-cycle correction, settling run | 23.23 ps | 19.16 ps |
-| 5-cycle correction, transistor run | 22.65 ps | 17.19 ps |
-| drift across the spur window | -3.00 ps | -7.73 ps |
-| count_error | 0 | 0 |
-| spur_dbc (detrended) | -52.15 dBc | -41.44 dBc |
-| power_mw | 1.446 mW | 1.347 mW |
-| 250 MHz ripple on vdd | 5.8 µV | 5.1 µV |
-| model_error_pct | 21.7 % (7.5 % on the move) | 23.9 % (18.1 % on the move) |
-| CPU time of the bench | 32.3 min | 33.0 min |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trimmed vctl | 7, 0.34879 V | 7, 0.29464 V | 6, 0.37438 V |
+| trim error | +0.0009 % | -0.48 % | +0.026 % |
+| I_p, I_i, R at vbp | 39.9 µA, 6.41 µA, 1338 Ω | 40.5 µA, 6.71 µA, 1775 Ω | 46.4 µA, 7.43 µA, 997 Ω |
+| k_p from the kick, ratio to R dF/dvbp | 3.18e13 /C, 1.001 | 2.58e13 /C, 0.997 | 2.76e13 /C, 1.009 |
+| C_2 pole | 119.0 MHz | 81.5 MHz | 177.4 MHz |
+| ω_c / 2π from the kick | 10.09 MHz | 8.32 MHz | 10.19 MHz |
+| I_p scale for 9.8 MHz | 0.972 | 1.178 | 0.962 |
+| settled_ns, offset_ps (settling run) | 140.0 ns, 10.34 ps | 156.0 ns, 29.83 ps | 112.0 ns, -0.59 ps |
+| 5-cycle correction, settling run | 23.23 ps | 19.16 ps | 24.82 ps |
+| 5-cycle correction, transistor run | 22.65 ps | 17.19 ps | 24.86 ps |
+| drift across the spur window | -3.00 ps | -7.73 ps | -0.15 ps |
+| count_error | 0 | 0 | 0 |
+| spur_dbc (detrended) | -52.15 dBc | -41.44 dBc | -49.27 dBc |
+| power_mw | 1.446 mW | 1.347 mW | 1.802 mW |
+| 250 MHz ripple on vdd | 5.8 µV | 5.1 µV | 7.0 µV |
+| model_error_pct | 21.7 % | 23.9 % | 13.5 % |
+| CPU time of the bench | 32.3 min | 33.0 min | 28.8 min |
 
-Both runs fail the bench on the drift limit of 2 ps, so signoff reads none of their figures. In both the
-transistor run starts at the settling run's offset and relaxes toward a smaller offset with the integral
-path's time constant. Extrapolated as a geometric series from its first six errors, it goes at tt from
-+12.2 ps toward about +4 ps, and at ss from +35.7 ps toward about +17 ps. The pfd and pumps are transistors
-in both runs, so the difference lies in what drives them. The fitted divider's fb edge takes 20 ps from 10
-to 90 %, against 7.1 ps for divp in the tt trim run, and the settling run's supply carries no ripple.
+The ff run meets every loop row. The tt and ss runs fail the bench on the drift limit of 2 ps, so signoff
+reads none of their figures. In both the transistor run starts at the settling run's offset and relaxes
+toward a smaller offset with the integral path's time constant. Extrapolated as a geometric series from its
+first six errors, it goes at tt from +12.2 ps toward about +4 ps, and at ss from +35.7 ps toward about
++17 ps. At ff the settling offset is -0.6 ps and the transistor run starts and stays at -1.6 ps. The pfd and
+pumps are transistors in both runs, so the difference lies in what drives them. The fitted divider's fb
+edge takes 20 ps from 10 to 90 %, against 7.1 ps for divp in the tt trim run, and the settling run's supply
+carries no ripple.
+
+The model's share is set by the settling run's first 40 cycles in every run, while on the transistor run's
+move it is 7.5 % at tt, 18.1 % at ss and 2.2 % at ff.
 
 The machine ran at a load near 8 during these runs, and a step of the transistor run cost 16.1 ms at tt
 against 11.4 ms in an earlier tt run at lower load, so the CPU times above are high by about a third.
