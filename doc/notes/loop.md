@@ -106,7 +106,10 @@ first six errors, it goes at tt from +12.2 ps toward about +4 ps, and at ss from
 +17 ps. At ff the settling offset is -0.6 ps and the transistor run starts and stays at -1.6 ps. The pfd and
 pumps are transistors in both runs, so the difference lies in what drives them. The fitted divider's fb
 edge takes 20 ps from 10 to 90 %, against 7.1 ps for divp in the tt trim run, and the settling run's supply
-carries no ripple.
+carries no ripple. A local tt run with the fitted fb edge set to the measured 7.1 ps moved the settling
+offset to 12.78 ps and the drift to -4.14 ps (settled_ns 140.0, correction 22.27 ps, spur -50.63 dBc,
+model_error_pct 21.8, 26.9 CPU-minutes at a lower load), so the edge rate is not the cause and that change
+was not kept. The supply ripple has not been tried.
 
 The model's share is set by the settling run's first 40 cycles in every run, while on the transistor run's
 move it is 7.5 % at tt, 18.1 % at ss and 2.2 % at ff.
