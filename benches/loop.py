@@ -44,7 +44,6 @@ TRAN_SETTLE     = 2            # transistor run: cycles before the spur window
 TRAN_WINDOW     = 4            # cycles for spur and power
 TRAN_AFTER      = 6            # cycles after the move
 TRAN_TAIL       = 0.5e-9       # run on past the last reference edge
-DRIFT_LIMIT     = 2e-12        # phase error drift across the spur window
 Y_HALF_BUFFER   = 4            # half-buffer gm is a ring stage's over y
 BAND_STOP       = 3.0e-9       # band choice runs
 BAND_START      = 1.0e-9
@@ -475,7 +474,9 @@ def main(argv=None):
     figures = transistor_figures(corner, run)
     print("run: transistor run (every block as transistors, 1 ps step, started from the "
           "settling run's final state)")
+    # the goal on drift_size_ps holds the spur window's drift to 2 ps
     print(f"drift_ps = {figures['drift'] * 1e12:.2f}")
+    print(f"drift_size_ps = {abs(figures['drift']) * 1e12:.2f}")
     print(f"count_error = {figures['count_error']}")
     print(f"correction_ps = {figures['correction'] * 1e12:.2f}")
     print(f"spur_dbc = {figures['spur']:.2f}")
@@ -499,9 +500,6 @@ def main(argv=None):
           f"{1e2 * settling_share:.1f} %")
     print(f"model_error_pct = {1e2 * max(transistor_share, settling_share):.1f}")
 
-    if abs(figures["drift"]) > DRIFT_LIMIT:
-        failures.append(f"the phase error drifts {figures['drift'] * 1e12:.2f} ps across the "
-                        f"spur window, over {DRIFT_LIMIT * 1e12:.0f} ps")
     if failures:
         raise measure.MeasurementError(", and ".join(failures))
     return 0
