@@ -130,9 +130,12 @@ async def case_lock(dut, case, fit, n):
     band = int(harness.history[-1]["band"], 2)
     since = harness.release_cycle + RESET_SYNC if n == 20 else WRITE_CYCLE + 1
     release = first_after(harness.fall_cycles("hold"), since)
-    expected = SEARCH_CYCLES - (LAST_STEP if band == 7 else 0)
-    case.check(f"hold released {expected} cycles after the start", release is not None
-               and release - since == expected, f"{release - since if release is not None else None}")
+    # band 7 comes either from the search, which then skips the last compare,
+    # or from a last compare that chose the next band up from band 6
+    expected = (SEARCH_CYCLES - LAST_STEP, SEARCH_CYCLES) if band == 7 else (SEARCH_CYCLES,)
+    case.check(f"hold released {' or '.join(map(str, expected))} cycles after the start",
+               release is not None and release - since in expected,
+               f"{release - since if release is not None else None}")
     case.note(f"band {band}")
     if rise is not None:
         case.note(f"locked at {(rise - harness.release_cycle) * 4} ns")
