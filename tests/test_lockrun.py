@@ -106,7 +106,7 @@ def test_missing_icarus_fails(monkeypatch, tmp_path):
 def test_lock_time_at_n20_on_the_tt_table(tmp_path):
     fit = json.loads((CASES / "band_table_tt.json").read_text())
     result = lockrun.lock_time(fit, 20, tmp_path / "run")
-    assert result["band"] == 4
+    assert result["band"] == fit["operating_points"]["20"]["band"]
     assert not result["cal_fail"]
     assert 500 < result["lock_time_ns"] < 2000
     assert result["locked_ns"] <= result["lock_time_ns"]

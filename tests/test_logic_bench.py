@@ -51,9 +51,11 @@ def test_short_of_reach_counts_the_proportional_path():
     import json
     fit = json.loads((Path(__file__).parent / "cases" / "band_table_tt.json").read_text())
     scale = bench.scale_short_of(fit, 20, 7, 0.01)
-    reach = scale * 9.3730e9 + bench.proportional_reach(fit, 20)
+    top = max(fit["bands"][7]["freq_hz"])
+    reach = scale * top + bench.proportional_reach(fit, 20)
     assert reach * 1.01 == pytest.approx(5e9, rel=1e-9)
-    assert bench.proportional_reach(fit, 20) == pytest.approx(4.9e13 * 15.6e-6)
+    assert bench.proportional_reach(fit, 20) == pytest.approx(
+        fit["k_p_cycles_per_c"]["20"] * fit["i_prop_by_n_a"]["20"], rel=1e-9)
 
 
 class Handle:

@@ -34,11 +34,11 @@ def centre_frequency(band):
 
 def test_hold_count_follows_the_band_table():
     plant = Plant(FIT, 20, start_vctl=0.30)
-    run(plant, 200, 4, hold=True)
-    expected = 200 * centre_frequency(4) / (20 * FIT["f_ref_hz"])
+    run(plant, 200, 7, hold=True)
+    expected = 200 * centre_frequency(7) / (20 * FIT["f_ref_hz"])
     assert plant.vctl == FIT["vctl_hold_v"]
     assert abs(len(plant.fb_rises) - expected) <= 1
-    assert 190 < expected < 200
+    assert 195 < expected < 205
 
 
 def test_count_scales_with_n():
@@ -104,8 +104,8 @@ def test_c2_pole_spreads_the_kick():
 
 def test_locked_plant_stays_locked():
     plant = Plant(FIT, 20, start_phase=7.0)
-    run(plant, 16, 4, hold=True)
-    run(plant, 600, 4)
+    run(plant, 16, 7, hold=True)
+    run(plant, 600, 7)
     _, errors = plant.phase_errors()
     assert np.max(np.abs(errors[-100:])) < 1e-12
     rises = np.asarray(plant.fb_rises)
@@ -115,8 +115,8 @@ def test_locked_plant_stays_locked():
 
 def test_swapped_pump_sign_diverges():
     plant = Plant(FIT, 20, start_phase=7.0, pump_sign=-1.0)
-    run(plant, 16, 4, hold=True)
-    run(plant, 600, 4)
+    run(plant, 16, 7, hold=True)
+    run(plant, 600, 7)
     assert plant.vctl in (0.0, FIT["vdd"])
     rises = np.asarray(plant.fb_rises)
     assert abs(np.sum(np.diff(rises[-101:])) / 100 - PERIOD) > 0.05 * PERIOD
@@ -174,3 +174,34 @@ def test_p_outside_divp_range_fails():
     plant = Plant(FIT, 20)
     with pytest.raises(PlantError, match="P = 4"):
         plant.cycle(4, 4, hold=True)
+
+
+# ----------------------------------------------------------------------------
+# Pump currents at N
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("low, high", [(2e-6, 6e-6), (6e-6, 2e-6)])
+def test_pump_currents_follow_n(low, high):
+    fit = copy.deepcopy(FIT)
+    fit["i_int_by_n_a"] = {"10": low, "20": high}
+    fit["i_prop_by_n_a"] = {"10": 10 * low, "20": 10 * high}
+    fit["r_vbp_by_n_ohm"] = {"10": 3000.0, "20": 1500.0}
+    plant = Plant(fit, 14)
+    assert plant.i_int == pytest.approx(low + 0.4 * (high - low), rel=1e-9)
+    assert plant.i_prop == pytest.approx(10 * (low + 0.4 * (high - low)), rel=1e-9)
+    assert plant.tau == pytest.approx(2400.0 * fit["c_2_f"], rel=1e-9)
+
+
+def test_single_pump_current_stands_without_values_at_n():
+    fit = copy.deepcopy(FIT)
+    for key in ("i_int_by_n_a", "i_prop_by_n_a", "r_vbp_by_n_ohm"):
+        fit.pop(key, None)
+    assert Plant(fit, 10).i_int == pytest.approx(fit["i_int_a"], rel=1e-12)
+
+
+def test_garbled_current_at_n_fails():
+    fit = copy.deepcopy(FIT)
+    fit["i_int_by_n_a"] = {"10": -1e-6, "20": 6e-6}
+    with pytest.raises(PlantError):
+        Plant(fit, 12)

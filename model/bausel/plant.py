@@ -55,13 +55,29 @@ def band_tables(fit):
     return tables
 
 
+def _at_n(table, name, n):
+    points = sorted((int(key), _positive(f"{name} at N = {key}", value)) for key, value in table.items())
+    if not points:
+        raise PlantError(f"the fit has no {name}")
+    return float(np.interp(n, [p[0] for p in points], [p[1] for p in points]))
+
+
 def k_p_at(fit, n):
     """The kick gain at N, interpolated between the fitted N values."""
-    table = fit["k_p_cycles_per_c"]
-    points = sorted((int(key), _positive(f"k_p at N = {key}", value)) for key, value in table.items())
-    if not points:
-        raise PlantError("the fit has no k_p")
-    return float(np.interp(n, [p[0] for p in points], [p[1] for p in points]))
+    return _at_n(fit["k_p_cycles_per_c"], "k_p", n)
+
+
+def bias_at(fit, key, n):
+    """A pump current or the vbp impedance at N.
+
+    Both pumps are mirrored from the selected band's tail, so a fit that
+    carries values at each operating point (key with _by_n) is interpolated
+    over N, and the single value stands only where it does not.
+    """
+    table = fit.get(key.replace("_a", "_by_n_a").replace("_ohm", "_by_n_ohm"))
+    if table:
+        return _at_n(table, key, n)
+    return _positive(key, fit[key])
 
 # ----------------------------------------------------------------------------
 # Plant
@@ -87,10 +103,10 @@ class Plant:
         self.f_ref = _positive("f_ref_hz", fit["f_ref_hz"])
         self.vdd = _positive("vdd", fit["vdd"])
         self.centre = _positive("vctl_hold_v", fit["vctl_hold_v"])
-        self.i_int = _positive("i_int_a", fit["i_int_a"])
-        self.i_prop = _positive("i_prop_a", fit["i_prop_a"])
+        self.i_int = bias_at(fit, "i_int_a", n)
+        self.i_prop = bias_at(fit, "i_prop_a", n)
         self.c_1 = _positive("c_1_f", fit["c_1_f"])
-        self.tau = _positive("r_vbp_ohm", fit["r_vbp_ohm"]) * _positive("c_2_f", fit["c_2_f"])
+        self.tau = bias_at(fit, "r_vbp_ohm", n) * _positive("c_2_f", fit["c_2_f"])
         self.reset_width = _positive("reset_width_s", fit["reset_width_s"])
         self.divider_delay = float(fit["divider_delay_s"])
         if not 0 <= self.divider_delay < 1 / self.f_ref:

@@ -12,7 +12,7 @@ import cocotb
 from bausel.harness import (ADDR_BAND, ADDR_COUNT, ADDR_CTRL, ADDR_STATUS, Harness,
                             make_plant)
 from bausel.lockrun import LockRunError, lock_time_from
-from bausel.plant import k_p_at
+from bausel.plant import bias_at, k_p_at
 
 RESET_CYCLES   = 4
 WRITE_CYCLE    = 8
@@ -339,7 +339,7 @@ async def case_override(dut, case, fit):
 
 def proportional_reach(fit, n):
     """Frequency that pump_prop adds with up held on for good."""
-    return k_p_at(fit, n) * fit["i_prop_a"]
+    return k_p_at(fit, n) * bias_at(fit, "i_prop_a", n)
 
 
 def scale_short_of(fit, n, band, margin):
