@@ -249,7 +249,7 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     moved = run_deck(deck, run_dir("settling_move"), "settling")
     log_cpu("settling move run", moved, steps=int(move_stop / tmax))
     _, move_errors, _ = settling_errors(corner, moved.waves(), f0)
-    correction = measure.correction(move_errors, MOVE_BEFORE, cycles=5)
+    correction = measure.correction(move_errors, MOVE_BEFORE, -MOVE, cycles=5)
     return dict(settled=None if settled is None else settled - refs[0], offset=offset, errors=errors, refs=refs,
                 lowest_vbp=lowest_vbp, state=state, correction=correction,
                 move_errors=move_errors, cpu_s=result.cpu_s + moved.cpu_s)
@@ -324,7 +324,7 @@ def transistor_figures(corner, run):
     if "v(vdd)" in waves:
         ripple = measure.tone_amplitude(t, waves["v(vdd)"], F_REF, start, stop)
     drift = measure.drift(errors[TRAN_SETTLE:move_index])
-    correction = measure.correction(errors, move_index, cycles=5)
+    correction = measure.correction(errors, move_index, -MOVE, cycles=5)
     for k, error in enumerate(errors):
         print(f"transistor cycle {k:2d}: phase error {error * 1e12:+7.2f} ps")
     return dict(count_error=measure.count_error(phi, N_DIV), spur=spur, power=power,

@@ -357,34 +357,40 @@ def moved_errors(move, decay=0.7, before=2 * PS, count=16, move_index=8):
 def test_correction_both_signs(move):
     errors = moved_errors(move)
     expected = abs(move) * (1 - 0.7 ** 5)
-    assert correction(errors, 8) == pytest.approx(expected, abs=1e-16)
-    assert correction(errors, 8, cycles=2) == pytest.approx(abs(move) * (1 - 0.7 ** 2), abs=1e-16)
+    assert correction(errors, 8, move) == pytest.approx(expected, abs=1e-16)
+    assert correction(errors, 8, move, cycles=2) == pytest.approx(abs(move) * (1 - 0.7 ** 2), abs=1e-16)
 
 
 @pytest.mark.parametrize("move", [-30 * PS, 30 * PS])
 def test_correction_wrong_direction_is_negative(move):
     errors = moved_errors(move, decay=1.1)
-    assert correction(errors, 8) == pytest.approx(-abs(move) * (1.1 ** 5 - 1), abs=1e-16)
+    assert correction(errors, 8, move) == pytest.approx(-abs(move) * (1.1 ** 5 - 1), abs=1e-16)
 
 
 def test_correction_finds_first_error_showing_move():
     errors = moved_errors(-30 * PS)
-    assert correction(errors, 6) == pytest.approx(correction(errors, 8))
+    assert correction(errors, 6, -30 * PS) == pytest.approx(correction(errors, 8, -30 * PS))
     with pytest.raises(MeasurementError):
-        correction(errors, 9)
+        correction(errors, 9, -30 * PS)
+    with pytest.raises(MeasurementError):
+        correction(errors, 8, 30 * PS)
 
 
 def test_correction_rejects_unseen_move_and_short_record():
     with pytest.raises(MeasurementError):
-        correction(np.full(16, 2 * PS), 8)
+        correction(np.full(16, 2 * PS), 8, -30 * PS)
     with pytest.raises(MeasurementError):
-        correction(moved_errors(-30 * PS, count=12), 8)
-    assert correction(moved_errors(-30 * PS, count=14), 8) > 0
+        correction(moved_errors(-30 * PS, count=12), 8, -30 * PS)
+    assert correction(moved_errors(-30 * PS, count=14), 8, -30 * PS) > 0
 
 
-def test_correction_rejects_offset_beyond_move():
-    with pytest.raises(MeasurementError):
-        correction(moved_errors(-30 * PS, before=40 * PS), 8)
+@pytest.mark.parametrize("offset", [-40 * PS, 40 * PS])
+@pytest.mark.parametrize("move", [-30 * PS, 30 * PS])
+def test_correction_about_an_offset_larger_than_the_move(offset, move):
+    errors = moved_errors(move, before=offset)
+    assert correction(errors, 8, move) == pytest.approx(abs(move) * (1 - 0.7 ** 5), abs=1e-16)
+    errors = moved_errors(move, decay=1.1, before=offset)
+    assert correction(errors, 8, move) == pytest.approx(-abs(move) * (1.1 ** 5 - 1), abs=1e-16)
 
 
 @pytest.mark.parametrize("errors, move_index, cycles", [
@@ -397,7 +403,9 @@ def test_correction_rejects_offset_beyond_move():
 ])
 def test_correction_rejects_garbled(errors, move_index, cycles):
     with pytest.raises(MeasurementError):
-        correction(errors, move_index, cycles)
+        correction(errors, move_index, 30 * PS, cycles)
+    with pytest.raises(MeasurementError):
+        correction(moved_errors(30 * PS), 8, 0.0)
 
 # ----------------------------------------------------------------------------
 # sideband

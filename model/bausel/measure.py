@@ -223,20 +223,25 @@ def settling(times, errors, band=10e-12, tail=20, counts=None, n=None):
     return float(times[first]), offset
 
 
-def correction(errors, move_index, cycles=5, threshold=10e-12):
+def correction(errors, move_index, step, cycles=5, threshold=10e-12):
     """Drop of the phase error over cycles after a reference move, signed.
 
     e0 is the first error at or after move_index that differs from the last
     error before move_index by more than threshold, so an index one cycle
     early still finds the first error the pfd sees after the move. The result
-    is (e0 - e[cycles later]) * sign(e0), positive when the loop corrects. If
-    the static offset outweighs the move, sign(e0) is not the move's sign and
-    the figure would read a correct loop as wrong, so that case raises.
+    is (e0 - e[cycles later]) times the sign of step, the error change the
+    move must make (minus the reference's move, as errors are fb - ref), so
+    it is positive when the loop pulls the error back toward where it sat
+    before the move, whatever static offset it holds. A first error that
+    stepped the other way means a wrong index or move, and raises.
     """
     errors = _vector("phase errors", errors, 2)
     move_index = _whole("move_index", move_index, 1)
     cycles = _whole("cycles", cycles, 1)
     threshold = _positive("threshold", threshold)
+    step = _number("step", step)
+    if step == 0:
+        raise MeasurementError("the move's step must not be zero")
     if move_index >= errors.size:
         raise MeasurementError(f"move_index {move_index} is past the {errors.size} errors")
 
@@ -252,10 +257,10 @@ def correction(errors, move_index, cycles=5, threshold=10e-12):
                                f"are not in the {errors.size} errors")
 
     start = errors[first]
-    if np.sign(start) != np.sign(start - before):
-        raise MeasurementError(f"the first error after the move, {start:.4g} s, has the "
-                               f"opposite sign to the move from {before:.4g} s")
-    return float((start - errors[first + cycles]) * np.sign(start))
+    if np.sign(start - before) != np.sign(step):
+        raise MeasurementError(f"the error stepped from {before:.4g} s to {start:.4g} s, against "
+                               f"the move's step of {step:.4g} s")
+    return float((start - errors[first + cycles]) * np.sign(step))
 
 # ----------------------------------------------------------------------------
 # Spectrum and power
