@@ -225,13 +225,13 @@ says whether the covering test or run exists in the project now.
      - the ring's output wire loads live in ring.spice, and trim, kick and transistor run share one deck
      - loop bench prints the drift of the phase error across the spur window (loop.drift_ps, goal at most
        2 ps)
-     - @R21
+     - partial: the goal exists and is missed (7.68 ps at tt, 3.69 ps at ff)
    * - R22
      - The transistor run started from an operating point with hold high, not in lock
      - high
      - the transistor run starts from every pfd, pump and biasgen node of the settled settling run
      - drift figure of R21
-     - @R22
+     - partial: the run starts from the settled state, but the drift shows the start is not yet the transistor loop's own lock
    * - R23
      - The runner accepted an aborted simulation
      - high
@@ -287,7 +287,7 @@ says whether the covering test or run exists in the project now.
      - high
      - the linear phase trend is removed before the transform, and the drift is judged
      - measurement test that a pure frequency offset reads no spur; loop.drift_ps goal
-     - @R31
+     - yes
    * - R32
      - A test judged what signoff judges
      - medium
@@ -312,7 +312,7 @@ says whether the covering test or run exists in the project now.
      - high
      - C_2 of 1 pF, its pole carried by the model and printed
      - bandwidth and peaking rows at every corner
-     - @R35
+     - yes
    * - R36
      - C_2 to vss undid R24 for vbp
      - high
@@ -337,4 +337,4 @@ says whether the covering test or run exists in the project now.
      - high
      - levers chosen and each bench's CPU time logged
      - README run-time table
-     - @R39
+     - partial: the model bench and the model-row fault run over their lines
