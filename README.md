@@ -4,107 +4,116 @@ Bausel is a self-biased ring PLL IP that multiplies a 250 MHz reference by N = 1
 clock accelerator cores at 2.5 to 5.0 GHz. It is designed at transistor level on the ASAP7 predictive FinFET
 models at 0.7 V ±5 %, -40 to 125 °C. The loop uses Maneatis self-biasing. Both charge pumps are mirrored
 from the oscillator's tail, the integrating pump charges C_1, and the proportional pump injects into the bias
-generator's half-buffer output in place of a filter resistor. The ring covers the range in eight bands,
-each a matched slice of load, input pair and tail.
+generator's half-buffer output in place of a filter resistor. The ring covers the range in eight bands, each
+a matched slice of load, input pair and tail, and a SystemVerilog sequencer at the reference clock starts the
+loop, searches the band, and watches lock.
 
 ## 1. Block diagram
+
+C_1 and C_2 are tied to vdd, because the ring's speed follows vdd - vctl and vdd - vbp. The IP is fed through
+the package (1 Ω and 1 nH in the loop benches) and carries its own 1 nF of decoupling.
 
 ```
             +-------+ up/dn  +-----------+ vctl   +-----------+ vbp,vbn  +-----------------+
 ref_clk --->|  pfd  |------->| pump_int  |---+--->|  biasgen  |--------->| ring (4 x       |--+-- outp/outn
         +-->| TSPC  |--+     +-----------+   |    | replica + |<--+      |  vco_cell)      |  |
         |   +---+---+  |     +-----------+  C_1   | amplifier |   |      +-----------------+  |
-        |       |hold  +---->| pump_prop |--------+-- vbp ------+   |  band<2:0>                |
-        |       |            +-----------+  (proportional path)     |                         |
+        |       |hold  +---->| pump_prop |---|----+-- vbp ------+--C_2      ^ band<2:0>      |
+        |       |            +-----------+  vdd   (proportional path)  vdd                    |
         |   +--------+   +---------+   +---------+                                            |
         +---| fb_clk |<--|  divp   |<--|  div2   |<-------------------------------------------+
             +--------+   | /5../10 |   |  TSPC   |                                            |
                          +---------+   +---------+                          +--------+        |
                         p_sel<3:0>, div_rstb                                | buffer |<-------+
-                                                                 clk_out <--| diff to|
-                                                                 (20 fF)    |  CMOS  |
+   sequencer (SystemVerilog, ref_clk):                           clk_out <--| diff to|
+   band, p_sel, hold, div_rstb, en, registers                    (20 fF)    |  CMOS  |
                                                                             +--------+
 ```
 
 ## 2. Results
 
-Every figure below is from a schematic run on the ASAP7 models (no layout exists), unless it is marked as
-behavioural. The runs are named in the last column: **osc** is the oscillator bench (biasgen and ring with the
-real div2 and buffer as loads), **settling** is the loop bench's settling run (pfd, pump and biasgen as
-transistors, ring and dividers behavioural and fitted at that corner), **transistor** is the loop bench's
-16-cycle run with every block as transistors at a 1 ps step, and **full settling** is the 250 ns settling run
-with every block as transistors (`make full-settling`). The figures were read from the logs of
-`signoff run signoff/bausel.toml` in a clean-clone run of .ci/run on this tree, and they agree with the
-local runs of benches/osc.py and benches/loop.py at each corner.
+Every figure below is from a schematic run on the ASAP7 models (no layout exists), from the model (the
+sampled phase-domain model fitted at the corner), or from the loop bench's settling run, whose ring and
+dividers are behavioural and fitted at the corner. The runs are named in the last column:
 
-The results against the specification's rows follow in this table.
+- **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer as loads, `signoff sim
+  signoff/bausel.toml osc` at each corner on the cells of commit b3212df.
+- **startup**: the start-up bench, biasgen, ring, pfd and pump with their trims, hold switch and C_1 from en
+  low, `signoff sim ... startup` on commit 277d33a (pump_prop then at 12 legs).
+- **model**: the model bench, `signoff sim ... model` on commit 509bce3. Its lock time was taken again with
+  `lockrun.lock_time` on the same fits after the plant took the pump currents at each N (commit 32636c5).
+- **settling** and **transistor**: the loop bench's two runs, `signoff sim ... loop` on commit 620a16a (tt
+  and ff) and 4dee799 (ss). The transistor run has every block as transistors at a 1 ps step.
+- **logic**: `python3 benches/logic.py` on commit 4dee799.
+
+The results against the specification's rows follow in this table. Rows that miss stand in signoff/pending
+with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 | at most 2.5 GHz | 1.266 GHz | 2.158 GHz | 0.634 GHz | osc |
-| range_high, highest frequency of band 7 | at least 5.0 GHz | 9.373 GHz | 7.283 GHz | 11.723 GHz | osc |
-| band_overlap, least overlap of adjacent bands | at least 10 % | 94.7 % | 88.9 % | 97.9 % | osc |
-| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 132.0 ns | 60.0 ns | 140.0 ns | settling (behavioural ring and dividers) |
-| offset_ps, mean error of the last 20 cycles | | -2.40 ps | +1.79 ps | -7.08 ps | settling (behavioural ring and dividers) |
-| lock_count, cycles per reference cycle minus N | 0 | 0 | 0 | 0 | transistor |
-| lock_correction, error removed in 5 cycles after a 30 ps move | at least 5 ps | 15.9 ps | 15.9 ps | 15.4 ps | transistor |
-| reference_spur at 5 GHz | at most -35 dBc | **-34.96 dBc, unmet** | **-33.6 dBc, unmet** | -37.7 dBc | transistor |
-| power at 5 GHz | at most 20 mW (tt) | 1.35 mW | 1.10 mW | 1.86 mW | transistor |
+| range_low, lowest frequency of band 0 | at most 2.5 GHz | 0.669 GHz | 0.905 GHz | 0.434 GHz | osc (schematic) |
+| range_high, highest frequency of band 7 | at least 5.0 GHz | 7.688 GHz | 5.739 GHz | 10.097 GHz | osc (schematic) |
+| band_overlap | at least 10 % | 90.4 % | 76.4 % | 96.0 % | osc (schematic) |
+| startup, bias, vctl and trims within 1 % after en | at most 64 ns | 31.2 ns | 41.6 ns | 20.6 ns | startup (schematic) |
+| bandwidth_n10 | 10 to 17 MHz | 11.72 MHz | 12.60 MHz | 10.82 MHz | model |
+| bandwidth_n20 | 10 to 17 MHz | 16.24 MHz | 13.06 MHz | 15.59 MHz | model |
+| peaking_n10 | at most 1.5 dB | 0.46 dB | 0.28 dB | 0.83 dB | model |
+| peaking_n20 | at most 1.5 dB | 0.43 dB | 0.36 dB | 0.69 dB | model |
+| lock_time, worst over N | at most 2000 ns | 1576 ns | **2496 ns, unmet** | 1132 ns | model with the sequencer's RTL |
+| jitter, random, 10 kHz to 125 MHz (estimate) | at most 4 ps (tt) | **4.86 ps, unmet** | 5.45 ps | 4.24 ps | model |
+| supply_dj_stretch, 10 mV at 10 MHz | stretch, 3 ps | 45.0 ps | 42.3 ps | 63.9 ps | model |
+| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 100 ns | 152 ns | 64 ns | settling (behavioural ring and dividers) |
+| offset, mean error of the last 20 cycles | | 8.39 ps | 38.40 ps | -8.45 ps | settling |
+| lock_count | 0 | 0 | 0 | 0 | transistor (schematic) |
+| lock_correction, in 5 cycles after a 30 ps move | at least 5 ps | 24.65 ps | 19.23 ps | 27.06 ps | transistor (schematic) |
+| drift across the spur window (goal) | at most 2 ps | **7.68 ps, unmet** | **11.75 ps, unmet** | **3.69 ps, unmet** | transistor (schematic) |
+| reference_spur at 5 GHz | at most -35 dBc | -50.27 dBc | -36.80 dBc | -42.28 dBc | transistor (schematic) |
+| power at 5 GHz | at most 20 mW (tt) | 1.45 mW | 1.35 mW | 1.81 mW | transistor (schematic) |
+| model_agreement | at most 20 % | 11.3 % | **26.0 %, unmet** | **25.1 %, unmet** | model against settling and transistor |
+| logic_bench, failed checks | 0 | **4, unmet** | | | logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
 
-The transistor runs start from a trim to within 0.011 % (tt), 0.005 % (ss) and 0.003 % (ff) of 5 GHz. They
-settle toward a static offset of about +20 ps at tt, and the proportional pulse that this offset leaves in
-every cycle sets the spur (see doc/design_notes.md, note 8). The full settling run at tt is reported below
-with its run time.
+The static phase error and duty cycle rows under mismatch, the sequencer's flow rows, the wire-load study,
+the crossings, the jitter budget, the datasheet and the sweeps are not built yet and stand in
+signoff/pending. The full settling run with every block as transistors (`make full-settling`) has not been
+run on the present cells at any corner.
 
-The full settling run at tt (`make full-settling STEP=2e-12 PRESET="4 0.35359"`, every block as
-transistors, 250 ns from the same preset with the reference delayed by 100 ps, largest step 2 ps) settled
-in 160 ns to an offset of +5.0 ps, with a count of exactly 20 in each of the last 20 cycles. Its first
-error was -87.2 ps, and it took 42.6 CPU-minutes. The same run at a 1 ps step had not finished when the
-session ended, so the 2 ps figure has not been compared with it.
+The random jitter is an estimate: ngspice has no periodic noise analysis, so the model takes device noise
+from .noise at 16 bias points of the cycle and the ring's sensitivity from 20 charge kicks in one transient.
+Its parts at tt follow in this table (model bench, commit 509bce3).
 
-The rows of the specification not listed here (bandwidth, peaking, lock time, jitter, static phase error,
-duty cycle under mismatch, model agreement, the sequencer's bench and flow) have not been run, because the
-phase-domain model, the mismatch benches and the sequencer are not built yet. They stand in signoff/pending.
+| Source | Share at tt |
+|---|---|
+| biasgen, vbp and vbn noise through the ring's gains | 4.10 ps |
+| pump_int | 2.13 ps |
+| ring | 1.47 ps |
+| pump_prop | 0.32 ps |
+| total | 4.86 ps |
 
-The loop as built has these parameters at the preset, printed by the loop bench.
+The loop as built has these parameters, printed by the model bench (N = 10 and 20) and the loop bench.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| preset band for 5 GHz | 4 | 5 | 3 |
-| preset vctl | 0.3536 V | 0.3344 V | 0.3688 V |
-| K_VCO at the preset (vctl) | -29.6 GHz/V | -19.3 GHz/V | -38.0 GHz/V |
-| I_D, one ring stage's tail | 279.6 µA | 250.4 µA | 361.0 µA |
-| I_i, integrating pump (x_i) | 5.95 µA (0.0213) | 5.41 µA (0.0216) | 7.69 µA (0.0213) |
-| I_p, proportional pump (x_p) | 15.6 µA (0.0558) | 14.0 µA (0.0559) | 20.3 µA (0.0562) |
-| R at vbp (g_m of a stage for y = 4) | 1356 Ω (2.95 mS) | 1926 Ω (2.08 mS) | 921 Ω (4.34 mS) |
-| I_p R | 21.2 mV | 27.0 mV | 18.7 mV |
-| lowest vbp in the settling run | 0.349 V | 0.330 V | 0.363 V |
-| C_1 | 24 pF | 26.4 pF | 21.6 pF |
+| band for 2.5 GHz and for 5.0 GHz | 2 and 7 | 3 and 7 | 1 and 5 |
+| ω_c / 2π at N = 10 and 20 | 9.00, 12.27 MHz | 9.33, 10.15 MHz | 8.17, 11.55 MHz |
+| ω_n / 2π at N = 10 and 20 | 2.38, 3.10 MHz | 1.85, 2.33 MHz | 3.08, 3.87 MHz |
+| ζ at N = 10 and 20 | 1.89, 1.98 | 2.52, 2.18 | 1.33, 1.49 |
+| C_2 pole at N = 10 and 20 | 66.6, 117.9 MHz | 44.5, 81.4 MHz | 99.5, 171.1 MHz |
+| k_p from the kick at N = 20, against R dF/dvbp | 3.21e13 /C, 1.008 | 2.60e13 /C, 0.999 | 2.79e13 /C, 1.020 |
+| lowest vbp in the settling run | 0.348 V | 0.291 V | 0.374 V |
+| C_1, C_2 | 24 pF, 1 pF | 26.4 pF, 1.1 pF | 21.6 pF, 0.9 pF |
 
-The pump ratios x_i and x_p hold within 1.5 % over the corners, because both pumps are mirrored from the
-ring's own tail slices. The control window is 0.25 V to vdd - 0.25 V at every corner.
-
-The block benches outside signoff gave the following at tt (benches/pfd.py, benches/pump.py,
-benches/div.py, benches/buffer.py, benches/osc_gain.py).
-
-| Figure | Value | Bench |
-|---|---|---|
-| pfd reset pulse | 31.6 ps | pfd |
-| up or dn pulses with hold high, 10 reference cycles | 0 | pfd |
-| pump up/dn mismatch at both window ends, int / prop (vbn 0.42 V) | 0.30 / 0.44 % | pump |
-| hold settling of 24 pF to 1 % of the centre, from either rail | 34.5 ns | pump |
-| vctl leakage with hold off | 0.05 nA | pump |
-| divp divides by 5 to 10 from reset | all | div |
-| div2 highest input frequency (sweep top) | at least 10 GHz | div |
-| buffer duty cycle at 5 GHz into 20 fF, no mismatch | 50.04 % | buffer |
-| ring and biasgen start-up after en rises | 5.6 ns | osc_gain |
-| proportional-path gain for current into vbp | -45.6 GHz/mA | osc_gain |
+pump_prop is built of 15 repeated legs (36.6 µA at tt, band 4, in the pump bench), sized from the kick's
+proportional gain. At tt and ss 5.0 GHz falls in band 7, the top band, because the junction areas and the
+20 nm stacks slowed the ring by more than the load capacitors gave back. That leaves no band above the
+target for a relock (a listed miss of the logic bench) and is the next change to the ring.
 
 ## 3. Running
 
-The project needs ngspice 45, xschem, Python 3 with the packages in requirements.txt, the ASAP7 kit under
-`$PDK_ROOT/asap7`, and `signoff`, the sign-off tool, on the PATH. Only a run whose last line is
-`SIGNOFF PASS` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs ngspice 45, xschem, Icarus Verilog, Yosys, Python 3 with the packages in requirements.txt
+(cocotb among them), the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off tool, on the PATH.
+Only a run whose last line is `SIGNOFF PASS` is signed off. SIGNOFF OPEN means that every failing item is
+listed in signoff/pending.
 
 The packages are installed once, and then the main job and the tests are run as follows.
 
@@ -112,18 +121,27 @@ The packages are installed once, and then the main job and the tests are run as 
     make netlist && signoff run signoff/bausel.toml     # netlists, then every bench at every corner
     make test                                          # netlists and the pytest suite
 
-`bash .ci/run` does both on a clean clone. While designing, one bench at one corner is run with
-`signoff sim signoff/bausel.toml loop --corner tt`. The 250 ns settling run with every block as transistors is
+`bash .ci/run` does both on a clean clone and installs any missing tool from Debian's packages. While
+designing, one bench at one corner is run with `signoff sim signoff/bausel.toml loop --corner tt`. The logic
+bench alone is `make logic`, and the 250 ns settling run with every block as transistors is
 `make full-settling`.
 
 ## 4. Run time
 
-Each bench logs its CPU time. The loop bench at one corner takes about 40 CPU-minutes, against the 25 of the
-plan's budget: six open-loop chain runs take 9, the settling run 7.5 and the 16-cycle transistor run 22,
-at 13 to 19 ms a step. The oscillator bench takes 2.3 CPU-minutes at tt and ss and 6 at ff, where runs
-that lose their step are repeated at half the step. The whole CI run took 43.8 minutes of wall time on
-8 cores, with 140.5 CPU-minutes in all, inside the 200 CPU-minute budget, so a machine with 2 cores
-needs about 70 minutes.
+Each bench logs its CPU time. The table below compares the runs named in section 2 with the budget lines of
+the architecture (section 7, 200 CPU-minutes for the whole of CI).
+
+| Bench | CPU-minutes a corner, measured | Budget a corner | Three corners |
+|---|---|---|---|
+| osc | 1.6 to 2.6 | 4 | 6.1 |
+| startup | 2.2 to 2.5 | 3 | 7.0 |
+| model | 13.2 to 14.3 | 10 | 41.0 |
+| loop | 28.0 to 32.6 | 28 | 88.9 |
+| logic | 0.2, once | | 0.2 |
+| faults | startup and osc at three corners, model at three corners, logic once | 20 | about 56 |
+
+The model bench and the model-row fault are over their lines. The kick at N = 10 and 20 takes about
+560 CPU-seconds of the model bench, and the fault reruns the whole bench at each corner. The whole of CI is recorded below once its clean-clone run has finished.
 
 ## 5. Layout of the tree
 
@@ -132,10 +150,11 @@ The tree is laid out as follows.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics (pfd, pump, biasgen, vco_cell, div2, divp, buffer) |
-| symbols/ | the project's ASAP7 FinFET and capacitor symbols |
-| spice/ | ring.spice and pll.spice above the cells, and the behavioural blocks |
-| benches/ | command benches (osc, loop) and block benches |
-| model/bausel/ | ngspice runner, measurement code and the sampled loop design |
-| tests/ | pytest suite, with inputs written here in tests/cases/ |
-| doc/ | design review table and design notes |
+| symbols/ | the project's ASAP7 FinFET symbols, with junction area and perimeter per fin, and the capacitor |
+| spice/ | ring.spice and pll.spice above the cells, and the behavioural ring and dividers of the settling run |
+| rtl/ | the sequencer |
+| benches/ | command benches (osc, startup, model, loop, logic) and block benches |
+| model/bausel/ | ngspice runner, measurement code, block runs, the sampled loop model, noise, plant and lock run |
+| tests/ | pytest suite, the cocotb logic bench, faults, and inputs written here in tests/cases/ |
+| doc/ | design review table, design notes and each block's notes |
 | signoff/ | signoff configuration, the locked limits and the pending list |
