@@ -129,3 +129,20 @@ doc/notes/ give the figures.
 | logic | targets just past band 7 locked with a static offset | pump_prop holds vbp off its bias while up is on | the bench takes band 7's reach as its table top plus k_p I_p |
 | logic | the cal_fail timer fired at 501 and 502 cycles | it started on the cycle after hold fell | it starts at 1 on that cycle |
 | logic | Icarus refused a conditional between two enum constants | a limit of that simulator | the state updates are written as if and else |
+
+## 14. Drift of the transistor run
+
+The transistor run started from the settling run's final state drifted by 7.68 ps at tt, 11.75 ps at ss and
+3.69 ps at ff across its spur window, against the 2 ps that the bench's goal allows (loop bench runs of
+section 2 of the README). Two causes were found at tt. The settling run's 100 ps step leaves a tail with
+the integral path's time constant (about 0.97 a cycle) that still falls by 0.2 to 0.3 ps a cycle at 248 ns,
+so the 20-cycle mean that places the transistor run's reference is several ps from the lock point. The
+transistor run's first reference edge is also placed by scaling the trim run's first fb edge by the trim's
+frequency error, which a trim short of its 0.02 % (-0.31 % at tt) misplaces by about 10 ps.
+
+A scratch copy that starts from the tail's fitted limit of the phase error, vctl and vbp, and finds the
+first fb edge with a short placement run of the same deck (about 1.4 CPU-minutes), drifted by -0.70 ps at
+tt with a spur of -46.4 dBc and a correction of 26.7 ps. It has not run at ss and ff, so it is not yet in
+the bench. Checks of the other suspects, at tt: both pump trims still move by a few µV a cycle at the end of
+the settling run, which the fixed start shows to be harmless, and the behavioural fb edge accounts for
+about 2 ps of the difference between the two loops' offsets.
