@@ -146,3 +146,13 @@ tt with a spur of -46.4 dBc and a correction of 26.7 ps. It has not run at ss an
 the bench. Checks of the other suspects, at tt: both pump trims still move by a few µV a cycle at the end of
 the settling run, which the fixed start shows to be harmless, and the behavioural fb edge accounts for
 about 2 ps of the difference between the two loops' offsets.
+
+## 15. Goals on bench figures
+
+The first clean-clone CI run of these changes stopped its goals check with an error on every goal: signoff's
+goals read only the figures of the specification's rows (spec.ROW), not the other figures a bench prints,
+so startup.hold_pulses, startup.hold_cycles, startup.hold_settle_ns, startup.leak_na, osc.gain_loss_pct,
+osc.swing_loss_pct and loop.drift_size_ps could not be judged there. The goals stay in the configuration
+with 'tool:' rows in the pending list. The start-up and oscillator benches now hold their own bounds and
+fail when a figure is over it (checked at tt, where both benches passed). The drift stays printed only,
+because it is unmet at every corner and a failing loop bench would hide every loop row.
