@@ -66,12 +66,14 @@ with their reasons.
 | offset, mean error of the last 20 cycles | | 8.39 ps | 38.40 ps | -8.45 ps | settling |
 | lock_count | 0 | 0 | 0 | 0 | transistor (schematic) |
 | lock_correction, in 5 cycles after a 30 ps move | at least 5 ps | 24.65 ps | 19.23 ps | 27.06 ps | transistor (schematic) |
-| drift across the spur window (goal) | at most 2 ps | **7.68 ps, unmet** | **11.75 ps, unmet** | **3.69 ps, unmet** | transistor (schematic) |
+| drift across the spur window (bench figure, not judged by signoff) | at most 2 ps | **7.68 ps, unmet** | **11.75 ps, unmet** | **3.69 ps, unmet** | transistor (schematic) |
 | reference_spur at 5 GHz | at most -35 dBc | -50.27 dBc | -36.80 dBc | -42.28 dBc | transistor (schematic) |
 | power at 5 GHz | at most 20 mW (tt) | 1.45 mW | 1.35 mW | 1.81 mW | transistor (schematic) |
 | model_agreement | at most 20 % | 11.3 % | **26.0 %, unmet** | **25.1 %, unmet** | model against settling and transistor |
 | logic_bench, failed checks | 0 | **4, unmet** | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
+
+signoff's goals read only the figures of the specification's rows, so the goals on bench figures (the drift, the start-up bench's hold checks, the band 0 gain and swing lost to off band slices) stand in signoff/pending as tool rows; the start-up and oscillator benches hold their own bounds.
 
 The static phase error and duty cycle rows under mismatch, the sequencer's flow rows, the wire-load study,
 the crossings, the jitter budget, the datasheet and the sweeps are not built yet and stand in
@@ -141,7 +143,7 @@ the architecture (section 7, 200 CPU-minutes for the whole of CI).
 | faults | startup and osc at three corners, model at three corners, logic once | 20 | about 56 |
 
 The model bench and the model-row fault are over their lines. The kick at N = 10 and 20 takes about
-560 CPU-seconds of the model bench, and the fault reruns the whole bench at each corner. The whole of CI is recorded below once its clean-clone run has finished.
+560 CPU-seconds of the model bench, and the fault reruns the whole bench at each corner. The clean-clone run of .ci/run on commit 80f5df4 took 4027 s of wall time on 8 cores and 223.5 CPU-minutes, over the 200 of the budget, so a machine with 2 cores would need about 112 minutes. Its signoff spec check took 2116 s and its faults 1881 s, most of them the model-row fault. That run ended SIGNOFF FAIL, because signoff's goals and the faults that need them could not be judged (design note 15); the pending list now carries them, and its figures are the ones in section 2.
 
 ## 5. Layout of the tree
 
