@@ -1,0 +1,100 @@
+# ============================================================================
+# test_pump_sizes.py     pump ratios, trim presets and the pump_prop fault
+# ============================================================================
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT   = Path(__file__).resolve().parents[1]
+PUMP   = ROOT / "cells" / "pump.sch"
+FAULT  = ROOT / "tests" / "faults" / "pump_prop_half_reference.patch"
+DEVICE = re.compile(r"\{name=(\w+) model=(\w+) l=20n nfin=(\d+)\}")
+
+# Designed values of the pump pair
+INT_SINK_FINS    = 18
+INT_DIODE_FINS   = 12
+PROP_LEGS        = 14
+INT_PRESET_SCALE = 16
+
+
+def fins(text):
+    return {name: int(count) for name, _, count in DEVICE.findall(text)}
+
+
+def stack(devices, name):
+    """Fin count of a two-device stack, whose halves must match."""
+    assert devices[f"{name}A"] == devices[f"{name}B"], f"{name} halves differ"
+    return devices[f"{name}A"]
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return fins(PUMP.read_text())
+
+# ----------------------------------------------------------------------------
+# Integrating pump
+# ----------------------------------------------------------------------------
+
+
+def test_integral_ratio(devices):
+    assert stack(devices, "MN11") == INT_DIODE_FINS
+    assert stack(devices, "MN12") == INT_SINK_FINS
+
+
+def test_integral_sources_follow_the_sink(devices):
+    # currents in feed fins; the trim share's load a fin keeps trim_int mid-range
+    sink = stack(devices, "MP11") * INT_SINK_FINS / INT_DIODE_FINS
+    fixed = stack(devices, "MP12")
+    assert fixed == sink / 2
+    assert 0.40 <= (sink - fixed) / stack(devices, "MP13") <= 0.45
+
+
+def test_integral_preset_scales_with_the_pump(devices):
+    assert stack(devices, "MP18") == INT_PRESET_SCALE * stack(devices, "MP12")
+    assert stack(devices, "MN18") == INT_PRESET_SCALE * stack(devices, "MN12")
+    assert stack(devices, "MP19") * 24 == INT_PRESET_SCALE * 27 * stack(devices, "MP13")
+
+# ----------------------------------------------------------------------------
+# Proportional pump
+# ----------------------------------------------------------------------------
+
+
+def test_proportional_legs(devices):
+    legs = sorted(int(name[5:-1]) for name in devices if re.fullmatch(r"MN32_\d+A", name))
+    assert legs == list(range(1, PROP_LEGS + 1))
+    for leg in legs:
+        assert stack(devices, f"MN32_{leg}") == 2
+        assert stack(devices, f"MP32_{leg}") == 1
+        assert stack(devices, f"MP33_{leg}") == 1
+
+
+def test_proportional_preset_is_per_leg(devices):
+    assert stack(devices, "MP38") == 48
+    assert stack(devices, "MN38") == 48 * 2
+    assert stack(devices, "MP39") == 50
+
+# ----------------------------------------------------------------------------
+# Fault
+# ----------------------------------------------------------------------------
+
+
+def test_fault_says_it_is_a_test_bug():
+    assert FAULT.read_text().startswith("Deliberate test bug")
+
+
+def test_fault_halves_the_proportional_reference(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(PUMP, tmp_path / "cells" / "pump.sch")
+    result = subprocess.run(["patch", "-p1", "-F0", "-i", str(FAULT)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset" not in result.stdout
+    patched = fins((tmp_path / "cells" / "pump.sch").read_text())
+    clean = fins(PUMP.read_text())
+    assert stack(patched, "MP31") * 2 == stack(clean, "MP31")
+    assert {name: count for name, count in patched.items() if not name.startswith("MP31")} == \
+        {name: count for name, count in clean.items() if not name.startswith("MP31")}
