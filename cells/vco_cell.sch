@@ -344,42 +344,42 @@ C {lab_pin.sym} 4380 800 0 1 {name=l346 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 4320 845 0 0 0.15 0.15 {}
 T {load capacitors and band complements} 5200 -20 0 0 0.25 0.25 {}
 T {Each cap is a pair in series, because one device with drain and source on a rail leaves its internal drain node singular at the operating point.} 5200 10 0 0 0.15 0.15 {}
-C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=96}
+C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=78}
 C {lab_pin.sym} 5220 260 0 0 {name=l471 lab=outp}
 C {lab_pin.sym} 5260 230 0 1 {name=l472 lab=vss}
 C {lab_pin.sym} 5260 290 0 1 {name=l473 lab=cnp_1}
 C {lab_pin.sym} 5260 260 0 1 {name=l474 lab=vss}
-C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=96}
+C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=78}
 C {lab_pin.sym} 5220 320 0 0 {name=l475 lab=outp}
 C {lab_pin.sym} 5260 350 0 1 {name=l476 lab=vss}
 C {lab_pin.sym} 5260 320 0 1 {name=l477 lab=vss}
-T {NMOS load cap, with MCPP sets the range, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
-C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=96}
+T {NMOS load cap, with MCPP puts band 6 near 5.1 GHz at tt, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
+C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=78}
 C {lab_pin.sym} 5520 260 0 0 {name=l478 lab=outn}
 C {lab_pin.sym} 5560 230 0 1 {name=l479 lab=vss}
 C {lab_pin.sym} 5560 290 0 1 {name=l480 lab=cnn_1}
 C {lab_pin.sym} 5560 260 0 1 {name=l481 lab=vss}
-C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=96}
+C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=78}
 C {lab_pin.sym} 5520 320 0 0 {name=l482 lab=outn}
 C {lab_pin.sym} 5560 350 0 1 {name=l483 lab=vss}
 C {lab_pin.sym} 5560 320 0 1 {name=l484 lab=vss}
 T {matches MCNP} 5500 365 0 0 0.15 0.15 {}
-C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=192}
+C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=156}
 C {lab_pin.sym} 5820 260 0 0 {name=l485 lab=outp}
 C {lab_pin.sym} 5860 230 0 1 {name=l486 lab=vdd}
 C {lab_pin.sym} 5860 290 0 1 {name=l487 lab=cpp_1}
 C {lab_pin.sym} 5860 260 0 1 {name=l488 lab=vdd}
-C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=192}
+C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=156}
 C {lab_pin.sym} 5820 320 0 0 {name=l489 lab=outp}
 C {lab_pin.sym} 5860 350 0 1 {name=l490 lab=vdd}
 C {lab_pin.sym} 5860 320 0 1 {name=l491 lab=vdd}
 T {PMOS load cap, narrows the bands at ff} 5800 365 0 0 0.15 0.15 {}
-C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=192}
+C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=156}
 C {lab_pin.sym} 6120 260 0 0 {name=l492 lab=outn}
 C {lab_pin.sym} 6160 230 0 1 {name=l493 lab=vdd}
 C {lab_pin.sym} 6160 290 0 1 {name=l494 lab=cpn_1}
 C {lab_pin.sym} 6160 260 0 1 {name=l495 lab=vdd}
-C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=192}
+C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=156}
 C {lab_pin.sym} 6120 320 0 0 {name=l496 lab=outn}
 C {lab_pin.sym} 6160 350 0 1 {name=l497 lab=vdd}
 C {lab_pin.sym} 6160 320 0 1 {name=l498 lab=vdd}

@@ -97,8 +97,9 @@ of 23.4 %, 31.9 % and 12.4 %.
 The stacks slowed the ring, already carrying its junction terms, from 1.16 to 8.94 GHz to 0.65 to
 5.22 GHz at tt, which would have left range_high short at ss. Runs at tt with the MOS load capacitors
 scaled showed that they carried about three quarters of each output node's charge, so they were resized
-rather than the stage. Each capacitor is now a pair of 20 nm devices in
-series, 96 fins each for the NMOS capacitor and 192 for the PMOS one. A single device with its drain and
+rather than the stage. Each capacitor is a pair of 20 nm devices in
+series, then 96 fins each for the NMOS capacitor and 192 for the PMOS one (section 7 gives the present
+sizes). A single device with its drain and
 source on one rail leaves BSIM-CMG's internal drain node singular at the operating point, and the pair
 avoids it.
 
@@ -126,7 +127,39 @@ other bands from a straight line between them. A run that shows fewer than three
 plan for that period. At tt the planned runs moved the band ends by at most 0.2 % against runs at a 2 ps
 step. A 10 ps step lost its time step at ff, so the largest step is 5 ps.
 
-## 7. Failures met
+## 7. Band plan
+
+The sequencer's search picks the band whose window-centre frequency is nearest the target. With the
+capacitors of section 5 the centres at tt ran from 1.66 GHz (band 0) to 5.01 GHz (band 7), so 5.0 GHz fell
+in the top band at tt and ss and a loop that railed short after lock had no band above it. The centres step
+by a nearly fixed frequency, so the whole plan was raised by cutting the MOS load capacitors rather than by
+changing the slices. The capacitors now have 78 fins a device (NMOS) and 156 (PMOS), 81 % of their former
+gate area in the same 1:2 ratio. The stage, its slices and the biasgen replica are unchanged, so the
+replica still matches a ring stage and the off-slice losses are as before.
+
+The oscillator bench gave these figures (`signoff sim signoff/bausel.toml osc --corner C`, two corners at a
+time). CPU time is the bench's own osc_cpu_s.
+
+| Corner | range_low | range_high | band_overlap | K_VCO / f_out | Gain and swing lost | Highest power | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 0.761 GHz | 8.749 GHz | 90.3 % | 5.67 to 6.02 per V | 0.08 %, 0.01 % | 2.23 mW | 91 s |
+| ss | 1.025 GHz | 6.544 GHz | 76.3 % | 4.20 to 4.53 per V | 0.15 %, 0.36 % | 1.38 mW | 100 s |
+| ff | 0.494 GHz | 11.517 GHz | 95.9 % | 6.40 to 6.69 per V | 0.32 %, 0.01 % | 3.77 mW | 142 s |
+
+The same runs gave each band's frequency at the two window ends, in GHz, as follows.
+
+| Band | tt, 0.45 V | tt, 0.25 V | ss, 0.415 V | ss, 0.25 V | ff, 0.485 V | ff, 0.25 V |
+|---|---|---|---|---|---|---|
+| 0 | 0.761 | 3.059 | 1.025 | 2.246 | 0.494 | 4.127 |
+| 1 | 0.984 | 3.830 | 1.314 | 2.825 | 0.643 | 5.140 |
+| 2 | 1.218 | 4.631 | 1.615 | 3.421 | 0.801 | 6.186 |
+| 3 | 1.466 | 5.463 | 1.929 | 4.040 | 0.972 | 7.272 |
+| 4 | 1.710 | 6.301 | 2.244 | 4.668 | 1.139 | 8.356 |
+| 5 | 1.955 | 7.138 | 2.561 | 5.299 | 1.310 | 9.438 |
+| 6 | 2.191 | 7.965 | 2.875 | 5.932 | 1.474 | 10.502 |
+| 7 | 2.414 | 8.749 | 3.174 | 6.544 | 1.630 | 11.517 |
+
+## 8. Failures met
 
 Each note gives a failure met while these changes were made, with its cause and its fix.
 
