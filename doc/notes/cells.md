@@ -159,6 +159,28 @@ The same runs gave each band's frequency at the two window ends, in GHz, as foll
 | 6 | 2.191 | 7.965 | 2.875 | 5.932 | 1.474 | 10.502 |
 | 7 | 2.414 | 8.749 | 3.174 | 6.544 | 1.630 | 11.517 |
 
+The band centre bench (`BAUSEL_CORNER=C python3 benches/osc_centre.py`) runs each band at the middle of
+the window and picks, as the search does, the band whose centre is nearest a target, the lower one on a
+tie. It gave these centres in GHz, with the earlier centres at tt from the model bench's fit for
+comparison.
+
+| Band | tt, before | tt | ss | ff |
+|---|---|---|---|---|
+| 0 | 1.66 | 1.897 | 1.638 | 2.223 |
+| 1 | 2.11 | 2.415 | 2.083 | 2.834 |
+| 2 | 2.58 | 2.957 | 2.544 | 3.474 |
+| 3 | 3.08 | 3.523 | 3.022 | 4.153 |
+| 4 | 3.56 | 4.084 | 3.501 | 4.815 |
+| 5 | 4.06 | 4.637 | 3.984 | 5.466 |
+| 6 | 4.55 | 5.174 | 4.464 | 6.090 |
+| 7 | 5.01 | 5.674 | 4.924 | 6.672 |
+| band for 2.5 GHz | 2 | 1 | 2 | 0 |
+| band for 5.0 GHz | 7 | 6 | 7 | 4 |
+| CPU time | | 49 s | 49 s | 57 s |
+
+At tt, 5.0 GHz now lies in band 6 with band 7 above it. At ss it still falls in band 7, because the
+corner spread of about 13 % is larger than the step between band centres.
+
 ## 8. Failures met
 
 Each note gives a failure met while these changes were made, with its cause and its fix.
