@@ -181,6 +181,16 @@ comparison.
 At tt, 5.0 GHz now lies in band 6 with band 7 above it. At ss it still falls in band 7, because the
 corner spread of about 13 % is larger than the step between band centres.
 
+The gain bench at tt (`BAUSEL_CORNER=tt python3 benches/osc_gain.py`, 254 s of CPU time) found 5.0 GHz in
+band 6 at vctl 0.356 V, close to the window centre. It gave the figures in the following table.
+
+| Quantity | Value at tt, band 6, 5.0 GHz |
+|---|---|
+| K_VCO | -30.6 GHz/V (-6.11 per V of f_out) |
+| frequency against current into vbp | -33.2 GHz/mA |
+| vbp impedance | 1521 Ω |
+| ring and biasgen power | 0.765 mW and 0.167 mW |
+
 ## 8. Failures met
 
 Each note gives a failure met while these changes were made, with its cause and its fix.
