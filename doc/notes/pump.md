@@ -3,21 +3,23 @@
 ## 1. Pump pair
 
 Both pumps are mirrored from pref, the pump's copy of the ring stage's tail current at the selected band.
-pump_int sinks I_i from vctl through an 11/12 mirror of its feed, and sources it through a fixed share from
-pref and a trim share whose gate (trim_int) the trim amplifier sets so that the replica node rep_int sits
-at vctl. pump_prop is built of repeated legs, each a 2-fin sink from the 10-fin diode nref_prop, a 1-fin
-fixed source from pref and a 1-fin trim source. The fixed source carries half of a leg's sink current, so
-the trim gate sits near pref at every corner. I_p scales with the leg count and nothing else needs to
-change, because the feed, the diode and the preset replica work per leg. The up and dn switches of
-pump_prop keep the 16 fins of the 5-leg pump.
+pump_int sinks I_i from vctl through a 19/12 mirror of its feed (the sink MN12 against the diode MN11), and
+sources it through a fixed share from pref at about half the sink and a trim share whose gate (trim_int) the
+trim amplifier sets so that the replica node rep_int sits at vctl. The sink's fin count is the integral
+gain's designed ratio (section 6). pump_prop is built of 15 repeated legs, each a 2-fin sink from the 10-fin
+diode nref_prop, a 1-fin fixed source from pref and a 1-fin trim source. The fixed source carries half of a
+leg's sink current, so the trim gate sits near pref at every corner. I_p scales with the leg count and
+nothing else needs to change, because the feed, the diode and the preset replica work per leg. The up and
+dn switches of pump_prop keep the 16 fins of the 5-leg pump.
 
 Every device longer than 20 nm is a series stack of 20 nm gates, and the stack's middle node is named
 after the device (mn12_mid). Middle nodes carry no wire load, since a stack shares its diffusion.
 
 The pump figures at the loop's bias follow in this table. They are from benches/pump.py and benches/pfd.py
 at tt, with vbn from biasgen at band 4 and vctl 0.354 V. The 5-leg column was run before the junction terms
-and the stacks of biasgen and vco_cell. The 12-leg column is the pump as it stands (pfd bench before the
-last change to the hold switch, which it does not see).
+and the stacks of biasgen and vco_cell. The 12-leg column was run before pump_prop went to 15 legs (pfd
+bench before the last change to the hold switch, which it does not see). Section 6.5 gives the pump as it
+stands.
 
 | Figure | 5 legs | 12 legs |
 |---|---|---|
@@ -42,12 +44,12 @@ than the 5 ps that the static error budget gives the pump pair. Its cause has no
 The trim amplifiers run on about 0.4 µA and drive 3 pF (trim_int) and 2 pF (trim_prop), so from a rail they
 slew at about 0.15 mV/ns and take 1.5 to 1.9 µs to settle. While hold is high, each trim node is therefore
 connected to a replica of its own balance. The replica is a fixed share from pref, a trim share wired as a
-diode and a sink, all scaled up from the pump (24 times for pump_int, 48 legs for pump_prop), so its diode
+diode and a sink, all scaled up from the pump (16 times for pump_int, 48 legs for pump_prop), so its diode
 voltage is the trim gate voltage at which source and sink currents are equal. The scale sets both the pull
 down from the upper rail (k times the sink current) and the small-signal pull, k times the trim device's
-g_m. The diode is a little wider than k times the trim device (27 times, 50 legs) to make up for its lower
-drain voltage, which leaves the preset within 1.2 mV of the trim loop's own value at tt, ss and ff
-(operating points at vctl = vdd/2, band 4).
+g_m. The diode is a little wider than k times the trim device (18 times, 50 legs) to make up for its lower
+drain voltage. With the 11/12 pump_int and a 24 times replica (diode 27 times) this left the preset within
+1.2 mV of the trim loop's own value at tt, ss and ff (operating points at vctl = vdd/2, band 4).
 
 When hold falls, the replica's sink and its diode and fixed share are switched off and the replica node is
 parked at vss. The preset switch is a PMOS alone, so that with the replica parked it sits with its gate
@@ -123,7 +125,130 @@ Before the preset, with the trim amplifiers alone, trim_int and trim_prop starte
 reached 0.148 V and 0.175 V of their 0.4255 V and 0.3798 V after 70 ns at tt (the first start-up run,
 without the ring).
 
-## 6. Design failures met
+## 6. Integral pump ratio
+
+### 6.1 Cause
+
+The model bench's lock time at ss was 2496 ns at N = 10, with pump_int at 11/12 of its feed and pump_prop
+at 15 legs (clean-clone CI run of commit 80f5df4). The search leaves band 3 5.8 % fast, the proportional
+path holds that as about 0.5 ns of phase error, and vctl closes it on a tail whose time constant is near
+ω_c / ω_n², about 415 ns at ζ = 2.5. More integral current shortens the tail. The peaking at ff, N = 10,
+where ζ is lowest, and the bandwidth at tt, N = 20, bound how far the two pumps can be moved.
+
+### 6.2 Scaling study
+
+Both pumps are mirrored from the selected band's tail, so a change of one mirror ratio scales that pump's
+current by the same factor at every corner and N. model/bausel/pumpscale.py scales I_i and I_p in each
+corner fit, leaves k_p, K_VCO and R as measured, runs the sampled model at N = 10 and 20 and lockrun at
+N = 10 to 20, and prints the smallest margin of any bandwidth or peaking row to its limit, as a share of
+that limit. Its command line is
+
+    PYTHONPATH=model python3 -m bausel.pumpscale TT_LOG SS_LOG FF_LOG --int 1.636 --prop 0.933 --lock
+
+with the model bench logs (or fit files) of the three corners.
+
+The study on the fits of the CI run above gave the figures in the next table. Scales are against the
+11/12 sink and 15 legs, and lock times are the worst over N.
+
+| pump_int sink | pump_prop legs | lock time tt / ss / ff | smallest margin |
+|---|---|---|---|
+| 11/12 | 15 | 1576 / 2496 / 1132 ns | 4.4 % (tt, bw_n20) |
+| 17/12 | 14 | 1164 / 1720 / 1016 ns | 7.9 % (tt, bw_n20) |
+| 18/12 | 14 | 1128 / 1652 / 1016 ns | 7.3 % (tt, bw_n20) |
+| 1.6 times 11/12 | 15 | 1180 / 1748 / 1016 ns | 0.6 % (tt, bw_n20) |
+
+The 18/12 sink with 14 legs was built first (commit 3396724). On the pump bench at tt it gave I_i of
+7.58 µA against 4.63 µA (1.635 times) and I_p of 34.15 µA against 36.57 µA.
+
+### 6.3 After the ring's re-centring
+
+The smaller load capacitors of vco_cell moved 5.0 GHz into band 6 and 2.5 GHz into band 1 at tt. The model
+bench on the 18/12, 14-leg pump then gave the rows in the next table (`signoff sim signoff/bausel.toml
+model` at each corner on commit 44ad689, which merged the ring's change). The ff run's last rows were not
+kept, so its lock time is lockrun's on the fit that the run printed.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_n10_mhz | 9.66 | 10.21 | 9.83 | 10 to 17 |
+| bw_n20_mhz | 14.70 | 12.73 | 14.14 | 10 to 17 |
+| peak_n10_db | 0.95 | 0.59 | 1.52 | at most 1.5 |
+| peak_n20_db | 0.76 | 0.60 | 1.25 | at most 1.5 |
+| lock_time_ns | 1016 | 1384 | 1016 | at most 2000 |
+
+ω_c at N = 10 fell to 0.66 of its value at N = 20 at tt (0.78 at ss, 0.69 at ff), because k_p at band 1
+is 0.55 of its value at band 6. The bandwidths at N = 10 and 20 therefore span most of the 10 to 17 MHz
+window at tt, and scaling the pumps can only centre them. The study on these three fits gave the next
+table (legs and sinks as built, lock time worst over N and corners).
+
+| pump_int sink | pump_prop legs | smallest margin | lock time at ss |
+|---|---|---|---|
+| 18/12 | 14 | -3.4 % (tt, bw_n10) | 1384 ns |
+| 18/12 | 15 | 2.9 % (tt, bw_n10) | 1436 ns |
+| 19/12 | 15 | 3.6 % (tt, bw_n10) | 1384 ns |
+| 13/12 | 16 | 3.1 % (ff, bw_n10) | 1860 ns |
+
+The 19/12 sink with 15 legs is built. A margin above about 4 % at every corner needs ω_c to be held over
+N, which the pump ratios cannot do while both pumps follow the band's tail.
+
+### 6.4 Circuit
+
+The sink MN12 has 19 fins against the 12-fin diode MN11, so the diode's current density, and with it the
+tails of both trim amplifiers, is unchanged. The fixed source MP12 has 3 fins (0.47 of the sink) and the
+trim source MP13 8 fins, which carry the rest at about the current a fin of the 11/12 pump's 4-fin trim
+source, so trim_int sits within 1.6 mV of its earlier voltage. The trim preset replica is 16 times the new
+pump (MP18 48 fins, MN18 304, and the diode MP19 144, which is 18 times MP13), so its current stays within
+15 % of the 24 times replica of the 11/12 pump. Operating points of biasgen and the pump with hold high
+and low, at bands 0, 4 and 7, both window ends and the centre, put the preset within 4.8 mV of the trim
+loop's own trim_int at tt, ss and ff, against 6.5 mV with the 11/12 pump (a scratch deck built from the
+pump bench's biasgen section, not kept in the tree). At ff the upper window end was taken at 0.484 V,
+because ngspice found no operating point with hold high at band 0 and 0.485 V, while 0.484 V and band 1
+at 0.485 V solved.
+
+### 6.5 Results
+
+The pump bench at tt (`BAUSEL_CORNER=tt python3 benches/pump.py`, 88 CPU-seconds) gave the figures below
+for the built pump.
+
+| Figure | 11/12, 15 legs | 19/12, 15 legs |
+|---|---|---|
+| I_i, mean of up and dn | 4.63 µA | 8.00 µA |
+| I_p, mean of up and dn | 36.57 µA | 36.57 µA |
+| pump_int up/dn mismatch, worst window end | 0.14 % | 0.14 % |
+| pump_prop up/dn mismatch, worst window end | 0.30 % | 0.30 % |
+| net pulse at zero skew with the pfd driving, int / prop | -7.96 ps / +1.42 ps | -2.01 ps / +1.43 ps |
+| pump power at zero skew | 54.9 µW | 57.3 µW |
+| hold settling of C_1 from either rail | 17.35 ns | 17.35 ns |
+| vctl leakage with hold low | 0.088 nA | 0.088 nA |
+
+The 11/12 column was run on commit 806a061. The net pulse of pump_int is now inside the 5 ps that the
+static error budget gives the pump pair, because the same charge offset is divided by a larger current.
+
+The start-up bench at ss (`BAUSEL_CORNER=ss python3 benches/startup.py`, 140 CPU-seconds in ngspice, on
+the merged ring) gave settled_ns of 37.6 ns against 41.6 ns before, with i_pump from the upper rail the
+slowest signal, hold_settle_ns 28.0 ns, no pulse under hold and leak_na 0.318 nA.
+
+The model bench at each corner on the built pump gave the rows in the next table (`signoff sim
+signoff/bausel.toml model --corner CORNER`, two at once).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_n10_mhz | 10.31 | 10.98 | 10.42 | 10 to 17 |
+| bw_n20_mhz | 15.81 | 13.67 | 15.09 | 10 to 17 |
+| peak_n10_db | 0.89 | 0.55 | 1.43 | at most 1.5 |
+| peak_n20_db | 0.71 | 0.57 | 1.18 | at most 1.5 |
+| lock_time_ns, worst over N | 1016 | 1392 | 1016 | at most 2000 |
+| rj_ps (estimate) | 5.09 | 5.79 | 4.35 | at most 4 at tt |
+| rj parts: ring, biasgen, pump_int, pump_prop (ps) | 1.69, 4.41, 1.86, 0.34 | 2.01, 5.17, 1.63, 0.37 | 1.58, 3.56, 1.91, 0.25 | |
+| dj_ps | 47.3 | 52.7 | 72.9 | stretch at most 3 |
+| pump_int part of dj_ps | 3.70 | 3.23 | 3.41 | |
+| CPU of the bench | 883 s | 951 s | 1009 s | 600 s (budget line) |
+
+The smallest margin is at tt, N = 10 (3.1 %), and the peaking at ff, N = 10, is 4.8 % under its limit.
+The lock time at ss is set by N = 10 in band 2. pump_int's supply sensitivity doubled with its current
+(387 µA/V at tt against 186 µA/V in the CI run of section 6.1), which adds about 2 ps to dj_ps, whose ring and biasgen part is 34 to
+64 ps.
+
+## 7. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
   en. The cause was div2 and the buffer on the ring, which fail the same way at any step above 2 ps. They
@@ -139,3 +264,8 @@ without the ring).
 - The centre generator's leakage reached rep_int through MN55 and offset pump_int by 0.15 µA at ss, which
   neither the start-up nor the pump bench's leakage figure can see, since both measure vctl. MN55 now parks
   the centre at vbp.
+- With pump_int at 18/12 and pump_prop at 14 legs, the model rows after the ring's re-centring fell to
+  9.66 MHz (tt) and 9.83 MHz (ff) at N = 10, and the peaking at ff, N = 10, rose to 1.52 dB. k_p in the
+  N = 10 band fell to 0.55 of its value in the N = 20 band at tt, so ω_c at N = 10 is only 0.66 to 0.78 of
+  its value at N = 20. pump_prop went back to 15 legs and the sink to 19/12, which centres the rows but
+  leaves about 4 % of margin.
