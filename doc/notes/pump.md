@@ -206,8 +206,8 @@ at 0.485 V solved.
 
 ### 6.5 Results
 
-Every run in this section was made on the cells of commit bd2dc18. The pump bench at tt (`BAUSEL_CORNER=tt python3 benches/pump.py`, 88 CPU-seconds) gave the figures below
-for the built pump.
+Every run in this section was made on the cells of commit bd2dc18. The pump bench at tt
+(`BAUSEL_CORNER=tt python3 benches/pump.py`, 88 CPU-seconds) gave the figures below for the built pump.
 
 | Figure | 11/12, 15 legs | 19/12, 15 legs |
 |---|---|---|
