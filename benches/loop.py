@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import resource
 import sys
@@ -50,6 +51,9 @@ BAND_START      = 1.0e-9
 CHAIN_STOP      = 6.8e-9       # trim runs, long enough for the first fb edge
 LOOP_NODES      = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
 LOOP_BLOCKS     = ["xpfd.", "xpump.", "xbias."]
+TAIL_FIT        = 20           # settling cycles that fit the slow tail
+TRIM_NODES      = ["xpump.trim_int", "xpump.trim_prop"]
+PLACE_MARGIN    = 0.3e-9       # placement run past the expected first fb edge
 
 # ----------------------------------------------------------------------------
 # Band choice and trim
@@ -165,7 +169,8 @@ def settling_deck(corner, band, fit, ref_edges, tstop, ic, phase0, tmax, save_st
     lines += [f".ic {ic}"]
     prints = ["wrnodev final.ic"] if save_state else []
     lines += control_block("waves.txt", tstop, tmax,
-                           ["v(ref_clk)", "v(fb)", "v(vbp)", "v(vctl)", "v(xvco.dev)"], prints)
+                           ["v(ref_clk)", "v(fb)", "v(vbp)", "v(vctl)", "v(xvco.dev)", "v(vdd)"]
+                           + [f"v({node})" for node in TRIM_NODES], prints)
     return "\n".join(lines) + "\n"
 
 
@@ -198,6 +203,36 @@ def loop_state(state, prefix=""):
         raise measure.MeasurementError(f"settled state lacks {missing}")
     text = " ".join(f"v({prefix}{name})={value:.6f}" for name, value in sorted(picked.items()))
     return f"{text} v(vdd)={state['vdd']:.6f}"
+
+
+def cycle_means(t, values, refs):
+    return np.array([np.mean(values[(t >= start) & (t < stop)])
+                     for start, stop in zip(refs[:-1], refs[1:])])
+
+
+def tail_start(waves, refs, errors, state):
+    """Phase error and state at the end of the settling run's slow tail.
+
+    The 100 ps step leaves a tail with the integral path's time constant
+    that is still several ps at the end of the run. vctl and vbp are moved
+    to the limits of their cycle means, and the phase error to its own.
+    """
+    t = waves["time"]
+    window = refs[-TAIL_FIT - 1:]
+    limit, ratio = measure.tail_limit(errors[-TAIL_FIT:])
+    print(f"settling tail: last error {errors[-1] * 1e12:+.2f} ps, limit {limit * 1e12:+.2f} ps, "
+          f"ratio {ratio:.4f} a cycle")
+    start_state = dict(state)
+    for node in ["vctl", "vbp", "vdd"] + TRIM_NODES:
+        means = cycle_means(t, waves[f"v({node})"], window)
+        print(f"settling tail: {node} moved {(means[-1] - means[0]) * 1e6:+.1f} uV over the last "
+              f"{TAIL_FIT} cycles, last cycle {np.diff(means)[-1] * 1e6:+.2f} uV")
+        if node in ("vctl", "vbp"):
+            node_limit, _ = measure.tail_limit(means)
+            start_state[node] = state[node] + node_limit - means[-1]
+            print(f"settling tail: {node} limit {node_limit:.6f} V, start moved by "
+                  f"{(node_limit - means[-1]) * 1e6:+.1f} uV")
+    return limit, start_state
 
 
 def settling_errors(corner, waves, f0, fb_offset=0.0):
@@ -239,6 +274,10 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     lowest_vbp = float(np.min(waves["v(vbp)"][waves["time"] > refs[0]]))
     state = read_state(result.workdir / "final.ic")
 
+    for k, error in enumerate(errors):
+        print(f"settling cycle {k:2d}: phase error {error * 1e12:+7.2f} ps")
+    limit, start_state = tail_start(waves, refs, errors, state)
+
     # continuation across the move, with the fitted ring's phase carried over
     carried = (phase0 + f0 * tstop + state["xvco.dev_d"]) % N_DIV
     next_edges = ref_edges[-1] + period * np.arange(1, MOVE_BEFORE + TRAN_AFTER + 2) - tstop
@@ -251,7 +290,8 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     _, move_errors, _ = settling_errors(corner, moved.waves(), f0)
     correction = measure.correction(move_errors, MOVE_BEFORE, -MOVE, cycles=5)
     return dict(settled=None if settled is None else settled - refs[0], offset=offset, errors=errors, refs=refs,
-                lowest_vbp=lowest_vbp, state=state, correction=correction,
+                lowest_vbp=lowest_vbp, state=state, correction=correction, limit=limit,
+                start_state=start_state,
                 move_errors=move_errors, cpu_s=result.cpu_s + moved.cpu_s)
 
 # ----------------------------------------------------------------------------
@@ -279,6 +319,25 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None
     return "\n".join(lines) + "\n"
 
 
+def first_edge(corner, band, vctl, guess, state, tmax, label):
+    """First fb_clk edge of the transistor deck from the settled state, with ref_clk idle.
+
+    A trim short of its tolerance misplaces the scaled edge of the trim run
+    by more than 10 ps, which the loop then corrects across the spur window.
+    """
+    tstop = guess + PLACE_MARGIN
+    deck = transistor_deck(corner, band, vctl, [tstop + 1e-9], tstop, tmax, state)
+    result = run_deck(deck, run_dir(f"{label}_place"), "loop")
+    log_cpu(f"{label} placement", result, steps=int(tstop / tmax))
+    waves = result.waves()
+    fbs = measure.crossings(waves["time"], waves["v(fb_clk)"], corner.vdd / 2, "rise")
+    fbs = fbs[fbs > START_NS * 1e-9]
+    if fbs.size < 1:
+        raise SimulationError(f"placement run: no feedback edge by {tstop * 1e9:.2f} ns")
+    print(f"first fb_clk edge {fbs[0] * 1e9:.4f} ns, scaled trim edge {guess * 1e9:.4f} ns")
+    return fbs[0]
+
+
 def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, label,
                    step=0.0, move_at=None, move=0.0, tmax=1e-12, state=None, tail=None):
     """Reference edges on the trimmed open-loop run's fb edges, less the settled offset."""
@@ -289,9 +348,10 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
         raise SimulationError("trim run gave no feedback edge after the ring started")
     count = cycles_before + cycles_after
 
-    # the ring reaches its first fb edge after a fixed count of output cycles,
-    # so at the locked frequency that edge comes earlier by the trim's error
-    first = fb[0] * trimmed["freq"] / F_TARGET if state is not None else fb[0]
+    first = fb[0]
+    if state is not None:
+        first = first_edge(corner, band, vctl, fb[0] * trimmed["freq"] / F_TARGET, state, tmax,
+                           label)
     edges = first + np.arange(count + 1) * period + step
     if move_at is not None:
         edges[move_at:] += move
@@ -375,6 +435,17 @@ def model_error(model, measured, step):
     measured = np.asarray(measured, dtype=float)
     predicted = model.step_errors(float(measured[0]), measured.size)
     return float(np.max(np.abs(predicted - measured)) / abs(step))
+
+def record_comparison(corner, fit, settle, figures):
+    """The fit and both runs' phase errors, kept in the run folder for a later look."""
+    record = dict(fit=fit, settling_errors_s=np.asarray(settle["errors"]).tolist(),
+                  settling_offset_s=settle["offset"], settling_limit_s=settle["limit"],
+                  settling_move_errors_s=np.asarray(settle["move_errors"]).tolist(),
+                  transistor_errors_s=np.asarray(figures["errors"]).tolist(),
+                  move_index=figures["move_index"])
+    path = run_dir("comparison") / "comparison.json"
+    path.write_text(json.dumps(record, indent=1, default=float) + "\n")
+    print(f"comparison record: {path}")
 
 # ----------------------------------------------------------------------------
 # Main
@@ -469,8 +540,8 @@ def main(argv=None):
     print(f"settling_correction_ps = {settle['correction'] * 1e12:.2f}")
 
     run = transistor_run(corner, band, vctl, trimmed, TRAN_SETTLE + TRAN_WINDOW, TRAN_AFTER,
-                         "transistor", step=-settle["offset"], move_at=TRAN_SETTLE + TRAN_WINDOW,
-                         move=MOVE, state=settle["state"], tail=TRAN_TAIL)
+                         "transistor", step=-settle["limit"], move_at=TRAN_SETTLE + TRAN_WINDOW,
+                         move=MOVE, state=settle["start_state"], tail=TRAN_TAIL)
     figures = transistor_figures(corner, run)
     print("run: transistor run (every block as transistors, 1 ps step, started from the "
           "settling run's final state)")
@@ -499,6 +570,7 @@ def main(argv=None):
     print(f"model against the settling run's first {COMPARE_CYCLES} cycles: "
           f"{1e2 * settling_share:.1f} %")
     print(f"model_error_pct = {1e2 * max(transistor_share, settling_share):.1f}")
+    record_comparison(corner, model_fit(corner, gains, response, slopes), settle, figures)
 
     if failures:
         raise measure.MeasurementError(", and ".join(failures))

@@ -10,7 +10,8 @@ from scipy.special import jv
 
 from bausel.measure import (MeasurementError, average_power, correction, count_error,
                             crossings, cycle_counts, drift, frequency, output_phase,
-                            phase_errors, read_waves, settling, sideband_dbc, tone_amplitude)
+                            phase_errors, read_waves, settling, sideband_dbc, tail_limit,
+                            tone_amplitude)
 
 CASES = Path(__file__).parent / "cases"
 T_REF = 4e-9
@@ -619,3 +620,41 @@ def test_read_waves_rejects_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasurementError):
         read_waves(path, ["time", "v(out)"])
+
+# ----------------------------------------------------------------------------
+# tail_limit
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("limit, first, ratio", [(4 * PS, 20 * PS, 0.9), (-6 * PS, -3 * PS, 0.8),
+                                                  (38 * PS, 60 * PS, 0.95)])
+def test_tail_limit_of_a_geometric_series(limit, first, ratio):
+    values = limit + (first - limit) * ratio ** np.arange(20)
+    found, found_ratio = tail_limit(values)
+    assert found == pytest.approx(limit, abs=1e-4 * PS)
+    assert found_ratio == pytest.approx(ratio, rel=1e-9)
+
+
+def test_tail_limit_lies_beyond_the_last_value():
+    rising = 10 * PS - 8 * PS * 0.85 ** np.arange(20)
+    falling = 10 * PS + 8 * PS * 0.85 ** np.arange(20)
+    assert tail_limit(rising)[0] > rising[-1]
+    assert tail_limit(falling)[0] < falling[-1]
+    assert tail_limit(rising)[0] == pytest.approx(tail_limit(falling)[0], abs=1e-4 * PS)
+
+
+def test_tail_limit_of_a_record_without_a_tail_is_its_mean():
+    values = np.array([1.0, -1.0, 2.0, -2.0, 0.5]) * PS
+    assert tail_limit(values) == (pytest.approx(np.mean(values)), 0.0)
+
+
+def test_tail_limit_fails_on_a_growing_tail():
+    with pytest.raises(MeasurementError, match="does not decay"):
+        tail_limit(1.1 ** np.arange(10) * PS)
+
+
+@pytest.mark.parametrize("values", [[3 * PS, 2 * PS, 1.5 * PS], [1.0, np.nan, 0.5, 0.25],
+                                    [1.0, np.inf, 0.5, 0.25], "garbled", [[1.0, 0.5], [0.25, 0.1]]])
+def test_tail_limit_fails_on_short_or_garbled_input(values):
+    with pytest.raises(MeasurementError):
+        tail_limit(values)

@@ -365,6 +365,28 @@ def drift(errors):
     return float(slope * errors.size)
 
 
+def tail_limit(values, minimum=4):
+    """Limit of a record that decays geometrically, and the ratio of its steps.
+
+    The ratio comes from a straight-line fit of the log of the step sizes, and
+    the limit adds the rest of the series to the last value. A record whose
+    steps change sign or stop has no one-sided tail, and its mean is the
+    limit, with a ratio of 0. A tail that does not shrink raises.
+    """
+    values = _vector("tail", values, minimum)
+    steps = np.diff(values)
+    if np.any(steps == 0) or np.any(np.sign(steps) != np.sign(steps[-1])):
+        return float(np.mean(values)), 0.0
+
+    index = np.arange(steps.size)
+    slope, intercept = np.polyfit(index, np.log(np.abs(steps)), 1)
+    ratio = float(np.exp(slope))
+    if not ratio < 1:
+        raise MeasurementError(f"tail does not decay: ratio {ratio:.4f} a step")
+    last_step = np.copysign(np.exp(intercept + slope * index[-1]), steps[-1])
+    return float(values[-1] + last_step * ratio / (1 - ratio)), ratio
+
+
 def average_power(t, i_supply, vdd, t_start, t_stop):
     """Supply power in W over the window, vdd times the mean current drawn.
 
