@@ -235,6 +235,27 @@ def tail_start(waves, refs, errors, state):
     return limit, start_state
 
 
+def control_offset(waves, refs, errors):
+    """vctl - vdd before the first pfd edge, and its settled limit over the tail.
+
+    The ring's speed follows vdd - vctl, so this pair gives the frequency the
+    loop was released with against the one it settles to. The first value
+    is read 20 ps before the earlier of the first reference and fb edges, so
+    that no pump pulse has begun.
+    """
+    missing = [name for name in ("time", "v(vctl)", "v(vdd)") if name not in waves]
+    if missing:
+        raise measure.MeasurementError(f"settling waveforms lack {missing}")
+    t = waves["time"]
+    control = waves["v(vctl)"] - waves["v(vdd)"]
+    before = refs[0] + min(errors[0], 0.0) - 20e-12
+    if before <= t[0]:
+        raise measure.MeasurementError("the settling run's first edge comes before its data")
+    first = float(np.interp(before, t, control))
+    limit, _ = measure.tail_limit(cycle_means(t, control, refs[-TAIL_FIT - 1:]))
+    return first, limit
+
+
 def settling_errors(corner, waves, f0, fb_offset=0.0):
     t = waves["time"]
     refs = measure.crossings(t, waves["v(ref_clk)"], corner.vdd / 2, "rise")
@@ -277,6 +298,7 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     for k, error in enumerate(errors):
         print(f"settling cycle {k:2d}: phase error {error * 1e12:+7.2f} ps")
     limit, start_state = tail_start(waves, refs, errors, state)
+    control = control_offset(waves, refs, errors)
 
     # continuation across the move, with the fitted ring's phase carried over
     carried = (phase0 + f0 * tstop + state["xvco.dev_d"]) % N_DIV
@@ -291,7 +313,7 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     correction = measure.correction(move_errors, MOVE_BEFORE, -MOVE, cycles=5)
     return dict(settled=None if settled is None else settled - refs[0], offset=offset, errors=errors, refs=refs,
                 lowest_vbp=lowest_vbp, state=state, correction=correction, limit=limit,
-                start_state=start_state,
+                start_state=start_state, control=control,
                 move_errors=move_errors, cpu_s=result.cpu_s + moved.cpu_s)
 
 # ----------------------------------------------------------------------------
@@ -426,20 +448,28 @@ def model_fit(corner, gains, response, slopes):
             "c_1_f": C_1 * scale, "c_2_f": C_2 * scale, "r_vbp_ohm": gains["r_vbp"]}
 
 
-def model_error(model, measured, step):
+def model_error(model, measured, step, drift=0.0):
     """Largest |model - measured| over a step response, as a share of the step.
 
     measured holds the error at each reference edge less its final offset,
-    the first entry being the first edge that shows the step.
+    the first entry being the first edge that shows the step. drift is the
+    frequency error the loop was released with, as phase gained a cycle.
     """
     measured = np.asarray(measured, dtype=float)
-    predicted = model.step_errors(float(measured[0]), measured.size)
+    predicted = model.step_errors(float(measured[0]), measured.size, drift_s=drift)
     return float(np.max(np.abs(predicted - measured)) / abs(step))
 
-def record_comparison(corner, fit, settle, figures):
+
+def release_drift(control, k_vco):
+    """Phase (s) gained a reference cycle from vctl - vdd off its settled value at release."""
+    first, limit = control
+    return k_vco * (first - limit) / F_TARGET / F_REF
+
+def record_comparison(corner, fit, settle, figures, drift):
     """The fit and both runs' phase errors, kept in the run folder for a later look."""
     record = dict(fit=fit, settling_errors_s=np.asarray(settle["errors"]).tolist(),
                   settling_offset_s=settle["offset"], settling_limit_s=settle["limit"],
+                  release_control_v=list(settle["control"]), release_drift_s=drift,
                   settling_move_errors_s=np.asarray(settle["move_errors"]).tolist(),
                   transistor_errors_s=np.asarray(figures["errors"]).tolist(),
                   move_index=figures["move_index"])
@@ -563,14 +593,20 @@ def main(argv=None):
     shown = first + int(np.flatnonzero(np.abs(errors[first:] - errors[first - 1]) > 10e-12)[0])
     before = errors[first - 1]
     transistor_share = model_error(model, errors[shown:shown + TRAN_AFTER] - before, MOVE)
-    settling_share = model_error(model, settle["errors"][:COMPARE_CYCLES] - settle["offset"],
-                                 STEP_PS)
+    # the settling run's start pulses and supply settle vctl - vdd away from
+    # its lock point before the first edge, so the model is released with
+    # that frequency error, and the errors are taken about the tail's limit
+    drift = release_drift(settle["control"], slopes["k_vco"])
+    print(f"settling run released with vctl - vdd {(settle['control'][0] - settle['control'][1]) * 1e3:+.4f} mV "
+          f"off its settled limit, {drift * 1e12:+.2f} ps a cycle")
+    settling_share = model_error(model, settle["errors"][:COMPARE_CYCLES] - settle["limit"],
+                                 STEP_PS, drift)
     print(f"model against the transistor run's {TRAN_AFTER} cycles after the move: "
           f"{1e2 * transistor_share:.1f} %")
     print(f"model against the settling run's first {COMPARE_CYCLES} cycles: "
           f"{1e2 * settling_share:.1f} %")
     print(f"model_error_pct = {1e2 * max(transistor_share, settling_share):.1f}")
-    record_comparison(corner, model_fit(corner, gains, response, slopes), settle, figures)
+    record_comparison(corner, model_fit(corner, gains, response, slopes), settle, figures, drift)
 
     if failures:
         raise measure.MeasurementError(", and ".join(failures))

@@ -194,8 +194,8 @@ class Model:
     def __init__(self, rate):
         self.rate = rate
 
-    def step_errors(self, step, cycles):
-        return step * self.rate ** np.arange(cycles)
+    def step_errors(self, step, cycles, drift_s=0.0):
+        return step * self.rate ** np.arange(cycles) - drift_s * np.arange(cycles)
 
 
 def test_model_error_of_a_matching_loop_is_zero():
@@ -209,3 +209,52 @@ def test_model_error_is_a_share_of_the_step():
     worst = np.max(np.abs(0.5 ** np.arange(6) - 0.7 ** np.arange(6)))
     assert share == pytest.approx(worst, rel=1e-9)
     assert loop.model_error(Model(0.5), 2 * measured, 60 * PS) == pytest.approx(share, rel=1e-9)
+
+
+def test_model_error_carries_the_release_drift():
+    measured = -30 * PS * 0.7 ** np.arange(6) - 2 * PS * np.arange(6)
+    assert loop.model_error(Model(0.7), measured, 30 * PS, drift=2 * PS) == pytest.approx(0, abs=1e-12)
+    assert loop.model_error(Model(0.7), measured, 30 * PS) == pytest.approx(10 / 30, rel=1e-9)
+
+# ----------------------------------------------------------------------------
+# Release of the settling run
+# ----------------------------------------------------------------------------
+
+
+def released_waves(first, final, ratio=0.8, cycles=30, vdd=VDD):
+    """vctl - vdd at first until 2.7 ns, then decaying by ratio a reference cycle to final."""
+    t = np.arange(0, cycles * T_REF, 10e-12)
+    after = np.clip((t - 2.7e-9) / T_REF, 0, None)
+    control = np.where(t < 2.7e-9, first, final + (first - final) * ratio ** after)
+    refs = 3e-9 + T_REF * np.arange(cycles - 1)
+    return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(vctl)": vdd + control}, refs
+
+
+@pytest.mark.parametrize("first, final", [(-0.3581, -0.3578), (-0.3680, -0.3694)])
+def test_control_offset_reads_release_and_limit(first, final):
+    waves, refs = released_waves(first, final)
+    errors = np.full(refs.size, -0.5e-9)
+    found_first, found_limit = loop.control_offset(waves, refs, errors)
+    assert found_first == pytest.approx(first, abs=1e-9)
+    assert found_limit == pytest.approx(final, abs=2e-7)
+
+
+def test_control_offset_needs_data_before_the_first_edge():
+    waves, refs = released_waves(-0.3581, -0.3578)
+    with pytest.raises(measure.MeasurementError):
+        loop.control_offset(waves, refs, np.full(refs.size, -3.1e-9))
+
+
+def test_control_offset_needs_vdd():
+    waves, refs = released_waves(-0.3581, -0.3578)
+    del waves["v(vdd)"]
+    with pytest.raises(measure.MeasurementError):
+        loop.control_offset(waves, refs, np.zeros(refs.size))
+
+
+def test_release_drift_sign_and_size():
+    # 0.1 mV of vctl below its lock at -30 GHz/V is 3 MHz fast, 0.06 %
+    fast = loop.release_drift((-0.3581, -0.3580), -30e9)
+    assert fast == pytest.approx(3e6 / loop.F_TARGET / loop.F_REF, rel=1e-6)
+    assert fast == pytest.approx(2.4 * PS, rel=1e-6)
+    assert loop.release_drift((-0.3580, -0.3581), -30e9) == pytest.approx(-fast, rel=1e-6)

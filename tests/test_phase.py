@@ -93,6 +93,27 @@ def test_hand_case_steps():
     assert errors == pytest.approx([1.0, 0.89, 0.7321], abs=1e-12)
 
 
+def test_hand_case_drift():
+    loop = hand_loop()
+    assert loop.step_errors(0.0, 3, drift_s=1.0) == pytest.approx([0.0, -1.0, -1.89], abs=1e-12)
+    assert loop.step_errors(0.0, 3, drift_s=-1.0) == pytest.approx([0.0, 1.0, 1.89], abs=1e-12)
+    assert loop.step_errors(1.0, 3, drift_s=1.0) == pytest.approx([1.0, -0.11, -1.1579], abs=1e-12)
+
+
+def test_drift_dies_out_and_zero_drift_is_the_plain_step():
+    loop = LoopModel.from_fit(corner_fit(), 20)
+    assert np.array_equal(loop.step_errors(1e-10, 60), loop.step_response(1e-10, 60))
+    errors = loop.step_errors(0.0, 2000, drift_s=1e-12)
+    assert errors[1] == pytest.approx(-1e-12)
+    assert abs(errors[-1]) < 1e-16
+
+
+@pytest.mark.parametrize("step, drift, cycles", [(math.nan, 0.0, 3), (0.0, math.inf, 3), (1.0, 0.0, 0)])
+def test_step_errors_reject(step, drift, cycles):
+    with pytest.raises(FitError):
+        LoopModel.from_fit(corner_fit(), 20).step_errors(step, cycles, drift_s=drift)
+
+
 def test_hand_case_transfer():
     loop = hand_loop()
     gain = -0.2 * 0.5 / 3 - 0.01 / 4
