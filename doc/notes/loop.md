@@ -15,6 +15,7 @@ makes them.
 | gate load | ring input capacitance at 100 MHz | AC | |
 | settling run | pfd, pump and biasgen as transistors, fitted ring and dividers, 100 ps step | 62 cycles | 2 ps |
 | settling move | the settling run continued from its final state across a 30 ps move | 8 cycles | 2 ps |
+| placement | the transistor deck from the settled state, ref_clk idle, to the first fb_clk edge | about 6 ns | 1 ps |
 | transistor run | every block as transistors from the settling run's final state | 12 cycles | 1 ps |
 
 The open-loop chain, the kick and the transistor run use one netlist: the ring of ring.spice with its wire
@@ -70,6 +71,13 @@ The failures below were met while the bench was rebuilt, each with its cause and
 6. With pump_prop at 13.3 µA (before its legs were scaled) the settling run at tt overshot a 100 ps step
    by 46 ps and had not settled within 62 cycles. ω_c / 2π was 4.4 MHz from the kick. pump_prop was then
    scaled by the kick's factor.
+7. The transistor run drifted by 7.68 ps at tt, 11.75 ps at ss and 3.69 ps at ff across the spur window.
+   It started at the mean of the settling run's last 20 errors, which still lay on the loop's slow mode,
+   and its first reference edge was the trim run's fb_clk edge scaled by the trim's frequency error, which
+   missed the locked ring's edge by about 10 ps. The start now follows section 6.
+8. The model missed the settling run's first 40 cycles by 26.0 % at ss and 25.1 % at ff, while it met the
+   30 ps moves of both runs within about 1 %. The settling run is released off its lock point, and the
+   model had no term for the frequency error this leaves. The model now takes it (section 7).
 
 ## 5. Results with the 12-leg pump_prop
 
@@ -116,3 +124,78 @@ move it is 7.5 % at tt, 18.1 % at ss and 2.2 % at ff.
 
 The machine ran at a load near 8 during these runs, and a step of the transistor run cost 16.1 ms at tt
 against 11.4 ms in an earlier tt run at lower load, so the CPU times above are high by about a third.
+
+## 6. Start of the transistor run
+
+The settling run ends on the loop's slow mode, whose ratio a cycle is near 1 - (ω_n T)² / (ω_c T), so the
+mean of its last 20 errors is not the lock point. The transistor run therefore starts at the limit of the
+settling tail. The limit is found by a straight-line fit of the logarithm of the last 20 error steps
+(tail_limit in measure.py), and vctl and vbp start at the limits of their own cycle means. The first fb_clk
+edge of the transistor deck from that state is then found by a placement run with ref_clk idle, and the
+reference edges are placed on it less the tail's limit. The trim run's edge scaled by its frequency error
+missed the placed edge by 10.6 ps at ff (5.8302 against 5.8408 ns) and 9.8 ps at ss (4.4838 against
+4.4936 ns).
+
+The pump trim nodes still move at the end of the settling run (by 0.9 mV over the last 20 cycles at ss) and
+are not extrapolated. They set what is left of the drift at ss.
+
+## 7. Model against the settling run
+
+The settling run is meant to start at its lock point with only the 100 ps step to settle, but vctl - vdd at
+its first reference edge lies off its settled value. The hold pulse at the start pulls vctl toward the
+window centre for 0.1 ns, vdd moves from its operating point, and the lock point itself carries the
+proportional pump's net pulse at the static offset, none of which the fitted lock point can know. The loop
+is then released with a frequency error that only the integral path removes, over the slow mode. At ff the
+model's one-step prediction missed the run by a nearly constant -9.2 ps a cycle from the fifth cycle to the
+last, which is the signature of such an error and not of a wrong gain.
+
+The model's step response now takes the frequency error at release as its initial drift,
+
+    d_0 = K_VCO ((vctl - vdd)_release - (vctl - vdd)_settled) / (N f_REF²)
+
+in seconds of divider phase a cycle, where the release value is read 20 ps before the first pfd edge and
+the settled value is the limit of the tail's cycle means. The measured errors are taken about the error
+tail's limit. The metric of architecture section 6 is unchanged. The following table gives both forms of
+the comparison from the runs of section 8. The tt run printed the last column itself, and the other
+figures were recomputed from the runs' saved waveforms and logs with the bench's own functions.
+
+| Corner | (vctl - vdd) off its settled value | d_0 | Settling share, step only | Settling share, with d_0 |
+|---|---|---|---|---|
+| tt | +0.377 mV | -8.76 ps | 11.2 % | 5.5 % |
+| ss | +1.352 mV | -18.67 ps | 26.0 % | 4.3 % |
+| ff | -0.316 mV | +9.37 ps | 25.1 % | 4.8 % |
+
+The settling run could instead start at its own lock point, but that point is known only after the run.
+
+## 8. Results with the start at the tail's limit
+
+The bench was run under signoff at each corner (`signoff sim signoff/bausel.toml loop --corner ss`, and
+likewise at ff and tt), two at a time, on the cells of main at 806a061. The ss and ff runs had the start of
+section 6 but still printed the step-only comparison, and their section 7 figures were recomputed from their
+saved waveforms. The tt run had both. The figures the runs printed are given in the following table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim error | 7, -0.306 % | 7, -0.393 % | 6, -0.025 % |
+| I_p, I_i, R at vbp | 48.94 µA, 6.33 µA, 1340 Ω | 49.43 µA, 6.65 µA, 1774 Ω | 57.26 µA, 7.38 µA, 995 Ω |
+| k_p from the kick, C_2 pole | 3.21e13 /C, 118.8 MHz | 2.60e13 /C, 81.6 MHz | 2.79e13 /C, 177.7 MHz |
+| ω_c / 2π from the kick | 12.49 MHz | 10.21 MHz | 12.72 MHz |
+| settled_ns, offset_ps (settling run) | 100.0 ns, 8.39 ps | 152.0 ns, 38.40 ps | 64.0 ns, -8.45 ps |
+| settling tail's limit, ratio a cycle | -1.43 ps, 0.973 | -0.58 ps, 0.985 | -5.92 ps, 0.953 |
+| 5-cycle correction, settling run | 25.87 ps | 21.65 ps | 27.98 ps |
+| 5-cycle correction, transistor run | 26.68 ps | 24.11 ps | 27.70 ps |
+| drift across the spur window | -0.70 ps | -1.87 ps | +0.58 ps |
+| count_error | 0 | 0 | 0 |
+| spur_dbc (detrended) | -46.42 dBc | -59.70 dBc | -42.20 dBc |
+| power_mw | 1.454 mW | 1.355 mW | 1.811 mW |
+| model against the transistor run's move | 0.9 % | 0.9 % | 1.1 % |
+| model against the settling run, with d_0 | 5.5 % | 4.3 % (recomputed) | 4.8 % (recomputed) |
+| CPU time of the bench | 30.8 min | 34.8 min | 34.0 min |
+
+offset_ps and settled_ns are read on the slow mode that the release error of section 7 excites, so at ss
+the 38.40 ps of offset is the tail 62 cycles after the step, whose limit is -0.58 ps. A settling run
+released at its own lock point would read both figures without it.
+
+The machine ran at a load of 6 to 7, and a step of the transistor run cost 15.6 to 16.1 ms. The bench runs
+over its line of 28 CPU-minutes at this load. The transistor run takes about 14 of them, the settling run
+and its continuation 9 to 10, the placement run about 2 and the band choice, trim and kick runs the rest.
