@@ -362,7 +362,11 @@ def first_edge(corner, band, vctl, guess, state, tmax, label):
 
 def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, label,
                    step=0.0, move_at=None, move=0.0, tmax=1e-12, state=None, tail=None):
-    """Reference edges on the trimmed open-loop run's fb edges, less the settled offset."""
+    """Reference edges from the first fb edge at the start state, less the settled error.
+
+    From the settled state that edge comes from a placement run, and from
+    the preset it is the trim run's own.
+    """
     period = 1 / F_REF
     fb = trimmed["fb_edges"]
     fb = fb[fb > START_NS * 1e-9]
@@ -464,6 +468,7 @@ def release_drift(control, k_vco):
     """Phase (s) gained a reference cycle from vctl - vdd off its settled value at release."""
     first, limit = control
     return k_vco * (first - limit) / F_TARGET / F_REF
+
 
 def record_comparison(corner, fit, settle, figures, drift):
     """The fit and both runs' phase errors, kept in the run folder for a later look."""
