@@ -35,6 +35,7 @@ CLOCK_SKEW    = 200e-12
 HOLD_CYCLES   = 10
 HOLD_LIMITS   = {"hold_pulses": 0, "hold_settle_ns": 64.0, "leak_na": 3.0}
 WINDOW_MARGIN = 0.25
+LEAK_SHUNT    = 1e13
 
 # judged signals and the vectors that carry them
 SIGNALS = {
@@ -138,7 +139,10 @@ def leak_deck(corner, band):
     vdd = corner.vdd
     lines = [f"* vctl leakage, band {band}",
              f".include {corner.header}", f".include {corner.netlist}",
-             ".options method=trap",
+             # A net that nothing drives gets the DC path that leakage gives it
+             # on silicon, so the operating point still solves. 10 Tohm moved
+             # leak_na by under 1 pA, the current tolerance of the solution.
+             f".options method=trap rshunt={LEAK_SHUNT:g}",
              "vsupply vdd 0 {vdd}",
              "v_en en 0 {vdd}", "v_hold hold 0 0",
              "v_up up 0 0", "v_upb upb 0 {vdd}"]

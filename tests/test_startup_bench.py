@@ -103,6 +103,25 @@ def test_leak_deck_releases_hold_and_steps_the_window():
     for level in (0.25, VDD / 2, VDD - 0.25):
         assert f"alter v_vctl dc = {level:.4f}" in text
 
+
+def shunt(text):
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert len(options) == 1
+    fields = dict(field.split("=") for field in options[0].split()[1:] if "=" in field)
+    return float(fields["rshunt"])
+
+
+@pytest.mark.parametrize("deck", [lambda: startup.leak_deck(corner(), 4),
+                                  lambda: startup.final_deck(corner(), 4),
+                                  lambda: startup.start_deck(corner(), 4, 0.0)])
+def test_every_operating_point_has_a_dc_path_on_floating_nets(deck):
+    assert 0 < shunt(deck()) <= 1e13
+
+
+def test_leak_shunt_is_far_below_the_leak_limit():
+    worst = (VDD - startup.WINDOW_MARGIN) / shunt(startup.leak_deck(corner(), 4))
+    assert worst < 1e-3 * startup.HOLD_LIMITS["leak_na"] * 1e-9
+
 # ----------------------------------------------------------------------------
 # Settling figure
 # ----------------------------------------------------------------------------
