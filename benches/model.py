@@ -39,6 +39,7 @@ KICK_SETTLE   = 2              # cycles left out after a kick
 KICK_SPAN     = 2              # edges in each straight line
 KICK_START    = 0.6e-9
 GAIN_STEP     = 5e-3           # vbp and vbn steps after the kicks
+CHARGE_STEP   = 1e-12          # 2 ps moved the ISF by 4 %
 NOISE_POINTS  = 16
 RIPPLE        = 0.010
 RIPPLE_HZ     = 10e6
@@ -236,7 +237,7 @@ def reset_width(corner, band, vctl):
 # outp as a 10 ps triangle. After the last kick vbp and then vbn step up.
 
 
-def kick_run(corner, band, bias, f_guess):
+def kick_run(corner, band, bias, f_guess, step=CHARGE_STEP):
     period = 1 / f_guess
     kicks = KICK_START + (np.arange(KICKS) * KICK_SPACING + 2) * period \
         + (np.arange(KICKS) + 0.5) / KICKS * period
@@ -263,9 +264,9 @@ def kick_run(corner, band, bias, f_guess):
               "xbuf outp outn clk_out vdd 0 buffer", "cload clk_out 0 20f",
               f"ikick 0 outp pwl({' '.join(points)})",
               f".ic {blocks.ring_kick('xring.', '')}"]
-    lines += blocks.control_block("waves.txt", tstop, 1e-12,
+    lines += blocks.control_block("waves.txt", tstop, step,
                                   ["v(outp)", "v(outn)", "v(xring.p4)", "v(xring.n4)"])
-    result = run(lines, "kicks", int(tstop / 1e-12))
+    result = run(lines, f"kicks_{step * 1e12:g}ps", int(tstop / step))
     waves = result.waves()
     t, diff = waves["time"], waves["v(outp)"] - waves["v(outn)"]
 

@@ -2,11 +2,14 @@
 # test_blocks.py         known-answer tests of the kick measurement
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bausel import blocks
 from bausel.measure import MeasurementError
+from bausel.spice import Corner
 
 F0      = 5e9
 KP      = -30e9                # Hz/V, a lower vbp speeds the ring
@@ -75,3 +78,73 @@ def test_tail_limit_of_a_geometric_series():
 def test_tail_that_does_not_settle_fails(values):
     with pytest.raises(MeasurementError):
         blocks.tail_limit(values)
+
+# ----------------------------------------------------------------------------
+# Kick decks
+# ----------------------------------------------------------------------------
+
+
+def corner():
+    return Corner("tt", 0.7, 25, Path("header.spice"), Path("cells.spice"), {"cap_scale": "1"})
+
+
+def test_chain_deck_takes_the_step_and_can_leave_divp_off():
+    lean = blocks.chain_deck(corner(), 4, 0.35, 9e-9, 10, 1, step=2e-12, divp=False)
+    assert "tran 2.000000e-12 9.000000e-09 0 2.000000e-12" in lean
+    assert "xdivp" not in lean and "v(fb)" not in lean
+    assert "xdiv2 outp outn d2 d2b" in lean and "xbuf outp outn" in lean
+    full = blocks.chain_deck(corner(), 4, 0.35, 9e-9, 10)
+    assert "tran 1.000000e-12" in full
+    assert "xdivp d2" in full and "v(fb)" in full
+
+
+def test_kick_starts_where_it_is_asked():
+    up = "\n".join(blocks.pump_drive(1, start=2.5e-9))
+    assert "2.5000e-09 0 2.5200e-09 {vdd}" in up
+    assert f"{2.5e-9 + blocks.KICK_WIDTH:.4e} {{vdd}}" in up
+
+
+class Recorded:
+    def __init__(self, deck):
+        self.deck, self.cpu_s, self.wall_s = deck, 1.0, 1.0
+
+    def waves(self):
+        return {"time": np.zeros(2), "v(outp)": np.zeros(2), "v(outn)": np.zeros(2),
+                "v(vbp)": np.zeros(2), "v(vbn)": np.zeros(2), "i(vprop)": np.zeros(2)}
+
+
+def recorded_pair(monkeypatch, **options):
+    decks = []
+
+    def run_deck(deck, workdir, name):
+        decks.append(deck)
+        return Recorded(deck)
+
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+    monkeypatch.setattr(blocks, "run_dir", lambda label: Path("unused"))
+    waves, start, _ = blocks.kick_pair(corner(), 4, 0.35, 20, **options)
+    return decks, start
+
+
+def test_kick_pair_runs_up_and_dn_at_its_own_step(monkeypatch):
+    decks, start = recorded_pair(monkeypatch)
+    assert len(decks) == 2 and start == blocks.PAIR_START
+    for deck in decks:
+        assert f"tran {blocks.PAIR_STEP:.6e} {blocks.PAIR_STOP:.6e}" in deck
+    assert ("xdivp" in decks[0]) == blocks.PAIR_DIVP
+
+
+def test_kick_pair_against_a_base_takes_its_step_and_timing(monkeypatch):
+    base = dict(band=4, vctl=0.35, p_code=10, step=1e-12, kick_at=3e-9, tstop=6e-9,
+                result=Recorded(""))
+    decks, start = recorded_pair(monkeypatch, base=base)
+    assert len(decks) == 1 and start == 3e-9
+    assert "tran 1.000000e-12 6.000000e-09" in decks[0]
+    assert "xdivp" in decks[0]
+
+
+def test_kick_pair_rejects_a_base_at_another_point(monkeypatch):
+    base = dict(band=5, vctl=0.35, p_code=10, step=1e-12, kick_at=3e-9, tstop=6e-9,
+                result=Recorded(""))
+    with pytest.raises(MeasurementError):
+        recorded_pair(monkeypatch, base=base)

@@ -27,7 +27,12 @@ RING_SPICE  = ROOT / "spice" / "ring.spice"
 START_PULSE = {"hold": 0.10e-9, "div_rstb": 0.20e-9}
 KICK_START  = 3.0e-9           # after the ring has started
 KICK_WIDTH  = 100e-12          # about a 30 ps error plus the pfd's reset overlap
-KICK_STOP   = 9.0e-9           # a kick pair without a base run
+KICK_STOP   = 9.0e-9
+PAIR_STEP   = 2e-12            # k_p within 0.15 % of 1 ps (model notes, section 7)
+PAIR_START  = KICK_START
+PAIR_STOP   = KICK_STOP
+PAIR_DIVP   = False            # divp loads only d2
+GAINS_STEP  = 2e-12            # pump currents within 0.01 % of 1 ps (model notes, section 7)
 TAIL_STEP   = 0.6e-9           # spacing of the three shifts that extrapolate the tail
 
 
@@ -113,14 +118,14 @@ def control_block(waves, tstop, tmax, vectors, prints=()):
 # ----------------------------------------------------------------------------
 
 
-def pump_drive(sign, edge=20e-12):
+def pump_drive(sign, start=KICK_START, edge=20e-12):
     """up and dn pins of the pump, each through 500 ohm like a pfd output.
 
     sign 1 pulses up (charge drawn out of vbp), -1 pulses dn and 0 pulses
     neither, with the same breakpoints, so that the runs step alike until
     the kick.
     """
-    on, off = KICK_START, KICK_START + KICK_WIDTH
+    on, off = start, start + KICK_WIDTH
     lines = []
     for pin, active in (("up", sign > 0), ("dn", sign < 0)):
         high = "{vdd}" if active else "0"
@@ -133,13 +138,15 @@ def pump_drive(sign, edge=20e-12):
     return lines
 
 
-def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0):
+def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
+               kick_at=KICK_START, divp=True):
     """biasgen, ring, dividers and buffer open loop, vctl held on C_1.
 
     The supply, loop capacitors, loads and wire loads are those of pll.spice,
     so that the trim and the loop run the same ring. pump_int's output sits
     on a source at vctl, so that a kick (sign 1 or -1) reaches only vbp,
-    through the 0 V probe vprop.
+    through the 0 V probe vprop. Without divp the ring keeps its own loads
+    and only fb_clk is lost.
     """
     lines = deck_head("open-loop chain", corner, package=True, decap=True)
     lines += logic_sources(band, p_code=p_code)
@@ -150,16 +157,19 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0):
               f"c1 vctl vdd {{{C_1}*cap_scale}}",
               f"c2 vbp vdd {{{C_2}*cap_scale}}",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
-              "xdivp d2 p0 p1 p2 p3 div_rstb fb vdd 0 divp",
               "xbuf outp outn clk_out vdd 0 buffer",
               "cload clk_out 0 20f"]
-    lines += pump_drive(sign)
-    lines += [f"cw_{node} {node} 0 {{cwire}}"
-              for node in ("vctl", "vbp", "vbn", "d2", "d2b", "fb", "clk_out")]
+    nodes = ["vctl", "vbp", "vbn", "d2", "d2b", "clk_out"]
+    vectors = ["v(outp)", "v(outn)", "v(vbp)", "v(vbn)", "v(vctl)", "v(clk_out)",
+               "i(vsupply)", "i(vprop)", "v(vdd)"]
+    if divp:
+        lines += ["xdivp d2 p0 p1 p2 p3 div_rstb fb vdd 0 divp"]
+        nodes += ["fb"]
+        vectors += ["v(fb)"]
+    lines += pump_drive(sign, kick_at)
+    lines += [f"cw_{node} {node} 0 {{cwire}}" for node in nodes]
     lines += [f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')}"]
-    lines += control_block("waves.txt", tstop, 1e-12,
-                           ["v(outp)", "v(outn)", "v(fb)", "v(vbp)", "v(vbn)", "v(vctl)",
-                            "v(clk_out)", "i(vsupply)", "i(vprop)", "v(vdd)"])
+    lines += control_block("waves.txt", tstop, step, vectors)
     return "\n".join(lines) + "\n"
 
 
@@ -182,7 +192,7 @@ def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE, t_start=START_NS 
                 vbn=float(np.mean(waves["v(vbn)"][late])), supply=supply,
                 vdd=float(np.mean(waves["v(vdd)"][late])),
                 fb_edges=fb_edges, result=result, band=band, vctl=vctl, p_code=p_code,
-                tstop=tstop)
+                tstop=tstop, step=1e-12, kick_at=KICK_START)
 
 
 # ----------------------------------------------------------------------------
@@ -236,7 +246,7 @@ def gate_loads(corner, band, vbp, vbn):
     log_cpu("gate_load", result)
     return result.values["cbp"], result.values["cbn"]
 
-def loop_gains(corner, band, vctl, p_code=P_CODE):
+def loop_gains(corner, band, vctl, p_code=P_CODE, step=GAINS_STEP):
     """Pump currents, a ring stage's tail current and the vbp impedance at the preset.
 
     vctl is held and the pump outputs sit on 0 V sources at vctl and vbp.
@@ -270,14 +280,14 @@ def loop_gains(corner, band, vctl, p_code=P_CODE):
               "print vbp_idle tail_ua",
               "alter iprobe dc = 1e-6", "op", "let vbp_drawn = v(vbp)", "print vbp_drawn",
               "alter iprobe dc = 0",
-              "tran 1e-12 3.2e-9 0 1e-12"]
+              f"tran {step:.4e} 3.2e-9 0 {step:.4e}"]
     for name, start in (("up", up_on), ("dn", dn_on)):
         window = f"from={start + 0.4e-9:.4e} to={start + width:.4e}"
         lines += [f"meas tran int_{name} avg i(vint) {window}",
                   f"meas tran prop_{name} avg i(vprop) {window}"]
     lines += ["echo bench_done = 1", ".endc", ".end"]
     result = run_deck("\n".join(lines) + "\n", run_dir("gains"), "gains")
-    log_cpu("loop gains", result)
+    log_cpu("loop gains", result, steps=int(3.2e-9 / step))
     values = result.values
     i_int = (abs(values["int_up"]) + abs(values["int_dn"])) / 2
     i_prop = (abs(values["prop_up"]) + abs(values["prop_dn"])) / 2
@@ -371,35 +381,43 @@ def kick_waves(result):
             "vbp": data["v(vbp)"], "vbn": data["v(vbn)"], "i(vprop)": data["i(vprop)"]}
 
 
-def kick(corner, band, vctl, n, r_vbp=None, base=None, dfdvbn=0.0):
-    """k_p in output cycles per coulomb, open loop with C_2.
-
-    An up kick is compared with a dn kick, or with base, a chain_run at the
-    same band, vctl and N that takes the place of the dn kick. k_p_static is
-    R dF/dvbp, with R from loop_gains when not given. kp_ring is the ring
-    gain (Hz/V) that a fitted ring needs, under the same vbp and vbn, for
-    the kick's own phase shift.
-    """
+def kick_pair(corner, band, vctl, n, step=PAIR_STEP, start=PAIR_START, tstop=PAIR_STOP,
+              divp=PAIR_DIVP, base=None, tag=""):
+    """Waves of an up kick and a dn kick, or of an up kick against base."""
     p_code = n // 2
-    if r_vbp is None:
-        r_vbp = loop_gains(corner, band, vctl, p_code=p_code)["r_vbp"]
-    tstop = KICK_STOP
     runs = [(1, "up"), (-1, "dn")]
     waves = {}
     cpu = 0.0
     if base is not None:
         if (base["band"], base["vctl"], base["p_code"]) != (band, vctl, p_code):
             raise measure.MeasurementError("the base run is not at the kick's band, vctl and N")
-        tstop, runs = base["tstop"], runs[:1]
+        step, start, tstop, divp = base["step"], base["kick_at"], base["tstop"], True
+        runs = runs[:1]
         waves["dn"] = kick_waves(base["result"])
     for sign, name in runs:
-        label = f"kick_n{n}_{name}"
-        result = run_deck(chain_deck(corner, band, vctl, tstop, p_code, sign), run_dir(label),
-                          "kick")
-        log_cpu(label, result, steps=int(tstop / 1e-12))
+        label = f"kick_n{n}{tag}_{name}"
+        deck = chain_deck(corner, band, vctl, tstop, p_code, sign, step=step, kick_at=start,
+                          divp=divp)
+        result = run_deck(deck, run_dir(label), "kick")
+        log_cpu(label, result, steps=int(tstop / step))
         cpu += result.cpu_s
         waves[name] = kick_waves(result)
-    response = kick_response(waves["up"], waves["dn"])
+    return waves, start, cpu
+
+
+def kick(corner, band, vctl, n, r_vbp=None, base=None, dfdvbn=0.0):
+    """k_p in output cycles per coulomb, open loop with C_2.
+
+    An up kick is compared with a dn kick, or with base, a chain_run at the
+    same band, vctl and N that takes the place of the dn kick and sets the
+    step and timing. k_p_static is R dF/dvbp, with R from loop_gains when
+    not given. kp_ring is the ring gain (Hz/V) that a fitted ring needs,
+    under the same vbp and vbn, for the kick's own phase shift.
+    """
+    if r_vbp is None:
+        r_vbp = loop_gains(corner, band, vctl, p_code=n // 2)["r_vbp"]
+    waves, start, cpu = kick_pair(corner, band, vctl, n, base=base)
+    response = kick_response(waves["up"], waves["dn"], start=start)
     k_static = abs(r_vbp * response["dfdvbp"])
     pole = 1 / (2 * np.pi * r_vbp * C_2 * float(corner.params.get("cap_scale", 1)))
     kp_ring = (response["gained"] - dfdvbn * response["area_vbn"]) / response["area_vbp"]
