@@ -40,9 +40,9 @@ follow.
 | bands | biasgen, ring, div2, buffer and 20 fF at 0.25 V, the window centre and vdd - 0.25 V for each band, one short run a point at a 4 ps step |
 | operating_points | the band the sequencer's search picks at the window centre for 2.5 and 5.0 GHz, and the vctl of the band table for the target, moved by one Newton step on the measured K_VCO |
 | k_vco_hz_per_v | runs at vctl ± 5 mV about the table's vctl, 1 ps step |
-| i_int_a, i_prop_a, r_vbp_ohm | loop_gains at the N = 20 operating point |
+| i_int_a, i_prop_a, r_vbp_ohm | loop_gains at the N = 20 operating point, pump pulses at a 2 ps step |
 | i_int_by_n_a, i_prop_by_n_a, r_vbp_by_n_ohm | loop_gains at each operating point, which the model uses for its own N |
-| k_p_cycles_per_c | the kick of the block runs at each operating point |
+| k_p_cycles_per_c | the kick of the block runs at each operating point, an up and a dn kick of the open-loop chain without divp, 9 ns at a 2 ps step |
 | c_1_f, c_2_f | 24 pF and 1 pF times cap_scale |
 | reset_width_s | up and dn pulse widths of the pfd loaded by the pump, ref and fb rising together |
 | divider_delay_s | div2 and divp at P = 5 from a 50 Ω differential source with 50 ps edges, input rising crossing to fb_clk |
@@ -126,27 +126,70 @@ pump_prop 0.29 ps rms). The ring and biasgen's supply sensitivity (tt:
 
 ## 6. Run time
 
-The table below lists the CPU time of the bench's parts in an earlier run
-at tt (signoff sim, model bench at tt, before the vbp impedance was carried
-per N, which changes no run).
+The table below lists the CPU time of the bench's parts in two runs at tt.
+The earlier run was made before the vbp impedance was carried per N, which
+changes no run. The later run is `signoff sim signoff/bausel.toml model
+--corner tt` with the kick and loop_gains at a 2 ps step and the kick
+without divp (section 7), on the tree at commit da15568.
 
-| Part | Runs | CPU |
-|---|---|---|
-| band table | 24 points at a 4 ps step | 98 s |
-| K_VCO | 4 runs of 0.75 ns at 1 ps | 37 s |
-| loop_gains | N = 10 and 20 | 81 s |
-| kick | an up and a dn run of 9 ns at 1 ps at N = 10 and 20 | 564 s |
-| charge kicks | 20 kicks and two bias steps, 20355 steps at 1 ps | 114 s |
-| device noise | 19 .noise decks | 5 s |
-| supply | 2 ring runs and one pump run | 19 s |
-| pfd reset width and divider delay | | 23 s |
-| lock time | lockrun at N = 10 to 20 | about 10 s |
-| total | | 950 s |
+| Part | Runs now | CPU, earlier | CPU, now |
+|---|---|---|---|
+| band table | 24 points at a 4 ps step | 98 s | 85 s |
+| K_VCO | 4 runs of 0.75 ns at 1 ps | 37 s | 30 s |
+| loop_gains | N = 10 and 20, 3.2 ns at 2 ps | 81 s | 49 s |
+| kick | an up and a dn run of 9 ns at 2 ps without divp at N = 10 and 20 | 564 s | 235 s |
+| charge kicks | 20 kicks and two bias steps, 20355 steps at 1 ps | 114 s | 101 s |
+| device noise | 19 .noise decks | 5 s | 4 s |
+| supply | 2 ring runs and one pump run | 19 s | 18 s |
+| pfd reset width and divider delay | | 23 s | 20 s |
+| lock time and the bench's own work | lockrun at N = 10 to 20 | about 10 s | 5 s |
+| total | | 950 s | 548 s |
 
-The bench runs over the 10 CPU-minutes of its budget line. The kick takes
-60 % of it, and its 9 ns runs are the first lever.
+The same tree gave 532 s at ss (`signoff sim signoff/bausel.toml model
+--corner ss`), against 1056 s before and the 10 CPU-minutes of the budget
+line. Its kick took 198 s and its band table 109 s. At tt the parts left
+at their step also took 5 to 19 % less than in the earlier run, with the
+same decks, so the two totals differ by more than the changes made.
 
-## 7. Failures met
+## 7. Step and run comparisons
+
+The kick and loop_gains were run once at 1 ps and at 2 ps, and the kick
+also without divp and with an earlier kick. Each run was made at tt at the
+operating points of the typed tt band table (band 2 at 0.35529 V for N =
+10, band 7 at 0.3508 V for N = 20) with benches/kick_step.py and
+benches/gains_step.py, on the tree at commit 806a061 with blocks.py as
+committed here. A run cut at an earlier time is the same run read to that
+time, because a transient does not look ahead.
+
+The kick figures are given in the next table, with the change against the
+1 ps pair.
+
+| Kick pair | k_p at N = 10 | k_p at N = 20 | CPU, N = 10 and 20 |
+|---|---|---|---|
+| 1 ps, kick at 3 ns, 9 ns, with divp (the earlier bench) | 2.0735e13 | 3.1969e13 | 249 s, 255 s |
+| the same pair read to 8 ns | 2.0957e13 (+1.07 %) | 3.1965e13 (-0.01 %) | |
+| 2 ps, kick at 3 ns, 9 ns, with divp | 2.0764e13 (+0.14 %) | 3.1923e13 (-0.14 %) | 146 s, 154 s |
+| 2 ps, kick at 3 ns, 9 ns, without divp (the bench now) | 2.0754e13 (+0.09 %) | 3.1926e13 (-0.14 %) | 119 s, 113 s |
+| 2 ps, kick at 1.5 ns, 7.5 ns, with divp | 2.0996e13 (+1.26 %) | 3.2193e13 (+0.70 %) | 132 s, 141 s |
+
+At ss the 1 ps pair with divp, run the same way at the typed ss operating
+points (band 3 at 0.34547 V and band 7 at 0.29496 V), gave 2.4391e13 and
+2.5875e13, and the ss bench run of section 6 gave 2.4511e13 (+0.49 %) and
+2.5795e13 (-0.31 %) with the kick as it now stands.
+
+The kick at N = 10 still moves by about 1 % between 8 and 9 ns, because
+its tail at R = 2390 Ω is slow, and a kick at 1.5 ns moved it by 1.26 %,
+so the run keeps its 9 ns and its kick at 3 ns. divp loads only d2, and leaving it off moved k_p by 0.05 % or less.
+
+loop_gains at 2 ps gave I_i and I_p within 0.01 % of 1 ps at both N (N =
+20: 6.2358 and 6.2362 µA, 48.2535 and 48.2566 µA), and its operating
+points (I_D, R) do not depend on the step.
+
+The charge kicks at 2 ps gave an ISF rms of 4.228e13 rad/C against
+4.063e13 at 1 ps (+4.1 %), with df/dvbp and df/dvbn within 0.2 %, so that
+run stays at 1 ps.
+
+## 8. Failures met
 
 The failures below were met while the bench was built, each with its cause
 and fix.
