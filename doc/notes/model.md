@@ -147,7 +147,10 @@ without divp (section 7), on the tree at commit da15568.
 
 The same tree gave 532 s at ss (`signoff sim signoff/bausel.toml model
 --corner ss`), against 1056 s before and the 10 CPU-minutes of the budget
-line. Its kick took 198 s and its band table 109 s. At tt the parts left
+line. Its kick took 198 s and its band table 109 s. At ff the bench took
+520 s on the tree at commit ca83f01, which adds the vco_cell with smaller
+load capacitors, so its operating points differ from the earlier run's
+(its kick took 204 s). At tt the parts left
 at their step also took 5 to 19 % less than in the earlier run, with the
 same decks, so the two totals differ by more than the changes made.
 
