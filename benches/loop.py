@@ -40,6 +40,7 @@ OMEGA_C    = 2 * math.pi * 9.8e6
 SETTLE_CYCLES   = 62           # 248 ns of reference after the preset
 SETTLE_STEP     = 2e-12        # settling run's largest step
 COMPARE_CYCLES  = 40           # settling cycles compared with the model
+DRIFT_LIMIT     = 2e-12        # phase error drift across the spur window
 MOVE_BEFORE     = 1            # settling continuation: cycles before the move
 TRAN_SETTLE     = 2            # transistor run: cycles before the spur window
 TRAN_WINDOW     = 4            # cycles for spur and power
@@ -464,6 +465,15 @@ def model_error(model, measured, step, drift=0.0):
     return float(np.max(np.abs(predicted - measured)) / abs(step))
 
 
+def drift_failure(drift):
+    """Why the spur window's drift fails the bench, or None within its limit."""
+    drift = measure._number("drift", drift)
+    if abs(drift) > DRIFT_LIMIT:
+        return (f"the phase error drifts {drift * 1e12:+.2f} ps across the spur window, "
+                f"over {DRIFT_LIMIT * 1e12:.0f} ps")
+    return None
+
+
 def release_drift(control, k_vco):
     """Phase (s) gained a reference cycle from vctl - vdd off its settled value at release."""
     first, limit = control
@@ -580,9 +590,12 @@ def main(argv=None):
     figures = transistor_figures(corner, run)
     print("run: transistor run (every block as transistors, 1 ps step, started from the "
           "settling run's final state)")
-    # the goal on drift_size_ps holds the spur window's drift to 2 ps
+    # signoff cannot read the drift goal, so the bench holds the 2 ps itself
     print(f"drift_ps = {figures['drift'] * 1e12:.2f}")
     print(f"drift_size_ps = {abs(figures['drift']) * 1e12:.2f}")
+    failure = drift_failure(figures["drift"])
+    if failure:
+        failures.append(failure)
     print(f"count_error = {figures['count_error']}")
     print(f"correction_ps = {figures['correction'] * 1e12:.2f}")
     print(f"spur_dbc = {figures['spur']:.2f}")

@@ -2,6 +2,7 @@
 # test_loop_bench.py     known-answer tests of the loop bench's figures
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -258,3 +259,19 @@ def test_release_drift_sign_and_size():
     assert fast == pytest.approx(3e6 / loop.F_TARGET / loop.F_REF, rel=1e-6)
     assert fast == pytest.approx(2.4 * PS, rel=1e-6)
     assert loop.release_drift((-0.3580, -0.3581), -30e9) == pytest.approx(-fast, rel=1e-6)
+
+
+@pytest.mark.parametrize("drift", [2.1 * PS, -2.1 * PS, 7.68 * PS])
+def test_drift_over_the_limit_fails_the_bench(drift):
+    assert "over 2 ps" in loop.drift_failure(drift)
+
+
+@pytest.mark.parametrize("drift", [1.9 * PS, -1.9 * PS, 0.0])
+def test_drift_within_the_limit_passes(drift):
+    assert loop.drift_failure(drift) is None
+
+
+@pytest.mark.parametrize("drift", [None, math.nan, "garbled"])
+def test_drift_unread_fails(drift):
+    with pytest.raises(measure.MeasurementError):
+        loop.drift_failure(drift)

@@ -192,6 +192,16 @@ saved waveforms. The tt run had both. The figures the runs printed are given in 
 | model against the settling run, with d_0 | 5.5 % | 4.3 % (recomputed) | 4.8 % (recomputed) |
 | CPU time of the bench | 30.8 min | 34.8 min | 34.0 min |
 
+A second ss run, with the bench as it now stands, on the cells of main after the merge of the ring's new
+vco_cell (`signoff sim signoff/bausel.toml loop --corner ss`), printed the following figures: band 7, trim
+error +0.142 %, I_p 40.34 µA, I_i 5.35 µA, R 2004 Ω, C_2 pole 72.2 MHz, settled_ns 96.0, offset_ps 15.89,
+drift -0.93 ps, count_error 0, correction_ps 24.31, spur_dbc -49.72, power_mw 1.136, model_error_pct 5.2
+(0.7 % on the move, 5.2 % on the settling run, released 0.572 mV off its settled limit, -9.40 ps a cycle),
+and 33.5 CPU-minutes.
+
+The bench now fails when the drift across the spur window exceeds 2 ps, because signoff's goals cannot
+read the figure and every run above holds it.
+
 offset_ps and settled_ns are read on the slow mode that the release error of section 7 excites, so at ss
 the 38.40 ps of offset is the tail 62 cycles after the step, whose limit is -0.58 ps. A settling run
 released at its own lock point would read both figures without it.
