@@ -7,9 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from bausel.noise import (NodeNoise, NoiseError, frequency_to_output, integrated_rms,
-                          kick_delays, offsets, periodic_mean, phase_noise_dbc, pump_to_output,
-                          ring_phase_psd, ring_to_output, ripple_jitter, sensitivity)
+from bausel.noise import (NodeNoise, NoiseError, device_groups, frequency_to_output,
+                          group_psd, integrated_rms, kick_delays, offsets, periodic_mean,
+                          phase_noise_dbc, pump_to_output, ring_phase_psd, ring_to_output,
+                          ripple_jitter, sensitivity)
 from bausel.phase import LoopModel
 
 PERIOD = 200e-12
@@ -255,3 +256,38 @@ def test_ripple_adds_every_source():
     assert parts_a["pump_int"] > 0 and parts_a["pump_prop"] > 0
     with pytest.raises(NoiseError):
         ripple_jitter(loop(), 10e6, 0.01, 5e9, 2e8, {"pump_int": (1e-6, 0.0, 30e-12, "integral")})
+
+# ----------------------------------------------------------------------------
+# Device groups
+# ----------------------------------------------------------------------------
+
+PREFIXES = {"MR": "replica", "MRP": "reference", "MA1": "input", "MAM": "mirror"}
+
+
+def test_device_groups_take_the_longest_prefix():
+    groups = device_groups(["MRLD_B_1", "MRP_1", "MRP_2", "MA1_1", "MAM3_2", "mrt_4_1"], PREFIXES)
+    assert groups == {"replica": ["MRLD_B_1", "mrt_4_1"], "reference": ["MRP_1", "MRP_2"],
+                      "input": ["MA1_1"], "mirror": ["MAM3_2"]}
+
+
+def test_device_groups_reject_an_unknown_device():
+    with pytest.raises(NoiseError):
+        device_groups(["MA1_1", "MX9"], PREFIXES)
+
+
+def test_group_psd_adds_powers():
+    psd = {"a": np.array([1.0, 4.0]), "b": np.array([3.0, 0.5]), "c": np.array([2.0, 2.0])}
+    result = group_psd(psd, {"one": ["a", "b"], "two": ["c"]})
+    assert result["one"] == pytest.approx([4.0, 4.5])
+    assert result["two"] == pytest.approx([2.0, 2.0])
+
+
+@pytest.mark.parametrize("psd", [
+    {"a": np.array([1.0, 4.0])},                                   # b missing
+    {"a": np.array([1.0, 4.0]), "b": np.array([1.0])},             # lengths differ
+    {"a": np.array([1.0, 4.0]), "b": np.array([1.0, -2.0])},       # negative power
+    {"a": np.array([1.0, 4.0]), "b": np.array([1.0, np.nan])},     # NaN
+])
+def test_group_psd_rejects_bad_spectra(psd):
+    with pytest.raises(NoiseError):
+        group_psd(psd, {"one": ["a", "b"]})

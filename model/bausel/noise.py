@@ -254,3 +254,37 @@ def ripple_jitter(loop, f_ripple, amplitude, f_out, k_supply, pumps):
         error = abs(slope) * amplitude * on_time / positive(f"{name} current", current)
         parts[name] = error * abs(gain / (1 + loop.open_loop(z)))
     return 2 * sum(parts.values()), parts
+
+# ----------------------------------------------------------------------------
+# Contributions by device group
+# ----------------------------------------------------------------------------
+# Device noise sources are uncorrelated, so their output powers add within a
+# group. Each device joins the group of its longest matching name prefix, so
+# MRP can sit apart from the MR replica legs.
+
+
+def device_groups(devices, prefixes):
+    """Group name -> device names, from a prefix -> group table."""
+    groups = {}
+    for device in devices:
+        matches = [prefix for prefix in prefixes if device.upper().startswith(prefix.upper())]
+        if not matches:
+            raise NoiseError(f"device {device} matches no group prefix")
+        groups.setdefault(prefixes[max(matches, key=len)], []).append(device)
+    return groups
+
+
+def group_psd(device_psd, groups):
+    """Summed output noise PSD of each group, from each device's own PSD."""
+    result = {}
+    for group, devices in groups.items():
+        missing = [device for device in devices if device not in device_psd]
+        if missing:
+            raise NoiseError(f"no noise spectrum for {', '.join(missing)}")
+        spectra = [vector(f"{device} spectrum", device_psd[device]) for device in devices]
+        if len({spectrum.size for spectrum in spectra}) != 1:
+            raise NoiseError(f"spectra of group {group} differ in length")
+        if any(np.any(spectrum < 0) for spectrum in spectra):
+            raise NoiseError(f"negative noise power in group {group}")
+        result[group] = np.sum(spectra, axis=0)
+    return result
