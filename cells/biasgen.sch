@@ -379,138 +379,138 @@ C {lab_pin.sym} 3760 1430 0 1 {name=l497 lab=vss}
 C {lab_pin.sym} 3760 1400 0 1 {name=l498 lab=vss}
 T {tail, ring stage at 1/4 sets y, 2 x 20 nm} 3700 1445 0 0 0.15 0.15 {}
 T {amplifier, PMOS input takes 0.25 V to vdd - 0.25 V, symmetric mirrors to vbn} 0 1480 0 0 0.25 0.25 {}
-C {pfet.sym} 60 1600 0 0 {name=MRP_1 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 60 1600 0 0 {name=MRP_1 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 40 1600 0 0 {name=l499 lab=pb}
 C {lab_pin.sym} 80 1570 0 1 {name=l500 lab=pb}
 C {lab_pin.sym} 80 1630 0 1 {name=l501 lab=rp_1}
 C {lab_pin.sym} 80 1600 0 1 {name=l502 lab=vdd}
-C {pfet.sym} 60 1660 0 0 {name=MRP_2 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 60 1660 0 0 {name=MRP_2 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 40 1660 0 0 {name=l503 lab=pb}
 C {lab_pin.sym} 80 1690 0 1 {name=l504 lab=vdd}
 C {lab_pin.sym} 80 1660 0 1 {name=l505 lab=vdd}
-T {reference diode, 78 uA at tt sets the amplifier's 1/gm noise, 2 x 20 nm} 20 1705 0 0 0.15 0.15 {}
-C {nfet.sym} 60 1760 0 0 {name=MRN_1 model=nmos_lvt l=20n nfin=8}
+T {reference diode, 156 uA at tt sets the amplifier's 1/gm noise, 2 x 20 nm} 20 1705 0 0 0.15 0.15 {}
+C {nfet.sym} 60 1760 0 0 {name=MRN_1 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 40 1760 0 0 {name=l506 lab=en}
 C {lab_pin.sym} 80 1730 0 1 {name=l507 lab=pb}
 C {lab_pin.sym} 80 1790 0 1 {name=l508 lab=rn_1}
 C {lab_pin.sym} 80 1760 0 1 {name=l509 lab=vss}
-C {nfet.sym} 60 1820 0 0 {name=MRN_2 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 60 1820 0 0 {name=MRN_2 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 40 1820 0 0 {name=l510 lab=en}
 C {lab_pin.sym} 80 1850 0 1 {name=l511 lab=rn_2}
 C {lab_pin.sym} 80 1820 0 1 {name=l512 lab=vss}
-C {nfet.sym} 60 1880 0 0 {name=MRN_3 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 60 1880 0 0 {name=MRN_3 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 40 1880 0 0 {name=l513 lab=en}
 C {lab_pin.sym} 80 1910 0 1 {name=l514 lab=rn_3}
 C {lab_pin.sym} 80 1880 0 1 {name=l515 lab=vss}
-C {nfet.sym} 60 1940 0 0 {name=MRN_4 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 60 1940 0 0 {name=MRN_4 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 40 1940 0 0 {name=l516 lab=en}
 C {lab_pin.sym} 80 1970 0 1 {name=l517 lab=rn_4}
 C {lab_pin.sym} 80 1940 0 1 {name=l518 lab=vss}
-C {nfet.sym} 60 2000 0 0 {name=MRN_5 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 60 2000 0 0 {name=MRN_5 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 40 2000 0 0 {name=l519 lab=en}
 C {lab_pin.sym} 80 2030 0 1 {name=l520 lab=vss}
 C {lab_pin.sym} 80 2000 0 1 {name=l521 lab=vss}
-T {reference and enable, sets about 78 uA at tt, 5 x 20 nm} 20 2045 0 0 0.15 0.15 {}
+T {reference and enable, sets about 156 uA at tt, 5 x 20 nm} 20 2045 0 0 0.15 0.15 {}
 C {pfet.sym} 380 1600 0 0 {name=MPB model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 360 1600 0 0 {name=l185 lab=en}
 C {lab_pin.sym} 400 1570 0 1 {name=l186 lab=pb}
 C {lab_pin.sym} 400 1630 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} 400 1600 0 1 {name=l188 lab=vdd}
 T {start-up clamp, holds pb off while en is low} 340 1645 0 0 0.15 0.15 {}
-C {pfet.sym} 700 1600 0 0 {name=MAT_1 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 700 1600 0 0 {name=MAT_1 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 680 1600 0 0 {name=l522 lab=pb}
 C {lab_pin.sym} 720 1570 0 1 {name=l523 lab=at}
 C {lab_pin.sym} 720 1630 0 1 {name=l524 lab=at_1}
 C {lab_pin.sym} 720 1600 0 1 {name=l525 lab=vdd}
-C {pfet.sym} 700 1660 0 0 {name=MAT_2 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 700 1660 0 0 {name=MAT_2 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 680 1660 0 0 {name=l526 lab=pb}
 C {lab_pin.sym} 720 1690 0 1 {name=l527 lab=vdd}
 C {lab_pin.sym} 720 1660 0 1 {name=l528 lab=vdd}
 T {input tail, equals the reference, 2 x 20 nm} 660 1705 0 0 0.15 0.15 {}
-C {pfet.sym} 1020 1760 0 0 {name=MA1_1 model=pmos_slvt l=20n nfin=192}
+C {pfet.sym} 1020 1760 0 0 {name=MA1_1 model=pmos_slvt l=20n nfin=384}
 C {lab_pin.sym} 1000 1760 0 0 {name=l529 lab=vctl}
 C {lab_pin.sym} 1040 1730 0 1 {name=l530 lab=am}
 C {lab_pin.sym} 1040 1790 0 1 {name=l531 lab=a1_1}
 C {lab_pin.sym} 1040 1760 0 1 {name=l532 lab=vdd}
-C {pfet.sym} 1020 1820 0 0 {name=MA1_2 model=pmos_slvt l=20n nfin=192}
+C {pfet.sym} 1020 1820 0 0 {name=MA1_2 model=pmos_slvt l=20n nfin=384}
 C {lab_pin.sym} 1000 1820 0 0 {name=l533 lab=vctl}
 C {lab_pin.sym} 1040 1850 0 1 {name=l534 lab=at}
 C {lab_pin.sym} 1040 1820 0 1 {name=l535 lab=vdd}
-T {input, slvt and wide, weak inversion at 36 uA for gm and headroom, 2 x 20 nm} 980 1865 0 0 0.15 0.15 {}
-C {pfet.sym} 1340 1760 0 0 {name=MA2_1 model=pmos_slvt l=20n nfin=192}
+T {input, slvt and wide, weak inversion at 71 uA for gm and headroom, 2 x 20 nm} 980 1865 0 0 0.15 0.15 {}
+C {pfet.sym} 1340 1760 0 0 {name=MA2_1 model=pmos_slvt l=20n nfin=384}
 C {lab_pin.sym} 1320 1760 0 0 {name=l536 lab=rep}
 C {lab_pin.sym} 1360 1730 0 1 {name=l537 lab=o1}
 C {lab_pin.sym} 1360 1790 0 1 {name=l538 lab=a2_1}
 C {lab_pin.sym} 1360 1760 0 1 {name=l539 lab=vdd}
-C {pfet.sym} 1340 1820 0 0 {name=MA2_2 model=pmos_slvt l=20n nfin=192}
+C {pfet.sym} 1340 1820 0 0 {name=MA2_2 model=pmos_slvt l=20n nfin=384}
 C {lab_pin.sym} 1320 1820 0 0 {name=l540 lab=rep}
 C {lab_pin.sym} 1360 1850 0 1 {name=l541 lab=at}
 C {lab_pin.sym} 1360 1820 0 1 {name=l542 lab=vdd}
 T {input, matches MA1, 2 x 20 nm} 1300 1865 0 0 0.15 0.15 {}
-C {nfet.sym} 1020 1920 0 0 {name=MAM1_1 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1020 1920 0 0 {name=MAM1_1 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1000 1920 0 0 {name=l543 lab=am}
 C {lab_pin.sym} 1040 1890 0 1 {name=l544 lab=am}
 C {lab_pin.sym} 1040 1950 0 1 {name=l545 lab=am1_1}
 C {lab_pin.sym} 1040 1920 0 1 {name=l546 lab=vss}
-C {nfet.sym} 1020 1980 0 0 {name=MAM1_2 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1020 1980 0 0 {name=MAM1_2 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1000 1980 0 0 {name=l547 lab=am}
 C {lab_pin.sym} 1040 2010 0 1 {name=l548 lab=vss}
 C {lab_pin.sym} 1040 1980 0 1 {name=l549 lab=vss}
 T {diode of the vctl branch, scaled with the current, 2 x 20 nm} 980 2025 0 0 0.15 0.15 {}
-C {nfet.sym} 1340 1920 0 0 {name=MAM2_1 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1340 1920 0 0 {name=MAM2_1 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1320 1920 0 0 {name=l550 lab=o1}
 C {lab_pin.sym} 1360 1890 0 1 {name=l551 lab=o1}
 C {lab_pin.sym} 1360 1950 0 1 {name=l552 lab=am2_1}
 C {lab_pin.sym} 1360 1920 0 1 {name=l553 lab=vss}
-C {nfet.sym} 1340 1980 0 0 {name=MAM2_2 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1340 1980 0 0 {name=MAM2_2 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1320 1980 0 0 {name=l554 lab=o1}
 C {lab_pin.sym} 1360 2010 0 1 {name=l555 lab=vss}
 C {lab_pin.sym} 1360 1980 0 1 {name=l556 lab=vss}
 T {diode of the rep branch, matches MAM1, 2 x 20 nm} 1300 2025 0 0 0.15 0.15 {}
-C {nfet.sym} 700 1920 0 0 {name=MAM3_1 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 700 1920 0 0 {name=MAM3_1 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 680 1920 0 0 {name=l557 lab=am}
 C {lab_pin.sym} 720 1890 0 1 {name=l558 lab=ap}
 C {lab_pin.sym} 720 1950 0 1 {name=l559 lab=am3_1}
 C {lab_pin.sym} 720 1920 0 1 {name=l560 lab=vss}
-C {nfet.sym} 700 1980 0 0 {name=MAM3_2 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 700 1980 0 0 {name=MAM3_2 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 680 1980 0 0 {name=l561 lab=am}
 C {lab_pin.sym} 720 2010 0 1 {name=l562 lab=vss}
 C {lab_pin.sym} 720 1980 0 1 {name=l563 lab=vss}
 T {turns the vctl branch up, matches MAM1, 2 x 20 nm} 660 2025 0 0 0.15 0.15 {}
-C {pfet.sym} 380 1920 0 0 {name=MAP1_1 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 380 1920 0 0 {name=MAP1_1 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 360 1920 0 0 {name=l564 lab=ap}
 C {lab_pin.sym} 400 1890 0 1 {name=l565 lab=ap}
 C {lab_pin.sym} 400 1950 0 1 {name=l566 lab=ap1_1}
 C {lab_pin.sym} 400 1920 0 1 {name=l567 lab=vdd}
-C {pfet.sym} 380 1980 0 0 {name=MAP1_2 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 380 1980 0 0 {name=MAP1_2 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 360 1980 0 0 {name=l568 lab=ap}
 C {lab_pin.sym} 400 2010 0 1 {name=l569 lab=vdd}
 C {lab_pin.sym} 400 1980 0 1 {name=l570 lab=vdd}
 T {diode of the turned branch, 2 x 20 nm} 340 2025 0 0 0.15 0.15 {}
-C {pfet.sym} 1660 1600 0 0 {name=MA4_1 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 1660 1600 0 0 {name=MA4_1 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1640 1600 0 0 {name=l571 lab=ap}
 C {lab_pin.sym} 1680 1570 0 1 {name=l572 lab=vbn}
 C {lab_pin.sym} 1680 1630 0 1 {name=l573 lab=a4_1}
 C {lab_pin.sym} 1680 1600 0 1 {name=l574 lab=vdd}
-C {pfet.sym} 1660 1660 0 0 {name=MA4_2 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 1660 1660 0 0 {name=MA4_2 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1640 1660 0 0 {name=l575 lab=ap}
 C {lab_pin.sym} 1680 1690 0 1 {name=l576 lab=vdd}
 C {lab_pin.sym} 1680 1660 0 1 {name=l577 lab=vdd}
 T {output source, 2 times MAP1, 2 x 20 nm} 1620 1705 0 0 0.15 0.15 {}
-C {nfet.sym} 1660 1920 0 0 {name=MA3_1 model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 1660 1920 0 0 {name=MA3_1 model=nmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1640 1920 0 0 {name=l578 lab=o1}
 C {lab_pin.sym} 1680 1890 0 1 {name=l579 lab=vbn}
 C {lab_pin.sym} 1680 1950 0 1 {name=l580 lab=a3_1}
 C {lab_pin.sym} 1680 1920 0 1 {name=l581 lab=vss}
-C {nfet.sym} 1660 1980 0 0 {name=MA3_2 model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 1660 1980 0 0 {name=MA3_2 model=nmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1640 1980 0 0 {name=l582 lab=o1}
 C {lab_pin.sym} 1680 2010 0 1 {name=l583 lab=vss}
 C {lab_pin.sym} 1680 1980 0 1 {name=l584 lab=vss}
 T {output sink, 2 times MAM2, 2 x 20 nm} 1620 2025 0 0 0.15 0.15 {}
-C {cap.sym} 1980 1920 0 0 {name=CC value=\{3.2e-12*cap_scale\}}
+C {cap.sym} 1980 1920 0 0 {name=CC value=\{6.4e-12*cap_scale\}}
 C {lab_pin.sym} 1980 1890 0 1 {name=l225 lab=vbn}
 C {lab_pin.sym} 1980 1950 0 1 {name=l226 lab=vss}
-T {dominant pole at vbn, 8 times with gm so vbn still follows vctl near 300 MHz} 1940 1965 0 0 0.15 0.15 {}
+T {dominant pole at vbn, scaled with gm so vbn still follows vctl near 300 MHz} 1940 1965 0 0 0.15 0.15 {}
 T {enable, zero-current state while en is low} 0 2080 0 0 0.25 0.25 {}
 C {pfet.sym} 60 2200 0 0 {name=MEP model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 40 2200 0 0 {name=l227 lab=en}
