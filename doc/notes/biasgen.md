@@ -103,6 +103,8 @@ the amplifier as it stands (31.2 and 41.6 ns before), within the 64 ns of the ro
 still trim_int from the high rail, and vbn settles in 25.5 ns at ss from either rail, as before. The
 leakage into vctl rose from 0.073 to 0.128 nA at tt and fell from 0.332 to 0.274 nA at ss.
 
-rj_ps at tt is therefore 4.05 ps on the present ring, over the 4 ps row by 0.05 ps. Of the parts outside
+rj_ps at tt is therefore 4.05 ps on the present ring, over the 4 ps row by 0.05 ps. The same bench on
+commit 23c16fb, whose kick pair runs at a 2 ps step, gave 4.05 ps again (biasgen 2.74 ps, bw_n10_mhz 9.72,
+bw_n20_mhz 15.07, lock_time_ns 1452) in 622 CPU-seconds. Of the parts outside
 biasgen, pump_int (2.44 ps) is the largest, and the whole-stage replica of section 2 would give about
 3.8 ps by the same sum.
