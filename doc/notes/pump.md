@@ -248,6 +248,23 @@ The lock time at ss is set by N = 10 in band 2. pump_int's supply sensitivity do
 (387 µA/V at tt against 186 µA/V in the CI run of section 6.1), which adds about 2 ps to dj_ps, whose ring and biasgen part is 34 to
 64 ps.
 
+After biasgen's amplifier went to sixteen times its current and the model bench took a 2 ps kick step,
+the same pump gave the rows in the next table (`signoff sim signoff/bausel.toml model --corner CORNER`,
+three at once, on commit e01e344, which merged those changes).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_n10_mhz | 10.37 | 10.98 | 10.40 | 10 to 17 |
+| bw_n20_mhz | 15.80 | 13.66 | 15.11 | 10 to 17 |
+| peak_n10_db | 0.88 | 0.55 | 1.43 | at most 1.5 |
+| peak_n20_db | 0.71 | 0.57 | 1.18 | at most 1.5 |
+| lock_time_ns, worst over N | 1040 | 1380 | 1016 | at most 2000 |
+| rj_ps (estimate) | 3.73 | 3.84 | 3.42 | at most 4 at tt |
+| rj parts: ring, biasgen, pump_int, pump_prop (ps) | 1.69, 2.73, 1.87, 0.34 | 2.09, 2.74, 1.64, 0.37 | 1.57, 2.34, 1.92, 0.25 | |
+| dj_ps | 51.7 | 56.9 | 76.4 | stretch at most 3 |
+| pump_int part of dj_ps | 3.73 | 3.26 | 3.43 | |
+| CPU of the bench | 641 s | 651 s | 648 s | 600 s (budget line) |
+
 ## 7. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
