@@ -265,6 +265,10 @@ three at once, on commit e01e344, which merged those changes).
 | pump_int part of dj_ps | 3.73 | 3.26 | 3.43 | |
 | CPU of the bench | 641 s | 651 s | 648 s | 600 s (budget line) |
 
+On the same commit the pump bench at tt gave the figures of the table above within 0.01 µA and 0.01 ps,
+and the start-up bench at ss gave settled_ns of 37.7 ns (i_pump from the upper rail the slowest signal,
+190 CPU-seconds in ngspice) and leak_na 0.260 nA.
+
 ## 7. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
