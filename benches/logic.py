@@ -28,6 +28,7 @@ def cases():
         {"name": "target_far_out_of_range", "kind": "far", "corner": "tt"},
         {"name": "target_0p5pct_beyond_band7", "kind": "short", "corner": "tt", "margin": 0.005},
         {"name": "target_1p2pct_beyond_band7", "kind": "short", "corner": "tt", "margin": 0.012},
+        {"name": "target_20pct_beyond_reach", "kind": "short", "corner": "tt", "margin": 0.20},
         {"name": "lost_twice_soon_after_lock", "kind": "repeat_loss", "corner": "tt"},
         {"name": "fb_clk_stopped", "kind": "stopped", "corner": "tt"},
         {"name": "fb_clk_twice_rate", "kind": "double", "corner": "tt"},
