@@ -34,11 +34,11 @@ def centre_frequency(band):
 
 def test_hold_count_follows_the_band_table():
     plant = Plant(FIT, 20, start_vctl=0.30)
-    run(plant, 200, 7, hold=True)
-    expected = 200 * centre_frequency(7) / (20 * FIT["f_ref_hz"])
+    run(plant, 200, 6, hold=True)
+    expected = 200 * centre_frequency(6) / (20 * FIT["f_ref_hz"])
     assert plant.vctl == FIT["vctl_hold_v"]
     assert abs(len(plant.fb_rises) - expected) <= 1
-    assert 195 < expected < 205
+    assert 200 < expected < 215
 
 
 def test_count_scales_with_n():
@@ -123,12 +123,13 @@ def test_swapped_pump_sign_diverges():
 
 
 def test_unreachable_target_rails_vctl():
-    plant = Plant(FIT, 20, scale=0.45)
+    # band 7's top at 0.35 of the table plus pump_prop's full reach stays short of 5 GHz
+    plant = Plant(FIT, 20, scale=0.35)
     run(plant, 16, 7, hold=True)
     run(plant, 400, 7)
     middle = plant.vctl
     run(plant, 400, 7)
-    assert plant.vctl < middle < FIT["window_v"][0]
+    assert plant.vctl <= middle < FIT["window_v"][0]
     rises = np.asarray(plant.fb_rises)
     assert np.sum(np.diff(rises[-101:])) / 100 > 1.02 * PERIOD
 

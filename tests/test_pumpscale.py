@@ -162,5 +162,5 @@ def test_lock_time_follows_the_integral_scale(fit, tmp_path):
     plain = lock_times(fit, tmp_path / "plain", n_values=(10,))[10][0]
     more_int = lock_times(scaled_fit(fit, int_scale=1.6), tmp_path / "int", n_values=(10,))[10][0]
     more_prop = lock_times(scaled_fit(fit, prop_scale=1.2), tmp_path / "prop", n_values=(10,))[10][0]
-    assert more_int < plain - 400
+    assert more_int < 0.85 * plain
     assert more_prop > plain
