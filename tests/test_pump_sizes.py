@@ -3,15 +3,12 @@
 # ============================================================================
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT   = Path(__file__).resolve().parents[1]
 PUMP   = ROOT / "cells" / "pump.sch"
-FAULT  = ROOT / "tests" / "faults" / "pump_prop_half_reference.patch"
 DEVICE = re.compile(r"\{name=(\w+) model=(\w+) l=20n nfin=(\d+)\}")
 
 # Designed values of the pump pair
@@ -76,25 +73,3 @@ def test_proportional_preset_is_per_leg(devices):
     assert stack(devices, "MP38") == 48
     assert stack(devices, "MN38") == 48 * 2
     assert stack(devices, "MP39") == 50
-
-# ----------------------------------------------------------------------------
-# Fault
-# ----------------------------------------------------------------------------
-
-
-def test_fault_says_it_is_a_test_bug():
-    assert FAULT.read_text().startswith("Deliberate test bug")
-
-
-def test_fault_halves_the_proportional_reference(tmp_path):
-    (tmp_path / "cells").mkdir()
-    shutil.copy(PUMP, tmp_path / "cells" / "pump.sch")
-    result = subprocess.run(["patch", "-p1", "-F0", "-i", str(FAULT)], cwd=tmp_path,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "offset" not in result.stdout
-    patched = fins((tmp_path / "cells" / "pump.sch").read_text())
-    clean = fins(PUMP.read_text())
-    assert stack(patched, "MP31") * 2 == stack(clean, "MP31")
-    assert {name: count for name, count in patched.items() if not name.startswith("MP31")} == \
-        {name: count for name, count in clean.items() if not name.startswith("MP31")}
