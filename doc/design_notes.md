@@ -156,3 +156,64 @@ osc.swing_loss_pct and loop.drift_size_ps could not be judged there. The goals s
 with 'tool:' rows in the pending list. The start-up and oscillator benches now hold their own bounds and
 fail when a figure is over it (checked at tt, where both benches passed). The drift stays printed only,
 because it is unmet at every corner and a failing loop bench would hide every loop row.
+
+## 16. 5.0 GHz in the top band
+
+After the junction terms and the 20 nm stacks, the window-centre frequency of band 7 was 5.01 GHz at tt and
+4.34 GHz at ss (model bench fits of the clean-clone CI run on commit 80f5df4), so the search put 5.0 GHz in
+band 7 at tt and ss. A loop that later rails short has no band above it, and the logic bench's railed case
+failed on it. The MOS load capacitors of vco_cell were cut from 96 to 78 fins (NMOS) and from 192 to 156
+fins (PMOS), which raises every band by about 14 %. 5.0 GHz now falls in band 6 at tt, band 7 at ss and
+band 4 at ff (cell notes, section 7). At ss it stays in band 7, because the spread from tt to ss (about
+13 %) is wider than the step between band centres.
+
+## 17. Bias generator noise
+
+The random jitter estimate was 4.86 ps at tt, of which biasgen gave 4.10 ps, almost all of it channel
+thermal noise of the amplifier, which ran from a 9.7 µA reference. Most of the integral lies between 3 and
+50 MHz, inside the loop's own band, so a filter pole on vbn could not remove it. The amplifier now runs at
+sixteen times its current with eight times the input fins, and its compensation capacitor is scaled so
+that vbn answers a vctl step as fast as before. biasgen's share fell to 2.73 ps and rj_ps to 3.73 ps at
+tt (model bench, biasgen notes). What is left of biasgen's share is the replica's and the half-buffer's own
+noise, which the amplifier cannot reach.
+
+## 18. Lock time at ss and the N = 10 bandwidth
+
+lock_time was 2496 ns at ss, N = 10. The search left band 3 5.8 % fast, and the overdamped integral path
+(ζ 2.5) closed it with a 415 ns tail. pump_int's sink was raised from 11/12 to 19/12 of its feed. The
+ring's re-centring then lowered k_p in the N = 10 band to 0.55 of its N = 20 value at tt, which took
+bw_n10 below 10 MHz at tt and ff with 14 pump_prop legs, so pump_prop stays at 15 legs. The model bench
+gives lock_time 1040, 1380 and 1016 ns and bw_n10 10.37, 10.98 and 10.40 MHz at tt, ss and ff (pump notes).
+The bandwidth at N = 10 keeps only about 4 % of margin, because ω_c follows k_p I_p / N, which is not held
+over N by a pump current that tracks the ring's tail.
+
+## 19. Model against the settling run
+
+model_error_pct was 26.0 % at ss and 25.1 % at ff. The settling run is not released at its own lock point:
+at its first reference edge vctl - vdd is 0.3 to 1.35 mV off its final value, because of the short hold
+pulse at the start, the supply's own settling and the proportional pump's net pulse at the static offset.
+The loop then starts with a frequency error that only the integral path removes, which the model did not
+know. The model now takes the measured starting frequency error as a term of its recurrence, and the
+errors are taken about the tail's fitted limit. The metric is unchanged (loop notes).
+
+## 20. Leakage operating point with a floating net
+
+With the trim preset drained into an unconnected net (the start-up fault), the leakage operating point
+at ff found no solution, so the bench exited and the fault was not caught there. Every node of the leakage
+deck now has a 10 TΩ shunt, which moves the clean figures by less than 1 pA (start-up notes).
+
+## 21. Target far out of range reached by the proportional path
+
+The logic bench's far case scales every band table by 0.45. On the re-centred ring band 7 then tops out at
+3.92 GHz at tt, and pump_prop held on for good adds k_p I_p, 1.44 GHz, so the plant reaches 5.0 GHz with
+the integral path railed and a phase error near 3.5 ns, and the sequencer locks on the count. The case
+stands as a listed miss. A case with the target 20 % beyond band 7's reach, the proportional path
+included, sets cal_fail as it should. A lock detector that judges the phase error as well as the count
+would catch such a lock.
+
+## 22. Fault reruns over the fault line
+
+The model-row fault halved pump_prop's reference and failed bw_n20. A fault reruns its row's bench at each of
+the row's corners, so it cost about 41 CPU-minutes against the 20 of the fault line. It is replaced by a
+slip in the bias amplifier's reference stack, which fails the jitter row, judged at tt alone (4.56 ps
+against 3.73 ps clean, model bench at tt on commit fdcb191 with the patch applied).
