@@ -34,81 +34,88 @@ ref_clk --->|  pfd  |------->| pump_int  |---+--->|  biasgen  |--------->| ring 
 
 Every figure below is from a schematic run on the ASAP7 models (no layout exists), from the model (the
 sampled phase-domain model fitted at the corner), or from the loop bench's settling run, whose ring and
-dividers are behavioural and fitted at the corner. The runs are named in the last column:
+dividers are behavioural and fitted at the corner. The runs are named in the last column, and all of them
+ran on the cells of commit fdcb191 (the same cells as e01e344):
 
 - **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer as loads, `signoff sim
-  signoff/bausel.toml osc` at each corner on the cells of commit b3212df.
+  signoff/bausel.toml osc` at each corner on commit fdcb191.
 - **startup**: the start-up bench, biasgen, ring, pfd and pump with their trims, hold switch and C_1 from en
-  low, `signoff sim ... startup` on commit 277d33a (pump_prop then at 12 legs).
-- **model**: the model bench, `signoff sim ... model` on commit 509bce3. Its lock time was taken again with
-  `lockrun.lock_time` on the same fits after the plant took the pump currents at each N (commit 32636c5).
-- **settling** and **transistor**: the loop bench's two runs, `signoff sim ... loop` on commit 620a16a (tt
-  and ff) and 4dee799 (ss). The transistor run has every block as transistors at a 1 ps step.
-- **logic**: `python3 benches/logic.py` on commit 4dee799.
+  low, `signoff sim ... startup` on commit fdcb191.
+- **model**: the model bench, `signoff sim ... model` on commit e01e344, with the lock time from the
+  sequencer's RTL around the fitted plant.
+- **settling** and **transistor**: the loop bench's two runs, `signoff sim ... loop` on commit fdcb191. The
+  transistor run has every block as transistors at a 1 ps step.
+- **logic**: `make logic` on commit dbc95e6, with the band tables typed from the model runs above.
 
 The results against the specification's rows follow in this table. Rows that miss stand in signoff/pending
 with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 | at most 2.5 GHz | 0.669 GHz | 0.905 GHz | 0.434 GHz | osc (schematic) |
-| range_high, highest frequency of band 7 | at least 5.0 GHz | 7.688 GHz | 5.739 GHz | 10.097 GHz | osc (schematic) |
-| band_overlap | at least 10 % | 90.4 % | 76.4 % | 96.0 % | osc (schematic) |
-| startup, bias, vctl and trims within 1 % after en | at most 64 ns | 31.2 ns | 41.6 ns | 20.6 ns | startup (schematic) |
-| bandwidth_n10 | 10 to 17 MHz | 11.72 MHz | 12.60 MHz | 10.82 MHz | model |
-| bandwidth_n20 | 10 to 17 MHz | 16.24 MHz | 13.06 MHz | 15.59 MHz | model |
-| peaking_n10 | at most 1.5 dB | 0.46 dB | 0.28 dB | 0.83 dB | model |
-| peaking_n20 | at most 1.5 dB | 0.43 dB | 0.36 dB | 0.69 dB | model |
-| lock_time, worst over N | at most 2000 ns | 1576 ns | **2496 ns, unmet** | 1132 ns | model with the sequencer's RTL |
-| jitter, random, 10 kHz to 125 MHz (estimate) | at most 4 ps (tt) | **4.86 ps, unmet** | 5.45 ps | 4.24 ps | model |
-| supply_dj_stretch, 10 mV at 10 MHz | stretch, 3 ps | 45.0 ps | 42.3 ps | 63.9 ps | model |
-| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 100 ns | 152 ns | 64 ns | settling (behavioural ring and dividers) |
-| offset, mean error of the last 20 cycles | | 8.39 ps | 38.40 ps | -8.45 ps | settling |
+| range_low, lowest frequency of band 0 | at most 2.5 GHz | 0.762 GHz | 1.026 GHz | 0.496 GHz | osc (schematic) |
+| range_high, highest frequency of band 7 | at least 5.0 GHz | 8.753 GHz | 6.555 GHz | 11.519 GHz | osc (schematic) |
+| band_overlap | at least 10 % | 90.3 % | 76.3 % | 95.9 % | osc (schematic) |
+| startup, bias, vctl and trims within 1 % after en | at most 64 ns | 27.5 ns | 37.7 ns | 18.2 ns | startup (schematic) |
+| bandwidth_n10 | 10 to 17 MHz | 10.37 MHz | 10.98 MHz | 10.40 MHz | model |
+| bandwidth_n20 | 10 to 17 MHz | 15.80 MHz | 13.66 MHz | 15.11 MHz | model |
+| peaking_n10 | at most 1.5 dB | 0.88 dB | 0.55 dB | 1.43 dB | model |
+| peaking_n20 | at most 1.5 dB | 0.71 dB | 0.57 dB | 1.18 dB | model |
+| lock_time, worst over N | at most 2000 ns | 1040 ns | 1380 ns | 1016 ns | model with the sequencer's RTL |
+| jitter, random, 10 kHz to 125 MHz (estimate) | at most 4 ps (tt) | 3.73 ps | 3.84 ps | 3.42 ps | model |
+| jitter_stretch | stretch, 3 ps (tt) | 3.73 ps, missed | | | model |
+| supply_dj_stretch, 10 mV at 10 MHz | stretch, 3 ps | 51.7 ps | 56.9 ps | 76.4 ps | model |
+| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 144 ns | 148 ns | 156 ns | settling (behavioural ring and dividers) |
+| offset, mean error of the last 20 cycles | | 9.52 ps | 20.18 ps | 4.66 ps | settling |
 | lock_count | 0 | 0 | 0 | 0 | transistor (schematic) |
-| lock_correction, in 5 cycles after a 30 ps move | at least 5 ps | 24.65 ps | 19.23 ps | 27.06 ps | transistor (schematic) |
-| drift across the spur window (bench figure, not judged by signoff) | at most 2 ps | **7.68 ps, unmet** | **11.75 ps, unmet** | **3.69 ps, unmet** | transistor (schematic) |
-| reference_spur at 5 GHz | at most -35 dBc | -50.27 dBc | -36.80 dBc | -42.28 dBc | transistor (schematic) |
-| power at 5 GHz | at most 20 mW (tt) | 1.45 mW | 1.35 mW | 1.81 mW | transistor (schematic) |
-| model_agreement | at most 20 % | 11.3 % | **26.0 %, unmet** | **25.1 %, unmet** | model against settling and transistor |
+| lock_correction, in 5 cycles after a 30 ps move | at least 5 ps | 26.88 ps | 25.06 ps | 27.14 ps | transistor (schematic) |
+| drift across the spur window (the bench fails above 2 ps) | at most 2 ps | 0.09 ps | 0.43 ps | 0.40 ps | transistor (schematic) |
+| reference_spur at 5 GHz | at most -35 dBc | -50.98 dBc | -58.39 dBc | -49.98 dBc | transistor (schematic) |
+| power at 5 GHz | at most 20 mW (tt) | 1.65 mW | 1.36 mW | 2.23 mW | transistor (schematic) |
+| model_agreement | at most 20 % | 5.1 % | 4.6 % | 2.4 % | model against settling and transistor |
 | logic_bench, failed checks | 0 | **4, unmet** | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
 
-signoff's goals read only the figures of the specification's rows, so the goals on bench figures (the drift, the start-up bench's hold checks, the band 0 gain and swing lost to off band slices) stand in signoff/pending as tool rows; the start-up and oscillator benches hold their own bounds.
+The logic bench's one listed miss is the case whose target is scaled far out of range: on the re-centred
+ring pump_prop's reach at full duty (1.44 GHz at tt) still carries the loop to 5.0 GHz, so the sequencer
+locks on the count with the integral path railed (design note 21). signoff's goals read only the figures
+of the specification's rows, so the goals on bench figures (the drift, the start-up bench's hold checks,
+the band 0 gain and swing lost to off band slices) stand in signoff/pending as tool rows, and the
+start-up, oscillator and loop benches hold their own bounds.
 
 The static phase error and duty cycle rows under mismatch, the sequencer's flow rows, the wire-load study,
 the crossings, the jitter budget, the datasheet and the sweeps are not built yet and stand in
-signoff/pending. The full settling run with every block as transistors (`make full-settling`) has not been
-run on the present cells at any corner.
+signoff/pending.
 
 The random jitter is an estimate: ngspice has no periodic noise analysis, so the model takes device noise
 from .noise at 16 bias points of the cycle and the ring's sensitivity from 20 charge kicks in one transient.
-Its parts at tt follow in this table (model bench, commit 509bce3).
+Its parts follow in this table (model bench, commit e01e344).
 
-| Source | Share at tt |
-|---|---|
-| biasgen, vbp and vbn noise through the ring's gains | 4.10 ps |
-| pump_int | 2.13 ps |
-| ring | 1.47 ps |
-| pump_prop | 0.32 ps |
-| total | 4.86 ps |
+| Source | tt | ss | ff |
+|---|---|---|---|
+| ring | 1.69 ps | 2.09 ps | 1.57 ps |
+| biasgen, vbp and vbn noise through the ring's gains | 2.73 ps | 2.74 ps | 2.34 ps |
+| pump_int | 1.87 ps | 1.64 ps | 1.92 ps |
+| pump_prop | 0.34 ps | 0.37 ps | 0.25 ps |
+| total | 3.73 ps | 3.84 ps | 3.42 ps |
 
 The loop as built has these parameters, printed by the model bench (N = 10 and 20) and the loop bench.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| band for 2.5 GHz and for 5.0 GHz | 2 and 7 | 3 and 7 | 1 and 5 |
-| ω_c / 2π at N = 10 and 20 | 9.00, 12.27 MHz | 9.33, 10.15 MHz | 8.17, 11.55 MHz |
-| ω_n / 2π at N = 10 and 20 | 2.38, 3.10 MHz | 1.85, 2.33 MHz | 3.08, 3.87 MHz |
-| ζ at N = 10 and 20 | 1.89, 1.98 | 2.52, 2.18 | 1.33, 1.49 |
-| C_2 pole at N = 10 and 20 | 66.6, 117.9 MHz | 44.5, 81.4 MHz | 99.5, 171.1 MHz |
-| k_p from the kick at N = 20, against R dF/dvbp | 3.21e13 /C, 1.008 | 2.60e13 /C, 0.999 | 2.79e13 /C, 1.020 |
-| lowest vbp in the settling run | 0.348 V | 0.291 V | 0.374 V |
+| band for 2.5 GHz and for 5.0 GHz | 1 and 6 | 2 and 7 | 0 and 4 |
+| ω_c / 2π at N = 10 and 20 | 7.55, 11.45 MHz | 7.94, 10.11 MHz | 7.13, 10.43 MHz |
+| ω_n / 2π at N = 10 and 20 | 2.91, 3.89 MHz | 2.29, 3.00 MHz | 3.77, 4.84 MHz |
+| ζ at N = 10 and 20 | 1.30, 1.47 | 1.73, 1.68 | 0.95, 1.08 |
+| C_2 pole at N = 10 and 20 | 59.6, 105.4 MHz | 40.1, 71.6 MHz | 87.9, 152.9 MHz |
+| I_i and I_p at N = 20 | 9.35, 42.3 µA | 9.01, 39.8 µA | 11.65, 52.7 µA |
+| k_p from the kick at N = 20 (loop bench), against R dF/dvbp | 3.41e13 /C, 1.013 | 3.18e13 /C, 1.000 | 2.51e13 /C, 1.024 |
+| lowest vbp in the settling run | 0.351 V | 0.325 V | 0.354 V |
 | C_1, C_2 | 24 pF, 1 pF | 26.4 pF, 1.1 pF | 21.6 pF, 0.9 pF |
 
-pump_prop is built of 15 repeated legs (36.6 µA at tt, band 4, in the pump bench), sized from the kick's
-proportional gain. At tt and ss 5.0 GHz falls in band 7, the top band, because the junction areas and the
-20 nm stacks slowed the ring by more than the load capacitors gave back. That leaves no band above the
-target for a relock (a listed miss of the logic bench) and is the next change to the ring.
+pump_int sinks 19/12 of its feed and pump_prop is built of 15 repeated legs. The bandwidth at N = 10 keeps
+about 4 % of margin, because ω_c follows k_p I_p / N and k_p in the N = 10 band is about 0.55 of its value
+in the N = 20 band (design note 18). At ss 5.0 GHz still falls in band 7, the top band, because the spread
+from tt to ss is wider than the step between band centres.
 
 ## 3. Running
 
@@ -131,19 +138,27 @@ bench alone is `make logic`, and the 250 ns settling run with every block as tra
 ## 4. Run time
 
 Each bench logs its CPU time. The table below compares the runs named in section 2 with the budget lines of
-the architecture (section 7, 200 CPU-minutes for the whole of CI).
+the architecture (section 7, 200 CPU-minutes for the whole of CI). The loop runs shared the machine with
+three full settling runs, at a load near 7.
 
 | Bench | CPU-minutes a corner, measured | Budget a corner | Three corners |
 |---|---|---|---|
-| osc | 1.6 to 2.6 | 4 | 6.1 |
-| startup | 2.2 to 2.5 | 3 | 7.0 |
-| model | 13.2 to 14.3 | 10 | 41.0 |
-| loop | 28.0 to 32.6 | 28 | 88.9 |
-| logic | 0.2, once | | 0.2 |
-| faults | startup and osc at three corners, model at three corners, logic once | 20 | about 56 |
+| osc | 2.0 to 2.6 | 4 | 6.7 |
+| startup | 2.6 to 3.2 | 3 | 8.6 |
+| model | 10.7 to 10.9 | 10 | 32.3 |
+| loop | 36.5 to 38.9 | 28 | 112.7 |
+| logic | 0.3, once | | 0.3 |
+| faults | startup at three corners, model at tt, logic once | 20 | about 20 |
 
-The model bench and the model-row fault are over their lines. The kick at N = 10 and 20 takes about
-560 CPU-seconds of the model bench, and the fault reruns the whole bench at each corner. The clean-clone run of .ci/run on commit 80f5df4 took 4027 s of wall time on 8 cores and 223.5 CPU-minutes, over the 200 of the budget, so a machine with 2 cores would need about 112 minutes. Its signoff spec check took 2116 s and its faults 1881 s, most of them the model-row fault. That run ended SIGNOFF FAIL, because signoff's goals and the faults that need them could not be judged (design note 15); the pending list now carries them, and its figures are the ones in section 2.
+The model bench and the loop bench are over their lines. The kick and the pump currents now run at a 2 ps
+step (a one-time comparison at 1 ps moved k_p by at most 0.5 %, model notes), which took the model bench from
+14 to under 11 CPU-minutes. The loop bench's placement run and the settling tail's continuation added about
+3 CPU-minutes to it. The model-row fault fails the jitter row, judged at tt alone, so it reruns the model
+bench once.
+
+The clean-clone run of .ci/run on commit 80f5df4, before the changes of section 2, took 4027 s of wall time on 8 cores and 223.5 CPU-minutes, most of the excess in the model bench and a model-row fault that reran it at three corners.
+
+The full settling run with every block as transistors (`make full-settling`) has not yet run to its end on the present cells at any corner, and stands in signoff/pending for each.
 
 ## 5. Layout of the tree
 
