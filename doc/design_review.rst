@@ -108,7 +108,7 @@ whether that test or run exists in the project yet.
      - high
      - two-run form, 1 ps step on transistors, full settling run as a make target
      - loop bench at every corner with time per step in its log
-     - partial: the full settling run has not run at each corner on the present cells
+     - yes: make full-settling at tt, ss and ff on commit fdcb191 settled in 56, 60 and 28 ns
    * - R14
      - A count within ±1 showed lock on a loop railed 2 % short
      - medium
@@ -132,7 +132,7 @@ whether that test or run exists in the project yet.
      - high
      - open-loop trim to 0.02 %, spur and power before the move
      - loop bench prints the trimmed frequency error
-     - partial: started from the settled state (R22), drift still judged (R21)
+     - yes: drift across the spur window 0.09, 0.43 and 0.40 ps at tt, ss and ff (loop bench, commit fdcb191)
    * - R18
      - A reference move swept an output edge across and miscounted
      - high
@@ -225,13 +225,15 @@ says whether the covering test or run exists in the project now.
      - the ring's output wire loads live in ring.spice, and trim, kick and transistor run share one deck
      - loop bench prints the drift of the phase error across the spur window (loop.drift_ps, goal at most
        2 ps)
-     - partial: the goal exists and is missed (7.68 ps at tt, 3.69 ps at ff)
+     - yes: the loop bench fails above 2 ps, because signoff's goals cannot read the figure; 0.09, 0.43
+       and 0.40 ps at tt, ss and ff (commit fdcb191)
    * - R22
      - The transistor run started from an operating point with hold high, not in lock
      - high
      - the transistor run starts from every pfd, pump and biasgen node of the settled settling run
      - drift figure of R21
-     - partial: the run starts from the settled state, but the drift shows the start is not yet the transistor loop's own lock
+     - yes: the run starts at the settling tail's fitted limit, with its first reference edge placed by a
+       short run, and the drift stays under 2 ps at every corner
    * - R23
      - The runner accepted an aborted simulation
      - high
@@ -337,4 +339,5 @@ says whether the covering test or run exists in the project now.
      - high
      - levers chosen and each bench's CPU time logged
      - README run-time table
-     - partial: the model bench and the model-row fault run over their lines
+     - partial: the model bench (10.7 to 10.9 CPU-minutes a corner) and the loop bench (36.5 to 38.9 at
+       a load near 7) run over their lines; the model-row fault now reruns the model bench at tt alone

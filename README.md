@@ -158,7 +158,15 @@ bench once.
 
 The clean-clone run of .ci/run on commit 80f5df4, before the changes of section 2, took 4027 s of wall time on 8 cores and 223.5 CPU-minutes, most of the excess in the model bench and a model-row fault that reran it at three corners.
 
-The full settling run with every block as transistors (`make full-settling`) has not yet run to its end on the present cells at any corner, and stands in signoff/pending for each.
+The full settling run with every block as transistors (`make full-settling CORNER=...`, trimmed at its own
+1 ps step) ran once at each corner on commit fdcb191, outside CI, from the preset band and vctl with the
+first phase error near -115 ps. Its figures follow in this table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settled within ±10 ps of the final mean | 56 ns | 60 ns | 28 ns |
+| offset, mean error of the last 20 cycles | -1.37 ps | -2.99 ps | +1.36 ps |
+| CPU time | 77.9 min | 79.3 min | 79.5 min |
 
 ## 5. Layout of the tree
 
