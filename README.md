@@ -137,26 +137,28 @@ bench alone is `make logic`, and the 250 ns settling run with every block as tra
 
 ## 4. Run time
 
-Each bench logs its CPU time. The table below compares the runs named in section 2 with the budget lines of
-the architecture (section 7, 200 CPU-minutes for the whole of CI). The loop runs shared the machine with
-three full settling runs, at a load near 7.
+Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit b4f515f (the
+cells and benches of section 2) against the budget lines of the architecture (section 7, 200 CPU-minutes
+for the whole of CI).
 
 | Bench | CPU-minutes a corner, measured | Budget a corner | Three corners |
 |---|---|---|---|
-| osc | 2.0 to 2.6 | 4 | 6.7 |
-| startup | 2.6 to 3.2 | 3 | 8.6 |
-| model | 10.7 to 10.9 | 10 | 32.3 |
-| loop | 36.5 to 38.9 | 28 | 112.7 |
-| logic | 0.3, once | | 0.3 |
+| osc | 2.1 to 3.3 | 4 | 7.7 |
+| startup | 3.0 to 3.4 | 3 | 9.5 |
+| model | 10.1 to 10.8 | 10 | 31.5 |
+| loop | 31.3 to 34.4 | 28 | 98.0 |
+| logic | 0.2, once | | 0.2 |
 | faults | startup at three corners, model at tt, logic once | 20 | about 20 |
 
-The model bench and the loop bench are over their lines. The kick and the pump currents now run at a 2 ps
-step (a one-time comparison at 1 ps moved k_p by at most 0.5 %, model notes), which took the model bench from
-14 to under 11 CPU-minutes. The loop bench's placement run and the settling tail's continuation added about
-3 CPU-minutes to it. The model-row fault fails the jitter row, judged at tt alone, so it reruns the model
-bench once.
+That run took 2989 s of wall time on 8 cores and 164.8 CPU-minutes, inside the budget of 200, so a machine
+with 2 cores needs about 83 minutes. Its spec check took 2394 s and its faults 580 s. It ended SIGNOFF OPEN,
+with every failing item on the pending list.
 
-The clean-clone run of .ci/run on commit 80f5df4, before the changes of section 2, took 4027 s of wall time on 8 cores and 223.5 CPU-minutes, most of the excess in the model bench and a model-row fault that reran it at three corners.
+The model bench and the loop bench are still over their lines. The kick and the pump currents now run at a
+2 ps step (a one-time comparison at 1 ps moved k_p by at most 0.5 %, model notes), which took the model bench
+from 14 to under 11 CPU-minutes. The loop bench's placement run and the settling tail's continuation added
+about 3 CPU-minutes to it. The model-row fault fails the jitter row, judged at tt alone, so it reruns the
+model bench once.
 
 The full settling run with every block as transistors (`make full-settling CORNER=...`, trimmed at its own
 1 ps step) ran once at each corner on commit fdcb191, outside CI, from the preset band and vctl with the
