@@ -110,7 +110,7 @@ def test_drift_dies_out_and_zero_drift_is_the_plain_step():
 
 @pytest.mark.parametrize("step, drift, cycles", [(math.nan, 0.0, 3), (0.0, math.inf, 3), (1.0, 0.0, 0)])
 def test_step_errors_reject(step, drift, cycles):
-    with pytest.raises(FitError):
+    with pytest.raises(LoopDesignError):
         LoopModel.from_fit(corner_fit(), 20).step_errors(step, cycles, drift_s=drift)
 
 

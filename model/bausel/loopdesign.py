@@ -158,16 +158,22 @@ class SampledLoop:
         return brentq(lambda f: self.magnitude_db(f) + 10 * math.log10(2),
                       grid[index - 1], grid[index], xtol=1e-3)
 
-    def step_response(self, step, cycles):
-        """Phase error at each reference edge after the error is set to step at edge 0."""
+    def step_response(self, step, cycles, drift=0.0):
+        """Phase error at each reference edge after the error is set to step at edge 0.
+
+        drift is the frequency error the loop starts with, as the divider
+        phase it gains a cycle (positive when fb_clk runs early). A loop
+        released off its lock point carries it, and only the integral path
+        removes it.
+        """
         cycles = int(cycles)
         if cycles < 1:
             raise LoopDesignError(f"cycles must be at least 1, got {cycles}")
-        if not math.isfinite(step):
-            raise LoopDesignError(f"step must be finite, got {step!r}")
+        if not (math.isfinite(step) and math.isfinite(drift)):
+            raise LoopDesignError(f"step and drift must be finite, got {step!r} and {drift!r}")
         a = self.spread
         errors = np.empty(cycles)
-        error, drift, pending = float(step), 0.0, 0.0
+        error, drift, pending = float(step), float(drift), 0.0
         for k in range(cycles):
             errors[k] = error
             drift += self.ki * error

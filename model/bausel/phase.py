@@ -5,8 +5,6 @@
 import math
 from dataclasses import dataclass
 
-import numpy as np
-
 from .loopdesign import LoopDesignError, SampledLoop, divide_ratio
 
 
@@ -91,28 +89,8 @@ class LoopModel(SampledLoop):
         return self.bandwidth()
 
     def step_errors(self, step_s, cycles, drift_s=0.0):
-        """Phase error (s) at each reference edge, the first being the step itself.
-
-        drift_s is the loop's frequency error at the first edge, as the
-        divider phase it gains a cycle (positive when fb_clk runs early). A
-        loop released off its lock point carries it, and only the integral
-        path removes it.
-        """
-        cycles = int(cycles)
-        if cycles < 1:
-            raise FitError(f"cycles must be at least 1, got {cycles}")
-        if not (math.isfinite(step_s) and math.isfinite(drift_s)):
-            raise FitError(f"step and drift must be finite, got {step_s!r} and {drift_s!r}")
-
-        a = self.spread
-        errors = np.empty(cycles)
-        error, drift, pending = float(step_s), float(drift_s), 0.0
-        for k in range(cycles):
-            errors[k] = error
-            drift += self.ki * error
-            pending = a * pending + self.kp * error
-            error -= (1 - a) * pending + drift
-        return errors
+        """Phase error (s) at each reference edge, the first being the step itself."""
+        return self.step_response(step_s, cycles, drift=drift_s)
 
     def describe(self):
         return (f"N {self.n}: omega_c/2pi {self.omega_c / 2 / math.pi / 1e6:.2f} MHz, "
