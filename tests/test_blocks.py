@@ -128,9 +128,9 @@ def recorded_pair(monkeypatch, **options):
 
 def test_kick_pair_runs_up_and_dn_at_its_own_step(monkeypatch):
     decks, start = recorded_pair(monkeypatch)
-    assert len(decks) == 2 and start == blocks.PAIR_START
+    assert len(decks) == 2 and start == blocks.KICK_START
     for deck in decks:
-        assert f"tran {blocks.PAIR_STEP:.6e} {blocks.PAIR_STOP:.6e}" in deck
+        assert f"tran {blocks.PAIR_STEP:.6e} {blocks.KICK_STOP:.6e}" in deck
     assert ("xdivp" in decks[0]) == blocks.PAIR_DIVP
 
 

@@ -27,10 +27,8 @@ RING_SPICE  = ROOT / "spice" / "ring.spice"
 START_PULSE = {"hold": 0.10e-9, "div_rstb": 0.20e-9}
 KICK_START  = 3.0e-9           # after the ring has started
 KICK_WIDTH  = 100e-12          # about a 30 ps error plus the pfd's reset overlap
-KICK_STOP   = 9.0e-9
-PAIR_STEP   = 2e-12            # k_p within 0.15 % of 1 ps (model notes, section 7)
-PAIR_START  = KICK_START
-PAIR_STOP   = KICK_STOP
+KICK_STOP   = 9.0e-9           # kick runs without a base run
+PAIR_STEP   = 2e-12            # k_p within 0.5 % of 1 ps (model notes, section 7)
 PAIR_DIVP   = False            # divp loads only d2
 GAINS_STEP  = 2e-12            # pump currents within 0.01 % of 1 ps (model notes, section 7)
 TAIL_STEP   = 0.6e-9           # spacing of the three shifts that extrapolate the tail
@@ -381,7 +379,7 @@ def kick_waves(result):
             "vbp": data["v(vbp)"], "vbn": data["v(vbn)"], "i(vprop)": data["i(vprop)"]}
 
 
-def kick_pair(corner, band, vctl, n, step=PAIR_STEP, start=PAIR_START, tstop=PAIR_STOP,
+def kick_pair(corner, band, vctl, n, step=PAIR_STEP, start=KICK_START, tstop=KICK_STOP,
               divp=PAIR_DIVP, base=None, tag=""):
     """Waves of an up kick and a dn kick, or of an up kick against base."""
     p_code = n // 2
