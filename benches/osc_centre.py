@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc  # noqa: E402
-from bausel import measure, spice  # noqa: E402
+from bausel import cornerfit, measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -24,22 +24,18 @@ TARGETS      = (2.5e9, 5.0e9)
 CENTRE_GUESS = {0: 1.8e9, 7: 5.6e9}
 
 
-def nearest_band(centres, target):
-    """Band whose window-centre frequency is nearest the target.
-
-    A tie goes to the lower band, as in the sequencer's last compare, which
-    moves up only when the upper band is strictly nearer.
-    """
+def sequencer_pick(centres, target):
+    """Band the sequencer's search picks from the measured band centres."""
     centres = np.asarray(centres, dtype=float)
-    if centres.ndim != 1 or centres.size < 2:
-        raise measure.MeasurementError(f"needs two or more band centres, got {centres.shape}")
+    if centres.ndim != 1 or centres.size != len(osc.BANDS):
+        raise measure.MeasurementError(f"needs {len(osc.BANDS)} band centres, got {centres.shape}")
     if not np.all(np.isfinite(centres)) or np.any(centres <= 0):
         raise measure.MeasurementError("every band centre must be finite and positive")
     if np.any(np.diff(centres) <= 0):
         raise measure.MeasurementError("band centres must rise with the band")
     if not (np.isfinite(target) and target > 0):
         raise measure.MeasurementError(f"target must be finite and positive, got {target}")
-    return int(np.argmin(np.abs(centres - target)))
+    return cornerfit.search_band(list(centres), target)
 
 
 def main():
@@ -67,7 +63,7 @@ def main():
     for band, frequency in zip(osc.BANDS, ordered):
         print(f"band_{band}_centre_ghz = {frequency / 1e9:.4f}")
     for target in TARGETS:
-        print(f"band_for_{target / 1e9:g}_ghz = {nearest_band(ordered, target)}")
+        print(f"band_for_{target / 1e9:g}_ghz = {sequencer_pick(ordered, target)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"osc_centre_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

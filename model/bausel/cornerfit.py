@@ -110,23 +110,29 @@ def band_vctl(entry, f_target):
     return float(np.interp(f_target, freq[::-1], points[::-1]))
 
 
-def sequencer_band(bands, f_target, centre):
-    """Band chosen as the sequencer does: binary search at the centre, then the nearer neighbour.
+def search_band(centres, f_target):
+    """Band the sequencer picks from each band's frequency at the window centre.
 
     A bit is kept while the band runs below the target. The last compare
-    with the next band up is skipped at band 7.
+    with the next band up is skipped at band 7, and a tie keeps the lower
+    band.
     """
-    check_bands(bands)
+    if len(centres) != BANDS:
+        raise CornerFitError(f"the search needs {BANDS} band centres, got {len(centres)}")
     band = 0
     for bit in (4, 2, 1):
-        if band_frequency(bands[band | bit], centre) < f_target:
+        if centres[band | bit] < f_target:
             band |= bit
     if band < BANDS - 1:
-        here = abs(band_frequency(bands[band], centre) - f_target)
-        above = abs(band_frequency(bands[band + 1], centre) - f_target)
-        if above < here:
+        if abs(centres[band + 1] - f_target) < abs(centres[band] - f_target):
             band += 1
     return band
+
+
+def sequencer_band(bands, f_target, centre):
+    """Band chosen as the sequencer does, from the band table at the window centre."""
+    check_bands(bands)
+    return search_band([band_frequency(entry, centre) for entry in bands], f_target)
 
 
 def operating_point(bands, f_target, centre):
