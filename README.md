@@ -42,7 +42,8 @@ ran on the cells of commit fdcb191 (the same cells as e01e344):
 - **startup**: the start-up bench, biasgen, ring, pfd and pump with their trims, hold switch and C_1 from en
   low, `signoff sim ... startup` on commit fdcb191.
 - **model**: the model bench, `signoff sim ... model` on commit e01e344, with the lock time from the
-  sequencer's RTL around the fitted plant.
+  sequencer's RTL around the fitted plant. The clean-clone CI run on commit b4f515f printed the same
+  figures.
 - **settling** and **transistor**: the loop bench's two runs, `signoff sim ... loop` on commit fdcb191. The
   transistor run has every block as transistors at a 1 ps step.
 - **logic**: `make logic` on commit dbc95e6, with the band tables typed from the model runs above.
