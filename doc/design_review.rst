@@ -341,3 +341,28 @@ says whether the covering test or run exists in the project now.
      - README run-time table
      - partial: the model bench (10.7 to 10.9 CPU-minutes a corner) and the loop bench (36.5 to 38.9 at
        a load near 7) run over their lines; the model-row fault now reruns the model bench at tt alone
+
+4. Changes after the first loop
+===============================
+
+The sequencer's rule of architecture section 4 gained one step after the
+first loop. The case that led to it and its covering run follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 17 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R40
+     - A target far beyond band 7 (tables scaled by 0.45) locked on the count at tt, with the integral
+       path railed and pump_prop holding a 3.5 ns phase error
+     - high
+     - a search that ends in band 7 with a count under 12 of 16 sets cal_fail with hold asserted
+     - logic bench cases far out of range and 0.5 %, 1.2 % and 20 % beyond band 7's reach, fb_clk
+       stopped; the logic fault band7_compare_wraps
+     - yes

@@ -30,6 +30,7 @@ module sequencer (
     localparam int LOCK_WINDOW       = 32;
     localparam int LOCK_WINDOWS      = 4;
     localparam int EARLY_LOSS        = 16;
+    localparam int BAND7_FLOOR       = 12;
     localparam int CAL_TIMEOUT       = 500;
 
     localparam int STEP_END          = SETTLE_CYCLES + STEP_WINDOW;
@@ -348,10 +349,21 @@ module sequencer (
                             bit_index <= bit_index - 2'd1;
                             band      <= chosen | (3'b001 << (bit_index - 2'd1));
                         end else if (chosen == 3'd7) begin
-                            band        <= chosen;
-                            state       <= S_TRACK;
-                            track_entry <= 1'b1;
-                            hold        <= 1'b0;
+                            band <= chosen;
+
+                            // No band rises more than a third above its
+                            // window centre at ss, so a band 7 count under
+                            // 3/4 of the target is out of the integral
+                            // path's reach, and only pump_prop could hold
+                            // such a lock, with a phase error of nanoseconds.
+                            if (measured_count < BAND7_FLOOR) begin
+                                cal_fail <= 1'b1;
+                                state    <= S_FAIL;
+                            end else begin
+                                state       <= S_TRACK;
+                                track_entry <= 1'b1;
+                                hold        <= 1'b0;
+                            end
                         end else begin
                             band  <= (measured_band == chosen) ? chosen + 3'd1 : chosen;
                             state <= S_LAST;

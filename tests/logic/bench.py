@@ -145,23 +145,25 @@ async def case_lock(dut, case, fit, n):
 
 
 async def case_fail(dut, case, fit, n, scale, cycles, expect_band=7):
-    """Target beyond every band's reach: cal_fail, never left locked."""
+    """Target beyond every band's reach: cal_fail at the search's end, never locked."""
     harness, plant = await start(dut, fit, n, scale=scale)
     await harness.run(cycles)
-    release = first_after(harness.fall_cycles("hold"), harness.release_cycle)
-    fail = first_after(harness.rise_cycles("cal_fail"), harness.release_cycle)
-    case.check("hold released", release is not None)
+    since = harness.release_cycle + RESET_SYNC if n == 20 else WRITE_CYCLE + 1
+    release = first_after(harness.fall_cycles("hold"), since)
+    fail = first_after(harness.rise_cycles("cal_fail"), since)
     case.check("cal_fail set", fail is not None)
+    case.check(f"cal_fail {SEARCH_CYCLES - LAST_STEP} cycles after the start, hold never released",
+               release is None and fail is not None and fail - since == SEARCH_CYCLES - LAST_STEP,
+               f"cal_fail at {fail - since if fail is not None else None}, "
+               f"release at {release - since if release is not None else None}")
+    case.check("never locked", not harness.rise_cycles("locked", since))
     last = harness.history[-1]
-    case.check("locked low at the end", last["locked"] == "0")
     case.check("cal_fail held", last["cal_fail"] == "1")
     case.check(f"band {expect_band} at the end", int(last["band"], 2) == expect_band, int(last["band"], 2))
     status = status_fields(await harness.read(ADDR_STATUS))
     case.check("STATUS shows cal_fail", status["cal_fail"] == 1 and status["locked"] == 0, status)
-    locks = len(harness.rise_cycles("locked", harness.release_cycle))
-    if fail is not None and release is not None:
-        case.note(f"cal_fail {(fail - release) * 4} ns after the first release, after {locks} lock(s)")
-    return harness, release, fail, locks
+    case.note(f"COUNT {await harness.read(ADDR_COUNT)} at the end")
+    return harness
 
 
 async def case_fb(dut, case, fit, mode, period_ps, expect_count, expect_band):
@@ -174,14 +176,20 @@ async def case_fb(dut, case, fit, mode, period_ps, expect_count, expect_band):
     release = first_after(harness.fall_cycles("hold"), harness.release_cycle)
     fail = first_after(harness.rise_cycles("cal_fail"), harness.release_cycle)
     case.check(f"band {expect_band}", int(last["band"], 2) == expect_band, int(last["band"], 2))
-    expected = SEARCH_CYCLES - (LAST_STEP if expect_band == 7 else 0)
-    since = harness.release_cycle + RESET_SYNC
-    case.check(f"hold released {expected} cycles after the start", release is not None
-               and release - since == expected, f"{release - since if release is not None else None}")
     case.check("never locked", not harness.rise_cycles("locked"))
-    case.check("cal_fail 500 cycles after release",
-               release is not None and fail is not None and fail - release == LOCK_BUDGET,
-               f"{fail - release if fail is not None and release is not None else None} cycles")
+    since = harness.release_cycle + RESET_SYNC
+    if expect_band == 7:
+        # a band 7 count under the floor fails the search itself
+        case.check(f"cal_fail {SEARCH_CYCLES - LAST_STEP} cycles after the start, hold never released",
+                   release is None and fail is not None and fail - since == SEARCH_CYCLES - LAST_STEP,
+                   f"cal_fail at {fail - since if fail is not None else None}, "
+                   f"release at {release - since if release is not None else None}")
+    else:
+        case.check(f"hold released {SEARCH_CYCLES} cycles after the start", release is not None
+                   and release - since == SEARCH_CYCLES, f"{release - since if release is not None else None}")
+        case.check("cal_fail 500 cycles after release",
+                   release is not None and fail is not None and fail - release == LOCK_BUDGET,
+                   f"{fail - release if fail is not None and release is not None else None} cycles")
     window = await harness.read(ADDR_COUNT)
     case.note(f"COUNT {count} in the search, {window} in the last window")
     return harness
@@ -362,9 +370,9 @@ async def run_case(dut, spec, fits):
         if kind == "lock":
             harness = await case_lock(dut, case, fit, spec["n"])
         elif kind == "far":
-            harness, *_ = await case_fail(dut, case, fit, 20, 0.45, 800)
+            harness = await case_fail(dut, case, fit, 20, 0.45, 800)
         elif kind == "short":
-            harness, *_ = await case_fail(dut, case, fit, 20, scale_short_of(fit, 20, 7, spec["margin"]), 2500)
+            harness = await case_fail(dut, case, fit, 20, scale_short_of(fit, 20, 7, spec["margin"]), 800)
         elif kind == "stopped":
             harness = await case_fb(dut, case, fit, "none", None, 0, 7)
         elif kind == "double":

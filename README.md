@@ -73,12 +73,12 @@ with their reasons.
 | reference_spur at 5 GHz | at most -35 dBc | -50.98 dBc | -58.39 dBc | -49.98 dBc | transistor (schematic) |
 | power at 5 GHz | at most 20 mW (tt) | 1.65 mW | 1.36 mW | 2.23 mW | transistor (schematic) |
 | model_agreement | at most 20 % | 5.1 % | 4.6 % | 2.4 % | model against settling and transistor |
-| logic_bench, failed checks | 0 | **4, unmet** | | | logic |
+| logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
 
-The logic bench's one listed miss is the case whose target is scaled far out of range: on the re-centred
-ring pump_prop's reach at full duty (1.44 GHz at tt) still carries the loop to 5.0 GHz, so the sequencer
-locks on the count with the integral path railed (design note 21). signoff's goals read only the figures
+A search that ends in band 7 with a count under 12 of 16 sets cal_fail, so a target far beyond band 7's
+reach fails at the search instead of locking on pump_prop alone. Design note 21 gives the narrow range
+at ss that the floor lets through. signoff's goals read only the figures
 of the specification's rows, so the goals on bench figures (the drift, the start-up bench's hold checks,
 the band 0 gain and swing lost to off band slices) stand in signoff/pending as tool rows, and the
 start-up, oscillator and loop benches hold their own bounds.

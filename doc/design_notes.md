@@ -127,6 +127,7 @@ doc/notes/ give the figures.
 | model | a second transient in one deck failed the runner | its operating point starts from the first run's end | one run a deck |
 | model | pump noise referred in the wrong unit, and its flicker overstated a hundredfold | the reference period was left out, and gated flicker was taken as d S | S_e = (d W + d^2 F) T^2 / I^2 with a test worked by hand |
 | logic | targets just past band 7 locked with a static offset | pump_prop holds vbp off its bias while up is on | the bench takes band 7's reach as its table top plus k_p I_p |
+| logic | a target far beyond band 7 locked on the count with a 3.5 ns phase error | pump_prop alone held the railed loop on frequency | a band 7 count under 12 of 16 in the search sets cal_fail |
 | logic | the cal_fail timer fired at 501 and 502 cycles | it started on the cycle after hold fell | it starts at 1 on that cycle |
 | logic | Icarus refused a conditional between two enum constants | a limit of that simulator | the state updates are written as if and else |
 
@@ -205,11 +206,21 @@ deck now has a 10 TΩ shunt, which moves the clean figures by less than 1 pA (st
 ## 21. Target far out of range reached by the proportional path
 
 The logic bench's far case scales every band table by 0.45. On the re-centred ring band 7 then tops out at
-3.92 GHz at tt, and pump_prop held on for good adds k_p I_p, 1.44 GHz, so the plant reaches 5.0 GHz with
-the integral path railed and a phase error near 3.5 ns, and the sequencer locks on the count. The case
-stands as a listed miss. A case with the target 20 % beyond band 7's reach, the proportional path
-included, sets cal_fail as it should. A lock detector that judges the phase error as well as the count
-would catch such a lock.
+3.92 GHz at tt, and pump_prop held on for good adds k_p I_p, 1.44 GHz, so the plant reached 5.0 GHz with
+the integral path railed and a phase error near 3.5 ns, and the sequencer locked on the count. k_p I_p
+equals N ω_c, which the bandwidth rows hold near 1.2 to 1.5 GHz at N = 20, so the count alone cannot tell
+such a lock from a good one.
+
+The search now judges band 7's own count. No band rises more than a third above its window centre at ss
+(1.33 in the band tables, against 1.53 at tt and 1.71 at ff), so a band 7 count under 12 of 16 at the
+hold centre means a target beyond the integral path's reach at every corner, and the sequencer sets
+cal_fail at the end of the search with hold still asserted. At tt a target that only pump_prop could
+hold needs a table scale between 0.41 and 0.58, a band 7 count of 7.4 to 10.4, and at ff 0.32 to 0.44, a
+count of 6.9 to 9.3, so the floor catches every such case there. At ss a band 7 whose top is 5.0 GHz
+counts 12.05, so targets up to 0.4 % beyond its top (a scale of 0.761 to 0.764) still pass the floor
+and lock with a phase error below about 65 ps. The far case and the cases 0.5 %, 1.2 %
+and 20 % beyond band 7's reach now end at the search with a count of 6 to 9 (`make logic`, sequencer
+notes).
 
 ## 22. Fault reruns over the fault line
 

@@ -16,6 +16,12 @@ cycles, and compares it with the last step's count doubled. A tie keeps the
 chosen band. At band 7 the last window is skipped, so hold is released 82
 cycles after the start instead of 120.
 
+When the search ends in band 7 with a count under 12 of 16, cal_fail is set
+there and hold stays asserted. No band rises more than a third above its
+window centre at ss, so such a count means a target beyond the integral
+path's reach, which only pump_prop could hold, with a phase error of
+nanoseconds (design note 21).
+
 The lock test keeps a running sum of (count - 32). Before lock the sum is
 cleared whenever a window takes it beyond ±1, and locked is asserted after four
 consecutive windows inside. After lock the sum is never cleared, and leaving
@@ -47,21 +53,19 @@ CPU-seconds after the build. It raises LockRunError when locked never rises or
 falls again, when cal_fail is set, or when the phase error still leaves ±10 ps
 within the last 100 edges.
 
-The band tables in tests/cases were typed from the osc bench at each corner on
-the tree at commit 73a714e, before the vco_cell slice switches were split and
-its long devices became 20 nm stacks. On the tree at commit 50499b7 the osc
-bench stopped at tt on a singular matrix in band 0 and at ss on its waveform
-end check in band 2, so the tables were not typed again. The lock times below
-were printed by `python3 -m bausel.lockrun` on these tables with seed 1.
+The band tables in tests/cases were typed from the corner fit line that the
+model bench printed at tt, ss and ff on the cells of commit e01e344, and each
+table names its run. The lock times below were printed by the logic bench's
+lock cases (`make logic`), seed 1.
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 10 | 1372 ns (band 0) | 1904 ns (band 0) | 1144 ns (band 0) |
-| 12 | 1236 ns (band 0) | 1660 ns (band 0) | 1016 ns (band 0) |
-| 14 | 1100 ns (band 0) | 1340 ns (band 1) | 1016 ns (band 0) |
-| 16 | 1020 ns (band 2) | 1016 ns (band 2) | 1016 ns (band 1) |
-| 18 | 1016 ns (band 3) | 1248 ns (band 3) | 1016 ns (band 2) |
-| 20 | 1004 ns (band 4) | 1004 ns (band 5) | 1004 ns (band 3) |
+| 10 | 1024 ns (band 1) | 1380 ns (band 2) | 1016 ns (band 0) |
+| 12 | 1016 ns (band 2) | 1260 ns (band 3) | 1016 ns (band 1) |
+| 14 | 1016 ns (band 3) | 1064 ns (band 4) | 1016 ns (band 2) |
+| 16 | 1016 ns (band 4) | 1016 ns (band 5) | 1016 ns (band 3) |
+| 18 | 1040 ns (band 5) | 1016 ns (band 6) | 1016 ns (band 3) |
+| 20 | 1004 ns (band 6) | 1004 ns (band 7) | 1004 ns (band 4) |
 
 ## 3. Notes from the bench
 
@@ -74,20 +78,28 @@ were printed by `python3 -m bausel.lockrun` on these tables with seed 1.
    takes band 7's reach as its table top plus k_p I_p, the shift at full duty.
 2. Past that reach the pfd's duty sweeps from 0 to 1 with each slipped cycle,
    so the railed loop falls short by about 4 to 5 % on average (30 or 31 counts
-   a window at tt). The four-window test is never passed, and cal_fail comes
-   from the 2 µs timer rather than from a second failed attempt. The failed
+   a window at tt). The four-window test is never passed, and cal_fail came
+   from the 2 µs timer rather than from a second failed attempt. Such targets
+   now leave a band 7 count under 12, so cal_fail comes at the end of the
+   search, and the 2 µs timer is exercised by the case with fb_clk at twice
+   its rate. The failed
    attempt rule is exercised by a case in which every lock is followed by a
    50 % frequency dip over one window. A 20 % dip was corrected within the
    window (counts 30 and 33) and did not trip the ±2 test.
 3. The cal_fail timer first fired 501 and then 502 cycles after release,
    because it started on the cycle after hold fell. It now starts at 1 on that
    cycle, and the bench requires exactly 500 cycles.
-4. At ss and N = 10 the lock time is 1904 ns, 96 ns inside the
-   specification's 2 µs. locked rises at 1144 ns, but the phase error settles
-   within ±10 ps only later, because band 0 must be pulled 57 mV from the
+4. On the first band tables, at ss and N = 10 the lock time was 1904 ns, 96 ns
+   inside the specification's 2 µs. locked rose at 1144 ns, but the phase error settled
+   within ±10 ps only later, because band 0 had to be pulled 57 mV from the
    window centre. The typed tables carry two points a band, so K_VCO is the
    mean slope over the window.
 5. cocotb's runner hands the simulator its own sys.path and overrides
    PYTHONPATH, so lockrun places model/ on sys.path before it runs.
 6. Icarus rejects a conditional operator between two enum constants assigned
    to an enum variable, so the state updates are written as if and else.
+7. The far case (every table scaled by 0.45) locked on the count in band 7
+   with the integral path railed and a phase error near 3.5 ns, because
+   pump_prop's reach at full duty (1.44 GHz at tt) carried the plant to
+   5.0 GHz. The band 7 count floor now sets cal_fail at the end of the search
+   (count 9 of 16).
