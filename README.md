@@ -46,7 +46,7 @@ ran on the cells of commit fdcb191 (the same cells as e01e344):
   figures.
 - **settling** and **transistor**: the loop bench's two runs, `signoff sim ... loop` on commit fdcb191. The
   transistor run has every block as transistors at a 1 ps step.
-- **logic**: `make logic` on commit dbc95e6, with the band tables typed from the model runs above.
+- **logic**: `make logic` on commit 28a2d5b, with the band tables typed from the model runs above.
 
 The results against the specification's rows follow in this table. Rows that miss stand in signoff/pending
 with their reasons.
