@@ -67,3 +67,38 @@ clean:
 logic:
 	@mkdir -p build
 	$(PYTHON) benches/logic.py | tee build/logic.log
+
+# ----------------------------------------------------------------------------
+# Wire-load study
+# ----------------------------------------------------------------------------
+# Every bench that feeds a row runs at each corner with cwire doubled and at
+# its locked 0.15 fF, so that each margin can be set beside its own. A run
+# that leaves no values.csv keeps its log as .failed.log and makes no target,
+# so the table reports it missing and a rerun tries it again.
+
+WIRE_BENCHES := osc startup spe duty model loop
+WIRE_CORNERS := tt ss ff
+WIRE_LOADS   := 0.30 0.15
+WIRE_RUNS    := $(foreach load,$(WIRE_LOADS),$(foreach bench,$(WIRE_BENCHES),\
+                    $(foreach corner,$(WIRE_CORNERS),build/wire/$(load)fF/$(bench)_$(corner).log)))
+
+.PHONY: wire-study wire-runs wire-table
+
+wire-study: wire-runs
+	$(MAKE) wire-table
+
+wire-runs: $(WIRE_RUNS)
+
+wire-table:
+	$(PYTHON) -m bausel.wirestudy --runs build/wire --limits signoff/bausel.limits.toml \
+	    --doc doc/wire_load_study.md
+
+build/wire/%.log: | netlist
+	@mkdir -p $(dir $@)
+	load=$(patsubst %fF,%,$(notdir $(patsubst %/,%,$(dir $@)))); \
+	name=$(basename $(notdir $@)); bench=$${name%_*}; corner=$${name##*_}; \
+	BAUSEL_JOBS=1 signoff sim signoff/bausel.toml $$bench --corner $$corner -j 1 \
+	    --at cwire=$${load}e-15 --out $(basename $@) > $(basename $@).part.log 2>&1; \
+	echo "signoff sim exit status $$?" >> $(basename $@).part.log; \
+	if [ -s $(basename $@)/spec/values.csv ]; then mv $(basename $@).part.log $@; \
+	else mv $(basename $@).part.log $(basename $@).failed.log; fi
