@@ -20,9 +20,10 @@ def study_tree(tmp_path):
         run = values.parent
         bench, corner = run.name.split("_")
         folder = root / run.parent.name / run.name
-        (folder / "spec" / bench / corner).mkdir(parents=True)
+        logs = folder / "spec" / bench / (corner if run.parent.name == "0.15fF" else f"{corner}_cwire_3e-16")
+        logs.mkdir(parents=True)
         shutil.copy(values, folder / "spec" / "values.csv")
-        shutil.copy(run / "command.log", folder / "spec" / bench / corner / "command.log")
+        shutil.copy(run / "command.log", logs / "command.log")
     doc = tmp_path / "doc.md"
     shutil.copy(CASES / "doc.md", doc)
     return root, doc
@@ -185,7 +186,7 @@ def test_missing_cpu_line_is_a_missing_item(tmp_path):
 
 def test_garbled_fit_line_is_a_missing_item(tmp_path):
     root, doc = study_tree(tmp_path)
-    path = root / "0.30fF" / "model_tt" / "spec" / "model" / "tt" / "command.log"
+    path = root / "0.30fF" / "model_tt" / "spec" / "model" / "tt_cwire_3e-16" / "command.log"
     path.write_text(path.read_text().replace('"20": -27e9', '"20": x'))
     block = wirestudy.render(study(root))
     assert "- 0.30 fF model at tt: model log: fit line unreadable" in block
@@ -219,3 +220,19 @@ def test_loop_log_gains():
     assert kick == pytest.approx(3.2084e13)
     with pytest.raises(StudyError):
         wirestudy.loop_gains("K_VCO -29.03 GHz/V\n")
+
+
+def test_two_logs_for_one_corner_fail(tmp_path):
+    root, doc = study_tree(tmp_path)
+    extra = root / "0.15fF" / "osc_tt" / "spec" / "osc" / "tt_cwire_1e-16"
+    extra.mkdir()
+    (extra / "command.log").write_text("osc_cpu_s = 1.0\n")
+    block = wirestudy.render(study(root))
+    assert "- 0.15 fF osc at tt:" in block and "2 command logs for tt, expected one" in block
+
+
+def test_missing_log_is_a_missing_item(tmp_path):
+    root, doc = study_tree(tmp_path)
+    (root / "0.30fF" / "osc_ss" / "spec" / "osc" / "ss_cwire_3e-16" / "command.log").unlink()
+    block = wirestudy.render(study(root))
+    assert "0 command logs for ss, expected one" in block

@@ -139,7 +139,13 @@ CPU_PATTERNS = {
 
 
 def command_log(folder, bench, corner):
-    return Path(folder) / "spec" / bench / corner / "command.log"
+    """The bench's log; signoff names the folder tt, or tt_cwire_3e-16 under --at."""
+    runs = Path(folder) / "spec" / bench
+    found = [path for path in runs.glob(f"{corner}*/command.log")
+             if path.parent.name == corner or path.parent.name.startswith(corner + "_")]
+    if len(found) != 1:
+        raise StudyError(f"{runs}: {len(found)} command logs for {corner}, expected one")
+    return found[0]
 
 
 def cpu_seconds(bench, text):
@@ -216,11 +222,11 @@ def load_study(root, limits, benches=BENCHES, corners=CORNERS):
                     run.values = read_values(folder / "spec" / "values.csv")
                 except StudyError as error:
                     study.missing.append(f"{name}: {error}")
-                log = command_log(folder, bench, corner)
-                if not log.is_file():
-                    study.missing.append(f"{name}: no command log {log}")
+                try:
+                    run.log = command_log(folder, bench, corner).read_text(errors="replace")
+                except StudyError as error:
+                    study.missing.append(f"{name}: {error}")
                     continue
-                run.log = log.read_text(errors="replace")
                 try:
                     run.cpu_s = cpu_seconds(bench, run.log)
                 except StudyError as error:
