@@ -236,3 +236,14 @@ def test_missing_log_is_a_missing_item(tmp_path):
     (root / "0.30fF" / "osc_ss" / "spec" / "osc" / "ss_cwire_3e-16" / "command.log").unlink()
     block = wirestudy.render(study(root))
     assert "0 command logs for ss, expected one" in block
+
+
+def test_stretch_row_is_missed_not_broken(tmp_path):
+    root, doc = study_tree(tmp_path)
+    values = root / "0.30fF" / "model_tt" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "jitter_stretch,tt cwire=3e-16,3.5,ps,schematic\n")
+    limits = read_limits(CASES / "limits.toml") + [Limit("jitter_stretch", "model.rj_ps", None, 3.0, "ps",
+                                                         ("tt",), True)]
+    block = wirestudy.render(wirestudy.load_study(root, limits, benches=("osc", "model"), corners=("tt", "ss")))
+    assert line_of(block, "| jitter_stretch | tt |").endswith("| missing | -16.7 % | missed (stretch) |")
+    assert line_of(block, "| range_high | ss |").endswith("| broken |")

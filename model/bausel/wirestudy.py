@@ -264,18 +264,19 @@ def share_text(limit, value):
 def status(limit, value):
     if value is None:
         return "missing"
-    return "met" if margin(limit, value)[0] >= 0 else "broken"
+    if margin(limit, value)[0] >= 0:
+        return "met"
+    return "missed (stretch)" if limit.stretch else "broken"
 
 
 def rows_table(study):
-    lines = ["| Row | Corner | Limit | 0.15 fF | 0.30 fF | Margin at 0.15 fF | Margin at 0.30 fF | At 0.30 fF |",
+    lines = ["| Row | Corner | Limit | 0.15 fF | 0.30 fF | Margin at 0.15 fF | Margin at 0.30 fF | Status at 0.30 fF |",
              "|---|---|---|---|---|---|---|---|"]
     for limit in study.limits:
         for corner in (corner for corner in study.corners if corner in limit.corners):
             base = study.value(limit, corner, BASE_LOAD)
             double = study.value(limit, corner, DOUBLE_LOAD)
-            row = limit.row + (" (stretch)" if limit.stretch else "")
-            lines.append(f"| {row} | {corner} | {limit.text()} | {number(base)} | {number(double)} "
+            lines.append(f"| {limit.row} | {corner} | {limit.text()} | {number(base)} | {number(double)} "
                          f"| {share_text(limit, base)} | {share_text(limit, double)} | {status(limit, double)} |")
     return lines
 
