@@ -345,8 +345,11 @@ says whether the covering test or run exists in the project now.
 4. Changes after the first loop
 ===============================
 
-The sequencer's rule of architecture section 4 gained one step after the
-first loop. The case that led to it and its covering run follow.
+The sequencer's rule of architecture section 4 gained a check of band 7's
+reach after the first loop. That change was reviewed on its own, by working
+cases through the band tables, the loop plant and the RTL in the logic
+bench, without ngspice runs. R40 is the case that led to the change, and
+R41 to R44 are the review's findings.
 
 .. list-table::
    :header-rows: 1
@@ -360,9 +363,42 @@ first loop. The case that led to it and its covering run follow.
      - Exists
    * - R40
      - A target far beyond band 7 (tables scaled by 0.45) locked on the count at tt, with the integral
-       path railed and pump_prop holding a 3.5 ns phase error
+       path railed and pump_prop holding a 3.5 ns phase error. A first floor of 12 on the search's
+       16-cycle count let targets up to 9.5 % beyond band 7's top through at ss (scale 0.710 locked
+       with a 1.1 ns phase error)
      - high
-     - a search that ends in band 7 with a count under 12 of 16 sets cal_fail with hold asserted
-     - logic bench cases far out of range and 0.5 %, 1.2 % and 20 % beyond band 7's reach, fb_clk
-       stopped; the logic fault band7_compare_wraps
+     - band 7's last window measures band 7 again over 32 cycles, and a count under 26 sets cal_fail
+       with hold asserted
+     - logic bench cases far out of range, 0.5 %, 1.2 % and 20 % beyond band 7's reach at tt, three ss
+       scales (0.710, 0.742, 0.762), fb_clk stopped; the logic fault band7_compare_wraps
+     - yes
+   * - R41
+     - A band written through BAND, or a band that drifts after lock, is still held on frequency by
+       pump_prop with the integral path railed (band 2 at tt and N = 20 locked with a 1.0 ns phase
+       error in the plant), and the count test passes it
+     - medium
+     - a comparator on vctl at both window ends, synchronised to ref_clk, that blocks lock and counts
+       as a loss; not built, since it adds an analog block and a port to architecture section 3
+     - none
+     - no
+   * - R42
+     - One loss of lock 250 to 500 cycles after the first release ended in cal_fail, because the 2 µs
+       timer ran on through the lock
+     - medium
+     - a lock stops the timer, and the next release after a loss starts it again
+     - logic bench cases with one 50 % dip 100 and 250 cycles after lock
+     - yes
+   * - R43
+     - The floor's stated basis, that no band rises more than a third above its centre at ss, is
+       false for bands 0 to 3 (1.34 to 1.38)
+     - low
+     - the basis is stated for band 7 alone (1.328 at ss)
+     - RTL comment and design note 21
+     - yes
+   * - R44
+     - Each search window opened 2 cycles after a band change, not 4, because the count reaches
+       fb_sample two edges late
+     - low
+     - every window opens 6 cycles after the change, and the search takes 128 cycles
+     - logic bench lock cases (hold released 128 cycles after the start)
      - yes

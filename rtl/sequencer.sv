@@ -30,11 +30,15 @@ module sequencer (
     localparam int LOCK_WINDOW       = 32;
     localparam int LOCK_WINDOWS      = 4;
     localparam int EARLY_LOSS        = 16;
-    localparam int BAND7_FLOOR       = 12;
+    localparam int BAND7_FLOOR       = 26;
     localparam int CAL_TIMEOUT       = 500;
 
-    localparam int STEP_END          = SETTLE_CYCLES + STEP_WINDOW;
-    localparam int LAST_END          = SETTLE_CYCLES + LAST_WINDOW;
+    // fb_sample trails the counter by two edges, so a window opened two
+    // cycles later still starts SETTLE_CYCLES after the band change.
+    localparam int SAMPLE_DELAY      = 2;
+    localparam int WINDOW_OPEN       = SETTLE_CYCLES + SAMPLE_DELAY;
+    localparam int STEP_END          = WINDOW_OPEN + STEP_WINDOW;
+    localparam int LAST_END          = WINDOW_OPEN + LAST_WINDOW;
 
     localparam logic [3:0] P_RESET   = 4'd10;
     localparam logic [3:0] P_LOW     = 4'd5;
@@ -336,7 +340,7 @@ module sequencer (
                 // Binary search step
                 S_STEP: begin
                     timer <= timer + 6'd1;
-                    if (timer == SETTLE_CYCLES) window_start <= fb_sample;
+                    if (timer == WINDOW_OPEN) window_start <= fb_sample;
                     if (timer == STEP_END) begin
                         last_count     <= window_count;
                         measured_count <= window_count;
@@ -348,43 +352,40 @@ module sequencer (
                         if (bit_index != 2'd0) begin
                             bit_index <= bit_index - 2'd1;
                             band      <= chosen | (3'b001 << (bit_index - 2'd1));
-                        end else if (chosen == 3'd7) begin
-                            band <= chosen;
-
-                            // No band rises more than a third above its
-                            // window centre at ss, so a band 7 count under
-                            // 3/4 of the target is out of the integral
-                            // path's reach, and only pump_prop could hold
-                            // such a lock, with a phase error of nanoseconds.
-                            if (measured_count < BAND7_FLOOR) begin
-                                cal_fail <= 1'b1;
-                                state    <= S_FAIL;
-                            end else begin
-                                state       <= S_TRACK;
-                                track_entry <= 1'b1;
-                                hold        <= 1'b0;
-                            end
                         end else begin
-                            band  <= (measured_band == chosen) ? chosen + 3'd1 : chosen;
+                            // band 7 has no band above, so its last window
+                            // measures band 7 again against the floor
+                            band  <= (chosen == 3'd7 || measured_band != chosen) ? chosen : chosen + 3'd1;
                             state <= S_LAST;
                         end
                     end
                 end
 
-                // Compare with the next band up
+                // Compare with the next band up, or judge band 7's reach
                 S_LAST: begin
                     timer <= timer + 6'd1;
-                    if (timer == SETTLE_CYCLES) window_start <= fb_sample;
+                    if (timer == WINDOW_OPEN) window_start <= fb_sample;
                     if (timer == LAST_END) begin
                         last_count     <= window_count;
                         measured_count <= window_count;
-                        band           <= (high_distance < low_distance) ? chosen + 3'd1 : chosen;
+                        if (chosen != 3'd7)
+                            band <= (high_distance < low_distance) ? chosen + 3'd1 : chosen;
                     end
                     if (timer == LAST_END + 1) begin
-                        timer       <= '0;
-                        state       <= S_TRACK;
-                        track_entry <= 1'b1;
-                        hold        <= 1'b0;
+                        timer <= '0;
+
+                        // Band 7 rises at most 1.33 times above its window
+                        // centre at ss, so a count under 26 of 32 there is a
+                        // target beyond the integral path's reach, which only
+                        // pump_prop could hold, nanoseconds off in phase.
+                        if (chosen == 3'd7 && measured_count < BAND7_FLOOR) begin
+                            cal_fail <= 1'b1;
+                            state    <= S_FAIL;
+                        end else begin
+                            state       <= S_TRACK;
+                            track_entry <= 1'b1;
+                            hold        <= 1'b0;
+                        end
                     end
                 end
 
@@ -417,6 +418,11 @@ module sequencer (
                                     if (good_windows == LOCK_WINDOWS - 1) begin
                                         locked             <= 1'b1;
                                         windows_since_lock <= '0;
+
+                                        // A lock ends the 2 us timer, and the
+                                        // next release after a loss starts it again.
+                                        cal_timer_running  <= 1'b0;
+                                        cal_timer          <= '0;
                                     end
                                 end else begin
                                     lock_sum     <= '0;

@@ -21,5 +21,6 @@ def test_patch_applies_to_a_copy(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     patched = (tmp_path / "rtl" / "sequencer.sv").read_text()
-    assert "chosen == 3'd7" not in patched
-    assert "chosen == 3'd7" in (ROOT / "rtl" / "sequencer.sv").read_text()
+    guard = "chosen == 3'd7 || measured_band != chosen"
+    assert guard not in patched
+    assert guard in (ROOT / "rtl" / "sequencer.sv").read_text()

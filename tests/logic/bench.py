@@ -17,8 +17,7 @@ from bausel.plant import bias_at, k_p_at
 RESET_CYCLES   = 4
 WRITE_CYCLE    = 8
 LOCK_BUDGET    = 500
-SEARCH_CYCLES  = 120
-LAST_STEP      = 38
+SEARCH_CYCLES  = 128
 RESET_SYNC     = 2
 LOCK_WINDOW    = 32
 
@@ -130,11 +129,8 @@ async def case_lock(dut, case, fit, n):
     band = int(harness.history[-1]["band"], 2)
     since = harness.release_cycle + RESET_SYNC if n == 20 else WRITE_CYCLE + 1
     release = first_after(harness.fall_cycles("hold"), since)
-    # band 7 comes either from the search, which then skips the last compare,
-    # or from a last compare that chose the next band up from band 6
-    expected = (SEARCH_CYCLES - LAST_STEP, SEARCH_CYCLES) if band == 7 else (SEARCH_CYCLES,)
-    case.check(f"hold released {' or '.join(map(str, expected))} cycles after the start",
-               release is not None and release - since in expected,
+    case.check(f"hold released {SEARCH_CYCLES} cycles after the start",
+               release is not None and release - since == SEARCH_CYCLES,
                f"{release - since if release is not None else None}")
     case.note(f"band {band}")
     if rise is not None:
@@ -152,8 +148,8 @@ async def case_fail(dut, case, fit, n, scale, cycles, expect_band=7):
     release = first_after(harness.fall_cycles("hold"), since)
     fail = first_after(harness.rise_cycles("cal_fail"), since)
     case.check("cal_fail set", fail is not None)
-    case.check(f"cal_fail {SEARCH_CYCLES - LAST_STEP} cycles after the start, hold never released",
-               release is None and fail is not None and fail - since == SEARCH_CYCLES - LAST_STEP,
+    case.check(f"cal_fail {SEARCH_CYCLES} cycles after the start, hold never released",
+               release is None and fail is not None and fail - since == SEARCH_CYCLES,
                f"cal_fail at {fail - since if fail is not None else None}, "
                f"release at {release - since if release is not None else None}")
     case.check("never locked", not harness.rise_cycles("locked", since))
@@ -180,8 +176,8 @@ async def case_fb(dut, case, fit, mode, period_ps, expect_count, expect_band):
     since = harness.release_cycle + RESET_SYNC
     if expect_band == 7:
         # a band 7 count under the floor fails the search itself
-        case.check(f"cal_fail {SEARCH_CYCLES - LAST_STEP} cycles after the start, hold never released",
-                   release is None and fail is not None and fail - since == SEARCH_CYCLES - LAST_STEP,
+        case.check(f"cal_fail {SEARCH_CYCLES} cycles after the start, hold never released",
+                   release is None and fail is not None and fail - since == SEARCH_CYCLES,
                    f"cal_fail at {fail - since if fail is not None else None}, "
                    f"release at {release - since if release is not None else None}")
     else:
@@ -263,6 +259,38 @@ async def case_repeat_loss(dut, case, fit):
     case.check("locked low and cal_fail held", last["locked"] == "0" and last["cal_fail"] == "1")
     if fail is not None and release is not None:
         case.note(f"cal_fail {(fail - release) * 4} ns after the first release")
+    return harness
+
+
+async def case_dip_once(dut, case, fit, delay):
+    """One 50 % frequency dip over a window, delay cycles after the first lock.
+
+    The loss is a first failed attempt, so the search runs again and the loop
+    must lock a second time, with the 2 us timer started afresh at the release.
+    """
+    harness, plant = await start(dut, fit, 20)
+    marks = []
+
+    async def dip(harness, state):
+        if not marks and harness.rise_cycles("locked", max(0, len(harness.history) - 2)):
+            marks.append(harness.cycle + delay)
+        inside = bool(marks) and 0 <= harness.cycle - marks[0] < LOCK_WINDOW
+        plant.band_scale = [0.5 if inside else 1.0] * 8
+
+    await harness.run(1700, dip)
+    since = harness.release_cycle
+    rises = harness.rise_cycles("locked", since)
+    falls = harness.fall_cycles("locked", since)
+    case.check("one loss after the dip", len(falls) == 1 and bool(marks) and falls[0] > marks[0],
+               f"losses {falls}, dip at {marks}")
+    again = first_after(rises, falls[0]) if falls else None
+    case.check("locked again within 2 us of the loss", again is not None and again - falls[0] <= LOCK_BUDGET,
+               f"{again - falls[0] if again is not None and falls else None} cycles")
+    last = harness.history[-1]
+    case.check("locked at the end and cal_fail low", last["locked"] == "1" and last["cal_fail"] == "0",
+               f"locked {last['locked']}, cal_fail {last['cal_fail']}")
+    if falls and again is not None:
+        case.note(f"loss at {(falls[0] - since) * 4} ns, locked again {(again - falls[0]) * 4} ns later")
     return harness
 
 
@@ -373,6 +401,10 @@ async def run_case(dut, spec, fits):
             harness = await case_fail(dut, case, fit, 20, 0.45, 800)
         elif kind == "short":
             harness = await case_fail(dut, case, fit, 20, scale_short_of(fit, 20, 7, spec["margin"]), 800)
+        elif kind == "scaled":
+            harness = await case_fail(dut, case, fit, 20, spec["scale"], 800)
+        elif kind == "dip_once":
+            harness = await case_dip_once(dut, case, fit, spec["delay"])
         elif kind == "stopped":
             harness = await case_fb(dut, case, fit, "none", None, 0, 7)
         elif kind == "double":

@@ -127,7 +127,9 @@ doc/notes/ give the figures.
 | model | a second transient in one deck failed the runner | its operating point starts from the first run's end | one run a deck |
 | model | pump noise referred in the wrong unit, and its flicker overstated a hundredfold | the reference period was left out, and gated flicker was taken as d S | S_e = (d W + d^2 F) T^2 / I^2 with a test worked by hand |
 | logic | targets just past band 7 locked with a static offset | pump_prop holds vbp off its bias while up is on | the bench takes band 7's reach as its table top plus k_p I_p |
-| logic | a target far beyond band 7 locked on the count with a 3.5 ns phase error | pump_prop alone held the railed loop on frequency | a band 7 count under 12 of 16 in the search sets cal_fail |
+| logic | a target far beyond band 7 locked on the count with a 3.5 ns phase error | pump_prop alone held the railed loop on frequency | band 7's last window measures band 7 again, and a count under 26 of 32 sets cal_fail |
+| logic | a single loss of lock 1 to 2 µs after release ended in cal_fail | the 2 µs timer ran on through the lock | a lock stops the timer, and the next release after a loss starts it again |
+| logic | the search's windows opened 2 cycles after a band change, not 4 | the count reaches fb_sample two edges late | each window opens two cycles later, so the search takes 128 cycles |
 | logic | the cal_fail timer fired at 501 and 502 cycles | it started on the cycle after hold fell | it starts at 1 on that cycle |
 | logic | Icarus refused a conditional between two enum constants | a limit of that simulator | the state updates are written as if and else |
 
@@ -211,16 +213,20 @@ the integral path railed and a phase error near 3.5 ns, and the sequencer locked
 equals N ω_c, which the bandwidth rows hold near 1.2 to 1.5 GHz at N = 20, so the count alone cannot tell
 such a lock from a good one.
 
-The search now judges band 7's own count. No band rises more than a third above its window centre at ss
-(1.33 in the band tables, against 1.53 at tt and 1.71 at ff), so a band 7 count under 12 of 16 at the
-hold centre means a target beyond the integral path's reach at every corner, and the sequencer sets
-cal_fail at the end of the search with hold still asserted. At tt a target that only pump_prop could
-hold needs a table scale between 0.41 and 0.58, a band 7 count of 7.4 to 10.4, and at ff 0.32 to 0.44, a
-count of 6.9 to 9.3, so the floor catches every such case there. At ss a band 7 whose top is 5.0 GHz
-counts 12.05, so targets up to 0.4 % beyond its top (a scale of 0.761 to 0.764) still pass the floor
-and lock with a phase error below about 65 ps. The far case and the cases 0.5 %, 1.2 %
-and 20 % beyond band 7's reach now end at the search with a count of 6 to 9 (`make logic`, sequencer
-notes).
+The search now judges band 7's own reach. Band 7 has no band above it, so its last window measures band 7
+again over 32 cycles, and a count under 26 sets cal_fail with hold still asserted. Band 7 rises at most
+1.33 times above its window centre at ss (1.328 in the band tables, against 1.533 at tt and 1.712 at ff),
+so a target beyond the integral path's reach counts under 24.1 there, which reads 25 at most. A first
+floor of 12 on the 16-cycle count of the search let such targets through at ss. The count reads its true
+value rounded up or down, so a target 7 % beyond band 7's top read 12 and locked with a phase error of
+1.1 ns. With the 32-cycle floor the cases 0.3 %, 3 % and 7 % beyond band 7's top at ss, and the far case
+and the cases 0.5 %, 1.2 % and 20 % beyond band 7's reach at tt, end in cal_fail at the end of the search
+(`make logic`, sequencer notes). The price is that at ss a band 7 whose top lies less than 4 to 8 % above
+the target is refused, since vctl would lock that close to the window's end.
+
+The floor guards only the search. A band written through BAND, or a loop whose band drifts after lock, can
+still be held on frequency by pump_prop with the integral path railed, and the count test passes it. A
+comparator on vctl at the window's ends would catch both, and is not built (design review, section 4).
 
 ## 22. Fault reruns over the fault line
 

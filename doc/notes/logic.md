@@ -10,17 +10,14 @@ difference of two samples. The register map is the comment table at the top
 of the register section of the RTL.
 
 The band search measures the trial band over 16 cycles after 4 cycles of
-settling, and each step takes 22 cycles. The last window measures whichever of
-the chosen band and the next one up the last step did not measure, over 32
-cycles, and compares it with the last step's count doubled. A tie keeps the
-chosen band. At band 7 the last window is skipped, so hold is released 82
-cycles after the start instead of 120.
-
-When the search ends in band 7 with a count under 12 of 16, cal_fail is set
-there and hold stays asserted. No band rises more than a third above its
-window centre at ss, so such a count means a target beyond the integral
-path's reach, which only pump_prop could hold, with a phase error of
-nanoseconds (design note 21).
+settling. The count reaches fb_sample two edges after the counter, so each
+window opens 6 cycles after the band change, and each step takes 24 cycles.
+The last window measures whichever of the chosen band and the next one up the
+last step did not measure, over 32 cycles, and compares it with the last
+step's count doubled. A tie keeps the chosen band. Band 7 has no band above
+it, so its last window measures band 7 again, and a count under 26 of 32 sets
+cal_fail there with hold still asserted (design note 21). Hold is released
+16 + 3 × 24 + 40 = 128 cycles after the start.
 
 The lock test keeps a running sum of (count - 32). Before lock the sum is
 cleared whenever a window takes it beyond ±1, and locked is asserted after four
@@ -28,7 +25,9 @@ consecutive windows inside. After lock the sum is never cleared, and leaving
 ±2 is a loss of lock. A loss within 16 windows of lock is a failed attempt, and
 a second failed attempt at the same band and P sets cal_fail. The 2 µs timer
 starts at the first release of hold after reset or a write and sets cal_fail
-exactly 500 cycles later unless locked is asserted then. On cal_fail the
+exactly 500 cycles later unless locked is asserted by then. A lock stops it,
+and the next release after a loss starts it again, so a loop that never
+locks cannot extend it by searching again. On cal_fail the
 sequencer stops with hold asserted, so vctl rests at the window centre until
 the next write or reset.
 
@@ -60,12 +59,12 @@ lock cases (`make logic`), seed 1.
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 10 | 1024 ns (band 1) | 1380 ns (band 2) | 1016 ns (band 0) |
-| 12 | 1016 ns (band 2) | 1260 ns (band 3) | 1016 ns (band 1) |
-| 14 | 1016 ns (band 3) | 1064 ns (band 4) | 1016 ns (band 2) |
-| 16 | 1016 ns (band 4) | 1016 ns (band 5) | 1016 ns (band 3) |
-| 18 | 1040 ns (band 5) | 1016 ns (band 6) | 1016 ns (band 3) |
-| 20 | 1004 ns (band 6) | 1004 ns (band 7) | 1004 ns (band 4) |
+| 10 | 1048 ns (band 1) | 1484 ns (band 2) | 1048 ns (band 0) |
+| 12 | 1048 ns (band 2) | 1340 ns (band 3) | 1048 ns (band 1) |
+| 14 | 1068 ns (band 3) | 1048 ns (band 4) | 1048 ns (band 2) |
+| 16 | 1048 ns (band 4) | 1080 ns (band 5) | 1048 ns (band 3) |
+| 18 | 1072 ns (band 5) | 1140 ns (band 6) | 1048 ns (band 3) |
+| 20 | 1036 ns (band 6) | 1036 ns (band 7) | 1036 ns (band 4) |
 
 ## 3. Notes from the bench
 
@@ -101,5 +100,13 @@ lock cases (`make logic`), seed 1.
 7. The far case (every table scaled by 0.45) locked on the count in band 7
    with the integral path railed and a phase error near 3.5 ns, because
    pump_prop's reach at full duty (1.44 GHz at tt) carried the plant to
-   5.0 GHz. The band 7 count floor now sets cal_fail at the end of the search
-   (count 9 of 16).
+   5.0 GHz. A floor of 12 on band 7's 16-cycle count of the search caught it,
+   but a review of that floor on the ss table showed targets up to 9.5 %
+   beyond band 7's top reading 12 and locking with up to 1.1 ns of phase
+   error (a scale of 0.710 locked with 1114 ps). Band 7's last window now
+   measures it again over 32 cycles against a floor of 26, and the bench
+   carries three ss cases (scales 0.710, 0.742 and 0.762, read 22 to 24).
+8. The same review found that a single loss of lock between about 250 and
+   500 cycles after the first release ended in cal_fail, because the 2 µs
+   timer ran on through the lock. Two cases with one 50 % dip 100 and 250
+   cycles after lock now relock in 1028 ns, and failed on the earlier RTL.
