@@ -46,7 +46,7 @@ ran on the cells of commit fdcb191 (the same cells as e01e344):
   figures.
 - **settling** and **transistor**: the loop bench's two runs, `signoff sim ... loop` on commit fdcb191. The
   transistor run has every block as transistors at a 1 ps step.
-- **logic**: `make logic` on commit 28a2d5b, with the band tables typed from the model runs above.
+- **logic**: `make logic` on commit 13e73b1, with the band tables typed from the model runs above.
 
 The results against the specification's rows follow in this table. Rows that miss stand in signoff/pending
 with their reasons.
@@ -76,7 +76,7 @@ with their reasons.
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
 
-A search that ends in band 7 with a count under 12 of 16 sets cal_fail, so a target far beyond band 7's
+A search that ends in band 7 with a count under 26 of 32 in its last window sets cal_fail, so a target far beyond band 7's
 reach fails at the search instead of locking on pump_prop alone. Design note 21 gives the narrow range
 at ss that the floor lets through. signoff's goals read only the figures
 of the specification's rows, so the goals on bench figures (the drift, the start-up bench's hold checks,

@@ -79,9 +79,9 @@ lock cases (`make logic`), seed 1.
    so the railed loop falls short by about 4 to 5 % on average (30 or 31 counts
    a window at tt). The four-window test is never passed, and cal_fail came
    from the 2 µs timer rather than from a second failed attempt. Such targets
-   now leave a band 7 count under 12, so cal_fail comes at the end of the
-   search, and the 2 µs timer is exercised by the case with fb_clk at twice
-   its rate. The failed
+   now leave a band 7 count under 26 of 32, so cal_fail comes at the end of
+   the search, and the 2 µs timer is exercised by the case with fb_clk at
+   twice its rate. The failed
    attempt rule is exercised by a case in which every lock is followed by a
    50 % frequency dip over one window. A 20 % dip was corrected within the
    window (counts 30 and 33) and did not trip the ±2 test.
