@@ -76,9 +76,9 @@ with their reasons.
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
 
-A search that ends in band 7 with a count under 26 of 32 in its last window sets cal_fail, so a target far beyond band 7's
-reach fails at the search instead of locking on pump_prop alone. Design note 21 gives the narrow range
-at ss that the floor lets through. signoff's goals read only the figures
+A search that ends in band 7 with a count under 26 of 32 in its last window sets cal_fail, so a target
+beyond band 7's reach fails at the search instead of locking on pump_prop alone. Design note 21 gives
+what the floor refuses at ss, and the band override and drift after lock, which it does not guard. signoff's goals read only the figures
 of the specification's rows, so the goals on bench figures (the drift, the start-up bench's hold checks,
 the band 0 gain and swing lost to off band slices) stand in signoff/pending as tool rows, and the
 start-up, oscillator and loop benches hold their own bounds.
