@@ -43,7 +43,11 @@ def with_mismatch(netlist, sigma_v=SIGMA_ONE_FIN_V):
 
 
 def seed_option(seed):
-    """The deck line that fixes every draw of a run."""
+    """The deck line that fixes every draw of a run.
+
+    ngspice keeps the first seed option of a deck, and signoff's corner
+    header carries one, so this line must come before the header's include.
+    """
     if int(seed) != seed or seed < 1:
         raise MismatchError(f"a seed is a positive integer, got {seed!r}")
     return f".options seed={int(seed)}\n"
