@@ -1,0 +1,285 @@
+# ============================================================================
+# duty.py                clk_out duty cycle under mismatch at 5 GHz
+# ============================================================================
+
+import dataclasses
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from bausel import cornerfit, measure                             # noqa: E402
+from bausel.blocks import (C_1, C_2, control_block, deck_head,    # noqa: E402
+                           ring_kick, run_dir)
+from bausel.mismatch import SIGMA_ONE_FIN_V, seed_option, with_mismatch  # noqa: E402
+from bausel.spice import SimulationError, bench_corner, log_cpu, run_retrying  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+F_TARGET     = 5.0e9
+SEEDS        = tuple(range(1, 17))
+CELLS        = ["biasgen", "vco_cell", "div2", "buffer"]
+WINDOW_EDGE  = 0.25
+LOAD         = 20e-15
+DIV_LOAD     = 1e-15           # divp's clock input on each div2 output
+LOGIC_OHM    = 1e3
+STEP         = 2e-12           # duty within 0.01 % of a 1 ps run at tt
+START        = 0.25e-9         # ring start-up after the kick
+WINDOW       = 1.5e-9
+SEARCH_STOP  = 0.9e-9          # band and trim runs, doubled once when short
+TRIM_RUNS    = 2
+TRIM_TOL     = 2e-3
+GAIN_GUESS   = 6.0             # |d ln f / d vctl| in 1/V, first trim step
+MIN_PERIODS  = 5
+PERIOD_SPREAD = 0.02           # largest period off the window's mean
+RAIL_SHARE   = 0.1             # clk_out must come this close to each rail
+LEVEL_SHARE  = 0.5
+
+# ----------------------------------------------------------------------------
+# Duty cycle from a waveform
+# ----------------------------------------------------------------------------
+
+
+def whole_periods(t, v, level, t_start, t_stop):
+    """Rising edges that bound the whole periods inside the window, and the fall in each."""
+    t, v = measure._waveform(t, v, "clk_out")
+    t_start, t_stop = measure._window(t, t_start, t_stop)
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    rises = rises[(rises >= t_start) & (rises <= t_stop)]
+    if rises.size < MIN_PERIODS + 1:
+        raise measure.MeasurementError(f"{max(rises.size - 1, 0)} whole periods in the window, "
+                                       f"needs {MIN_PERIODS}")
+    inside = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > start) & (falls < end)]
+        if fall.size != 1:
+            raise measure.MeasurementError(f"{fall.size} falling edges in the period from "
+                                           f"{start:.4e} s")
+        inside.append(fall[0])
+    return rises, np.array(inside)
+
+
+def duty_cycle(t, v, level, t_start, t_stop):
+    """Mean share of a period above level, in percent, over the window's whole periods."""
+    rises, falls = whole_periods(t, v, level, t_start, t_stop)
+    shares = (falls - rises[:-1]) / np.diff(rises)
+    return 100 * float(np.mean(shares))
+
+
+def check_running(t, v, vdd, t_start, t_stop):
+    """Mean frequency of a window that holds whole periods of a steady, full-swing clock.
+
+    Every period must lie within PERIOD_SPREAD of the window's mean and
+    reach within RAIL_SHARE of vdd of both rails, so a ring that is still
+    starting or has stopped fails.
+    """
+    vdd = measure._positive("vdd", vdd)
+    rises, _ = whole_periods(t, v, LEVEL_SHARE * vdd, t_start, t_stop)
+    periods = np.diff(rises)
+    spread = float(np.max(np.abs(periods / np.mean(periods) - 1)))
+    if spread > PERIOD_SPREAD:
+        raise measure.MeasurementError(f"a period lies {1e2 * spread:.2f} % off the window's "
+                                       f"mean, more than {1e2 * PERIOD_SPREAD:g} %")
+    t, v = measure._waveform(t, v, "clk_out")
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = v[(t >= start) & (t <= end)]
+        if inside.max() < (1 - RAIL_SHARE) * vdd or inside.min() > RAIL_SHARE * vdd:
+            raise measure.MeasurementError(f"clk_out swings {inside.min():.3f} to "
+                                           f"{inside.max():.3f} V in the period from "
+                                           f"{start:.4e} s")
+    return float(periods.size / (rises[-1] - rises[0]))
+
+
+def extremes(duties, seeds=SEEDS):
+    """Least and greatest duty over the seeds, which must all be there and finite.
+
+    Two seeds that read the same duty to 1e-9 % mean that the draws did not
+    change with the seed, so the run fails.
+    """
+    if sorted(duties) != sorted(seeds):
+        raise measure.MeasurementError(f"duty of seeds {sorted(duties)}, expected "
+                                       f"{sorted(seeds)}")
+    values = [measure._number(f"duty of seed {seed}", duties[seed]) for seed in seeds]
+    if len(np.unique(np.round(values, 9))) < len(values):
+        raise measure.MeasurementError("two seeds read the same duty, so the seed did not "
+                                       "reach the draws")
+    return min(values), max(values)
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+
+def deck(corner, band, vctl, tstop, seed=None, step=STEP):
+    """biasgen, ring, div2 and buffer at one band, with vctl held on C_1.
+
+    The supply, C_1, C_2 and the wire loads are those of pll.spice. The ring
+    starts from one travelling edge.
+
+    The seed goes ahead of the corner header, because signoff's header
+    carries a seed option of its own and ngspice keeps the first one.
+    """
+    lines = deck_head("duty bench", corner, package=True, decap=True)
+    if seed is not None:
+        lines.insert(1, seed_option(seed).strip())
+    bits = {f"band{k}": (band >> k) & 1 for k in range(3)}
+    bits["en"] = 1
+    for name, level in bits.items():
+        lines += [f"v_{name} {name}_drv 0 {'{vdd}' if level else 0}",
+                  f"r_{name} {name}_drv {name} {LOGIC_OHM:g}"]
+    lines += ["xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
+              "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
+              f"c1 vctl vdd {{{C_1}*cap_scale}}",
+              f"c2 vbp vdd {{{C_2}*cap_scale}}",
+              "xdiv2 outp outn d2 d2b vdd 0 div2",
+              f"cd2 d2 0 {DIV_LOAD}",
+              f"cd2b d2b 0 {DIV_LOAD}",
+              "xbuf outp outn clk_out vdd 0 buffer",
+              f"cload clk_out 0 {{{LOAD}*cap_scale}}"]
+    lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("vctl", "vbp", "vbn", "d2", "d2b",
+                                                            "clk_out")]
+    lines += [f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')}"]
+    lines += control_block("waves.txt", tstop, step,
+                           ["v(outp)", "v(outn)", "v(clk_out)", "v(vdd)"])
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, label, band, vctl, tstop, seed=None):
+    result, step = run_retrying(lambda step: deck(corner, band, vctl, tstop, seed, step),
+                                run_dir(label), "duty", STEP)
+    log_cpu(label, result, steps=int(round(tstop / step)))
+    return result.waves(), result.cpu_s
+
+
+def ring_frequency(corner, label, band, vctl):
+    """Frequency of the ring without mismatch, from a run that is doubled once when short."""
+    cpu = 0.0
+    for stop in (SEARCH_STOP, 2 * SEARCH_STOP):
+        waves, seconds = simulate(corner, label, band, vctl, stop)
+        cpu += seconds
+        diff = waves["v(outp)"] - waves["v(outn)"]
+        try:
+            return cornerfit.ring_frequency(waves["time"], diff, START), cpu
+        except cornerfit.ShortRecord:
+            if stop > SEARCH_STOP:
+                raise
+
+# ----------------------------------------------------------------------------
+# Band and vctl for 5 GHz
+# ----------------------------------------------------------------------------
+
+
+class BandCentres:
+    """Band frequencies at the window centre, each simulated when the search first reads it."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.centre = corner.vdd / 2
+        self.frequency = {}
+        self.cpu = 0.0
+
+    def __len__(self):
+        return cornerfit.BANDS
+
+    def __getitem__(self, band):
+        if band not in self.frequency:
+            self.frequency[band], cpu = ring_frequency(self.corner, f"band{band}", band,
+                                                       self.centre)
+            self.cpu += cpu
+            print(f"band {band} at vctl {self.centre:.4f} V: "
+                  f"{self.frequency[band] / 1e9:.4f} GHz")
+        return self.frequency[band]
+
+
+def trim(corner, band, centre_frequency):
+    """Secant search on ln f from the window centre, TRIM_RUNS runs at most."""
+    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
+    points = [(corner.vdd / 2, math.log(centre_frequency / F_TARGET))]
+    cpu = 0.0
+    for attempt in range(1, TRIM_RUNS + 1):
+        v2, e2 = points[-1]
+        if len(points) == 1:
+            vctl = v2 + e2 / GAIN_GUESS
+        else:
+            v1, e1 = points[-2]
+            vctl = v2 - e2 * (v2 - v1) / (e2 - e1)
+        vctl = float(np.clip(vctl, low, high))
+        frequency, seconds = ring_frequency(corner, f"trim{attempt}", band, vctl)
+        cpu += seconds
+        error = math.log(frequency / F_TARGET)
+        points.append((vctl, error))
+        print(f"trim {attempt}: vctl {vctl:.5f} V, frequency error "
+              f"{1e2 * math.expm1(error):+.3f} %")
+        if abs(error) < TRIM_TOL:
+            break
+    vctl, error = min(points[1:], key=lambda point: abs(point[1]))
+    return vctl, math.expm1(error), cpu
+
+# ----------------------------------------------------------------------------
+# Seeds
+# ----------------------------------------------------------------------------
+
+
+def seed_run(corner, band, vctl, seed):
+    """Duty of clk_out and of the ring's differential output over the window of one seed."""
+    waves, cpu = simulate(corner, f"seed{seed:02d}", band, vctl, START + WINDOW, seed)
+    t, clk = waves["time"], waves["v(clk_out)"]
+    stop = t[-1]
+    frequency = check_running(t, clk, corner.vdd, START, stop)
+    duty = duty_cycle(t, clk, LEVEL_SHARE * corner.vdd, START, stop)
+    ring = duty_cycle(t, waves["v(outp)"] - waves["v(outn)"], 0.0, START, stop)
+    return dict(frequency=frequency, duty=duty, ring=ring, cpu=cpu)
+
+
+def main():
+    local = os.environ.get("BAUSEL_CORNER", "tt")
+    corner = bench_corner(workdir=run_dir(f"corner_{local}"), cells=CELLS)
+
+    # band and vctl without mismatch
+    centres = BandCentres(corner)
+    band = cornerfit.search_band(centres, F_TARGET)
+    vctl, error, trim_cpu = trim(corner, band, centres[band])
+    print(f"band = {band}")
+    print(f"vctl_v = {vctl:.5f}")
+    print(f"trim_error_pct = {1e2 * error:+.3f}")
+
+    # mismatched copy of the cells
+    text, devices = with_mismatch(Path(corner.netlist).read_text())
+    copy = run_dir("mismatch") / "cells_mismatch.spice"
+    copy.write_text(text)
+    seeded = dataclasses.replace(corner, netlist=copy)
+    print(f"mismatch: delvtrand of {1e3 * SIGMA_ONE_FIN_V:g} mV / sqrt(nfin) sigma on "
+          f"{devices} FinFET lines")
+
+    duties = {}
+    seed_cpu = 0.0
+    for seed in SEEDS:
+        run = seed_run(seeded, band, vctl, seed)
+        duties[seed] = run["duty"]
+        seed_cpu += run["cpu"]
+        print(f"seed {seed:2d}: {run['frequency'] / 1e9:.4f} GHz, clk_out duty "
+              f"{run['duty']:.3f} %, ring duty {run['ring']:.3f} %")
+
+    low, high = extremes(duties)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu search: {centres.cpu + trim_cpu:.1f} s, seeds: {seed_cpu:.1f} s")
+    print(f"duty_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"min_pct = {low:.3f}")
+    print(f"max_pct = {high:.3f}")
+    print(f"samples = {len(duties)}")
+    print(f"sigma_mv = {1e3 * SIGMA_ONE_FIN_V:g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError, cornerfit.CornerFitError) as error:
+        sys.exit(f"duty bench failed: {error}")
