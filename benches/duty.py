@@ -2,9 +2,11 @@
 # duty.py                clk_out duty cycle under mismatch at 5 GHz
 # ============================================================================
 
+import argparse
 import dataclasses
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -112,6 +114,41 @@ def extremes(duties, seeds=SEEDS):
         raise measure.MeasurementError("two seeds read the same duty, so the seed did not "
                                        "reach the draws")
     return min(values), max(values)
+
+# ----------------------------------------------------------------------------
+# Mismatch on chosen cells
+# ----------------------------------------------------------------------------
+
+
+def mismatched(netlist, cells=None):
+    """Cell netlist with delvtrand on the FinFETs of the named cells, or of all cells.
+
+    Returns the text and the number of devices drawn. A named cell that the
+    netlist does not hold fails.
+    """
+    if cells is None:
+        return with_mismatch(netlist)
+    lines, block, name, devices, found = [], [], None, 0, set()
+    for line in netlist.splitlines():
+        opening = re.match(r"^\.subckt\s+(\S+)", line, re.I)
+        if opening:
+            name = opening.group(1)
+        if name in cells:
+            block.append(line)
+        else:
+            lines.append(line)
+        if re.match(r"^\.ends\b", line, re.I) and name is not None:
+            if name in cells:
+                text, count = with_mismatch("\n".join(block))
+                lines += text.splitlines()
+                devices += count
+                found.add(name)
+                block = []
+            name = None
+    missing = set(cells) - found
+    if missing or block:
+        raise measure.MeasurementError(f"no whole .subckt for {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n", devices
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -239,7 +276,15 @@ def seed_run(corner, band, vctl, seed):
     return dict(frequency=frequency, duty=duty, ring=ring, cpu=cpu)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="clk_out duty cycle under mismatch")
+    parser.add_argument("--cells", nargs="+", choices=CELLS,
+                        help="draw mismatch on these cells alone (analysis, prints no row)")
+    parser.add_argument("--seeds", nargs="+", type=int, help="run these seeds alone (analysis)")
+    args = parser.parse_args(argv)
+    partial = args.cells is not None or args.seeds is not None
+    seeds = tuple(args.seeds or SEEDS)
+
     local = os.environ.get("BAUSEL_CORNER", "tt")
     corner = bench_corner(workdir=run_dir(f"corner_{local}"), cells=CELLS)
 
@@ -252,26 +297,29 @@ def main():
     print(f"trim_error_pct = {1e2 * error:+.3f}")
 
     # mismatched copy of the cells
-    text, devices = with_mismatch(Path(corner.netlist).read_text())
+    text, devices = mismatched(Path(corner.netlist).read_text(), args.cells)
     copy = run_dir("mismatch") / "cells_mismatch.spice"
     copy.write_text(text)
     seeded = dataclasses.replace(corner, netlist=copy)
     print(f"mismatch: delvtrand of {1e3 * SIGMA_ONE_FIN_V:g} mV / sqrt(nfin) sigma on "
-          f"{devices} FinFET lines")
+          f"{devices} FinFET lines of {', '.join(args.cells or CELLS)}")
 
     duties = {}
     seed_cpu = 0.0
-    for seed in SEEDS:
+    for seed in seeds:
         run = seed_run(seeded, band, vctl, seed)
         duties[seed] = run["duty"]
         seed_cpu += run["cpu"]
         print(f"seed {seed:2d}: {run['frequency'] / 1e9:.4f} GHz, clk_out duty "
               f"{run['duty']:.3f} %, ring duty {run['ring']:.3f} %")
 
-    low, high = extremes(duties)
+    low, high = extremes(duties, seeds)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu search: {centres.cpu + trim_cpu:.1f} s, seeds: {seed_cpu:.1f} s")
     print(f"duty_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if partial:
+        print(f"analysis run: least {low:.3f} %, greatest {high:.3f} %, no row figures")
+        return
     print(f"min_pct = {low:.3f}")
     print(f"max_pct = {high:.3f}")
     print(f"samples = {len(duties)}")

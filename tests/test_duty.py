@@ -196,3 +196,36 @@ def test_trim_reaches_the_target(monkeypatch):
     vctl, error, _ = duty.trim(corner(), 6, 5.2e9)
     assert vctl == pytest.approx(0.35 + math.log(5.2 / 5.0) / 4.0, abs=1e-5)
     assert abs(error) < duty.TRIM_TOL
+
+# ----------------------------------------------------------------------------
+# Mismatch on chosen cells
+# ----------------------------------------------------------------------------
+
+CELLS_TEXT = """** sch_path: cells/buffer.sch
+.subckt buffer inp inn out vdd vss
+NMNA1 da inn ta vss nmos_lvt l=20n nfin=10
+.ends buffer
+.subckt div2 inp inn out outb vdd vss
+NMN1 x inp vss vss nmos_lvt l=20n nfin=4
+NMN2 y inn vss vss nmos_lvt l=20n nfin=4
+.ends div2
+"""
+
+
+def test_mismatch_on_one_cell():
+    text, devices = duty.mismatched(CELLS_TEXT, ["buffer"])
+    drawn = [line.split()[0] for line in text.splitlines() if "delvtrand" in line]
+    assert devices == 1 and drawn == ["NMNA1"]
+    assert text.count("\n") == CELLS_TEXT.count("\n")
+
+
+def test_mismatch_on_every_cell():
+    text, devices = duty.mismatched(CELLS_TEXT)
+    assert devices == 3 and text.count("delvtrand") == 3
+
+
+def test_mismatch_on_a_missing_cell_fails():
+    with pytest.raises(MeasurementError):
+        duty.mismatched(CELLS_TEXT, ["biasgen"])
+    with pytest.raises(MeasurementError):
+        duty.mismatched(CELLS_TEXT.replace(".ends buffer\n", ""), ["buffer"])
