@@ -1,0 +1,90 @@
+# Duty cycle bench notes
+
+## 1. Bench
+
+The duty bench (benches/duty.py, bench `duty`) runs biasgen, the ring, div2 and the buffer at 5 GHz under
+threshold mismatch and reads the duty cycle of clk_out. The deck follows pll.spice. The IP's vdd is fed
+through 1 Ω and 1 nH with 1 nF of decoupling, C_1 sits between vctl and vdd and C_2 between vbp and vdd,
+both scaled by cap_scale, and every bias and output net carries {cwire}. clk_out drives the
+specification's 20 fF (scaled by cap_scale), and each div2 output carries 1 fF for divp's clock input.
+band and en are driven through 1 kΩ. vctl is held on C_1 alone by its initial condition, so biasgen sets
+vbp and vbn from it as in the loop. The ring starts from one travelling edge (ring_kick in blocks.py).
+
+The pump and divp are left out. The pump loads vbp and vbn with its mirror gates and output, which is
+small against C_2, and the two cells together would add 311 devices to the deck's 444.
+
+The band and vctl for 5.0 GHz are found at the corner without mismatch. The sequencer's binary search
+(search_band in the corner-fit code) reads the band frequencies at the window centre, vdd/2, each from a
+0.9 ns run that is doubled once when it holds too few crossings. At most two secant steps on ln f then
+move vctl inside the control window, stopping within 0.2 % of 5.0 GHz.
+
+Each of the seeds 1 to 16 then runs 1.75 ns at that band and vctl, with delvtrand of 15 mV / √nfin
+sigma on every FinFET of the four cells (with_mismatch in mismatch.py) and the seed option in the deck.
+The duty is read over the window from 0.25 ns to the end of the run, so the window spans 1.5 ns. A
+mismatched ring runs up to 8 % off 5.0 GHz, and the log gives each seed's frequency.
+
+## 2. Measurement
+
+The duty cycle is the share of each period that clk_out spends above vdd/2, averaged over the whole
+periods in the window. A period runs from one rising crossing to the next and must hold exactly one
+falling crossing. Before the duty is read, the window must show a running ring, as listed below.
+
+- At least 5 whole periods.
+- Every period within 2 % of the window's mean period.
+- clk_out within 10 % of vdd of both rails in every period.
+
+The ring's own duty, from the zero crossings of outp - outn, is read in the same way and logged beside
+clk_out's, so that the ring's share and the buffer's can be told apart. min_pct and max_pct are the
+least and greatest clk_out duty over the 16 seeds. Any failed run or measurement fails the bench with no
+figure, and two seeds that read the same duty fail it too, because the draws then did not follow the
+seed.
+
+## 3. Results
+
+The table below gives the runs of `signoff sim signoff/bausel.toml duty --corner X --out
+/work/runs-duty/X` on commit c87c8b8, one corner at a time. The CPU time is duty_cpu_s, all ngspice
+runs of the bench, taken while other benches shared the machine (load average 8 to 13).
+
+| Corner | Band | vctl | Trim error | Seed frequencies | clk_out duty | Ring duty | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.35422 V | -0.008 % | 4.637 to 5.181 GHz | 48.283 to 51.169 % | 49.419 to 50.470 % | 214.2 s |
+| ss | 7 | 0.32774 V | -0.007 % | 4.767 to 5.140 GHz | 48.158 to 51.190 % | 49.566 to 50.306 % | 232.6 s |
+| ff | 4 | 0.36000 V | +0.023 % | 4.611 to 5.192 GHz | 48.489 to 51.308 % | 49.272 to 50.513 % | 160.3 s |
+
+Every corner meets the specification's 47 to 53 %. The standard deviation of clk_out's duty over the
+seeds is 0.81, 0.85 and 0.81 points at tt, ss and ff, and the least margin to a limit is 1.16 points
+(seed 7 at ss). The CPU line of the architecture (section 7) is 4 CPU-minutes a corner, and ss came to
+3.9. The deck took 8.3 ms a step on a nearly idle machine, against 10 to 12 ms under that load.
+
+## 4. Ring and buffer shares
+
+Two analysis runs at tt drew mismatch on some cells alone, with `BAUSEL_CORNER=tt python3
+benches/duty.py --cells buffer` and `--cells biasgen vco_cell` on commit b9cc62d. Such runs print no row
+figures. ngspice draws in netlist order, so the second run gives biasgen and the ring the same draws as
+the full run, while the buffer's draws in the first run are new ones. The results follow in this table.
+
+| Mismatch on | clk_out duty | Standard deviation | Ring duty | CPU |
+|---|---|---|---|---|
+| buffer alone (24 devices) | 48.728 to 51.293 % | 0.77 points | 50.005 to 50.009 % | 175.8 s |
+| biasgen and vco_cell (178 devices) | 49.339 to 50.442 % | 0.32 points | 49.420 to 50.468 % | 171.4 s |
+| all four cells (the tt run of section 3) | 48.283 to 51.169 % | 0.81 points | 49.419 to 50.470 % | 214.2 s |
+
+Both shares stay within the architecture's duty budget (section 5), ±1.0 % for the ring and biasgen and
+±1.5 % for the buffer. The buffer carries most of the spread. Which of its device pairs sets it was not
+run. The seed frequencies move only with the draws of biasgen and the ring.
+
+## 5. Step
+
+A 2 ps largest step was taken for every run. At tt, band 6 and vctl 0.35 V without mismatch, 2.0 ns runs
+of the bench's deck, read from 0.5 ns on, gave a clk_out duty of 49.951 % at a 2 ps step and 49.958 %
+at 1 ps, with frequencies 0.04 % apart. The 1 ps run took 14.6 s and the 2 ps run 8.3 s.
+
+## 6. Design failures met
+
+1. Every seed gave the same duty (51.084 % at tt). signoff's corner header carries `.option seed=1`, and
+   ngspice keeps the first seed option of a deck and warns of the second, so the bench's seed was
+   ignored. The seed option now stands ahead of the header's include, and the bench fails when two
+   seeds read the same duty.
+2. The first tt run took 254.5 CPU-seconds under a load average of 13, over the 4 CPU-minute line,
+   with a 0.5 ns start and 1.2 ns search runs. The first clk_out period after the kick already reads
+   within 0.04 points of the steady duty, so the start was cut to 0.25 ns and the search runs to 0.9 ns.
