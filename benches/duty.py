@@ -270,10 +270,13 @@ def seed_run(corner, band, vctl, seed):
     waves, cpu = simulate(corner, f"seed{seed:02d}", band, vctl, START + WINDOW, seed)
     t, clk = waves["time"], waves["v(clk_out)"]
     stop = t[-1]
-    frequency = check_running(t, clk, corner.vdd, START, stop)
-    duty = duty_cycle(t, clk, LEVEL_SHARE * corner.vdd, START, stop)
+
+    # the IP's vdd sits a few mV under the source, behind the package
+    vdd = float(np.mean(waves["v(vdd)"][t >= START]))
+    frequency = check_running(t, clk, vdd, START, stop)
+    duty = duty_cycle(t, clk, LEVEL_SHARE * vdd, START, stop)
     ring = duty_cycle(t, waves["v(outp)"] - waves["v(outn)"], 0.0, START, stop)
-    return dict(frequency=frequency, duty=duty, ring=ring, cpu=cpu)
+    return dict(frequency=frequency, duty=duty, ring=ring, vdd=vdd, cpu=cpu)
 
 
 def main(argv=None):
@@ -310,8 +313,8 @@ def main(argv=None):
         run = seed_run(seeded, band, vctl, seed)
         duties[seed] = run["duty"]
         seed_cpu += run["cpu"]
-        print(f"seed {seed:2d}: {run['frequency'] / 1e9:.4f} GHz, clk_out duty "
-              f"{run['duty']:.3f} %, ring duty {run['ring']:.3f} %")
+        print(f"seed {seed:2d}: {run['frequency'] / 1e9:.4f} GHz, vdd {run['vdd']:.4f} V, "
+              f"clk_out duty {run['duty']:.3f} %, ring duty {run['ring']:.3f} %")
 
     low, high = extremes(duties, seeds)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
