@@ -42,32 +42,36 @@ seed.
 ## 3. Results
 
 The table below gives the runs of `signoff sim signoff/bausel.toml duty --corner X --out
-/work/runs-duty/X` on commit c87c8b8, one corner at a time. The CPU time is duty_cpu_s, all ngspice
-runs of the bench, taken while other benches shared the machine (load average 8 to 13).
+/work/runs-duty/X` on commit 479dc69, one corner at a time on a shared machine. clk_out is read against
+half the IP's own vdd, which sits 2 to 3 mV under the source behind the package. The CPU time is
+duty_cpu_s, all ngspice runs of the bench.
 
-| Corner | Band | vctl | Trim error | Seed frequencies | clk_out duty | Ring duty | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 6 | 0.35422 V | -0.008 % | 4.637 to 5.181 GHz | 48.283 to 51.169 % | 49.419 to 50.470 % | 214.2 s |
-| ss | 7 | 0.32774 V | -0.007 % | 4.767 to 5.140 GHz | 48.158 to 51.190 % | 49.566 to 50.306 % | 232.6 s |
-| ff | 4 | 0.36000 V | +0.023 % | 4.611 to 5.192 GHz | 48.489 to 51.308 % | 49.272 to 50.513 % | 160.3 s |
+| Corner | Band | vctl | Trim error | IP vdd | Seed frequencies | clk_out duty | Ring duty | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.35422 V | -0.008 % | 0.6978 V | 4.6370 to 5.1812 GHz | 48.309 to 51.195 % | 49.419 to 50.470 % | 160.0 s |
+| ss | 7 | 0.32774 V | -0.007 % | 0.6631 V | 4.7671 to 5.1403 GHz | 48.195 to 51.226 % | 49.566 to 50.306 % | 163.9 s |
+| ff | 4 | 0.36000 V | +0.023 % | 0.7322 V | 4.6105 to 5.1915 GHz | 48.509 to 51.329 % | 49.272 to 50.513 % | 146.7 s |
 
 Every corner meets the specification's 47 to 53 %. The standard deviation of clk_out's duty over the
-seeds is 0.81, 0.85 and 0.81 points at tt, ss and ff, and the least margin to a limit is 1.16 points
-(seed 7 at ss). The CPU line of the architecture (section 7) is 4 CPU-minutes a corner, and ss came to
-3.9. The deck took 8.3 ms a step on a nearly idle machine, against 10 to 12 ms under that load.
+seeds is 0.81, 0.85 and 0.81 points at tt, ss and ff, and the least margin to a limit is 1.20 points
+(seed 7 at ss). The CPU line of the architecture (section 7) is 4 CPU-minutes a corner. The deck took
+8.3 ms a step on a nearly idle machine and 10 to 16 ms under a load average of 8 to 13, and an earlier
+run at ss under that load (commit c87c8b8, vdd/2 taken from the source) came to 232.6 s.
 
 ## 4. Ring and buffer shares
 
 Two analysis runs at tt drew mismatch on some cells alone, with `BAUSEL_CORNER=tt python3
 benches/duty.py --cells buffer` and `--cells biasgen vco_cell` on commit b9cc62d. Such runs print no row
-figures. ngspice draws in netlist order, so the second run gives biasgen and the ring the same draws as
-the full run, while the buffer's draws in the first run are new ones. The results follow in this table.
+figures. They read clk_out against half the source's vdd, which puts each duty about 0.03 points under
+the reading of section 3. ngspice draws in netlist order, so the second run gives biasgen and the ring
+the same draws as the full run, while the buffer's draws in the first run are new ones. The results
+follow in this table, beside the first tt run of the full bench, which read clk_out in the same way.
 
 | Mismatch on | clk_out duty | Standard deviation | Ring duty | CPU |
 |---|---|---|---|---|
 | buffer alone (24 devices) | 48.728 to 51.293 % | 0.77 points | 50.005 to 50.009 % | 175.8 s |
 | biasgen and vco_cell (178 devices) | 49.339 to 50.442 % | 0.32 points | 49.420 to 50.468 % | 171.4 s |
-| all four cells (the tt run of section 3) | 48.283 to 51.169 % | 0.81 points | 49.419 to 50.470 % | 214.2 s |
+| all four cells (commit c87c8b8) | 48.283 to 51.169 % | 0.81 points | 49.419 to 50.470 % | 214.2 s |
 
 Both shares stay within the architecture's duty budget (section 5), ±1.0 % for the ring and biasgen and
 ±1.5 % for the buffer. The buffer carries most of the spread. Which of its device pairs sets it was not
