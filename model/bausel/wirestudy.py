@@ -134,7 +134,7 @@ CPU_PATTERNS = {
     "model":   (r"^cpu model bench: ([0-9.]+) s", 1.0),
     "loop":    (r"^cpu_total_min = ([0-9.]+)$", 60.0),
     "spe":     (r"^cpu spe bench: ([0-9.]+) s", 1.0),
-    "duty":    (r"^cpu duty bench: ([0-9.]+) s", 1.0),
+    "duty":    (r"^duty_cpu_s = ([0-9.]+)$", 1.0),
 }
 
 
