@@ -125,7 +125,7 @@ def test_cpu_time_per_run_and_in_all(tmp_path):
     root, doc = study_tree(tmp_path)
     block = wirestudy.render(study(root))
     assert line_of(block, "| osc | tt |") == "| osc | tt | 2 | 3 |"
-    assert line_of(block, "| all |") == "| all | | 51.0 in all | |"
+    assert line_of(block, "| total logged |") == "| total logged | | 23.5 | 27.5 |"
     assert "No run, figure or log line is missing." in block
 
 
@@ -247,3 +247,33 @@ def test_stretch_row_is_missed_not_broken(tmp_path):
     block = wirestudy.render(wirestudy.load_study(root, limits, benches=("osc", "model"), corners=("tt", "ss")))
     assert line_of(block, "| jitter_stretch | tt |").endswith("| missing | -16.7 % | missed (stretch) |")
     assert line_of(block, "| range_high | ss |").endswith("| broken |")
+
+
+def test_failed_run_log_is_named(tmp_path):
+    root, doc = study_tree(tmp_path)
+    folder = root / "0.30fF" / "osc_ss"
+    (folder / "spec" / "values.csv").unlink()
+    (root / "0.30fF" / "osc_ss.failed.log").write_text("signoff sim exit status 2\n")
+    block = wirestudy.render(study(root))
+    assert "- 0.30 fF osc at ss: the run left no figures, see " in block
+
+
+def test_run_filed_under_the_wrong_load_fails(tmp_path):
+    root, doc = study_tree(tmp_path)
+    base = root / "0.15fF" / "osc_tt" / "spec" / "values.csv"
+    double = root / "0.30fF" / "osc_tt" / "spec" / "values.csv"
+    base_text, double_text = base.read_text(), double.read_text()
+    base.write_text(double_text)
+    double.write_text(base_text)
+    block = wirestudy.render(study(root))
+    assert "is not a run at cwire = 1.5e-16 F" in block
+    assert "is not a run at cwire = 3e-16 F" in block
+    assert line_of(block, "| range_low | tt |").startswith("| range_low | tt | at most 2.5 GHz | missing | missing |")
+
+
+def test_where_without_cwire_fails_when_a_load_is_asked(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\nrange_low,tt,0.7\n")
+    assert read_values(path) == {("range_low", "tt"): 0.7}
+    with pytest.raises(StudyError):
+        read_values(path, cwire=0.3e-15)

@@ -73,8 +73,13 @@ def read_limits(path):
     return limits
 
 
-def read_values(path, corners=CORNERS):
-    """Figures of one run's spec/values.csv, keyed by (row, corner)."""
+def read_values(path, corners=CORNERS, cwire=None):
+    """Figures of one run's spec/values.csv, keyed by (row, corner).
+
+    With cwire given, every line must name that wire load in its where field
+    (signoff writes "tt cwire=3e-16" under --at), so a run filed under the
+    wrong load fails.
+    """
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path}: missing")
@@ -92,6 +97,14 @@ def read_values(path, corners=CORNERS):
         corner = where.split()[0] if where.split() else ""
         if corner not in corners:
             raise StudyError(f"{path}:{number}: unknown corner in '{where}'")
+        if cwire is not None:
+            found = re.findall(r"\bcwire=(\S+)", where)
+            try:
+                named = [float(text) for text in found]
+            except ValueError:
+                named = []
+            if len(named) != 1 or not math.isclose(named[0], cwire, rel_tol=1e-6):
+                raise StudyError(f"{path}:{number}: '{where}' is not a run at cwire = {cwire:g} F")
         # signoff leaves the value empty for a figure the bench did not print
         if text == "":
             values[row, corner] = None
@@ -215,11 +228,15 @@ def load_study(root, limits, benches=BENCHES, corners=CORNERS):
                 study.runs[bench, corner, load] = run
                 name = f"{load} fF {bench} at {corner}"
                 folder = Path(root) / f"{load}fF" / f"{bench}_{corner}"
+                failed = folder.parent / f"{folder.name}.failed.log"
+                if failed.is_file() and not (folder / "spec" / "values.csv").is_file():
+                    study.missing.append(f"{name}: the run left no figures, see {failed}")
+                    continue
                 if not folder.is_dir():
                     study.missing.append(f"{name}: no run folder {folder}")
                     continue
                 try:
-                    run.values = read_values(folder / "spec" / "values.csv")
+                    run.values = read_values(folder / "spec" / "values.csv", corners, float(load) * 1e-15)
                 except StudyError as error:
                     study.missing.append(f"{name}: {error}")
                 try:
@@ -350,17 +367,17 @@ def gains_line(corner, source, pairs):
 
 def cpu_table(study):
     lines = ["| Bench | Corner | CPU-minutes at 0.15 fF | CPU-minutes at 0.30 fF |", "|---|---|---|---|"]
-    total = 0.0
+    totals = dict.fromkeys(LOADS, 0.0)
     for bench in dict.fromkeys(bench for bench, _, _ in study.runs):
         for corner in study.corners:
             minutes = []
             for load in LOADS:
                 run = study.runs[bench, corner, load]
                 minutes.append(None if run.cpu_s is None else run.cpu_s / 60)
-                total += run.cpu_s or 0.0
+                totals[load] += (run.cpu_s or 0.0) / 60
             if any(value is not None for value in minutes):
                 lines.append(f"| {bench} | {corner} | {number(minutes[0], 3)} | {number(minutes[1], 3)} |")
-    lines.append(f"| all | | {total / 60:.1f} in all | |")
+    lines.append(f"| total logged | | {totals[BASE_LOAD]:.1f} | {totals[DOUBLE_LOAD]:.1f} |")
     return lines
 
 
