@@ -1,0 +1,308 @@
+# ============================================================================
+# spe.py                 static phase error over fixed mismatch seeds
+# ============================================================================
+
+import argparse
+import dataclasses
+import math
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import osc  # noqa: E402
+from bausel import blocks, cornerfit, measure, mismatch, spice, staticphase  # noqa: E402
+from bausel.blocks import C_1, C_2, F_REF  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+CELLS        = ["pfd", "pump", "biasgen", "vco_cell", "div2", "buffer"]
+N_POINTS     = (10, 20)
+SEEDS        = range(1, 17)
+WINDOW_EDGE  = 0.25
+GAIN_GUESS   = 6.0             # |d ln f / d vctl| in 1/V, for the second point
+HOLD_RELEASE = 0.1e-9          # pfd held in reset for the operating point
+FIRST_EDGE   = 0.5e-9
+PERIOD       = 1 / F_REF
+WINDOW       = (3.0e-9, 7.0e-9)
+QUIET        = (3.0e-9, 4.4e-9)
+COARSE_STEP  = 20e-12
+FINE_STEP    = 2e-12           # breakpoint spacing near the edges
+HOLD_SPAN    = (-10e-12, 100e-12)
+RISE_SPAN    = (-20e-12, 120e-12)
+FALL_SPAN    = (-10e-12, 50e-12)
+KICK_START   = 1.5e-9
+KICK_STOP    = 5.5e-9
+LOAD_NODES   = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
+METER_GAIN   = 1e3
+METER_CAP    = 1e-12
+TAILS        = {"sink_int": "sink_int", "source_int": "source_int",
+                "sink_prop": "sink_prop", "source_prop": "source_prop"}
+
+# ----------------------------------------------------------------------------
+# Locked band and vctl
+# ----------------------------------------------------------------------------
+# The sequencer's search is run on osc bench points at the window centre,
+# read only where the search reads them. vctl is then interpolated in
+# ln f between the chosen band's centre point and one more point.
+
+
+class BandCentres:
+    """Band centre frequencies, each run when the search first reads it."""
+
+    def __init__(self, corner, centre, cache):
+        self.corner, self.centre, self.cache = corner, centre, cache
+
+    def __len__(self):
+        return cornerfit.BANDS
+
+    def __getitem__(self, band):
+        if band not in self.cache:
+            # the band plan at tt, which only sets the run's length
+            guess = 1.9e9 * 1.126 ** band
+            self.cache[band] = osc.measure_point(self.corner, f"spe_band{band}_centre", band,
+                                                 self.centre, guess)
+        return self.cache[band]["f"]
+
+
+def interpolate_vctl(points, target):
+    """vctl, vbp and vbn at the target frequency, on a straight line in ln f."""
+    (v1, p1), (v2, p2) = points
+    g1, g2 = math.log(p1["f"]), math.log(p2["f"])
+    if g1 == g2 or v1 == v2:
+        raise measure.MeasurementError("the two band points do not differ")
+    share = (math.log(target) - g1) / (g2 - g1)
+    return dict(vctl=v1 + share * (v2 - v1), vbp=p1["vbp"] + share * (p2["vbp"] - p1["vbp"]),
+                vbn=p1["vbn"] + share * (p2["vbn"] - p1["vbn"]), share=share)
+
+
+def locked_point(corner, n, cache):
+    window = (WINDOW_EDGE, corner.vdd - WINDOW_EDGE)
+    centre = sum(window) / 2
+    target = n * F_REF
+    band = cornerfit.search_band(BandCentres(corner, centre, cache), target)
+    first = cache[band]
+
+    # frequency falls as vctl rises
+    second_vctl = centre + math.log(first["f"] / target) / GAIN_GUESS
+    second_vctl = min(max(second_vctl, window[0]), window[1])
+    second = osc.measure_point(corner, f"spe_n{n}_band{band}_second", band, second_vctl, target)
+    point = interpolate_vctl([(centre, first), (second_vctl, second)], target)
+    if not window[0] <= point["vctl"] <= window[1]:
+        raise measure.MeasurementError(f"N {n}: band {band} reaches {target / 1e9:.2f} GHz only "
+                                       f"at vctl {point['vctl']:.4f} V, outside the window")
+    print(f"N {n}: band {band} by the sequencer's search at {centre:.4f} V; "
+          f"{first['f'] / 1e9:.4f} GHz at {centre:.4f} V and {second['f'] / 1e9:.4f} GHz at "
+          f"{second_vctl:.4f} V give vctl {point['vctl']:.5f} V for {target / 1e9:.2f} GHz, "
+          f"vbp {point['vbp']:.4f} V, vbn {point['vbn']:.4f} V")
+    return dict(point, band=band, n=n)
+
+# ----------------------------------------------------------------------------
+# Proportional kick
+# ----------------------------------------------------------------------------
+
+
+def kick_gain(corner, point):
+    n = point["n"]
+    waves, start, cpu = blocks.kick_pair(corner, point["band"], point["vctl"], n,
+                                         start=KICK_START, tstop=KICK_STOP)
+    response = blocks.kick_response(waves["up"], waves["dn"], start=start)
+    print(f"N {n}: kick of {response['charge'] * 1e15:.3f} fC moved the output "
+          f"{response['shift']:.5f} cycles, k_p {response['k_p']:.4e} cycles/C ({cpu:.1f} s cpu)")
+    return response["k_p"]
+
+# ----------------------------------------------------------------------------
+# Zero-skew run
+# ----------------------------------------------------------------------------
+
+
+def pace_source(edges, fine):
+    """Breakpoints every fine seconds about the hold release and each ref edge.
+
+    ngspice lands a step on every breakpoint, so the steps stay at or below
+    fine where the pfd and pumps switch, and rise to COARSE_STEP between.
+    The source drives a lone resistor, and its level toggles by 1 mV so that
+    no breakpoint is merged away.
+    """
+    spans = [(HOLD_RELEASE, HOLD_SPAN)]
+    for rise in edges:
+        spans += [(rise, RISE_SPAN), (rise + PERIOD / 2, FALL_SPAN)]
+    times = set()
+    for centre, (before, after) in spans:
+        count = int(round((after - before) / fine))
+        times.update(round(centre + before + k * fine, 15) for k in range(count + 1))
+    points = " ".join(f"{time:.5e} {1e-3 * (k % 2):g}" for k, time in enumerate(sorted(times)))
+    return [f"vpace pace 0 pwl(0 0 {points})", "rpace pace 0 1k"]
+
+
+def spe_deck(corner, netlist, seed, point, loads, tmax=COARSE_STEP, fine=FINE_STEP):
+    """pfd, pump pair and biasgen at the locked vctl, ref and fb rising together.
+
+    vctl sits on C_1 through the probe vc1 and pump_prop drives vbp through
+    the probe vprop. The pfd has its own hold, high for the operating point
+    and released before the first edge, while the pump's hold stays low so
+    that its trims settle in the operating point with the mismatch drawn.
+    """
+    run_corner = dataclasses.replace(corner, netlist=netlist)
+    edges = [FIRST_EDGE, FIRST_EDGE + PERIOD]
+    lines = blocks.deck_head(f"static phase error, seed {seed}, N {point['n']}", run_corner,
+                             package=True, decap=True)
+
+    # ngspice draws agauss while it reads the cells, so the seed must come first
+    lines.insert(1, mismatch.seed_option(seed).strip())
+    lines += blocks.logic_sources(point["band"], p_code=point["n"] // 2, pulses={})
+    lines += ["v_hold_pfd hold_pfd_drv 0 pwl(0 {vdd} "
+              f"{HOLD_RELEASE:.3e} {{vdd}} {HOLD_RELEASE + 20e-12:.3e} 0)",
+              "r_hold_pfd hold_pfd_drv hold_pfd 1k"]
+    reference = blocks.reference_pwl(edges, corner.vdd)
+    lines += reference + [reference[0].replace("vref ref_src", "vfb fb_src"), "rfb fb_src fb 50"]
+    lines += ["xpfd ref_clk fb hold_pfd up upb dn dnb vdd 0 pfd",
+              "xpump up upb dn dnb vctl pump_prop vbn hold band0 band1 band2 vdd 0 pump",
+              "vprop pump_prop vbp 0",
+              "vc1 vctl c1_top 0",
+              f"c1 c1_top vdd {{{C_1}*cap_scale}}",
+              f"c2 vbp vdd {{{C_2}*cap_scale}}",
+              "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
+              # the ring's gate loads, as the settling run places them
+              f"cring_bp vbp 0 {loads[0]:.4e}",
+              f"cring_bn vbn 0 {loads[1]:.4e}"]
+    lines += [f"cw_{node} {node} 0 {{cwire}}" for node in LOAD_NODES]
+    if fine:
+        lines += pace_source(edges, fine)
+
+    # charge meters on the two probes
+    for name, probe in (("q_int", "vc1"), ("q_prop", "vprop")):
+        lines += [f"f{name} 0 {name} {probe} {METER_GAIN:g}", f"c{name} {name} 0 {METER_CAP:g}"]
+    lines += [f".ic v(vctl)={point['vctl']:.6f} v(q_int)=0 v(q_prop)=0",
+              f".nodeset v(vbp)={point['vctl']:.6f}"]
+
+    # pump tail currents from the devices that feed each tail node
+    text = netlist.read_text()
+    sums = {name: staticphase.ids_sum("xpump", staticphase.drain_devices(text, "pump", node))
+            for name, node in TAILS.items()}
+    saved = " ".join(term.strip() for expression in sums.values() for term in expression.split("+"))
+    tstop = WINDOW[1]
+    lines += [".control", f"save all {saved}",
+              f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}"]
+    lines += [f"let {name} = {expression}" for name, expression in sums.items()]
+    lines += ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "wrdata waves.txt v(q_int) v(q_prop) v(up) v(dn) " + " ".join(TAILS),
+              "echo bench_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spe_run(corner, netlist, seed, point, loads, k_p, tmax, fine):
+    label = f"seed{seed}_n{point['n']}"
+    result, _ = spice.run_retrying(
+        lambda step: spe_deck(corner, netlist, seed, point, loads, step, fine),
+        blocks.run_dir(label), "spe", tmax)
+    spice.log_cpu(label, result)
+    waves = result.waves()
+    t = waves["time"]
+    staticphase.check_pulses(t, waves["v(up)"], waves["v(dn)"], corner.vdd / 2, *WINDOW)
+
+    scale = METER_CAP / METER_GAIN
+    q_int = staticphase.meter_charge(t, waves["v(q_int)"], scale, *WINDOW)
+    q_prop, steady = staticphase.pulse_charge(t, waves["v(q_prop)"], scale, WINDOW, QUIET)
+    tails = {name: staticphase.window_mean(t, waves[name], *WINDOW, name=name) for name in TAILS}
+    sink_int, source_int = staticphase.tail_currents(tails["sink_int"], tails["source_int"])
+    sink_prop, source_prop = staticphase.tail_currents(tails["sink_prop"], tails["source_prop"])
+
+    skew = staticphase.balance_skew(q_int, sink_int, source_int)
+    figures = staticphase.static_error(skew, q_prop, sink_prop, source_prop, k_p,
+                                       point["n"] * F_REF)
+    return dict(figures, seed=seed, n=point["n"], skew=skew, q_int=q_int, q_prop=q_prop,
+                steady=steady,
+                i_int=(sink_int, source_int), i_prop=(sink_prop, source_prop), cpu=result.cpu_s)
+
+
+def row_text(row):
+    return (f"{row['seed']:4d} {row['n']:3d} {row['q_int'] * 1e18:+9.2f} "
+            f"{row['i_int'][0] * 1e6:6.2f} {row['i_int'][1] * 1e6:6.2f} "
+            f"{row['skew'] * 1e12:+8.3f} {row['steady'] * 1e9:+8.2f} "
+            f"{row['q_prop'] * 1e18:+9.2f} {row['prop_net'] * 1e12:+8.3f} "
+            f"{row['kick'] * 1e12:+7.3f} {row['error'] * 1e12:+8.3f} {row['cpu']:6.1f}")
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Bausel static phase error bench")
+    parser.add_argument("--step", type=float, default=None,
+                        help="one largest step for the whole zero-skew run, with no breakpoints")
+    args = parser.parse_args(argv)
+    tmax, fine = (COARSE_STEP, FINE_STEP) if args.step is None else (args.step, 0.0)
+
+    corner = spice.bench_corner(cells=CELLS)
+    print(f"corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C, C_1 {C_1 * 1e12:.0f} pF "
+          f"and C_2 {C_2 * 1e12:.0f} pF times cap_scale")
+
+    # locked points, ring loads and k_p with nominal devices
+    cache = {}
+    points = {n: locked_point(corner, n, cache) for n in N_POINTS}
+    loads, gains = {}, {}
+    for n, point in points.items():
+        loads[n] = blocks.gate_loads(corner, point["band"], point["vbp"], point["vbn"])
+        print(f"N {n}: ring load {loads[n][0] * 1e15:.1f} fF on vbp, {loads[n][1] * 1e15:.1f} fF "
+              "on vbn")
+        gains[n] = kick_gain(corner, point)
+
+    # mismatch on every FinFET
+    text, devices = mismatch.with_mismatch(corner.netlist.read_text())
+    netlist = blocks.run_dir("netlist") / "cells_mismatch.spice"
+    netlist.write_text(text)
+    sigma_mv = 1e3 * mismatch.SIGMA_ONE_FIN_V
+    print(f"mismatch: delvtrand of {sigma_mv:g} mV / sqrt(nfin) sigma on {devices} FinFETs, "
+          f"seeds {SEEDS.start} to {SEEDS.stop - 1}")
+    if fine:
+        print(f"zero-skew runs: steps of at most {fine * 1e12:g} ps from "
+              f"{RISE_SPAN[0] * 1e12:+g} to {RISE_SPAN[1] * 1e12:+g} ps about each ref rise and "
+              f"{FALL_SPAN[0] * 1e12:+g} to {FALL_SPAN[1] * 1e12:+g} ps about each fall, "
+              f"{tmax * 1e12:g} ps between; charge over {WINDOW[0] * 1e9:g} to "
+              f"{WINDOW[1] * 1e9:g} ns")
+    else:
+        print(f"zero-skew runs: largest step {tmax * 1e12:g} ps throughout")
+
+    rows = []
+    print("seed   N  Q_int aC  I_up uA I_dn uA  skew ps  leak nA Q_prop aC  prop ps kick ps "
+          "error ps  cpu s")
+    for seed in SEEDS:
+        for n in N_POINTS:
+            row = spe_run(corner, netlist, seed, points[n], loads[n], gains[n], tmax, fine)
+            rows.append(row)
+            print(row_text(row), flush=True)
+
+    for n in N_POINTS:
+        staticphase.check_spread([row["q_int"] for row in rows if row["n"] == n], f"N {n}")
+    error = staticphase.worst_magnitude(row["error"] for row in rows)
+    prop = staticphase.worst_magnitude(row["prop_net"] for row in rows)
+    worst = max(rows, key=lambda row: abs(row["error"]))
+    print(f"worst error {error * 1e12:+.3f} ps at seed {worst['seed']}, N {worst['n']}")
+    print(f"cpu spe bench: {cpu_seconds():.1f} s")
+    print(f"error_ps = {abs(error) * 1e12:.3f}")
+    print(f"samples = {len({row['seed'] for row in rows})}")
+    print(f"sigma_mv = {sigma_mv:g}")
+    print(f"prop_net_ps = {abs(prop) * 1e12:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        code = main()
+    except (spice.SimulationError, measure.MeasurementError, cornerfit.CornerFitError,
+            mismatch.MismatchError) as failure:
+        print(f"spe bench failed: {failure}", file=sys.stderr)
+        code = 1
+    sys.exit(code)

@@ -1,0 +1,286 @@
+# ============================================================================
+# test_spe.py            known-answer tests of the static phase error
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import spe                                                        # noqa: E402
+from bausel.measure import MeasurementError                      # noqa: E402
+from bausel.staticphase import (balance_skew, charge_at, check_pulses, check_spread,  # noqa: E402
+                                drain_devices, ids_sum, meter_charge, pulse_charge, static_error,
+                                tail_currents, window_charge, window_mean, worst_magnitude)
+
+PS = 1e-12
+AC = 1e-18
+UA = 1e-6
+
+PUMP = """* two cells
+.subckt pfd ref fb vdd vss
+NMP1 sink_int ref vdd vdd pmos_lvt l=20n nfin=2
+.ends
+.subckt pump up vctl vbn vdd vss
+NMN12A sink_int vbn mid vss nmos_lvt l=20n nfin=19 asej={ 19 * 27e-9 * 34e-9 }
++ pdej={ 19 * 27e-9 + 68e-9 }
+NMN12B mid vbn vss vss nmos_lvt l=20n nfin=19
+NMN13 vctl up sink_int vss nmos_slvt l=20n nfin=8
+NMP12A source_int pref vdd vdd pmos_lvt l=20n nfin=3
+NMP13A source_int trim vdd vdd pmos_lvt l=20n nfin=8
+CW1 sink_int vss {cwire}
+.ends
+"""
+
+# ----------------------------------------------------------------------------
+# Charge over a window
+# ----------------------------------------------------------------------------
+
+
+def test_charge_of_a_current_pulse():
+    t = np.linspace(0, 4e-9, 4001)
+    current = np.where((t >= 1e-9) & (t < 1.04e-9), 10 * UA, 0.0)
+    assert window_charge(t, current, 0.5e-9, 3.5e-9) == pytest.approx(10 * UA * 40 * PS, rel=0.03)
+    assert window_charge(t, -current, 0.5e-9, 3.5e-9) == pytest.approx(-10 * UA * 40 * PS,
+                                                                       rel=0.03)
+
+
+def test_charge_window_ends_are_interpolated():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    current = np.full(4, 2 * UA)
+    assert window_charge(t, current, 0.25e-9, 2.75e-9) == pytest.approx(2 * UA * 2.5e-9)
+
+
+def test_meter_charge_is_the_change_of_level():
+    t = np.linspace(0, 8e-9, 801)
+    level = 3e6 * t + 0.1
+    scale = 1e-15
+    assert meter_charge(t, level, scale, 2e-9, 6e-9) == pytest.approx(scale * 3e6 * 4e-9)
+    assert meter_charge(t, -level, scale, 2e-9, 6e-9) == pytest.approx(-scale * 3e6 * 4e-9)
+
+
+def test_pulse_charge_leaves_out_the_steady_current():
+    # -150 nA of leakage all cycle and a 70 aC pulse at 4.5 ns
+    t = np.linspace(0, 8e-9, 8001)
+    charge = -150e-9 * t + np.where(t >= 4.5e-9, 70 * AC, 0.0)
+    scale = 1e-15
+    pulse, steady = pulse_charge(t, charge / scale, scale, (3e-9, 7e-9), (3e-9, 4.4e-9))
+    assert steady == pytest.approx(-150e-9)
+    assert pulse == pytest.approx(70 * AC, rel=1e-3)
+    pulse, steady = pulse_charge(t, -charge / scale, scale, (3e-9, 7e-9), (3e-9, 4.4e-9))
+    assert (pulse, steady) == (pytest.approx(-70 * AC, rel=1e-3), pytest.approx(150e-9))
+
+
+def test_pulse_charge_needs_its_quiet_span_in_the_data():
+    t = np.linspace(0, 8e-9, 801)
+    with pytest.raises(MeasurementError):
+        pulse_charge(t, t, 1e-15, (3e-9, 7e-9), (7e-9, 9e-9))
+
+
+def test_window_mean_of_a_level():
+    t = np.linspace(0, 8e-9, 81)
+    assert window_mean(t, np.full(81, -9.5 * UA), 1e-9, 7e-9) == pytest.approx(-9.5 * UA)
+
+
+@pytest.mark.parametrize("t, values, start, stop", [
+    (np.linspace(0, 1e-9, 11), np.full(11, np.nan), 0.2e-9, 0.8e-9),
+    (np.linspace(0, 1e-9, 11), np.ones(10), 0.2e-9, 0.8e-9),
+    (np.linspace(0, 1e-9, 11), np.ones(11), 0.2e-9, 1.8e-9),
+    (np.linspace(0, 1e-9, 11), np.ones(11), 0.8e-9, 0.2e-9),
+    (np.linspace(0, 1e-9, 11)[::-1], np.ones(11), 0.2e-9, 0.8e-9),
+    ([], [], 0.2e-9, 0.8e-9),
+    ("garbled", "input", 0.2e-9, 0.8e-9),
+])
+def test_bad_waveforms_fail(t, values, start, stop):
+    with pytest.raises(MeasurementError):
+        window_charge(t, values, start, stop)
+    with pytest.raises(MeasurementError):
+        meter_charge(t, values, 1e-15, start, stop)
+
+
+def test_meter_needs_a_positive_scale():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        meter_charge(t, t, 0.0, 0.2e-9, 0.8e-9)
+
+# ----------------------------------------------------------------------------
+# Pulses and tail currents
+# ----------------------------------------------------------------------------
+
+
+def pulses(starts, width=40 * PS, vdd=0.7):
+    t = np.linspace(0, 8e-9, 8001)
+    level = np.zeros_like(t)
+    for start in starts:
+        level[(t >= start) & (t < start + width)] = vdd
+    return t, level
+
+
+def test_one_pulse_each_passes():
+    t, up = pulses([0.5e-9, 4.5e-9])
+    _, dn = pulses([0.501e-9, 4.502e-9])
+    check_pulses(t, up, dn, 0.35, 3e-9, 7e-9)
+
+
+@pytest.mark.parametrize("dn_starts", [[0.5e-9], [0.5e-9, 4.5e-9, 5.5e-9]])
+def test_missing_or_extra_pulse_fails(dn_starts):
+    t, up = pulses([0.5e-9, 4.5e-9])
+    _, dn = pulses(dn_starts)
+    with pytest.raises(MeasurementError):
+        check_pulses(t, up, dn, 0.35, 3e-9, 7e-9)
+    with pytest.raises(MeasurementError):
+        check_pulses(t, dn, up, 0.35, 3e-9, 7e-9)
+
+
+def test_tail_currents_take_magnitudes():
+    assert tail_currents(9.8 * UA, -10.3 * UA) == (9.8 * UA, 10.3 * UA)
+
+
+@pytest.mark.parametrize("sink, source", [(-9.8e-6, 10.3e-6), (9.8e-6, 10.3e-6), (0.0, -1e-5),
+                                          (None, -1e-5), (float("nan"), -1e-5)])
+def test_tail_currents_of_wrong_sign_or_missing_fail(sink, source):
+    with pytest.raises(MeasurementError):
+        tail_currents(sink, source)
+
+
+def test_drain_devices_of_the_pump_only():
+    assert drain_devices(PUMP, "pump", "sink_int") == ["nmn12a"]
+    assert drain_devices(PUMP, "pump", "source_int") == ["nmp12a", "nmp13a"]
+    assert ids_sum("xpump", ["nmp12a", "nmp13a"]) == \
+        "@n.xpump.nmp12a[ids] + @n.xpump.nmp13a[ids]"
+
+
+@pytest.mark.parametrize("cell, node", [("pump", "sink_prop"), ("biasgen", "sink_int")])
+def test_drain_devices_missing_fails(cell, node):
+    with pytest.raises(MeasurementError):
+        drain_devices(PUMP, cell, node)
+    with pytest.raises(MeasurementError):
+        ids_sum("xpump", [])
+
+# ----------------------------------------------------------------------------
+# Zero-charge skew
+# ----------------------------------------------------------------------------
+
+
+def test_net_charge_into_vctl_needs_a_wider_up():
+    # 10 aC too much into vctl, up 10 uA and dn 5 uA: ref must come 1 ps after fb
+    assert balance_skew(10 * AC, 10 * UA, 5 * UA) == pytest.approx(-1 * PS)
+    assert balance_skew(10 * AC, 5 * UA, 10 * UA) == pytest.approx(-2 * PS)
+
+
+def test_net_charge_out_of_vctl_needs_a_wider_dn():
+    assert balance_skew(-10 * AC, 10 * UA, 5 * UA) == pytest.approx(2 * PS)
+    assert balance_skew(-10 * AC, 5 * UA, 10 * UA) == pytest.approx(1 * PS)
+
+
+@pytest.mark.parametrize("charge", [13 * AC, -7 * AC, 0.0])
+def test_charge_is_zero_at_the_balance_skew(charge):
+    skew = balance_skew(charge, 9 * UA, 11 * UA)
+    assert charge_at(charge, 9 * UA, 11 * UA, skew) == pytest.approx(0.0, abs=1e-24)
+
+
+@pytest.mark.parametrize("args", [(None, 1e-5, 1e-5), ("x", 1e-5, 1e-5), (1e-17, 0.0, 1e-5),
+                                  (1e-17, 1e-5, -1e-5), (float("inf"), 1e-5, 1e-5)])
+def test_balance_skew_of_bad_input_fails(args):
+    with pytest.raises(MeasurementError):
+        balance_skew(*args)
+
+# ----------------------------------------------------------------------------
+# Static phase error
+# ----------------------------------------------------------------------------
+
+
+def test_error_adds_half_the_proportional_kick():
+    # 40 aC into vbp at zero skew, a 1 ps skew widens dn (20 uA): 60 aC, which
+    # kicks the output 3e13 * 60e-18 cycles late, 0.36 ps at 5 GHz
+    figures = static_error(1 * PS, 40 * AC, 40 * UA, 20 * UA, 3e13, 5e9)
+    assert figures["prop_charge"] == pytest.approx(60 * AC)
+    assert figures["kick"] == pytest.approx(-0.36 * PS)
+    assert figures["error"] == pytest.approx(0.82 * PS)
+    assert figures["prop_net"] == pytest.approx(3 * PS)
+
+
+def test_error_of_a_net_up_pulse_leads():
+    figures = static_error(-1 * PS, -20 * AC, 40 * UA, 20 * UA, 3e13, 2.5e9)
+    assert figures["prop_charge"] == pytest.approx(-60 * AC)
+    assert figures["kick"] == pytest.approx(0.72 * PS)
+    assert figures["error"] == pytest.approx(-0.64 * PS)
+    assert figures["prop_net"] == pytest.approx(-1.5 * PS)
+
+
+def test_error_without_proportional_charge_is_the_skew():
+    figures = static_error(-2.5 * PS, 100 * AC, 40 * UA, 40 * UA, 3e13, 5e9)
+    assert figures["prop_charge"] == pytest.approx(0.0, abs=1e-24)
+    assert figures["error"] == pytest.approx(-2.5 * PS)
+
+
+@pytest.mark.parametrize("args", [(None, 0, 1e-5, 1e-5, 3e13, 5e9),
+                                  (1e-12, 0, 1e-5, 1e-5, float("nan"), 5e9),
+                                  (1e-12, 0, 1e-5, 1e-5, 3e13, 0.0)])
+def test_error_of_bad_input_fails(args):
+    with pytest.raises(MeasurementError):
+        static_error(*args)
+
+# ----------------------------------------------------------------------------
+# Worst over seeds
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("values, worst", [([1.0, -3.0, 2.0], -3.0), ([-3.0, 2.0, 1.0], -3.0),
+                                           ([2.0, 1.0, -3.0], -3.0), ([0.5, -0.2], 0.5),
+                                           ([-0.2, 0.5], 0.5)])
+def test_worst_keeps_sign_in_any_order(values, worst):
+    assert worst_magnitude(values) == worst
+
+
+@pytest.mark.parametrize("values", [[], [1.0, None], [float("nan"), 1.0], ["garbled"]])
+def test_worst_of_missing_or_garbled_fails(values):
+    with pytest.raises(MeasurementError):
+        worst_magnitude(values)
+
+# ----------------------------------------------------------------------------
+# Bench helpers
+# ----------------------------------------------------------------------------
+
+
+def test_vctl_interpolates_in_log_frequency():
+    points = [(0.35, dict(f=5.2e9, vbp=0.35, vbn=0.33)), (0.36, dict(f=4.9e9, vbp=0.36, vbn=0.34))]
+    point = spe.interpolate_vctl(points, 5.0e9)
+    share = math.log(5.0 / 5.2) / math.log(4.9 / 5.2)
+    assert point["vctl"] == pytest.approx(0.35 + 0.01 * share)
+    assert point["vbp"] == pytest.approx(0.35 + 0.01 * share)
+    assert 0.35 < point["vctl"] < 0.36
+
+
+def test_vctl_from_equal_points_fails():
+    same = dict(f=5e9, vbp=0.35, vbn=0.33)
+    with pytest.raises(MeasurementError):
+        spe.interpolate_vctl([(0.35, same), (0.36, same)], 5e9)
+
+
+def test_pace_source_spans_each_edge():
+    line = spe.pace_source([0.5e-9], 2e-12)[0]
+    numbers = np.array(line[line.index("pwl(") + 4:line.rindex(")")].split(), dtype=float)
+    times = numbers[0::2][1:]
+    assert times[0] == pytest.approx(spe.HOLD_RELEASE + spe.HOLD_SPAN[0])
+    rise = times[(times >= 0.5e-9 + spe.RISE_SPAN[0] - 1e-15) & (times < 1e-9)]
+    assert rise[0] == pytest.approx(0.5e-9 + spe.RISE_SPAN[0])
+    assert rise[-1] == pytest.approx(0.5e-9 + spe.RISE_SPAN[1])
+    assert np.max(np.diff(rise)) == pytest.approx(2e-12)
+    fall = times[times > 1e-9]
+    assert fall[0] == pytest.approx(0.5e-9 + spe.PERIOD / 2 + spe.FALL_SPAN[0])
+    assert fall[-1] == pytest.approx(0.5e-9 + spe.PERIOD / 2 + spe.FALL_SPAN[1])
+
+
+def test_seeds_that_differ_pass():
+    check_spread([12.9 * AC, -3.1 * AC, 0.4 * AC], "N 20")
+
+
+@pytest.mark.parametrize("charges", [[12.9 * AC] * 16, [0.0, 0.0], [5 * AC], []])
+def test_seeds_that_all_agree_fail(charges):
+    with pytest.raises(MeasurementError):
+        check_spread(charges, "N 20")
