@@ -1,0 +1,169 @@
+# Static phase error bench notes
+
+## 1. Bench
+
+The spe bench (benches/spe.py, bench `spe` of signoff/bausel.toml) finds, for each of 16 fixed
+mismatch seeds at N = 10 and N = 20, the skew between ref and fb at which the integrating pump
+delivers no net charge to vctl over a reference cycle. It adds the mean output edge shift that
+pump_prop's net pulse causes at that skew. Every FinFET of the cell netlist carries delvtrand of
+15 mV / √nfin sigma from model/bausel/mismatch.py, and each deck sets its seed ahead of the cells,
+because ngspice draws agauss while it reads them. A seed draws the same devices at both N.
+
+Each seed and N is one transient of pfd, pump pair and biasgen at the locked band and vctl, 7 ns
+long, with ref and fb rising together at 0.5 and 4.5 ns. The first cycle brings the pfd's dynamic
+nodes, vbp and the pump's replica nodes to their cycle, and the second is measured from 3.0 to
+7.0 ns. The deck holds the loop's loads, which are listed in the following table.
+
+| Node | Load in the deck |
+|---|---|
+| vdd | 1 Ω and 1 nH to the source, 1 nF of decoupling times cap_scale |
+| vctl | C_1 (24 pF times cap_scale) to vdd, through the probe vc1 |
+| vbp | C_2 (1 pF times cap_scale) to vdd, pump_prop through the probe vprop, the ring's gate load to vss |
+| vbn | the ring's gate load to vss |
+| ref_clk, fb | 20 ps edges through 50 Ω |
+| up, upb, dn, dnb, vctl, vbp, vbn | {cwire} to vss |
+
+The ring's gate loads come from blocks.gate_loads at the locked vbp and vbn, as in the settling
+run. The pfd has its own hold pin, high for the operating point and released at 0.1 ns, because
+its TSPC nodes float at DC. The pump's hold stays low, so that the operating point, taken with
+vctl set to its locked value by .ic, settles both pump trims with the seed's draws.
+
+## 2. Measurement
+
+The charge on each probe is kept by a meter, a current-controlled source of gain 1000 into 1 pF,
+read as the change of its level over the measured cycle. A trapezoidal sum of the probe current
+was tried first and read about 1.8 % low against a run at a 1 ps step. ngspice cuts to backward
+Euler for the first step after every breakpoint, and a meter capacitor keeps the same account as
+the circuit's own capacitors.
+
+I_i is the mean drain current of the devices that feed pump_int's sink and source tail nodes
+(sink_int and source_int) over the same cycle, and I_p that of pump_prop's (sink_prop and
+source_prop). With skew counted as the ref edge's time less the fb edge's, a positive skew widens
+dn and the zero-charge skew is -Q_0 / I_i, where I_i is the source current for a negative Q_0 and
+the sink current otherwise. pump_prop's charge is carried to that skew on its own two currents.
+
+pump_prop's charge over the cycle holds a steady current as well as its pulse. Its output
+switches leak out of vbp, about 9 nA at tt and 150 nA at ss (125 °C), which biasgen's half buffer
+supplies at a vbp lower by R times the current. That is a DC offset which the integral path takes
+out, with no ripple. The steady current is therefore read as the meter's slope from 3.0 to 4.4 ns,
+before the measured edge, and left out of pump_prop's net charge. vctl's own leakage is not left
+out, because C_1 integrates it and the skew must balance it.
+
+The net charge Q_p of pump_prop kicks the output by k_p Q_p cycles every reference cycle, and the
+integral path takes the kick back evenly over the cycle. With the kick taken as acting at once,
+the output edges sit on average half a kick from the fb-sampled phase. A kick spread over vbp's
+recovery gives less, so half the kick is an upper bound. error_ps is the largest magnitude of
+the skew plus that half kick over seeds and both N, and prop_net_ps the largest magnitude of
+pump_prop's net charge over its current. The bench fails on any failed run, on a cycle without
+exactly one up and one dn pulse, on tail currents of the wrong sign, and when every seed gives the
+same charge at an N.
+
+## 3. Locked band and vctl
+
+The band is picked by cornerfit.search_band, the sequencer's search, on osc bench points
+(osc.measure_point, biasgen and ring with div2 and the buffer, 64 steps a cycle within 2 to 5 ps)
+at the window centre, each run only when the search reads it. vctl then lies on a straight line in
+ln f through the chosen band's centre point and one more point, placed with a gain guess of 6 per
+volt. vbp and vbn are read off the same line. Both N take 6 or 7 such runs a corner.
+
+The osc deck's supply is ideal, while the loop's ring draws its current through the package, so
+the loop's vctl and vdd sit about 2 mV lower at the same vdd - vctl (vdd 0.6977 V in the loop
+bench's fit at tt). The trimmed vctl of the loop bench at tt (0.35349 V at N = 20) is 2.4 mV below
+this bench's 0.35589 V. The zero-skew deck does not draw the ring's current, so its vdd and vctl
+keep the osc deck's difference. Single runs of seed 1 at N = 20 and tt, with an earlier form of
+the measurement (a sum of the probe currents that kept pump_prop's steady current), read -1.278,
+-1.185 and -1.089 ps of error at vctl 0.3535, 0.3559 and 0.3583 V, about 0.04 ps a mV.
+
+## 4. Step and kick choices
+
+The zero-skew runs step at most 20 ps, except over breakpoints every 2 ps from -20 to +120 ps
+about each ref rise, -10 to +50 ps about each fall and -10 to +100 ps about the pfd's hold release.
+The breakpoints come from a lone PWL source into 1 kΩ. A 20 ps step without them lost the step at
+the supply inductor on the first edge, and at the hold release for some seeds.
+
+The one-time comparison below ran the whole bench at tt twice on commit e8d6342, once with these
+steps (the tt run of section 5) and once at a 1 ps step throughout (`BAUSEL_CORNER=tt python3
+benches/spe.py --step 1e-12`).
+
+| Figure | Breakpoints and 20 ps | 1 ps throughout | Change |
+|---|---|---|---|
+| error_ps | 11.801 | 11.774 | 0.23 % |
+| prop_net_ps | 13.966 | 13.962 | 0.03 % |
+| largest change of one run's error | | | 0.038 ps |
+| largest change of one run's net pulse | | | 0.024 ps |
+| CPU of the 32 zero-skew runs | 261 s | 842 s | |
+
+k_p comes from blocks.kick_pair, an up and a dn kick at a 2 ps step with nominal devices, started
+at 1.5 ns and stopped at 5.5 ns instead of the model bench's 3 and 9 ns. The pairs were compared
+once at tt, as the following table shows.
+
+| Point | 1.5 to 5.5 ns | 3 to 9 ns | Change |
+|---|---|---|---|
+| N = 20, band 6, vctl 0.3535 V | 3.3965e13 cycles/C, 65 s | 3.3795e13 cycles/C, 116 s | +0.5 % |
+| N = 10, band 1, vctl 0.34442 V | 1.9156e13 cycles/C, 66 s | 1.8691e13 cycles/C, 105 s | +2.5 % |
+
+The N = 10 tail is the slower one, with R near 2.4 kΩ. With the longer kick's k_p the worst case
+at tt (seed 9, N = 10) reads 11.837 ps instead of 11.801 ps, 0.3 % more.
+
+## 5. Results
+
+The figures at each corner follow, each from `signoff sim signoff/bausel.toml spe --corner C
+--out /work/runs-spe/C` on commit e8d6342 (ss and ff on its bench before a comment was added).
+The worst seed is N = 10 at every corner, where I_i is 4.5 to 9 µA against 7.6 to 13 µA at
+N = 20, so the same charge gives about twice the skew.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| error_ps | at most 15 ps | 11.801 ps | 10.531 ps | 11.149 ps |
+| samples | at least 16 | 16 | 16 | 16 |
+| sigma_mv | at least 15 mV | 15 | 15 | 15 |
+| prop_net_ps | below 7 ps (architecture, section 5) | 13.966 ps | 13.728 ps | 12.726 ps |
+| worst seed | | 9 at N = 10 | 7 at N = 10 | 9 at N = 10 |
+| band and vctl at N = 10 | | 1, 0.34442 V | 2, 0.33661 V | 0, 0.35131 V |
+| band and vctl at N = 20 | | 6, 0.35589 V | 7, 0.32913 V | 4, 0.36215 V |
+| k_p at N = 10 and 20 (cycles/C) | | 1.915e13, 3.422e13 | 2.288e13, 3.206e13 | 1.429e13, 2.504e13 |
+| pump_prop's steady current | | -8.1 to -9.6 nA | -144 to -165 nA | -0.7 to -1.0 nA |
+| CPU of the bench | 480 s (architecture, section 7) | 446 s | 411 s | 452 s |
+
+The tt and ff runs shared the machine with other loads, and the same tt bench took 381 s in an
+earlier run, so the CPU line has little margin.
+
+## 6. Where the error comes from
+
+The worst case at tt (seed 9, N = 10) was run again with the draws of some devices multiplied by
+zero, so that every other device keeps the draw it had. Each row of the following table keeps the
+draws of the devices named and zeroes the rest.
+
+| Draws kept | Q_0 (aC) | Skew (ps) | Error (ps) |
+|---|---|---|---|
+| every device | -62.4 | +13.28 | +11.80 |
+| none | -25.6 | +4.45 | +3.86 |
+| pfd | -28.4 | +4.94 | +4.42 |
+| biasgen | -25.9 | +4.53 | +3.93 |
+| pump | -61.6 | +13.02 | +11.43 |
+| pump_int's trim amplifier (MN15, MN16, MP16, MP17, MN17) | -56.1 | +9.80 | +8.66 |
+| pump_int's sink and source tails and their mirrors (MN11, MN12, MP11, MP12, MP13) | -29.0 | +5.66 | +4.94 |
+| band legs and the reference mirror (MN1 to MN8, MP1) | -28.0 | +5.24 | +4.64 |
+| pump_int's output switches (MN13, MN14, MP14, MP15) | -25.0 | +4.34 | +3.76 |
+| pump_prop and its preset, with band leg 4 (MN3x, MP3x, MN4x, MP4x) | -25.5 | +4.42 | +3.91 |
+
+Two parts make up the error. With no mismatch the pump pair leaves -25.6 aC on vctl each cycle,
+a systematic +4.45 ps at N = 10. Of the seed's further -37 aC, about 30 aC comes from pump_int's
+trim amplifier, whose input pair (MN15 and MN16, two fins in each of two stacked devices) and load
+mirror (MP16 and MP17) set rep_int off vctl. pump_int's source and sink then match at rep_int's
+voltage and differ at vctl's by the offset times their output conductance. The pfd, biasgen, the
+switches and pump_prop move Q_0 by 3 aC or less each.
+
+prop_net_ps misses the architecture's 7 ps at every corner. At the worst seed it is mostly the
+zero-charge skew itself, which widens pump_prop's pulse as much as pump_int's (13.3 of the 14.0 ps
+at tt). A smaller spread therefore needs a smaller Q_0 from pump_int, in its trim amplifier first.
+The architecture puts the reference spur near -35 dBc at 13 ps of net pulse.
+
+## 7. Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| every seed gave the same figures | .options seed came after the cells, and ngspice draws agauss while it reads them | the seed line comes first, and the bench fails when every seed gives the same charge at an N |
+| 'Timestep too small' at the supply inductor, on the first edge and, for seed 3 at tt, at the hold release | a 20 ps step over the pfd's switching | breakpoints every 2 ps over both, and the runner's retry at half the step |
+| Q_0 1.8 % low against a 1 ps run | a trapezoidal sum of the probe current, across the backward Euler steps that follow each breakpoint | charge meters on the probes |
+| prop_net_ps of 23 to 36 ps at ss | pump_prop's 150 nA of leakage at 125 °C was counted as net pulse | the steady current is read before the edge and left out |
