@@ -12,7 +12,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import spe                                                        # noqa: E402
+import spe_sources                                                # noqa: E402
 from bausel.measure import MeasurementError                      # noqa: E402
+from bausel.mismatch import with_mismatch                         # noqa: E402
 from bausel.staticphase import (balance_skew, charge_at, check_pulses, check_spread,  # noqa: E402
                                 drain_devices, ids_sum, meter_charge, pulse_charge, static_error,
                                 tail_currents, window_charge, window_mean, worst_magnitude)
@@ -284,3 +286,25 @@ def test_seeds_that_differ_pass():
 def test_seeds_that_all_agree_fail(charges):
     with pytest.raises(MeasurementError):
         check_spread(charges, "N 20")
+
+# ----------------------------------------------------------------------------
+# Draws by device group
+# ----------------------------------------------------------------------------
+
+
+def test_zero_draws_keeps_the_named_group():
+    text, _ = with_mismatch(PUMP)
+    zeroed, count = spe_sources.zero_draws(text, "pump:^nmn12a|^nmp13")
+    lines = {line.split()[0]: line for line in zeroed.splitlines() if line.startswith("N")}
+    assert count == 4
+    assert lines["NMN12A"].endswith("1)}") and lines["NMP13A"].endswith("1)}")
+    for name in ("NMP1", "NMN12B", "NMN13", "NMP12A"):
+        assert lines[name].endswith("1)*0}")
+    _, every = spe_sources.zero_draws(text, "")
+    _, kept_all = spe_sources.zero_draws(text, "pfd,pump")
+    assert (every, kept_all) == (6, 0)
+
+
+def test_zero_draws_of_a_device_without_draw_fails():
+    with pytest.raises(MeasurementError):
+        spe_sources.zero_draws(PUMP, "")

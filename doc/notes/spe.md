@@ -130,9 +130,11 @@ earlier run, so the CPU line has little margin.
 
 ## 6. Where the error comes from
 
-The worst case at tt (seed 9, N = 10) was run again with the draws of some devices multiplied by
-zero, so that every other device keeps the draw it had. Each row of the following table keeps the
-draws of the devices named and zeroes the rest.
+The worst case at tt (seed 9, N = 10) was run again by benches/spe_sources.py, with the draws of
+some devices multiplied by zero, so that every other device keeps the draw it had
+(`BAUSEL_CORNER=tt python3 benches/spe_sources.py --seed 9 --n 10 --band 1 --vctl 0.34442 --kp
+1.9149e13 --loads 64.2e-15 60.3e-15`, 66 s). Each row of the following table keeps the draws of
+the devices named and zeroes the rest.
 
 | Draws kept | Q_0 (aC) | Skew (ps) | Error (ps) |
 |---|---|---|---|
@@ -144,15 +146,15 @@ draws of the devices named and zeroes the rest.
 | pump_int's trim amplifier (MN15, MN16, MP16, MP17, MN17) | -56.1 | +9.80 | +8.66 |
 | pump_int's sink and source tails and their mirrors (MN11, MN12, MP11, MP12, MP13) | -29.0 | +5.66 | +4.94 |
 | band legs and the reference mirror (MN1 to MN8, MP1) | -28.0 | +5.24 | +4.64 |
-| pump_int's output switches (MN13, MN14, MP14, MP15) | -25.0 | +4.34 | +3.76 |
-| pump_prop and its preset, with band leg 4 (MN3x, MP3x, MN4x, MP4x) | -25.5 | +4.42 | +3.91 |
+| pump_int's output switches (MN13, MN14, MP14, MP15) | -25.0 | +4.34 | +3.75 |
+| pump_prop and its preset, with band leg 4 (MN3x, MP3x, MN4x, MP4x) | -25.5 | +4.42 | +3.68 |
 
-Two parts make up the error. With no mismatch the pump pair leaves -25.6 aC on vctl each cycle,
-a systematic +4.45 ps at N = 10. Of the seed's further -37 aC, about 30 aC comes from pump_int's
+Two parts make up the error. With no mismatch the blocks leave -25.6 aC on vctl each cycle, a
+systematic +4.45 ps at N = 10. Of the seed's further -37 aC, about 30 aC comes from pump_int's
 trim amplifier, whose input pair (MN15 and MN16, two fins in each of two stacked devices) and load
-mirror (MP16 and MP17) set rep_int off vctl. pump_int's source and sink then match at rep_int's
-voltage and differ at vctl's by the offset times their output conductance. The pfd, biasgen, the
-switches and pump_prop move Q_0 by 3 aC or less each.
+mirror (MP16 and MP17) set where rep_int settles against vctl. The likely path is that pump_int's
+source and sink are matched at rep_int's voltage and not at vctl's, but no run isolated it. The
+other groups move Q_0 by 3.4 aC or less each.
 
 prop_net_ps misses the architecture's 7 ps at every corner. At the worst seed it is mostly the
 zero-charge skew itself, which widens pump_prop's pulse as much as pump_int's (13.3 of the 14.0 ps
