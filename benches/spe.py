@@ -152,7 +152,7 @@ def spe_deck(corner, netlist, seed, point, loads, tmax=COARSE_STEP, fine=FINE_ST
     lines = blocks.deck_head(f"static phase error, seed {seed}, N {point['n']}", run_corner,
                              package=True, decap=True)
 
-    # ngspice draws agauss while it reads the cells, so the seed must come first
+    # ngspice keeps a deck's first seed option, and signoff's header carries one
     lines.insert(1, mismatch.seed_option(seed).strip())
     lines += blocks.logic_sources(point["band"], p_code=point["n"] // 2, pulses={})
     lines += ["v_hold_pfd hold_pfd_drv 0 pwl(0 {vdd} "

@@ -6,8 +6,9 @@ The spe bench (benches/spe.py, bench `spe` of signoff/bausel.toml) finds, for ea
 mismatch seeds at N = 10 and N = 20, the skew between ref and fb at which the integrating pump
 delivers no net charge to vctl over a reference cycle. It adds the mean output edge shift that
 pump_prop's net pulse causes at that skew. Every FinFET of the cell netlist carries delvtrand of
-15 mV / √nfin sigma from model/bausel/mismatch.py, and each deck sets its seed ahead of the cells,
-because ngspice draws agauss while it reads them. A seed draws the same devices at both N.
+15 mV / √nfin sigma from model/bausel/mismatch.py. Each deck sets its seed ahead of the corner
+header, because ngspice keeps a deck's first seed option and signoff's header carries one
+(.option seed=1). A seed draws the same devices at both N.
 
 Each seed and N is one transient of pfd, pump pair and biasgen at the locked band and vctl, 7 ns
 long, with ref and fb rising together at 0.5 and 4.5 ns. The first cycle brings the pfd's dynamic
@@ -165,7 +166,7 @@ The architecture puts the reference spur near -35 dBc at 13 ps of net pulse.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| every seed gave the same figures | .options seed came after the cells, and ngspice draws agauss while it reads them | the seed line comes first, and the bench fails when every seed gives the same charge at an N |
+| every seed gave the same figures | .options seed came after signoff's corner header, whose own seed option ngspice kept | the seed line comes first, and the bench fails when every seed gives the same charge at an N |
 | 'Timestep too small' at the supply inductor, on the first edge and, for seed 3 at tt, at the hold release | a 20 ps step over the pfd's switching | breakpoints every 2 ps over both, and the runner's retry at half the step |
 | Q_0 1.8 % low against a 1 ps run | a trapezoidal sum of the probe current, across the backward Euler steps that follow each breakpoint | charge meters on the probes |
 | prop_net_ps of 23 to 36 ps at ss | pump_prop's 150 nA of leakage at 125 °C was counted as net pulse | the steady current is read before the edge and left out |
