@@ -97,7 +97,8 @@ def locked_point(corner, n, cache):
                                        f"at vctl {point['vctl']:.4f} V, outside the window")
     print(f"N {n}: band {band} by the sequencer's search at {centre:.4f} V; "
           f"{first['f'] / 1e9:.4f} GHz at {centre:.4f} V and {second['f'] / 1e9:.4f} GHz at "
-          f"{second_vctl:.4f} V give vctl {point['vctl']:.5f} V for {target / 1e9:.2f} GHz, "
+          f"{second_vctl:.4f} V give vctl {point['vctl']:.5f} V for {target / 1e9:.2f} GHz "
+          "on a straight line in ln f, "
           f"vbp {point['vbp']:.4f} V, vbn {point['vbn']:.4f} V")
     return dict(point, band=band, n=n)
 

@@ -108,10 +108,10 @@ at tt (seed 9, N = 10) reads 11.837 ps instead of 11.801 ps, 0.3 % more.
 
 ## 5. Results
 
-The figures at each corner follow, each from `signoff sim signoff/bausel.toml spe --corner C
---out /work/runs-spe/C` on commit e8d6342 (ss and ff on its bench before a comment was added).
-The worst seed is N = 10 at every corner, where I_i is 4.5 to 9 µA against 7.6 to 13 µA at
-N = 20, so the same charge gives about twice the skew.
+The figures at each corner follow, each from `signoff sim signoff/bausel.toml spe --corner C` on
+commit e8d6342 (ss and ff on its bench before a comment was added). The cells are those of the
+final tree. The worst seed is at N = 10 at every corner, where I_i over the seeds is 4.4 to
+11.8 µA against 7.6 to 17.9 µA at N = 20, so the same charge gives about twice the skew.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
