@@ -40,8 +40,7 @@ KICK_STOP    = 5.5e-9
 LOAD_NODES   = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
 METER_GAIN   = 1e3
 METER_CAP    = 1e-12
-TAILS        = {"sink_int": "sink_int", "source_int": "source_int",
-                "sink_prop": "sink_prop", "source_prop": "source_prop"}
+TAILS        = ("sink_int", "source_int", "sink_prop", "source_prop")
 
 # ----------------------------------------------------------------------------
 # Locked band and vctl
@@ -183,8 +182,8 @@ def spe_deck(corner, netlist, seed, point, loads, tmax=COARSE_STEP, fine=FINE_ST
 
     # pump tail currents from the devices that feed each tail node
     text = netlist.read_text()
-    sums = {name: staticphase.ids_sum("xpump", staticphase.drain_devices(text, "pump", node))
-            for name, node in TAILS.items()}
+    sums = {node: staticphase.ids_sum("xpump", staticphase.drain_devices(text, "pump", node))
+            for node in TAILS}
     saved = " ".join(term.strip() for expression in sums.values() for term in expression.split("+"))
     tstop = WINDOW[1]
     lines += [".control", f"save all {saved}",
