@@ -73,7 +73,6 @@ def tail_currents(sink, source):
     return sink, -source
 
 
-
 def check_pulses(t, up, dn, level, t_start, t_stop):
     """Fails unless exactly one up and one dn pulse start inside the window."""
     for name, signal in (("up", up), ("dn", dn)):
@@ -142,7 +141,6 @@ def worst_magnitude(values):
     return max(numbers, key=abs)
 
 
-
 def check_spread(charges, label):
     """Fails when every seed gave the same charge, as when no draw reached the devices."""
     numbers = [_number("charge", value) for value in charges]
@@ -159,10 +157,9 @@ def check_spread(charges, label):
 
 
 def drain_devices(netlist, cell, node):
-    """FinFETs of a cell whose drain is node, as ngspice ids vectors of instance xname.
+    """Names of a cell's FinFETs whose drain is node, in lower case as ngspice keeps them.
 
-    The vectors are returned without the instance prefix; the caller adds
-    it. A cell or node that no device drains fails.
+    A cell missing from the netlist, or a node that no device drains, fails.
     """
     text = re.sub(r"\n\+", " ", netlist)
     match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", text, flags=re.M | re.S | re.I)
