@@ -83,7 +83,7 @@ The breakpoints come from a lone PWL source into 1 kΩ. A 20 ps step without the
 the supply inductor on the first edge, and at the hold release for some seeds.
 
 The one-time comparison below ran the whole bench at tt twice on commit e8d6342, once with these
-steps (the tt run of section 5) and once at a 1 ps step throughout (`BAUSEL_CORNER=tt python3
+steps (the tt figures of section 5) and once at a 1 ps step throughout (`BAUSEL_CORNER=tt python3
 benches/spe.py --step 1e-12`).
 
 | Figure | Breakpoints and 20 ps | 1 ps throughout | Change |
@@ -109,8 +109,8 @@ at tt (seed 9, N = 10) reads 11.837 ps instead of 11.801 ps, 0.3 % more.
 ## 5. Results
 
 The figures at each corner follow, each from `signoff sim signoff/bausel.toml spe --corner C` on
-commit e8d6342 (ss and ff on its bench before a comment was added). The cells are those of the
-final tree. The worst seed is at N = 10 at every corner, where I_i over the seeds is 4.4 to
+commit d4764ed, whose decks and cells are those of the final tree. Runs on commit e8d6342 gave the
+same figures. The worst seed is at N = 10 at every corner, where I_i over the seeds is 4.4 to
 11.8 µA against 7.6 to 17.9 µA at N = 20, so the same charge gives about twice the skew.
 
 | Figure | Limit | tt | ss | ff |
@@ -124,10 +124,10 @@ final tree. The worst seed is at N = 10 at every corner, where I_i over the seed
 | band and vctl at N = 20 | | 6, 0.35589 V | 7, 0.32913 V | 4, 0.36215 V |
 | k_p at N = 10 and 20 (cycles/C) | | 1.915e13, 3.422e13 | 2.288e13, 3.206e13 | 1.429e13, 2.504e13 |
 | pump_prop's steady current | | -8.1 to -9.6 nA | -144 to -165 nA | -0.7 to -1.0 nA |
-| CPU of the bench | 480 s (architecture, section 7) | 446 s | 411 s | 452 s |
+| CPU of the bench | 480 s (architecture, section 7) | 396 s | 401 s | 411 s |
 
-The tt and ff runs shared the machine with other loads, and the same tt bench took 381 s in an
-earlier run, so the CPU line has little margin.
+The machine carried other loads during these runs. The runs on commit e8d6342 took 446, 411 and
+452 s, so the CPU line has little margin.
 
 ## 6. Where the error comes from
 
