@@ -8,6 +8,7 @@ import json
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,6 +21,7 @@ LOADS       = (BASE_LOAD, DOUBLE_LOAD)
 BEGIN       = "<!-- wire-study table begin -->"
 END         = "<!-- wire-study table end -->"
 GENERATOR   = "model/bausel/wirestudy.py (make wire-study)"
+WIDTH       = 106
 
 
 class StudyError(Exception):
@@ -403,7 +405,9 @@ def render(study):
     else:
         parts.append("No run, figure or log line is missing.")
     parts.append(END)
-    return "\n".join(parts) + "\n"
+    prose = [line if line.startswith(("|", "- ", "<!--")) or not line else textwrap.fill(line, WIDTH)
+             for line in parts]
+    return "\n".join(prose) + "\n"
 
 
 def write_doc(path, block):
