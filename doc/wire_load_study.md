@@ -242,7 +242,7 @@ In band 5 the loop bench's own model printed a bandwidth of 17.36 MHz at N = 20,
 bandwidth_n20. The row itself is taken from the model bench, whose N = 20 operating point at ff stays in
 band 4 (15.06 MHz), and no model bench run was made in band 5, so the row's figure in that band is not
 known. Where the two benches share a band, the loop bench's model reads 1.2 to 4.0 % above the model
-bench's, which puts an estimate of the row in band 5 at 16.7 to 17.2 MHz, at or just under the limit. A
+bench's, which puts an estimate of the row in band 5 at 16.7 to 17.2 MHz, on either side of the limit. A
 sequencer that lands in band 5 at ff with drawn wires may therefore give a loop wider than the limit. The
 proposed mend, not made here, is for the model bench to judge the bandwidth rows in every band that the
 search can reach at the corner, both bands of a near tie included, and then to set the pump_prop current
