@@ -32,6 +32,7 @@ WINDOW_EDGE  = 0.25
 LOAD         = 20e-15
 DIV_LOAD     = 1e-15           # divp's clock input on each div2 output
 LOGIC_OHM    = 1e3
+SHUNT_OHM    = 1e9             # shunt on every node, for the operating point
 STEP         = 2e-12           # duty within 0.01 % of a 1 ps run at tt
 START        = 0.25e-9         # ring start-up after the kick
 WINDOW       = 1.5e-9
@@ -165,6 +166,13 @@ def deck(corner, band, vctl, tstop, seed=None, step=STEP):
     carries a seed option of its own and ngspice keeps the first one.
     """
     lines = deck_head("duty bench", corner, package=True, decap=True)
+
+    # The operating point of seed 2 at tt with 0.30 fF wires failed at every
+    # step with 10 Gohm shunts and converges with 1 Gohm, as in the osc bench.
+    # The shunts draw under 1 nA a node over a 1.75 ns run.
+    lines = [line.replace("rshunt=1e10", f"rshunt={SHUNT_OHM:g}") for line in lines]
+    if not any(f"rshunt={SHUNT_OHM:g}" in line for line in lines):
+        raise SimulationError("duty deck: the header's rshunt option was not found")
     if seed is not None:
         lines.insert(1, seed_option(seed).strip())
     bits = {f"band{k}": (band >> k) & 1 for k in range(3)}

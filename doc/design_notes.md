@@ -102,6 +102,7 @@ The block benches met these failures on the way.
 | buffer | 0.9 % duty sigma under mismatch | 4-fin converters | 10-fin converters |
 | duty | every seed gave the same duty, 51.084 % at tt | signoff's corner header carries its own seed option, and ngspice keeps the first in a deck | the seed line goes ahead of the header's include, and two seeds with the same duty fail the bench |
 | duty | the first tt run took 254 CPU-seconds, over its line | a 0.5 ns ring start and long band runs | a 0.25 ns start and 0.9 ns band runs |
+| duty | no operating point for seed 2 at tt with 0.30 fF wires, at any step | 10 GΩ shunts too weak for that draw, as in the osc bench at ff | 1 GΩ shunts on every node; the tt figures at 0.15 fF did not move (48.309 and 51.195 %) |
 | spe | every seed gave the same charge | the corner header's own seed option, kept first by ngspice | the seed line ahead of the header, and equal charges over the seeds fail the bench |
 | spe | "Timestep too small" at the supply inductor | a 20 ps step over the first edge and the pfd's hold release | breakpoints every 2 ps over those spans |
 | spe | Q_0 read 1.8 % low against a 1 ps run | a trapezoidal sum of the probe current across ngspice's backward-Euler steps after each breakpoint | charge meters, a current-controlled source into 1 pF |
