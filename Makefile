@@ -9,7 +9,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlist test clean osc loop full-settling signoff
+.PHONY: all netlist test clean osc loop full-settling signoff jitter-budget
 
 all: netlist
 
@@ -51,6 +51,21 @@ full-settling: netlist
 	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full-settling \
 	    $(if $(STEP),--step $(STEP)) $(if $(PRESET),--preset $(PRESET)) \
 	    | tee build/full_settling_$(CORNER).log
+
+# The budget adds the pfd, divider and buffer to the model bench's log of the
+# same corner (MODEL_LOG), which is made first when it is missing. It takes
+# about 20 CPU-minutes, so it stays out of CI.
+
+MODEL_LOG ?= build/model_$(CORNER).log
+
+build/model_%.log: $(NETLIST)
+	@mkdir -p build
+	BAUSEL_CORNER=$* $(PYTHON) benches/model.py | tee $@.part
+	mv $@.part $@
+
+jitter-budget: netlist $(MODEL_LOG)
+	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/jitter_budget.py $(MODEL_LOG) \
+	    | tee build/jitter_budget_$(CORNER).log
 
 signoff: netlist
 	signoff run signoff/bausel.toml
