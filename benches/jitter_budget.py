@@ -2,6 +2,7 @@
 # jitter_budget.py       jitter and ripple shares of every block
 # ============================================================================
 
+import argparse
 import json
 import math
 import re
@@ -441,6 +442,39 @@ def pfd_budget(corner, netlist_text, point, i_int, loop, f):
         first.cpu_s + noise_cpu
 
 # ----------------------------------------------------------------------------
+# Pump noise split
+# ----------------------------------------------------------------------------
+# The model bench's own pump noise decks, run again, give the part of each
+# pump's share that its white floor makes.
+
+
+def pump_split(corner, point, fit, loop, f):
+    freqs, int_psd, prop_psd = model_bench.pump_noise(corner, point["band"], point["vctl"], point)
+    duty = phase_fit(fit, "reset_width_s") * model_bench.F_REF
+    split = {}
+    for name, psd, key, path in (("pump_int", int_psd, "i_int_by_n_a", "integral"),
+                                 ("pump_prop", prop_psd, "i_prop_by_n_a", "proportional")):
+        current = float(fit[key][str(N_JITTER)])
+        floor = noise.spectrum_at(freqs, psd, noise.WHITE_AT)
+        total = noise.pump_to_output(loop, f, freqs, psd, current, duty, path)
+        white = noise.pump_to_output(loop, f, freqs, np.full(freqs.size, floor), current, duty,
+                                     path)
+        split[name] = dict(total=noise.integrated_rms(f, total),
+                           white=noise.integrated_rms(f, white), floor=math.sqrt(floor),
+                           current=current, on_time=duty / model_bench.F_REF)
+    return split
+
+
+def phase_fit(fit, key):
+    try:
+        value = float(fit[key])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"corner fit has no {key}") from None
+    if not value > 0:
+        raise ValueError(f"corner fit {key} must be positive, got {value}")
+    return value
+
+# ----------------------------------------------------------------------------
 # Supply sensitivities for the ripple
 # ----------------------------------------------------------------------------
 # Each block runs at vdd and at vdd + RIPPLE from an operating point, which
@@ -521,11 +555,33 @@ def rss(values):
     return math.sqrt(sum(value ** 2 for value in values))
 
 
+def restrict(selection):
+    """Kick only the named nodes of each named group (group:node), for a check of linearity."""
+    blocks_by_group = dict(CHAIN, pfd=PFD)
+    chosen = {}
+    for item in selection:
+        group, _, node = item.partition(":")
+        if group not in blocks_by_group or not node:
+            raise ValueError(f"--nodes takes group:node with a group of "
+                             f"{', '.join(blocks_by_group)}, got {item!r}")
+        chosen.setdefault(group, []).append(node)
+    for group, nodes in chosen.items():
+        blocks_by_group[group]["nodes"] = nodes
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: jitter_budget.py MODEL_BENCH_LOG", file=sys.stderr)
-        return 2
-    log = read_model_log(Path(argv[1]).read_text())
+    global KICK_CHARGE
+    parser = argparse.ArgumentParser(description="jitter and ripple shares of every block")
+    parser.add_argument("model_log", help="log of the model bench at the same corner")
+    parser.add_argument("--charge", type=float, default=KICK_CHARGE * 1e15,
+                        help="kick charge in fC")
+    parser.add_argument("--nodes", nargs="+", default=[], help="group:node pairs to kick alone")
+    args = parser.parse_args(argv[1:])
+    if not 0 < args.charge < 1:
+        raise ValueError(f"kick charge must lie between 0 and 1 fC, got {args.charge}")
+    KICK_CHARGE = args.charge * 1e-15
+    restrict(args.nodes)
+    log = read_model_log(Path(args.model_log).read_text())
     corner = bench_corner(cells=model_bench.CELLS)
     if log["fit"].get("corner") != corner.name:
         raise ValueError(f"log is from corner {log['fit'].get('corner')}, the run is at "
@@ -535,7 +591,8 @@ def main(argv):
     f = noise.offsets()
     f_out = log["f_out"]
     point = log["point"]
-    print(f"jitter budget at {corner.name}, N = {N_JITTER}, {f_out / 1e9:.4f} GHz, band "
+    print(f"jitter budget at {corner.name}, kicks of {KICK_CHARGE * 1e15:.3f} fC, N = {N_JITTER}, "
+          f"{f_out / 1e9:.4f} GHz, band "
           f"{point['band']}, vctl {point['vctl']:.4f} V, vbp {point['vbp']:.4f} V, "
           f"vbn {point['vbn']:.4f} V")
 
@@ -560,6 +617,11 @@ def main(argv):
             f"{node.node} {math.sqrt(node.variance()) * 1e15:.1f}" for node in nodes) + " fs")
     shares["c_1"] = 0.0
     print(f"  {'c_1':10s} {0.0:7.3f} ps rms, an ideal capacitor carries no noise source")
+
+    for name, part in pump_split(corner, point, log["fit"], loop, f).items():
+        print(f"  {name:10s} {part['total'] * 1e12:7.3f} ps rms again ({part['white'] * 1e12:.3f} ps of "
+              f"it white), white floor {part['floor'] * 1e12:.2f} pA/sqrt(Hz) against "
+              f"{part['current'] * 1e6:.3f} uA, on for {part['on_time'] * 1e12:.1f} ps a cycle")
 
     model_parts = rss(log["shares"][name] for name in ("ring", "biasgen", "pump_int", "pump_prop"))
     total = rss(shares.values())

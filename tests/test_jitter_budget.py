@@ -139,3 +139,16 @@ def test_instance_nets_and_kicked_nodes():
         jitter_budget.instance_nets(NETLIST, jitter_budget.CHAIN["div2"] | {"cell": "buffer"})
     with pytest.raises(SimulationError):
         jitter_budget.kicked_nodes(nets, dict(block, nodes=["pa"]))
+
+
+def test_restrict_names_nodes_of_a_group(monkeypatch):
+    monkeypatch.setattr(jitter_budget, "CHAIN", {group: dict(block) for group, block
+                                                 in jitter_budget.CHAIN.items()})
+    monkeypatch.setattr(jitter_budget, "PFD", dict(jitter_budget.PFD))
+    jitter_budget.restrict(["buffer:pa", "pfd:foot_up", "buffer:qa"])
+    assert jitter_budget.CHAIN["buffer"]["nodes"] == ["pa", "qa"]
+    assert jitter_budget.PFD["nodes"] == ["foot_up"]
+    assert "nodes" not in jitter_budget.CHAIN["div2"]
+    for item in ("pump:mn1", "buffer", "buffer:"):
+        with pytest.raises(ValueError):
+            jitter_budget.restrict([item])
