@@ -10,7 +10,7 @@ import numpy as np
 
 from .noise import BAND_LOW, WHITE_AT, NoiseError, positive, spectrum_at, vector
 
-KICK_FRACTIONS = (-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0)   # of the node's edge time
+KICK_FRACTIONS = (-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5)   # of the node's edge time
 EDGE_TIME_MIN  = 2e-12
 EDGE_TIME_MAX  = 40e-12
 STATIC_SWING   = 0.05         # of vdd, below which a node is taken as static
