@@ -150,7 +150,7 @@ def kicked_nodes(nets, block):
 def chain_deck(corner, f_out, tstop, vdd, vectors, kicks=()):
     bits = blocks.logic_sources(0, p_code=P_KICK, pulses={})
     bits = [line for line in bits if line.startswith(("v_p", "r_p"))]
-    lines = [f"* ring loads for the jitter budget", f".include {corner.header}",
+    lines = ["* ring loads for the jitter budget", f".include {corner.header}",
              f".include {corner.netlist}", ".options method=trap rshunt=1e10",
              f"vsupply vdd 0 {vdd:.5f}",
              ring_stand_in(vdd, f_out).rstrip("\n")]
@@ -372,7 +372,7 @@ def group_noise(corner, group, block, nets, kicks, waves, reference):
 
 
 def pfd_deck(corner, point, edges, tstop, vdd, vectors, kicks=()):
-    lines = [f"* pfd and pump for the jitter budget", f".include {corner.header}",
+    lines = ["* pfd and pump for the jitter budget", f".include {corner.header}",
              f".include {corner.netlist}", ".options method=trap rshunt=1e10",
              f"vsupply vdd 0 {vdd:.5f}"]
     lines += blocks.logic_sources(point["band"])
@@ -450,7 +450,7 @@ def pfd_budget(corner, netlist_text, point, i_int, loop, f):
 
 def pump_split(corner, point, fit, loop, f):
     freqs, int_psd, prop_psd = model_bench.pump_noise(corner, point["band"], point["vctl"], point)
-    duty = phase_fit(fit, "reset_width_s") * model_bench.F_REF
+    duty = fit_value(fit, "reset_width_s") * model_bench.F_REF
     split = {}
     for name, psd, key, path in (("pump_int", int_psd, "i_int_by_n_a", "integral"),
                                  ("pump_prop", prop_psd, "i_prop_by_n_a", "proportional")):
@@ -465,7 +465,7 @@ def pump_split(corner, point, fit, loop, f):
     return split
 
 
-def phase_fit(fit, key):
+def fit_value(fit, key):
     try:
         value = float(fit[key])
     except (KeyError, TypeError, ValueError):
@@ -529,7 +529,7 @@ def ring_supply(corner, point):
     """Frequency change per volt of the ring alone, vbp held from vdd and vbn from vss."""
     freqs, cpu = [], 0.0
     for index, vdd in enumerate((corner.vdd, corner.vdd + RIPPLE)):
-        lines = [f"* ring supply sensitivity", f".include {corner.header}",
+        lines = ["* ring supply sensitivity", f".include {corner.header}",
                  f".include {corner.netlist}", f".include {blocks.RING_SPICE}",
                  ".options method=trap rshunt=1e10", f"vsupply vdd 0 {vdd:.5f}"]
         lines += blocks.logic_sources(point["band"])

@@ -152,3 +152,10 @@ def test_restrict_names_nodes_of_a_group(monkeypatch):
     for item in ("pump:mn1", "buffer", "buffer:"):
         with pytest.raises(ValueError):
             jitter_budget.restrict([item])
+
+
+def test_fit_value_needs_a_positive_number():
+    assert jitter_budget.fit_value({"reset_width_s": 3.9e-11}, "reset_width_s") == 3.9e-11
+    for fit in ({}, {"reset_width_s": "wide"}, {"reset_width_s": -1e-12}, None):
+        with pytest.raises(ValueError):
+            jitter_budget.fit_value(fit, "reset_width_s")
