@@ -320,7 +320,8 @@ def chain_budget(corner, netlist_text, f_out, loop, f):
         psd = edgenoise.event_psd(f, samples, rate)
         if group != "buffer":
             psd = edgenoise.input_referred_to_output(loop, f, psd)
-        results[group] = dict(samples=samples, psd=psd, quiet=quiet, rate=rate)
+        results[group] = dict(samples=samples, psd=psd, rate=rate,
+                              check=f"events without a kick within {quiet * 1e15:.2f} fs")
     return results, cpu
 
 
@@ -344,6 +345,28 @@ def shifts_checked(group, expected, got, indices, spans):
         raise SimulationError(f"{group}: an event without a kick moved by {largest:.3e} s, "
                               f"against {np.max(np.abs(kicked)):.3e} s kicked")
     return kicked, largest
+
+
+def carried_shifts(shifts, cycles):
+    """Shift of each kicked cycle less that of the cycle before it, and the largest carry.
+
+    The cycle before each kicked one carries what earlier kicks left. The
+    change from it to the cycle after the kick bounds the error of taking it
+    off, and must stay within QUIET_SHARE of the largest kicked shift.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    cycles = np.asarray(cycles, dtype=int)
+    if cycles.size == 0 or cycles.min() < 1 or cycles.max() + 1 >= shifts.size:
+        raise SimulationError("every kicked cycle needs a cycle without a kick on each side")
+    if np.any(np.isin(cycles - 1, cycles)) or np.any(np.isin(cycles + 1, cycles)):
+        raise SimulationError("two kicked cycles are neighbours")
+    own = shifts[cycles] - shifts[cycles - 1]
+    change = float(np.max(np.abs(shifts[cycles + 1] - shifts[cycles - 1])))
+    carry = float(np.max(np.abs(shifts[cycles - 1])))
+    if change > QUIET_SHARE * float(np.max(np.abs(own))):
+        raise SimulationError(f"the carry between kicks moved by {change:.3e} s, against "
+                              f"{np.max(np.abs(own)):.3e} s kicked")
+    return own, carry
 
 
 def kick_spans(kicks, guard=20e-12):
@@ -421,10 +444,15 @@ def pfd_budget(corner, netlist_text, point, i_int, loop, f):
           f"nodes, {len(requests)} kicks")
 
     # The pump trims still drift after hold falls, so the kicked run is
-    # compared with a base run of the same length, not with one cycle.
-    all_edges = pfd_edges(PFD_SETTLE + len(requests) + 1)
-    kicks = edgenoise.place_kicks(requests, {"pfd": all_edges}, start=all_edges[PFD_SETTLE])
-    run_edges = all_edges[:max(kick.event for kick in kicks) + 1]
+    # compared with a base run of the same length. A kick also moves the trims
+    # a little, which carries into later cycles, so every kicked cycle follows
+    # a cycle without a kick, whose shift is taken off.
+    all_edges = pfd_edges(PFD_SETTLE + 2 * len(requests) + 2)
+    kicked_cycles = np.arange(PFD_SETTLE + 1, all_edges.size, 2)
+    kicks = edgenoise.place_kicks(requests, {"pfd": all_edges[kicked_cycles]},
+                                  start=all_edges[PFD_SETTLE])
+    cycles = kicked_cycles[[kick.event for kick in kicks]]
+    run_edges = all_edges[:cycles.max() + 2]
     tstop = run_edges[-1] + PFD_PERIOD * 0.95
     charges = []
     for label, lines in (("pfd_base", ()), ("pfd_kicks", kick_lines(kicks, {"pfd": kicked}))):
@@ -432,13 +460,13 @@ def pfd_budget(corner, netlist_text, point, i_int, loop, f):
                      label, tstop)
         charges.append(cycle_charges(result.waves(), run_edges))
         first.cpu_s += result.cpu_s
-    shifts, quiet = shifts_checked("pfd", charges[0] / i_int, charges[1] / i_int,
-                                   [kick.event for kick in kicks], ())
+    shifts, quiet = carried_shifts((charges[1] - charges[0]) / i_int, cycles)
     noise_by_node, noise_cpu = group_noise(corner, "pfd", block, nets, kicks, waves, reference)
     samples = samples_from(kicks, shifts, noise_by_node)
     psd = edgenoise.input_referred_to_output(
         loop, f, edgenoise.event_psd(f, samples, model_bench.F_REF))
-    return dict(samples=samples, psd=psd, quiet=quiet, rate=model_bench.F_REF), \
+    return dict(samples=samples, psd=psd, rate=model_bench.F_REF,
+                check=f"carry from earlier kicks up to {quiet * 1e15:.2f} fs"), \
         first.cpu_s + noise_cpu
 
 # ----------------------------------------------------------------------------
@@ -611,7 +639,7 @@ def main(argv):
             white = edgenoise.input_referred_to_output(loop, f, white)
         print(f"  {name:10s} {share * 1e12:7.3f} ps rms ({noise.integrated_rms(f, white) * 1e12:.3f}"
               f" ps of it white), per event {math.sqrt(variance) * 1e15:.1f} fs rms white at "
-              f"{result['rate'] / 1e6:.0f} MHz, quiet events within {result['quiet'] * 1e15:.2f} fs")
+              f"{result['rate'] / 1e6:.0f} MHz, {result['check']}")
         nodes = sorted(result["samples"], key=lambda node: -node.variance())
         print("    per event by node: " + ", ".join(
             f"{node.node} {math.sqrt(node.variance()) * 1e15:.1f}" for node in nodes) + " fs")

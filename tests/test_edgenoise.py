@@ -60,7 +60,7 @@ def test_crossing_offset_and_edge_time_of_a_ramp():
     found = node_crossings("n", t, v, event=100e-12, window=(-60e-12, 10e-12), vdd=0.7)
     assert len(found) == 1
     assert found[0].offset == pytest.approx(-20e-12, abs=0.05e-12)
-    assert found[0].edge_time == pytest.approx(6e-12, rel=0.01)
+    assert found[0].edge_time == pytest.approx(6e-12, rel=0.01, abs=0)
 
 
 def test_falling_node_and_static_node():
@@ -68,7 +68,7 @@ def test_falling_node_and_static_node():
     falling = ramp(t, 70e-12, -0.7 / 20e-12)
     found = node_crossings("n", t, falling, 100e-12, (-60e-12, 10e-12), 0.7)
     assert found[0].offset == pytest.approx(-30e-12, abs=0.05e-12)
-    assert found[0].edge_time == pytest.approx(12e-12, rel=0.01)
+    assert found[0].edge_time == pytest.approx(12e-12, rel=0.01, abs=0)
     assert node_crossings("n", t, 0.3 + 0.01 * np.sin(t / 10e-12), 100e-12,
                           (-60e-12, 10e-12), 0.7) == []
 
@@ -101,7 +101,7 @@ def test_kicks_take_separate_events():
                    if k.offset < 0 else (k.time - 20e-12, k.time + 20e-12) for k in kicks)
     assert all(low_next >= high for (_, high), (low_next, _) in zip(spans, spans[1:]))
     for kick in kicks:
-        assert kick.time == pytest.approx(events[kick.group][kick.event] + kick.offset)
+        assert kick.time == pytest.approx(events[kick.group][kick.event] + kick.offset, abs=1e-18)
 
     # the slow events at 2 and 3 ns are taken, so the fast kicks skip them
     fast_events = [events["fast"][kick.event] for kick in kicks if kick.group == "fast"]
@@ -118,7 +118,7 @@ def test_kicks_need_enough_events():
 def test_kick_pwl_carries_the_charge():
     text = kick_pwl([1e-9, 2e-9], 0.02e-15, width=2e-12)
     points = np.array([float(x) for x in text[4:-1].split()]).reshape(-1, 2)
-    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(2 * 0.02e-15, rel=1e-4)
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(2 * 0.02e-15, rel=1e-4, abs=0)
     assert np.max(points[:, 1]) == pytest.approx(2e-5)
     with pytest.raises(NoiseError):
         kick_pwl([1e-9, 1.001e-9], 0.02e-15)
@@ -142,14 +142,15 @@ def samples(flicker=0.0, sensitivity=H0):
 
 
 def test_white_variance_known_answer():
-    assert samples().variance() == pytest.approx(H0 ** 2 * W * T / 2, rel=1e-3)
-    assert samples(sensitivity=-H0).variance() == pytest.approx(H0 ** 2 * W * T / 2, rel=1e-3)
+    assert samples().variance() == pytest.approx(H0 ** 2 * W * T / 2, rel=1e-3, abs=0)
+    assert samples(sensitivity=-H0).variance() == pytest.approx(H0 ** 2 * W * T / 2, rel=1e-3,
+                                                              abs=0)
 
 
 def test_flicker_amplitude_known_answer():
     got = samples(flicker=K).flicker_amplitude([1e5, 1e6])
     expected = H0 * T * np.sqrt(K / np.array([1e5, 1e6]))
-    assert got == pytest.approx(expected, rel=0.02)
+    assert got == pytest.approx(expected, rel=0.02, abs=0)
     assert samples().flicker_amplitude([1e5])[0] == pytest.approx(0.0, abs=1e-30)
 
 
@@ -157,7 +158,7 @@ def test_event_psd_integrates_to_the_variance():
     rate = 250e6
     f = np.linspace(1.0, rate / 2, 1000)
     psd = event_psd(f, [samples(), samples()], rate)
-    assert np.trapezoid(psd, f) == pytest.approx(2 * samples().variance(), rel=1e-3)
+    assert np.trapezoid(psd, f) == pytest.approx(2 * samples().variance(), rel=1e-3, abs=0)
     with pytest.raises(NoiseError):
         event_psd(np.array([1e3, rate]), [samples()], rate)
     with pytest.raises(NoiseError):
@@ -206,8 +207,8 @@ def printed(points, density, drop=None, shift=1.0):
 def test_sample_spectra_square_each_point():
     table = sample_spectra(printed(2, 3e-12), 2, FREQS)
     assert table.shape == (2, FREQS.size)
-    assert table[0] == pytest.approx(np.full(FREQS.size, 9e-24))
-    assert table[1] == pytest.approx(np.full(FREQS.size, 36e-24))
+    assert table[0] == pytest.approx(np.full(FREQS.size, 9e-24), rel=1e-9, abs=0)
+    assert table[1] == pytest.approx(np.full(FREQS.size, 36e-24), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("values", [printed(2, 3e-12, drop="s1[4]"),
@@ -219,4 +220,4 @@ def test_sample_spectra_reject_missing_or_wrong_points(values):
 
 def test_kick_record_holds_its_event_time():
     kick = Kick("g", "n", -10e-12, 3, 1e-9)
-    assert kick.time - kick.offset == pytest.approx(1.01e-9)
+    assert kick.time - kick.offset == pytest.approx(1.01e-9, abs=1e-18)

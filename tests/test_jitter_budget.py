@@ -41,14 +41,15 @@ def log(**changes):
 def test_model_log_values_and_units():
     found = jitter_budget.read_model_log(log())
     assert found["shares"] == pytest.approx(dict(ring=1.688e-12, biasgen=2.730e-12,
-                                                 pump_int=1.873e-12, pump_prop=0.335e-12))
-    assert found["rj_ps"] == pytest.approx(3.731e-12)
-    assert found["dj_ps"] == pytest.approx(51.65e-12)
+                                                 pump_int=1.873e-12, pump_prop=0.335e-12), rel=1e-9, abs=0)
+    assert found["rj_ps"] == pytest.approx(3.731e-12, rel=1e-9, abs=0)
+    assert found["dj_ps"] == pytest.approx(51.65e-12, rel=1e-9, abs=0)
     assert found["f_out"] == pytest.approx(5.0061e9)
     assert found["point"] == pytest.approx(dict(band=6, vbp=0.3558, vbn=0.3337, vctl=0.3561))
     assert found["i_int"] == pytest.approx(9.351e-6)
     assert found["supply"]["k_supply"] == pytest.approx(-0.803e9)
-    assert found["supply"]["pump_prop"] == pytest.approx(9.361e-12)
+    assert found["supply"]["pump_prop"] == pytest.approx(9.361e-12, rel=1e-9, abs=0)
+    assert found["supply"]["ring_biasgen"] == pytest.approx(38.563e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("changes", [
@@ -70,7 +71,7 @@ def test_model_log_rejects_a_missing_or_garbled_line(changes):
 def test_periodic_events_extend_a_settled_run():
     events = np.array([0.1e-9, 1.2e-9, 1.6e-9, 2.0e-9, 2.4e-9])
     got = jitter_budget.periodic(events, 0.4e-9, 1e-9, 4.1e-9)
-    assert got == pytest.approx(1.2e-9 + 0.4e-9 * np.arange(8))
+    assert got == pytest.approx(1.2e-9 + 0.4e-9 * np.arange(8), abs=1e-18)
     with pytest.raises(SimulationError):
         jitter_budget.periodic(events + np.array([0, 0, 0, 1e-14, 0]), 0.4e-9, 1e-9, 4e-9)
     with pytest.raises(SimulationError):
@@ -104,7 +105,7 @@ def test_cycle_charge_of_a_known_pulse():
     for k, edge in enumerate(edges):
         current[(t >= edge + 20e-12) & (t < edge + 60e-12)] = 10e-6 * (k + 1)
     charges = jitter_budget.cycle_charges({"time": t, "i(vint)": current}, edges)
-    assert charges == pytest.approx(np.array([1, 2, 3]) * 10e-6 * 40e-12, rel=0.01)
+    assert charges == pytest.approx(np.array([1, 2, 3]) * 10e-6 * 40e-12, rel=0.01, abs=0)
     with pytest.raises(SimulationError):
         jitter_budget.cycle_charges({"time": t, "i(vint)": current}, np.array([2e-9]))
 
@@ -113,8 +114,8 @@ def test_kick_spans_cover_kick_and_event():
     from bausel.edgenoise import Kick
     spans = jitter_budget.kick_spans([Kick("g", "n", -30e-12, 0, 1e-9),
                                       Kick("g", "n", 40e-12, 1, 2e-9)])
-    assert spans[0] == pytest.approx((1e-9 - 20e-12, 1.03e-9 + 20e-12))
-    assert spans[1] == pytest.approx((1.96e-9 - 20e-12, 2e-9 + 20e-12))
+    assert spans[0] == pytest.approx((1e-9 - 20e-12, 1.03e-9 + 20e-12), abs=1e-18)
+    assert spans[1] == pytest.approx((1.96e-9 - 20e-12, 2e-9 + 20e-12), abs=1e-18)
 
 # ----------------------------------------------------------------------------
 # Instances
@@ -159,3 +160,28 @@ def test_fit_value_needs_a_positive_number():
     for fit in ({}, {"reset_width_s": "wide"}, {"reset_width_s": -1e-12}, None):
         with pytest.raises(ValueError):
             jitter_budget.fit_value(fit, "reset_width_s")
+
+
+def test_carried_shifts_take_off_the_cycle_before():
+    # each kick leaves 2 % of its shift in every later cycle
+    cycles = np.array([3, 5, 7])
+    own = np.array([-400e-15, 250e-15, -100e-15])
+    shifts = np.zeros(9)
+    for cycle, shift in zip(cycles, own):
+        shifts[cycle] += shift
+        shifts[cycle + 1:] += 0.02 * shift
+    got, carry = jitter_budget.carried_shifts(shifts, cycles)
+    assert got == pytest.approx(own, abs=1e-18)
+    assert carry == pytest.approx(0.02 * 400e-15, rel=1e-6, abs=0)
+
+    # a carry that moves by more than 5 % of the largest shift fails
+    shifts[6] += 30e-15
+    with pytest.raises(SimulationError):
+        jitter_budget.carried_shifts(shifts, cycles)
+
+
+@pytest.mark.parametrize("cycles", [np.array([0, 3]), np.array([3, 8]), np.array([3, 4]),
+                                    np.array([], dtype=int)])
+def test_carried_shifts_need_a_free_cycle_on_each_side(cycles):
+    with pytest.raises(SimulationError):
+        jitter_budget.carried_shifts(np.zeros(9), cycles)
