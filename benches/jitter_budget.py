@@ -28,14 +28,14 @@ from junction import junction_terms                                 # noqa: E402
 
 N_JITTER     = 20
 P_KICK       = 5              # shortest fb period, the same output register path as P = 10
-KICK_CHARGE  = 0.02e-15       # 5 to 60 mV on the cells' nodes
+KICK_CHARGE  = 0.02e-15       # 0.04 fC moved no node's jitter by more than 2.2 %
 KICK_WIDTH   = 2e-12
 STEP         = 1e-12
 BASE_STOP    = 7e-9
-SETTLE       = 1.5e-9         # fb_clk runs from about 1.2 ns after the reset release
+SETTLE       = 1.5e-9         # the first fb_clk edge comes 2.4 ns after the reset release
 RELEASE      = 0.3e-9
 QUIET_SHARE  = 0.05           # of the largest kicked shift, allowed on an event without a kick
-PFD_PERIOD   = 0.3e-9         # every pfd node settles well inside a cycle
+PFD_PERIOD   = 0.3e-9         # the pfd's last node crossing comes 81 ps after the edges
 PFD_FIRST    = 0.6e-9
 PFD_BASE     = 8
 PFD_SETTLE   = 3

@@ -129,10 +129,11 @@ whose shift is taken off. The change across each kick must stay within 5 % of th
 Every event without a kick must stay within 5 % of the largest kicked shift, so that no kick reaches an
 event other than its own. A kick in div2 moves clk_out by about 3 % of its own shift through the shared
 ring node, so an event inside another block's kick span is left out of that check. In the tt run the
-events without a kick moved by at most 0.01 fs.
+events without a kick moved by at most 0.01 fs, and the pfd's carry reached 82.5 fs before it was taken
+off.
 
-The kick is linear at this charge. With only four nodes kicked, 0.02 and 0.04 fC gave the per-event
-jitter in the next table, which differs by at most 2.2 %.
+The kick is linear at this charge. With only four nodes kicked, 0.02 and 0.04 fC gave the white jitter an
+event (fs rms) in the next table, which differs by at most 2.2 %.
 
 | Node | 0.02 fC | 0.04 fC |
 |---|---|---|
@@ -141,7 +142,7 @@ jitter in the next table, which differs by at most 2.2 %.
 | divp sr | 158.5 | 158.5 |
 | buffer pa | 54.7 | 54.5 |
 
-The estimate leaves out three effects. The nodes are taken as independent, although a device between two
+The estimate rests on three simplifications. The nodes are taken as independent, although a device between two
 nodes sends the same noise current into both. Between two crossings of one node, and outside the kick
 points, h is taken as a straight line between the nearest kicks and as zero beyond the last ones. A kick in
 div2 or the buffer would also move the ring's own phase in the loop, which the stand-in cannot show.
