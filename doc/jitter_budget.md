@@ -180,7 +180,7 @@ commit 40d53c1, both with the cells of commit e7236e1). Their shares follow in t
 | total | 3.859 | 61.01 |
 
 The model's parts add to 3.834 ps against its rj_ps of 3.835 ps, and its dj_ps is 56.93 ps. The pfd is
-over its 0.3 ps line at ss, with 861 fs rms an event. Its latch and delay nodes make most of it
-(latch_up 423 fs, delay_up 372 fs), and every device that drives those nodes has 2 fins, so wider devices there are
+over its 0.3 ps line at ss, with 861 fs rms an event. Its latch and delay nodes make most of it (latch_up
+423 fs, delay_up 372 fs), and every device that drives those nodes has 2 fins, so wider devices there are
 the lever. At ss the ring's own supply sensitivity (-0.794 GHz/V) is nearly all of the ring-and-biasgen
 figure (-0.795 GHz/V).
