@@ -61,15 +61,44 @@ def restore_subckt(text):
     return re.sub(r"^\*\*(\.ends\b)", r"\1", text, flags=re.M)
 
 
+AT_KEYS = ("vdd", "temp", "cap_scale", "cwire")
+
+
+def corner_at(text):
+    """Corner values set by BAUSEL_AT, written as 'temp=-40,vdd=0.665,cap_scale=0.9'."""
+    values = {}
+    for item in text.split(","):
+        key, sign, value = item.partition("=")
+        key = key.strip()
+        if not sign or key not in AT_KEYS or key in values:
+            raise SimulationError(f"BAUSEL_AT: bad or repeated item {item!r} in {text!r}")
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if number is None or not np.isfinite(number):
+            raise SimulationError(f"BAUSEL_AT: {value!r} is not a number in {text!r}")
+        values[key] = number
+    return values
+
+
 def local_corner(name, workdir, cells=None):
     """Header and cell netlist for a run outside signoff, from build/netlist."""
-    values = CORNERS[name]
+    values = dict(CORNERS[name])
+    title = name
+
+    # crossing of the corner's process with other values
+    at = os.environ.get("BAUSEL_AT", "").strip()
+    if at:
+        values.update(corner_at(at))
+        title = f"{name} at {at}"
+
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{values['process']}.pm"
     header = workdir / "header.spice"
     header.write_text(
-        f"* {name}\n.include {model}\n.temp {values['temp']}\n"
+        f"* {title}\n.include {model}\n.temp {values['temp']}\n"
         f".param vdd={values['vdd']}\n.param cap_scale={values['cap_scale']}\n"
         f".param cwire={values['cwire']}\n")
     files = sorted(NETLIST_DIR.glob("*.spice"))
