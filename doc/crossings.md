@@ -3,14 +3,17 @@
 The three corners pair the slow process with a hot die, the low supply and large passives, and the fast
 process with a cold die, the high supply and small passives. The specification's ranges also allow the
 crossings below, which no corner visits. Each block's shortest bench was run once at each crossing, outside
-CI, on the cells and benches of commit 28a2d5b. The trees at the runs were 28a2d5b, 70d7f0f and a26911d,
-which differ from it only in the crossing setting of the local corner, its test and the README.
+CI, on the cells of commit 28a2d5b. The trees at the runs were 28a2d5b, 70d7f0f, a26911d and a49a0bd, which
+carry the same cells and block benches. They add the crossing setting of the local corner and its test, and
+a49a0bd also brings in the duty bench.
 
-At the crossings every block kept working, and the oscillator, start-up, divider and buffer figures met
-their rows and bounds. The model bench missed one row: the closed-loop bandwidth at N = 20 at slow cold is
-17.58 MHz against at most 17 MHz (section 6.1). The pump bench found no operating point at slow cold until
-a shunt was added (section 6.2), and two of its figures read over their budget lines, one at a bias the
-loop does not use and one that is a steady leak rather than a pulse (sections 4.2 and 6.3).
+At the crossings every block kept working, and the oscillator, start-up, divider, buffer and duty figures
+met their rows and bounds. The model bench missed one row: the closed-loop bandwidth at N = 20 at slow cold
+is 17.58 MHz against at most 17 MHz (section 7.1). The loop bench, run at slow cold alone, failed its
+settling run, which started 1.2 % off frequency because its trim fell short there. Its transistor run met
+every row (sections 6 and 7.4). The pump bench found no operating point at slow cold until a shunt was added
+(section 7.2), and two of its figures read over their budget lines, one at a bias the loop does not use and
+one that is a steady leak rather than a pulse (sections 4.2 and 7.3).
 
 ## 1. Crossings
 
@@ -25,13 +28,13 @@ The crossings are set as in the following table. cwire is 0.15 fF throughout.
 
 ## 2. Runs made and not made
 
-The signoff benches osc, startup and model ran through `signoff sim` with `--at`, which accepts temp, vdd
-and cap_scale and writes them into the corner's header and environment. The headers of all 33 runs were
-checked against the crossing's process, temperature, vdd and cap_scale, and the C_1 and C_2 that the model
-bench prints show cap_scale reaching its environment. The block benches pfd, pump, div and buffer ran with BAUSEL_CORNER
-set to the base corner and BAUSEL_AT to the crossing's values (for example `temp=-40`), which the local
-corner applies and names in the header's title line. Each block bench ran whole, which is its shortest
-form, since none takes more than 3 CPU-minutes.
+The signoff benches osc, startup, duty, model and loop ran through `signoff sim` with `--at`, which accepts
+temp, vdd and cap_scale and writes them into the corner's header and environment. The headers of all 38 runs
+(36 at the crossings and two pump runs at ss and ff) were checked against their process, temperature, vdd
+and cap_scale, and the C_1 and C_2 that the model bench prints show cap_scale reaching its environment. The
+block benches pfd, pump, div and buffer ran with BAUSEL_CORNER set to the base corner and BAUSEL_AT to the
+crossing's values (for example `temp=-40`), which the local corner applies and names in the header's title
+line. Each block bench ran whole, which is its shortest form, since none takes more than 3 CPU-minutes.
 
 The pfd and pump benches bias biasgen at their default point (band 4, vctl 0.354 V), which is the 5.0 GHz
 operating point at tt and not that of the crossing. At slow cold the pump bench ran again at the model
@@ -39,17 +42,17 @@ bench's operating points for N = 10 and 20.
 
 These were not run at the crossings:
 
-- the spe and duty benches, which are not built yet, so the static phase error and duty cycle rows are
-  not checked there,
-- the loop bench (31 to 34 CPU-minutes a corner) and the full transistor settling run (about 80
-  CPU-minutes a corner), so the lock, spur, power and model agreement rows are not checked there,
+- the spe bench, which is not built yet, so the static phase error rows are not checked there,
+- the loop bench at fast hot low and at both passive crossings (31 CPU-minutes a run), so the lock, spur,
+  power and model agreement rows are checked at slow cold alone,
+- the full transistor settling run (about 80 CPU-minutes a corner),
 - the logic bench and the sequencer flow, on which no corner bears.
 
 ## 3. Oscillator and start-up
 
-The oscillator and start-up figures follow in this table. The tt, ss and ff columns are the README's runs
-on the same cells (commit fdcb191). The limits of the last four lines are the architecture's (sections 5
-and 6) and the benches' own bounds.
+The oscillator and start-up figures follow in this table. The tt, ss and ff columns are the README's runs on
+the same cells (commit fdcb191). The limits below the four rows are the architecture's (sections 5 and 6)
+and the benches' own bounds.
 
 | Figure | Limit | slow cold | fast hot low | ss passives low | ff passives high | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
@@ -86,10 +89,10 @@ follow. The pfd's share of the static error is 4 ps (architecture, section 5).
 
 ### 4.2 Pump pair
 
-The pump bench's figures follow, at band 4 and vctl 0.354 V unless the column says otherwise. The ss and
-ff columns were run here on the same cells for comparison. The pump pair's share of the static error is
-5 ps, vctl leakage is budgeted at 3 nA, and the proportional pump's net pulse must stay below 7 ps
-(architecture, section 5).
+The pump bench's figures follow, at band 4 and vctl 0.354 V unless the column says otherwise. The ss and ff
+columns were run here on the same cells for comparison. The pump pair's share of the static error is 5 ps,
+vctl leakage is budgeted at 3 nA, and the proportional pump's net pulse must stay below 7 ps (architecture,
+section 5).
 
 | Figure | Bound | slow cold | slow cold, N = 10 point | slow cold, N = 20 point | fast hot low | ss passives low | ff passives high | ss | ff |
 |---|---|---|---|---|---|---|---|---|---|
@@ -105,15 +108,15 @@ ff columns were run here on the same cells for comparison. The pump pair's share
 | pump power at zero skew | | 23.6 µW | | | 65.4 µW | 39.7 µW | 97.2 µW | | |
 
 The three slow cold columns come from a copy of the pump bench with one change, a 10 GΩ shunt on every node
-(ngspice's rshunt), because the bench as it stands finds no operating point there (section 6.2). The
-shunt draws at most 66 pA a node.
+(ngspice's rshunt), because the bench as it stands finds no operating point there (section 7.2). The shunt
+draws at most 66 pA a node.
 
-The -7.19 ps at band 4 and 0.354 V is over the pump pair's 5 ps. At slow cold the loop locks N = 10 in
-band 3 at 0.329 V and N = 20 in band 7 at 0.303 V (model bench), not at the bench's default point, and
-there the pump gives -4.58 and +1.10 ps. N = 10 keeps 8 % of the share. The net charge is about -0.02 fC a cycle at every crossing, and the low tail current of the slow
-cold die turns it into more picoseconds.
+The -7.19 ps at band 4 and 0.354 V is over the pump pair's 5 ps. At slow cold the loop locks N = 10 in band
+3 at 0.329 V and N = 20 in band 7 at 0.303 V (model bench), not at the bench's default point, and there the
+pump gives -4.58 and +1.10 ps. N = 10 keeps 8 % of the share. The net charge is about -0.02 fC a cycle at
+every crossing, and the low tail current of the slow cold die turns it into more picoseconds.
 
-The prop_net_ps of the two hot SS and FF columns is not a net pulse (section 6.3).
+The prop_net_ps of the two hot SS and FF columns is not a net pulse (section 7.3).
 
 ### 4.3 Dividers
 
@@ -129,15 +132,15 @@ pfd's input. Its figures follow.
 | spread of that delay over P | | 0.28 ps | 0.29 ps | 0.37 ps | 0.20 ps |
 | divider power at P = 10 | | 26.1 µW | 37.3 µW | 27.5 µW | 48.8 µW |
 
-At ff passives high range_high is 11.52 GHz, above the div2 sweep's 10 GHz top. The divider only needs
-to follow the ring at the search's window centre and at the 2.5 to 5.0 GHz targets, and band 7's centre
-at ff is 6.67 GHz.
+At ff passives high range_high is 11.52 GHz, above the div2 sweep's 10 GHz top. The divider only needs to
+follow the ring at the search's window centre and at the 2.5 to 5.0 GHz targets, and band 7's centre at ff
+is 6.67 GHz.
 
 ### 4.4 Output buffer
 
 The buffer bench drives the buffer at 5 GHz from a ring stand-in whose low level sits at each end and the
-middle of the control window, into 20 fF scaled by cap_scale. Its figures follow. The buffer's duty share
-is ±1.5 % (architecture, section 5).
+middle of the control window, into 20 fF scaled by cap_scale. Its figures follow. The buffer's duty share is
+±1.5 % (architecture, section 5).
 
 | Figure | Bound | slow cold | fast hot low | ss passives low | ff passives high |
 |---|---|---|---|---|---|
@@ -148,11 +151,32 @@ is ±1.5 % (architecture, section 5).
 
 These runs carry no mismatch, so they check the buffer's systematic duty only.
 
+### 4.5 Duty cycle under mismatch
+
+The duty bench runs biasgen, the ring, div2 and the buffer at 5 GHz over 16 fixed seeds, at the band and
+vctl that it finds at the crossing without mismatch. It ran on commit a49a0bd, which carries the same cells.
+Its figures follow.
+
+| Figure | Limit | slow cold | fast hot low | ss passives low | ff passives high |
+|---|---|---|---|---|---|
+| duty_low, duty.min_pct | at least 47 % | 48.908 | 47.981 | 48.193 | 48.561 |
+| duty_high, duty.max_pct | at most 53 % | 51.378 | 51.588 | 51.244 | 51.376 |
+| duty_seeds and duty_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV |
+| band, vctl | | 7, 0.29995 V | 5, 0.34126 V | 7, 0.32777 V | 4, 0.35998 V |
+| frequency error of the trim | within 0.2 % | +1.025 % | -0.024 % | -0.006 % | +0.023 % |
+| ring duty over the seeds | | 49.56 to 50.31 % | 49.36 to 50.52 % | 49.57 to 50.30 % | 49.27 to 50.51 % |
+
+The least margin is at fast hot low, 0.98 points above 47 %, against 1.20 points at the three corners. At
+slow cold the bench's two secant steps left vctl 1.0 % fast (5.05 GHz). The search's first run at the window
+centre was 22.8 % slow, and ln f is strongly curved in vctl there (band 7 runs 6.875, 3.903 and 1.261 GHz at
+0.25, 0.333 and 0.415 V on the model bench). The bench does not fail on this, and its figures were read at
+5.05 GHz.
+
 ## 5. Model bench
 
 The model bench measures its own band table, operating points, pump currents and kicks at the crossing and
-fits the sampled loop model to them. Its rows follow. The tt, ss and ff columns are the README's model
-runs (commit e01e344).
+fits the sampled loop model to them. Its rows follow. The tt, ss and ff columns are the README's model runs
+(commit e01e344).
 
 | Row | Limit | slow cold | fast hot low | ss passives low | ff passives high | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
@@ -164,10 +188,10 @@ runs (commit e01e344).
 | random jitter estimate, model.rj_ps (judged at tt alone) | | 3.43 | 4.01 | 3.92 | 3.31 | 3.73 | 3.84 | 3.42 |
 | supply_dj_stretch, model.dj_ps | stretch, 3 ps | 26.6 | 100.5 | 58.8 | 72.1 | 51.7 | 56.9 | 76.4 |
 
-Every row met at three crossings. The random jitter estimate of 4.01 ps at fast hot low is over 4 ps,
-but the specification states that row at the typical corner, so it is not judged there. Its parts are the
-ring 2.29 ps, biasgen 2.57 ps, pump_int 2.04 ps and pump_prop 0.30 ps. signoff sim judged the jitter row at
-each crossing because `--corner` replaces each row's corners, and the run therefore ended with exit 1.
+Every row met at three crossings. The random jitter estimate of 4.01 ps at fast hot low is over 4 ps, but
+the specification states that row at the typical corner, so it is not judged there. Its parts are the ring
+2.29 ps, biasgen 2.57 ps, pump_int 2.04 ps and pump_prop 0.30 ps. signoff sim judged the jitter row at each
+crossing because `--corner` replaces each row's corners, and the run therefore ended with exit 1.
 
 The loop values behind these rows follow in the next table.
 
@@ -183,33 +207,56 @@ The loop values behind these rows follow in the next table.
 | ζ | 1.50, 1.65 | 1.32, 1.24 | 1.57, 1.52 | 1.05, 1.19 |
 | C_2 pole | 56.7, 99.1 MHz | 64.3, 113.6 MHz | 49.0, 87.6 MHz | 71.9, 125.1 MHz |
 
-## 6. Findings
+## 6. Loop bench at slow cold
 
-### 6.1 Bandwidth at N = 20 at slow cold
+The loop bench ran at slow cold, where the model's bandwidth is highest. Its figures follow. The bench
+failed as a whole, because its settling run did not settle, so signoff recorded every loop row there as not
+measured. The transistor run had already printed its figures.
 
-At slow cold the model bench gives 17.58 MHz at N = 20, over the 17 MHz limit, with 0.59 dB of peaking.
-ω_c / 2π is 12.64 MHz, 29 % over the 9.8 MHz target and 25 % over ss's 10.11 MHz, while I_p (37.9 µA) is
-close to ss's. The excess is in k_p, 4.19e13 cycles/C against 3.18e13 at ss, and k_p follows R dF/dvbp.
-R is lower than at ss (1461 against about 2020 Ω), so dF/dvbp is about 1.8 times ss's (28.7 against
-15.7 GHz/V). The symmetric loads are slvt PMOS stacks whose gates sit at vbp. At -40 °C and 0.665 V their
-thresholds are higher and their overdrive smaller, so the stage runs nearer threshold and its frequency
-moves more steeply with vdd - vbp. The oscillator bench shows the same: K_VCO / f_out is 8.4 to 8.8 /V at
-slow cold against 4.2 to 4.5 /V at ss, and vco_cell's DC gain at band 0 is 12.45 against 3.65.
+| Figure | Limit | slow cold | Run |
+|---|---|---|---|
+| lock, settling after a 100 ps step | at most 400 ns | not settled within the 250 ns run (25.5 ps at its last cycle, the last 20 cycles' mean 34.5 ps) | settling |
+| lock_count | 0 | 0 | transistor |
+| lock_correction, in 5 cycles after the 30 ps move | at least 5 ps | 27.95 ps | transistor |
+| drift across the spur window | at most 2 ps | 0.31 ps | transistor |
+| reference_spur at 5 GHz | at most -35 dBc | -53.72 dBc | transistor |
+| power at 5 GHz (judged at tt alone) | at most 20 mW | 1.325 mW | transistor |
+| model_agreement | at most 20 % | 4.3 % | model against settling and transistor |
+| trim error before the settling run | within 0.02 % | 0.88 % after 2 trim runs | trim |
+| ω_c / 2π from the kick, ζ, bandwidth on the loop's fit | | 13.02 MHz, 1.68, 18.18 MHz | kick and model |
+| lowest vbp in the settling run | at least 0.15 V | 0.297 V | settling |
 
-The same run keeps N = 10 at 12.31 MHz, so the loop's N = 10 and N = 20 bandwidths are both high at slow
-cold, while at tt and ff the N = 10 bandwidth keeps only 2 to 4 % above its 10 MHz floor. A common cut of
-I_p would therefore fail N = 10 at tt and ff.
+The transistor run at slow cold counts right, corrects in the right direction and keeps the spur 18.7 dB
+under its limit, although ω_c is 33 % over its target there.
 
-### 6.2 Pump bench without an operating point at slow cold
+## 7. Findings
+
+### 7.1 Bandwidth at N = 20 at slow cold
+
+At slow cold the model bench gives 17.58 MHz at N = 20, over the 17 MHz limit, with 0.59 dB of peaking. ω_c
+/ 2π is 12.64 MHz, 29 % over the 9.8 MHz target and 26 % over the 10.06 MHz of ss passives low, whose ring
+and pump are those of ss, while I_p is about the same (37.86 against 39.67 µA). The excess is in k_p,
+4.19e13 against 3.19e13 cycles/C, and k_p follows R dF/dvbp. R is lower at slow cold (1461 against 2019 Ω),
+so dF/dvbp is 1.8 times larger (28.7 against 15.8 GHz/V). The symmetric loads are slvt PMOS stacks whose
+gates sit at vbp. At -40 °C and 0.665 V their thresholds are higher and their overdrive smaller, so the
+stage runs nearer threshold and its frequency moves more steeply with vdd - vbp. The oscillator bench shows
+the same, with K_VCO / f_out of 8.4 to 8.8 /V at slow cold against 4.2 to 4.5 /V at ss passives low, and
+vco_cell's DC gain at band 0 of 12.45 against 3.65 at ss (leaf cell notes).
+
+The same run gives 12.31 MHz at N = 10, so both bandwidths are high at slow cold, while at tt, ff and ff
+passives high the N = 10 bandwidth stands only 2 to 4 % above its 10 MHz floor. A cut of I_p in every band
+would therefore fail N = 10 there.
+
+### 7.2 Pump bench without an operating point at slow cold
 
 The pump bench stopped on its first deck at slow cold. ngspice's gmin and source stepping both failed and
 the transient's operating point gave up at xbias.rep, biasgen's replica node. The same deck solved at ss,
 and with a 10 GΩ shunt on every node it solved at slow cold with biasgen where it belongs (rep 0.3544 V at
-vctl 0.354 V, vbn 0.323 V). The start-up run from en low at slow cold settles to the same state, so the
-circuit has this operating point and the failure is the bench deck's. The osc, startup and div benches
-already carry such a shunt.
+vctl 0.354 V, vbn 0.323 V). The start-up and oscillator benches, which carry shunts of their own, found
+biasgen's operating point at slow cold and ran from it, so the failure is the pump bench deck's convergence
+and not the circuit's.
 
-### 6.3 Idle current of the pump's vbp pin at hot corners
+### 7.3 Idle current of the pump's vbp pin at hot corners
 
 At 125 °C the pump bench's prop_net_ps reads -20.8 ps at ss and -31.5 ps at fast hot low, while it reads
 +1.5 to +4.3 ps cold. An operating point of the bench's net charge deck with hold low and the pumps idle,
@@ -224,22 +271,40 @@ with a 0 V probe in series with each device on the pump's vbp pin, gave the curr
 
 With hold low, MN55 parks the centre node at vbp, and the centre generator's lower device MN52 (80 fins,
 gate at vss, about 0.33 V across it) leaks to vss. Probes at fast hot low put 337.9 nA of the 354.8 nA in
-MN52, and under 0.1 nA in MN51 and in the hold switch. The leak is a steady current, and a transient of
-the same deck at fast hot low put 103 % of the measured charge in the quiet time between pulses. The
-pulses alone give +0.047 fC a cycle, about +1.1 ps of pump_prop's current. prop_net_ps of the pump bench
-at hot corners, and the pump_prop mismatch of its both-on run (1.15 % at ss, 1.62 % at fast hot low), are
-therefore the leak and not the pulses.
+MN52, and under 0.1 nA in MN51 and in the hold switch. The leak is a steady current, and a transient of the
+same deck at fast hot low put 103 % of the measured charge in the quiet time between pulses. The pulses
+alone give +0.047 fC a cycle, about +1.1 ps of pump_prop's current. prop_net_ps of the pump bench at hot
+corners, and the pump_prop mismatch of its both-on run (1.15 % at ss, 1.62 % at fast hot low), are therefore
+the leak and not the pulses.
 
-A steady current into vbp moves vbp by 0.4 to 0.7 mV through an R of 1 to 2 kΩ, and the integral path
-takes that up. It has no 250 MHz part and puts no charge into vctl, so it is expected to add neither a
-reference spur nor a static phase error. No loop run at a hot corner was made here to show it.
+A steady current into vbp moves vbp by 0.4 to 0.7 mV through an R of 1 to 2 kΩ, and the integral path takes
+that up. It has no 250 MHz part and puts no charge into vctl, so it is expected to add neither a reference
+spur nor a static phase error. No loop run at a hot corner was made here to show it.
 
-## 7. Run record
+### 7.4 Settling run at slow cold
 
-Every run is listed in the next table with its command, the tree it ran on and its CPU time. The CPU time
-is the bench's own ngspice time (its cpu lines, osc_cpu_s, div_cpu_s or buffer_cpu_s), and in parentheses
-the whole process's user and system time where it differs by more than 5 %. The outputs are kept outside
-the tree.
+The loop bench trims vctl with at most two open-loop runs before its settling run. At slow cold the band
+choice run at the window centre was 22.8 % slow, and two secant steps on ln f left the ring 0.88 % fast,
+the same curvature that left the duty bench's trim 1.0 % fast (section 4.5). The bench then started the
+settling run at its fitted lock point, which released the loop 1.66 mV off its settled vctl, a drift of
+-48.2 ps a cycle. The proportional path holds that drift with a phase error of up to +134 ps, and the
+integral path removes it through the loop's slow real pole. With ζ = 1.68 that pole sits near ω_n (ζ -
+√(ζ² - 1)), about 1.3 MHz, a time constant of about 125 ns, so the error was still 25.5 ps at the end of
+the 250 ns run.
+
+The sampled model on the loop bench's own fit, given the same first error and release drift, reproduces the
+run (a peak of 129.3 ps against 134.1 ps, and 25.2 ps against 25.5 ps at cycle 63) and settles within ±10 ps
+after 92 cycles (368 ns). Without the release drift the same model settles a 100 ps step within 5 cycles.
+The miss is therefore the bench's start at this crossing, whose trim cannot reach 0.02 % in two runs, on a
+loop whose high ζ makes a frequency error slow to leave. These model figures are arithmetic on the run's fit
+and were not simulated on transistors.
+
+## 8. Run record
+
+Every run is listed in the next table with its command, the tree it ran on and its CPU time. The CPU time is
+the bench's own ngspice time (its cpu lines, osc_cpu_s, div_cpu_s or buffer_cpu_s), and in parentheses the
+whole process's user and system time where it differs by more than 5 %. The outputs are kept outside the
+tree.
 
 | Bench | Crossing | Command | Tree | CPU |
 |---|---|---|---|---|
@@ -268,11 +333,17 @@ the tree.
 | div | ss passives low | `BAUSEL_CORNER=ss BAUSEL_AT=cap_scale=0.9 python3 benches/div.py` | a26911d | 169 s |
 | div | ff passives high | `BAUSEL_CORNER=ff BAUSEL_AT=cap_scale=1.1 python3 benches/div.py` | a26911d | 105 s |
 | buffer | each crossing | `BAUSEL_CORNER=... BAUSEL_AT=... python3 benches/buffer.py` | 70d7f0f, a26911d | 3 to 4 s each |
+| duty | slow cold | `signoff sim signoff/bausel.toml duty --corner ss --at temp=-40` | a49a0bd | 186 s |
+| duty | fast hot low | `signoff sim signoff/bausel.toml duty --corner ff --at vdd=0.665 --at temp=125` | a49a0bd | 174 s |
+| duty | ss passives low | `signoff sim signoff/bausel.toml duty --corner ss --at cap_scale=0.9` | a49a0bd | 168 s |
+| duty | ff passives high | `signoff sim signoff/bausel.toml duty --corner ff --at cap_scale=1.1` | a49a0bd | 156 s |
+| loop | slow cold | `signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` | a49a0bd | 1858 s, of which 785 s in the transistor run and 427 s in the settling run |
 | model | slow cold | `signoff sim signoff/bausel.toml model --corner ss --at temp=-40` | a26911d | 522 s |
 | model | fast hot low | `signoff sim signoff/bausel.toml model --corner ff --at vdd=0.665 --at temp=125` | a26911d | 542 s |
 | model | ss passives low | `signoff sim signoff/bausel.toml model --corner ss --at cap_scale=0.9` | a26911d | 553 s |
 | model | ff passives high | `signoff sim signoff/bausel.toml model --corner ff --at cap_scale=1.1` | a26911d | 510 s |
 
-The analysis runs of sections 6.2 and 6.3 (operating points of the pump bench's decks with probes added,
+The analysis runs of sections 7.2 and 7.3 (operating points of the pump bench's decks with probes added,
 and one transient of its net charge deck at fast hot low and at tt) were scratch decks outside the tree,
-about 3 CPU-minutes in all. The runs above took about 84 CPU-minutes, 35 of them in the model bench.
+about 3 CPU-minutes in all. The runs above took about 126 CPU-minutes, 35 of them in the model bench and
+31 in the loop bench.
