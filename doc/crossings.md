@@ -3,17 +3,17 @@
 The three corners pair the slow process with a hot die, the low supply and large passives, and the fast
 process with a cold die, the high supply and small passives. The specification's ranges also allow the
 crossings below, which no corner visits. Each block's shortest bench was run once at each crossing, outside
-CI, on the cells of commit 28a2d5b. The trees at the runs were 28a2d5b, 70d7f0f, a26911d and a49a0bd, which
-carry the same cells and block benches. They add the crossing setting of the local corner and its test, and
-a49a0bd also brings in the duty bench.
+CI, on the cells of commit 28a2d5b. The trees at the runs were 28a2d5b, 70d7f0f, a26911d, a49a0bd and
+adb7806, which carry the same cells and block benches. They add the crossing setting of the local corner and
+its test, and the last two also bring in the duty bench.
 
 At the crossings every block kept working, and the oscillator, start-up, divider, buffer and duty figures
 met their rows and bounds. The model bench missed one row: the closed-loop bandwidth at N = 20 at slow cold
-is 17.58 MHz against at most 17 MHz (section 7.1). The loop bench, run at slow cold alone, failed its
-settling run, which started 1.2 % off frequency because its trim fell short there. Its transistor run met
-every row (sections 6 and 7.4). The pump bench found no operating point at slow cold until a shunt was added
-(section 7.2), and two of its figures read over their budget lines, one at a bias the loop does not use and
-one that is a steady leak rather than a pulse (sections 4.2 and 7.3).
+is 17.58 MHz against at most 17 MHz (section 7.1). The loop bench, run at slow cold and fast hot low, failed
+its slow cold settling run, which started 1.2 % off frequency because its trim fell short there. Every other
+loop figure met its row at both crossings (sections 6 and 7.4). The pump bench found no operating point at
+slow cold until a shunt was added (section 7.2), and two of its figures read over their budget lines, one at
+a bias the loop does not use and one that is a steady leak rather than a pulse (sections 4.2 and 7.3).
 
 ## 1. Crossings
 
@@ -29,8 +29,8 @@ The crossings are set as in the following table. cwire is 0.15 fF throughout.
 ## 2. Runs made and not made
 
 The signoff benches osc, startup, duty, model and loop ran through `signoff sim` with `--at`, which accepts
-temp, vdd and cap_scale and writes them into the corner's header and environment. The headers of all 38 runs
-(36 at the crossings and two pump runs at ss and ff) were checked against their process, temperature, vdd
+temp, vdd and cap_scale and writes them into the corner's header and environment. The headers of all 39 runs
+(37 at the crossings and two pump runs at ss and ff) were checked against their process, temperature, vdd
 and cap_scale, and the C_1 and C_2 that the model bench prints show cap_scale reaching its environment. The
 block benches pfd, pump, div and buffer ran with BAUSEL_CORNER set to the base corner and BAUSEL_AT to the
 crossing's values (for example `temp=-40`), which the local corner applies and names in the header's title
@@ -43,8 +43,8 @@ bench's operating points for N = 10 and 20.
 These were not run at the crossings:
 
 - the spe bench, which is not built yet, so the static phase error rows are not checked there,
-- the loop bench at fast hot low and at both passive crossings (31 CPU-minutes a run), so the lock, spur,
-  power and model agreement rows are checked at slow cold alone,
+- the loop bench at both passive crossings (31 to 32 CPU-minutes a run), so the lock, spur, power and
+  model agreement rows are checked at slow cold and fast hot low alone,
 - the full transistor settling run (about 80 CPU-minutes a corner),
 - the logic bench and the sequencer flow, on which no corner bears.
 
@@ -207,27 +207,30 @@ The loop values behind these rows follow in the next table.
 | ζ | 1.50, 1.65 | 1.32, 1.24 | 1.57, 1.52 | 1.05, 1.19 |
 | C_2 pole | 56.7, 99.1 MHz | 64.3, 113.6 MHz | 49.0, 87.6 MHz | 71.9, 125.1 MHz |
 
-## 6. Loop bench at slow cold
+## 6. Loop bench at slow cold and fast hot low
 
-The loop bench ran at slow cold, where the model's bandwidth is highest. Its figures follow. The bench
-failed as a whole, because its settling run did not settle, so signoff recorded every loop row there as not
-measured. The transistor run had already printed its figures.
+The loop bench ran at slow cold, where the model's bandwidth is highest, and at fast hot low, where the
+pump's vbp pin leaks most (section 7.3). Its figures follow. At slow cold the bench failed as a whole,
+because its settling run did not settle, so signoff recorded every loop row there as not measured. The
+transistor run had already printed its figures.
 
-| Figure | Limit | slow cold | Run |
-|---|---|---|---|
-| lock, settling after a 100 ps step | at most 400 ns | not settled within the 250 ns run (25.5 ps at its last cycle, the last 20 cycles' mean 34.5 ps) | settling |
-| lock_count | 0 | 0 | transistor |
-| lock_correction, in 5 cycles after the 30 ps move | at least 5 ps | 27.95 ps | transistor |
-| drift across the spur window | at most 2 ps | 0.31 ps | transistor |
-| reference_spur at 5 GHz | at most -35 dBc | -53.72 dBc | transistor |
-| power at 5 GHz (judged at tt alone) | at most 20 mW | 1.325 mW | transistor |
-| model_agreement | at most 20 % | 4.3 % | model against settling and transistor |
-| trim error before the settling run | within 0.02 % | 0.88 % after 2 trim runs | trim |
-| ω_c / 2π from the kick, ζ, bandwidth on the loop's fit | | 13.02 MHz, 1.68, 18.18 MHz | kick and model |
-| lowest vbp in the settling run | at least 0.15 V | 0.297 V | settling |
+| Figure | Limit | slow cold | fast hot low | Run |
+|---|---|---|---|---|
+| lock, settling after a 100 ps step | at most 400 ns | not settled within the 250 ns run (25.5 ps at its last cycle, the last 20 cycles' mean 34.5 ps) | 28.0 ns | settling |
+| offset, mean error of the last 20 cycles | | | 1.03 ps | settling |
+| lock_count | 0 | 0 | 0 | transistor |
+| lock_correction, in 5 cycles after the 30 ps move | at least 5 ps | 27.95 ps | 25.11 ps | transistor |
+| drift across the spur window | at most 2 ps | 0.31 ps | 0.17 ps | transistor |
+| reference_spur at 5 GHz | at most -35 dBc | -53.72 dBc | -53.59 dBc | transistor |
+| power at 5 GHz (judged at tt alone) | at most 20 mW | 1.325 mW | 1.776 mW | transistor |
+| model_agreement | at most 20 % | 4.3 % | 4.0 % | model against settling and transistor |
+| trim error before the settling run | within 0.02 % | 0.88 % after 2 trim runs | 0.047 % after 2 trim runs | trim |
+| ω_c / 2π from the kick, ζ, bandwidth on the loop's fit | | 13.02 MHz, 1.68, 18.18 MHz | 9.78 MHz, 1.27, 13.42 MHz | kick and model |
+| lowest vbp in the settling run | at least 0.15 V | 0.297 V | 0.339 V | settling |
 
-The transistor run at slow cold counts right, corrects in the right direction and keeps the spur 18.7 dB
-under its limit, although ω_c is 33 % over its target there.
+The transistor runs count right, correct in the right direction and keep the spur about 18.6 dB under its
+limit at both crossings, although ω_c at slow cold is 33 % over its target. At fast hot low the trim also
+stopped short of 0.02 %, and the settling run, started from the fitted lock point, still settled in 28 ns.
 
 ## 7. Findings
 
@@ -278,8 +281,9 @@ corners, and the pump_prop mismatch of its both-on run (1.15 % at ss, 1.62 % at 
 the leak and not the pulses.
 
 A steady current into vbp moves vbp by 0.4 to 0.7 mV through an R of 1 to 2 kΩ, and the integral path takes
-that up. It has no 250 MHz part and puts no charge into vctl, so it is expected to add neither a reference
-spur nor a static phase error. No loop run at a hot corner was made here to show it.
+that up. It has no 250 MHz part and puts no charge into vctl, so it should add neither a reference spur nor
+a static phase error. The loop bench at fast hot low, where the leak is largest, gave an offset of 1.03 ps
+and a spur of -53.59 dBc (section 6).
 
 ### 7.4 Settling run at slow cold
 
@@ -338,12 +342,13 @@ tree.
 | duty | ss passives low | `signoff sim signoff/bausel.toml duty --corner ss --at cap_scale=0.9` | a49a0bd | 168 s |
 | duty | ff passives high | `signoff sim signoff/bausel.toml duty --corner ff --at cap_scale=1.1` | a49a0bd | 156 s |
 | loop | slow cold | `signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` | a49a0bd | 1858 s, of which 785 s in the transistor run and 427 s in the settling run |
+| loop | fast hot low | `signoff sim signoff/bausel.toml loop --corner ff --at vdd=0.665 --at temp=125` | adb7806 | 1899 s, of which 899 s in the transistor run and 386 s in the settling run |
 | model | slow cold | `signoff sim signoff/bausel.toml model --corner ss --at temp=-40` | a26911d | 522 s |
 | model | fast hot low | `signoff sim signoff/bausel.toml model --corner ff --at vdd=0.665 --at temp=125` | a26911d | 542 s |
 | model | ss passives low | `signoff sim signoff/bausel.toml model --corner ss --at cap_scale=0.9` | a26911d | 553 s |
 | model | ff passives high | `signoff sim signoff/bausel.toml model --corner ff --at cap_scale=1.1` | a26911d | 510 s |
 
-The analysis runs of sections 7.2 and 7.3 (operating points of the pump bench's decks with probes added,
-and one transient of its net charge deck at fast hot low and at tt) were scratch decks outside the tree,
-about 3 CPU-minutes in all. The runs above took about 126 CPU-minutes, 35 of them in the model bench and
-31 in the loop bench.
+The analysis runs of sections 7.2 and 7.3 (operating points of the pump bench's decks with probes added, and
+one transient of its net charge deck at fast hot low and at tt) were scratch decks outside the tree, about 3
+CPU-minutes in all. The runs above took about 158 CPU-minutes, 35 of them in the model bench and 63 in the
+loop bench.
