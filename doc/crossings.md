@@ -113,10 +113,11 @@ draws at most 66 pA a node.
 
 The -7.19 ps at band 4 and 0.354 V is over the pump pair's 5 ps. At slow cold the loop locks N = 10 in band
 3 at 0.329 V and N = 20 in band 7 at 0.303 V (model bench), not at the bench's default point, and there the
-pump gives -4.58 and +1.10 ps. N = 10 keeps 8 % of the share. The net charge is about -0.02 fC a cycle at
-every crossing, and the low tail current of the slow cold die turns it into more picoseconds.
+pump gives -4.58 and +1.10 ps. N = 10 keeps 8 % of the share. At band 4 and 0.354 V the net charge of
+pump_int is -0.015 to -0.025 fC a cycle at every crossing, and the low tail current of the slow cold die
+turns it into more picoseconds.
 
-The prop_net_ps of the two hot SS and FF columns is not a net pulse (section 7.3).
+The prop_net_ps of the hot columns (fast hot low, ss passives low and ss) is not a net pulse (section 7.3).
 
 ### 4.3 Dividers
 
@@ -188,10 +189,10 @@ fits the sampled loop model to them. Its rows follow. The tt, ss and ff columns 
 | random jitter estimate, model.rj_ps (judged at tt alone) | | 3.43 | 4.01 | 3.92 | 3.31 | 3.73 | 3.84 | 3.42 |
 | supply_dj_stretch, model.dj_ps | stretch, 3 ps | 26.6 | 100.5 | 58.8 | 72.1 | 51.7 | 56.9 | 76.4 |
 
-Every row met at three crossings. The random jitter estimate of 4.01 ps at fast hot low is over 4 ps, but
-the specification states that row at the typical corner, so it is not judged there. Its parts are the ring
-2.29 ps, biasgen 2.57 ps, pump_int 2.04 ps and pump_prop 0.30 ps. signoff sim judged the jitter row at each
-crossing because `--corner` replaces each row's corners, and the run therefore ended with exit 1.
+At the other three crossings every row met. The random jitter estimate of 4.01 ps at fast hot low is over 4
+ps, but the specification states that row at the typical corner, so it is not judged there. Its parts are
+the ring 2.29 ps, biasgen 2.57 ps, pump_int 2.04 ps and pump_prop 0.30 ps. signoff sim judges the jitter row
+at any corner that `--corner` names, so the fast hot low run ended with exit 1 on it.
 
 The loop values behind these rows follow in the next table.
 
@@ -278,7 +279,7 @@ MN52, and under 0.1 nA in MN51 and in the hold switch. The leak is a steady curr
 same deck at fast hot low put 103 % of the measured charge in the quiet time between pulses. The pulses
 alone give +0.047 fC a cycle, about +1.1 ps of pump_prop's current. prop_net_ps of the pump bench at hot
 corners, and the pump_prop mismatch of its both-on run (1.15 % at ss, 1.62 % at fast hot low), are therefore
-the leak and not the pulses.
+largely the leak and not the pulses.
 
 A steady current into vbp moves vbp by 0.4 to 0.7 mV through an R of 1 to 2 kΩ, and the integral path takes
 that up. It has no 250 MHz part and puts no charge into vctl, so it should add neither a reference spur nor
