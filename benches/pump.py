@@ -55,7 +55,8 @@ def band_bits(code, vdd):
 def common(corner, code, vctl):
     return f""".include {corner.header}
 .include {corner.netlist}
-.options method=trap
+* 1 Tohm on every node: the operating point fails at slow cold without it
+.options method=trap rshunt=1e12
 
 vdd vdd 0 {corner.vdd}
 vss vss 0 0

@@ -103,6 +103,7 @@ The block benches met these failures on the way.
 | duty | every seed gave the same duty, 51.084 % at tt | signoff's corner header carries its own seed option, and ngspice keeps the first in a deck | the seed line goes ahead of the header's include, and two seeds with the same duty fail the bench |
 | duty | the first tt run took 254 CPU-seconds, over its line | a 0.5 ns ring start and long band runs | a 0.25 ns start and 0.9 ns band runs |
 | duty | no operating point for seed 2 at tt with 0.30 fF wires, at any step | 10 GΩ shunts too weak for that draw, as in the osc bench at ff | 1 GΩ shunts on every node; the tt figures at 0.15 fF did not move (48.309 and 51.195 %) |
+| pump | no operating point in the pump bench at the slow cold crossing | the deck had no shunts, unlike the other block benches | 1 TΩ on every node |
 | spe | every seed gave the same charge | the corner header's own seed option, kept first by ngspice | the seed line ahead of the header, and equal charges over the seeds fail the bench |
 | spe | "Timestep too small" at the supply inductor | a 20 ps step over the first edge and the pfd's hold release | breakpoints every 2 ps over those spans |
 | spe | Q_0 read 1.8 % low against a 1 ps run | a trapezoidal sum of the probe current across ngspice's backward-Euler steps after each breakpoint | charge meters, a current-controlled source into 1 pF |
@@ -241,3 +242,33 @@ The model-row fault halved pump_prop's reference and failed bw_n20. A fault reru
 the row's corners, so it cost about 41 CPU-minutes against the 20 of the fault line. It is replaced by a
 slip in the bias amplifier's reference stack, which fails the jitter row, judged at tt alone (4.56 ps
 against 3.73 ps clean, model bench at tt on commit fdcb191 with the patch applied).
+
+## 23. Static phase error and pump_prop's net pulse under mismatch
+
+The spe bench meets the 15 ps row at every corner, 11.8, 10.5 and 11.1 ps at tt, ss and ff, with the worst
+seed at N = 10, where I_i is about half its N = 20 value. pump_prop's net pulse reads 12.7 to 14.0 ps,
+against the 7 ps that architecture section 5 allows, where the reference spur would reach about -35 dBc.
+No locked row judges that budget, and the loop bench carries no mismatch, so the spur under mismatch has
+not been run. Most of the worst seed's charge comes from pump_int's trim amplifier (MN15 and MN16, two fins
+each), and the lever is a larger input pair there (spe notes, section 6). With every wire load doubled the
+ss figure rises to 14.25 ps, 5 % inside the row (wire-load study, section 4).
+
+## 24. Bandwidth across bands, N and the crossings
+
+ω_c follows k_p I_p / N, and k_p depends on the band and on how near threshold the ring's loads run. The
+N = 10 bandwidth keeps 2 to 4 % above 10 MHz at tt and ff, and doubled wires take the tt margin to 1.1 %.
+At the slow cold crossing k_p at N = 20 is 1.3 times its ss value and bandwidth_n20 reads 17.58 MHz,
+over its 17 MHz (corner crossings, section 6.1). With doubled wires at ff, bands 4 and 5 tie for 5.0 GHz,
+and in band 5 the loop bench's model gives 17.36 MHz. A single change of I_p cannot serve both ends. The
+lever is a pump_prop current chosen by band and P, so that k_p I_p / N stays near the middle of the window,
+and it is not built. Both cases stand in signoff/pending.
+
+## 25. Pump bench at slow cold
+
+The pump bench found no operating point at the slow cold crossing, where ngspice's gmin and source
+stepping failed at biasgen's replica node. A shunt on every node, as the oscillator, start-up and divider
+benches carry, lets it solve with biasgen at its expected bias, and the start-up run from en low reaches
+the same state, so the failure was the deck's, not the circuit's. The bench's shunt is 1 TΩ, which moved
+the tt figures by at most 2 pA of vctl leakage (0.090 against 0.088 nA, int_net_ps -2.005 against -2.004)
+and solves at slow cold (int_net_ps -7.00 ps at band 4 and 0.354 V, leak 0.044 nA), from
+`BAUSEL_CORNER=tt python3 benches/pump.py` with and without it and `BAUSEL_CORNER=ss BAUSEL_AT=temp=-40`.
