@@ -260,6 +260,10 @@ vctl 0.354 V, vbn 0.323 V). The start-up and oscillator benches, which carry shu
 biasgen's operating point at slow cold and ran from it, so the failure is the pump bench deck's convergence
 and not the circuit's.
 
+The pump bench now carries a 1 TΩ shunt on every node. At slow cold it then solves, with int_net_ps of
+-7.00 ps at band 4 and 0.354 V and a vctl leakage of 0.044 nA, and at tt its figures moved by at most 2 pA
+(design notes, section 25). The figures of section 4.2 come from the 10 GΩ copy and were not run again.
+
 ### 7.3 Idle current of the pump's vbp pin at hot corners
 
 At 125 °C the pump bench's prop_net_ps reads -20.8 ps at ss and -31.5 ps at fast hot low, while it reads

@@ -258,7 +258,7 @@ ss figure rises to 14.25 ps, 5 % inside the row (wire-load study, section 4).
 ω_c follows k_p I_p / N, and k_p depends on the band and on how near threshold the ring's loads run. The
 N = 10 bandwidth keeps 2 to 4 % above 10 MHz at tt and ff, and doubled wires take the tt margin to 1.1 %.
 At the slow cold crossing k_p at N = 20 is 1.3 times its ss value and bandwidth_n20 reads 17.58 MHz,
-over its 17 MHz (corner crossings, section 6.1). With doubled wires at ff, bands 4 and 5 tie for 5.0 GHz,
+over its 17 MHz (corner crossings, section 7.1). With doubled wires at ff, bands 4 and 5 tie for 5.0 GHz,
 and in band 5 the loop bench's model gives 17.36 MHz. A single change of I_p cannot serve both ends. The
 lever is a pump_prop current chosen by band and P, so that k_p I_p / N stays near the middle of the window,
 and it is not built. Both cases stand in signoff/pending.
