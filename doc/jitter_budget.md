@@ -5,8 +5,8 @@ against the specification's 4 ps. ngspice has no periodic noise analysis, so eve
 estimate from simulated sensitivities and device noise from .noise, never the jitter of a noiseless run.
 The ring, biasgen and both pumps are the model bench's own terms. The pfd, div2, divp and buffer are
 measured by the jitter budget run (section 4), which reuses the model's loop and noise code. The budget
-lines are those of the architecture, section 5. Every figure is at tt, except the slow corner's totals in
-section 6. The fast corner was not run.
+lines are those of the architecture, section 5. Every figure is at tt, except the ss and ff totals in
+section 6.
 
 ## 1. Random jitter
 
@@ -159,28 +159,29 @@ jitter budget and the linearity runs on commit 40d53c1, which has the same cells
 | jitter budget | `python3 benches/jitter_budget.py <the model bench's log>`, as `make jitter-budget MODEL_LOG=<log>` runs it | 1453 s |
 | kick linearity, each charge | `python3 benches/jitter_budget.py <log> --charge 0.02 --nodes buffer:pa div2:amp divp:sr pfd:latch_up` | 213 s and 209 s |
 
-## 6. Slow corner
+## 6. Slow and fast corners
 
-The model bench and the jitter budget were also run at ss (`signoff sim signoff/bausel.toml model --corner
-ss`, 621 CPU-seconds on commit a68ef6c, and the jitter budget with BAUSEL_CORNER=ss, 1519 CPU-seconds on
-commit 40d53c1, both with the cells of commit e7236e1). Their shares follow in this table.
+The model bench (`signoff sim signoff/bausel.toml model --corner ss`, then ff, 621 and 628 CPU-seconds) and
+the jitter budget (BAUSEL_CORNER=ss, then ff, 1519 and 1584 CPU-seconds) were also run at ss and ff, with
+the code of commit 40d53c1 and the cells of commit e7236e1. Their shares follow in this table.
 
-| Block | Random jitter (ps rms) | Ripple, peak to peak (ps) |
-|---|---|---|
-| ring | 2.087 | 40.89 |
-| biasgen | 2.743 | 0.06 |
-| pump_int | 1.639 | 3.26 |
-| pump_prop | 0.369 | 12.71 |
-| pfd | 0.340 | 0.15 |
-| div2 | 0.190 | |
-| divp | 0.184 | |
-| div2 and divp | | 2.80 |
-| buffer | 0.038 | 1.14 |
-| C_1 | 0 | |
-| total | 3.859 | 61.01 |
+| Block | Random jitter, ss (ps rms) | Random jitter, ff (ps rms) | Ripple, ss (ps p-p) | Ripple, ff (ps p-p) |
+|---|---|---|---|---|
+| ring | 2.087 | 1.573 | 40.89 | 50.39 |
+| biasgen | 2.743 | 2.343 | 0.06 | 16.72 |
+| pump_int | 1.639 | 1.918 | 3.26 | 3.43 |
+| pump_prop | 0.369 | 0.248 | 12.71 | 5.82 |
+| pfd | 0.340 | 0.174 | 0.15 | 0.14 |
+| div2 | 0.190 | 0.103 | | |
+| divp | 0.184 | 0.072 | | |
+| div2 and divp | 0.264 | 0.126 | 2.80 | 1.38 |
+| buffer | 0.038 | 0.020 | 1.14 | 0.47 |
+| C_1 | 0 | 0 | | |
+| total | 3.859 | 3.428 | 61.01 | 78.34 |
 
-The model's parts add to 3.834 ps against its rj_ps of 3.835 ps, and its dj_ps is 56.93 ps. The pfd is
-over its 0.3 ps line at ss, with 861 fs rms an event. Its latch and delay nodes make most of it (latch_up
-423 fs, delay_up 372 fs), and every device that drives those nodes has 2 fins, so wider devices there are
-the lever. At ss the ring's own supply sensitivity (-0.794 GHz/V) is nearly all of the ring-and-biasgen
-figure (-0.795 GHz/V).
+The model's parts add to 3.834 and 3.421 ps against its rj_ps of 3.835 and 3.421 ps, and its dj_ps is
+56.93 and 76.38 ps. The pfd is over its 0.3 ps line at ss, with 861 fs rms an event (400 fs at ff). Its
+latch and delay nodes make most of it (latch_up 423 fs, delay_up 372 fs at ss), and every device that
+drives those nodes has 2 fins, so wider devices there are the lever. At ss the ring's own supply
+sensitivity (-0.794 GHz/V) is nearly all of the ring-and-biasgen figure (-0.795 GHz/V), while at ff the
+ring gives -0.966 of -1.287 GHz/V.
