@@ -18,7 +18,8 @@ from bausel import measure, spice  # noqa: E402
 # The ring stand-in swings from vdd down to a point of the control window
 # with edges of a quarter period, and its node carries 10 fF, a part of the
 # ring output's own capacitance. The duty figure is the worst over the
-# window's two ends and its middle. The 20 fF load spreads with cap_scale.
+# window's two ends and its middle. The 20 fF load is the specification's,
+# so it does not spread with cap_scale.
 
 FREQUENCY  = 5.0e9
 WINDOW     = 0.25
@@ -54,7 +55,7 @@ crp inp 0 {RING_NODE}
 crn inn 0 {RING_NODE}
 
 xbuf inp inn out vdd vss buffer
-cload out 0 {{{LOAD}*cap_scale}}
+cload out 0 {LOAD:g}
 
 .control
 tran {step / 4} {stop:.6e} 0 {step}

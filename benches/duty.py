@@ -188,7 +188,7 @@ def deck(corner, band, vctl, tstop, seed=None, step=STEP):
               f"cd2 d2 0 {DIV_LOAD}",
               f"cd2b d2b 0 {DIV_LOAD}",
               "xbuf outp outn clk_out vdd 0 buffer",
-              f"cload clk_out 0 {{{LOAD}*cap_scale}}"]
+              f"cload clk_out 0 {LOAD:g}"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("vctl", "vbp", "vbn", "d2", "d2b",
                                                             "clk_out")]
     lines += [f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')}"]

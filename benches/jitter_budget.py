@@ -162,7 +162,7 @@ def chain_deck(corner, f_out, tstop, vdd, vectors, kicks=()):
               f"nlp fb_stack fb vdd vdd pmos_lvt l=20n nfin=2 {junction_terms('pfet', 2)}",
               f"nln fb_foot fb 0 0 nmos_lvt l=20n nfin=2 {junction_terms('nfet', 2)}",
               "xbuf inp inn clk_out vdd 0 buffer",
-              "cload clk_out 0 {20f*cap_scale}"]
+              "cload clk_out 0 20f"]
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("d2", "fb", "fb_stack", "fb_foot",
                                                          "clk_out")]
     for index, (net, times) in enumerate(kicks):

@@ -74,7 +74,7 @@ def output_loads():
             f"cdiv1 div_out 0 {DIV_LOAD}\n"
             f"cdiv2 div_outb 0 {DIV_LOAD}\n"
             "xbuf outp outn clk_out vddl 0 buffer\n"
-            f"cbuf clk_out 0 {{{BUFFER_LOAD}*cap_scale}}\n")
+            f"cbuf clk_out 0 {BUFFER_LOAD:g}\n")
 
 
 def deck(corner, band, vctl, step, stop, extra="", enable=None, kick=True):

@@ -171,7 +171,7 @@ def test_seed_goes_ahead_of_the_header():
 def test_deck_loads_and_holds():
     text = duty.deck(corner(), 5, 0.35419, 1.75e-9)
     assert "v_band0 band0_drv 0 {vdd}" in text and "v_band1 band1_drv 0 0" in text
-    assert "cload clk_out 0 {2e-14*cap_scale}" in text
+    assert "cload clk_out 0 2e-14\n" in text and "cload clk_out 0 {" not in text
     assert "c1 vctl vdd {2.4e-11*cap_scale}" in text
     assert ".ic v(vctl)=0.354190" in text
 

@@ -6,7 +6,7 @@ The duty bench (benches/duty.py, bench `duty`) runs biasgen, the ring, div2 and 
 threshold mismatch and reads the duty cycle of clk_out. The deck follows pll.spice. The IP's vdd is fed
 through 1 Ω and 1 nH with 1 nF of decoupling, C_1 sits between vctl and vdd and C_2 between vbp and vdd,
 both scaled by cap_scale, and every bias and output net carries {cwire}. clk_out drives the
-specification's 20 fF (scaled by cap_scale), and each div2 output carries 1 fF for divp's clock input.
+specification's 20 fF, which does not spread with cap_scale, and each div2 output carries 1 fF for divp's clock input.
 band and en are driven through 1 kΩ. vctl is held on C_1 alone by its initial condition, so biasgen sets
 vbp and vbn from it as in the loop. The ring starts from one travelling edge (ring_kick in blocks.py).
 
