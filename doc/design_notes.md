@@ -104,6 +104,9 @@ The block benches met these failures on the way.
 | duty | the first tt run took 254 CPU-seconds, over its line | a 0.5 ns ring start and long band runs | a 0.25 ns start and 0.9 ns band runs |
 | duty | no operating point for seed 2 at tt with 0.30 fF wires, at any step | 10 GΩ shunts too weak for that draw, as in the osc bench at ff | 1 GΩ shunts on every node; the tt figures at 0.15 fF did not move (48.309 and 51.195 %) |
 | pump | no operating point in the pump bench at the slow cold crossing | the deck had no shunts, unlike the other block benches | 1 TΩ on every node |
+| jitter budget | the pfd's share read 0.219 ps, then 0.238 ps | each kick moved the pump trims, and later cycles carried it | every kicked cycle follows one without a kick, whose shift is taken off (jitter budget notes) |
+| jitter budget | the pfd's supply sensitivity read -89 ps/V | pump_int's charge held the pump's own supply change, already in the model | the pfd is judged by the up width less the dn width, 7.9 ps/V |
+| osc, duty, buffer | clk_out's 20 fF spread with cap_scale (22 fF at ss, 18 fF at ff) | the specification's load was taken for a design capacitor | the load is fixed at 20 fF in every deck |
 | spe | every seed gave the same charge | the corner header's own seed option, kept first by ngspice | the seed line ahead of the header, and equal charges over the seeds fail the bench |
 | spe | "Timestep too small" at the supply inductor | a 20 ps step over the first edge and the pfd's hold release | breakpoints every 2 ps over those spans |
 | spe | Q_0 read 1.8 % low against a 1 ps run | a trapezoidal sum of the probe current across ngspice's backward-Euler steps after each breakpoint | charge meters, a current-controlled source into 1 pF |
