@@ -34,19 +34,22 @@ ref_clk --->|  pfd  |------->| pump_int  |---+--->|  biasgen  |--------->| ring 
 
 Every figure below is from a schematic run on the ASAP7 models (no layout exists), from the model (the
 sampled phase-domain model fitted at the corner), or from the loop bench's settling run, whose ring and
-dividers are behavioural and fitted at the corner. The runs are named in the last column, and all of them
-ran on the cells of commit fdcb191 (the same cells as e01e344):
+dividers are behavioural and fitted at the corner. The runs are named in the last column. All of them are
+the benches of the clean-clone CI run on commit d875ae7 (`bash .ci/run`), which ran each at tt, ss and ff:
 
-- **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer as loads, `signoff sim
-  signoff/bausel.toml osc` at each corner on commit fdcb191.
+- **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer as loads.
 - **startup**: the start-up bench, biasgen, ring, pfd and pump with their trims, hold switch and C_1 from en
-  low, `signoff sim ... startup` on commit fdcb191.
-- **model**: the model bench, `signoff sim ... model` on commit e01e344, with the lock time from the
-  sequencer's RTL around the fitted plant. The clean-clone CI run on commit b4f515f printed the same
-  figures.
-- **settling** and **transistor**: the loop bench's two runs, `signoff sim ... loop` on commit fdcb191. The
-  transistor run has every block as transistors at a 1 ps step.
-- **logic**: `make logic` on commit 13e73b1, with the band tables typed from the model runs above.
+  low.
+- **spe**: pfd, pump pair and biasgen at the locked band and vctl, open loop at zero skew, over 16 fixed
+  mismatch seeds (delvtrand of 15 mV / √nfin sigma) at N = 10 and 20, with k_p from a kick.
+- **duty**: biasgen, ring, div2 and buffer at 5 GHz into 20 fF over 16 fixed mismatch seeds. Its ss and ff
+  figures come from `signoff sim signoff/bausel.toml duty --corner C` on commit 70c6a7d, which holds
+  clk_out's load at 20 fF where the CI run spread it with cap_scale.
+- **model**: the model bench, with the lock time from the sequencer's RTL around the fitted plant.
+- **settling** and **transistor**: the loop bench's two runs. The transistor run has every block as
+  transistors at a 1 ps step.
+- **logic**: the sequencer's self-checking bench around the plant, with the band tables typed from the
+  model runs, and the reset test in Icarus.
 
 The results against the specification's rows follow in this table. Rows that miss stand in signoff/pending
 with their reasons.
@@ -61,7 +64,7 @@ with their reasons.
 | bandwidth_n20 | 10 to 17 MHz | 15.80 MHz | 13.66 MHz | 15.11 MHz | model |
 | peaking_n10 | at most 1.5 dB | 0.88 dB | 0.55 dB | 1.43 dB | model |
 | peaking_n20 | at most 1.5 dB | 0.71 dB | 0.57 dB | 1.18 dB | model |
-| lock_time, worst over N | at most 2000 ns | 1040 ns | 1380 ns | 1016 ns | model with the sequencer's RTL |
+| lock_time, worst over N | at most 2000 ns | 1072 ns | 1484 ns | 1048 ns | model with the sequencer's RTL |
 | jitter, random, 10 kHz to 125 MHz (estimate) | at most 4 ps (tt) | 3.73 ps | 3.84 ps | 3.42 ps | model |
 | jitter_stretch | stretch, 3 ps (tt) | 3.73 ps, missed | | | model |
 | supply_dj_stretch, 10 mV at 10 MHz | stretch, 3 ps | 51.7 ps | 56.9 ps | 76.4 ps | model |
@@ -75,17 +78,35 @@ with their reasons.
 | model_agreement | at most 20 % | 5.1 % | 4.6 % | 2.4 % | model against settling and transistor |
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
+| static_phase_error, worst over 16 seeds and N = 10, 20 | at most 15 ps | 11.80 ps | 10.53 ps | 11.15 ps | spe (schematic) |
+| static_phase_seeds and static_phase_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | spe |
+| duty_low and duty_high, 16 seeds at 5 GHz | 47 to 53 % | 48.31 to 51.20 % | 48.20 to 51.24 % | 48.54 to 51.35 % | duty (schematic) |
+| duty_seeds and duty_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | duty |
+| pump_prop net pulse under mismatch (architecture section 5, no row) | below 7 ps | **13.97 ps** | **13.73 ps** | **12.73 ps** | spe (schematic) |
 
 A search that ends in band 7 with a count under 26 of 32 in its last window sets cal_fail, so a target
 beyond band 7's reach fails at the search instead of locking on pump_prop alone. Design note 21 gives
-what the floor refuses at ss, and the band override and drift after lock, which it does not guard. signoff's goals read only the figures
-of the specification's rows, so the goals on bench figures (the drift, the start-up bench's hold checks,
-the band 0 gain and swing lost to off band slices) stand in signoff/pending as tool rows, and the
-start-up, oscillator and loop benches hold their own bounds.
+what the floor refuses at ss, and the band override and drift after lock, which it does not guard.
 
-The static phase error and duty cycle rows under mismatch, the sequencer's flow rows, the wire-load study,
-the crossings, the jitter budget, the datasheet and the sweeps are not built yet and stand in
-signoff/pending.
+pump_prop's net pulse under mismatch is about twice the 7 ps that the architecture allows it (section 5),
+where the reference spur would near -35 dBc. No row judges it, and the loop bench carries no mismatch, so
+the spur under mismatch was not run (design note 23).
+
+signoff's goals read only the figures of the specification's rows, so the goals on bench figures (the
+drift, the start-up bench's hold checks, the band 0 gain and swing lost to off band slices) stand in
+signoff/pending as tool rows, and the start-up, oscillator and loop benches hold their own bounds.
+
+Three studies go beyond the corners. They are listed in the next table, each with its make target or
+bench and what it found.
+
+| Study | Made by | Finding |
+|---|---|---|
+| Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (333.5 CPU-minutes) | no measured row breaks at 0.30 fF. bandwidth_n10 at tt keeps 1.1 %, peaking_n10 at ff 1.4 % and static_phase_error at ss 5.0 %. At ff bands 4 and 5 tie for 5.0 GHz, and band 5 may take bandwidth_n20 past 17 MHz |
+| Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, and loop and spe at the first two | bandwidth_n20 at slow cold is 17.58 MHz, over 17 MHz, and the loop bench's settling run there did not settle, because its trim stopped 0.88 % off. Every other row run there holds |
+| Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer at tt | 3.74 ps in all. Ring and biasgen (3.21 ps) and the pump pair (1.90 ps) are over their budget lines of 1.5 and 0.8 ps |
+
+The two bandwidth cases and the slow cold settling run stand in signoff/pending with their causes (design
+note 24). The sequencer's flow rows, the datasheet and the sweeps are not built yet and stand there too.
 
 The random jitter is an estimate: ngspice has no periodic noise analysis, so the model takes device noise
 from .noise at 16 bias points of the cycle and the ring's sensitivity from 20 charge kicks in one transient.
@@ -181,8 +202,8 @@ The tree is laid out as follows.
 | symbols/ | the project's ASAP7 FinFET symbols, with junction area and perimeter per fin, and the capacitor |
 | spice/ | ring.spice and pll.spice above the cells, and the behavioural ring and dividers of the settling run |
 | rtl/ | the sequencer |
-| benches/ | command benches (osc, startup, model, loop, logic) and block benches |
-| model/bausel/ | ngspice runner, measurement code, block runs, the sampled loop model, noise, plant and lock run |
+| benches/ | command benches (osc, startup, spe, duty, model, loop, logic), block benches and the jitter budget run |
+| model/bausel/ | ngspice runner, measurement code, block runs, mismatch, the sampled loop model, noise, edge noise, plant, lock run and the wire-study table |
 | tests/ | pytest suite, the cocotb logic bench, faults, and inputs written here in tests/cases/ |
-| doc/ | design review table, design notes and each block's notes |
+| doc/ | design review table, design notes, each block's notes, the wire-load study, the corner crossings and the jitter budget |
 | signoff/ | signoff configuration, the locked limits and the pending list |

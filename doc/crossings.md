@@ -40,6 +40,11 @@ The pfd and pump benches bias biasgen at their default point (band 4, vctl 0.354
 operating point at tt and not that of the crossing. At slow cold the pump bench ran again at the model
 bench's operating points for N = 10 and 20.
 
+The osc, buffer and duty decks of these runs spread clk_out's 20 fF with cap_scale, so the passive
+crossings loaded it with 18 and 22 fF. Since commit 70c6a7d the load is the specification's 20 fF in
+every deck, and the crossings were not run again with it. At ss and ff the change moved range_high by
+under 0.01 % and the duty extremes by at most 0.03 points.
+
 These were not run at the crossings:
 
 - the spe bench, which is not built yet, so the static phase error rows are not checked there,

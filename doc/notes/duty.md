@@ -52,6 +52,10 @@ duty_cpu_s, all ngspice runs of the bench.
 | ss | 7 | 0.32774 V | -0.007 % | 0.6631 V | 4.7671 to 5.1403 GHz | 48.195 to 51.226 % | 49.566 to 50.306 % | 163.9 s |
 | ff | 4 | 0.36000 V | +0.023 % | 0.7322 V | 4.6105 to 5.1915 GHz | 48.509 to 51.329 % | 49.272 to 50.513 % | 146.7 s |
 
+These runs spread clk_out's 20 fF with cap_scale. With the load held at 20 fF, `signoff sim signoff/bausel.toml
+duty --corner C` on commit 70c6a7d gave 48.195 to 51.236 % at ss and 48.537 to 51.351 % at ff. tt does not
+change, since cap_scale is 1 there.
+
 Every corner meets the specification's 47 to 53 %. The standard deviation of clk_out's duty over the
 seeds is 0.81, 0.85 and 0.81 points at tt, ss and ff, and the least margin to a limit is 1.20 points
 (seed 7 at ss). The CPU line of the architecture (section 7) is 4 CPU-minutes a corner. The deck took
