@@ -18,7 +18,9 @@ no values.csv, a missing log line or a missing figure is listed in section 3 as 
 
 The runs in this table were made with `make -j 3` on the cells of commit e7236e1. The duty and spe benches
 joined the tree after the other runs had started, so their runs were made on commits 8d8a3c4 (duty) and
-faa7582 (spe), whose cells, netlists and benches of the other rows are those of e7236e1.
+faa7582 (spe), whose cells, netlists and benches of the other rows are those of e7236e1. The osc and
+duty runs at ss and ff, at both loads, were made again on commit 70c6a7d, whose decks hold clk_out's load
+at the specification's 20 fF instead of spreading it with cap_scale, with `make -j 4 wire-runs`.
 
 | Bench | Corners | Loads | Outcome |
 |---|---|---|---|
@@ -83,11 +85,11 @@ The margin is the distance inside the limit as a share of it, negative where the
 | static_phase_sigma | ss | at least 15 mV | 15 | 15 | +0.0 % | +0.0 % | met |
 | static_phase_sigma | ff | at least 15 mV | 15 | 15 | +0.0 % | +0.0 % | met |
 | duty_low | tt | at least 47 % | 48.31 | 48.28 | +2.8 % | +2.7 % | met |
-| duty_low | ss | at least 47 % | 48.19 | 48.17 | +2.5 % | +2.5 % | met |
-| duty_low | ff | at least 47 % | 48.51 | 48.48 | +3.2 % | +3.1 % | met |
+| duty_low | ss | at least 47 % | 48.2 | 48.17 | +2.5 % | +2.5 % | met |
+| duty_low | ff | at least 47 % | 48.54 | 48.5 | +3.3 % | +3.2 % | met |
 | duty_high | tt | at most 53 % | 51.2 | 51.18 | +3.4 % | +3.4 % | met |
-| duty_high | ss | at most 53 % | 51.23 | 51.21 | +3.3 % | +3.4 % | met |
-| duty_high | ff | at most 53 % | 51.33 | 51.32 | +3.2 % | +3.2 % | met |
+| duty_high | ss | at most 53 % | 51.24 | 51.22 | +3.3 % | +3.4 % | met |
+| duty_high | ff | at most 53 % | 51.35 | 51.34 | +3.1 % | +3.1 % | met |
 | duty_seeds | tt | at least 16 | 16 | 16 | +0.0 % | +0.0 % | met |
 | duty_seeds | ss | at least 16 | 16 | 16 | +0.0 % | +0.0 % | met |
 | duty_seeds | ff | at least 16 | 16 | 16 | +0.0 % | +0.0 % | met |
@@ -143,8 +145,8 @@ The CPU time that each run logged follows in this table.
 | Bench | Corner | CPU-minutes at 0.15 fF | CPU-minutes at 0.30 fF |
 |---|---|---|---|
 | osc | tt | 1.48 | 1.4 |
-| osc | ss | 1.53 | 1.53 |
-| osc | ff | 2.15 | 2.24 |
+| osc | ss | 1.64 | 2.19 |
+| osc | ff | 2.58 | 2.93 |
 | startup | tt | 2.11 | 2.31 |
 | startup | ss | 1.89 | 2.1 |
 | startup | ff | 2.2 | 2.42 |
@@ -152,23 +154,24 @@ The CPU time that each run logged follows in this table.
 | spe | ss | 7.16 | 5.68 |
 | spe | ff | 7.66 | 5.99 |
 | duty | tt | 2.66 | 2.42 |
-| duty | ss | 3.39 | 2.89 |
-| duty | ff | 2.97 | 2.64 |
+| duty | ss | 3.34 | 3.57 |
+| duty | ff | 3.18 | 3.28 |
 | model | tt | 8.59 | 8.15 |
 | model | ss | 9.09 | 8.68 |
 | model | ff | 9.13 | 8.63 |
 | loop | tt | 32 | 34 |
 | loop | ss | 33.9 | 35.5 |
 | loop | ff | 32.4 | 34 |
-| total logged | | 167.3 | 166.2 |
+| total logged | | 168.0 | 168.8 |
 
 No run, figure or log line is missing.
 <!-- wire-study table end -->
 
-The runs logged 167.3 CPU-minutes at 0.15 fF and 166.2 at 0.30 fF, 333.5 in all, and took about 126
-minutes of wall time at `make -j 3` (106 minutes for osc, startup, model, loop and the first duty runs, 13
-for spe and 7 for the duty runs again). The first duty runs, which the table does not count, and the two
-duty runs of section 4.6 took about 16 CPU-minutes more.
+The runs in the table logged 168.0 CPU-minutes at 0.15 fF and 168.8 at 0.30 fF, 336.8 in all. The first
+set took about 126 minutes of wall time at `make -j 3` (106 minutes for osc, startup, model, loop and the
+first duty runs, 13 for spe and 7 for the duty runs again), and the osc and duty runs at ss and ff about
+8 minutes at `make -j 4`, beside the three loop benches of a CI run. The runs that these replaced, and the
+two duty runs of section 4.6, are not counted.
 
 ## 4. Analysis
 
