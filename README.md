@@ -159,28 +159,32 @@ bench alone is `make logic`, and the 250 ns settling run with every block as tra
 
 ## 4. Run time
 
-Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit b4f515f (the
-cells and benches of section 2) against the budget lines of the architecture (section 7, 200 CPU-minutes
-for the whole of CI).
+Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit d875ae7
+against the budget lines of the architecture (section 7, 200 CPU-minutes for the whole of CI).
 
 | Bench | CPU-minutes a corner, measured | Budget a corner | Three corners |
 |---|---|---|---|
-| osc | 2.1 to 3.3 | 4 | 7.7 |
-| startup | 3.0 to 3.4 | 3 | 9.5 |
-| model | 10.1 to 10.8 | 10 | 31.5 |
-| loop | 31.3 to 34.4 | 28 | 98.0 |
+| osc | 1.3 to 2.0 | 4 | 4.8 |
+| startup | 2.5 to 2.8 | 3 | 8.1 |
+| spe | 7.3 to 8.5 | 8 | 23.2 |
+| duty | 2.9 to 3.6 | 4 | 9.5 |
+| model | 9.8 to 10.2 | 10 | 30.2 |
+| loop | 37.5 to 40.7 | 28 | 116.6 |
 | logic | 0.2, once | | 0.2 |
 | faults | startup at three corners, model at tt, logic once | 20 | about 20 |
 
-That run took 2989 s of wall time on 8 cores and 164.8 CPU-minutes, inside the budget of 200, so a machine
-with 2 cores needs about 83 minutes. Its spec check took 2394 s and its faults 580 s. It ended SIGNOFF OPEN,
-with every failing item on the pending list.
+That run took 3920 s of wall time on 8 cores and 215.9 CPU-minutes, over the budget of 200, so a machine
+with 2 cores would need about 108 minutes. Its spec check took 3161 s and its faults 748 s. It ended
+SIGNOFF OPEN, with every failing item on the pending list and all four faults caught but
+band_slice_loads_joined, which signoff cannot judge (a tool row). Its three loop benches ran beside up to
+seven other ngspice runs outside CI, and took 37.5 to 40.7 CPU-minutes a corner, against 31.3 to 34.4 in
+the clean-clone run on commit b4f515f, which ran alone on the same cells. The loop, spe (at ff) and model
+benches are over their lines.
 
-The model bench and the loop bench are still over their lines. The kick and the pump currents now run at a
-2 ps step (a one-time comparison at 1 ps moved k_p by at most 0.5 %, model notes), which took the model bench
-from 14 to under 11 CPU-minutes. The loop bench's placement run and the settling tail's continuation added
-about 3 CPU-minutes to it. The model-row fault fails the jitter row, judged at tt alone, so it reruns the
-model bench once.
+The kick and the pump currents run at a 2 ps step (a one-time comparison at 1 ps moved k_p by at most
+0.5 %, model notes). The loop bench's placement run and the settling tail's continuation add about 3
+CPU-minutes to it. The model-row fault fails the jitter row, judged at tt alone, so it reruns the model
+bench once.
 
 The full settling run with every block as transistors (`make full-settling CORNER=...`, trimmed at its own
 1 ps step) ran once at each corner on commit fdcb191, outside CI, from the preset band and vctl with the
