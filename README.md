@@ -102,7 +102,7 @@ bench and what it found.
 | Study | Made by | Finding |
 |---|---|---|
 | Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (336.8 CPU-minutes) | no measured row breaks at 0.30 fF. bandwidth_n10 at tt keeps 1.1 %, peaking_n10 at ff 1.4 % and static_phase_error at ss 5.0 %. At ff bands 4 and 5 tie for 5.0 GHz, and band 5 may take bandwidth_n20 past 17 MHz |
-| Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, and loop and spe at the first two | bandwidth_n20 at slow cold is 17.58 MHz, over 17 MHz, and the loop bench's settling run there did not settle, because its trim stopped 0.88 % off. Every other row run there holds |
+| Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, and loop and spe at the first two | bandwidth_n20 at slow cold is 17.58 MHz, over 17 MHz, and the loop bench's settling run there did not settle, because its trim stopped 0.88 % off. Every other row run there holds, and the random jitter estimate, a row stated at tt, reads 4.01 ps at fast hot low |
 | Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer at tt | 3.74 ps in all. Ring and biasgen (3.21 ps) and the pump pair (1.90 ps) are over their budget lines of 1.5 and 0.8 ps |
 
 The two bandwidth cases and the slow cold settling run stand in signoff/pending with their causes (design
