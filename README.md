@@ -35,16 +35,14 @@ ref_clk --->|  pfd  |------->| pump_int  |---+--->|  biasgen  |--------->| ring 
 Every figure below is from a schematic run on the ASAP7 models (no layout exists), from the model (the
 sampled phase-domain model fitted at the corner), or from the loop bench's settling run, whose ring and
 dividers are behavioural and fitted at the corner. The runs are named in the last column. All of them are
-the benches of the clean-clone CI run on commit d875ae7 (`bash .ci/run`), which ran each at tt, ss and ff:
+the benches of the clean-clone CI run on commit 0453f6b (`bash .ci/run`), which ran each at tt, ss and ff:
 
 - **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer as loads.
 - **startup**: the start-up bench, biasgen, ring, pfd and pump with their trims, hold switch and C_1 from en
   low.
 - **spe**: pfd, pump pair and biasgen at the locked band and vctl, open loop at zero skew, over 16 fixed
   mismatch seeds (delvtrand of 15 mV / √nfin sigma) at N = 10 and 20, with k_p from a kick.
-- **duty**: biasgen, ring, div2 and buffer at 5 GHz into 20 fF over 16 fixed mismatch seeds. Its ss and ff
-  figures come from `signoff sim signoff/bausel.toml duty --corner C` on commit 70c6a7d, which holds
-  clk_out's load at 20 fF where the CI run spread it with cap_scale.
+- **duty**: biasgen, ring, div2 and buffer at 5 GHz into 20 fF over 16 fixed mismatch seeds.
 - **model**: the model bench, with the lock time from the sequencer's RTL around the fitted plant.
 - **settling** and **transistor**: the loop bench's two runs. The transistor run has every block as
   transistors at a 1 ps step.
@@ -159,27 +157,28 @@ bench alone is `make logic`, and the 250 ns settling run with every block as tra
 
 ## 4. Run time
 
-Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit d875ae7
-against the budget lines of the architecture (section 7, 200 CPU-minutes for the whole of CI).
+Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit 0453f6b, on an
+otherwise idle machine, against the budget lines of the architecture (section 7, 200 CPU-minutes for the
+whole of CI).
 
 | Bench | CPU-minutes a corner, measured | Budget a corner | Three corners |
 |---|---|---|---|
-| osc | 1.3 to 2.0 | 4 | 4.8 |
-| startup | 2.5 to 2.8 | 3 | 8.1 |
-| spe | 7.3 to 8.5 | 8 | 23.2 |
-| duty | 2.9 to 3.6 | 4 | 9.5 |
-| model | 9.8 to 10.2 | 10 | 30.2 |
-| loop | 37.5 to 40.7 | 28 | 116.6 |
+| osc | 1.9 to 2.6 | 4 | 6.4 |
+| startup | 2.4 to 2.8 | 3 | 7.6 |
+| spe | 7.7 to 8.2 | 8 | 23.8 |
+| duty | 2.7 to 3.3 | 4 | 9.1 |
+| model | 10.0 to 10.7 | 10 | 31.3 |
+| loop | 36.4 to 39.6 | 28 | 113.7 |
 | logic | 0.2, once | | 0.2 |
-| faults | startup at three corners, model at tt, logic once | 20 | about 20 |
+| faults | startup at three corners, model at tt, logic once | 20 | 9.8 minutes of wall time |
 
-That run took 3920 s of wall time on 8 cores and 215.9 CPU-minutes, over the budget of 200, so a machine
-with 2 cores would need about 108 minutes. Its spec check took 3161 s and its faults 748 s. It ended
-SIGNOFF OPEN, with every failing item on the pending list and all four faults caught but
-band_slice_loads_joined, which signoff cannot judge (a tool row). Its three loop benches ran beside up to
-seven other ngspice runs outside CI, and took 37.5 to 40.7 CPU-minutes a corner, against 31.3 to 34.4 in
-the clean-clone run on commit b4f515f, which ran alone on the same cells. The loop, spe (at ff) and model
-benches are over their lines.
+That run took 3481 s of wall time on 8 cores and 210.5 CPU-minutes, over the budget of 200, so a
+machine with 2 cores would need about 105 minutes. Its spec check took 2878 s and its faults 587 s.
+It ended SIGNOFF OPEN, with every failing item on the pending list and three of the four faults caught;
+band_slice_loads_joined is a tool row, since signoff cannot judge a fault on a goal. The loop bench is
+the main excess, 36.4 to 39.6 CPU-minutes a corner against its line of 28, and spe (at ss and ff) and model
+run a little over theirs. An earlier clean-clone run on commit d875ae7, beside other work, took 215.9
+CPU-minutes.
 
 The kick and the pump currents run at a 2 ps step (a one-time comparison at 1 ps moved k_p by at most
 0.5 %, model notes). The loop bench's placement run and the settling tail's continuation add about 3
