@@ -3,9 +3,6 @@
 # ============================================================================
 
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,7 +15,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import duty  # noqa: E402
 from bausel import cornerfit  # noqa: E402
 from bausel.measure import MeasurementError  # noqa: E402
-from bausel.mismatch import seed_option, with_mismatch  # noqa: E402
 from bausel.spice import Corner  # noqa: E402
 
 PS     = 1e-12
@@ -233,49 +229,3 @@ def test_mismatch_on_a_missing_cell_fails():
         duty.mismatched(CELLS_TEXT, ["biasgen"])
     with pytest.raises(MeasurementError):
         duty.mismatched(CELLS_TEXT.replace(".ends buffer\n", ""), ["buffer"])
-
-
-# ----------------------------------------------------------------------------
-# Seed ahead of a header that carries its own
-# ----------------------------------------------------------------------------
-
-HEADER = ".include {model}\n.option seed=1\n.temp 25\n"
-
-DEVICE_DECK = """* seed order
-{seed}.include header.spice
-.subckt dev d g
-{device}
-.ends
-vg g 0 0.35
-vd d 0 0.7
-x1 d g dev
-.control
-op
-print i(vd)
-.endc
-.end
-"""
-
-
-def drain_current(tmp_path, seed):
-    root = os.environ.get("PDK_ROOT")
-    if not root or not shutil.which("ngspice"):
-        pytest.fail("ngspice and PDK_ROOT are needed for the seed order test")
-    device, _ = with_mismatch("N1 d g 0 0 nmos_lvt l=20n nfin=1")
-    (tmp_path / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
-    (tmp_path / "header.spice").write_text(
-        HEADER.format(model=f"{root}/asap7/models/ngspice/7nm_TT.pm"))
-    seed_line = "" if seed is None else seed_option(seed)
-    (tmp_path / "deck.sp").write_text(DEVICE_DECK.format(seed=seed_line, device=device))
-    log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, check=True).stdout
-    return [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("i(vd)")]
-
-
-def test_seed_ahead_of_the_header_takes(tmp_path):
-    header_only = drain_current(tmp_path, None)
-    five, six = drain_current(tmp_path, 5), drain_current(tmp_path, 6)
-    assert len(header_only) == len(five) == len(six) == 1
-    assert len({header_only[0], five[0], six[0]}) == 3
-    assert drain_current(tmp_path, 5) == five

@@ -76,17 +76,22 @@ print i(v1) i(v2) i(v3)
 """
 
 
-def currents(tmp_path, seed):
+def run_deck(tmp_path, text):
+    """ngspice's output for a deck, on the kit's FinFET models."""
     root = os.environ.get("PDK_ROOT")
     if not root or not shutil.which("ngspice"):
-        pytest.fail("ngspice and PDK_ROOT are needed for the instance test")
-    device, _ = with_mismatch("N1 d g 0 0 nmos_lvt l=20n nfin=1")
+        pytest.fail("ngspice and PDK_ROOT are needed for the deck tests")
     (tmp_path / ".spiceinit").write_text(
         f"set num_threads=1\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
-    (tmp_path / "deck.sp").write_text(DECK.format(
-        model=f"{root}/asap7/models/ngspice/7nm_TT.pm", seed=seed_option(seed), device=device))
-    log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, check=True).stdout
+    model = f"{root}/asap7/models/ngspice/7nm_TT.pm"
+    (tmp_path / "deck.sp").write_text(text.replace("{model}", model))
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, check=True).stdout
+
+
+def currents(tmp_path, seed):
+    device, _ = with_mismatch("N1 d g 0 0 nmos_lvt l=20n nfin=1")
+    log = run_deck(tmp_path, DECK.replace("{seed}", seed_option(seed)).replace("{device}", device))
     return [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("i(v")]
 
 
@@ -99,3 +104,39 @@ def test_instances_differ_and_seed_repeats(tmp_path):
     assert other != first
     spread = max(map(abs, first)) / min(map(abs, first))
     assert 1.001 < spread < 3 and math.isfinite(spread)
+
+
+# ----------------------------------------------------------------------------
+# Seed ahead of a header that carries its own
+# ----------------------------------------------------------------------------
+
+HEADER_DECK = """* seed order
+{seed}.include {model}
+.option seed=1
+.subckt dev d g
+{device}
+.ends
+vg g 0 0.35
+vd d 0 0.7
+x1 d g dev
+.control
+op
+print i(vd)
+.endc
+.end
+"""
+
+
+def drain_current(tmp_path, seed):
+    device, _ = with_mismatch("N1 d g 0 0 nmos_lvt l=20n nfin=1")
+    seed_line = "" if seed is None else seed_option(seed)
+    log = run_deck(tmp_path, HEADER_DECK.replace("{seed}", seed_line).replace("{device}", device))
+    return [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("i(vd)")]
+
+
+def test_seed_ahead_of_the_header_takes(tmp_path):
+    header_only = drain_current(tmp_path, None)
+    five, six = drain_current(tmp_path, 5), drain_current(tmp_path, 6)
+    assert len(header_only) == len(five) == len(six) == 1
+    assert len({header_only[0], five[0], six[0]}) == 3
+    assert drain_current(tmp_path, 5) == five
