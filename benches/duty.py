@@ -165,14 +165,10 @@ def deck(corner, band, vctl, tstop, seed=None, step=STEP):
     The seed goes ahead of the corner header, because signoff's header
     carries a seed option of its own and ngspice keeps the first one.
     """
-    lines = deck_head("duty bench", corner, package=True, decap=True)
-
     # The operating point of seed 2 at tt with 0.30 fF wires failed at every
     # step with 10 Gohm shunts and converges with 1 Gohm, as in the osc bench.
     # The shunts draw under 1 nA a node over a 1.75 ns run.
-    lines = [line.replace("rshunt=1e10", f"rshunt={SHUNT_OHM:g}") for line in lines]
-    if not any(f"rshunt={SHUNT_OHM:g}" in line for line in lines):
-        raise SimulationError("duty deck: the header's rshunt option was not found")
+    lines = deck_head("duty bench", corner, package=True, decap=True, shunt=SHUNT_OHM)
     if seed is not None:
         lines.insert(1, seed_option(seed).strip())
     bits = {f"band{k}": (band >> k) & 1 for k in range(3)}

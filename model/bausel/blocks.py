@@ -45,12 +45,12 @@ def run_dir(label):
 # ----------------------------------------------------------------------------
 
 
-def deck_head(title, corner, extra=(), package=False, decap=False):
+def deck_head(title, corner, extra=(), package=False, decap=False, shunt=1e10):
     """Title, corner, cells and the supply, ideal or through the grid and package."""
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {RING_SPICE}"]
     lines += [f".include {path}" for path in extra]
-    lines += [".options method=trap rshunt=1e10"]
+    lines += [f".options method=trap rshunt={shunt:g}"]
     if not package:
         return lines + ["vsupply vdd 0 {vdd}"]
     lines += ["vsupply supply 0 {vdd}",
