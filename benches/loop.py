@@ -590,7 +590,7 @@ def main(argv=None):
     figures = transistor_figures(corner, run)
     print("run: transistor run (every block as transistors, 1 ps step, started from the "
           "settling run's final state)")
-    # signoff cannot read the drift goal, so the bench holds the 2 ps itself
+    # a drifting loop voids the spur and the correction, so the bench fails on it too
     print(f"drift_ps = {figures['drift'] * 1e12:.2f}")
     print(f"drift_size_ps = {abs(figures['drift']) * 1e12:.2f}")
     failure = drift_failure(figures["drift"])

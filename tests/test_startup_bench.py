@@ -120,7 +120,7 @@ def test_every_operating_point_has_a_dc_path_on_floating_nets(deck):
 
 def test_leak_shunt_is_far_below_the_leak_limit():
     worst = (VDD - startup.WINDOW_MARGIN) / shunt(startup.leak_deck(corner(), 4))
-    assert worst < 1e-3 * startup.HOLD_LIMITS["leak_na"] * 1e-9
+    assert worst < 1e-3 * startup.LEAK_LIMIT
 
 # ----------------------------------------------------------------------------
 # Settling figure
