@@ -117,3 +117,22 @@ build/wire/%.log: | netlist
 	echo "signoff sim exit status $$?" >> $(basename $@).part.log; \
 	if [ -s $(basename $@)/spec/values.csv ]; then mv $(basename $@).part.log $@; \
 	else mv $(basename $@).part.log $(basename $@).failed.log; fi
+
+# ----------------------------------------------------------------------------
+# Sequencer flow
+# ----------------------------------------------------------------------------
+# flow runs the stock OpenROAD flow through the flow bench into build/flow,
+# and flow-plot draws that run's GDS with KLayout's Python.
+
+.PHONY: flow flow-plot
+
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+flow:
+	@mkdir -p build
+	$(PYTHON) benches/flow.py | tee build/flow.log
+
+flow-plot:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "flow-plot: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) flow/plot.py build/flow/results/asap7/sequencer/base/6_final.gds \
+	    doc/plots/flow_sequencer.png

@@ -23,7 +23,7 @@ def test_fault_says_it_is_a_test_bug(patch):
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
 def test_fault_applies_without_fuzz(patch, tmp_path):
-    for folder in ("cells", "rtl"):
+    for folder in ("cells", "rtl", "flow"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     result = subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)

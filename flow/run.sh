@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh                 run the stock ORFS flow on the sequencer
+# ============================================================================
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+work=${1:-$here/../build/flow}
+
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "run.sh: FLOW_HOME does not hold the OpenROAD flow scripts" >&2
+    exit 1
+fi
+
+# Every run starts empty, so no step is taken from an older run.
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
+    NUM_CORES="${NUM_CORES:-2}" finish
