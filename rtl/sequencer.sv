@@ -6,9 +6,13 @@ module sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       fb_clk,
+    input  logic       vctl_hi,
+    input  logic       vctl_lo,
     output logic [2:0] band,
     output logic [3:0] p_sel,
     output logic       hold,
+    output logic       freeze,
+    output logic       oe,
     output logic       div_rstb,
     output logic       en,
     input  logic [1:0] addr,
@@ -16,7 +20,8 @@ module sequencer (
     input  logic       we,
     output logic [7:0] rdata,
     output logic       locked,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       ref_lost
 );
 
     // ------------------------------------------------------------------------
@@ -27,10 +32,12 @@ module sequencer (
     localparam int SETTLE_CYCLES     = 4;
     localparam int STEP_WINDOW       = 16;
     localparam int LAST_WINDOW       = 32;
+    localparam int RELEASE_CYCLES    = 8;
     localparam int LOCK_WINDOW       = 32;
     localparam int LOCK_WINDOWS      = 4;
     localparam int EARLY_LOSS        = 16;
-    localparam int BAND7_FLOOR       = 26;
+    localparam int RECORD_CLEAR      = 16;
+    localparam int RAIL_CYCLES       = 16;
     localparam int CAL_TIMEOUT       = 500;
 
     // fb_sample trails the counter by two edges, so a window opened two
@@ -39,6 +46,11 @@ module sequencer (
     localparam int WINDOW_OPEN       = SETTLE_CYCLES + SAMPLE_DELAY;
     localparam int STEP_END          = WINDOW_OPEN + STEP_WINDOW;
     localparam int LAST_END          = WINDOW_OPEN + LAST_WINDOW;
+
+    // fb_clk cycles without a change of the reference code before freeze.
+    // With the two-flip-flop synchroniser and the compare this asserts freeze
+    // 7 fb_clk cycles after the last reference edge.
+    localparam int LOST_CYCLES       = 4;
 
     localparam logic [3:0] P_RESET   = 4'd10;
     localparam logic [3:0] P_LOW     = 4'd5;
@@ -49,8 +61,8 @@ module sequencer (
     localparam logic [1:0] ADDR_STATUS = 2'd2;
     localparam logic [1:0] ADDR_COUNT  = 2'd3;
 
-    typedef enum logic [2:0] {
-        S_OFF, S_START, S_STEP, S_LAST, S_TRACK, S_LOST, S_FAIL
+    typedef enum logic [3:0] {
+        S_OFF, S_START, S_STEP, S_LAST, S_RELEASE, S_TRACK, S_LOST, S_HOLDOVER, S_FAIL
     } state_t;
 
     // ------------------------------------------------------------------------
@@ -66,14 +78,15 @@ module sequencer (
 
     assign reset_n = reset_chain[1];
 
-    // The counter leaves reset on fb_clk edges of its own, so a stopped
-    // divider keeps it at zero.
+    // The fb_clk domain is reset from the synchronised reset, because the
+    // divider is held in reset with the sequencer and gives no edge of its
+    // own until the start window ends.
     logic [1:0] fb_reset_chain;
     logic       fb_reset_n;
 
-    always_ff @(posedge fb_clk or negedge rst_n)
-        if (!rst_n) fb_reset_chain <= 2'b00;
-        else        fb_reset_chain <= {fb_reset_chain[0], 1'b1};
+    always_ff @(posedge fb_clk or negedge reset_n)
+        if (!reset_n) fb_reset_chain <= 2'b00;
+        else          fb_reset_chain <= {fb_reset_chain[0], 1'b1};
 
     assign fb_reset_n = fb_reset_chain[1];
 
@@ -95,10 +108,68 @@ module sequencer (
         end
 
     // ------------------------------------------------------------------------
-    // Count sampling (clk domain)
+    // Reference presence (sampled in the fb_clk domain)
+    // ------------------------------------------------------------------------
+    // A two-bit Gray count on clk replaces a single toggle, because a toggle
+    // sampled at half the reference rate (a 50 % frequency dip) can read the
+    // same value for many fb_clk cycles and freeze a loop whose reference is
+    // present. The count changes between any two samples taken 1 to 3
+    // reference periods apart.
+
+    logic [1:0] ref_code;
+    logic       holdover_arm;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) ref_code <= 2'b00;
+        else          ref_code <= {ref_code[0], ~ref_code[1]};
+
+    // ref_missing stays set until the clk domain has taken freeze over
+    // (holdover_freeze, returned through ack), so freeze has no gap
+    // whatever the ratio of the two clocks.
+    logic [1:0] ref_meta, ref_seen, ref_last;
+    logic       arm_meta, arm_sync, ack_meta, ack_sync;
+    logic [2:0] quiet_cycles;
+    logic       ref_missing, holdover_freeze;
+
+    always_ff @(posedge fb_clk or negedge fb_reset_n)
+        if (!fb_reset_n) begin
+            ref_meta     <= '0;
+            ref_seen     <= '0;
+            ref_last     <= '0;
+            arm_meta     <= 1'b0;
+            arm_sync     <= 1'b0;
+            ack_meta     <= 1'b0;
+            ack_sync     <= 1'b0;
+            quiet_cycles <= '0;
+            ref_missing  <= 1'b0;
+        end else begin
+            ref_meta <= ref_code;
+            ref_seen <= ref_meta;
+            ref_last <= ref_seen;
+            arm_meta <= holdover_arm;
+            arm_sync <= arm_meta;
+            ack_meta <= holdover_freeze;
+            ack_sync <= ack_meta;
+            if (!arm_sync) begin
+                quiet_cycles <= '0;
+                ref_missing  <= 1'b0;
+            end else if (ref_seen != ref_last) begin
+                quiet_cycles <= '0;
+                if (ack_sync) ref_missing <= 1'b0;
+            end else if (quiet_cycles != LOST_CYCLES - 1) begin
+                quiet_cycles <= quiet_cycles + 3'd1;
+            end else begin
+                ref_missing <= 1'b1;
+            end
+        end
+
+    // ------------------------------------------------------------------------
+    // Count sampling and vctl_mon (clk domain)
     // ------------------------------------------------------------------------
 
     logic [7:0] gray_meta, gray_sync, fb_sample;
+    logic [1:0] hi_chain, lo_chain, missing_chain;
+    logic       vctl_high, vctl_low, vctl_outside, missing_seen;
 
     function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
         logic [7:0] binary;
@@ -110,14 +181,25 @@ module sequencer (
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            gray_meta <= '0;
-            gray_sync <= '0;
-            fb_sample <= '0;
+            gray_meta     <= '0;
+            gray_sync     <= '0;
+            fb_sample     <= '0;
+            hi_chain      <= '0;
+            lo_chain      <= '0;
+            missing_chain <= '0;
         end else begin
-            gray_meta <= fb_gray;
-            gray_sync <= gray_meta;
-            fb_sample <= gray_to_binary(gray_sync);
+            gray_meta     <= fb_gray;
+            gray_sync     <= gray_meta;
+            fb_sample     <= gray_to_binary(gray_sync);
+            hi_chain      <= {hi_chain[0], vctl_hi};
+            lo_chain      <= {lo_chain[0], vctl_lo};
+            missing_chain <= {missing_chain[0], ref_missing};
         end
+
+    assign vctl_high    = hi_chain[1];
+    assign vctl_low     = lo_chain[1];
+    assign vctl_outside = vctl_high || vctl_low;
+    assign missing_seen = missing_chain[1];
 
     // ------------------------------------------------------------------------
     // Registers
@@ -133,17 +215,21 @@ module sequencer (
     //                2     cal_fail         r       0
     //                5:3   band             r       0
     //                6     bad write        r/w1c   0
+    //                7     ref_lost         r/w1c   0
     //  3     COUNT   7:0   last window      r       0
     //
     // A CTRL write with P outside 5 to 10 is refused whole and sets bad
     // write. An accepted write of CTRL or BAND restarts the sequence.
+    // STATUS ref_lost records that freeze was asserted since it was last
+    // cleared.
 
     logic       ctrl_enable, ctrl_relock;
     logic [3:0] ctrl_p;
     logic [2:0] override_band;
     logic       override_enable;
-    logic       cal_done, bad_write;
+    logic       cal_done, bad_write, ref_lost_seen;
     logic [7:0] last_count;
+    logic       locked_held;
 
     logic       write_ctrl, write_band, write_status, p_valid, restart;
 
@@ -161,6 +247,7 @@ module sequencer (
             override_band   <= '0;
             override_enable <= 1'b0;
             bad_write       <= 1'b0;
+            ref_lost_seen   <= 1'b0;
         end else begin
             if (write_ctrl) begin
                 ctrl_enable <= wdata[0];
@@ -175,13 +262,23 @@ module sequencer (
                 bad_write <= 1'b1;
             else if (write_status && wdata[6])
                 bad_write <= 1'b0;
+            if (missing_seen)
+                ref_lost_seen <= 1'b1;
+            else if (write_status && wdata[7])
+                ref_lost_seen <= 1'b0;
         end
+
+    // freeze and locked leave the fb_clk domain's flag without a clk edge,
+    // because ref_clk is the clock that has stopped.
+    assign ref_lost = ref_missing;
+    assign freeze   = ref_missing || holdover_freeze;
+    assign locked   = locked_held && !freeze;
 
     always_comb
         case (addr)
             ADDR_CTRL:   rdata = {ctrl_p, 2'b00, ctrl_relock, ctrl_enable};
             ADDR_BAND:   rdata = {override_enable, 4'b0000, override_band};
-            ADDR_STATUS: rdata = {1'b0, bad_write, band, cal_fail, cal_done, locked};
+            ADDR_STATUS: rdata = {ref_lost_seen, bad_write, band, cal_fail, cal_done, locked};
             default:     rdata = last_count;
         endcase
 
@@ -198,6 +295,9 @@ module sequencer (
     logic [7:0] measured_count;
     logic [7:0] window_start;
     logic [7:0] window_count;
+    logic       window_quiet;
+    logic [4:0] outside_cycles;
+    logic       reacquire;
 
     logic signed [9:0] lock_sum, lock_sum_next;
     logic [2:0]        good_windows;
@@ -241,12 +341,19 @@ module sequencer (
 
     // Lock tests
     logic lock_inside, loss_outside, early_loss, repeat_failure, timeout;
+    logic railed, railed_at_end, window_end;
 
+    assign window_end     = !track_entry && (timer == LOCK_WINDOW - 1);
     assign lock_inside    = (lock_sum_next >= -10'sd1) && (lock_sum_next <= 10'sd1);
     assign loss_outside   = (lock_sum_next < -10'sd2) || (lock_sum_next > 10'sd2);
     assign early_loss     = windows_since_lock < EARLY_LOSS;
     assign repeat_failure = failed_valid && (failed_band == band) && (failed_p == p_sel);
-    assign timeout        = cal_timer_running && (cal_timer == CAL_TIMEOUT - 1) && !locked;
+    assign timeout        = cal_timer_running && (cal_timer == CAL_TIMEOUT - 1) && !locked_held;
+
+    // vctl outside the window for RAIL_CYCLES in a row. Band 7 below the
+    // window or band 0 above it has no band left to try.
+    assign railed         = !track_entry && vctl_outside && (outside_cycles == RAIL_CYCLES - 1);
+    assign railed_at_end  = (band == 3'd7 && vctl_low) || (band == 3'd0 && vctl_high);
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -261,15 +368,21 @@ module sequencer (
             band               <= 3'b100;
             p_sel              <= P_RESET;
             hold               <= 1'b1;
+            holdover_freeze    <= 1'b0;
+            holdover_arm       <= 1'b0;
+            oe                 <= 1'b0;
             div_rstb           <= 1'b0;
             en                 <= 1'b0;
             track_entry        <= 1'b0;
-            locked             <= 1'b0;
+            locked_held        <= 1'b0;
             cal_fail           <= 1'b0;
             cal_done           <= 1'b0;
             measured_band      <= '0;
             measured_count     <= '0;
             window_start       <= '0;
+            window_quiet       <= 1'b1;
+            outside_cycles     <= '0;
+            reacquire          <= 1'b0;
             last_count         <= '0;
             lock_sum           <= '0;
             good_windows       <= '0;
@@ -284,18 +397,23 @@ module sequencer (
             else                                     state <= S_OFF;
             timer             <= '0;
             hold              <= 1'b1;
+            holdover_freeze   <= 1'b0;
+            oe                <= 1'b0;
             div_rstb          <= 1'b0;
             track_entry       <= 1'b0;
-            locked            <= 1'b0;
+            locked_held       <= 1'b0;
             cal_fail          <= 1'b0;
             cal_done          <= 1'b0;
+            reacquire         <= 1'b0;
+            holdover_arm      <= 1'b0;
             cal_timer         <= '0;
             cal_timer_running <= 1'b0;
             failed_valid      <= 1'b0;
         end else begin
-            en <= (state != S_OFF);
+            en           <= (state != S_OFF);
+            holdover_arm <= (state == S_TRACK) || (state == S_LOST) || (state == S_HOLDOVER);
 
-            // 2 us timer from the first release
+            // 2 us timer from the release
             if (cal_timer_running) begin
                 if (cal_timer == CAL_TIMEOUT - 1) cal_timer_running <= 1'b0;
                 else                              cal_timer <= cal_timer + 9'd1;
@@ -305,16 +423,23 @@ module sequencer (
                 S_OFF: begin
                     en       <= 1'b0;
                     hold     <= 1'b1;
+                    oe       <= 1'b0;
                     div_rstb <= 1'b0;
                 end
 
                 // Start window
                 S_START: begin
-                    hold     <= 1'b1;
-                    div_rstb <= 1'b0;
-                    locked   <= 1'b0;
-                    cal_done <= 1'b0;
-                    timer    <= timer + 6'd1;
+                    hold        <= 1'b1;
+                    oe          <= 1'b0;
+                    div_rstb    <= 1'b0;
+                    locked_held <= 1'b0;
+                    cal_done    <= 1'b0;
+                    reacquire   <= 1'b0;
+                    timer       <= timer + 6'd1;
+
+                    // The override band, or the search's first band, settles
+                    // over the whole start window.
+                    if (timer == 6'd0) band <= override_enable ? override_band : 3'b100;
 
                     // p_sel moves one cycle after hold so that it never changes
                     // on the same edge as hold.
@@ -324,14 +449,10 @@ module sequencer (
                         timer    <= '0;
                         div_rstb <= 1'b1;
                         if (override_enable) begin
-                            band        <= override_band;
-                            state       <= S_TRACK;
-                            track_entry <= 1'b1;
-                            hold        <= 1'b0;
+                            state <= S_RELEASE;
                         end else begin
                             bit_index <= 2'd2;
                             chosen    <= '0;
-                            band      <= 3'b100;
                             state     <= S_STEP;
                         end
                     end
@@ -354,47 +475,55 @@ module sequencer (
                             band      <= chosen | (3'b001 << (bit_index - 2'd1));
                         end else begin
                             // band 7 has no band above, so its last window
-                            // measures band 7 again against the floor
+                            // measures band 7 again
                             band  <= (chosen == 3'd7 || measured_band != chosen) ? chosen : chosen + 3'd1;
                             state <= S_LAST;
                         end
                     end
                 end
 
-                // Compare with the next band up, or judge band 7's reach
+                // Compare with the next band up. Band 7's reach is judged by
+                // vctl after the release, not by its count here.
                 S_LAST: begin
                     timer <= timer + 6'd1;
                     if (timer == WINDOW_OPEN) window_start <= fb_sample;
                     if (timer == LAST_END) begin
+                        timer          <= '0;
                         last_count     <= window_count;
                         measured_count <= window_count;
                         if (chosen != 3'd7)
                             band <= (high_distance < low_distance) ? chosen + 3'd1 : chosen;
+                        state <= S_RELEASE;
                     end
-                    if (timer == LAST_END + 1) begin
-                        timer <= '0;
+                end
 
-                        // Band 7 rises at most 1.33 times above its window
-                        // centre at ss, so a count under 26 of 32 there is a
-                        // target beyond the integral path's reach, which only
-                        // pump_prop could hold, nanoseconds off in phase.
-                        if (chosen == 3'd7 && measured_count < BAND7_FLOOR) begin
-                            cal_fail <= 1'b1;
-                            state    <= S_FAIL;
-                        end else begin
-                            state       <= S_TRACK;
-                            track_entry <= 1'b1;
-                            hold        <= 1'b0;
-                        end
+                // Bias settling on the final band, hold still asserted
+                S_RELEASE: begin
+                    timer <= timer + 6'd1;
+                    if (timer == RELEASE_CYCLES - 1) begin
+                        timer       <= '0;
+                        hold        <= 1'b0;
+                        state       <= S_TRACK;
+                        track_entry <= 1'b1;
                     end
                 end
 
                 // Lock windows
                 S_TRACK: begin
+                    if (vctl_outside) begin
+                        window_quiet <= 1'b0;
+                        if (outside_cycles != RAIL_CYCLES - 1)
+                            outside_cycles <= outside_cycles + 5'd1;
+                    end else begin
+                        outside_cycles <= '0;
+                    end
+
                     if (track_entry) begin
                         track_entry        <= 1'b0;
                         cal_done           <= 1'b1;
                         window_start       <= fb_sample;
+                        window_quiet       <= !vctl_outside;
+                        outside_cycles     <= '0;
                         timer              <= '0;
                         lock_sum           <= '0;
                         good_windows       <= '0;
@@ -406,17 +535,22 @@ module sequencer (
                         end
                     end else begin
                         timer <= timer + 6'd1;
-                        if (timer == LOCK_WINDOW - 1) begin
+                        if (window_end) begin
                             timer        <= '0;
                             window_start <= fb_sample;
+                            window_quiet <= !vctl_outside;
                             last_count   <= window_count;
+                        end
 
-                            if (!locked) begin
-                                if (lock_inside) begin
+                        if (!locked_held) begin
+                            if (window_end) begin
+                                if (lock_inside && (good_windows != LOCK_WINDOWS - 1 || window_quiet)) begin
                                     lock_sum     <= lock_sum_next;
                                     good_windows <= good_windows + 3'd1;
                                     if (good_windows == LOCK_WINDOWS - 1) begin
-                                        locked             <= 1'b1;
+                                        locked_held        <= 1'b1;
+                                        oe                 <= 1'b1;
+                                        reacquire          <= 1'b0;
                                         windows_since_lock <= '0;
 
                                         // A lock ends the 2 us timer, and the
@@ -428,27 +562,59 @@ module sequencer (
                                     lock_sum     <= '0;
                                     good_windows <= '0;
                                 end
-                            end else begin
+                            end
+
+                            // A rail before lock is a failed attempt at this band
+                            if (railed) begin
+                                if (reacquire) begin
+                                    state             <= S_START;
+                                    hold              <= 1'b1;
+                                    timer             <= '0;
+                                    cal_timer_running <= 1'b0;
+                                    cal_timer         <= '0;
+                                end else if (railed_at_end || repeat_failure) begin
+                                    cal_fail <= 1'b1;
+                                    state    <= S_FAIL;
+                                    hold     <= 1'b1;
+                                    oe       <= 1'b0;
+                                end else begin
+                                    failed_valid <= 1'b1;
+                                    failed_band  <= band;
+                                    failed_p     <= p_sel;
+                                    if (ctrl_relock) state <= S_START;
+                                    else             state <= S_LOST;
+                                    hold  <= ctrl_relock;
+                                    timer <= '0;
+                                end
+                            end
+                        end else if (window_end || railed) begin
+                            if (window_end) begin
                                 lock_sum <= lock_sum_next;
                                 if (windows_since_lock != 5'd31)
                                     windows_since_lock <= windows_since_lock + 5'd1;
-                                if (loss_outside) begin
-                                    locked <= 1'b0;
-                                    if (early_loss && repeat_failure) begin
-                                        cal_fail <= 1'b1;
-                                        state    <= S_FAIL;
-                                        hold     <= 1'b1;
-                                    end else begin
-                                        if (early_loss) begin
-                                            failed_valid <= 1'b1;
-                                            failed_band  <= band;
-                                            failed_p     <= p_sel;
-                                        end
-                                        if (ctrl_relock) state <= S_START;
-                                        else             state <= S_LOST;
-                                        hold  <= ctrl_relock;
-                                        timer <= '0;
+
+                                // 16 windows of continuous lock clear the record
+                                if (windows_since_lock == RECORD_CLEAR - 1)
+                                    failed_valid <= 1'b0;
+                            end
+
+                            if ((window_end && loss_outside) || railed) begin
+                                locked_held <= 1'b0;
+                                if ((railed && railed_at_end) || (early_loss && repeat_failure)) begin
+                                    cal_fail <= 1'b1;
+                                    state    <= S_FAIL;
+                                    hold     <= 1'b1;
+                                    oe       <= 1'b0;
+                                end else begin
+                                    if (early_loss) begin
+                                        failed_valid <= 1'b1;
+                                        failed_band  <= band;
+                                        failed_p     <= p_sel;
                                     end
+                                    if (ctrl_relock) state <= S_START;
+                                    else             state <= S_LOST;
+                                    hold  <= ctrl_relock;
+                                    timer <= '0;
                                 end
                             end
                         end
@@ -457,15 +623,49 @@ module sequencer (
 
                 S_LOST: hold <= 1'b0;
 
-                default: hold <= 1'b1;
+                // The reference stopped. vctl holds on C_1 until it returns,
+                // and freeze falls on a reference edge, so the pfd's first
+                // event is a feedback edge.
+                S_HOLDOVER: begin
+                    if (!missing_seen) begin
+                        holdover_freeze <= 1'b0;
+                        state           <= S_TRACK;
+                        track_entry     <= 1'b1;
+                        reacquire       <= 1'b1;
+                        cal_timer       <= '0;
+                    end
+                end
+
+                default: begin
+                    hold <= 1'b1;
+                    oe   <= 1'b0;
+                end
             endcase
 
-            // Timer expiry wins over any other step
+            // Reference loss while the loop runs
+            if (missing_seen && (state == S_TRACK || state == S_LOST)) begin
+                locked_held       <= 1'b0;
+                holdover_freeze   <= 1'b1;
+                track_entry       <= 1'b0;
+                state             <= S_HOLDOVER;
+                cal_timer_running <= 1'b0;
+            end
+
+            // Timer expiry wins over any other step. A re-acquisition after
+            // a reference loss that runs out of time searches again instead.
             if (timeout && state != S_OFF && state != S_FAIL) begin
-                cal_fail <= 1'b1;
-                locked   <= 1'b0;
-                state    <= S_FAIL;
-                hold     <= 1'b1;
+                locked_held       <= 1'b0;
+                hold              <= 1'b1;
+                cal_timer_running <= 1'b0;
+                if (reacquire) begin
+                    state     <= S_START;
+                    timer     <= '0;
+                    cal_timer <= '0;
+                end else begin
+                    cal_fail <= 1'b1;
+                    oe       <= 1'b0;
+                    state    <= S_FAIL;
+                end
             end
         end
 
