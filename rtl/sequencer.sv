@@ -48,9 +48,10 @@ module sequencer (
     localparam int LAST_END          = WINDOW_OPEN + LAST_WINDOW;
 
     // fb_clk cycles without a change of the reference code before freeze.
-    // With the two-flip-flop synchroniser and the compare this asserts freeze
-    // 7 fb_clk cycles after the last reference edge.
-    localparam int LOST_CYCLES       = 4;
+    // Until freeze the pfd sees feedback edges alone and pulls vctl toward
+    // the slow end, so the count is kept short. Two is safe while fb_clk
+    // runs below twice the reference.
+    localparam int LOST_CYCLES       = 2;
 
     localparam logic [3:0] P_RESET   = 4'd10;
     localparam logic [3:0] P_LOW     = 4'd5;
@@ -128,7 +129,7 @@ module sequencer (
     // whatever the ratio of the two clocks.
     logic [1:0] ref_meta, ref_seen, ref_last;
     logic       arm_meta, arm_sync, ack_meta, ack_sync;
-    logic [2:0] quiet_cycles;
+    logic [1:0] quiet_cycles;
     logic       ref_missing, holdover_freeze;
 
     always_ff @(posedge fb_clk or negedge fb_reset_n)
@@ -157,7 +158,7 @@ module sequencer (
                 quiet_cycles <= '0;
                 if (ack_sync) ref_missing <= 1'b0;
             end else if (quiet_cycles != LOST_CYCLES - 1) begin
-                quiet_cycles <= quiet_cycles + 3'd1;
+                quiet_cycles <= quiet_cycles + 2'd1;
             end else begin
                 ref_missing <= 1'b1;
             end
@@ -569,6 +570,7 @@ module sequencer (
                                 if (reacquire) begin
                                     state             <= S_START;
                                     hold              <= 1'b1;
+                                    oe                <= 1'b0;
                                     timer             <= '0;
                                     cal_timer_running <= 1'b0;
                                     cal_timer         <= '0;
@@ -584,6 +586,7 @@ module sequencer (
                                     if (ctrl_relock) state <= S_START;
                                     else             state <= S_LOST;
                                     hold  <= ctrl_relock;
+                                    if (ctrl_relock) oe <= 1'b0;
                                     timer <= '0;
                                 end
                             end
@@ -614,6 +617,7 @@ module sequencer (
                                     if (ctrl_relock) state <= S_START;
                                     else             state <= S_LOST;
                                     hold  <= ctrl_relock;
+                                    if (ctrl_relock) oe <= 1'b0;
                                     timer <= '0;
                                 end
                             end
@@ -656,6 +660,7 @@ module sequencer (
             if (timeout && state != S_OFF && state != S_FAIL) begin
                 locked_held       <= 1'b0;
                 hold              <= 1'b1;
+                oe                <= 1'b0;
                 cal_timer_running <= 1'b0;
                 if (reacquire) begin
                     state     <= S_START;
@@ -663,7 +668,6 @@ module sequencer (
                     cal_timer <= '0;
                 end else begin
                     cal_fail <= 1'b1;
-                    oe       <= 1'b0;
                     state    <= S_FAIL;
                 end
             end

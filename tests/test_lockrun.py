@@ -108,6 +108,9 @@ def test_lock_time_at_n20_on_the_tt_table(tmp_path):
     result = lockrun.lock_time(fit, 20, tmp_path / "run")
     assert result["band"] == fit["operating_points"]["20"]["band"]
     assert not result["cal_fail"]
-    assert 500 < result["lock_time_ns"] < 2000
+    # The earliest lock the rules allow: 2 cycles of reset synchroniser, the
+    # 135-cycle start and search, one entry cycle and four 32-cycle windows.
+    earliest_ns = (2 + 135 + 1 + 4 * 32) * PERIOD * 1e9
+    assert result["lock_time_ns"] == pytest.approx(earliest_ns, rel=0.10)
     assert result["locked_ns"] <= result["lock_time_ns"]
     assert abs(result["final_error_ps"]) < 1

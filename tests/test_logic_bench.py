@@ -35,11 +35,14 @@ def test_unknown_levels_are_no_edges():
 
 
 def test_status_decode_each_field():
-    assert bench.status_fields(0x01) == dict(locked=1, cal_done=0, cal_fail=0, band=0, bad_write=0)
+    assert bench.status_fields(0x01) == dict(locked=1, cal_done=0, cal_fail=0, band=0, bad_write=0,
+                                             ref_lost=0)
     assert bench.status_fields(0x02)["cal_done"] == 1
     assert bench.status_fields(0x04)["cal_fail"] == 1
     assert bench.status_fields(0x30)["band"] == 6
-    assert bench.status_fields(0x40) == dict(locked=0, cal_done=0, cal_fail=0, band=0, bad_write=1)
+    assert bench.status_fields(0x40) == dict(locked=0, cal_done=0, cal_fail=0, band=0, bad_write=1,
+                                             ref_lost=0)
+    assert bench.status_fields(0x80)["ref_lost"] == 1
 
 
 def test_first_after_picks_the_next_cycle():

@@ -10,7 +10,8 @@ from bausel.plant import Plant
 
 PERIOD_PS  = 4000
 READ_DELAY = 1
-OUTPUTS    = ("band", "p_sel", "hold", "div_rstb", "en", "rdata", "locked", "cal_fail")
+OUTPUTS    = ("band", "p_sel", "hold", "freeze", "oe", "div_rstb", "en", "rdata", "locked", "cal_fail",
+              "ref_lost")
 
 ADDR_CTRL   = 0
 ADDR_BAND   = 1
@@ -46,11 +47,14 @@ class Harness:
     plant over the following reference period.
     """
 
-    def __init__(self, dut, plant=None, fb_mode="plant", fb_period_ps=None):
+    def __init__(self, dut, plant=None, fb_mode="plant", fb_period_ps=None, monitor_offset=0.0,
+                 fb_after_clk=False):
         self.dut = dut
         self.plant = plant
         self.fb_mode = fb_mode
         self.fb_period_ps = fb_period_ps
+        self.monitor_offset = float(monitor_offset)
+        self.fb_after_clk = fb_after_clk
         self.now_ps = 0
         self.cycle = 0
         self.writes = []
@@ -59,9 +63,12 @@ class Harness:
         self.fb_next_ps = None
         self.pending = []
         self.release_ps = None
+        self.last_freeze = "0"
+        self.drive_reset = True
 
-        # Record, one entry a reference cycle
+        # Record, one entry a reference cycle, and one a step while ref_clk is stopped
         self.history = []
+        self.stopped = []
         self.release_cycle = None
         self.psel_changes_unheld = 0
         self.unknown_cycles = 0
@@ -71,14 +78,19 @@ class Harness:
             await Timer(time_ps - self.now_ps, unit="ps")
             self.now_ps = time_ps
 
-    async def start(self):
+    async def start(self, drive_reset=True):
+        """Inputs to rest. Without drive_reset rst_n is left undriven until reset() is called."""
         dut = self.dut
+        self.drive_reset = drive_reset
         dut.clk.value = 0
-        dut.rst_n.value = 0
+        if drive_reset:
+            dut.rst_n.value = 0
         dut.fb_clk.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.we.value = 0
+        dut.vctl_hi.value = 0
+        dut.vctl_lo.value = 0
         await Timer(PERIOD_PS // 2, unit="ps")
         self.now_ps = int(get_sim_time(unit="ps"))
         self.next_edge_ps = self.now_ps + PERIOD_PS // 2
@@ -91,6 +103,7 @@ class Harness:
 
     def reset(self, cycles=4):
         self.reset_cycles = cycles
+        self.drive_reset = True
 
     async def read_bits(self, addr):
         """rdata at addr as text, read between edges."""
@@ -116,13 +129,17 @@ class Harness:
         dut = self.dut
         for _ in range(cycles):
             edge = self.next_edge_ps
-            await self._fb_until(edge)
+            await self._fb_until(edge - 1 if self.fb_after_clk else edge)
             await self._wait_until(edge)
             dut.clk.value = 1
+            if self.fb_after_clk:
+                await self._fb_until(edge)
 
             # Bus and reset for the next edge
             await self._wait_until(edge + READ_DELAY)
-            if self.reset_cycles > 0:
+            if not self.drive_reset:
+                pass
+            elif self.reset_cycles > 0:
                 dut.rst_n.value = 0
                 self.reset_cycles -= 1
                 self.release_cycle = None
@@ -150,17 +167,14 @@ class Harness:
                 self.unknown_cycles += 1
             self.history.append(state)
 
-            # Plant over the coming period
+            # Plant over the coming period. A reference edge that meets freeze
+            # high is lost to the pfd even when freeze falls on that edge.
             toggles = []
             if self.fb_mode == "plant" and self.plant is not None:
                 self.plant.time = edge * 1e-12
-                if state["known"]:
-                    toggles = self.plant.cycle(int(state["band"], 2), int(state["p_sel"], 2),
-                                               hold=state["hold"] == "1",
-                                               div_rstb=state["div_rstb"] == "1",
-                                               en=state["en"] == "1")
-                else:
-                    toggles = self.plant.cycle(0, None, hold=True, div_rstb=False, en=False)
+                toggles = self._plant_step(state, ref_edge=self.last_freeze != "1")
+                self._drive_monitor()
+            self.last_freeze = state["freeze"]
             self.pending = [(max(round(time * 1e12), edge + 2 * READ_DELAY + 1), level)
                             for time, level in toggles]
 
@@ -174,6 +188,55 @@ class Harness:
             dut.clk.value = 0
             self.next_edge_ps = edge + PERIOD_PS
             self.cycle += 1
+
+    def _plant_step(self, state, ref_edge=True, span=None):
+        if not state["known"]:
+            return self.plant.cycle(0, None, hold=True, div_rstb=False, en=False, ref_edge=ref_edge,
+                                    span=span, oe=False)
+        return self.plant.cycle(int(state["band"], 2), int(state["p_sel"], 2),
+                                hold=state["hold"] == "1", div_rstb=state["div_rstb"] == "1",
+                                en=state["en"] == "1", freeze=state["freeze"] == "1",
+                                ref_edge=ref_edge and state["freeze"] != "1", span=span,
+                                oe=state["oe"] == "1")
+
+    def _drive_monitor(self):
+        high, low = self.plant.monitor(self.monitor_offset)
+        self.dut.vctl_hi.value = int(high)
+        self.dut.vctl_lo.value = int(low)
+
+    async def run_stopped(self, duration_ps, step_ps=1000):
+        """ref_clk held low for duration_ps from its next rising edge.
+
+        The plant runs on in steps of step_ps with no reference edge and
+        follows freeze, which the fb_clk domain drives while clk is stopped.
+        """
+        if self.fb_mode != "plant" or self.plant is None or not self.history:
+            raise ValueError("a stopped reference needs the plant and a running record")
+        if duration_ps % PERIOD_PS or duration_ps <= 0:
+            raise ValueError("the stop must last whole reference periods")
+        start = self.next_edge_ps
+        await self._fb_until(start)
+        await self._wait_until(start)
+        state = dict(self.history[-1])
+        for begin in range(start, start + duration_ps, step_ps):
+            live = self.outputs()
+            for name in ("freeze", "locked", "ref_lost"):
+                state[name] = live[name]
+            self.stopped.append({"time_ps": begin, **{name: live[name] for name in
+                                                       ("freeze", "locked", "ref_lost", "hold",
+                                                        "div_rstb", "oe")}})
+            self.plant.time = begin * 1e-12
+            toggles = self.plant.cycle(int(state["band"], 2), int(state["p_sel"], 2),
+                                       hold=state["hold"] == "1", div_rstb=state["div_rstb"] == "1",
+                                       en=state["en"] == "1", freeze=state["freeze"] == "1",
+                                       ref_edge=False, span=step_ps * 1e-12, oe=state["oe"] == "1")
+            self.pending += [(max(round(time * 1e12), begin + 1), level) for time, level in toggles]
+            self.pending.sort()
+            await self._fb_until(begin + step_ps)
+            await self._wait_until(begin + step_ps)
+        self._drive_monitor()
+        self.last_freeze = bits(self.dut.freeze)
+        self.next_edge_ps = start + duration_ps
 
     async def _fb_until(self, limit_ps):
         """fb_clk toggles up to and including limit_ps."""

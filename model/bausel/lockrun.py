@@ -77,10 +77,11 @@ def require_icarus():
                            "install the iverilog package")
 
 
-def run_cocotb(test_modules, test_dir, workdir, config, rtl=RTL):
+def run_cocotb(test_modules, test_dir, workdir, config, rtl=RTL, toplevel=TOPLEVEL, sources=()):
     """Compile the sequencer, run cocotb modules with config, and return each one's results.
 
     Each module writes MODULE.json into the folder named by BAUSEL_LOGIC_RESULTS.
+    sources are compiled after the sequencer, for a toplevel that wraps it.
     """
     require_icarus()
     try:
@@ -103,13 +104,13 @@ def run_cocotb(test_modules, test_dir, workdir, config, rtl=RTL):
     runner = get_runner("icarus")
     build_dir = workdir / "sim_build"
     try:
-        runner.build(sources=[rtl], hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+        runner.build(sources=[rtl, *sources], hdl_toplevel=toplevel, build_dir=build_dir,
                      timescale=TIMESCALE, always=True, log_file=workdir / "build.log")
     except (SystemExit, Exception) as error:
         raise LockRunError(f"Icarus could not build {rtl} ({error}, log: {workdir / 'build.log'})") from None
     # The runner exits when a test fails, which must not end the caller.
     try:
-        xml = runner.test(test_module=list(test_modules), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+        xml = runner.test(test_module=list(test_modules), hdl_toplevel=toplevel, build_dir=build_dir,
                           test_dir=test_dir, results_xml=str(workdir / "results.xml"),
                           extra_env={"BAUSEL_LOGIC_CONFIG": str(config_path),
                                      "BAUSEL_LOGIC_RESULTS": str(results_dir)},
@@ -138,6 +139,11 @@ def lock_time(fit, n, workdir, seed=1):
         raise LockRunError(f"cal_fail at N = {n} in band {results['band']}")
     if results["locked_falls"]:
         raise LockRunError(f"locked fell after lock at N = {n}")
+    if results["freeze_cycles"]:
+        raise LockRunError(f"freeze was asserted for {results['freeze_cycles']} cycles with the reference running")
+    if results["oe_in_search"] or not results["oe_at_end"]:
+        raise LockRunError(f"oe high in {results['oe_in_search']} search cycles, "
+                           f"{'high' if results['oe_at_end'] else 'low'} at the end")
     total, locked, mean = lock_time_from(results["release_s"], results["locked_s"],
                                          results["edge_s"], results["error_s"])
     return {"lock_time_ns": total * 1e9, "locked_ns": locked * 1e9, "band": results["band"],

@@ -7,8 +7,9 @@ import math
 import numpy as np
 
 
-P_RANGE    = (5, 10)
-MAX_EVENTS = 10000
+P_RANGE     = (5, 10)
+MAX_EVENTS  = 10000
+MON_MARGIN  = 0.20
 
 
 class PlantError(ValueError):
@@ -131,20 +132,34 @@ class Plant:
 
         # Record
         self.fb_rises = []
+        self.frequency_log = []
 
     # Band table at the present vctl
     def ring_frequency(self, band, vctl):
         vctl_points, freq_points = self.tables[band]
         return self.band_scale[band] * float(np.interp(vctl, vctl_points, freq_points))
 
+    def monitor(self, offset=0.0):
+        """vctl_mon's (hi, lo) at the present vctl, thresholds moved by offset volts."""
+        high = self.vctl > self.vdd - MON_MARGIN + offset
+        low = self.vctl < MON_MARGIN + offset
+        return high, low
+
     # ------------------------------------------------------------------------
     # One reference cycle
     # ------------------------------------------------------------------------
 
-    def cycle(self, band, p_sel=None, hold=False, div_rstb=True, en=True):
-        """Reference edge at self.time, then one period. Returns fb_clk toggles (time, level)."""
+    def cycle(self, band, p_sel=None, hold=False, div_rstb=True, en=True, freeze=False,
+              ref_edge=True, span=None, oe=True):
+        """Reference edge at self.time, then one period. Returns fb_clk toggles (time, level).
+
+        freeze holds the pfd in reset with the pump's centre tie off, so vctl
+        stays on C_1. Without ref_edge the pfd sees no reference edge, and
+        span (seconds) replaces the reference period.
+        """
         period = 1 / self.f_ref
-        end = self.time + period
+        end = self.time + (period if span is None else float(span))
+        begin, begin_phase = self.time, self.phase
         if p_sel is not None and not P_RANGE[0] <= int(p_sel) <= P_RANGE[1]:
             raise PlantError(f"divp cannot load P = {p_sel}")
         self.n = 2 * int(p_sel) if p_sel is not None else self.n_request
@@ -164,7 +179,10 @@ class Plant:
             self.vctl = self.centre
             self.up = self.dn = False
             self.reset_at = None
-        elif self.reset_at is None:
+        elif freeze:
+            self.up = self.dn = False
+            self.reset_at = None
+        elif ref_edge and self.reset_at is None:
             self.up = True
             self._check_reset()
 
@@ -202,7 +220,7 @@ class Plant:
                 toggles.append((edge_time, level))
                 if level:
                     self.fb_rises.append(edge_time)
-                    if not hold and self.reset_at is None:
+                    if not hold and not freeze and self.reset_at is None:
                         self.dn = True
                         self._check_reset()
             if self.reset_at is not None and self.reset_at <= self.time + 1e-18:
@@ -211,6 +229,8 @@ class Plant:
         else:
             raise PlantError(f"more than {MAX_EVENTS} events in one reference cycle")
         self.time = end
+        if end > begin:
+            self.frequency_log.append((begin, end, (self.phase - begin_phase) / (end - begin), bool(oe)))
         return toggles
 
     # ------------------------------------------------------------------------

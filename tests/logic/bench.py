@@ -17,9 +17,13 @@ from bausel.plant import bias_at, k_p_at
 RESET_CYCLES   = 4
 WRITE_CYCLE    = 8
 LOCK_BUDGET    = 500
-SEARCH_CYCLES  = 128
+SEARCH_CYCLES  = 135
 RESET_SYNC     = 2
 LOCK_WINDOW    = 32
+RELEASE_HOLD   = 8
+RAIL_BUDGET    = 250
+FREEZE_CYCLES  = 32
+MONITOR_OFFSETS = {"m25": -0.025, "0": 0.0, "p25": 0.025}
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -41,7 +45,7 @@ class Case:
 
 def status_fields(value):
     return {"locked": value & 1, "cal_done": value >> 1 & 1, "cal_fail": value >> 2 & 1,
-            "band": value >> 3 & 7, "bad_write": value >> 6 & 1}
+            "band": value >> 3 & 7, "bad_write": value >> 6 & 1, "ref_lost": value >> 7 & 1}
 
 
 def target_hz(fit, n):
@@ -53,9 +57,11 @@ def band_reach(fit, band, scale=1.0):
     return scale * min(entry["freq_hz"]), scale * max(entry["freq_hz"])
 
 
-async def start(dut, fit, n, seed=1, fb_mode="plant", fb_period_ps=None, **options):
+async def start(dut, fit, n, seed=1, fb_mode="plant", fb_period_ps=None, monitor_offset=0.0,
+                fb_after_clk=False, **options):
     plant = make_plant(fit, n, seed=seed, **options) if fb_mode == "plant" else None
-    harness = Harness(dut, plant, fb_mode=fb_mode, fb_period_ps=fb_period_ps)
+    harness = Harness(dut, plant, fb_mode=fb_mode, fb_period_ps=fb_period_ps,
+                      monitor_offset=monitor_offset, fb_after_clk=fb_after_clk)
     await harness.start()
     harness.reset(RESET_CYCLES)
     await harness.run(WRITE_CYCLE)
@@ -69,6 +75,35 @@ def common_checks(case, harness):
                f"{harness.psel_changes_unheld} changes")
     case.check("no unknown output after reset", harness.unknown_cycles == 0,
                f"{harness.unknown_cycles} cycles")
+    since = harness.release_cycle or 0
+    states = [state for state in harness.history[since:] if state["known"]]
+    searching = [state["cycle"] for state in states if state["hold"] == "1" and state["oe"] != "0"]
+    case.check("oe low whenever hold is asserted", not searching, searching[:3])
+    unlit = [state["cycle"] for state in states if state["locked"] == "1" and state["oe"] != "1"]
+    case.check("oe high whenever locked", not unlit, unlit[:3])
+    early = [gap for gap in release_gaps(harness) if gap < RELEASE_HOLD]
+    case.check(f"hold falls {RELEASE_HOLD} or more cycles after the last band change", not early, early[:3])
+
+
+def release_gaps(harness):
+    """Cycles from the last band change to each fall of hold."""
+    gaps = []
+    changed = None
+    for before, after in zip(harness.history, harness.history[1:]):
+        if before["band"] != after["band"]:
+            changed = after["cycle"]
+        if before["hold"] == "1" and after["hold"] == "0" and changed is not None:
+            gaps.append(after["cycle"] - changed)
+    return gaps
+
+
+def max_frequency(plant, begin_s, end_s):
+    """Highest clk_out frequency over the plant's steps inside begin_s to end_s, and its step's start."""
+    inside = [(frequency, start) for start, stop, frequency, _ in plant.frequency_log
+              if start >= begin_s - 1e-15 and stop <= end_s + 1e-15]
+    if not inside:
+        raise ValueError("no plant step between the two times")
+    return max(inside)
 
 
 def first_after(cycles, start):
@@ -140,29 +175,69 @@ async def case_lock(dut, case, fit, n):
     return harness
 
 
-async def case_fail(dut, case, fit, n, scale, cycles, expect_band=7):
-    """Target beyond every band's reach: cal_fail at the search's end, never locked."""
+async def case_reach(dut, case, fit, n, scale, offset):
+    """Band 7 scaled so that the target sits just inside its reach, with the monitor offset."""
+    harness, plant = await start(dut, fit, n, scale=scale, monitor_offset=offset)
+    await harness.run(750)
+    rise = lock_checks(case, harness, plant, fit, n, harness.release_cycle)
+    total = settle_checks(case, harness, plant, harness.release_ps)
+    band = int(harness.history[-1]["band"], 2)
+    case.check("band 7 chosen", band == 7, band)
+    case.note(f"band {band}, vctl {plant.vctl:.3f} V, thresholds moved {offset * 1e3:+.0f} mV")
+    if rise is not None:
+        case.note(f"locked at {(rise - harness.release_cycle) * 4} ns")
+    if total is not None:
+        case.note(f"lock time {total * 1e9:.0f} ns")
+    return harness
+
+
+def short_locks(harness, since):
+    """(lock, loss) pairs from since on, the loss None while still locked."""
+    rises = harness.rise_cycles("locked", since)
+    falls = harness.fall_cycles("locked", since)
+    return [(rise, first_after(falls, rise)) for rise in rises]
+
+
+async def case_fail(dut, case, fit, n, scale, cycles, expect_band=7, budget=RAIL_BUDGET, held_lock=False):
+    """Target beyond band 7's reach: released, vctl rails low, cal_fail.
+
+    With held_lock the proportional path may hold the target after the
+    integral path has left the table, until vctl drifts past vctl_mon's
+    threshold at the proportional path's duty, so a lock is allowed as long
+    as the rail ends it with cal_fail.
+    """
     harness, plant = await start(dut, fit, n, scale=scale)
     await harness.run(cycles)
     since = harness.release_cycle + RESET_SYNC if n == 20 else WRITE_CYCLE + 1
     release = first_after(harness.fall_cycles("hold"), since)
     fail = first_after(harness.rise_cycles("cal_fail"), since)
-    case.check("cal_fail set", fail is not None)
-    case.check(f"cal_fail {SEARCH_CYCLES} cycles after the start, hold never released",
-               release is None and fail is not None and fail - since == SEARCH_CYCLES,
-               f"cal_fail at {fail - since if fail is not None else None}, "
-               f"release at {release - since if release is not None else None}")
-    case.check("never locked", not harness.rise_cycles("locked", since))
+    case.check(f"hold released {SEARCH_CYCLES} cycles after the start",
+               release is not None and release - since == SEARCH_CYCLES,
+               f"{release - since if release is not None else None}")
+    case.check(f"cal_fail within {budget} cycles of the release",
+               release is not None and fail is not None and 0 < fail - release <= budget,
+               f"{fail - release if fail is not None and release is not None else None} cycles")
+    locks = short_locks(harness, since)
+    if held_lock:
+        case.check("every lock ended by the rail, with cal_fail",
+                   all(loss is not None for _, loss in locks)
+                   and (not locks or (fail is not None and abs(fail - locks[-1][1]) <= 1)), locks)
+        if locks:
+            case.note(f"held by pump_prop for {', '.join(str((loss - rise) * 4) for rise, loss in locks if loss)} ns")
+    else:
+        case.check("never locked", not locks, locks)
     last = harness.history[-1]
-    case.check("cal_fail held", last["cal_fail"] == "1")
+    case.check("cal_fail held with hold asserted", last["cal_fail"] == "1" and last["hold"] == "1")
     case.check(f"band {expect_band} at the end", int(last["band"], 2) == expect_band, int(last["band"], 2))
     status = status_fields(await harness.read(ADDR_STATUS))
     case.check("STATUS shows cal_fail", status["cal_fail"] == 1 and status["locked"] == 0, status)
-    case.note(f"COUNT {await harness.read(ADDR_COUNT)} at the end")
+    if fail is not None and release is not None:
+        case.note(f"cal_fail {(fail - release) * 4} ns after the release")
     return harness
 
 
 async def case_fb(dut, case, fit, mode, period_ps, expect_count, expect_band):
+    """fb_clk from a source of its own, vctl_mon quiet: the 2 us timer ends the attempt."""
     harness, _ = await start(dut, fit, 20, fb_mode=mode, fb_period_ps=period_ps)
     await harness.run(SEARCH_CYCLES + 8)
     count = await harness.read(ADDR_COUNT)
@@ -174,20 +249,252 @@ async def case_fb(dut, case, fit, mode, period_ps, expect_count, expect_band):
     case.check(f"band {expect_band}", int(last["band"], 2) == expect_band, int(last["band"], 2))
     case.check("never locked", not harness.rise_cycles("locked"))
     since = harness.release_cycle + RESET_SYNC
-    if expect_band == 7:
-        # a band 7 count under the floor fails the search itself
-        case.check(f"cal_fail {SEARCH_CYCLES} cycles after the start, hold never released",
-                   release is None and fail is not None and fail - since == SEARCH_CYCLES,
-                   f"cal_fail at {fail - since if fail is not None else None}, "
-                   f"release at {release - since if release is not None else None}")
-    else:
-        case.check(f"hold released {SEARCH_CYCLES} cycles after the start", release is not None
-                   and release - since == SEARCH_CYCLES, f"{release - since if release is not None else None}")
-        case.check("cal_fail 500 cycles after release",
-                   release is not None and fail is not None and fail - release == LOCK_BUDGET,
-                   f"{fail - release if fail is not None and release is not None else None} cycles")
+    case.check(f"hold released {SEARCH_CYCLES} cycles after the start", release is not None
+               and release - since == SEARCH_CYCLES, f"{release - since if release is not None else None}")
+    case.check("cal_fail 500 cycles after release",
+               release is not None and fail is not None and fail - release == LOCK_BUDGET,
+               f"{fail - release if fail is not None and release is not None else None} cycles")
     window = await harness.read(ADDR_COUNT)
     case.note(f"COUNT {count} in the search, {window} in the last window")
+    return harness
+
+
+async def case_coincident(dut, case, fit, fb_after_clk):
+    """fb_clk at the reference rate with its rising edges on clk's, in one order."""
+    harness, _ = await start(dut, fit, 20, fb_mode="clock", fb_period_ps=4000, fb_after_clk=fb_after_clk)
+    await harness.run(SEARCH_CYCLES + 6 * LOCK_WINDOW)
+    counts = set()
+    for _ in range(4):
+        counts.add(await harness.read(ADDR_COUNT))
+        await harness.run(LOCK_WINDOW)
+    case.check("COUNT reads 32 in every window", counts == {32}, sorted(counts))
+    rise = first_after(harness.rise_cycles("locked"), harness.release_cycle)
+    case.check("locked", rise is not None and harness.history[-1]["locked"] == "1")
+    case.check("never lost", not harness.fall_cycles("locked", harness.release_cycle))
+    case.note(f"fb_clk edges {'after' if fb_after_clk else 'before'} clk edges at the same time step")
+    return harness
+
+
+async def case_override_short(dut, case, fit):
+    """A band written through BAND that cannot reach the target: a loss, never a lock."""
+    harness, plant = await start(dut, fit, 20)
+    write_cycle = harness.cycle
+    harness.write(ADDR_BAND, 0x80 | 2)
+    await harness.run(1200)
+    _, top = band_reach(fit, 2)
+    case.check("band 2 tops below the target", top < target_hz(fit, 20), f"{top / 1e9:.3f} GHz")
+    locks = short_locks(harness, write_cycle)
+    case.check("every lock ended by vctl_mon within 16 windows",
+               all(loss is not None and loss - rise <= 16 * LOCK_WINDOW for rise, loss in locks), locks)
+    releases = harness.fall_cycles("hold", write_cycle)
+    fail = first_after(harness.rise_cycles("cal_fail"), write_cycle)
+    case.check("two attempts, then cal_fail", len(releases) == 2 and fail is not None and fail > releases[-1],
+               f"releases {releases}, cal_fail {fail}")
+    case.check("cal_fail at the second failed attempt, not from the timer",
+               fail is not None and len(releases) == 2 and fail - releases[1] < LOCK_BUDGET
+               and (not locks or locks[-1][1] is None or abs(fail - locks[-1][1]) <= 1),
+               f"{fail - releases[-1] if fail is not None and releases else None} cycles after the last release")
+    if locks:
+        case.note(f"held by pump_prop for {', '.join(str((loss - rise) * 4) for rise, loss in locks if loss)} ns")
+    bands = {state["band"] for state in harness.history[write_cycle + 2:]}
+    case.check("band held at 2", bands == {"010"}, sorted(bands))
+    last = harness.history[-1]
+    case.check("hold asserted at the end", last["hold"] == "1" and last["cal_fail"] == "1")
+    if fail is not None and releases:
+        case.note(f"cal_fail {(fail - releases[0]) * 4} ns after the first release")
+    return harness
+
+
+async def case_three_dips(dut, case, fit):
+    """Single-window 50 % dips after lock, after 3000 cycles of lock, and 100 cycles after the next lock."""
+    harness, plant = await start(dut, fit, 20)
+    dips = []
+    locks = []
+
+    async def dip(harness, state):
+        if harness.rise_cycles("locked", max(0, len(harness.history) - 2)):
+            locks.append(harness.cycle)
+            if len(locks) == 1:
+                dips.append(harness.cycle)
+            elif len(locks) == 2:
+                dips.append(harness.cycle + 3000)
+            elif len(locks) == 3:
+                dips.append(harness.cycle + 100)
+        inside = any(0 <= harness.cycle - begin < LOCK_WINDOW for begin in dips)
+        plant.band_scale = [0.5 if inside else 1.0] * 8
+
+    await harness.run(6200, dip)
+    since = harness.release_cycle
+    falls = harness.fall_cycles("locked", since)
+    fail = first_after(harness.rise_cycles("cal_fail"), since)
+    case.check("three dips applied", len(dips) == 3 and dips[-1] < harness.cycle - LOCK_WINDOW, dips)
+    case.check("three losses", len(falls) == 3, falls)
+    case.check("no cal_fail", fail is None, fail)
+    last = harness.history[-1]
+    case.check("locked at the end", last["locked"] == "1" and last["cal_fail"] == "0")
+    case.note(f"locks at {locks}, dips at {dips}")
+    return harness
+
+
+async def case_release_timing(dut, case, fit):
+    """Cycles from the final band to hold's fall, after a search at N = 14 and with BAND."""
+    harness, plant = await start(dut, fit, 14)
+    await harness.run(700)
+    lock_checks(case, harness, plant, fit, 14, WRITE_CYCLE)
+    write_cycle = harness.cycle
+    harness.write(ADDR_BAND, 0x80 | 4)
+    await harness.run(700)
+    gaps = release_gaps(harness)
+    case.check("two releases", len(gaps) == 2, gaps)
+    case.check(f"hold falls exactly {RELEASE_HOLD} cycles after the final band after a search",
+               bool(gaps) and gaps[0] == RELEASE_HOLD, gaps)
+    start_band = first_after([after["cycle"] for before, after in zip(harness.history, harness.history[1:])
+                              if before["band"] != after["band"]], write_cycle)
+    restart = first_after(harness.rise_cycles("hold"), write_cycle)
+    case.check("override band applied as the start window begins",
+               start_band is not None and restart is not None and 0 <= start_band - restart <= 1,
+               f"band at {start_band}, hold at {restart}")
+    case.check("override band held through the start window", len(gaps) == 2 and gaps[1] >= 16, gaps)
+    plant.n_request = 14
+    lock_checks(case, harness, plant, fit, 14, write_cycle, " with BAND")
+    case.note(f"hold fell {', '.join(str(gap) for gap in gaps)} cycles after the last band change")
+    return harness
+
+
+async def case_ref_stopped(dut, case, fit, n=10, stop_cycles=250):
+    """ref_clk stopped for 1 us after lock: holdover, no frequency rise, relock."""
+    harness, plant = await start(dut, fit, n)
+    await harness.run(700)
+    lock_checks(case, harness, plant, fit, n, WRITE_CYCLE)
+    band = int(harness.history[-1]["band"], 2)
+    stop_ps = harness.next_edge_ps
+    last_edge_s = (stop_ps - 4000) * 1e-12
+    fb_before = len(plant.fb_rises)
+    await harness.run_stopped(stop_cycles * 4000)
+    stopped = harness.stopped
+    freeze_at = next((entry["time_ps"] for entry in stopped if entry["freeze"] == "1"), None)
+    rises = [time for time in plant.fb_rises[fb_before:] if time >= last_edge_s]
+    fb_cycles = (sum(1 for time in rises if time <= freeze_at * 1e-12) if freeze_at is not None else None)
+    case.check(f"freeze within {FREEZE_CYCLES} fb_clk cycles of the last reference edge",
+               fb_cycles is not None and fb_cycles <= FREEZE_CYCLES, f"{fb_cycles} fb_clk cycles")
+    low = freeze_at is not None and all(entry["locked"] == "0" for entry in stopped
+                                        if entry["time_ps"] >= freeze_at)
+    case.check("locked low and ref_lost high through the loss", low and stopped[-1]["ref_lost"] == "1",
+               stopped[-1])
+    case.check("div_rstb high, hold low and oe high through the loss",
+               all(entry["div_rstb"] == "1" and entry["hold"] == "0" and entry["oe"] == "1"
+                   for entry in stopped))
+    back = harness.cycle
+    await harness.run(700)
+    relock = first_after(harness.rise_cycles("locked"), back)
+    case.check(f"relocked within {LOCK_BUDGET} cycles of the return", relock is not None
+               and relock - back <= LOCK_BUDGET, f"{relock - back if relock is not None else None} cycles")
+    searches = harness.rise_cycles("hold", back)
+    case.check("relocked from the held frequency, without a search", not searches, searches[:3])
+    freeze_fall = first_after(harness.fall_cycles("freeze"), back)
+    case.check("freeze falls after the return", freeze_fall is not None, freeze_fall)
+    if relock is not None:
+        highest, when = max_frequency(plant, stop_ps * 1e-12, harness.history[relock]["time_ps"] * 1e-12)
+        target = target_hz(fit, n)
+        return_s = harness.history[back]["time_ps"] * 1e-12
+        case.check("highest clk_out frequency within 1 % of the target from loss to relock",
+                   highest <= 1.01 * target, f"{(highest / target - 1) * 100:+.2f} %")
+        case.note(f"highest clk_out {(highest / target - 1) * 100:+.2f} % of the target "
+                  f"{(when - return_s) * 1e9:.0f} ns after the return, "
+                  f"relocked {(relock - back) * 4} ns after the return")
+        if os.environ.get("BAUSEL_LOGIC_TRACE"):
+            with open(os.environ["BAUSEL_LOGIC_TRACE"], "w") as stream:
+                json.dump({"frequency": plant.frequency_log, "return_s": return_s, "stop_s": stop_ps * 1e-12,
+                           "history": harness.history[back - 10:], "stopped": harness.stopped}, stream)
+    last = harness.history[-1]
+    case.check("locked at the end, cal_fail low", last["locked"] == "1" and last["cal_fail"] == "0")
+    case.check(f"band {band} kept", int(last["band"], 2) == band, int(last["band"], 2))
+    status = status_fields(await harness.read(ADDR_STATUS))
+    case.check("STATUS records ref_lost", status["ref_lost"] == 1, status)
+    case.note(f"band {band}, freeze after {fb_cycles} fb_clk cycles")
+    return harness
+
+
+async def case_oe(dut, case, fit):
+    """oe through two searches: low in each, high after each lock."""
+    harness, plant = await start(dut, fit, 20)
+    marks = []
+
+    async def dip(harness, state):
+        if not marks and harness.rise_cycles("locked", max(0, len(harness.history) - 2)):
+            marks.append(harness.cycle + 100)
+        inside = bool(marks) and 0 <= harness.cycle - marks[0] < LOCK_WINDOW
+        plant.band_scale = [0.5 if inside else 1.0] * 8
+
+    await harness.run(1500, dip)
+    since = harness.release_cycle
+    searches = harness.rise_cycles("hold", since)
+    oe_rises = harness.rise_cycles("oe", since)
+    lock_rises = harness.rise_cycles("locked", since)
+    case.check("two searches", len(searches) == 1 and len(lock_rises) == 2, f"{searches} {lock_rises}")
+    case.check("oe low from reset to the first lock",
+               all(state["oe"] == "0" for state in harness.history[since:lock_rises[0] if lock_rises else None]))
+    case.check("oe rises with each lock", oe_rises == lock_rises, f"{oe_rises} {lock_rises}")
+    case.check("oe high at the end", harness.history[-1]["oe"] == "1")
+    return harness
+
+
+async def case_write_in_search(dut, case, fit):
+    """P written in the middle of the search: the search starts again at the new P."""
+    harness, plant = await start(dut, fit, 20)
+    await harness.run(60)
+    write_cycle = harness.cycle
+    harness.write(ADDR_CTRL, 7 << 4 | 0x3)
+    await harness.run(800)
+    restart = first_after(harness.fall_cycles("div_rstb", write_cycle), write_cycle)
+    case.check("divider reset by the write", restart is not None and restart - write_cycle <= 2, restart)
+    release = first_after(harness.fall_cycles("hold"), write_cycle)
+    case.check(f"hold released {SEARCH_CYCLES} cycles after the write",
+               release is not None and release - (write_cycle + 1) == SEARCH_CYCLES,
+               f"{release - write_cycle - 1 if release is not None else None}")
+    plant.n_request = 14
+    lock_checks(case, harness, plant, fit, 14, write_cycle)
+    case.check("p_sel is 7", harness.history[-1]["p_sel"] == "0111", harness.history[-1]["p_sel"])
+    return harness
+
+
+async def case_write_same_p(dut, case, fit):
+    """The P in use written while locked: a whole new search at the same P."""
+    harness, plant = await start(dut, fit, 20)
+    await harness.run(700)
+    lock_checks(case, harness, plant, fit, 20, harness.release_cycle)
+    write_cycle = harness.cycle
+    harness.write(ADDR_CTRL, 10 << 4 | 0x3)
+    await harness.run(700)
+    hold_rise = first_after(harness.rise_cycles("hold"), write_cycle)
+    case.check("hold asserted by the write", hold_rise is not None and hold_rise - write_cycle <= 2,
+               f"{hold_rise - write_cycle if hold_rise is not None else None} cycles")
+    case.check("p_sel stays 10", all(state["p_sel"] == "1010" for state in harness.history[write_cycle:]))
+    lock_checks(case, harness, plant, fit, 20, write_cycle, " after the write")
+    return harness
+
+
+async def case_back_to_back(dut, case, fit):
+    """CTRL written on two cycles running, then BAND and CTRL: the last values hold."""
+    harness, plant = await start(dut, fit, 20)
+    await harness.run(700)
+    write_cycle = harness.cycle
+    harness.write(ADDR_CTRL, 6 << 4 | 0x3)
+    harness.write(ADDR_CTRL, 9 << 4 | 0x3)
+    await harness.run(700)
+    case.check("CTRL holds the second write", await harness.read(ADDR_CTRL) == (9 << 4 | 0x3))
+    case.check("p_sel is 9", harness.history[-1]["p_sel"] == "1001", harness.history[-1]["p_sel"])
+    plant.n_request = 18
+    lock_checks(case, harness, plant, fit, 18, write_cycle, " at N = 18")
+    second = harness.cycle
+    harness.write(ADDR_BAND, 0x80 | 5)
+    harness.write(ADDR_CTRL, 10 << 4 | 0x3)
+    await harness.run(700)
+    register = await harness.read(ADDR_BAND)
+    case.check("BAND and CTRL both taken", register == 0x85 and harness.history[-1]["p_sel"] == "1010"
+               and harness.history[-1]["band"] == "101", f"BAND {register:#04x}, {harness.history[-1]}")
+    plant.n_request = 20
+    lock_checks(case, harness, plant, fit, 20, second, " in band 5 at N = 20")
     return harness
 
 
@@ -357,7 +664,7 @@ async def case_override(dut, case, fit):
     harness.write(ADDR_BAND, 0x80 | 5)
     await harness.run(700)
     release = first_after(harness.fall_cycles("hold"), write_cycle)
-    case.check("hold released without a search", release is not None and release - write_cycle <= 20,
+    case.check("hold released without a search", release is not None and release - write_cycle <= 26,
                f"{release - write_cycle if release is not None else None} cycles")
     bands = {state["band"] for state in harness.history[write_cycle + 18:]}
     case.check("band held at 5", bands == {"101"}, sorted(bands))
@@ -397,18 +704,39 @@ async def run_case(dut, spec, fits):
     try:
         if kind == "lock":
             harness = await case_lock(dut, case, fit, spec["n"])
+        elif kind == "reach":
+            scale = spec["scale"] if "scale" in spec else spec["top_hz"] / band_reach(fit, 7)[1]
+            harness = await case_reach(dut, case, fit, 20, scale, MONITOR_OFFSETS[spec["offset"]])
         elif kind == "far":
-            harness = await case_fail(dut, case, fit, 20, 0.45, 800)
+            harness = await case_fail(dut, case, fit, 20, 0.45, 600)
         elif kind == "short":
-            harness = await case_fail(dut, case, fit, 20, scale_short_of(fit, 20, 7, spec["margin"]), 800)
+            harness = await case_fail(dut, case, fit, 20, scale_short_of(fit, 20, 7, spec["margin"]), 600)
         elif kind == "scaled":
-            harness = await case_fail(dut, case, fit, 20, spec["scale"], 800)
+            harness = await case_fail(dut, case, fit, 20, spec["scale"], 4500, budget=4300, held_lock=True)
         elif kind == "dip_once":
             harness = await case_dip_once(dut, case, fit, spec["delay"])
+        elif kind == "three_dips":
+            harness = await case_three_dips(dut, case, fit)
         elif kind == "stopped":
             harness = await case_fb(dut, case, fit, "none", None, 0, 7)
         elif kind == "double":
             harness = await case_fb(dut, case, fit, "clock", 2000, 64, 0)
+        elif kind == "coincident":
+            harness = await case_coincident(dut, case, fit, spec["fb_after_clk"])
+        elif kind == "override_short":
+            harness = await case_override_short(dut, case, fit)
+        elif kind == "release_timing":
+            harness = await case_release_timing(dut, case, fit)
+        elif kind == "ref_stopped":
+            harness = await case_ref_stopped(dut, case, fit)
+        elif kind == "oe":
+            harness = await case_oe(dut, case, fit)
+        elif kind == "write_in_search":
+            harness = await case_write_in_search(dut, case, fit)
+        elif kind == "write_same_p":
+            harness = await case_write_same_p(dut, case, fit)
+        elif kind == "back_to_back":
+            harness = await case_back_to_back(dut, case, fit)
         elif kind == "rail":
             harness = await case_rail(dut, case, fit, spec["n"], spec.get("relock", True))
         elif kind == "repeat_loss":
