@@ -6,8 +6,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-PATCH = ROOT / "tests" / "faults" / "band7_compare_wraps.patch"
+ROOT  = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests" / "faults" / "failure_record_never_clears.patch"
+CLEAR = "if (windows_since_lock == RECORD_CLEAR - 1)"
 
 
 def test_patch_says_it_is_a_test_bug():
@@ -21,6 +22,5 @@ def test_patch_applies_to_a_copy(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     patched = (tmp_path / "rtl" / "sequencer.sv").read_text()
-    guard = "chosen == 3'd7 || measured_band != chosen"
-    assert guard not in patched
-    assert guard in (ROOT / "rtl" / "sequencer.sv").read_text()
+    assert CLEAR not in patched
+    assert CLEAR in (ROOT / "rtl" / "sequencer.sv").read_text()

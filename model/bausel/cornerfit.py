@@ -114,9 +114,9 @@ def search_band(centres, f_target):
     """Band the sequencer picks from each band's frequency at the window centre.
 
     A bit is kept while the band runs below the target. Band 7 has no band
-    above to compare with, and a tie keeps the lower band. The RTL's floor on
-    band 7's count ends in cal_fail rather than another band, so it is not
-    modelled here.
+    above to compare with, and a tie keeps the lower band. A band 7 that
+    cannot reach the target ends in cal_fail through vctl_mon after the
+    release rather than in another band, so it is not modelled here.
     """
     if len(centres) != BANDS:
         raise CornerFitError(f"the search needs {BANDS} band centres, got {len(centres)}")

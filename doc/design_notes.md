@@ -239,6 +239,12 @@ The floor guards only the search. A band written through BAND, or a loop whose b
 still be held on frequency by pump_prop with the integral path railed, and the count test passes it. A
 comparator on vctl at the window's ends would catch both, and is not built (design review, section 4).
 
+The floor has since been removed. Architecture section 4 now judges band 7's reach by vctl after the
+release through vctl_mon, whose thresholds at 0.20 V and vdd - 0.20 V also end a lock held by pump_prop
+with the integral path railed. The floor refused targets inside band 7's reach (the ss table scaled by
+0.802 and the tt table scaled to a 5.25 GHz top both lock at N = 20 on the new rule). The sequencer notes
+give the cases and both runs.
+
 ## 22. Fault reruns over the fault line
 
 The model-row fault halved pump_prop's reference and failed bw_n20. A fault reruns its row's bench at each of

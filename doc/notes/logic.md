@@ -3,110 +3,243 @@
 ## 1. Design
 
 The sequencer (rtl/sequencer.sv) follows architecture section 4. The fb_clk
-count is an 8-bit Gray counter in the fb_clk domain, with its own reset
-synchroniser, so a stopped divider leaves it at zero. ref_clk samples it through
-two flip-flops and converts it to binary, and a window's count is the
-difference of two samples. The register map is the comment table at the top
-of the register section of the RTL.
+count is an 8-bit Gray counter in the fb_clk domain. ref_clk samples it
+through two flip-flops and converts it to binary, and a window's count is the
+difference of two samples. The fb_clk domain is reset from the synchronised
+reset and released by a two-flip-flop chain of its own, so every output and
+register is defined from the first clk edge with rst_n low, whether or not
+rst_n ever had a falling edge, and with fb_clk stopped.
 
-The band search measures the trial band over 16 cycles after 4 cycles of
-settling. The count reaches fb_sample two edges after the counter, so each
-window opens 6 cycles after the band change, and each step takes 24 cycles.
-The last window measures whichever of the chosen band and the next one up the
-last step did not measure, over 32 cycles, and compares it with the last
-step's count doubled. A tie keeps the chosen band. Band 7 has no band above
-it, so its last window measures band 7 again, and a count under 26 of 32 sets
-cal_fail there with hold still asserted (design note 21). Hold is released
-16 + 3 × 24 + 40 = 128 cycles after the start.
+vctl_hi and vctl_lo pass through two flip-flops each. After reset the start
+window holds hold and en for 16 cycles with div_rstb low. The override band,
+or band 4 for the search, is applied as the window begins. The band search
+measures each trial band over 16 cycles after 4 cycles of settling. The count
+reaches fb_sample two edges after the counter, so each window opens 6 cycles
+after the band change, and each step takes 24 cycles. The last window
+measures whichever of the chosen band and the next one up the last step did
+not measure, over 32 cycles, and compares it with the last step's count
+doubled. A tie keeps the chosen band, and band 7 is measured again. hold then
+stays asserted for 8 more cycles on the final band, so it is released
+16 + 3 × 24 + 39 + 8 = 135 cycles after the start. With BAND's override
+enabled the search is skipped and hold falls 8 cycles after the start window.
 
 The lock test keeps a running sum of (count - 32). Before lock the sum is
-cleared whenever a window takes it beyond ±1, and locked is asserted after four
-consecutive windows inside. After lock the sum is never cleared, and leaving
-±2 is a loss of lock. A loss within 16 windows of lock is a failed attempt, and
-a second failed attempt at the same band and P sets cal_fail. The 2 µs timer
-starts at the first release of hold after reset or a write and sets cal_fail
-exactly 500 cycles later unless locked is asserted by then. A lock stops it,
-and the next release after a loss starts it again, so a loop that never
-locks cannot extend it by searching again. On cal_fail the
-sequencer stops with hold asserted, so vctl rests at the window centre until
-the next write or reset.
+cleared whenever a window takes it beyond ±1, and locked is asserted after
+four consecutive windows inside, the last of them with vctl_mon quiet. After
+lock the sum is never cleared, and leaving ±2, or vctl outside the window for
+16 consecutive cycles, is a loss of lock. A failed attempt is a rail (16
+consecutive cycles outside) before lock, or a loss within 16 windows of lock.
+Band 7 railed low or band 0 railed high sets cal_fail at once, and so does a
+second failed attempt at the same band and P. The record of a failed attempt
+is cleared after 16 windows of continuous lock. The 2 µs timer starts at the
+first release of hold after reset or a write and sets cal_fail exactly 500
+cycles later unless locked is asserted by then. A lock stops it, and the next
+release after a loss starts it again. On cal_fail the sequencer stops with
+hold asserted.
 
-## 2. Plant and lock time
+oe is low from reset until the first lock, during every search and after
+cal_fail. It rises with locked and stays high through a loss that does not
+start a search.
+
+A two-bit Gray count on clk is sampled in the fb_clk domain through two
+flip-flops. While the loop runs (hold low) two fb_clk cycles without a change
+set ref_missing, which drives ref_lost and freeze at once and gates locked.
+clk is the clock that has stopped, so these three outputs are combinational
+from the fb_clk flag. When ref_clk returns, the clk domain sees the
+synchronised flag, holds freeze itself, and hands it back through an
+acknowledge, so freeze has no gap. freeze then falls on a reference edge, so
+the pfd's first event is a feedback edge, and the lock windows run as after a
+release. A re-acquisition that rails or runs out its 500 cycles starts the
+whole search instead of setting cal_fail.
+
+## 2. Registers
+
+The register block is read and written on clk. Its fields follow.
+
+| Addr | Name   | Bits | Field            | Access | Reset |
+|------|--------|------|------------------|--------|-------|
+| 0    | CTRL   | 0    | enable           | rw     | 1     |
+|      |        | 1    | relock on loss   | rw     | 1     |
+|      |        | 7:4  | P (5 to 10)      | rw     | 10    |
+| 1    | BAND   | 2:0  | override band    | rw     | 0     |
+|      |        | 7    | override enable  | rw     | 0     |
+| 2    | STATUS | 0    | locked           | r      | 0     |
+|      |        | 1    | cal_done         | r      | 0     |
+|      |        | 2    | cal_fail         | r      | 0     |
+|      |        | 5:3  | band             | r      | 0     |
+|      |        | 6    | bad write        | r/w1c  | 0     |
+|      |        | 7    | ref_lost         | r/w1c  | 0     |
+| 3    | COUNT  | 7:0  | last window      | r      | 0     |
+
+A CTRL write with P outside 5 to 10 is refused whole and sets bad write. An
+accepted write of CTRL or BAND, the P in use included, restarts the whole
+sequence. STATUS ref_lost records that freeze was asserted since it was last
+cleared, while the ref_lost port follows the loss itself.
+
+## 3. Plant and lock time
 
 The plant (model/bausel/plant.py) advances the ring phase between events
 (reference edges, divider toggles and the pfd's reset) with the pumps
 constant over each step. The proportional offset relaxes toward
 k_p I_p (up - dn) with the time constant R C_2, so a kick's whole phase shift
-is k_p Q. vctl is held constant within a step of at most 125 ps while a pump
-is on. Beyond the band table's end points the frequency is held at the end
-value, so a loop railed at the window edge gains nothing more from vctl.
+is k_p Q. vctl is in volts and runs from 0 to vdd. The band tables span the
+control window (0.25 V to vdd - 0.25 V) and the frequency is held at their
+end values beyond it. vctl_mon compares vctl at each reference edge with
+0.20 V and vdd - 0.20 V, both moved by the case's comparator offset. freeze
+holds the pfd in reset with the centre tie off, so vctl stays where it is,
+and the plant logs clk_out's mean frequency over each step with oe.
 
 lock_time(fit, n, workdir, seed) in model/bausel/lockrun.py resets the
 sequencer, writes P = N/2 eight cycles later (unless N is 20, the reset
-value), runs 1200 reference cycles and returns the later of the rise of locked
-and the settling of the phase error within ±10 ps of the mean of its last 50
-edges, counted from the release of rst_n. The seed sets the ring's start
-phase, which the divider's reset in the start window makes of little account
-(seeds 1 to 4 at ss and N = 10 all gave 1904 ns). Each call takes about 0.5
-CPU-seconds after the build. It raises LockRunError when locked never rises or
-falls again, when cal_fail is set, or when the phase error still leaves ±10 ps
-within the last 100 edges.
+value), runs 1200 reference cycles with vctl_mon driven from the plant's
+vctl, and returns the later of the rise of locked and the settling of the
+phase error within ±10 ps of the mean of its last 50 edges, counted from the
+release of rst_n. It raises LockRunError when locked never rises or falls
+again, when cal_fail is set, when freeze rises or when oe is high in the
+search or low at the end.
 
 The band tables in tests/cases were typed from the corner fit line that the
 model bench printed at tt, ss and ff on the cells of commit e01e344, and each
 table names its run. The lock times below were printed by the logic bench's
-lock cases (`make logic`), seed 1.
+lock cases (benches/logic.py, seed 1) on commit 2ed8a7b. Each is 28 ns later
+than before, the 8 cycles that hold now stays on the final band less the
+cycle the last window gave up. The model bench (`signoff sim
+signoff/bausel.toml model`) printed the same lock times on the same commit,
+so lock_time_ns reads 1088 ns at tt, 1492 ns at ss and 1076 ns at ff.
 
-| N | tt | ss | ff |
-|---|---|---|---|
-| 10 | 1048 ns (band 1) | 1484 ns (band 2) | 1048 ns (band 0) |
-| 12 | 1048 ns (band 2) | 1340 ns (band 3) | 1048 ns (band 1) |
-| 14 | 1068 ns (band 3) | 1048 ns (band 4) | 1048 ns (band 2) |
-| 16 | 1048 ns (band 4) | 1080 ns (band 5) | 1048 ns (band 3) |
-| 18 | 1072 ns (band 5) | 1140 ns (band 6) | 1048 ns (band 3) |
-| 20 | 1036 ns (band 6) | 1036 ns (band 7) | 1036 ns (band 4) |
+| N  | tt               | ss               | ff               |
+|----|------------------|------------------|------------------|
+| 10 | 1076 ns (band 1) | 1492 ns (band 2) | 1076 ns (band 0) |
+| 12 | 1076 ns (band 2) | 1356 ns (band 3) | 1076 ns (band 1) |
+| 14 | 1088 ns (band 3) | 1076 ns (band 4) | 1076 ns (band 2) |
+| 16 | 1076 ns (band 4) | 1116 ns (band 5) | 1076 ns (band 3) |
+| 18 | 1084 ns (band 5) | 1180 ns (band 6) | 1076 ns (band 3) |
+| 20 | 1064 ns (band 6) | 1064 ns (band 7) | 1064 ns (band 4) |
 
-## 3. Notes from the bench
+## 4. Bench cases
+
+The bench prints one line a case and the failed checks under it. Every case
+also checks that p_sel moves only under hold, that no output is unknown after
+reset, that oe is low whenever hold is asserted and high whenever locked is,
+and that hold falls 8 or more cycles after the last band change. The cases
+that the revised section 4 added or changed follow.
+
+| Case | Finding | What it shows on commit 2ed8a7b |
+|------|---------|---------------------------------|
+| ss_scale_0p802_mon_{m25,0,p25} | R53, R60 | ss tables × 0.802 (band 7 tops at 5.25 GHz), N = 20, thresholds moved -25, 0 and +25 mV: lock in band 7 at vctl 0.266 V, lock time 1856 ns |
+| tt_top_5p25ghz_mon_{m25,0,p25} | R61, R60 | tt tables scaled to a 5.25 GHz top of band 7: lock in band 7 at 0.264 V, lock time 1728 ns |
+| target_0p5pct_beyond_band7, target_1p2pct_beyond_band7 | R53 | cal_fail 648 and 660 ns after the release, never locked |
+| band_override_short_of_target | R41 | BAND = 2 at tt, N = 20: each lock held by pump_prop ends after 360 ns through vctl_mon, cal_fail at the second failed attempt |
+| three_dips_record_cleared | R54 | dips after lock, 3000 cycles after the next lock and 100 cycles after the third: three losses, no cal_fail, locked at the end |
+| hold_after_final_band | R55, R65 | hold falls 8 cycles after the final band of a search at N = 14, and 23 after the override band, which is applied as the start window begins |
+| ref_clk_stopped_1us_ff_n10 | R57, R62 | ff, N = 10, band 0: freeze 4 fb_clk cycles after the last reference edge, locked low, div_rstb high, clk_out at most +0.67 % of the target, relock 544 ns after the return with no search |
+| oe_through_two_searches | R62 | oe low through both searches and rising with each lock |
+| fb_edges_on_clk_edges_fb_first, _clk_first | | COUNT 32 in every window and lock, with fb_clk's edges on clk's in both orders |
+| p_written_in_search, p_in_use_written, back_to_back_writes | | each write restarts the sequence, and the last values written hold |
+
+The reset test runs twice: with rst_n unknown for two clk edges and then
+low, with fb_clk running, and with rst_n low from time zero with no edge
+(tests/logic/reset_top.sv) and fb_clk stopped, read at the first clk edge, in
+reset, after the release and 60 cycles into the search.
+
+Five earlier cases tested the band 7 count floor, which section 4 removed.
+They are rewritten to the new rule and keep their names. target_far_out_of_range
+and target_20pct_beyond_reach now end in cal_fail when vctl rails after the
+release (616 and 636 ns), not at the end of the search. The three ss cases
+(band 7's top 7 %, 3 % and 0.3 % short of the target) may lock on pump_prop
+first, so they check that every such lock ends in the rail and cal_fail. They
+held lock for 356 ns, 1396 ns and 14.6 µs (note 11). fb_clk_stopped ends in
+cal_fail from the 2 µs timer, since a count of 0 chooses band 7 and is no
+longer refused at the search.
+
+## 5. Runs on the earlier sequencer
+
+The cases of R53, R54, R56, R57 and R61 must fail on the sequencer before
+this revision (commit 0f4df03) and pass on this one. That sequencer lacks the
+new ports, so it was run behind tests/cases/sequencer_old_ports.sv, which
+ties freeze and ref_lost low and oe high and leaves the monitor inputs
+unconnected. The command was `python3 benches/logic.py --rtl FILE`, where
+FILE holds `git show 0f4df03:rtl/sequencer.sv` with the module renamed
+sequencer_core, followed by the shim. Both runs used the bench of commit
+2ed8a7b, and their lines for those cases are compared below.
+
+| Finding | Case | Sequencer of 0f4df03 | Sequencer of this revision |
+|---------|------|----------------------|----------------------------|
+| R53 | ss_scale_0p802_mon_{m25,0,p25} | cal_fail at the end of the search, never locked | locked in band 7, lock time 1856 ns |
+| R61 | tt_top_5p25ghz_mon_{m25,0,p25} | cal_fail at the end of the search, never locked | locked in band 7, lock time 1728 ns |
+| R54 | three_dips_record_cleared | cal_fail at cycle 3977, at the third dip | three losses, locked at the end |
+| R56 | reset with rst_n low from time zero | 10 unknown output bits (band, STATUS and COUNT in the search) | none |
+| R57 | ref_clk_stopped_1us_ff_n10 | locked held high, no freeze, a search after the return, clk_out up to +92.6 % | freeze after 4 fb_clk cycles, +0.67 %, relock with no search |
+
+The earlier sequencer failed 140 checks in all (27.8 CPU-seconds), most of
+them the oe and hold-timing checks that every case now makes, and the
+override, far and short cases whose rules changed. The revision fails none
+(33.8 CPU-seconds, 652 checks in 52 cases). `signoff sim signoff/bausel.toml
+logic` read logic_bench 0 and logic_reset 0 on the same bench.
+
+## 6. Planted fault
+
+The logic fault failure_record_never_clears
+(tests/faults/failure_record_never_clears.patch) removes the clearing of the
+failed-attempt record after 16 windows of lock. On a patched copy the bench
+failed 2 checks, both in three_dips_record_cleared (cal_fail at cycle 3998,
+not locked at the end), and every other case passed. It replaces
+band7_compare_wraps, whose guarded rule (band 7 measured against the count
+floor) is gone.
+
+## 7. Notes from the bench
 
 1. A target up to a few percent beyond the top of a band table is held by the
    proportional path. pump_prop's current keeps vbp off its bias for as long
    as up is on, so a loop whose integral path is railed still locks. The
-   first bench run showed both cases locked in band 7, and the plant alone at
-   tt, N = 20, band 7, run for 2000 cycles, held them with static phase
-   offsets of 130 ps (0.5 %) and 310 ps (1.2 %). The bench therefore
-   takes band 7's reach as its table top plus k_p I_p, the shift at full duty.
+   plant alone at tt, N = 20, band 7, run for 2000 cycles, held targets 0.5 %
+   and 1.2 % beyond the table top with static phase offsets of 130 ps and
+   310 ps. The bench therefore takes band 7's reach as its table top plus
+   k_p I_p, the shift at full duty.
 2. Past that reach the pfd's duty sweeps from 0 to 1 with each slipped cycle,
-   so the railed loop falls short by about 4 to 5 % on average (30 or 31 counts
-   a window at tt). The four-window test is never passed, and cal_fail came
-   from the 2 µs timer rather than from a second failed attempt. Such targets
-   now leave a band 7 count under 26 of 32, so cal_fail comes at the end of
-   the search, and the 2 µs timer is exercised by the case with fb_clk at
-   twice its rate. The failed
-   attempt rule is exercised by a case in which every lock is followed by a
-   50 % frequency dip over one window. A 20 % dip was corrected within the
-   window (counts 30 and 33) and did not trip the ±2 test.
+   so the railed loop falls short by about 4 to 5 % on average (30 or 31
+   counts a window at tt), and the four-window test is never passed. A 20 %
+   dip was corrected within the window (counts 30 and 33) and did not trip
+   the ±2 test, so the failed-attempt cases use 50 % dips.
 3. The cal_fail timer first fired 501 and then 502 cycles after release,
    because it started on the cycle after hold fell. It now starts at 1 on that
    cycle, and the bench requires exactly 500 cycles.
 4. On the first band tables, at ss and N = 10 the lock time was 1904 ns, 96 ns
-   inside the specification's 2 µs. locked rose at 1144 ns, but the phase error settled
-   within ±10 ps only later, because band 0 had to be pulled 57 mV from the
-   window centre. The typed tables carry two points a band, so K_VCO is the
-   mean slope over the window.
+   inside the specification's 2 µs, because band 0 had to be pulled 57 mV from
+   the window centre. The typed tables carry two points a band, so K_VCO is
+   the mean slope over the window.
 5. cocotb's runner hands the simulator its own sys.path and overrides
    PYTHONPATH, so lockrun places model/ on sys.path before it runs.
 6. Icarus rejects a conditional operator between two enum constants assigned
    to an enum variable, so the state updates are written as if and else.
 7. The far case (every table scaled by 0.45) locked on the count in band 7
-   with the integral path railed and a phase error near 3.5 ns, because
-   pump_prop's reach at full duty (1.44 GHz at tt) carried the plant to
-   5.0 GHz. A floor of 12 on band 7's 16-cycle count of the search caught it,
-   but a review of that floor on the ss table showed targets up to 9.5 %
-   beyond band 7's top reading 12 and locking with up to 1.1 ns of phase
-   error (a scale of 0.710 locked with 1114 ps). Band 7's last window now
-   measures it again over 32 cycles against a floor of 26, and the bench
-   carries three ss cases (scales 0.710, 0.742 and 0.762, read 22 to 24).
-8. The same review found that a single loss of lock between about 250 and
-   500 cycles after the first release ended in cal_fail, because the 2 µs
-   timer ran on through the lock. Two cases with one 50 % dip 100 and 250
-   cycles after lock now relock in 1028 ns, and failed on the earlier RTL.
+   with the integral path railed and a phase error near 3.5 ns, which led to
+   the band 7 count floor of 26. That floor refused targets inside band 7's
+   reach (R53, R61) and is gone. The same targets now rail after the release
+   and end in cal_fail within 0.7 µs.
+8. A single loss of lock between about 250 and 500 cycles after the first
+   release once ended in cal_fail, because the 2 µs timer ran on through the
+   lock. The cases with one 50 % dip 100 and 250 cycles after lock relock
+   1056 ns after the loss.
+9. A first run on the revised sequencer left oe high for one cycle after each
+   loss, because oe fell in the start state rather than on the edge that
+   asserted hold. Every path that asserts hold now drops oe on the same edge.
+10. With four quiet fb_clk cycles before freeze (7 after the last reference
+    edge), the stopped-reference case at ff, N = 10, read +1.04 % on the
+    return. Until freeze the pfd sees feedback edges alone and holds dn on,
+    so vctl rose 30 ns at the full pump current and the ring fell 6.4 % below
+    the target. The re-acquisition then overshot by 1.04 %. Two quiet cycles
+    freeze 8 ns sooner, the held frequency is 4.7 % low and the overshoot
+    +0.67 %. A single toggle flip-flop was not used because a toggle sampled
+    at half the reference rate, as in a 50 % dip, can read the same value for
+    many cycles. The two-bit count changes between any two samples 1 to 3
+    reference periods apart.
+11. vctl_mon's thresholds lie 50 mV outside the control window, and the plant
+    holds the frequency at the table's end beyond it. A target just beyond
+    band 7's reach can then be held by pump_prop at a small duty while vctl
+    drifts toward 0.20 V at that duty's share of the integral current. At ss
+    with band 7's top 0.3 % short this took 14.6 µs, during which locked was
+    high with the static phase offset that pump_prop's duty needs, before the
+    rail set cal_fail. A ring that still speeds up below 0.25 V would reach such a
+    target instead, so the case stands as a property of the plant's table
+    ends rather than a miss.
