@@ -98,6 +98,31 @@ def test_missing_icarus_fails(monkeypatch, tmp_path):
     with pytest.raises(LockRunError, match="iverilog"):
         lockrun.lock_time(fit, 20, tmp_path / "run")
 
+def recorded_lock(**changes):
+    times, errors = decay(100 * PS)
+    record = {"release_s": 0.0, "locked_s": 79 * PERIOD, "locked_falls": 0, "cal_fail": False, "band": 6,
+              "oe_in_search": 0, "oe_at_end": True, "freeze_cycles": 0, "edge_s": list(times),
+              "error_s": list(errors), "cycles": 400, "period_s": PERIOD, "cpu_s": 0.1}
+    record.update(changes)
+    return record
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"freeze_cycles": 3}, "freeze"),
+    ({"oe_in_search": 2}, "oe high in 2 search cycles"),
+    ({"oe_at_end": False}, "low at the end"),
+])
+def test_freeze_or_oe_out_of_place_fails(monkeypatch, changes, message):
+    monkeypatch.setattr(lockrun, "run_cocotb",
+                        lambda *args, **kwargs: {"bausel.lockcase": recorded_lock(**changes)})
+    with pytest.raises(LockRunError, match=message):
+        lockrun.lock_time({}, 20, "unused")
+
+
+def test_clean_record_gives_the_later_event(monkeypatch):
+    monkeypatch.setattr(lockrun, "run_cocotb", lambda *args, **kwargs: {"bausel.lockcase": recorded_lock()})
+    assert lockrun.lock_time({}, 20, "unused")["lock_time_ns"] == pytest.approx(79 * PERIOD * 1e9)
+
 # ----------------------------------------------------------------------------
 # One lock in Icarus
 # ----------------------------------------------------------------------------

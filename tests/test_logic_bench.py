@@ -71,3 +71,37 @@ def test_number_rejects_unknown_bits():
     assert number(Handle("00100000")) == 32
     with pytest.raises(ValueError, match="unknown"):
         number(Handle("0010x000"))
+
+
+def history(bands, holds):
+    return [{"cycle": cycle, "band": band, "hold": hold} for cycle, (band, hold) in enumerate(zip(bands, holds))]
+
+
+def test_release_gap_counts_from_the_last_band_change():
+    harness = Harness(dut=None)
+    harness.history = history(["100", "110", "110", "111", "111", "111", "111", "111"],
+                              ["1", "1", "1", "1", "1", "1", "0", "0"])
+    assert bench.release_gaps(harness) == [3]
+    harness.history = history(["100", "100", "100"], ["1", "0", "0"])
+    assert bench.release_gaps(harness) == []
+
+
+class LoggedPlant:
+    def __init__(self, log):
+        self.frequency_log = log
+
+
+def test_max_frequency_picks_the_highest_step_inside_in_either_order():
+    log = [(0.0, 1.0, 5.0e9, True), (1.0, 2.0, 5.1e9, True), (2.0, 3.0, 4.9e9, True), (3.0, 4.0, 9e9, True)]
+    assert bench.max_frequency(LoggedPlant(log), 0.0, 3.0) == (5.1e9, 1.0)
+    assert bench.max_frequency(LoggedPlant(log[::-1]), 0.0, 3.0) == (5.1e9, 1.0)
+    assert bench.max_frequency(LoggedPlant(log), 0.0, 4.0) == (9e9, 3.0)
+    with pytest.raises(ValueError, match="no plant step"):
+        bench.max_frequency(LoggedPlant(log), 5.0, 6.0)
+
+
+def test_short_locks_pairs_each_lock_with_its_loss():
+    harness = Record("0011100110").harness
+    assert bench.short_locks(harness, 0) == [(2, 5), (7, 9)]
+    harness = Record("0011").harness
+    assert bench.short_locks(harness, 0) == [(2, None)]

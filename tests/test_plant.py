@@ -206,3 +206,56 @@ def test_garbled_current_at_n_fails():
     fit["i_int_by_n_a"] = {"10": -1e-6, "20": 6e-6}
     with pytest.raises(PlantError):
         Plant(fit, 12)
+
+# ----------------------------------------------------------------------------
+# vctl_mon, freeze and the clk_out log
+# ----------------------------------------------------------------------------
+
+
+def test_monitor_thresholds_and_offset():
+    plant = Plant(FIT, 20)
+    plant.vctl = 0.21
+    assert plant.monitor() == (False, False)
+    assert plant.monitor(0.025) == (False, True)
+    plant.vctl = 0.19
+    assert plant.monitor() == (False, True)
+    assert plant.monitor(-0.025) == (False, False)
+    plant.vctl = FIT["vdd"] - 0.19
+    assert plant.monitor() == (True, False)
+    assert plant.monitor(0.025) == (False, False)
+    plant.vctl = FIT["vctl_hold_v"]
+    assert plant.monitor(-0.025) == (False, False) == plant.monitor(0.025)
+
+
+def test_freeze_holds_vctl_and_the_frequency():
+    plant = Plant(FIT, 20, start_vctl=0.33)
+    run(plant, 50, 6)
+    held = plant.vctl
+    for _ in range(100):
+        plant.cycle(6, freeze=True, ref_edge=False)
+    assert plant.vctl == held
+    assert not plant.up and not plant.dn
+    last = plant.frequency_log[-1]
+    assert last[2] == pytest.approx(plant.ring_frequency(6, held), rel=1e-6)
+
+
+def test_missing_reference_pulls_vctl_to_the_slow_end():
+    plant = Plant(FIT, 20)
+    run(plant, 200, 6)
+    before = plant.vctl
+    for _ in range(10):
+        plant.cycle(6, ref_edge=False)
+    rise = plant.i_int * 10 * PERIOD / plant.c_1
+    assert plant.dn and not plant.up
+    assert plant.vctl - before == pytest.approx(rise, rel=0.15)
+
+
+def test_frequency_log_gives_the_table_under_hold():
+    plant = Plant(FIT, 20)
+    plant.cycle(3, hold=True, oe=False)
+    plant.cycle(3, hold=True, span=1e-9)
+    (start, stop, frequency, oe), (start_2, stop_2, frequency_2, oe_2) = plant.frequency_log
+    assert stop - start == pytest.approx(PERIOD) and stop_2 - start_2 == pytest.approx(1e-9)
+    assert frequency == pytest.approx(centre_frequency(3), rel=1e-9)
+    assert frequency_2 == pytest.approx(centre_frequency(3), rel=1e-9)
+    assert (oe, oe_2) == (False, True)
