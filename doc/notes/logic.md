@@ -52,6 +52,19 @@ the pfd's first event is a feedback edge, and the lock windows run as after a
 release. A re-acquisition that rails or runs out its 500 cycles starts the
 whole search instead of setting cal_fail.
 
+The signals that cross between the two clock domains are listed below. Each
+enters its new domain through two flip-flops, and the constraint file must
+treat every one of them as asynchronous.
+
+| Signal | From | To | Form |
+|--------|------|----|------|
+| fb_gray[7:0] | fb_clk | clk | Gray count, sampled every cycle |
+| ref_code[1:0] | clk | fb_clk | Gray count, sampled every cycle |
+| holdover_arm | clk | fb_clk | level, arms the loss detector while hold is low |
+| holdover_freeze | clk | fb_clk | level, acknowledges ref_missing |
+| ref_missing | fb_clk | clk | level, also drives freeze, ref_lost and locked without a clk edge |
+| reset_n | clk | fb_clk | asynchronous assertion, release through two fb_clk flip-flops |
+
 ## 2. Registers
 
 The register block is read and written on clk. Its fields follow.
