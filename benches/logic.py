@@ -44,6 +44,7 @@ def cases():
         {"name": "three_dips_record_cleared", "kind": "three_dips", "corner": "tt"},
         {"name": "hold_after_final_band", "kind": "release_timing", "corner": "tt"},
         {"name": "ref_clk_stopped_1us_ff_n10", "kind": "ref_stopped", "corner": "ff"},
+        {"name": "ref_clk_stopped_band_falls_short", "kind": "ref_stopped_drift", "corner": "tt"},
         {"name": "oe_through_two_searches", "kind": "oe", "corner": "tt"},
         {"name": "fb_clk_stopped", "kind": "stopped", "corner": "tt"},
         {"name": "fb_clk_twice_rate", "kind": "double", "corner": "tt"},

@@ -415,6 +415,36 @@ async def case_ref_stopped(dut, case, fit, n=10, stop_cycles=250):
     return harness
 
 
+async def case_ref_stopped_drift(dut, case, fit, n=20, stop_cycles=250):
+    """The held band falls 1 % short of the target during a stop of ref_clk: re-acquisition fails.
+
+    The band moves 100 ns into the stop, after freeze, because a band that
+    collapses while the pfd still holds dn on can stop fb_clk, and with it
+    the loss detector.
+    """
+    harness, plant = await start(dut, fit, n)
+    await harness.run(700)
+    lock_checks(case, harness, plant, fit, n, harness.release_cycle)
+    band = int(harness.history[-1]["band"], 2)
+    await harness.run_stopped(25 * 4000)
+    case.check("freeze during the stop", any(entry["freeze"] == "1" for entry in harness.stopped))
+    plant.band_scale[band] = scale_short_of(fit, n, band, 0.01)
+    await harness.run_stopped((stop_cycles - 25) * 4000)
+    back = harness.cycle
+    await harness.run(1000)
+    searches = harness.rise_cycles("hold", back)
+    case.check("one search after the failed re-acquisition", len(searches) == 1, searches)
+    relock = first_after(harness.rise_cycles("locked"), back)
+    case.check("locked again after the search", relock is not None and bool(searches) and relock > searches[0],
+               f"search {searches[:1]}, lock {relock}")
+    last = harness.history[-1]
+    case.check("locked in another band, cal_fail low", last["locked"] == "1" and last["cal_fail"] == "0"
+               and int(last["band"], 2) != band, f"band {band} then {int(last['band'], 2)}")
+    if searches:
+        case.note(f"search {(searches[0] - back) * 4} ns after the return, band {band} then {int(last['band'], 2)}")
+    return harness
+
+
 async def case_oe(dut, case, fit):
     """oe through two searches: low in each, high after each lock."""
     harness, plant = await start(dut, fit, 20)
@@ -729,6 +759,8 @@ async def run_case(dut, spec, fits):
             harness = await case_release_timing(dut, case, fit)
         elif kind == "ref_stopped":
             harness = await case_ref_stopped(dut, case, fit)
+        elif kind == "ref_stopped_drift":
+            harness = await case_ref_stopped_drift(dut, case, fit)
         elif kind == "oe":
             harness = await case_oe(dut, case, fit)
         elif kind == "write_in_search":

@@ -146,6 +146,7 @@ that the revised section 4 added or changed follow.
 | three_dips_record_cleared | R54 | dips after lock, 3000 cycles after the next lock and 100 cycles after the third: three losses, no cal_fail, locked at the end |
 | hold_after_final_band | R55, R65 | hold falls 8 cycles after the final band of a search at N = 14, and 23 after the override band, which is applied as the start window begins |
 | ref_clk_stopped_1us_ff_n10 | R57, R62 | ff, N = 10, band 0: freeze 4 fb_clk cycles after the last reference edge, locked low, div_rstb high, clk_out at most +0.67 % of the target, relock 544 ns after the return with no search |
+| ref_clk_stopped_band_falls_short | R57 | tt, N = 20: band 6 falls 1 % short of the target during the stop, so the re-acquisition rails and the search runs 768 ns after the return, then locks in band 7 |
 | oe_through_two_searches | R62 | oe low through both searches and rising with each lock |
 | fb_edges_on_clk_edges_fb_first, _clk_first | | COUNT 32 in every window and lock, with fb_clk's edges on clk's in both orders |
 | p_written_in_search, p_in_use_written, back_to_back_writes | | each write restarts the sequence, and the last values written hold |
@@ -188,7 +189,9 @@ The earlier sequencer failed 140 checks in all (27.8 CPU-seconds), most of
 them the oe and hold-timing checks that every case now makes, and the
 override, far and short cases whose rules changed. The revision fails none
 (33.8 CPU-seconds, 652 checks in 52 cases). `signoff sim signoff/bausel.toml
-logic` read logic_bench 0 and logic_reset 0 on the same bench.
+logic` read logic_bench 0 and logic_reset 0 on the same bench. The case
+ref_clk_stopped_band_falls_short was added after these runs and was run on
+the revision alone (53 cases, 665 checks, no failure, 23.8 CPU-seconds).
 
 ## 6. Planted fault
 
@@ -256,3 +259,10 @@ floor) is gone.
     rail set cal_fail. A ring that still speeds up below 0.25 V would reach such a
     target instead, so the case stands as a property of the plant's table
     ends rather than a miss.
+12. The loss detector runs on fb_clk. A first form of the failed
+    re-acquisition case moved band 6 to 44 % of its table at the start of
+    the stop, while the pfd still held dn on. k_p I_p then took more than
+    the ring's whole frequency, fb_clk stopped in the plant, and freeze never
+    rose. The case now moves the band 100 ns into the stop, after freeze. A
+    ring that stops before freeze leaves vctl to the pump, as with no
+    detector, and the search follows the return of ref_clk.
