@@ -192,6 +192,8 @@ override, far and short cases whose rules changed. The revision fails none
 logic` read logic_bench 0 and logic_reset 0 on the same bench. The case
 ref_clk_stopped_band_falls_short was added after these runs and was run on
 the revision alone (53 cases, 665 checks, no failure, 23.8 CPU-seconds).
+On commit 345c550 `signoff sim signoff/bausel.toml logic` read logic_bench 0
+and logic_reset 0 again, with logic_cpu_s 26.7.
 
 ## 6. Planted fault
 
