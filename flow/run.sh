@@ -17,5 +17,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
+# The flow takes one core unless NUM_CORES is set, because on this small block
+# two threads cost about 15 % more CPU time and save only 1.5 minutes of wall.
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
-    NUM_CORES="${NUM_CORES:-2}" finish
+    NUM_CORES="${NUM_CORES:-1}" finish

@@ -43,15 +43,26 @@ set_load $output_load $outputs
 # ----------------------------------------------------------------------------
 # Crossings and reset
 # ----------------------------------------------------------------------------
+# Every path between clk and fb_clk ends in a synchroniser or leaves the block
+# as a status line, so each direction takes a datapath-only bound of one
+# fb_clk period and no hold check. fb_clk into clk carries the Gray count
+# (gray_meta), ref_missing (missing_chain), and freeze, ref_lost and locked,
+# which leave the fb_clk domain without a clk edge because ref_clk is the
+# clock that has stopped. clk into fb_clk carries the two-bit reference code
+# (ref_meta), holdover_arm (arm_meta), holdover_freeze (ack_meta) and the
+# synchronised reset into fb_clk's own reset synchroniser (fb_reset_chain).
+set_max_delay $fb_clk_period -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks clk]
+set_max_delay $fb_clk_period -ignore_clock_latency -from [get_clocks clk] -to [get_clocks fb_clk]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks fb_clk]
 
-# The Gray count crosses from fb_clk into clk through two flip-flops. Its bits
-# must arrive within one fb_clk period of each other, whatever the clocks'
-# phase, so the bus takes a datapath-only bound and no hold check. The bound
-# names the first stage, because synthesis merges the top Gray bit with the
-# top binary bit.
-set gray_first_stage [get_cells -hierarchical {gray_meta*}]
-set_max_delay $fb_clk_period -ignore_clock_latency -from [get_clocks fb_clk] -to $gray_first_stage
-set_false_path -hold -from [get_clocks fb_clk] -to $gray_first_stage
+# vctl_mon's comparators can resolve late, so vctl_hi and vctl_lo are taken
+# as asynchronous and pass through two flip-flops. The wire to the first
+# stage is bounded by one clk period.
+set vctl_inputs [get_ports {vctl_hi vctl_lo}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $vctl_inputs
+set_max_delay $clk_period -ignore_clock_latency -from $vctl_inputs
+set_false_path -hold -from $vctl_inputs
 
 # rst_n is asserted at any time and released through synchronisers in each
 # domain.
