@@ -63,6 +63,10 @@ def test_two_violations():
     assert read_route_violations(CASES / "route_drc_two.rpt", CASES / "route_log_two.log") == 2
 
 
+def test_twenty_violations_from_a_stopped_router():
+    assert read_route_violations(CASES / "route_drc_twenty.rpt", CASES / "route_log_twenty.log") == 20
+
+
 def test_clean_route():
     assert read_route_violations(CASES / "route_drc_clean.rpt", CASES / "route_log_clean.log") == 0
 

@@ -78,9 +78,11 @@ def read_finish_setup(path):
 # The router writes its report only from the markers it holds at the end, so
 # an empty report is a clean route. The log's last count must agree with it.
 
-DRC_TYPE = re.compile(r"^  violation type: \S.*$")
-DRC_SRCS = re.compile(r"^    srcs: .*$")
-DRC_BBOX = re.compile(r"^    bbox = \( -?[\d.e+-]+, -?[\d.e+-]+ \) - \( -?[\d.e+-]+, -?[\d.e+-]+ \) on Layer \S+$")
+NUMBER   = r"-?\d+(?:\.\d+)?"
+DRC_TYPE = re.compile(r"^\s*violation type: \S.*$")
+DRC_SRCS = re.compile(r"^\s*srcs: .*$")
+DRC_BBOX = re.compile(rf"^\s*bbox = \(\s*{NUMBER},\s*{NUMBER}\s*\) - \(\s*{NUMBER},\s*{NUMBER}\s*\)"
+                      r" on Layer \S+$")
 LOG_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
 
