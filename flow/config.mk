@@ -31,6 +31,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.70
 
+# One site of padding beside every cell eases pin access on M1, where most of
+# the router's time goes on this block.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # ----------------------------------------------------------------------------
 # Repair
 # ----------------------------------------------------------------------------
