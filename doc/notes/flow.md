@@ -12,8 +12,9 @@ Yosys reads the SystemVerilog through its built-in read_slang and maps at the
 slow corner (CORNER = WC), because the platform's default is the fast one.
 From the floorplan on, the flow loads the slow and fast NLDM libraries as two
 corners (CORNERS = slow fast), so placement, clock tree and routing repair see
-both, and repairs hold with a margin of 20 ps. The libraries' corners are
-listed below.
+both, and repairs hold with a margin of 20 ps. The core is filled to 55 %, and
+every cell is padded by one site on each side to ease pin access on M1. The
+libraries' corners are listed below.
 
 | Corner | Libraries | Supply | Temperature |
 |---|---|---|---|
@@ -21,8 +22,9 @@ listed below.
 | fast | $(BC_NLDM_LIB_FILES), FF | 0.77 V | 0 °C |
 
 Both supplies lie outside the 0.665 to 0.735 V of the specification, but the
-kit has no library at -40 °C or 125 °C, so the temperature ends of the
-specification are not covered by the flow.
+platform's libraries are characterised at 0, 25 and 100 °C only, so the
+temperature ends of the specification (-40 and 125 °C) are not covered by the
+flow.
 
 After the final extraction, flow/corners.tcl (the flow's POST_FINAL_REPORT_TCL
 hook) writes the worst setup and hold slack of each corner, the cell count
@@ -72,41 +74,46 @@ cell for each register.
 
 The runs below are the flow bench, run with `signoff sim signoff/bausel.toml
 flow`. The first ran on the sequencer before its vctl_mon, freeze, oe and
-ref_lost ports were added, with the Gray bus as the only crossing. The second
-ran on the sequencer with those ports, whose RTL is that of commit 2ed8a7b,
-with the constraints of commit 16e9e9d. Cells leave out fill, decap and tap
-cells, and area leaves out fill and decap cells.
+ref_lost ports were added, with the Gray bus as the only crossing. The others
+ran on the sequencer with those ports, whose RTL is that of commit 2ed8a7b.
+The third adds one site of padding beside every cell. Cells leave out fill,
+decap and tap cells, and area leaves out fill and decap cells.
 
 | Commit | Setup slow | Setup fast | Hold slow | Hold fast | Route violations | Cells | Area | Wall | CPU |
 |---|---|---|---|---|---|---|---|---|---|
 | d0705b7 | 1.576 ns | 1.856 ns | 0.061 ns | 0.026 ns | 0 | 1218 | 151.8 µm² | 319 s | 419 s |
 | 16e9e9d | 0.986 ns | 1.155 ns | 0.053 ns | 0.022 ns | 0 | 1437 | 180.1 µm² | 468 s | 457 s |
+| 3f29c53 | 0.977 ns | 1.152 ns | 0.050 ns | 0.022 ns | 0 | 1436 | 179.8 µm² | 477 s | 413 s |
 
-The first run used two cores, the second one. The worst setup path of the
-second run runs from the ref_missing register through locked into rdata[0],
-bounded by the crossing's 2100 ps less the 800 ps output budget. The worst
-hold slack is the fast corner's, 2 ps above the repair margin. The 1437 cells
-include 178 registers, 180 tie cells and 131 buffers added by timing repair.
+The first run used two cores, the others one. The worst setup path of the
+second sequencer runs from the ref_missing register through locked into
+rdata[0], bounded by the crossing's 2100 ps less the 800 ps output budget. The
+worst hold slack is the fast corner's, 2 ps above the repair margin. The 1436
+cells include 178 registers, 180 tie cells and 131 buffers added by timing
+repair.
 
-The flow's CPU time varies with the load on the machine and with the number of
-cores. Four runs of the second sequencer, on one or two cores and with the top
-routing layer at M5 or M7, took 419 to 485 s. The detailed router takes 250 to
-310 s of that, and global routing, with a pin access of its own, 50 to 60 s.
-Two cores cost about 15 % more CPU time than one, so run.sh uses one. With the
-logic bench's share this is close to the 8 CPU-minutes that architecture
-section 7 allows the logic and the flow together.
+The flow's CPU time varies with the load on the machine, and the router takes
+most of it. Without padding, four runs of the second sequencer on one or two
+cores took 419 to 485 s, with 250 to 310 s in the detailed router and 50 to 60
+s in global routing, which has a pin access of its own. Two cores cost about
+15 % more CPU time than one, so run.sh uses one. With padding, a run of the
+same configuration outside the bench took 367 s, 186 s of it in the detailed
+router, and the bench run above, under heavier load, 413 s. With the logic
+bench's 27 s (sequencer and logic bench notes) the two stay under the 8 CPU-minutes that
+architecture section 7 allows them together.
 
 ## 4. Layout fault
 
 The fault fb_clk_period_in_ns (tests/faults/fb_clk_period_in_ns.patch) types
 fb_clk's period in ns (2.1) into the ps constraint file, so spec:flow_setup
 must fail. The flow bench was run on a copy of each commit below with the
-patch applied. Hold and routing still passed in both runs.
+patch applied. Hold and routing still passed in every run.
 
 | Commit | Setup slow | Setup fast | Hold fast | Route violations | Wall | CPU |
 |---|---|---|---|---|---|---|
 | d0705b7 | -0.517 ns | -0.233 ns | 0.027 ns | 0 | 301 s | 391 s |
 | 16e9e9d | -1.098 ns | -0.936 ns | 0.022 ns | 0 | 459 s | 447 s |
+| 3f29c53 | -1.106 ns | -0.940 ns | 0.023 ns | 0 | 495 s | 431 s |
 
 ## 5. Not run
 
@@ -117,9 +124,9 @@ with the platform's single set of RC rules. OpenSTA's check_setup lists
 vctl_hi, vctl_lo and rst_n as inputs without an input delay, since they are
 bounded by their exceptions alone.
 
-doc/plots/flow_sequencer.png shows the metals M1 to M7 of the second run above
-(commit 16e9e9d). It is generated by flow/plot.py (`make flow-plot`) with
-KLayout from that run's 6_final.gds, and is not a sign-off view.
+doc/plots/flow_sequencer.png shows the metals M1 to M7 of the run on commit
+3f29c53. It is generated by flow/plot.py (`make flow-plot`) with KLayout from
+that run's 6_final.gds, and is not a sign-off view.
 
 ## 6. Failures met
 
