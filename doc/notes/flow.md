@@ -99,8 +99,8 @@ s in global routing, which has a pin access of its own. Two cores cost about
 15 % more CPU time than one, so run.sh uses one. With padding, a run of the
 same configuration outside the bench took 367 s, 186 s of it in the detailed
 router, and the bench run above, under heavier load, 413 s. With the logic
-bench's 27 s (sequencer and logic bench notes) the two stay under the 8 CPU-minutes that
-architecture section 7 allows them together.
+bench's 27 s (sequencer and logic bench notes) the two stay under the 8
+CPU-minutes that architecture section 7 allows them together.
 
 ## 4. Layout fault
 
