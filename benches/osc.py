@@ -45,6 +45,19 @@ COARSE        = 1.5
 FAST_GUESS    = {0: 2.5e9, 7: 7.0e9}
 SPAN_GUESS    = 4.0
 
+# Supply pushing at the 5 GHz band. The supply and the loop capacitors are
+# those of pll.spice, and the logic pins keep the sequencer's quiet level.
+PUSH_TARGET   = 5.0e9
+PUSH_STEP     = 0.010
+PUSH_EDGE     = 50e-12
+PUSH_AT       = 1.0e-9
+PUSH_WINDOW   = (7.0e-9, 9.0e-9)
+R_SUPPLY      = 1.0
+L_SUPPLY      = 1e-9
+DECAP         = 1e-9
+C_1           = 24e-12
+C_2           = 1e-12
+
 # vco_cell DC transfer at band 0
 RAILS         = ("vdd", "vss")
 BAND_PORTS    = ("band0", "band1", "band2")
@@ -395,6 +408,121 @@ def interpolate(frequency, band, end):
     return (1 - share) * frequency[(first, end)] + share * frequency[(last, end)]
 
 
+# ----------------------------------------------------------------------------
+# Supply pushing
+# ----------------------------------------------------------------------------
+# The still run drifts by about 1 MHz a ns for several ns after start-up,
+# as much as the step moves it, so the step run is compared with a still
+# run over the same window instead of with its own start.
+
+
+def push_point(bands, low, high, target=PUSH_TARGET):
+    """Band whose window-centre estimate is nearest target, and the vctl that gives target in it.
+
+    bands holds (f at low, f at high) for each band. The centre is taken as
+    the mean of the two ends and vctl is interpolated linearly in f, which
+    came within 2 % and 4 mV of the measured centre and 5 GHz point at tt.
+    """
+    ends = np.asarray(bands, dtype=float)
+    if ends.ndim != 2 or ends.shape[1] != 2 or ends.shape[0] < 1:
+        raise measure.MeasurementError(f"needs (f at low, f at high) for each band, got {ends.shape}")
+    if not np.all(np.isfinite(ends)) or np.any(ends <= 0):
+        raise measure.MeasurementError("every band end must be finite and positive")
+    if not (np.isfinite(target) and target > 0 and high > low):
+        raise measure.MeasurementError(f"bad target {target} or window {low} to {high}")
+    band = int(np.argmin(np.abs(ends.mean(axis=1) - target)))
+    at_low, at_high = ends[band]
+    if not min(at_low, at_high) <= target <= max(at_low, at_high):
+        raise measure.MeasurementError(f"band {band} ({at_low / 1e9:.3f} to {at_high / 1e9:.3f} GHz) "
+                                       f"does not reach {target / 1e9:.3f} GHz")
+    return band, float(low + (high - low) * (target - at_low) / (at_high - at_low))
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency over the rising edges from start to stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < MIN_EDGES:
+        raise measure.MeasurementError(f"{inside.size} rising edges from {start:.3e} to "
+                                       f"{stop:.3e} s, needs {MIN_EDGES}")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def pushing(step_edges, still_edges, step_volts, window=PUSH_WINDOW):
+    """Frequency change per volt of supply step, in Hz/V, sign kept."""
+    step_volts = float(step_volts)
+    if not np.isfinite(step_volts) or step_volts == 0:
+        raise measure.MeasurementError(f"supply step must be finite and non-zero, got {step_volts}")
+    moved = window_frequency(step_edges, *window) - window_frequency(still_edges, *window)
+    return moved / step_volts
+
+
+def push_deck(corner, band, vctl, step, stop, rise):
+    """biasgen, ring and its loads behind the supply impedance, the source rising by rise at PUSH_AT."""
+    vdd = corner.vdd
+    bits = "".join(logic_level(f"b{k}", f"band{k}", (band >> k) & 1, vdd) for k in range(3))
+    edge_end = PUSH_AT + PUSH_EDGE
+    return f"""* osc bench supply step
+.include {corner.header}
+.include {corner.netlist}
+.include {RING_DECK}
+.options method=trap rshunt=1e9
+.nodeset v(vbp)={vctl}
+
+* supply through the grid and package, with the IP's decoupling
+vsupply supply 0 pwl(0 {vdd} {PUSH_AT:.4e} {vdd} {edge_end:.4e} {vdd + rise:.5f})
+rsupply supply supply_l {R_SUPPLY:g}
+lsupply supply_l vdd {L_SUPPLY:g}
+cdecap vdd 0 {{{DECAP:g}*cap_scale}}
+{bits}{logic_level("en", "en", 1, vdd)}
+* loop filter node, held from vdd as C_1 holds it
+vctl vdd src_vctl {vdd - vctl:.5f}
+rctl src_vctl vctl {VCTL_OHM}
+c1 vctl vdd {{{C_1:g}*cap_scale}}
+c2 vbp vdd {{{C_2:g}*cap_scale}}
+
+xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen
+xring vbp vbn band0 band1 band2 outp outn vdd 0 ring
+{output_loads().replace("vddl", "vdd")}
+.ic v(xring.p3)={vdd} v(xring.n3)={vctl}
+
+.control
+save time v(outp) v(outn) v(vdd)
+tran {step} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(outp) v(outn) v(vdd)
+echo bench_done = 1
+.endc
+.end
+"""
+
+
+def push_run(corner, name, band, vctl, period, rise):
+    """Rising edges of outp - outn and the mean IP vdd over the window of one supply run."""
+    step, _ = run_plan(period)
+    stop = np.ceil(PUSH_WINDOW[1] * 1e12 - 1e-6) / 1e12
+    workdir = spice.run_dir(f"osc/{corner.name}/{name}")
+    result, step = spice.run_retrying(
+        lambda step: push_deck(corner, band, vctl, step, stop, rise), workdir, name, step)
+    spice.log_cpu(name, result, steps=int(stop / step))
+    t, outp, outn, vdd = measure.read_waves(workdir / "waves.txt",
+                                            ["time", "v(outp)", "v(outn)", "v(vdd)"])
+    inside = (t >= PUSH_WINDOW[0]) & (t <= PUSH_WINDOW[1])
+    return measure.crossings(t, outp - outn, 0.0, "rise"), float(np.mean(vdd[inside]))
+
+
+def supply_push(corner, bands, low, high, jobs):
+    """Band, vctl, frequency, IP vdd step and pushing at the 5 GHz point."""
+    band, vctl = push_point(bands, low, high)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(push_run, corner, name, band, vctl, 1 / PUSH_TARGET, rise)
+                   for name, rise in (("push_still", 0.0), ("push_step", PUSH_STEP))]
+        (still, vdd_still), (stepped, vdd_step) = [future.result() for future in futures]
+    return dict(band=band, vctl=vctl, f=window_frequency(still, *PUSH_WINDOW),
+                vdd_step=vdd_step - vdd_still, push=pushing(stepped, still, PUSH_STEP))
+
+
 def main():
     local = os.environ.get("BAUSEL_CORNER", "tt")
     corner = spice.bench_corner(workdir=spice.run_dir(f"osc/{local}"), cells=CELLS)
@@ -443,6 +571,13 @@ def main():
     print(f"vbn_ripple_mv = {1e3 * max(result['vbn_ripple'] for result in results.values()):.2f}")
     print(f"power_max_mw = {power * 1e3:.3f}")
 
+    push = supply_push(corner, [(results[(band, low)]["f"], results[(band, high)]["f"])
+                                for band in BANDS], low, high, jobs)
+    print(f"push_band = {push['band']}")
+    print(f"push_vctl_v = {push['vctl']:.4f}")
+    print(f"push_f_ghz = {push['f'] / 1e9:.4f}")
+    print(f"push_vdd_mv = {push['vdd_step'] * 1e3:.3f}")
+
     figures, removed = cell_dc(corner)
     print(f"vco_cell at band 0 against a copy without its {removed} band slice elements")
     for label in ("cell", "base"):
@@ -457,6 +592,7 @@ def main():
     print(f"fmin_ghz = {bands[0][0] / 1e9:.4f}")
     print(f"fmax_ghz = {bands[-1][1] / 1e9:.4f}")
     print(f"overlap_pct = {least_overlap(bands):.2f}")
+    print(f"push_ghz_per_v = {push['push'] / 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,95 @@
+# ============================================================================
+# test_osc_push.py       supply pushing of the oscillator bench
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import osc  # noqa: E402
+from bausel import spice  # noqa: E402
+from bausel.measure import MeasurementError  # noqa: E402
+
+
+def edges(frequency, start=0.0, stop=osc.PUSH_WINDOW[1] + 0.1e-9):
+    return np.arange(start, stop, 1 / frequency)
+
+# ----------------------------------------------------------------------------
+# Pushing from two runs
+# ----------------------------------------------------------------------------
+
+
+def test_pushing_known_step():
+    still, stepped = edges(5.0e9), edges(5.0e9 + 0.6e6)
+    assert osc.pushing(stepped, still, 0.010) == pytest.approx(0.06e9, rel=0.01)
+
+
+def test_pushing_keeps_the_sign():
+    still, stepped = edges(5.0e9), edges(5.0e9 - 7.4e6)
+    assert osc.pushing(stepped, still, 0.010) == pytest.approx(-0.74e9, rel=0.001)
+    assert osc.pushing(still, stepped, 0.010) == pytest.approx(0.74e9, rel=0.001)
+
+
+def test_pushing_reads_the_window_only():
+    # a still run that drifts before the window must not count
+    early = edges(5.1e9, stop=osc.PUSH_WINDOW[0] - 0.5e-9)
+    still = np.concatenate((early, edges(5.0e9, start=early[-1] + 0.5e-9)))
+    stepped = edges(5.0e9 + 1.2e6)
+    assert osc.pushing(stepped, still, 0.010) == pytest.approx(0.12e9, rel=0.01)
+
+
+@pytest.mark.parametrize("change", ["no_edges", "short", "zero_step", "nan_step"])
+def test_pushing_garbled(change):
+    still, stepped, step = edges(5.0e9), edges(5.0e9), 0.010
+    if change == "no_edges":
+        stepped = np.array([])
+    elif change == "short":
+        still = edges(5.0e9, stop=osc.PUSH_WINDOW[0] + 0.3e-9)
+    elif change == "zero_step":
+        step = 0.0
+    else:
+        step = np.nan
+    with pytest.raises(MeasurementError):
+        osc.pushing(stepped, still, step)
+
+# ----------------------------------------------------------------------------
+# Band and vctl of the 5 GHz point
+# ----------------------------------------------------------------------------
+
+
+def test_push_point_nearest_centre():
+    bands = [(3.0e9, 1.0e9), (6.0e9, 2.0e9), (9.0e9, 4.0e9)]
+    band, vctl = osc.push_point(bands, 0.25, 0.45)
+    assert band == 1
+    assert vctl == pytest.approx(0.25 + 0.2 * 0.25)
+
+
+def test_push_point_either_order_of_ends():
+    band, vctl = osc.push_point([(1.0e9, 3.0e9), (2.0e9, 6.0e9)], 0.25, 0.45)
+    assert band == 1
+    assert vctl == pytest.approx(0.25 + 0.2 * 0.75)
+
+
+@pytest.mark.parametrize("bands", [[], [(3e9, 1e9, 2e9)], [(3e9, np.nan)], [(3e9, -1e9)],
+                                   [(4.5e9, 4.2e9)]])
+def test_push_point_garbled(bands):
+    with pytest.raises(MeasurementError):
+        osc.push_point(bands, 0.25, 0.45)
+
+# ----------------------------------------------------------------------------
+# A run that is missing
+# ----------------------------------------------------------------------------
+
+
+def test_push_run_fails_without_its_waveform(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    result = spice.Result("", 0.0, 0.0, {}, tmp_path)
+    monkeypatch.setattr(spice, "run_retrying", lambda make, workdir, name, step: (result, step))
+    corner = type("Corner", (), {"vdd": 0.7, "name": "tt"})()
+    with pytest.raises(MeasurementError):
+        osc.push_run(corner, "push_still", 6, 0.35, 200e-12, 0.0)
