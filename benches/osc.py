@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from bausel import measure, spice  # noqa: E402
+from bausel import cornerfit, measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -416,26 +416,36 @@ def interpolate(frequency, band, end):
 # run over the same window instead of with its own start.
 
 
-def push_point(bands, low, high, target=PUSH_TARGET):
-    """Band whose window-centre estimate is nearest target, and the vctl that gives target in it.
+class Centres:
+    """Band centres run on demand, so the search's pick costs only the bands it compares."""
 
-    bands holds (f at low, f at high) for each band. The centre is taken as
-    the mean of the two ends and vctl is interpolated linearly in f, which
-    came within 2 % and 4 mV of the measured centre and 5 GHz point at tt.
-    """
-    ends = np.asarray(bands, dtype=float)
-    if ends.ndim != 2 or ends.shape[1] != 2 or ends.shape[0] < 1:
-        raise measure.MeasurementError(f"needs (f at low, f at high) for each band, got {ends.shape}")
-    if not np.all(np.isfinite(ends)) or np.any(ends <= 0):
-        raise measure.MeasurementError("every band end must be finite and positive")
-    if not (np.isfinite(target) and target > 0 and high > low):
-        raise measure.MeasurementError(f"bad target {target} or window {low} to {high}")
-    band = int(np.argmin(np.abs(ends.mean(axis=1) - target)))
-    at_low, at_high = ends[band]
-    if not min(at_low, at_high) <= target <= max(at_low, at_high):
-        raise measure.MeasurementError(f"band {band} ({at_low / 1e9:.3f} to {at_high / 1e9:.3f} GHz) "
+    def __init__(self, measure_centre):
+        self.measure_centre = measure_centre
+        self.known = {}
+
+    def __len__(self):
+        return len(BANDS)
+
+    def __getitem__(self, band):
+        if band not in self.known:
+            self.known[band] = self.measure_centre(band)
+        return self.known[band]
+
+
+def push_vctl(points, target=PUSH_TARGET):
+    """vctl at which a band runs at target, linear in f between its measured (vctl, f) points."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2:
+        raise measure.MeasurementError(f"needs two or more (vctl, f) points, got {points.shape}")
+    if not np.all(np.isfinite(points)) or np.any(points[:, 1] <= 0):
+        raise measure.MeasurementError("every point must be finite with a positive frequency")
+    vctl, f = points[np.argsort(points[:, 0])].T
+    if np.any(np.diff(vctl) <= 0) or np.any(np.diff(f) >= 0):
+        raise measure.MeasurementError("f must fall as vctl rises")
+    if not (np.isfinite(target) and f[-1] <= target <= f[0]):
+        raise measure.MeasurementError(f"the band ({f[-1] / 1e9:.3f} to {f[0] / 1e9:.3f} GHz) "
                                        f"does not reach {target / 1e9:.3f} GHz")
-    return band, float(low + (high - low) * (target - at_low) / (at_high - at_low))
+    return float(np.interp(target, f[::-1], vctl[::-1]))
 
 
 def window_frequency(edges, start, stop):
@@ -512,9 +522,15 @@ def push_run(corner, name, band, vctl, period, rise):
     return measure.crossings(t, outp - outn, 0.0, "rise"), float(np.mean(vdd[inside]))
 
 
-def supply_push(corner, bands, low, high, jobs):
-    """Band, vctl, frequency, IP vdd step and pushing at the 5 GHz point."""
-    band, vctl = push_point(bands, low, high)
+def supply_push(corner, results, low, high, jobs):
+    """Band the search picks for 5 GHz, its vctl, frequency, IP vdd step and pushing."""
+    middle = (low + high) / 2
+    centres = Centres(lambda band: measure_point(
+        corner, f"mid_b{band}", band, middle,
+        (results[(band, low)]["f"] + results[(band, high)]["f"]) / 2)["f"])
+    band = cornerfit.search_band(centres, PUSH_TARGET)
+    vctl = push_vctl([(low, results[(band, low)]["f"]), (middle, centres[band]),
+                      (high, results[(band, high)]["f"])])
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(push_run, corner, name, band, vctl, 1 / PUSH_TARGET, rise)
                    for name, rise in (("push_still", 0.0), ("push_step", PUSH_STEP))]
@@ -571,8 +587,7 @@ def main():
     print(f"vbn_ripple_mv = {1e3 * max(result['vbn_ripple'] for result in results.values()):.2f}")
     print(f"power_max_mw = {power * 1e3:.3f}")
 
-    push = supply_push(corner, [(results[(band, low)]["f"], results[(band, high)]["f"])
-                                for band in BANDS], low, high, jobs)
+    push = supply_push(corner, results, low, high, jobs)
     print(f"push_band = {push['band']}")
     print(f"push_vctl_v = {push['vctl']:.4f}")
     print(f"push_f_ghz = {push['f'] / 1e9:.4f}")

@@ -62,24 +62,29 @@ def test_pushing_garbled(change):
 # ----------------------------------------------------------------------------
 
 
-def test_push_point_nearest_centre():
-    bands = [(3.0e9, 1.0e9), (6.0e9, 2.0e9), (9.0e9, 4.0e9)]
-    band, vctl = osc.push_point(bands, 0.25, 0.45)
-    assert band == 1
-    assert vctl == pytest.approx(0.25 + 0.2 * 0.25)
+def test_push_vctl_between_centre_and_end():
+    points = [(0.25, 7.0e9), (0.35, 5.2e9), (0.45, 2.2e9)]
+    assert osc.push_vctl(points) == pytest.approx(0.35 + 0.1 * 0.2 / 3.0)
+    assert osc.push_vctl(points[::-1]) == pytest.approx(0.35 + 0.1 * 0.2 / 3.0)
+    assert osc.push_vctl([(0.25, 7.0e9), (0.35, 6.0e9), (0.45, 2.0e9)]) == pytest.approx(0.375)
 
 
-def test_push_point_either_order_of_ends():
-    band, vctl = osc.push_point([(1.0e9, 3.0e9), (2.0e9, 6.0e9)], 0.25, 0.45)
-    assert band == 1
-    assert vctl == pytest.approx(0.25 + 0.2 * 0.75)
-
-
-@pytest.mark.parametrize("bands", [[], [(3e9, 1e9, 2e9)], [(3e9, np.nan)], [(3e9, -1e9)],
-                                   [(4.5e9, 4.2e9)]])
-def test_push_point_garbled(bands):
+@pytest.mark.parametrize("points", [[], [(0.25, 7e9)], [(0.25, 7e9, 1.0), (0.45, 2e9, 1.0)],
+                                    [(0.25, np.nan), (0.45, 2e9)], [(0.25, 2e9), (0.45, 7e9)],
+                                    [(0.25, 4.9e9), (0.45, 2e9)], [(0.25, 7e9), (0.25, 2e9)]])
+def test_push_vctl_garbled(points):
     with pytest.raises(MeasurementError):
-        osc.push_point(bands, 0.25, 0.45)
+        osc.push_vctl(points)
+
+
+def test_centres_run_only_the_bands_the_search_compares():
+    true = [1.9e9, 2.4e9, 3.0e9, 3.5e9, 4.1e9, 4.6e9, 5.1e9, 5.7e9]
+    asked = []
+    centres = osc.Centres(lambda band: asked.append(band) or true[band])
+    assert osc.cornerfit.search_band(centres, 5.0e9) == 6
+    assert sorted(set(asked)) == [4, 5, 6]
+    assert osc.cornerfit.search_band(osc.Centres(lambda band: true[band]), 4.9e9) == 6
+    assert osc.cornerfit.search_band(osc.Centres(lambda band: true[band]), 4.8e9) == 5
 
 # ----------------------------------------------------------------------------
 # A run that is missing
