@@ -508,9 +508,10 @@ echo bench_done = 1
 """
 
 
-def push_run(corner, name, band, vctl, period, rise):
+def push_run(corner, name, band, vctl, rise):
     """Rising edges of outp - outn and the mean IP vdd over the window of one supply run."""
-    step, _ = run_plan(period)
+    # both runs share the coarsest step, whose period error cancels in the difference
+    step = MAX_STEP
     stop = np.ceil(PUSH_WINDOW[1] * 1e12 - 1e-6) / 1e12
     workdir = spice.run_dir(f"osc/{corner.name}/{name}")
     result, step = spice.run_retrying(
@@ -532,7 +533,7 @@ def supply_push(corner, results, low, high, jobs):
     vctl = push_vctl([(low, results[(band, low)]["f"]), (middle, centres[band]),
                       (high, results[(band, high)]["f"])])
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(push_run, corner, name, band, vctl, 1 / PUSH_TARGET, rise)
+        futures = [pool.submit(push_run, corner, name, band, vctl, rise)
                    for name, rise in (("push_still", 0.0), ("push_step", PUSH_STEP))]
         (still, vdd_still), (stepped, vdd_step) = [future.result() for future in futures]
     return dict(band=band, vctl=vctl, f=window_frequency(still, *PUSH_WINDOW),

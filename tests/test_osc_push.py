@@ -97,4 +97,4 @@ def test_push_run_fails_without_its_waveform(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run_retrying", lambda make, workdir, name, step: (result, step))
     corner = type("Corner", (), {"vdd": 0.7, "name": "tt"})()
     with pytest.raises(MeasurementError):
-        osc.push_run(corner, "push_still", 6, 0.35, 200e-12, 0.0)
+        osc.push_run(corner, "push_still", 6, 0.35, 0.0)
