@@ -343,68 +343,47 @@ C {lab_pin.sym} 4380 830 0 1 {name=l345 lab=vss}
 C {lab_pin.sym} 4380 800 0 1 {name=l346 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 4320 845 0 0 0.15 0.15 {}
 T {load capacitors and band complements} 5200 -20 0 0 0.25 0.25 {}
-T {The caps on vdd see only out - vdd, so a supply step moves them little. The NMOS caps on vss grow with the supply and cancel what the rest of the stage does the other way.} 5200 40 0 0 0.15 0.15 {}
 T {Each cap is a pair in series, because one device with drain and source on a rail leaves its internal drain node singular at the operating point.} 5200 10 0 0 0.15 0.15 {}
-C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=17}
+C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=78}
 C {lab_pin.sym} 5220 260 0 0 {name=l471 lab=outp}
 C {lab_pin.sym} 5260 230 0 1 {name=l472 lab=vss}
 C {lab_pin.sym} 5260 290 0 1 {name=l473 lab=cnp_1}
 C {lab_pin.sym} 5260 260 0 1 {name=l474 lab=vss}
-C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=17}
+C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=78}
 C {lab_pin.sym} 5220 320 0 0 {name=l475 lab=outp}
 C {lab_pin.sym} 5260 350 0 1 {name=l476 lab=vss}
 C {lab_pin.sym} 5260 320 0 1 {name=l477 lab=vss}
-T {NMOS load cap on vss, 17 fins null the pushing of the rest at tt, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
-C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=17}
+T {NMOS load cap, with MCPP puts band 6 near 5.1 GHz at tt, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
+C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=78}
 C {lab_pin.sym} 5520 260 0 0 {name=l478 lab=outn}
 C {lab_pin.sym} 5560 230 0 1 {name=l479 lab=vss}
 C {lab_pin.sym} 5560 290 0 1 {name=l480 lab=cnn_1}
 C {lab_pin.sym} 5560 260 0 1 {name=l481 lab=vss}
-C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=17}
+C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=78}
 C {lab_pin.sym} 5520 320 0 0 {name=l482 lab=outn}
 C {lab_pin.sym} 5560 350 0 1 {name=l483 lab=vss}
 C {lab_pin.sym} 5560 320 0 1 {name=l484 lab=vss}
 T {matches MCNP} 5500 365 0 0 0.15 0.15 {}
-C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=144}
+C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=156}
 C {lab_pin.sym} 5820 260 0 0 {name=l485 lab=outp}
 C {lab_pin.sym} 5860 230 0 1 {name=l486 lab=vdd}
 C {lab_pin.sym} 5860 290 0 1 {name=l487 lab=cpp_1}
 C {lab_pin.sym} 5860 260 0 1 {name=l488 lab=vdd}
-C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=144}
+C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=156}
 C {lab_pin.sym} 5820 320 0 0 {name=l489 lab=outp}
 C {lab_pin.sym} 5860 350 0 1 {name=l490 lab=vdd}
 C {lab_pin.sym} 5860 320 0 1 {name=l491 lab=vdd}
-T {PMOS load cap on vdd, lvt share holds the pushing at ss} 5800 365 0 0 0.15 0.15 {}
-C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=144}
+T {PMOS load cap, narrows the bands at ff} 5800 365 0 0 0.15 0.15 {}
+C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=156}
 C {lab_pin.sym} 6120 260 0 0 {name=l492 lab=outn}
 C {lab_pin.sym} 6160 230 0 1 {name=l493 lab=vdd}
 C {lab_pin.sym} 6160 290 0 1 {name=l494 lab=cpn_1}
 C {lab_pin.sym} 6160 260 0 1 {name=l495 lab=vdd}
-C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=144}
+C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=156}
 C {lab_pin.sym} 6120 320 0 0 {name=l496 lab=outn}
 C {lab_pin.sym} 6160 350 0 1 {name=l497 lab=vdd}
 C {lab_pin.sym} 6160 320 0 1 {name=l498 lab=vdd}
 T {matches MCPP} 6100 365 0 0 0.15 0.15 {}
-C {pfet.sym} 6440 260 0 0 {name=MCQP_1 model=pmos_slvt l=20n nfin=136}
-C {lab_pin.sym} 6420 260 0 0 {name=l499 lab=outp}
-C {lab_pin.sym} 6460 230 0 1 {name=l500 lab=vdd}
-C {lab_pin.sym} 6460 290 0 1 {name=l501 lab=cqp_1}
-C {lab_pin.sym} 6460 260 0 1 {name=l502 lab=vdd}
-C {pfet.sym} 6440 320 0 0 {name=MCQP_2 model=pmos_slvt l=20n nfin=136}
-C {lab_pin.sym} 6420 320 0 0 {name=l503 lab=outp}
-C {lab_pin.sym} 6460 350 0 1 {name=l504 lab=vdd}
-C {lab_pin.sym} 6460 320 0 1 {name=l505 lab=vdd}
-T {PMOS load cap on vdd, slvt share holds the pushing at tt and ff, sets band 6 near 5.0 GHz at tt} 6400 365 0 0 0.15 0.15 {}
-C {pfet.sym} 6740 260 0 0 {name=MCQN_1 model=pmos_slvt l=20n nfin=136}
-C {lab_pin.sym} 6720 260 0 0 {name=l506 lab=outn}
-C {lab_pin.sym} 6760 230 0 1 {name=l507 lab=vdd}
-C {lab_pin.sym} 6760 290 0 1 {name=l508 lab=cqn_1}
-C {lab_pin.sym} 6760 260 0 1 {name=l509 lab=vdd}
-C {pfet.sym} 6740 320 0 0 {name=MCQN_2 model=pmos_slvt l=20n nfin=136}
-C {lab_pin.sym} 6720 320 0 0 {name=l510 lab=outn}
-C {lab_pin.sym} 6760 350 0 1 {name=l511 lab=vdd}
-C {lab_pin.sym} 6760 320 0 1 {name=l512 lab=vdd}
-T {matches MCQP} 6700 365 0 0 0.15 0.15 {}
 C {pfet.sym} 5240 420 0 0 {name=MBP0 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 5220 420 0 0 {name=l153 lab=band0}
 C {lab_pin.sym} 5260 390 0 1 {name=l154 lab=band0b}
