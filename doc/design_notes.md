@@ -275,3 +275,14 @@ the same state, so the failure was the deck's, not the circuit's. The bench's sh
 the tt figures by at most 2 pA of vctl leakage (0.090 against 0.088 nA, int_net_ps -2.005 against -2.004)
 and solves at slow cold (int_net_ps -7.00 ps at band 4 and 0.354 V, leak 0.044 nA), from
 `BAUSEL_CORNER=tt python3 benches/pump.py` with and without it and `BAUSEL_CORNER=ss BAUSEL_AT=temp=-40`.
+
+## 26. Supply pushing against the proportional gain
+
+The ring pushed by about -0.56 GHz/V at 5 GHz, because its NMOS load capacitors on vss grow with the
+output levels that follow vdd. Splits of the load capacitance between vss and vdd brought the pushing to
++0.066, +0.117 and -0.083 GHz/V at tt, ss and ff, close to the 0.06 GHz/V of the ripple budget but not
+inside it, since the pushing also moves with the band and with vctl. The same split raised the ring's
+df/dvbp by 27 %, because a PMOS capacitor on vdd grows with the swing where an NMOS capacitor on vss
+shrinks, and bandwidth_n20 at tt rose to 21.5 MHz. The ring keeps its band plan's capacitors. A null
+that holds needs pump_prop's current cut by 0.87 at N = 10 and 0.65 at N = 20 together with it (cell
+notes, section 9).

@@ -211,3 +211,111 @@ Each note gives a failure met while these changes were made, with its cause and 
    the seven digits that wrdata prints, so a stop time with more digits failed. Stop times are rounded
    (osc) or printed to seven digits (div, buffer).
 6. A 10 ps largest step lost its time step in the slow runs at ff. The largest step is 5 ps.
+7. The first split of the load capacitors that nulled the pushing at tt (22 NMOS fins on vss and 298 lvt
+   PMOS fins on vdd) read +0.100, 0.000 and -0.043 GHz/V at tt, ss and ff. The NMOS capacitors' share of
+   the pushing is about 1.5 times larger at ff than at tt and half as large at ss, so no size of them alone
+   nulls every corner. Part of the PMOS capacitance moved to slvt devices, whose pushing at ss differs
+   from lvt's (section 9).
+8. The oscillator bench first took the 5 GHz band from the mean of each band's two ends. At tt that
+   chose band 7 (5.24 GHz against 4.75 GHz for band 6) while band 6 runs at 4.96 GHz at the window
+   centre, and band 7 pushed by +0.259 GHz/V. The bench now runs the centres that the search compares
+   and picks the band as the search does.
+9. A supply step compared with the same run's frequency before the step read the start-up drift, about
+   5.5 MHz over the first 7 ns at tt, as much as the step itself moves the ring. The step run is compared
+   with a still run over the same window.
+10. The two supply runs took the oscillator bench at ff to 247 s of CPU time, over its 240 s line. Both
+    runs use the 5 ps largest step, whose period error is the same in both and cancels in the difference.
+11. The load capacitors that nulled the pushing (attempt 3 of section 9) raised the ring's df/dvbp at
+    band 6 from -21.6 to -27.5 GHz/V, because a PMOS capacitor on vdd grows as the swing grows while an
+    NMOS capacitor on vss shrinks. k_p rose by 26 to 35 % and bandwidth_n20 at tt reached 21.5 MHz, so
+    the capacitors went back to the sizes of section 7.
+
+## 9. Supply pushing
+
+### 9.1 Measurement
+
+The oscillator bench steps the supply source by 10 mV at 1 ns with a 50 ps edge. The IP's vdd is fed
+through 1 Ω and 1 nH with 1 nF of decoupling scaled by cap_scale, as in pll.spice, and biasgen, the ring,
+div2 and the buffer all run from it. vctl is held from vdd through 1 kΩ with C_1 to vdd, and C_2 ties vbp
+to vdd. The band and enable pins keep the sequencer's quiet level, as in the loop decks. A still run
+without the step shares the deck, and push_ghz_per_v is the difference of the two runs' frequencies over
+7 to 9 ns divided by the 10 mV step. The supply node settles within that window with its 2 ns decay.
+
+The band is the one the search picks for 5.0 GHz from the window-centre frequencies, which the bench runs
+only for the bands that the search compares. vctl is interpolated linearly in frequency through that
+band's two window ends and its centre. The figure is judged by the own row supply_pushing at ±0.06 GHz/V,
+the ring and biasgen's 1.5 ps of the ripple budget (architecture, section 5).
+
+Note that the logic level of the band pins matters. At tt two operating-point runs of the ring of
+section 7 gave -0.62 GHz/V with quiet band pins and -0.28 GHz/V with the pins following vdd.
+
+### 9.2 Attempts
+
+The attempts were sized with the bench's two supply runs on copies of the cell netlist whose capacitor
+fins were edited, at fixed points near 5 GHz (tt band 6 at 0.3527 V, ss band 7 at 0.303 V, ff band 4 at
+0.375 V) and a 3.1 ps step. df/dvbp is from the ring alone at tt, band 6, with vbn at 0.3373 V and vbp
+at 0.3501 V and 5 mV above, on an ideal 0.7 V supply. Fins are given for each device of a series pair,
+on each output. The results are listed in this table, in GHz/V.
+
+| Design | NMOS on vss | lvt PMOS on vdd | slvt PMOS on vdd | tt | ss | ff | df/dvbp |
+|---|---|---|---|---|---|---|---|
+| ring of section 7 | 78 | 156 | | -0.555 | -0.563 | | -21.6 |
+| 1, lvt split nulled at tt | 22 | 298 | | +0.100 | +0.000 | -0.043 | -28.8 |
+| 2, slvt PMOS | 11 | | 265 | +0.044 | +0.117 | -0.048 | -27.2 |
+| 3, both PMOS flavours | 17 | 144 | 136 | +0.056 | +0.054 | -0.059 | -27.5 |
+| 4, a quarter of the way to 3 | 63 | 153 | 34 | -0.397 | | | -23.0 |
+
+The tt figures of designs 1 to 3 were fitted with a model linear in the fins of each kind, and it
+predicted design 3 within 0.003 GHz/V. The fit puts the least worst corner near ±0.055 GHz/V for any
+split that keeps the band plan, because the gap between tt and ff does not close.
+
+Design 3 was committed and run through the benches. The oscillator bench at its own 5 GHz points gave
+the figures in the next table, at commit 7ce7cd4.
+
+| Corner | Band | vctl | f | push_ghz_per_v | range_low | range_high | band_overlap | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.3502 V | 5.001 GHz | +0.066 | 0.768 GHz | 7.985 GHz | 88.0 % | 181 s |
+| ss | 7 | 0.2976 V | 5.033 GHz | +0.117 | 0.946 GHz | 5.750 GHz | 73.7 % | 198 s |
+| ff | 4 | 0.3673 V | 5.009 GHz | -0.083 | 0.556 GHz | 10.838 GHz | 94.4 % | 247 s |
+
+The pushing also depends on the band and on vctl. At tt band 7 at 0.3589 V pushed by +0.259 GHz/V (the
+bench run at commit 767793c), and at ss the step of vctl from 0.303 V to 0.2976 V moved it from +0.054 to
++0.117 GHz/V. The null is therefore held at one point of each corner only.
+
+The model bench at tt on the same cells (commit 891f909, 625 s of CPU time) missed bandwidth_n20, as
+listed in this table with the figures of the ring of section 7 from the README.
+
+| Figure | Ring of section 7 | Design 3 | Limit |
+|---|---|---|---|
+| bw_n10_mhz | 10.37 | 15.52 | 10 to 17 |
+| bw_n20_mhz | 15.80 | 21.52 | 10 to 17 |
+| peak_n10_db, peak_n20_db | 0.88, 0.71 | 0.41, 0.41 | at most 1.5 |
+| lock_time_ns | 1072 | 1656 | at most 2000 |
+| rj_ps | 3.73 | 3.28 | at most 4 |
+| dj_ps | 51.7 | 22.5 | stretch, 3 |
+| K_VCO at N = 20 | -30.7 GHz/V | -26.3 GHz/V | |
+| k_p at N = 10 and 20 | 1.86e13, 3.40e13 /C | 2.52e13, 4.29e13 /C | |
+
+The model bench's own supply figure for ring and biasgen read -0.269 GHz/V on design 3, against +0.066
+from the oscillator bench. Its two runs are read 0.3 to 0.75 ns after their operating points on an ideal
+supply, where the start-up drift of section 8, note 9 is still large, so the two benches do not agree on
+this figure.
+
+### 9.3 Outcome
+
+ω_c follows k_p I_p / N, and design 3 would need I_p at 0.87 of its present value at N = 10 and 0.65 at
+N = 20 to bring ω_c back to 9.8 MHz. One pump_prop scale cannot do both, so the null waits for a
+pump_prop current chosen by N. Design 4 keeps df/dvbp within 6.4 % of the ring of section 7 and takes only 0.16 GHz/V off the
+pushing. Scaled by its df/dvbp, bandwidth_n20 at tt would reach about 16.8 MHz (an estimate, not run), so
+it was not taken further. The ring keeps the capacitors of section 7, and supply_pushing stays pending with the figures of
+the following table, from the oscillator bench at commit 3c3a522.
+
+| Corner | Band | vctl | f | push_ghz_per_v | range_low | range_high | band_overlap | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.3560 V | 4.987 GHz | -0.528 | 0.762 GHz | 8.753 GHz | 90.3 % | 194 s |
+| ss | 7 | 0.3289 V | 4.997 GHz | -0.609 | 1.026 GHz | 6.555 GHz | 76.3 % | 190 s |
+| ff | 4 | 0.3614 V | 5.021 GHz | -0.880 | 0.496 GHz | 11.519 GHz | 95.9 % | 318 s |
+
+The range and overlap figures are those of section 7 within 0.01 GHz. The CPU times were taken with the
+machine's other cores busy, which raised the cost of a step 1.5 to 2 times over section 7's runs. The two
+supply runs and the centre runs took 47 to 90 s of them, and at ff the bench ran over its 240 s line.
