@@ -265,9 +265,11 @@ on each output. The results are listed in this table, in GHz/V.
 | 3, both PMOS flavours | 17 | 144 | 136 | +0.056 | +0.054 | -0.059 | -27.5 |
 | 4, a quarter of the way to 3 | 63 | 153 | 34 | -0.397 | | | -23.0 |
 
-The tt figures of designs 1 to 3 were fitted with a model linear in the fins of each kind, and it
-predicted design 3 within 0.003 GHz/V. The fit puts the least worst corner near ±0.055 GHz/V for any
-split that keeps the band plan, because the gap between tt and ff does not close.
+The runs of designs 1 and 2 and four more splits were fitted at each corner with a period and a supply
+slope linear in the fins of each kind, and the fit predicted design 3 within 0.004 GHz/V before it was
+run. At these fixed points it puts the least worst corner near ±0.055 GHz/V for any split that keeps
+the band plan, because the gap between tt and ff does not close. Design 4 was run at 0.3502 V with the
+5 ps step, where the ring of section 7 reads -0.562 GHz/V.
 
 Design 3 was committed and run through the benches. The oscillator bench at its own 5 GHz points gave
 the figures in the next table, at commit 7ce7cd4.
@@ -305,10 +307,11 @@ this figure.
 
 ω_c follows k_p I_p / N, and design 3 would need I_p at 0.87 of its present value at N = 10 and 0.65 at
 N = 20 to bring ω_c back to 9.8 MHz. One pump_prop scale cannot do both, so the null waits for a
-pump_prop current chosen by N. Design 4 keeps df/dvbp within 6.4 % of the ring of section 7 and takes only 0.16 GHz/V off the
-pushing. Scaled by its df/dvbp, bandwidth_n20 at tt would reach about 16.8 MHz (an estimate, not run), so
-it was not taken further. The ring keeps the capacitors of section 7, and supply_pushing stays pending with the figures of
-the following table, from the oscillator bench at commit 3c3a522.
+pump_prop current chosen by N. Design 4 keeps df/dvbp within 6.4 % of the ring of section 7 and takes
+only 0.16 GHz/V off the pushing. Scaled by its df/dvbp, bandwidth_n20 at tt would reach about 16.8 MHz
+(an estimate, not run), so it was not taken further. The ring keeps the capacitors of section 7, and
+supply_pushing stays pending with the figures of the following table, from the oscillator bench at
+commit 3c3a522.
 
 | Corner | Band | vctl | f | push_ghz_per_v | range_low | range_high | band_overlap | CPU time |
 |---|---|---|---|---|---|---|---|---|
@@ -318,4 +321,6 @@ the following table, from the oscillator bench at commit 3c3a522.
 
 The range and overlap figures are those of section 7 within 0.01 GHz. The CPU times were taken with the
 machine's other cores busy, which raised the cost of a step 1.5 to 2 times over section 7's runs. The two
-supply runs and the centre runs took 47 to 90 s of them, and at ff the bench ran over its 240 s line.
+supply runs and the centre runs took 69 to 96 s of them, and at ff the bench ran over its 240 s line.
+On the same ring the model bench's supply figure for ring and biasgen was -0.803 GHz/V at tt (jitter
+budget, section 3), against -0.528 GHz/V here.
