@@ -264,12 +264,17 @@ on each output. The results are listed in this table, in GHz/V.
 | 2, slvt PMOS | 11 | | 265 | +0.044 | +0.117 | -0.048 | -27.2 |
 | 3, both PMOS flavours | 17 | 144 | 136 | +0.056 | +0.054 | -0.059 | -27.5 |
 | 4, a quarter of the way to 3 | 63 | 153 | 34 | -0.397 | | | -23.0 |
+| 5, rvt PMOS | 39 | 321 rvt | | -0.063 | -0.267 | -0.401 | -23.9 |
 
 The runs of designs 1 and 2 and four more splits were fitted at each corner with a period and a supply
 slope linear in the fins of each kind, and the fit predicted design 3 within 0.004 GHz/V before it was
 run. At these fixed points it puts the least worst corner near ±0.055 GHz/V for any split that keeps
 the band plan, because the gap between tt and ff does not close. Design 4 was run at 0.3502 V with the
-5 ps step, where the ring of section 7 reads -0.562 GHz/V.
+5 ps step, where the ring of section 7 reads -0.562 GHz/V. Design 5 replaces the PMOS capacitors by rvt
+devices, whose capacitance changes less with the swing, and was run with the 5 ps step at the 5 GHz
+points of the ring of section 7 (tt 0.3502 V, ss 0.3289 V, ff 0.3614 V). It holds df/dvbp within 11 % and
+the band plan within 1 % at tt, but its larger NMOS share spreads the pushing from -0.06 to -0.40 GHz/V
+over the corners.
 
 Design 3 was committed and run through the benches. The oscillator bench at its own 5 GHz points gave
 the figures in the next table, at commit 7ce7cd4.
