@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from bausel import measure, spice  # noqa: E402
+from bausel import cornerfit, measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -44,6 +44,19 @@ COARSE        = 1.5
 # the window. A wrong guess costs a second run, never a wrong figure.
 FAST_GUESS    = {0: 2.5e9, 7: 7.0e9}
 SPAN_GUESS    = 4.0
+
+# Supply pushing at the 5 GHz band. The supply and the loop capacitors are
+# those of pll.spice, and the logic pins keep the sequencer's quiet level.
+PUSH_TARGET   = 5.0e9
+PUSH_STEP     = 0.010
+PUSH_EDGE     = 50e-12
+PUSH_AT       = 1.0e-9
+PUSH_WINDOW   = (7.0e-9, 9.0e-9)
+R_SUPPLY      = 1.0
+L_SUPPLY      = 1e-9
+DECAP         = 1e-9
+C_1           = 24e-12
+C_2           = 1e-12
 
 # vco_cell DC transfer at band 0
 RAILS         = ("vdd", "vss")
@@ -395,6 +408,138 @@ def interpolate(frequency, band, end):
     return (1 - share) * frequency[(first, end)] + share * frequency[(last, end)]
 
 
+# ----------------------------------------------------------------------------
+# Supply pushing
+# ----------------------------------------------------------------------------
+# The still run drifts by about 1 MHz a ns for several ns after start-up,
+# as much as the step moves it, so the step run is compared with a still
+# run over the same window instead of with its own start.
+
+
+class Centres:
+    """Band centres run on demand, so the search's pick costs only the bands it compares."""
+
+    def __init__(self, measure_centre):
+        self.measure_centre = measure_centre
+        self.known = {}
+
+    def __len__(self):
+        return len(BANDS)
+
+    def __getitem__(self, band):
+        if band not in self.known:
+            self.known[band] = self.measure_centre(band)
+        return self.known[band]
+
+
+def push_vctl(points, target=PUSH_TARGET):
+    """vctl at which a band runs at target, linear in f between its measured (vctl, f) points."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2:
+        raise measure.MeasurementError(f"needs two or more (vctl, f) points, got {points.shape}")
+    if not np.all(np.isfinite(points)) or np.any(points[:, 1] <= 0):
+        raise measure.MeasurementError("every point must be finite with a positive frequency")
+    vctl, f = points[np.argsort(points[:, 0])].T
+    if np.any(np.diff(vctl) <= 0) or np.any(np.diff(f) >= 0):
+        raise measure.MeasurementError("f must fall as vctl rises")
+    if not (np.isfinite(target) and f[-1] <= target <= f[0]):
+        raise measure.MeasurementError(f"the band ({f[-1] / 1e9:.3f} to {f[0] / 1e9:.3f} GHz) "
+                                       f"does not reach {target / 1e9:.3f} GHz")
+    return float(np.interp(target, f[::-1], vctl[::-1]))
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency over the rising edges from start to stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < MIN_EDGES:
+        raise measure.MeasurementError(f"{inside.size} rising edges from {start:.3e} to "
+                                       f"{stop:.3e} s, needs {MIN_EDGES}")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def pushing(step_edges, still_edges, step_volts, window=PUSH_WINDOW):
+    """Frequency change per volt of supply step, in Hz/V, sign kept."""
+    step_volts = float(step_volts)
+    if not np.isfinite(step_volts) or step_volts == 0:
+        raise measure.MeasurementError(f"supply step must be finite and non-zero, got {step_volts}")
+    moved = window_frequency(step_edges, *window) - window_frequency(still_edges, *window)
+    return moved / step_volts
+
+
+def push_deck(corner, band, vctl, step, stop, rise):
+    """biasgen, ring and its loads behind the supply impedance, the source rising by rise at PUSH_AT."""
+    vdd = corner.vdd
+    bits = "".join(logic_level(f"b{k}", f"band{k}", (band >> k) & 1, vdd) for k in range(3))
+    edge_end = PUSH_AT + PUSH_EDGE
+    return f"""* osc bench supply step
+.include {corner.header}
+.include {corner.netlist}
+.include {RING_DECK}
+.options method=trap rshunt=1e9
+.nodeset v(vbp)={vctl}
+
+* supply through the grid and package, with the IP's decoupling
+vsupply supply 0 pwl(0 {vdd} {PUSH_AT:.4e} {vdd} {edge_end:.4e} {vdd + rise:.5f})
+rsupply supply supply_l {R_SUPPLY:g}
+lsupply supply_l vdd {L_SUPPLY:g}
+cdecap vdd 0 {{{DECAP:g}*cap_scale}}
+{bits}{logic_level("en", "en", 1, vdd)}
+* loop filter node, held from vdd as C_1 holds it
+vctl vdd src_vctl {vdd - vctl:.5f}
+rctl src_vctl vctl {VCTL_OHM}
+c1 vctl vdd {{{C_1:g}*cap_scale}}
+c2 vbp vdd {{{C_2:g}*cap_scale}}
+
+xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen
+xring vbp vbn band0 band1 band2 outp outn vdd 0 ring
+{output_loads().replace("vddl", "vdd")}
+.ic v(xring.p3)={vdd} v(xring.n3)={vctl}
+
+.control
+save time v(outp) v(outn) v(vdd)
+tran {step} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(outp) v(outn) v(vdd)
+echo bench_done = 1
+.endc
+.end
+"""
+
+
+def push_run(corner, name, band, vctl, rise):
+    """Rising edges of outp - outn and the mean IP vdd over the window of one supply run."""
+    # both runs share the coarsest step, whose period error cancels in the difference
+    step = MAX_STEP
+    stop = np.ceil(PUSH_WINDOW[1] * 1e12 - 1e-6) / 1e12
+    workdir = spice.run_dir(f"osc/{corner.name}/{name}")
+    result, step = spice.run_retrying(
+        lambda step: push_deck(corner, band, vctl, step, stop, rise), workdir, name, step)
+    spice.log_cpu(name, result, steps=int(stop / step))
+    t, outp, outn, vdd = measure.read_waves(workdir / "waves.txt",
+                                            ["time", "v(outp)", "v(outn)", "v(vdd)"])
+    inside = (t >= PUSH_WINDOW[0]) & (t <= PUSH_WINDOW[1])
+    return measure.crossings(t, outp - outn, 0.0, "rise"), float(np.mean(vdd[inside]))
+
+
+def supply_push(corner, results, low, high, jobs):
+    """Band the search picks for 5 GHz, its vctl, frequency, IP vdd step and pushing."""
+    middle = (low + high) / 2
+    centres = Centres(lambda band: measure_point(
+        corner, f"mid_b{band}", band, middle,
+        (results[(band, low)]["f"] + results[(band, high)]["f"]) / 2)["f"])
+    band = cornerfit.search_band(centres, PUSH_TARGET)
+    vctl = push_vctl([(low, results[(band, low)]["f"]), (middle, centres[band]),
+                      (high, results[(band, high)]["f"])])
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(push_run, corner, name, band, vctl, rise)
+                   for name, rise in (("push_still", 0.0), ("push_step", PUSH_STEP))]
+        (still, vdd_still), (stepped, vdd_step) = [future.result() for future in futures]
+    return dict(band=band, vctl=vctl, f=window_frequency(still, *PUSH_WINDOW),
+                vdd_step=vdd_step - vdd_still, push=pushing(stepped, still, PUSH_STEP))
+
+
 def main():
     local = os.environ.get("BAUSEL_CORNER", "tt")
     corner = spice.bench_corner(workdir=spice.run_dir(f"osc/{local}"), cells=CELLS)
@@ -443,6 +588,12 @@ def main():
     print(f"vbn_ripple_mv = {1e3 * max(result['vbn_ripple'] for result in results.values()):.2f}")
     print(f"power_max_mw = {power * 1e3:.3f}")
 
+    push = supply_push(corner, results, low, high, jobs)
+    print(f"push_band = {push['band']}")
+    print(f"push_vctl_v = {push['vctl']:.4f}")
+    print(f"push_f_ghz = {push['f'] / 1e9:.4f}")
+    print(f"push_vdd_mv = {push['vdd_step'] * 1e3:.3f}")
+
     figures, removed = cell_dc(corner)
     print(f"vco_cell at band 0 against a copy without its {removed} band slice elements")
     for label in ("cell", "base"):
@@ -457,6 +608,7 @@ def main():
     print(f"fmin_ghz = {bands[0][0] / 1e9:.4f}")
     print(f"fmax_ghz = {bands[-1][1] / 1e9:.4f}")
     print(f"overlap_pct = {least_overlap(bands):.2f}")
+    print(f"push_ghz_per_v = {push['push'] / 1e9:.4f}")
 
 
 if __name__ == "__main__":
