@@ -367,20 +367,25 @@ R41 to R44 are the review's findings.
        16-cycle count let targets up to 9.5 % beyond band 7's top through at ss (scale 0.710 locked
        with a 1.1 ns phase error)
      - high
-     - band 7's last window measures band 7 again over 32 cycles, and a count under 26 sets cal_fail
-       with hold asserted
-     - logic bench cases far out of range, 0.5 %, 1.2 % and 20 % beyond band 7's reach at tt, three ss
-       scales (0.710, 0.742, 0.762), fb_clk stopped; the logic fault band7_compare_wraps
+     - band 7's last window measured band 7 again over 32 cycles, and a count under 26 set cal_fail
+       with hold asserted. This floor refused reachable targets (R53, R61) and was replaced by
+       vctl_mon's judgement of reach after release
+     - logic bench cases far out of range, 0.5 %, 1.2 % and 20 % beyond band 7's reach at tt, and
+       the ss scales, all now ending in cal_fail through vctl_mon; its fault band7_compare_wraps went
+       with the floor
      - yes
    * - R41
      - A band written through BAND, or a band that drifts after lock, is still held on frequency by
        pump_prop with the integral path railed (band 2 at tt and N = 20 locked with a 1.0 ns phase
        error in the plant), and the count test passes it
      - medium
-     - a comparator on vctl at both window ends, synchronised to ref_clk, that blocks lock and counts
-       as a loss; not built, since it adds an analog block and a port to architecture section 3
-     - none
-     - no
+     - vctl_mon on vctl at 0.20 V and vdd - 0.20 V, synchronised to ref_clk: lock needs it quiet over
+       the last lock window, and vctl outside for 16 consecutive cycles is a loss of lock. The
+       thresholds sit 50 mV outside the control window, so a loop can hold a short lock on pump_prop
+       while vctl drifts out (about 360 ns a lock in the BAND case) before the second failed attempt
+       sets cal_fail
+     - logic bench cases band_override_short_of_target and railed_1pct_short_after_lock
+     - partial
    * - R42
      - One loss of lock 250 to 500 cycles after the first release ended in cal_fail, because the 2 µs
        timer ran on through the lock
