@@ -29,7 +29,7 @@ SOURCE_OHM   = 100             # vctl driver into C_1, 2.4 ns
 LOAD         = 1e-15           # the synchroniser flip-flop's D input
 MARGIN       = 0.20            # thresholds at 0.20 V and vdd - 0.20 V
 WINDOW       = 0.028           # slow ramp either side of each threshold
-RAMP_STEP    = 2.5e-3          # vctl rise a reference cycle in the slow ramps
+RAMP_STEP    = 3e-3            # vctl rise a reference cycle in the slow ramps
 WARM_CYCLES  = 2
 MOVE_CYCLES  = 2
 STEP         = 30e-12
@@ -58,9 +58,10 @@ def rising_edges(t, clk, vdd):
 def held_levels(t, out, edges, vdd, name):
     """The output's level in each cycle after a rising edge, as booleans.
 
-    The output may move only within SETTLE after a rising edge and must sit
-    within FULL_SHARE of vdd of a rail at mid-cycle, so an output that is
-    not held for the cycle or not a logic level fails.
+    The output may move only within SETTLE after a rising edge, and must sit
+    within FULL_SHARE of vdd of a rail both once it has settled and at the
+    end of the cycle, so an output that droops while the flip-flop's output
+    node floats, or that is not a logic level, fails.
     """
     t, out = measure._waveform(t, out, name)
     vdd = measure._positive("vdd", vdd)
@@ -71,16 +72,18 @@ def held_levels(t, out, edges, vdd, name):
         if before.size == 0 or move - before[-1] > SETTLE:
             raise measure.MeasurementError(f"{name} moves at {move:.4e} s, not within "
                                            f"{SETTLE:.1e} s of a rising clk edge")
-    middles = edges[:-1] + np.diff(edges) / 2
-    if middles[-1] > t[-1]:
-        raise measure.MeasurementError(f"{name} ends before the last cycle's middle")
-    levels = np.interp(middles, t, out)
-    loose = (levels > FULL_SHARE * vdd) & (levels < (1 - FULL_SHARE) * vdd)
-    if np.any(loose):
-        first = int(np.flatnonzero(loose)[0])
-        raise measure.MeasurementError(f"{name} sits at {levels[first]:.3f} V in the cycle "
-                                       f"from {edges[first]:.4e} s, not a logic level")
-    return levels > vdd / 2
+    if edges[-1] > t[-1]:
+        raise measure.MeasurementError(f"{name} ends before the last rising edge")
+    flags = None
+    for when in (edges[:-1] + SETTLE, edges[1:] - EDGE):
+        levels = np.interp(when, t, out)
+        loose = (levels > FULL_SHARE * vdd) & (levels < (1 - FULL_SHARE) * vdd)
+        if np.any(loose):
+            first = int(np.flatnonzero(loose)[0])
+            raise measure.MeasurementError(f"{name} sits at {levels[first]:.3f} V at "
+                                           f"{when[first]:.4e} s, not a logic level")
+        flags = levels > vdd / 2
+    return flags
 
 
 def threshold(vctl, flags, set_below):
@@ -144,18 +147,20 @@ def worst_error(errors, seeds=SEEDS):
 def clock_source(vdd, stop):
     """ref_clk through 50 ohm, 20 ps edges, first rising edge at one period.
 
-    Each edge is followed by breakpoints every 10 ps for 80 ps, because
-    ASAP7 through OSDI lost its time step in the flip-flops' switching when
-    the step there grew to 30 ps.
+    Each rising edge is followed by breakpoints every 10 ps for 80 ps,
+    because ASAP7 through OSDI lost its time step in the flip-flops'
+    evaluation when the step there grew to 30 ps. Falling edges, where
+    the flip-flops only precharge, ran without them.
     """
     points = [(0.0, 0.0)]
     start = PERIOD
     while start < stop:
-        for time, low, high in ((start, 0.0, vdd), (start + PERIOD / 2, vdd, 0.0)):
+        for time, low, high, guards in ((start, 0.0, vdd, GUARD_POINTS),
+                                        (start + PERIOD / 2, vdd, 0.0, 0)):
             if time < stop:
                 points += [(time - EDGE / 2, low), (time + EDGE / 2, high)]
                 points += [(time + EDGE / 2 + k * GUARD_STEP, high)
-                           for k in range(1, GUARD_POINTS + 1)]
+                           for k in range(1, guards + 1)]
         start += PERIOD
     text = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
     return [f"vclk clk_src 0 pwl({text})", f"rclk clk_src clk {CLOCK_OHM}"]

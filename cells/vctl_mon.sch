@@ -40,10 +40,10 @@ C {lab_pin.sym} 1100 100 0 1 {name=l16 lab=vss}
 T {drives both flip-flops, 16 fins} 1040 145 0 0 0.15 0.15 {}
 T {---- reference divider ----} -40 210 0 0 0.25 0.25 {}
 T {The kit has no resistor, so ideal resistors stand in for it. Taps at 5/7, 4/7, 3/7 and 2/7 of vdd give ref_hi, vbp, vbn and ref_lo.} -40 235 0 0 0.15 0.15 {}
-C {resistor.sym} 0 300 0 0 {name=R1 value=40k}
+C {resistor.sym} 0 300 0 0 {name=R1 value=40.5k}
 C {lab_pin.sym} 0 270 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 0 330 0 1 {name=l18 lab=ref_hi}
-T {140 kohm string, 5 uA at 0.7 V} -40 345 0 0 0.15 0.15 {}
+T {1.25 % long, which centres the comparators' own offsets of about +1.9 mV (hi) and +0.8 mV (lo)} -40 345 0 0 0.15 0.15 {}
 C {resistor.sym} 360 300 0 0 {name=R2 value=20k}
 C {lab_pin.sym} 360 270 0 1 {name=l19 lab=ref_hi}
 C {lab_pin.sym} 360 330 0 1 {name=l20 lab=vbp}
@@ -64,7 +64,7 @@ C {lab_pin.sym} -20 500 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 20 470 0 1 {name=l28 lab=htail}
 C {lab_pin.sym} 20 530 0 1 {name=l29 lab=mnht_1}
 C {lab_pin.sym} 20 500 0 1 {name=l30 lab=vss}
-T {tail, 4 x 20 nm, biased from its divider tap} -40 545 0 0 0.15 0.15 {}
+T {tail, 4 x 20 nm from its divider tap, about 6 uA at tt} -40 545 0 0 0.15 0.15 {}
 C {nfet.sym} 360 500 0 0 {name=MNHT_2 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 500 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 380 470 0 1 {name=l32 lab=mnht_1}
@@ -241,7 +241,7 @@ C {lab_pin.sym} -20 1500 0 0 {name=l143 lab=vbp}
 C {lab_pin.sym} 20 1470 0 1 {name=l144 lab=ltail}
 C {lab_pin.sym} 20 1530 0 1 {name=l145 lab=mplt_1}
 C {lab_pin.sym} 20 1500 0 1 {name=l146 lab=vdd}
-T {tail, 4 x 20 nm, biased from its divider tap} -40 1545 0 0 0.15 0.15 {}
+T {tail, 4 x 20 nm from its divider tap, about 6 uA at tt} -40 1545 0 0 0.15 0.15 {}
 C {pfet.sym} 360 1500 0 0 {name=MPLT_2 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 1500 0 0 {name=l147 lab=vbp}
 C {lab_pin.sym} 380 1470 0 1 {name=l148 lab=mplt_1}

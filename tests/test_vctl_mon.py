@@ -83,6 +83,15 @@ def test_output_between_rails_fails():
         vctl_mon.held_levels(t, out, rises, VDD, "hi")
 
 
+def test_output_drooping_late_in_the_cycle_fails():
+    t, clk, rises = clock(6)
+    out = held(t, rises, [True] * 6)
+    late = (t > rises[3] + 0.7 * PERIOD) & (t < rises[4])
+    out = np.where(late, 0.8 * VDD, out)
+    with pytest.raises(MeasurementError, match="not a logic level"):
+        vctl_mon.held_levels(t, out, rises, VDD, "hi")
+
+
 def test_garbled_output_fails():
     t, clk, rises = clock(6)
     out = held(t, rises, [True] * 6)
@@ -234,7 +243,7 @@ def test_clock_source_guards_each_edge():
     values = [float(x) for x in lines[0][lines[0].index("(") + 1:-1].split()]
     times = np.array(values[0::2])
     assert np.all(np.diff(times) > 0)
-    assert times.size == 1 + 4 * (2 + vctl_mon.GUARD_POINTS)
+    assert times.size == 1 + 4 * 2 + 2 * vctl_mon.GUARD_POINTS
 
 # ----------------------------------------------------------------------------
 # Kickback and leakage
