@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import re
 import resource
 import sys
 from pathlib import Path
@@ -14,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from bausel import measure                                        # noqa: E402
 from bausel.blocks import C_1, F_REF, control_block, deck_head, run_dir  # noqa: E402
 from bausel.mismatch import SIGMA_ONE_FIN_V, seed_option, with_mismatch  # noqa: E402
-from bausel.spice import SimulationError, bench_corner, log_cpu, run_retrying  # noqa: E402
+from bausel.spice import (NUMBER, SimulationError, bench_corner, log_cpu,  # noqa: E402
+                          run_deck, run_retrying)
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -28,13 +30,16 @@ CLOCK_OHM    = 50
 SOURCE_OHM   = 100             # vctl driver into C_1, 2.4 ns
 LOAD         = 1e-15           # the synchroniser flip-flop's D input
 MARGIN       = 0.20            # thresholds at 0.20 V and vdd - 0.20 V
-WINDOW       = 0.028           # slow ramp either side of each threshold
-RAMP_STEP    = 3e-3            # vctl rise a reference cycle in the slow ramps
+WINDOW       = 0.027           # slow ramp either side of each threshold
+RAMP_STEP    = 4e-3            # vctl rise a reference cycle in the slow ramps
 WARM_CYCLES  = 2
 MOVE_CYCLES  = 2
 STEP         = 30e-12
 GUARD_STEP   = 10e-12
 GUARD_POINTS = 8
+LOST_BEFORE  = 1e-9            # local breakpoints before a lost time step
+LOST_AFTER   = 0.5e-9
+LOST_RUNS    = 3
 SETTLE       = 0.5e-9          # outputs may move only this long after a rising edge
 FULL_SHARE   = 0.1             # a held output lies within this share of vdd of a rail
 MAX_BRACKET  = 5e-3            # widest vctl step allowed across a threshold
@@ -147,20 +152,19 @@ def worst_error(errors, seeds=SEEDS):
 def clock_source(vdd, stop):
     """ref_clk through 50 ohm, 20 ps edges, first rising edge at one period.
 
-    Each rising edge is followed by breakpoints every 10 ps for 80 ps,
-    because ASAP7 through OSDI lost its time step in the flip-flops'
-    evaluation when the step there grew to 30 ps. Falling edges, where
-    the flip-flops only precharge, ran without them.
+    Each edge is followed by breakpoints every 10 ps for 80 ps, because
+    ASAP7 through OSDI lost its time step in the flip-flops when the step
+    grew to 30 ps there. With the falling edges left unguarded, 10 of 16
+    seeds at ff lost it in the comparator's crossing after a falling edge.
     """
     points = [(0.0, 0.0)]
     start = PERIOD
     while start < stop:
-        for time, low, high, guards in ((start, 0.0, vdd, GUARD_POINTS),
-                                        (start + PERIOD / 2, vdd, 0.0, 0)):
+        for time, low, high in ((start, 0.0, vdd), (start + PERIOD / 2, vdd, 0.0)):
             if time < stop:
                 points += [(time - EDGE / 2, low), (time + EDGE / 2, high)]
                 points += [(time + EDGE / 2 + k * GUARD_STEP, high)
-                           for k in range(1, guards + 1)]
+                           for k in range(1, GUARD_POINTS + 1)]
         start += PERIOD
     text = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
     return [f"vclk clk_src 0 pwl({text})", f"rclk clk_src clk {CLOCK_OHM}"]
@@ -191,10 +195,26 @@ def ramp_points(vdd):
     return points
 
 
-def ramp_deck(corner, seed, step):
+def guarded(points, losses):
+    """Ramp breakpoints with collinear points every GUARD_STEP around each lost time step."""
+    times = np.array([time for time, _ in points], dtype=float)
+    levels = np.array([level for _, level in points], dtype=float)
+    extra = [np.arange(max(loss - LOST_BEFORE, times[0]), min(loss + LOST_AFTER, times[-1]),
+                       GUARD_STEP) for loss in losses]
+    merged = np.unique(np.concatenate([times] + extra))
+    return list(zip(merged, np.interp(merged, times, levels)))
+
+
+def lost_time(log):
+    """Time of a lost time step in an ngspice log, or None."""
+    match = re.search(rf"Timestep too small; time = ({NUMBER})", log)
+    return float(match.group(1)) if match else None
+
+
+def ramp_deck(corner, seed, step, losses=()):
     """The seed goes ahead of the corner header, because ngspice keeps the first seed option."""
     vdd = corner.vdd
-    points = ramp_points(vdd)
+    points = guarded(ramp_points(vdd), losses)
     stop = points[-1][0]
     lines = deck_head("vctl_mon bench", corner, package=True, decap=True)
     lines.insert(1, seed_option(seed).strip())
@@ -214,8 +234,24 @@ def ramp_deck(corner, seed, step):
 def seed_run(corner, seed):
     """Signed threshold errors and half brackets of one seed, in V."""
     label = f"seed{seed:02d}"
-    result, step = run_retrying(lambda step: ramp_deck(corner, seed, step),
-                                run_dir(label), "ramp", STEP)
+    workdir = run_dir(label)
+
+    # ASAP7 through OSDI can lose its time step where a comparator's output
+    # crosses the next gate's threshold, at any step. The run is repeated
+    # with breakpoints every 10 ps around each loss, which passed it.
+    losses = []
+    for attempt in range(LOST_RUNS + 1):
+        try:
+            result = run_deck(ramp_deck(corner, seed, STEP, losses), workdir, "ramp")
+            break
+        except SimulationError:
+            log = workdir / "ramp.log"
+            loss = lost_time(log.read_text()) if log.exists() else None
+            if attempt == LOST_RUNS or loss is None or loss in losses:
+                raise
+            losses.append(loss)
+            print(f"{label}: time step lost at {1e9 * loss:.4f} ns, repeated with "
+                  f"breakpoints around it")
     log_cpu(label, result)
     waves = result.waves()
     t = waves["time"]
@@ -235,7 +271,7 @@ def seed_run(corner, seed):
                                        f"set below it")
     at_high = supply[~middle][np.argmin(np.abs(samples[~middle] - high))]
     return dict(low=(low - MARGIN, low_half), high=(high - (at_high - MARGIN), high_half),
-                cpu=result.cpu_s, step=step)
+                cpu=result.cpu_s, losses=len(losses))
 
 # ----------------------------------------------------------------------------
 # Kickback, power and leakage without mismatch

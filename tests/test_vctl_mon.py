@@ -237,13 +237,35 @@ def test_low_supply_leaves_no_room():
         vctl_mon.ramp_points(0.45)
 
 
+def test_guard_points_leave_the_ramp_unchanged():
+    points = vctl_mon.ramp_points(VDD)
+    loss = 61.93e-9
+    guarded = vctl_mon.guarded(points, [loss])
+    times = np.array([time for time, _ in guarded])
+    levels = np.array([level for _, level in guarded])
+    assert np.all(np.diff(times) > 0)
+    inside = (times > loss - vctl_mon.LOST_BEFORE) & (times < loss + vctl_mon.LOST_AFTER)
+    assert np.max(np.diff(times[inside])) <= vctl_mon.GUARD_STEP * 1.001
+    original = np.array(points)
+    assert np.allclose(levels, np.interp(times, original[:, 0], original[:, 1]), atol=1e-12)
+    assert vctl_mon.guarded(points, []) == [(float(a), float(b)) for a, b in points]
+
+
+def test_lost_time_is_read_from_the_log():
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 6.19303e-08, timestep = 3.75e-23: "
+           "trouble with node \"supply_l\"")
+    assert vctl_mon.lost_time(log) == pytest.approx(61.9303e-9)
+    assert vctl_mon.lost_time("Timestep too small; initial timepoint: trouble") is None
+    assert vctl_mon.lost_time("") is None
+
+
 def test_clock_source_guards_each_edge():
     lines = vctl_mon.clock_source(VDD, 3 * PERIOD)
     assert lines[1].split()[-1] == "50"
     values = [float(x) for x in lines[0][lines[0].index("(") + 1:-1].split()]
     times = np.array(values[0::2])
     assert np.all(np.diff(times) > 0)
-    assert times.size == 1 + 4 * 2 + 2 * vctl_mon.GUARD_POINTS
+    assert times.size == 1 + 4 * (2 + vctl_mon.GUARD_POINTS)
 
 # ----------------------------------------------------------------------------
 # Kickback and leakage
