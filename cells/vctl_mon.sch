@@ -39,11 +39,11 @@ C {lab_pin.sym} 1100 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1100 100 0 1 {name=l16 lab=vss}
 T {drives both flip-flops, 16 fins} 1040 145 0 0 0.15 0.15 {}
 T {---- reference divider ----} -40 210 0 0 0.25 0.25 {}
-T {The kit has no resistor, so ideal resistors stand in for it. Taps at 5/7, 4/7, 3/7 and 2/7 of vdd give ref_hi, vbp, vbn and ref_lo.} -40 235 0 0 0.15 0.15 {}
+T {The kit has no resistor, so ideal resistors stand in for it. Taps near 5/7, 4/7, 3/7 and 2/7 of vdd give ref_hi, vbp, vbn and ref_lo.} -40 235 0 0 0.15 0.15 {}
 C {resistor.sym} 0 300 0 0 {name=R1 value=40.5k}
 C {lab_pin.sym} 0 270 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 0 330 0 1 {name=l18 lab=ref_hi}
-T {1.25 % long, which centres the comparators' own offsets of about +1.9 mV (hi) and +0.8 mV (lo)} -40 345 0 0 0.15 0.15 {}
+T {1.25 % long, which centres the comparators' own offsets of about +1.9 mV (hi) and +0.8 mV (lo) at ss} -40 345 0 0 0.15 0.15 {}
 C {resistor.sym} 360 300 0 0 {name=R2 value=20k}
 C {lab_pin.sym} 360 270 0 1 {name=l19 lab=ref_hi}
 C {lab_pin.sym} 360 330 0 1 {name=l20 lab=vbp}
@@ -59,25 +59,25 @@ C {resistor.sym} 1440 300 0 0 {name=R5 value=40k}
 C {lab_pin.sym} 1440 270 0 1 {name=l25 lab=ref_lo}
 C {lab_pin.sym} 1440 330 0 1 {name=l26 lab=vss}
 T {---- hi comparator ----} -40 410 0 0 0.25 0.25 {}
-C {nfet.sym} 0 500 0 0 {name=MNHT_1 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 500 0 0 {name=MNHT_1 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} -20 500 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 20 470 0 1 {name=l28 lab=htail}
 C {lab_pin.sym} 20 530 0 1 {name=l29 lab=mnht_1}
 C {lab_pin.sym} 20 500 0 1 {name=l30 lab=vss}
-T {tail, 4 x 20 nm from its divider tap, about 6 uA at tt} -40 545 0 0 0.15 0.15 {}
-C {nfet.sym} 360 500 0 0 {name=MNHT_2 model=nmos_lvt l=20n nfin=8}
+T {tail, 4 x 20 nm from its divider tap, about 9 uA at tt so the comparator keeps up with the ramp at ss and -40 degC} -40 545 0 0 0.15 0.15 {}
+C {nfet.sym} 360 500 0 0 {name=MNHT_2 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 340 500 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 380 470 0 1 {name=l32 lab=mnht_1}
 C {lab_pin.sym} 380 530 0 1 {name=l33 lab=mnht_2}
 C {lab_pin.sym} 380 500 0 1 {name=l34 lab=vss}
 T {tail stack} 320 545 0 0 0.15 0.15 {}
-C {nfet.sym} 720 500 0 0 {name=MNHT_3 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 720 500 0 0 {name=MNHT_3 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 700 500 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 740 470 0 1 {name=l36 lab=mnht_2}
 C {lab_pin.sym} 740 530 0 1 {name=l37 lab=mnht_3}
 C {lab_pin.sym} 740 500 0 1 {name=l38 lab=vss}
 T {tail stack} 680 545 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 500 0 0 {name=MNHT_4 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1080 500 0 0 {name=MNHT_4 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1060 500 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 1100 470 0 1 {name=l40 lab=mnht_3}
 C {lab_pin.sym} 1100 530 0 1 {name=l41 lab=vss}
@@ -131,25 +131,25 @@ C {lab_pin.sym} 1820 670 0 1 {name=l72 lab=mph5_1}
 C {lab_pin.sym} 1820 730 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1820 700 0 1 {name=l74 lab=vdd}
 T {second stage stack} 1760 745 0 0 0.15 0.15 {}
-C {nfet.sym} 0 900 0 0 {name=MNH6_1 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 0 900 0 0 {name=MNH6_1 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -20 900 0 0 {name=l75 lab=vbn}
 C {lab_pin.sym} 20 870 0 1 {name=l76 lab=hout2}
 C {lab_pin.sym} 20 930 0 1 {name=l77 lab=mnh6_1}
 C {lab_pin.sym} 20 900 0 1 {name=l78 lab=vss}
 T {second-stage load, a quarter of the tail} -40 945 0 0 0.15 0.15 {}
-C {nfet.sym} 360 900 0 0 {name=MNH6_2 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 360 900 0 0 {name=MNH6_2 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 340 900 0 0 {name=l79 lab=vbn}
 C {lab_pin.sym} 380 870 0 1 {name=l80 lab=mnh6_1}
 C {lab_pin.sym} 380 930 0 1 {name=l81 lab=mnh6_2}
 C {lab_pin.sym} 380 900 0 1 {name=l82 lab=vss}
 T {load stack} 320 945 0 0 0.15 0.15 {}
-C {nfet.sym} 720 900 0 0 {name=MNH6_3 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 720 900 0 0 {name=MNH6_3 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 700 900 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 740 870 0 1 {name=l84 lab=mnh6_2}
 C {lab_pin.sym} 740 930 0 1 {name=l85 lab=mnh6_3}
 C {lab_pin.sym} 740 900 0 1 {name=l86 lab=vss}
 T {load stack} 680 945 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 900 0 0 {name=MNH6_4 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1080 900 0 0 {name=MNH6_4 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1060 900 0 0 {name=l87 lab=vbn}
 C {lab_pin.sym} 1100 870 0 1 {name=l88 lab=mnh6_3}
 C {lab_pin.sym} 1100 930 0 1 {name=l89 lab=vss}
@@ -236,25 +236,25 @@ C {lab_pin.sym} 1460 1330 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1460 1300 0 1 {name=l142 lab=vss}
 T {drives the synchroniser flip-flop} 1400 1345 0 0 0.15 0.15 {}
 T {---- lo comparator ----} -40 1410 0 0 0.25 0.25 {}
-C {pfet.sym} 0 1500 0 0 {name=MPLT_1 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 0 1500 0 0 {name=MPLT_1 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} -20 1500 0 0 {name=l143 lab=vbp}
 C {lab_pin.sym} 20 1470 0 1 {name=l144 lab=ltail}
 C {lab_pin.sym} 20 1530 0 1 {name=l145 lab=mplt_1}
 C {lab_pin.sym} 20 1500 0 1 {name=l146 lab=vdd}
-T {tail, 4 x 20 nm from its divider tap, about 6 uA at tt} -40 1545 0 0 0.15 0.15 {}
-C {pfet.sym} 360 1500 0 0 {name=MPLT_2 model=pmos_lvt l=20n nfin=8}
+T {tail, 4 x 20 nm from its divider tap, about 9 uA at tt so the comparator keeps up with the ramp at ss and -40 degC} -40 1545 0 0 0.15 0.15 {}
+C {pfet.sym} 360 1500 0 0 {name=MPLT_2 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 340 1500 0 0 {name=l147 lab=vbp}
 C {lab_pin.sym} 380 1470 0 1 {name=l148 lab=mplt_1}
 C {lab_pin.sym} 380 1530 0 1 {name=l149 lab=mplt_2}
 C {lab_pin.sym} 380 1500 0 1 {name=l150 lab=vdd}
 T {tail stack} 320 1545 0 0 0.15 0.15 {}
-C {pfet.sym} 720 1500 0 0 {name=MPLT_3 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 720 1500 0 0 {name=MPLT_3 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 700 1500 0 0 {name=l151 lab=vbp}
 C {lab_pin.sym} 740 1470 0 1 {name=l152 lab=mplt_2}
 C {lab_pin.sym} 740 1530 0 1 {name=l153 lab=mplt_3}
 C {lab_pin.sym} 740 1500 0 1 {name=l154 lab=vdd}
 T {tail stack} 680 1545 0 0 0.15 0.15 {}
-C {pfet.sym} 1080 1500 0 0 {name=MPLT_4 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 1080 1500 0 0 {name=MPLT_4 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1060 1500 0 0 {name=l155 lab=vbp}
 C {lab_pin.sym} 1100 1470 0 1 {name=l156 lab=mplt_3}
 C {lab_pin.sym} 1100 1530 0 1 {name=l157 lab=vdd}
@@ -308,25 +308,25 @@ C {lab_pin.sym} 1820 1670 0 1 {name=l188 lab=mnl5_1}
 C {lab_pin.sym} 1820 1730 0 1 {name=l189 lab=vss}
 C {lab_pin.sym} 1820 1700 0 1 {name=l190 lab=vss}
 T {second stage stack} 1760 1745 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1900 0 0 {name=MPL6_1 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 0 1900 0 0 {name=MPL6_1 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -20 1900 0 0 {name=l191 lab=vbp}
 C {lab_pin.sym} 20 1870 0 1 {name=l192 lab=lout2}
 C {lab_pin.sym} 20 1930 0 1 {name=l193 lab=mpl6_1}
 C {lab_pin.sym} 20 1900 0 1 {name=l194 lab=vdd}
 T {second-stage load, a quarter of the tail} -40 1945 0 0 0.15 0.15 {}
-C {pfet.sym} 360 1900 0 0 {name=MPL6_2 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 360 1900 0 0 {name=MPL6_2 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 340 1900 0 0 {name=l195 lab=vbp}
 C {lab_pin.sym} 380 1870 0 1 {name=l196 lab=mpl6_1}
 C {lab_pin.sym} 380 1930 0 1 {name=l197 lab=mpl6_2}
 C {lab_pin.sym} 380 1900 0 1 {name=l198 lab=vdd}
 T {load stack} 320 1945 0 0 0.15 0.15 {}
-C {pfet.sym} 720 1900 0 0 {name=MPL6_3 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 720 1900 0 0 {name=MPL6_3 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 700 1900 0 0 {name=l199 lab=vbp}
 C {lab_pin.sym} 740 1870 0 1 {name=l200 lab=mpl6_2}
 C {lab_pin.sym} 740 1930 0 1 {name=l201 lab=mpl6_3}
 C {lab_pin.sym} 740 1900 0 1 {name=l202 lab=vdd}
 T {load stack} 680 1945 0 0 0.15 0.15 {}
-C {pfet.sym} 1080 1900 0 0 {name=MPL6_4 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1080 1900 0 0 {name=MPL6_4 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1060 1900 0 0 {name=l203 lab=vbp}
 C {lab_pin.sym} 1100 1870 0 1 {name=l204 lab=mpl6_3}
 C {lab_pin.sym} 1100 1930 0 1 {name=l205 lab=vdd}
