@@ -40,6 +40,8 @@ GUARD_POINTS = 8
 LOST_BEFORE  = 1e-9            # local breakpoints before a lost time step
 LOST_AFTER   = 0.5e-9
 LOST_RUNS    = 3
+RUN_TIMEOUT  = 120             # seconds, against 5 to 15 for a ramp run
+DYNAMIC      = ("hfa", "hfb", "hfqb", "lfa", "lfb", "lfqb")
 SETTLE       = 0.5e-9          # outputs may move only this long after a rising edge
 FULL_SHARE   = 0.1             # a held output lies within this share of vdd of a rail
 MAX_BRACKET  = 5e-3            # widest vctl step allowed across a threshold
@@ -211,6 +213,16 @@ def lost_time(log):
     return float(match.group(1)) if match else None
 
 
+def dynamic_start(cell="xmon"):
+    """Initial levels of the flip-flops' dynamic nodes.
+
+    They float at DC, and from the levels that the operating point left
+    them at, seed 5 at ss stepped at the first clk edge for minutes. They
+    start at vdd, as with clk low and vctl below both thresholds.
+    """
+    return ".ic " + " ".join(f"v({cell}.{node})={{vdd}}" for node in DYNAMIC)
+
+
 def ramp_deck(corner, seed, step, losses=()):
     """The seed goes ahead of the corner header, because ngspice keeps the first seed option."""
     vdd = corner.vdd
@@ -226,6 +238,7 @@ def ramp_deck(corner, seed, step, losses=()):
               "xmon vctl clk hi lo vdd 0 vctl_mon",
               f"chi hi 0 {LOAD:g}", f"clo lo 0 {LOAD:g}"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("vctl", "clk", "hi", "lo")]
+    lines += [dynamic_start()]
     lines += control_block("waves.txt", stop, step,
                            ["v(vctl)", "v(clk)", "v(hi)", "v(lo)", "v(vdd)"])
     return "\n".join(lines) + "\n"
@@ -242,7 +255,8 @@ def seed_run(corner, seed):
     losses = []
     for attempt in range(LOST_RUNS + 1):
         try:
-            result = run_deck(ramp_deck(corner, seed, STEP, losses), workdir, "ramp")
+            result = run_deck(ramp_deck(corner, seed, STEP, losses), workdir, "ramp",
+                              timeout_s=RUN_TIMEOUT)
             break
         except SimulationError:
             log = workdir / "ramp.log"
@@ -291,6 +305,7 @@ def kick_deck(corner, level, step):
               "xmon vctl clk hi lo vdd 0 vctl_mon",
               f"chi hi 0 {LOAD:g}", f"clo lo 0 {LOAD:g}"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("vctl", "clk", "hi", "lo")]
+    lines += [dynamic_start()]
     lines += control_block("waves.txt", stop, step,
                            ["v(clk)", "v(vctl)", "v(vctl_src)", "i(vsrc)", "i(vsupply)",
                             "v(vdd)"])

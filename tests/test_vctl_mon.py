@@ -325,6 +325,13 @@ def test_every_gate_is_20_nm(devices):
     assert devices and all(length == "20n" for _, length, _ in devices.values())
 
 
+def test_dynamic_nodes_are_nets_of_the_cell():
+    nets = set(re.findall(r"lab=(\w+)\}", CELL.read_text()))
+    assert set(vctl_mon.DYNAMIC) <= nets
+    line = vctl_mon.dynamic_start()
+    assert line.startswith(".ic ") and line.count("={vdd}") == len(vctl_mon.DYNAMIC)
+
+
 @pytest.mark.parametrize("side, diode, stage, tail, load", [
     ("hi", "MPH3", "MPH5", "MNHT", "MNH6"),
     ("lo", "MNL3", "MNL5", "MPLT", "MPL6"),
