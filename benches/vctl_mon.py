@@ -40,6 +40,7 @@ GUARD_POINTS = 8
 LOST_BEFORE  = 1e-9            # local breakpoints before a lost time step
 LOST_AFTER   = 0.5e-9
 LOST_RUNS    = 3
+CURRENT_TOL  = 1e-10           # ngspice abstol of the ramp runs
 RUN_TIMEOUT  = 120             # seconds, against 5 to 15 for a ramp run
 DYNAMIC      = ("hfa", "hfb", "hfqb", "lfa", "lfb", "lfqb")
 SETTLE       = 0.5e-9          # outputs may move only this long after a rising edge
@@ -230,6 +231,11 @@ def ramp_deck(corner, seed, step, losses=()):
     stop = points[-1][0]
     lines = deck_head("vctl_mon bench", corner, package=True, decap=True)
     lines.insert(1, seed_option(seed).strip())
+
+    # With the default 1 pA current tolerance, seed 9 at tt stepped at
+    # femtoseconds for minutes while vctl crossed the lo threshold and no
+    # node moved by 1 mV. 100 pA is under 1e-4 of any branch current here.
+    lines.append(f".options abstol={CURRENT_TOL:g}")
     text = " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
     lines += clock_source(vdd, stop)
     lines += [f"vramp vctl_src 0 pwl({text})",
