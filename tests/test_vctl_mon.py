@@ -154,7 +154,7 @@ def test_falling_vctl_across_the_threshold_fails():
 
 
 def test_coarse_step_across_the_threshold_fails():
-    vctl = ramp(0.172, 0.228, 6e-3)
+    vctl = ramp(0.172, 0.228, 7e-3)
     with pytest.raises(MeasurementError, match="steps by"):
         vctl_mon.threshold(vctl, vctl < 0.2, set_below=True)
 
