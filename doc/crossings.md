@@ -14,6 +14,8 @@ its slow cold settling run, which started 1.2 % off frequency because its trim f
 loop figure met its row at both crossings (sections 6 and 7.4). The pump bench found no operating point at
 slow cold until a shunt was added (section 7.2), and two of its figures read over their budget lines, one at
 a bias the loop does not use and one that is a steady leak rather than a pulse (sections 4.2 and 7.3).
+The vctl window monitor, run later on its own commit, met both of its threshold rows at all four crossings
+(section 4.6).
 
 ## 1. Crossings
 
@@ -44,6 +46,10 @@ The osc, buffer and duty decks of these runs spread clk_out's 20 fF with cap_sca
 crossings loaded it with 18 and 22 fF. Since commit 70c6a7d the load is the specification's 20 fF in
 every deck, and the crossings were not run again with it. At ss and ff the change moved range_high by
 under 0.01 % and the duty extremes by at most 0.03 points.
+
+The vctl_mon bench ran later, on commit 0a9c37d, through `signoff sim` with `--at` in the same way, one
+crossing at a time. The headers of its four runs were checked against their process, temperature, vdd and
+cap_scale.
 
 These were not run at the crossings:
 
@@ -177,6 +183,28 @@ slow cold the bench's two secant steps left vctl 1.0 % fast (5.05 GHz). The sear
 centre was 22.8 % slow, and ln f is strongly curved in vctl there (band 7 runs 6.875, 3.903 and 1.261 GHz at
 0.25, 0.333 and 0.415 V on the model bench). The bench does not fail on this, and its figures were read at
 5.05 GHz.
+
+### 4.6 vctl window monitor
+
+The vctl_mon bench runs one vctl ramp through both thresholds of the cell for each of 16 fixed seeds
+(vctl_mon notes, section 3). Each threshold figure is the worst bound over the seeds on the threshold's
+error from 0.20 V or vdd - 0.20 V. The figures follow, with the three corners of the same commit beside
+them.
+
+| Figure | Limit | slow cold | fast hot low | ss passives low | ff passives high | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| vctl_mon_low, vctl_mon.low_mv | at most 25 mV | 8.30 | 12.70 | 12.70 | 16.70 | 7.00 | 13.29 | 17.30 |
+| vctl_mon_high, vctl_mon.high_mv | at most 25 mV | 21.68 | 17.32 | 22.30 | 13.31 | 12.00 | 21.70 | 12.70 |
+| vctl_mon_seeds and vctl_mon_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV |
+| leakage into vctl | | 0.0046 nA | 0.0151 nA | 0.0131 nA | 0.0050 nA | 0.0091 nA | 0.0131 nA | 0.0050 nA |
+| power | | 7.35 µW | 28.86 µW | 18.00 µW | 22.84 µW | 18.61 µW | 18.00 µW | 22.84 µW |
+| runs repeated after a lost time step | | 8 | 0 | 0 | 11 | 4 | 0 | 10 |
+
+Every crossing meets both rows. At 0.665 V the divider puts ref_hi 10 mV above vdd - 0.20 V, so the hi
+threshold carries the least margin there, 2.7 mV at ss passives low against 3.3 mV at ss and slow cold.
+At slow cold the tails run at about 30 % of their ss current, and the comparators' delay against the ramp
+adds to the hi error, but the worst seed reads the same bound as at ss. Fast hot low draws the most power,
+28.9 µW.
 
 ## 5. Model bench
 
@@ -353,6 +381,10 @@ tree.
 | duty | ff passives high | `signoff sim signoff/bausel.toml duty --corner ff --at cap_scale=1.1` | a49a0bd | 156 s |
 | loop | slow cold | `signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` | a49a0bd | 1858 s, of which 785 s in the transistor run and 427 s in the settling run |
 | loop | fast hot low | `signoff sim signoff/bausel.toml loop --corner ff --at vdd=0.665 --at temp=125` | adb7806 | 1899 s, of which 899 s in the transistor run and 386 s in the settling run |
+| vctl_mon | slow cold | `signoff sim signoff/bausel.toml vctl_mon --corner ss --at temp=-40` | 0a9c37d | 129.8 s |
+| vctl_mon | fast hot low | `signoff sim signoff/bausel.toml vctl_mon --corner ff --at vdd=0.665 --at temp=125` | 0a9c37d | 105.1 s |
+| vctl_mon | ss passives low | `signoff sim signoff/bausel.toml vctl_mon --corner ss --at cap_scale=0.9` | 0a9c37d | 111.8 s |
+| vctl_mon | ff passives high | `signoff sim signoff/bausel.toml vctl_mon --corner ff --at cap_scale=1.1` | 0a9c37d | 155.1 s |
 | model | slow cold | `signoff sim signoff/bausel.toml model --corner ss --at temp=-40` | a26911d | 522 s |
 | model | fast hot low | `signoff sim signoff/bausel.toml model --corner ff --at vdd=0.665 --at temp=125` | a26911d | 542 s |
 | model | ss passives low | `signoff sim signoff/bausel.toml model --corner ss --at cap_scale=0.9` | a26911d | 553 s |
@@ -361,4 +393,4 @@ tree.
 The analysis runs of sections 7.2 and 7.3 (operating points of the pump bench's decks with probes added, and
 one transient of its net charge deck at fast hot low and at tt) were scratch decks outside the tree, about 3
 CPU-minutes in all. The runs above took about 158 CPU-minutes, 35 of them in the model bench and 63 in the
-loop bench.
+loop bench. The four vctl_mon runs, made later, took 8.4 CPU-minutes more.
