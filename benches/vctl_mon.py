@@ -260,6 +260,7 @@ def seed_run(corner, seed):
     # with breakpoints every 10 ps around each loss, which passed it.
     losses = []
     for attempt in range(LOST_RUNS + 1):
+        (workdir / "ramp.log").unlink(missing_ok=True)
         try:
             result = run_deck(ramp_deck(corner, seed, STEP, losses), workdir, "ramp",
                               timeout_s=RUN_TIMEOUT)
