@@ -109,6 +109,10 @@ At ss the supply of 0.665 V puts ref_lo 10 mV low and ref_hi 10 mV high, and at 
 does the reverse, which sets the sign of every seed's error there. The least margin is 3.3 mV, at the
 hi threshold at ss. The crossings are in the corner crossings document, section 4.6.
 
+The three corners ran again on commit 9258fd6, which only clears the ramp log before each attempt, and
+gave the same figures. Their CPU times were 137.1 s (tt), 120.1 s (ss) and 163.2 s (ff), so the bench's
+CPU time moves by about 15 % with the load on the machine, and ff keeps 17 s of its 3 CPU-minutes.
+
 ## 5. Kickback, leakage and power
 
 The figures below come from the same runs.
