@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from bausel import blocks, cornerfit, noise                        # noqa: E402
+from bausel import blocks, cornerfit, noise, plotdata              # noqa: E402
 from bausel.phase import LoopModel                                  # noqa: E402
 from bausel.spice import SimulationError, bench_corner, log_cpu, run_deck  # noqa: E402
 
@@ -509,6 +509,8 @@ def main():
         "reset_width_s": width, "divider_delay_s": delay,
     }
     print("corner fit: " + cornerfit.fit_text(fit))
+    commit = plotdata.source_commit()
+    plotdata.write_json(blocks.run_dir("record") / "fit.json", {"commit": commit, **fit})
 
     # loop model
     models = {n: LoopModel.from_fit(fit, n) for n in N_POINTS}
@@ -543,6 +545,8 @@ def main():
                                           "proportional"),
     }
     total = sum(sources.values())
+    plotdata.write_json(blocks.run_dir("record") / "noise.json",
+                        plotdata.noise_record(f, sources, f_out, corner.name, 20, commit))
     print("random jitter estimate from .noise and the impulse sensitivity (ngspice has no "
           "periodic noise analysis), 10 kHz to 125 MHz at N = 20:")
     for name, psd in sources.items():

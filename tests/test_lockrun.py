@@ -11,6 +11,7 @@ import pytest
 
 from bausel import lockrun
 from bausel.lockrun import LockRunError, lock_time_from, settled_time
+from bausel.plotdata import read_lock
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 4e-9
@@ -100,9 +101,10 @@ def test_missing_icarus_fails(monkeypatch, tmp_path):
 
 def recorded_lock(**changes):
     times, errors = decay(100 * PS)
+    trace = [[time, 6, 0, 1, int(time >= 79 * PERIOD), 0.35, 5e9] for time in times]
     record = {"release_s": 0.0, "locked_s": 79 * PERIOD, "locked_falls": 0, "cal_fail": False, "band": 6,
               "oe_in_search": 0, "oe_at_end": True, "freeze_cycles": 0, "edge_s": list(times),
-              "error_s": list(errors), "cycles": 400, "period_s": PERIOD, "cpu_s": 0.1}
+              "error_s": list(errors), "cycles": 400, "period_s": PERIOD, "trace": trace, "cpu_s": 0.1}
     record.update(changes)
     return record
 
@@ -112,16 +114,25 @@ def recorded_lock(**changes):
     ({"oe_in_search": 2}, "oe high in 2 search cycles"),
     ({"oe_at_end": False}, "low at the end"),
 ])
-def test_freeze_or_oe_out_of_place_fails(monkeypatch, changes, message):
+def test_freeze_or_oe_out_of_place_fails(monkeypatch, tmp_path, changes, message):
     monkeypatch.setattr(lockrun, "run_cocotb",
                         lambda *args, **kwargs: {"bausel.lockcase": recorded_lock(**changes)})
     with pytest.raises(LockRunError, match=message):
-        lockrun.lock_time({}, 20, "unused")
+        lockrun.lock_time({"f_ref_hz": 250e6}, 20, tmp_path)
 
 
-def test_clean_record_gives_the_later_event(monkeypatch):
+def test_clean_record_gives_the_later_event(monkeypatch, tmp_path):
     monkeypatch.setattr(lockrun, "run_cocotb", lambda *args, **kwargs: {"bausel.lockcase": recorded_lock()})
-    assert lockrun.lock_time({}, 20, "unused")["lock_time_ns"] == pytest.approx(79 * PERIOD * 1e9)
+    assert lockrun.lock_time({"f_ref_hz": 250e6}, 20, tmp_path)["lock_time_ns"] == pytest.approx(79 * PERIOD * 1e9)
+    assert (tmp_path / "lock_trace.json").is_file()
+
+
+@pytest.mark.parametrize("trace", [[], [[0.0, 6, 0, 1, 0, 0.35]] * 3, [[0.0, 9, 0, 1, 0, 0.35, 5e9]] * 3])
+def test_missing_or_garbled_trace_fails(monkeypatch, tmp_path, trace):
+    monkeypatch.setattr(lockrun, "run_cocotb",
+                        lambda *args, **kwargs: {"bausel.lockcase": recorded_lock(trace=trace)})
+    with pytest.raises(LockRunError, match="lock trace"):
+        lockrun.lock_time({"f_ref_hz": 250e6}, 20, tmp_path)
 
 # ----------------------------------------------------------------------------
 # One lock in Icarus
@@ -139,3 +150,13 @@ def test_lock_time_at_n20_on_the_tt_table(tmp_path):
     assert result["lock_time_ns"] == pytest.approx(earliest_ns, rel=0.10)
     assert result["locked_ns"] <= result["lock_time_ns"]
     assert abs(result["final_error_ps"]) < 1
+
+    # trace: hold at the start, then the operating band at 5 GHz with oe and locked
+    record = read_lock(tmp_path / "run" / "lock_trace.json")
+    trace = record["trace"]
+    assert record["n"] == 20 and record["lock_time_ns"] == pytest.approx(result["lock_time_ns"])
+    assert trace["hold"][5] == 1 and trace["oe"][5] == 0
+    assert trace["band"][-1] == result["band"]
+    assert trace["hold"][-1] == 0 and trace["oe"][-1] == 1 and trace["locked"][-1] == 1
+    assert trace["freq_hz"][-1] == pytest.approx(20 * 250e6, rel=1e-3)
+    assert trace["vctl_v"][-1] == pytest.approx(fit["operating_points"]["20"]["vctl_v"], abs=0.02)

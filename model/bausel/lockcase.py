@@ -21,12 +21,19 @@ async def lock_from_reset(dut):
     harness = Harness(dut, plant)
     await harness.start()
     harness.reset(4)
+    trace = []
+
+    async def sample(harness, state):
+        band = int(state["band"], 2) if state["known"] else -1
+        trace.append([state["time_ps"] * 1e-12, band, int(state["hold"] == "1"),
+                      int(state["oe"] == "1"), int(state["locked"] == "1"), plant.vctl,
+                      plant.frequency_log[-1][2] if plant.frequency_log else 0.0])
 
     # P is written as soon as the register block leaves reset
-    await harness.run(8)
+    await harness.run(8, hook=sample)
     if config["n"] // 2 != P_RESET:
         harness.write(ADDR_CTRL, (config["n"] // 2) << 4 | 0x3)
-    await harness.run(config["cycles"] - 8)
+    await harness.run(config["cycles"] - 8, hook=sample)
 
     # Record
     rises = harness.rise_cycles("locked")
@@ -46,6 +53,7 @@ async def lock_from_reset(dut):
         "error_s": [float(value) for value in errors],
         "cycles": harness.cycle,
         "period_s": period_s,
+        "trace": trace,
         "cpu_s": time.process_time() - started,
     }
     with open(os.path.join(os.environ["BAUSEL_LOGIC_RESULTS"], "lockcase.json"), "w") as stream:

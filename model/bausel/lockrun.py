@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bausel.plotdata import PlotDataError, TRACE_COLUMNS, lock_trace, write_json
+
 ROOT        = Path(__file__).resolve().parents[2]
 RTL         = ROOT / "rtl" / "sequencer.sv"
 MODEL_DIR   = ROOT / "model"
@@ -146,9 +148,22 @@ def lock_time(fit, n, workdir, seed=1):
                            f"{'high' if results['oe_at_end'] else 'low'} at the end")
     total, locked, mean = lock_time_from(results["release_s"], results["locked_s"],
                                          results["edge_s"], results["error_s"])
+    write_trace(Path(workdir) / "lock_trace.json", fit, n, results, total)
     return {"lock_time_ns": total * 1e9, "locked_ns": locked * 1e9, "band": results["band"],
             "cal_fail": results["cal_fail"], "final_error_ps": mean * 1e12,
             "cycles": results["cycles"], "cpu_s": results["cpu_s"]}
+
+
+def write_trace(path, fit, n, results, total_s):
+    """The run's per-cycle trace and phase errors, kept for the lock plot."""
+    try:
+        lock_trace(results.get("trace", []))
+    except PlotDataError as error:
+        raise LockRunError(f"lock trace at N = {n}: {error}") from None
+    return write_json(path, {"n": int(n), "f_ref_hz": fit["f_ref_hz"],
+                             "release_s": results["release_s"], "lock_time_ns": total_s * 1e9,
+                             "columns": list(TRACE_COLUMNS), "trace": results["trace"],
+                             "edge_s": results["edge_s"], "error_s": results["error_s"]})
 
 
 if __name__ == "__main__":
