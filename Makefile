@@ -48,8 +48,9 @@ loop: netlist
 
 # STEP sets the largest step (default 1 ps), PRESET="BAND VCTL" skips the band search and trim
 full-settling: netlist
-	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full-settling \
-	    $(if $(STEP),--step $(STEP)) $(if $(PRESET),--preset $(PRESET)) \
+	{ echo "run commit = $$(git rev-parse --short=7 HEAD)$$(git status --porcelain -uno | grep -q . && echo +changes)"; \
+	  BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full-settling \
+	    $(if $(STEP),--step $(STEP)) $(if $(PRESET),--preset $(PRESET)); } \
 	    | tee build/full_settling_$(CORNER).log
 
 # The budget adds the pfd, divider and buffer to the model bench's log of the
@@ -136,3 +137,35 @@ flow-plot:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "flow-plot: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) flow/plot.py build/flow/results/asap7/sequencer/base/6_final.gds \
 	    doc/plots/flow_sequencer.png
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Each plot is drawn from the runs named beside it in doc/plots/README.md.
+# MODEL_RUN is the run folder of a model bench run at tt, for example
+# /work/runs/plots/model_tt/spec/model/tt/model_tt. plot-settling reads the
+# log that full-settling leaves, which takes about 78 CPU-minutes to make.
+
+.PHONY: plot-tuning plot-lock plot-noise plot-settling
+
+TUNING_CORNERS := tt ss ff
+MODEL_RUN      ?= build/runs/model_tt
+SETTLING_LOG   ?= build/full_settling_tt.log
+PLOT           := $(PYTHON) doc/plots/plot.py
+
+build/tuning_%.csv: | netlist
+	@mkdir -p build
+	BAUSEL_CORNER=$* nice -n 5 $(PYTHON) benches/tuning.py $@ | tee build/tuning_$*.log
+
+plot-tuning: $(TUNING_CORNERS:%=build/tuning_%.csv)
+	$(PLOT) tuning $^ doc/plots/tuning.png
+
+plot-lock:
+	$(PLOT) lock $(MODEL_RUN) doc/plots/lock_model.png
+
+plot-noise:
+	$(PLOT) noise $(MODEL_RUN)/record/noise.json doc/plots/noise_model.png
+
+plot-settling:
+	@test -s $(SETTLING_LOG) || { echo "plot-settling: $(SETTLING_LOG) is missing, run make full-settling first" >&2; exit 1; }
+	$(PLOT) settling $(SETTLING_LOG) doc/plots/settling_transistor.png
