@@ -451,6 +451,7 @@ def lock_times(fit):
 
 
 def main():
+    commit = plotdata.source_commit()
     corner = bench_corner(cells=CELLS)
     window = (WINDOW_EDGE, corner.vdd - WINDOW_EDGE)
     centre = (window[0] + window[1]) / 2
@@ -509,7 +510,6 @@ def main():
         "reset_width_s": width, "divider_delay_s": delay,
     }
     print("corner fit: " + cornerfit.fit_text(fit))
-    commit = plotdata.source_commit()
     plotdata.write_json(blocks.run_dir("record") / "fit.json", {"commit": commit, **fit})
 
     # loop model
