@@ -142,9 +142,10 @@ flow-plot:
 # Datasheet plots
 # ----------------------------------------------------------------------------
 # Each plot is drawn from the runs named beside it in doc/plots/README.md.
-# MODEL_RUN is the run folder of a model bench run at tt, for example
-# /work/runs/plots/model_tt/spec/model/tt/model_tt. plot-settling reads the
-# log that full-settling leaves, which takes about 78 CPU-minutes to make.
+# plot-lock and plot-noise run the model bench at tt first (about 11
+# CPU-minutes) unless MODEL_RUN names the run folder of one already made,
+# for example RUN/spec/model/tt/model_tt of a signoff sim run. plot-settling
+# reads the log that full-settling leaves, which takes about 78 CPU-minutes.
 
 .PHONY: plot-tuning plot-lock plot-noise plot-settling
 
@@ -160,10 +161,12 @@ build/tuning_%.csv: | netlist
 plot-tuning: $(TUNING_CORNERS:%=build/tuning_%.csv)
 	$(PLOT) tuning $^ doc/plots/tuning.png
 
-plot-lock:
+MODEL_BENCH    := $(if $(filter file,$(origin MODEL_RUN)),build/model_tt.log)
+
+plot-lock: $(MODEL_BENCH)
 	$(PLOT) lock $(MODEL_RUN) doc/plots/lock_model.png
 
-plot-noise:
+plot-noise: $(MODEL_BENCH)
 	$(PLOT) noise $(MODEL_RUN)/record/noise.json doc/plots/noise_model.png
 
 plot-settling:

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 from bausel import noise, plotdata  # noqa: E402
 
 TARGETS   = (2.5e9, 5.0e9)
-DPI       = 100
+DPI       = 90
 MAX_BYTES = 150_000
 LOCK_N    = (20, 10)
 
@@ -41,7 +41,7 @@ def save(figure, path, target):
 
 def tuning(paths, out):
     runs = [plotdata.read_tuning(path) for path in paths]
-    figure, axes = plt.subplots(1, len(runs), figsize=(4 * len(runs), 4.2), sharey=True,
+    figure, axes = plt.subplots(1, len(runs), figsize=(3.8 * len(runs), 4.2), sharey=True,
                                 squeeze=False)
     colours = plt.cm.viridis(np.linspace(0, 0.9, 8))
     for axis, run in zip(axes[0], runs):
@@ -49,6 +49,9 @@ def tuning(paths, out):
             axis.plot(vctl, freq / 1e9, "o-", markersize=3, color=colours[band], label=f"band {band}")
         for target in TARGETS:
             axis.axhline(target / 1e9, color="red", linestyle="--", linewidth=0.8)
+            axis.annotate(f"{target / 1e9:.1f} GHz", (0.02, target / 1e9), fontsize=7,
+                          color="red", xycoords=("axes fraction", "data"),
+                          xytext=(0, 2), textcoords="offset points")
         fmin, fmax = plotdata.band_ends(run["bands"])
         axis.set_title(f"{run['corner']}, vdd {run['vdd']:.3f} V, commit {run['commit']}\n"
                        f"fmin {fmin / 1e9:.3f} GHz, fmax {fmax / 1e9:.3f} GHz", fontsize=9)
