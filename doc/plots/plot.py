@@ -99,6 +99,7 @@ def lock(folder, out):
             flags.step(time, trace[name] * 0.8 + 2 - offset, where="post", linewidth=1)
         flags.set_yticks([2.4, 1.4, 0.4], ["hold", "oe", "locked"])
         flags.set_xlabel("time from reset release (ns)")
+        flags.set_xlim(time[0], min(time[-1], 2 * run["lock_time_ns"]))
         for axis in axes[:, column]:
             axis.axvline(run["lock_time_ns"], color="grey", linestyle=":", linewidth=0.8)
             axis.grid(alpha=0.3)
