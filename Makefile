@@ -48,8 +48,9 @@ loop: netlist
 
 # STEP sets the largest step (default 1 ps), PRESET="BAND VCTL" skips the band search and trim
 full-settling: netlist
-	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full-settling \
-	    $(if $(STEP),--step $(STEP)) $(if $(PRESET),--preset $(PRESET)) \
+	{ echo "run commit = $$(git rev-parse --short=7 HEAD)$$(git status --porcelain -uno | grep -q . && echo +changes)"; \
+	  BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full-settling \
+	    $(if $(STEP),--step $(STEP)) $(if $(PRESET),--preset $(PRESET)); } \
 	    | tee build/full_settling_$(CORNER).log
 
 # The budget adds the pfd, divider and buffer to the model bench's log of the
@@ -136,3 +137,38 @@ flow-plot:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "flow-plot: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) flow/plot.py build/flow/results/asap7/sequencer/base/6_final.gds \
 	    doc/plots/flow_sequencer.png
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Each plot is drawn from the runs named beside it in doc/plots/README.md.
+# plot-lock and plot-noise run the model bench at tt first (about 11
+# CPU-minutes) unless MODEL_RUN names the run folder of one already made,
+# for example RUN/spec/model/tt/model_tt of a signoff sim run. plot-settling
+# reads the log that full-settling leaves, which takes about 78 CPU-minutes.
+
+.PHONY: plot-tuning plot-lock plot-noise plot-settling
+
+TUNING_CORNERS := tt ss ff
+MODEL_RUN      ?= build/runs/model_tt
+SETTLING_LOG   ?= build/full_settling_tt.log
+PLOT           := $(PYTHON) doc/plots/plot.py
+
+build/tuning_%.csv: | netlist
+	@mkdir -p build
+	BAUSEL_CORNER=$* nice -n 5 $(PYTHON) benches/tuning.py $@ | tee build/tuning_$*.log
+
+plot-tuning: $(TUNING_CORNERS:%=build/tuning_%.csv)
+	$(PLOT) tuning $^ doc/plots/tuning.png
+
+MODEL_BENCH    := $(if $(filter file,$(origin MODEL_RUN)),build/model_tt.log)
+
+plot-lock: $(MODEL_BENCH)
+	$(PLOT) lock $(MODEL_RUN) doc/plots/lock_model.png
+
+plot-noise: $(MODEL_BENCH)
+	$(PLOT) noise $(MODEL_RUN)/record/noise.json doc/plots/noise_model.png
+
+plot-settling:
+	@test -s $(SETTLING_LOG) || { echo "plot-settling: $(SETTLING_LOG) is missing, run make full-settling first" >&2; exit 1; }
+	$(PLOT) settling $(SETTLING_LOG) doc/plots/settling_transistor.png
