@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import measure, spice  # noqa: E402
+from bausel.blocks import buffer_state  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus and load
@@ -24,6 +25,7 @@ from bausel import measure, spice  # noqa: E402
 FREQUENCY  = 5.0e9
 WINDOW     = 0.25
 SOURCE_OHM = 100
+LOGIC_OHM  = 1000
 RING_NODE  = 10e-15
 EDGE_SHARE = 0.25
 LOAD       = 20e-15
@@ -54,8 +56,11 @@ rrn srcn inn {SOURCE_OHM}
 crp inp 0 {RING_NODE}
 crn inn 0 {RING_NODE}
 
-xbuf inp inn out vdd vss buffer
+voe src_oe 0 {corner.vdd}
+roe src_oe oe {LOGIC_OHM}
+xbuf inp inn oe out vdd vss buffer
 cload out 0 {LOAD:g}
+.ic {buffer_state("xbuf.")}
 
 .control
 tran {step / 4} {stop:.6e} 0 {step}

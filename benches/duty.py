@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import cornerfit, measure                             # noqa: E402
-from bausel.blocks import (C_1, C_2, control_block, deck_head,    # noqa: E402
+from bausel.blocks import (C_1, C_2, buffer_state, control_block, deck_head,  # noqa: E402
                            ring_kick, run_dir)
 from bausel.mismatch import SIGMA_ONE_FIN_V, seed_option, with_mismatch  # noqa: E402
 from bausel.spice import SimulationError, bench_corner, log_cpu, run_retrying  # noqa: E402
@@ -173,6 +173,7 @@ def deck(corner, band, vctl, tstop, seed=None, step=STEP):
         lines.insert(1, seed_option(seed).strip())
     bits = {f"band{k}": (band >> k) & 1 for k in range(3)}
     bits["en"] = 1
+    bits["oe"] = 1
     for name, level in bits.items():
         lines += [f"v_{name} {name}_drv 0 {'{vdd}' if level else 0}",
                   f"r_{name} {name}_drv {name} {LOGIC_OHM:g}"]
@@ -183,11 +184,11 @@ def deck(corner, band, vctl, tstop, seed=None, step=STEP):
               "xdiv2 outp outn d2 d2b vdd 0 div2",
               f"cd2 d2 0 {DIV_LOAD}",
               f"cd2b d2b 0 {DIV_LOAD}",
-              "xbuf outp outn clk_out vdd 0 buffer",
+              "xbuf outp outn oe clk_out vdd 0 buffer",
               f"cload clk_out 0 {LOAD:g}"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("vctl", "vbp", "vbn", "d2", "d2b",
                                                             "clk_out")]
-    lines += [f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')}"]
+    lines += [f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')} {buffer_state('xbuf.')}"]
     lines += control_block("waves.txt", tstop, step,
                            ["v(outp)", "v(outn)", "v(clk_out)", "v(vdd)"])
     return "\n".join(lines) + "\n"

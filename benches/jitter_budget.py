@@ -48,7 +48,7 @@ RING_SPAN    = 0.8e-9
 # settle a whole d2 period before the terminal count's edge.
 
 CHAIN = {
-    "buffer": dict(instance="xbuf", cell="buffer", nets=["inp", "inn", "clk_out", "vdd", "0"],
+    "buffer": dict(instance="xbuf", cell="buffer", nets=["inp", "inn", "oe", "clk_out", "vdd", "0"],
                    outputs=["out"], event="clk_out", window=(-80e-12, 5e-12)),
     "div2":   dict(instance="xdiv2", cell="div2", nets=["inp", "inn", "d2", "d2b", "vdd", "0"],
                    outputs=["out", "outb"], event="d2", window=(-80e-12, 5e-12)),
@@ -149,7 +149,7 @@ def kicked_nodes(nets, block):
 
 def chain_deck(corner, f_out, tstop, vdd, vectors, kicks=()):
     bits = blocks.logic_sources(0, p_code=P_KICK, pulses={})
-    bits = [line for line in bits if line.startswith(("v_p", "r_p"))]
+    bits = [line for line in bits if line.startswith(("v_p", "r_p", "v_oe", "r_oe"))]
     lines = ["* ring loads for the jitter budget", f".include {corner.header}",
              f".include {corner.netlist}", ".options method=trap rshunt=1e10",
              f"vsupply vdd 0 {vdd:.5f}",
@@ -161,8 +161,8 @@ def chain_deck(corner, f_out, tstop, vdd, vectors, kicks=()):
               "xdivp d2 p0 p1 p2 p3 rstb fb vdd 0 divp",
               f"nlp fb_stack fb vdd vdd pmos_lvt l=20n nfin=2 {junction_terms('pfet', 2)}",
               f"nln fb_foot fb 0 0 nmos_lvt l=20n nfin=2 {junction_terms('nfet', 2)}",
-              "xbuf inp inn clk_out vdd 0 buffer",
-              "cload clk_out 0 20f"]
+              "xbuf inp inn oe clk_out vdd 0 buffer",
+              "cload clk_out 0 20f", f".ic {blocks.buffer_state('xbuf.')}"]
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("d2", "fb", "fb_stack", "fb_foot",
                                                          "clk_out")]
     for index, (net, times) in enumerate(kicks):

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import measure                                        # noqa: E402
 from bausel.blocks import (C_1, C_2, F_REF, START_NS, START_PULSE,  # noqa: E402
-                           chain_run,
+                           buffer_state, chain_run,
                            control_block, deck_head, gate_loads, kick, logic_sources,
                            loop_gains, reference_pwl, ring_kick, run_dir)
 from bausel.phase import LoopModel                                # noqa: E402
@@ -32,7 +32,7 @@ MOVE       = 30e-12            # reference move of the transistor run
 TRIM_TOL   = 2e-4              # trimmed frequency error
 TRIM_RUNS  = 2                 # trim runs after the band choice
 GAIN_GUESS = 6.0               # |d ln f / d vctl| in 1/V, for the first trim step
-CELLS      = ["pfd", "pump", "biasgen", "vco_cell", "div2", "divp", "buffer"]
+CELLS      = ["hold_gate", "pfd", "pump", "biasgen", "vco_cell", "div2", "divp", "buffer"]
 PLL_SPICE  = ROOT / "spice" / "pll.spice"
 BEHAV      = ROOT / "spice" / "behavioural.spice"
 OMEGA_C    = 2 * math.pi * 9.8e6
@@ -55,6 +55,7 @@ LOOP_BLOCKS     = ["xpfd.", "xpump.", "xbias."]
 TAIL_FIT        = 20           # settling cycles that fit the slow tail
 TRIM_NODES      = ["xpump.trim_int", "xpump.trim_prop"]
 PLACE_MARGIN    = 0.3e-9       # placement run past the expected first fb edge
+SYNC_LOAD       = 2e-15        # the sequencer's synchroniser input on vctl_hi and vctl_lo
 
 # ----------------------------------------------------------------------------
 # Band choice and trim
@@ -333,9 +334,12 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None
         lines += logic_sources(band, pulses={"div_rstb": 0.20e-9})
         ic = loop_state(state, "xpll.")
     lines += reference_pwl(ref_edges, corner.vdd)
-    lines += ["xpll ref_clk band0 band1 band2 p0 p1 p2 p3 hold div_rstb en clk_out fb_clk vdd 0 pll",
+    lines += ["xpll ref_clk band0 band1 band2 p0 p1 p2 p3 hold freeze oe div_rstb en clk_out fb_clk",
+              "+ vctl_hi vctl_lo vdd 0 pll",
               "cload clk_out 0 20f",
-              f".ic {ic} {ring_kick('xpll.xring.', 'xpll.')}"]
+              f"chi vctl_hi 0 {SYNC_LOAD:g}",
+              f"clo vctl_lo 0 {SYNC_LOAD:g}",
+              f".ic {ic} {ring_kick('xpll.xring.', 'xpll.')} {buffer_state('xpll.xbuf.')}"]
     lines += control_block("waves.txt", tstop, tmax,
                            ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "i(vsupply)", "v(vdd)",
                             "v(xpll.vctl)", "v(xpll.vbp)"])

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import measure, spice  # noqa: E402
+from bausel.blocks import buffer_state  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -67,13 +68,15 @@ def logic_level(name, node, high, vdd):
             f"r{name} src_{node} {node} {LOGIC_OHM}\n")
 
 
-def output_loads():
-    """div2 and the output buffer on the last stage."""
+def output_loads(vdd):
+    """div2 and the output buffer on the last stage, the buffer enabled."""
     return ("xdiv2 outp outn div_out div_outb vddl 0 div2\n"
             f"cdiv1 div_out 0 {DIV_LOAD}\n"
             f"cdiv2 div_outb 0 {DIV_LOAD}\n"
-            "xbuf outp outn clk_out vddl 0 buffer\n"
-            f"cbuf clk_out 0 {BUFFER_LOAD:g}\n")
+            f"{logic_level('oe', 'oe', 1, vdd)}"
+            "xbuf outp outn oe clk_out vddl 0 buffer\n"
+            f"cbuf clk_out 0 {BUFFER_LOAD:g}\n"
+            f".ic {buffer_state('xbuf.')}\n")
 
 
 def deck(corner, band, vctl, step, stop, extra="", enable=None, kick=True):
@@ -106,7 +109,7 @@ cctl vctl 0 {{{VCTL_CAP}*cap_scale}}
 
 xbias vctl vbp vbn band0 band1 band2 en vddb 0 biasgen
 xring vbp vbn band0 band1 band2 outp outn vddr 0 ring
-{output_loads()}{extra}
+{output_loads(vdd)}{extra}
 {kick_line}
 
 .control

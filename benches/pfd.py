@@ -29,6 +29,10 @@ VBP_OHM      = 300
 C1           = 24e-12
 BAND         = 4
 VCTL         = 0.354
+FREEZE_SHIFT = -0.08           # vctl start under freeze, from the window centre
+REF_CYCLES   = 4               # ref_clk cycles under freeze before it stops
+LEAK_SHUNT   = 1e13
+WINDOW_ENDS  = 0.25
 
 
 def clock(name, vdd, rises):
@@ -153,6 +157,124 @@ def skew_test(corner, bias, workdir):
     return values
 
 # ----------------------------------------------------------------------------
+# Holdover
+# ----------------------------------------------------------------------------
+# freeze reaches the pfd through hold_gate while the pump's hold stays low,
+# as in pll.spice. ref leads fb by HOLD_SKEW for REF_CYCLES and then stops,
+# while fb runs on. vctl starts off the window centre, so that a centre tie
+# left on would pull it by tens of mV within the run.
+
+
+def freeze_deck(corner, bias, ref_rises, fb_rises, stop, step):
+    vdd = corner.vdd
+    band, vctl = bias
+    bits = "".join(f"vband{k} band{k} 0 {vdd if (band >> k) & 1 else 0}\n" for k in range(3))
+    return f"""* pfd bench, freeze
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap
+
+vdd vdd 0 {vdd}
+vpfd vdd_pfd 0 {vdd}
+vss vss 0 0
+{clock("ref", vdd, ref_rises)}{clock("fb", vdd, fb_rises)}
+vhold src_hold 0 0
+rhold src_hold hold {SOURCE_OHM}
+vfreeze src_freeze 0 {vdd}
+rfreeze src_freeze freeze {SOURCE_OHM}
+xgate hold freeze pfd_hold vdd_pfd vss hold_gate
+xpfd ref fb pfd_hold up upb dn dnb vdd_pfd vss pfd
+
+ven en 0 {vdd}
+vctl_bias vctl_bias 0 {vctl}
+xbias vctl_bias vbp_bias vbn band0 band1 band2 en vdd vss biasgen
+cbias vbn 0 {VBN_LOAD}
+cbias_vbp vbp_bias 0 {VBN_LOAD}
+{bits}xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
+c1 vctl 0 {{{C1}*cap_scale}}
+.ic v(vctl)={vdd / 2 + FREEZE_SHIFT}
+rbp vbp vbp_source {VBP_OHM}
+vbp vbp_source 0 {vdd / 2}
+
+.control
+tran {step / 5} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(up) v(dn) v(vctl) v(pfd_hold)
+echo bench_done = 1
+.endc
+.end
+"""
+
+
+def leak_deck(corner, bias):
+    """vctl held at the window ends and centre, freeze high, clocks still."""
+    vdd = corner.vdd
+    band, vctl = bias
+    bits = "".join(f"vband{k} band{k} 0 {vdd if (band >> k) & 1 else 0}\n" for k in range(3))
+    levels = (WINDOW_ENDS, vdd / 2, vdd - WINDOW_ENDS)
+    steps = "".join(f"alter v_vctl dc = {level:.4f}\nop\nlet leak_{k} = i(v_vctl)\nprint leak_{k}\n"
+                    for k, level in enumerate(levels))
+    return f"""* pfd bench, vctl leakage under freeze
+.include {corner.header}
+.include {corner.netlist}
+.options method=trap rshunt={LEAK_SHUNT:g}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref ref 0 0
+vfb fb 0 0
+vhold hold 0 0
+vfreeze freeze 0 {vdd}
+xgate hold freeze pfd_hold vdd vss hold_gate
+xpfd ref fb pfd_hold up upb dn dnb vdd vss pfd
+ven en 0 {vdd}
+vctl_bias vctl_bias 0 {vctl}
+xbias vctl_bias vbp_bias vbn band0 band1 band2 en vdd vss biasgen
+{bits}xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
+v_vctl vctl 0 {vdd / 2}
+rbp vbp vbp_source {VBP_OHM}
+vbp vbp_source 0 {vdd / 2}
+
+.control
+{steps}echo bench_done = 1
+.endc
+.end
+"""
+
+
+def droop_mv_per_us(leak, c1):
+    """vctl's droop on C_1 for a leakage current, in mV/us."""
+    if not (np.isfinite(leak) and c1 > 0):
+        raise ValueError(f"bad leakage {leak!r} or C_1 {c1!r}")
+    return 1e3 * abs(leak) / c1 * 1e-6
+
+
+def freeze_test(corner, bias, workdir):
+    rises = [FIRST_EDGE + k * PERIOD for k in range(HOLD_CYCLES)]
+    stop = FIRST_EDGE + HOLD_CYCLES * PERIOD
+    text = freeze_deck(corner, bias, rises[:REF_CYCLES],
+                       [t + HOLD_SKEW for t in rises], stop, 10e-12)
+    result = spice.run_deck(text, workdir / "freeze", "freeze")
+    spice.log_cpu("freeze test", result)
+    waves = result.waves()
+    half = corner.vdd / 2
+    count = sum(len(pulses(waves["time"], waves[name], half)) for name in ("v(up)", "v(dn)"))
+    peak = max(waves["v(up)"].max(), waves["v(dn)"].max())
+    vctl = waves["v(vctl)"]
+
+    result = spice.run_deck(leak_deck(corner, bias), workdir / "freeze_leak", "freeze_leak")
+    spice.log_cpu("freeze leakage", result)
+    leaks = [result.values.get(f"leak_{k}") for k in range(3)]
+    if any(value is None for value in leaks):
+        raise spice.SimulationError("freeze leakage run printed too few values")
+    leak = max(leaks, key=abs)
+    c1 = C1 * float(corner.params.get("cap_scale", 1))
+    return dict(freeze_pulses=count, freeze_peak_mv=1e3 * peak,
+                freeze_move_mv=1e3 * (vctl[-1] - vctl[0]), freeze_leak_na=1e9 * abs(leak),
+                freeze_droop_mv_us=droop_mv_per_us(leak, c1))
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -165,14 +287,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, default=BAND)
     parser.add_argument("--vctl", type=float, default=VCTL)
+    parser.add_argument("--freeze-only", action="store_true",
+                        help="run the holdover test alone")
     args = parser.parse_args()
     bias = (args.band, args.vctl)
     workdir = spice.run_dir(f"pump/pfd_{corner_name()}")
-    corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump", "biasgen"])
+    corner = spice.bench_corner(workdir=workdir, cells=["hold_gate", "pfd", "pump", "biasgen"])
     print(f"corner {corner.name}, band {args.band}, biasgen vctl {args.vctl:.4f} V", flush=True)
     values = {}
-    values.update(skew_test(corner, bias, workdir))
-    values.update(hold_test(corner, bias, workdir))
+    if not args.freeze_only:
+        values.update(skew_test(corner, bias, workdir))
+        values.update(hold_test(corner, bias, workdir))
+    values.update(freeze_test(corner, bias, workdir))
     for name, value in values.items():
         print(f"{name:<16} = {value:.4g}")
 

@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {============================================================} 0 -260 0 0 0.3 0.3 {}
-T {buffer              ring to CMOS converter and 20 fF driver} 0 -230 0 0 0.3 0.3 {}
+T {buffer              ring to CMOS converter, output enable, 20 fF driver} 0 -230 0 0 0.3 0.3 {}
 T {============================================================} 0 -200 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -120 0 0 {name=p1 lab=inp}
 C {ipin.sym} 120 -120 0 0 {name=p2 lab=inn}
-C {opin.sym} 240 -120 0 0 {name=p3 lab=out}
-C {iopin.sym} 360 -120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} 480 -120 0 0 {name=p5 lab=vss}
+C {ipin.sym} 240 -120 0 0 {name=p3 lab=oe}
+C {opin.sym} 360 -120 0 0 {name=p4 lab=out}
+C {iopin.sym} 480 -120 0 0 {name=p5 lab=vdd}
+C {iopin.sym} 600 -120 0 0 {name=p6 lab=vss}
 T {converter A, na follows inn} -60 -90 0 0 0.3 0.3 {}
 C {nfet.sym} 0 0 0 0 {name=MNA1 model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=inn}
@@ -123,26 +124,26 @@ C {lab_pin.sym} 380 630 0 1 {name=l70 lab=pa}
 C {lab_pin.sym} 380 690 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 380 660 0 1 {name=l72 lab=vss}
 T {cross pair, matches XA} 320 705 0 0 0.15 0.15 {}
-T {taper and driver for 20 fF} -60 790 0 0 0.3 0.3 {}
+T {gated taper and driver for 20 fF} -60 790 0 0 0.3 0.3 {}
 C {pfet.sym} 0 880 0 0 {name=MP2A model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} -20 880 0 0 {name=l73 lab=pa}
 C {lab_pin.sym} 20 850 0 1 {name=l74 lab=qa}
 C {lab_pin.sym} 20 910 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 880 0 1 {name=l76 lab=vdd}
 T {taper, fan-out near 8} -40 925 0 0 0.15 0.15 {}
-C {nfet.sym} 360 880 0 0 {name=MN2A model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 360 880 0 0 {name=MN2A model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 340 880 0 0 {name=l77 lab=pa}
 C {lab_pin.sym} 380 850 0 1 {name=l78 lab=qa}
-C {lab_pin.sym} 380 910 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 380 910 0 1 {name=l79 lab=gate_stack}
 C {lab_pin.sym} 380 880 0 1 {name=l80 lab=vss}
-T {taper, fan-out near 8} 320 925 0 0 0.15 0.15 {}
+T {taper, 10 on 24 fins keeps the duty of the ungated 8} 320 925 0 0 0.15 0.15 {}
 C {pfet.sym} 720 880 0 0 {name=MP2B model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 700 880 0 0 {name=l81 lab=pb}
 C {lab_pin.sym} 740 850 0 1 {name=l82 lab=qb}
 C {lab_pin.sym} 740 910 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 740 880 0 1 {name=l84 lab=vdd}
 T {twin of the taper, balances pb against pa} 680 925 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 880 0 0 {name=MN2B model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1080 880 0 0 {name=MN2B model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 1060 880 0 0 {name=l85 lab=pb}
 C {lab_pin.sym} 1100 850 0 1 {name=l86 lab=qb}
 C {lab_pin.sym} 1100 910 0 1 {name=l87 lab=vss}
@@ -160,6 +161,139 @@ C {lab_pin.sym} 1820 850 0 1 {name=l94 lab=out}
 C {lab_pin.sym} 1820 910 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1820 880 0 1 {name=l96 lab=vss}
 T {driver for 20 fF} 1760 925 0 0 0.15 0.15 {}
+T {output enable, sampled as the output falls} -60 1330 0 0 0.3 0.3 {}
+C {nfet.sym} 0 1420 0 0 {name=MN2E model=nmos_lvt l=20n nfin=24}
+C {lab_pin.sym} -20 1420 0 0 {name=l119 lab=enable}
+C {lab_pin.sym} 20 1390 0 1 {name=l120 lab=gate_stack}
+C {lab_pin.sym} 20 1450 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 20 1420 0 1 {name=l122 lab=vss}
+T {enable foot, wide so the stack stays fast} -40 1465 0 0 0.15 0.15 {}
+C {pfet.sym} 360 1420 0 0 {name=MP2E model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 1420 0 0 {name=l123 lab=enable}
+C {lab_pin.sym} 380 1390 0 1 {name=l124 lab=qa}
+C {lab_pin.sym} 380 1450 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 380 1420 0 1 {name=l126 lab=vdd}
+T {holds qa high, so out low, while disabled} 320 1465 0 0 0.15 0.15 {}
+C {pfet.sym} 720 1420 0 0 {name=MPR1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 700 1420 0 0 {name=l127 lab=qb}
+C {lab_pin.sym} 740 1390 0 1 {name=l128 lab=retime}
+C {lab_pin.sym} 740 1450 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 740 1420 0 1 {name=l130 lab=vdd}
+T {retime rises as the output falls} 680 1465 0 0 0.15 0.15 {}
+C {nfet.sym} 1080 1420 0 0 {name=MNR1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 1420 0 0 {name=l131 lab=qb}
+C {lab_pin.sym} 1100 1390 0 1 {name=l132 lab=retime}
+C {lab_pin.sym} 1100 1450 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 1100 1420 0 1 {name=l134 lab=vss}
+T {retime} 1040 1465 0 0 0.15 0.15 {}
+C {pfet.sym} 1440 1420 0 0 {name=MPR2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 1420 0 0 {name=l135 lab=retime}
+C {lab_pin.sym} 1460 1390 0 1 {name=l136 lab=late}
+C {lab_pin.sym} 1460 1450 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 1460 1420 0 1 {name=l138 lab=vdd}
+T {late opens the master after the slave shuts} 1400 1465 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 1420 0 0 {name=MNR2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1780 1420 0 0 {name=l139 lab=retime}
+C {lab_pin.sym} 1820 1390 0 1 {name=l140 lab=late}
+C {lab_pin.sym} 1820 1450 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1820 1420 0 1 {name=l142 lab=vss}
+T {late} 1760 1465 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1640 0 0 {name=MNT1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 1640 0 0 {name=l143 lab=late}
+C {lab_pin.sym} 20 1610 0 1 {name=l144 lab=first}
+C {lab_pin.sym} 20 1670 0 1 {name=l145 lab=oe}
+C {lab_pin.sym} 20 1640 0 1 {name=l146 lab=vss}
+T {master pass gate} -40 1685 0 0 0.15 0.15 {}
+C {pfet.sym} 360 1640 0 0 {name=MPT1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 1640 0 0 {name=l147 lab=retime}
+C {lab_pin.sym} 380 1610 0 1 {name=l148 lab=first}
+C {lab_pin.sym} 380 1670 0 1 {name=l149 lab=oe}
+C {lab_pin.sym} 380 1640 0 1 {name=l150 lab=vdd}
+T {master pass gate} 320 1685 0 0 0.15 0.15 {}
+C {pfet.sym} 720 1640 0 0 {name=MPM1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 700 1640 0 0 {name=l151 lab=first}
+C {lab_pin.sym} 740 1610 0 1 {name=l152 lab=second}
+C {lab_pin.sym} 740 1670 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 740 1640 0 1 {name=l154 lab=vdd}
+T {master inverter} 680 1685 0 0 0.15 0.15 {}
+C {nfet.sym} 1080 1640 0 0 {name=MNM1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 1640 0 0 {name=l155 lab=first}
+C {lab_pin.sym} 1100 1610 0 1 {name=l156 lab=second}
+C {lab_pin.sym} 1100 1670 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 1100 1640 0 1 {name=l158 lab=vss}
+T {master inverter} 1040 1685 0 0 0.15 0.15 {}
+C {pfet.sym} 1440 1640 0 0 {name=MPK1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 1640 0 0 {name=l159 lab=second}
+C {lab_pin.sym} 1460 1610 0 1 {name=l160 lab=master_keep_p}
+C {lab_pin.sym} 1460 1670 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 1460 1640 0 1 {name=l162 lab=vdd}
+T {master keeper, regenerates while shut} 1400 1685 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 1640 0 0 {name=MPK2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1780 1640 0 0 {name=l163 lab=late}
+C {lab_pin.sym} 1820 1610 0 1 {name=l164 lab=first}
+C {lab_pin.sym} 1820 1670 0 1 {name=l165 lab=master_keep_p}
+C {lab_pin.sym} 1820 1640 0 1 {name=l166 lab=vdd}
+T {master keeper clock} 1760 1685 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1860 0 0 {name=MNK2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 1860 0 0 {name=l167 lab=retime}
+C {lab_pin.sym} 20 1830 0 1 {name=l168 lab=first}
+C {lab_pin.sym} 20 1890 0 1 {name=l169 lab=master_keep_n}
+C {lab_pin.sym} 20 1860 0 1 {name=l170 lab=vss}
+T {master keeper clock} -40 1905 0 0 0.15 0.15 {}
+C {nfet.sym} 360 1860 0 0 {name=MNK1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 1860 0 0 {name=l171 lab=second}
+C {lab_pin.sym} 380 1830 0 1 {name=l172 lab=master_keep_n}
+C {lab_pin.sym} 380 1890 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 380 1860 0 1 {name=l174 lab=vss}
+T {master keeper} 320 1905 0 0 0.15 0.15 {}
+C {nfet.sym} 720 1860 0 0 {name=MNT2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 700 1860 0 0 {name=l175 lab=retime}
+C {lab_pin.sym} 740 1830 0 1 {name=l176 lab=disable}
+C {lab_pin.sym} 740 1890 0 1 {name=l177 lab=second}
+C {lab_pin.sym} 740 1860 0 1 {name=l178 lab=vss}
+T {slave pass gate} 680 1905 0 0 0.15 0.15 {}
+C {pfet.sym} 1080 1860 0 0 {name=MPT2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 1860 0 0 {name=l179 lab=qb}
+C {lab_pin.sym} 1100 1830 0 1 {name=l180 lab=disable}
+C {lab_pin.sym} 1100 1890 0 1 {name=l181 lab=second}
+C {lab_pin.sym} 1100 1860 0 1 {name=l182 lab=vdd}
+T {slave pass gate} 1040 1905 0 0 0.15 0.15 {}
+C {pfet.sym} 1440 1860 0 0 {name=MPE1 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1420 1860 0 0 {name=l183 lab=disable}
+C {lab_pin.sym} 1460 1830 0 1 {name=l184 lab=enable}
+C {lab_pin.sym} 1460 1890 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 1460 1860 0 1 {name=l186 lab=vdd}
+T {drives the 26 fins of the enable gates} 1400 1905 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 1860 0 0 {name=MNE1 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1780 1860 0 0 {name=l187 lab=disable}
+C {lab_pin.sym} 1820 1830 0 1 {name=l188 lab=enable}
+C {lab_pin.sym} 1820 1890 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 1820 1860 0 1 {name=l190 lab=vss}
+T {drives the enable gates} 1760 1905 0 0 0.15 0.15 {}
+C {pfet.sym} 0 2080 0 0 {name=MPK3 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 2080 0 0 {name=l191 lab=enable}
+C {lab_pin.sym} 20 2050 0 1 {name=l192 lab=slave_keep_p}
+C {lab_pin.sym} 20 2110 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 20 2080 0 1 {name=l194 lab=vdd}
+T {slave keeper, regenerates while shut} -40 2125 0 0 0.15 0.15 {}
+C {pfet.sym} 360 2080 0 0 {name=MPK4 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 2080 0 0 {name=l195 lab=retime}
+C {lab_pin.sym} 380 2050 0 1 {name=l196 lab=disable}
+C {lab_pin.sym} 380 2110 0 1 {name=l197 lab=slave_keep_p}
+C {lab_pin.sym} 380 2080 0 1 {name=l198 lab=vdd}
+T {slave keeper clock} 320 2125 0 0 0.15 0.15 {}
+C {nfet.sym} 720 2080 0 0 {name=MNK4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 700 2080 0 0 {name=l199 lab=qb}
+C {lab_pin.sym} 740 2050 0 1 {name=l200 lab=disable}
+C {lab_pin.sym} 740 2110 0 1 {name=l201 lab=slave_keep_n}
+C {lab_pin.sym} 740 2080 0 1 {name=l202 lab=vss}
+T {slave keeper clock} 680 2125 0 0 0.15 0.15 {}
+C {nfet.sym} 1080 2080 0 0 {name=MNK3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 2080 0 0 {name=l203 lab=enable}
+C {lab_pin.sym} 1100 2050 0 1 {name=l204 lab=slave_keep_n}
+C {lab_pin.sym} 1100 2110 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 1100 2080 0 1 {name=l206 lab=vss}
+T {slave keeper} 1040 2125 0 0 0.15 0.15 {}
 T {wire loads} -60 1070 0 0 0.3 0.3 {}
 C {cap.sym} 0 1160 0 0 {name=CW1 value=\{cwire\}}
 C {lab_pin.sym} 0 1130 0 0 {name=l97 lab=da}
@@ -205,3 +339,31 @@ C {cap.sym} 1800 1160 0 0 {name=CW11 value=\{cwire\}}
 C {lab_pin.sym} 1800 1130 0 0 {name=l117 lab=out}
 C {lab_pin.sym} 1800 1190 0 0 {name=l118 lab=vss}
 T {wire load on out} 1760 1205 0 0 0.15 0.15 {}
+C {cap.sym} 0 2500 0 0 {name=CW12 value=\{cwire\}}
+C {lab_pin.sym} 0 2470 0 0 {name=l207 lab=oe}
+C {lab_pin.sym} 0 2530 0 0 {name=l208 lab=vss}
+T {wire load on oe} -40 2545 0 0 0.15 0.15 {}
+C {cap.sym} 180 2500 0 0 {name=CW13 value=\{cwire\}}
+C {lab_pin.sym} 180 2470 0 0 {name=l209 lab=retime}
+C {lab_pin.sym} 180 2530 0 0 {name=l210 lab=vss}
+T {wire load on retime} 140 2545 0 0 0.15 0.15 {}
+C {cap.sym} 360 2500 0 0 {name=CW14 value=\{cwire\}}
+C {lab_pin.sym} 360 2470 0 0 {name=l211 lab=late}
+C {lab_pin.sym} 360 2530 0 0 {name=l212 lab=vss}
+T {wire load on late} 320 2545 0 0 0.15 0.15 {}
+C {cap.sym} 540 2500 0 0 {name=CW15 value=\{cwire\}}
+C {lab_pin.sym} 540 2470 0 0 {name=l213 lab=first}
+C {lab_pin.sym} 540 2530 0 0 {name=l214 lab=vss}
+T {wire load on first} 500 2545 0 0 0.15 0.15 {}
+C {cap.sym} 720 2500 0 0 {name=CW16 value=\{cwire\}}
+C {lab_pin.sym} 720 2470 0 0 {name=l215 lab=second}
+C {lab_pin.sym} 720 2530 0 0 {name=l216 lab=vss}
+T {wire load on second} 680 2545 0 0 0.15 0.15 {}
+C {cap.sym} 900 2500 0 0 {name=CW17 value=\{cwire\}}
+C {lab_pin.sym} 900 2470 0 0 {name=l217 lab=disable}
+C {lab_pin.sym} 900 2530 0 0 {name=l218 lab=vss}
+T {wire load on disable} 860 2545 0 0 0.15 0.15 {}
+C {cap.sym} 1080 2500 0 0 {name=CW18 value=\{cwire\}}
+C {lab_pin.sym} 1080 2470 0 0 {name=l219 lab=enable}
+C {lab_pin.sym} 1080 2530 0 0 {name=l220 lab=vss}
+T {wire load on enable} 1040 2545 0 0 0.15 0.15 {}

@@ -1,16 +1,22 @@
 * ============================================================================
 * pll.spice            Bausel loop, every analog block as transistors
 * ============================================================================
-* Needs the leaf cells (pfd pump biasgen vco_cell div2 divp buffer) and
-* ring.spice. C_1, C_2 and the decoupling are ideal with the corner's spread.
+* Needs the leaf cells (hold_gate pfd pump biasgen vco_cell div2 divp buffer)
+* and ring.spice. C_1, C_2 and the decoupling are ideal with the corner's
+* spread.
 
-.subckt pll ref_clk band0 band1 band2 p0 p1 p2 p3 hold div_rstb en clk_out fb_clk vdd vss
+.subckt pll ref_clk band0 band1 band2 p0 p1 p2 p3 hold freeze oe div_rstb en clk_out fb_clk
++ vctl_hi vctl_lo vdd vss
 + c1=24p c2=1p cdecap=1n
 
 * ----------------------------------------------------------------------------
 * Phase detector and pumps
 * ----------------------------------------------------------------------------
-xpfd    ref_clk fb_clk hold up upb dn dnb vdd vss                 pfd
+* freeze resets the pfd alone. The pump's centre tie follows hold alone, so
+* that vctl holds on C_1 while the reference is lost.
+
+xhold   hold freeze pfd_hold vdd vss                              hold_gate
+xpfd    ref_clk fb_clk pfd_hold up upb dn dnb vdd vss             pfd
 xpump   up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
 
 * ----------------------------------------------------------------------------
@@ -35,11 +41,12 @@ cdecap  vdd  vss {cdecap*cap_scale}
 * ----------------------------------------------------------------------------
 xdiv2   outp outn div2_out div2_outb vdd vss                      div2
 xdivp   div2_out p0 p1 p2 p3 div_rstb fb_clk vdd vss              divp
-xbuf    outp outn clk_out vdd vss                                 buffer
+xbuf    outp outn oe clk_out vdd vss                              buffer
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
+cw_hold   pfd_hold  vss {cwire}
 cw_up     up        vss {cwire}
 cw_upb    upb       vss {cwire}
 cw_dn     dn        vss {cwire}

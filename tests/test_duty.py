@@ -202,7 +202,7 @@ def test_trim_reaches_the_target(monkeypatch):
 # ----------------------------------------------------------------------------
 
 CELLS_TEXT = """** sch_path: cells/buffer.sch
-.subckt buffer inp inn out vdd vss
+.subckt buffer inp inn oe out vdd vss
 NMNA1 da inn ta vss nmos_lvt l=20n nfin=10
 .ends buffer
 .subckt div2 inp inn out outb vdd vss

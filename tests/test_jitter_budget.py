@@ -121,7 +121,7 @@ def test_kick_spans_cover_kick_and_event():
 # Instances
 # ----------------------------------------------------------------------------
 
-NETLIST = """.subckt buffer inp inn out vdd vss
+NETLIST = """.subckt buffer inp inn oe out vdd vss
 NMNA1 da inn ta vss nmos_lvt l=20n nfin=10
 NMP3A out qa vdd vdd pmos_lvt l=20n nfin=34
 NMN3A out qa vss vss nmos_lvt l=20n nfin=28
@@ -132,12 +132,12 @@ NMN3A out qa vss vss nmos_lvt l=20n nfin=28
 def test_instance_nets_and_kicked_nodes():
     block = jitter_budget.CHAIN["buffer"]
     nets = jitter_budget.instance_nets(NETLIST, block)
-    assert nets == {"inp": "inp", "inn": "inn", "out": "clk_out", "da": "xbuf.da",
+    assert nets == {"inp": "inp", "inn": "inn", "oe": "oe", "out": "clk_out", "da": "xbuf.da",
                     "ta": "xbuf.ta", "qa": "xbuf.qa"}
     assert jitter_budget.kicked_nodes(nets, block) == {"out": "clk_out", "da": "xbuf.da",
                                                        "ta": "xbuf.ta", "qa": "xbuf.qa"}
     with pytest.raises(SimulationError):
-        jitter_budget.instance_nets(NETLIST, jitter_budget.CHAIN["div2"] | {"cell": "buffer"})
+        jitter_budget.instance_nets(NETLIST, jitter_budget.CHAIN["divp"] | {"cell": "buffer"})
     with pytest.raises(SimulationError):
         jitter_budget.kicked_nodes(nets, dict(block, nodes=["pa"]))
 

@@ -74,11 +74,23 @@ def ring_kick(ring, top):
     return " ".join(f"v({node})={level}" for node, level in levels.items())
 
 
-def logic_sources(band, hold=0, en=1, div_rstb=1, p_code=P_CODE, pulses=START_PULSE):
+def buffer_state(buffer, enabled=True):
+    """.ic text of an output buffer whose oe has long been high, or low.
+
+    One of the retimer's two latches is shut in any operating point, and a
+    shut latch is bistable, so the operating point alone leaves it undefined.
+    """
+    high, low = ("{vdd}", "0") if enabled else ("0", "{vdd}")
+    return (f"v({buffer}first)={high} v({buffer}second)={low} v({buffer}disable)={low} "
+            f"v({buffer}enable)={high}")
+
+
+def logic_sources(band, hold=0, en=1, div_rstb=1, p_code=P_CODE, pulses=START_PULSE,
+                  freeze=0, oe=1):
     """Static control pins, each through 1 kohm like a sequencer output."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(3)}
     bits.update({f"p{k}": (p_code >> k) & 1 for k in range(4)})
-    bits.update(hold=hold, en=en, div_rstb=div_rstb)
+    bits.update(hold=hold, freeze=freeze, oe=oe, en=en, div_rstb=div_rstb)
     lines = []
     for name, level in bits.items():
         value = "{vdd}" if level else "0"
@@ -155,7 +167,7 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
               f"c1 vctl vdd {{{C_1}*cap_scale}}",
               f"c2 vbp vdd {{{C_2}*cap_scale}}",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
-              "xbuf outp outn clk_out vdd 0 buffer",
+              "xbuf outp outn oe clk_out vdd 0 buffer",
               "cload clk_out 0 20f"]
     nodes = ["vctl", "vbp", "vbn", "d2", "d2b", "clk_out"]
     vectors = ["v(outp)", "v(outn)", "v(vbp)", "v(vbn)", "v(vctl)", "v(clk_out)",
@@ -166,7 +178,7 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
         vectors += ["v(fb)"]
     lines += pump_drive(sign, kick_at)
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in nodes]
-    lines += [f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')}"]
+    lines += [f".ic v(vctl)={vctl:.6f} {ring_kick('xring.', '')} {buffer_state('xbuf.')}"]
     lines += control_block("waves.txt", tstop, step, vectors)
     return "\n".join(lines) + "\n"
 
@@ -205,8 +217,8 @@ def ring_gain_deck(corner, band, vbp, vbn, tstop):
               f"vbn_src vbn_s 0 {vbn:.6f}", "rbn vbn_s vbn 100",
               "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
-              "xbuf outp outn clk_out vdd 0 buffer", "cload clk_out 0 20f",
-              f".ic {ring_kick('xring.', '')}"]
+              "xbuf outp outn oe clk_out vdd 0 buffer", "cload clk_out 0 20f",
+              f".ic {ring_kick('xring.', '')} {buffer_state('xbuf.')}"]
     lines += control_block("waves.txt", tstop, 1e-12, ["v(outp)", "v(outn)", "i(vbp_src)",
                                                        "i(vbn_src)"])
     return "\n".join(lines) + "\n"
