@@ -208,9 +208,13 @@ echo bench_done = 1
 
 
 def leak_deck(corner, bias):
-    """vctl held at the window ends and centre, freeze high, clocks still."""
+    """vctl held at the window ends and centre, freeze high, clocks still.
+
+    biasgen takes its vctl from the held node and feeds the pump's vbp and
+    vbn, as in pll.spice.
+    """
     vdd = corner.vdd
-    band, vctl = bias
+    band, _ = bias
     bits = "".join(f"vband{k} band{k} 0 {vdd if (band >> k) & 1 else 0}\n" for k in range(3))
     levels = (WINDOW_ENDS, vdd / 2, vdd - WINDOW_ENDS)
     steps = "".join(f"alter v_vctl dc = {level:.4f}\nop\nlet leak_{k} = i(v_vctl)\nprint leak_{k}\n"
@@ -226,15 +230,12 @@ vref ref 0 0
 vfb fb 0 0
 vhold hold 0 0
 vfreeze freeze 0 {vdd}
-xgate hold freeze pfd_hold vdd vss hold_gate
-xpfd ref fb pfd_hold up upb dn dnb vdd vss pfd
 ven en 0 {vdd}
-vctl_bias vctl_bias 0 {vctl}
-xbias vctl_bias vbp_bias vbn band0 band1 band2 en vdd vss biasgen
-{bits}xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
+{bits}xgate hold freeze pfd_hold vdd vss hold_gate
+xpfd ref fb pfd_hold up upb dn dnb vdd vss pfd
+xbias vctl vbp vbn band0 band1 band2 en vdd vss biasgen
+xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
 v_vctl vctl 0 {vdd / 2}
-rbp vbp vbp_source {VBP_OHM}
-vbp vbp_source 0 {vdd / 2}
 
 .control
 {steps}echo bench_done = 1
