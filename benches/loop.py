@@ -32,7 +32,8 @@ MOVE       = 30e-12            # reference move of the transistor run
 TRIM_TOL   = 2e-4              # trimmed frequency error
 TRIM_RUNS  = 2                 # trim runs after the band choice
 GAIN_GUESS = 6.0               # |d ln f / d vctl| in 1/V, for the first trim step
-CELLS      = ["hold_gate", "pfd", "pump", "biasgen", "vco_cell", "div2", "divp", "buffer"]
+CELLS      = ["hold_gate", "pfd", "pump", "biasgen", "vco_cell", "div2", "divp", "buffer",
+              "vctl_mon"]
 PLL_SPICE  = ROOT / "spice" / "pll.spice"
 BEHAV      = ROOT / "spice" / "behavioural.spice"
 OMEGA_C    = 2 * math.pi * 9.8e6
@@ -342,7 +343,7 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None
               f".ic {ic} {ring_kick('xpll.xring.', 'xpll.')} {buffer_state('xpll.xbuf.')}"]
     lines += control_block("waves.txt", tstop, tmax,
                            ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "i(vsupply)", "v(vdd)",
-                            "v(xpll.vctl)", "v(xpll.vbp)"])
+                            "v(xpll.vctl)", "v(xpll.vbp)", "v(vctl_hi)", "v(vctl_lo)"])
     return "\n".join(lines) + "\n"
 
 

@@ -1,9 +1,9 @@
 * ============================================================================
 * pll.spice            Bausel loop, every analog block as transistors
 * ============================================================================
-* Needs the leaf cells (hold_gate pfd pump biasgen vco_cell div2 divp buffer)
-* and ring.spice. C_1, C_2 and the decoupling are ideal with the corner's
-* spread.
+* Needs the leaf cells (hold_gate pfd pump biasgen vco_cell div2 divp buffer
+* vctl_mon) and ring.spice. C_1, C_2 and the decoupling are ideal with the
+* corner's spread.
 
 .subckt pll ref_clk band0 band1 band2 p0 p1 p2 p3 hold freeze oe div_rstb en clk_out fb_clk
 + vctl_hi vctl_lo vdd vss
@@ -44,6 +44,11 @@ xdivp   div2_out p0 p1 p2 p3 div_rstb fb_clk vdd vss              divp
 xbuf    outp outn oe clk_out vdd vss                              buffer
 
 * ----------------------------------------------------------------------------
+* Control window monitor
+* ----------------------------------------------------------------------------
+xmon    vctl ref_clk vctl_hi vctl_lo vdd vss                      vctl_mon
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 cw_hold   pfd_hold  vss {cwire}
@@ -58,4 +63,6 @@ cw_d2     div2_out  vss {cwire}
 cw_d2b    div2_outb vss {cwire}
 cw_fb     fb_clk    vss {cwire}
 cw_clk    clk_out   vss {cwire}
+cw_hi     vctl_hi   vss {cwire}
+cw_lo     vctl_lo   vss {cwire}
 .ends pll
