@@ -1,0 +1,122 @@
+# Output buffer notes
+
+## 1. Output enable
+
+The buffer's ports are `inp inn oe out vdd vss`. oe low holds out low, and oe is sampled on the output
+clock so that out starts and stops only with whole pulses (architecture, section 3).
+
+The taper on side A is a NAND of pa and enable. While enable is low, MP2E holds qa high and the driver
+holds out low. The taper's NMOS is a stack of MN2A (10 fins, pa, on top) over MN2E (24 fins, enable), and
+the twin on side B went from 8 to 10 NMOS fins with it, so that pa and pb still carry equal loads.
+
+enable comes from a static master-slave flip-flop clocked from qb, the output of the taper's twin, which
+follows pa and drives nothing else. The master is open while the output is high and shuts as the output
+falls, so oe is sampled on every falling edge of out. The slave is open while the output is low, so
+enable can change only while pa is low, when the NAND holds qa high whatever enable does. Both latches
+have clocked keepers, so a sample taken while oe is moving regenerates to a rail within the low half
+period. Three clock phases are used: qb, retime (qb inverted) and late (retime inverted). The master's
+pass gate opens on retime and late, and the slave's shuts on qb and retime, so that at the rising output
+edge the slave has shut before the master opens. The retimer's devices are listed in the following table.
+
+| Device | Fins | Function |
+|---|---|---|
+| MN2A, MN2E | 10, 24 | taper NMOS stack, pa on top and enable at the foot |
+| MP2E | 2 | holds qa high while disabled |
+| MPR1, MNR1 | 2, 2 | retime from qb |
+| MPR2, MNR2 | 2, 2 | late from retime |
+| MNT1, MPT1 | 2, 2 | master pass gate, oe to first |
+| MPM1, MNM1 | 2, 2 | master inverter, first to second |
+| MPK1, MPK2, MNK2, MNK1 | 2 each | master keeper, open while the output is low |
+| MNT2, MPT2 | 2, 2 | slave pass gate, second to disable |
+| MPE1, MNE1 | 6, 4 | enable inverter, drives the 26 fins of MN2E and MP2E |
+| MPK3, MPK4, MNK4, MNK3 | 2 each | slave keeper, open while the output is high |
+
+The buffer has 46 devices, 22 more than without the enable. A bench that runs the buffer with oe high
+sets the retimer's enabled state by an initial condition (buffer_state in blocks.py), because one of the
+two latches is shut in any operating point and a shut latch can hold either value.
+
+## 2. Duty cycle and ring load after the gate
+
+The buffer bench (`BAUSEL_CORNER=C python3 benches/buffer.py`) drives the buffer from the ring stand-in at
+5 GHz with oe high. The duty cycle at the middle of the window was 50.01 % at tt before the gate. With
+MN2A and MN2E of 8 and 16 fins it fell to 48.99 %, and the sizes of section 1 brought it back, as listed
+in this table.
+
+| Corner | Window low end | Window centre | Window high end | Buffer power at the centre |
+|---|---|---|---|---|
+| tt | 50.11 % | 50.00 % | 49.91 % | 268.0 µW |
+| ss | 50.03 % | 49.93 % | 49.84 % | 198.6 µW |
+| ff | 50.13 % | 50.02 % | 49.92 % | 374.9 µW |
+
+The duty bench (`signoff sim signoff/bausel.toml duty --corner C`) was run again with the gated buffer,
+one corner after another with one other run beside it, on commit 8a2cabd at tt and ss and on d303660 at
+ff (the two differ only in the pfd bench). Its figures follow, beside those of the same bench on commit
+70c6a7d from the duty bench notes.
+
+| Corner | clk_out duty, 70c6a7d | clk_out duty, gated buffer | duty_cpu_s |
+|---|---|---|---|
+| tt | 48.309 to 51.195 % | 48.302 to 51.186 % | 207.7 s |
+| ss | 48.195 to 51.236 % | 48.197 to 51.259 % | 212.9 s |
+| ff | 48.537 to 51.351 % | 48.526 to 51.356 % | 174.9 s |
+
+Every corner stays within the specification's 47 to 53 %, and the least margin is 1.20 points (ss). The
+22 new devices draw their own thresholds, so the other devices' draws move with them, and the spread
+moved by at most 0.03 points.
+
+The oscillator bench loads the ring with div2 and the enabled buffer. It was run again on commit d303660
+(`signoff sim signoff/bausel.toml osc --corner C`, two corners at a time), and its figures follow. They
+are those of the README's results on commit 0453f6b to the last digit given there, because the buffer's
+input stage, the ring's only load from the buffer, did not change.
+
+| Corner | range_low | range_high | band_overlap | osc_cpu_s |
+|---|---|---|---|---|
+| tt | 0.7623 GHz | 8.7531 GHz | 90.26 % | 147.9 s |
+| ss | 1.0259 GHz | 6.5549 GHz | 76.29 % | 152.0 s |
+| ff | 0.4958 GHz | 11.5184 GHz | 95.90 % | 200.3 s |
+
+The CPU times were taken under a load average of 6 to 7.5 on the 8 cores, and stay within the line of
+4 CPU-minutes a corner (architecture, section 7).
+
+## 3. Output enable bench
+
+The output enable bench (`BAUSEL_CORNER=C python3 benches/oe.py`) drives the buffer from the ring stand-in
+with its 20 fF load at 5.0 and 2.5 GHz. oe comes through 1 kΩ with 20 ps edges, rises after 5 periods
+and falls 8 periods later. Each frequency is run with oe at 8 phases of the output period, and then the
+phase at which the start moves by a whole period, and the phase at which the stop does, are each found by
+bisection to within 0.5 ps of the retimer's sampling edge. Every run must hold at least 3 pulses and start
+and end low. The first and last pulse widths are compared with the median width of the pulses between
+them, and each must be within 5 % of it. clk_out must stay below 10 % of vdd while disabled, away from
+each pulse by a quarter period. A last run holds oe low at 10 GHz, the highest rate that the search's
+bands reach, and must show no pulse. A run that fails to read fails the bench, and a pulse outside these
+bounds makes it exit with an error.
+
+The results on commit d303660 follow in this table. The first and last pulse figures are the worst over
+the toggling runs of a corner (38 at tt and ss, 36 at ff), and the start and stop figures are the longest
+delay from the oe edge to the first rising and the last falling edge of out.
+
+| Corner | First pulse | Last pulse | Narrowest pulse | Start | Stop | Highest while disabled | 10 GHz pulses | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.00 % | -0.01 % | -0.01 % | 1.65 periods | 1.13 periods | 0.7 mV | 0 | 143.3 s |
+| ss | 0.00 % | -0.01 % | -0.01 % | 1.68 periods | 1.15 periods | 0.6 mV | 0 | 126.5 s |
+| ff | 0.00 % | -0.01 % | -0.01 % | 1.64 periods | 1.12 periods | 0.8 mV | 0 | 111.5 s |
+
+The bench is not part of signoff/bausel.toml. A sample that lands exactly on the sampling edge leaves the
+master balanced, and no run of finite length can show how long it stays so. The bisection places oe within
+0.5 ps of that edge, and every such run met the 5 % bound. A run by hand on the same deck at tt and
+2.5 GHz, with oe falling at 0.6606 of a period (inside the stop's last 1 ps bracket), held the master's
+node first near 0.25 V for about 40 ps after the output fell. It then regenerated, and enable had fallen
+to 0.04 V 62 ps after the edge, within the 100 ps low half period at 5 GHz but with no large margin.
+
+## 4. Design failures met
+
+1. The stacked taper of 8 fins over 16 fins lowered the duty cycle at tt from 50.01 % to 48.99 %, because
+   qa fell more slowly and so out rose later. The stack is now 10 fins over 24 fins, with the twin at
+   10 fins.
+2. The first retimer was a true single-phase flip-flop of 9 devices. When oe fell within a picosecond of
+   the sampling edge at 2.5 GHz, the first stage kept 0.25 V, the precharged second stage then discharged
+   over the whole low half period, and the output stage held enable at about 0.2 V into the next high
+   phase, which cut that pulse by 63.8 % at tt. Its dynamic nodes cannot regenerate, so it was replaced
+   by the static master-slave flip-flop of section 1.
+3. Any flip-flop leaves one latch undefined in the operating point, and the duty bench reads clk_out from
+   its second period on. Every bench that runs the buffer with oe high therefore sets the enabled state by
+   an initial condition.
