@@ -14,9 +14,10 @@ follows pa and drives nothing else. The master is open while the output is high 
 falls, so oe is sampled on every falling edge of out. The slave is open while the output is low, so
 enable can change only while pa is low, when the NAND holds qa high whatever enable does. Both latches
 have clocked keepers, so a sample taken while oe is moving regenerates to a rail within the low half
-period. Three clock phases are used: qb, retime (qb inverted) and late (retime inverted). The master's
-pass gate opens on retime and late, and the slave's shuts on qb and retime, so that at the rising output
-edge the slave has shut before the master opens. The retimer's devices are listed in the following table.
+period. Three clock phases are used: qb, retime (qb inverted) and late (retime inverted). The slave's
+pass gate shuts on qb and retime and the master's opens on retime and late, so at the rising output edge
+the slave is shut by the time the master opens, and a change of oe would still need the master's inverter
+delay to reach it. The retimer's devices are listed in the following table.
 
 | Device | Fins | Function |
 |---|---|---|
@@ -114,8 +115,8 @@ to 0.04 V 62 ps after the edge, within the 100 ps low half period at 5 GHz but w
    10 fins.
 2. The first retimer was a true single-phase flip-flop of 9 devices. When oe fell within a picosecond of
    the sampling edge at 2.5 GHz, the first stage kept 0.25 V, the precharged second stage then discharged
-   over the whole low half period, and the output stage held enable at about 0.2 V into the next high
-   phase, which cut that pulse by 63.8 % at tt. Its dynamic nodes cannot regenerate, so it was replaced
+   over the whole low half period, and the output stage held enable between 0.16 and 0.38 V into the next
+   high phase, which cut that pulse by 63.8 % at tt. Its dynamic nodes cannot regenerate, so it was replaced
    by the static master-slave flip-flop of section 1.
 3. Any flip-flop leaves one latch undefined in the operating point, and the duty bench reads clk_out from
    its second period on. Every bench that runs the buffer with oe high therefore sets the enabled state by
