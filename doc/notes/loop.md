@@ -209,3 +209,31 @@ released at its own lock point would read both figures without it.
 The machine ran at a load of 6 to 7, and a step of the transistor run cost 15.6 to 16.1 ms. The bench runs
 over its line of 28 CPU-minutes at this load. The transistor run takes about 14 of them, the settling run
 and its continuation 9 to 10, the placement run about 2 and the band choice, trim and kick runs the rest.
+
+## 9. Results with the holdover gate, the output enable and vctl_mon
+
+pll.spice now holds hold_gate before the pfd, the buffer with its oe retimer, and vctl_mon on vctl and
+ref_clk, with the ports freeze, oe, vctl_hi and vctl_lo. In the transistor run freeze is low and oe high,
+each through 1 kΩ like the other sequencer outputs, vctl_hi and vctl_lo each carry 2 fF for the
+sequencer's synchroniser input, and the buffer's retimer starts enabled by its initial condition. The
+settling run's behavioural parts are unchanged. `signoff sim signoff/bausel.toml loop --corner C` ran at
+the three corners at once on commit 73709a1, under a load of 6 to 7, and gave the figures below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim error | 6, -0.035 % | 7, +0.155 % | 4, -0.009 % |
+| settled_ns | 144 | 148 | 156 |
+| offset_ps | 9.67 | 20.36 | 4.72 |
+| count_error | 0 | 0 | 0 |
+| correction_ps | 26.90 | 25.05 | 27.14 |
+| drift_size_ps | 0.02 | 0.47 | 0.37 |
+| spur_dbc | -50.99 | -58.25 | -49.86 |
+| power_mw | 1.667 | 1.379 | 2.248 |
+| model_error_pct | 5.1 | 4.6 | 2.4 |
+| transistor run, ms a step | 19.81 | 22.51 | 23.07 |
+| CPU time of the bench | 37.9 min | 42.4 min | 42.1 min |
+
+Every row met before is still met. The power includes the buffer's retimer and vctl_mon, and rose by
+0.02 mW at every corner. The bench exits with an error only because kp_error_pct is not printed yet, which
+signoff/pending lists. vctl_hi and vctl_lo stayed below 20 mV after the first ref_clk edge at tt. Before
+that edge vctl_hi sat at 0.68 V, the state of vctl_mon's flip-flops in the operating point.
