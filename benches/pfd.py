@@ -244,6 +244,13 @@ v_vctl vctl 0 {vdd / 2}
 """
 
 
+def worst_leak(leaks):
+    """The leakage of largest magnitude, with its sign."""
+    if not leaks or any(value is None or not np.isfinite(value) for value in leaks):
+        raise spice.SimulationError(f"freeze leakage run gave {leaks}")
+    return max(leaks, key=abs)
+
+
 def droop_mv_per_us(leak, c1):
     """vctl's droop on C_1 for a leakage current, in mV/us."""
     if not (np.isfinite(leak) and c1 > 0):
@@ -266,10 +273,7 @@ def freeze_test(corner, bias, workdir):
 
     result = spice.run_deck(leak_deck(corner, bias), workdir / "freeze_leak", "freeze_leak")
     spice.log_cpu("freeze leakage", result)
-    leaks = [result.values.get(f"leak_{k}") for k in range(3)]
-    if any(value is None for value in leaks):
-        raise spice.SimulationError("freeze leakage run printed too few values")
-    leak = max(leaks, key=abs)
+    leak = worst_leak([result.values.get(f"leak_{k}") for k in range(3)])
     c1 = C1 * float(corner.params.get("cap_scale", 1))
     return dict(freeze_pulses=count, freeze_peak_mv=1e3 * peak,
                 freeze_move_mv=1e3 * (vctl[-1] - vctl[0]), freeze_leak_na=1e9 * abs(leak),

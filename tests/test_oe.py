@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import oe  # noqa: E402
 import pfd  # noqa: E402
 from bausel.measure import MeasurementError, crossings  # noqa: E402
+from bausel.spice import SimulationError  # noqa: E402
 
 PS = 1e-12
 PERIOD = 200 * PS
@@ -145,3 +146,19 @@ def test_droop_bad_input_fails():
         pfd.droop_mv_per_us(float("nan"), 24e-12)
     with pytest.raises(ValueError):
         pfd.droop_mv_per_us(1e-9, 0.0)
+
+
+def test_worst_leak_in_both_orders():
+    assert pfd.worst_leak([0.1e-9, -0.3e-9, 0.2e-9]) == -0.3e-9
+    assert pfd.worst_leak([0.2e-9, -0.3e-9, 0.1e-9]) == -0.3e-9
+    assert pfd.worst_leak([-0.1e-9, 0.4e-9]) == 0.4e-9
+    assert pfd.worst_leak([0.4e-9, -0.1e-9]) == 0.4e-9
+
+
+def test_worst_leak_missing_value_fails():
+    with pytest.raises(SimulationError):
+        pfd.worst_leak([0.1e-9, None, 0.2e-9])
+    with pytest.raises(SimulationError):
+        pfd.worst_leak([])
+    with pytest.raises(SimulationError):
+        pfd.worst_leak([float("nan")])
