@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import re
 import resource
 import sys
 from pathlib import Path
@@ -14,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from bausel import measure                                        # noqa: E402
 from bausel.blocks import C_1, F_REF, control_block, deck_head, run_dir  # noqa: E402
 from bausel.mismatch import SIGMA_ONE_FIN_V, seed_option, with_mismatch  # noqa: E402
-from bausel.spice import SimulationError, bench_corner, log_cpu, run_retrying  # noqa: E402
+from bausel.spice import (NUMBER, SimulationError, bench_corner, log_cpu,  # noqa: E402
+                          run_deck, run_retrying)
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -28,16 +30,22 @@ CLOCK_OHM    = 50
 SOURCE_OHM   = 100             # vctl driver into C_1, 2.4 ns
 LOAD         = 1e-15           # the synchroniser flip-flop's D input
 MARGIN       = 0.20            # thresholds at 0.20 V and vdd - 0.20 V
-WINDOW       = 0.028           # slow ramp either side of each threshold
-RAMP_STEP    = 2.5e-3          # vctl rise a reference cycle in the slow ramps
+WINDOW       = 0.030           # slow ramp either side of each threshold
+RAMP_STEP    = 5e-3            # vctl rise a reference cycle in the slow ramps
 WARM_CYCLES  = 2
 MOVE_CYCLES  = 2
 STEP         = 30e-12
 GUARD_STEP   = 10e-12
 GUARD_POINTS = 8
+LOST_BEFORE  = 1e-9            # local breakpoints before a lost time step
+LOST_AFTER   = 0.5e-9
+LOST_RUNS    = 3
+CURRENT_TOL  = 1e-10           # ngspice abstol of the ramp runs
+RUN_TIMEOUT  = 120             # seconds, against 5 to 15 for a ramp run
+DYNAMIC      = ("hfa", "hfb", "hfqb", "lfa", "lfb", "lfqb")
 SETTLE       = 0.5e-9          # outputs may move only this long after a rising edge
 FULL_SHARE   = 0.1             # a held output lies within this share of vdd of a rail
-MAX_BRACKET  = 5e-3            # widest vctl step allowed across a threshold
+MAX_BRACKET  = 6e-3            # widest vctl step allowed across a threshold
 KICK_CYCLES  = 4
 SHUNT_OHM    = 1e10            # on every node, taken out of the pin current
 
@@ -58,9 +66,10 @@ def rising_edges(t, clk, vdd):
 def held_levels(t, out, edges, vdd, name):
     """The output's level in each cycle after a rising edge, as booleans.
 
-    The output may move only within SETTLE after a rising edge and must sit
-    within FULL_SHARE of vdd of a rail at mid-cycle, so an output that is
-    not held for the cycle or not a logic level fails.
+    The output may move only within SETTLE after a rising edge, and must sit
+    within FULL_SHARE of vdd of a rail both once it has settled and at the
+    end of the cycle, so an output that droops while the flip-flop's output
+    node floats, or that is not a logic level, fails.
     """
     t, out = measure._waveform(t, out, name)
     vdd = measure._positive("vdd", vdd)
@@ -71,16 +80,18 @@ def held_levels(t, out, edges, vdd, name):
         if before.size == 0 or move - before[-1] > SETTLE:
             raise measure.MeasurementError(f"{name} moves at {move:.4e} s, not within "
                                            f"{SETTLE:.1e} s of a rising clk edge")
-    middles = edges[:-1] + np.diff(edges) / 2
-    if middles[-1] > t[-1]:
-        raise measure.MeasurementError(f"{name} ends before the last cycle's middle")
-    levels = np.interp(middles, t, out)
-    loose = (levels > FULL_SHARE * vdd) & (levels < (1 - FULL_SHARE) * vdd)
-    if np.any(loose):
-        first = int(np.flatnonzero(loose)[0])
-        raise measure.MeasurementError(f"{name} sits at {levels[first]:.3f} V in the cycle "
-                                       f"from {edges[first]:.4e} s, not a logic level")
-    return levels > vdd / 2
+    if edges[-1] > t[-1]:
+        raise measure.MeasurementError(f"{name} ends before the last rising edge")
+    flags = None
+    for when in (edges[:-1] + SETTLE, edges[1:] - EDGE):
+        levels = np.interp(when, t, out)
+        loose = (levels > FULL_SHARE * vdd) & (levels < (1 - FULL_SHARE) * vdd)
+        if np.any(loose):
+            first = int(np.flatnonzero(loose)[0])
+            raise measure.MeasurementError(f"{name} sits at {levels[first]:.3f} V at "
+                                           f"{when[first]:.4e} s, not a logic level")
+        flags = levels > vdd / 2
+    return flags
 
 
 def threshold(vctl, flags, set_below):
@@ -145,8 +156,9 @@ def clock_source(vdd, stop):
     """ref_clk through 50 ohm, 20 ps edges, first rising edge at one period.
 
     Each edge is followed by breakpoints every 10 ps for 80 ps, because
-    ASAP7 through OSDI lost its time step in the flip-flops' switching when
-    the step there grew to 30 ps.
+    ASAP7 through OSDI lost its time step in the flip-flops when the step
+    grew to 30 ps there. With the falling edges left unguarded, 10 of 16
+    seeds at ff lost it in the comparator's crossing after a falling edge.
     """
     points = [(0.0, 0.0)]
     start = PERIOD
@@ -186,13 +198,44 @@ def ramp_points(vdd):
     return points
 
 
-def ramp_deck(corner, seed, step):
+def guarded(points, losses):
+    """Ramp breakpoints with collinear points every GUARD_STEP around each lost time step."""
+    times = np.array([time for time, _ in points], dtype=float)
+    levels = np.array([level for _, level in points], dtype=float)
+    extra = [np.arange(max(loss - LOST_BEFORE, times[0]), min(loss + LOST_AFTER, times[-1]),
+                       GUARD_STEP) for loss in losses]
+    merged = np.unique(np.concatenate([times] + extra))
+    return list(zip(merged, np.interp(merged, times, levels)))
+
+
+def lost_time(log):
+    """Time of a lost time step in an ngspice log, or None."""
+    match = re.search(rf"Timestep too small; time = ({NUMBER})", log)
+    return float(match.group(1)) if match else None
+
+
+def dynamic_start(cell="xmon"):
+    """Initial levels of the flip-flops' dynamic nodes.
+
+    They float at DC, and from the levels that the operating point left
+    them at, seed 5 at ss stepped at the first clk edge for minutes. They
+    start at vdd, as with clk low and vctl below both thresholds.
+    """
+    return ".ic " + " ".join(f"v({cell}.{node})={{vdd}}" for node in DYNAMIC)
+
+
+def ramp_deck(corner, seed, step, losses=()):
     """The seed goes ahead of the corner header, because ngspice keeps the first seed option."""
     vdd = corner.vdd
-    points = ramp_points(vdd)
+    points = guarded(ramp_points(vdd), losses)
     stop = points[-1][0]
     lines = deck_head("vctl_mon bench", corner, package=True, decap=True)
     lines.insert(1, seed_option(seed).strip())
+
+    # With the default 1 pA current tolerance, seed 9 at tt stepped at
+    # femtoseconds for minutes while vctl crossed the lo threshold and no
+    # node moved by 1 mV. 100 pA is under 1e-4 of any branch current here.
+    lines.append(f".options abstol={CURRENT_TOL:g}")
     text = " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
     lines += clock_source(vdd, stop)
     lines += [f"vramp vctl_src 0 pwl({text})",
@@ -201,6 +244,7 @@ def ramp_deck(corner, seed, step):
               "xmon vctl clk hi lo vdd 0 vctl_mon",
               f"chi hi 0 {LOAD:g}", f"clo lo 0 {LOAD:g}"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("vctl", "clk", "hi", "lo")]
+    lines += [dynamic_start()]
     lines += control_block("waves.txt", stop, step,
                            ["v(vctl)", "v(clk)", "v(hi)", "v(lo)", "v(vdd)"])
     return "\n".join(lines) + "\n"
@@ -209,8 +253,26 @@ def ramp_deck(corner, seed, step):
 def seed_run(corner, seed):
     """Signed threshold errors and half brackets of one seed, in V."""
     label = f"seed{seed:02d}"
-    result, step = run_retrying(lambda step: ramp_deck(corner, seed, step),
-                                run_dir(label), "ramp", STEP)
+    workdir = run_dir(label)
+
+    # ASAP7 through OSDI can lose its time step where a comparator's output
+    # crosses the next gate's threshold, at any step. The run is repeated
+    # with breakpoints every 10 ps around each loss, which passed it.
+    losses = []
+    for attempt in range(LOST_RUNS + 1):
+        (workdir / "ramp.log").unlink(missing_ok=True)
+        try:
+            result = run_deck(ramp_deck(corner, seed, STEP, losses), workdir, "ramp",
+                              timeout_s=RUN_TIMEOUT)
+            break
+        except SimulationError:
+            log = workdir / "ramp.log"
+            loss = lost_time(log.read_text()) if log.exists() else None
+            if attempt == LOST_RUNS or loss is None or loss in losses:
+                raise
+            losses.append(loss)
+            print(f"{label}: time step lost at {1e9 * loss:.4f} ns, repeated with "
+                  f"breakpoints around it")
     log_cpu(label, result)
     waves = result.waves()
     t = waves["time"]
@@ -230,7 +292,7 @@ def seed_run(corner, seed):
                                        f"set below it")
     at_high = supply[~middle][np.argmin(np.abs(samples[~middle] - high))]
     return dict(low=(low - MARGIN, low_half), high=(high - (at_high - MARGIN), high_half),
-                cpu=result.cpu_s, step=step)
+                cpu=result.cpu_s, losses=len(losses))
 
 # ----------------------------------------------------------------------------
 # Kickback, power and leakage without mismatch
@@ -250,6 +312,7 @@ def kick_deck(corner, level, step):
               "xmon vctl clk hi lo vdd 0 vctl_mon",
               f"chi hi 0 {LOAD:g}", f"clo lo 0 {LOAD:g}"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("vctl", "clk", "hi", "lo")]
+    lines += [dynamic_start()]
     lines += control_block("waves.txt", stop, step,
                            ["v(clk)", "v(vctl)", "v(vctl_src)", "i(vsrc)", "i(vsupply)",
                             "v(vdd)"])

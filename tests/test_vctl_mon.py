@@ -83,6 +83,15 @@ def test_output_between_rails_fails():
         vctl_mon.held_levels(t, out, rises, VDD, "hi")
 
 
+def test_output_drooping_late_in_the_cycle_fails():
+    t, clk, rises = clock(6)
+    out = held(t, rises, [True] * 6)
+    late = (t > rises[3] + 0.7 * PERIOD) & (t < rises[4])
+    out = np.where(late, 0.8 * VDD, out)
+    with pytest.raises(MeasurementError, match="not a logic level"):
+        vctl_mon.held_levels(t, out, rises, VDD, "hi")
+
+
 def test_garbled_output_fails():
     t, clk, rises = clock(6)
     out = held(t, rises, [True] * 6)
@@ -145,7 +154,7 @@ def test_falling_vctl_across_the_threshold_fails():
 
 
 def test_coarse_step_across_the_threshold_fails():
-    vctl = ramp(0.172, 0.228, 6e-3)
+    vctl = ramp(0.172, 0.228, 7e-3)
     with pytest.raises(MeasurementError, match="steps by"):
         vctl_mon.threshold(vctl, vctl < 0.2, set_below=True)
 
@@ -228,6 +237,28 @@ def test_low_supply_leaves_no_room():
         vctl_mon.ramp_points(0.45)
 
 
+def test_guard_points_leave_the_ramp_unchanged():
+    points = vctl_mon.ramp_points(VDD)
+    loss = 61.93e-9
+    guarded = vctl_mon.guarded(points, [loss])
+    times = np.array([time for time, _ in guarded])
+    levels = np.array([level for _, level in guarded])
+    assert np.all(np.diff(times) > 0)
+    inside = (times > loss - vctl_mon.LOST_BEFORE) & (times < loss + vctl_mon.LOST_AFTER)
+    assert np.max(np.diff(times[inside])) <= vctl_mon.GUARD_STEP * 1.001
+    original = np.array(points)
+    assert np.allclose(levels, np.interp(times, original[:, 0], original[:, 1]), atol=1e-12)
+    assert vctl_mon.guarded(points, []) == [(float(a), float(b)) for a, b in points]
+
+
+def test_lost_time_is_read_from_the_log():
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 6.19303e-08, timestep = 3.75e-23: "
+           "trouble with node \"supply_l\"")
+    assert vctl_mon.lost_time(log) == pytest.approx(61.9303e-9)
+    assert vctl_mon.lost_time("Timestep too small; initial timepoint: trouble") is None
+    assert vctl_mon.lost_time("") is None
+
+
 def test_clock_source_guards_each_edge():
     lines = vctl_mon.clock_source(VDD, 3 * PERIOD)
     assert lines[1].split()[-1] == "50"
@@ -292,6 +323,13 @@ def test_ports_in_order():
 
 def test_every_gate_is_20_nm(devices):
     assert devices and all(length == "20n" for _, length, _ in devices.values())
+
+
+def test_dynamic_nodes_are_nets_of_the_cell():
+    nets = set(re.findall(r"lab=(\w+)\}", CELL.read_text()))
+    assert set(vctl_mon.DYNAMIC) <= nets
+    line = vctl_mon.dynamic_start()
+    assert line.startswith(".ic ") and line.count("={vdd}") == len(vctl_mon.DYNAMIC)
 
 
 @pytest.mark.parametrize("side, diode, stage, tail, load", [
