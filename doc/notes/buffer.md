@@ -108,7 +108,29 @@ master balanced, and no run of finite length can show how long it stays so. The 
 node first near 0.25 V for about 40 ps after the output fell. It then regenerated, and enable had fallen
 to 0.04 V 62 ps after the edge, within the 100 ps low half period at 5 GHz but with no large margin.
 
-## 4. Design failures met
+## 4. Other benches that carry the buffer
+
+The model and spe benches run the buffer with oe high as a load of the ring in their open-loop chains.
+Both were run again with `signoff sim signoff/bausel.toml BENCH --corner C`, the model bench on commit
+d303660 at tt and 1e9f38b at ss and ff, and the spe bench on commit 394f3c6. Their figures follow, and
+each equals the README's figure on commit 0453f6b to the digits given there, except bandwidth_n10 at ff,
+which was 10.40 MHz.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_n10, bandwidth_n20 | 10.362, 15.804 MHz | 10.990, 13.659 MHz | 10.388, 15.108 MHz |
+| peaking_n10, peaking_n20 | 0.878, 0.714 dB | 0.549, 0.570 dB | 1.431, 1.178 dB |
+| lock_time | 1072 ns | 1484 ns | 1048 ns |
+| jitter (estimate) | 3.731 ps | 3.835 ps | 3.421 ps |
+| model bench CPU | 664.1 s | 784.7 s | 825.3 s |
+| static_phase_error | 11.802 ps | 10.531 ps | 11.152 ps |
+| pump_prop net pulse | 13.966 ps | 13.728 ps | 12.729 ps |
+| spe bench CPU | 594.8 s | 608.5 s | 679.8 s |
+
+The spe bench still prints no error_3sigma_ps, bw_min_mhz, bw_max_mhz or peak_max_db, which
+signoff/pending lists.
+
+## 5. Design failures met
 
 1. The stacked taper of 8 fins over 16 fins lowered the duty cycle at tt from 50.01 % to 48.99 %, because
    qa fell more slowly and so out rose later. The stack is now 10 fins over 24 fins, with the twin at
