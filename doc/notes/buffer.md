@@ -113,8 +113,8 @@ to 0.04 V 62 ps after the edge, within the 100 ps low half period at 5 GHz but w
 The model and spe benches run the buffer with oe high as a load of the ring in their open-loop chains.
 Both were run again with `signoff sim signoff/bausel.toml BENCH --corner C`, the model bench on commit
 d303660 at tt and 1e9f38b at ss and ff, and the spe bench on commit 394f3c6. Their figures follow, and
-each equals the README's figure on commit 0453f6b to the digits given there, except bandwidth_n10 at ff,
-which was 10.40 MHz.
+each equals the README's figure on commit 0453f6b to the digits given there, except bandwidth_n10, which
+the README gives as 10.37, 10.98 and 10.40 MHz.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
