@@ -68,7 +68,12 @@ def test_integral_sources_follow_the_sink(devices):
 
 def test_integral_preset_scales_with_the_pump(devices):
     assert stack(devices, "MP18") == INT_PRESET_SCALE * stack(devices, "MP12")
-    assert stack(devices, "MN18") == INT_PRESET_SCALE * stack(devices, "MN12")
+
+    # the preset sink has its own diode, fed by copies of the pump's feeds
+    assert stack(devices, "MP27") == stack(devices, "MP11")
+    assert stack(devices, "MP28") == stack(devices, "MP25")
+    preset = stack(devices, "MN18") / stack(devices, "MN27")
+    assert 1.05 <= preset / (INT_PRESET_SCALE * INT_SINK_FINS / INT_DIODE_FINS) <= 1.15
     assert stack(devices, "MP19") * 24 == INT_PRESET_SCALE * 27 * stack(devices, "MP13")
 
 # ----------------------------------------------------------------------------
