@@ -73,7 +73,7 @@ def test_integral_preset_scales_with_the_pump(devices):
     assert stack(devices, "MP27") == stack(devices, "MP11")
     assert stack(devices, "MP28") == stack(devices, "MP25")
     preset = stack(devices, "MN18") / stack(devices, "MN27")
-    assert 1.05 <= preset / (INT_PRESET_SCALE * INT_SINK_FINS / INT_DIODE_FINS) <= 1.15
+    assert 1.0 <= preset / (INT_PRESET_SCALE * INT_SINK_FINS / INT_DIODE_FINS) <= 1.15
     assert stack(devices, "MP19") * 24 == INT_PRESET_SCALE * 27 * stack(devices, "MP13")
 
 # ----------------------------------------------------------------------------

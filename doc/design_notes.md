@@ -253,7 +253,7 @@ seed at N = 10, where I_i is about half its N = 20 value. pump_prop's net pulse 
 against the 7 ps that architecture section 5 allows, where the reference spur would reach about -35 dBc.
 No locked row judges that budget, and the loop bench carries no mismatch, so the spur under mismatch has
 not been run. Most of the worst seed's charge comes from pump_int's trim amplifier (MN15 and MN16, two fins
-each), and the lever is a larger input pair there (spe notes, section 6). With every wire load doubled the
+each), and the lever is a larger input pair there (spe notes, section 7). With every wire load doubled the
 ss figure rises to 14.25 ps, 5 % inside the row (wire-load study, section 4).
 
 ## 24. Bandwidth across bands, N and the crossings

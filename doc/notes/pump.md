@@ -3,14 +3,15 @@
 ## 1. Pump pair
 
 Both pumps are mirrored from pref, the pump's copy of the ring stage's tail current at the selected band.
-pump_int sinks I_i from vctl through a 19/12 mirror of its feed (the sink MN12 against the diode MN11), and
-sources it through a fixed share from pref at about half the sink and a trim share whose gate (trim_int) the
-trim amplifier sets so that the replica node rep_int sits at vctl. The sink's fin count is the integral
-gain's designed ratio (section 6). pump_prop is built of 15 repeated legs, each a 2-fin sink from the 10-fin
-diode nref_prop, a 1-fin fixed source from pref and a 1-fin trim source. The fixed source carries half of a
-leg's sink current, so the trim gate sits near pref at every corner. I_p scales with the leg count and
-nothing else needs to change, because the feed, the diode and the preset replica work per leg. The up and
-dn switches of pump_prop keep the 16 fins of the 5-leg pump.
+The band legs are 4-stacks with eight times the fins of the first 2-stack legs, so pref carries four times
+its first current, and the diode MP1 (256 fins) runs at a quarter of its first density. pump_int sinks I_i from
+vctl through MN12 (304 fins) against the diode MN11 (1536 fins), fed from pref by MP11 and, in bands 0 to
+3, by MP25 as well. It sources I_i through a fixed share from pref (MP12) and a trim share whose gate
+(trim_int) the trim amplifier sets so that the replica node rep_int sits at vctl. pump_prop is built of
+15 repeated legs, each a 32-fin sink from the diode nref_prop, a 4-fin fixed source from pref and a 1-fin
+trim source, and its feed is MP31 with MP45 in bands 0 to 3. I_p scales with the leg count and with the
+feed, because the diode and the preset replica work per leg. The up and dn switches of pump_prop keep the
+16 fins of the 5-leg pump. Section 7 gives the reasons for the sizes and section 8 the band feeds.
 
 Every device longer than 20 nm is a series stack of 20 nm gates, and the stack's middle node is named
 after the device (mn12_mid). Middle nodes carry no wire load, since a stack shares its diffusion.
