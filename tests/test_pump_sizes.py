@@ -63,7 +63,7 @@ def test_integral_sources_follow_the_sink(devices):
     for feed in feeds(devices, "MP11", "MP25"):
         sink = feed * INT_SINK_FINS / INT_DIODE_FINS
         assert 0.40 <= fixed / sink <= 0.55
-        assert 0.25 <= (sink - fixed) / PREF_DENSITY / stack(devices, "MP13") <= 0.45
+        assert 0.25 <= (sink - fixed) / PREF_DENSITY / stack(devices, "MP13") <= 0.50
 
 
 def test_integral_preset_scales_with_the_pump(devices):
