@@ -14,9 +14,11 @@ DEVICE = re.compile(r"\{name=(\w+) model=(\w+) l=20n nfin=(\d+)\}")
 # Designed values of the pump pair
 INT_SINK_FINS    = 304
 INT_DIODE_FINS   = 1536
-PROP_LEGS        = 15
-PROP_SINK_FINS   = 32
-PROP_FIXED_FINS  = 4
+PROP_LEGS        = 5
+PROP_SINK_FINS   = 96
+PROP_FIXED_FINS  = 12
+PROP_TRIM_FINS   = 3
+PROP_PRESET_LEGS = 16
 INT_PRESET_SCALE = 16
 PREF_DENSITY     = 4           # MP1's fins over the leg current, against the first pump
 BAND_FEED_GAIN   = 1.25        # feed in bands 0 to 3 over bands 4 to 7
@@ -87,7 +89,7 @@ def test_proportional_legs(devices):
     for leg in legs:
         assert stack(devices, f"MN32_{leg}") == PROP_SINK_FINS
         assert stack(devices, f"MP32_{leg}") == PROP_FIXED_FINS
-        assert stack(devices, f"MP33_{leg}") == 1
+        assert stack(devices, f"MP33_{leg}") == PROP_TRIM_FINS
 
 
 def test_proportional_fixed_source_is_about_half_a_leg(devices):
@@ -97,6 +99,6 @@ def test_proportional_fixed_source_is_about_half_a_leg(devices):
 
 
 def test_proportional_preset_is_per_leg(devices):
-    assert stack(devices, "MP38") == 48 * PROP_FIXED_FINS
-    assert stack(devices, "MN38") == 48 * PROP_SINK_FINS
-    assert stack(devices, "MP39") == 50
+    assert stack(devices, "MP38") == PROP_PRESET_LEGS * PROP_FIXED_FINS
+    assert stack(devices, "MN38") == PROP_PRESET_LEGS * PROP_SINK_FINS
+    assert stack(devices, "MP39") * 48 == PROP_PRESET_LEGS * PROP_TRIM_FINS * 50

@@ -52,6 +52,12 @@ g_m. The diode is a little wider than k times the trim device (18 times, 50 legs
 drain voltage. With the 11/12 pump_int and a 24 times replica (diode 27 times) this left the preset within
 1.2 mV of the trim loop's own value at tt, ss and ff (operating points at vctl = vdd/2, band 4).
 
+pump_int's replica sink MN18 hangs on its own diode MN27, fed from pref by copies of MP11 and MP25 (MP27
+and MP28, with the band switch MP29), at sixteen times the density of nref_int. Section 9 gives the reason.
+MN18 is 312 fins against the 3.167 times MN27's 96 fins that the ratio gives, because MN18 sees no cascode
+while the pump's sink does. With it the source current 2 ns after hold falls is within 1.2 %, 4.8 % and
+0.8 % of the sink current at tt, ss and ff (blocks.loop_gains at the N = 10 operating point of each corner).
+
 When hold falls, the replica's sink and its diode and fixed share are switched off and the replica node is
 parked at vss. The preset switch is a PMOS alone, so that with the replica parked it sits with its gate
 0.28 V beyond its source and leaks at most 1.4 nA at ss. A transmission gate was tried first. Its PMOS had
@@ -270,7 +276,78 @@ On the same commit the pump bench at tt gave the figures of the table above with
 and the start-up bench at ss gave settled_ns of 37.7 ns (i_pump from the upper rail the slowest signal,
 190 CPU-seconds in ngspice) and leak_na 0.260 nA.
 
-## 7. Design failures met
+## 7. Matching under mismatch
+
+Architecture section 5 allows I_p a spread of 2.5 % and I_i 4 % (one sigma over the seeds). The first pump
+spread by 11 to 20 %. A DC study (scratch operating points of biasgen and the pump at the locked vctl, pumps
+idle, delvtrand of 15 mV / √nfin on every FinFET, mismatch kept on one device group at a time, 32 seeds)
+found the shares at tt, N = 10 (band 1) that the next table lists.
+
+| Group | First size | I_i spread | I_p spread |
+|---|---|---|---|
+| base leg MN1 | 4 fins, 2 x 20 nm | 6.3 % | 6.3 % |
+| 1x leg MN2 | 1 fin, 2 x 20 nm | 2.9 % | 2.9 % |
+| reference diode MP1 | 16 fins | 3.3 % (16 seeds) | 3.3 % (16 seeds) |
+| pump_int feed MP11 | 4 fins | 7.3 % | |
+| pump_int diode MN11 | 12 fins | 8.5 % | |
+| pump_int sink MN12 | 19 fins | 5.9 % | |
+| pump_prop feed MP31 | 10 fins | | 4.7 % |
+| pump_prop diode MN31 | 10 fins | | 9.0 % |
+| pump_prop leg sinks MN32 | 15 legs of 2 fins | | 5.2 % |
+| biasgen (every device) | | 2.4 % (16 seeds) | 2.4 % (16 seeds) |
+
+The mirrors run in weak inversion (g_m / I near 28 /V at tt and 38 /V at -40 °C), so their spread falls
+as one over the root of the fin count at any current, and wider devices cost neither current nor run
+time. With MN11 and MN12 widened together and the rest nominal, MN12's own share fell from 5.9 % to 3.55 %
+at four times the fins and 2.63 % at eight times, while a 4-stack at twice the fins (the same area) gave
+4.07 %. The mirrors were therefore widened, not lengthened. The band legs share vbn with the ring's tail
+in moderate inversion, where a longer stack does help. Their share went from 7.0 % to 3.5 % at four times
+the fins, 3.3 % as 4-stacks at twice the fins and 1.6 % as 4-stacks at eight times the fins, which is
+built (pref at four times its first current).
+
+The sizes that were built follow in this table. Each current mirror's fins are scaled with its feed, so
+the pump currents in bands 0 to 3 stay near their first values (section 8).
+
+| Device | First | Built | Current |
+|---|---|---|---|
+| MN1 to MN4 (legs) | 4, 1, 2, 4 fins, 2 x 20 nm | 32, 8, 16, 32 fins, 4 x 20 nm | 4 x |
+| MN5 to MN8 (band switches) | 8, 2, 4, 8 fins | 32, 8, 16, 32 fins | 4 x |
+| MP1 (reference diode) | 16 fins | 256 fins | 4 x |
+| MP11 + MP25 (pump_int feed) | 4 fins | 100 + 25 fins | about 8 x |
+| MN11 (pump_int diode) | 12 fins | 1536 fins | about 8 x |
+| MN12 (pump_int sink) | 19 fins | 304 fins | I_i |
+| MN9 (pump_int sink cascode, gate vbn) | | 64 fins | I_i |
+| MP12 (pump_int fixed source) | 3 fins | 10 fins | about half the sink |
+| MN15, MN16, MP16, MP17 (pump_int trim amplifier) | 2 fins | 16 fins | tail unchanged |
+| MN17, MN37 (trim amplifier tails) | 1 fin | 16 fins | near 0.4 µA |
+| MP31 + MP45 (pump_prop feed) | 10 fins | 272 + 68 fins | about 8.5 x |
+| MN31 (pump_prop diode) | 10 fins | 1200 fins | about 8.5 x |
+| MN32 (each of 15 leg sinks) | 2 fins | 32 fins | I_p / 15 |
+| MP32 (each of 15 leg fixed sources) | 1 fin | 4 fins | half a leg |
+| MN30 (pump_prop sink cascode, gate vbn) | | 256 fins | I_p |
+| MP18, MN18, MP38, MN38 (preset replicas) | 48, 304, 48, 96 fins | 160, 312, 192, 1536 fins | as the pump |
+
+On the built pump the same study gave I_i a spread of 5.55 % and I_p 5.37 % over 64 seeds at tt, N = 10,
+of which biasgen alone takes 3.39 % (32 seeds), the legs 1.74 %, MP1 1.59 %, pump_int's own mirrors
+2.07 % and pump_prop's 2.35 %. biasgen's share by itself is more than the 2.5 % that I_p may spread, so
+the I_p budget cannot be met inside the pump. Note that 16 seeds do not pin a sigma down: the same
+netlist gave 3.80 % or 6.21 % for I_i over seeds 1 to 16 depending only on the order in which the
+instances draw.
+
+## 8. Band feeds
+
+ω_c follows k_p I_p / N, and k_p in the N = 10 band is about 0.55 of its value in the N = 20 band, so a
+pump current that tracks the ring's tail leaves the N = 10 bandwidth near 10.4 MHz and the N = 20
+bandwidth near 15.8 MHz at tt (design notes, notes 18 and 24). Both pumps therefore take an extra feed
+in bands 0 to 3 (MP25 for pump_int and MP45 for pump_prop), switched by band2 through a PMOS on the
+drain side (MP26 and MP46), so that the switch's drop leaves the mirror's gate drive alone. The feeds
+are 1.25 times as large in bands 0 to 3 as in bands 4 to 7. Against the first pump, I_p is about 1.17
+times as large in the N = 10 bands and 0.95 in the N = 20 bands. I_i is cut to about 0.84 in the N = 20
+bands as well, so that ζ, which goes as I_p / √I_i, holds at N = 20, where the peaking at ff is highest.
+Note that N = 12 to 16 lie in bands 2 to 4 at tt, so the step between the two feeds falls inside the
+range of N.
+
+## 9. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
   en. The cause was div2 and the buffer on the ring, which fail the same way at any step above 2 ps. They
@@ -291,3 +368,16 @@ and the start-up bench at ss gave settled_ns of 37.7 ns (i_pump from the upper r
   N = 10 band fell to 0.55 of its value in the N = 20 band at tt, so ω_c at N = 10 is only 0.66 to 0.78 of
   its value at N = 20. pump_prop went back to 15 legs and the sink to 19/12, which centres the rows but
   leaves about 4 % of margin.
+- With the widened pump, the model bench's pulses measured I_i at N = 10 as 4.155 µA against 5.89 µA
+  from an operating point. The sink current fell to 2.67 µA while up was asserted. The cause was the
+  release of hold at 0.1 ns, 0.8 ns before the measured pulse. The preset sink MN18, then 4864 fins on
+  nref_int, swung its drain when MN19 opened and kicked nref_int down by 23 mV through its overlap
+  capacitance, and the diode, slowed by nearly 7 pF of gate on nref_int, had not recovered 3 ns later.
+  MN18 now hangs on its own diode MN27 at sixteen times the density, and the sink current in the same
+  run reads 5.85 µA.
+- The first spe run of the widened pump (tt, on commit fc39f67) gave error_ps 13.27 ps, error_3sigma_ps
+  21.31 ps and prop_net_ps 21.84 ps, against error_ps 11.80 ps and prop_net_ps 13.97 ps for the first
+  pump (spe notes, section 6). Q_0 now spread from -80 to +117 aC. The sink drains, 304 fins for pump_int and 480 for pump_prop, sat on the
+  switched tail nodes, so any offset between the replica node and the output was delivered as charge
+  at every edge. Cascodes on vbn (MN9 and MN30) now hold the wide drains, and the switched nodes see only
+  the cascodes' drains.
