@@ -8,9 +8,10 @@ its first current, and the diode MP1 (256 fins) runs at a quarter of its first d
 vctl through MN12 (304 fins) against the diode MN11 (1536 fins), fed from pref by MP11 and, in bands 0 to
 3, by MP25 as well. It sources I_i through a fixed share from pref (MP12) and a trim share whose gate
 (trim_int) the trim amplifier sets so that the replica node rep_int sits at vctl. pump_prop is built of
-15 repeated legs, each a 32-fin sink from the diode nref_prop, a 4-fin fixed source from pref and a 1-fin
-trim source, and its feed is MP31 with MP45 in bands 0 to 3. I_p scales with the leg count and with the
-feed, because the diode and the preset replica work per leg. The up and dn switches of pump_prop keep the
+five repeated legs, each a 96-fin sink from the diode nref_prop, a 12-fin fixed source from pref and a
+3-fin trim source, and its feed is MP31 with MP45 in bands 0 to 3. I_p scales with the leg count and with
+the feed, because the diode and the preset replica work per leg. Each sink reaches its output switches
+through a cascode on vbn (MN9 and MN30). The up and dn switches of pump_prop keep the
 16 fins of the 5-leg pump. Section 7 gives the reasons for the sizes and section 8 the band feeds.
 
 Every device longer than 20 nm is a series stack of 20 nm gates, and the stack's middle node is named
@@ -306,7 +307,9 @@ the fins, 3.3 % as 4-stacks at twice the fins and 1.6 % as 4-stacks at eight tim
 built (pref at four times its first current).
 
 The sizes that were built follow in this table. Each current mirror's fins are scaled with its feed, so
-the pump currents in bands 0 to 3 stay near their first values (section 8).
+the pump currents in bands 0 to 3 stay near their first values (section 8). pump_prop's 15 legs became
+five legs of three first legs each, which gives the same currents and the same spread with 60 fewer
+devices, because the zero-skew runs of the spe bench had grown to 9.3 CPU-minutes a corner.
 
 | Device | First | Built | Current |
 |---|---|---|---|
@@ -322,14 +325,15 @@ the pump currents in bands 0 to 3 stay near their first values (section 8).
 | MN17, MN37 (trim amplifier tails) | 1 fin | 16 fins | near 0.4 µA |
 | MP31 + MP45 (pump_prop feed) | 10 fins | 272 + 68 fins | about 8.5 x |
 | MN31 (pump_prop diode) | 10 fins | 1200 fins | about 8.5 x |
-| MN32 (each of 15 leg sinks) | 2 fins | 32 fins | I_p / 15 |
-| MP32 (each of 15 leg fixed sources) | 1 fin | 4 fins | half a leg |
+| MN32 (leg sinks) | 15 legs of 2 fins | 5 legs of 96 fins | I_p / 5 each |
+| MP32 (leg fixed sources) | 15 legs of 1 fin | 5 legs of 12 fins | about half a leg |
+| MP33 (leg trim sources) | 15 legs of 1 fin | 5 legs of 3 fins | the rest |
 | MN30 (pump_prop sink cascode, gate vbn) | | 256 fins | I_p |
 | MP18, MN18, MP38, MN38 (preset replicas) | 48, 304, 48, 96 fins | 160, 312, 192, 1536 fins | as the pump |
 
-On the built pump the same study gave I_i a spread of 5.55 % and I_p 5.37 % over 64 seeds at tt, N = 10,
-of which biasgen alone takes 3.39 % (32 seeds), the legs 1.74 %, MP1 1.59 %, pump_int's own mirrors
-2.07 % and pump_prop's 2.35 %. biasgen's share by itself is more than the 2.5 % that I_p may spread, so
+On the cells of commit 9c771be (before pump_prop went to five legs) the same study gave I_i a spread of
+5.55 % and I_p 5.37 % over 64 seeds at tt, N = 10, of which biasgen alone takes 3.39 % (32 seeds), the
+legs 1.74 %, MP1 1.59 %, pump_int's own mirrors 2.07 % and pump_prop's 2.35 %. biasgen's share by itself is more than the 2.5 % that I_p may spread, so
 the I_p budget cannot be met inside the pump. Note that 16 seeds do not pin a sigma down: the same
 netlist gave 3.80 % or 6.21 % for I_i over seeds 1 to 16 depending only on the order in which the
 instances draw.
