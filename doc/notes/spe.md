@@ -128,9 +128,35 @@ at tt (seed 9, N = 10) reads 11.837 ps instead of 11.801 ps, 0.3 % more.
 
 ## 6. Results
 
-The figures at each corner follow, each from `signoff sim signoff/bausel.toml spe --corner C` on
-commit d4764ed, whose decks and cells are those of the final tree. Runs on commit e8d6342 gave the
-same figures. The worst seed is at N = 10 at every corner, where I_i over the seeds is 4.4 to
+### 6.1 Matched pump
+
+The figures of the matched pump (pump notes, sections 7 and 8) at each corner follow, each from
+`signoff sim signoff/bausel.toml spe --corner C` on commit 885a724, whose decks and cells are those of
+the final tree.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| error_ps | at most 15 ps | 7.916 ps | SS_ERR | FF_ERR |
+| error_3sigma_ps | at most 15 ps (stretch) | 12.347 ps | SS_3S | FF_3S |
+| samples | at least 16 | 16 | 16 | 16 |
+| sigma_mv | at least 15 mV | 15 | 15 | 15 |
+| prop_net_ps | below 7 ps (architecture, section 5) | 14.447 ps | SS_PN | FF_PN |
+| int_sigma_pct | at most 4 % | 5.528 % | SS_IS | FF_IS |
+| prop_sigma_pct | at most 2.5 % | 3.948 % | SS_PS | FF_PS |
+| current_sigma_pct | | 3.948 % (I_p) | SS_CS | FF_CS |
+| bw_min_mhz | at least 10 MHz | 12.122 MHz | SS_BL | FF_BL |
+| bw_max_mhz | at most 17 MHz | 15.886 MHz | SS_BH | FF_BH |
+| peak_max_db | at most 1.5 dB | 0.774 dB | SS_PK | FF_PK |
+| CPU of the bench | 480 s (architecture, section 7) | 520 s | SS_CPU | FF_CPU |
+
+The CPU line is missed under the machine's load. The same kick deck stepped at 11 ms a step at N = 10
+and at 21 ms at N = 20 in the tt run, and the first pump's runs took 396 to 452 s on a quieter machine.
+The zero-skew runs took 310 s at tt against 261 s for the first pump.
+
+### 6.2 First pump
+
+The figures of the first pump at each corner follow, each from `signoff sim signoff/bausel.toml spe
+--corner C` on commit d4764ed. Runs on commit e8d6342 gave the same figures. The worst seed is at N = 10 at every corner, where I_i over the seeds is 4.4 to
 11.8 µA against 7.6 to 17.9 µA at N = 20, so the same charge gives about twice the skew.
 
 | Figure | Limit | tt | ss | ff |
@@ -149,10 +175,13 @@ same figures. The worst seed is at N = 10 at every corner, where I_i over the se
 The machine carried other loads during these runs. The runs on commit e8d6342 took 446, 411 and
 452 s, so the CPU line has little margin.
 
+Those runs printed neither the error's spread nor the seeds' loops.
+
 ## 7. Where the error comes from
 
-The worst case at tt (seed 9, N = 10) was run again by benches/spe_sources.py, with the draws of
-some devices multiplied by zero, so that every other device keeps the draw it had
+This section was run on the first pump. The worst case at tt (seed 9, N = 10) was run again by
+benches/spe_sources.py, with the draws of some devices multiplied by zero, so that every other device
+keeps the draw it had
 (`BAUSEL_CORNER=tt python3 benches/spe_sources.py --seed 9 --n 10 --band 1 --vctl 0.34442 --kp
 1.9149e13 --loads 64.2e-15 60.3e-15`, 66 s). Each row of the following table keeps the draws of
 the devices named and zeroes the rest.
