@@ -12,7 +12,7 @@ five repeated legs, each a 96-fin sink from the diode nref_prop, a 12-fin fixed 
 3-fin trim source, and its feed is MP31 with MP45 in bands 0 to 3. I_p scales with the leg count and with
 the feed, because the diode and the preset replica work per leg. Each sink reaches its output switches
 through a cascode on vbn (MN9 and MN30). The up and dn switches of pump_prop keep the
-16 fins of the 5-leg pump. Section 7 gives the reasons for the sizes and section 8 the band feeds.
+16 fins of the 5-leg pump. Section 7 gives the reasons for the sizes, section 8 the band feeds and section 9 the results.
 
 Every device longer than 20 nm is a series stack of 20 nm gates, and the stack's middle node is named
 after the device (mn12_mid). Middle nodes carry no wire load, since a stack shares its diffusion.
@@ -351,7 +351,46 @@ bands as well, so that ζ, which goes as I_p / √I_i, holds at N = 20, where th
 Note that N = 12 to 16 lie in bands 2 to 4 at tt, so the step between the two feeds falls inside the
 range of N.
 
-## 9. Design failures met
+## 9. Results of the matched pump
+
+The model bench's rows on the matched pump follow in this table (`signoff sim signoff/bausel.toml model
+--corner C` on commit af85380, whose cells are those of commit 885a724 and of the final tree).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_n10_mhz | 10 to 17 | 11.903 | 13.537 | MFF_B10 |
+| bw_n20_mhz | 10 to 17 | 14.739 | 13.514 | MFF_B20 |
+| peak_n10_db | at most 1.5 | 0.716 | 0.437 | MFF_P10 |
+| peak_n20_db | at most 1.5 | 0.641 | 0.490 | MFF_P20 |
+| lock_time_ns, worst over N | at most 2000 | 1164 | 1536 | MFF_LOCK |
+| rj_ps (estimate) | at most 4 at tt | 3.918 | 3.884 | MFF_RJ |
+| rj part of pump_int (ps) | | 2.129 | 1.777 | MFF_RJI |
+| dj_ps | stretch at most 3 | 41.243 | 42.072 | MFF_DJ |
+| I_i at N = 10 and 20 (µA) | | 5.637, 7.540 | 5.248, 7.615 | MFF_II |
+| I_p at N = 10 and 20 (µA) | | 29.740, 40.448 | 26.663, 39.628 | MFF_IP |
+| I_p R at N = 10 and 20 (mV) | | 80.0, 61.1 | 96.2, 80.0 | MFF_IPR |
+| CPU of the bench | 600 s (budget line) | 680 s | 811 s | MFF_CPU |
+
+Against the first pump (section 6.5) the N = 10 bandwidth gains 15 to 23 % and the N = 20 bandwidth
+loses 1 to 5 %, so the smallest margin to the window grows from 3.1 % to 19.0 %. The lock time at ss
+rose from 1380 to 1536 ns, set by N = 10 in band 2. pump_int's share of the jitter estimate at tt rose
+from 1.87 to 2.13 ps, because I_i at N = 20 is 0.81 of its first value, and rj_ps keeps 2 % of margin.
+I_p R at ss, N = 10 is 96 mV, near the 0.1 V that architecture section 2 allows the proportional step at
+15 % above nominal ω_c, so vbp's floor at the window's low end has less margin than before.
+
+The start-up bench gave the rows in the next table (`signoff sim signoff/bausel.toml startup --corner C`
+on commit af85380).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| settled_ns | at most 64 | 28.70 | 38.80 | 19.03 |
+| slowest signal | | trim_int, upper rail | trim_int, upper rail | trim_int, upper rail |
+| hold_settle_ns | at most 64 | 17.14 | 27.98 | 10.30 |
+| hold_pulses over 17 cycles | 0 | 0 | 0 | 0 |
+| leak_na | at most 3 | 0.128 | 0.320 | 0.118 |
+| CPU of the bench | 3 minutes | 177 s | 151 s | 180 s |
+
+## 10. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
   en. The cause was div2 and the buffer on the ring, which fail the same way at any step above 2 ps. They

@@ -136,21 +136,27 @@ the final tree.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| error_ps | at most 15 ps | 7.916 ps | SS_ERR | FF_ERR |
-| error_3sigma_ps | at most 15 ps (stretch) | 12.347 ps | SS_3S | FF_3S |
+| error_ps | at most 15 ps | 7.916 ps | 10.438 ps | 7.754 ps |
+| error_3sigma_ps | at most 15 ps (stretch) | 12.347 ps | 15.200 ps | 11.476 ps |
 | samples | at least 16 | 16 | 16 | 16 |
 | sigma_mv | at least 15 mV | 15 | 15 | 15 |
-| prop_net_ps | below 7 ps (architecture, section 5) | 14.447 ps | SS_PN | FF_PN |
-| int_sigma_pct | at most 4 % | 5.528 % | SS_IS | FF_IS |
-| prop_sigma_pct | at most 2.5 % | 3.948 % | SS_PS | FF_PS |
-| current_sigma_pct | | 3.948 % (I_p) | SS_CS | FF_CS |
-| bw_min_mhz | at least 10 MHz | 12.122 MHz | SS_BL | FF_BL |
-| bw_max_mhz | at most 17 MHz | 15.886 MHz | SS_BH | FF_BH |
-| peak_max_db | at most 1.5 dB | 0.774 dB | SS_PK | FF_PK |
-| CPU of the bench | 480 s (architecture, section 7) | 520 s | SS_CPU | FF_CPU |
+| prop_net_ps | below 7 ps (architecture, section 5) | 14.447 ps | 17.836 ps | 12.599 ps |
+| int_sigma_pct | at most 4 % | 5.528 % | 3.834 % | 7.135 % |
+| prop_sigma_pct | at most 2.5 % | 3.948 % | 2.936 % | 5.069 % |
+| current_sigma_pct | | 3.948 % (I_p) | 2.936 % (I_p) | 5.069 % (I_p) |
+| bw_min_mhz | at least 10 MHz | 12.122 MHz | 13.080 MHz | 11.329 MHz |
+| bw_max_mhz | at most 17 MHz | 15.886 MHz | 15.379 MHz | 15.187 MHz |
+| peak_max_db | at most 1.5 dB | 0.774 dB | 0.537 dB | 1.334 dB |
+| CPU of the bench | 480 s (architecture, section 7) | 520 s | 511 s | 634 s |
 
-The CPU line is missed under the machine's load. The same kick deck stepped at 11 ms a step at N = 10
-and at 21 ms at N = 20 in the tt run, and the first pump's runs took 396 to 452 s on a quieter machine.
+The worst error is at seed 9, N = 10, at every corner, and so is the worst mean plus three sigma. At ss
+the mean error over the seeds at N = 10 is +4.3 ps, near the offset that section 7 found without
+mismatch on the first pump, so error_3sigma_ps misses the stretch row by 0.2 ps there. The least bandwidth is at N = 10 at tt and ff
+and at N = 20 at ss, and the greatest peaking, 1.334 dB at ff, is at N = 10.
+
+The CPU line is missed under the machine's load. The ff run shared the machine with a second run of
+this worktree. The same kick deck stepped at 11 ms a step at N = 10 and at 21 ms at N = 20 in the
+tt run, and the first pump's runs took 396 to 452 s on a quieter machine.
 The zero-skew runs took 310 s at tt against 261 s for the first pump.
 
 ### 6.2 First pump
