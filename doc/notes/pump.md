@@ -358,21 +358,22 @@ The model bench's rows on the matched pump follow in this table (`signoff sim si
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bw_n10_mhz | 10 to 17 | 11.903 | 13.537 | MFF_B10 |
-| bw_n20_mhz | 10 to 17 | 14.739 | 13.514 | MFF_B20 |
-| peak_n10_db | at most 1.5 | 0.716 | 0.437 | MFF_P10 |
-| peak_n20_db | at most 1.5 | 0.641 | 0.490 | MFF_P20 |
-| lock_time_ns, worst over N | at most 2000 | 1164 | 1536 | MFF_LOCK |
-| rj_ps (estimate) | at most 4 at tt | 3.918 | 3.884 | MFF_RJ |
-| rj part of pump_int (ps) | | 2.129 | 1.777 | MFF_RJI |
-| dj_ps | stretch at most 3 | 41.243 | 42.072 | MFF_DJ |
-| I_i at N = 10 and 20 (µA) | | 5.637, 7.540 | 5.248, 7.615 | MFF_II |
-| I_p at N = 10 and 20 (µA) | | 29.740, 40.448 | 26.663, 39.628 | MFF_IP |
-| I_p R at N = 10 and 20 (mV) | | 80.0, 61.1 | 96.2, 80.0 | MFF_IPR |
-| CPU of the bench | 600 s (budget line) | 680 s | 811 s | MFF_CPU |
+| bw_n10_mhz | 10 to 17 | 11.903 | 13.537 | 11.637 |
+| bw_n20_mhz | 10 to 17 | 14.739 | 13.514 | 13.863 |
+| peak_n10_db | at most 1.5 | 0.716 | 0.437 | 1.145 |
+| peak_n20_db | at most 1.5 | 0.641 | 0.490 | 1.073 |
+| lock_time_ns, worst over N | at most 2000 | 1164 | 1536 | 1048 |
+| rj_ps (estimate) | at most 4 at tt | 3.918 | 3.884 | 3.642 |
+| rj part of pump_int (ps) | | 2.129 | 1.777 | 2.198 |
+| dj_ps | stretch at most 3 | 41.243 | 42.072 | 69.032 |
+| I_i at N = 10 and 20 (µA) | | 5.637, 7.540 | 5.248, 7.615 | 7.086, 9.316 |
+| I_p at N = 10 and 20 (µA) | | 29.740, 40.448 | 26.663, 39.628 | 37.562, 50.097 |
+| I_p R at N = 10 and 20 (mV) | | 80.0, 61.1 | 96.2, 80.0 | 75.6, 57.9 |
+| CPU of the bench | 600 s (budget line) | 680 s | 811 s | 702 s |
 
-Against the first pump (section 6.5) the N = 10 bandwidth gains 15 to 23 % and the N = 20 bandwidth
-loses 1 to 5 %, so the smallest margin to the window grows from 3.1 % to 19.0 %. The lock time at ss
+Against the first pump (section 6.5) the N = 10 bandwidth gains 12 to 23 % and the N = 20 bandwidth
+loses 1 to 8 %, so the smallest margin of a bandwidth or peaking row to its limit grows from 3.7 % (tt,
+bw_n10) to 13.3 % (tt, bw_n20). The peaking at ff falls from 1.43 to 1.15 dB at N = 10. The lock time at ss
 rose from 1380 to 1536 ns, set by N = 10 in band 2. pump_int's share of the jitter estimate at tt rose
 from 1.87 to 2.13 ps, because I_i at N = 20 is 0.81 of its first value, and rj_ps keeps 2 % of margin.
 I_p R at ss, N = 10 is 96 mV, near the 0.1 V that architecture section 2 allows the proportional step at
