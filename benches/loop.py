@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import json
 import math
 import resource
@@ -10,6 +11,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
@@ -18,6 +20,7 @@ from bausel.blocks import (C_1, C_2, F_REF, START_NS, START_PULSE,  # noqa: E402
                            chain_run,
                            control_block, deck_head, gate_loads, kick, logic_sources,
                            loop_gains, reference_pwl, ring_kick, run_dir)
+from bausel.loopdesign import LoopDesignError                     # noqa: E402
 from bausel.phase import LoopModel                                # noqa: E402
 from bausel.spice import ROOT, SimulationError, bench_corner, log_cpu, run_deck  # noqa: E402
 
@@ -55,6 +58,8 @@ LOOP_BLOCKS     = ["xpfd.", "xpump.", "xbias."]
 TAIL_FIT        = 20           # settling cycles that fit the slow tail
 TRIM_NODES      = ["xpump.trim_int", "xpump.trim_prop"]
 PLACE_MARGIN    = 0.3e-9       # placement run past the expected first fb edge
+CORRECTION_SPAN = (1e-3, 1.5)  # search range of the correction a cycle
+CORRECTION_GRID = 300
 
 # ----------------------------------------------------------------------------
 # Band choice and trim
@@ -465,6 +470,49 @@ def model_error(model, measured, step, drift=0.0):
     return float(np.max(np.abs(predicted - measured)) / abs(step))
 
 
+def correction_fit(model, measured, drift=0.0):
+    """Proportional correction a cycle, a = I_p k_p / (N f_REF), that fits a measured move.
+
+    measured holds the errors from the first edge that shows the move, less
+    the error before it. The model's integral gain and C_2 pole are kept,
+    and drift is the divider phase (s) the loop gained a cycle before the
+    move, as in model_error. A coarse grid finds the best a before it is
+    refined, so a second, poorer minimum is never taken.
+    """
+    measured = measure._vector("errors after the move", measured, 3)
+    step = float(measured[0])
+    if step == 0:
+        raise measure.MeasurementError("the first error after the move shows no step")
+    drift = measure._number("drift", drift)
+
+    def cost(a):
+        try:
+            trial = dataclasses.replace(model, omega_c=a * model.f_ref)
+        except LoopDesignError:
+            return math.inf
+        predicted = trial.step_errors(step, measured.size, drift_s=drift)
+        return float(np.sum((predicted - measured) ** 2))
+
+    grid = np.linspace(*CORRECTION_SPAN, CORRECTION_GRID)
+    costs = np.array([cost(a) for a in grid])
+    best = int(np.argmin(costs))
+    if not math.isfinite(costs[best]):
+        raise measure.MeasurementError("no stable loop fits the move")
+    if best in (0, grid.size - 1):
+        raise measure.MeasurementError(f"the correction a cycle lies at the search's end, "
+                                       f"{grid[best]:.4g}")
+    found = minimize_scalar(cost, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                            options=dict(xatol=1e-7))
+    return float(found.x) if found.fun <= costs[best] else float(grid[best])
+
+
+def kp_error(model_a, fitted_a):
+    """Gap of the model's correction a cycle from the fitted one, as a share of the fitted."""
+    model_a = measure._positive("model's correction a cycle", model_a)
+    fitted_a = measure._positive("fitted correction a cycle", fitted_a)
+    return abs(model_a - fitted_a) / fitted_a
+
+
 def drift_failure(drift):
     """Why the spur window's drift fails the bench, or None within its limit."""
     drift = measure._number("drift", drift)
@@ -480,9 +528,10 @@ def release_drift(control, k_vco):
     return k_vco * (first - limit) / F_TARGET / F_REF
 
 
-def record_comparison(corner, fit, settle, figures, drift):
+def record_comparison(corner, fit, settle, figures, drift, correction=None):
     """The fit and both runs' phase errors, kept in the run folder for a later look."""
-    record = dict(fit=fit, settling_errors_s=np.asarray(settle["errors"]).tolist(),
+    record = dict(fit=fit, correction_a=correction,
+                  settling_errors_s=np.asarray(settle["errors"]).tolist(),
                   settling_offset_s=settle["offset"], settling_limit_s=settle["limit"],
                   release_control_v=list(settle["control"]), release_drift_s=drift,
                   settling_move_errors_s=np.asarray(settle["move_errors"]).tolist(),
@@ -624,7 +673,15 @@ def main(argv=None):
     print(f"model against the settling run's first {COMPARE_CYCLES} cycles: "
           f"{1e2 * settling_share:.1f} %")
     print(f"model_error_pct = {1e2 * max(transistor_share, settling_share):.1f}")
-    record_comparison(corner, model_fit(corner, gains, response, slopes), settle, figures, drift)
+
+    # proportional correction a cycle after the move
+    moved = errors[shown:shown + TRAN_AFTER] - before
+    fitted = correction_fit(model, moved, -figures["drift"] / TRAN_WINDOW)
+    print(f"correction a cycle, I_p k_p / (N f_REF): transistor run {fitted:.4f}, "
+          f"model {model.kp:.4f}")
+    print(f"kp_error_pct = {1e2 * kp_error(model.kp, fitted):.1f}")
+    record_comparison(corner, model_fit(corner, gains, response, slopes), settle, figures, drift,
+                      dict(fitted=fitted, model=model.kp))
 
     if failures:
         raise measure.MeasurementError(", and ".join(failures))

@@ -275,3 +275,66 @@ def test_drift_within_the_limit_passes(drift):
 def test_drift_unread_fails(drift):
     with pytest.raises(measure.MeasurementError):
         loop.drift_failure(drift)
+
+# ----------------------------------------------------------------------------
+# Proportional correction a cycle
+# ----------------------------------------------------------------------------
+# The tt loop of the loop bench: omega_c / 2 pi 12.49 MHz, C_2 pole 118.8 MHz,
+# omega_n / 2 pi 2.9 MHz, so a = 0.314 a cycle.
+
+TT_LOOP = loop.LoopModel(2 * math.pi * 12.49e6, 2 * math.pi * 2.9e6, pole_hz=118.8e6)
+
+
+def scaled(model, factor):
+    return loop.dataclasses.replace(model, omega_c=model.omega_c * factor)
+
+
+def test_correction_fit_finds_a_known_decay():
+    measured = TT_LOOP.step_errors(-30 * PS, loop.TRAN_AFTER)
+    assert loop.correction_fit(TT_LOOP, measured) == pytest.approx(TT_LOOP.kp, rel=1e-4)
+    assert TT_LOOP.kp == pytest.approx(0.3139, abs=1e-3)
+
+
+def test_correction_fit_of_a_plain_geometric_decay():
+    # without the pole or the integral path a move decays by 1 - a a cycle
+    plain = loop.LoopModel(2 * math.pi * 12.49e6, 2 * math.pi * 1e3)
+    measured = 30 * PS * 0.6 ** np.arange(loop.TRAN_AFTER)
+    assert loop.correction_fit(plain, measured) == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("factor", [0.7, 1.3])
+def test_kp_error_reads_a_model_30_percent_off(factor):
+    measured = TT_LOOP.step_errors(-30 * PS, loop.TRAN_AFTER)
+    wrong = scaled(TT_LOOP, factor)
+    fitted = loop.correction_fit(wrong, measured)
+    assert fitted == pytest.approx(TT_LOOP.kp, rel=1e-3)
+    assert loop.kp_error(wrong.kp, fitted) == pytest.approx(0.30, abs=0.005)
+
+
+def test_kp_error_is_a_share_of_the_fitted_value():
+    assert loop.kp_error(0.26, 0.20) == pytest.approx(0.30)
+    assert loop.kp_error(0.20, 0.26) == pytest.approx(0.06 / 0.26)
+
+
+def test_correction_fit_carries_the_drift_before_the_move():
+    measured = TT_LOOP.step_errors(-30 * PS, loop.TRAN_AFTER, drift_s=0.5 * PS)
+    assert loop.correction_fit(TT_LOOP, measured, 0.5 * PS) == pytest.approx(TT_LOOP.kp, rel=1e-4)
+    assert loop.correction_fit(TT_LOOP, measured) != pytest.approx(TT_LOOP.kp, rel=0.02)
+
+
+@pytest.mark.parametrize("measured", [
+    [-30 * PS, -20 * PS],                                # too short
+    [-30 * PS, math.nan, -10 * PS, -5 * PS],              # garbled
+    ["-30", "garbled", "-10", "-5"],
+    [0.0, -20 * PS, -10 * PS, -5 * PS],                   # no step
+    [-30 * PS, -40 * PS, -55 * PS, -70 * PS],             # growing, no loop fits
+])
+def test_correction_fit_rejects(measured):
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_fit(TT_LOOP, measured)
+
+
+@pytest.mark.parametrize("values", [(0.0, 0.3), (0.3, -0.1), (math.nan, 0.3)])
+def test_kp_error_rejects(values):
+    with pytest.raises(measure.MeasurementError):
+        loop.kp_error(*values)
