@@ -67,7 +67,7 @@ PFD = dict(instance="xpfd", cell="pfd", nets=["ref_clk", "fb", "hold", "up", "up
 
 SHARE_LINE  = re.compile(r"^\s+(ring|biasgen|pump_int|pump_prop)\s+([\d.]+) ps rms")
 POINT_LINE  = re.compile(rf"^N {N_JITTER}: band (\d+), .* vbp ([\d.]+) V, vbn ([\d.]+) V$")
-SUPPLY_LINE = re.compile(r"^supply: ring and biasgen (\S+) GHz/V, .*peak-to-peak parts "
+SUPPLY_LINE = re.compile(r"^supply: ring and biasgen (\S+) GHz/V, .*peak parts "
                          r"ring and biasgen ([\d.]+) ps, pump_int ([\d.]+) ps, "
                          r"pump_prop ([\d.]+) ps$")
 FIGURE_LINE = re.compile(r"^(rj_ps|dj_ps) = ([\d.]+)$")
@@ -470,39 +470,6 @@ def pfd_budget(corner, netlist_text, point, i_int, loop, f):
         first.cpu_s + noise_cpu
 
 # ----------------------------------------------------------------------------
-# Pump noise split
-# ----------------------------------------------------------------------------
-# The model bench's own pump noise decks, run again, give the part of each
-# pump's share that its white floor makes.
-
-
-def pump_split(corner, point, fit, loop, f):
-    freqs, int_psd, prop_psd = model_bench.pump_noise(corner, point["band"], point["vctl"], point)
-    duty = fit_value(fit, "reset_width_s") * model_bench.F_REF
-    split = {}
-    for name, psd, key, path in (("pump_int", int_psd, "i_int_by_n_a", "integral"),
-                                 ("pump_prop", prop_psd, "i_prop_by_n_a", "proportional")):
-        current = float(fit[key][str(N_JITTER)])
-        floor = noise.spectrum_at(freqs, psd, noise.WHITE_AT)
-        total = noise.pump_to_output(loop, f, freqs, psd, current, duty, path)
-        white = noise.pump_to_output(loop, f, freqs, np.full(freqs.size, floor), current, duty,
-                                     path)
-        split[name] = dict(total=noise.integrated_rms(f, total),
-                           white=noise.integrated_rms(f, white), floor=math.sqrt(floor),
-                           current=current, on_time=duty / model_bench.F_REF)
-    return split
-
-
-def fit_value(fit, key):
-    try:
-        value = float(fit[key])
-    except (KeyError, TypeError, ValueError):
-        raise ValueError(f"corner fit has no {key}") from None
-    if not value > 0:
-        raise ValueError(f"corner fit {key} must be positive, got {value}")
-    return value
-
-# ----------------------------------------------------------------------------
 # Supply sensitivities for the ripple
 # ----------------------------------------------------------------------------
 # Each block runs at vdd and at vdd + RIPPLE from an operating point, which
@@ -646,11 +613,6 @@ def main(argv):
     shares["c_1"] = 0.0
     print(f"  {'c_1':10s} {0.0:7.3f} ps rms, an ideal capacitor carries no noise source")
 
-    for name, part in pump_split(corner, point, log["fit"], loop, f).items():
-        print(f"  {name:10s} {part['total'] * 1e12:7.3f} ps rms again ({part['white'] * 1e12:.3f} ps of "
-              f"it white), white floor {part['floor'] * 1e12:.2f} pA/sqrt(Hz) against "
-              f"{part['current'] * 1e6:.3f} uA, on for {part['on_time'] * 1e12:.1f} ps a cycle")
-
     model_parts = rss(log["shares"][name] for name in ("ring", "biasgen", "pump_int", "pump_prop"))
     total = rss(shares.values())
     print(f"model parts in quadrature {model_parts * 1e12:.3f} ps against rj_ps "
@@ -669,8 +631,8 @@ def main(argv):
     parts = {
         "ring": abs(k_ring) * ring_part,
         "biasgen": abs(k_total - k_ring) * ring_part,
-        "pump_int": log["supply"]["pump_int"] / 2,
-        "pump_prop": log["supply"]["pump_prop"] / 2,
+        "pump_int": log["supply"]["pump_int"],
+        "pump_prop": log["supply"]["pump_prop"],
         "pfd": abs(pfd_slope) * RIPPLE * closed,
         "divider": abs(delays["divider"]) * RIPPLE * closed,
         "buffer": abs(delays["buffer"]) * RIPPLE,
@@ -682,8 +644,8 @@ def main(argv):
     print("peak-to-peak parts for 10 mV at 10 MHz: "
           + ", ".join(f"{name} {2 * value * 1e12:.3f} ps" for name, value in parts.items()))
     model_dj = log["dj_ps"]
-    print(f"dj in magnitude, every part {2 * sum(parts.values()) * 1e12:.3f} ps, "
-          f"model bench {model_dj * 1e12:.3f} ps")
+    print(f"dj in magnitude, every part {sum(parts.values()) * 1e12:.3f} ps peak, "
+          f"model bench {model_dj * 1e12:.3f} ps peak")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -167,21 +167,28 @@ def oscillator_gain(corner, band, vctl, label):
 # from the input's rising crossing to fb_clk, modulo an input period.
 
 
-def divider_delay(corner, f_out):
+def chain_delays(corner, f_out, vdd=None, label="divider_delay"):
+    """Delays from the input's rising crossing to fb_clk and to clk_out, at vdd.
+
+    The input swings to the supply, as the ring's outputs do.
+    """
+    vdd = corner.vdd if vdd is None else vdd
     period = 1 / f_out
     edge = 50e-12
     cycles = 14
-    points_p, points_n = ["0 0"], ["0 {vdd}"]
+    points_p, points_n = ["0 0"], [f"0 {vdd:.5f}"]
     for k in range(cycles):
         start = 0.3e-9 + k * period
-        points_p += [f"{start:.5e} 0", f"{start + edge:.5e} {corner.vdd:.4f}",
-                     f"{start + period / 2:.5e} {corner.vdd:.4f}",
+        points_p += [f"{start:.5e} 0", f"{start + edge:.5e} {vdd:.5f}",
+                     f"{start + period / 2:.5e} {vdd:.5f}",
                      f"{start + period / 2 + edge:.5e} 0"]
-        points_n += [f"{start:.5e} {corner.vdd:.4f}", f"{start + edge:.5e} 0",
+        points_n += [f"{start:.5e} {vdd:.5f}", f"{start + edge:.5e} 0",
                      f"{start + period / 2:.5e} 0",
-                     f"{start + period / 2 + edge:.5e} {corner.vdd:.4f}"]
+                     f"{start + period / 2 + edge:.5e} {vdd:.5f}"]
     tstop = 0.3e-9 + cycles * period
     lines = blocks.deck_head("divider delay", corner)
+    lines = [f"vsupply vdd 0 {vdd:.5f}" if line.startswith("vsupply") else line
+             for line in lines]
     lines += blocks.logic_sources(0, p_code=5)
     lines += [f"vinp inp_s 0 pwl({' '.join(points_p)})", "rinp inp_s outp 50",
               f"vinn inn_s 0 pwl({' '.join(points_n)})", "rinn inn_s outn 50",
@@ -189,17 +196,29 @@ def divider_delay(corner, f_out):
               "xdivp d2 p0 p1 p2 p3 div_rstb fb vdd 0 divp",
               "xbuf outp outn clk_out vdd 0 buffer", "cload clk_out 0 20f",
               "cfb fb 0 2f"]
-    lines += blocks.control_block("waves.txt", tstop, 1e-12, ["v(outp)", "v(outn)", "v(fb)"])
-    result = run(lines, "divider_delay", int(tstop / 1e-12))
+    lines += blocks.control_block("waves.txt", tstop, 1e-12,
+                                  ["v(outp)", "v(outn)", "v(fb)", "v(clk_out)"])
+    result = run(lines, label, int(tstop / 1e-12))
     waves = result.waves()
     t = waves["time"]
     inputs = cornerfit.differential_crossings(t, waves["v(outp)"] - waves["v(outn)"], "rise")
-    fbs = cornerfit.differential_crossings(t, waves["v(fb)"] - corner.vdd / 2, "rise")
+    fbs = cornerfit.differential_crossings(t, waves["v(fb)"] - vdd / 2, "rise")
     fbs = fbs[fbs > inputs[0]]
     if fbs.size == 0:
         raise SimulationError("divider gave no fb_clk edge")
-    last = inputs[np.searchsorted(inputs, fbs[0]) - 1]
-    return float(fbs[0] - last)
+    outs = cornerfit.differential_crossings(t, waves["v(clk_out)"] - vdd / 2, "rise")
+    outs = outs[outs > inputs[min(4, inputs.size - 1)]]
+    if outs.size < 3:
+        raise SimulationError(f"{outs.size} clk_out edges after the fifth input edge")
+
+    def delay(edges):
+        return edges - inputs[np.searchsorted(inputs, edges) - 1]
+
+    return dict(divider=float(delay(fbs[:1])[0]), buffer=float(np.mean(delay(outs))))
+
+
+def divider_delay(corner, f_out):
+    return chain_delays(corner, f_out)["divider"]
 
 # ----------------------------------------------------------------------------
 # pfd reset width
@@ -208,11 +227,15 @@ def divider_delay(corner, f_out):
 # The pump's switches load the pfd as in the loop.
 
 
-def reset_width(corner, band, vctl):
+def pfd_widths(corner, band, vctl, vdd=None, label="reset_width"):
+    """Mean up and dn pulse widths when ref and fb rise together, at vdd."""
+    vdd = corner.vdd if vdd is None else vdd
     edges = [0.6e-9, 2.6e-9]
     lines = blocks.deck_head("pfd reset width", corner)
+    lines = [f"vsupply vdd 0 {vdd:.5f}" if line.startswith("vsupply") else line
+             for line in lines]
     lines += blocks.logic_sources(band)
-    reference = blocks.reference_pwl(edges, corner.vdd, period=2e-9)
+    reference = blocks.reference_pwl(edges, vdd, period=2e-9)
     lines += reference + [reference[0].replace("vref ref_src", "vfb fb_src"), "rfb fb_src fb 50"]
     lines += [f"vctl_src vctl 0 {vctl:.5f}",
               "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
@@ -220,15 +243,19 @@ def reset_width(corner, band, vctl):
               "vint vctl pump_int 0", "vprop vbp pump_prop 0",
               "xpump up upb dn dnb pump_int pump_prop vbn hold band0 band1 band2 vdd 0 pump"]
     lines += blocks.control_block("waves.txt", 3e-9, 1e-12, ["v(up)", "v(dn)"])
-    result = run(lines, "reset_width", 3000)
+    result = run(lines, label, 3000)
     waves = result.waves()
-    widths = []
+    widths = {}
     for name in ("v(up)", "v(dn)"):
-        pulses = cornerfit.pulse_widths(waves["time"], waves[name], corner.vdd / 2)
+        pulses = cornerfit.pulse_widths(waves["time"], waves[name], vdd / 2)
         if pulses.size != len(edges):
             raise SimulationError(f"pfd gave {pulses.size} {name} pulses for {len(edges)} edges")
-        widths.extend(pulses)
-    return float(np.mean(widths))
+        widths[name] = float(np.mean(pulses))
+    return widths["v(up)"], widths["v(dn)"]
+
+
+def reset_width(corner, band, vctl):
+    return float(np.mean(pfd_widths(corner, band, vctl)))
 
 # ----------------------------------------------------------------------------
 # Charge kicks: impulse sensitivity and the ring's bias gains
@@ -307,8 +334,9 @@ NOISE_SWEEP = "dec 4 1e3 1e10"
 NOISE_FREQS = np.geomspace(1e3, 1e10, 29)
 
 
-def noise_commands(output, source):
-    lines = [f"noise {output} {source} {NOISE_SWEEP}", "setplot noise1"]
+def noise_commands(output, source, summary=False):
+    """Noise run and its points; summary keeps each device's part in noise1 as well."""
+    lines = [f"noise {output} {source} {NOISE_SWEEP}" + (" 1" if summary else ""), "setplot noise1"]
     for k in range(NOISE_FREQS.size):
         lines += [f"print frequency[{k}]", f"print onoise_spectrum[{k}]"]
     return lines
@@ -365,26 +393,144 @@ def bias_noise(corner, band, vctl, gains):
     return freqs, table[0]
 
 
-def pump_noise(corner, band, vctl, bias):
-    """Output noise current of pump_int and pump_prop with both switches on."""
-    results = []
-    for name in ("int", "prop"):
-        lines = blocks.deck_head("pump noise", corner)
-        lines += blocks.logic_sources(band)
-        lines += [f"vctl_src vctl 0 dc {vctl:.5f} ac 1",
-                  "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
-                  "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0",
-                  "vsint vctl pump_int 0", "vsprop vbp_hold pump_prop 0",
-                  f"vbp_hold vbp_hold 0 {bias['vbp']:.5f}",
-                  "hint sint 0 vsint 1", "hprop sprop 0 vsprop 1",
-                  "xpump up upb dn dnb pump_int pump_prop vbn hold band0 band1 band2 vdd 0 pump",
-                  ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=8"]
-        lines += noise_commands(f"v(s{name})", "vctl_src")
-        lines += ["echo bench_done = 1", ".endc", ".end"]
-        results.append(run(lines, f"pump_noise_{name}"))
-    freqs, table = spectra(results)
-    return freqs, table[0], table[1]
+# ----------------------------------------------------------------------------
+# Pump at the locked operating point
+# ----------------------------------------------------------------------------
+# hold is low and the pfd idles, so both trim amplifiers settle against
+# their replicas, and biasgen drives the ring's gates as in the loop.
+# pump_int's output sits on vctl and pump_prop's on a source at vbp, each
+# through a 0 V probe. With up and dn on, the replicas are off and the trim
+# amplifiers would rail, so the noise decks hold both trim nodes at the
+# values of an idle operating point. The trim amplifiers' own noise is then
+# left out. It lies below their few-MHz loop bandwidth, where a 1 % duty
+# passes only d^2 of it.
 
+TRIM_NODES  = ("xpump.trim_int", "xpump.trim_prop")
+TRIM_MARGIN = 0.05             # closer to a rail than this is railed
+SWITCHES    = {"idle": {"up": "0", "upb": "{vdd}", "dn": "0", "dnb": "{vdd}"},
+               "on":   {"up": "{vdd}", "upb": "0", "dn": "{vdd}", "dnb": "0"}}
+PUMP_GROUPS = {
+    "MN1": "bias reference",  "MN2": "bias reference",  "MN3": "bias reference",
+    "MN4": "bias reference",  "MN5": "bias reference",  "MN6": "bias reference",
+    "MN7": "bias reference",  "MN8": "bias reference",  "MP1": "bias reference",
+    "MN11": "int reference",  "MP11": "int reference",
+    "MN12": "int sink",       "MP12": "int source",     "MP13": "int source",
+    "MN13": "int switches",   "MN14": "int switches",   "MP14": "int switches",
+    "MP15": "int switches",
+    "MN15": "int trim",       "MN16": "int trim",       "MN17": "int trim",
+    "MP16": "int trim",       "MP17": "int trim",
+    "MN18": "int preset",     "MN19": "int preset",     "MN20": "int preset",
+    "MP18": "int preset",     "MP19": "int preset",     "MP20": "int preset",
+    "MP21": "int preset",
+    "MN31": "prop reference", "MP31": "prop reference",
+    "MN32": "prop sink",      "MP32": "prop source",    "MP33": "prop source",
+    "MN33": "prop switches",  "MN34": "prop switches",  "MP34": "prop switches",
+    "MP35": "prop switches",
+    "MN35": "prop trim",      "MN36": "prop trim",      "MN37": "prop trim",
+    "MP36": "prop trim",      "MP37": "prop trim",
+    "MN38": "prop preset",    "MN39": "prop preset",    "MN40": "prop preset",
+    "MP38": "prop preset",    "MP39": "prop preset",    "MP40": "prop preset",
+    "MP41": "prop preset",
+    "MN50": "hold and centre", "MN51": "hold and centre", "MN52": "hold and centre",
+    "MN53": "hold and centre", "MN54": "hold and centre", "MN55": "hold and centre",
+    "MN56": "hold and centre", "MP50": "hold and centre", "MP56": "hold and centre",
+}
+
+
+def cell_devices(netlist_text, cell):
+    """Device names inside a subcircuit, without the N that ASAP7 needs."""
+    inside, devices = False, []
+    for line in netlist_text.splitlines():
+        word = line.strip().lower()
+        if word.startswith(f".subckt {cell} "):
+            inside = True
+        elif inside and word.startswith(".ends"):
+            break
+        elif inside and word[:1] == "n":
+            devices.append(line.split()[0][1:])
+    if not devices:
+        raise SimulationError(f"no {cell} devices in the netlist")
+    return devices
+
+
+def pump_deck(title, corner, band, vctl, bias, levels, switches, trims=None):
+    """biasgen, pump and the ring's gates at the loop's bias, without the control block."""
+    lines = blocks.deck_head(title, corner)
+    lines += blocks.logic_sources(band, pulses={})
+    lines += [f"vctl_src vctl 0 dc {vctl:.5f} ac 1",
+              "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
+              f"c2 vbp vdd {{{C_2}*cap_scale}}"]
+    lines += blocks.ring_gate_load(*levels)
+    lines += [f"v{pin} {pin} 0 {level}" for pin, level in SWITCHES[switches].items()]
+    lines += ["vsint vctl pump_int 0", "vsprop vbp_hold pump_prop 0",
+              f"vbp_hold vbp_hold 0 {bias['vbp']:.5f}",
+              "hint sint 0 vsint 1", "hprop sprop 0 vsprop 1",
+              "xpump up upb dn dnb pump_int pump_prop vbn hold band0 band1 band2 vdd 0 pump"]
+    if trims is not None:
+        lines += [f"vtrim{index} {node} 0 {trims[node]:.6f}"
+                  for index, node in enumerate(TRIM_NODES)]
+    return lines
+
+
+def trims_failure(trims, vdd):
+    """Why the trim nodes are unusable (missing, garbled or railed), or None."""
+    for node in TRIM_NODES:
+        try:
+            value = float(trims[node])
+        except (KeyError, TypeError, ValueError):
+            return f"no value for {node}"
+        if not math.isfinite(value):
+            return f"{node} is not finite"
+        if not TRIM_MARGIN < value < vdd - TRIM_MARGIN:
+            return f"{node} is railed at {value:.4f} V"
+    return None
+
+
+def idle_trims(corner, band, vctl, bias, levels):
+    lines = pump_deck("pump trims at the pfd idle", corner, band, vctl, bias, levels, "idle")
+    lines += [".control", "op"]
+    lines += [f"let trim{index} = v({node})" for index, node in enumerate(TRIM_NODES)]
+    lines += [f"print trim{index}" for index in range(len(TRIM_NODES))]
+    lines += ["echo bench_done = 1", ".endc", ".end"]
+    result = run(lines, "pump_trims")
+    try:
+        trims = {node: result.values[f"trim{index}"] for index, node in enumerate(TRIM_NODES)}
+    except KeyError as missing:
+        raise SimulationError(f"trim value {missing} missing in {result.workdir}") from None
+    failure = trims_failure(trims, corner.vdd)
+    if failure:
+        raise SimulationError(f"pump trims at the pfd idle: {failure}")
+    return trims
+
+
+def pump_noise(corner, band, vctl, bias, levels, trims, devices):
+    """Output noise current of each pump with both switches on, and each device's white floor."""
+    white_at = int(np.argmin(np.abs(NOISE_FREQS - noise.WHITE_AT)))
+    results, floors = [], {}
+    for name in ("int", "prop"):
+        lines = pump_deck("pump noise", corner, band, vctl, bias, levels, "on", trims)
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=8"]
+        lines += noise_commands(f"v(s{name})", "vctl_src", summary=True)
+        vectors = {device: f"onoise_n.xpump.n{device.lower()}" for device in devices}
+        lines += [f"print {vector}[{white_at}]" for vector in vectors.values()]
+        lines += ["echo bench_done = 1", ".endc", ".end"]
+        result = run(lines, f"pump_noise_{name}")
+        results.append(result)
+        try:
+            floors[f"pump_{name}"] = {device: result.values[f"{vector}[{white_at}]"] ** 2
+                                      for device, vector in vectors.items()}
+        except KeyError as missing:
+            raise SimulationError(f"device noise {missing} missing in {result.workdir}") from None
+    freqs, table = spectra(results)
+    return freqs, table[0], table[1], floors
+
+
+def floor_groups(floors, devices):
+    """White floor power (A^2/Hz) of each device group, largest first."""
+    groups = noise.group_psd({device: np.array([power]) for device, power in floors.items()},
+                             noise.device_groups(devices, PUMP_GROUPS))
+    return dict(sorted(((group, float(power[0])) for group, power in groups.items()),
+                       key=lambda item: -item[1]))
 
 # ----------------------------------------------------------------------------
 # Supply sensitivity
@@ -392,8 +538,9 @@ def pump_noise(corner, band, vctl, bias):
 # C_1 and C_2 sit on vdd, so vctl is held from vdd and C_2 ties vbp to it.
 # The ring runs twice from an operating point, at vdd and 10 mV above, so
 # its start-up drift cancels. The pump trims would settle again in a second
-# operating point, and they are far slower than 10 MHz, so the pumps see a
-# supply step inside one run instead.
+# operating point, and they are far slower than 10 MHz, so the pumps settle
+# at the pfd idle and see the supply step inside the run. The pfd, divider
+# and buffer delays are read at vdd and 10 mV above.
 
 
 def ring_supply(corner, band, vctl):
@@ -402,30 +549,64 @@ def ring_supply(corner, band, vctl):
     return (runs[1]["freq"] - runs[0]["freq"]) / RIPPLE
 
 
-def pump_supply(corner, band, vctl, bias):
-    step_at, tstop = 0.5e-9, 2.5e-9
-    lines = blocks.deck_head("pump supply sensitivity", corner)
-    lines += blocks.logic_sources(band)
-    lines = [line for line in lines if not line.startswith("vsupply")]
-    lines += [f"vsupply vdd 0 pwl(0 {corner.vdd:.4f} {step_at:.3e} {corner.vdd:.4f} "
-              f"{step_at + 50e-12:.3e} {corner.vdd + RIPPLE:.4f})",
-              f"vctl_src vdd vctl {corner.vdd - vctl:.5f}",
-              f"vbp_src vdd vbp_hold {corner.vdd - bias['vbp']:.5f}",
-              "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
-              f"c2 vbp vdd {{{C_2}*cap_scale}}",
-              "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0",
-              "vsint vctl pump_int 0", "vsprop vbp_hold pump_prop 0",
-              "xpump up upb dn dnb pump_int pump_prop vbn hold band0 band1 band2 vdd 0 pump"]
-    lines += blocks.control_block("waves.txt", tstop, 2e-12, ["i(vsint)", "i(vsprop)"])
-    result = run(lines, "pump_supply", int(tstop / 2e-12))
-    waves = result.waves()
-    t = waves["time"]
-    before = (t > step_at - 0.2e-9) & (t < step_at)
-    after = t > tstop - 0.5e-9
-    slopes = {}
-    for name, key in (("pump_int", "i(vsint)"), ("pump_prop", "i(vsprop)")):
-        slopes[name] = float(np.mean(waves[key][after]) - np.mean(waves[key][before])) / RIPPLE
-    return slopes
+SUPPLY_STEP_AT = 0.3e-9
+SUPPLY_ON_AT   = 0.6e-9        # both switches on, as in the pfd's reset overlap
+SUPPLY_READ    = (0.8e-9, 1.1e-9)
+
+
+def pump_supply_deck(corner, band, vctl, bias, levels, step):
+    """The pump from an idle operating point, vdd stepped by step, then up and dn on.
+
+    The switch drives are returned to vdd, as the pfd's outputs are, so that
+    upb and dnb idle at the supply and up and dn switch on to it.
+    """
+    lines = pump_deck("pump supply sensitivity", corner, band, vctl, bias, levels, "idle")
+    replaced = {"vsupply": f"vsupply vdd 0 pwl(0 {corner.vdd:.4f} {SUPPLY_STEP_AT:.3e} "
+                           f"{corner.vdd:.4f} {SUPPLY_STEP_AT + 50e-12:.3e} "
+                           f"{corner.vdd + step:.4f})",
+                "vctl_src": f"vctl_src vdd vctl {corner.vdd - vctl:.5f}",
+                "vbp_hold": f"vbp_hold vdd vbp_hold {corner.vdd - bias['vbp']:.5f}"}
+    edge = f"{SUPPLY_ON_AT:.3e} {{vdd}} {SUPPLY_ON_AT + 20e-12:.3e}"
+    replaced.update({"vup": f"vup vdd up pwl(0 {{vdd}} {edge} 0)",
+                     "vupb": f"vupb vdd upb pwl(0 0 {SUPPLY_ON_AT:.3e} 0 "
+                             f"{SUPPLY_ON_AT + 20e-12:.3e} {{vdd}})",
+                     "vdn": f"vdn vdd dn pwl(0 {{vdd}} {edge} 0)",
+                     "vdnb": f"vdnb vdd dnb pwl(0 0 {SUPPLY_ON_AT:.3e} 0 "
+                             f"{SUPPLY_ON_AT + 20e-12:.3e} {{vdd}})"})
+    lines = [replaced.get(line.split()[0], line) if line.strip() else line for line in lines]
+    missing = [name for name in replaced if not any(line.split()[:1] == [name] for line in lines)]
+    if missing:
+        raise SimulationError(f"pump supply deck lacks {', '.join(missing)}")
+    return lines
+
+
+def pump_supply(corner, band, vctl, bias, levels):
+    """Net current change per volt of each pump, with its trims settled at the pfd idle.
+
+    Two runs differ only in the step of vdd, so the trims' slow drift while
+    the switches are on is common to both and drops out.
+    """
+    tstop = SUPPLY_READ[1]
+    currents, trims = [], None
+    for index, step in enumerate((0.0, RIPPLE)):
+        lines = pump_supply_deck(corner, band, vctl, bias, levels, step)
+        lines += blocks.control_block("waves.txt", tstop, 2e-12,
+                                      ["i(vsint)", "i(vsprop)"]
+                                      + [f"v({node})" for node in TRIM_NODES])
+        waves = run(lines, f"pump_supply{index}", int(tstop / 2e-12)).waves()
+        t = waves["time"]
+        read = (t >= SUPPLY_READ[0]) & (t <= SUPPLY_READ[1])
+        currents.append({name: float(np.mean(waves[key][read]))
+                         for name, key in (("pump_int", "i(vsint)"), ("pump_prop", "i(vsprop)"))})
+        if index == 0:
+            trims = {node: float(np.interp(SUPPLY_ON_AT, t, waves[f"v({node})"]))
+                     for node in TRIM_NODES}
+    failure = trims_failure(trims, corner.vdd)
+    if failure:
+        raise SimulationError(f"pump supply deck: {failure}")
+    slopes = {name: (currents[1][name] - currents[0][name]) / RIPPLE for name in currents[0]}
+    return slopes, trims
+
 
 # ----------------------------------------------------------------------------
 # Lock time
@@ -488,9 +669,12 @@ def main():
               f"(kick over static {kick.get('ratio', float('nan')):.3f})")
 
     high = points[20]
-    width = reset_width(corner, high["band"], high["vctl"])
-    delay = divider_delay(corner, 20 * F_REF)
-    print(f"pfd reset width {width * 1e12:.1f} ps, divider delay {delay * 1e12:.1f} ps")
+    widths = pfd_widths(corner, high["band"], high["vctl"])
+    width = float(np.mean(widths))
+    delays = chain_delays(corner, 20 * F_REF)
+    delay = delays["divider"]
+    print(f"pfd reset width {width * 1e12:.1f} ps, divider delay {delay * 1e12:.1f} ps, "
+          f"buffer delay {delays['buffer'] * 1e12:.1f} ps")
 
     # corner fit
     fit = {
@@ -526,7 +710,15 @@ def main():
           f"{math.sqrt(noise.periodic_mean(kicked['phases'], kicked['isf'] ** 2)):.3e} rad/C")
     nodes = node_noise(corner, high["band"], high, kicked)
     bias_freqs, bias_psd = bias_noise(corner, high["band"], high["vctl"], kicked["gains"])
-    pump_freqs, int_psd, prop_psd = pump_noise(corner, high["band"], high["vctl"], high)
+    gate_levels = (float(np.mean(kicked["nodes"]["outp"])),
+                   float(np.mean(kicked["nodes"]["outn"])))
+    trims = idle_trims(corner, high["band"], high["vctl"], high, gate_levels)
+    print("pump trims at the pfd idle: " + ", ".join(f"{node} {value:.4f} V"
+                                                    for node, value in trims.items())
+          + f"; ring gates held at {gate_levels[0]:.4f} and {gate_levels[1]:.4f} V")
+    devices = cell_devices(corner.netlist.read_text(), "pump")
+    pump_freqs, int_psd, prop_psd, floors = pump_noise(corner, high["band"], high["vctl"], high,
+                                                       gate_levels, trims, devices)
 
     loop = models[20]
     f = noise.offsets()
@@ -551,16 +743,55 @@ def main():
               + ", ".join(f"{level:.1f}" for level in levels) + " dBc/Hz at 0.1, 1, 10 MHz")
     rj = noise.integrated_rms(f, total)
 
+    # pump floors by device group
+    for name, psd, current, path in (("pump_int", int_psd, high["i_int"], "integral"),
+                                     ("pump_prop", prop_psd, high["i_prop"], "proportional")):
+        floor = noise.spectrum_at(pump_freqs, psd, noise.WHITE_AT)
+
+        def white_share(power):
+            flat = np.full(pump_freqs.size, max(power, 1e-60))
+            return noise.integrated_rms(f, noise.pump_to_output(loop, f, pump_freqs, flat, current,
+                                                                duty, path))
+
+        groups = floor_groups(floors[name], devices)
+        print(f"{name}: white floor {math.sqrt(floor) * 1e12:.2f} pA/sqrt(Hz) at "
+              f"{noise.WHITE_AT / 1e9:.0f} GHz against {current * 1e6:.3f} uA, on for "
+              f"{width * 1e12:.1f} ps a cycle, {white_share(floor) * 1e12:.3f} ps of it white; "
+              f"devices sum to {math.sqrt(sum(groups.values())) * 1e12:.2f} pA/sqrt(Hz)")
+        for group, power in groups.items():
+            print(f"  {name} {group:16s} {math.sqrt(power) * 1e12:7.2f} pA/sqrt(Hz), "
+                  f"{white_share(power) * 1e12:6.3f} ps rms")
+
     # supply ripple
     k_supply = ring_supply(corner, high["band"], high["vctl"])
-    slopes = pump_supply(corner, high["band"], high["vctl"], high)
+    slopes, supply_trims = pump_supply(corner, high["band"], high["vctl"], high, gate_levels)
+    raised_widths = pfd_widths(corner, high["band"], high["vctl"], vdd=corner.vdd + RIPPLE,
+                               label="reset_width_supply")
+    raised = chain_delays(corner, 20 * F_REF, vdd=corner.vdd + RIPPLE,
+                          label="divider_delay_supply")
+    pfd_slope = ((raised_widths[0] - raised_widths[1]) - (widths[0] - widths[1])) / RIPPLE
     pumps = {"pump_int": (slopes["pump_int"], high["i_int"], width, "integral"),
              "pump_prop": (slopes["pump_prop"], high["i_prop"], width, "proportional")}
-    dj, parts = noise.ripple_jitter(loop, RIPPLE_HZ, RIPPLE, f_out, k_supply, pumps)
+    delay_slopes = {"pfd": (pfd_slope, "input"),
+                    "divider": ((raised["divider"] - delays["divider"]) / RIPPLE, "input"),
+                    "buffer": ((raised["buffer"] - delays["buffer"]) / RIPPLE, "output")}
+    dj, parts = noise.ripple_jitter(loop, RIPPLE_HZ, RIPPLE, f_out, k_supply, pumps, delay_slopes)
     print(f"supply: ring and biasgen {k_supply / 1e9:.3f} GHz/V, pump_int net "
           f"{slopes['pump_int'] * 1e6:.3f} uA/V, pump_prop net {slopes['pump_prop'] * 1e6:.3f} uA/V; "
-          "peak-to-peak parts " + ", ".join(f"{name} {2 * value * 1e12:.3f} ps"
-                                            for name, value in parts.items()))
+          "peak parts " + ", ".join(f"{name} {parts[name] * 1e12:.3f} ps"
+                                    for name in ("ring and biasgen", "pump_int", "pump_prop")))
+    print("supply: pump trims at the pfd idle " + ", ".join(
+              f"{node} {value:.4f} V" for node, value in supply_trims.items())
+          + "; delays " + ", ".join(f"{name} {slope * 1e12:.2f} ps/V"
+                                    for name, (slope, _) in delay_slopes.items()))
+    print(f"ripple of {RIPPLE * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.0f} MHz, peak at the output "
+          f"(|1 - H| {abs(1 - loop.closed_loop(RIPPLE_HZ)):.3f}, |H| "
+          f"{abs(loop.closed_loop(RIPPLE_HZ)):.3f}):")
+    for line, (peak, budget, names) in noise.ripple_lines(parts).items():
+        held = ", ".join(f"{name} {parts[name] * 1e12:.3f}" for name in names)
+        verdict = "within" if peak <= budget else "over"
+        print(f"  {line:16s} {peak * 1e12:7.3f} ps against {budget * 1e12:.1f} ps, {verdict} "
+              f"({held} ps)")
 
     lock = lock_times(fit)
 

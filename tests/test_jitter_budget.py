@@ -26,10 +26,10 @@ LINES = {
     "pump_int": "  pump_int     1.873 ps rms, L -90.8, -92.4, -109.6 dBc/Hz at 0.1, 1, 10 MHz",
     "pump_prop": "  pump_prop    0.335 ps rms, L -138.1, -119.8, -116.9 dBc/Hz at 0.1, 1, 10 MHz",
     "supply": "supply: ring and biasgen -0.803 GHz/V, pump_int net 387.732 uA/V, pump_prop net "
-              "-586.478 uA/V; peak-to-peak parts ring and biasgen 38.563 ps, pump_int 3.726 ps, "
-              "pump_prop 9.361 ps",
+              "-586.478 uA/V; peak parts ring and biasgen 19.282 ps, pump_int 1.863 ps, "
+              "pump_prop 4.681 ps",
     "rj": "rj_ps = 3.731",
-    "dj": "dj_ps = 51.650",
+    "dj": "dj_ps = 25.826",
 }
 
 
@@ -43,13 +43,13 @@ def test_model_log_values_and_units():
     assert found["shares"] == pytest.approx(dict(ring=1.688e-12, biasgen=2.730e-12,
                                                  pump_int=1.873e-12, pump_prop=0.335e-12), rel=1e-9, abs=0)
     assert found["rj_ps"] == pytest.approx(3.731e-12, rel=1e-9, abs=0)
-    assert found["dj_ps"] == pytest.approx(51.65e-12, rel=1e-9, abs=0)
+    assert found["dj_ps"] == pytest.approx(25.826e-12, rel=1e-9, abs=0)
     assert found["f_out"] == pytest.approx(5.0061e9)
     assert found["point"] == pytest.approx(dict(band=6, vbp=0.3558, vbn=0.3337, vctl=0.3561))
     assert found["i_int"] == pytest.approx(9.351e-6)
     assert found["supply"]["k_supply"] == pytest.approx(-0.803e9)
-    assert found["supply"]["pump_prop"] == pytest.approx(9.361e-12, rel=1e-9, abs=0)
-    assert found["supply"]["ring_biasgen"] == pytest.approx(38.563e-12, rel=1e-9, abs=0)
+    assert found["supply"]["pump_prop"] == pytest.approx(4.681e-12, rel=1e-9, abs=0)
+    assert found["supply"]["ring_biasgen"] == pytest.approx(19.282e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("changes", [
@@ -153,13 +153,6 @@ def test_restrict_names_nodes_of_a_group(monkeypatch):
     for item in ("pump:mn1", "buffer", "buffer:"):
         with pytest.raises(ValueError):
             jitter_budget.restrict([item])
-
-
-def test_fit_value_needs_a_positive_number():
-    assert jitter_budget.fit_value({"reset_width_s": 3.9e-11}, "reset_width_s") == 3.9e-11
-    for fit in ({}, {"reset_width_s": "wide"}, {"reset_width_s": -1e-12}, None):
-        with pytest.raises(ValueError):
-            jitter_budget.fit_value(fit, "reset_width_s")
 
 
 def test_carried_shifts_take_off_the_cycle_before():

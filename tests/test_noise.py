@@ -10,7 +10,7 @@ import pytest
 from bausel.noise import (NodeNoise, NoiseError, device_groups, frequency_to_output,
                           group_psd, integrated_rms, kick_delays, offsets, periodic_mean,
                           phase_noise_dbc, pump_to_output, ring_phase_psd, ring_to_output,
-                          ripple_jitter, sensitivity)
+                          ripple_jitter, ripple_lines, sensitivity)
 from bausel.phase import LoopModel
 
 PERIOD = 200e-12
@@ -177,12 +177,16 @@ def test_integration_rejects_short_band():
 
 
 def test_ring_noise_is_high_passed():
-    f = np.array([1e4, 1e8])
+    # At 10 kHz the integral path dominates and 1 - H is near -(omega / omega_n)^2,
+    # so |1 - H|^2 = 1 / ((1 - 128164)^2 + 980^2) = 6.088e-11. At half the
+    # reference z = -1 and G = -kp (1 - a) / (2 (1 + a)) - ki / 4 = -0.11311
+    # with kp 0.24630, ki 0.0080955 and a 0.051526, so |1 - H|^2 = 1.2713.
+    f = np.array([1e4, 125e6])
     open_loop = np.array([1.0, 1.0])
     shaped = ring_to_output(loop(), f, open_loop, 5e9)
     scale = 1 / (2 * math.pi * 5e9) ** 2
-    assert shaped[0] < 1e-4 * scale
-    assert shaped[1] == pytest.approx(scale, rel=0.5)
+    assert shaped[0] == pytest.approx(6.088e-11 * scale, rel=0.01)
+    assert shaped[1] == pytest.approx(1.2713 * scale, rel=0.01)
 
 
 def test_frequency_noise_is_phase_noise_over_f_squared():
@@ -238,11 +242,13 @@ def test_phase_noise_level():
 
 
 def test_ripple_open_loop_answer():
+    # 1 GHz/V at 10 mV and 10 MHz moves a 5 GHz output by 31.83 ps peak with
+    # the loop far below the ripple; dj is the peak, half of 63.66 ps peak-to-peak
     slow = LoopModel(2 * math.pi * 1e3, 2 * math.pi * 100.0)
-    total, parts = ripple_jitter(slow, 10e6, 0.01, 5e9, -1e9, {})
-    single = 1e9 * 0.01 / (2 * math.pi * 10e6 * 5e9)
-    assert parts["ring and biasgen"] == pytest.approx(single, rel=1e-3)
-    assert total == pytest.approx(2 * single, rel=1e-3)
+    peak, parts = ripple_jitter(slow, 10e6, 0.01, 5e9, -1e9, {})
+    assert parts["ring and biasgen"] == pytest.approx(31.83e-12, rel=1e-3)
+    assert peak == pytest.approx(31.83e-12, rel=1e-3)
+    assert peak != pytest.approx(63.66e-12, rel=0.1)
 
 
 def test_ripple_adds_every_source():
@@ -252,10 +258,43 @@ def test_ripple_adds_every_source():
     total_a, parts_a = ripple_jitter(loop(), 10e6, 0.01, 5e9, 2e8, pumps_a)
     total_b, parts_b = ripple_jitter(loop(), 10e6, 0.01, 5e9, 2e8, pumps_b)
     assert total_a == pytest.approx(total_b)
-    assert total_a == pytest.approx(2 * sum(parts_a.values()))
+    assert total_a == pytest.approx(sum(parts_a.values()))
     assert parts_a["pump_int"] > 0 and parts_a["pump_prop"] > 0
     with pytest.raises(NoiseError):
         ripple_jitter(loop(), 10e6, 0.01, 5e9, 2e8, {"pump_int": (1e-6, 0.0, 30e-12, "integral")})
+
+
+def test_ripple_delays_by_their_paths():
+    # 100 ps/V at 10 mV is 1 ps, passed by |H| at the input and whole at the output
+    closed = abs(loop().closed_loop(10e6))
+    delays_a = {"divider": (-100e-12, "input"), "buffer": (40e-12, "output")}
+    delays_b = {"divider": (40e-12, "input"), "buffer": (-100e-12, "output")}
+    _, parts_a = ripple_jitter(loop(), 10e6, 0.01, 5e9, 0.0, {}, delays_a)
+    _, parts_b = ripple_jitter(loop(), 10e6, 0.01, 5e9, 0.0, {}, delays_b)
+    assert parts_a["divider"] == pytest.approx(1e-12 * closed)
+    assert parts_a["buffer"] == pytest.approx(0.4e-12)
+    assert parts_b["divider"] == pytest.approx(0.4e-12 * closed)
+    assert parts_b["buffer"] == pytest.approx(1e-12)
+    assert 0.8 < closed < 1.0
+
+
+@pytest.mark.parametrize("delays", [{"pfd": (1e-12, "sideways")}, {"pfd": (math.nan, "input")},
+                                    {"pfd": ("slow", "input")}])
+def test_ripple_rejects_a_garbled_delay(delays):
+    with pytest.raises((NoiseError, ValueError)):
+        ripple_jitter(loop(), 10e6, 0.01, 5e9, 0.0, {}, delays)
+
+
+def test_ripple_lines_against_their_budgets():
+    parts = {"ring and biasgen": 1.2e-12, "pump_int": 0.3e-12, "pump_prop": 0.9e-12,
+             "pfd": 0.1e-12, "divider": 0.2e-12, "buffer": 0.05e-12}
+    lines = ripple_lines(parts)
+    assert lines["ring and biasgen"][:2] == pytest.approx((1.2e-12, 1.5e-12))
+    assert lines["pumps"][:2] == pytest.approx((1.2e-12, 1.0e-12))
+    assert lines["delays"][:2] == pytest.approx((0.35e-12, 0.5e-12))
+    del parts["pfd"]
+    with pytest.raises(NoiseError):
+        ripple_lines(parts)
 
 # ----------------------------------------------------------------------------
 # Device groups

@@ -74,6 +74,19 @@ def ring_kick(ring, top):
     return " ".join(f"v({node})={level}" for node, level in levels.items())
 
 
+def ring_gate_load(level_p, level_n, stages=4):
+    """The ring's four stages as the load of vbp and vbn, their signal pins held.
+
+    Every input and output sits on a source at the cycle's mean level, so
+    the stages load the bias lines with their own gates at a balanced point
+    and cannot oscillate in an operating point or a noise run.
+    """
+    lines = [f"vload_p load_p 0 {level_p:.5f}", f"vload_n load_n 0 {level_n:.5f}"]
+    lines += [f"xload{index} load_p load_n load_p load_n vbp vbn band0 band1 band2 vdd 0 vco_cell"
+              for index in range(1, stages + 1)]
+    return lines
+
+
 def logic_sources(band, hold=0, en=1, div_rstb=1, p_code=P_CODE, pulses=START_PULSE):
     """Static control pins, each through 1 kohm like a sequencer output."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(3)}

@@ -236,15 +236,20 @@ def phase_noise_dbc(time_psd, f_out):
 # ----------------------------------------------------------------------------
 # Supply ripple
 # ----------------------------------------------------------------------------
-# A sinusoidal ripple of amplitude A at f_m moves the output by
+# A sinusoidal ripple of amplitude A at f_m moves the output by a peak of
 #     ring and bias    |K_dd| A / (2 pi f_m f_out) |1 - H|
 #     each pump        |dI_net/dvdd| A t_on / I |G_path / (1 + G)|
-# The parts are added in magnitude because their phases are not known, and
-# the peak-to-peak deviation is twice that.
+#     pfd, dividers    |dt/dvdd| A |H|, referred to the input
+#     buffer           |dt/dvdd| A, at the output
+# The parts are added in magnitude because their phases are not known. The
+# result is the peak deviation, half its peak-to-peak.
+
+RIPPLE_BUDGET = {"ring and biasgen": 1.5e-12, "pumps": 1.0e-12, "delays": 0.5e-12}
+DELAY_PATHS   = ("input", "output")
 
 
-def ripple_jitter(loop, f_ripple, amplitude, f_out, k_supply, pumps):
-    """Peak-to-peak output time deviation (s) and the part from each source."""
+def ripple_jitter(loop, f_ripple, amplitude, f_out, k_supply, pumps, delays=None):
+    """Peak output time deviation (s) and the part from each source."""
     z = loop.unit_circle(f_ripple)
     closed = loop.closed_loop(f_ripple)
     parts = {"ring and biasgen": abs(k_supply) * amplitude / (2 * math.pi * f_ripple * f_out)
@@ -253,7 +258,27 @@ def ripple_jitter(loop, f_ripple, amplitude, f_out, k_supply, pumps):
         gain = {"integral": loop.integral_gain, "proportional": loop.proportional_gain}[path](z)
         error = abs(slope) * amplitude * on_time / positive(f"{name} current", current)
         parts[name] = error * abs(gain / (1 + loop.open_loop(z)))
-    return 2 * sum(parts.values()), parts
+    for name, (slope, path) in (delays or {}).items():
+        if path not in DELAY_PATHS:
+            raise NoiseError(f"{name} path must be one of {DELAY_PATHS}, got {path!r}")
+        slope = float(slope)
+        if not math.isfinite(slope):
+            raise NoiseError(f"{name} delay slope is not finite")
+        parts[name] = abs(slope) * amplitude * (abs(closed) if path == "input" else 1.0)
+    return sum(parts.values()), parts
+
+
+def ripple_lines(parts, pumps=("pump_int", "pump_prop"), delays=("pfd", "divider", "buffer")):
+    """Each budget line of the ripple: its peak (s), its budget (s) and the parts it holds."""
+    groups = {"ring and biasgen": ["ring and biasgen"], "pumps": list(pumps),
+              "delays": list(delays)}
+    lines = {}
+    for line, names in groups.items():
+        missing = [name for name in names if name not in parts]
+        if missing:
+            raise NoiseError(f"ripple parts lack {', '.join(missing)}")
+        lines[line] = (sum(parts[name] for name in names), RIPPLE_BUDGET[line], names)
+    return lines
 
 # ----------------------------------------------------------------------------
 # Contributions by device group
