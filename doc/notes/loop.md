@@ -209,3 +209,44 @@ released at its own lock point would read both figures without it.
 The machine ran at a load of 6 to 7, and a step of the transistor run cost 15.6 to 16.1 ms. The bench runs
 over its line of 28 CPU-minutes at this load. The transistor run takes about 14 of them, the settling run
 and its continuation 9 to 10, the placement run about 2 and the band choice, trim and kick runs the rest.
+
+## 9. Proportional correction fitted to the transistor run
+
+model_error_pct compares whole step responses, and the settling run's fitted ring takes its gain from the
+same kick as the model, so a model whose k_p is 30 % wrong still reads only 12 to 15 % (architecture,
+section 6). kp_error_pct judges the proportional path alone. The per-cycle correction
+a = I_p k_p / (N f_REF) of the sampled model is fitted by least squares to the transistor run's errors
+after its 30 ps move, from the first error that shows the move, each less the error before it. The model's
+integral gain and C_2 pole are kept in the fit, and the drift across the spur window is carried as the
+drift a cycle that the loop had before the move. A grid of 300 values from 0.001 to 1.5 finds the best a
+before a bounded search refines it, and a best value at either end of the grid fails the bench.
+kp_error_pct is |a_model - a_fit| / a_fit.
+
+The fit is tested on the tt loop of section 8 (ω_c / 2π 12.49 MHz, C_2 pole 118.8 MHz, a = 0.3139), on a
+plain geometric decay of 0.6 a cycle (a = 0.4), on a model with k_p scaled by 0.7 and by 1.3, which must
+both read 30 %, on a known drift before the move, and on short, garbled, stepless and growing records,
+which must fail.
+
+The bench was run at tt under signoff (`signoff sim signoff/bausel.toml loop --corner tt`) on commit
+391ee9d, whose cells are those of main at 3fcd6f9. Its figures follow in this table.
+
+| Figure | tt |
+|---|---|
+| band, trim error | 6, -0.035 % |
+| I_D, I_i, I_p, R at vbp | 275.7 µA, 9.57 µA, 43.31 µA, 1492 Ω |
+| k_p from the kick, ratio to R dF/dvbp, C_2 pole | 3.41e13 /C, 1.013, 106.7 MHz |
+| ω_c / 2π from the kick | 11.76 MHz |
+| settled_ns, offset_ps (settling run) | 144.0 ns, 9.52 ps |
+| drift across the spur window | -0.09 ps |
+| count_error | 0 |
+| correction_ps (transistor run), settling run's correction | 26.88 ps, 25.90 ps |
+| spur_dbc (detrended) | -50.98 dBc |
+| power_mw | 1.650 mW |
+| model against the transistor run's move, against the settling run | 1.0 %, 5.1 % |
+| model_error_pct | 5.1 % |
+| correction a cycle, transistor run and model | 0.2928, 0.2955 |
+| kp_error_pct | 0.9 % |
+| CPU time of the bench | 37.1 min |
+
+The transistor run's errors after the move were -30.64, -22.40, -15.43, -10.26, -6.51, -3.76 and -1.78 ps,
+from -0.66 ps before it.

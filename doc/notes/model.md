@@ -67,22 +67,48 @@ for its eight outputs, which share one sensitivity shifted in time.
 
 The bias generator's vbp and vbn noise, from .noise with C_2 in place, is
 turned into frequency noise through the ring's df/dvbp and df/dvbn from
-the same kick run. Both are high-passed by 1 - H. The pump noise, from
-.noise with both switches on, is referred to a phase error through the
-reference period and the pump's own current, gated by the pfd's reset
-width d as d W + d^2 F, and passed by its own path, G_path / (1 + G). The
-sum is integrated from 10 kHz to 125 MHz at N = 20. The divider, pfd and
-buffer are not in the estimate.
+the same kick run. Both are high-passed by 1 - H. The pump noise is
+referred to a phase error through the reference period and the pump's own
+current, gated by the pfd's reset width d as d W + d^2 F, and passed by its
+own path, G_path / (1 + G). The sum is integrated from 10 kHz to 125 MHz at
+N = 20. The divider, pfd and buffer are not in the estimate.
+
+The pump noise is taken at the locked loop's operating point. hold is a
+static low level, because .noise takes its operating point at time zero of
+every source. biasgen drives vbp (with C_2) and vbn, and both carry the
+gates of four vco_cell stages whose inputs and outputs are held at the
+kick run's mean output levels, so the stages load the bias lines without
+oscillating. An operating point with the pfd idle (up and dn low) settles
+both trim amplifiers against their replicas, and the noise decks hold the
+two trim nodes at those values while up and dn are on, since the replicas
+are then off and the amplifiers would rail. The trim amplifiers' own noise
+is thereby left out. It lies below their loop bandwidth of a few MHz, where
+a duty of 1 % passes only d^2 of it. Each pump's output noise is measured
+as the short-circuit current into its held output, and the white floor at
+1 GHz is split by device group from each device's part of the noise run.
 
 ## 4. Supply ripple
 
-dj_ps is the peak-to-peak output deviation for 10 mV of 10 MHz ripple,
-taken quasi-statically because 10 MHz is far below the ring and C_2's pole.
-The ring and biasgen run twice from an operating point, at vdd and 10 mV
-above, with vctl held from vdd (C_1) and C_2 to vdd. The pumps, both
-switches on, see a 10 mV step inside one run, because their trims would
-settle again in a second operating point and are far slower than 10 MHz.
-The parts are added in magnitude.
+dj_ps is the peak output deviation for 10 mV of 10 MHz ripple, half its
+peak-to-peak, taken quasi-statically because 10 MHz is far below the ring
+and C_2's pole. The parts are added in magnitude, because their phases are
+not known. Each part is printed in ps against its line of the budget in the
+next table (architecture, section 5).
+
+| Line | Parts | Path at 10 MHz | Budget (ps peak) |
+|---|---|---|---|
+| ring and biasgen | frequency change per volt, two runs from an operating point at vdd and 10 mV above, with vctl held from vdd (C_1) and C_2 to vdd | \|1 - H\| | 1.5 |
+| pumps | pump_int and pump_prop net current change per volt while up and dn are on | G_path / (1 + G) | 1.0 |
+| delays | pfd (up width less dn width), divider (input crossing to fb_clk) and buffer (input crossing to clk_out) delay change per volt | \|H\| for the pfd and divider, direct for the buffer | 0.5 |
+
+The pump decks start from an operating point with the pfd idle, so both
+trims settle at the locked operating point, and their nodes are checked to
+lie more than 50 mV inside the rails. vdd then steps by 10 mV, and up and
+dn switch on 0.3 ns later. A second run without the step is subtracted, so
+the trims' slow drift while the switches are on drops out. The trims are
+far slower than 10 MHz and hold their charge across the step. The pfd,
+divider and buffer delays are read in runs at vdd and 10 mV above, with the
+inputs swinging to the supply.
 
 ## 5. Figures
 
@@ -206,3 +232,7 @@ and fix.
 | band table runs held no period after the stacked cells landed | run lengths were set from the earlier, faster ring | band 0 repeats a short run, and each band spans a period of the band below |
 | ring outputs loaded twice | the output wire loads moved into ring.spice | the bench's own copies were removed |
 | C_2's pole at N = 10 was placed with N = 20's vbp impedance | the fit held one R | the fit carries R at each N |
+| the pump noise floor read 30.75 pA/√Hz against an I_i of 9.35 µA, 4kT times 57 mS | the noise deck's hold came from the start pulse, which starts at vdd, and .noise takes its operating point at time zero, so the 80-fin centre tie drove the measured vctl port, and vbn carried no ring load | hold is a static low level, the ring's gates load vbp and vbn, the trims come from an idle operating point, and a test reads the deck's hold |
+| the pump supply slopes were measured with both trims railed (trim_prop at 0.03 V) | the deck held up and dn on from its operating point, where the replicas are off | the trims settle with the pfd idle before the switches turn on, and a railed trim fails the bench |
+| dj_ps printed 51.7 ps under a row that reads peak | the parts were added as peak values and then doubled | dj_ps is the sum of the peak parts, with a test that states the factor |
+| the buffer delay found only two clk_out edges | it read edges after the first fb_clk edge, which comes near the end of the 14-cycle run | the buffer delay is read after the fifth input edge |
