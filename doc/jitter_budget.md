@@ -1,12 +1,16 @@
 # Jitter budget
 
-The random jitter of Bausel at 5 GHz (N = 20) is estimated at 3.74 ps rms from 10 kHz to 125 MHz at tt,
+The random jitter of Bausel at 5 GHz (N = 20) is estimated at 3.25 ps rms from 10 kHz to 125 MHz at tt,
 against the specification's 4 ps. ngspice has no periodic noise analysis, so every share below is an
 estimate from simulated sensitivities and device noise from .noise, never the jitter of a noiseless run.
 The ring, biasgen and both pumps are the model bench's own terms. The pfd, div2, divp and buffer are
 measured by the jitter budget run (section 4), which reuses the model's loop and noise code. The budget
-lines are those of the architecture, section 5. Every figure is at tt, except the ss and ff totals in
-section 6.
+lines are those of the architecture, section 5. Every figure is at tt, except those of section 6.
+
+The model bench's figures come from its run at tt on commit f7289f0, in which the pump noise is taken at
+the locked operating point (Phase-domain model and model bench, section 3). The pfd, div2, divp and buffer
+figures and the ring-and-biasgen split of the supply sensitivity are still those of the older jitter budget
+run (section 5), because the jitter budget was not run again.
 
 ## 1. Random jitter
 
@@ -18,21 +22,27 @@ output time error alone, and independent shares add in quadrature.
 | ring | 1.688 | model bench: ISF from 20 charge kicks, .noise of the last stage at 16 bias points | ring and biasgen, 1.5 |
 | biasgen | 2.730 | model bench: .noise of vbp and vbn with C_2, through the ring's df/dvbp and df/dvbn | (with the ring) |
 | ring and biasgen | 3.210 | | 1.5, over |
-| pump_int | 1.873 | model bench: .noise of the pump output with both switches on, gated by the reset width | pump pair, 0.8 |
-| pump_prop | 0.335 | as pump_int | (with pump_int) |
-| pump pair | 1.903 | | 0.8, over |
-| pfd | 0.238 | jitter budget: kicks and node .noise, pump_int's charge a cycle | 0.3 |
-| div2 | 0.142 | jitter budget: kicks and node .noise, d2 rising edge | div2 and divp, 0.3 |
-| divp | 0.119 | jitter budget: kicks and node .noise, fb_clk rising edge | (with div2) |
+| pump_int | 0.167 | model bench: .noise of the pump output at the locked operating point with both switches on, gated by the reset width | pump pair, 0.8 |
+| pump_prop | 0.334 | as pump_int | (with pump_int) |
+| pump pair | 0.373 | | 0.8 |
+| pfd | 0.238 | jitter budget (older run): kicks and node .noise, pump_int's charge a cycle | 0.3 |
+| div2 | 0.142 | jitter budget (older run): kicks and node .noise, d2 rising edge | div2 and divp, 0.3 |
+| divp | 0.119 | jitter budget (older run): kicks and node .noise, fb_clk rising edge | (with div2) |
 | div2 and divp | 0.185 | | 0.3 |
-| buffer | 0.027 | jitter budget: kicks and node .noise, clk_out rising edge | 0.3 |
+| buffer | 0.027 | jitter budget (older run): kicks and node .noise, clk_out rising edge | 0.3 |
 | C_1 | 0 | an ideal capacitor with cap_scale has no noise source in ngspice | |
-| total, in quadrature | 3.744 | | 1.8 of 4 |
+| total, in quadrature | 3.245 | | 1.8 of 4 |
 
-The model's four parts add in quadrature to 3.731 ps, and the model bench printed rj_ps = 3.731 ps, so
-they agree within 0.01 %. The model bench's rj_ps leaves out the pfd, div2, divp and buffer, because their
-runs take about 24 CPU-minutes against the half minute that the model bench's budget line leaves. With
-them the sum grows by 0.012 ps to 3.744 ps, still inside the 4 ps row and over the 3 ps stretch row.
+The model's four parts add in quadrature to 3.231 ps, which is the model bench's rj_ps. The model bench's
+rj_ps leaves out the pfd, div2, divp and buffer, because their runs take about 24 CPU-minutes against the
+half minute that the model bench's budget line leaves. With them the sum grows by 0.014 ps to 3.245 ps,
+inside the 4 ps row and over the 3 ps stretch row.
+
+The pump shares were measured with hold asserted until this run. The noise deck then took its operating
+point with the 80-fin centre tie driving the measured vctl port and vbn unloaded, and read a floor of
+30.75 pA/√Hz, which gave pump_int 1.873 ps and the total 3.744 ps. The deck now holds hold low, loads vbp
+and vbn with the ring's gates, and holds the trims at their values with the pfd idle. pump_int's floor fell
+to 2.73 pA/√Hz and pump_prop's stayed at 7.89 pA/√Hz (0.335 ps before, 0.334 ps now).
 
 The noise of C_1 itself is zero. C_1 is an ideal capacitor scaled by cap_scale (architecture, section 2),
 and the capacitor model carries no noise source. The kT/C noise on vctl comes from the devices that charge
@@ -59,43 +69,66 @@ Ring and biasgen give 3.210 ps against their 1.5 ps. biasgen is the larger part,
 half-buffer make 2.54 ps of its 2.74 ps, which no change of the bias amplifier can remove (Bias generator
 notes, section 2). A whole-stage replica brings biasgen to 2.40 ps in that note's deck. The ring's own
 1.69 ps is over the line by itself, so the line also needs a quieter ring, which at the same frequency
-means more current and capacitance in every stage.
+means more current and capacitance in every stage. Section 7 works these levers against the stretch row.
 
-The pump pair gives 1.903 ps against 0.8 ps, and pump_int makes 1.873 ps of it. That share is white noise
-(1.872 ps when only the white floor is kept). The floor is 30.75 pA/√Hz against I_i of 9.351 µA, switched on
-for the pfd's 39.0 ps reset pulse each cycle, and the referred error grows as the square root of the
-on-time times the floor's power, over I_i. Reaching the line needs that ratio cut about 6.6 times in power.
-The levers are a larger overdrive in pump_int's current sources, since a device's white noise power per
-unit current falls as its overdrive rises, and a larger I_i with C_1 scaled with it, so that ω_n stays.
-With the overdrive kept, I_i and C_1 alone would have to grow 6.6 times. A shorter reset pulse helps in
-proportion to its width but is held by the pfd's dead zone. The floor's split among pump_int's devices was
-not run.
+The pump pair gives 0.373 ps against its 0.8 ps line. Both shares are white noise (0.166 ps of pump_int's
+0.167 ps and all of pump_prop's 0.334 ps are kept when only the white floor is kept). Each floor is split by
+device group in the next table, from each device's part of the noise run. A group's share is that of its
+floor alone, and the groups add in power.
 
-The total of 3.744 ps is over the 1.8 ps budget line because of these two lines. It meets the 4 ps row.
+| Group | pump_int floor (pA/√Hz) | pump_int share (ps) | pump_prop floor (pA/√Hz) | pump_prop share (ps) |
+|---|---|---|---|---|
+| own reference (MN11, MP11 and MN31, MP31) | 1.75 | 0.106 | 6.38 | 0.271 |
+| sink mirror (MN12 and MN32) | 1.56 | 0.095 | 2.96 | 0.126 |
+| source mirror and trimmed source (MP12, MP13 and MP32, MP33) | 1.28 | 0.078 | 2.55 | 0.108 |
+| bias reference (MN1 to MN8, MP1) | 0.52 | 0.031 | 2.36 | 0.100 |
+| hold and centre (MN50 to MN56, MP50, MP56) | 0.04 | 0.003 | 0.66 | 0.028 |
+| preset, switches and trim amplifiers | 0.21 | 0.013 | 0.27 | 0.011 |
+| whole floor | 2.73 | 0.166 | 7.89 | 0.334 |
+
+The floors are set against I_i of 9.351 µA and I_p of 42.34 µA, switched on for the pfd's 39.0 ps reset
+pulse each cycle. pump_prop's own reference is its largest group, because the reference's noise reaches
+the output through the 1:3 mirror from the 10-fin MN31 to the fifteen 2-fin MN32 legs, while pump_int's
+reference feeds a 12:19 mirror. A larger share of pump_prop's current in its reference leg, or
+degeneration of its reference and mirror pair, is therefore the lever, should the pair need margin. A
+device's white noise power per unit current falls as its overdrive rises. A shorter reset pulse helps
+in proportion to its width but is held by the pfd's dead zone. The trim amplifiers' own noise is left out
+of the floors (Phase-domain model and model bench, section 3).
+
+The total of 3.245 ps is over the 1.8 ps budget line because of the ring and biasgen line alone. It meets
+the 4 ps row.
 
 ## 3. Supply ripple
 
 The deterministic jitter for 10 mV of 10 MHz ripple on vdd is traced to each block's supply sensitivity in
 the next table. Each sensitivity is quasi-static, from runs at vdd and vdd + 10 mV, and each part is the
-peak-to-peak deviation it gives at the output. The parts add in magnitude, as in the model bench, because
-their phases are not known.
+peak deviation it gives at the output. The parts add in magnitude, as in the model bench, because their
+phases are not known. Every part is the model bench's own, except the split of ring and biasgen.
 
-| Block | Supply sensitivity | Path at 10 MHz | Peak-to-peak (ps) |
-|---|---|---|---|
-| ring | -0.725 GHz/V, vbp held to vdd and vbn to vss | \|1 - H\| = 0.756 | 34.83 |
-| biasgen | -0.078 GHz/V, the model's ring-and-biasgen -0.803 GHz/V less the ring's | \|1 - H\| | 3.76 |
-| pump_prop | -586 µA/V net current, both switches on (model bench) | G_p / (1 + G) | 9.36 |
-| pump_int | 388 µA/V net current (model bench) | G_i / (1 + G) | 3.73 |
-| div2 and divp | -116.3 ps/V delay from the ring edge to fb_clk | \|H\| = 0.890 | 2.07 |
-| buffer | -37.7 ps/V delay to clk_out | direct | 0.75 |
-| pfd | 7.9 ps/V in the up width less the dn width | \|H\| | 0.14 |
-| total | | | 54.64 |
+| Block | Supply sensitivity | Path at 10 MHz | Peak (ps) | Budget line (ps peak) |
+|---|---|---|---|---|
+| ring and biasgen | -0.803 GHz/V, vctl and vbp held to vdd | \|1 - H\| = 0.756 | 19.28 | 1.5 |
+| of it the ring (older run) | -0.725 GHz/V, vbp held to vdd and vbn to vss | \|1 - H\| | 17.42 | |
+| of it biasgen (older run) | -0.078 GHz/V, the rest | \|1 - H\| | 1.88 | |
+| pump_int | -104.5 µA/V net current, trims settled with the pfd idle | G_i / (1 + G) | 0.50 | pumps, 1.0 |
+| pump_prop | -307.7 µA/V net current, trims settled with the pfd idle | G_p / (1 + G) | 2.46 | (with pump_int) |
+| pumps | | | 2.96 | 1.0 |
+| pfd | 1.61 ps/V in the up width less the dn width | \|H\| = 0.890 | 0.01 | delays, 0.5 |
+| divider | -135.1 ps/V from the input's rising crossing to fb_clk | \|H\| | 1.20 | (with the pfd) |
+| buffer | -52.1 ps/V from the input's rising crossing to clk_out | direct | 0.52 | (with the pfd) |
+| delays | | | 1.74 | 0.5 |
+| total, dj_ps | | | 23.98 | 3 (stretch) |
 
-The model bench's dj_ps holds the ring, biasgen and both pumps, 51.65 ps. The pfd, divider and buffer add
-2.96 ps. The ring alone makes 64 % of the total, because the loop leaves 0.756 of its 10 MHz modulation.
-Bringing the ring's part under 3 ps needs 21 dB less supply sensitivity in the ring, for example from a
-local regulator. The stretch row would still be missed, since pump_prop and pump_int each give more than
-3 ps and the divider 2.07 ps.
+The model bench now prints each of these parts against its line, and dj_ps is the peak, half the
+peak-to-peak that earlier runs printed (51.65 ps at tt, 25.83 ps peak). Every line is over its budget. The
+ring part needs the load capacitors returned to vdd and a null of the remaining pushing (architecture,
+section 5). The pumps' slopes of -104.5 and -307.7 µA/V are those of trim capacitors returned to vss below
+PMOS sources on vdd, and the 30 µA/V a pump that the architecture budgets would give 0.14 and 0.24 ps, so
+the pump line closes once the trims are stored against vdd. The divider's 1.20 ps alone is over the delay
+line. Its -135 ps/V (87.2 ps of delay at 0.700 V) is a CMOS chain's own supply sensitivity, so the line needs
+a divider and buffer whose delays are set by currents that follow vdd less, or fewer gates between the ring
+and fb_clk. The earlier pump part with both switches on from the operating point (388 and -586 µA/V) was
+measured with both trims railed.
 
 ## 4. Logic blocks
 
@@ -150,14 +183,19 @@ div2 or the buffer would also move the ring's own phase in the loop, which the s
 
 ## 5. Runs
 
-The figures come from the runs in this table, all at tt. The model bench ran on commit e7236e1, and the
-jitter budget and the linearity runs on commit 40d53c1, which has the same cells.
+The figures come from the runs in this table, all at tt. The model bench ran on commit f7289f0, whose cells
+are those of commit 3fcd6f9. The jitter budget and the linearity runs ran on commit 40d53c1, with the cells
+of the model bench's earlier run on commit e7236e1, and were not run again.
 
 | Run | Command | CPU |
 |---|---|---|
-| model bench | `signoff sim signoff/bausel.toml model --corner tt` | 616 s |
-| jitter budget | `python3 benches/jitter_budget.py <the model bench's log>`, as `make jitter-budget MODEL_LOG=<log>` runs it | 1453 s |
-| kick linearity, each charge | `python3 benches/jitter_budget.py <log> --charge 0.02 --nodes buffer:pa div2:amp divp:sr pfd:latch_up` | 213 s and 209 s |
+| model bench | `signoff sim signoff/bausel.toml model --corner tt` | 645 s |
+| jitter budget (older run) | `python3 benches/jitter_budget.py <the model bench's log>`, as `make jitter-budget MODEL_LOG=<log>` runs it | 1453 s |
+| kick linearity, each charge (older run) | `python3 benches/jitter_budget.py <log> --charge 0.02 --nodes buffer:pa div2:amp divp:sr pfd:latch_up` | 213 s and 209 s |
+
+The ring and biasgen shares and the ring-and-biasgen supply sensitivity of the new model run agree with
+those of the run on commit e7236e1 to the last printed digit, and pump_prop's share moved from 0.335 to
+0.334 ps, so the blocks that both runs measured behave alike.
 
 ## 6. Slow and fast corners
 
@@ -185,3 +223,36 @@ latch and delay nodes make most of it (latch_up 423 fs, delay_up 372 fs at ss), 
 drives those nodes has 2 fins, so wider devices there are the lever. At ss the ring's own supply
 sensitivity (-0.794 GHz/V) is nearly all of the ring-and-biasgen figure (-0.795 GHz/V), while at ff the
 ring gives -0.966 of -1.287 GHz/V.
+
+## 7. Stretch row, first attempt
+
+The jitter_stretch row asks for rj_ps of at most 3 ps at tt, and the model bench gives 3.231 ps. This
+attempt is an analysis on the model's shares, and no cell was changed for it. Its figures take the ring,
+pump_int and pump_prop shares of the model run of section 5, and biasgen's split from the Bias generator
+notes, section 2 (replica 1.85 ps, vbp half-buffer 1.75 ps, amplifier 1.02 ps in quadrature, 2.74 ps in
+all).
+
+A device's thermal and flicker noise power grows with its width at a fixed current density, so a block
+scaled by m in fins and current at the same voltages makes its current noise √m times larger and its
+node impedances m times smaller. The replica's noise is referred to vctl in proportion to its current, and
+the half-buffer's tail noise reaches vbp through R = y/g_m, so both shares fall as 1/√m, while the
+amplifier's share stays. R falls by m as well, so I_p must grow by m and C_2 fall by m to hold ω_c and the
+C_2 pole, and with them the bandwidth and peaking rows. pump_prop's share then falls as 1/√m too. The ring
+scaled by m at the same frequency, with its load capacitors, replica and half-buffer, gives the ring's
+share over √m.
+
+The options worked in the next table cost the supply current shown, at I_D of 269 µA at band 6, against
+the 18.4 mW that the power row leaves above the loop bench's 1.650 mW at tt (Loop bench notes, section 9).
+
+| Option | Ring (ps) | biasgen (ps) | pump_prop (ps) | rj_ps | Added current |
+|---|---|---|---|---|---|
+| as run | 1.688 | 2.730 | 0.334 | 3.231 | |
+| replica and half-buffer twice, I_p twice, C_2 halved | 1.688 | 2.065 | 0.236 | 2.683 | 245 µA (0.17 mW) |
+| ring, replica and half-buffer 1.5 times, I_p 1.5 times, C_2 / 1.5 | 1.378 | 2.312 | 0.273 | 2.710 | 660 µA (0.46 mW) |
+| both: ring 1.5 times, replica and half-buffer 3 times, I_p 3 times, C_2 / 3 | 1.378 | 1.784 | 0.193 | 2.269 | 1.03 mA (0.72 mW) |
+
+The first option is the cheapest that meets the row, with 0.32 ps of margin. Its replica of a whole stage
+must stay matched to vco_cell's band legs, and the half-buffer's y must hold at every band, so the option
+belongs to the ring's band plan and to biasgen together, and C_2 at 0.5 pF moves the C_2 pole with the
+corner's R as before (architecture, section 2). None of the options was built or simulated, and the row
+stays missed with its best figure of 3.231 ps (model bench, tt, commit f7289f0).
