@@ -180,6 +180,13 @@ load capacitors, so its operating points differ from the earlier run's
 at their step also took 5 to 19 % less than in the earlier run, with the
 same decks, so the two totals differ by more than the changes made.
 
+The tt run on commit f7289f0, with the pump decks at the locked operating point and the delays' supply
+runs, took 645 s. Its supply part, two ring runs, two pump runs and one more run each of the pfd and the
+dividers, took 46 s, and its pump trims and two pump noise decks 10 s.
+
+The figures of that run were bw_n10_mhz 10.370, bw_n20_mhz 15.802, peak_n10_db 0.877, peak_n20_db 0.714,
+lock_time_ns 1072.0, rj_ps 3.231 and dj_ps 23.977 (peak).
+
 ## 7. Step and run comparisons
 
 The kick and loop_gains were run once at 1 ps and at 2 ps, and the kick
