@@ -199,30 +199,46 @@ those of the run on commit e7236e1 to the last printed digit, and pump_prop's sh
 
 ## 6. Slow and fast corners
 
-The model bench (`signoff sim signoff/bausel.toml model --corner ss`, then ff, 621 and 628 CPU-seconds) and
-the jitter budget (BAUSEL_CORNER=ss, then ff, 1519 and 1584 CPU-seconds) were also run at ss and ff, with
-the code of commit 40d53c1 and the cells of commit e7236e1. Their shares follow in this table.
+The model bench was also run at ss and ff (`signoff sim signoff/bausel.toml model --corner ss`, then ff,
+689 and 806 CPU-seconds) on commit f7289f0. The jitter budget was run at ss and ff on commit 40d53c1 with
+the cells of commit e7236e1 (BAUSEL_CORNER=ss, then ff, 1519 and 1584 CPU-seconds) and not again, so its
+pfd, div2, divp and buffer shares below are the older ones. The random jitter shares follow in this table.
 
-| Block | Random jitter, ss (ps rms) | Random jitter, ff (ps rms) | Ripple, ss (ps p-p) | Ripple, ff (ps p-p) |
+| Block | ss (ps rms) | ff (ps rms) |
+|---|---|---|
+| ring | 2.087 | 1.573 |
+| biasgen | 2.743 | 2.343 |
+| pump_int | 0.156 | 0.176 |
+| pump_prop | 0.368 | 0.248 |
+| model bench's rj_ps | 3.470 | 2.838 |
+| pfd (older run) | 0.340 | 0.174 |
+| div2 and divp (older run) | 0.264 | 0.126 |
+| buffer (older run) | 0.038 | 0.020 |
+| C_1 | 0 | 0 |
+| total, in quadrature | 3.497 | 2.846 |
+
+pump_int's floor is 2.56 pA/√Hz at ss and 3.18 pA/√Hz at ff, and pump_prop's 7.55 and 8.77 pA/√Hz, with the
+same order of groups as at tt (own reference, sink, source, bias reference). The pfd is over its 0.3 ps line
+at ss, with 861 fs rms an event (400 fs at ff). Its latch and delay nodes make most of it (latch_up 423 fs,
+delay_up 372 fs at ss), and every device that drives those nodes has 2 fins, so wider devices there are the
+lever.
+
+The model bench's ripple lines at each corner follow in the next table, each the peak for 10 mV of 10 MHz.
+
+| Line | tt (ps) | ss (ps) | ff (ps) | Budget (ps) |
 |---|---|---|---|---|
-| ring | 2.087 | 1.573 | 40.89 | 50.39 |
-| biasgen | 2.743 | 2.343 | 0.06 | 16.72 |
-| pump_int | 1.639 | 1.918 | 3.26 | 3.43 |
-| pump_prop | 0.369 | 0.248 | 12.71 | 5.82 |
-| pfd | 0.340 | 0.174 | 0.15 | 0.14 |
-| div2 | 0.190 | 0.103 | | |
-| divp | 0.184 | 0.072 | | |
-| div2 and divp | 0.264 | 0.126 | 2.80 | 1.38 |
-| buffer | 0.038 | 0.020 | 1.14 | 0.47 |
-| C_1 | 0 | 0 | | |
-| total | 3.859 | 3.428 | 61.01 | 78.34 |
+| ring and biasgen | 19.28 (-0.803 GHz/V) | 20.48 (-0.795 GHz/V) | 33.57 (-1.287 GHz/V) | 1.5 |
+| pump_int | 0.50 (-104.5 µA/V) | 0.31 (-71.4 µA/V) | 0.79 (-160.8 µA/V) | |
+| pump_prop | 2.46 (-307.7 µA/V) | 2.23 (-202.3 µA/V) | 2.26 (-467.1 µA/V) | |
+| pumps | 2.96 | 2.54 | 3.05 | 1.0 |
+| pfd | 0.01 (1.61 ps/V) | 0.00 (-0.16 ps/V) | 0.03 (3.30 ps/V) | |
+| divider | 1.20 (-135.1 ps/V) | 1.60 (-191.9 ps/V) | 0.82 (-90.2 ps/V) | |
+| buffer | 0.52 (-52.1 ps/V) | 0.72 (-72.4 ps/V) | 0.35 (-35.5 ps/V) | |
+| delays | 1.74 | 2.32 | 1.20 | 0.5 |
+| dj_ps | 23.98 | 25.34 | 37.82 | 3 (stretch) |
 
-The model's parts add to 3.834 and 3.421 ps against its rj_ps of 3.835 and 3.421 ps, and its dj_ps is
-56.93 and 76.38 ps. The pfd is over its 0.3 ps line at ss, with 861 fs rms an event (400 fs at ff). Its
-latch and delay nodes make most of it (latch_up 423 fs, delay_up 372 fs at ss), and every device that
-drives those nodes has 2 fins, so wider devices there are the lever. At ss the ring's own supply
-sensitivity (-0.794 GHz/V) is nearly all of the ring-and-biasgen figure (-0.795 GHz/V), while at ff the
-ring gives -0.966 of -1.287 GHz/V.
+The older jitter budget runs found the ring's own supply sensitivity at -0.794 of the -0.795 GHz/V at ss
+and -0.966 of -1.287 GHz/V at ff, so the ring is the lever of the first line at every corner.
 
 ## 7. Stretch row, first attempt
 
