@@ -402,8 +402,8 @@ def bias_noise(corner, band, vctl, gains):
 # through a 0 V probe. With up and dn on, the replicas are off and the trim
 # amplifiers would rail, so the noise decks hold both trim nodes at the
 # values of an idle operating point. The trim amplifiers' own noise is then
-# left out. It lies below their few-MHz loop bandwidth, where a 1 % duty
-# passes only d^2 of it.
+# left out. Their loops settle within the 16-cycle start window, so that
+# noise lies far below the reference, where a 1 % duty passes only d^2 of it.
 
 TRIM_NODES  = ("xpump.trim_int", "xpump.trim_prop")
 TRIM_MARGIN = 0.05             # closer to a rail than this is railed

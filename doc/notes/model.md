@@ -82,8 +82,9 @@ oscillating. An operating point with the pfd idle (up and dn low) settles
 both trim amplifiers against their replicas, and the noise decks hold the
 two trim nodes at those values while up and dn are on, since the replicas
 are then off and the amplifiers would rail. The trim amplifiers' own noise
-is thereby left out. It lies below their loop bandwidth of a few MHz, where
-a duty of 1 % passes only d^2 of it. Each pump's output noise is measured
+is thereby left out. Their loops settle within the 16-cycle start window,
+so that noise lies far below the reference, where a duty of 1 % passes only
+d^2 of it. Each pump's output noise is measured
 as the short-circuit current into its held output, and the white floor at
 1 GHz is split by device group from each device's part of the noise run.
 
