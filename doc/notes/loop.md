@@ -227,26 +227,28 @@ plain geometric decay of 0.6 a cycle (a = 0.4), on a model with k_p scaled by 0.
 both read 30 %, on a known drift before the move, and on short, garbled, stepless and growing records,
 which must fail.
 
-The bench was run at tt under signoff (`signoff sim signoff/bausel.toml loop --corner tt`) on commit
-391ee9d, whose cells are those of main at 3fcd6f9. Its figures follow in this table.
+The bench was run under signoff at tt (`signoff sim signoff/bausel.toml loop --corner tt`) on commit
+391ee9d and at ss (`--corner ss`) on commit 4dacd75, which carry the same loop bench and the cells of main
+at 3fcd6f9. Their figures follow in this table.
 
-| Figure | tt |
-|---|---|
-| band, trim error | 6, -0.035 % |
-| I_D, I_i, I_p, R at vbp | 275.7 µA, 9.57 µA, 43.31 µA, 1492 Ω |
-| k_p from the kick, ratio to R dF/dvbp, C_2 pole | 3.41e13 /C, 1.013, 106.7 MHz |
-| ω_c / 2π from the kick | 11.76 MHz |
-| settled_ns, offset_ps (settling run) | 144.0 ns, 9.52 ps |
-| drift across the spur window | -0.09 ps |
-| count_error | 0 |
-| correction_ps (transistor run), settling run's correction | 26.88 ps, 25.90 ps |
-| spur_dbc (detrended) | -50.98 dBc |
-| power_mw | 1.650 mW |
-| model against the transistor run's move, against the settling run | 1.0 %, 5.1 % |
-| model_error_pct | 5.1 % |
-| correction a cycle, transistor run and model | 0.2928, 0.2955 |
-| kp_error_pct | 0.9 % |
-| CPU time of the bench | 37.1 min |
+| Figure | tt | ss |
+|---|---|---|
+| band, trim error | 6, -0.035 % | 7, +0.155 % |
+| I_D, I_i, I_p, R at vbp | 275.7 µA, 9.57 µA, 43.31 µA, 1492 Ω | 263.1 µA, 9.16 µA, 40.39 µA, 2002 Ω |
+| k_p from the kick, ratio to R dF/dvbp, C_2 pole | 3.41e13 /C, 1.013, 106.7 MHz | 3.18e13 /C, 1.000, 72.3 MHz |
+| ω_c / 2π from the kick | 11.76 MHz | 10.23 MHz |
+| settled_ns, offset_ps (settling run) | 144.0 ns, 9.52 ps | 148.0 ns, 20.18 ps |
+| drift across the spur window | -0.09 ps | -0.43 ps |
+| count_error | 0 | 0 |
+| correction_ps (transistor run), settling run's correction | 26.88 ps, 25.90 ps | 25.06 ps, 23.55 ps |
+| spur_dbc (detrended) | -50.98 dBc | -58.39 dBc |
+| power_mw | 1.650 mW | 1.364 mW |
+| model against the transistor run's move, against the settling run | 1.0 %, 5.1 % | 1.2 %, 4.6 % |
+| model_error_pct | 5.1 % | 4.6 % |
+| correction a cycle, transistor run and model | 0.2928, 0.2955 | 0.2661, 0.2570 |
+| kp_error_pct | 0.9 % | 3.4 % |
+| CPU time of the bench | 37.1 min | 45.0 min |
 
-The transistor run's errors after the move were -30.64, -22.40, -15.43, -10.26, -6.51, -3.76 and -1.78 ps,
-from -0.66 ps before it.
+The transistor run's errors after the move were -30.64, -22.40, -15.43, -10.26, -6.51, -3.76 and -1.78 ps
+at tt, from -0.66 ps before it, and -30.46, -23.96, -17.46, -12.24, -8.32, -5.41 and -3.25 ps at ss, from
+-0.44 ps. Every loop row was met at both corners. The ff run was not finished in this session.
