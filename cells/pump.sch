@@ -745,7 +745,6 @@ C {lab_pin.sym} 2220 130 0 1 {name=l702 lab=mn1_mid3}
 C {lab_pin.sym} 2220 100 0 1 {name=l703 lab=vss}
 C {nfet.sym} 2200 160 0 0 {name=MN1D model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2180 160 0 0 {name=l704 lab=vbn}
-C {lab_pin.sym} 2220 130 0 1 {name=l705 lab=mn1_mid3}
 C {lab_pin.sym} 2220 190 0 1 {name=l706 lab=vss}
 C {lab_pin.sym} 2220 160 0 1 {name=l707 lab=vss}
 T {MN1 stack continued, 4 x 20 nm} 2160 205 0 0 0.15 0.15 {}
@@ -756,7 +755,6 @@ C {lab_pin.sym} 2580 130 0 1 {name=l710 lab=mn2_mid3}
 C {lab_pin.sym} 2580 100 0 1 {name=l711 lab=vss}
 C {nfet.sym} 2560 160 0 0 {name=MN2D model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2540 160 0 0 {name=l712 lab=vbn}
-C {lab_pin.sym} 2580 130 0 1 {name=l713 lab=mn2_mid3}
 C {lab_pin.sym} 2580 190 0 1 {name=l714 lab=vss}
 C {lab_pin.sym} 2580 160 0 1 {name=l715 lab=vss}
 T {MN2 stack continued, 4 x 20 nm} 2520 205 0 0 0.15 0.15 {}
@@ -767,7 +765,6 @@ C {lab_pin.sym} 2940 130 0 1 {name=l718 lab=mn3_mid3}
 C {lab_pin.sym} 2940 100 0 1 {name=l719 lab=vss}
 C {nfet.sym} 2920 160 0 0 {name=MN3D model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2900 160 0 0 {name=l720 lab=vbn}
-C {lab_pin.sym} 2940 130 0 1 {name=l721 lab=mn3_mid3}
 C {lab_pin.sym} 2940 190 0 1 {name=l722 lab=vss}
 C {lab_pin.sym} 2940 160 0 1 {name=l723 lab=vss}
 T {MN3 stack continued, 4 x 20 nm} 2880 205 0 0 0.15 0.15 {}
@@ -778,7 +775,6 @@ C {lab_pin.sym} 3300 130 0 1 {name=l726 lab=mn4_mid3}
 C {lab_pin.sym} 3300 100 0 1 {name=l727 lab=vss}
 C {nfet.sym} 3280 160 0 0 {name=MN4D model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 3260 160 0 0 {name=l728 lab=vbn}
-C {lab_pin.sym} 3300 130 0 1 {name=l729 lab=mn4_mid3}
 C {lab_pin.sym} 3300 190 0 1 {name=l730 lab=vss}
 C {lab_pin.sym} 3300 160 0 1 {name=l731 lab=vss}
 T {MN4 stack continued, 4 x 20 nm} 3240 205 0 0 0.15 0.15 {}
@@ -827,7 +823,6 @@ C {lab_pin.sym} 2220 1530 0 1 {name=l762 lab=mp27_mid}
 C {lab_pin.sym} 2220 1500 0 1 {name=l763 lab=vdd}
 C {pfet.sym} 2200 1560 0 0 {name=MP27B model=pmos_lvt l=20n nfin=100}
 C {lab_pin.sym} 2180 1560 0 0 {name=l764 lab=pref}
-C {lab_pin.sym} 2220 1530 0 1 {name=l765 lab=mp27_mid}
 C {lab_pin.sym} 2220 1590 0 1 {name=l766 lab=vdd}
 C {lab_pin.sym} 2220 1560 0 1 {name=l767 lab=vdd}
 T {preset feed, a copy of MP11} 2160 1605 0 0 0.15 0.15 {}
@@ -838,7 +833,6 @@ C {lab_pin.sym} 2580 1530 0 1 {name=l770 lab=mp28_mid}
 C {lab_pin.sym} 2580 1500 0 1 {name=l771 lab=vdd}
 C {pfet.sym} 2560 1560 0 0 {name=MP28B model=pmos_lvt l=20n nfin=25}
 C {lab_pin.sym} 2540 1560 0 0 {name=l772 lab=pref}
-C {lab_pin.sym} 2580 1530 0 1 {name=l773 lab=mp28_mid}
 C {lab_pin.sym} 2580 1590 0 1 {name=l774 lab=vdd}
 C {lab_pin.sym} 2580 1560 0 1 {name=l775 lab=vdd}
 T {preset extra feed, a copy of MP25} 2520 1605 0 0 0.15 0.15 {}
@@ -855,7 +849,6 @@ C {lab_pin.sym} 3300 1530 0 1 {name=l782 lab=mn27_mid}
 C {lab_pin.sym} 3300 1500 0 1 {name=l783 lab=vss}
 C {nfet.sym} 3280 1560 0 0 {name=MN27B model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 3260 1560 0 0 {name=l784 lab=nref_preset_int}
-C {lab_pin.sym} 3300 1530 0 1 {name=l785 lab=mn27_mid}
 C {lab_pin.sym} 3300 1590 0 1 {name=l786 lab=vss}
 C {lab_pin.sym} 3300 1560 0 1 {name=l787 lab=vss}
 T {preset diode at a sixteenth of MN11's fins, so the hold release kicks this node and not nref_int} 3240 1605 0 0 0.15 0.15 {}
