@@ -379,6 +379,14 @@ from 1.87 to 2.13 ps, because I_i at N = 20 is 0.81 of its first value, and rj_p
 I_p R at ss, N = 10 is 96 mV, near the 0.1 V that architecture section 2 allows the proportional step at
 15 % above nominal ω_c, so vbp's floor at the window's low end has less margin than before.
 
+At the slow cold crossing (`signoff sim signoff/bausel.toml model --corner ss --at temp=-40` on commit
+af85380) the model bench printed 13.88 MHz at N = 10 and 15.97 MHz at N = 20, with 0.58 and 0.54 dB of
+peaking, where the first pump read 12.31 and 17.58 MHz (Bausel corner crossings, section 7.1). k_p at
+N = 20 there is 4.19e13 cycles/C, as before, and the band feeds take the N = 20 bandwidth back inside
+the window. The run then failed in its lock-time step with cal_fail at N = 20, because band 7
+reaches only 3.90 GHz at the window centre there, so signoff counts none of its rows as measured. That
+failure lies in the ring's band plan at slow cold and does not involve the pump.
+
 The start-up bench gave the rows in the next table (`signoff sim signoff/bausel.toml startup --corner C`
 on commit af85380).
 
