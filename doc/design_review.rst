@@ -407,3 +407,184 @@ R41 to R44 are the review's findings.
      - every window opens 6 cycles after the change, and the search takes 128 cycles
      - logic bench lock cases (hold released 128 cycles after the start)
      - yes
+
+5. Review of the corners, the sequencer and the mismatch benches
+================================================================
+
+The third review read and ran the tree at commit 0f4df03: a clean-clone CI
+run, the netlists, the sequencer against architecture section 4 with an
+Icarus plant of its own, and the model's loop and noise code against a
+separate calculation. R60 to R65 come from a further reading of the revised
+plan. The rows below give each finding with the test or run that covers it
+in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 17 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R45
+     - Band 6 at 5.004 GHz, vdd stepped by 10 mV: -0.74 GHz/V of pushing, because the ring's NMOS
+       load capacitors sit on vss while the output levels follow vdd
+     - high
+     - the osc bench steps the supply by 10 mV behind 1 Ω and 1 nH at the 5 GHz band and vctl.
+       Splits of the load capacitors between vss and vdd reached +0.066, +0.117 and -0.083 GHz/V
+       but raised k_p by 26 to 35 % and took bandwidth_n20 at tt to 21.5 MHz, so the ring keeps its
+       capacitors on vss (cell notes, section 9). A null that holds needs the pump_prop current
+       retuned with it
+     - osc bench row supply_pushing: -0.528, -0.609 and -0.880 GHz/V at tt, ss and ff, pending
+     - partial
+   * - R46
+     - The pump trims were stored on vss below PMOS sources on vdd, and the model's pump supply deck
+       held up and dn on, so both trims railed
+     - medium
+     - trim_int and trim_prop capacitors return to vdd; the model's pump supply slopes are taken with
+       the trims settled at the pfd idle, with a test that the deck's trims are not railed
+     - pump cell, model bench and its tests
+     - yes
+   * - R47
+     - I_i spread 16 to 20 % and I_p 11 % (one sigma, 16 seeds) from 1- to 4-fin reference legs, so
+       a third of parts would miss the bandwidth rows
+     - high
+     - reference legs and mirrors widened (mirrors in weak inversion, so fins rather than stacks),
+       cascodes on vbn for the wide sinks; the spe bench prints each seed's bandwidth and peaking
+       through the model. The spread fell to 3.8 to 7.1 % (I_i) and 2.9 to 5.1 % (I_p); biasgen
+       alone spreads both by 3.4 %, so the 2.5 % line is out of reach from inside the pump
+     - spe bench rows bandwidth_mismatch_low, bandwidth_mismatch_high and peaking_mismatch (met);
+       pump_int_sigma and pump_prop_sigma (pending)
+     - partial
+   * - R48
+     - At N = 10 the mean plus three sigma of the static phase error was 18.0 to 18.4 ps
+     - medium
+     - pump_int's trim pair and load widened from 2 to 16 fins; error_3sigma_ps printed
+     - stretch row static_phase_3sigma: 12.35, 15.20 and 11.48 ps at tt, ss and ff
+     - yes
+   * - R49
+     - The pump noise was taken with hold asserted, so the centre generator drove vctl and vbn was
+       unloaded (a floor of 4kT times 57 mS)
+     - high
+     - .noise at hold low with the ring's gates on vbp and vbn and the trims at the pfd idle, the
+       floor split by device group, and a test that the deck's hold is low
+     - model bench and jitter budget
+     - yes
+   * - R50
+     - model_agreement read 14.5 % and 11.5 % for a model whose k_p was 0.7 and 1.3 of the true one
+     - medium
+     - kp_error_pct fits the correction a cycle a = I_p k_p / (N f_REF) to the transistor run's
+       cycles after its move
+     - locked row kp_agreement; tests with a known decay and with k_p 30 % off
+     - yes
+   * - R51
+     - dj_ps printed the peak-to-peak under a row that reads peak
+     - low
+     - dj_ps is half the peak-to-peak, and its test states the factor
+     - model tests
+     - yes
+   * - R52
+     - The lock-time test accepted 500 to 2000 ns and the ring noise shaping test ±50 %
+     - low
+     - both hold known answers within 10 %
+     - lock-run and noise tests
+     - yes
+   * - R53
+     - ss band shape scaled by 0.802 at N = 20 read 25 in the last window and set cal_fail, though
+       BAND = 7 locks
+     - high
+     - no count floor; reach is judged after release by vctl_mon
+     - logic bench cases at ss scale 0.802 and the tt shape at a 5.25 GHz top, each at comparator
+       offsets of -25, 0 and +25 mV (lock); 0.5 % and 1.2 % beyond reach (cal_fail). They fail on
+       commit 0f4df03
+     - yes
+   * - R54
+     - Three single-window dips at tt, N = 20, far apart, set cal_fail
+     - medium
+     - the failure record clears after 16 windows of continuous lock
+     - logic bench case three_dips_record_cleared (fails on 0f4df03); logic fault
+       failure_record_never_clears
+     - yes
+   * - R55
+     - The final band landed one cycle before hold fell, and the override band with hold's fall
+     - medium
+     - hold stays 8 cycles after the final band; the override band is applied as the start window
+       begins
+     - logic bench case hold_after_final_band and a check in every case
+     - yes
+   * - R56
+     - With rst_n low from time zero and no edge, band, STATUS and COUNT stayed unknown
+     - low
+     - the fb_clk counter is reset from the synchronised reset
+     - Icarus reset test from rst_n low at time zero and from unknown (10 unknown bits on 0f4df03)
+     - yes
+   * - R57
+     - A stopped ref_clk left locked high while vctl railed
+     - medium
+     - ref_lost from a reference code sampled on fb_clk asserts freeze (holdover), drops locked and
+       keeps div_rstb high; re-acquisition from the held frequency, and the whole search only if that
+       fails
+     - logic bench cases ref_clk_stopped_1us_ff_n10 and ref_clk_stopped_band_falls_short (the first
+       fails on 0f4df03)
+     - yes
+   * - R58
+     - fb_clk's flip-flops would be unconstrained or timed against clk
+     - medium
+     - fb_clk is a clock of its own (2100 ps); each direction between clk and fb_clk has a
+       datapath-only maximum delay of one fb_clk period, vctl_hi and vctl_lo one clk period, and
+       rst_n is a false path
+     - flow bench rows flow_setup, flow_hold and flow_route; the layout fault fb_clk_period_in_ns
+     - yes
+   * - R59
+     - The drift, start-up hold, leakage and band-slice bounds stood as 'tool:' rows that signoff can
+       judge
+     - medium
+     - lock_drift is a locked row; the other bounds are own rows, and band_slice_loads_joined fails
+       its row
+     - rows lock_drift, startup_hold_pulses, startup_hold_cycles, startup_hold_settle,
+       startup_leak, band_slice_gain, band_slice_swing
+     - yes
+   * - R60
+     - vctl_mon at the window ends tripped every cycle on a reachable band 7 target at ss
+     - high
+     - thresholds at 0.20 V and vdd - 0.20 V from a divider the cell holds, outside the window by
+       more than their error
+     - vctl_mon bench rows vctl_mon_low and vctl_mon_high (16 seeds): at most 22.3 mV at tt, ss, ff
+       and the four crossings; logic bench cases with the thresholds offset by ±25 mV
+     - yes
+   * - R61
+     - A count floor of 24 at band 7 refused the tt shape scaled to a 5.25 GHz top
+     - high
+     - no count floor at band 7
+     - logic bench cases tt_top_5p25ghz_mon_* (lock; fail on 0f4df03)
+     - yes
+   * - R62
+     - The search ran clk_out at up to 1.9 times its target, and a lost reference moved clk_out
+     - medium
+     - oe holds clk_out low from reset to the first lock and in every search, retimed so that pulses
+       start and stop whole; freeze holds the pfd in reset with the pump's centre tie off
+     - logic bench oe checks and the stopped-reference case (clk_out within 0.67 % of its target);
+       the oe and pfd freeze runs at tt, ss and ff (cell notes)
+     - yes
+   * - R63
+     - The supply pushing budget did not close, and the pumps' µA/V had no conversion to ps
+     - medium
+     - budget of 1.5 ps for ring and biasgen (0.06 GHz/V), 1 ps for the pumps and 0.5 ps for the
+       delays, each printed in ps by the model bench
+     - model bench ripple parts; supply_dj_stretch printed at tt, ss and ff; row supply_pushing
+     - partial
+   * - R64
+     - A 4 % pump spread takes the worst of 16 seeds below 10 MHz
+     - medium
+     - I_p sigma at most 2.5 % and I_i at most 4 %; pump_int and pump_prop fed by band so that the
+       smallest bandwidth margin grew from 3.7 to 13.3 %
+     - spe rows bandwidth_mismatch_low (11.33 MHz worst) and pump_prop_sigma (pending)
+     - partial
+   * - R65
+     - hold for 4 cycles after the final band was shorter than the bias settling at ss
+     - low
+     - 8 cycles; the leakage line is 3 ps; vctl_mon's CPU line 3 CPU-minutes a corner
+     - logic bench case hold_after_final_band; vctl_mon bench CPU log
+     - yes

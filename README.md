@@ -11,23 +11,28 @@ loop, searches the band, and watches lock.
 ## 1. Block diagram
 
 C_1 and C_2 are tied to vdd, because the ring's speed follows vdd - vctl and vdd - vbp. The IP is fed through
-the package (1 Ω and 1 nH in the loop benches) and carries its own 1 nF of decoupling.
+the package (1 Ω and 1 nH in the loop benches) and carries its own 1 nF of decoupling. vctl_mon samples vctl
+at each reference edge against 0.20 V and vdd - 0.20 V, just outside the control window, so the sequencer
+can judge a band's reach and a railed integrator.
 
 ```
-            +-------+ up/dn  +-----------+ vctl   +-----------+ vbp,vbn  +-----------------+
-ref_clk --->|  pfd  |------->| pump_int  |---+--->|  biasgen  |--------->| ring (4 x       |--+-- outp/outn
-        +-->| TSPC  |--+     +-----------+   |    | replica + |<--+      |  vco_cell)      |  |
-        |   +---+---+  |     +-----------+  C_1   | amplifier |   |      +-----------------+  |
-        |       |hold  +---->| pump_prop |---|----+-- vbp ------+--C_2      ^ band<2:0>      |
-        |       |            +-----------+  vdd   (proportional path)  vdd                    |
-        |   +--------+   +---------+   +---------+                                            |
-        +---| fb_clk |<--|  divp   |<--|  div2   |<-------------------------------------------+
-            +--------+   | /5../10 |   |  TSPC   |                                            |
-                         +---------+   +---------+                          +--------+        |
-                        p_sel<3:0>, div_rstb                                | buffer |<-------+
-   sequencer (SystemVerilog, ref_clk):                           clk_out <--| diff to|
-   band, p_sel, hold, div_rstb, en, registers                    (20 fF)    |  CMOS  |
-                                                                            +--------+
+                   up/dn  +-----------+ vctl            +-----------+ vbn     +-----------------+
+ref_clk --->+-------+---->| pump_int  |-------+-------->|  biasgen  |-------->| ring (4 x       |--+-- outp/outn
+            |  pfd  |     +-----------+       |         | replica + | vbp     |  vco_cell)      |  |
+       +--->| TSPC  |     +-----------+      C_1        | amplifier |--+----->|                 |  |
+       |    +-------+---->| pump_prop |--+    |         +-----------+  |      +-----------------+  |
+       |        ^         +-----------+  |   vdd                       |          ^ band<2:0>     |
+       |        | hold_gate (hold or     +-----------------------------+ (proportional path)      |
+       |        | freeze)                                              C_2 to vdd                 |
+       |   +---------+   +---------+                                                              |
+       +---|  divp   |<--|  div2   |<-------------------------------------------------------------+
+   fb_clk  | /5../10 |   |  TSPC   |                                      +--------+              |
+           +---------+   +---------+                         clk_out <----| buffer |<-------------+
+        p_sel<3:0>, div_rstb                                 (20 fF)      | oe     |
+                                                                          +--------+
+   sequencer (SystemVerilog, ref_clk domain): band<2:0>, p_sel<3:0>, hold, freeze, oe, div_rstb, en, registers
+        ^ vctl_hi, vctl_lo
+   vctl_mon (vctl against 0.20 V and vdd - 0.20 V, sampled at ref_clk)
 ```
 
 ## 2. Results
