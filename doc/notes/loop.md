@@ -239,8 +239,7 @@ signoff/pending lists. vctl_hi and vctl_lo stayed below 20 mV after the first re
 that edge vctl_hi sat at 0.68 V, the state of vctl_mon's flip-flops in the operating point.
 
 vctl_mon's later sizes (tails and second-stage loads doubled) came in after these runs, and the loop bench
-was run again at tt on commit c0899b5, which holds them. It gave settled_ns 144, offset_ps
-9.67, count_error 0, correction_ps 26.9, drift_size_ps
-0.02, spur_dbc -50.96, power_mw 1.674 and model_error_pct
-5.1, with 20.86 ms a step in the transistor run and 43.4 CPU-minutes
-in all. The ss and ff runs were not repeated with these sizes.
+was run again at tt on commit c0899b5, which holds them. It gave settled_ns 144, offset_ps 9.67, count_error
+0, correction_ps 26.9, drift_size_ps 0.02, spur_dbc -50.96, power_mw 1.674 and model_error_pct 5.1, with
+20.86 ms a step in the transistor run and 43.4 CPU-minutes in all. The ss and ff runs were not repeated with
+these sizes.
