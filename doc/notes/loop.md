@@ -87,7 +87,7 @@ main at e8b7b12. The ss run also had the start of the settling run at the fitted
 reference edge placed for the locked ring, which the tt run did not yet have (its trim was 0.0009 % off, so
 neither moves its figures). The figures the runs printed are given in the following table.
 
-| Figure | tt | ss | ff |
+| Figure | tt | ss | ff | ff |
 |---|---|---|---|
 | band, trimmed vctl | 7, 0.34879 V | 7, 0.29464 V | 6, 0.37438 V |
 | trim error | +0.0009 % | -0.48 % | +0.026 % |
@@ -100,7 +100,7 @@ neither moves its figures). The figures the runs printed are given in the follow
 | 5-cycle correction, settling run | 23.23 ps | 19.16 ps | 24.82 ps |
 | 5-cycle correction, transistor run | 22.65 ps | 17.19 ps | 24.86 ps |
 | drift across the spur window | -3.00 ps | -7.73 ps | -0.15 ps |
-| count_error | 0 | 0 | 0 |
+| count_error | 0 | 0 | 0 | 0 |
 | spur_dbc (detrended) | -52.15 dBc | -41.44 dBc | -49.27 dBc |
 | power_mw | 1.446 mW | 1.347 mW | 1.802 mW |
 | 250 MHz ripple on vdd | 5.8 µV | 5.1 µV | 7.0 µV |
@@ -174,8 +174,8 @@ likewise at ff and tt), two at a time, on the cells of main at 806a061. The ss a
 section 6 but still printed the step-only comparison, and their section 7 figures were recomputed from their
 saved waveforms. The tt run had both. The figures the runs printed are given in the following table.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
+| Figure | tt | ss | ff | ff |
+|---|---|---|---|---|
 | band, trim error | 7, -0.306 % | 7, -0.393 % | 6, -0.025 % |
 | I_p, I_i, R at vbp | 48.94 µA, 6.33 µA, 1340 Ω | 49.43 µA, 6.65 µA, 1774 Ω | 57.26 µA, 7.38 µA, 995 Ω |
 | k_p from the kick, C_2 pole | 3.21e13 /C, 118.8 MHz | 2.60e13 /C, 81.6 MHz | 2.79e13 /C, 177.7 MHz |
@@ -185,7 +185,7 @@ saved waveforms. The tt run had both. The figures the runs printed are given in 
 | 5-cycle correction, settling run | 25.87 ps | 21.65 ps | 27.98 ps |
 | 5-cycle correction, transistor run | 26.68 ps | 24.11 ps | 27.70 ps |
 | drift across the spur window | -0.70 ps | -1.87 ps | +0.58 ps |
-| count_error | 0 | 0 | 0 |
+| count_error | 0 | 0 | 0 | 0 |
 | spur_dbc (detrended) | -46.42 dBc | -59.70 dBc | -42.20 dBc |
 | power_mw | 1.454 mW | 1.355 mW | 1.811 mW |
 | model against the transistor run's move | 0.9 % | 0.9 % | 1.1 % |
@@ -228,27 +228,27 @@ both read 30 %, on a known drift before the move, and on short, garbled, steples
 which must fail.
 
 The bench was run under signoff at tt (`signoff sim signoff/bausel.toml loop --corner tt`) on commit
-391ee9d and at ss (`--corner ss`) on commit 4dacd75, which carry the same loop bench and the cells of main
+391ee9d, at ss (`--corner ss`) on commit 4dacd75 and at ff on commit 9b15927, which carry the same loop bench and the cells of main
 at 3fcd6f9. Their figures follow in this table.
 
-| Figure | tt | ss |
-|---|---|---|
-| band, trim error | 6, -0.035 % | 7, +0.155 % |
-| I_D, I_i, I_p, R at vbp | 275.7 µA, 9.57 µA, 43.31 µA, 1492 Ω | 263.1 µA, 9.16 µA, 40.39 µA, 2002 Ω |
-| k_p from the kick, ratio to R dF/dvbp, C_2 pole | 3.41e13 /C, 1.013, 106.7 MHz | 3.18e13 /C, 1.000, 72.3 MHz |
-| ω_c / 2π from the kick | 11.76 MHz | 10.23 MHz |
-| settled_ns, offset_ps (settling run) | 144.0 ns, 9.52 ps | 148.0 ns, 20.18 ps |
-| drift across the spur window | -0.09 ps | -0.43 ps |
-| count_error | 0 | 0 |
-| correction_ps (transistor run), settling run's correction | 26.88 ps, 25.90 ps | 25.06 ps, 23.55 ps |
-| spur_dbc (detrended) | -50.98 dBc | -58.39 dBc |
-| power_mw | 1.650 mW | 1.364 mW |
-| model against the transistor run's move, against the settling run | 1.0 %, 5.1 % | 1.2 %, 4.6 % |
-| model_error_pct | 5.1 % | 4.6 % |
-| correction a cycle, transistor run and model | 0.2928, 0.2955 | 0.2661, 0.2570 |
-| kp_error_pct | 0.9 % | 3.4 % |
-| CPU time of the bench | 37.1 min | 45.0 min |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim error | 6, -0.035 % | 7, +0.155 % | 4, -0.009 % |
+| I_D, I_i, I_p, R at vbp | 275.7 µA, 9.57 µA, 43.31 µA, 1492 Ω | 263.1 µA, 9.16 µA, 40.39 µA, 2002 Ω | 342.6 µA, 12.05 µA, 54.53 µA, 1138 Ω |
+| k_p from the kick, ratio to R dF/dvbp, C_2 pole | 3.41e13 /C, 1.013, 106.7 MHz | 3.18e13 /C, 1.000, 72.3 MHz | 2.51e13 /C, 1.024, 155.4 MHz |
+| ω_c / 2π from the kick | 11.76 MHz | 10.23 MHz | 10.88 MHz |
+| settled_ns, offset_ps (settling run) | 144.0 ns, 9.52 ps | 148.0 ns, 20.18 ps | 156.0 ns, 4.66 ps |
+| drift across the spur window | -0.09 ps | -0.43 ps | +0.40 ps |
+| count_error | 0 | 0 | 0 |
+| correction_ps (transistor run), settling run's correction | 26.88 ps, 25.90 ps | 25.06 ps, 23.55 ps | 27.14 ps, 26.39 ps |
+| spur_dbc (detrended) | -50.98 dBc | -58.39 dBc | -49.98 dBc |
+| power_mw | 1.650 mW | 1.364 mW | 2.227 mW |
+| model against the transistor run's move, against the settling run | 1.0 %, 5.1 % | 1.2 %, 4.6 % | 1.3 %, 2.4 % |
+| model_error_pct | 5.1 % | 4.6 % | 2.4 % |
+| correction a cycle, transistor run and model | 0.2928, 0.2955 | 0.2661, 0.2570 | 0.2638, 0.2735 |
+| kp_error_pct | 0.9 % | 3.4 % | 3.7 % |
+| CPU time of the bench | 37.1 min | 45.0 min | 40.4 min |
 
 The transistor run's errors after the move were -30.64, -22.40, -15.43, -10.26, -6.51, -3.76 and -1.78 ps
 at tt, from -0.66 ps before it, and -30.46, -23.96, -17.46, -12.24, -8.32, -5.41 and -3.25 ps at ss, from
--0.44 ps. Every loop row was met at both corners. The ff run was not finished in this session.
+-0.44 ps. Every loop row was met at the three corners.
