@@ -443,10 +443,11 @@ in this tree.
      - The pump trims were stored on vss below PMOS sources on vdd, and the model's pump supply deck
        held up and dn on, so both trims railed
      - medium
-     - trim_int and trim_prop capacitors return to vdd; the model's pump supply slopes are taken with
-       the trims settled at the pfd idle, with a test that the deck's trims are not railed
-     - pump cell, model bench and its tests
-     - yes
+     - the model's pump supply slopes are taken with the trims settled at the pfd idle, with a test
+       that the deck's trims are not railed (-105 and -308 µA/V at tt). Trim capacitors on vdd brought
+       them to 2.3 and 12.9 µA/V in the matched pump, which is not in this tree (pump notes, section 10)
+     - model bench and its tests
+     - partial
    * - R47
      - I_i spread 16 to 20 % and I_p 11 % (one sigma, 16 seeds) from 1- to 4-fin reference legs, so
        a third of parts would miss the bandwidth rows
@@ -455,15 +456,16 @@ in this tree.
        cascodes on vbn for the wide sinks; the spe bench prints each seed's bandwidth and peaking
        through the model. The spread fell to 3.8 to 7.1 % (I_i) and 2.9 to 5.1 % (I_p); biasgen
        alone spreads both by 3.4 %, so the 2.5 % line is out of reach from inside the pump
-     - spe bench rows bandwidth_mismatch_low, bandwidth_mismatch_high and peaking_mismatch (met);
-       pump_int_sigma and pump_prop_sigma (pending)
-     - partial
+     - the matched pump met bandwidth_mismatch_low, bandwidth_mismatch_high and peaking_mismatch at
+       tt, ss and ff, but the loop bench's settling run at ss did not settle with it, so it is not in
+       this tree and the rows are pending (pump notes, section 10)
+     - no
    * - R48
      - At N = 10 the mean plus three sigma of the static phase error was 18.0 to 18.4 ps
      - medium
      - pump_int's trim pair and load widened from 2 to 16 fins; error_3sigma_ps printed
-     - stretch row static_phase_3sigma: 12.35, 15.20 and 11.48 ps at tt, ss and ff
-     - yes
+     - with the matched pump, 12.35, 15.20 and 11.48 ps at tt, ss and ff; not in this tree
+     - no
    * - R49
      - The pump noise was taken with hold asserted, so the centre generator drove vctl and vbn was
        unloaded (a floor of 4kT times 57 mS)
@@ -580,8 +582,8 @@ in this tree.
      - medium
      - I_p sigma at most 2.5 % and I_i at most 4 %; pump_int and pump_prop fed by band so that the
        smallest bandwidth margin grew from 3.7 to 13.3 %
-     - spe rows bandwidth_mismatch_low (11.33 MHz worst) and pump_prop_sigma (pending)
-     - partial
+     - with the matched pump the worst seed read 11.31 MHz; not in this tree, rows pending
+     - no
    * - R65
      - hold for 4 cycles after the final band was shorter than the bias settling at ss
      - low
