@@ -40,114 +40,172 @@ ref_clk --->+-------+---->| pump_int  |-------+-------->|  biasgen  |-------->| 
 Every figure below is from a schematic run on the ASAP7 models (no layout exists), from the model (the
 sampled phase-domain model fitted at the corner), or from the loop bench's settling run, whose ring and
 dividers are behavioural and fitted at the corner. The runs are named in the last column. All of them are
-the benches of the clean-clone CI run on commit 0453f6b (`bash .ci/run`), which ran each at tt, ss and ff:
+the benches of the clean-clone CI run on commit e5b98e4 (`bash .ci/run`), which ran each at tt, ss and ff,
+except the loop bench's rows, which come from the loop bench runs named beside them (that CI run had not
+finished its transistor runs when this page was written):
 
-- **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer as loads.
+- **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer (oe high) as loads, and a
+  10 mV supply step behind 1 Ω and 1 nH at the 5 GHz band.
 - **startup**: the start-up bench, biasgen, ring, pfd and pump with their trims, hold switch and C_1 from en
   low.
 - **spe**: pfd, pump pair and biasgen at the locked band and vctl, open loop at zero skew, over 16 fixed
   mismatch seeds (delvtrand of 15 mV / √nfin sigma) at N = 10 and 20, with k_p from a kick.
 - **duty**: biasgen, ring, div2 and buffer at 5 GHz into 20 fF over 16 fixed mismatch seeds.
+- **vctl_mon**: the window monitor alone, one vctl ramp through both thresholds for each of 16 fixed seeds.
 - **model**: the model bench, with the lock time from the sequencer's RTL around the fitted plant.
 - **settling** and **transistor**: the loop bench's two runs. The transistor run has every block as
-  transistors at a 1 ps step.
-- **logic**: the sequencer's self-checking bench around the plant, with the band tables typed from the
-  model runs, and the reset test in Icarus.
+  transistors at a 1 ps step, with hold_gate, the gated buffer and vctl_mon in the loop.
+- **logic**: the sequencer's self-checking bench around the plant (53 cases), and the reset test in Icarus.
+- **flow**: the sequencer through the stock OpenROAD flow on asap7, timed at the libraries' slow (0.63 V,
+  100 °C) and fast (0.77 V, 0 °C) corners with a 5 % derate.
 
-The results against the specification's rows follow in this table. Rows that miss stand in signoff/pending
-with their reasons.
+The results against the specification's rows and the project's own rows follow in this table. Rows that
+miss stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | range_low, lowest frequency of band 0 | at most 2.5 GHz | 0.762 GHz | 1.026 GHz | 0.496 GHz | osc (schematic) |
-| range_high, highest frequency of band 7 | at least 5.0 GHz | 8.753 GHz | 6.555 GHz | 11.519 GHz | osc (schematic) |
+| range_high, highest frequency of band 7 | at least 5.0 GHz | 8.753 GHz | 6.555 GHz | 11.518 GHz | osc (schematic) |
 | band_overlap | at least 10 % | 90.3 % | 76.3 % | 95.9 % | osc (schematic) |
+| band_slice_gain and band_slice_swing, band 0 lost to off slices | at most 2 % | 0.08, 0.01 % | 0.15, 0.36 % | 0.32, 0.01 % | osc (schematic) |
+| supply_pushing at the 5 GHz band (own row) | ±0.06 GHz/V | **-0.528 GHz/V** | **-0.609 GHz/V** | **+0.348 GHz/V** | osc (schematic), missed |
 | startup, bias, vctl and trims within 1 % after en | at most 64 ns | 27.5 ns | 37.7 ns | 18.2 ns | startup (schematic) |
-| bandwidth_n10 | 10 to 17 MHz | 10.37 MHz | 10.98 MHz | 10.40 MHz | model |
+| startup_hold_pulses, startup_hold_cycles | 0, at least 10 | 0, 17 | 0, 17 | 0, 17 | startup (schematic) |
+| startup_hold_settle, startup_leak | 64 ns, 3 nA | 17.1 ns, 0.128 nA | 28.0 ns, 0.260 nA | 10.3 ns, 0.118 nA | startup (schematic) |
+| bandwidth_n10 | 10 to 17 MHz | 10.36 MHz | 10.99 MHz | 10.39 MHz | model |
 | bandwidth_n20 | 10 to 17 MHz | 15.80 MHz | 13.66 MHz | 15.11 MHz | model |
 | peaking_n10 | at most 1.5 dB | 0.88 dB | 0.55 dB | 1.43 dB | model |
 | peaking_n20 | at most 1.5 dB | 0.71 dB | 0.57 dB | 1.18 dB | model |
-| lock_time, worst over N | at most 2000 ns | 1072 ns | 1484 ns | 1048 ns | model with the sequencer's RTL |
-| jitter, random, 10 kHz to 125 MHz (estimate) | at most 4 ps (tt) | 3.73 ps | 3.84 ps | 3.42 ps | model |
-| jitter_stretch | stretch, 3 ps (tt) | 3.73 ps, missed | | | model |
-| supply_dj_stretch, 10 mV at 10 MHz | stretch, 3 ps | 51.7 ps | 56.9 ps | 76.4 ps | model |
-| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 144 ns | 148 ns | 156 ns | settling (behavioural ring and dividers) |
-| offset, mean error of the last 20 cycles | | 9.52 ps | 20.18 ps | 4.66 ps | settling |
-| lock_count | 0 | 0 | 0 | 0 | transistor (schematic) |
-| lock_correction, in 5 cycles after a 30 ps move | at least 5 ps | 26.88 ps | 25.06 ps | 27.14 ps | transistor (schematic) |
-| drift across the spur window (the bench fails above 2 ps) | at most 2 ps | 0.09 ps | 0.43 ps | 0.40 ps | transistor (schematic) |
-| reference_spur at 5 GHz | at most -35 dBc | -50.98 dBc | -58.39 dBc | -49.98 dBc | transistor (schematic) |
-| power at 5 GHz | at most 20 mW (tt) | 1.65 mW | 1.36 mW | 2.23 mW | transistor (schematic) |
-| model_agreement | at most 20 % | 5.1 % | 4.6 % | 2.4 % | model against settling and transistor |
+| lock_time, worst over N | at most 2000 ns | 1088 ns | 1492 ns | 1076 ns | model with the sequencer's RTL |
+| jitter, random, 10 kHz to 125 MHz (estimate) | at most 4 ps (tt) | 3.23 ps | 3.47 ps | 2.84 ps | model |
+| jitter_stretch | stretch, 3 ps (tt) | 3.23 ps, missed | | | model |
+| supply_dj_stretch, peak for 10 mV at 10 MHz | stretch, 3 ps | 24.0 ps | 25.4 ps | 37.8 ps | model |
+| static_phase_error, worst over 16 seeds and N = 10, 20 | at most 15 ps | 11.80 ps | 10.53 ps | 11.15 ps | spe (schematic) |
+| static_phase_3sigma, mean plus three sigma | stretch, 15 ps | not printed | not printed | not printed | spe |
+| static_phase_seeds and static_phase_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | spe |
+| bandwidth_mismatch_low and _high, over the seeds at N = 10 and 20 | 10 to 17 MHz | not printed | not printed | not printed | spe, pending |
+| peaking_mismatch | at most 1.5 dB | not printed | not printed | not printed | spe, pending |
+| duty_low and duty_high, 16 seeds at 5 GHz | 47 to 53 % | 48.30 to 51.19 % | 48.20 to 51.26 % | 48.53 to 51.36 % | duty (schematic) |
+| duty_seeds and duty_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | duty |
+| vctl_mon_low and vctl_mon_high, worst threshold error over 16 seeds (own rows) | at most 25 mV | 7.0, 12.0 mV | 13.3, 21.7 mV | 17.3, 12.7 mV | vctl_mon (schematic) |
+| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 144 ns | 148 ns | 156 ns | settling (behavioural ring and dividers), loop bench on commit 73709a1 |
+| offset, mean error of the last 20 cycles | | 9.67 ps | 20.36 ps | 4.72 ps | settling, commit 73709a1 |
+| lock_count | 0 | 0 | 0 | 0 | transistor (schematic), commit 73709a1 |
+| lock_correction, in 5 cycles after a 30 ps move | at least 5 ps | 26.90 ps | 25.05 ps | 27.14 ps | transistor (schematic), commit 73709a1 |
+| lock_drift, across the spur window | at most 2 ps | 0.02 ps | 0.47 ps | 0.37 ps | transistor (schematic), commit 73709a1 |
+| reference_spur at 5 GHz | at most -35 dBc | -50.99 dBc | -58.25 dBc | -49.86 dBc | transistor (schematic), commit 73709a1 |
+| power at 5 GHz | at most 20 mW (tt) | 1.667 mW | 1.379 mW | 2.248 mW | transistor (schematic), commit 73709a1 |
+| model_agreement | at most 20 % | 5.1 % | 4.6 % | 2.4 % | model against settling and transistor, commit 73709a1 |
+| kp_agreement, correction a cycle against the model's | at most 10 % | 0.9 % | 3.4 % | 3.7 % | model against transistor, loop bench on commits 391ee9d, 4dacd75 and 9b15927 (before the holdover gate, oe and vctl_mon) |
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
-| static_phase_error, worst over 16 seeds and N = 10, 20 | at most 15 ps | 11.80 ps | 10.53 ps | 11.15 ps | spe (schematic) |
-| static_phase_seeds and static_phase_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | spe |
-| duty_low and duty_high, 16 seeds at 5 GHz | 47 to 53 % | 48.31 to 51.20 % | 48.20 to 51.24 % | 48.54 to 51.35 % | duty (schematic) |
-| duty_seeds and duty_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | duty |
-| pump_prop net pulse under mismatch (architecture section 5, no row) | below 7 ps | **13.97 ps** | **13.73 ps** | **12.73 ps** | spe (schematic) |
+| flow_setup, worst over the slow and fast corners | at least 0 | 0.977 ns | | | flow |
+| flow_hold | at least 0 | 0.022 ns | | | flow |
+| flow_route, violations after routing | 0 | 0 | | | flow |
 
-A search that ends in band 7 with a count under 26 of 32 in its last window sets cal_fail, so a target
-beyond band 7's reach fails at the search instead of locking on pump_prop alone. Design note 21 gives
-what the floor refuses at ss, and the band override and drift after lock, which it does not guard.
+The supply pushing misses at every corner. The ring's NMOS load capacitors sit on vss while its output
+levels follow vdd, and every split between vss and vdd that nulled the pushing also raised the ring's gain
+from vbp by about 27 %, which took bandwidth_n20 at tt to 21.5 MHz (cell notes, section 9). A null that holds
+needs pump_prop's current retuned with the capacitors. The ripple's peak is 19.3 ps of ring and biasgen at
+tt, and the pumps, whose trims still return to vss, add 0.5 and 2.5 ps (-105 and -308 µA/V with the trims
+settled at the pfd idle).
 
-pump_prop's net pulse under mismatch is about twice the 7 ps that the architecture allows it (section 5),
-where the reference spur would near -35 dBc. No row judges it, and the loop bench carries no mismatch, so
-the spur under mismatch was not run (design note 23).
-
-signoff's goals read only the figures of the specification's rows, so the goals on bench figures (the
-drift, the start-up bench's hold checks, the band 0 gain and swing lost to off band slices) stand in
-signoff/pending as tool rows, and the start-up, oscillator and loop benches hold their own bounds.
-
-Three studies go beyond the corners. They are listed in the next table, each with its make target or
-bench and what it found.
-
-| Study | Made by | Finding |
-|---|---|---|
-| Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (336.8 CPU-minutes) | no measured row breaks at 0.30 fF. bandwidth_n10 at tt keeps 1.1 %, peaking_n10 at ff 1.4 % and static_phase_error at ss 5.0 %. At ff bands 4 and 5 tie for 5.0 GHz, and band 5 may take bandwidth_n20 past 17 MHz |
-| Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, and loop and spe at the first two | bandwidth_n20 at slow cold is 17.58 MHz, over 17 MHz, and the loop bench's settling run there did not settle, because its trim stopped 0.88 % off. Every other row run there holds, and the random jitter estimate, a row stated at tt, reads 4.01 ps at fast hot low |
-| Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer at tt | 3.74 ps in all. Ring and biasgen (3.21 ps) and the pump pair (1.90 ps) are over their budget lines of 1.5 and 0.8 ps |
-
-The two bandwidth cases and the slow cold settling run stand in signoff/pending with their causes (design
-note 24). The sequencer's flow rows, the datasheet and the sweeps are not built yet and stand there too.
+The pumps spread by 11 to 20 % under mismatch, and the bandwidth at N = 10 keeps about 4 % of margin at tt
+and ff, so the worst seed would miss 10 MHz. A matched pump with extra feeds in bands 0 to 3 held the
+bandwidth and peaking on every seed at the three corners and met every model row, but the loop bench's
+settling run at ss did not settle with it, so it is not in this tree (pump notes, section 10). The rows
+that judge each seed's bandwidth stand in signoff/pending. pump_prop's net pulse under mismatch is 12.7 to
+14.0 ps, against the 7 ps of architecture section 5. No row judges it, and the loop bench carries no
+mismatch, so the spur under mismatch was not run.
 
 The random jitter is an estimate: ngspice has no periodic noise analysis, so the model takes device noise
 from .noise at 16 bias points of the cycle and the ring's sensitivity from 20 charge kicks in one transient.
-Its parts follow in this table (model bench, commit e01e344).
+The pump noise is taken at the locked point, with hold low and the ring's gates on vbp and vbn. Its parts
+follow in this table (model bench, the same CI run).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
 | ring | 1.69 ps | 2.09 ps | 1.57 ps |
 | biasgen, vbp and vbn noise through the ring's gains | 2.73 ps | 2.74 ps | 2.34 ps |
-| pump_int | 1.87 ps | 1.64 ps | 1.92 ps |
-| pump_prop | 0.34 ps | 0.37 ps | 0.25 ps |
-| total | 3.73 ps | 3.84 ps | 3.42 ps |
+| pump_int | 0.17 ps | 0.16 ps | 0.18 ps |
+| pump_prop | 0.33 ps | 0.37 ps | 0.25 ps |
+| total | 3.23 ps | 3.47 ps | 2.84 ps |
 
-The loop as built has these parameters, printed by the model bench (N = 10 and 20) and the loop bench.
+The loop as built has these parameters, printed by the model bench in the same run.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
 | band for 2.5 GHz and for 5.0 GHz | 1 and 6 | 2 and 7 | 0 and 4 |
-| ω_c / 2π at N = 10 and 20 | 7.55, 11.45 MHz | 7.94, 10.11 MHz | 7.13, 10.43 MHz |
+| ω_c / 2π at N = 10 and 20 | 7.55, 11.46 MHz | 7.94, 10.11 MHz | 7.12, 10.43 MHz |
 | ω_n / 2π at N = 10 and 20 | 2.91, 3.89 MHz | 2.29, 3.00 MHz | 3.77, 4.84 MHz |
-| ζ at N = 10 and 20 | 1.30, 1.47 | 1.73, 1.68 | 0.95, 1.08 |
+| ζ at N = 10 and 20 | 1.30, 1.47 | 1.74, 1.68 | 0.95, 1.08 |
 | C_2 pole at N = 10 and 20 | 59.6, 105.4 MHz | 40.1, 71.6 MHz | 87.9, 152.9 MHz |
+| I_i and I_p at N = 10 | 5.51, 25.4 µA | 4.80, 22.3 µA | 7.12, 32.3 µA |
 | I_i and I_p at N = 20 | 9.35, 42.3 µA | 9.01, 39.8 µA | 11.65, 52.7 µA |
-| k_p from the kick at N = 20 (loop bench), against R dF/dvbp | 3.41e13 /C, 1.013 | 3.18e13 /C, 1.000 | 2.51e13 /C, 1.024 |
-| lowest vbp in the settling run | 0.351 V | 0.325 V | 0.354 V |
+| I_p R at N = 10 and 20 | 67.9, 63.9 mV | 80.4, 80.3 mV | 65.0, 61.0 mV |
+| k_p from the kick at N = 10 and 20 | 1.86e13, 3.40e13 /C | 2.24e13, 3.19e13 /C | 1.38e13, 2.48e13 /C |
 | C_1, C_2 | 24 pF, 1 pF | 26.4 pF, 1.1 pF | 21.6 pF, 0.9 pF |
 
-pump_int sinks 19/12 of its feed and pump_prop is built of 15 repeated legs. The bandwidth at N = 10 keeps
-about 4 % of margin, because ω_c follows k_p I_p / N and k_p in the N = 10 band is about 0.55 of its value
-in the N = 20 band (design note 18). At ss 5.0 GHz still falls in band 7, the top band, because the spread
-from tt to ss is wider than the step between band centres.
+Three studies go beyond the corners. They were made on earlier trees, named in each, and were not run again
+on the present pumps, buffer and vctl_mon.
 
-## 3. Running
+| Study | Made by | Finding |
+|---|---|---|
+| Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (336.8 CPU-minutes, commit 0453f6b) | no measured row broke at 0.30 fF. At ff bands 4 and 5 tie for 5.0 GHz, and band 5 may take bandwidth_n20 past 17 MHz (pending) |
+| Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, loop and spe at the first two, and vctl_mon at all four | bandwidth_n20 at slow cold read 17.58 MHz and the loop bench's settling run there did not settle (both pending). vctl_mon holds its 25 mV at all four |
+| Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer | ring and biasgen are over their budget line of 1.5 ps; the pump pair, measured at the locked point, is inside its 0.8 ps. The ripple is 19.3 ps of the ring and biasgen's pushing at tt against 1.5 ps |
 
-The project needs ngspice 45, xschem, Icarus Verilog, Yosys, Python 3 with the packages in requirements.txt
-(cocotb among them), the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the sign-off tool, on the PATH.
-Only a run whose last line is `SIGNOFF PASS` is signed off. SIGNOFF OPEN means that every failing item is
-listed in signoff/pending.
+## 3. Ports and registers
+
+The pll subcircuit (spice/pll.spice) has the ports below, in its port order after ref_clk.
+
+| Port | Dir | Function |
+|---|---|---|
+| ref_clk | in | 250 MHz reference |
+| band0 to band2 | in | ring band, from the sequencer |
+| p0 to p3 | in | divp ratio P = 5 to 10, so N = 2P |
+| hold | in | resets the pfd and ties vctl to the window centre (search and start) |
+| freeze | in | resets the pfd with the centre tie off, so vctl holds on C_1 (holdover) |
+| oe | in | output enable, retimed on the output clock so that clk_out starts and stops on whole pulses |
+| div_rstb | in | divider reset, active low |
+| en | in | bias enable |
+| clk_out | out | 2.5 to 5.0 GHz into 20 fF |
+| fb_clk | out | divider output to the pfd and the sequencer |
+| vctl_hi, vctl_lo | out | vctl_mon: vctl above vdd - 0.20 V, or below 0.20 V, sampled at each ref_clk edge |
+| vdd, vss | supply | 0.7 V ±5 % |
+
+The sequencer (rtl/sequencer.sv) runs on ref_clk and counts fb_clk in its own domain through a Gray
+counter. Its registers follow in this table. A CTRL write with P outside 5 to 10 is refused whole and sets
+bad write, and an accepted write of CTRL or BAND restarts the hold-and-search sequence.
+
+| Addr | Name | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | rw | 1 |
+| 0 | CTRL | 1 | relock on loss | rw | 1 |
+| 0 | CTRL | 7:4 | P (5 to 10) | rw | 10 |
+| 1 | BAND | 2:0 | override band | rw | 0 |
+| 1 | BAND | 7 | override enable | rw | 0 |
+| 2 | STATUS | 0 | locked | r | 0 |
+| 2 | STATUS | 1 | cal_done | r | 0 |
+| 2 | STATUS | 2 | cal_fail | r | 0 |
+| 2 | STATUS | 5:3 | band | r | 0 |
+| 2 | STATUS | 6 | bad write | r/w1c | 0 |
+| 2 | STATUS | 7 | ref_lost, since last cleared | r/w1c | 0 |
+| 3 | COUNT | 7:0 | last window's feedback count | r | 0 |
+
+Band 7's reach is judged after the release: vctl_mon's lo output for 16 consecutive cycles in band 7 (or hi
+in band 0) sets cal_fail at once, and lock needs vctl_mon quiet over its last window. A failed attempt is
+one that rails or loses lock within 16 windows of lock, and its record clears after 16 windows of
+continuous lock. oe holds clk_out low from reset until the first lock and in every search. When ref_clk
+stops, ref_lost asserts freeze within a few fb_clk cycles, locked falls and the loop holds its frequency on
+C_1; when ref_clk returns the loop re-acquires from there, and runs the whole search only if that fails.
+
+## 4. Running
+
+The project needs ngspice 45, xschem, Icarus Verilog, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`,
+KLayout, Python 3 with the packages in requirements.txt (cocotb among them), the ASAP7 kit under
+`$PDK_ROOT/asap7`, and `signoff`, the sign-off tool, on the PATH. Only a run whose last line is
+`SIGNOFF PASS` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 The packages are installed once, and then the main job and the tests are run as follows.
 
@@ -157,33 +215,35 @@ The packages are installed once, and then the main job and the tests are run as 
 
 `bash .ci/run` does both on a clean clone and installs any missing tool from Debian's packages. While
 designing, one bench at one corner is run with `signoff sim signoff/bausel.toml loop --corner tt`. The logic
-bench alone is `make logic`, and the 250 ns settling run with every block as transistors is
-`make full-settling`.
+bench alone is `make logic`, the sequencer's flow `make flow`, and the 250 ns settling run with every block
+as transistors `make full-settling`. The plots in doc/plots are drawn by `make plot-tuning`, `make
+plot-lock`, `make plot-noise`, `make flow-plot` and `make plot-settling` (the last needs a full settling
+run), each from the run named in doc/plots/README.md.
 
-## 4. Run time
+## 5. Run time
 
-Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit 0453f6b, on an
-otherwise idle machine, against the budget lines of the architecture (section 7, 200 CPU-minutes for the
-whole of CI).
+Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit e5b98e4 against
+the budget lines of the architecture (section 7, 200 CPU-minutes for the whole of CI). The machine carried
+no other work during that run.
 
 | Bench | CPU-minutes a corner, measured | Budget a corner | Three corners |
 |---|---|---|---|
-| osc | 1.9 to 2.6 | 4 | 6.4 |
-| startup | 2.4 to 2.8 | 3 | 7.6 |
-| spe | 7.7 to 8.2 | 8 | 23.8 |
-| duty | 2.7 to 3.3 | 4 | 9.1 |
-| model | 10.0 to 10.7 | 10 | 31.3 |
-| loop | 36.4 to 39.6 | 28 | 113.7 |
-| logic | 0.2, once | | 0.2 |
-| faults | startup at three corners, model at tt, logic once | 20 | 9.8 minutes of wall time |
+| osc | 3.2 to 5.2 | 4 | 11.9 |
+| startup | 3.3 to 3.8 | 3 | 10.4 |
+| spe | 8.8 to 10.7 | 8 | 28.3 |
+| duty | 3.4 to 4.1 | 4 | 11.4 |
+| vctl_mon | 1.5 to 2.6 | 3 | about 6 |
+| model | 13.2 to 14.5 | 10 | 41.7 |
+| loop | 37.9 to 45.0, in the loop bench runs named in the results table | 25 | about 125 |
+| logic and flow | 0.4 and 7.1, once | 8 in all | 7.5 |
+| faults | startup at three corners, osc at three corners, model at tt, logic and flow once | 20 | not read before this page was written |
 
-That run took 3481 s of wall time on 8 cores and 210.5 CPU-minutes, over the budget of 200, so a
-machine with 2 cores would need about 105 minutes. Its spec check took 2878 s and its faults 587 s.
-It ended SIGNOFF OPEN, with every failing item on the pending list and three of the four faults caught;
-band_slice_loads_joined is a tool row, since signoff cannot judge a fault on a goal. The loop bench is
-the main excess, 36.4 to 39.6 CPU-minutes a corner against its line of 28, and spe (at ss and ff) and model
-run a little over theirs. An earlier clean-clone run on commit d875ae7, beside other work, took 215.9
-CPU-minutes.
+The benches alone come to about 240 CPU-minutes, over the budget of 200 before the faults, so a
+machine with 2 cores would not finish CI within its 120 minutes; this stands in signoff/pending as
+cpu_budget. The loop bench is the main excess, and the model and spe benches, the osc bench's supply step,
+vctl_mon and the flow each added to it this time. The levers not yet tried are one trim in the block code
+that runs until its tolerance is met (for the loop, duty and spe benches), leaner band runs in the loop
+bench, and a lighter model bench.
 
 The kick and the pump currents run at a 2 ps step (a one-time comparison at 1 ps moved k_p by at most
 0.5 %, model notes). The loop bench's placement run and the settling tail's continuation add about 3
@@ -200,18 +260,19 @@ first phase error near -115 ps. Its figures follow in this table.
 | offset, mean error of the last 20 cycles | -1.37 ps | -2.99 ps | +1.36 ps |
 | CPU time | 77.9 min | 79.3 min | 79.5 min |
 
-## 5. Layout of the tree
+## 6. Layout of the tree
 
 The tree is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics (pfd, pump, biasgen, vco_cell, div2, divp, buffer) |
-| symbols/ | the project's ASAP7 FinFET symbols, with junction area and perimeter per fin, and the capacitor |
+| cells/ | leaf cells as xschem schematics (pfd, hold_gate, pump, biasgen, vco_cell, div2, divp, buffer, vctl_mon) |
+| symbols/ | the project's ASAP7 FinFET symbols, with junction area and perimeter per fin, the capacitor and the resistor that stands in for the kit's missing one |
 | spice/ | ring.spice and pll.spice above the cells, and the behavioural ring and dividers of the settling run |
 | rtl/ | the sequencer |
-| benches/ | command benches (osc, startup, spe, duty, model, loop, logic), block benches and the jitter budget run |
+| flow/ | the sequencer's inputs to the stock OpenROAD flow (configuration, constraints, run script, corner report hook, plot script) |
+| benches/ | command benches (osc, startup, spe, duty, vctl_mon, model, loop, logic, flow), block benches, the tuning bench and the jitter budget run |
 | model/bausel/ | ngspice runner, measurement code, block runs, mismatch, the sampled loop model, noise, edge noise, plant, lock run and the wire-study table |
 | tests/ | pytest suite, the cocotb logic bench, faults, and inputs written here in tests/cases/ |
-| doc/ | design review table, design notes, each block's notes, the wire-load study, the corner crossings and the jitter budget |
+| doc/ | design review table, design notes, each block's notes, the wire-load study, the corner crossings, the jitter budget, and the plots with their generator (doc/plots) |
 | signoff/ | signoff configuration, the locked limits and the pending list |
