@@ -40,9 +40,7 @@ ref_clk --->+-------+---->| pump_int  |-------+-------->|  biasgen  |-------->| 
 Every figure below is from a schematic run on the ASAP7 models (no layout exists), from the model (the
 sampled phase-domain model fitted at the corner), or from the loop bench's settling run, whose ring and
 dividers are behavioural and fitted at the corner. The runs are named in the last column. All of them are
-the benches of the clean-clone CI run on commit e5b98e4 (`bash .ci/run`), which ran each at tt, ss and ff,
-except the loop bench's rows, which come from the loop bench runs named beside them (that CI run had not
-finished its transistor runs when this page was written):
+the benches of the clean-clone CI run on commit e5b98e4 (`bash .ci/run`), which ran each at tt, ss and ff:
 
 - **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer (oe high) as loads, and a
   10 mV supply step behind 1 Ω and 1 nH at the 5 GHz band.
@@ -88,15 +86,15 @@ miss stand in signoff/pending with their reasons.
 | duty_low and duty_high, 16 seeds at 5 GHz | 47 to 53 % | 48.30 to 51.19 % | 48.20 to 51.26 % | 48.53 to 51.36 % | duty (schematic) |
 | duty_seeds and duty_sigma | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV | duty |
 | vctl_mon_low and vctl_mon_high, worst threshold error over 16 seeds (own rows) | at most 25 mV | 7.0, 12.0 mV | 13.3, 21.7 mV | 17.3, 12.7 mV | vctl_mon (schematic) |
-| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 144 ns | 148 ns | 156 ns | settling (behavioural ring and dividers), loop bench on commit 73709a1 |
-| offset, mean error of the last 20 cycles | | 9.67 ps | 20.36 ps | 4.72 ps | settling, commit 73709a1 |
-| lock_count | 0 | 0 | 0 | 0 | transistor (schematic), commit 73709a1 |
-| lock_correction, in 5 cycles after a 30 ps move | at least 5 ps | 26.90 ps | 25.05 ps | 27.14 ps | transistor (schematic), commit 73709a1 |
-| lock_drift, across the spur window | at most 2 ps | 0.02 ps | 0.47 ps | 0.37 ps | transistor (schematic), commit 73709a1 |
-| reference_spur at 5 GHz | at most -35 dBc | -50.99 dBc | -58.25 dBc | -49.86 dBc | transistor (schematic), commit 73709a1 |
-| power at 5 GHz | at most 20 mW (tt) | 1.667 mW | 1.379 mW | 2.248 mW | transistor (schematic), commit 73709a1 |
-| model_agreement | at most 20 % | 5.1 % | 4.6 % | 2.4 % | model against settling and transistor, commit 73709a1 |
-| kp_agreement, correction a cycle against the model's | at most 10 % | 0.9 % | 3.4 % | 3.7 % | model against transistor, loop bench on commits 391ee9d, 4dacd75 and 9b15927 (before the holdover gate, oe and vctl_mon) |
+| lock_tt and lock, settling after a 100 ps step | at most 400 ns | 144 ns | 148 ns | 156 ns | settling (behavioural ring and dividers) |
+| offset, mean error of the last 20 cycles | | 9.67 ps | 20.36 ps | 4.72 ps | settling |
+| lock_count | 0 | 0 | 0 | 0 | transistor (schematic) |
+| lock_correction, in 5 cycles after a 30 ps move | at least 5 ps | 26.90 ps | 25.05 ps | 27.15 ps | transistor (schematic) |
+| lock_drift, across the spur window | at most 2 ps | 0.02 ps | 0.48 ps | 0.36 ps | transistor (schematic) |
+| reference_spur at 5 GHz | at most -35 dBc | -50.96 dBc | -58.22 dBc | -49.82 dBc | transistor (schematic) |
+| power at 5 GHz | at most 20 mW (tt) | 1.674 mW | 1.386 mW | 2.257 mW | transistor (schematic) |
+| model_agreement | at most 20 % | 5.1 % | 4.6 % | 2.4 % | model against settling and transistor |
+| kp_agreement, correction a cycle against the model's | at most 10 % | 1.0 % | 3.5 % | 3.5 % | model against transistor |
 | logic_bench, failed checks | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
 | flow_setup, worst over the slow and fast corners | at least 0 | 0.977 ns | | | flow |
@@ -234,11 +232,11 @@ no other work during that run.
 | duty | 3.4 to 4.1 | 4 | 11.4 |
 | vctl_mon | 1.5 to 2.6 | 3 | about 6 |
 | model | 13.2 to 14.5 | 10 | 41.7 |
-| loop | 37.9 to 45.0, in the loop bench runs named in the results table | 25 | about 125 |
+| loop | 39.8 to 40.9 | 25 | 121.1 |
 | logic and flow | 0.4 and 7.1, once | 8 in all | 7.5 |
 | faults | startup at three corners, osc at three corners, model at tt, logic and flow once | 20 | not read before this page was written |
 
-The benches alone come to about 240 CPU-minutes, over the budget of 200 before the faults, so a
+The benches alone come to about 238 CPU-minutes, over the budget of 200 before the faults, so a
 machine with 2 cores would not finish CI within its 120 minutes; this stands in signoff/pending as
 cpu_budget. The loop bench is the main excess, and the model and spe benches, the osc bench's supply step,
 vctl_mon and the flow each added to it this time. The levers not yet tried are one trim in the block code
