@@ -234,9 +234,10 @@ no other work during that run.
 | model | 13.2 to 14.5 | 10 | 41.7 |
 | loop | 39.8 to 40.9 | 25 | 121.1 |
 | logic and flow | 0.4 and 7.1, once | 8 in all | 7.5 |
-| faults | startup at three corners, osc at three corners, model at tt, logic and flow once | 20 | not read before this page was written |
+| faults | startup at three corners, osc at three corners, model at tt, logic and flow once | 20 | 497 s of wall time, all five caught |
 
-The benches alone come to about 238 CPU-minutes, over the budget of 200 before the faults, so a
+The benches alone come to about 238 CPU-minutes, and the whole run took 265.4 CPU-minutes and 3744 s of wall time on
+8 cores, ending SIGNOFF OPEN with every failing item on the pending list. That is over the budget of 200, so a
 machine with 2 cores would not finish CI within its 120 minutes; this stands in signoff/pending as
 cpu_budget. The loop bench is the main excess, and the model and spe benches, the osc bench's supply step,
 vctl_mon and the flow each added to it this time. The levers not yet tried are one trim in the block code
