@@ -68,39 +68,41 @@ CORRECTION_GRID = 300
 # ----------------------------------------------------------------------------
 
 
-def choose_band(corner):
+def choose_band(corner, n=N_DIV):
     """Sequencer-like binary search at the window centre, then the nearer neighbour."""
+    target = n * F_REF
     centre = corner.vdd / 2
     cache = {}
 
     def freq(band):
         if band not in cache:
             cache[band] = chain_run(corner, band, centre, BAND_STOP, f"band{band}",
-                                    t_start=BAND_START)
+                                    p_code=n // 2, t_start=BAND_START)
         return cache[band]["freq"]
 
     band = 0
     for bit in (4, 2, 1):
-        if freq(band | bit) <= F_TARGET:
+        if freq(band | bit) <= target:
             band |= bit
-    if band < 7 and abs(freq(band + 1) - F_TARGET) < abs(freq(band) - F_TARGET):
+    if band < 7 and abs(freq(band + 1) - target) < abs(freq(band) - target):
         band += 1
     for code, run in sorted(cache.items()):
         print(f"band {code} at the window centre: {run['freq'] / 1e9:.4f} GHz")
     return band, cache[band]
 
 
-def trim(corner, band, window, centre_run):
+def trim(corner, band, window, centre_run, n=N_DIV):
     """Secant search on ln f, at most TRIM_RUNS runs after the band choice.
 
     The first step takes |d ln f / d vctl| as GAIN_GUESS. Frequency falls as
     vctl rises, because vctl gates the loads.
     """
     low, high = window
+    target = n * F_REF
     vctl = corner.vdd / 2
-    points = [(vctl, math.log(centre_run["freq"] / F_TARGET), centre_run)]
+    points = [(vctl, math.log(centre_run["freq"] / target), centre_run)]
     print(f"trim 0: vctl {vctl:.5f} V, frequency error "
-          f"{1e2 * (centre_run['freq'] / F_TARGET - 1):+.4f} % (band choice run)")
+          f"{1e2 * (centre_run['freq'] / target - 1):+.4f} % (band choice run)")
     for attempt in range(1, TRIM_RUNS + 1):
         (v1, e1, _), (v2, e2, _) = points[-2:] if len(points) > 1 else (points[0], points[0])
         if len(points) == 1:
@@ -108,8 +110,8 @@ def trim(corner, band, window, centre_run):
         else:
             vctl = v2 - e2 * (v2 - v1) / (e2 - e1)
         vctl = float(np.clip(vctl, low, high))
-        run = chain_run(corner, band, vctl, CHAIN_STOP, f"trim{attempt}")
-        error = math.log(run["freq"] / F_TARGET)
+        run = chain_run(corner, band, vctl, CHAIN_STOP, f"trim{attempt}", p_code=n // 2)
+        error = math.log(run["freq"] / target)
         points.append((vctl, error, run))
         print(f"trim {attempt}: vctl {vctl:.5f} V, frequency error {1e2 * math.expm1(error):+.4f} %")
         if abs(error) < TRIM_TOL:
@@ -155,10 +157,10 @@ def ring_fit(trimmed, slopes, response):
 # ----------------------------------------------------------------------------
 
 
-def settling_deck(corner, band, fit, ref_edges, tstop, ic, phase0, tmax, save_state):
+def settling_deck(corner, band, fit, ref_edges, tstop, ic, phase0, tmax, save_state, n=N_DIV):
     lines = deck_head("settling run", corner, [BEHAV], package=True, decap=True)
     # a continued run starts settled, so it takes no start pulses
-    lines += logic_sources(band, pulses={} if not save_state else START_PULSE)
+    lines += logic_sources(band, p_code=n // 2, pulses={} if not save_state else START_PULSE)
     lines += reference_pwl(ref_edges, corner.vdd)
     lines += ["xpfd ref_clk fb hold up upb dn dnb vdd 0 pfd",
               "xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd 0 pump",
@@ -167,7 +169,7 @@ def settling_deck(corner, band, fit, ref_edges, tstop, ic, phase0, tmax, save_st
               "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
               f"xvco vbp vbn fb vdd 0 vcodiv_b f0={fit['f0']:.9e} kp={fit['kp']:.6e} "
               f"kn={fit['kn']:.6e} vbp0={fit['vbp0']:.6f} vbn0={fit['vbn0']:.6f} "
-              f"vdd0={fit['vdd0']:.6f} ndiv={N_DIV} "
+              f"vdd0={fit['vdd0']:.6f} ndiv={n} "
               f"cvbp={fit['cbp']:.4e} cvbn={fit['cbn']:.4e} tdiv={fit['tdiv']:.4e} "
               f"phase0={phase0:.9f}",
               # the fitted blocks draw their supply current here, so that vdd
@@ -273,7 +275,8 @@ def settling_errors(corner, waves, f0, fb_offset=0.0):
     return refs, errors, measure.cycle_counts(phase)
 
 
-def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP):
+def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP,
+                 n=N_DIV):
     """100 ps step at the preset, then the same loop continued across a 30 ps move.
 
     The fitted ring's divider phase is f0 (t - tdiv) + dev + phase0 output
@@ -282,20 +285,20 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     """
     f0, tdiv, period = fit["f0"], fit["tdiv"], 1 / F_REF
     first = 1e-9
-    phase0 = N_DIV / 4
-    fb_first = tdiv + (N_DIV - phase0) / f0
+    phase0 = n / 4
+    fb_first = tdiv + (n - phase0) / f0
     ref_edges = fb_first + STEP_PS + np.arange(cycles + 2) * period
     ref_edges = ref_edges[ref_edges > first]
     tstop = ref_edges[-1] + period / 2
     deck = settling_deck(corner, band, fit, ref_edges, tstop,
-                         f"v(vctl)={vctl:.6f} v(vbp)={vbp:.6f}", phase0, tmax, True)
+                         f"v(vctl)={vctl:.6f} v(vbp)={vbp:.6f}", phase0, tmax, True, n)
     result = run_deck(deck, run_dir("settling"), "settling")
     log_cpu("settling run", result, steps=int(tstop / tmax))
     waves = result.waves()
     refs, errors, counts = settling_errors(corner, waves, f0)
     try:
         settled, offset = measure.settling(refs, errors, band=10e-12, tail=20, counts=counts,
-                                           n=N_DIV)
+                                           n=n)
     except measure.MeasurementError as failure:
         # the later runs still start from the final state, and the bench fails at its end
         settled, offset = None, float(np.mean(errors[-20:]))
@@ -309,12 +312,12 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     control = control_offset(waves, refs, errors)
 
     # continuation across the move, with the fitted ring's phase carried over
-    carried = (phase0 + f0 * tstop + state["xvco.dev_d"]) % N_DIV
+    carried = (phase0 + f0 * tstop + state["xvco.dev_d"]) % n
     next_edges = ref_edges[-1] + period * np.arange(1, MOVE_BEFORE + TRAN_AFTER + 2) - tstop
     next_edges[MOVE_BEFORE:] += MOVE
     move_stop = next_edges[-1] + period / 2
     deck = settling_deck(corner, band, fit, next_edges, move_stop, loop_state(state), carried,
-                         tmax, False)
+                         tmax, False, n)
     moved = run_deck(deck, run_dir("settling_move"), "settling")
     log_cpu("settling move run", moved, steps=int(move_stop / tmax))
     _, move_errors, _ = settling_errors(corner, moved.waves(), f0)
@@ -329,15 +332,15 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
 # ----------------------------------------------------------------------------
 
 
-def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None):
+def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None, n=N_DIV):
     lines = deck_head("transistor loop run", corner, [PLL_SPICE], package=True)
     if state is None:
-        lines += logic_sources(band)
+        lines += logic_sources(band, p_code=n // 2)
         ic = f"v(xpll.vctl)={vctl:.6f}"
     else:
         # pfd, pumps and biasgen start settled, so only the dividers need
         # their reset at the start
-        lines += logic_sources(band, pulses={"div_rstb": 0.20e-9})
+        lines += logic_sources(band, p_code=n // 2, pulses={"div_rstb": 0.20e-9})
         ic = loop_state(state, "xpll.")
     lines += reference_pwl(ref_edges, corner.vdd)
     lines += ["xpll ref_clk band0 band1 band2 p0 p1 p2 p3 hold freeze oe div_rstb en clk_out fb_clk",
@@ -352,14 +355,14 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None
     return "\n".join(lines) + "\n"
 
 
-def first_edge(corner, band, vctl, guess, state, tmax, label):
+def first_edge(corner, band, vctl, guess, state, tmax, label, n=N_DIV):
     """First fb_clk edge of the transistor deck from the settled state, with ref_clk idle.
 
     A trim short of its tolerance misplaces the scaled edge of the trim run
     by more than 10 ps, which the loop then corrects across the spur window.
     """
     tstop = guess + PLACE_MARGIN
-    deck = transistor_deck(corner, band, vctl, [tstop + 1e-9], tstop, tmax, state)
+    deck = transistor_deck(corner, band, vctl, [tstop + 1e-9], tstop, tmax, state, n)
     result = run_deck(deck, run_dir(f"{label}_place"), "loop")
     log_cpu(f"{label} placement", result, steps=int(tstop / tmax))
     waves = result.waves()
@@ -372,7 +375,7 @@ def first_edge(corner, band, vctl, guess, state, tmax, label):
 
 
 def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, label,
-                   step=0.0, move_at=None, move=0.0, tmax=1e-12, state=None, tail=None):
+                   step=0.0, move_at=None, move=0.0, tmax=1e-12, state=None, tail=None, n=N_DIV):
     """Reference edges from the first fb edge at the start state, less the settled error.
 
     From the settled state that edge comes from a placement run, and from
@@ -387,13 +390,13 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
 
     first = fb[0]
     if state is not None:
-        first = first_edge(corner, band, vctl, fb[0] * trimmed["freq"] / F_TARGET, state, tmax,
-                           label)
+        first = first_edge(corner, band, vctl, fb[0] * trimmed["freq"] / (n * F_REF), state,
+                           tmax, label, n)
     edges = first + np.arange(count + 1) * period + step
     if move_at is not None:
         edges[move_at:] += move
     tstop = edges[-1] + (period / 2 if tail is None else tail)
-    result = run_deck(transistor_deck(corner, band, vctl, edges, tstop, tmax, state),
+    result = run_deck(transistor_deck(corner, band, vctl, edges, tstop, tmax, state, n),
                       run_dir(label), "loop", timeout_s=4 * 3600)
     log_cpu(label, result, steps=int(tstop / tmax))
     waves = result.waves()
@@ -404,7 +407,7 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
                 outs=measure.crossings(t, waves["v(clk_out)"], half, "rise"), result=result)
 
 
-def transistor_figures(corner, run):
+def transistor_figures(corner, run, n=N_DIV):
     refs, outs, fbs, t, waves = run["refs"], run["outs"], run["fbs"], run["t"], run["waves"]
     move_index = TRAN_SETTLE + TRAN_WINDOW
     errors = measure.phase_errors(refs, fbs)
@@ -414,7 +417,7 @@ def transistor_figures(corner, run):
     # whole reference periods from the source's own edge, ending at the move
     start = run["edges"][TRAN_SETTLE]
     stop = start + TRAN_WINDOW / F_REF
-    spur = measure.sideband_dbc(t, waves["v(clk_out)"], F_TARGET, F_REF, start, stop,
+    spur = measure.sideband_dbc(t, waves["v(clk_out)"], n * F_REF, F_REF, start, stop,
                                 detrend=True, level=corner.vdd / 2)
     power = measure.average_power(t, waves["i(vsupply)"], corner.vdd, start, stop)
     ripple = None
@@ -424,15 +427,15 @@ def transistor_figures(corner, run):
     correction = measure.correction(errors, move_index, -MOVE, cycles=5)
     for k, error in enumerate(errors):
         print(f"transistor cycle {k:2d}: phase error {error * 1e12:+7.2f} ps")
-    return dict(count_error=measure.count_error(phi, N_DIV), spur=spur, power=power,
+    return dict(count_error=measure.count_error(phi, n), spur=spur, power=power,
                 correction=correction, drift=drift, ripple=ripple, errors=errors,
                 move_index=move_index)
 
 
-def full_settling(corner, band, vctl, trimmed, step):
+def full_settling(corner, band, vctl, trimmed, step, n=N_DIV):
     """The settling run with every block as transistors, from the same preset."""
     run = transistor_run(corner, band, vctl, trimmed, SETTLE_CYCLES, 0, "full_settling",
-                         step=STEP_PS, tmax=step)
+                         step=STEP_PS, tmax=step, n=n)
     refs, outs = run["refs"], run["outs"]
     inside = (refs > outs[0]) & (refs < outs[-1])
     errors = measure.phase_errors(refs, run["fbs"])[inside]
@@ -440,7 +443,7 @@ def full_settling(corner, band, vctl, trimmed, step):
     counts = measure.cycle_counts(phi)
     for k, error in enumerate(errors):
         print(f"full settling cycle {k:2d}: phase error {error * 1e12:+7.2f} ps")
-    settled, offset = measure.settling(refs[inside], errors, 10e-12, 20, counts, N_DIV)
+    settled, offset = measure.settling(refs[inside], errors, 10e-12, 20, counts, n)
     print(f"run: full transistor settling run, largest step {step * 1e12:.1f} ps")
     print(f"full_settled_ns = {(settled - refs[0]) * 1e9:.2f}")
     print(f"full_offset_ps = {offset * 1e12:.2f}")
@@ -452,14 +455,14 @@ def full_settling(corner, band, vctl, trimmed, step):
 # ----------------------------------------------------------------------------
 
 
-def model_fit(corner, gains, response, slopes):
-    """The corner fit of the loop model, from this bench's own runs at N = 20."""
+def model_fit(corner, gains, response, slopes, n=N_DIV):
+    """The corner fit of the loop model, from this bench's own runs at one N."""
     scale = float(corner.params.get("cap_scale", 1))
     return {"corner": corner.name, "run": f"loop bench at {corner.name} (benches/loop.py)",
             "f_ref_hz": F_REF, "vdd": corner.vdd,
             "i_int_a": gains["i_int"], "i_prop_a": gains["i_prop"],
-            "k_p_cycles_per_c": {str(N_DIV): response["k_p"]},
-            "k_vco_hz_per_v": {str(N_DIV): slopes["k_vco"]},
+            "k_p_cycles_per_c": {str(n): response["k_p"]},
+            "k_vco_hz_per_v": {str(n): slopes["k_vco"]},
             "c_1_f": C_1 * scale, "c_2_f": C_2 * scale, "r_vbp_ohm": gains["r_vbp"]}
 
 
@@ -527,10 +530,10 @@ def drift_failure(drift):
     return None
 
 
-def release_drift(control, k_vco):
+def release_drift(control, k_vco, n=N_DIV):
     """Phase (s) gained a reference cycle from vctl - vdd off its settled value at release."""
     first, limit = control
-    return k_vco * (first - limit) / F_TARGET / F_REF
+    return k_vco * (first - limit) / (n * F_REF) / F_REF
 
 
 def record_comparison(corner, fit, settle, figures, drift, correction=None):
@@ -557,7 +560,11 @@ def cpu_minutes():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Bausel loop bench at N = 20")
+    parser = argparse.ArgumentParser(description="Bausel loop bench")
+    parser.add_argument("--n", type=int, default=N_DIV, choices=range(10, 21, 2), metavar="N",
+                        help="division ratio, 10 to 20 and even; the p code is N/2")
+    parser.add_argument("--settling-only", action="store_true",
+                        help="stop after the settling run and print its figures")
     parser.add_argument("--full-settling", action="store_true",
                         help="run the 250 ns settling run with every block as transistors")
     parser.add_argument("--preset", nargs=2, type=float, metavar=("BAND", "VCTL"),
@@ -565,25 +572,27 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=1e-12,
                         help="largest step of the full settling run")
     args = parser.parse_args(argv)
+    n = args.n
+    target = n * F_REF
 
     corner = bench_corner(cells=CELLS)
     window = (0.25, corner.vdd - 0.25)
     print(f"corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C, window {window[0]:.3f} "
           f"to {window[1]:.3f} V, C_1 {C_1 * 1e12:.0f} pF and C_2 {C_2 * 1e12:.0f} pF times "
-          f"cap_scale, N {N_DIV}")
+          f"cap_scale, N {n}")
 
     # preset band and trim
     if args.preset:
         band, vctl = int(args.preset[0]), args.preset[1]
-        trimmed = chain_run(corner, band, vctl, CHAIN_STOP, "preset")
-        error = trimmed["freq"] / F_TARGET - 1
+        trimmed = chain_run(corner, band, vctl, CHAIN_STOP, "preset", p_code=n // 2)
+        error = trimmed["freq"] / target - 1
         if trimmed["divider_delay"] is None:
             raise SimulationError("preset run: no feedback edge after the ring started")
         if args.full_settling:
-            return full_settling(corner, band, vctl, trimmed, args.step)
+            return full_settling(corner, band, vctl, trimmed, args.step, n)
         raise SimulationError("--preset serves the full settling run only")
-    band, centre_run = choose_band(corner)
-    vctl, error, trimmed, slopes = trim(corner, band, window, centre_run)
+    band, centre_run = choose_band(corner, n)
+    vctl, error, trimmed, slopes = trim(corner, band, window, centre_run, n)
     print(f"preset_band = {band}")
     print(f"preset_vctl = {vctl:.5f}")
     print(f"trim_error_pct = {1e2 * error:.5f}")
@@ -591,10 +600,10 @@ def main(argv=None):
           f"{slopes['k_vco'] / trimmed['freq']:.2f} per V), dvbp/dvctl {slopes['a_p']:.3f}, "
           f"dvbn/dvctl {slopes['a_n']:.3f}, supply {trimmed['supply'] * 1e3:.3f} mA")
     if args.full_settling:
-        return full_settling(corner, band, vctl, trimmed, args.step)
+        return full_settling(corner, band, vctl, trimmed, args.step, n)
 
     # loop gains as built
-    gains = loop_gains(corner, band, vctl)
+    gains = loop_gains(corner, band, vctl, p_code=n // 2)
     print(f"I_D {gains['tail'] * 1e6:.1f} uA a stage, I_i {gains['i_int'] * 1e6:.2f} uA "
           f"(x_i {gains['i_int'] / gains['tail']:.4f}), I_p {gains['i_prop'] * 1e6:.2f} uA "
           f"(x_p {gains['i_prop'] / gains['tail']:.4f}), R {gains['r_vbp']:.0f} ohm "
@@ -603,15 +612,15 @@ def main(argv=None):
           f"into vctl, dn {gains['dn'] * 1e6:+.2f} uA")
 
     # proportional kick
-    response = kick(corner, band, vctl, N_DIV, r_vbp=gains["r_vbp"], base=trimmed)
-    i_needed = OMEGA_C * N_DIV / response["k_p"]
+    response = kick(corner, band, vctl, n, r_vbp=gains["r_vbp"], base=trimmed)
+    i_needed = OMEGA_C * n / response["k_p"]
     print(f"kick: {response['charge'] * 1e15:.3f} fC against the trim run, "
           f"{response['shift']:.5f} output cycles")
     print(f"k_p_kick = {response['k_p']:.4e}")
     print(f"k_p_static = {response['k_p_static']:.4e}")
     print(f"k_p_ratio = {response['ratio']:.3f}")
     print(f"c2_pole_mhz = {response['pole_hz'] / 1e6:.1f}")
-    print(f"omega_c / 2 pi from the kick: {gains['i_prop'] * response['k_p'] / N_DIV / 2 / math.pi / 1e6:.2f} MHz; "
+    print(f"omega_c / 2 pi from the kick: {gains['i_prop'] * response['k_p'] / n / 2 / math.pi / 1e6:.2f} MHz; "
           f"I_p for 9.8 MHz {i_needed * 1e6:.2f} uA")
     print(f"ip_scale = {i_needed / gains['i_prop']:.3f}")
 
@@ -624,9 +633,10 @@ def main(argv=None):
           f"divider delay {fit['tdiv'] * 1e12:.1f} ps")
 
     # start at the fitted lock point, so that only the step is left to settle
-    shift = (F_TARGET - fit["f0"]) / slopes["k_vco"]
+    shift = (target - fit["f0"]) / slopes["k_vco"]
     print(f"settling run starts at vctl {vctl + shift:.5f} V")
-    settle = settling_run(corner, band, vctl + shift, fit, fit["vbp0"] + slopes["a_p"] * shift)
+    settle = settling_run(corner, band, vctl + shift, fit, fit["vbp0"] + slopes["a_p"] * shift,
+                          n=n)
     print("run: settling run (pfd, pump, biasgen transistors; ring and dividers fitted)")
     print(f"lowest_vbp_v = {settle['lowest_vbp']:.4f}")
     failures = []
@@ -638,10 +648,29 @@ def main(argv=None):
     print(f"settled vctl {settle['state']['vctl']:.5f} V, vbp {settle['state']['vbp']:.5f} V")
     print(f"settling_correction_ps = {settle['correction'] * 1e12:.2f}")
 
+    # model against the settling run
+    model = LoopModel.from_fit(model_fit(corner, gains, response, slopes, n), n)
+    print(f"model: {model.describe()}")
+    # the settling run's start pulses and supply settle vctl - vdd away from
+    # its lock point before the first edge, so the model is released with
+    # that frequency error, and the errors are taken about the tail's limit
+    drift = release_drift(settle["control"], slopes["k_vco"], n)
+    print(f"settling run released with vctl - vdd {(settle['control'][0] - settle['control'][1]) * 1e3:+.4f} mV "
+          f"off its settled limit, {drift * 1e12:+.2f} ps a cycle")
+    settling_share = model_error(model, settle["errors"][:COMPARE_CYCLES] - settle["limit"],
+                                 STEP_PS, drift)
+    print(f"model against the settling run's first {COMPARE_CYCLES} cycles: "
+          f"{1e2 * settling_share:.1f} %")
+    print(f"settling_model_pct = {1e2 * settling_share:.1f}")
+    if args.settling_only:
+        if failures:
+            raise measure.MeasurementError(", and ".join(failures))
+        return 0
+
     run = transistor_run(corner, band, vctl, trimmed, TRAN_SETTLE + TRAN_WINDOW, TRAN_AFTER,
                          "transistor", step=-settle["limit"], move_at=TRAN_SETTLE + TRAN_WINDOW,
-                         move=MOVE, state=settle["start_state"], tail=TRAN_TAIL)
-    figures = transistor_figures(corner, run)
+                         move=MOVE, state=settle["start_state"], tail=TRAN_TAIL, n=n)
+    figures = transistor_figures(corner, run, n)
     print("run: transistor run (every block as transistors, 1 ps step, started from the "
           "settling run's final state)")
     # a drifting loop voids the spur and the correction, so the bench fails on it too
@@ -658,25 +687,13 @@ def main(argv=None):
     agreement = abs(settle["correction"] / figures["correction"] - 1)
     print(f"correction_agreement_pct = {1e2 * agreement:.1f}")
 
-    # model against both runs
-    model = LoopModel.from_fit(model_fit(corner, gains, response, slopes), N_DIV)
-    print(f"model: {model.describe()}")
+    # model against the transistor run's move
     errors, first = figures["errors"], figures["move_index"]
     shown = first + int(np.flatnonzero(np.abs(errors[first:] - errors[first - 1]) > 10e-12)[0])
     before = errors[first - 1]
     transistor_share = model_error(model, errors[shown:shown + TRAN_AFTER] - before, MOVE)
-    # the settling run's start pulses and supply settle vctl - vdd away from
-    # its lock point before the first edge, so the model is released with
-    # that frequency error, and the errors are taken about the tail's limit
-    drift = release_drift(settle["control"], slopes["k_vco"])
-    print(f"settling run released with vctl - vdd {(settle['control'][0] - settle['control'][1]) * 1e3:+.4f} mV "
-          f"off its settled limit, {drift * 1e12:+.2f} ps a cycle")
-    settling_share = model_error(model, settle["errors"][:COMPARE_CYCLES] - settle["limit"],
-                                 STEP_PS, drift)
     print(f"model against the transistor run's {TRAN_AFTER} cycles after the move: "
           f"{1e2 * transistor_share:.1f} %")
-    print(f"model against the settling run's first {COMPARE_CYCLES} cycles: "
-          f"{1e2 * settling_share:.1f} %")
     print(f"model_error_pct = {1e2 * max(transistor_share, settling_share):.1f}")
 
     # proportional correction a cycle after the move
@@ -685,7 +702,7 @@ def main(argv=None):
     print(f"correction a cycle, I_p k_p / (N f_REF): transistor run {fitted:.4f}, "
           f"model {model.kp:.4f}")
     print(f"kp_error_pct = {1e2 * kp_error(model.kp, fitted):.1f}")
-    record_comparison(corner, model_fit(corner, gains, response, slopes), settle, figures, drift,
+    record_comparison(corner, model_fit(corner, gains, response, slopes, n), settle, figures, drift,
                       dict(fitted=fitted, model=model.kp))
 
     if failures:

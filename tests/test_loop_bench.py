@@ -338,3 +338,39 @@ def test_correction_fit_rejects(measured):
 def test_kp_error_rejects(values):
     with pytest.raises(measure.MeasurementError):
         loop.kp_error(*values)
+
+# ----------------------------------------------------------------------------
+# Division ratio and the settling-only option
+# ----------------------------------------------------------------------------
+
+
+class DeckCorner:
+    vdd = VDD
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def p_code_of(lines):
+    levels = {line.split()[0][2:]: line.split()[3] for line in lines if line.startswith("v_p")}
+    return sum(1 << k for k in range(4) if levels[f"p{k}"] != "0")
+
+
+@pytest.mark.parametrize("n", [10, 14, 20])
+def test_transistor_deck_takes_half_of_n_as_p_code(n):
+    deck = loop.transistor_deck(DeckCorner, 6, 0.35, [5e-9], 6e-9, n=n)
+    assert p_code_of(deck.splitlines()) == n // 2
+
+
+def test_settling_deck_divides_by_n():
+    fit = dict(f0=2.5e9, kp=-1.5e10, kn=8e9, vbp0=0.33, vbn0=0.33, vdd0=0.7, cbp=4e-14,
+               cbn=5e-14, tdiv=1e-10, supply=2e-3)
+    deck = loop.settling_deck(DeckCorner, 6, fit, [5e-9], 6e-9, "v(vctl)=0.35", 2.5, 2e-12,
+                              True, n=10)
+    assert " ndiv=10 " in deck
+    assert p_code_of(deck.splitlines()) == 5
+
+
+@pytest.mark.parametrize("n", ["9", "11", "22", "8", "twenty"])
+def test_division_ratio_outside_the_range_fails(n, capsys):
+    with pytest.raises(SystemExit):
+        loop.main(["--n", n])
