@@ -172,3 +172,18 @@ plot-noise: $(MODEL_BENCH)
 plot-settling:
 	@test -s $(SETTLING_LOG) || { echo "plot-settling: $(SETTLING_LOG) is missing, run make full-settling first" >&2; exit 1; }
 	$(PLOT) settling $(SETTLING_LOG) doc/plots/settling_transistor.png
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# RUN is a signoff build folder or a copy of its spec folder, and RUN_NAME
+# names that run in the datasheet. The README's results table is printed.
+
+.PHONY: datasheet
+
+RUN      ?= build/signoff/bausel
+RUN_NAME ?=
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "datasheet: set RUN_NAME to the run's name" >&2; exit 1; }
+	$(PYTHON) -m bausel.datasheet --run $(RUN) --run-name "$(RUN_NAME)" --doc doc/datasheet.md --readme

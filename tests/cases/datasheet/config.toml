@@ -1,0 +1,35 @@
+# ============================================================================
+# config.toml            datasheet test configuration
+# ============================================================================
+
+include = "limits.toml"
+name    = "case"
+
+[[bench]]
+name    = "model"
+command = "true"
+
+[[bench]]
+name    = "osc"
+command = "true"
+
+[[bench]]
+name    = "spe"
+command = "true"
+
+[[bench]]
+name    = "loop"
+command = "true"
+
+[[bench]]
+name       = "logic"
+command    = "true"
+no_corners = "RTL bench"
+
+[[spec]]
+name   = "push"
+figure = "osc.push_ghz_per_v"
+min    = -0.06
+max    = 0.06
+unit   = "GHz/V"
+about  = "Supply pushing"
