@@ -1,0 +1,502 @@
+# Bausel ring PLL datasheet
+
+Bausel is a self-biased ring PLL that multiplies a 250 MHz reference by N = 10 to 20, in steps of 2, to
+clock accelerator cores at 2.5 to 5.0 GHz in 500 MHz steps. It is a pre-layout design on the ASAP7
+predictive FinFET models at 0.7 V ±5 % and -40 to 125 °C. Both charge pumps are mirrored from the
+oscillator's tail (Maneatis self-biasing). The integrating pump charges C_1, and the proportional pump
+injects into the bias generator's half-buffer output in place of a filter resistor. A four-stage
+differential ring covers the range in eight switched bands, and a SystemVerilog sequencer on the
+reference clock starts the loop, searches the band, detects lock and its loss, and holds the frequency
+when the reference stops.
+
+## 1. Description
+
+### 1.1 Block diagram
+
+The loop is drawn below. C_1 (24 pF) and C_2 (1 pF) are returned to vdd, because the ring's speed
+follows vdd - vctl and vdd - vbp. The IP holds 1 nF of its own decoupling. vctl_mon samples vctl at
+each reference edge against 0.20 V and vdd - 0.20 V, just outside the control window of 0.25 V to
+vdd - 0.25 V, so that the sequencer can judge a band's reach and a railed integrator.
+
+```
+                   up/dn  +-----------+ vctl            +-----------+ vbn     +-----------------+
+ref_clk --->+-------+---->| pump_int  |-------+-------->|  biasgen  |-------->| ring (4 x       |--+-- outp/outn
+            |  pfd  |     +-----------+       |         | replica + | vbp     |  vco_cell)      |  |
+       +--->| TSPC  |     +-----------+      C_1        | amplifier |--+----->|                 |  |
+       |    +-------+---->| pump_prop |--+    |         +-----------+  |      +-----------------+  |
+       |        ^         +-----------+  |   vdd                       |          ^ band<2:0>     |
+       |        | hold_gate (hold or     +-----------------------------+ (proportional path)      |
+       |        | freeze)                                              C_2 to vdd                 |
+       |   +---------+   +---------+                                                              |
+       +---|  divp   |<--|  div2   |<-------------------------------------------------------------+
+   fb_clk  | /5../10 |   |  TSPC   |                                      +--------+              |
+           +---------+   +---------+                         clk_out <----| buffer |<-------------+
+        p_sel<3:0>, div_rstb                                 (20 fF)      | oe     |
+                                                                          +--------+
+   sequencer (SystemVerilog, ref_clk domain): band<2:0>, p_sel<3:0>, hold, freeze, oe, div_rstb, en, registers
+        ^ vctl_hi, vctl_lo
+   vctl_mon (vctl against 0.20 V and vdd - 0.20 V, sampled at ref_clk)
+```
+
+### 1.2 Blocks
+
+The analog blocks are xschem schematics, with ring.spice and pll.spice as SPICE above them. They are
+listed in this table.
+
+| Block | Function |
+|---|---|
+| pfd | TSPC phase-frequency detector with a delayed reset against the dead zone (39.0 ps pulses at tt) |
+| hold_gate | resets the pfd while hold or freeze is asserted |
+| pump | pump_int into vctl and pump_prop into vbp, each with replica-feedback offset trim, both mirrored from the bias generator with band legs |
+| biasgen | replica symmetric load with band legs, amplifier over the whole control window, half-buffer replica driving vbp, start-up |
+| vco_cell, ring | four symmetric-load stages with a base slice and 1x, 2x and 4x band slices, and a MOS load capacitor at each output |
+| div2, divp | differential-to-CMOS stage with a TSPC divide-by-2, then a synchronous divide by P = 5 to 10 that loads a new P only at its terminal count |
+| buffer | differential-to-CMOS converter and driver for 20 fF, with oe retimed on the output clock |
+| vctl_mon | two clocked comparators on vctl |
+| sequencer | start-up, binary band search, lock and loss-of-lock detection, holdover and the register block |
+
+### 1.3 How each figure is made
+
+No layout exists, because ASAP7 analog blocks are never drawn, so no figure in this datasheet is from an
+extracted netlist. The Bausel wire-load study takes the place of a layout. Every figure carries one of
+the labels below and names its run.
+
+| Label | Made by |
+|---|---|
+| schematic | ngspice on the transistor schematics, with junction areas per fin and 0.15 fF of wire load on every local net |
+| model | the sampled phase-domain model, fitted to block runs of the same schematics at the same corner |
+| model, estimate | random jitter from .noise and the impulse sensitivity through the model, since ngspice has no periodic noise analysis and its devices are silent in transient |
+| behavioural | the loop bench's settling run, with pfd, pumps and biasgen as transistors and the ring and dividers behavioural, fitted at the corner |
+| logic | the sequencer's RTL in Icarus, around a plant typed from the model bench's band tables |
+| flow | the sequencer through the stock OpenROAD flow on the asap7 standard cells |
+
+## 2. Pins and registers
+
+### 2.1 Analog macro pins
+
+The pll subcircuit has the ports below, in its port order. Every control input is a CMOS level driven by
+the sequencer.
+
+| Pin | Dir | Function |
+|---|---|---|
+| ref_clk | in | 250 MHz reference, also the clock of vctl_mon and of the sequencer |
+| band0, band1, band2 | in | ring band, band2 the most significant |
+| p0, p1, p2, p3 | in | divp ratio P = 5 to 10, so that N = 2P |
+| hold | in | resets the pfd and ties vctl to the window centre (start and search) |
+| freeze | in | resets the pfd with the centre tie off, so that vctl holds on C_1 (holdover) |
+| oe | in | output enable, retimed on the output clock so that clk_out starts and stops with whole pulses |
+| div_rstb | in | divider reset, active low |
+| en | in | bias enable |
+| clk_out | out | 2.5 to 5.0 GHz into 20 fF |
+| fb_clk | out | divider output, to the pfd and the sequencer |
+| vctl_hi | out | vctl above vdd - 0.20 V at the last ref_clk edge |
+| vctl_lo | out | vctl below 0.20 V at the last ref_clk edge, where the ring runs fastest |
+| vdd, vss | supply | 0.7 V ±5 % |
+
+### 2.2 Sequencer ports
+
+The sequencer runs on ref_clk and counts fb_clk in its own domain through an 8-bit Gray counter. Its
+ports follow in this table.
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | ref_clk |
+| rst_n | in | 1 | asynchronous reset with synchronised release |
+| fb_clk | in | 1 | divider output |
+| vctl_hi, vctl_lo | in | 1, 1 | vctl_mon outputs, synchronised to clk |
+| band, p_sel | out | 3, 4 | to band0 to band2 and p0 to p3 |
+| hold, freeze, oe, div_rstb, en | out | 1 each | to the pins of the same names |
+| addr, wdata, we, rdata | in, in, in, out | 2, 8, 1, 8 | register block, read and written on clk |
+| locked, cal_fail, ref_lost | out | 1, 1, 1 | status |
+
+### 2.3 Registers
+
+The register fields follow in this table.
+
+| Addr | Name | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | rw | 1 |
+| 0 | CTRL | 1 | relock on loss | rw | 1 |
+| 0 | CTRL | 7:4 | P (5 to 10) | rw | 10 |
+| 1 | BAND | 2:0 | override band | rw | 0 |
+| 1 | BAND | 7 | override enable | rw | 0 |
+| 2 | STATUS | 0 | locked | r | 0 |
+| 2 | STATUS | 1 | cal_done | r | 0 |
+| 2 | STATUS | 2 | cal_fail | r | 0 |
+| 2 | STATUS | 5:3 | band | r | 0 |
+| 2 | STATUS | 6 | bad write | r/w1c | 0 |
+| 2 | STATUS | 7 | ref_lost since last cleared | r/w1c | 0 |
+| 3 | COUNT | 7:0 | last window's feedback count | r | 0 |
+
+A CTRL write with P outside 5 to 10 is refused whole and sets bad write. An accepted write of CTRL or
+BAND, the P in use included, restarts the whole hold-and-search sequence. The ref_lost port follows the
+loss itself, while STATUS bit 7 records that it happened.
+
+## 3. Operating conditions
+
+The IP is specified over the conditions in this table.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply vdd | 0.665 | 0.700 | 0.735 | V |
+| junction temperature | -40 | | 125 | °C |
+| reference frequency | | 250 | | MHz |
+| multiplication N | 10 | | 20 | steps of 2 |
+| output frequency | 2.5 | | 5.0 | GHz, steps of 500 MHz |
+| clk_out load | | 20 | | fF |
+| control window of vctl | 0.25 | | vdd - 0.25 | V |
+
+Every figure in section 4 is given at the three corners of the following table. cap_scale spreads every
+capacitor that is not a transistor (C_1, C_2 and the decoupling), and cwire is the load on every local
+net.
+
+| Corner | Process | vdd | Temperature | cap_scale | cwire |
+|---|---|---|---|---|---|
+| tt | typical | 0.700 V | 25 °C | 1.0 | 0.15 fF |
+| ss | slow | 0.665 V | 125 °C | 1.1 | 0.15 fF |
+| ff | fast | 0.735 V | -40 °C | 0.9 | 0.15 fF |
+
+The specification's ranges also allow the slow cold, fast hot low and both passive crossings, which no
+corner visits. Each block's shortest bench was run once at each of them on earlier trees (Bausel corner
+crossings). Two findings there are unmet and listed in section 9.
+
+## 4. Electrical characteristics
+
+<!-- electrical table begin -->
+The part between these markers is generated by model/bausel/datasheet.py (make datasheet) from the
+clean-clone CI run on commit e5b98e4, the configuration signoff/bausel.toml with its locked limits, and
+signoff/pending. It is not edited by hand.
+
+The electrical characteristics against the specification's rows and the project's own rows follow in this
+table.
+
+| Row | Parameter | Limit | tt | ss | ff | Status | Made by |
+|---|---|---|---|---|---|---|---|
+| range_low | Lowest output frequency of band 0 over the control window | at most 2.5 GHz | 0.7623 | 1.026 | 0.4958 | met | schematic (osc bench) |
+| range_high | Highest output frequency of band 7 over the control window | at least 5 GHz | 8.753 | 6.555 | 11.52 | met | schematic (osc bench) |
+| band_overlap | Least overlap of adjacent bands, as a share of the lower band's span | at least 10 % | 90.26 | 76.29 | 95.9 | met | schematic (osc bench) |
+| bandwidth_n10 | Closed-loop -3 dB bandwidth at N = 10 | 10 to 17 MHz | 10.36 | 10.99 | 10.39 | met | model (model bench) |
+| bandwidth_n20 | Closed-loop -3 dB bandwidth at N = 20 | 10 to 17 MHz | 15.8 | 13.66 | 15.11 | met | model (model bench) |
+| peaking_n10 | Closed-loop peaking at N = 10 | at most 1.5 dB | 0.878 | 0.549 | 1.431 | met | model (model bench) |
+| peaking_n20 | Closed-loop peaking at N = 20 | at most 1.5 dB | 0.714 | 0.57 | 1.178 | met | model (model bench) |
+| lock_time | Lock time from reset, band search included, worst over N | at most 2000 ns | 1088 | 1492 | 1076 | met | model (model bench, sequencer RTL around the fitted plant) |
+| jitter | Integrated random jitter, 10 kHz to 125 MHz, at 5 GHz | at most 4 ps at tt | 3.231 | 3.47 † | 2.838 † | met | model, estimate (model bench, .noise and impulse sensitivity) |
+| jitter_stretch | Integrated random jitter, stretch | at most 3 ps at tt (stretch) | 3.231 | 3.47 † | 2.838 † | stretch, missed | model, estimate (model bench, .noise and impulse sensitivity) |
+| supply_dj_stretch | Peak deterministic jitter at 5 GHz for 10 mV of 10 MHz supply ripple | at most 3 ps (stretch) | 23.99 | 25.37 | 37.83 | stretch, missed | model (model bench) |
+| static_phase_error | Worst static phase error over the seeds, no trim | at most 15 ps | 11.8 | 10.53 | 11.15 | met | schematic (spe bench) |
+| static_phase_seeds | Mismatch seeds in the static phase error run | at least 16 | 16 | 16 | 16 | met | schematic (spe bench) |
+| static_phase_sigma | Threshold sigma of a one-fin device in the static phase error run | at least 15 mV | 15 | 15 | 15 | met | schematic (spe bench) |
+| static_phase_3sigma | Mean plus three sigma of the static phase error over the seeds, no trim | at most 15 ps (stretch) | not measured | not measured | not measured | stretch, not measured | schematic (spe bench) |
+| bandwidth_mismatch_low | Least closed-loop bandwidth at N = 10 and 20 over the seeds' pump currents (model) | at least 10 MHz | not measured | not measured | not measured | not measured, pending | model (spe bench, each seed's pump currents) |
+| bandwidth_mismatch_high | Greatest closed-loop bandwidth at N = 10 and 20 over the seeds' pump currents (model) | at most 17 MHz | not measured | not measured | not measured | not measured, pending | model (spe bench, each seed's pump currents) |
+| peaking_mismatch | Greatest closed-loop peaking at N = 10 and 20 over the seeds' pump currents (model) | at most 1.5 dB | not measured | not measured | not measured | not measured, pending | model (spe bench, each seed's pump currents) |
+| duty_low | Least duty cycle at the buffer output at 5 GHz over the seeds | at least 47 % | 48.3 | 48.2 | 48.53 | met | schematic (duty bench) |
+| duty_high | Greatest duty cycle at the buffer output at 5 GHz over the seeds | at most 53 % | 51.19 | 51.26 | 51.36 | met | schematic (duty bench) |
+| duty_seeds | Mismatch seeds in the duty cycle run | at least 16 | 16 | 16 | 16 | met | schematic (duty bench) |
+| duty_sigma | Threshold sigma of a one-fin device in the duty cycle run | at least 15 mV | 15 | 15 | 15 | met | schematic (duty bench) |
+| startup | Bias currents, vctl and both pump trims within 1% of final after en rises, from either rail | at most 64 ns | 27.51 | 37.69 | 18.2 | met | schematic (startup bench) |
+| lock_tt | Settling from preset codes with a 100 ps phase step, typical corner | at most 400 ns at tt | 144 | 148 † | 156 † | met | behavioural (loop bench, settling run) |
+| lock | Settling from preset codes with a 100 ps phase step | at most 400 ns | 144 | 148 | 156 | met | behavioural (loop bench, settling run) |
+| lock_count | Output cycles per reference cycle minus N, worst over the transistor run | at most 0 | 0 | 0 | 0 | met | schematic (loop bench, transistor run) |
+| lock_correction | Phase error removed in the 5 cycles after the transistor run moves ref_clk by 30 ps | at least 5 ps | 26.9 | 25.05 | 27.15 | met | schematic (loop bench, transistor run) |
+| lock_drift | Drift of the phase error across the transistor run's spur window | at most 2 ps | 0.02 | 0.48 | 0.36 | met | schematic (loop bench, transistor run) |
+| reference_spur | Reference spur at 5 GHz, in lock | at most -35 dBc | -50.96 | -58.22 | -49.82 | met | schematic (loop bench, transistor run) |
+| power | Supply power at 5 GHz, in lock | at most 20 mW at tt | 1.674 | 1.386 † | 2.257 † | met | schematic (loop bench, transistor run) |
+| model_agreement | Largest gap between model and transistors after the phase step | at most 20 % | 5.1 | 4.6 | 2.4 | met | model against behavioural and schematic (loop bench, settling and transistor runs) |
+| kp_agreement | Gap between the proportional correction a cycle fitted to the transistor run and the model's | at most 10 % | 1 | 3.5 | 3.5 | met | model against schematic (loop bench, transistor run) |
+| logic_bench | Failed checks of the self-checking sequencer bench | at most 0 | 0 | — | — | met | logic (logic bench) |
+| logic_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | — | — | met | logic (logic bench) |
+| flow_setup | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.9769 | — | — | met | flow (flow bench) |
+| flow_hold | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.0222 | — | — | met | flow (flow bench) |
+| flow_route | Violations left by the router | at most 0 | 0 | — | — | met | flow (flow bench) |
+| startup_hold_pulses | Pump pulses while hold is asserted | at most 0 | 0 | 0 | 0 | met | schematic (startup bench) |
+| startup_hold_cycles | Reference cycles run under hold | at least 10 | 17 | 17 | 17 | met | schematic (startup bench) |
+| startup_hold_settle | vctl within 1% of the window centre under hold | at most 64 ns | 17.13 | 27.99 | 10.3 | met | schematic (startup bench) |
+| startup_leak | vctl leakage with hold off | at most 3 nA | 0.1277 | 0.2601 | 0.118 | met | schematic (startup bench) |
+| band_slice_gain | Band 0 DC gain lost to the off band slices | at most 2 % | 0.08 | 0.15 | 0.32 | met | schematic (osc bench) |
+| band_slice_swing | Band 0 swing lost to the off band slices | at most 2 % | 0.01 | 0.36 | 0.01 | met | schematic (osc bench) |
+| supply_pushing | Output frequency change per volt of supply step at 5 GHz | -0.06 to 0.06 GHz/V | -0.5277 | -0.6087 | 0.3484 | missed, pending | schematic (osc bench) |
+| vctl_mon_low | Worst lo threshold error from 0.20 V over the seeds | at most 25 mV | 7 | 13.29 | 17.3 | met | schematic (vctl_mon bench) |
+| vctl_mon_high | Worst hi threshold error from vdd - 0.20 V over the seeds | at most 25 mV | 12 | 21.7 | 12.7 | met | schematic (vctl_mon bench) |
+| vctl_mon_seeds | Mismatch seeds in the vctl_mon run | at least 16 | 16 | 16 | 16 | met | schematic (vctl_mon bench) |
+| vctl_mon_sigma | Threshold sigma of a one-fin device in the vctl_mon run | at least 15 mV | 15 | 15 | 15 | met | schematic (vctl_mon bench) |
+
+Every figure in this table is from the clean-clone CI run on commit e5b98e4. A figure marked † was printed
+by its bench at a corner where the row is not judged. The flow and logic benches run once, on no corner of
+the transistor models, so their figures stand in the tt column.
+<!-- electrical table end -->
+
+### 4.1 Oscillator bands
+
+The ring's frequency at both ends of the control window in each band follows in this table (osc bench,
+schematic, same CI run). The search picks the band, and vctl tunes within it.
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 0 | 0.762 to 3.060 GHz | 1.026 to 2.251 GHz | 0.496 to 4.126 GHz |
+| 1 | 0.986 to 3.831 GHz | 1.316 to 2.830 GHz | 0.645 to 5.139 GHz |
+| 2 | 1.221 to 4.632 GHz | 1.618 to 3.427 GHz | 0.803 to 6.185 GHz |
+| 3 | 1.470 to 5.465 GHz | 1.933 to 4.047 GHz | 0.975 to 7.271 GHz |
+| 4 | 1.715 to 6.303 GHz | 2.249 to 4.676 GHz | 1.143 to 8.356 GHz |
+| 5 | 1.961 to 7.141 GHz | 2.567 to 5.308 GHz | 1.315 to 9.438 GHz |
+| 6 | 2.198 to 7.969 GHz | 2.882 to 5.942 GHz | 1.480 to 10.502 GHz |
+| 7 | 2.422 to 8.753 GHz | 3.180 to 6.555 GHz | 1.638 to 11.518 GHz |
+
+![Tuning curves at tt, ss and ff](plots/tuning.png)
+
+The tuning plot above was drawn by `make plot-tuning` from the tuning bench at tt (commit 1b2b496), ss
+(54d917f) and ff (80cf9c8), which runs the oscillator bench's deck at five points of the window. Its
+band ends agree with the table within 0.3 %.
+
+### 4.2 Loop parameters
+
+The loop as built has the parameters in this table, printed by the model bench of the same CI run at the
+operating points that the sequencer's search picks.
+
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| band for 2.5 GHz and for 5.0 GHz | 1 and 6 | 2 and 7 | 0 and 4 |
+| K_VCO at N = 10 and 20 | -14.59, -30.70 GHz/V | -11.37, -20.85 GHz/V | -16.99, -34.26 GHz/V |
+| ω_c / 2π at N = 10 and 20 | 7.55, 11.46 MHz | 7.94, 10.11 MHz | 7.12, 10.43 MHz |
+| ω_n / 2π at N = 10 and 20 | 2.91, 3.89 MHz | 2.29, 3.00 MHz | 3.77, 4.84 MHz |
+| ζ at N = 10 and 20 | 1.30, 1.47 | 1.74, 1.68 | 0.95, 1.08 |
+| C_2 pole at N = 10 and 20 | 59.6, 105.4 MHz | 40.1, 71.6 MHz | 87.9, 152.9 MHz |
+| I_i and I_p at N = 10 | 5.51, 25.4 µA | 4.80, 22.3 µA | 7.12, 32.3 µA |
+| I_i and I_p at N = 20 | 9.35, 42.3 µA | 9.01, 39.8 µA | 11.65, 52.7 µA |
+| R at vbp at N = 10 and 20 | 2671, 1510 Ω | 3607, 2020 Ω | 2013, 1156 Ω |
+| k_p from the kick at N = 10 and 20 | 1.86e13, 3.40e13 /C | 2.24e13, 3.19e13 /C | 1.38e13, 2.48e13 /C |
+| C_1, C_2 | 24 pF, 1 pF | 26.4 pF, 1.1 pF | 21.6 pF, 0.9 pF |
+
+## 5. Lock and calibration timing
+
+### 5.1 Sequence from reset
+
+After rst_n is released the sequencer raises en, holds div_rstb low and asserts hold for a start window
+of 16 reference cycles (64 ns), in which the bias, vctl and the pump trims settle. The start-up bench
+(schematic, same CI run) measured the slowest of these within 1 % of final at 27.5, 37.7 and 18.2 ns at
+tt, ss and ff, from either rail. The binary search then tries bands from the top bit down in windows of 16
+cycles, each opened 6 cycles after the band change, and a last 32-cycle window compares the chosen band
+with the next one up. hold stays asserted for 8 more cycles on the final band and falls 135 cycles
+(540 ns) after the start window began. p_sel changes only while hold is asserted.
+
+locked is asserted when the running sum of (count - 32) over four consecutive 32-cycle windows stays
+within ±1 and vctl_mon is quiet over the last of them. oe rises with locked, so clk_out is held low from
+reset until the first lock and during every search, when the ring may run well above the target.
+
+The lock time from reset, band search included, is the later of the rise of locked and the last
+excursion of the phase error beyond ±10 ps about its final mean. It follows in this table for every N
+(model with the sequencer's RTL, model bench of the same CI run).
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 10 | 1076 ns (band 1) | 1492 ns (band 2) | 1076 ns (band 0) |
+| 12 | 1076 ns (band 2) | 1356 ns (band 3) | 1076 ns (band 1) |
+| 14 | 1088 ns (band 3) | 1076 ns (band 4) | 1076 ns (band 2) |
+| 16 | 1076 ns (band 4) | 1116 ns (band 5) | 1076 ns (band 3) |
+| 18 | 1084 ns (band 5) | 1180 ns (band 6) | 1076 ns (band 3) |
+| 20 | 1064 ns (band 6) | 1064 ns (band 7) | 1064 ns (band 4) |
+
+![Lock from reset at N = 20 and 10](plots/lock_model.png)
+
+The lock plot above was drawn by `make plot-lock` from the model bench at tt on commit 80cf9c8, whose
+lock times were 1064 ns at N = 20 and 1076 ns at N = 10.
+
+### 5.2 Settling from the preset
+
+The loop bench's settling run starts at N = 20 from the preset band with vctl and vbp at their locked
+values and ref_clk delayed by 100 ps. It settled within ±10 ps of its final mean in 144, 148 and 156 ns at
+tt, ss and ff (behavioural, same CI run). The same start with every block as transistors (`make
+full-settling`, 1 ps step, first phase error near -115 ps) ran once at each corner outside CI on commit
+fdcb191 and settled in 56, 60 and 28 ns, with a final mean error of -1.37, -2.99 and +1.36 ps. The loop
+bench's 12-cycle transistor run corrects a 30 ps move of ref_clk by 26.9, 25.1 and 27.2 ps in 5 cycles
+(schematic, same CI run).
+
+### 5.3 Calibration failure and loss of lock
+
+cal_fail is set when no lock is reached within 500 reference cycles (2 µs) of the release of hold. A
+vctl that stays outside the window for 16 consecutive cycles before lock is a failed attempt at that
+band. Band 7 railed low or band 0 railed high sets cal_fail at once, and so does a second failed attempt
+at the same band and P. On cal_fail the sequencer stops with hold asserted and oe low. The logic bench
+(logic, same CI run) gave the times in this table.
+
+| Case | Outcome |
+|---|---|
+| target far out of range | cal_fail 616 ns after the release |
+| target 0.5 % beyond band 7 | cal_fail 648 ns after the release |
+| target 20 % beyond reach | cal_fail 636 ns after the release |
+| band 7 at ss 7 % short of the target, held by pump_prop | cal_fail 1000 ns after the release |
+| band 7 at ss 0.3 % short of the target | cal_fail 15096 ns after the release |
+| loop dipped 100 reference cycles after lock | loss of lock, locked again 1056 ns later |
+| reference stopped for 1 µs at ff, N = 10 | freeze after 4 fb_clk cycles, clk_out at most +0.67 % of the target after the return, locked again 544 ns after the return |
+
+After lock the sum keeps accumulating, and loss of lock is set when it leaves ±2 or when vctl stays
+outside the window for 16 consecutive cycles. A loss restarts the search when CTRL allows. The record of
+a failed attempt is cleared after 16 windows of continuous lock.
+
+## 6. Jitter and phase noise
+
+### 6.1 Random jitter
+
+Random jitter is an estimate. ngspice has no periodic noise analysis, so the model bench takes device
+noise from .noise at 16 bias points of the cycle and the ring's impulse sensitivity from 20 charge kicks
+in one transient, and passes each source through the fitted loop. The pump noise is taken at the locked
+point with hold low. The integrated jitter from 10 kHz to 125 MHz at 5 GHz (N = 20) follows by source in
+this table (model, estimate, model bench of the same CI run). The row is judged at tt alone.
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| ring | 1.688 ps | 2.087 ps | 1.573 ps |
+| biasgen, vbp and vbn noise through the ring's gains | 2.729 ps | 2.743 ps | 2.343 ps |
+| pump_int | 0.167 ps | 0.156 ps | 0.176 ps |
+| pump_prop | 0.334 ps | 0.368 ps | 0.248 ps |
+| total, in quadrature | 3.231 ps | 3.470 ps | 2.838 ps |
+
+The pfd, div2, divp and buffer are left out of the model bench's figure. The jitter budget run adds
+0.238, 0.142, 0.119 and 0.027 ps at tt, which takes the total to 3.245 ps (Jitter budget, section 1, on
+commit 40d53c1 for these four blocks). C_1 is an ideal capacitor and contributes no noise. At the fast
+hot low crossing an earlier model bench read 4.01 ps, with pump_int's noise still taken under hold (Bausel
+corner crossings, section 5). The row is not judged there, and the crossing was not run again.
+
+### 6.2 Phase noise
+
+The output phase noise at 5 GHz follows in this table. Each figure is the power sum of the four
+sources' L(f) that the model bench printed at that offset (model, estimate, same CI run).
+
+| Offset | tt | ss | ff |
+|---|---|---|---|
+| 100 kHz | -109.6 dBc/Hz | -107.0 dBc/Hz | -112.2 dBc/Hz |
+| 1 MHz | -99.0 dBc/Hz | -96.1 dBc/Hz | -102.8 dBc/Hz |
+| 10 MHz | -97.0 dBc/Hz | -96.4 dBc/Hz | -97.8 dBc/Hz |
+
+![Phase noise by source at tt](plots/noise_model.png)
+
+The noise plot above was drawn by `make plot-noise` from the model bench at tt on commit 80cf9c8. That
+run took pump_int's noise with hold asserted, which gave pump_int 1.873 ps and a total of 3.731 ps, so its
+pump_int curve and total lie above the figures of this section. The ring, biasgen and pump_prop curves
+agree with the table to within 0.01 ps.
+
+### 6.3 Deterministic jitter
+
+The reference spur at 5 GHz is -50.96, -58.22 and -49.82 dBc at tt, ss and ff (schematic, loop bench
+transistor run, same CI run). The transistor run carries no mismatch, and the proportional pump's net
+pulse under mismatch (12.7 to 14.0 ps over 16 seeds, spe bench of the same CI run) is larger than the
+architecture's 7 ps, so the spur under mismatch is not known (section 9).
+
+The static phase error without trim, worst over 16 mismatch seeds at N = 10 and 20, is 11.80, 10.53 and
+11.15 ps at tt, ss and ff (schematic, spe bench, same CI run).
+
+For 10 mV of 10 MHz ripple at the supply source the model bench gives the peak output time deviations
+in this table (model, same CI run). They add in magnitude, because their phases are not known.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| ring and biasgen | 19.28 ps | 20.48 ps | 33.56 ps |
+| pump_int and pump_prop | 2.96 ps | 2.54 ps | 3.05 ps |
+| pfd, divider and buffer delays | 1.76 ps | 2.35 ps | 1.22 ps |
+| total, dj_ps | 23.99 ps | 25.37 ps | 37.83 ps |
+
+This misses the 3 ps stretch row by a factor of 8 to 13, and section 7 gives the cause.
+
+## 7. Supply and decoupling
+
+The supply power at 5 GHz in lock, with every block as transistors and clk_out into 20 fF, is 1.674 mW
+at tt (schematic, loop bench transistor run, same CI run). The same run gave 1.386 mW at ss and 2.257 mW
+at ff, where the row is not judged.
+
+pll.spice holds 1 nF of decoupling between vdd and vss, spread by cap_scale. The loop benches feed vdd
+through 1 Ω and 1 nH, a first value for the grid and package, which resonates with the decoupling at
+159 MHz, below the reference, with Q near 1. The 250 MHz ripple on vdd in the transistor run was 5.6, 4.4
+and 7.1 µV at tt, ss and ff (same CI run). An integrator whose supply path differs from 1 Ω and 1 nH must
+check the resonance against the reference and the loop bandwidth.
+
+The ring and biasgen push the output by -0.528, -0.609 and +0.348 GHz/V at tt, ss and ff (schematic, osc
+bench, same CI run, a 10 mV step behind 1 Ω and 1 nH at the 5 GHz band), against ±0.06 GHz/V in the
+project's own row. The ring's NMOS load capacitors are returned to vss while its output levels follow
+vdd, which causes this. Ripple near the loop bandwidth reaches the output through |1 - H|, which the
+model bench gives as 0.756 at 10 MHz at tt, so each mV of 10 MHz ripple gives about 2.4 ps peak there (the
+dj figure of section 6.3 over its 10 mV). The supply must be kept quiet around the loop bandwidth. C_1 and C_2 are returned to vdd so that vctl
+and vbp follow the supply.
+
+## 8. Integration notes
+
+### 8.1 Reference input
+
+ref_clk must be a 250 MHz CMOS clock swinging from vss to vdd. The benches drive it through 50 Ω with
+20 ps edges. ref_clk clocks the pfd, vctl_mon and the sequencer, so it must be running before rst_n is
+released. A reference that stops asserts freeze and ref_lost within a few fb_clk cycles (4 in the logic
+bench's case of section 5.3). vctl then holds on C_1, locked falls and clk_out keeps its frequency. When ref_clk returns the loop re-acquires from there and runs the whole search only if
+that fails.
+
+### 8.2 Output and load
+
+clk_out drives 20 fF. Its duty cycle over 16 mismatch seeds is 48.2 to 51.4 % at the three corners
+(schematic, duty bench, same CI run). clk_out stays low from reset until the first lock, during every
+search and after cal_fail, and oe is retimed so that it starts and stops only with whole pulses. Loss of
+lock alone does not stop clk_out. A larger load must be buffered outside the IP, since no other load was
+simulated.
+
+### 8.3 Start-up
+
+Hold rst_n low until the supply and ref_clk are stable. Every sequencer output is defined from the first
+clk edge with rst_n low. After release the sequence of section 5.1 runs on its own, and STATUS locked is
+set within 1.5 µs at the three corners and every N (section 5.1). A system that must not see clk_out before lock can
+rely on oe, and one that polls can read STATUS.
+
+### 8.4 Register use
+
+The reset value of P is 10, so N = 20 (5.0 GHz) runs without a write. Another frequency is set by writing
+CTRL with P = N/2, which restarts the search. Writing P outside 5 to 10 is refused and sets STATUS bad
+write, which is cleared by writing 1 to it. BAND with bit 7 set skips the search and uses its band, which
+is meant for test. On cal_fail the sequencer stops with hold asserted, and a new write of CTRL or BAND
+starts it again. COUNT reads the last window's feedback count, 32 at lock.
+
+### 8.5 Wire loads
+
+Every local net carries 0.15 fF in the figures above. With every wire load doubled to 0.30 fF on an
+earlier tree (Bausel wire-load study, section 4) no row broke, but three margins shrank by more than
+half: static_phase_error at ss (29.8 % to 5.0 %), bandwidth_n10 at tt (3.7 % to 1.1 %) and peaking_n10
+at ff (4.7 % to 1.4 %). A drawn layout with more than 0.30 fF a net could take bandwidth_n10 or
+static_phase_error over its limit, so a layout must be re-simulated against these rows.
+
+## 9. Not met and not run
+
+Every row of the pending list, and every row or item that was not run, is listed here with its reason.
+
+### 9.1 Rows not met
+
+These rows stand in the pending list.
+
+| Item | Best figure | Reason |
+|---|---|---|
+| supply_pushing | -0.528, -0.609 and +0.348 GHz/V at tt, ss and ff against ±0.06 GHz/V | the ring's load capacitors sit on vss. The best split between vss and vdd read +0.066, +0.117 and -0.083 GHz/V but raised bandwidth_n20 at tt to 21.52 MHz, so it was not kept. A null needs pump_prop's current chosen by N |
+| bandwidth_mismatch_low, bandwidth_mismatch_high, peaking_mismatch | not printed by the spe bench on this tree | a matched pump met them on every seed at the three corners (spe bench on commit 885a724, 11.31 to 15.89 MHz, at most 1.33 dB), but the loop bench's settling run at ss did not settle with it, so it is not in this tree |
+| pump_matching | I_i spread 3.8 to 7.1 % and I_p 2.9 to 5.1 % with the matched pump that was not kept | the pumps' reference legs are not sized for 2.5 % and 4 %, and their trims still return to vss |
+| stretch_jitter | 3.231 ps at tt against 3 ps (stretch) | ring 1.688 and biasgen 2.730 ps. An analysis gave 2.68 ps with biasgen's replica and half-buffer doubled (Jitter budget, section 7), which was not built |
+| stretch_static_phase_3sigma | not printed on this tree. The matched pump read 12.35, 15.20 and 11.48 ps at tt, ss and ff (spe bench on commit 885a724) | as for the mismatch rows above |
+| crossing_bandwidth_n20_slow_cold | 17.58 MHz against at most 17 MHz at slow cold | k_p at N = 20 is 1.3 times that of ss, because the ring runs nearer threshold there (Bausel corner crossings, section 7.1). No mend has been attempted |
+| crossing_lock_slow_cold | the loop bench's settling run did not settle within 250 ns at slow cold | two trim runs left the ring 0.88 % off, and the release drift decays with a 125 ns pole (Bausel corner crossings, section 7.4). The mend, a trim that runs until its tolerance is met, is not made |
+| wire_bandwidth_n20_ff_band5 | estimated 16.7 to 17.2 MHz against at most 17 MHz | with doubled wires the search at ff and N = 20 can end in band 5, which the model bench does not judge (Bausel wire-load study, section 4.5) |
+| sweeps | | the make targets that sweep N and temperature are not built |
+| cpu_budget | about 238 CPU-minutes for the benches of the clean-clone CI run on commit e5b98e4 against 200 for the whole of CI | the loop bench takes 39.8 to 40.9 CPU-minutes a corner against 25, and the model, spe and osc benches and the flow are over their lines too |
+
+The stretch row supply_dj_stretch is missed at every corner (section 6.3) and gates nothing. The
+static_phase_3sigma stretch row is not measured on this tree.
+
+### 9.2 Not run
+
+The following were not run, or were run only on earlier trees.
+
+| Item | Reason |
+|---|---|
+| extracted layout | ASAP7 analog blocks are never drawn, so every figure is schematic, model, behavioural, logic or flow. The wire-load study stands in |
+| wire-load study and corner crossings on this tree | both were made on earlier trees (the study on the cells of commit e7236e1, the crossings on those of 28a2d5b and vctl_mon on 0a9c37d) and not run again on the present pumps, buffer and vctl_mon |
+| spe bench at the crossings | the bench was not built when the crossings were run |
+| loop bench at the two passive crossings | 31 to 32 CPU-minutes a run, so the loop rows were checked at slow cold and fast hot low alone |
+| full transistor settling run in CI | it takes about 80 CPU-minutes a corner. It ran once at each corner outside CI on commit fdcb191 (section 5.2) |
+| spur and static error of the closed loop under mismatch | the loop bench carries no mismatch. pump_prop's net pulse under mismatch, 12.7 to 14.0 ps, has no row |
+| random jitter of pfd, div2, divp and buffer on this tree | the jitter budget run (about 24 CPU-minutes) was last made on commit 40d53c1 |
+| settling plot on transistors | `make plot-settling` reads the log of a full settling run, and none was drawn in this tree (Plots, section 5) |
+| vctl_mon in the closed loop under mismatch | the cell's rows hold its own bench's 16 seeds, and the loop bench runs it without mismatch |
+| LVS and KLayout DRC of the routed sequencer | the flow's `make lvs` fails as installed. The slack figures are the flow's own after its extraction |
+| logic rows with doubled wires | cwire is a parameter of the analog decks alone |
+| random jitter at corners other than tt | printed for information only, because the specification states the row at the typical corner |
