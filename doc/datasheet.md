@@ -5,18 +5,18 @@ clock accelerator cores at 2.5 to 5.0 GHz in 500 MHz steps. It is a pre-layout d
 predictive FinFET models at 0.7 V ±5 % and -40 to 125 °C. Both charge pumps are mirrored from the
 oscillator's tail (Maneatis self-biasing). The integrating pump charges C_1, and the proportional pump
 injects into the bias generator's half-buffer output in place of a filter resistor. A four-stage
-differential ring covers the range in eight switched bands, and a SystemVerilog sequencer on the
-reference clock starts the loop, searches the band, detects lock and its loss, and holds the frequency
-when the reference stops.
+differential ring covers the range in eight switched bands, and a SystemVerilog sequencer on the reference
+clock starts the loop, searches the band, detects lock and its loss, and holds the frequency when the
+reference stops.
 
 ## 1. Description
 
 ### 1.1 Block diagram
 
-The loop is drawn below. C_1 (24 pF) and C_2 (1 pF) are returned to vdd, because the ring's speed
-follows vdd - vctl and vdd - vbp. The IP holds 1 nF of its own decoupling. vctl_mon samples vctl at
-each reference edge against 0.20 V and vdd - 0.20 V, just outside the control window of 0.25 V to
-vdd - 0.25 V, so that the sequencer can judge a band's reach and a railed integrator.
+The loop is drawn below. C_1 (24 pF) and C_2 (1 pF) are returned to vdd, because the ring's speed follows
+vdd - vctl and vdd - vbp. The IP holds 1 nF of its own decoupling. vctl_mon samples vctl at each reference
+edge against 0.20 V and vdd - 0.20 V, just outside the control window of 0.25 V to vdd - 0.25 V, so that
+the sequencer can judge a band's reach and a railed integrator.
 
 ```
                    up/dn  +-----------+ vctl            +-----------+ vbn     +-----------------+
@@ -58,8 +58,8 @@ listed in this table.
 ### 1.3 How each figure is made
 
 No layout exists, because ASAP7 analog blocks are never drawn, so no figure in this datasheet is from an
-extracted netlist. The Bausel wire-load study takes the place of a layout. Every figure carries one of
-the labels below and names its run.
+extracted netlist. The Bausel wire-load study takes the place of a layout. Every figure carries one of the
+labels below and names its run.
 
 | Label | Made by |
 |---|---|
@@ -69,6 +69,8 @@ the labels below and names its run.
 | behavioural | the loop bench's settling run, with pfd, pumps and biasgen as transistors and the ring and dividers behavioural, fitted at the corner |
 | logic | the sequencer's RTL in Icarus, around a plant typed from the model bench's band tables |
 | flow | the sequencer through the stock OpenROAD flow on the asap7 standard cells |
+| model against behavioural and schematic | the model's response to the same phase steps as the loop bench's settling and transistor runs, compared cycle by cycle |
+| model against schematic | the model's correction a cycle against the one fitted to the transistor run |
 
 ## 2. Pins and registers
 
@@ -95,8 +97,8 @@ the sequencer.
 
 ### 2.2 Sequencer ports
 
-The sequencer runs on ref_clk and counts fb_clk in its own domain through an 8-bit Gray counter. Its
-ports follow in this table.
+The sequencer runs on ref_clk and counts fb_clk in its own domain through an 8-bit Gray counter. Its ports
+follow in this table.
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
@@ -139,7 +141,7 @@ The IP is specified over the conditions in this table.
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | supply vdd | 0.665 | 0.700 | 0.735 | V |
-| junction temperature | -40 | | 125 | °C |
+| temperature | -40 | | 125 | °C |
 | reference frequency | | 250 | | MHz |
 | multiplication N | 10 | | 20 | steps of 2 |
 | output frequency | 2.5 | | 5.0 | GHz, steps of 500 MHz |
@@ -245,8 +247,8 @@ schematic, same CI run). The search picks the band, and vctl tunes within it.
 ![Tuning curves at tt, ss and ff](plots/tuning.png)
 
 The tuning plot above was drawn by `make plot-tuning` from the tuning bench at tt (commit 1b2b496), ss
-(54d917f) and ff (80cf9c8), which runs the oscillator bench's deck at five points of the window. Its
-band ends agree with the table within 0.3 %.
+(54d917f) and ff (80cf9c8), which runs the oscillator bench's deck at five points of the window. Its band
+ends agree with the table within 0.3 %.
 
 ### 4.2 Loop parameters
 
@@ -271,21 +273,21 @@ operating points that the sequencer's search picks.
 
 ### 5.1 Sequence from reset
 
-After rst_n is released the sequencer raises en, holds div_rstb low and asserts hold for a start window
-of 16 reference cycles (64 ns), in which the bias, vctl and the pump trims settle. The start-up bench
+After rst_n is released the sequencer raises en, holds div_rstb low and asserts hold for a start window of
+16 reference cycles (64 ns), in which the bias, vctl and the pump trims settle. The start-up bench
 (schematic, same CI run) measured the slowest of these within 1 % of final at 27.5, 37.7 and 18.2 ns at
 tt, ss and ff, from either rail. The binary search then tries bands from the top bit down in windows of 16
 cycles, each opened 6 cycles after the band change, and a last 32-cycle window compares the chosen band
-with the next one up. hold stays asserted for 8 more cycles on the final band and falls 135 cycles
-(540 ns) after the start window began. p_sel changes only while hold is asserted.
+with the next one up. hold stays asserted for 8 more cycles on the final band and falls 135 cycles (540
+ns) after the start window began. p_sel changes only while hold is asserted.
 
 locked is asserted when the running sum of (count - 32) over four consecutive 32-cycle windows stays
 within ±1 and vctl_mon is quiet over the last of them. oe rises with locked, so clk_out is held low from
 reset until the first lock and during every search, when the ring may run well above the target.
 
-The lock time from reset, band search included, is the later of the rise of locked and the last
-excursion of the phase error beyond ±10 ps about its final mean. It follows in this table for every N
-(model with the sequencer's RTL, model bench of the same CI run).
+The lock time from reset, band search included, is the later of the rise of locked and the last excursion
+of the phase error beyond ±10 ps about its final mean. It follows in this table for every N (model with
+the sequencer's RTL, model bench of the same CI run).
 
 | N | tt | ss | ff |
 |---|---|---|---|
@@ -298,8 +300,8 @@ excursion of the phase error beyond ±10 ps about its final mean. It follows in 
 
 ![Lock from reset at N = 20 and 10](plots/lock_model.png)
 
-The lock plot above was drawn by `make plot-lock` from the model bench at tt on commit 80cf9c8, whose
-lock times were 1064 ns at N = 20 and 1076 ns at N = 10.
+The lock plot above was drawn by `make plot-lock` from the model bench at tt on commit 80cf9c8, whose lock
+times were 1064 ns at N = 20 and 1076 ns at N = 10.
 
 ### 5.2 Settling from the preset
 
@@ -313,25 +315,28 @@ bench's 12-cycle transistor run corrects a 30 ps move of ref_clk by 26.9, 25.1 a
 
 ### 5.3 Calibration failure and loss of lock
 
-cal_fail is set when no lock is reached within 500 reference cycles (2 µs) of the release of hold. A
-vctl that stays outside the window for 16 consecutive cycles before lock is a failed attempt at that
-band. Band 7 railed low or band 0 railed high sets cal_fail at once, and so does a second failed attempt
-at the same band and P. On cal_fail the sequencer stops with hold asserted and oe low. The logic bench
-(logic, same CI run) gave the times in this table.
+cal_fail is set when no lock is reached within 500 reference cycles (2 µs) of the release of hold. A vctl
+that stays outside the window for 16 consecutive cycles before lock is a failed attempt at that band. Band
+7 railed low or band 0 railed high sets cal_fail at once, and so does a second failed attempt at the same
+band and P. On cal_fail the sequencer stops with hold asserted and oe low. The logic bench (logic, same CI
+run) gave the times in this table.
 
 | Case | Outcome |
 |---|---|
 | target far out of range | cal_fail 616 ns after the release |
 | target 0.5 % beyond band 7 | cal_fail 648 ns after the release |
 | target 20 % beyond reach | cal_fail 636 ns after the release |
-| band 7 at ss 7 % short of the target, held by pump_prop | cal_fail 1000 ns after the release |
-| band 7 at ss 0.3 % short of the target | cal_fail 15096 ns after the release |
+| band 7 at ss 7 % short of the target | locked on pump_prop for 356 ns, then cal_fail 1000 ns after the release |
+| band 7 at ss 0.3 % short of the target | locked on pump_prop for 14.6 µs, then cal_fail 15096 ns after the release |
 | loop dipped 100 reference cycles after lock | loss of lock, locked again 1056 ns later |
 | reference stopped for 1 µs at ff, N = 10 | freeze after 4 fb_clk cycles, clk_out at most +0.67 % of the target after the return, locked again 544 ns after the return |
 
-After lock the sum keeps accumulating, and loss of lock is set when it leaves ±2 or when vctl stays
-outside the window for 16 consecutive cycles. A loss restarts the search when CTRL allows. The record of
-a failed attempt is cleared after 16 windows of continuous lock.
+A target just beyond band 7's reach can be held on frequency by pump_prop for a while, with the integrator
+railed and the static phase offset that pump_prop's duty needs, and locked is high meanwhile. Every such
+lock ends in the rail and cal_fail, as the two ss cases above show. After lock the sum keeps accumulating,
+and loss of lock is set when it leaves ±2 or when vctl stays outside the window for 16 consecutive cycles.
+A loss restarts the search when CTRL allows. The record of a failed attempt is cleared after 16 windows of
+continuous lock.
 
 ## 6. Jitter and phase noise
 
@@ -351,16 +356,16 @@ this table (model, estimate, model bench of the same CI run). The row is judged 
 | pump_prop | 0.334 ps | 0.368 ps | 0.248 ps |
 | total, in quadrature | 3.231 ps | 3.470 ps | 2.838 ps |
 
-The pfd, div2, divp and buffer are left out of the model bench's figure. The jitter budget run adds
-0.238, 0.142, 0.119 and 0.027 ps at tt, which takes the total to 3.245 ps (Jitter budget, section 1, on
-commit 40d53c1 for these four blocks). C_1 is an ideal capacitor and contributes no noise. At the fast
-hot low crossing an earlier model bench read 4.01 ps, with pump_int's noise still taken under hold (Bausel
-corner crossings, section 5). The row is not judged there, and the crossing was not run again.
+The pfd, div2, divp and buffer are left out of the model bench's figure. The jitter budget run adds 0.238,
+0.142, 0.119 and 0.027 ps at tt, which takes the total to 3.245 ps (Jitter budget, section 1, on commit
+40d53c1 for these four blocks). C_1 is an ideal capacitor and contributes no noise. At the fast hot low
+crossing an earlier model bench read 4.01 ps, with pump_int's noise still taken under hold (Bausel corner
+crossings, section 5). The row is not judged there, and the crossing was not run again.
 
 ### 6.2 Phase noise
 
-The output phase noise at 5 GHz follows in this table. Each figure is the power sum of the four
-sources' L(f) that the model bench printed at that offset (model, estimate, same CI run).
+The output phase noise at 5 GHz follows in this table. Each figure is the power sum of the four sources'
+L(f) that the model bench printed at that offset (model, estimate, same CI run).
 
 | Offset | tt | ss | ff |
 |---|---|---|---|
@@ -370,12 +375,12 @@ sources' L(f) that the model bench printed at that offset (model, estimate, same
 
 ![Phase noise by source at tt](plots/noise_model.png)
 
-The noise plot above was drawn by `make plot-noise` from the model bench at tt on commit 80cf9c8. That
-run took pump_int's noise with hold asserted, which gave pump_int 1.873 ps and a total of 3.731 ps, so its
+The noise plot above was drawn by `make plot-noise` from the model bench at tt on commit 80cf9c8. That run
+took pump_int's noise with hold asserted, which gave pump_int 1.873 ps and a total of 3.731 ps, so its
 pump_int curve and total lie above the figures of this section. The ring, biasgen and pump_prop curves
 agree with the table to within 0.01 ps.
 
-### 6.3 Deterministic jitter
+### 6.3 Spur, static phase error and supply ripple
 
 The reference spur at 5 GHz is -50.96, -58.22 and -49.82 dBc at tt, ss and ff (schematic, loop bench
 transistor run, same CI run). The transistor run carries no mismatch, and the proportional pump's net
@@ -385,8 +390,8 @@ architecture's 7 ps, so the spur under mismatch is not known (section 9).
 The static phase error without trim, worst over 16 mismatch seeds at N = 10 and 20, is 11.80, 10.53 and
 11.15 ps at tt, ss and ff (schematic, spe bench, same CI run).
 
-For 10 mV of 10 MHz ripple at the supply source the model bench gives the peak output time deviations
-in this table (model, same CI run). They add in magnitude, because their phases are not known.
+For 10 mV of 10 MHz ripple at the supply source the model bench gives the peak output time deviations in
+this table (model, same CI run). They add in magnitude, because their phases are not known.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
@@ -399,33 +404,35 @@ This misses the 3 ps stretch row by a factor of 8 to 13, and section 7 gives the
 
 ## 7. Supply and decoupling
 
-The supply power at 5 GHz in lock, with every block as transistors and clk_out into 20 fF, is 1.674 mW
-at tt (schematic, loop bench transistor run, same CI run). The same run gave 1.386 mW at ss and 2.257 mW
-at ff, where the row is not judged.
+The supply power at 5 GHz in lock, with every block as transistors and clk_out into 20 fF, is 1.674 mW at
+tt (schematic, loop bench transistor run, same CI run). The same run gave 1.386 mW at ss and 2.257 mW at
+ff, where the row is not judged.
 
 pll.spice holds 1 nF of decoupling between vdd and vss, spread by cap_scale. The loop benches feed vdd
-through 1 Ω and 1 nH, a first value for the grid and package, which resonates with the decoupling at
-159 MHz, below the reference, with Q near 1. The 250 MHz ripple on vdd in the transistor run was 5.6, 4.4
-and 7.1 µV at tt, ss and ff (same CI run). An integrator whose supply path differs from 1 Ω and 1 nH must
+through 1 Ω and 1 nH, a first value for the grid and package, which resonates with the decoupling at 159
+MHz, below the reference, with Q near 1. The 250 MHz ripple on vdd in the transistor run was 5.6, 4.4 and
+7.1 µV at tt, ss and ff (same CI run). An integrator whose supply path differs from 1 Ω and 1 nH must
 check the resonance against the reference and the loop bandwidth.
 
 The ring and biasgen push the output by -0.528, -0.609 and +0.348 GHz/V at tt, ss and ff (schematic, osc
 bench, same CI run, a 10 mV step behind 1 Ω and 1 nH at the 5 GHz band), against ±0.06 GHz/V in the
-project's own row. The ring's NMOS load capacitors are returned to vss while its output levels follow
-vdd, which causes this. Ripple near the loop bandwidth reaches the output through |1 - H|, which the
-model bench gives as 0.756 at 10 MHz at tt, so each mV of 10 MHz ripple gives about 2.4 ps peak there (the
-dj figure of section 6.3 over its 10 mV). The supply must be kept quiet around the loop bandwidth. C_1 and C_2 are returned to vdd so that vctl
-and vbp follow the supply.
+project's own row. The ring's NMOS load capacitors are returned to vss while its output levels follow vdd,
+which causes this. The model bench's ripple figure of section 6.3 takes its own quasi-static slope of ring
+and biasgen, -0.802 GHz/V at tt with vctl and vbp held to vdd, which is larger than the osc bench's step
+gives. Ripple near the loop bandwidth reaches the output through |1 - H|, which the model bench gives as
+0.756 at 10 MHz at tt, so each mV of 10 MHz ripple gives about 2.4 ps peak there (the dj figure of section
+6.3 over its 10 mV). The supply must be kept quiet around the loop bandwidth. C_1 and C_2 are returned to
+vdd so that vctl and vbp follow the supply.
 
 ## 8. Integration notes
 
 ### 8.1 Reference input
 
-ref_clk must be a 250 MHz CMOS clock swinging from vss to vdd. The benches drive it through 50 Ω with
-20 ps edges. ref_clk clocks the pfd, vctl_mon and the sequencer, so it must be running before rst_n is
+ref_clk must be a 250 MHz CMOS clock swinging from vss to vdd. The benches drive it through 50 Ω with 20
+ps edges. ref_clk clocks the pfd, vctl_mon and the sequencer, so it must be running before rst_n is
 released. A reference that stops asserts freeze and ref_lost within a few fb_clk cycles (4 in the logic
-bench's case of section 5.3). vctl then holds on C_1, locked falls and clk_out keeps its frequency. When ref_clk returns the loop re-acquires from there and runs the whole search only if
-that fails.
+bench's case of section 5.3). vctl then holds on C_1, locked falls and clk_out keeps its frequency. When
+ref_clk returns the loop re-acquires from there and runs the whole search only if that fails.
 
 ### 8.2 Output and load
 
@@ -439,48 +446,47 @@ simulated.
 
 Hold rst_n low until the supply and ref_clk are stable. Every sequencer output is defined from the first
 clk edge with rst_n low. After release the sequence of section 5.1 runs on its own, and STATUS locked is
-set within 1.5 µs at the three corners and every N (section 5.1). A system that must not see clk_out before lock can
-rely on oe, and one that polls can read STATUS.
+set within 1.5 µs at the three corners and every N (section 5.1). A system that must not see clk_out
+before lock can rely on oe, and one that polls can read STATUS.
 
 ### 8.4 Register use
 
 The reset value of P is 10, so N = 20 (5.0 GHz) runs without a write. Another frequency is set by writing
-CTRL with P = N/2, which restarts the search. Writing P outside 5 to 10 is refused and sets STATUS bad
-write, which is cleared by writing 1 to it. BAND with bit 7 set skips the search and uses its band, which
-is meant for test. On cal_fail the sequencer stops with hold asserted, and a new write of CTRL or BAND
-starts it again. COUNT reads the last window's feedback count, 32 at lock.
+CTRL with enable set and P = N/2 in bits 7:4, which restarts the search. Writing P outside 5 to 10 is
+refused and sets STATUS bad write, which is cleared by writing 1 to it. BAND with bit 7 set skips the
+search and uses its band, which is meant for test. On cal_fail the sequencer stops with hold asserted, and
+a new write of CTRL or BAND starts it again. COUNT reads the last window's feedback count, 32 at lock.
 
 ### 8.5 Wire loads
 
 Every local net carries 0.15 fF in the figures above. With every wire load doubled to 0.30 fF on an
-earlier tree (Bausel wire-load study, section 4) no row broke, but three margins shrank by more than
-half: static_phase_error at ss (29.8 % to 5.0 %), bandwidth_n10 at tt (3.7 % to 1.1 %) and peaking_n10
-at ff (4.7 % to 1.4 %). A drawn layout with more than 0.30 fF a net could take bandwidth_n10 or
+earlier tree (Bausel wire-load study, section 4) no row broke, but three margins shrank by more than half:
+static_phase_error at ss (29.8 % to 5.0 %), bandwidth_n10 at tt (3.7 % to 1.1 %) and peaking_n10 at ff
+(4.7 % to 1.4 %). A drawn layout with more than 0.30 fF a net could take bandwidth_n10 or
 static_phase_error over its limit, so a layout must be re-simulated against these rows.
 
 ## 9. Not met and not run
 
 Every row of the pending list, and every row or item that was not run, is listed here with its reason.
 
-### 9.1 Rows not met
+### 9.1 Pending items
 
-These rows stand in the pending list.
+The items of the pending list follow in this table, each with its best figure.
 
 | Item | Best figure | Reason |
 |---|---|---|
 | supply_pushing | -0.528, -0.609 and +0.348 GHz/V at tt, ss and ff against ±0.06 GHz/V | the ring's load capacitors sit on vss. The best split between vss and vdd read +0.066, +0.117 and -0.083 GHz/V but raised bandwidth_n20 at tt to 21.52 MHz, so it was not kept. A null needs pump_prop's current chosen by N |
 | bandwidth_mismatch_low, bandwidth_mismatch_high, peaking_mismatch | not printed by the spe bench on this tree | a matched pump met them on every seed at the three corners (spe bench on commit 885a724, 11.31 to 15.89 MHz, at most 1.33 dB), but the loop bench's settling run at ss did not settle with it, so it is not in this tree |
 | pump_matching | I_i spread 3.8 to 7.1 % and I_p 2.9 to 5.1 % with the matched pump that was not kept | the pumps' reference legs are not sized for 2.5 % and 4 %, and their trims still return to vss |
-| stretch_jitter | 3.231 ps at tt against 3 ps (stretch) | ring 1.688 and biasgen 2.730 ps. An analysis gave 2.68 ps with biasgen's replica and half-buffer doubled (Jitter budget, section 7), which was not built |
+| stretch_jitter | 3.231 ps at tt against 3 ps (stretch) | ring 1.688 and biasgen 2.729 ps. An analysis gave 2.68 ps with biasgen's replica and half-buffer doubled (Jitter budget, section 7), which was not built |
 | stretch_static_phase_3sigma | not printed on this tree. The matched pump read 12.35, 15.20 and 11.48 ps at tt, ss and ff (spe bench on commit 885a724) | as for the mismatch rows above |
 | crossing_bandwidth_n20_slow_cold | 17.58 MHz against at most 17 MHz at slow cold | k_p at N = 20 is 1.3 times that of ss, because the ring runs nearer threshold there (Bausel corner crossings, section 7.1). No mend has been attempted |
-| crossing_lock_slow_cold | the loop bench's settling run did not settle within 250 ns at slow cold | two trim runs left the ring 0.88 % off, and the release drift decays with a 125 ns pole (Bausel corner crossings, section 7.4). The mend, a trim that runs until its tolerance is met, is not made |
+| crossing_lock_slow_cold | the loop bench's settling run did not settle within 250 ns at slow cold | two trim runs left the ring 0.88 % off, and the release drift decays with the slow pole's time constant of about 125 ns (Bausel corner crossings, section 7.4). The mend, a trim that runs until its tolerance is met, is not made |
 | wire_bandwidth_n20_ff_band5 | estimated 16.7 to 17.2 MHz against at most 17 MHz | with doubled wires the search at ff and N = 20 can end in band 5, which the model bench does not judge (Bausel wire-load study, section 4.5) |
-| sweeps | | the make targets that sweep N and temperature are not built |
+| sweeps | not built | the make targets that sweep N and temperature are not built |
 | cpu_budget | about 238 CPU-minutes for the benches of the clean-clone CI run on commit e5b98e4 against 200 for the whole of CI | the loop bench takes 39.8 to 40.9 CPU-minutes a corner against 25, and the model, spe and osc benches and the flow are over their lines too |
 
-The stretch row supply_dj_stretch is missed at every corner (section 6.3) and gates nothing. The
-static_phase_3sigma stretch row is not measured on this tree.
+The stretch row supply_dj_stretch is missed at every corner (section 6.3) and gates nothing.
 
 ### 9.2 Not run
 
@@ -495,8 +501,7 @@ The following were not run, or were run only on earlier trees.
 | full transistor settling run in CI | it takes about 80 CPU-minutes a corner. It ran once at each corner outside CI on commit fdcb191 (section 5.2) |
 | spur and static error of the closed loop under mismatch | the loop bench carries no mismatch. pump_prop's net pulse under mismatch, 12.7 to 14.0 ps, has no row |
 | random jitter of pfd, div2, divp and buffer on this tree | the jitter budget run (about 24 CPU-minutes) was last made on commit 40d53c1 |
-| settling plot on transistors | `make plot-settling` reads the log of a full settling run, and none was drawn in this tree (Plots, section 5) |
+| settling plot on transistors | `make plot-settling` reads the log of a full settling run, and the plot was not drawn (Plots, section 5) |
 | vctl_mon in the closed loop under mismatch | the cell's rows hold its own bench's 16 seeds, and the loop bench runs it without mismatch |
 | LVS and KLayout DRC of the routed sequencer | the flow's `make lvs` fails as installed. The slack figures are the flow's own after its extraction |
 | logic rows with doubled wires | cwire is a parameter of the analog decks alone |
-| random jitter at corners other than tt | printed for information only, because the specification states the row at the typical corner |
