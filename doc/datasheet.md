@@ -307,11 +307,11 @@ times were 1064 ns at N = 20 and 1076 ns at N = 10.
 
 The loop bench's settling run starts at N = 20 from the preset band with vctl and vbp at their locked
 values and ref_clk delayed by 100 ps. It settled within ±10 ps of its final mean in 144, 148 and 156 ns at
-tt, ss and ff (behavioural, same CI run). The same start with every block as transistors (`make
-full-settling`, 1 ps step, first phase error near -115 ps) ran once at each corner outside CI on commit
-fdcb191 and settled in 56, 60 and 28 ns, with a final mean error of -1.37, -2.99 and +1.36 ps. The loop
-bench's 12-cycle transistor run corrects a 30 ps move of ref_clk by 26.9, 25.1 and 27.2 ps in 5 cycles
-(schematic, same CI run).
+tt, ss and ff, with a mean error over its last 20 cycles of 9.67, 20.36 and 4.72 ps (behavioural, same CI
+run). The same start with every block as transistors (`make full-settling`, 1 ps step, first phase error
+near -115 ps) ran once at each corner outside CI on commit fdcb191 and settled in 56, 60 and 28 ns, with a
+final mean error of -1.37, -2.99 and +1.36 ps. The loop bench's 12-cycle transistor run corrects a 30 ps
+move of ref_clk by 26.9, 25.1 and 27.2 ps in 5 cycles (schematic, same CI run).
 
 ### 5.3 Calibration failure and loss of lock
 
