@@ -281,12 +281,13 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 def logged_figure(folder, row, corner):
     """A figure that a bench printed at a corner where its row is not judged.
 
-    None when the bench has no folder at that corner. A log that is there but
-    does not print the figure once, as a number, fails.
+    "not run" when the bench has no folder at that corner and "not printed"
+    when its log lacks the figure, since a bench that failed a judged row may
+    stop before it. A garbled or twice-different figure fails.
     """
     log = folder / row.bench / corner / "command.log"
     if not log.parent.is_dir():
-        return None
+        return "not run"
     if not log.is_file():
         raise DatasheetError(f"{log}: missing")
     name = row.figure.split(".", 1)[1]
@@ -295,9 +296,11 @@ def logged_figure(folder, row, corner):
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == name:
             found.add(parse_number(match.group(2), f"{log}:{number}"))
-    if len(found) != 1:
+    if not found:
+        return "not printed"
+    if len(found) > 1:
         raise DatasheetError(f"{log}: {name} printed {len(found)} different values, expected one")
-    return found.pop()
+    return f"{figure_text(found.pop())} {UNJUDGED}"
 
 # ============================================================================
 # Judgement
@@ -383,8 +386,7 @@ def build(config, folder, values, netlists, table, pending):
             elif not config.benches.get(row.bench, True):
                 cells[corner] = "—"
             else:
-                value = logged_figure(folder, row, corner)
-                cells[corner] = "not run" if value is None else f"{figure_text(value)} {UNJUDGED}"
+                cells[corner] = logged_figure(folder, row, corner)
 
         status = verdict
         if row.stretch:
@@ -417,6 +419,9 @@ def notes(lines, run_name):
     if any(UNJUDGED in cell for line in lines for cell in line.cells.values()):
         text.append(f"A figure marked {UNJUDGED} was printed by its bench at a corner where the "
                     "row is not judged.")
+    if any(cell in ("not run", "not printed") for line in lines for cell in line.cells.values()):
+        text.append("At a corner where the row is not judged, not run means that the bench left no "
+                    "folder there and not printed that its log lacks the figure.")
     once = sorted({line.row.bench for line in lines if "—" in line.cells.values()})
     if once:
         names = " and ".join(once) if len(once) < 3 else ", ".join(once[:-1]) + " and " + once[-1]
