@@ -590,3 +590,40 @@ in this tree.
      - 8 cycles; the leakage line is 3 ps; vctl_mon's CPU line 3 CPU-minutes a corner
      - logic bench case hold_after_final_band; vctl_mon bench CPU log
      - yes
+
+6. Departures from the plan found while building
+================================================
+
+Two behaviours of the sequencer differ from architecture section 4. They
+were found by reading the RTL and the logic bench's records against that
+section, and are listed here with the case that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 17 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R66
+     - With ref_clk stopped, the pfd holds dn on, so 32 fb_clk cycles of wait would let pump_int
+       move vctl by about 40 mV before freeze, over a gigahertz at 30 GHz/V
+     - medium
+     - ref_lost sets freeze after 2 fb_clk cycles without a change of the two-bit reference code,
+       not 32 (logic notes, note 10)
+     - logic bench case of the reference stopped for 1 µs at ff, N = 10: freeze after 4 fb_clk
+       cycles, clk_out within 0.67 % of its target after the return
+     - yes
+   * - R67
+     - A target 0.3 % beyond band 7's reach at ss is held by pump_prop at a small duty while vctl
+       drifts to the rail, so locked stays high for 14.6 µs before cal_fail
+     - low
+     - none in the logic: the plant holds its frequency at the table's end, and a ring that still
+       speeds up below 0.25 V reaches such a target. The datasheet states the behaviour in its
+       section on lock and calibration timing
+     - logic bench cases of band 7 at ss 7 % and 0.3 % short of the target (locked 356 ns and
+       14.6 µs, then cal_fail)
+     - partial
