@@ -79,6 +79,50 @@ def test_tail_that_does_not_settle_fails(values):
     with pytest.raises(MeasurementError):
         blocks.tail_limit(values)
 
+
+# ----------------------------------------------------------------------------
+# Exponential tail limit
+# ----------------------------------------------------------------------------
+
+
+def short(waves, stop):
+    keep = waves["time"] <= stop
+    return {name: values[keep] for name, values in waves.items()}
+
+
+def test_limit_of_a_slow_tail_cut_early():
+    slow = 3 * TAU
+    up, dn = short(kicked(1, tau=slow), 7e-9), short(kicked(-1, tau=slow), 7e-9)
+    response = blocks.kick_limit(up, dn)
+    assert response["tau"] == pytest.approx(slow, rel=0.01)
+    assert response["k_p"] == pytest.approx(expected_k_p() * 3, rel=0.005)
+    assert response["gained"] < 0.8 * response["shift"]
+
+
+def test_limit_scales_with_gain_and_charge():
+    doubled = blocks.kick_limit(kicked(1, kp=2 * KP), kicked(-1, kp=2 * KP))
+    assert doubled["k_p"] == pytest.approx(expected_k_p(kp=2 * KP), rel=0.005)
+    more_charge = blocks.kick_limit(kicked(1, current=2 * CURRENT),
+                                    kicked(-1, current=2 * CURRENT))
+    assert more_charge["k_p"] == pytest.approx(expected_k_p(current=2 * CURRENT), rel=0.005)
+
+
+def test_limit_of_swapped_kicks_fails():
+    with pytest.raises(MeasurementError):
+        blocks.kick_limit(kicked(-1), kicked(1))
+
+
+def test_limit_of_a_run_shorter_than_its_fit_fails():
+    with pytest.raises(MeasurementError):
+        blocks.kick_limit(short(kicked(1), START + 1e-9), short(kicked(-1), START + 1e-9))
+
+
+def test_limit_of_a_garbled_vbp_fails():
+    up = kicked(1)
+    up["vbp"] = np.full_like(up["vbp"], np.nan)
+    with pytest.raises(MeasurementError):
+        blocks.kick_limit(up, kicked(-1))
+
 # ----------------------------------------------------------------------------
 # Kick decks
 # ----------------------------------------------------------------------------

@@ -32,6 +32,7 @@ PAIR_STEP   = 2e-12            # k_p within 0.5 % of 1 ps (model notes, section 
 PAIR_DIVP   = False            # divp loads only d2
 GAINS_STEP  = 2e-12            # pump currents within 0.01 % of 1 ps (model notes, section 7)
 TAIL_STEP   = 0.6e-9           # spacing of the three shifts that extrapolate the tail
+TAIL_FIT    = 1.5e-9           # last span of a kick pair fitted by kick_limit
 
 
 def run_dir(label):
@@ -334,19 +335,8 @@ def tail_limit(values):
     return third + last_step * ratio / (1 - ratio)
 
 
-def kick_response(up, dn, start=KICK_START, span=TAIL_STEP):
-    """k_p and the ring's own gains from an up kick and a dn kick of the same chain.
-
-    Each argument holds time, the differential output and vbp, vbn and the
-    probe current i(vprop) (positive out of vbp). Output edges of the two
-    runs are compared one to one, so the start-up drift common to both drops
-    out. The phase gained by the up run over the dn run is extrapolated to
-    its limit, over the charge drawn out of vbp in the up run less that in
-    the dn run. The ring's gain seen by the kick, kp_ring (Hz/V), is the phase
-    gained over the integral of the vbp difference up to the last edge, less
-    what vbn moved. dF/dvbp is the ring's gain over the slow tail, where vbp
-    drifts back over many output cycles.
-    """
+def paired_runs(up, dn, start):
+    """Both kick runs with their edges matched one to one, the charge each drew, and the period."""
     runs = []
     for waves in (up, dn):
         t = measure._increasing("time", waves["time"], 2)
@@ -367,6 +357,23 @@ def kick_response(up, dn, start=KICK_START, span=TAIL_STEP):
     if before.sum() < 3 or abs(edges_up[before][-1] - edges_dn[before][-1]) > 1e-14:
         raise measure.MeasurementError("the two kick runs differ before the kick")
     period = float(np.mean(np.diff(edges_up[before])))
+    return up_run, dn_run, edges_up, edges_dn, period
+
+
+def kick_response(up, dn, start=KICK_START, span=TAIL_STEP):
+    """k_p and the ring's own gains from an up kick and a dn kick of the same chain.
+
+    Each argument holds time, the differential output and vbp, vbn and the
+    probe current i(vprop) (positive out of vbp). Output edges of the two
+    runs are compared one to one, so the start-up drift common to both drops
+    out. The phase gained by the up run over the dn run is extrapolated to
+    its limit, over the charge drawn out of vbp in the up run less that in
+    the dn run. The ring's gain seen by the kick, kp_ring (Hz/V), is the phase
+    gained over the integral of the vbp difference up to the last edge, less
+    what vbn moved. dF/dvbp is the ring's gain over the slow tail, where vbp
+    drifts back over many output cycles.
+    """
+    up_run, dn_run, edges_up, edges_dn, period = paired_runs(up, dn, start)
     gained = (edges_dn - edges_up) / period
 
     # limit of the phase gained
@@ -396,6 +403,48 @@ def kick_response(up, dn, start=KICK_START, span=TAIL_STEP):
     dfdvbp = float(np.sum(freq_gap[use] * mean_dvbp[use]) / np.sum(mean_dvbp[use] ** 2))
     return dict(k_p=shift / charge, shift=shift, charge=charge, gained=float(gained[-1]),
                 area_vbp=area_bp, area_vbn=area_bn, period=period, dfdvbp=dfdvbp)
+
+
+def kick_limit(up, dn, start=KICK_START, window=TAIL_FIT):
+    """k_p from an up and a dn kick, the tail after the last edge fitted as one exponential.
+
+    The vbp difference of the two runs over the last window gives the decay
+    time tau, and the phase gained over the same window is fitted as
+    A + B exp(-t / tau), whose A is the limit. An Aitken limit of three
+    samples wandered by 1 to 4 % with the run's length at N = 10, where
+    R C_2 is 3 to 4 ns, and this fit moved by 0.2 % or less from 7 to 9 ns
+    (model notes, section 7).
+    """
+    up_run, dn_run, edges_up, edges_dn, period = paired_runs(up, dn, start)
+    charge = up_run["charge"] - dn_run["charge"]
+    if charge <= 0:
+        raise measure.MeasurementError(f"the up kick drew no more charge than the dn kick "
+                                       f"({charge:.3e} C)")
+    gained = (edges_dn - edges_up) / period
+    last = edges_up[-1]
+    if last - window < start:
+        raise measure.MeasurementError(f"the kick runs end {(last - start) * 1e9:.2f} ns after "
+                                       f"the kick, inside the {window * 1e9:.2f} ns fit")
+
+    # decay of the vbp difference
+    grid = np.linspace(last - window, last, 1000)
+    dvbp = np.interp(grid, up_run["t"], up_run["vbp"]) - np.interp(grid, dn_run["t"], dn_run["vbp"])
+    if not np.all(dvbp < 0):
+        raise measure.MeasurementError("the up kick's vbp does not stay below the dn kick's "
+                                       "over the tail")
+    slope = float(np.polyfit(grid - last, np.log(-dvbp), 1)[0])
+    if slope >= 0:
+        raise measure.MeasurementError("the vbp difference grows over the tail")
+    tau = -1 / slope
+
+    # limit of the phase gained
+    use = edges_up >= last - window
+    if use.sum() < 4:
+        raise measure.MeasurementError(f"{use.sum()} output edges in the kick's tail")
+    basis = np.column_stack([np.ones(use.sum()), np.exp(-(edges_up[use] - last) / tau)])
+    shift = float(np.linalg.lstsq(basis, gained[use], rcond=None)[0][0])
+    return dict(k_p=shift / charge, shift=shift, charge=charge, tau=tau,
+                gained=float(gained[-1]), period=period)
 
 
 def kick_waves(result):
