@@ -39,7 +39,9 @@ KICK_SETTLE   = 2              # cycles left out after a kick
 KICK_SPAN     = 2              # edges in each straight line
 KICK_START    = 0.6e-9
 GAIN_STEP     = 5e-3           # vbp and vbn steps after the kicks
-CHARGE_STEP   = 1e-12          # 2 ps moved the ISF by 4 %
+CHARGE_STEP   = 1.5e-12        # 2 ps moved the ISF by 4 %, 1.5 ps moves rj_ps by under 1 %
+PAIR_STEP     = {10: 4e-12, 20: 2e-12}    # about 100 points a cycle at 2.5 and 5 GHz
+PAIR_STOP     = {10: 7.0e-9, 20: 6.0e-9}  # kick at 3 ns, tails of about 3 and 1.6 ns
 NOISE_POINTS  = 16
 RIPPLE        = 0.010
 RIPPLE_HZ     = 10e6
@@ -230,20 +232,20 @@ def divider_delay(corner, f_out):
 def pfd_widths(corner, band, vctl, vdd=None, label="reset_width"):
     """Mean up and dn pulse widths when ref and fb rise together, at vdd."""
     vdd = corner.vdd if vdd is None else vdd
-    edges = [0.6e-9, 2.6e-9]
+    edges = [0.6e-9, 1.6e-9]
     lines = blocks.deck_head("pfd reset width", corner)
     lines = [f"vsupply vdd 0 {vdd:.5f}" if line.startswith("vsupply") else line
              for line in lines]
     lines += blocks.logic_sources(band)
-    reference = blocks.reference_pwl(edges, vdd, period=2e-9)
+    reference = blocks.reference_pwl(edges, vdd, period=1e-9)
     lines += reference + [reference[0].replace("vref ref_src", "vfb fb_src"), "rfb fb_src fb 50"]
     lines += [f"vctl_src vctl 0 {vctl:.5f}",
               "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
               "xpfd ref_clk fb hold up upb dn dnb vdd 0 pfd",
               "vint vctl pump_int 0", "vprop vbp pump_prop 0",
               "xpump up upb dn dnb pump_int pump_prop vbn hold band0 band1 band2 vdd 0 pump"]
-    lines += blocks.control_block("waves.txt", 3e-9, 1e-12, ["v(up)", "v(dn)"])
-    result = run(lines, label, 3000)
+    lines += blocks.control_block("waves.txt", 2e-9, 1e-12, ["v(up)", "v(dn)"])
+    result = run(lines, label, 2000)
     waves = result.waves()
     widths = {}
     for name in ("v(up)", "v(dn)"):
@@ -664,14 +666,17 @@ def main():
     for n in N_POINTS:
         point = points[n]
         gains = blocks.loop_gains(corner, point["band"], point["vctl"], p_code=n // 2)
-        kick = blocks.kick(corner, point["band"], point["vctl"], n, r_vbp=gains["r_vbp"])
+        waves, start, _ = blocks.kick_pair(corner, point["band"], point["vctl"], n,
+                                           step=PAIR_STEP[n], tstop=PAIR_STOP[n])
+        kick = blocks.kick_limit(waves["up"], waves["dn"], start=start)
         point.update(i_int=gains["i_int"], i_prop=gains["i_prop"], r_vbp=gains["r_vbp"],
                      tail=gains["tail"], k_p=kick["k_p"])
         print(f"N {n}: I_D {gains['tail'] * 1e6:.2f} uA, I_i {gains['i_int'] * 1e6:.3f} uA "
               f"(x_i {gains['i_int'] / gains['tail']:.4f}), I_p {gains['i_prop'] * 1e6:.3f} uA "
               f"(x_p {gains['i_prop'] / gains['tail']:.4f}), R {gains['r_vbp']:.0f} ohm, "
               f"I_p R {gains['i_prop'] * gains['r_vbp'] * 1e3:.1f} mV, k_p {kick['k_p']:.4e} cycles/C "
-              f"(kick over static {kick.get('ratio', float('nan')):.3f})")
+              f"(tail {kick['tau'] * 1e9:.2f} ns, R C_2 "
+              f"{gains['r_vbp'] * C_2 * cap_scale * 1e9:.2f} ns)")
 
     high = points[20]
     widths = pfd_widths(corner, high["band"], high["vctl"])
