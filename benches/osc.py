@@ -41,10 +41,13 @@ MIN_STEP      = 2e-12
 MAX_STEP      = 5e-12
 COARSE        = 1.5
 
-# First guesses at the fast end of bands 0 and 7, and of a band's span over
-# the window. A wrong guess costs a second run, never a wrong figure.
-FAST_GUESS    = {0: 2.5e9, 7: 7.0e9}
-SPAN_GUESS    = 4.0
+# First guesses at the fast end of band 0, at band 7's over band 0's, and
+# at band 0's span over the window. A wrong guess costs a second run, never
+# a wrong figure. The ratios sit below and above all three corners (2.79 to
+# 2.91, and spans of 2.2 to 8.3), so a first run is long enough.
+FAST_GUESS    = {0: 2.5e9}
+OUTER_RATIO   = 2.7
+SPAN_GUESS    = 8.5
 
 # Supply pushing at the 5 GHz band. The supply and the loop capacitors are
 # those of pll.spice, and the logic pins keep the sequencer's quiet level.
@@ -53,6 +56,7 @@ PUSH_STEP     = 0.010
 PUSH_EDGE     = 50e-12
 PUSH_AT       = 1.0e-9
 PUSH_WINDOW   = (7.0e-9, 9.0e-9)
+PUSH_TMAX     = 4e-12          # 5 ps lost its step at ff
 R_SUPPLY      = 1.0
 L_SUPPLY      = 1e-9
 DECAP         = 1e-9
@@ -511,10 +515,8 @@ echo bench_done = 1
 """
 
 
-def push_run(corner, name, band, vctl, rise):
-    """Rising edges of outp - outn and the mean IP vdd over the window of one supply run."""
-    # both runs share the coarsest step, whose period error cancels in the difference
-    step = MAX_STEP
+def push_run(corner, name, band, vctl, rise, step=PUSH_TMAX):
+    """Rising edges of outp - outn, the mean IP vdd over the window, and the step of one supply run."""
     stop = np.ceil(PUSH_WINDOW[1] * 1e12 - 1e-6) / 1e12
     workdir = spice.run_dir(f"osc/{corner.name}/{name}")
     result, step = spice.run_retrying(
@@ -523,7 +525,7 @@ def push_run(corner, name, band, vctl, rise):
     t, outp, outn, vdd = measure.read_waves(workdir / "waves.txt",
                                             ["time", "v(outp)", "v(outn)", "v(vdd)"])
     inside = (t >= PUSH_WINDOW[0]) & (t <= PUSH_WINDOW[1])
-    return measure.crossings(t, outp - outn, 0.0, "rise"), float(np.mean(vdd[inside]))
+    return measure.crossings(t, outp - outn, 0.0, "rise"), float(np.mean(vdd[inside])), step
 
 
 def supply_push(corner, results, low, high, jobs):
@@ -535,11 +537,24 @@ def supply_push(corner, results, low, high, jobs):
     band = cornerfit.search_band(centres, PUSH_TARGET)
     vctl = push_vctl([(low, results[(band, low)]["f"]), (middle, centres[band]),
                       (high, results[(band, high)]["f"])])
+    runs = {"push_still": 0.0, "push_step": PUSH_STEP}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(push_run, corner, name, band, vctl, rise)
-                   for name, rise in (("push_still", 0.0), ("push_step", PUSH_STEP))]
-        (still, vdd_still), (stepped, vdd_step) = [future.result() for future in futures]
-    return dict(band=band, vctl=vctl, f=window_frequency(still, *PUSH_WINDOW),
+        futures = {name: pool.submit(push_run, corner, name, band, vctl, rise)
+                   for name, rise in runs.items()}
+        done = {name: future.result() for name, future in futures.items()}
+
+    # Both runs must take one step, so that its period error cancels in the
+    # difference. A run that lost its step is matched by the other at the
+    # finer step.
+    finer = min(result[2] for result in done.values())
+    for name, rise in runs.items():
+        if done[name][2] > finer:
+            print(f"{name}: repeated at {finer * 1e12:g} ps to match the other supply run")
+            done[name] = push_run(corner, name, band, vctl, rise, step=finer)
+    if len({result[2] for result in done.values()}) != 1:
+        raise measure.MeasurementError("the supply runs took different steps")
+    (still, vdd_still, step), (stepped, vdd_step, _) = done["push_still"], done["push_step"]
+    return dict(band=band, vctl=vctl, f=window_frequency(still, *PUSH_WINDOW), step=step,
                 vdd_step=vdd_step - vdd_still, push=pushing(stepped, still, PUSH_STEP))
 
 
@@ -565,12 +580,13 @@ def main():
         frequency.update({point: result["f"] for point, result in done.items()})
         return done
 
-    # outer bands first, then the rest from their frequencies
+    # outer bands first, each planned from the runs before it, then the rest
     first, last = BANDS[0], BANDS[-1]
-    results = run([(first, "lo"), (last, "lo")],
-                  {(band, "lo"): FAST_GUESS[band] for band in (first, last)})
-    results |= run([(first, "hi"), (last, "hi")],
-                   {(band, "hi"): frequency[(band, "lo")] / SPAN_GUESS for band in (first, last)})
+    results = run([(first, "lo")], {(first, "lo"): FAST_GUESS[first]})
+    results |= run([(last, "lo")], {(last, "lo"): frequency[(first, "lo")] * OUTER_RATIO})
+    results |= run([(first, "hi")], {(first, "hi"): frequency[(first, "lo")] / SPAN_GUESS})
+    span = frequency[(first, "lo")] / frequency[(first, "hi")]
+    results |= run([(last, "hi")], {(last, "hi"): frequency[(last, "lo")] / span})
     rest = [(band, end) for band in BANDS[1:-1] for end in ends]
     results |= run(rest, {point: interpolate(frequency, *point) for point in rest})
     results = {(band, ends[end]): result for (band, end), result in results.items()}
@@ -596,6 +612,7 @@ def main():
     print(f"push_vctl_v = {push['vctl']:.4f}")
     print(f"push_f_ghz = {push['f'] / 1e9:.4f}")
     print(f"push_vdd_mv = {push['vdd_step'] * 1e3:.3f}")
+    print(f"push_step_ps = {push['step'] * 1e12:g}")
 
     figures, removed = cell_dc(corner)
     print(f"vco_cell at band 0 against a copy without its {removed} band slice elements")

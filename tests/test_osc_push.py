@@ -98,3 +98,43 @@ def test_push_run_fails_without_its_waveform(monkeypatch, tmp_path):
     corner = type("Corner", (), {"vdd": 0.7, "name": "tt"})()
     with pytest.raises(MeasurementError):
         osc.push_run(corner, "push_still", 6, 0.35, 0.0)
+
+# ----------------------------------------------------------------------------
+# Both supply runs at one step
+# ----------------------------------------------------------------------------
+
+
+def fake_push_runs(monkeypatch, lost):
+    """push_run stand-in whose named runs lose their step once, as ngspice does."""
+    calls = []
+
+    def push_run(corner, name, band, vctl, rise, step=osc.PUSH_TMAX):
+        if name in lost and step == osc.PUSH_TMAX:
+            step = step / 2
+        calls.append((name, step))
+        frequency = 5.0e9 + (-5.3e6 if rise else 0.0)
+        return edges(frequency), 0.7 + rise, step
+
+    monkeypatch.setattr(osc, "push_run", push_run)
+    monkeypatch.setattr(osc, "push_vctl", lambda points: 0.356)
+    monkeypatch.setattr(osc, "measure_point", lambda *args: {"f": 5.0e9})
+    monkeypatch.setattr(osc.cornerfit, "search_band", lambda centres, target: 6)
+    corner = type("Corner", (), {"vdd": 0.7, "name": "tt"})()
+    results = {(6, 0.25): {"f": 7.9e9}, (6, 0.45): {"f": 2.2e9}}
+    return osc.supply_push(corner, results, 0.25, 0.45, 1), calls
+
+
+def test_supply_runs_share_their_step(monkeypatch):
+    push, calls = fake_push_runs(monkeypatch, ())
+    assert calls == [("push_still", osc.PUSH_TMAX), ("push_step", osc.PUSH_TMAX)]
+    assert push["step"] == osc.PUSH_TMAX
+    assert push["push"] == pytest.approx(-0.53e9, rel=0.01)
+
+
+@pytest.mark.parametrize("lost", [("push_step",), ("push_still",)])
+def test_a_run_that_lost_its_step_is_matched(monkeypatch, lost):
+    push, calls = fake_push_runs(monkeypatch, lost)
+    other = ({"push_still", "push_step"} - set(lost)).pop()
+    assert calls[-1] == (other, osc.PUSH_TMAX / 2)
+    assert push["step"] == osc.PUSH_TMAX / 2
+    assert push["push"] == pytest.approx(-0.53e9, rel=0.01)
