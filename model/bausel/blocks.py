@@ -413,7 +413,7 @@ def kick_limit(up, dn, start=KICK_START, window=TAIL_FIT):
     A + B exp(-t / tau), whose A is the limit. An Aitken limit of three
     samples wandered by 1 to 4 % with the run's length at N = 10, where
     R C_2 is 3 to 4 ns, and this fit moved by 0.2 % or less from 7 to 9 ns
-    (model notes, section 7).
+    (model notes, section 7.1).
     """
     up_run, dn_run, edges_up, edges_dn, period = paired_runs(up, dn, start)
     charge = up_run["charge"] - dn_run["charge"]

@@ -120,12 +120,38 @@ range_low 0.896 GHz and band_overlap 76.3 %.
 ## 6. Oscillator bench runs
 
 Each run of the oscillator bench is planned for the frequency expected at its point. The largest step is
-a 64th of the expected period, kept within 2 to 5 ps, and the run lasts 0.3 ns plus four periods. The fast
-ends of bands 0 and 7 are run first from fixed guesses, their slow ends next from a span of 4, and the
-other bands from a straight line between them. A run that shows fewer than three rising edges after
+a 64th of the expected period, kept within 2 to 5 ps, and the run lasts 0.3 ns plus four periods. The
+outer bands are run first, one at a time, each planned from the runs before it: band 0's fast end from a
+fixed 2.5 GHz, band 7's fast end at 2.7 times band 0's, band 0's slow end from a span of 8.5, and band 7's
+slow end from band 0's measured span. The three corners span 2.2 to 8.3 with band 7 at 2.79 to 2.91 times
+band 0, so each guess errs towards a longer run. The other bands follow from a straight line between
+them. A run that shows fewer than three rising edges after
 0.3 ns, or whose step was more than 1.5 times too coarse for the period it showed, is repeated once at the
 plan for that period. At tt the planned runs moved the band ends by at most 0.2 % against runs at a 2 ps
 step. A 10 ps step lost its time step at ff, so the largest step is 5 ps.
+
+The clean-clone CI run on commit e5b98e4 took the oscillator bench to 192, 210 and 314 s of CPU time at
+tt, ss and ff, over its 240 s line (architecture, section 7) at ff. There the outer bands' guesses cost
+three extra runs and the supply runs took different steps (section 8, notes 12 and 13). The bench on
+commit 02fc929, run with `signoff sim signoff/bausel.toml osc --corner CORNER -j 1`, took the CPU times
+of the next table. The other cores were busy in both runs and the load varied, which moves a step's cost
+by up to 1.5 times.
+
+| Part | CI run, tt, ss, ff | commit 02fc929, tt, ss, ff |
+|---|---|---|
+| band ends, 16 runs and their repeats | 108, 130, 176 s | 71, 73, 136 s |
+| band centres for the search | 16, 25, 22 s | 12, 12, 14 s |
+| supply runs | 62, 53, 77 s | 37, 37, 41 s |
+| vco_cell DC transfer | 6, 3, 6 s | 3, 3, 3 s |
+| lost runs and the bench's own work | 0, 0, 34 s | 0, 0, 0 s |
+| total (osc_cpu_s) | 192, 210, 314 s | 123, 125, 193 s |
+
+The band figures of the same runs are those of the CI run, except fmax_ghz at tt and ss (8.7562 and
+6.5523 GHz against 8.7531 and 6.5549 GHz, 0.04 %), whose band 7 run is now planned for a nearer
+frequency. push_ghz_per_v read -0.530, -0.649 and -0.872 GHz/V against -0.528, -0.609 and +0.348 GHz/V.
+The supply runs were repeated at a 2 ps step at the same bands and vctl (tt band 6 at 0.3560 V, ss band 7
+at 0.3289 V, ff band 4 at 0.3614 V), which read -0.547, -0.636 and -0.874 GHz/V. The 4 ps step is
+therefore within 0.017 GHz/V of 2 ps at each corner, and the 5 ps step at ss was 0.027 GHz/V off.
 
 ## 7. Band plan
 
@@ -229,6 +255,14 @@ Each note gives a failure met while these changes were made, with its cause and 
     band 6 from -21.6 to -27.5 GHz/V, because a PMOS capacitor on vdd grows as the swing grows while an
     NMOS capacitor on vss shrinks. k_p rose by 26 to 35 % and bandwidth_n20 at tt reached 21.5 MHz, so
     the capacitors went back to the sizes of section 7.
+12. At ff the step run lost its 5 ps step and was repeated at 2.5 ps while the still run kept 5 ps, so
+    the two runs' period errors no longer cancelled. push_ghz_per_v read +0.348 at ff in the clean-clone
+    CI run on commit e5b98e4, against -0.880 on commit 3c3a522 with both runs at 5 ps. Both runs now take
+    a 4 ps step, which held at all three corners, and a run that loses its step is matched by the other
+    at the finer step. The bench then read -0.872 GHz/V at ff.
+13. The guesses of a span of 4 and of 7 GHz for band 7's fast end cost three extra runs at ff (27 s of
+    CPU time), because ff's bands span 7.0 to 8.3 and band 7 reaches 11.5 GHz. The outer bands are now
+    planned from the runs before them (section 6).
 
 ## 9. Supply pushing
 
@@ -329,3 +363,12 @@ machine's other cores busy, which raised the cost of a step 1.5 to 2 times over 
 supply runs and the centre runs took 69 to 96 s of them, and at ff the bench ran over its 240 s line.
 On the same ring the model bench's supply figure for ring and biasgen was -0.803 GHz/V at tt (jitter
 budget, section 3), against -0.528 GHz/V here.
+
+With both supply runs at one 4 ps step (commit 02fc929, section 6) the same ring reads the figures of the
+next table, and supply_pushing stays pending with them.
+
+| Corner | Band | vctl | f | push_ghz_per_v | range_low | range_high | band_overlap | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.3560 V | 4.993 GHz | -0.530 | 0.762 GHz | 8.756 GHz | 90.3 % | 123 s |
+| ss | 7 | 0.3289 V | 5.002 GHz | -0.649 | 1.026 GHz | 6.552 GHz | 76.3 % | 125 s |
+| ff | 4 | 0.3614 V | 5.028 GHz | -0.872 | 0.496 GHz | 11.518 GHz | 95.9 % | 193 s |

@@ -42,9 +42,9 @@ follow.
 | k_vco_hz_per_v | runs at vctl ± 5 mV about the table's vctl, 1 ps step |
 | i_int_a, i_prop_a, r_vbp_ohm | loop_gains at the N = 20 operating point, pump pulses at a 2 ps step |
 | i_int_by_n_a, i_prop_by_n_a, r_vbp_by_n_ohm | loop_gains at each operating point, which the model uses for its own N |
-| k_p_cycles_per_c | the kick of the block runs at each operating point, an up and a dn kick of the open-loop chain without divp, 9 ns at a 2 ps step |
+| k_p_cycles_per_c | an up and a dn kick of the open-loop chain without divp at each operating point, kicked at 3 ns, run to 7 ns at a 4 ps step at N = 10 and to 6 ns at 2 ps at N = 20, with the tail fitted by kick_limit (section 7) |
 | c_1_f, c_2_f | 24 pF and 1 pF times cap_scale |
-| reset_width_s | up and dn pulse widths of the pfd loaded by the pump, ref and fb rising together |
+| reset_width_s | up and dn pulse widths of the pfd loaded by the pump, ref and fb rising together twice, 1 ns apart |
 | divider_delay_s | div2 and divp at P = 5 from a 50 Ω differential source with 50 ps edges, input rising crossing to fb_clk |
 
 ## 3. Random jitter estimate
@@ -188,6 +188,60 @@ dividers, took 46 s, and its pump trims and two pump noise decks 10 s.
 The figures of that run were bw_n10_mhz 10.370, bw_n20_mhz 15.802, peak_n10_db 0.877, peak_n20_db 0.714,
 lock_time_ns 1072.0, rj_ps 3.231 and dj_ps 23.977 (peak).
 
+### 6.1 Within the budget line
+
+The clean-clone CI run on commit e5b98e4 took the model bench to 794, 839
+and 870 s of CPU time at tt, ss and ff, over the 600 s of its line
+(architecture, section 7). Three changes bring it inside the line:
+
+- The kick pairs run to 7 ns at a 4 ps step at N = 10, which gives 2.5 GHz
+  about 100 points a cycle, and to 6 ns at 2 ps at N = 20, with the tail
+  limit of kick_limit (section 7.1), in place of 9 ns at 2 ps each.
+- The charge kicks run at 1.5 ps in place of 1 ps (section 7.2).
+- The pfd's two reset pulses are 1 ns apart in place of 2 ns, in both of
+  its runs.
+
+The bench on commit 296ee9f, run with `signoff sim signoff/bausel.toml
+model --corner CORNER -j 1`, took the CPU times of the next table, against
+those of the CI run. The machine's eight cores were busy with other runs
+in both, and its load varied, so a part left unchanged (the band table)
+took 70 to 134 s against 92 to 134 s.
+
+| Part | Runs now | CI run, tt, ss, ff | commit 296ee9f, tt, ss, ff |
+|---|---|---|---|
+| band table | 24 points at a 4 ps step | 92, 134, 109 s | 125, 134, 70 s |
+| K_VCO | 4 runs of 0.75 ns at 1 ps | 37, 49, 45 s | 55, 28, 22 s |
+| loop_gains | N = 10 and 20, 3.2 ns at 2 ps | 63, 46, 67 s | 49, 30, 40 s |
+| kick pairs | up and dn, 7 ns at 4 ps (N = 10), 6 ns at 2 ps (N = 20) | 293, 305, 320 s | 99, 102, 113 s |
+| charge kicks | 20 kicks and two bias steps at 1.5 ps | 183, 192, 205 s | 72, 62, 61 s |
+| device noise and pump trims | 19 .noise decks and an operating point | 15, 10, 14 s | 11, 6, 8 s |
+| supply runs | 2 ring runs and 2 pump runs | 45, 31, 43 s | 36, 22, 20 s |
+| pfd widths and divider delays | 2 runs each, at vdd and 10 mV above | 54, 60, 57 s | 36, 32, 30 s |
+| lock time and the bench's own work | lockrun at N = 10 to 20 | 12, 12, 9 s | 14, 8, 6 s |
+| total | | 794, 839, 870 s | 497, 424, 371 s |
+
+The figures of the same runs are given in the next table. bw_n10_mhz and
+peak_n10_db move by more than 1 %, and lock_time_ns at ss by 1.3 %, because
+the Aitken limit had read k_p at N = 10 0.6 to 3.0 % high (section 7.1).
+rj_ps moves with the ISF's step error (section 7.2).
+
+| Figure | CI run, tt, ss, ff | commit 296ee9f, tt, ss, ff | Change |
+|---|---|---|---|
+| bw_n10_mhz | 10.362, 10.990, 10.388 | 10.173, 10.668, 10.328 | -1.8, -2.9, -0.6 % |
+| bw_n20_mhz | 15.804, 13.659, 15.108 | 15.851, 13.710, 15.118 | +0.3, +0.4, +0.1 % |
+| peak_n10_db | 0.878, 0.549, 1.431 | 0.907, 0.575, 1.448 | +0.029, +0.026, +0.017 dB |
+| peak_n20_db | 0.714, 0.570, 1.178 | 0.711, 0.566, 1.177 | -0.003, -0.004, -0.001 dB |
+| lock_time_ns | 1088, 1492, 1076 | 1084, 1472, 1076 | -0.4, -1.3, 0 % |
+| rj_ps | 3.231, 3.470, 2.838 | 3.201, 3.463, 2.844 | -0.9, -0.2, +0.2 % |
+| dj_ps | 23.994, 25.374, 37.825 | 23.962, 25.340, 37.814 | -0.1, -0.1, -0.0 % |
+| k_p at N = 10 (cycles/C) | 1.863e13, 2.239e13, 1.385e13 | 1.827e13, 2.178e13, 1.374e13 | -2.0, -2.7, -0.8 % |
+| k_p at N = 20 (cycles/C) | 3.400e13, 3.194e13, 2.485e13 | 3.410e13, 3.205e13, 2.487e13 | +0.3, +0.4, +0.1 % |
+| ISF rms (rad/C) | 4.673e13, 5.341e13, 3.979e13 | 4.453e13, 5.352e13, 4.146e13 | -4.7, +0.2, +4.2 % |
+
+Every row of the bench that was met is still met at each corner, and
+jitter_stretch at tt and supply_dj_stretch stay missed. peak_n10_db at ff
+keeps 0.052 dB below its 1.5 dB limit, against 0.069 dB before.
+
 ## 7. Step and run comparisons
 
 The kick and loop_gains were run once at 1 ps and at 2 ps, and the kick
@@ -224,7 +278,54 @@ points (I_D, R) do not depend on the step.
 
 The charge kicks at 2 ps gave an ISF rms of 4.228e13 rad/C against
 4.063e13 at 1 ps (+4.1 %), with df/dvbp and df/dvbn within 0.2 %, so that
-run stays at 1 ps.
+run stayed at 1 ps.
+
+### 7.1 Kick tail
+
+The kick's phase gain decays with vbp, whose difference between the up and
+the dn run falls as one exponential with a time constant near R C_2 (2.85 ns
+at tt and N = 10, 4.2 ns at ss). The Aitken limit of kick_response, taken
+from three samples 0.6 ns apart, did not settle at N = 10 within the 9 ns
+run. kick_limit fits the phase gained over the last 1.5 ns as
+A + B exp(-t / tau), with tau from the vbp difference over the same span,
+and takes A. Both were read to earlier times from the waves of the model
+bench in the clean-clone CI run on commit e5b98e4 (the same run read to an
+earlier time, because a transient does not look ahead). The next table
+gives each against the Aitken limit at 9 ns, in percent.
+
+| Corner, N | Aitken at 7 ns | Aitken at 6 ns | kick_limit at 9 ns | at 7 ns | at 6 ns |
+|---|---|---|---|---|---|
+| tt, 10 | +1.76 | +3.90 | -2.20 | -2.10 | -1.65 |
+| tt, 20 | +0.08 | +0.20 | -0.00 | +0.03 | +0.29 |
+| ss, 10 | +1.63 | +4.66 | -3.00 | -2.89 | -2.57 |
+| ss, 20 | -0.21 | -0.29 | -0.02 | +0.10 | +0.35 |
+| ff, 10 | +1.55 | +3.56 | -0.63 | -0.60 | -0.16 |
+| ff, 20 | -0.09 | +0.04 | -0.12 | -0.11 | +0.07 |
+
+The Aitken limit therefore read k_p at N = 10 0.6 to 3.0 % high, and
+kick_limit holds within 0.1 % from 7 to 9 ns at N = 10 and within 0.4 %
+from 6 to 9 ns at N = 20. The model bench runs N = 10 to 7 ns and N = 20
+to 6 ns with kick_limit. The loop and spe benches keep kick_response.
+
+Two pairs at tt, at the operating points of that CI run, set the step and
+the kick time at N = 10. Kicked at 2 ns and run to 6.5 ns, a 4 ps step
+read -1.74 % and a 2 ps step -1.62 % against the Aitken limit at 9 ns, so
+4 ps moves k_p by about 0.1 %. A kick at 2 ns reads about 0.5 % above one
+at 3 ns after the same time (-2.15 %), so the kick stays at 3 ns. At
+N = 20 a 3 ps and a 4 ps step (kicked at 3 ns, to 6 ns) read +0.14 % and
+-0.06 %, but cost 19 to 29 ms a step against 13 to 16 ms at 2 ps, so
+N = 20 stays at 2 ps.
+
+### 7.2 Charge kicks at 1.5 ps
+
+At tt the charge kick run at 1.5 ps (model bench on commit 296ee9f) read
+an ISF rms of 4.453e13 rad/C against 4.673e13 at 1 ps in the CI run
+(-4.7 %), with df/dvbp and df/dvbn within 0.1 %. With the step at 2 ps reading 4.1 % high on an earlier
+ring, the ISF carries about ±5 % of step error that does not fall
+steadily with the step. At ss and ff the same change read +0.2 and
++4.2 % (section 6.1). The ring's share of rj_ps moved from 1.688 to 1.639 ps
+and rj_ps from 3.231 to 3.201 ps (-0.9 %) at tt, because the biasgen's
+share is larger and does not depend on the ISF.
 
 ## 8. Failures met
 
@@ -244,3 +345,5 @@ and fix.
 | the pump supply slopes were measured with both trims railed (trim_prop at 0.03 V) | the deck held up and dn on from its operating point, where the replicas are off | the trims settle with the pfd idle before the switches turn on, and a railed trim fails the bench |
 | dj_ps printed 51.7 ps under a row that reads peak | the parts were added as peak values and then doubled | dj_ps is the sum of the peak parts, with a test that states the factor |
 | the buffer delay found only two clk_out edges | it read edges after the first fb_clk edge, which comes near the end of the 14-cycle run | the buffer delay is read after the fifth input edge |
+| the band table read band 0's centre at 2.741 GHz against 1.899 GHz, and the operating points moved to bands 0 and 3 | its three levels had been put in one run with vctl stepping from one to the next, to save two operating points a band, and biasgen's vbp had not settled 0.3 ns after a step without C_2 | one run a level again |
+| pump currents read 1.9 % (N = 20) and 8.3 % (N = 10) low for I_i in loop_gains with 0.7 ns pulses read over their last 0.3 ns | pump_int's up current still settles 0.4 ns after the switch turns on | loop_gains keeps its 1 ns pulses |
