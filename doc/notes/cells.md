@@ -153,6 +153,15 @@ The supply runs were repeated at a 2 ps step at the same bands and vctl (tt band
 at 0.3289 V, ff band 4 at 0.3614 V), which read -0.547, -0.636 and -0.874 GHz/V. The 4 ps step is
 therefore within 0.017 GHz/V of 2 ps at each corner, and the 5 ps step at ss was 0.027 GHz/V off.
 
+The supply runs were not shortened, because the figure still moves with its window. Read over earlier
+windows of the CI run's waves (tt and ss, whose two runs shared the 5 ps step), it gave the figures of
+the next table, in GHz/V.
+
+| Window | 7 to 9 ns | 6 to 8 ns | 5 to 7 ns | 4 to 6 ns | 3 to 5 ns |
+|---|---|---|---|---|---|
+| tt | -0.528 | -0.586 | -0.616 | -0.683 | -0.688 |
+| ss | -0.609 | -0.656 | -0.727 | -0.770 | -0.757 |
+
 ## 7. Band plan
 
 The sequencer's search picks the band whose window-centre frequency is nearest the target. With the
