@@ -614,15 +614,6 @@ def main():
     print(f"push_vdd_mv = {push['vdd_step'] * 1e3:.3f}")
     print(f"push_step_ps = {push['step'] * 1e12:g}")
 
-    figures, removed = cell_dc(corner)
-    print(f"vco_cell at band 0 against a copy without its {removed} band slice elements")
-    for label in ("cell", "base"):
-        gain, swing = figures[label]
-        print(f"vco_dc_gain_b0_{label} = {gain:.3f}")
-        print(f"vco_dc_swing_b0_{label}_v = {swing:.4f}")
-    gain_loss, swing_loss = losses(figures["cell"], figures["base"])
-    print(f"gain_loss_pct = {gain_loss:.2f}")
-    print(f"swing_loss_pct = {swing_loss:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"osc_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"fmin_ghz = {bands[0][0] / 1e9:.4f}")

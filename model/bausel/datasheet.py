@@ -31,6 +31,7 @@ NETLISTS      = ("schematic", "configured", "extracted")
 
 BENCH_SOURCES = {
     "osc":      ("schematic", "osc bench"),
+    "slices":   ("schematic", "slices bench"),
     "startup":  ("schematic", "startup bench"),
     "spe":      ("schematic", "spe bench"),
     "duty":     ("schematic", "duty bench"),

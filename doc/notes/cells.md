@@ -86,11 +86,15 @@ loop, run at tt with the same bench code.
 | split switches | ss | 3.648 | 3.654 | 0.294 V | 0.295 V |
 | split switches | ff | 9.663 | 9.694 | 0.362 V | 0.362 V |
 
-The oscillator bench prints the shares of the copy's gain and swing that the cell falls short of
+The slices bench prints the shares of the copy's gain and swing that the cell falls short of
 (gain_loss_pct and swing_loss_pct), and both must stay at or below 2 %. They were 0.08 %, 0.15 % and 0.32 %
-of gain at tt, ss and ff. The fault band_slice_loads_joined labels the outn loads of the 4x slice onto the
+of gain at tt, ss and ff (then printed by the oscillator bench, which ran the same DC sweeps). The fault band_slice_loads_joined labels the outn loads of the 4x slice onto the
 outp side's switch node, and the same comparison on a copy with that patch, run by hand, gave gain losses
 of 23.4 %, 31.9 % and 12.4 %.
+
+The two DC sweeps left the oscillator bench for a bench of their own (slices), because the fault reran the
+whole oscillator bench at three corners, about 7 CPU-minutes, for a figure that takes 3 CPU-seconds a
+corner. The slices bench at tt on the tree that split them read the same 0.08 % and 0.01 %.
 
 ## 5. Ring sizing after the junction terms and stacks
 
