@@ -310,7 +310,12 @@ values and ref_clk delayed by 100 ps. It settled within ±10 ps of its final mea
 tt, ss and ff, with a mean error over its last 20 cycles of 9.67, 20.36 and 4.72 ps (behavioural, same CI
 run). The same start with every block as transistors (`make full-settling`, 1 ps step, first phase error
 near -115 ps) ran once at each corner outside CI on commit fdcb191 and settled in 56, 60 and 28 ns, with a
-final mean error of -1.37, -2.99 and +1.36 ps. The loop bench's 12-cycle transistor run corrects a 30 ps
+final mean error of -1.37, -2.99 and +1.36 ps. It ran again at tt on commit fde7198, with the reference loss, oe and vctl_mon
+circuits in the netlist, and settled in 52 ns with a final mean error of -0.99 ps (81.4 CPU-minutes); the
+plot below is drawn from that run.
+
+![Settling from the preset on transistors at tt](plots/settling_transistor.png)
+ The loop bench's 12-cycle transistor run corrects a 30 ps
 move of ref_clk by 26.9, 25.1 and 27.2 ps in 5 cycles (schematic, same CI run).
 
 ### 5.3 Calibration failure and loss of lock
@@ -501,7 +506,6 @@ The following were not run, or were run only on earlier trees.
 | full transistor settling run in CI | it takes about 80 CPU-minutes a corner. It ran once at each corner outside CI on commit fdcb191 (section 5.2) |
 | spur and static error of the closed loop under mismatch | the loop bench carries no mismatch. pump_prop's net pulse under mismatch, 12.7 to 14.0 ps, has no row |
 | random jitter of pfd, div2, divp and buffer on this tree | the jitter budget run (about 24 CPU-minutes) was last made on commit 40d53c1 |
-| settling plot on transistors | `make plot-settling` reads the log of a full settling run, and the plot was not drawn (Plots, section 5) |
 | vctl_mon in the closed loop under mismatch | the cell's rows hold its own bench's 16 seeds, and the loop bench runs it without mismatch |
 | LVS and KLayout DRC of the routed sequencer | the flow's `make lvs` fails as installed. The slack figures are the flow's own after its extraction |
 | logic rows with doubled wires | cwire is a parameter of the analog decks alone |

@@ -13,7 +13,7 @@ The following table gives each plot with its target and the runs it was drawn fr
 | tuning.png              | plot-tuning   | tuning bench at tt (commit 1b2b496), ss (54d917f) and ff (80cf9c8)   | 302, 332, 365 s   |
 | lock_model.png          | plot-lock     | model bench at tt, commit 80cf9c8                                    | 772 s             |
 | noise_model.png         | plot-noise    | the same model bench run                                             | (in the above)    |
-| settling_transistor.png | plot-settling | loop bench with --full-settling at tt, not run in this tree          | about 78 minutes  |
+| settling_transistor.png | plot-settling | loop bench with --full-settling at tt, commit fde7198                | 81.4 CPU-minutes  |
 | flow_sequencer.png      | flow-plot     | flow bench, commit 3f29c53                                           |                   |
 
 The model bench ran as `signoff sim signoff/bausel.toml model --corner tt -j 1`, and the plots were drawn
@@ -80,9 +80,10 @@ integrated figures of the plotted run are given in the following table.
 plot-settling draws the phase error of every reference cycle of the settling run with every block as
 transistors, from the log that `make full-settling` leaves (build/full_settling_CORNER.log, or
 SETTLING_LOG). That log holds each cycle's phase error, the settled time and the corner, and the
-full-settling target now writes the run's commit on its first line. The run takes about 78 CPU-minutes,
-so it was not run in this tree and settling_transistor.png does not exist yet. The log reader is tested
-on a written log only.
+full-settling target now writes the run's commit on its first line. The plot was drawn from the run at
+tt on commit fde7198 (`make full-settling CORNER=tt`, 1 ps largest step, 81.4 CPU-minutes). Its two trim
+runs left the ring 0.035 % off its target, the first phase error was -113.7 ps, and the loop settled
+within ±10 ps of its final mean in 52 ns, with a mean error over its last 20 cycles of -0.99 ps.
 
 ## 6. Routed sequencer
 
