@@ -68,6 +68,37 @@ jitter-budget: netlist $(MODEL_LOG)
 	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/jitter_budget.py $(MODEL_LOG) \
 	    | tee build/jitter_budget_$(CORNER).log
 
+# ----------------------------------------------------------------------------
+# Step comparisons and the oscillator's gains
+# ----------------------------------------------------------------------------
+# gains-step runs loop_gains (GAINS_PART=gains) or the model bench's charge
+# kicks (GAINS_PART=kicks) at 1 and 2 ps, and kick-step one kick pair at
+# KICK_STEP, kick time KICK_START and stop KICK_STOP, each at the typed band
+# table's operating points. osc-gain finds 5 GHz in the ring alone and prints
+# its gains and bias start-up. Each leaves its log in build/.
+
+GAINS_PART ?= gains
+KICK_N     ?= 20
+KICK_STEP  ?= 2e-12
+KICK_START ?= 3e-9
+KICK_STOP  ?= 9e-9
+
+.PHONY: gains-step kick-step osc-gain
+
+gains-step: netlist
+	@mkdir -p build
+	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/gains_step.py $(GAINS_PART) \
+	    | tee build/gains_step_$(GAINS_PART)_$(CORNER).log
+
+kick-step: netlist
+	@mkdir -p build
+	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/kick_step.py --n $(KICK_N) --step $(KICK_STEP) \
+	    --start $(KICK_START) --stop $(KICK_STOP) | tee build/kick_step_$(CORNER).log
+
+osc-gain: netlist
+	@mkdir -p build
+	BAUSEL_CORNER=$(CORNER) $(PYTHON) benches/osc_gain.py | tee build/osc_gain_$(CORNER).log
+
 signoff: netlist
 	signoff run signoff/bausel.toml
 
