@@ -4,7 +4,6 @@
 
 import argparse
 import dataclasses
-import math
 import os
 import re
 import resource
@@ -17,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import cornerfit, measure                             # noqa: E402
 from bausel.blocks import (C_1, C_2, buffer_state, control_block, deck_head,  # noqa: E402
-                           ring_kick, run_dir)
+                           lock_trim, ring_kick, run_dir)
 from bausel.mismatch import SIGMA_ONE_FIN_V, seed_option, with_mismatch  # noqa: E402
 from bausel.spice import SimulationError, bench_corner, log_cpu, run_retrying  # noqa: E402
 
@@ -37,9 +36,8 @@ STEP         = 2e-12           # duty within 0.01 % of a 1 ps run at tt
 START        = 0.25e-9         # ring start-up after the kick
 WINDOW       = 1.5e-9
 SEARCH_STOP  = 0.9e-9          # band and trim runs, doubled once when short
-TRIM_RUNS    = 2
+TRIM_RUNS    = 5
 TRIM_TOL     = 2e-3
-GAIN_GUESS   = 6.0             # |d ln f / d vctl| in 1/V, first trim step
 MIN_PERIODS  = 5
 PERIOD_SPREAD = 0.02           # largest period off the window's mean
 RAIL_SHARE   = 0.1             # clk_out must come this close to each rail
@@ -242,28 +240,18 @@ class BandCentres:
 
 
 def trim(corner, band, centre_frequency):
-    """Secant search on ln f from the window centre, TRIM_RUNS runs at most."""
-    low, high = WINDOW_EDGE, corner.vdd - WINDOW_EDGE
-    points = [(corner.vdd / 2, math.log(centre_frequency / F_TARGET))]
-    cpu = 0.0
-    for attempt in range(1, TRIM_RUNS + 1):
-        v2, e2 = points[-1]
-        if len(points) == 1:
-            vctl = v2 + e2 / GAIN_GUESS
-        else:
-            v1, e1 = points[-2]
-            vctl = v2 - e2 * (v2 - v1) / (e2 - e1)
-        vctl = float(np.clip(vctl, low, high))
-        frequency, seconds = ring_frequency(corner, f"trim{attempt}", band, vctl)
-        cpu += seconds
-        error = math.log(frequency / F_TARGET)
-        points.append((vctl, error))
-        print(f"trim {attempt}: vctl {vctl:.5f} V, frequency error "
-              f"{1e2 * math.expm1(error):+.3f} %")
-        if abs(error) < TRIM_TOL:
-            break
-    vctl, error = min(points[1:], key=lambda point: abs(point[1]))
-    return vctl, math.expm1(error), cpu
+    """Lock-point trim from the band's centre run, every run a short one, TRIM_RUNS at most."""
+    window = (WINDOW_EDGE, corner.vdd - WINDOW_EDGE)
+    cpu = []
+
+    def run(vctl, long):
+        frequency, seconds = ring_frequency(corner, f"trim{len(cpu) + 1}", band, vctl)
+        cpu.append(seconds)
+        return {"freq": frequency}
+
+    found = lock_trim(run, F_TARGET, [(corner.vdd / 2, {"freq": centre_frequency})], window,
+                      TRIM_TOL, TRIM_RUNS)
+    return found["vctl"], found["error"], sum(cpu)
 
 # ----------------------------------------------------------------------------
 # Seeds

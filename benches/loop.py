@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import measure                                        # noqa: E402
 from bausel.blocks import (C_1, C_2, F_REF, START_NS, START_PULSE,  # noqa: E402
-                           buffer_state, chain_run,
+                           buffer_state, chain_run, lock_trim,
                            control_block, deck_head, gate_loads, kick, logic_sources,
                            loop_gains, reference_pwl, ring_kick, run_dir)
 from bausel.loopdesign import LoopDesignError                     # noqa: E402
@@ -33,8 +33,8 @@ F_TARGET   = N_DIV * F_REF
 STEP_PS    = 100e-12           # settling run's phase step
 MOVE       = 30e-12            # reference move of the transistor run
 TRIM_TOL   = 2e-4              # trimmed frequency error
-TRIM_RUNS  = 2                 # trim runs after the band choice
-GAIN_GUESS = 6.0               # |d ln f / d vctl| in 1/V, for the first trim step
+TRIM_RUNS  = 6                 # trim runs after the band choice, at most
+TRIM_NEAR  = 3e-3              # error under which the trim's runs are long
 CELLS      = ["hold_gate", "pfd", "pump", "biasgen", "vco_cell", "div2", "divp", "buffer",
               "vctl_mon"]
 PLL_SPICE  = ROOT / "spice" / "pll.spice"
@@ -42,7 +42,7 @@ BEHAV      = ROOT / "spice" / "behavioural.spice"
 OMEGA_C    = 2 * math.pi * 9.8e6
 
 SETTLE_CYCLES   = 62           # 248 ns of reference after the preset
-SETTLE_STEP     = 2e-12        # settling run's largest step
+SETTLE_STEP     = 4e-12        # settling run's largest step (loop bench notes, section 11)
 COMPARE_CYCLES  = 40           # settling cycles compared with the model
 DRIFT_LIMIT     = 2e-12        # phase error drift across the spur window
 MOVE_BEFORE     = 1            # settling continuation: cycles before the move
@@ -51,14 +51,20 @@ TRAN_WINDOW     = 4            # cycles for spur and power
 TRAN_AFTER      = 6            # cycles after the move
 TRAN_TAIL       = 0.5e-9       # run on past the last reference edge
 Y_HALF_BUFFER   = 4            # half-buffer gm is a ring stage's over y
-BAND_STOP       = 3.0e-9       # band choice runs
-BAND_START      = 1.0e-9
+BAND_STOP       = 0.9e-9       # band choice and short trim runs
+BAND_START      = 0.25e-9
+TRIM_STEP       = 2e-12        # trim runs, at the transistor run's step
+TRAN_STEP       = 2e-12        # transistor run and its placement (loop bench notes, section 11)
 CHAIN_STOP      = 6.8e-9       # trim runs, long enough for the first fb edge
+# At ss both gmin steppings fail on every deck with the transistor ring, for
+# about 50 s of a full deck's operating point, before source stepping finds
+# the same point, so these decks go straight to source stepping.
+GMIN_STEPS      = 0
 LOOP_NODES      = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
 LOOP_BLOCKS     = ["xpfd.", "xpump.", "xbias."]
 TAIL_FIT        = 20           # settling cycles that fit the slow tail
 TRIM_NODES      = ["xpump.trim_int", "xpump.trim_prop"]
-PLACE_MARGIN    = 0.3e-9       # placement run past the expected first fb edge
+PLACE_MARGIN    = 0.1e-9       # placement run past the expected first fb edge
 SYNC_LOAD       = 2e-15        # the sequencer's synchroniser input on vctl_hi and vctl_lo
 CORRECTION_SPAN = (1e-3, 1.5)  # search range of the correction a cycle
 CORRECTION_GRID = 300
@@ -66,6 +72,18 @@ CORRECTION_GRID = 300
 # ----------------------------------------------------------------------------
 # Band choice and trim
 # ----------------------------------------------------------------------------
+
+
+def short_run(corner, band, vctl, label, n=N_DIV):
+    """Frequency-only chain run at the trim's step, doubled once when too short to read."""
+    for stop in (BAND_STOP, 2 * BAND_STOP):
+        try:
+            return chain_run(corner, band, vctl, stop, label, p_code=n // 2,
+                             t_start=BAND_START, step=TRIM_STEP, gmin_steps=GMIN_STEPS)
+        except measure.MeasurementError as failure:
+            if stop > BAND_STOP:
+                raise
+            print(f"{label}: {failure}, run again at {2 * stop * 1e9:.1f} ns")
 
 
 def choose_band(corner, n=N_DIV):
@@ -76,8 +94,7 @@ def choose_band(corner, n=N_DIV):
 
     def freq(band):
         if band not in cache:
-            cache[band] = chain_run(corner, band, centre, BAND_STOP, f"band{band}",
-                                    p_code=n // 2, t_start=BAND_START)
+            cache[band] = short_run(corner, band, centre, f"band{band}", n)
         return cache[band]["freq"]
 
     band = 0
@@ -91,42 +108,46 @@ def choose_band(corner, n=N_DIV):
     return band, cache[band]
 
 
-def trim(corner, band, window, centre_run, n=N_DIV):
-    """Secant search on ln f, at most TRIM_RUNS runs after the band choice.
+def trim_slopes(points):
+    """K_VCO, dvbp/dvctl and dvbn/dvctl from the newest two long trim runs, else short ones."""
+    for long in (True, False):
+        pair = [point for point in points if point.long == long][-2:]
+        if len(pair) == 2 and pair[0].vctl != pair[1].vctl:
+            (v1, r1), (v2, r2) = [(point.vctl, point.run) for point in pair]
+            return dict(k_vco=(r2["freq"] - r1["freq"]) / (v2 - v1),
+                        a_p=(r2["vbp"] - r1["vbp"]) / (v2 - v1),
+                        a_n=(r2["vbn"] - r1["vbn"]) / (v2 - v1),
+                        kind="long" if long else "short")
+    raise measure.MeasurementError("trim: no two runs of one kind give the slopes")
 
-    The first step takes |d ln f / d vctl| as GAIN_GUESS. Frequency falls as
-    vctl rises, because vctl gates the loads.
+
+def trim(corner, band, window, centre_run, n=N_DIV, step=TRIM_STEP):
+    """Lock-point trim from the band choice run, ending on a long run within TRIM_TOL.
+
+    The long runs are made at the step of the run that starts from the trim
+    (design review, R33), and the short ones at TRIM_STEP, since they only steer.
     """
-    low, high = window
     target = n * F_REF
-    vctl = corner.vdd / 2
-    points = [(vctl, math.log(centre_run["freq"] / target), centre_run)]
-    print(f"trim 0: vctl {vctl:.5f} V, frequency error "
+    centre = corner.vdd / 2
+    print(f"trim 0: vctl {centre:.5f} V, frequency error "
           f"{1e2 * (centre_run['freq'] / target - 1):+.4f} % (band choice run)")
-    for attempt in range(1, TRIM_RUNS + 1):
-        (v1, e1, _), (v2, e2, _) = points[-2:] if len(points) > 1 else (points[0], points[0])
-        if len(points) == 1:
-            vctl = v2 + e2 / GAIN_GUESS
-        else:
-            vctl = v2 - e2 * (v2 - v1) / (e2 - e1)
-        vctl = float(np.clip(vctl, low, high))
-        run = chain_run(corner, band, vctl, CHAIN_STOP, f"trim{attempt}", p_code=n // 2)
-        error = math.log(run["freq"] / target)
-        points.append((vctl, error, run))
-        print(f"trim {attempt}: vctl {vctl:.5f} V, frequency error {1e2 * math.expm1(error):+.4f} %")
-        if abs(error) < TRIM_TOL:
-            break
-    vctl, error, run = min(points[1:], key=lambda point: abs(point[1]))
-    if run["divider_delay"] is None:
+
+    def run(vctl, long):
+        label = f"trim_{'long' if long else 'short'}{len(made) + 1}"
+        made.append(label)
+        if long:
+            return chain_run(corner, band, vctl, CHAIN_STOP, label, p_code=n // 2, step=step,
+                             gmin_steps=GMIN_STEPS)
+        return short_run(corner, band, vctl, label, n)
+
+    made = []
+    found = lock_trim(run, target, [(centre, centre_run)], window, TRIM_TOL, TRIM_RUNS,
+                      near=TRIM_NEAR)
+    trimmed = found["run"]
+    if trimmed["divider_delay"] is None:
         raise SimulationError("trim: no feedback edge after the ring started")
-    if abs(error) >= TRIM_TOL:
-        print(f"trim short of {1e2 * TRIM_TOL:.2f} % after {TRIM_RUNS} runs; the settling "
-              "run moves vctl to the fitted lock point")
-    (v1, _, r1), (v2, _, r2) = points[-2:]
-    slopes = dict(k_vco=(r2["freq"] - r1["freq"]) / (v2 - v1),
-                  a_p=(r2["vbp"] - r1["vbp"]) / (v2 - v1),
-                  a_n=(r2["vbn"] - r1["vbn"]) / (v2 - v1))
-    return vctl, math.expm1(error), run, slopes
+    slopes = trim_slopes(found["points"])
+    return found["vctl"], found["error"], trimmed, slopes
 
 # ----------------------------------------------------------------------------
 # Fitted ring
@@ -333,7 +354,8 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
 
 
 def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None, n=N_DIV):
-    lines = deck_head("transistor loop run", corner, [PLL_SPICE], package=True)
+    lines = deck_head("transistor loop run", corner, [PLL_SPICE], package=True,
+                      gmin_steps=GMIN_STEPS)
     if state is None:
         lines += logic_sources(band, p_code=n // 2)
         ic = f"v(xpll.vctl)={vctl:.6f}"
@@ -570,7 +592,11 @@ def main(argv=None):
     parser.add_argument("--preset", nargs=2, type=float, metavar=("BAND", "VCTL"),
                         help="skip the band search and trim, and start from this preset")
     parser.add_argument("--step", type=float, default=1e-12,
-                        help="largest step of the full settling run")
+                        help="largest step of the full settling run and of its trim")
+    parser.add_argument("--settling-step", type=float, default=SETTLE_STEP,
+                        help="largest step of the settling run")
+    parser.add_argument("--tran-step", type=float, default=TRAN_STEP,
+                        help="largest step of the transistor run, its placement and the trim")
     args = parser.parse_args(argv)
     n = args.n
     target = n * F_REF
@@ -584,7 +610,8 @@ def main(argv=None):
     # preset band and trim
     if args.preset:
         band, vctl = int(args.preset[0]), args.preset[1]
-        trimmed = chain_run(corner, band, vctl, CHAIN_STOP, "preset", p_code=n // 2)
+        trimmed = chain_run(corner, band, vctl, CHAIN_STOP, "preset", p_code=n // 2,
+                            step=args.step, gmin_steps=GMIN_STEPS)
         error = trimmed["freq"] / target - 1
         if trimmed["divider_delay"] is None:
             raise SimulationError("preset run: no feedback edge after the ring started")
@@ -592,10 +619,12 @@ def main(argv=None):
             return full_settling(corner, band, vctl, trimmed, args.step, n)
         raise SimulationError("--preset serves the full settling run only")
     band, centre_run = choose_band(corner, n)
-    vctl, error, trimmed, slopes = trim(corner, band, window, centre_run, n)
+    vctl, error, trimmed, slopes = trim(corner, band, window, centre_run, n,
+                                        args.step if args.full_settling else args.tran_step)
     print(f"preset_band = {band}")
     print(f"preset_vctl = {vctl:.5f}")
     print(f"trim_error_pct = {1e2 * error:.5f}")
+    print(f"slopes from the last two {slopes['kind']} trim runs")
     print(f"K_VCO {slopes['k_vco'] / 1e9:.2f} GHz/V (K_VCO / f_out "
           f"{slopes['k_vco'] / trimmed['freq']:.2f} per V), dvbp/dvctl {slopes['a_p']:.3f}, "
           f"dvbn/dvctl {slopes['a_n']:.3f}, supply {trimmed['supply'] * 1e3:.3f} mA")
@@ -636,8 +665,9 @@ def main(argv=None):
     shift = (target - fit["f0"]) / slopes["k_vco"]
     print(f"settling run starts at vctl {vctl + shift:.5f} V")
     settle = settling_run(corner, band, vctl + shift, fit, fit["vbp0"] + slopes["a_p"] * shift,
-                          n=n)
-    print("run: settling run (pfd, pump, biasgen transistors; ring and dividers fitted)")
+                          tmax=args.settling_step, n=n)
+    print(f"run: settling run (pfd, pump, biasgen transistors; ring and dividers fitted; "
+          f"{args.settling_step * 1e12:g} ps largest step)")
     print(f"lowest_vbp_v = {settle['lowest_vbp']:.4f}")
     failures = []
     if settle["settled"] is None:
@@ -669,10 +699,11 @@ def main(argv=None):
 
     run = transistor_run(corner, band, vctl, trimmed, TRAN_SETTLE + TRAN_WINDOW, TRAN_AFTER,
                          "transistor", step=-settle["limit"], move_at=TRAN_SETTLE + TRAN_WINDOW,
-                         move=MOVE, state=settle["start_state"], tail=TRAN_TAIL, n=n)
+                         move=MOVE, state=settle["start_state"], tail=TRAN_TAIL,
+                         tmax=args.tran_step, n=n)
     figures = transistor_figures(corner, run, n)
-    print("run: transistor run (every block as transistors, 1 ps step, started from the "
-          "settling run's final state)")
+    print(f"run: transistor run (every block as transistors, {args.tran_step * 1e12:g} ps step, "
+          "started from the settling run's final state)")
     # a drifting loop voids the spur and the correction, so the bench fails on it too
     print(f"drift_ps = {figures['drift'] * 1e12:.2f}")
     print(f"drift_size_ps = {abs(figures['drift']) * 1e12:.2f}")

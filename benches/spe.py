@@ -4,7 +4,6 @@
 
 import argparse
 import dataclasses
-import math
 import resource
 import sys
 from pathlib import Path
@@ -24,7 +23,8 @@ CELLS        = ["pfd", "pump", "biasgen", "vco_cell", "div2", "buffer"]
 N_POINTS     = (10, 20)
 SEEDS        = range(1, 17)
 WINDOW_EDGE  = 0.25
-GAIN_GUESS   = 6.0             # |d ln f / d vctl| in 1/V, for the second point
+TRIM_TOL     = 1e-3            # locked frequency error
+TRIM_RUNS    = 5
 HOLD_RELEASE = 0.1e-9          # pfd held in reset for the operating point
 FIRST_EDGE   = 0.5e-9
 PERIOD       = 1 / F_REF
@@ -46,8 +46,8 @@ TAILS        = ("sink_int", "source_int", "sink_prop", "source_prop")
 # Locked band and vctl
 # ----------------------------------------------------------------------------
 # The sequencer's search is run on osc bench points at the window centre,
-# read only where the search reads them. vctl is then interpolated in
-# ln f between the chosen band's centre point and one more point.
+# read only where the search reads them, and the trim starts from the chosen
+# band's centre point.
 
 
 class BandCentres:
@@ -68,38 +68,28 @@ class BandCentres:
         return self.cache[band]["f"]
 
 
-def interpolate_vctl(points, target):
-    """vctl, vbp and vbn at the target frequency, on a straight line in ln f."""
-    (v1, p1), (v2, p2) = points
-    g1, g2 = math.log(p1["f"]), math.log(p2["f"])
-    if g1 == g2 or v1 == v2:
-        raise measure.MeasurementError("the two band points do not differ")
-    share = (math.log(target) - g1) / (g2 - g1)
-    return dict(vctl=v1 + share * (v2 - v1), vbp=p1["vbp"] + share * (p2["vbp"] - p1["vbp"]),
-                vbn=p1["vbn"] + share * (p2["vbn"] - p1["vbn"]), share=share)
-
-
 def locked_point(corner, n, cache):
     window = (WINDOW_EDGE, corner.vdd - WINDOW_EDGE)
     centre = sum(window) / 2
     target = n * F_REF
     band = cornerfit.search_band(BandCentres(corner, centre, cache), target)
     first = cache[band]
+    made = []
 
-    # frequency falls as vctl rises
-    second_vctl = centre + math.log(first["f"] / target) / GAIN_GUESS
-    second_vctl = min(max(second_vctl, window[0]), window[1])
-    second = osc.measure_point(corner, f"spe_n{n}_band{band}_second", band, second_vctl, target)
-    point = interpolate_vctl([(centre, first), (second_vctl, second)], target)
-    if not window[0] <= point["vctl"] <= window[1]:
-        raise measure.MeasurementError(f"N {n}: band {band} reaches {target / 1e9:.2f} GHz only "
-                                       f"at vctl {point['vctl']:.4f} V, outside the window")
-    print(f"N {n}: band {band} by the sequencer's search at {centre:.4f} V; "
-          f"{first['f'] / 1e9:.4f} GHz at {centre:.4f} V and {second['f'] / 1e9:.4f} GHz at "
-          f"{second_vctl:.4f} V give vctl {point['vctl']:.5f} V for {target / 1e9:.2f} GHz "
-          "on a straight line in ln f, "
+    def run(vctl, long):
+        made.append(vctl)
+        point = osc.measure_point(corner, f"spe_n{n}_band{band}_trim{len(made)}", band, vctl,
+                                  target)
+        return dict(point, freq=point["f"])
+
+    found = blocks.lock_trim(run, target, [(centre, dict(first, freq=first["f"]))], window,
+                             TRIM_TOL, TRIM_RUNS, label=f"N {n} trim")
+    point = found["run"]
+    print(f"N {n}: band {band} by the sequencer's search at {centre:.4f} V, "
+          f"{first['f'] / 1e9:.4f} GHz there; vctl {found['vctl']:.5f} V runs "
+          f"{1e2 * found['error']:+.3f} % off {target / 1e9:.2f} GHz after {len(made)} runs, "
           f"vbp {point['vbp']:.4f} V, vbn {point['vbn']:.4f} V")
-    return dict(point, band=band, n=n)
+    return dict(vctl=found["vctl"], vbp=point["vbp"], vbn=point["vbn"], band=band, n=n)
 
 # ----------------------------------------------------------------------------
 # Proportional kick

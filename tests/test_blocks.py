@@ -148,3 +148,11 @@ def test_kick_pair_rejects_a_base_at_another_point(monkeypatch):
                 result=Recorded(""))
     with pytest.raises(MeasurementError):
         recorded_pair(monkeypatch, base=base)
+
+
+def test_chain_deck_goes_to_source_stepping_only_when_asked():
+    corner = Corner("ss", 0.665, 125, Path("/nowhere/header.spice"), Path("/nowhere/cells.spice"))
+    asked = blocks.chain_deck(corner, 7, 0.33, 6.8e-9, gmin_steps=0).splitlines()
+    plain = blocks.chain_deck(corner, 7, 0.33, 6.8e-9).splitlines()
+    assert ".options method=trap rshunt=1e+10 gminsteps=0" in asked
+    assert not any("gminsteps" in line for line in plain)

@@ -197,6 +197,15 @@ def test_trim_reaches_the_target(monkeypatch):
     assert vctl == pytest.approx(0.35 + math.log(5.2 / 5.0) / 4.0, abs=1e-5)
     assert abs(error) < duty.TRIM_TOL
 
+
+def test_trim_out_of_reach_fails(monkeypatch):
+    def fake(corner, label, band, vctl):
+        return 5.6e9 * math.exp(-1.0 * (vctl - 0.35)), 1.0
+
+    monkeypatch.setattr(duty, "ring_frequency", fake)
+    with pytest.raises(MeasurementError):
+        duty.trim(corner(), 6, 5.6e9)
+
 # ----------------------------------------------------------------------------
 # Mismatch on chosen cells
 # ----------------------------------------------------------------------------

@@ -249,19 +249,36 @@ def test_worst_of_missing_or_garbled_fails(values):
 # ----------------------------------------------------------------------------
 
 
-def test_vctl_interpolates_in_log_frequency():
-    points = [(0.35, dict(f=5.2e9, vbp=0.35, vbn=0.33)), (0.36, dict(f=4.9e9, vbp=0.36, vbn=0.34))]
-    point = spe.interpolate_vctl(points, 5.0e9)
-    share = math.log(5.0 / 5.2) / math.log(4.9 / 5.2)
-    assert point["vctl"] == pytest.approx(0.35 + 0.01 * share)
-    assert point["vbp"] == pytest.approx(0.35 + 0.01 * share)
-    assert 0.35 < point["vctl"] < 0.36
+class FakeCorner:
+    vdd = 0.7
 
 
-def test_vctl_from_equal_points_fails():
-    same = dict(f=5e9, vbp=0.35, vbn=0.33)
+def fake_points(slope=4.0):
+    """osc bench points on a line in ln f, band b at 2.0 GHz times 1.126^b at vctl 0.35."""
+    made = []
+
+    def measure_point(corner, name, band, vctl, guess):
+        made.append((band, vctl))
+        freq = 2.0e9 * 1.126 ** band * math.exp(-slope * (vctl - 0.35))
+        return dict(f=freq, vbp=vctl - 0.01, vbn=0.33)
+    return measure_point, made
+
+
+def test_locked_point_trims_to_the_target(monkeypatch):
+    fake, made = fake_points()
+    monkeypatch.setattr(spe.osc, "measure_point", fake)
+    point = spe.locked_point(FakeCorner, 20, {})
+    centre = 2.0e9 * 1.126 ** point["band"]
+    assert point["band"] == 7
+    assert point["vctl"] == pytest.approx(0.35 + math.log(centre / 5e9) / 4.0, abs=1e-4)
+    assert point["vbp"] == pytest.approx(point["vctl"] - 0.01, abs=1e-9)
+
+
+def test_locked_point_out_of_reach_fails(monkeypatch):
+    fake, _ = fake_points(slope=0.2)
+    monkeypatch.setattr(spe.osc, "measure_point", fake)
     with pytest.raises(MeasurementError):
-        spe.interpolate_vctl([(0.35, same), (0.36, same)], 5e9)
+        spe.locked_point(FakeCorner, 20, {})
 
 
 def test_pace_source_spans_each_edge():

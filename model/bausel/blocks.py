@@ -2,8 +2,10 @@
 # blocks.py              open-loop block runs shared by the benches
 # ============================================================================
 
+import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +34,7 @@ PAIR_STEP   = 2e-12            # k_p within 0.5 % of 1 ps (model notes, section 
 PAIR_DIVP   = False            # divp loads only d2
 GAINS_STEP  = 2e-12            # pump currents within 0.01 % of 1 ps (model notes, section 7)
 TAIL_STEP   = 0.6e-9           # spacing of the three shifts that extrapolate the tail
+TRIM_GAIN   = 6.0              # |d ln f / d vctl| in 1/V, the first step of a trim
 
 
 def run_dir(label):
@@ -45,12 +48,19 @@ def run_dir(label):
 # ----------------------------------------------------------------------------
 
 
-def deck_head(title, corner, extra=(), package=False, decap=False, shunt=1e10):
-    """Title, corner, cells and the supply, ideal or through the grid and package."""
+def deck_head(title, corner, extra=(), package=False, decap=False, shunt=1e10, gmin_steps=None):
+    """Title, corner, cells and the supply, ideal or through the grid and package.
+
+    gmin_steps 0 sends an operating point that direct Newton misses straight
+    to source stepping.
+    """
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {RING_SPICE}"]
     lines += [f".include {path}" for path in extra]
-    lines += [f".options method=trap rshunt={shunt:g}"]
+    options = f"method=trap rshunt={shunt:g}"
+    if gmin_steps is not None:
+        options += f" gminsteps={gmin_steps:d}"
+    lines += [f".options {options}"]
     if not package:
         return lines + ["vsupply vdd 0 {vdd}"]
     lines += ["vsupply supply 0 {vdd}",
@@ -162,7 +172,7 @@ def pump_drive(sign, start=KICK_START, edge=20e-12):
 
 
 def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
-               kick_at=KICK_START, divp=True):
+               kick_at=KICK_START, divp=True, gmin_steps=None):
     """biasgen, ring, dividers and buffer open loop, vctl held on C_1.
 
     The supply, loop capacitors, loads and wire loads are those of pll.spice,
@@ -171,7 +181,7 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
     through the 0 V probe vprop. Without divp the ring keeps its own loads
     and only fb_clk is lost.
     """
-    lines = deck_head("open-loop chain", corner, package=True, decap=True)
+    lines = deck_head("open-loop chain", corner, package=True, decap=True, gmin_steps=gmin_steps)
     lines += logic_sources(band, p_code=p_code)
     lines += ["xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
               "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
@@ -196,9 +206,11 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
     return "\n".join(lines) + "\n"
 
 
-def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE, t_start=START_NS * 1e-9):
-    result = run_deck(chain_deck(corner, band, vctl, tstop, p_code), run_dir(label), "chain")
-    log_cpu(label, result, steps=int(tstop / 1e-12))
+def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE, t_start=START_NS * 1e-9,
+              step=1e-12, gmin_steps=None):
+    deck = chain_deck(corner, band, vctl, tstop, p_code, step=step, gmin_steps=gmin_steps)
+    result = run_deck(deck, run_dir(label), "chain")
+    log_cpu(label, result, steps=int(round(tstop / step)))
     waves = result.waves()
     t = waves["time"]
     diff = waves["v(outp)"] - waves["v(outn)"]
@@ -215,8 +227,105 @@ def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE, t_start=START_NS 
                 vbn=float(np.mean(waves["v(vbn)"][late])), supply=supply,
                 vdd=float(np.mean(waves["v(vdd)"][late])),
                 fb_edges=fb_edges, result=result, band=band, vctl=vctl, p_code=p_code,
-                tstop=tstop, step=1e-12, kick_at=KICK_START)
+                tstop=tstop, step=step, kick_at=KICK_START, gmin_steps=gmin_steps)
 
+
+# ----------------------------------------------------------------------------
+# Trim to the lock point
+# ----------------------------------------------------------------------------
+
+
+@dataclass
+class TrimPoint:
+    vctl: float
+    error: float               # ln(f / target)
+    long: bool
+    run: dict
+
+
+def trim_slope(points, gain=TRIM_GAIN):
+    """d ln f / d vctl from the newest pair of runs of one kind, the newest's kind first.
+
+    Short and long runs differ by a nearly constant frequency offset, so a
+    pair of mixed kinds would take that offset for a slope. A pair whose
+    slope is not negative is passed over, since frequency falls as vctl rises.
+    """
+    newest = points[-1]
+    for long in (newest.long, not newest.long):
+        same = [point for point in points if point.long == long][-2:]
+        if len(same) == 2 and same[0].vctl != same[1].vctl:
+            slope = (same[1].error - same[0].error) / (same[1].vctl - same[0].vctl)
+            if slope < 0:
+                return slope
+    return -gain
+
+
+def trim_bracket(points):
+    """Nearest vctl on each side of the lock point from the newest's kind, or None."""
+    newest = points[-1]
+    same = [point for point in points if point.long == newest.long]
+    fast = [point.vctl for point in same if point.error > 0]
+    slow = [point.vctl for point in same if point.error < 0]
+    if not fast or not slow:
+        return None
+    return max(fast), min(slow)
+
+
+def lock_trim(run, target, start, window, tolerance, runs, near=None, gain=TRIM_GAIN,
+              label="trim"):
+    """vctl at which run gives the target frequency, to within tolerance in ln f.
+
+    run(vctl, long) makes one run and returns a dict that holds its frequency
+    as "freq". While the error is above near the runs are short; from then
+    on every run is long, and only a long run ends the trim. With near None
+    every run is long. start holds (vctl, run) pairs already made, such as
+    the band choice run or points on the band table's line, taken as short
+    when near is set. Each step is Newton's on ln f with the slope of
+    trim_slope, kept inside the lock point's bracket once there is one, and
+    inside the window. More than runs runs, or a step held at the window's
+    edge, fails.
+    """
+    target = measure._positive("target frequency", target)
+    low, high = (measure._number("window edge", edge) for edge in window)
+    points = []
+
+    def add(vctl, result, long):
+        if not isinstance(result, dict) or "freq" not in result:
+            raise measure.MeasurementError(f"{label}: the run at vctl {vctl:.5f} V gave no "
+                                           "frequency")
+        freq = measure._positive(f"{label} frequency at vctl {vctl:.5f} V", result["freq"])
+        points.append(TrimPoint(vctl, math.log(freq / target), long, result))
+
+    for vctl, result in start:
+        add(measure._number(f"{label} start vctl", vctl), result, near is None)
+    if not points:
+        raise measure.MeasurementError(f"{label}: no starting point")
+
+    for count in range(1, runs + 1):
+        newest = points[-1]
+        vctl = newest.vctl - newest.error / trim_slope(points, gain)
+        bracket = trim_bracket(points)
+        if bracket and not min(bracket) < vctl < max(bracket):
+            vctl = sum(bracket) / 2
+        vctl = float(np.clip(vctl, low, high))
+        if vctl == newest.vctl:
+            raise measure.MeasurementError(
+                f"{label}: the lock point lies outside the window {low:.3f} to {high:.3f} V, "
+                f"{1e2 * math.expm1(newest.error):+.3f} % off at {vctl:.5f} V")
+        long = near is None or newest.long or abs(newest.error) <= near
+        add(vctl, run(vctl, long), long)
+        error = points[-1].error
+        kind = "" if near is None else f" ({'long' if long else 'short'} run)"
+        print(f"{label} {count}: vctl {vctl:.5f} V, frequency error "
+              f"{1e2 * math.expm1(error):+.4f} %{kind}")
+        if long and abs(error) < tolerance:
+            return dict(vctl=vctl, error=math.expm1(error), run=points[-1].run, points=points)
+
+    best = min((point for point in points if point.long), key=lambda point: abs(point.error),
+               default=points[-1])
+    raise measure.MeasurementError(
+        f"{label}: {runs} runs left the frequency {1e2 * math.expm1(best.error):+.4f} % off at "
+        f"vctl {best.vctl:.5f} V, against {1e2 * tolerance:.3f} %")
 
 # ----------------------------------------------------------------------------
 # Ring and pump gains at the bias point
@@ -411,16 +520,18 @@ def kick_pair(corner, band, vctl, n, step=PAIR_STEP, start=KICK_START, tstop=KIC
     runs = [(1, "up"), (-1, "dn")]
     waves = {}
     cpu = 0.0
+    gmin_steps = None
     if base is not None:
         if (base["band"], base["vctl"], base["p_code"]) != (band, vctl, p_code):
             raise measure.MeasurementError("the base run is not at the kick's band, vctl and N")
         step, start, tstop, divp = base["step"], base["kick_at"], base["tstop"], True
+        gmin_steps = base.get("gmin_steps")
         runs = runs[:1]
         waves["dn"] = kick_waves(base["result"])
     for sign, name in runs:
         label = f"kick_n{n}{tag}_{name}"
         deck = chain_deck(corner, band, vctl, tstop, p_code, sign, step=step, kick_at=start,
-                          divp=divp)
+                          divp=divp, gmin_steps=gmin_steps)
         result = run_deck(deck, run_dir(label), "kick")
         log_cpu(label, result, steps=int(tstop / step))
         cpu += result.cpu_s

@@ -15,8 +15,9 @@ small against C_2, and the two cells together would add 311 devices to the deck'
 
 The band and vctl for 5.0 GHz are found at the corner without mismatch. The sequencer's binary search
 (search_band in the corner-fit code) reads the band frequencies at the window centre, vdd/2, each from a
-0.9 ns run that is doubled once when it holds too few crossings. At most two secant steps on ln f then
-move vctl inside the control window, stopping within 0.2 % of 5.0 GHz.
+0.9 ns run that is doubled once when it holds too few crossings. The lock-point trim of the block code
+(lock_trim in blocks.py) then steps vctl on ln f inside the control window, from the chosen band's centre
+run, with runs of the same kind, until the ring is within 0.2 % of 5.0 GHz. It fails after five runs.
 
 Each of the seeds 1 to 16 then runs 1.75 ns at that band and vctl, with delvtrand of 15 mV / √nfin
 sigma on every FinFET of the four cells (with_mismatch in mismatch.py) and the seed option in the deck.

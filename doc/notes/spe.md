@@ -63,9 +63,10 @@ same charge at an N.
 
 The band is picked by cornerfit.search_band, the sequencer's search, on osc bench points
 (osc.measure_point, biasgen and ring with div2 and the buffer, 64 steps a cycle within 2 to 5 ps)
-at the window centre, each run only when the search reads it. vctl then lies on a straight line in
-ln f through the chosen band's centre point and one more point, placed with a gain guess of 6 per
-volt. vbp and vbn are read off the same line. Both N take 6 or 7 such runs a corner.
+at the window centre, each run only when the search reads it. The lock-point trim of the block code
+(lock_trim in blocks.py) then steps vctl on ln f from the chosen band's centre point, the first step
+with a gain guess of 6 per volt and the later ones by secant, with osc bench points until one lies
+within 0.1 % of N f_REF, and fails after five. vbp and vbn are read from that last point.
 
 The osc deck's supply is ideal, while the loop's ring draws its current through the package, so
 the loop's vctl and vdd sit about 2 mV lower at the same vdd - vctl (vdd 0.6977 V in the loop
