@@ -3,20 +3,25 @@
 ## 1. Runs of the loop bench
 
 The loop bench (benches/loop.py) measures its own blocks at N = 20 and then runs the settling run and the
-transistor run of architecture section 7. Its runs are listed in the following table in the order the bench
-makes them.
+transistor run of architecture section 7. `--n N` runs it at another even N from 10 to 20, with the p code
+N/2, and `--settling-only` stops it after the settling run. Its runs are listed in the following table in
+the order the bench makes them.
 
 | Run | Deck | Length | Step |
 |---|---|---|---|
-| band choice | open-loop chain at the window centre, three or four bands | 3 ns | 1 ps |
-| trim | open-loop chain, at most two runs after the band choice | 6.8 ns | 1 ps |
-| loop gains | biasgen, ring and pump, operating points and 1 ns pump pulses | 3.2 ns | 1 ps |
-| kick | the trim deck with one 100 ps up pulse of the pump's own switches | 6.8 ns | 1 ps |
+| band choice | open-loop chain at the window centre, three or four bands | 0.9 ns, 1.8 ns when short | 2 ps |
+| trim, short runs | open-loop chain, frequency only, while more than 0.3 % off | 0.9 ns | 2 ps |
+| trim, long runs | open-loop chain, from 0.3 % off until within 0.02 % | 6.8 ns | the transistor run's |
+| loop gains | biasgen, ring and pump, operating points and 1 ns pump pulses | 3.2 ns | 2 ps |
+| kick | the last trim deck with one 100 ps up pulse of the pump's own switches | 6.8 ns | the trim's |
 | gate load | ring input capacitance at 100 MHz | AC | |
-| settling run | pfd, pump and biasgen as transistors, fitted ring and dividers, 100 ps step | 62 cycles | 2 ps |
-| settling move | the settling run continued from its final state across a 30 ps move | 8 cycles | 2 ps |
-| placement | the transistor deck from the settled state, ref_clk idle, to the first fb_clk edge | about 6 ns | 1 ps |
-| transistor run | every block as transistors from the settling run's final state | 12 cycles | 1 ps |
+| settling run | pfd, pump and biasgen as transistors, fitted ring and dividers, 100 ps step | 62 cycles | 5 ps |
+| settling move | the settling run continued from its final state across a 30 ps move | 8 cycles | 5 ps |
+| placement | the transistor deck from the settled state, ref_clk idle, to the first fb_clk edge | about 6 ns | 2 ps |
+| transistor run | every block as transistors from the settling run's final state | 12 cycles | 2 ps |
+
+The trim is lock_trim of the block code, which the duty and spe benches share (section 11). At most six
+trim runs follow the band choice, and the bench fails when they do not end within 0.02 %.
 
 The open-loop chain, the kick and the transistor run use one netlist: the ring of ring.spice with its wire
 loads, both dividers, the buffer with its 20 fF load, C_1 and C_2 to vdd, and vdd fed through 1 Ω and 1 nH
