@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import measure                                        # noqa: E402
 from bausel.blocks import (C_1, C_2, F_REF, START_NS, START_PULSE,  # noqa: E402
-                           buffer_state, chain_run, lock_trim,
+                           buffer_state, chain_run, lock_trim, run_stepping,
                            control_block, deck_head, gate_loads, kick, logic_sources,
                            loop_gains, reference_pwl, ring_kick, run_dir)
 from bausel.loopdesign import LoopDesignError                     # noqa: E402
@@ -58,7 +58,8 @@ TRAN_STEP       = 2e-12        # transistor run and its placement (loop bench no
 CHAIN_STOP      = 6.8e-9       # trim runs, long enough for the first fb edge
 # At ss both gmin steppings fail on every deck with the transistor ring, for
 # about 50 s of a full deck's operating point, before source stepping finds
-# the same point, so these decks go straight to source stepping.
+# the same point, so these decks go straight to source stepping. Where that
+# fails (a few chain decks at tt and ff) the deck runs again with gmin stepping.
 GMIN_STEPS      = 0
 LOOP_NODES      = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
 LOOP_BLOCKS     = ["xpfd.", "xpump.", "xbias."]
@@ -353,9 +354,10 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
 # ----------------------------------------------------------------------------
 
 
-def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None, n=N_DIV):
+def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None, n=N_DIV,
+                    gmin_steps=GMIN_STEPS):
     lines = deck_head("transistor loop run", corner, [PLL_SPICE], package=True,
-                      gmin_steps=GMIN_STEPS)
+                      gmin_steps=gmin_steps)
     if state is None:
         lines += logic_sources(band, p_code=n // 2)
         ic = f"v(xpll.vctl)={vctl:.6f}"
@@ -384,8 +386,10 @@ def first_edge(corner, band, vctl, guess, state, tmax, label, n=N_DIV):
     by more than 10 ps, which the loop then corrects across the spur window.
     """
     tstop = guess + PLACE_MARGIN
-    deck = transistor_deck(corner, band, vctl, [tstop + 1e-9], tstop, tmax, state, n)
-    result = run_deck(deck, run_dir(f"{label}_place"), "loop")
+    result, _ = run_stepping(
+        lambda steps: transistor_deck(corner, band, vctl, [tstop + 1e-9], tstop, tmax, state, n,
+                                      steps),
+        run_dir(f"{label}_place"), "loop", GMIN_STEPS)
     log_cpu(f"{label} placement", result, steps=int(tstop / tmax))
     waves = result.waves()
     fbs = measure.crossings(waves["time"], waves["v(fb_clk)"], corner.vdd / 2, "rise")
@@ -418,8 +422,9 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
     if move_at is not None:
         edges[move_at:] += move
     tstop = edges[-1] + (period / 2 if tail is None else tail)
-    result = run_deck(transistor_deck(corner, band, vctl, edges, tstop, tmax, state, n),
-                      run_dir(label), "loop", timeout_s=4 * 3600)
+    result, _ = run_stepping(
+        lambda steps: transistor_deck(corner, band, vctl, edges, tstop, tmax, state, n, steps),
+        run_dir(label), "loop", GMIN_STEPS, timeout_s=4 * 3600)
     log_cpu(label, result, steps=int(tstop / tmax))
     waves = result.waves()
     t = waves["time"]

@@ -156,3 +156,47 @@ def test_chain_deck_goes_to_source_stepping_only_when_asked():
     plain = blocks.chain_deck(corner, 7, 0.33, 6.8e-9).splitlines()
     assert ".options method=trap rshunt=1e+10 gminsteps=0" in asked
     assert not any("gminsteps" in line for line in plain)
+
+
+class FakeNgspice:
+    """run_deck stand-in: fails a deck that skips gmin stepping, or every deck, with the given log."""
+
+    def __init__(self, log, every=False):
+        self.log = log
+        self.every = every
+        self.decks = []
+
+    def __call__(self, deck, workdir, name, **options):
+        self.decks.append(deck)
+        if self.log is not None and (self.every or "gminsteps=0" in deck):
+            (workdir / f"{name}.log").write_text(self.log)
+            raise blocks.SimulationError(f"{name}: ngspice exit 1")
+        return "result"
+
+
+def stepping_deck(steps):
+    return ".options method=trap" + ("" if steps is None else f" gminsteps={steps}")
+
+
+@pytest.mark.parametrize("log, kept, runs", [
+    (None, 0, 1),
+    ("Note: Starting source stepping\nWarning: source stepping failed\n", None, 2),
+])
+def test_source_stepping_falls_back_to_gmin_stepping(tmp_path, monkeypatch, log, kept, runs):
+    fake = FakeNgspice(log)
+    monkeypatch.setattr(blocks, "run_deck", fake)
+    result, used = blocks.run_stepping(stepping_deck, tmp_path, "chain", 0)
+    assert (result, used, len(fake.decks)) == ("result", kept, runs)
+
+
+@pytest.mark.parametrize("log, steps", [
+    ("Error: Transient op failed, timestep too small\n", 0),
+    ("Warning: source stepping failed\n", None),
+    ("Warning: source stepping failed\n", 0),
+])
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch, log, steps):
+    fake = FakeNgspice(log, every=True)
+    monkeypatch.setattr(blocks, "run_deck", fake)
+    with pytest.raises(blocks.SimulationError):
+        blocks.run_stepping(stepping_deck, tmp_path, "chain", steps)
+    assert len(fake.decks) <= 2

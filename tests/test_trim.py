@@ -66,7 +66,7 @@ def test_strongly_curved_crossing_locks_within_tolerance():
 
 
 def test_two_fixed_runs_leave_the_curved_crossing_off():
-    """The old two-run secant: stopping at two runs misses the curved crossing."""
+    """Two runs do not reach the curved crossing, and the trim fails rather than keep the nearer."""
     runs = Runs(curved())
     with pytest.raises(MeasurementError, match="2 runs left"):
         blocks.lock_trim(runs, TARGET, runs.start(), WINDOW, TOL, 2)

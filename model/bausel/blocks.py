@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from bausel import measure, spice
-from bausel.spice import ROOT, log_cpu, run_deck
+from bausel.spice import ROOT, SimulationError, log_cpu, run_deck
 
 # ----------------------------------------------------------------------------
 # Block constants
@@ -69,6 +69,21 @@ def deck_head(title, corner, extra=(), package=False, decap=False, shunt=1e10, g
     if decap:
         lines += [f"cdecap vdd 0 {{{DECAP:g}*cap_scale}}"]
     return lines
+
+
+def run_stepping(make_deck, workdir, name, gmin_steps=None, **options):
+    """run_deck on make_deck(gmin_steps), and once more with gmin stepping where source stepping failed.
+
+    Returns the result and the gmin_steps of the run that was kept.
+    """
+    try:
+        return run_deck(make_deck(gmin_steps), workdir, name, **options), gmin_steps
+    except SimulationError:
+        log = Path(workdir) / f"{name}.log"
+        if gmin_steps is None or not log.exists() or "source stepping failed" not in log.read_text():
+            raise
+    print(f"{Path(workdir).name}: source stepping failed, run again with gmin stepping")
+    return run_deck(make_deck(None), workdir, name, **options), None
 
 
 def ring_kick(ring, top):
@@ -208,8 +223,9 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
 
 def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE, t_start=START_NS * 1e-9,
               step=1e-12, gmin_steps=None):
-    deck = chain_deck(corner, band, vctl, tstop, p_code, step=step, gmin_steps=gmin_steps)
-    result = run_deck(deck, run_dir(label), "chain")
+    result, gmin_steps = run_stepping(
+        lambda steps: chain_deck(corner, band, vctl, tstop, p_code, step=step, gmin_steps=steps),
+        run_dir(label), "chain", gmin_steps)
     log_cpu(label, result, steps=int(round(tstop / step)))
     waves = result.waves()
     t = waves["time"]
@@ -530,9 +546,10 @@ def kick_pair(corner, band, vctl, n, step=PAIR_STEP, start=KICK_START, tstop=KIC
         waves["dn"] = kick_waves(base["result"])
     for sign, name in runs:
         label = f"kick_n{n}{tag}_{name}"
-        deck = chain_deck(corner, band, vctl, tstop, p_code, sign, step=step, kick_at=start,
-                          divp=divp, gmin_steps=gmin_steps)
-        result = run_deck(deck, run_dir(label), "kick")
+        result, _ = run_stepping(
+            lambda steps: chain_deck(corner, band, vctl, tstop, p_code, sign, step=step,
+                                     kick_at=start, divp=divp, gmin_steps=steps),
+            run_dir(label), "kick", gmin_steps)
         log_cpu(label, result, steps=int(tstop / step))
         cpu += result.cpu_s
         waves[name] = kick_waves(result)

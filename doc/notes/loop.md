@@ -291,3 +291,91 @@ at 3fcd6f9. Their figures follow in this table.
 The transistor run's errors after the move were -30.64, -22.40, -15.43, -10.26, -6.51, -3.76 and -1.78 ps
 at tt, from -0.66 ps before it, and -30.46, -23.96, -17.46, -12.24, -8.32, -5.41 and -3.25 ps at ss, from
 -0.44 ps. Every loop row was met at the three corners.
+
+## 11. Run time
+
+The clean-clone CI run on commit e5b98e4 spent 39.8, 40.4 and 40.9 CPU-minutes on this bench at tt, ss and
+ff, against its line of 25 in architecture section 7. At ss the band choice took 225 s (three 3 ns runs at
+1 ps), the two 6.8 ns trim runs 318 s, the kick 123 s, the settling run and its continuation 577 s at a
+2 ps step, the placement 148 s and the transistor run 997 s at 1 ps. The changes below bring the bench
+under its line, and section 11.5 gives the runs that show it.
+
+### 11.1 Lock-point trim
+
+The loop, duty and spe benches share one trim, lock_trim in the block code. It starts from runs already
+made (the band choice run here, or two points on a band table's line) and steps vctl on ln f: Newton's step
+with the slope of the newest pair of runs of one kind, the first step with a gain guess of 6 per volt,
+bisection once a step leaves the bracket of the lock point, and every step inside the control window.
+While the error is above 0.3 % the runs are short, frequency-only chain runs of 0.9 ns at 2 ps. From there
+every run is the long 6.8 ns run that gives the first fb_clk edge and the divider delay, and only a long run
+within 0.02 % ends the trim. Six runs at most follow the band choice, and a trim that uses them up or is held
+at the window's edge fails the bench. The duty bench uses it with its own 0.9 ns runs to 0.2 % in five runs,
+and the spe bench with osc bench points to 0.1 % in five.
+
+Short runs read the ring fast against long ones, because the ring is still slowing while vdd and the bias
+settle. One chain run at tt (band 6, vctl 0.35349 V, 2 ps step) read +0.86 % over 0.25 to 0.9 ns, +0.25 %
+over 1 to 3 ns, -0.07 % over 2 to 6.8 ns and -0.15 % over 4 to 6.8 ns. A short run therefore only steers,
+and no slope is taken across a short and a long run. In the runs of section 11.5 the first long run lay
+0.93 %, 0.39 % and 1.03 % below the short runs' lock point at tt, ss and ff, and the second long run ended
+the trim within 0.02 % at every corner.
+
+K_VCO, dvbp/dvctl and dvbn/dvctl come from the last two long runs. The CI run's trims ended 0.035 % and
+0.155 % off at tt and ss, short of the tolerance, which the old two-run secant accepted.
+
+### 11.2 Settling run step
+
+The settling run has no rule of 1 ps. It was run at tt with the bench's `--settling-only --settling-step`
+at 2, 4 and 5 ps, each from the same trim (trim error +0.01705 %). The 4 ps run is the signoff run at tt on
+the tree of commit 063eaa2 less its gminsteps option, and the other two were made locally on the same tree.
+The figures are given in the following table.
+
+| Largest step | settled_ns | offset_ps | settling_correction_ps | Model against the settling run | CPU, settling run and move |
+|---|---|---|---|---|---|
+| 2 ps | 144.00 | 9.75 | 25.88 | 4.9 % | 535 s + 44 s |
+| 4 ps | 144.00 | 9.66 | 25.77 | 4.5 % | 273 s + 47 s |
+| 5 ps | 144.00 | 9.84 | 25.88 | 4.3 % | 213 s + 27 s |
+
+Against 2 ps, the 5 ps run moves settled_ns by nothing, offset_ps by +0.09 ps and the correction by 0.00 ps.
+The model comparison is the largest gap as a share of the 100 ps step, and it moves from 4.9 to 4.3 ps, under
+1 ps. The bench runs the settling run at 5 ps.
+
+### 11.3 Transistor run step
+
+Architecture section 7 allows a 2 ps step where a comparison at 1 ps shows every figure moving by less than
+1 %, with the trims made at the same step (design review, R33). The bench was run locally at tt with
+`--tran-step 1e-12`, which makes the long trim runs, the kick, the placement and the transistor run at
+1 ps, and set beside the signoff run at 2 ps of section 11.2, both with the settling run at 4 ps and on
+the same tree. The figures are given in the following table.
+
+| Figure | 1 ps | 2 ps | Change |
+|---|---|---|---|
+| trim error | +0.01657 % | +0.01705 % | |
+| k_p from the kick | 3.4085e13 /C | 3.3851e13 /C | -0.7 % |
+| offset_ps | 9.63 | 9.66 | +0.03 ps |
+| drift_ps | 0.77 | 0.73 | -0.04 ps |
+| count_error | 0 | 0 | |
+| correction_ps | 27.18 | 27.14 | -0.15 % |
+| spur_dbc | -49.30 | -49.28 | +0.02 dB, 0.04 % |
+| power_mw | 1.674 | 1.674 | 0 |
+| model against the move, against the settling run | 1.8 %, 4.6 % | 1.8 %, 4.5 % | 0, -0.1 ps |
+| correction a cycle, transistor run and model | 0.2890, 0.2955 | 0.2884, 0.2936 | -0.2 %, -0.6 % |
+| kp_error_pct | 2.3 | 1.8 | -0.5 points |
+| CPU, placement and transistor run | 83 s + 882 s | 67 s + 684 s | |
+
+Every figure with a value of its own moves by less than 1 %. drift_ps, model_error_pct and kp_error_pct are
+differences of figures that each move by less than 1 %, and they move by 0.04 ps, 0.1 and 0.5 points. The
+bench runs the trims, the kick, the placement and the transistor run at 2 ps. The two runs were made at
+different machine loads, so their CPU times do not compare.
+
+Against the CI run at 1 ps the spur moved more, from -50.96 to -49.28 dBc at tt, because the trims differ
+(-0.035 % there, +0.017 % here) and so does the start of the transistor run. The comparison above holds
+the trim's own method fixed.
+
+### 11.4 Operating point at ss
+
+At ss both of ngspice's gmin steppings fail on every deck that holds the transistor ring, and source
+stepping then finds the operating point. The failed steppings cost about 50 s of a full deck and 15 s of a
+chain run. The placement deck at ss, run to 20 ps, took 58.5 s as it was and 7.7 s with gminsteps=0, which
+sends ngspice from direct Newton straight to source stepping, and every node voltage at time zero agreed to
+1e-11 V. The loop bench's chain and transistor decks carry gminsteps=0. At tt and ff dynamic gmin stepping
+succeeded on those decks before.
