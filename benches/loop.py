@@ -42,7 +42,7 @@ BEHAV      = ROOT / "spice" / "behavioural.spice"
 OMEGA_C    = 2 * math.pi * 9.8e6
 
 SETTLE_CYCLES   = 62           # 248 ns of reference after the preset
-SETTLE_STEP     = 5e-12        # settling run's largest step (loop bench notes, section 11)
+SETTLE_STEP     = 4e-12        # settling run's largest step (loop bench notes, section 11)
 COMPARE_CYCLES  = 40           # settling cycles compared with the model
 DRIFT_LIMIT     = 2e-12        # phase error drift across the spur window
 MOVE_BEFORE     = 1            # settling continuation: cycles before the move

@@ -15,8 +15,8 @@ the order the bench makes them.
 | loop gains | biasgen, ring and pump, operating points and 1 ns pump pulses | 3.2 ns | 2 ps |
 | kick | the last trim deck with one 100 ps up pulse of the pump's own switches | 6.8 ns | the trim's |
 | gate load | ring input capacitance at 100 MHz | AC | |
-| settling run | pfd, pump and biasgen as transistors, fitted ring and dividers, 100 ps step | 62 cycles | 5 ps |
-| settling move | the settling run continued from its final state across a 30 ps move | 8 cycles | 5 ps |
+| settling run | pfd, pump and biasgen as transistors, fitted ring and dividers, 100 ps step | 62 cycles | 4 ps |
+| settling move | the settling run continued from its final state across a 30 ps move | 8 cycles | 4 ps |
 | placement | the transistor deck from the settled state, ref_clk idle, to the first fb_clk edge | about 6 ns | 2 ps |
 | transistor run | every block as transistors from the settling run's final state | 12 cycles | 2 ps |
 
@@ -83,6 +83,10 @@ The failures below were met while the bench was rebuilt, each with its cause and
 8. The model missed the settling run's first 40 cycles by 26.0 % at ss and 25.1 % at ff, while it met the
    30 ps moves of both runs within about 1 %. The settling run is released off its lock point, and the
    model had no term for the frequency error this leaves. The model now takes it (section 7).
+9. The band choice at 0.9 ns found only two rising edges of band 4 at tt (4.06 GHz) after the 0.25 ns start,
+   too few for a frequency. A band or short trim run that cannot be read runs again at 1.8 ns.
+10. With gminsteps=0 on every chain deck, source stepping failed on one short trim run at tt and one at ff,
+    and the bench stopped there. Such a deck now runs again with gmin stepping (section 11.4).
 
 ## 5. Results with the 12-leg pump_prop
 
@@ -377,5 +381,9 @@ At ss both of ngspice's gmin steppings fail on every deck that holds the transis
 stepping then finds the operating point. The failed steppings cost about 50 s of a full deck and 15 s of a
 chain run. The placement deck at ss, run to 20 ps, took 58.5 s as it was and 7.7 s with gminsteps=0, which
 sends ngspice from direct Newton straight to source stepping, and every node voltage at time zero agreed to
-1e-11 V. The loop bench's chain and transistor decks carry gminsteps=0. At tt and ff dynamic gmin stepping
-succeeded on those decks before.
+1e-11 V. The loop bench's chain and transistor decks therefore carry gminsteps=0. At tt and ff dynamic gmin
+stepping succeeds on those decks, and source stepping took 7 s of a band run there against 13 to 16 s, but it
+failed on one short trim run at each (vctl 0.35486 V at tt, 0.36019 V at ff, on commit 1f2cd5f), which
+failed the bench. A deck whose source stepping fails now runs once more with gmin stepping (run_stepping in
+the block code), and any other failure stands. The band frequencies read with source stepping at tt and ff
+matched the earlier runs with gmin stepping to the printed 0.1 MHz.
