@@ -87,6 +87,9 @@ The failures below were met while the bench was rebuilt, each with its cause and
    too few for a frequency. A band or short trim run that cannot be read runs again at 1.8 ns.
 10. With gminsteps=0 on every chain deck, source stepping failed on one short trim run at tt and one at ff,
     and the bench stopped there. Such a deck now runs again with gmin stepping (section 11.4).
+11. With the settling run at 5 ps the ff run extrapolated the settling tail to -8.52 ps (ratio 0.969 a
+    cycle) against -2.26 ps (0.946) at 4 ps, and the transistor run drifted 3.21 ps, over its 2 ps. The
+    settling run went back to 4 ps (section 11.2).
 
 ## 5. Results with the 12-leg pump_prop
 
@@ -339,9 +342,12 @@ The figures are given in the following table.
 | 4 ps | 144.00 | 9.66 | 25.77 | 4.5 % | 273 s + 47 s |
 | 5 ps | 144.00 | 9.84 | 25.88 | 4.3 % | 213 s + 27 s |
 
-Against 2 ps, the 5 ps run moves settled_ns by nothing, offset_ps by +0.09 ps and the correction by 0.00 ps.
-The model comparison is the largest gap as a share of the 100 ps step, and it moves from 4.9 to 4.3 ps, under
-1 ps. The bench runs the settling run at 5 ps.
+Against 2 ps, the 4 ps run moves settled_ns by nothing, offset_ps by -0.09 ps and the correction by
+-0.11 ps (0.4 %). The model comparison is the largest gap as a share of the 100 ps step, and it moves from
+4.9 to 4.5 ps, under 1 ps. The 5 ps run met the same bounds at tt, but at ff (signoff run on commit f8843dd)
+its tail extrapolated to -8.52 ps against -2.26 ps at 4 ps on the same fit, the transistor run started that
+far off and drifted 3.21 ps across the spur window, and the bench failed. The bench runs the settling run at
+4 ps.
 
 ### 11.3 Transistor run step
 
@@ -387,3 +393,49 @@ failed on one short trim run at each (vctl 0.35486 V at tt, 0.36019 V at ff, on 
 failed the bench. A deck whose source stepping fails now runs once more with gmin stepping (run_stepping in
 the block code), and any other failure stands. The band frequencies read with source stepping at tt and ff
 matched the earlier runs with gmin stepping to the printed 0.1 MHz.
+
+### 11.5 Results and CPU time
+
+The bench was run under signoff at each corner (`signoff sim signoff/bausel.toml loop --corner tt -j 1`,
+and likewise ss and ff), three at a time, on commit 3627dc8. Every loop row was met at every corner. The
+figures are given in the following table beside those of the CI run on commit e5b98e4.
+
+| Figure | tt, CI | tt | ss, CI | ss | ff, CI | ff |
+|---|---|---|---|---|---|---|
+| band, trim error | 6, -0.035 % | 6, +0.017 % | 7, +0.155 % | 7, -0.004 % | 4, -0.009 % | 4, +0.003 % |
+| trim runs, short and long | 0, 2 | 1, 2 | 0, 2 | 2, 2 | 0, 2 | 2, 2 |
+| settled_ns | 144.00 | 144.00 | 148.00 | 148.00 | 156.00 | 156.00 |
+| offset_ps | 9.67 | 9.66 | 20.36 | 20.63 | 4.72 | 5.18 |
+| settling_correction_ps | 25.89 | 25.77 | 23.51 | 23.49 | 26.39 | 26.75 |
+| drift_ps | -0.02 | 0.73 | -0.48 | -0.03 | 0.36 | 0.83 |
+| count_error | 0 | 0 | 0 | 0 | 0 | 0 |
+| correction_ps | 26.90 | 27.14 | 25.05 | 25.19 | 27.15 | 27.32 |
+| spur_dbc | -50.96 | -49.28 | -58.22 | -56.27 | -49.82 | -49.10 |
+| power_mw | 1.674 | 1.674 | 1.386 | 1.387 | 2.257 | 2.257 |
+| model_error_pct | 5.1 | 4.5 | 4.6 | 4.4 | 2.4 | 3.9 |
+| kp_error_pct | 1.0 | 1.8 | 3.5 | 2.1 | 3.5 | 4.4 |
+| cpu_total_min | 39.8 | 17.1 | 40.4 | 14.1 | 40.9 | 16.1 |
+
+The runs and their CPU time at ss are given in the next table.
+
+| Run | CI on e5b98e4 | 3627dc8 |
+|---|---|---|
+| band choice | 3 runs, 9000 steps, 225 s | 3 runs, 1350 steps, 20 s |
+| trim | 2 runs, 13600 steps, 318 s | 2 short and 2 long runs, 7700 steps, 91 s |
+| loop gains | 33 s | 14 s |
+| kick | 6800 steps, 123 s | 3400 steps, 44 s |
+| settling run and move | 144616 steps, 577 s | 72308 steps, 221 s |
+| placement | 4785 steps, 148 s | 2292 steps, 37 s |
+| transistor run | 53020 steps, 997 s | 26511 steps, 419 s |
+| bench | 40.4 min | 14.1 min |
+
+CPU time follows the machine's load. The transistor run cost 18.8 ms a step at 1 ps in the CI run, 25.2 to
+26.7 ms a step at 2 ps in this bench's first runs at a load of 6 to 7, and 15.8 to 19.0 ms here. Those
+first runs, on the tree of commit 063eaa2 less its gminsteps option and with the settling run at 4 ps, read
+the same loop figures as the table above and took 22.8, 25.8 and 24.2 CPU-minutes at tt, ss and ff. At ss
+that run was over the line of 25, and it still spent about 80 s on each full deck's operating point, which
+section 11.4 removes. The margin under the line is therefore small at a load like that one. The whole CI has
+not been run again.
+
+At tt the placement and transistor decks failed source stepping in this run and were run again with gmin
+stepping, and their first attempts count in cpu_total_min.
