@@ -53,7 +53,7 @@ TRAN_TAIL       = 0.5e-9       # run on past the last reference edge
 Y_HALF_BUFFER   = 4            # half-buffer gm is a ring stage's over y
 BAND_STOP       = 0.9e-9       # band choice and short trim runs
 BAND_START      = 0.25e-9
-TRIM_STEP       = 2e-12        # trim runs, at the transistor run's step
+TRIM_STEP       = 2e-12        # band and short trim runs
 TRAN_STEP       = 2e-12        # transistor run and its placement (loop bench notes, section 11)
 CHAIN_STOP      = 6.8e-9       # trim runs, long enough for the first fb edge
 # At ss both gmin steppings fail on every deck with the transistor ring, for

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loop                                                       # noqa: E402
-from bausel import measure                                        # noqa: E402
+from bausel import blocks, measure                                # noqa: E402
 
 VDD = 0.7
 T_REF = 4e-9
@@ -374,3 +374,36 @@ def test_settling_deck_divides_by_n():
 def test_division_ratio_outside_the_range_fails(n, capsys):
     with pytest.raises(SystemExit):
         loop.main(["--n", n])
+
+# ----------------------------------------------------------------------------
+# Slopes from the trim
+# ----------------------------------------------------------------------------
+
+
+def trim_point(vctl, freq, long, vbp):
+    return blocks.TrimPoint(vctl, math.log(freq / 5e9), long,
+                          {"freq": freq, "vbp": vbp, "vbn": 0.33 - 0.6 * (vctl - 0.35)})
+
+
+def test_slopes_from_the_last_two_long_runs():
+    points = [trim_point(0.350, 5.15e9, False, 0.349), trim_point(0.355, 5.00e9, False, 0.354),
+              trim_point(0.355, 4.95e9, True, 0.3541), trim_point(0.353, 5.01e9, True, 0.3521)]
+    slopes = loop.trim_slopes(points)
+    assert slopes["kind"] == "long"
+    assert slopes["k_vco"] == pytest.approx(-30e9)
+    assert slopes["a_p"] == pytest.approx(1.0)
+    assert slopes["a_n"] == pytest.approx(-0.6)
+
+
+def test_slopes_from_short_runs_when_one_long_run():
+    points = [trim_point(0.350, 5.15e9, False, 0.349), trim_point(0.355, 5.00e9, False, 0.354),
+              trim_point(0.355, 4.95e9, True, 0.3541)]
+    slopes = loop.trim_slopes(points)
+    assert slopes["kind"] == "short"
+    assert slopes["k_vco"] == pytest.approx(-30e9)
+
+
+def test_slopes_without_a_pair_fail():
+    points = [trim_point(0.350, 5.15e9, False, 0.349), trim_point(0.355, 4.95e9, True, 0.3541)]
+    with pytest.raises(measure.MeasurementError):
+        loop.trim_slopes(points)
