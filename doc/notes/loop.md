@@ -439,3 +439,18 @@ not been run again.
 
 At tt the placement and transistor decks failed source stepping in this run and were run again with gmin
 stepping, and their first attempts count in cpu_total_min.
+
+### 11.6 Settling run at slow cold
+
+The settling run at the slow cold crossing (ss with temp = -40) had failed to settle after its two-run trim
+left the ring 0.88 % off (Bausel corner crossings, section 7.4). It was run again on commit 3627dc8 with
+`BAUSEL_CORNER=ss BAUSEL_AT=temp=-40 python3 benches/loop.py --settling-only`. The band choice run was
+22.7 % slow, and three short and two long trim runs ended 0.004 % off at vctl 0.30058 V. Source stepping
+failed on five of the chain decks there, which ran again with gmin stepping, and the bench took 14.7
+CPU-minutes to the end of the settling run.
+
+The settling run still did not settle. It was released 1.665 mV off its settled vctl - vdd, a drift of
+-48.33 ps a cycle, against -48.2 ps with the 0.88 % trim, and its error peaked at +131.6 ps and stood at
++25.69 ps at cycle 63. The release offset therefore comes from the settling run's start (section 7), not
+from the trim, and the better trim does not mend this crossing. The model against the run's first 40
+cycles read 4.8 %, and settling_correction_ps 23.92.
