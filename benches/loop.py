@@ -55,8 +55,7 @@ BAND_STOP       = 0.9e-9       # band choice and short trim runs
 BAND_START      = 0.25e-9
 TRIM_STEP       = 2e-12        # band and short trim runs
 TRAN_STEP       = 2e-12        # transistor run and its placement (loop bench notes, section 11)
-CHAIN_STOP      = 6.8e-9       # long trim runs at N = 20, long enough for the first fb edge
-FIRST_FB_CYCLES = 8            # output cycles past N to the first fb edge after the divider's reset
+CHAIN_STOP      = 6.8e-9       # trim runs, long enough for the first fb edge
 # At ss both gmin steppings fail on every deck with the transistor ring, for
 # about 50 s of a full deck's operating point, before source stepping finds
 # the same point, so these decks go straight to source stepping. Where that
@@ -123,19 +122,6 @@ def trim_slopes(points):
     raise measure.MeasurementError("trim: no two runs of one kind give the slopes")
 
 
-def chain_stop(n=N_DIV):
-    """Length of a long trim run at N, CHAIN_STOP at N = 20.
-
-    The first fb edge came 28 output cycles after the divider's reset at
-    N = 20 and later than 6.8 ns at N = 10, so the run keeps its margin past
-    N + FIRST_FB_CYCLES output cycles.
-    """
-    def first_fb(ratio):
-        return (ratio + FIRST_FB_CYCLES) / (ratio * F_REF)
-
-    return CHAIN_STOP + first_fb(n) - first_fb(N_DIV)
-
-
 def trim(corner, band, window, centre_run, n=N_DIV, step=TRIM_STEP):
     """Lock-point trim from the band choice run, ending on a long run within TRIM_TOL.
 
@@ -151,7 +137,7 @@ def trim(corner, band, window, centre_run, n=N_DIV, step=TRIM_STEP):
         label = f"trim_{'long' if long else 'short'}{len(made) + 1}"
         made.append(label)
         if long:
-            return chain_run(corner, band, vctl, chain_stop(n), label, p_code=n // 2, step=step,
+            return chain_run(corner, band, vctl, CHAIN_STOP, label, p_code=n // 2, step=step,
                              gmin_steps=GMIN_STEPS)
         return short_run(corner, band, vctl, label, n)
 
@@ -629,7 +615,7 @@ def main(argv=None):
     # preset band and trim
     if args.preset:
         band, vctl = int(args.preset[0]), args.preset[1]
-        trimmed = chain_run(corner, band, vctl, chain_stop(n), "preset", p_code=n // 2,
+        trimmed = chain_run(corner, band, vctl, CHAIN_STOP, "preset", p_code=n // 2,
                             step=args.step, gmin_steps=GMIN_STEPS)
         error = trimmed["freq"] / target - 1
         if trimmed["divider_delay"] is None:

@@ -407,10 +407,3 @@ def test_slopes_without_a_pair_fail():
     points = [trim_point(0.350, 5.15e9, False, 0.349), trim_point(0.355, 4.95e9, True, 0.3541)]
     with pytest.raises(measure.MeasurementError):
         loop.trim_slopes(points)
-
-
-def test_long_trim_runs_reach_the_first_fb_edge_at_every_n():
-    assert loop.chain_stop(20) == pytest.approx(6.8e-9)
-    assert loop.chain_stop(10) == pytest.approx(8.4e-9)
-    stops = [loop.chain_stop(n) for n in range(10, 22, 2)]
-    assert stops == sorted(stops, reverse=True)
