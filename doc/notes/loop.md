@@ -4,7 +4,7 @@
 
 The loop bench (benches/loop.py) measures its own blocks at N = 20 and then runs the settling run and the
 transistor run of architecture section 7. `--n N` runs it at another even N from 10 to 20, with the p code
-N/2, and `--settling-only` stops it after the settling run. Its runs are listed in the following table in
+N/2 (at N = 10 it does not run yet, section 4), and `--settling-only` stops it after the settling run. Its runs are listed in the following table in
 the order the bench makes them.
 
 | Run | Deck | Length | Step |
@@ -90,6 +90,12 @@ The failures below were met while the bench was rebuilt, each with its cause and
 11. With the settling run at 5 ps the ff run extrapolated the settling tail to -8.52 ps (ratio 0.969 a
     cycle) against -2.26 ps (0.946) at 4 ps, and the transistor run drifted 3.21 ps, over its 2 ps. The
     settling run went back to 4 ps (section 11.2).
+12. With `--n 10` at tt (local runs on commit 8d5665b) the trim ended 0.020 % off, but its long runs held no
+    fb_clk edge and the bench failed before its gains. fb never crossed vdd/2 in the 6.8 ns runs, and it
+    stayed within 0.3 mV of 0 V through 8.4 ns in runs lengthened for it (commit ea21513, reverted). The first
+    fb_clk edge at N = 20 comes 28 output cycles after the divider's reset, and the model bench's divider
+    run at P = 5 from a source does give fb_clk edges, so the chain deck at N = 10 differs in a way not
+    found yet. The loop bench at N below 20 is therefore not usable yet.
 
 ## 5. Results with the 12-leg pump_prop
 
