@@ -3,20 +3,25 @@
 ## 1. Runs of the loop bench
 
 The loop bench (benches/loop.py) measures its own blocks at N = 20 and then runs the settling run and the
-transistor run of architecture section 7. Its runs are listed in the following table in the order the bench
-makes them.
+transistor run of architecture section 7. `--n N` runs it at another even N from 10 to 20, with the p code
+N/2 (at N = 10 it does not run yet, section 4), and `--settling-only` stops it after the settling run. Its runs are listed in the following table in
+the order the bench makes them.
 
 | Run | Deck | Length | Step |
 |---|---|---|---|
-| band choice | open-loop chain at the window centre, three or four bands | 3 ns | 1 ps |
-| trim | open-loop chain, at most two runs after the band choice | 6.8 ns | 1 ps |
-| loop gains | biasgen, ring and pump, operating points and 1 ns pump pulses | 3.2 ns | 1 ps |
-| kick | the trim deck with one 100 ps up pulse of the pump's own switches | 6.8 ns | 1 ps |
+| band choice | open-loop chain at the window centre, three or four bands | 0.9 ns, 1.8 ns when short | 2 ps |
+| trim, short runs | open-loop chain, frequency only, while more than 0.3 % off | 0.9 ns | 2 ps |
+| trim, long runs | open-loop chain, from 0.3 % off until within 0.02 % | 6.8 ns | the transistor run's |
+| loop gains | biasgen, ring and pump, operating points and 1 ns pump pulses | 3.2 ns | 2 ps |
+| kick | the last trim deck with one 100 ps up pulse of the pump's own switches | 6.8 ns | the trim's |
 | gate load | ring input capacitance at 100 MHz | AC | |
-| settling run | pfd, pump and biasgen as transistors, fitted ring and dividers, 100 ps step | 62 cycles | 2 ps |
-| settling move | the settling run continued from its final state across a 30 ps move | 8 cycles | 2 ps |
-| placement | the transistor deck from the settled state, ref_clk idle, to the first fb_clk edge | about 6 ns | 1 ps |
-| transistor run | every block as transistors from the settling run's final state | 12 cycles | 1 ps |
+| settling run | pfd, pump and biasgen as transistors, fitted ring and dividers, 100 ps step | 62 cycles | 4 ps |
+| settling move | the settling run continued from its final state across a 30 ps move | 8 cycles | 4 ps |
+| placement | the transistor deck from the settled state, ref_clk idle, to the first fb_clk edge | about 6 ns | 2 ps |
+| transistor run | every block as transistors from the settling run's final state | 12 cycles | 2 ps |
+
+The trim is lock_trim of the block code, which the duty and spe benches share (section 11). At most six
+trim runs follow the band choice, and the bench fails when they do not end within 0.02 %.
 
 The open-loop chain, the kick and the transistor run use one netlist: the ring of ring.spice with its wire
 loads, both dividers, the buffer with its 20 fF load, C_1 and C_2 to vdd, and vdd fed through 1 Ω and 1 nH
@@ -78,6 +83,19 @@ The failures below were met while the bench was rebuilt, each with its cause and
 8. The model missed the settling run's first 40 cycles by 26.0 % at ss and 25.1 % at ff, while it met the
    30 ps moves of both runs within about 1 %. The settling run is released off its lock point, and the
    model had no term for the frequency error this leaves. The model now takes it (section 7).
+9. The band choice at 0.9 ns found only two rising edges of band 4 at tt (4.06 GHz) after the 0.25 ns start,
+   too few for a frequency. A band or short trim run that cannot be read runs again at 1.8 ns.
+10. With gminsteps=0 on every chain deck, source stepping failed on one short trim run at tt and one at ff,
+    and the bench stopped there. Such a deck now runs again with gmin stepping (section 11.4).
+11. With the settling run at 5 ps the ff run extrapolated the settling tail to -8.52 ps (ratio 0.969 a
+    cycle) against -2.26 ps (0.946) at 4 ps, and the transistor run drifted 3.21 ps, over its 2 ps. The
+    settling run went back to 4 ps (section 11.2).
+12. With `--n 10` at tt (local runs on commit 8d5665b) the trim ended 0.020 % off, but its long runs held no
+    fb_clk edge and the bench failed before its gains. fb never crossed vdd/2 in the 6.8 ns runs, and it
+    stayed within 0.3 mV of 0 V through 8.4 ns in runs lengthened for it (commit ea21513, reverted). The first
+    fb_clk edge at N = 20 comes 28 output cycles after the divider's reset, and the model bench's divider
+    run at P = 5 from a source does give fb_clk edges, so the chain deck at N = 10 differs in a way not
+    found yet. The loop bench at N below 20 is therefore not usable yet.
 
 ## 5. Results with the 12-leg pump_prop
 
@@ -286,3 +304,159 @@ at 3fcd6f9. Their figures follow in this table.
 The transistor run's errors after the move were -30.64, -22.40, -15.43, -10.26, -6.51, -3.76 and -1.78 ps
 at tt, from -0.66 ps before it, and -30.46, -23.96, -17.46, -12.24, -8.32, -5.41 and -3.25 ps at ss, from
 -0.44 ps. Every loop row was met at the three corners.
+
+## 11. Run time
+
+The clean-clone CI run on commit e5b98e4 spent 39.8, 40.4 and 40.9 CPU-minutes on this bench at tt, ss and
+ff, against its line of 25 in architecture section 7. At ss the band choice took 225 s (three 3 ns runs at
+1 ps), the two 6.8 ns trim runs 318 s, the kick 123 s, the settling run and its continuation 577 s at a
+2 ps step, the placement 148 s and the transistor run 997 s at 1 ps. The changes below bring the bench
+under its line, and section 11.5 gives the runs that show it.
+
+### 11.1 Lock-point trim
+
+The loop, duty and spe benches share one trim, lock_trim in the block code. It starts from runs already
+made (the band choice run here, or two points on a band table's line) and steps vctl on ln f: Newton's step
+with the slope of the newest pair of runs of one kind, the first step with a gain guess of 6 per volt,
+bisection once a step leaves the bracket of the lock point, and every step inside the control window.
+While the error is above 0.3 % the runs are short, frequency-only chain runs of 0.9 ns at 2 ps. From there
+every run is the long 6.8 ns run that gives the first fb_clk edge and the divider delay, and only a long run
+within 0.02 % ends the trim. Six runs at most follow the band choice, and a trim that uses them up or is held
+at the window's edge fails the bench. The duty bench uses it with its own 0.9 ns runs to 0.2 % in five runs,
+and the spe bench with osc bench points to 0.1 % in five.
+
+Short runs read the ring fast against long ones, because the ring is still slowing while vdd and the bias
+settle. One chain run at tt (band 6, vctl 0.35349 V, 2 ps step) read +0.86 % over 0.25 to 0.9 ns, +0.25 %
+over 1 to 3 ns, -0.07 % over 2 to 6.8 ns and -0.15 % over 4 to 6.8 ns. A short run therefore only steers,
+and no slope is taken across a short and a long run. In the runs of section 11.5 the first long run lay
+0.93 %, 0.39 % and 1.03 % below the short runs' lock point at tt, ss and ff, and the second long run ended
+the trim within 0.02 % at every corner.
+
+K_VCO, dvbp/dvctl and dvbn/dvctl come from the last two long runs. The CI run's trims ended 0.035 % and
+0.155 % off at tt and ss, short of the tolerance, which the old two-run secant accepted.
+
+### 11.2 Settling run step
+
+The settling run has no rule of 1 ps. It was run at tt with the bench's `--settling-only --settling-step`
+at 2, 4 and 5 ps, each from the same trim (trim error +0.01705 %). The 4 ps run is the signoff run at tt on
+the tree of commit 063eaa2 less its gminsteps option, and the other two were made locally on the same tree.
+The figures are given in the following table.
+
+| Largest step | settled_ns | offset_ps | settling_correction_ps | Model against the settling run | CPU, settling run and move |
+|---|---|---|---|---|---|
+| 2 ps | 144.00 | 9.75 | 25.88 | 4.9 % | 535 s + 44 s |
+| 4 ps | 144.00 | 9.66 | 25.77 | 4.5 % | 273 s + 47 s |
+| 5 ps | 144.00 | 9.84 | 25.88 | 4.3 % | 213 s + 27 s |
+
+Against 2 ps, the 4 ps run moves settled_ns by nothing, offset_ps by -0.09 ps and the correction by
+-0.11 ps (0.4 %). The model comparison is the largest gap as a share of the 100 ps step, and it moves from
+4.9 to 4.5 ps, under 1 ps. The 5 ps run met the same bounds at tt, but at ff (signoff run on commit f8843dd)
+its tail extrapolated to -8.52 ps against -2.26 ps at 4 ps on the same fit, the transistor run started that
+far off and drifted 3.21 ps across the spur window, and the bench failed. The bench runs the settling run at
+4 ps.
+
+### 11.3 Transistor run step
+
+Architecture section 7 allows a 2 ps step where a comparison at 1 ps shows every figure moving by less than
+1 %, with the trims made at the same step (design review, R33). The bench was run locally at tt with
+`--tran-step 1e-12`, which makes the long trim runs, the kick, the placement and the transistor run at
+1 ps, and set beside the signoff run at 2 ps of section 11.2, both with the settling run at 4 ps and on
+the same tree. The figures are given in the following table.
+
+| Figure | 1 ps | 2 ps | Change |
+|---|---|---|---|
+| trim error | +0.01657 % | +0.01705 % | |
+| k_p from the kick | 3.4085e13 /C | 3.3851e13 /C | -0.7 % |
+| offset_ps | 9.63 | 9.66 | +0.03 ps |
+| drift_ps | 0.77 | 0.73 | -0.04 ps |
+| count_error | 0 | 0 | |
+| correction_ps | 27.18 | 27.14 | -0.15 % |
+| spur_dbc | -49.30 | -49.28 | +0.02 dB, 0.04 % |
+| power_mw | 1.674 | 1.674 | 0 |
+| model against the move, against the settling run | 1.8 %, 4.6 % | 1.8 %, 4.5 % | 0, -0.1 ps |
+| correction a cycle, transistor run and model | 0.2890, 0.2955 | 0.2884, 0.2936 | -0.2 %, -0.6 % |
+| kp_error_pct | 2.3 | 1.8 | -0.5 points |
+| CPU, placement and transistor run | 83 s + 882 s | 67 s + 684 s | |
+
+Every figure with a value of its own moves by less than 1 %. drift_ps, model_error_pct and kp_error_pct are
+differences of figures that each move by less than 1 %, and they move by 0.04 ps, 0.1 and 0.5 points. The
+bench runs the trims, the kick, the placement and the transistor run at 2 ps. The two runs were made at
+different machine loads, so their CPU times do not compare.
+
+Against the CI run at 1 ps the spur moved more, from -50.96 to -49.28 dBc at tt, because the trims differ
+(-0.035 % there, +0.017 % here) and so does the start of the transistor run. The comparison above holds
+the trim's own method fixed.
+
+### 11.4 Operating point at ss
+
+At ss both of ngspice's gmin steppings fail on every deck that holds the transistor ring, and source
+stepping then finds the operating point. The failed steppings cost about 50 s of a full deck and 15 s of a
+chain run. The placement deck at ss, run to 20 ps, took 58.5 s as it was and 7.7 s with gminsteps=0, which
+sends ngspice from direct Newton straight to source stepping, and every node voltage at time zero agreed to
+1e-11 V. The loop bench's chain and transistor decks therefore carry gminsteps=0. At tt and ff dynamic gmin
+stepping succeeds on those decks, and source stepping took 7 s of a band run there against 13 to 16 s, but it
+failed on one short trim run at each (vctl 0.35486 V at tt, 0.36019 V at ff, on commit 1f2cd5f), which
+failed the bench. A deck whose source stepping fails now runs once more with gmin stepping (run_stepping in
+the block code), and any other failure stands. The band frequencies read with source stepping at tt and ff
+matched the earlier runs with gmin stepping to the printed 0.1 MHz.
+
+### 11.5 Results and CPU time
+
+The bench was run under signoff at each corner (`signoff sim signoff/bausel.toml loop --corner tt -j 1`,
+and likewise ss and ff), three at a time, on commit 3627dc8. Every loop row was met at every corner. The
+figures are given in the following table beside those of the CI run on commit e5b98e4.
+
+| Figure | tt, CI | tt | ss, CI | ss | ff, CI | ff |
+|---|---|---|---|---|---|---|
+| band, trim error | 6, -0.035 % | 6, +0.017 % | 7, +0.155 % | 7, -0.004 % | 4, -0.009 % | 4, +0.003 % |
+| trim runs, short and long | 0, 2 | 1, 2 | 0, 2 | 2, 2 | 0, 2 | 2, 2 |
+| settled_ns | 144.00 | 144.00 | 148.00 | 148.00 | 156.00 | 156.00 |
+| offset_ps | 9.67 | 9.66 | 20.36 | 20.63 | 4.72 | 5.18 |
+| settling_correction_ps | 25.89 | 25.77 | 23.51 | 23.49 | 26.39 | 26.75 |
+| drift_ps | -0.02 | 0.73 | -0.48 | -0.03 | 0.36 | 0.83 |
+| count_error | 0 | 0 | 0 | 0 | 0 | 0 |
+| correction_ps | 26.90 | 27.14 | 25.05 | 25.19 | 27.15 | 27.32 |
+| spur_dbc | -50.96 | -49.28 | -58.22 | -56.27 | -49.82 | -49.10 |
+| power_mw | 1.674 | 1.674 | 1.386 | 1.387 | 2.257 | 2.257 |
+| model_error_pct | 5.1 | 4.5 | 4.6 | 4.4 | 2.4 | 3.9 |
+| kp_error_pct | 1.0 | 1.8 | 3.5 | 2.1 | 3.5 | 4.4 |
+| cpu_total_min | 39.8 | 17.1 | 40.4 | 14.1 | 40.9 | 16.1 |
+
+The runs and their CPU time at ss are given in the next table.
+
+| Run | CI on e5b98e4 | 3627dc8 |
+|---|---|---|
+| band choice | 3 runs, 9000 steps, 225 s | 3 runs, 1350 steps, 20 s |
+| trim | 2 runs, 13600 steps, 318 s | 2 short and 2 long runs, 7700 steps, 91 s |
+| loop gains | 33 s | 14 s |
+| kick | 6800 steps, 123 s | 3400 steps, 44 s |
+| settling run and move | 144616 steps, 577 s | 72308 steps, 221 s |
+| placement | 4785 steps, 148 s | 2292 steps, 37 s |
+| transistor run | 53020 steps, 997 s | 26511 steps, 419 s |
+| bench | 40.4 min | 14.1 min |
+
+CPU time follows the machine's load. The transistor run cost 18.8 ms a step at 1 ps in the CI run, 25.2 to
+26.7 ms a step at 2 ps in this bench's first runs at a load of 6 to 7, and 15.8 to 19.0 ms here. Those
+first runs, on the tree of commit 063eaa2 less its gminsteps option and with the settling run at 4 ps, read
+the same loop figures as the table above and took 22.8, 25.8 and 24.2 CPU-minutes at tt, ss and ff. At ss
+that run was over the line of 25, and it still spent about 80 s on each full deck's operating point, which
+section 11.4 removes. The margin under the line is therefore small at a load like that one. The whole CI has
+not been run again.
+
+At tt the placement and transistor decks failed source stepping in this run and were run again with gmin
+stepping, and their first attempts count in cpu_total_min.
+
+### 11.6 Settling run at slow cold
+
+The settling run at the slow cold crossing (ss with temp = -40) had failed to settle after its two-run trim
+left the ring 0.88 % off (Bausel corner crossings, section 7.4). It was run again on commit 3627dc8 with
+`BAUSEL_CORNER=ss BAUSEL_AT=temp=-40 python3 benches/loop.py --settling-only`. The band choice run was
+22.7 % slow, and three short and two long trim runs ended 0.004 % off at vctl 0.30058 V. Source stepping
+failed on five of the chain decks there, which ran again with gmin stepping, and the bench took 14.7
+CPU-minutes to the end of the settling run.
+
+The settling run still did not settle. It was released 1.665 mV off its settled vctl - vdd, a drift of
+-48.33 ps a cycle, against -48.2 ps with the 0.88 % trim, and its error peaked at +131.6 ps and stood at
++25.69 ps at cycle 63. The release offset therefore comes from the settling run's start (section 7), not
+from the trim, and the better trim does not mend this crossing. The model against the run's first 40
+cycles read 4.8 %, and settling_correction_ps 23.92.
