@@ -96,6 +96,14 @@ The failures below were met while the bench was rebuilt, each with its cause and
     fb_clk edge at N = 20 comes 28 output cycles after the divider's reset, and the model bench's divider
     run at P = 5 from a source does give fb_clk edges, so the chain deck at N = 10 differs in a way not
     found yet. The loop bench at N below 20 is therefore not usable yet.
+    The cause was found afterwards in a copy of the N = 10 trim deck with divp's counter saved. divp loads
+    P on a div2 edge while div_rstb is low, and the chain deck releases div_rstb at 0.2 ns, before the
+    ring's first div2 edge (0.42 ns at N = 10). The counter then runs up from zero, and its first fb_clk
+    edge comes about 16 div2 edges after the start, 12.8 ns at N = 10 but inside the run at N = 20. With
+    div_rstb released at 1.0 ns, after the first div2 edge, the same deck gave its first fb_clk edge at
+    5.28 ns, P + 1 div2 edges after the release, as the divider bench finds. The fix is to hold div_rstb
+    low until the ring has run a few div2 cycles, as the sequencer does; it is not made yet, because it
+    moves the first fb_clk edge of every bench that uses the chain deck.
 
 ## 5. Results with the 12-leg pump_prop
 
