@@ -172,3 +172,72 @@ plot-noise: $(MODEL_BENCH)
 plot-settling:
 	@test -s $(SETTLING_LOG) || { echo "plot-settling: $(SETTLING_LOG) is missing, run make full-settling first" >&2; exit 1; }
 	$(PLOT) settling $(SETTLING_LOG) doc/plots/settling_transistor.png
+
+# ----------------------------------------------------------------------------
+# Sweeps of temperature and N
+# ----------------------------------------------------------------------------
+# Every run's log starts with the commit and start time and ends with the
+# exit status and end time, and the tables in doc/sweeps.md are written from
+# those logs. A run that fails is recorded, never dropped, so the recipes
+# carry on past it and the collector's exit status reports it.
+# SWEEP_JOBS sets how many simulations run at once.
+
+.PHONY: sweep-temp sweep-temp-runs sweep-temp-table sweep-n sweep-n-runs sweep-n-table FORCE
+
+SWEEP_JOBS    ?= 1
+SWEEP_DIR     ?= build/sweep
+SWEEP_TEMPS   ?= -40,0,25,85,125
+TEMP_BENCHES  := osc startup spe duty model
+TEMP_RUN      ?= $(SWEEP_DIR)/temp
+TEMP_RUNS     ?= $(TEMP_RUN)
+N_RUN         ?= $(SWEEP_DIR)/n
+N_SETTLING    := 12 14 16 18
+N_WHOLE       := 10 20
+N_LOGS        := $(N_RUN)/model.log $(foreach n,$(N_SETTLING) $(N_WHOLE),$(N_RUN)/loop_n$(n).log)
+
+STAMP_BEGIN = echo "sweep commit = $$(git rev-parse --short=7 HEAD)$$(git status --porcelain -uno | grep -q . && echo +changes)"; \
+              echo "sweep started = $$(date -u +%Y-%m-%dT%H:%M:%SZ)"
+STAMP_END   = echo "exit status = $$?"; echo "sweep ended = $$(date -u +%Y-%m-%dT%H:%M:%SZ)"
+
+TEMP_COMMAND = signoff sim signoff/bausel.toml $(TEMP_BENCHES) --corner tt --at temp=$(SWEEP_TEMPS) \
+               -j $(SWEEP_JOBS) --out $(TEMP_RUN)
+MODEL_COMMAND = signoff sim signoff/bausel.toml model --corner tt -j 1 --out $(N_RUN)/model
+
+sweep-temp: sweep-temp-runs
+	$(MAKE) sweep-temp-table
+
+sweep-temp-runs: netlist
+	@mkdir -p $(SWEEP_DIR)
+	{ $(STAMP_BEGIN); echo "command = $(TEMP_COMMAND)"; \
+	  BAUSEL_JOBS=1 $(TEMP_COMMAND) 2>&1; $(STAMP_END); } > $(TEMP_RUN).log
+
+sweep-temp-table:
+	$(PYTHON) -m bausel.sweeps temp --runs $(TEMP_RUNS) --doc doc/sweeps.md
+
+# The model bench runs under signoff at tt. The loop bench runs by itself,
+# because it takes --n and --settling-only only on its own command line; its
+# local corner folder is shared, so a run at each N gets its own run folder.
+
+sweep-n: sweep-n-runs
+	$(MAKE) sweep-n-table
+
+sweep-n-runs: netlist
+	$(MAKE) -j $(SWEEP_JOBS) $(N_LOGS)
+
+sweep-n-table:
+	$(PYTHON) -m bausel.sweeps n --model-run $(N_RUN)/model --loop-runs $(N_RUN) --doc doc/sweeps.md
+
+$(N_RUN)/model.log: FORCE
+	@mkdir -p $(N_RUN)
+	{ $(STAMP_BEGIN); echo "command = $(MODEL_COMMAND)"; \
+	  BAUSEL_JOBS=1 $(MODEL_COMMAND) 2>&1; $(STAMP_END); } > $@
+
+$(N_RUN)/loop_n%.log: FORCE
+	@mkdir -p $(N_RUN)/loop_n$*
+	{ $(STAMP_BEGIN); \
+	  command="$(PYTHON) benches/loop.py --n $* $(if $(filter $*,$(N_WHOLE)),,--settling-only)"; \
+	  echo "command = $$command"; \
+	  BAUSEL_JOBS=1 BAUSEL_CORNER=tt SIGNOFF_DIR=$(abspath $(N_RUN))/loop_n$* $$command 2>&1; \
+	  $(STAMP_END); } > $@
+
+FORCE:
