@@ -206,6 +206,7 @@ TEMP_BENCHES  := osc startup spe duty model
 TEMP_RUN      ?= $(SWEEP_DIR)/temp
 TEMP_RUNS     ?= $(TEMP_RUN)
 N_RUN         ?= $(SWEEP_DIR)/n
+N_MODEL_RUN   ?= $(N_RUN)/model
 N_SETTLING    := 12 14 16 18
 N_WHOLE       := 10 20
 N_LOGS        := $(N_RUN)/model.log $(foreach n,$(N_SETTLING) $(N_WHOLE),$(N_RUN)/loop_n$(n).log)
@@ -229,9 +230,11 @@ sweep-temp-runs: netlist
 sweep-temp-table:
 	$(PYTHON) -m bausel.sweeps temp --runs $(TEMP_RUNS) --doc doc/sweeps.md
 
-# The model bench runs under signoff at tt. The loop bench runs by itself,
-# because it takes --n and --settling-only only on its own command line; its
-# local corner folder is shared, so a run at each N gets its own run folder.
+# The model bench runs under signoff at tt, and N_MODEL_RUN may instead name
+# the temperature sweep's run, whose 25 °C point is the same corner. The loop
+# bench runs by itself, because it takes --n and --settling-only only on its
+# own command line. Each N gets its own run folder, since the bench's local
+# corner folder is shared.
 
 sweep-n: sweep-n-runs
 	$(MAKE) sweep-n-table
@@ -240,7 +243,7 @@ sweep-n-runs: netlist
 	$(MAKE) -j $(SWEEP_JOBS) $(N_LOGS)
 
 sweep-n-table:
-	$(PYTHON) -m bausel.sweeps n --model-run $(N_RUN)/model --loop-runs $(N_RUN) --doc doc/sweeps.md
+	$(PYTHON) -m bausel.sweeps n --model-run $(N_MODEL_RUN) --loop-runs $(N_RUN) --doc doc/sweeps.md
 
 $(N_RUN)/model.log: FORCE
 	@mkdir -p $(N_RUN)

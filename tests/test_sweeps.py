@@ -252,3 +252,24 @@ def test_loop_points_known_garbled_failed_missing_and_wrong_n(tmp_path):
     lines = sweeps.n_tables(sweep)
     assert line_of(lines, "| 10 | whole bench ").split(" | ")[9] == "**-30.5**"
     assert "not part of the run" in line_of(lines, "| 12 | settling run ")
+
+
+def test_model_from_the_temperature_sweep_at_25_degrees(tmp_path):
+    root = copy_cases(tmp_path)
+    model = root / "n" / "model" / "spec"
+    (model / "model" / "tt").rename(model / "model" / "tt_temp_25.0")
+    values = model / "values.csv"
+    values.write_text(values.read_text().replace(",tt,", ",tt temp=25.0,"))
+    sweep = n_sweep(root)
+    assert sweep.model[18]["lock"] == (1084.0, "5")
+    assert not [failure for failure in sweep.failures if failure.what.startswith("model")
+                and failure.point != "N = 14"]
+
+
+def test_two_typical_model_runs_fail(tmp_path):
+    root = copy_cases(tmp_path)
+    model = root / "n" / "model" / "spec" / "model"
+    shutil.copytree(model / "tt", model / "tt_temp_25.0")
+    sweep = n_sweep(root)
+    assert any("2 runs of the model bench" in failure.reason for failure in sweep.failures)
+    assert all(point.get("model") is None for point in sweep.model.values())

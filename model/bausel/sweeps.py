@@ -370,10 +370,23 @@ class NSweep:
     failures: list = field(default_factory=list)
 
 
-def model_fit_path(run):
-    found = sorted((Path(run) / "spec" / "model").glob("tt/model_tt/record/fit.json"))
+TYPICAL_FOLDERS = ("tt", "tt_temp_25.0")
+TYPICAL_WHERE   = ("tt", "tt temp=25.0")
+
+
+def typical_folder(run):
+    """The model bench's folder at tt, which a sweep of temperature names tt_temp_25.0."""
+    found = [Path(run) / "spec" / "model" / name for name in TYPICAL_FOLDERS
+             if (Path(run) / "spec" / "model" / name).is_dir()]
     if len(found) != 1:
-        raise SweepError(f"{run}: {len(found)} fit records of the model bench at tt, expected one")
+        raise SweepError(f"{run}: {len(found)} runs of the model bench at tt, expected one")
+    return found[0]
+
+
+def model_fit_path(folder):
+    found = sorted(Path(folder).glob("model_tt/record/fit.json"))
+    if len(found) != 1:
+        raise SweepError(f"{folder}: {len(found)} fit records of the model bench, expected one")
     return found[0]
 
 
@@ -389,19 +402,26 @@ def load_model(sweep, run):
         sweep.stamps.append(("model", run, read_stamp(stamp_path)))
     except SweepError as error:
         sweep.failures.append(Failure("model", "run record", str(stamp_path), str(error)))
-    log = run / "spec" / "model" / "tt" / "command.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    reason = failure_reason(text) if text else f"{log} is missing"
+    fit, text, log = None, "", run / "spec" / "model" / "tt" / "command.log"
     try:
-        fit = json.loads(model_fit_path(run).read_text())
+        folder = typical_folder(run)
+        log = folder / "command.log"
+        if not log.is_file():
+            raise SweepError(f"{log} is missing")
+        text = log.read_text(errors="replace")
+        reason = failure_reason(text)
+        fit = json.loads(model_fit_path(folder).read_text())
     except (SweepError, OSError, ValueError) as error:
-        fit = None
-        sweep.failures.append(Failure("N = 10 to 20", "model fit", str(run), reason or str(error)))
+        reason = reason if text and failure_reason(text) else str(error)
+        sweep.failures.append(Failure("N = 10 to 20", "model fit", str(run), reason))
     locks = lock_lines(text)
     printed = {}
     try:
         values = read_values(run / "spec" / "values.csv")
-        printed = {10: values.get(("bandwidth_n10", "tt")), 20: values.get(("bandwidth_n20", "tt"))}
+        for n in N_MEASURED:
+            found = [values[row, where] for row, where in values
+                     if row == f"bandwidth_n{n}" and where in TYPICAL_WHERE]
+            printed[n] = found[0] if len(found) == 1 else None
     except SweepError as error:
         sweep.failures.append(Failure("N = 10 and 20", "model values", str(run), str(error)))
 
