@@ -318,7 +318,8 @@ def temp_tables(sweep, temperatures=TEMPERATURES):
     for row in sweep.rows:
         values = [sweep.values.get((row.row, temp)) for temp in temperatures]
         marks = {verdict(row, value) for value in values}
-        status = ("failed at some points" if "failed" in marks else
+        status = ("failed at every point" if marks == {"failed"} else
+                  "failed at some points" if "failed" in marks else
                   "missed at some points" if "missed" in marks else
                   "stretch, missed at some points" if "missed (stretch)" in marks else "met")
         lines.append(f"| {row.row} | {row.figure} | {row.text()} | "
