@@ -250,8 +250,10 @@ def test_loop_points_known_garbled_failed_missing_and_wrong_n(tmp_path):
     assert "missing" in loop_failures(sweep, 18)[0].reason
     assert loop_failures(sweep, 20)[0].reason == "the run is at N = 10"
     lines = sweeps.n_tables(sweep)
-    assert line_of(lines, "| 10 | whole bench ").split(" | ")[9] == "**-30.5**"
-    assert "not part of the run" in line_of(lines, "| 12 | settling run ")
+    assert line_of(lines, "| spur_dbc ") == ("| spur_dbc | at most -35 dBc | **-30.5** | not in the run "
+                                             "| not in the run | not in the run | not in the run | failed |")
+    assert line_of(lines, "| settled_ns ").startswith("| settled_ns | at most 400 ns | 144 | 152 | failed |")
+    assert line_of(lines, "| CPU-minutes ").endswith("| 40.2 | 12.5 | not logged | 13.0 | not logged | not logged |")
 
 
 def test_model_from_the_temperature_sweep_at_25_degrees(tmp_path):

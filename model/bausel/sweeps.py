@@ -294,11 +294,11 @@ def number(value, digits=4):
     return "failed" if value is None else f"{value:.{digits}g}"
 
 
-def cell(limit, value):
-    mark = verdict(limit, value)
-    if mark.startswith("missed"):
-        return f"**{number(value)}**"
-    return number(value)
+def cell(limit, value, form=None):
+    text = number(value) if form is None or value is None else f"{value:{form}}"
+    if verdict(limit, value).startswith("missed"):
+        return f"**{text}**"
+    return text
 
 
 def temp_tables(sweep, temperatures=TEMPERATURES):
@@ -503,31 +503,28 @@ def n_tables(sweep):
                 f"| {model.zeta:.2f}") if model else "failed | failed | failed"
         time, band = point["lock"] if point["lock"] else (None, "failed")
         lines.append(f"| {n} | {n * 0.25:.1f} GHz | {point['source']} | {loop} "
-                     f"| {cell(bw, point.get('bandwidth'))} MHz | {cell(peak, point.get('peaking'))} dB "
-                     f"| {cell(lock, time)} ns | {band} |")
+                     f"| {cell(bw, point.get('bandwidth'), '.2f')} MHz | {cell(peak, point.get('peaking'), '.2f')} dB "
+                     f"| {cell(lock, time, '.0f')} ns | {band} |")
     if getattr(sweep, "model_cpu", None) is not None:
         lines += ["", f"The model bench logged {sweep.model_cpu:.1f} CPU-minutes."]
 
-    names = WHOLE_FIGURES
-    heads = [limit_for(sweep.rows, f"loop.{name}") for name in names]
     lines += ["", "The loop bench at each N follows in this table. N = 12 to 18 run the settling "
               "run alone (pfd, pumps and biasgen as transistors, ring and dividers fitted), and "
               "N = 10 and 20 run the whole bench, the transistor run included. The limits are "
               "the rows', though the specification states the spur and the power at 5 GHz.", "",
-              "| N | Run | " + " | ".join(
-                  name + (f" ({limit_text(head)})" if head else "") for name, head in zip(names, heads))
-              + " | CPU-minutes |",
-              "|---|---|" + "---|" * len(names) + "---|"]
-    for n, point in sweep.loop.items():
-        cells = []
-        for name, head in zip(names, heads):
-            if not point["whole"] and name not in SETTLING_FIGURES:
-                cells.append("not part of the run")
-            else:
-                cells.append(cell(head, point["figures"].get(name)))
-        run = "whole bench" if point["whole"] else "settling run"
-        cpu = "not logged" if point["cpu"] is None else f"{point['cpu']:.1f}"
-        lines.append(f"| {n} | {run} | " + " | ".join(cells) + f" | {cpu} |")
+              "| Figure | Limit | " + " | ".join(f"N = {n}" for n in sweep.loop) + " |",
+              "|---|---|" + "---|" * len(sweep.loop)]
+    lines.append("| run | | " + " | ".join("whole bench" if point["whole"] else "settling run"
+                                           for point in sweep.loop.values()) + " |")
+    for name in WHOLE_FIGURES:
+        head = limit_for(sweep.rows, f"loop.{name}")
+        cells = [cell(head, point["figures"].get(name))
+                 if point["whole"] or name in SETTLING_FIGURES else "not in the run"
+                 for point in sweep.loop.values()]
+        lines.append(f"| {name} | {limit_text(head) if head else ''} | " + " | ".join(cells) + " |")
+    lines.append("| CPU-minutes | | " + " | ".join(
+        "not logged" if point["cpu"] is None else f"{point['cpu']:.1f}"
+        for point in sweep.loop.values()) + " |")
     return lines
 
 # ============================================================================
