@@ -1,0 +1,28 @@
+# Sweep notes
+
+## 1. Bandwidth at N = 20 in the cold
+
+At the tt process and 0.7 V, bandwidth_n20 reads 17.12 MHz at -40 °C against at most 17 MHz (model bench,
+temperature sweep run temp_part1 on commit fde7198). At 0 °C it reads 16.25 MHz and at 25 °C 15.80 MHz.
+Every term of the loop moves the same way in the cold, as the table below shows (model bench at N = 20,
+same runs).
+
+| Quantity at N = 20 | -40 °C | 0 °C | 25 °C |
+|---|---|---|---|
+| k_p from the kick | 3.64e13 /C | 3.49e13 /C | 3.40e13 /C |
+| R at vbp | 1297 Ω | 1430 Ω | 1510 Ω |
+| C_2 pole | 122.7 MHz | 111.3 MHz | 105.4 MHz |
+| ω_c / 2π | 12.19 MHz | 11.70 MHz | 11.46 MHz |
+| ω_n / 2π | 4.34 MHz | 4.05 MHz | 3.89 MHz |
+
+The pump currents hardly move (I_p 42.1 to 42.3 µA), so the rise comes from the ring's steeper response to
+vbp near threshold and from the higher C_2 pole, which passes more of the kick. This is the same mechanism
+as the slow cold corner crossing, and the same lever applies (pump_prop's current set by band and P so that
+k_p I_p / N stays inside the window). No mend was made here.
+
+## 2. Loop model between N = 10 and 20
+
+The model bench measures the blocks at N = 10 and 20 only, and LoopModel.from_fit refuses any other N,
+because the fit holds per-N values only at those two. The sweep of N therefore carries the pump currents, R,
+k_p and K_VCO linearly in N between the two measured points and calls LoopModel.from_fit on the result. The
+bands in between (2 to 5 at tt) are not measured, so the figures at N = 12 to 18 are estimates.
