@@ -275,3 +275,11 @@ def test_two_typical_model_runs_fail(tmp_path):
     sweep = n_sweep(root)
     assert any("2 runs of the model bench" in failure.reason for failure in sweep.failures)
     assert all(point.get("model") is None for point in sweep.model.values())
+
+
+def test_row_missed_at_every_point_says_so(tmp_path):
+    root = copy_cases(tmp_path)
+    values = root / "temp" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("95.21", "5.21"))
+    lines = sweeps.temp_tables(temp_sweep(root), TEMPS)
+    assert line_of(lines, "| band_overlap ").endswith("| **5.21** | **4.5** | missed at every point |")

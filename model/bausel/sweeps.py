@@ -320,7 +320,9 @@ def temp_tables(sweep, temperatures=TEMPERATURES):
         marks = {verdict(row, value) for value in values}
         status = ("failed at every point" if marks == {"failed"} else
                   "failed at some points" if "failed" in marks else
+                  "missed at every point" if marks == {"missed"} else
                   "missed at some points" if "missed" in marks else
+                  "stretch, missed at every point" if marks == {"missed (stretch)"} else
                   "stretch, missed at some points" if "missed (stretch)" in marks else "met")
         lines.append(f"| {row.row} | {row.figure} | {row.text()} | "
                      + " | ".join(cell(row, value) for value in values) + f" | {status} |")
