@@ -26,3 +26,14 @@ The model bench measures the blocks at N = 10 and 20 only, and LoopModel.from_fi
 because the fit holds per-N values only at those two. The sweep of N therefore carries the pump currents, R,
 k_p and K_VCO linearly in N between the two measured points and calls LoopModel.from_fit on the result. The
 bands in between (2 to 5 at tt) are not measured, so the figures at N = 12 to 18 are estimates.
+
+## 3. Loop bench trim below N = 18
+
+The loop bench's --n runs failed at N = 10, 12, 14 and 16 in the trim, before the settling run, with "trim:
+no feedback edge after the ring started" (sweep of N, runs loop_n10 to loop_n16). The trim runs last
+6.8 ns (CHAIN_STOP), and the divider's first fb edge after its reset comes later than that when the ring is
+slower. In both trim runs at N = 12, fb stayed low for the whole run while the ring ran near 3 GHz. At
+N = 18 the edge falls inside the run and the bench went on. A copy of the bench outside the tree, with the
+trim runs lengthened to 6.8 ns × 20/N, passed the trim at N = 12 (diagnostic run, not part of the sweep).
+The fix is that length, or a trim run that lasts until its first fb edge; it belongs to the loop bench and
+was not made here.
