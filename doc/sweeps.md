@@ -159,6 +159,7 @@ The runs that made the figures follow in this table.
 | loop at N = 12 | b17c053 | 2026-12-22T00:00:29Z | 2026-12-22T00:08:11Z | 1 | `python3 benches/loop.py --n 12 --settling-only` |
 | loop at N = 14 | b17c053 | 2026-12-22T00:08:11Z | 2026-12-22T00:17:17Z | 1 | `python3 benches/loop.py --n 14 --settling-only` |
 | loop at N = 16 | b17c053 | 2026-12-22T00:17:56Z | 2026-12-22T00:26:10Z | 1 | `python3 benches/loop.py --n 16 --settling-only` |
+| loop at N = 18 | b17c053 | 2026-12-22T00:26:10Z | 2026-12-22T00:47:47Z | 0 | `python3 benches/loop.py --n 18 --settling-only` |
 
 The model at each N follows in this table. Bandwidth and peaking at N = 12 to 18 come from the model
 bench's fit with the pump currents, R, k_p and K_VCO carried linearly in N between their values at N = 10
@@ -183,10 +184,10 @@ run included. The limits are the rows', though the specification states the spur
 | Figure | Limit | N = 10 | N = 12 | N = 14 | N = 16 | N = 18 | N = 20 |
 |---|---|---|---|---|---|---|---|
 | run | | whole bench | settling run | settling run | settling run | settling run | whole bench |
-| settled_ns | at most 400 ns | failed | failed | failed | failed | failed | failed |
-| offset_ps |  | failed | failed | failed | failed | failed | failed |
-| settling_model_pct |  | failed | failed | failed | failed | failed | failed |
-| lowest_vbp_v |  | failed | failed | failed | failed | failed | failed |
+| settled_ns | at most 400 ns | failed | failed | failed | failed | 148 | failed |
+| offset_ps |  | failed | failed | failed | failed | 10.48 | failed |
+| settling_model_pct |  | failed | failed | failed | failed | 5.2 | failed |
+| lowest_vbp_v |  | failed | failed | failed | failed | 0.3508 | failed |
 | count_error | at most 0 | failed | not in the run | not in the run | not in the run | not in the run | failed |
 | correction_ps | at least 5 ps | failed | not in the run | not in the run | not in the run | not in the run | failed |
 | drift_size_ps | at most 2 ps | failed | not in the run | not in the run | not in the run | not in the run | failed |
@@ -194,7 +195,7 @@ run included. The limits are the rows', though the specification states the spur
 | power_mw | at most 20 mW | failed | not in the run | not in the run | not in the run | not in the run | failed |
 | model_error_pct | at most 20 % | failed | not in the run | not in the run | not in the run | not in the run | failed |
 | kp_error_pct | at most 10 % | failed | not in the run | not in the run | not in the run | not in the run | failed |
-| CPU-minutes | | 7.1 | 7.6 | 7.9 | 7.8 | not logged | not logged |
+| CPU-minutes | | 7.1 | 7.6 | 7.9 | 7.8 | 19.4 | not logged |
 
 These points failed or printed no figure, each with its run's log:
 
@@ -202,7 +203,6 @@ These points failed or printed no figure, each with its run's log:
 - N = 12, loop bench: loop bench failed: trim: no feedback edge after the ring started; no settled_ns, offset_ps, settling_model_pct, lowest_vbp_v (log /work/runs/sweep/n/loop_n12.log)
 - N = 14, loop bench: loop bench failed: trim: no feedback edge after the ring started; no settled_ns, offset_ps, settling_model_pct, lowest_vbp_v (log /work/runs/sweep/n/loop_n14.log)
 - N = 16, loop bench: loop bench failed: trim: no feedback edge after the ring started; no settled_ns, offset_ps, settling_model_pct, lowest_vbp_v (log /work/runs/sweep/n/loop_n16.log)
-- N = 18, loop bench: /work/runs/sweep/n/loop_n18.log: 0 'sweep ended' lines, expected one (log /work/runs/sweep/n/loop_n18.log)
 - N = 20, loop bench: /work/runs/sweep/n/loop_n20.log: missing (log /work/runs/sweep/n/loop_n20.log)
 <!-- N sweep end -->
 
@@ -215,10 +215,13 @@ band at lock steps by one for each step of N, from band 1 at N = 10 to band 6 at
 The loop bench failed at N = 10, 12, 14 and 16, each time in its trim, before the settling run, with
 "trim: no feedback edge after the ring started". The trim runs last 6.8 ns (CHAIN_STOP in the loop bench),
 which is long enough for the divider's first fb edge after its reset at N = 20 but not at lower N, where
-the ring is slower. In both trim runs at N = 12, fb stayed low for the whole 6.8 ns while the ring ran near
-3 GHz. At N = 18 the edge falls inside the run and the bench went on to its settling run. The loop bench's
---n option therefore does not yet serve below N = 18, and no settling figure exists for those N. A copy of
-the bench outside the tree with the trim runs lengthened to 6.8 ns × 20/N passed the trim at N = 12, so the
+the ring is slower. In both trim runs at N = 12, fb stayed low for the whole 6.8 ns while the ring ran
+near 3 GHz. At N = 18 the edge falls inside the run. The settling run there (band 5) settled in 148 ns
+with an offset of 10.48 ps, and the loop bench's model followed it within 5.2 %. That model, fitted to the
+bench's own measurements in band 5, gives 15.26 MHz and 0.70 dB at N = 18, against 14.69 MHz and 0.75 dB
+from the interpolated fit above, so the interpolation reads about 4 % low there. The loop bench's --n
+option therefore does not yet serve below N = 18, and no settling figure exists for those N. A copy of the
+bench outside the tree with the trim runs lengthened to 6.8 ns × 20/N passed the trim at N = 12, so the
 fix lies in the loop bench (sweep notes, section 3).
 
 ### 3.2 Runs left out
