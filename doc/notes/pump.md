@@ -312,4 +312,24 @@ cannot be met from inside the pump. The model rows held at tt, ss and ff with it
 12.9 µA/V at tt. In the same CI run the loop bench's settling run at ss did not settle: its tail did not
 decay (ratio 1.0054 a step) and vctl still moved by 7 µV a cycle at its end. The loop bench had not been run
 on this pump before, so the pump was taken out of the tree and the earlier pump stands. Its cause (a trim
-still slewing at ss, or the slower integral pole at ζ 1.83) has not been traced.
+still slewing at ss, or the slower integral pole at ζ 1.83) was traced later to the bench (section 11).
+
+## 11. Matched pump, second attempt (not kept)
+
+The matched pump of section 10 was restored on a branch (commits 7020f52 to 1219d4c) together with its spe
+bench part. The loop bench's failure at ss came from the bench, not the pump: the settling run preset vctl
+and vbp in absolute volts against the trim run's vdd, while its operating point, taken with hold high,
+left vdd 1.5 mV lower, so vdd - vctl started 1.16 mV off its lock value (about 19 ps of divider phase a
+cycle at ss). The settling run now presets vdd with vctl and vbp (loop notes, section 11), and that fix is
+in this tree with the earlier pump.
+
+With that preset the matched pump's loop settled at every corner (152, 84 and 140 ns at tt, ss and ff, loop
+bench on commit 5cc209e), and the spe bench met bandwidth_mismatch_low and _high and peaking_mismatch at
+every corner (11.31 to 15.89 MHz, at most 1.33 dB). It broke kp_agreement, which the earlier pump meets:
+the transistor run's correction a cycle read 20.8, 8.5 and 13.2 % below the model's I_p k_p / (N f_REF)
+against at most 10 %. In the bench's 100 ps kick the matched pump_prop delivered only 78.5, 86.4 and 77.7 %
+of its steady current times the pulse width, against 100 to 104 % for the earlier pump, because its pulse
+current turns on about 10 ps later and settles lower. The model and the seed loops take the steady current,
+so for this pump they overstate ω_c at N = 20 by 9 to 21 %, and the bandwidth margins above are optimistic
+by as much. The pump was therefore not kept. A third attempt must speed up pump_prop's switching edge, or
+take the pulse charge in place of the steady current in the model, before the seed rows can count.
