@@ -8,6 +8,9 @@ generator's half-buffer output in place of a filter resistor. The ring covers th
 a matched slice of load, input pair and tail, and a SystemVerilog sequencer at the reference clock starts the
 loop, searches the band, and watches lock.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with how it was made (model,
+schematic, behavioural, logic or flow) and the run that made it, and lists what is not met or not run.
+
 ## 1. Block diagram
 
 C_1 and C_2 are tied to vdd, because the ring's speed follows vdd - vctl and vdd - vbp. The IP is fed through
@@ -51,8 +54,10 @@ the benches of the clean-clone CI run on commit e5b98e4 (`bash .ci/run`), which 
 - **duty**: biasgen, ring, div2 and buffer at 5 GHz into 20 fF over 16 fixed mismatch seeds.
 - **vctl_mon**: the window monitor alone, one vctl ramp through both thresholds for each of 16 fixed seeds.
 - **model**: the model bench, with the lock time from the sequencer's RTL around the fitted plant.
+- **slices**: vco_cell at band 0 against a copy without its band slices, by DC sweeps.
 - **settling** and **transistor**: the loop bench's two runs. The transistor run has every block as
-  transistors at a 1 ps step, with hold_gate, the gated buffer and vctl_mon in the loop.
+  transistors at a 2 ps step, with hold_gate, the gated buffer and vctl_mon in the loop (a one-time
+  comparison at 1 ps at tt moved each of its figures by less than 1 %, loop notes, section 11).
 - **logic**: the sequencer's self-checking bench around the plant (53 cases), and the reset test in Icarus.
 - **flow**: the sequencer through the stock OpenROAD flow on asap7, timed at the libraries' slow (0.63 V,
   100 °C) and fast (0.77 V, 0 °C) corners with a 5 % derate.
@@ -108,11 +113,14 @@ needs pump_prop's current retuned with the capacitors. The ripple's peak is 19.3
 tt, and the pumps, whose trims still return to vss, add 0.5 and 2.5 ps (-105 and -308 µA/V with the trims
 settled at the pfd idle).
 
-The pumps spread by 11 to 20 % under mismatch, and the bandwidth at N = 10 keeps about 4 % of margin at tt
-and ff, so the worst seed would miss 10 MHz. A matched pump with extra feeds in bands 0 to 3 held the
-bandwidth and peaking on every seed at the three corners and met every model row, but the loop bench's
-settling run at ss did not settle with it, so it is not in this tree (pump notes, section 10). The rows
-that judge each seed's bandwidth stand in signoff/pending. pump_prop's net pulse under mismatch is 12.7 to
+The pumps spread by 11 to 20 % under mismatch, and the bandwidth at N = 10 keeps about 2 to 4 % of margin
+at tt and ff, so the worst seed would miss 10 MHz. A matched pump with extra feeds in bands 0 to 3 held the
+bandwidth and peaking on every seed at the three corners, and was tried twice. The first time the loop
+bench's settling run at ss did not settle, which was traced to the bench's preset and mended. The second
+time its pump_prop delivered only 78 to 86 % of its steady current in a short pulse, so the transistor run
+corrected 9 to 21 % less a cycle than the model and kp_agreement missed at tt and ff. It is not in this
+tree (pump notes, sections 10 and 11), and the rows that judge each seed's bandwidth stand in
+signoff/pending. pump_prop's net pulse under mismatch is 12.7 to
 14.0 ps, against the 7 ps of architecture section 5. No row judges it, and the loop bench carries no
 mismatch, so the spur under mismatch was not run.
 
@@ -144,13 +152,14 @@ The loop as built has these parameters, printed by the model bench in the same r
 | k_p from the kick at N = 10 and 20 | 1.86e13, 3.40e13 /C | 2.24e13, 3.19e13 /C | 1.38e13, 2.48e13 /C |
 | C_1, C_2 | 24 pF, 1 pF | 26.4 pF, 1.1 pF | 21.6 pF, 0.9 pF |
 
-Three studies go beyond the corners. They were made on earlier trees, named in each, and were not run again
-on the present pumps, buffer and vctl_mon.
+Four studies go beyond the corners. They were made on earlier trees, named in each, and were not all run
+again on the present tree.
 
 | Study | Made by | Finding |
 |---|---|---|
 | Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (336.8 CPU-minutes, commit 0453f6b) | no measured row broke at 0.30 fF. At ff bands 4 and 5 tie for 5.0 GHz, and band 5 may take bandwidth_n20 past 17 MHz (pending) |
 | Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, loop and spe at the first two, and vctl_mon at all four | bandwidth_n20 at slow cold read 17.58 MHz and the loop bench's settling run there did not settle (both pending). vctl_mon holds its 25 mV at all four |
+| Bausel sweeps of N and temperature | `make sweep-temp` (osc, startup, spe, duty and model at tt from -40 to 125 °C, 127.4 CPU-minutes, commits fde7198 to dbefbfc) and `make sweep-n` (the model at N = 10 to 20, and the loop bench's settling run) | every row holds over temperature except supply_pushing (every point) and bandwidth_n20 at -40 °C (17.12 MHz, pending). bandwidth_n10 reads 10.13 MHz at 85 °C. The loop bench's trim fails below N = 18 (its divider reset, pending); at N = 18 it settles in 148 ns |
 | Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer | ring and biasgen are over their budget line of 1.5 ps; the pump pair, measured at the locked point, is inside its 0.8 ps. The ripple is 19.3 ps of the ring and biasgen's pushing at tt against 1.5 ps |
 
 ## 3. Ports and registers
@@ -214,7 +223,11 @@ The packages are installed once, and then the main job and the tests are run as 
 `bash .ci/run` does both on a clean clone and installs any missing tool from Debian's packages. While
 designing, one bench at one corner is run with `signoff sim signoff/bausel.toml loop --corner tt`. The logic
 bench alone is `make logic`, the sequencer's flow `make flow`, and the 250 ns settling run with every block
-as transistors `make full-settling`. The plots in doc/plots are drawn by `make plot-tuning`, `make
+as transistors `make full-settling`. `make sweep-temp` and `make sweep-n` run the sweeps and write
+doc/sweeps.md, and `make datasheet RUN=build/signoff/bausel RUN_NAME="..."` regenerates the datasheet's
+electrical table and this README's results table from one signoff run. `make gains-step`, `make kick-step`
+and `make osc-gain` run the step comparisons of the pump currents and kicks, and the ring's gains at
+5 GHz. The plots in doc/plots are drawn by `make plot-tuning`, `make
 plot-lock`, `make plot-noise`, `make flow-plot` and `make plot-settling` (the last needs a full settling
 run), each from the run named in doc/plots/README.md.
 
