@@ -320,8 +320,13 @@ The matched pump of section 10 was restored on a branch (commits 7020f52 to 1219
 bench part. The loop bench's failure at ss came from the bench, not the pump: the settling run preset vctl
 and vbp in absolute volts against the trim run's vdd, while its operating point, taken with hold high,
 left vdd 1.5 mV lower, so vdd - vctl started 1.16 mV off its lock value (about 19 ps of divider phase a
-cycle at ss). The settling run now presets vdd with vctl and vbp (loop notes, section 11), and that fix is
-in this tree with the earlier pump.
+cycle at ss). On that branch the settling run presets vdd with vctl and vbp. The same preset with the
+earlier pump (this tree, loop bench at tt, ss and ff and ss at -40 °C) settled at ss in 68 ns and at ff in
+120 ns, but at tt it was released 0.93 mV off its settled vctl - vdd, its tail was still at -9.8 ps at cycle
+60, and the transistor run then drifted 2.38 ps across its spur window, over the 2 ps of lock_drift. At
+slow cold it still failed (error +37.7 ps at cycle 12 and +8.9 ps at cycle 60). The preset was therefore
+not kept, and the release offset that it leaves at tt and ff, about 0.6 mV of it from the hold switch's
+release, is open.
 
 With that preset the matched pump's loop settled at every corner (152, 84 and 140 ns at tt, ss and ff, loop
 bench on commit 5cc209e), and the spe bench met bandwidth_mismatch_low and _high and peaking_mismatch at
