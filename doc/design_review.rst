@@ -594,9 +594,10 @@ in this tree.
 6. Departures from the plan found while building
 ================================================
 
-Two behaviours of the sequencer differ from architecture section 4. They
-were found by reading the RTL and the logic bench's records against that
-section, and are listed here with the case that shows each.
+The rows below were found while building, after the third review. R66 and
+R67 come from reading the RTL and the logic bench's records against
+architecture section 4, and R68 to R71 from bench runs. Each is listed with
+the case that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -627,3 +628,39 @@ section, and are listed here with the case that shows each.
      - logic bench cases of band 7 at ss 7 % and 0.3 % short of the target (locked 356 ns and
        14.6 µs, then cal_fail)
      - partial
+   * - R68
+     - At N = 10 to 16 the loop bench's trim runs show no fb_clk edge, because the chain deck releases
+       div_rstb at 0.2 ns, before the ring's first div2 edge, so divp never loads P and counts up from
+       zero
+     - medium
+     - none yet: div_rstb must stay low until the ring has run a few div2 cycles, as the sequencer
+       holds it. A deck with the release at 1.0 ns gave its first fb_clk edge P + 1 div2 edges later
+       (loop notes, section 4)
+     - sweep of N (loop bench at N = 10 to 16 failed in its trim; at N = 18 it settled in 148 ns)
+     - no
+   * - R69
+     - The model bench's k_p at N = 10 came from an Aitken limit of the kick's phase that had not
+       settled, 0.6 to 3.0 % high even at 9 ns
+     - low
+     - k_p from a kick pair with the tail fitted as one exponential of the vbp difference
+       (kick_limit), which moves by at most 0.4 % between 6 and 9 ns
+     - model bench and the tests of kick_limit (model notes, section 6.1)
+     - yes
+   * - R70
+     - The osc bench's supply pushing at ff read +0.348 GHz/V because its step run lost its 5 ps step
+       and was redone at 2.5 ps while the still run kept 5 ps
+     - medium
+     - both supply runs share one 4 ps step, and a run that loses it repeats both at the finer step;
+       the pushing reads -0.530, -0.649 and -0.872 GHz/V at tt, ss and ff
+     - osc bench and tests/test_osc_push.py (cell notes, section 8)
+     - yes
+   * - R71
+     - The loop bench's settling run is released with vdd - vctl about 0.9 mV off its settled value at
+       tt and ff, part of it from the hold switch's release, so its tail decays on the slow mode; at the
+       slow cold crossing it does not settle
+     - medium
+     - a preset of vdd with vctl and vbp settled the matched pump at ss, but broke lock_drift at tt
+       with the earlier pump, so it was not kept (pump notes, section 11)
+     - loop bench at tt, ss, ff and ss at -40 °C on the tree with the preset; pending row
+       crossing_lock_slow_cold
+     - no
