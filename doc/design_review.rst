@@ -108,7 +108,9 @@ whether that test or run exists in the project yet.
      - high
      - two-run form, 1 ps step on transistors, full settling run as a make target
      - loop bench at every corner with time per step in its log
-     - yes: make full-settling at tt, ss and ff on commit fdcb191 settled in 56, 60 and 28 ns
+     - yes: make full-settling at tt, ss and ff on commit fdcb191 settled in 56, 60 and 28 ns, and at tt
+       on commit fde7198 in 52 ns. The transistor run now takes a 2 ps step, which a one-time
+       comparison at 1 ps at tt showed to move each figure by less than 1 % (loop notes, section 11)
    * - R14
      - A count within ±1 showed lock on a loop railed 2 % short
      - medium
@@ -132,7 +134,9 @@ whether that test or run exists in the project yet.
      - high
      - open-loop trim to 0.02 %, spur and power before the move
      - loop bench prints the trimmed frequency error
-     - yes: drift across the spur window 0.09, 0.43 and 0.40 ps at tt, ss and ff (loop bench, commit fdcb191)
+     - yes: drift across the spur window 0.09, 0.43 and 0.40 ps at tt, ss and ff (loop bench, commit fdcb191).
+       The lock-point trim of the block code, at the transistor run's 2 ps step, ends within 0.02 % at
+       every corner (+0.017, -0.004 and +0.003 %, loop bench on commit 3627dc8)
    * - R18
      - A reference move swept an output edge across and miscounted
      - high
