@@ -11,13 +11,13 @@ The following table gives each plot with its target and the runs it was drawn fr
 | Plot                    | Target        | Run                                                                  | CPU time          |
 |-------------------------|---------------|----------------------------------------------------------------------|-------------------|
 | tuning.png              | plot-tuning   | tuning bench at tt (commit 1b2b496), ss (54d917f) and ff (80cf9c8)   | 302, 332, 365 s   |
-| lock_model.png          | plot-lock     | model bench at tt, commit 80cf9c8                                    | 772 s             |
+| lock_model.png          | plot-lock     | model bench at tt in the clean-clone CI run on commit 166a39d        | 368 s (ngspice)   |
 | noise_model.png         | plot-noise    | the same model bench run                                             | (in the above)    |
 | settling_transistor.png | plot-settling | loop bench with --full-settling at tt, commit fde7198                | 81.4 CPU-minutes  |
 | flow_sequencer.png      | flow-plot     | flow bench, commit 3f29c53                                           |                   |
 
-The model bench ran as `signoff sim signoff/bausel.toml model --corner tt -j 1`, and the plots were drawn
-with `make plot-lock plot-noise MODEL_RUN=RUN/spec/model/tt/model_tt`. Without MODEL_RUN both targets run
+The model bench is the one of the clean-clone CI run (`signoff run`), and the plots were drawn with `make
+plot-lock plot-noise MODEL_RUN=build/signoff/bausel/spec/model/tt/model_tt` in that run's clone. Without MODEL_RUN both targets run
 the model bench at tt first and read build/runs/model_tt.
 
 ## 2. Tuning curves
@@ -69,11 +69,11 @@ integrated figures of the plotted run are given in the following table.
 
 | Source    | rj, 10 kHz to 125 MHz |
 |-----------|-----------------------|
-| ring      | 1.688 ps rms          |
-| biasgen   | 2.730 ps rms          |
-| pump_int  | 1.873 ps rms          |
+| ring      | 1.639 ps rms          |
+| biasgen   | 2.724 ps rms          |
+| pump_int  | 0.166 ps rms          |
 | pump_prop | 0.335 ps rms          |
-| total     | 3.731 ps rms          |
+| total     | 3.201 ps rms          |
 
 ## 5. Transistor settling from the preset
 
