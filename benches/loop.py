@@ -56,6 +56,9 @@ BAND_START      = 0.25e-9
 TRIM_STEP       = 2e-12        # band and short trim runs
 TRAN_STEP       = 2e-12        # transistor run and its placement (loop bench notes, section 11)
 CHAIN_STOP      = 6.8e-9       # trim runs, long enough for the first fb edge
+# divp loads P on a div2 edge while div_rstb is low, so the reset is held
+# over the ring's first div2 edges, as the sequencer holds it (0.42 ns at N = 10)
+DIV_RELEASE     = 1.0e-9
 # At ss both gmin steppings fail on every deck with the transistor ring, for
 # about 50 s of a full deck's operating point, before source stepping finds
 # the same point, so these decks go straight to source stepping. Where that
@@ -80,7 +83,8 @@ def short_run(corner, band, vctl, label, n=N_DIV):
     for stop in (BAND_STOP, 2 * BAND_STOP):
         try:
             return chain_run(corner, band, vctl, stop, label, p_code=n // 2,
-                             t_start=BAND_START, step=TRIM_STEP, gmin_steps=GMIN_STEPS)
+                             t_start=BAND_START, step=TRIM_STEP, gmin_steps=GMIN_STEPS,
+                             div_release=DIV_RELEASE)
         except measure.MeasurementError as failure:
             if stop > BAND_STOP:
                 raise
@@ -138,7 +142,7 @@ def trim(corner, band, window, centre_run, n=N_DIV, step=TRIM_STEP):
         made.append(label)
         if long:
             return chain_run(corner, band, vctl, CHAIN_STOP, label, p_code=n // 2, step=step,
-                             gmin_steps=GMIN_STEPS)
+                             gmin_steps=GMIN_STEPS, div_release=DIV_RELEASE)
         return short_run(corner, band, vctl, label, n)
 
     made = []
@@ -359,12 +363,12 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None
     lines = deck_head("transistor loop run", corner, [PLL_SPICE], package=True,
                       gmin_steps=gmin_steps)
     if state is None:
-        lines += logic_sources(band, p_code=n // 2)
+        lines += logic_sources(band, p_code=n // 2, pulses={**START_PULSE, "div_rstb": DIV_RELEASE})
         ic = f"v(xpll.vctl)={vctl:.6f}"
     else:
         # pfd, pumps and biasgen start settled, so only the dividers need
         # their reset at the start
-        lines += logic_sources(band, p_code=n // 2, pulses={"div_rstb": 0.20e-9})
+        lines += logic_sources(band, p_code=n // 2, pulses={"div_rstb": DIV_RELEASE})
         ic = loop_state(state, "xpll.")
     lines += reference_pwl(ref_edges, corner.vdd)
     lines += ["xpll ref_clk band0 band1 band2 p0 p1 p2 p3 hold freeze oe div_rstb en clk_out fb_clk",
@@ -616,7 +620,7 @@ def main(argv=None):
     if args.preset:
         band, vctl = int(args.preset[0]), args.preset[1]
         trimmed = chain_run(corner, band, vctl, CHAIN_STOP, "preset", p_code=n // 2,
-                            step=args.step, gmin_steps=GMIN_STEPS)
+                            step=args.step, gmin_steps=GMIN_STEPS, div_release=DIV_RELEASE)
         error = trimmed["freq"] / target - 1
         if trimmed["divider_delay"] is None:
             raise SimulationError("preset run: no feedback edge after the ring started")

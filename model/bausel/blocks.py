@@ -188,7 +188,7 @@ def pump_drive(sign, start=KICK_START, edge=20e-12):
 
 
 def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
-               kick_at=KICK_START, divp=True, gmin_steps=None):
+               kick_at=KICK_START, divp=True, gmin_steps=None, div_release=None):
     """biasgen, ring, dividers and buffer open loop, vctl held on C_1.
 
     The supply, loop capacitors, loads and wire loads are those of pll.spice,
@@ -198,7 +198,8 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
     and only fb_clk is lost.
     """
     lines = deck_head("open-loop chain", corner, package=True, decap=True, gmin_steps=gmin_steps)
-    lines += logic_sources(band, p_code=p_code)
+    pulses = START_PULSE if div_release is None else {**START_PULSE, "div_rstb": div_release}
+    lines += logic_sources(band, p_code=p_code, pulses=pulses)
     lines += ["xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
               "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
               "xpump up upb dn dnb pump_int pump_prop vbn hold band0 band1 band2 vdd 0 pump",
@@ -223,9 +224,10 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
 
 
 def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE, t_start=START_NS * 1e-9,
-              step=1e-12, gmin_steps=None):
+              step=1e-12, gmin_steps=None, div_release=None):
     result, gmin_steps = run_stepping(
-        lambda steps: chain_deck(corner, band, vctl, tstop, p_code, step=step, gmin_steps=steps),
+        lambda steps: chain_deck(corner, band, vctl, tstop, p_code, step=step, gmin_steps=steps,
+                                 div_release=div_release),
         run_dir(label), "chain", gmin_steps)
     log_cpu(label, result, steps=int(round(tstop / step)))
     waves = result.waves()
@@ -244,7 +246,8 @@ def chain_run(corner, band, vctl, tstop, label, p_code=P_CODE, t_start=START_NS 
                 vbn=float(np.mean(waves["v(vbn)"][late])), supply=supply,
                 vdd=float(np.mean(waves["v(vdd)"][late])),
                 fb_edges=fb_edges, result=result, band=band, vctl=vctl, p_code=p_code,
-                tstop=tstop, step=step, kick_at=KICK_START, gmin_steps=gmin_steps)
+                tstop=tstop, step=step, kick_at=KICK_START, gmin_steps=gmin_steps,
+                div_release=div_release)
 
 
 # ----------------------------------------------------------------------------
@@ -585,19 +588,21 @@ def kick_pair(corner, band, vctl, n, step=PAIR_STEP, start=KICK_START, tstop=KIC
     runs = [(1, "up"), (-1, "dn")]
     waves = {}
     cpu = 0.0
-    gmin_steps = None
+    gmin_steps = div_release = None
     if base is not None:
         if (base["band"], base["vctl"], base["p_code"]) != (band, vctl, p_code):
             raise measure.MeasurementError("the base run is not at the kick's band, vctl and N")
         step, start, tstop, divp = base["step"], base["kick_at"], base["tstop"], True
         gmin_steps = base.get("gmin_steps")
+        div_release = base.get("div_release")
         runs = runs[:1]
         waves["dn"] = kick_waves(base["result"])
     for sign, name in runs:
         label = f"kick_n{n}{tag}_{name}"
         result, _ = run_stepping(
             lambda steps: chain_deck(corner, band, vctl, tstop, p_code, sign, step=step,
-                                     kick_at=start, divp=divp, gmin_steps=steps),
+                                     kick_at=start, divp=divp, gmin_steps=steps,
+                                     div_release=div_release),
             run_dir(label), "kick", gmin_steps)
         log_cpu(label, result, steps=int(tstop / step))
         cpu += result.cpu_s
