@@ -637,11 +637,11 @@ the case that shows it.
        div_rstb at 0.2 ns, before the ring's first div2 edge, so divp never loads P and counts up from
        zero
      - medium
-     - none yet: div_rstb must stay low until the ring has run a few div2 cycles, as the sequencer
-       holds it. A deck with the release at 1.0 ns gave its first fb_clk edge P + 1 div2 edges later
-       (loop notes, section 4)
-     - sweep of N (loop bench at N = 10 to 16 failed in its trim; at N = 18 it settled in 148 ns)
-     - no
+     - the loop bench's chain and transistor decks hold div_rstb low until 1.0 ns, over the ring's
+       first div2 edges, as the sequencer holds it (loop notes, section 4)
+     - loop bench at N = 20 at tt, ss and ff (figures unchanged) and at N = 10 at tt (trimmed to
+       0.0003 %; its settling run did not settle within 62 cycles)
+     - partial
    * - R69
      - The model bench's k_p at N = 10 came from an Aitken limit of the kick's phase that had not
        settled, 0.6 to 3.0 % high even at 9 ns

@@ -102,8 +102,14 @@ The failures below were met while the bench was rebuilt, each with its cause and
     edge comes about 16 div2 edges after the start, 12.8 ns at N = 10 but inside the run at N = 20. With
     div_rstb released at 1.0 ns, after the first div2 edge, the same deck gave its first fb_clk edge at
     5.28 ns, P + 1 div2 edges after the release, as the divider bench finds. The fix is to hold div_rstb
-    low until the ring has run a few div2 cycles, as the sequencer does; it is not made yet, because it
-    moves the first fb_clk edge of every bench that uses the chain deck.
+    low until the ring has run a few div2 cycles, as the sequencer does. The loop bench's chain and
+    transistor decks now release div_rstb at 1.0 ns (DIV_RELEASE); the other benches keep the 0.2 ns
+    release, because they never need a first fb_clk edge at N below 20. With it the loop bench at N = 20
+    read the same figures as before at tt, ss and ff (settled 144, 148 and 156 ns, drift 0.78, 0.02 and
+    0.88 ps, kp_error 1.9, 2.1 and 4.7 %, 15.5, 14.4 and 15.2 CPU-minutes; signoff sim on the commit
+    that made the change). At N = 10 and tt the trim then ended 0.0003 % off, but the settling run did
+    not settle within its 62 cycles: its last 20 cycles left their mean by more than 10 ps (last error
+    +13.74 ps, tail ratio 0.9655 a cycle), and trim_int still moved 827 µV over them.
 
 ## 5. Results with the 12-leg pump_prop
 
