@@ -177,7 +177,7 @@ again on the present tree.
 |---|---|---|
 | Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (336.8 CPU-minutes, commit 0453f6b) | no measured row broke at 0.30 fF. At ff bands 4 and 5 tie for 5.0 GHz, and band 5 may take bandwidth_n20 past 17 MHz (pending) |
 | Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, loop and spe at the first two, and vctl_mon at all four | bandwidth_n20 at slow cold read 17.58 MHz and the loop bench's settling run there did not settle (both pending). vctl_mon holds its 25 mV at all four |
-| Bausel sweeps of N and temperature | `make sweep-temp` (osc, startup, spe, duty and model at tt from -40 to 125 °C, 127.4 CPU-minutes, commits fde7198 to dbefbfc) and `make sweep-n` (the model at N = 10 to 20, and the loop bench's settling run) | every row holds over temperature except supply_pushing (every point) and bandwidth_n20 at -40 °C (17.12 MHz, pending). bandwidth_n10 reads 10.13 MHz at 85 °C. The loop bench's trim fails below N = 18 (its divider reset, pending); at N = 18 it settles in 148 ns |
+| Bausel sweeps of N and temperature | `make sweep-temp` (osc, startup, spe, duty and model at tt from -40 to 125 °C, 127.4 CPU-minutes, commits fde7198 to dbefbfc) and `make sweep-n` (the model at N = 10 to 20, and the loop bench's settling run) | every row holds over temperature except supply_pushing (every point) and bandwidth_n20 at -40 °C (17.12 MHz, pending). bandwidth_n10 reads 10.13 MHz at 85 °C. In the recorded sweep the loop bench's trim failed below N = 18 (its divider reset, since mended; at N = 10 the settling run then did not settle, pending); at N = 18 it settled in 148 ns |
 | Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer | ring and biasgen are over their budget line of 1.5 ps; the pump pair, measured at the locked point, is inside its 0.8 ps. The ripple is 19.3 ps of the ring and biasgen's pushing at tt against 1.5 ps |
 
 ## 3. Ports and registers

@@ -494,7 +494,7 @@ The items of the pending list follow in this table, each with its best figure.
 | sweep_bandwidth_n20_cold | 17.12 MHz against at most 17 MHz at tt and -40 °C (temperature sweep on commit fde7198) | k_p at N = 20 rises and R at vbp falls in the cold (Bausel sweeps of N and temperature, section 2). The lever of the slow cold crossing applies; no mend attempted |
 | crossing_lock_slow_cold | the loop bench's settling run did not settle within 250 ns at slow cold | the lock-point trim now lands within 0.004 %, but the run is released 1.7 mV off its settled vctl - vdd. A preset of vdd with vctl and vbp cut the hump from +69 to +37.7 ps but did not settle it and broke lock_drift at tt, so it was not kept (pump notes, section 11) |
 | wire_bandwidth_n20_ff_band5 | estimated 16.7 to 17.2 MHz against at most 17 MHz | with doubled wires the search at ff and N = 20 can end in band 5, which the model bench does not judge (Bausel wire-load study, section 4.5) |
-| sweeps | run in part | the loop bench's trim fails below N = 18, because the chain deck releases div_rstb before the ring's first div2 edge (loop notes, section 4), and its whole run at N = 20 was not made in the recorded sweep (Bausel sweeps of N and temperature, section 3) |
+| sweeps | run in part | in the recorded sweep the loop bench's trim failed below N = 18, because the chain deck released div_rstb before the ring's first div2 edge. The loop bench now holds the reset over those edges, and at N = 10 and tt its settling run then did not settle within 62 cycles (last error +13.74 ps, loop notes, section 4). The sweep was not run again, and its whole loop run at N = 20 was not made (Bausel sweeps of N and temperature, section 3) |
 
 The stretch row supply_dj_stretch is missed at every corner (section 6.3) and gates nothing.
 
