@@ -109,7 +109,10 @@ The failures below were met while the bench was rebuilt, each with its cause and
     0.88 ps, kp_error 1.9, 2.1 and 4.7 %, 15.5, 14.4 and 15.2 CPU-minutes; signoff sim on the commit
     that made the change). At N = 10 and tt the trim then ended 0.0003 % off, but the settling run did
     not settle within its 62 cycles: its last 20 cycles left their mean by more than 10 ps (last error
-    +13.74 ps, tail ratio 0.9655 a cycle), and trim_int still moved 827 µV over them.
+    +13.74 ps, tail ratio 0.9655 a cycle), and trim_int still moved 827 µV over them. Its transistor run
+    at N = 10 gave count_error 0, a correction of 21.45 ps, a drift of 0.56 ps, a spur of -58.84 dBc,
+    1.215 mW, model_error 8.3 % and kp_error 6.3 %, and the bench failed on the settling run alone
+    (`BAUSEL_CORNER=tt python3 benches/loop.py --n 10`, 18.3 CPU-minutes).
 
 ## 5. Results with the 12-leg pump_prop
 
