@@ -271,7 +271,9 @@ no other work during that run.
 The benches come to about 109 CPU-minutes, and the whole run, with the build, the tests and the faults,
 took 127.5 CPU-minutes and 1613 s of wall time on 8 cores, ending SIGNOFF OPEN with every failing item on
 the pending list. That is inside the budget of 200. Shared over 2 cores it is about 64 minutes of
-CPU a core, inside the 120 minutes of CI; no run on a 2-core machine was made. The loop bench's longest chain is about 14 CPU-minutes a corner.
+CPU a core, inside the 120 minutes of CI; no run on a 2-core machine was made. The last clean-clone run, on commit
+6235c2e after the loop bench's divider reset was mended, ended the same way (41 of 45 spec items, every
+failing one pending, five faults caught) in 128.5 CPU-minutes and 1705 s of wall time. The loop bench's longest chain is about 14 CPU-minutes a corner.
 
 The loop bench's band choice runs at a coarse step, its trim (one lock-point trim in the block code,
 shared with the duty and spe benches) steps on ln f with short runs while far off, and its trims, kick,
