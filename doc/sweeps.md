@@ -222,7 +222,9 @@ bench's own measurements in band 5, gives 15.26 MHz and 0.70 dB at N = 18, again
 from the interpolated fit above, so the interpolation reads about 4 % low there. The loop bench's --n
 option therefore does not yet serve below N = 18, and no settling figure exists for those N. A copy of the
 bench outside the tree with the trim runs lengthened to 6.8 ns × 20/N passed the trim at N = 12, so the
-fix lies in the loop bench (sweep notes, section 3).
+fix lies in the loop bench (sweep notes, section 3). The edge was late because the chain deck released
+div_rstb before the ring's first div2 edge, so divp never loaded P. The loop bench now holds the reset over
+those edges, but this sweep was not run again with it.
 
 ### 3.2 Runs left out
 

@@ -35,5 +35,7 @@ no feedback edge after the ring started" (sweep of N, runs loop_n10 to loop_n16)
 slower. In both trim runs at N = 12, fb stayed low for the whole run while the ring ran near 3 GHz. At
 N = 18 the edge falls inside the run and the bench went on. A copy of the bench outside the tree, with the
 trim runs lengthened to 6.8 ns × 20/N, passed the trim at N = 12 (diagnostic run, not part of the sweep).
-The fix is that length, or a trim run that lasts until its first fb edge; it belongs to the loop bench and
-was not made here.
+The first fb edge was late because the chain deck released div_rstb at 0.2 ns, before the ring's first div2
+edge, so divp never loaded P and counted up from zero (loop notes, section 4). The loop bench now holds the
+reset over those edges; at N = 10 and tt its trim then landed, and its settling run did not settle within
+62 cycles. The sweep has not been run again since.
