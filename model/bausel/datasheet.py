@@ -12,6 +12,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .docblock import replace_between
+
 CORNERS   = ("tt", "ss", "ff")
 BEGIN     = "<!-- electrical table begin -->"
 END       = "<!-- electrical table end -->"
@@ -461,16 +463,7 @@ def readme_table(lines, run_name):
 
 
 def write_doc(path, text):
-    path = Path(path)
-    try:
-        document = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: missing")
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
-        raise DatasheetError(f"{path}: needs exactly one '{BEGIN}' and one '{END}'")
-    head, rest = document.split(BEGIN)
-    _, tail = rest.split(END)
-    path.write_text(head + text + tail)
+    replace_between(path, BEGIN, END, text, DatasheetError)
 
 # ============================================================================
 # Command line

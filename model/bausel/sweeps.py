@@ -8,11 +8,11 @@ import json
 import math
 import re
 import sys
-import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .docblock import fill, replace_between
 from .phase import LoopModel
 from .wirestudy import CPU_PATTERNS, Limit, margin
 
@@ -544,19 +544,12 @@ def render(kind, lines, failures, sources):
     else:
         parts.append("Every point printed its figures.")
     parts.append(end)
-    prose = [line if line.startswith(("|", "- ", "<!--")) or not line else textwrap.fill(line, WIDTH)
-             for line in parts]
-    return "\n".join(prose) + "\n"
+    return fill(parts, WIDTH)
 
 
 def write_doc(path, kind, block):
     begin, end = MARKERS[kind]
-    text = Path(path).read_text()
-    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise SweepError(f"{path}: needs exactly one pair of {kind} markers")
-    head, rest = text.split(begin)
-    tail = rest.split(end)[1]
-    Path(path).write_text(head + block.rstrip("\n") + tail)
+    replace_between(path, begin, end, block.rstrip("\n"), SweepError)
 
 # ============================================================================
 # Command line

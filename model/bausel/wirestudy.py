@@ -8,10 +8,11 @@ import json
 import math
 import re
 import sys
-import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .docblock import fill, replace_between
 
 BENCHES     = ("osc", "startup", "spe", "duty", "model", "loop")
 CORNERS     = ("tt", "ss", "ff")
@@ -405,18 +406,11 @@ def render(study):
     else:
         parts.append("No run, figure or log line is missing.")
     parts.append(END)
-    prose = [line if line.startswith(("|", "- ", "<!--")) or not line else textwrap.fill(line, WIDTH)
-             for line in parts]
-    return "\n".join(prose) + "\n"
+    return fill(parts, WIDTH)
 
 
 def write_doc(path, block):
-    text = Path(path).read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise StudyError(f"{path}: needs exactly one pair of table markers")
-    head, rest = text.split(BEGIN)
-    tail = rest.split(END)[1]
-    Path(path).write_text(head + block.rstrip("\n") + tail)
+    replace_between(path, BEGIN, END, block.rstrip("\n"), StudyError)
 
 # ============================================================================
 # Command line
