@@ -139,7 +139,7 @@ time its pump_prop delivered only 78 to 86 % of its steady current in a short pu
 corrected 9 to 21 % less a cycle than the model and kp_agreement missed at tt and ff. It is not in this
 tree (pump notes, sections 10 and 11), and the rows that judge each seed's bandwidth stand in
 signoff/pending. pump_prop's net pulse under mismatch is 12.7 to
-14.0 ps, against the 7 ps of architecture section 5. No row judges it, and the loop bench carries no
+14.0 ps (spe bench, CI run on 166a39d), against the 7 ps of architecture section 5. No row judges it, and the loop bench carries no
 mismatch, so the spur under mismatch was not run.
 
 The random jitter is an estimate: ngspice has no periodic noise analysis, so the model takes device noise
