@@ -50,8 +50,8 @@ LEVEL_SHARE  = 0.5
 
 def whole_periods(t, v, level, t_start, t_stop):
     """Rising edges that bound the whole periods inside the window, and the fall in each."""
-    t, v = measure._waveform(t, v, "clk_out")
-    t_start, t_stop = measure._window(t, t_start, t_stop)
+    t, v = measure.checked_waveform(t, v, "clk_out")
+    t_start, t_stop = measure.checked_window(t, t_start, t_stop)
     rises = measure.crossings(t, v, level, "rise")
     falls = measure.crossings(t, v, level, "fall")
     rises = rises[(rises >= t_start) & (rises <= t_stop)]
@@ -82,14 +82,14 @@ def check_running(t, v, vdd, t_start, t_stop):
     reach within RAIL_SHARE of vdd of both rails, so a ring that is still
     starting or has stopped fails.
     """
-    vdd = measure._positive("vdd", vdd)
+    vdd = measure.checked_positive("vdd", vdd)
     rises, _ = whole_periods(t, v, LEVEL_SHARE * vdd, t_start, t_stop)
     periods = np.diff(rises)
     spread = float(np.max(np.abs(periods / np.mean(periods) - 1)))
     if spread > PERIOD_SPREAD:
         raise measure.MeasurementError(f"a period lies {1e2 * spread:.2f} % off the window's "
                                        f"mean, more than {1e2 * PERIOD_SPREAD:g} %")
-    t, v = measure._waveform(t, v, "clk_out")
+    t, v = measure.checked_waveform(t, v, "clk_out")
     for start, end in zip(rises[:-1], rises[1:]):
         inside = v[(t >= start) & (t <= end)]
         if inside.max() < (1 - RAIL_SHARE) * vdd or inside.min() > RAIL_SHARE * vdd:
@@ -108,7 +108,7 @@ def extremes(duties, seeds=SEEDS):
     if sorted(duties) != sorted(seeds):
         raise measure.MeasurementError(f"duty of seeds {sorted(duties)}, expected "
                                        f"{sorted(seeds)}")
-    values = [measure._number(f"duty of seed {seed}", duties[seed]) for seed in seeds]
+    values = [measure.checked_number(f"duty of seed {seed}", duties[seed]) for seed in seeds]
     if len(np.unique(np.round(values, 9))) < len(values):
         raise measure.MeasurementError("two seeds read the same duty, so the seed did not "
                                        "reach the draws")

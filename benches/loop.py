@@ -518,11 +518,11 @@ def correction_fit(model, measured, drift=0.0):
     move, as in model_error. A coarse grid finds the best a before it is
     refined, so a second, poorer minimum is never taken.
     """
-    measured = measure._vector("errors after the move", measured, 3)
+    measured = measure.checked_vector("errors after the move", measured, 3)
     step = float(measured[0])
     if step == 0:
         raise measure.MeasurementError("the first error after the move shows no step")
-    drift = measure._number("drift", drift)
+    drift = measure.checked_number("drift", drift)
 
     def cost(a):
         try:
@@ -547,14 +547,14 @@ def correction_fit(model, measured, drift=0.0):
 
 def kp_error(model_a, fitted_a):
     """Gap of the model's correction a cycle from the fitted one, as a share of the fitted."""
-    model_a = measure._positive("model's correction a cycle", model_a)
-    fitted_a = measure._positive("fitted correction a cycle", fitted_a)
+    model_a = measure.checked_positive("model's correction a cycle", model_a)
+    fitted_a = measure.checked_positive("fitted correction a cycle", fitted_a)
     return abs(model_a - fitted_a) / fitted_a
 
 
 def drift_failure(drift):
     """Why the spur window's drift fails the bench, or None within its limit."""
-    drift = measure._number("drift", drift)
+    drift = measure.checked_number("drift", drift)
     if abs(drift) > DRIFT_LIMIT:
         return (f"the phase error drifts {drift * 1e12:+.2f} ps across the spur window, "
                 f"over {DRIFT_LIMIT * 1e12:.0f} ps")

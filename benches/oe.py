@@ -125,7 +125,7 @@ def worst_share(shares):
 
 def peak_outside(time, wave, pulses, guard):
     """Highest level of the wave away from every pulse by guard."""
-    time = measure._increasing("time", time, 2)
+    time = measure.checked_increasing("time", time, 2)
     wave = np.asarray(wave, dtype=float)
     if wave.shape != time.shape or not np.all(np.isfinite(wave)):
         raise measure.MeasurementError("wave does not match its time axis")

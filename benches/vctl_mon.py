@@ -56,7 +56,7 @@ SHUNT_OHM    = 1e10            # on every node, taken out of the pin current
 
 def rising_edges(t, clk, vdd):
     """Times of ref_clk's rising crossings of vdd/2 at the cell's pin."""
-    vdd = measure._positive("vdd", vdd)
+    vdd = measure.checked_positive("vdd", vdd)
     edges = measure.crossings(t, clk, vdd / 2, "rise")
     if edges.size < 2:
         raise measure.MeasurementError(f"{edges.size} rising clk edges, needs 2 at least")
@@ -71,8 +71,8 @@ def held_levels(t, out, edges, vdd, name):
     end of the cycle, so an output that droops while the flip-flop's output
     node floats, or that is not a logic level, fails.
     """
-    t, out = measure._waveform(t, out, name)
-    vdd = measure._positive("vdd", vdd)
+    t, out = measure.checked_waveform(t, out, name)
+    vdd = measure.checked_positive("vdd", vdd)
     edges = np.asarray(edges, dtype=float)
     moves = measure.crossings(t, out, vdd / 2, "both")
     for move in moves:
@@ -100,7 +100,7 @@ def threshold(vctl, flags, set_below):
     vctl must rise across the one change of the flag. A flag set below the
     threshold (lo) reads True first, one set above it (hi) False first.
     """
-    vctl = measure._vector("vctl samples", vctl, 2)
+    vctl = measure.checked_vector("vctl samples", vctl, 2)
     flags = np.asarray(flags)
     if flags.dtype != bool or flags.shape != vctl.shape:
         raise measure.MeasurementError(f"flags must be {vctl.size} booleans")
@@ -139,8 +139,8 @@ def worst_error(errors, seeds=SEEDS):
         except (TypeError, ValueError):
             raise measure.MeasurementError(f"seed {seed}: garbled entry {errors[seed]!r}") \
                 from None
-        error = measure._number(f"error of seed {seed}", error)
-        half = measure._number(f"bracket of seed {seed}", half)
+        error = measure.checked_number(f"error of seed {seed}", error)
+        half = measure.checked_number(f"bracket of seed {seed}", half)
         if half < 0:
             raise measure.MeasurementError(f"seed {seed}: negative bracket {half}")
         bounds[seed] = abs(error) + half
@@ -179,7 +179,7 @@ def ramp_points(vdd):
     Each slow part rises RAMP_STEP a cycle over WINDOW either side of its
     threshold, and vctl moves fast between them.
     """
-    vdd = measure._positive("vdd", vdd)
+    vdd = measure.checked_positive("vdd", vdd)
     low, high = MARGIN, vdd - MARGIN
     if high - low < 4 * WINDOW:
         raise measure.MeasurementError(f"vdd {vdd} V leaves no room between the windows")
@@ -325,8 +325,8 @@ def charge_swing(t, current, t_start, t_stop):
     The window's mean current (leakage and shunt) is taken out first, so
     what is left is the charge that the clock kicks in and takes back.
     """
-    t, current = measure._waveform(t, current, "source current")
-    t_start, t_stop = measure._window(t, t_start, t_stop)
+    t, current = measure.checked_waveform(t, current, "source current")
+    t_start, t_stop = measure.checked_window(t, t_start, t_stop)
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
     values = np.interp(times, t, current)
@@ -344,10 +344,10 @@ def pin_leakage(t, current, shunted, t_start, t_stop, shunt=SHUNT_OHM):
     current flows into its + node, so current that the pin draws reads
     negative there and positive here.
     """
-    t, current = measure._waveform(t, current, "source current")
-    _, shunted = measure._waveform(t, shunted, "shunted voltage")
-    shunt = measure._positive("shunt", shunt)
-    t_start, t_stop = measure._window(t, t_start, t_stop)
+    t, current = measure.checked_waveform(t, current, "source current")
+    _, shunted = measure.checked_waveform(t, shunted, "shunted voltage")
+    shunt = measure.checked_positive("shunt", shunt)
+    t_start, t_stop = measure.checked_window(t, t_start, t_stop)
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
     drawn = -np.interp(times, t, current) - np.interp(times, t, shunted) / shunt

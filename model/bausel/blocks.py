@@ -305,19 +305,19 @@ def lock_trim(run, target, start, window, tolerance, runs, near=None, gain=TRIM_
     inside the window. More than runs runs, or a step held at the window's
     edge, fails.
     """
-    target = measure._positive("target frequency", target)
-    low, high = (measure._number("window edge", edge) for edge in window)
+    target = measure.checked_positive("target frequency", target)
+    low, high = (measure.checked_number("window edge", edge) for edge in window)
     points = []
 
     def add(vctl, result, long):
         if not isinstance(result, dict) or "freq" not in result:
             raise measure.MeasurementError(f"{label}: the run at vctl {vctl:.5f} V gave no "
                                            "frequency")
-        freq = measure._positive(f"{label} frequency at vctl {vctl:.5f} V", result["freq"])
+        freq = measure.checked_positive(f"{label} frequency at vctl {vctl:.5f} V", result["freq"])
         points.append(TrimPoint(vctl, math.log(freq / target), long, result))
 
     for vctl, result in start:
-        add(measure._number(f"{label} start vctl", vctl), result, near is None)
+        add(measure.checked_number(f"{label} start vctl", vctl), result, near is None)
     if not points:
         raise measure.MeasurementError(f"{label}: no starting point")
 
@@ -467,7 +467,7 @@ def paired_runs(up, dn, start):
     """Both kick runs with their edges matched one to one, the charge each drew, and the period."""
     runs = []
     for waves in (up, dn):
-        t = measure._increasing("time", waves["time"], 2)
+        t = measure.checked_increasing("time", waves["time"], 2)
         edges = measure.crossings(t, waves["diff"], 0.0, "rise")
         if edges.size < 8:
             raise measure.MeasurementError(f"{edges.size} output edges in a kick run")

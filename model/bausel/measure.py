@@ -15,7 +15,7 @@ class MeasurementError(ValueError):
 # ----------------------------------------------------------------------------
 
 
-def _vector(name, values, minimum=1):
+def checked_vector(name, values, minimum=1):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
@@ -29,22 +29,22 @@ def _vector(name, values, minimum=1):
     return array
 
 
-def _increasing(name, values, minimum=1):
-    array = _vector(name, values, minimum)
+def checked_increasing(name, values, minimum=1):
+    array = checked_vector(name, values, minimum)
     if np.any(np.diff(array) <= 0):
         raise MeasurementError(f"{name} is not strictly increasing")
     return array
 
 
-def _waveform(t, v, name="signal"):
-    t = _increasing("time", t, 2)
-    v = _vector(name, v, 2)
+def checked_waveform(t, v, name="signal"):
+    t = checked_increasing("time", t, 2)
+    v = checked_vector(name, v, 2)
     if t.size != v.size:
         raise MeasurementError(f"time has {t.size} samples but {name} has {v.size}")
     return t, v
 
 
-def _number(name, value):
+def checked_number(name, value):
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -54,14 +54,14 @@ def _number(name, value):
     return number
 
 
-def _positive(name, value):
-    number = _number(name, value)
+def checked_positive(name, value):
+    number = checked_number(name, value)
     if number <= 0:
         raise MeasurementError(f"{name} must be positive, got {number}")
     return number
 
 
-def _whole(name, value, minimum):
+def checked_whole(name, value, minimum):
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
         raise MeasurementError(f"{name} must be an integer, got {value!r}")
     if value < minimum:
@@ -69,9 +69,9 @@ def _whole(name, value, minimum):
     return int(value)
 
 
-def _window(t, t_start, t_stop):
-    t_start = _number("t_start", t_start)
-    t_stop = _number("t_stop", t_stop)
+def checked_window(t, t_start, t_stop):
+    t_start = checked_number("t_start", t_start)
+    t_stop = checked_number("t_stop", t_stop)
     if t_stop <= t_start:
         raise MeasurementError(f"empty window {t_start:.4e} to {t_stop:.4e} s")
     if t_start < t[0] or t_stop > t[-1]:
@@ -90,8 +90,8 @@ def crossings(t, v, level, edge="rise"):
     A sample exactly at level counts as above it. A waveform that never
     crosses gives an empty array.
     """
-    t, v = _waveform(t, v)
-    level = _number("level", level)
+    t, v = checked_waveform(t, v)
+    level = checked_number("level", level)
     if edge not in ("rise", "fall", "both"):
         raise MeasurementError(f"edge must be rise, fall or both, got {edge!r}")
 
@@ -109,7 +109,7 @@ def frequency(t, v, level, t_start=None):
     """Mean frequency over the rising crossings at or after t_start."""
     edges = crossings(t, v, level, "rise")
     if t_start is not None:
-        edges = edges[edges >= _number("t_start", t_start)]
+        edges = edges[edges >= checked_number("t_start", t_start)]
     if edges.size < 3:
         raise MeasurementError(f"{edges.size} rising edges, frequency needs at least 3")
     return (edges.size - 1) / (edges[-1] - edges[0])
@@ -127,8 +127,8 @@ def output_phase(ref_edges, out_edges):
     span of the output edges raises, because its phase would be extrapolated.
     Trim the reference edges to that span first.
     """
-    ref = _increasing("reference edges", ref_edges, 1)
-    out = _increasing("output edges", out_edges, 2)
+    ref = checked_increasing("reference edges", ref_edges, 1)
+    out = checked_increasing("output edges", out_edges, 2)
     if ref[0] < out[0] or ref[-1] > out[-1]:
         raise MeasurementError(f"reference edges {ref[0]:.4e} to {ref[-1]:.4e} s reach outside "
                                f"the output edges {out[0]:.4e} to {out[-1]:.4e} s")
@@ -140,13 +140,13 @@ def output_phase(ref_edges, out_edges):
 
 def cycle_counts(phi):
     """Output cycles in each reference cycle, round(phi(k+1) - phi(k))."""
-    phi = _increasing("output phase", phi, 2)
+    phi = checked_increasing("output phase", phi, 2)
     return np.rint(np.diff(phi)).astype(int)
 
 
 def count_error(phi, n):
     """Largest |count - n| over the reference cycles of phi."""
-    n = _whole("n", n, 1)
+    n = checked_whole("n", n, 1)
     return int(np.max(np.abs(cycle_counts(phi) - n)))
 
 # ----------------------------------------------------------------------------
@@ -164,8 +164,8 @@ def phase_errors(ref_edges, fb_edges):
     half of the neighbouring feedback period, and raises otherwise, because
     its own partner may be missing from the run.
     """
-    ref = _increasing("reference edges", ref_edges, 1)
-    fb = _increasing("feedback edges", fb_edges, 2)
+    ref = checked_increasing("reference edges", ref_edges, 1)
+    fb = checked_increasing("feedback edges", fb_edges, 2)
 
     # nearest feedback edge
     later = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
@@ -192,12 +192,12 @@ def settling(times, errors, band=10e-12, tail=20, counts=None, n=None):
     counts n. counts[k] is the cycle that starts at times[k], so there is one
     count fewer than edges. A record whose tail is not settled raises.
     """
-    times = _increasing("reference edge times", times, 2)
-    errors = _vector("phase errors", errors, 2)
+    times = checked_increasing("reference edge times", times, 2)
+    errors = checked_vector("phase errors", errors, 2)
     if errors.size != times.size:
         raise MeasurementError(f"{times.size} edge times but {errors.size} phase errors")
-    band = _positive("band", band)
-    tail = _whole("tail", tail, 2)
+    band = checked_positive("band", band)
+    tail = checked_whole("tail", tail, 2)
     if tail > errors.size:
         raise MeasurementError(f"tail of {tail} cycles but only {errors.size} phase errors")
 
@@ -206,8 +206,8 @@ def settling(times, errors, band=10e-12, tail=20, counts=None, n=None):
     if counts is not None or n is not None:
         if counts is None or n is None:
             raise MeasurementError("counts and n go together")
-        n = _whole("n", n, 1)
-        counts = _vector("counts", counts, 1)
+        n = checked_whole("n", n, 1)
+        counts = checked_vector("counts", counts, 1)
         if counts.size != errors.size - 1:
             raise MeasurementError(f"{counts.size} counts for {errors.size} edges, "
                                    f"needs {errors.size - 1}")
@@ -235,11 +235,11 @@ def correction(errors, move_index, step, cycles=5, threshold=10e-12):
     before the move, whatever static offset it holds. A first error that
     stepped the other way means a wrong index or move, and raises.
     """
-    errors = _vector("phase errors", errors, 2)
-    move_index = _whole("move_index", move_index, 1)
-    cycles = _whole("cycles", cycles, 1)
-    threshold = _positive("threshold", threshold)
-    step = _number("step", step)
+    errors = checked_vector("phase errors", errors, 2)
+    move_index = checked_whole("move_index", move_index, 1)
+    cycles = checked_whole("cycles", cycles, 1)
+    threshold = checked_positive("threshold", threshold)
+    step = checked_number("step", step)
     if step == 0:
         raise MeasurementError("the move's step must not be zero")
     if move_index >= errors.size:
@@ -304,10 +304,10 @@ def sideband_dbc(t, v, f_carrier, f_offset, t_start, t_stop, detrend=False, leve
     becomes exactly 1 / f_carrier. A frequency offset then leaks into no
     sideband, while phase modulation within the window is kept.
     """
-    t, v = _waveform(t, v)
-    f_carrier = _positive("f_carrier", f_carrier)
-    f_offset = _positive("f_offset", f_offset)
-    t_start, t_stop = _window(t, t_start, t_stop)
+    t, v = checked_waveform(t, v)
+    f_carrier = checked_positive("f_carrier", f_carrier)
+    f_offset = checked_positive("f_offset", f_offset)
+    t_start, t_stop = checked_window(t, t_start, t_stop)
     span = t_stop - t_start
 
     # whole periods of both
@@ -347,9 +347,9 @@ def sideband_dbc(t, v, f_carrier, f_offset, t_start, t_stop, detrend=False, leve
 
 def tone_amplitude(t, v, frequency, t_start, t_stop):
     """Peak amplitude of v at frequency over a window of whole periods, by single-bin DFT."""
-    t, v = _waveform(t, v)
-    frequency = _positive("frequency", frequency)
-    t_start, t_stop = _window(t, t_start, t_stop)
+    t, v = checked_waveform(t, v)
+    frequency = checked_positive("frequency", frequency)
+    t_start, t_stop = checked_window(t, t_start, t_stop)
     index = _whole_periods(t_stop - t_start, frequency, "tone")
     inside = t[(t >= t_start) & (t <= t_stop)]
     if inside.size < 8 * index:
@@ -360,7 +360,7 @@ def tone_amplitude(t, v, frequency, t_start, t_stop):
 
 def drift(errors):
     """Phase error drift over a window: the fitted slope times the number of cycles."""
-    errors = _vector("phase errors", errors, 3)
+    errors = checked_vector("phase errors", errors, 3)
     slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
     return float(slope * errors.size)
 
@@ -373,7 +373,7 @@ def tail_limit(values, minimum=4):
     steps change sign or stop has no one-sided tail, and its mean is the
     limit, with a ratio of 0. A tail that does not shrink raises.
     """
-    values = _vector("tail", values, minimum)
+    values = checked_vector("tail", values, minimum)
     steps = np.diff(values)
     if np.any(steps == 0) or np.any(np.sign(steps) != np.sign(steps[-1])):
         return float(np.mean(values)), 0.0
@@ -394,9 +394,9 @@ def average_power(t, i_supply, vdd, t_start, t_stop):
     drawn current is negative and gives positive power. A source that takes
     current in gives negative power.
     """
-    t, current = _waveform(t, i_supply, "supply current")
-    vdd = _positive("vdd", vdd)
-    t_start, t_stop = _window(t, t_start, t_stop)
+    t, current = checked_waveform(t, i_supply, "supply current")
+    vdd = checked_positive("vdd", vdd)
+    t_start, t_stop = checked_window(t, t_start, t_stop)
 
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
@@ -431,5 +431,5 @@ def read_waves(path, names):
         if name.lower() not in header:
             raise MeasurementError(f"{path} has no column {name}, only {' '.join(header)}")
         column = data[:, header.index(name.lower())]
-        columns.append(_vector(f"{name} in {path.name}", column, 2))
+        columns.append(checked_vector(f"{name} in {path.name}", column, 2))
     return columns

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from bausel.measure import MeasurementError, _number, _positive, _waveform
+from bausel.measure import MeasurementError, checked_number, checked_positive, checked_waveform
 
 TOLERANCE     = 0.01
 DRIFT_SPAN    = 10e-9
@@ -21,7 +21,7 @@ class Unsettled(MeasurementError):
 
 
 def _final(final):
-    final = _number("final value", final)
+    final = checked_number("final value", final)
     if final == 0:
         raise MeasurementError("final value is zero, so a relative band has no width")
     return final
@@ -33,10 +33,10 @@ def settle_time(t, v, final, t_start, tolerance=TOLERANCE):
     The band is judged at every sample from t_start on. A waveform still
     outside the band at its last sample has not settled, and raises.
     """
-    t, v = _waveform(t, v)
+    t, v = checked_waveform(t, v)
     final = _final(final)
-    t_start = _number("t_start", t_start)
-    tolerance = _positive("tolerance", tolerance)
+    t_start = checked_number("t_start", t_start)
+    tolerance = checked_positive("tolerance", tolerance)
     if not t[0] <= t_start < t[-1]:
         raise MeasurementError(f"start {t_start:.4e} s lies outside the data, "
                                f"{t[0]:.4e} to {t[-1]:.4e} s")
@@ -63,9 +63,9 @@ def drift(t, v, final, span=DRIFT_SPAN):
     sampled evenly, times the span, so ripple about a steady value does not
     count and a slow slew does.
     """
-    t, v = _waveform(t, v)
+    t, v = checked_waveform(t, v)
     final = _final(final)
-    span = _positive("span", span)
+    span = checked_positive("span", span)
     if t[-1] - t[0] < span:
         raise MeasurementError(f"data span {t[-1] - t[0]:.4e} s is shorter than {span:.4e} s")
 

@@ -9,7 +9,7 @@ import re
 
 import numpy as np
 
-from bausel.measure import MeasurementError, _number, _positive, _waveform, _window, crossings
+from bausel.measure import MeasurementError, checked_number, checked_positive, checked_waveform, checked_window, crossings
 
 # ----------------------------------------------------------------------------
 # Window sums
@@ -18,8 +18,8 @@ from bausel.measure import MeasurementError, _number, _positive, _waveform, _win
 
 def window_charge(t, current, t_start, t_stop):
     """Charge (C) of a current over a window, with the window's ends interpolated."""
-    t, current = _waveform(t, current, "current")
-    t_start, t_stop = _window(t, t_start, t_stop)
+    t, current = checked_waveform(t, current, "current")
+    t_start, t_stop = checked_window(t, t_start, t_stop)
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
     return float(np.trapezoid(np.interp(times, t, current), times))
@@ -33,9 +33,9 @@ def meter_charge(t, level, scale, t_start, t_stop):
     circuit's own capacitors took. A capacitor fed by the probe current
     keeps the same account, and the charge is its change in level.
     """
-    t, level = _waveform(t, level, "meter level")
-    scale = _positive("meter scale", scale)
-    t_start, t_stop = _window(t, t_start, t_stop)
+    t, level = checked_waveform(t, level, "meter level")
+    scale = checked_positive("meter scale", scale)
+    t_start, t_stop = checked_window(t, t_start, t_stop)
     start, stop = np.interp([t_start, t_stop], t, level)
     return float(scale * (stop - start))
 
@@ -54,7 +54,7 @@ def pulse_charge(t, level, scale, cycle, quiet):
 
 def window_mean(t, values, t_start, t_stop, name="signal"):
     """Time average of a signal over a window."""
-    t, values = _waveform(t, values, name)
+    t, values = checked_waveform(t, values, name)
     return window_charge(t, values, t_start, t_stop) / (t_stop - t_start)
 
 
@@ -65,8 +65,8 @@ def tail_currents(sink, source):
     and a source tail negative. Any other sign means the sums picked the
     wrong devices.
     """
-    sink = _number("sink current", sink)
-    source = _number("source current", source)
+    sink = checked_number("sink current", sink)
+    source = checked_number("source current", source)
     if sink <= 0 or source >= 0:
         raise MeasurementError(f"tail currents of the wrong sign: sink {sink:.3e} A, "
                                f"source {source:.3e} A")
@@ -76,8 +76,8 @@ def tail_currents(sink, source):
 def check_pulses(t, up, dn, level, t_start, t_stop):
     """Fails unless exactly one up and one dn pulse start inside the window."""
     for name, signal in (("up", up), ("dn", dn)):
-        times, values = _waveform(t, signal, name)
-        t_start, t_stop = _window(times, t_start, t_stop)
+        times, values = checked_waveform(t, signal, name)
+        t_start, t_stop = checked_window(times, t_start, t_stop)
         rises = crossings(times, values, level, "rise")
         count = int(np.count_nonzero((rises > t_start) & (rises < t_stop)))
         if count != 1:
@@ -95,17 +95,17 @@ def balance_skew(charge, up_current, dn_current):
     the source current on one side of zero and the sink current on the
     other: Q(s) = Q_0 + I_dn s for s > 0 and Q_0 + I_up s for s < 0.
     """
-    charge = _number("charge", charge)
-    up_current = _positive("up current", up_current)
-    dn_current = _positive("dn current", dn_current)
+    charge = checked_number("charge", charge)
+    up_current = checked_positive("up current", up_current)
+    dn_current = checked_positive("dn current", dn_current)
     return -charge / (dn_current if charge < 0 else up_current)
 
 
 def charge_at(charge, up_current, dn_current, skew):
     """Net charge of a pump over a cycle at a skew, on the same two slopes."""
-    charge = _number("charge", charge)
-    skew = _number("skew", skew)
-    slope = _positive("dn current", dn_current) if skew > 0 else _positive("up current", up_current)
+    charge = checked_number("charge", charge)
+    skew = checked_number("skew", skew)
+    slope = checked_positive("dn current", dn_current) if skew > 0 else checked_positive("up current", up_current)
     return charge + slope * skew
 
 # ----------------------------------------------------------------------------
@@ -123,9 +123,9 @@ def static_error(skew, prop_charge, prop_up, prop_dn, k_p, f_out):
     spread over vbp's recovery gives less. The error counts positive when
     the output leads ref, as the skew does.
     """
-    skew = _number("skew", skew)
-    k_p = _number("k_p", k_p)
-    f_out = _positive("output frequency", f_out)
+    skew = checked_number("skew", skew)
+    k_p = checked_number("k_p", k_p)
+    f_out = checked_positive("output frequency", f_out)
     charge = charge_at(prop_charge, prop_up, prop_dn, skew)
     kick = -k_p * charge / f_out
     net_pulse = charge / (prop_dn if charge > 0 else prop_up)
@@ -137,13 +137,13 @@ def worst_magnitude(values):
     values = list(values)
     if not values:
         raise MeasurementError("no figure to take the worst of")
-    numbers = [_number("figure", value) for value in values]
+    numbers = [checked_number("figure", value) for value in values]
     return max(numbers, key=abs)
 
 
 def check_spread(charges, label):
     """Fails when every seed gave the same charge, as when no draw reached the devices."""
-    numbers = [_number("charge", value) for value in charges]
+    numbers = [checked_number("charge", value) for value in charges]
     if len(numbers) < 2:
         raise MeasurementError(f"{label}: {len(numbers)} seeds, a spread needs 2")
     scale = max(abs(value) for value in numbers)
