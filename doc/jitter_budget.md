@@ -252,7 +252,7 @@ A device's thermal and flicker noise power grows with its width at a fixed curre
 scaled by m in fins and current at the same voltages makes its current noise √m times larger and its
 node impedances m times smaller. The replica's noise is referred to vctl in proportion to its current, and
 the half-buffer's tail noise reaches vbp through R = y/g_m, so both shares fall as 1/√m, while the
-amplifier's share stays. R falls by m as well, so I_p must grow by m and C_2 fall by m to hold ω_c and the
+amplifier's share stays. R falls by m as well, so I_p must grow by m and C_2 by m to hold ω_c and the
 C_2 pole, and with them the bandwidth and peaking rows. pump_prop's share then falls as 1/√m too. The ring
 scaled by m at the same frequency, with its load capacitors, replica and half-buffer, gives the ring's
 share over √m.
@@ -263,12 +263,69 @@ the 18.4 mW that the power row leaves above the loop bench's 1.650 mW at tt (Loo
 | Option | Ring (ps) | biasgen (ps) | pump_prop (ps) | rj_ps | Added current |
 |---|---|---|---|---|---|
 | as run | 1.688 | 2.730 | 0.334 | 3.231 | |
-| replica and half-buffer twice, I_p twice, C_2 halved | 1.688 | 2.065 | 0.236 | 2.683 | 245 µA (0.17 mW) |
-| ring, replica and half-buffer 1.5 times, I_p 1.5 times, C_2 / 1.5 | 1.378 | 2.312 | 0.273 | 2.710 | 660 µA (0.46 mW) |
-| both: ring 1.5 times, replica and half-buffer 3 times, I_p 3 times, C_2 / 3 | 1.378 | 1.784 | 0.193 | 2.269 | 1.03 mA (0.72 mW) |
+| replica and half-buffer twice, I_p twice, C_2 twice | 1.688 | 2.065 | 0.236 | 2.683 | 245 µA (0.17 mW) |
+| ring, replica and half-buffer 1.5 times, I_p 1.5 times, C_2 1.5 times | 1.378 | 2.312 | 0.273 | 2.710 | 660 µA (0.46 mW) |
+| both: ring 1.5 times, replica and half-buffer 3 times, I_p 3 times, C_2 3 times | 1.378 | 1.784 | 0.193 | 2.269 | 1.03 mA (0.72 mW) |
 
 The first option is the cheapest that meets the row, with 0.32 ps of margin. Its replica of a whole stage
 must stay matched to vco_cell's band legs, and the half-buffer's y must hold at every band, so the option
-belongs to the ring's band plan and to biasgen together, and C_2 at 0.5 pF moves the C_2 pole with the
-corner's R as before (architecture, section 2). None of the options was built or simulated, and the row
+belongs to the ring's band plan and to biasgen together, and C_2 at 2 pF moves the C_2 pole with the
+corner's R as before (architecture, section 2). None of the options was built or simulated in this attempt, and the row
 stays missed with its best figure of 3.231 ps (model bench, tt, commit f7289f0).
+
+## 8. Stretch row, second attempt
+
+The first option of section 7 was built on commits 5a4e7e6 and 5c2a495. Every leg and switch of biasgen's
+replica and vbp half-buffer carries twice its fins, so the replica is now one whole side of a vco_cell
+stage and the half-buffer half of one, both at their former current density. pump_prop's feed (MP31), its
+sink diode (MN31) and the three devices of each of its 15 legs also carry twice their fins, which doubles
+I_p at the same densities, so the trim and its preset keep their operating points. The four switches of
+pump_prop were kept at 16 fins, and pump_int and the bias amplifier were not changed. C_2 is 2 pF in the
+model bench, the block code, the oscillator bench and pll.spice.
+
+The first build halved C_2 to 0.5 pF, as section 7 then had it. R C_2 fell to a quarter (0.67 ns at N = 10
+against 2.67 ns), and the model bench stopped in its kick fit at N = 20 after 277 CPU-seconds, because
+the vbp difference of the kick pair had decayed to the run's numerical floor inside the 1.5 ns fit window.
+R falls by two, so C_2 must double to hold the pole at 1 / (2π R C_2), and section 7 now says so.
+
+### 8.1 Figures at tt
+
+The model bench and the oscillator bench were run at tt on commit 5c2a495. The next table sets their
+figures beside those of the design without the change, from the model bench at tt on commit 55d2c7c and
+the oscillator bench of the clean-clone CI run on commit 166a39d, whose cells and bench code are those of
+the parent of this attempt.
+
+| Figure | Before | Attempt 2 | Limit |
+|---|---|---|---|
+| rj_ps | 3.201 | 2.677 | at most 3 (stretch), 4 |
+| ring share | 1.639 ps | 1.677 ps | |
+| biasgen share | 2.724 ps | 2.066 ps | |
+| pump_int share | 0.166 ps | 0.168 ps | |
+| pump_prop share | 0.335 ps | 0.248 ps | |
+| bw_n10_mhz | 10.173 | 10.086 | 10 to 17 |
+| bw_n20_mhz | 15.851 | 15.638 | 10 to 17 |
+| peak_n10_db | 0.907 | 0.923 | at most 1.5 |
+| peak_n20_db | 0.711 | 0.724 | at most 1.5 |
+| lock_time_ns | 1084 | 1092 | at most 2000 |
+| dj_ps | 23.962 | 21.424 | at most 3 (stretch) |
+| I_p at N = 10 and 20 | 25.44, 42.34 µA | 51.01, 84.04 µA | |
+| R at N = 10 and 20 | 2671, 1510 Ω | 1338, 756 Ω | |
+| k_p at N = 10 and 20 | 1.827e13, 3.410e13 /C | 9.020e12, 1.696e13 /C | |
+| ω_c / 2π at N = 10 and 20 | 7.40, 11.49 MHz | 7.32, 11.34 MHz | |
+| C_2 pole at N = 20 | 105.4 MHz | 105.3 MHz | |
+| ring and biasgen supply sensitivity | -0.802 GHz/V | -0.693 GHz/V | |
+| fmin_ghz, fmax_ghz (osc) | 0.7623, 8.756 | 0.7626, 8.7567 | at most 2.5, at least 5 |
+| overlap_pct (osc) | 90.26 | 90.26 | at least 10 |
+| push_ghz_per_v (osc) | -0.53 | -0.5437 | -0.06 to 0.06 |
+| CPU of the model bench | 609.7 s | 559.4 s | 600 s (architecture, section 7) |
+
+biasgen's share fell from 2.724 to 2.066 ps, as section 7 worked it (2.065 ps), and pump_prop's from 0.335
+to 0.248 ps, a little less than 1/√2 because the pump's shared bias reference was not scaled. rj_ps is 2.677
+ps, which meets the stretch row with 0.32 ps of margin. The ring was not changed, and its share rose by 2 %
+with the ISF of its kick run (4.530e13 against 4.453e13 rad/C, at a bias point 1.6 MHz apart). k_p fell a little more than R rose, so ω_c is 1.1 and 1.3 % lower at N = 10
+and 20, and bw_n10_mhz kept 0.9 % of margin against 10 MHz. The C_2 on vdd at twice its value carries vbp
+with the supply a little better, so the ring and biasgen part of the supply ripple fell from 19.24 to
+16.75 ps (dj_ps 21.42 ps). The oscillator's band ends moved by less than 0.05 %, and the ring and
+biasgen draw at most 2.928 mW at the band ends against 2.582 mW (oscillator bench, CI run on commit
+e5b98e4, the same cells), 0.35 mW more. The oscillator bench took 227.5 CPU-seconds against its line of
+240.
