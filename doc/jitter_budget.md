@@ -329,3 +329,39 @@ with the supply a little better, so the ring and biasgen part of the supply ripp
 biasgen draw at most 2.928 mW at the band ends against 2.582 mW (oscillator bench, CI run on commit
 e5b98e4, the same cells), 0.35 mW more. The oscillator bench took 227.5 CPU-seconds against its line of
 240.
+
+### 8.2 Slow and fast corners and the loop
+
+The model bench was also run at ss and ff on commit 5c2a495 (632.5 and 615.4 CPU-seconds), and the loop
+bench at tt from a clone of commit 1f6cfef, which adds only a test to 5c2a495 (24.2 CPU-minutes against its
+line of 25). The next table sets their rows beside the clean-clone CI run on commit 166a39d. The loop bench
+has since held div_rstb over the ring's first div2 edges, so its before column was made by slightly
+different block runs.
+
+| Figure | ss before | ss attempt 2 | ff before | ff attempt 2 | Limit |
+|---|---|---|---|---|---|
+| rj_ps | 3.463 | 2.955 | 2.844 | 2.384 | |
+| ring, biasgen share | | 2.018, 2.135 ps | | 1.590, 1.758 ps | |
+| bw_n10_mhz | 10.67 | 10.553 | 10.33 | 10.215 | 10 to 17 |
+| bw_n20_mhz | 13.71 | 13.378 | 15.12 | 14.956 | 10 to 17 |
+| peak_n10_db | 0.575 | 0.580 | 1.448 | 1.457 | at most 1.5 |
+| peak_n20_db | 0.566 | 0.587 | 1.177 | 1.194 | at most 1.5 |
+| lock_time_ns | 1472 | 1484 | 1076 | 1076 | at most 2000 |
+| dj_ps | 25.34 | 23.50 | 37.81 | 32.96 | at most 3 (stretch) |
+
+| Loop bench at tt | Before | Attempt 2 | Limit |
+|---|---|---|---|
+| settled_ns | 144 | 152 | at most 400 |
+| count_error | 0 | 0 | at most 0 |
+| correction_ps | 27.14 | 26.61 | at least 5 |
+| drift_size_ps | 0.73 | 1.19 | at most 2 |
+| spur_dbc | -49.28 | -52.52 | at most -35 |
+| power_mw | 1.674 | 1.858 | at most 20 |
+| model_error_pct | 4.5 | 6.0 | at most 20 |
+| kp_error_pct | 1.8 | 2.0 | at most 10 |
+
+Every row that these benches judge holds at every corner run. The loop draws 0.18 mW more at tt, as
+section 7 worked it (0.17 mW). The margins that narrowed are those of bw_n10_mhz (0.9 % at tt, 2.2 % at
+ff) and peak_n10_db at ff (0.04 dB), both from the 1 % fall of ω_c, which a 1 % larger I_p would return.
+The startup, duty, spe and slices benches were not run on this attempt, nor the oscillator bench at ss
+and ff, so their rows are not known with these cells.
