@@ -365,3 +365,68 @@ section 7 worked it (0.17 mW). The margins that narrowed are those of bw_n10_mhz
 ff) and peak_n10_db at ff (0.04 dB), both from the 1 % fall of ω_c, which a 1 % larger I_p would return.
 The startup, duty, spe and slices benches were not run on this attempt, nor the oscillator bench at ss
 and ff, so their rows are not known with these cells.
+
+## 9. Stretch row, third attempt
+
+After the second attempt the ring is the largest single share at tt (1.677 ps), and biasgen's 2.066 ps
+splits into its replica (1.307 ps), vbp half-buffer (1.237 ps) and amplifier (1.020 ps in quadrature),
+so no part of biasgen leads by much (`BAUSEL_CORNER=tt python3 benches/biasgen_noise.py` on the second
+attempt's tt log). The third attempt therefore scales the ring. Every load, input, tail, switch and load
+capacitor of vco_cell carries 1.5 times its fins, on top of the second attempt (commit b15f231), and the
+band complements keep their 2 fins. The ring then runs at the same frequency for the same vctl, vbp and
+vbn, with 1.5 times the current and capacitance in every stage. biasgen and the pumps set their currents
+from vbn and their own reference legs, so I_p, I_i, R and the loop stay as they were, and biasgen's
+replica is now two thirds of a ring stage at the same density.
+
+### 9.1 Figures
+
+The model bench ran at tt and ss on commit b15f231 (ss with an uncommitted document edit beside it) and
+at ff on commit 10ec9a5, which adds documents only. The oscillator, startup, duty and spe benches ran at
+tt on commit 10ec9a5, and biasgen_noise.py on the tt log. The figures follow in the next table, beside
+those of the second attempt.
+
+| Figure | tt, attempt 2 | tt, attempt 3 | ss, attempt 3 | ff, attempt 3 | Limit |
+|---|---|---|---|---|---|
+| rj_ps | 2.677 | 2.519 | 2.757 | 2.200 | at most 3 at tt (stretch) |
+| ring share | 1.677 ps | 1.376 ps | 1.687 ps | 1.271 ps | |
+| biasgen share | 2.066 ps | 2.088 ps | 2.158 ps | 1.777 ps | |
+| pump_int share | 0.168 ps | 0.168 ps | 0.158 ps | 0.178 ps | |
+| pump_prop share | 0.248 ps | 0.252 ps | 0.279 ps | 0.186 ps | |
+| bw_n10_mhz | 10.086 | 10.241 | 10.808 | 10.361 | 10 to 17 |
+| bw_n20_mhz | 15.638 | 15.763 | 13.528 | 15.084 | 10 to 17 |
+| peak_n10_db | 0.923 | 0.893 | 0.556 | 1.427 | at most 1.5 |
+| peak_n20_db | 0.724 | 0.711 | 0.573 | 1.170 | at most 1.5 |
+| lock_time_ns | 1092 | 1116 | 1532 | 1076 | at most 2000 |
+| dj_ps | 21.424 | 22.774 | 24.676 | 34.559 | at most 3 (stretch) |
+| I_D at N = 20 | 269.2 µA | 396.6 µA | 380.3 µA | 487.5 µA | |
+| k_p at N = 10 and 20 | 9.020e12, 1.696e13 /C | 9.340e12, 1.739e13 /C | 1.120e13, 1.642e13 /C | 7.039e12, 1.272e13 /C | |
+| ring and biasgen supply sensitivity | -0.693 GHz/V | -0.751 GHz/V | | | |
+| CPU of the model bench | 559.4 s | 505.5 s | 576.1 s | 445.2 s | 600 s |
+
+The ring's share fell by 0.821 at tt, 0.836 at ss and 0.799 at ff, near the 1/√1.5 = 0.816 of section 7,
+and rj_ps is 2.519 ps at tt, 0.48 ps inside the stretch row. The fixed loads of the ring's outputs (div2,
+the buffer and the wires) are now a smaller part of each node, so the ring runs about 1 % faster at the
+same vctl, and its df/dvbp, k_p and ω_c rose by about 1.5 %. That returned most of the second attempt's
+fall of bw_n10_mhz and peak_n10_db. The ring's own supply pushing grew, and the ring and biasgen part of
+the ripple rose from 16.75 to 18.07 ps.
+
+The other benches at tt gave the figures in this table.
+
+| Row | Before | Attempt 3 | Limit |
+|---|---|---|---|
+| range_low (osc.fmin_ghz) | 0.7623 | 0.7736 | at most 2.5 |
+| range_high (osc.fmax_ghz) | 8.756 | 8.850 | at least 5 |
+| band_overlap (osc.overlap_pct) | 90.26 | 90.28 | at least 10 |
+| supply_pushing (osc.push_ghz_per_v) | -0.53 | -0.5454 | -0.06 to 0.06 (pending) |
+| ring and biasgen power at the band ends, most (osc.power_max_mw) | 2.582 mW | 3.859 mW | |
+| startup | 27.51 ns | 27.565 ns | at most 64 |
+| startup_hold_settle | 17.13 ns | 17.13 ns | at most 64 |
+| startup_leak | 0.1277 nA | 0.1509 nA | at most 3 |
+| duty_low, duty_high | 48.3, 51.19 % | 48.40, 51.12 % | at least 47, at most 53 |
+| static_phase_error | 11.79 ps | 12.016 ps | at most 15 |
+
+The before column is the clean-clone CI run on commit 166a39d, except the oscillator's power, which is
+its run on commit e5b98e4 with the same cells. The oscillator bench took 148.8 CPU-seconds, startup 136.8,
+duty 170.4 and spe 484.7, against lines of 240, 180, 240 and 480, so the spe bench ran 4.7 s over its
+line on a machine carrying other runs (531.1 s in its run on commit e5b98e4). spe's proportional net pulse
+width rose from 13.97 ps (commit e5b98e4) to 16.10 ps.
