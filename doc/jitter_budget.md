@@ -430,3 +430,51 @@ its run on commit e5b98e4 with the same cells. The oscillator bench took 148.8 C
 duty 170.4 and spe 484.7, against lines of 240, 180, 240 and 480, so the spe bench ran 4.7 s over its
 line on a machine carrying other runs (531.1 s in its run on commit e5b98e4). spe's proportional net pulse
 width rose from 13.97 ps (commit e5b98e4) to 16.10 ps.
+
+### 9.2 Loop bench, other corners and planted faults
+
+The loop bench ran at tt, ss and ff on commit a149a83 (tt on 10ec9a5), whose cells are those of b15f231,
+and the oscillator bench at ss and ff and the slices bench at every corner on the same commit. Their rows
+follow in the next two tables, beside the clean-clone CI run on commit 166a39d.
+
+| Loop bench | tt before | tt | ss before | ss | ff before | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| settled_ns | 144 | 148 | 148 | 152 | 156 | 164 | at most 400 |
+| count_error | 0 | 0 | 0 | 0 | 0 | 0 | at most 0 |
+| correction_ps | 27.14 | 26.68 | 25.19 | 25.16 | 27.32 | 27.00 | at least 5 |
+| drift_size_ps | 0.73 | 1.10 | 0.03 | 0.03 | 0.83 | 0.24 | at most 2 |
+| spur_dbc | -49.28 | -52.13 | -56.27 | -57.82 | -49.10 | -49.26 | at most -35 |
+| power_mw | 1.674 | 2.211 | 1.387 | 1.872 | 2.257 | 2.954 | at most 20 at tt |
+| model_error_pct | 4.5 | 5.8 | 4.4 | 2.5 | 3.9 | 2.8 | at most 20 |
+| kp_error_pct | 1.8 | 1.6 | 2.1 | 3.6 | 4.4 | 4.3 | at most 10 |
+| CPU-minutes | | 19.0 | | 17.4 | | 18.0 | 25 |
+
+| Row | ss before | ss | ff before | ff | Limit |
+|---|---|---|---|---|---|
+| range_low (GHz) | 1.026 | 1.041 | 0.4958 | 0.5029 | at most 2.5 |
+| range_high (GHz) | 6.552 | 6.623 | 11.52 | 11.63 | at least 5 |
+| band_overlap (%) | 76.29 | 76.35 | 95.9 | 95.9 | at least 10 |
+| supply_pushing (GHz/V) | -0.6493 | -0.6447 | -0.8721 | -0.8355 | -0.06 to 0.06 (pending) |
+| band_slice_gain (%) | 0.15 | 0.15 | 0.32 | 0.06 | at most 2 |
+| band_slice_swing (%) | 0.36 | 0.36 | 0.01 | 0.00 | at most 2 |
+
+At tt the slices bench gave 0.06 and 0.01 % (0.08 and 0.01 % before). The oscillator bench took 138.2 and
+158.4 CPU-seconds at ss and ff. Three of the planted faults touch the changed cells, and each was applied
+to a clone of commit a149a83 and its row run at tt. band_slice_loads_joined, whose context lines now carry
+the ring's new fins, took band_slice_gain to 23.39 %, and trim_preset_open took startup to 70 ns, so both
+are still caught at tt.
+
+bias_reference_one_fin is no longer caught by its row. With the third attempt's cells it gave rj_ps
+3.420 ps at tt (biasgen 3.104 ps), and with the second attempt's cells (a clone of commit 1f6cfef) 3.807
+ps (biasgen 3.400 ps), both inside the 4 ps jitter row that the fault is meant to fail, though both miss
+the 3 ps stretch row. Either set of cells therefore needs that fault aimed at a row it still fails before
+it can stand.
+
+### 9.3 Result
+
+Both attempts meet the stretch row at tt, the second with 0.32 ps of margin for 0.18 mW and the third
+with 0.48 ps for 0.54 mW in the loop at tt. No row that was met before was missed in the runs above. They
+left out the spe bench at ss and ff, the startup and duty benches at ss and ff, the vctl_mon bench, the
+jitter budget run of section 4, the wire-load study and the sweeps, and the second attempt alone was run
+with the model, oscillator and loop benches only. The supply_pushing row and the dj stretch row are
+missed as before.
