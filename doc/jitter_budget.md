@@ -381,9 +381,9 @@ replica is now two thirds of a ring stage at the same density.
 ### 9.1 Figures
 
 The model bench ran at tt and ss on commit b15f231 (ss with an uncommitted document edit beside it) and
-at ff on commit 10ec9a5, which adds documents only. The oscillator, startup, duty and spe benches ran at
-tt on commit 10ec9a5, and biasgen_noise.py on the tt log. The figures follow in the next table, beside
-those of the second attempt.
+at ff on commit 10ec9a5, and the oscillator, startup, duty and spe benches at tt on commit 8d0d4c4. The
+commits after b15f231 add documents only. The figures follow in the next table, beside those of the
+second attempt.
 
 | Figure | tt, attempt 2 | tt, attempt 3 | ss, attempt 3 | ff, attempt 3 | Limit |
 |---|---|---|---|---|---|
@@ -408,7 +408,9 @@ and rj_ps is 2.519 ps at tt, 0.48 ps inside the stretch row. The fixed loads of 
 the buffer and the wires) are now a smaller part of each node, so the ring runs about 1 % faster at the
 same vctl, and its df/dvbp, k_p and ω_c rose by about 1.5 %. That returned most of the second attempt's
 fall of bw_n10_mhz and peak_n10_db. The ring's own supply pushing grew, and the ring and biasgen part of
-the ripple rose from 16.75 to 18.07 ps.
+the ripple rose from 16.75 to 18.07 ps. biasgen_noise.py on the tt log split biasgen's 2.088 ps into its
+replica (1.321 ps), half-buffer (1.253 ps) and amplifier (1.022 ps), so a further step needs all three of
+them, or the ring again.
 
 The other benches at tt gave the figures in this table.
 
