@@ -362,18 +362,19 @@ different block runs.
 
 Every row that these benches judge holds at every corner run. The loop draws 0.18 mW more at tt, as
 section 7 worked it (0.17 mW). The margins that narrowed are those of bw_n10_mhz (0.9 % at tt, 2.2 % at
-ff) and peak_n10_db at ff (0.04 dB), both from the 1 % fall of ω_c, which a 1 % larger I_p would return.
+ff) and peak_n10_db at ff (0.04 dB), both from the 1 to 2 % fall of ω_c, which as much more I_p would
+return.
 The startup, duty, spe and slices benches were not run on this attempt, nor the oscillator bench at ss
 and ff, so their rows are not known with these cells.
 
 ## 9. Stretch row, third attempt
 
-After the second attempt the ring is the largest single share at tt (1.677 ps), and biasgen's 2.066 ps
-splits into its replica (1.307 ps), vbp half-buffer (1.237 ps) and amplifier (1.020 ps in quadrature),
-so no part of biasgen leads by much (`BAUSEL_CORNER=tt python3 benches/biasgen_noise.py` on the second
-attempt's tt log). The third attempt therefore scales the ring. Every load, input, tail, switch and load
+After the second attempt biasgen's 2.066 ps at tt splits into its replica (1.307 ps), vbp half-buffer
+(1.237 ps) and amplifier (1.020 ps in quadrature), so the ring's 1.677 ps is the largest single part
+(`BAUSEL_CORNER=tt python3 benches/biasgen_noise.py` on the second attempt's tt log). The third attempt
+therefore scales the ring. Every load, input, tail, switch and load
 capacitor of vco_cell carries 1.5 times its fins, on top of the second attempt (commit b15f231), and the
-band complements keep their 2 fins. The ring then runs at the same frequency for the same vctl, vbp and
+band complements keep their 2 fins. The ring then runs at nearly the same frequency for the same vctl, vbp and
 vbn, with 1.5 times the current and capacitance in every stage. biasgen and the pumps set their currents
 from vbn and their own reference legs, so I_p, I_i, R and the loop stay as they were, and biasgen's
 replica is now two thirds of a ring stage at the same density.
@@ -406,8 +407,8 @@ second attempt.
 The ring's share fell by 0.821 at tt, 0.836 at ss and 0.799 at ff, near the 1/√1.5 = 0.816 of section 7,
 and rj_ps is 2.519 ps at tt, 0.48 ps inside the stretch row. The fixed loads of the ring's outputs (div2,
 the buffer and the wires) are now a smaller part of each node, so the ring runs about 1 % faster at the
-same vctl, and its df/dvbp, k_p and ω_c rose by about 1.5 %. That returned most of the second attempt's
-fall of bw_n10_mhz and peak_n10_db. The ring's own supply pushing grew, and the ring and biasgen part of
+same vctl. Its df/dvbp rose by 1.4 %, k_p by 2.5 to 3.5 % and ω_c by 0.8 to 1.8 %, which undid the
+second attempt's fall of bw_n10_mhz and peak_n10_db. The ring's own supply pushing grew, and the ring and biasgen part of
 the ripple rose from 16.75 to 18.07 ps. biasgen_noise.py on the tt log split biasgen's 2.088 ps into its
 replica (1.321 ps), half-buffer (1.253 ps) and amplifier (1.022 ps), so a further step needs all three of
 them, or the ring again.
