@@ -322,8 +322,9 @@ the parent of this attempt.
 biasgen's share fell from 2.724 to 2.066 ps, as section 7 worked it (2.065 ps), and pump_prop's from 0.335
 to 0.248 ps, a little less than 1/√2 because the pump's shared bias reference was not scaled. rj_ps is 2.677
 ps, which meets the stretch row with 0.32 ps of margin. The ring was not changed, and its share rose by 2 %
-with the ISF of its kick run (4.530e13 against 4.453e13 rad/C, at a bias point 1.6 MHz apart). k_p fell a little more than R rose, so ω_c is 1.1 and 1.3 % lower at N = 10
-and 20, and bw_n10_mhz kept 0.9 % of margin against 10 MHz. The C_2 on vdd at twice its value carries vbp
+with the ISF of its kick run (4.530e13 against 4.453e13 rad/C, at a bias point 1.6 MHz apart). k_p fell
+a little more than R rose, so ω_c is 1.1 and 1.3 % lower at N = 10 and 20, and bw_n10_mhz kept 0.9 % of
+margin against 10 MHz. The C_2 on vdd at twice its value carries vbp
 with the supply a little better, so the ring and biasgen part of the supply ripple fell from 19.24 to
 16.75 ps (dj_ps 21.42 ps). The oscillator's band ends moved by less than 0.05 %, and the ring and
 biasgen draw at most 2.928 mW at the band ends against 2.582 mW (oscillator bench, CI run on commit
