@@ -482,3 +482,8 @@ left out the spe bench at ss and ff, the startup and duty benches at ss and ff, 
 jitter budget run of section 4, the wire-load study and the sweeps, and the second attempt alone was run
 with the model, oscillator and loop benches only. The supply_pushing row and the dj stretch row are
 missed as before.
+
+Neither attempt's cells are in this tree. They were built on the earlier pump while the matched pump of
+the pump notes, section 12, replaced it, and they were not carried onto the matched pump or run with it.
+That step, together with a new row for the fault bias_reference_one_fin, is still open, so the stretch
+row stands in pending with the figure of the design as built.
