@@ -12,8 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc  # noqa: E402
-from bausel import blocks, cornerfit, measure, mismatch, spice, staticphase  # noqa: E402
+from bausel import blocks, cornerfit, measure, mismatch, seedspread, spice, staticphase  # noqa: E402
 from bausel.blocks import C_1, C_2, F_REF  # noqa: E402
+from bausel.loopdesign import LoopDesignError  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -41,6 +42,7 @@ LOAD_NODES   = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
 METER_GAIN   = 1e3
 METER_CAP    = 1e-12
 TAILS        = ("sink_int", "source_int", "sink_prop", "source_prop")
+R_PROBE      = 1e-6            # drawn out of vbp for its resistance
 
 # ----------------------------------------------------------------------------
 # Locked band and vctl
@@ -85,11 +87,18 @@ def locked_point(corner, n, cache):
     found = blocks.lock_trim(run, target, [(centre, dict(first, freq=first["f"]))], window,
                              TRIM_TOL, TRIM_RUNS, label=f"N {n} trim")
     point = found["run"]
+
+    # K_VCO on the line in ln f from the trim point farthest from the lock
+    farthest = max(found["points"], key=lambda trial: abs(trial.vctl - found["vctl"]))
+    k_vco = seedspread.log_line_gain([(farthest.vctl, farthest.run["freq"]),
+                                      (found["vctl"], point["freq"])], target)
     print(f"N {n}: band {band} by the sequencer's search at {centre:.4f} V, "
           f"{first['f'] / 1e9:.4f} GHz there; vctl {found['vctl']:.5f} V runs "
           f"{1e2 * found['error']:+.3f} % off {target / 1e9:.2f} GHz after {len(made)} runs, "
-          f"vbp {point['vbp']:.4f} V, vbn {point['vbn']:.4f} V")
-    return dict(vctl=found["vctl"], vbp=point["vbp"], vbn=point["vbn"], band=band, n=n)
+          f"vbp {point['vbp']:.4f} V, vbn {point['vbn']:.4f} V, K_VCO {k_vco / 1e9:.2f} GHz/V "
+          f"from {farthest.vctl:.4f} V")
+    return dict(vctl=found["vctl"], vbp=point["vbp"], vbn=point["vbn"], band=band, n=n,
+                k_vco=k_vco)
 
 # ----------------------------------------------------------------------------
 # Proportional kick
@@ -104,6 +113,30 @@ def kick_gain(corner, point):
     print(f"N {n}: kick of {response['charge'] * 1e15:.3f} fC moved the output "
           f"{response['shift']:.5f} cycles, k_p {response['k_p']:.4e} cycles/C ({cpu:.1f} s cpu)")
     return response["k_p"]
+
+
+def vbp_resistance(corner, point):
+    """biasgen's output resistance at vbp, as the model bench defines it.
+
+    Two operating points of biasgen and the pump at the locked vctl, the
+    second with R_PROBE drawn out of vbp.
+    """
+    lines = blocks.deck_head(f"vbp resistance, N {point['n']}", corner)
+    lines += blocks.logic_sources(point["band"], p_code=point["n"] // 2, pulses={})
+    lines += [f"vctl_src vctl 0 {point['vctl']:.6f}",
+              "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
+              "xpump 0 vdd 0 vdd vctl vbp vbn hold band0 band1 band2 vdd 0 pump",
+              "iprobe vbp 0 0",
+              ".control", "op", "let vbp_idle = v(vbp)", "print vbp_idle",
+              f"alter iprobe dc = {R_PROBE:g}", "op", "let vbp_drawn = v(vbp)", "print vbp_drawn",
+              "echo bench_done = 1", ".endc", ".end"]
+    result = spice.run_deck("\n".join(lines) + "\n", blocks.run_dir(f"r_vbp_n{point['n']}"), "rvbp")
+    spice.log_cpu(f"vbp resistance N {point['n']}", result)
+    resistance = (result.values["vbp_idle"] - result.values["vbp_drawn"]) / R_PROBE
+    if not resistance > 0:
+        raise measure.MeasurementError(f"N {point['n']}: vbp resistance {resistance:.3e} ohm")
+    print(f"N {point['n']}: R at vbp {resistance:.0f} ohm ({result.cpu_s:.1f} s cpu)")
+    return resistance
 
 # ----------------------------------------------------------------------------
 # Zero-skew run
@@ -242,12 +275,13 @@ def main(argv=None):
     # locked points, ring loads and k_p with nominal devices
     cache = {}
     points = {n: locked_point(corner, n, cache) for n in N_POINTS}
-    loads, gains = {}, {}
+    loads, gains, resistances = {}, {}, {}
     for n, point in points.items():
         loads[n] = blocks.gate_loads(corner, point["band"], point["vbp"], point["vbn"])
         print(f"N {n}: ring load {loads[n][0] * 1e15:.1f} fF on vbp, {loads[n][1] * 1e15:.1f} fF "
               "on vbn")
         gains[n] = kick_gain(corner, point)
+        resistances[n] = vbp_resistance(corner, point)
 
     # mismatch on every FinFET
     text, devices = mismatch.with_mismatch(corner.netlist.read_text())
@@ -280,11 +314,56 @@ def main(argv=None):
     prop = staticphase.worst_magnitude(row["prop_net"] for row in rows)
     worst = max(rows, key=lambda row: abs(row["error"]))
     print(f"worst error {error * 1e12:+.3f} ps at seed {worst['seed']}, N {worst['n']}")
+
+    # spread of the pump currents and the static error
+    sigmas = {"I_i": {}, "I_p": {}}
+    three_sigma = {}
+    for n in N_POINTS:
+        mine = [row for row in rows if row["n"] == n]
+        sigmas["I_i"][n] = seedspread.relative_sigma_pct([sum(row["i_int"]) / 2 for row in mine],
+                                                         f"I_i at N {n}")
+        sigmas["I_p"][n] = seedspread.relative_sigma_pct([sum(row["i_prop"]) / 2 for row in mine],
+                                                         f"I_p at N {n}")
+        three_sigma[n] = seedspread.mean_plus_three_sigma([row["error"] for row in mine],
+                                                          f"error at N {n}")
+        print(f"N {n}: I_i sigma {sigmas['I_i'][n]:.2f} %, I_p sigma {sigmas['I_p'][n]:.2f} % "
+              f"over {len(mine)} seeds; error mean plus three sigma {three_sigma[n] * 1e12:.3f} ps")
+    worst_sigmas = {name: max(values.values()) for name, values in sigmas.items()}
+    current, current_sigma = seedspread.worse_share(worst_sigmas)
+
+    # each seed's loop through the sampled model
+    cap_scale = float(corner.params.get("cap_scale", 1.0))
+    loops = []
+    print("seed   N  I_i uA  I_p uA  bw MHz peak dB")
+    for row in rows:
+        n = row["n"]
+        model = seedspread.seed_loop(n, sum(row["i_int"]) / 2, sum(row["i_prop"]) / 2,
+                                     points[n]["k_vco"], gains[n], resistances[n],
+                                     C_1 * cap_scale, C_2 * cap_scale, F_REF)
+        loop = dict(seed=row["seed"], n=n, bw=model.bandwidth_hz(), peak=model.peaking_db())
+        loops.append(loop)
+        print(f"{row['seed']:4d} {n:3d} {sum(row['i_int']) / 2 * 1e6:7.3f} "
+              f"{sum(row['i_prop']) / 2 * 1e6:7.3f} {loop['bw'] / 1e6:7.3f} {loop['peak']:7.3f}")
+    low, high, peak = seedspread.loop_extremes(loops)
+    for label, loop in (("least bandwidth", low), ("greatest bandwidth", high),
+                        ("greatest peaking", peak)):
+        print(f"{label}: seed {loop['seed']}, N {loop['n']}, {loop['bw'] / 1e6:.3f} MHz, "
+              f"{loop['peak']:.3f} dB")
+    print(f"current_sigma_pct is {current}'s sigma, the larger share of its budget "
+          f"({seedspread.SIGMA_BUDGET_PCT[current]:g} %)")
+
     print(f"cpu spe bench: {cpu_seconds():.1f} s")
     print(f"error_ps = {abs(error) * 1e12:.3f}")
+    print(f"error_3sigma_ps = {max(three_sigma.values()) * 1e12:.3f}")
     print(f"samples = {len({row['seed'] for row in rows})}")
     print(f"sigma_mv = {sigma_mv:g}")
     print(f"prop_net_ps = {abs(prop) * 1e12:.3f}")
+    print(f"int_sigma_pct = {worst_sigmas['I_i']:.3f}")
+    print(f"prop_sigma_pct = {worst_sigmas['I_p']:.3f}")
+    print(f"current_sigma_pct = {current_sigma:.3f}")
+    print(f"bw_min_mhz = {low['bw'] / 1e6:.3f}")
+    print(f"bw_max_mhz = {high['bw'] / 1e6:.3f}")
+    print(f"peak_max_db = {peak['peak']:.3f}")
     return 0
 
 
@@ -292,7 +371,7 @@ if __name__ == "__main__":
     try:
         code = main()
     except (spice.SimulationError, measure.MeasurementError, cornerfit.CornerFitError,
-            mismatch.MismatchError) as failure:
+            mismatch.MismatchError, LoopDesignError) as failure:
         print(f"spe bench failed: {failure}", file=sys.stderr)
         code = 1
     sys.exit(code)

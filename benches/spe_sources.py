@@ -25,10 +25,10 @@ GROUPS = {
     "biasgen":                          "biasgen",
     "pump":                             "pump",
     "pump_int trim amplifier":          r"pump:^nmn1[56]|^nmp1[67]|^nmn17",
-    "pump_int tails and mirrors":       r"pump:^nmn1[12]|^nmp1[123]",
-    "band legs and reference mirror":   r"pump:^nmn[1-8][ab]?$|^nmp1[ab]$",
+    "pump_int tails and mirrors":       r"pump:^nmn1[12]|^nmp1[123]|^nmp25|^nmn9$",
+    "band legs and reference mirror":   r"pump:^nmn[1-8][a-d]?$|^nmp1[ab]$",
     "pump_int output switches":         r"pump:^nm[np]1[3-5]$",
-    "pump_prop, preset, band leg 4":    r"pump:^nm[np]3|^nm[np]4",
+    "pump_prop and its preset":         r"pump:^nm[np][34]\d",
 }
 
 DRAW = re.compile(r"(agauss\(0, [^,]+, 1\))")

@@ -12,10 +12,16 @@ PUMP   = ROOT / "cells" / "pump.sch"
 DEVICE = re.compile(r"\{name=(\w+) model=(\w+) l=20n nfin=(\d+)\}")
 
 # Designed values of the pump pair
-INT_SINK_FINS    = 19
-INT_DIODE_FINS   = 12
-PROP_LEGS        = 15
+INT_SINK_FINS    = 304
+INT_DIODE_FINS   = 1536
+PROP_LEGS        = 5
+PROP_SINK_FINS   = 96
+PROP_FIXED_FINS  = 12
+PROP_TRIM_FINS   = 3
+PROP_PRESET_LEGS = 16
 INT_PRESET_SCALE = 16
+PREF_DENSITY     = 4           # MP1's fins over the leg current, against the first pump
+BAND_FEED_GAIN   = 1.25        # feed in bands 0 to 3 over bands 4 to 7
 
 
 def fins(text):
@@ -42,17 +48,34 @@ def test_integral_ratio(devices):
     assert stack(devices, "MN12") == INT_SINK_FINS
 
 
+def feeds(devices, base, extra):
+    """Feed fins in bands 4 to 7 and in bands 0 to 3."""
+    return stack(devices, base), stack(devices, base) + stack(devices, extra)
+
+
+def test_band_switched_feeds(devices):
+    for base, extra in (("MP11", "MP25"), ("MP31", "MP45")):
+        high, low = feeds(devices, base, extra)
+        assert low / high == pytest.approx(BAND_FEED_GAIN, rel=0.02)
+
+
 def test_integral_sources_follow_the_sink(devices):
-    # currents in feed fins; the trim share's load a fin keeps trim_int mid-range
-    sink = stack(devices, "MP11") * INT_SINK_FINS / INT_DIODE_FINS
+    # currents in feed fins; the trim share's load a fin keeps trim_int in range
     fixed = stack(devices, "MP12")
-    assert 0.45 <= fixed / sink <= 0.55
-    assert 0.40 <= (sink - fixed) / stack(devices, "MP13") <= 0.45
+    for feed in feeds(devices, "MP11", "MP25"):
+        sink = feed * INT_SINK_FINS / INT_DIODE_FINS
+        assert 0.40 <= fixed / sink <= 0.55
+        assert 0.25 <= (sink - fixed) / PREF_DENSITY / stack(devices, "MP13") <= 0.50
 
 
 def test_integral_preset_scales_with_the_pump(devices):
     assert stack(devices, "MP18") == INT_PRESET_SCALE * stack(devices, "MP12")
-    assert stack(devices, "MN18") == INT_PRESET_SCALE * stack(devices, "MN12")
+
+    # the preset sink has its own diode, fed by copies of the pump's feeds
+    assert stack(devices, "MP27") == stack(devices, "MP11")
+    assert stack(devices, "MP28") == stack(devices, "MP25")
+    preset = stack(devices, "MN18") / stack(devices, "MN27")
+    assert 1.0 <= preset / (INT_PRESET_SCALE * INT_SINK_FINS / INT_DIODE_FINS) <= 1.15
     assert stack(devices, "MP19") * 24 == INT_PRESET_SCALE * 27 * stack(devices, "MP13")
 
 # ----------------------------------------------------------------------------
@@ -64,12 +87,18 @@ def test_proportional_legs(devices):
     legs = sorted(int(name[5:-1]) for name in devices if re.fullmatch(r"MN32_\d+A", name))
     assert legs == list(range(1, PROP_LEGS + 1))
     for leg in legs:
-        assert stack(devices, f"MN32_{leg}") == 2
-        assert stack(devices, f"MP32_{leg}") == 1
-        assert stack(devices, f"MP33_{leg}") == 1
+        assert stack(devices, f"MN32_{leg}") == PROP_SINK_FINS
+        assert stack(devices, f"MP32_{leg}") == PROP_FIXED_FINS
+        assert stack(devices, f"MP33_{leg}") == PROP_TRIM_FINS
+
+
+def test_proportional_fixed_source_is_about_half_a_leg(devices):
+    for feed in feeds(devices, "MP31", "MP45"):
+        sink = feed * PROP_SINK_FINS / stack(devices, "MN31")
+        assert 0.40 <= PROP_FIXED_FINS / sink <= 0.60
 
 
 def test_proportional_preset_is_per_leg(devices):
-    assert stack(devices, "MP38") == 48
-    assert stack(devices, "MN38") == 48 * 2
-    assert stack(devices, "MP39") == 50
+    assert stack(devices, "MP38") == PROP_PRESET_LEGS * PROP_FIXED_FINS
+    assert stack(devices, "MN38") == PROP_PRESET_LEGS * PROP_SINK_FINS
+    assert stack(devices, "MP39") * 48 == PROP_PRESET_LEGS * PROP_TRIM_FINS * 50

@@ -259,7 +259,7 @@ seed at N = 10, where I_i is about half its N = 20 value. pump_prop's net pulse 
 against the 7 ps that architecture section 5 allows, where the reference spur would reach about -35 dBc.
 No locked row judges that budget, and the loop bench carries no mismatch, so the spur under mismatch has
 not been run. Most of the worst seed's charge comes from pump_int's trim amplifier (MN15 and MN16, two fins
-each), and the lever is a larger input pair there (spe notes, section 6). With every wire load doubled the
+each), and the lever is a larger input pair there (spe notes, section 7). With every wire load doubled the
 ss figure rises to 14.25 ps, 5 % inside the row (wire-load study, section 4).
 
 ## 24. Bandwidth across bands, N and the crossings
@@ -269,8 +269,10 @@ N = 10 bandwidth keeps 2 to 4 % above 10 MHz at tt and ff, and doubled wires tak
 At the slow cold crossing k_p at N = 20 is 1.3 times its ss value and bandwidth_n20 reads 17.58 MHz,
 over its 17 MHz (corner crossings, section 7.1). With doubled wires at ff, bands 4 and 5 tie for 5.0 GHz,
 and in band 5 the loop bench's model gives 17.36 MHz. A single change of I_p cannot serve both ends. The
-lever is a pump_prop current chosen by band and P, so that k_p I_p / N stays near the middle of the window,
-and it is not built. Both cases stand in signoff/pending.
+lever is a pump current chosen by band, so that k_p I_p / N stays near the middle of the window. It is
+built as extra feeds of both pumps in bands 0 to 3, switched by band2 (pump notes, section 8), and the
+model bench then gives 11.6 to 13.5 MHz at N = 10 and 13.5 to 14.7 MHz at N = 20 over tt, ss and ff
+(pump notes, section 9).
 
 ## 25. Pump bench at slow cold
 

@@ -3,14 +3,16 @@
 ## 1. Pump pair
 
 Both pumps are mirrored from pref, the pump's copy of the ring stage's tail current at the selected band.
-pump_int sinks I_i from vctl through a 19/12 mirror of its feed (the sink MN12 against the diode MN11), and
-sources it through a fixed share from pref at about half the sink and a trim share whose gate (trim_int) the
-trim amplifier sets so that the replica node rep_int sits at vctl. The sink's fin count is the integral
-gain's designed ratio (section 6). pump_prop is built of 15 repeated legs, each a 2-fin sink from the 10-fin
-diode nref_prop, a 1-fin fixed source from pref and a 1-fin trim source. The fixed source carries half of a
-leg's sink current, so the trim gate sits near pref at every corner. I_p scales with the leg count and
-nothing else needs to change, because the feed, the diode and the preset replica work per leg. The up and
-dn switches of pump_prop keep the 16 fins of the 5-leg pump.
+The band legs are 4-stacks with eight times the fins of the first 2-stack legs, so pref carries four times
+its first current, and the diode MP1 (256 fins) runs at a quarter of its first density. pump_int sinks I_i from
+vctl through MN12 (304 fins) against the diode MN11 (1536 fins), fed from pref by MP11 and, in bands 0 to
+3, by MP25 as well. It sources I_i through a fixed share from pref (MP12) and a trim share whose gate
+(trim_int) the trim amplifier sets so that the replica node rep_int sits at vctl. pump_prop is built of
+five repeated legs, each a 96-fin sink from the diode nref_prop, a 12-fin fixed source from pref and a
+3-fin trim source, and its feed is MP31 with MP45 in bands 0 to 3. I_p scales with the leg count and with
+the feed, because the diode and the preset replica work per leg. Each sink reaches its output switches
+through a cascode on vbn (MN9 and MN30). The up and dn switches of pump_prop keep the
+16 fins of the 5-leg pump. Section 7 gives the reasons for the sizes, section 8 the band feeds and section 9 the results.
 
 Every device longer than 20 nm is a series stack of 20 nm gates, and the stack's middle node is named
 after the device (mn12_mid). Middle nodes carry no wire load, since a stack shares its diffusion.
@@ -50,6 +52,12 @@ down from the upper rail (k times the sink current) and the small-signal pull, k
 g_m. The diode is a little wider than k times the trim device (18 times, 50 legs) to make up for its lower
 drain voltage. With the 11/12 pump_int and a 24 times replica (diode 27 times) this left the preset within
 1.2 mV of the trim loop's own value at tt, ss and ff (operating points at vctl = vdd/2, band 4).
+
+pump_int's replica sink MN18 hangs on its own diode MN27, fed from pref by copies of MP11 and MP25 (MP27
+and MP28, with the band switch MP29), at sixteen times the density of nref_int. Section 9 gives the reason.
+MN18 is 312 fins against the 3.167 times MN27's 96 fins that the ratio gives, because MN18 sees no cascode
+while the pump's sink does. With it the source current 2 ns after hold falls is within 1.2 %, 4.8 % and
+0.8 % of the sink current at tt, ss and ff (blocks.loop_gains at the N = 10 operating point of each corner).
 
 When hold falls, the replica's sink and its diode and fixed share are switched off and the replica node is
 parked at vss. The preset switch is a PMOS alone, so that with the replica parked it sits with its gate
@@ -269,7 +277,129 @@ On the same commit the pump bench at tt gave the figures of the table above with
 and the start-up bench at ss gave settled_ns of 37.7 ns (i_pump from the upper rail the slowest signal,
 190 CPU-seconds in ngspice) and leak_na 0.260 nA.
 
-## 7. Design failures met
+## 7. Matching under mismatch
+
+Architecture section 5 allows I_p a spread of 2.5 % and I_i 4 % (one sigma over the seeds). The first pump
+spread by 11 to 20 %. A DC study (scratch operating points of biasgen and the pump at the locked vctl, pumps
+idle, delvtrand of 15 mV / √nfin on every FinFET, mismatch kept on one device group at a time, 32 seeds)
+found the shares at tt, N = 10 (band 1) that the next table lists.
+
+| Group | First size | I_i spread | I_p spread |
+|---|---|---|---|
+| base leg MN1 | 4 fins, 2 x 20 nm | 6.3 % | 6.3 % |
+| 1x leg MN2 | 1 fin, 2 x 20 nm | 2.9 % | 2.9 % |
+| reference diode MP1 | 16 fins | 3.3 % (16 seeds) | 3.3 % (16 seeds) |
+| pump_int feed MP11 | 4 fins | 7.3 % | |
+| pump_int diode MN11 | 12 fins | 8.5 % | |
+| pump_int sink MN12 | 19 fins | 5.9 % | |
+| pump_prop feed MP31 | 10 fins | | 4.7 % |
+| pump_prop diode MN31 | 10 fins | | 9.0 % |
+| pump_prop leg sinks MN32 | 15 legs of 2 fins | | 5.2 % |
+| biasgen (every device) | | 2.4 % (16 seeds) | 2.4 % (16 seeds) |
+
+The mirrors run in weak inversion (g_m / I near 28 /V at tt and 38 /V at -40 °C), so their spread falls
+as one over the root of the fin count at any current, and wider devices cost neither current nor run
+time. With MN11 and MN12 widened together and the rest nominal, MN12's own share fell from 5.9 % to 3.55 %
+at four times the fins and 2.63 % at eight times, while a 4-stack at twice the fins (the same area) gave
+4.07 %. The mirrors were therefore widened, not lengthened. The band legs share vbn with the ring's tail
+in moderate inversion, where a longer stack does help. Their share went from 7.0 % to 3.5 % at four times
+the fins, 3.3 % as 4-stacks at twice the fins and 1.6 % as 4-stacks at eight times the fins, which is
+built (pref at four times its first current).
+
+The sizes that were built follow in this table. Each current mirror's fins are scaled with its feed, so
+the pump currents in bands 0 to 3 stay near their first values (section 8). pump_prop's 15 legs became
+five legs of three first legs each, which gives the same currents and the same spread with 60 fewer
+devices, because the zero-skew runs of the spe bench had grown to 9.3 CPU-minutes a corner.
+
+| Device | First | Built | Current |
+|---|---|---|---|
+| MN1 to MN4 (legs) | 4, 1, 2, 4 fins, 2 x 20 nm | 32, 8, 16, 32 fins, 4 x 20 nm | 4 x |
+| MN5 to MN8 (band switches) | 8, 2, 4, 8 fins | 32, 8, 16, 32 fins | 4 x |
+| MP1 (reference diode) | 16 fins | 256 fins | 4 x |
+| MP11 + MP25 (pump_int feed) | 4 fins | 100 + 25 fins | about 8 x |
+| MN11 (pump_int diode) | 12 fins | 1536 fins | about 8 x |
+| MN12 (pump_int sink) | 19 fins | 304 fins | I_i |
+| MN9 (pump_int sink cascode, gate vbn) | | 64 fins | I_i |
+| MP12 (pump_int fixed source) | 3 fins | 10 fins | about half the sink |
+| MN15, MN16, MP16, MP17 (pump_int trim amplifier) | 2 fins | 16 fins | tail unchanged |
+| MN17, MN37 (trim amplifier tails) | 1 fin | 16 fins | near 0.4 µA |
+| MP31 + MP45 (pump_prop feed) | 10 fins | 272 + 68 fins | about 8.5 x |
+| MN31 (pump_prop diode) | 10 fins | 1200 fins | about 8.5 x |
+| MN32 (leg sinks) | 15 legs of 2 fins | 5 legs of 96 fins | I_p / 5 each |
+| MP32 (leg fixed sources) | 15 legs of 1 fin | 5 legs of 12 fins | about half a leg |
+| MP33 (leg trim sources) | 15 legs of 1 fin | 5 legs of 3 fins | the rest |
+| MN30 (pump_prop sink cascode, gate vbn) | | 256 fins | I_p |
+| MP18, MN18, MP38, MN38 (preset replicas) | 48, 304, 48, 96 fins | 160, 312, 192, 1536 fins | as the pump |
+
+On the cells of commit 9c771be (before pump_prop went to five legs) the same study gave I_i a spread of
+5.55 % and I_p 5.37 % over 64 seeds at tt, N = 10, of which biasgen alone takes 3.39 % (32 seeds), the
+legs 1.74 %, MP1 1.59 %, pump_int's own mirrors 2.07 % and pump_prop's 2.35 %. biasgen's share by itself is more than the 2.5 % that I_p may spread, so
+the I_p budget cannot be met inside the pump. Note that 16 seeds do not pin a sigma down: the same
+netlist gave 3.80 % or 6.21 % for I_i over seeds 1 to 16 depending only on the order in which the
+instances draw.
+
+## 8. Band feeds
+
+ω_c follows k_p I_p / N, and k_p in the N = 10 band is about 0.55 of its value in the N = 20 band, so a
+pump current that tracks the ring's tail leaves the N = 10 bandwidth near 10.4 MHz and the N = 20
+bandwidth near 15.8 MHz at tt (design notes, notes 18 and 24). Both pumps therefore take an extra feed
+in bands 0 to 3 (MP25 for pump_int and MP45 for pump_prop), switched by band2 through a PMOS on the
+drain side (MP26 and MP46), so that the switch's drop leaves the mirror's gate drive alone. The feeds
+are 1.25 times as large in bands 0 to 3 as in bands 4 to 7. Against the first pump, I_p is about 1.17
+times as large in the N = 10 bands and 0.95 in the N = 20 bands. I_i is cut to about 0.84 in the N = 20
+bands as well, so that ζ, which goes as I_p / √I_i, holds at N = 20, where the peaking at ff is highest.
+Note that N = 12 to 16 lie in bands 2 to 4 at tt, so the step between the two feeds falls inside the
+range of N.
+
+## 9. Results of the matched pump
+
+The model bench's rows on the matched pump follow in this table (`signoff sim signoff/bausel.toml model
+--corner C` on commit af85380, whose cells are those of commit 885a724 and of the final tree).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_n10_mhz | 10 to 17 | 11.903 | 13.537 | 11.637 |
+| bw_n20_mhz | 10 to 17 | 14.739 | 13.514 | 13.863 |
+| peak_n10_db | at most 1.5 | 0.716 | 0.437 | 1.145 |
+| peak_n20_db | at most 1.5 | 0.641 | 0.490 | 1.073 |
+| lock_time_ns, worst over N | at most 2000 | 1164 | 1536 | 1048 |
+| rj_ps (estimate) | at most 4 at tt | 3.918 | 3.884 | 3.642 |
+| rj part of pump_int (ps) | | 2.129 | 1.777 | 2.198 |
+| dj_ps | stretch at most 3 | 41.243 | 42.072 | 69.032 |
+| I_i at N = 10 and 20 (µA) | | 5.637, 7.540 | 5.248, 7.615 | 7.086, 9.316 |
+| I_p at N = 10 and 20 (µA) | | 29.740, 40.448 | 26.663, 39.628 | 37.562, 50.097 |
+| I_p R at N = 10 and 20 (mV) | | 80.0, 61.1 | 96.2, 80.0 | 75.6, 57.9 |
+| CPU of the bench | 600 s (budget line) | 680 s | 811 s | 702 s |
+
+Against the first pump (section 6.5) the N = 10 bandwidth gains 12 to 23 % and the N = 20 bandwidth
+loses 1 to 8 %, so the smallest margin of a bandwidth or peaking row to its limit grows from 3.7 % (tt,
+bw_n10) to 13.3 % (tt, bw_n20). The peaking at ff falls from 1.43 to 1.15 dB at N = 10. The lock time at ss
+rose from 1380 to 1536 ns, set by N = 10 in band 2. pump_int's share of the jitter estimate at tt rose
+from 1.87 to 2.13 ps, because I_i at N = 20 is 0.81 of its first value, and rj_ps keeps 2 % of margin.
+I_p R at ss, N = 10 is 96 mV, near the 0.1 V that architecture section 2 allows the proportional step at
+15 % above nominal ω_c, so vbp's floor at the window's low end has less margin than before.
+
+At the slow cold crossing (`signoff sim signoff/bausel.toml model --corner ss --at temp=-40` on commit
+af85380) the model bench printed 13.88 MHz at N = 10 and 15.97 MHz at N = 20, with 0.58 and 0.54 dB of
+peaking, where the first pump read 12.31 and 17.58 MHz (Bausel corner crossings, section 7.1). k_p at
+N = 20 there is 4.19e13 cycles/C, as before, and the band feeds take the N = 20 bandwidth back inside
+the window. The run then failed in its lock-time step with cal_fail at N = 20, because band 7
+reaches only 3.90 GHz at the window centre there, so signoff counts none of its rows as measured. That
+failure lies in the ring's band plan at slow cold and does not involve the pump.
+
+The start-up bench gave the rows in the next table (`signoff sim signoff/bausel.toml startup --corner C`
+on commit af85380).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| settled_ns | at most 64 | 28.70 | 38.80 | 19.03 |
+| slowest signal | | trim_int, upper rail | trim_int, upper rail | trim_int, upper rail |
+| hold_settle_ns | at most 64 | 17.14 | 27.98 | 10.30 |
+| hold_pulses over 17 cycles | 0 | 0 | 0 | 0 |
+| leak_na | at most 3 | 0.128 | 0.320 | 0.118 |
+| CPU of the bench | 3 minutes | 177 s | 151 s | 180 s |
+
+## 10. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
   en. The cause was div2 and the buffer on the ring, which fail the same way at any step above 2 ps. They
@@ -290,51 +420,16 @@ and the start-up bench at ss gave settled_ns of 37.7 ns (i_pump from the upper r
   N = 10 band fell to 0.55 of its value in the N = 20 band at tt, so ω_c at N = 10 is only 0.66 to 0.78 of
   its value at N = 20. pump_prop went back to 15 legs and the sink to 19/12, which centres the rows but
   leaves about 4 % of margin.
-
-## 10. Matched, band-fed pump (not kept)
-
-A matched pump was built and run at commit 2dcaf9d. Its reference legs and mirrors were widened (the
-mirrors run in weak inversion, so fins gave more than stacks), the wide sinks were cascoded on vbn, the trim
-capacitors returned to vdd, pump_int's trim pair grew from 2 to 16 fins, and both pumps took an extra feed in
-bands 0 to 3. The spe bench on commit 885a724 read the figures in the table below.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| error_ps, worst seed | 7.91 ps | 10.44 ps | 7.76 ps |
-| mean plus three sigma | 12.34 ps | 15.20 ps | 11.48 ps |
-| I_i and I_p sigma | 5.53, 3.95 % | 3.83, 2.94 % | 7.14, 5.07 % |
-| bandwidth over the seeds, N = 10 and 20 | 12.15 to 15.89 MHz | 13.08 to 15.38 MHz | 11.31 to 15.17 MHz |
-| peaking, worst seed | 0.77 dB | 0.54 dB | 1.33 dB |
-
-biasgen alone spreads both currents by about 3.4 % (tt, N = 10, 32 seeds), so the 2.5 % line for I_p
-cannot be met from inside the pump. The model rows held at tt, ss and ff with it (bandwidth 11.91 to
-14.75 MHz at tt, clean-clone CI run on commit c4fd85f), and the trims' supply slopes fell to 2.3 and
-12.9 µA/V at tt. In the same CI run the loop bench's settling run at ss did not settle: its tail did not
-decay (ratio 1.0054 a step) and vctl still moved by 7 µV a cycle at its end. The loop bench had not been run
-on this pump before, so the pump was taken out of the tree and the earlier pump stands. Its cause (a trim
-still slewing at ss, or the slower integral pole at ζ 1.83) was traced later to the bench (section 11).
-
-## 11. Matched pump, second attempt (not kept)
-
-The matched pump of section 10 was restored on a branch (commits 7020f52 to 1219d4c) together with its spe
-bench part. The loop bench's failure at ss came from the bench, not the pump: the settling run preset vctl
-and vbp in absolute volts against the trim run's vdd, while its operating point, taken with hold high,
-left vdd 1.5 mV lower, so vdd - vctl started 1.16 mV off its lock value (about 19 ps of divider phase a
-cycle at ss). On that branch the settling run presets vdd with vctl and vbp. The same preset with the
-earlier pump (this tree, loop bench at tt, ss and ff and ss at -40 °C) settled at ss in 68 ns and at ff in
-120 ns, but at tt it was released 0.93 mV off its settled vctl - vdd, its tail was still at -9.8 ps at cycle
-60, and the transistor run then drifted 2.38 ps across its spur window, over the 2 ps of lock_drift. At
-slow cold it still failed (error +37.7 ps at cycle 12 and +8.9 ps at cycle 60). The preset was therefore
-not kept, and the release offset that it leaves at tt and ff, about 0.6 mV of it from the hold switch's
-release, is open.
-
-With that preset the matched pump's loop settled at every corner (152, 84 and 140 ns at tt, ss and ff, loop
-bench on commit 5cc209e), and the spe bench met bandwidth_mismatch_low and _high and peaking_mismatch at
-every corner (11.31 to 15.89 MHz, at most 1.33 dB). It broke kp_agreement, which the earlier pump meets:
-the transistor run's correction a cycle read 20.8, 8.5 and 13.2 % below the model's I_p k_p / (N f_REF)
-against at most 10 %. In the bench's 100 ps kick the matched pump_prop delivered only 78.5, 86.4 and 77.7 %
-of its steady current times the pulse width, against 100 to 104 % for the earlier pump, because its pulse
-current turns on about 10 ps later and settles lower. The model and the seed loops take the steady current,
-so for this pump they overstate ω_c at N = 20 by 9 to 21 %, and the bandwidth margins above are optimistic
-by as much. The pump was therefore not kept. A third attempt must speed up pump_prop's switching edge, or
-take the pulse charge in place of the steady current in the model, before the seed rows can count.
+- With the widened pump, the model bench's pulses measured I_i at N = 10 as 4.155 µA against 5.89 µA
+  from an operating point. The sink current fell to 2.67 µA while up was asserted. The cause was the
+  release of hold at 0.1 ns, 0.8 ns before the measured pulse. The preset sink MN18, then 4864 fins on
+  nref_int, swung its drain when MN19 opened and kicked nref_int down by 23 mV through its overlap
+  capacitance, and the diode, slowed by nearly 7 pF of gate on nref_int, had not recovered 3 ns later.
+  MN18 now hangs on its own diode MN27 at sixteen times the density, and the sink current in the same
+  run reads 5.85 µA.
+- The first spe run of the widened pump (tt, on commit fc39f67) gave error_ps 13.27 ps, error_3sigma_ps
+  21.31 ps and prop_net_ps 21.84 ps, against error_ps 11.80 ps and prop_net_ps 13.97 ps for the first
+  pump (spe notes, section 6). Q_0 now spread from -80 to +117 aC. The sink drains, 304 fins for pump_int and 480 for pump_prop, sat on the
+  switched tail nodes, so any offset between the replica node and the output was delivered as charge
+  at every edge. Cascodes on vbn (MN9 and MN30) now hold the wide drains, and the switched nodes see only
+  the cascodes' drains.

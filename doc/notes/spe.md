@@ -59,7 +59,27 @@ pump_prop's net charge over its current. The bench fails on any failed run, on a
 exactly one up and one dn pulse, on tail currents of the wrong sign, and when every seed gives the
 same charge at an N.
 
-## 3. Locked band and vctl
+## 3. Pump spread and each seed's loop
+
+I_i and I_p of a seed are the means of its pump's sink and source tail currents over the measured cycle.
+Their spread is the sample sigma over the 16 seeds as a share of the mean, at each N, and the bench prints
+the worse N of each as int_sigma_pct and prop_sigma_pct. These are judged against the budgets of
+architecture, section 5 (4 % for I_i and 2.5 % for I_p) by the own rows pump_int_sigma and
+pump_prop_sigma. current_sigma_pct repeats the one that takes the larger share of its budget, and the log
+names it.
+
+Each seed's loop is the project's sampled model (phase.LoopModel) with that seed's I_i and I_p, and with
+K_VCO, k_p and R measured by this bench at the corner with nominal devices. K_VCO is the slope at N f_REF
+of the straight line in ln f through the two band points that place vctl (section 4). k_p is the kick of
+section 5. R is biasgen's output resistance at vbp, from two operating points of biasgen and the pump at
+the locked vctl, the second with 1 µA drawn out of vbp, as the model bench defines it. C_1 and C_2 are
+24 pF and 1 pF times cap_scale. bw_min_mhz and bw_max_mhz are the least and greatest bandwidth over the
+seeds and both N, and peak_max_db the greatest peaking.
+
+error_3sigma_ps is the magnitude of the mean of the signed static phase error over the seeds plus three
+times its sample sigma, at the worse N.
+
+## 4. Locked band and vctl
 
 The band is picked by cornerfit.search_band, the sequencer's search, on osc bench points
 (osc.measure_point, biasgen and ring with div2 and the buffer, 64 steps a cycle within 2 to 5 ps)
@@ -76,7 +96,7 @@ keep the osc deck's difference. Single runs of seed 1 at N = 20 and tt, with an 
 the measurement (a sum of the probe currents that kept pump_prop's steady current), read -1.278,
 -1.185 and -1.089 ps of error at vctl 0.3535, 0.3559 and 0.3583 V, about 0.04 ps a mV.
 
-## 4. Step and kick choices
+## 5. Step and kick choices
 
 The zero-skew runs step at most 20 ps, except over breakpoints every 2 ps from -20 to +120 ps
 about each ref rise, -10 to +50 ps about each fall and -10 to +100 ps about the pfd's hold release.
@@ -84,7 +104,7 @@ The breakpoints come from a lone PWL source into 1 kΩ. A 20 ps step without the
 the supply inductor on the first edge, and at the hold release for some seeds.
 
 The one-time comparison below ran the whole bench at tt twice on commit e8d6342, once with these
-steps (the tt figures of section 5) and once at a 1 ps step throughout (`BAUSEL_CORNER=tt python3
+steps (the tt figures of section 6) and once at a 1 ps step throughout (`BAUSEL_CORNER=tt python3
 benches/spe.py --step 1e-12`).
 
 | Figure | Breakpoints and 20 ps | 1 ps throughout | Change |
@@ -107,11 +127,43 @@ once at tt, as the following table shows.
 The N = 10 tail is the slower one, with R near 2.4 kΩ. With the longer kick's k_p the worst case
 at tt (seed 9, N = 10) reads 11.837 ps instead of 11.801 ps, 0.3 % more.
 
-## 5. Results
+## 6. Results
 
-The figures at each corner follow, each from `signoff sim signoff/bausel.toml spe --corner C` on
-commit d4764ed, whose decks and cells are those of the final tree. Runs on commit e8d6342 gave the
-same figures. The worst seed is at N = 10 at every corner, where I_i over the seeds is 4.4 to
+### 6.1 Matched pump
+
+The figures of the matched pump (pump notes, sections 7 and 8) at each corner follow, each from
+`signoff sim signoff/bausel.toml spe --corner C` on commit 885a724, whose decks and cells are those of
+the final tree.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| error_ps | at most 15 ps | 7.916 ps | 10.438 ps | 7.754 ps |
+| error_3sigma_ps | at most 15 ps (stretch) | 12.347 ps | 15.200 ps | 11.476 ps |
+| samples | at least 16 | 16 | 16 | 16 |
+| sigma_mv | at least 15 mV | 15 | 15 | 15 |
+| prop_net_ps | below 7 ps (architecture, section 5) | 14.447 ps | 17.836 ps | 12.599 ps |
+| int_sigma_pct | at most 4 % | 5.528 % | 3.834 % | 7.135 % |
+| prop_sigma_pct | at most 2.5 % | 3.948 % | 2.936 % | 5.069 % |
+| current_sigma_pct | | 3.948 % (I_p) | 2.936 % (I_p) | 5.069 % (I_p) |
+| bw_min_mhz | at least 10 MHz | 12.122 MHz | 13.080 MHz | 11.329 MHz |
+| bw_max_mhz | at most 17 MHz | 15.886 MHz | 15.379 MHz | 15.187 MHz |
+| peak_max_db | at most 1.5 dB | 0.774 dB | 0.537 dB | 1.334 dB |
+| CPU of the bench | 480 s (architecture, section 7) | 520 s | 511 s | 634 s |
+
+The worst error is at seed 9, N = 10, at every corner, and so is the worst mean plus three sigma. At ss
+the mean error over the seeds at N = 10 is +4.3 ps, near the offset that section 7 found without
+mismatch on the first pump, so error_3sigma_ps misses the stretch row by 0.2 ps there. The least bandwidth is at N = 10 at tt and ff
+and at N = 20 at ss, and the greatest peaking, 1.334 dB at ff, is at N = 10.
+
+The CPU line is missed under the machine's load. The ff run shared the machine with a second run of
+this worktree. The same kick deck stepped at 11 ms a step at N = 10 and at 21 ms at N = 20 in the
+tt run, and the first pump's runs took 396 to 452 s on a quieter machine.
+The zero-skew runs took 310 s at tt against 261 s for the first pump.
+
+### 6.2 First pump
+
+The figures of the first pump at each corner follow, each from `signoff sim signoff/bausel.toml spe
+--corner C` on commit d4764ed. Runs on commit e8d6342 gave the same figures. The worst seed is at N = 10 at every corner, where I_i over the seeds is 4.4 to
 11.8 µA against 7.6 to 17.9 µA at N = 20, so the same charge gives about twice the skew.
 
 | Figure | Limit | tt | ss | ff |
@@ -130,10 +182,13 @@ same figures. The worst seed is at N = 10 at every corner, where I_i over the se
 The machine carried other loads during these runs. The runs on commit e8d6342 took 446, 411 and
 452 s, so the CPU line has little margin.
 
-## 6. Where the error comes from
+Those runs printed neither the error's spread nor the seeds' loops.
 
-The worst case at tt (seed 9, N = 10) was run again by benches/spe_sources.py, with the draws of
-some devices multiplied by zero, so that every other device keeps the draw it had
+## 7. Where the error comes from
+
+This section was run on the first pump. The worst case at tt (seed 9, N = 10) was run again by
+benches/spe_sources.py, with the draws of some devices multiplied by zero, so that every other device
+keeps the draw it had
 (`BAUSEL_CORNER=tt python3 benches/spe_sources.py --seed 9 --n 10 --band 1 --vctl 0.34442 --kp
 1.9149e13 --loads 64.2e-15 60.3e-15`, 66 s). Each row of the following table keeps the draws of
 the devices named and zeroes the rest.
@@ -163,7 +218,7 @@ zero-charge skew itself, which widens pump_prop's pulse as much as pump_int's (1
 at tt). A smaller spread therefore needs a smaller Q_0 from pump_int, in its trim amplifier first.
 The architecture puts the reference spur near -35 dBc at 13 ps of net pulse.
 
-## 7. Failures met
+## 8. Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
