@@ -301,6 +301,18 @@ def settling_errors(corner, waves, f0, fb_offset=0.0):
     return refs, errors, measure.cycle_counts(phase)
 
 
+def settling_preset(vctl, vbp, fit):
+    """.ic text of the settling run's start, vctl and vbp at the fitted lock point.
+
+    vdd is preset at the trim run's level too. The ring's speed follows
+    vdd - vctl and vdd - vbp, and C_1 and C_2 carry those differences when
+    vdd moves after the operating point, which is taken with hold's centre
+    generator on and the fitted blocks' current drawn on top of biasgen's
+    and the pump's own.
+    """
+    return f"v(vctl)={vctl:.6f} v(vbp)={vbp:.6f} v(vdd)={fit['vdd0']:.6f}"
+
+
 def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP,
                  n=N_DIV):
     """100 ps step at the preset, then the same loop continued across a 30 ps move.
@@ -316,8 +328,8 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     ref_edges = fb_first + STEP_PS + np.arange(cycles + 2) * period
     ref_edges = ref_edges[ref_edges > first]
     tstop = ref_edges[-1] + period / 2
-    deck = settling_deck(corner, band, fit, ref_edges, tstop,
-                         f"v(vctl)={vctl:.6f} v(vbp)={vbp:.6f}", phase0, tmax, True, n)
+    deck = settling_deck(corner, band, fit, ref_edges, tstop, settling_preset(vctl, vbp, fit),
+                         phase0, tmax, True, n)
     result = run_deck(deck, run_dir("settling"), "settling")
     log_cpu("settling run", result, steps=int(tstop / tmax))
     waves = result.waves()

@@ -167,6 +167,16 @@ def test_garbled_state_fails(tmp_path, text):
         loop.read_state(path)
 
 
+def test_settling_preset_holds_vdd_at_the_fit():
+    text = loop.settling_preset(0.32722, 0.32666, {"vdd0": 0.662769})
+    assert text == "v(vctl)=0.327220 v(vbp)=0.326660 v(vdd)=0.662769"
+
+
+def test_settling_preset_needs_the_fitted_vdd():
+    with pytest.raises(KeyError):
+        loop.settling_preset(0.32722, 0.32666, {})
+
+
 def test_ring_fit_solves_both_gains():
     kp, kn = -30e9, 12e9
     response = {"area_vbp": -3e-12, "area_vbn": 1e-13}
