@@ -477,3 +477,38 @@ The settling run still did not settle. It was released 1.665 mV off its settled 
 +25.69 ps at cycle 63. The release offset therefore comes from the settling run's start (section 7), not
 from the trim, and the better trim does not mend this crossing. The model against the run's first 40
 cycles read 4.8 %, and settling_correction_ps 23.92.
+
+## 12. Settling run's preset against vdd
+
+The settling run's operating point is taken with hold high, so the pump's centre generator draws its
+current, and the deck's fixed supply load is the trim run's whole supply current, which already holds
+biasgen's and the pump's. vdd at the operating point therefore sits below the trim run's vdd, by 1.5 mV at
+ss with the matched pump, while vctl and vbp were preset at absolute values fitted against the trim run's
+vdd. The ring's speed follows vdd - vctl, so the loop was released off frequency by that difference, which
+section 7 carries into the model as d_0. With the matched pump the difference at ss was 1.16 mV over the
+first cycle, the error rose to +69 ps after the step, and the tail did not decay within the run (pump notes,
+section 10).
+
+The preset now holds vdd at the trim run's level (the fit's vdd0) together with vctl and vbp. After the
+operating point vdd settles through the package to its own level, and C_1 and C_2, both returned to vdd,
+carry vctl and vbp with it, so vdd - vctl starts at the fitted lock point. The continuation across the move
+already preset vdd in this way. The fixed load still repeats biasgen's and the pump's current, so vdd in
+the settling run sits about 0.9 mV below the transistor run's at ss. The transistor run starts from the
+settling run's state with vdd preset as well, and C_1 and C_2 again carry the difference.
+
+The bench with this preset was run at each corner on commit 5cc209e (`signoff sim signoff/bausel.toml loop
+--corner C`, two at a time), with the matched pump. The figures of its settling run follow in this table.
+The transistor run's figures are in the pump notes, section 10.4.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vctl - vdd at release, off its settled value | -0.94 mV | -0.29 mV | -0.88 mV |
+| release drift | +22.82 ps a cycle | +4.76 ps a cycle | +23.58 ps a cycle |
+| settled_ns | 152 | 84 | 140 |
+| offset_ps | -17.54 | -9.63 | -7.20 |
+| settling tail's limit, ratio a cycle | -0.11 ps, 0.973 | -6.98 ps, 0.939 | -3.15 ps, 0.931 |
+| model against the settling run's first 40 cycles | 10.2 % | 4.5 % | 7.9 % |
+
+On commit 7020f52, before this change, the same bench at ss was released with vctl - vdd 1.16 mV above its
+settled value over the first cycle, and it stopped in its tail. What remains at tt and ff comes mostly from the hold
+switch's release, which moves vctl within 0.1 ns of hold falling and which the preset does not see.

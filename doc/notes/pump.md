@@ -399,7 +399,94 @@ on commit af85380).
 | leak_na | at most 3 | 0.128 | 0.320 | 0.118 |
 | CPU of the bench | 3 minutes | 177 s | 151 s | 180 s |
 
-## 10. Design failures met
+## 10. Loop settling at ss
+
+### 10.1 Failure
+
+In the clean-clone CI run on commit c4fd85f the loop bench's settling run at ss failed with this pump: the
+tail did not decay (ratio 1.0054 a step) and vctl still moved by 7 µV a cycle at the end. The same bench at
+ss on commit 7020f52 (`signoff sim signoff/bausel.toml loop --corner ss`, 19.4 CPU-minutes) failed in the
+same way. Its settling run corrected the 100 ps step within three cycles, but the phase error then rose to
++69.2 ps at cycle 11 and fell back only to +19.9 ps by cycle 62, while vctl fell by 0.87 mV. The cycle
+means of that run follow in this table.
+
+| Cycle | Phase error | vctl | vdd | trim_int | trim_prop |
+|---|---|---|---|---|---|
+| 0 | -89.77 ps | 0.327524 V | 0.661909 V | 0.435528 V | 0.359990 V |
+| 12 | +68.77 ps | 0.327273 V | 0.661876 V | 0.432426 V | 0.364741 V |
+| 30 | +40.37 ps | 0.326984 V | 0.661874 V | 0.433288 V | 0.365338 V |
+| 60 | +20.93 ps | 0.326674 V | 0.661873 V | 0.432328 V | 0.363553 V |
+
+### 10.2 Cause
+
+The settling run started off its lock frequency. The bench presets vctl and vbp at the fitted lock point,
+which the trim run fixes against its own vdd of 0.662769 V, but the settling run's operating point put vdd
+at 0.661257 V. That point is taken with hold high, so the centre generator draws its current, and the deck's
+fixed supply load (the trim run's whole supply current, biasgen and pump included) is drawn on top of the
+transistor biasgen's and pump's own. vdd - vctl therefore sat 1.5 mV below its lock value at the operating
+point and 1.16 mV below it over the first cycle, which at a K_VCO of -20.5 GHz/V is 0.48 % of frequency, or
+about 19 ps of divider phase a cycle. The proportional path held that as the 60 to 70 ps error, and the integral path removed it only over the loop's slow mode. The
+loop settled to vdd - vctl of 0.335543 V against the fit's 0.335548 V, so the fit itself was right.
+
+The trims were ruled out by two runs of the same deck (scratch decks, not kept). With trim_int and
+trim_prop preset at their values at the end of the failed run, the error still rose to +60.8 ps. With C12
+at a quarter of its value, which settles pump_int's trim loop in about 130 ns instead of 400 ns after hold
+falls (idle run of biasgen and the pump at ss), the error rose to +68.7 ps and ended at +19.1 ps, as
+before. The trim loop of pump_int is underdamped all the same. After hold falls, trim_int moves from its
+preset by about 2.7 mV and swings through a ring of about 200 ns period that decays to 0.1 mV in 400 ns at
+ss, with the pumps idle. In the loop it moves the static offset by about 12 ps over the settling run.
+
+### 10.3 Fix
+
+The settling run presets vdd at the trim run's level together with vctl and vbp (loop notes, section 11).
+C_1 and C_2 then carry vdd - vctl and vdd - vbp at their fitted values while vdd settles after the
+operating point. The same deck with vdd preset (scratch run at ss) rose to no hump. Its error went from
+-108.1 ps through -20.7 ps at cycle 12 and ended at -8.4 ps, and vctl moved by 0.26 mV over the run. The
+pump is unchanged.
+
+### 10.4 Loop bench with the matched pump
+
+The loop bench with the preset of section 10.3 was run at each corner on commit 5cc209e (`signoff sim
+signoff/bausel.toml loop --corner C`, two at a time). Its figures follow in this table.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| band, trim error | | 6, -0.036 % | 7, +0.151 % | 4, -0.008 % |
+| I_i, I_p, R at vbp | | 7.74 µA, 41.50 µA, 1491 Ω | 7.75 µA, 40.35 µA, 2000 Ω | 9.68 µA, 52.03 µA, 1137 Ω |
+| vctl - vdd at release, off its settled value | | -0.94 mV | -0.29 mV | -0.88 mV |
+| settled_ns | at most 400 | 152 | 84 | 140 |
+| offset_ps | | -17.54 | -9.63 | -7.20 |
+| count_error | 0 | 0 | 0 | 0 |
+| correction_ps | at least 5 | 24.32 | 23.91 | 25.04 |
+| drift_size_ps | at most 2 | 1.39 | 0.82 | 0.38 |
+| spur_dbc | at most -35 | -53.18 | -47.68 | -47.64 |
+| power_mw | at most 20 (tt) | 1.829 | 1.532 | 2.458 |
+| model_error_pct | at most 20 | 10.2 | 4.5 | 7.9 |
+| kp_error_pct | at most 10 | **20.8** | 8.5 | **13.2** |
+| CPU time of the bench | 25 minutes | 25.9 min | 27.2 min | 28.6 min |
+
+The settling run now settles at every corner. At tt and ff vctl - vdd is still released 0.94 and 0.88 mV
+below its settled value. At tt about 0.6 mV of that comes from the hold switch's release, which moves vctl
+within 0.1 ns of hold falling, and the rest from the fitted lock point, which cannot know the pumps' static
+offsets. The tt error therefore ran on to -125.5 ps at the first edge and decayed from about -60 ps with a
+ratio of 0.973 a cycle.
+
+### 10.5 Proportional correction of the matched pump
+
+kp_agreement, met with the first pump (1.0, 3.5 and 3.5 % in the clean-clone CI run on commit e5b98e4),
+misses at tt and ff with the matched pump. The transistor run's correction a cycle fits to 0.2340, 0.2363
+and 0.2298 at tt, ss and ff, against the model's I_p k_p / (N f_REF) of 0.2826, 0.2564 and 0.2601. The kick
+shows most of the gap. Its 100 ps pulse of the pump's own switches drew 3.257, 3.488 and 4.042 fC out of vbp,
+78.5, 86.4 and 77.7 % of I_p times the pulse width, where the first pump drew 4.418, 4.188 and 5.472 fC,
+102, 104 and 100 % (same CI run). The pulse current of the matched pump is flat near 39.8 µA over about
+80 ps of the 100 ps drive at tt, with no tail after it. The correction a cycle computed from the kick's
+charge in place of I_p (0.222, 0.222 and 0.202) lies 5 to 12 % below the transistor run's fit, against 0
+to 4 % above it for the first pump. The model's I_p is the steady current of a 1 ns pulse, so for this pump
+the model and the spe bench's seed loops put the correction a cycle at N = 20 13 to 21 % above what the
+transistor loop shows, and ω_c with it. Why the first pump drew more charge than its steady current in the
+same kick has not been traced, and no mend was attempted.
+
+## 11. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
   en. The cause was div2 and the buffer on the ring, which fail the same way at any step above 2 ps. They
@@ -433,3 +520,10 @@ on commit af85380).
   switched tail nodes, so any offset between the replica node and the output was delivered as charge
   at every edge. Cascodes on vbn (MN9 and MN30) now hold the wide drains, and the switched nodes see only
   the cascodes' drains.
+- The loop bench's settling run at ss did not settle with the matched pump (tail ratio 1.0054 a step). The
+  run was started 1.2 mV off the lock value of vdd - vctl, because its preset fixed vctl and vbp against
+  the trim run's vdd while its operating point put vdd 1.5 mV lower. The preset now holds vdd at the trim
+  run's level as well (section 10).
+- kp_agreement misses at tt and ff with the matched pump (20.8 and 13.2 % against at most 10 %). pump_prop
+  delivers 78 to 86 % of its steady current times the width in a 100 ps kick, and the model takes the
+  steady current. Not mended (section 10.5).

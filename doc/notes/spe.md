@@ -160,6 +160,28 @@ this worktree. The same kick deck stepped at 11 ms a step at N = 10 and at 21 ms
 tt run, and the first pump's runs took 396 to 452 s on a quieter machine.
 The zero-skew runs took 310 s at tt against 261 s for the first pump.
 
+The bench was run again at each corner on commit 5cc209e, which restores the matched pump unchanged and
+changes only the loop bench's settling run (`signoff sim signoff/bausel.toml spe --corner C`, two runs at a
+time). Its figures follow in this table, and they lie within 0.03 of those above.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| error_ps | at most 15 ps | 7.914 ps | 10.438 ps | 7.758 ps |
+| error_3sigma_ps | at most 15 ps (stretch) | 12.343 ps | 15.200 ps | 11.480 ps |
+| samples, sigma_mv | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV |
+| prop_net_ps | below 7 ps (architecture, section 5) | 14.447 ps | 17.836 ps | 12.602 ps |
+| int_sigma_pct | at most 4 % | 5.528 % | 3.834 % | 7.135 % |
+| prop_sigma_pct | at most 2.5 % | 3.948 % | 2.936 % | 5.069 % |
+| bw_min_mhz | at least 10 MHz | 12.145 MHz | 13.081 MHz | 11.305 MHz |
+| bw_max_mhz | at most 17 MHz | 15.887 MHz | 15.377 MHz | 15.167 MHz |
+| peak_max_db | at most 1.5 dB | 0.771 dB | 0.537 dB | 1.332 dB |
+| CPU of the bench | 480 s (architecture, section 7) | 284 s | 287 s | 358 s |
+
+The seed loops take I_p as the steady current of the pump's 1 ns pulses. In the loop bench's transistor
+run the matched pump's correction a cycle is 0.83 of what that current gives at tt, N = 20, and 0.92 at ss
+(pump notes, section 10.5), so ω_c at N = 20 lies below what these loops assume by about as much. No seed
+loop was run with the kick's charge in place of I_p.
+
 ### 6.2 First pump
 
 The figures of the first pump at each corner follow, each from `signoff sim signoff/bausel.toml spe
