@@ -478,12 +478,13 @@ misses at tt and ff with the matched pump. The transistor run's correction a cyc
 and 0.2298 at tt, ss and ff, against the model's I_p k_p / (N f_REF) of 0.2826, 0.2564 and 0.2601. The kick
 shows most of the gap. Its 100 ps pulse of the pump's own switches drew 3.257, 3.488 and 4.042 fC out of vbp,
 78.5, 86.4 and 77.7 % of I_p times the pulse width, where the first pump drew 4.418, 4.188 and 5.472 fC,
-102, 104 and 100 % (same CI run). The pulse current of the matched pump is flat near 39.8 µA over about
-80 ps of the 100 ps drive at tt, with no tail after it. The correction a cycle computed from the kick's
-charge in place of I_p (0.222, 0.222 and 0.202) lies 5 to 12 % below the transistor run's fit, against 0
-to 4 % above it for the first pump. The model's I_p is the steady current of a 1 ns pulse, so for this pump
-the model and the spe bench's seed loops put the correction a cycle at N = 20 13 to 21 % above what the
-transistor loop shows, and ω_c with it. Why the first pump drew more charge than its steady current in the
+102, 104 and 100 % (same CI run). At tt the pulse current of the matched pump is flat near 39.8 µA
+from about 25 ps after the drive's edge to its fall, about 80 ps in all. The first pump's current rose
+about 10 ps earlier in the same drive and ran near 44 µA for about 90 ps. The correction a cycle computed
+from the kick's charge in place of I_p (0.222, 0.222 and 0.202) lies 5 to 12 % below the transistor run's
+fit, against 0 to 4 % above it for the first pump. The model's I_p is the steady current of a 1 ns pulse,
+so for this pump the model and the spe bench's seed loops put the correction a cycle at N = 20 9 to 21 %
+above what the transistor loop shows, and ω_c with it. Why the first pump drew more charge than its steady current in the
 same kick has not been traced, and no mend was attempted.
 
 ## 11. Design failures met
