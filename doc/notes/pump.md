@@ -471,6 +471,25 @@ within 0.1 ns of hold falling, and the rest from the fitted lock point, which ca
 offsets. The tt error therefore ran on to -125.5 ps at the first edge and decayed from about -60 ps with a
 ratio of 0.973 a cycle.
 
+The model, start-up and spe benches were run on the same commit at each corner. The spe figures are in
+the spe notes, section 6.1, and the others follow in this table (`signoff sim signoff/bausel.toml model
+--corner C`, and likewise startup).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_n10_mhz | 10 to 17 | 11.913 | 13.535 | 11.639 |
+| bw_n20_mhz | 10 to 17 | 14.750 | 13.492 | 13.863 |
+| peak_n10_db | at most 1.5 | 0.714 | 0.437 | 1.145 |
+| peak_n20_db | at most 1.5 | 0.640 | 0.491 | 1.073 |
+| lock_time_ns | at most 2000 | 1176 | 1540 | 1076 |
+| rj_ps (estimate) | at most 4 at tt | 3.292 | 3.459 | 2.908 |
+| dj_ps | stretch at most 3 | 21.444 | 22.798 | 35.309 |
+| CPU of the model bench | 10 minutes | 14.1 min | 12.0 min | 11.3 min |
+| startup settled_ns | at most 64 | 28.70 | 38.80 | 19.03 |
+| startup hold_settle_ns, hold_pulses | 64 ns, 0 | 17.14, 0 | 27.98, 0 | 10.30, 0 |
+| startup leak_na | at most 3 | 0.128 | 0.320 | 0.118 |
+| CPU of the start-up bench (ngspice) | 3 minutes | 106 s | 100 s | 121 s |
+
 ### 10.5 Proportional correction of the matched pump
 
 kp_agreement, met with the first pump (1.0, 3.5 and 3.5 % in the clean-clone CI run on commit e5b98e4),
