@@ -102,3 +102,15 @@ def test_proportional_preset_is_per_leg(devices):
     assert stack(devices, "MP38") == PROP_PRESET_LEGS * PROP_FIXED_FINS
     assert stack(devices, "MN38") == PROP_PRESET_LEGS * PROP_SINK_FINS
     assert stack(devices, "MP39") * 48 == PROP_PRESET_LEGS * PROP_TRIM_FINS * 50
+
+
+def models(text):
+    return {name: model for name, model, _ in DEVICE.findall(text)}
+
+
+def test_proportional_switched_node_stays_small():
+    # the cascode's drain swings with rep_prop - vbp at every up edge
+    text = PUMP.read_text()
+    assert fins(text)["MN30"] < PROP_SINK_FINS
+    assert models(text)["MN30"] == "nmos_slvt"
+    assert "MN57" in fins(text)
