@@ -647,12 +647,6 @@ C {lab_pin.sym} 740 5230 0 1 {name=l570 lab=vctl}
 C {lab_pin.sym} 740 5290 0 1 {name=l571 lab=centre}
 C {lab_pin.sym} 740 5260 0 1 {name=l572 lab=vdd}
 T {hold switch, matched to MN56} 680 5305 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 5260 0 0 {name=MN57 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1060 5260 0 0 {name=l900 lab=hold}
-C {lab_pin.sym} 1100 5230 0 1 {name=l901 lab=rep_prop}
-C {lab_pin.sym} 1100 5290 0 1 {name=l902 lab=vbp}
-C {lab_pin.sym} 1100 5260 0 1 {name=l903 lab=vss}
-T {parks rep_prop at vbp under hold, so the first pulses after hold do not swing the switched nodes} 1040 5305 0 0 0.15 0.15 {}
 T {---- wire loads ----} -40 5510 0 0 0.25 0.25 {}
 C {cap.sym} 0 5600 0 0 {name=CW1 value=\{cwire\}}
 C {lab_pin.sym} 0 5570 0 1 {name=l573 lab=vbp}

@@ -113,4 +113,3 @@ def test_proportional_switched_node_stays_small():
     text = PUMP.read_text()
     assert fins(text)["MN30"] < PROP_SINK_FINS
     assert models(text)["MN30"] == "nmos_slvt"
-    assert "MN57" in fins(text)
