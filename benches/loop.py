@@ -43,6 +43,7 @@ OMEGA_C    = 2 * math.pi * 9.8e6
 
 SETTLE_CYCLES   = 62           # 248 ns of reference after the preset
 SETTLE_STEP     = 4e-12        # settling run's largest step (loop bench notes, section 11)
+RELEASE_READ    = 0.6e-9       # after hold's release, before the first pfd edge
 COMPARE_CYCLES  = 40           # settling cycles compared with the model
 DRIFT_LIMIT     = 2e-12        # phase error drift across the spur window
 MOVE_BEFORE     = 1            # settling continuation: cycles before the move
@@ -313,6 +314,19 @@ def settling_preset(vctl, vbp, fit):
     return f"v(vctl)={vctl:.6f} v(vbp)={vbp:.6f} v(vdd)={fit['vdd0']:.6f}"
 
 
+def release_shift(waves, target, at=RELEASE_READ):
+    """Preset move (V) that brings vctl - vdd to target at time at of a release run."""
+    missing = [name for name in ("time", "v(vctl)", "v(vdd)") if name not in waves]
+    if missing:
+        raise measure.MeasurementError(f"release run lacks {missing}")
+    t = measure._increasing("time", waves["time"], 2)
+    if not t[0] < at <= t[-1]:
+        raise measure.MeasurementError(f"the release run ends at {t[-1] * 1e9:.3f} ns, before "
+                                       f"{at * 1e9:.3f} ns")
+    target = measure._number("target vctl - vdd", target)
+    return target - float(np.interp(at, t, waves["v(vctl)"] - waves["v(vdd)"]))
+
+
 def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE_STEP,
                  n=N_DIV):
     """100 ps step at the preset, then the same loop continued across a 30 ps move.
@@ -328,6 +342,18 @@ def settling_run(corner, band, vctl, fit, vbp, cycles=SETTLE_CYCLES, tmax=SETTLE
     ref_edges = fb_first + STEP_PS + np.arange(cycles + 2) * period
     ref_edges = ref_edges[ref_edges > first]
     tstop = ref_edges[-1] + period / 2
+
+    # hold's release kicks vctl - vdd before the first edge, so a short run
+    # of the same start measures the kick and the preset takes it back
+    deck = settling_deck(corner, band, fit, ref_edges, RELEASE_READ,
+                         settling_preset(vctl, vbp, fit), phase0, tmax, True, n)
+    release = run_deck(deck, run_dir("settling_release"), "settling")
+    log_cpu("settling release run", release, steps=int(RELEASE_READ / tmax))
+    shift = release_shift(release.waves(), vctl - fit["vdd0"])
+    print(f"hold's release leaves vctl - vdd {-shift * 1e3:+.4f} mV off the fitted lock point; "
+          f"vctl and vbp preset {shift * 1e3:+.4f} mV")
+    vctl, vbp = vctl + shift, vbp + shift
+
     deck = settling_deck(corner, band, fit, ref_edges, tstop, settling_preset(vctl, vbp, fit),
                          phase0, tmax, True, n)
     result = run_deck(deck, run_dir("settling"), "settling")

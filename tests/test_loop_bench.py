@@ -177,6 +177,34 @@ def test_settling_preset_needs_the_fitted_vdd():
         loop.settling_preset(0.32722, 0.32666, {})
 
 
+def release_waves(kick=-0.6e-3, vdd=0.7):
+    """vctl - vdd at -0.345 V until hold falls at 0.1 ns, then kicked."""
+    t = np.linspace(0, 0.8e-9, 81)
+    vctl = vdd - 0.345 + np.where(t > 0.12e-9, kick, 0.0)
+    return {"time": t, "v(vctl)": vctl, "v(vdd)": np.full_like(t, vdd)}
+
+
+def test_release_shift_takes_back_the_kick():
+    assert loop.release_shift(release_waves(), -0.345) == pytest.approx(0.6e-3, abs=1e-9)
+    assert loop.release_shift(release_waves(kick=+0.3e-3), -0.345) == pytest.approx(-0.3e-3, abs=1e-9)
+
+
+def test_release_shift_reads_against_the_target():
+    assert loop.release_shift(release_waves(kick=0.0), -0.344) == pytest.approx(1e-3, abs=1e-9)
+
+
+def test_release_shift_needs_the_read_time():
+    with pytest.raises(measure.MeasurementError):
+        loop.release_shift(release_waves(), -0.345, at=1.0e-9)
+
+
+def test_release_shift_needs_vctl():
+    waves = release_waves()
+    del waves["v(vctl)"]
+    with pytest.raises(measure.MeasurementError):
+        loop.release_shift(waves, -0.345)
+
+
 def test_ring_fit_solves_both_gains():
     kp, kn = -30e9, 12e9
     response = {"area_vbp": -3e-12, "area_vbn": 1e-13}
