@@ -438,7 +438,7 @@ ss, with the pumps idle. In the loop it moves the static offset by about 12 ps o
 
 ### 10.3 Fix
 
-The settling run presets vdd at the trim run's level together with vctl and vbp (loop notes, section 11).
+The settling run presets vdd at the trim run's level together with vctl and vbp (loop notes, section 12).
 C_1 and C_2 then carry vdd - vctl and vdd - vbp at their fitted values while vdd settles after the
 operating point. The same deck with vdd preset (scratch run at ss) rose to no hump. Its error went from
 -108.1 ps through -20.7 ps at cycle 12 and ended at -8.4 ps, and vctl moved by 0.26 mV over the run. The
@@ -546,4 +546,148 @@ same kick has not been traced, and no mend was attempted.
   run's level as well (section 10).
 - kp_agreement misses at tt and ff with the matched pump (20.8 and 13.2 % against at most 10 %). pump_prop
   delivers 78 to 86 % of its steady current times the width in a 100 ps kick, and the model takes the
-  steady current. Not mended (section 10.5).
+  steady current. The cause was the 256-fin cascode's drain on sink_prop, which swung with rep_prop - vbp at
+  every edge. MN30 is now 32 slvt fins (section 12).
+- A park switch from rep_prop to vbp under hold drew the pump's preset mismatch into vbp, moved the loop
+  bench's fitted lock point by 0.64 mV at ss and broke lock_drift there (2.26 ps). It was taken out
+  (section 12.2).
+
+## 12. Proportional pulse charge of the matched pump
+
+The matched pump of sections 7 to 10 returned on commit 7f50662, with the settling run's preset of vdd on
+commit be535c4. This section gives the cause of its short pulse charge (section 10.5), the mend, and the
+figures of the mended pump.
+
+### 12.1 Cause
+
+pump_prop steers its sink and its source between vbp and the replica node rep_prop. While rep_prop sits
+away from vbp, the switched nodes sink_prop and source_prop must move by the difference at every edge of
+up or dn, and the charge for that move comes from the pump's own currents instead of from vbp. The 256-fin
+cascode MN30 put 288 fins of drain on sink_prop, against 62 on each switched node of the first pump, so
+the same difference cost more than four times the charge.
+
+rep_prop sits away from vbp in two cases. In the benches' 100 ps kick, 3 ns after hold falls, the trim loop
+has not yet pulled rep_prop in. The operating point under hold leaves it where the preset source and the
+cascoded sink balance, 0.499 V against 0.354 V at vbp at tt. The up edge then pulled sink_prop down by
+110 mV, vbp supplied nothing for about 20 ps, and the current settled about 1 % low while rep_prop rose. In
+lock rep_prop starts near vbp, but every net pulse leaves the other half's unbalanced current on rep_prop,
+and the edges of the following cycles hand a share of that charge back to vbp, against the correction.
+
+Both effects were measured with two scratch decks at tt (not kept). The kick deck holds biasgen, the ring,
+div2, the pump, C_1 and C_2 behind the package, and drives a 100 ps up pulse through 500 Ω at 3 ns
+against a run without it. The lock deck holds the pfd, the pump, biasgen, C_1, C_2 and the ring's gate
+loads, starts from the loop bench's settled state at tt on commit 5cc209e, and moves fb_clk by ±20 ps in
+the second of six reference cycles. Their figures follow in this table. A share is taken against the
+matched pump's current in a 1 ns pulse of the same kick deck, 39.88 µA (39.87 µA with both changes of
+section 12.2).
+
+| Figure | First pump | Matched pump | MN30 at 32 slvt fins | MN57 alone | Both |
+|---|---|---|---|---|---|
+| rep_prop - vbp before the kick | -27.6 mV | +145.3 mV | +150.4 mV | +39.1 mV | +41.8 mV |
+| kick charge out of vbp | 4.409 fC | 3.251 fC, 81.5 % | 3.867 fC, 97.0 % | 3.755 fC, 94.2 % | 3.951 fC, 99.1 % |
+| charge a ps of fb_clk offset in lock | 45.0 µA | 40.6 µA | 41.0 µA | not run | not run |
+| share of it handed back over the next four cycles | 0.7 % | 5.2 % | 1.7 % | not run | not run |
+
+In the lock deck the matched pump's charge was linear in the offset from -20 to +20 ps (39.7 to 41.6 µA a
+ps in 10 ps steps), so the pulse edges themselves lose little in lock. Switch sizes, threshold flavours
+and the overlap of up and upb were left as they were, since the two effects above account for the
+shortfall.
+
+### 12.2 Fix
+
+MN30 went from 256 lvt fins to 32 slvt fins. The slvt flavour keeps its gate-source drop near that of the
+wide lvt device, so sink_prop_low sits at 0.129 V against 0.135 V and the 96-fin leg sinks stay in
+saturation, while sink_prop carries 64 fins of drain in place of 288. The legs, the trims and the matching
+are unchanged.
+
+A park switch was tried with it (MN57, 8 fins, rep_prop to vbp while hold is high, commit afa9612). It took
+the kick to 99 % of I_p at tt, but under hold it drew the mismatch of the preset source and the sink into
+vbp, about 4 mV at tt, which the trim runs of the loop bench saw after hold fell. The fitted lock point at
+ss moved by 0.64 mV, the settling run was released 0.90 mV off its settled vctl - vdd, its tail still
+stood at -21 ps after 62 cycles, and the transistor run drifted 2.26 ps across its spur window. MN57 was
+taken out again (commit 172675a).
+
+### 12.3 Release of hold in the settling run
+
+With the cascode alone the loop bench at tt was released 0.95 mV off its settled vctl - vdd. Of that,
+0.64 mV is the kick that hold's release gives vctl through the hold switches, which the preset of
+section 10.3 does not see. The tail's limit was extrapolated 23 ps beyond its last error, and the
+transistor run drifted -3.27 ps across its spur window. The loop bench now makes a 0.6 ns run of the
+settling run's own start first, reads vctl - vdd after hold's release, and moves the preset of vctl and
+vbp by the difference from the fitted lock point (commit 1f846cf). The kick read -0.637, -0.359 and
+-0.194 mV at tt, ss and ff.
+
+### 12.4 Results
+
+The loop bench was run at each corner on each of the three commits (`signoff sim signoff/bausel.toml loop
+--corner C`, up to five runs at a time on a shared machine). The tt and ss runs of commit 172675a were made
+from a copy of its tree, whose pump.sch and benches equal the commit's. Their figures follow in this table.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| kick charge against I_p times 100 ps, afa9612 | | 95.5 % | 97.5 % | 94.3 % |
+| kick charge against I_p times 100 ps, 172675a and 1f846cf | | 93.6 % | 95.8 % | 93.1 % |
+| kp_error_pct, afa9612 | at most 10 | 14.1 | 7.1 | 12.8 |
+| kp_error_pct, 172675a | at most 10 | 2.8 | 4.1 | 8.8 |
+| kp_error_pct, 1f846cf | at most 10 | 1.0 | 3.3 | 7.3 |
+| drift_size_ps, afa9612 | at most 2 | 1.33 | **2.26** | 1.41 |
+| drift_size_ps, 172675a | at most 2 | **3.27** | 0.58 | 0.42 |
+| drift_size_ps, 1f846cf | at most 2 | **4.83** | 0.27 | 0.44 |
+| vctl - vdd at release, off its settled value, 1f846cf | | -0.34 mV | -0.02 mV | -0.70 mV |
+| settled_ns, 1f846cf | at most 400 | 44 | 28 | 120 |
+| count_error, 1f846cf | 0 | 0 | 0 | 0 |
+| correction_ps, 1f846cf | at least 5 | 23.51 | 23.90 | 25.05 |
+| spur_dbc, 1f846cf | at most -35 | -65.63 | -52.96 | -50.15 |
+| power_mw, 1f846cf | at most 20 (tt) | 1.829 | 1.532 | 2.459 |
+| model_error_pct, 1f846cf | at most 20 | 15.1 | 6.7 | 3.7 |
+| CPU of the bench, 1f846cf | 28 minutes | 21.5 min | 18.7 min | 19.4 min |
+
+kp_agreement holds at every corner once MN30 is small, and lock_drift fails at tt on both later commits.
+At tt on commit 1f846cf the settling run's error fell by only 0.3 to 0.5 ps a cycle over its last 20
+cycles (-7.32 ps at cycle 44, -5.28 ps at cycle 63), the tail's fit read a ratio of 0.994 a cycle and put
+its limit at +12.02 ps, and the transistor run, started there, fell from +11.93 to +3.51 ps over its first
+five cycles. The tail at tt is slower than the loop's slow pole (about 0.97 a cycle from the model's
+ω_n and ζ), and trim_int still
+moved 116 µV over the last 20 cycles, so the extrapolation reads more than the loop's own settling. On
+commit 172675a the same run at tt was released 0.95 mV off, read a ratio of 0.982 and a limit of +9.59 ps,
+and drifted -3.27 ps. The first pump met lock_drift at tt without the preset of vdd (0.73 ps in the clean-clone
+CI run on commit 166a39d), so the settling run's start at tt, with the preset that the matched pump needs
+at ss, is open. The kp figures of the transistor runs also depend on
+that start: the fit takes the drift before the move as constant, and refitting the runs of commit afa9612
+with no drift gave 0.2629, 0.2641 and 0.2483 against the model's 0.2804, 0.2515 and 0.2597.
+
+The model, spe and start-up benches were run at each corner on commit 172675a, whose pump and benches
+other than the loop bench equal those of 1f846cf. Their figures follow in this table.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_n10 | 10 to 17 MHz | 11.821 | 12.982 | 11.630 |
+| bandwidth_n20 | 10 to 17 MHz | 14.742 | 13.330 | 13.926 |
+| peaking_n10 | at most 1.5 dB | 0.723 | 0.465 | 1.147 |
+| peaking_n20 | at most 1.5 dB | 0.640 | 0.500 | 1.064 |
+| lock_time | at most 2000 ns | 1176 | 1516 | 1076 |
+| jitter (estimate) | at most 4 ps at tt | 3.266 | 3.476 | 2.908 |
+| supply_dj_stretch | at most 3 ps (stretch) | 21.448 | 22.916 | 35.215 |
+| static_phase_error | at most 15 ps | 7.938 | 10.438 | 7.771 |
+| static_phase_3sigma | at most 15 ps (stretch) | 12.606 | **15.441** | 11.727 |
+| bandwidth_mismatch_low | at least 10 MHz | 12.107 | 12.850 | 11.403 |
+| bandwidth_mismatch_high | at most 17 MHz | 15.820 | 15.233 | 15.236 |
+| peaking_mismatch | at most 1.5 dB | 0.776 | 0.549 | 1.326 |
+| pump_int_sigma, pump_prop_sigma | 4 %, 2.5 % | 5.528, 3.962 | 3.834, 2.945 | 7.135, 5.085 |
+| prop_net_ps | below 7 ps (architecture, section 5) | 11.237 | 14.874 | 9.751 |
+| startup | at most 64 ns | 28.70 | 38.80 | 19.03 |
+| startup_hold_settle, startup_hold_pulses | 64 ns, 0 | 17.14, 0 | 27.98, 0 | 10.30, 0 |
+| startup_leak | at most 3 nA | 0.128 | 0.320 | 0.118 |
+| CPU of the model bench | 10 minutes | 406 s | 471 s | 474 s |
+| CPU of the spe bench | 8 minutes | 348 s | 387 s | 442 s |
+| CPU of the start-up bench (ngspice) | 3 minutes | 158 s | 162 s | 175 s |
+
+The spreads of I_i and I_p equal those of commit 5cc209e within 0.02 points, so the cascode does not
+move the matching. With MN57 in (commit afa9612) the spe bench read 4.22 % for I_p at tt, because ngspice draws
+the thresholds in device order, so one more device changed every later device's draw. static_phase_3sigma at ss reads 15.44 ps against its 15 ps stretch.
+
+The crossings were run with the model bench on commit 1f846cf (`signoff sim signoff/bausel.toml model
+--corner ss --at temp=-40`, and `--corner tt --at temp=-40`). At slow cold bandwidth_n20 reads 16.068 MHz
+and bandwidth_n10 13.697 MHz, with 0.537 and 0.590 dB of peaking and a lock time of 1444 ns (616 s of
+CPU). At tt and -40 °C bandwidth_n20 reads 15.597 MHz and bandwidth_n10 11.815 MHz, with 0.705 and
+0.905 dB (565 s of CPU).
