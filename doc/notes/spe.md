@@ -182,6 +182,12 @@ run the matched pump's correction a cycle is 0.83 of what that current gives at 
 (pump notes, section 10.5), so ω_c at N = 20 lies below what these loops assume by about as much. No seed
 loop was run with the kick's charge in place of I_p.
 
+With pump_prop's cascode at 32 slvt fins (commit 172675a) the bench read bw_min_mhz 12.107, 12.850 and
+11.403 MHz, bw_max_mhz 15.820, 15.233 and 15.236 MHz and peak_max_db 0.776, 0.549 and 1.326 dB at tt, ss
+and ff. The loop bench's kick then draws 93 to 96 % of I_p times its width, and the transistor run's
+correction a cycle lies within 1.0 to 7.3 % of the model's (loop bench on commit 1f846cf, pump notes,
+section 12.4).
+
 ### 6.2 First pump
 
 The figures of the first pump at each corner follow, each from `signoff sim signoff/bausel.toml spe
