@@ -691,3 +691,10 @@ The crossings were run with the model bench on commit 1f846cf (`signoff sim sign
 and bandwidth_n10 13.697 MHz, with 0.537 and 0.590 dB of peaking and a lock time of 1444 ns (616 s of
 CPU). At tt and -40 °C bandwidth_n20 reads 15.597 MHz and bandwidth_n10 11.815 MHz, with 0.705 and
 0.905 dB (565 s of CPU).
+
+The loop bench at slow cold (`signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` on commit
+1f846cf) trimmed to 0.004 %, and hold's release there moved vctl - vdd by +0.52 mV, which the preset took
+back. The settling run rose only to +7.63 ps after the step, stayed within 10 ps of zero from cycle 6 and
+ended at +1.40 ps at cycle 63, where the first pump had ended at +25.69 ps. Its last 20 cycles wobble by a
+few tenths of a ps with the trims, the tail's fit read a ratio of 1.1067 a cycle, and the bench failed
+there, before the transistor run (9.2 CPU-minutes).
