@@ -319,11 +319,11 @@ def release_shift(waves, target, at=RELEASE_READ):
     missing = [name for name in ("time", "v(vctl)", "v(vdd)") if name not in waves]
     if missing:
         raise measure.MeasurementError(f"release run lacks {missing}")
-    t = measure._increasing("time", waves["time"], 2)
+    t = measure.checked_increasing("time", waves["time"], 2)
     if not t[0] < at <= t[-1]:
         raise measure.MeasurementError(f"the release run ends at {t[-1] * 1e9:.3f} ns, before "
                                        f"{at * 1e9:.3f} ns")
-    target = measure._number("target vctl - vdd", target)
+    target = measure.checked_number("target vctl - vdd", target)
     return target - float(np.interp(at, t, waves["v(vctl)"] - waves["v(vdd)"]))
 
 
@@ -556,11 +556,11 @@ def correction_fit(model, measured, drift=0.0):
     move, as in model_error. A coarse grid finds the best a before it is
     refined, so a second, poorer minimum is never taken.
     """
-    measured = measure._vector("errors after the move", measured, 3)
+    measured = measure.checked_vector("errors after the move", measured, 3)
     step = float(measured[0])
     if step == 0:
         raise measure.MeasurementError("the first error after the move shows no step")
-    drift = measure._number("drift", drift)
+    drift = measure.checked_number("drift", drift)
 
     def cost(a):
         try:
@@ -585,14 +585,14 @@ def correction_fit(model, measured, drift=0.0):
 
 def kp_error(model_a, fitted_a):
     """Gap of the model's correction a cycle from the fitted one, as a share of the fitted."""
-    model_a = measure._positive("model's correction a cycle", model_a)
-    fitted_a = measure._positive("fitted correction a cycle", fitted_a)
+    model_a = measure.checked_positive("model's correction a cycle", model_a)
+    fitted_a = measure.checked_positive("fitted correction a cycle", fitted_a)
     return abs(model_a - fitted_a) / fitted_a
 
 
 def drift_failure(drift):
     """Why the spur window's drift fails the bench, or None within its limit."""
-    drift = measure._number("drift", drift)
+    drift = measure.checked_number("drift", drift)
     if abs(drift) > DRIFT_LIMIT:
         return (f"the phase error drifts {drift * 1e12:+.2f} ps across the spur window, "
                 f"over {DRIFT_LIMIT * 1e12:.0f} ps")

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from bausel.measure import MeasurementError, _number, _positive
+from bausel.measure import MeasurementError, checked_number, checked_positive
 from bausel.phase import LoopModel
 
 # Spread budgets of architecture, section 5 (one sigma over the seeds)
@@ -18,7 +18,7 @@ SIGMA_BUDGET_PCT = {"I_p": 2.5, "I_i": 4.0}
 
 
 def numbers(name, values, least=2):
-    values = [_number(name, value) for value in values]
+    values = [checked_number(name, value) for value in values]
     if len(values) < least:
         raise MeasurementError(f"{name}: {len(values)} values, needs at least {least}")
     return np.array(values)
@@ -44,7 +44,7 @@ def worse_share(sigmas, budgets=SIGMA_BUDGET_PCT):
     if not sigmas or set(sigmas) - set(budgets):
         raise MeasurementError(f"sigmas {sorted(sigmas)} do not match the budgets "
                                f"{sorted(budgets)}")
-    shares = {name: _number(name, value) / budgets[name] for name, value in sigmas.items()}
+    shares = {name: checked_number(name, value) / budgets[name] for name, value in sigmas.items()}
     name = max(shares, key=shares.get)
     return name, float(sigmas[name])
 
@@ -58,9 +58,9 @@ def worse_share(sigmas, budgets=SIGMA_BUDGET_PCT):
 def log_line_gain(points, target):
     """K_VCO (Hz/V) at target on the straight line in ln f through two (vctl, f) points."""
     (v1, f1), (v2, f2) = points
-    v1, v2 = _number("vctl", v1), _number("vctl", v2)
-    f1, f2 = _positive("frequency", f1), _positive("frequency", f2)
-    target = _positive("target frequency", target)
+    v1, v2 = checked_number("vctl", v1), checked_number("vctl", v2)
+    f1, f2 = checked_positive("frequency", f1), checked_positive("frequency", f2)
+    target = checked_positive("target frequency", target)
     if v1 == v2 or f1 == f2:
         raise MeasurementError("the two band points do not differ")
     return target * (math.log(f2) - math.log(f1)) / (v2 - v1)
@@ -84,7 +84,7 @@ def loop_extremes(rows):
         raise MeasurementError("no seed loops to judge")
     for row in rows:
         for key in ("bw", "peak"):
-            _number(key, row.get(key) if isinstance(row, dict) else None)
+            checked_number(key, row.get(key) if isinstance(row, dict) else None)
     low = min(rows, key=lambda row: row["bw"])
     high = max(rows, key=lambda row: row["bw"])
     peak = max(rows, key=lambda row: row["peak"])
