@@ -3,14 +3,16 @@
 ## 1. Pump pair
 
 Both pumps are mirrored from pref, the pump's copy of the ring stage's tail current at the selected band.
-pump_int sinks I_i from vctl through a 19/12 mirror of its feed (the sink MN12 against the diode MN11), and
-sources it through a fixed share from pref at about half the sink and a trim share whose gate (trim_int) the
-trim amplifier sets so that the replica node rep_int sits at vctl. The sink's fin count is the integral
-gain's designed ratio (section 6). pump_prop is built of 15 repeated legs, each a 2-fin sink from the 10-fin
-diode nref_prop, a 1-fin fixed source from pref and a 1-fin trim source. The fixed source carries half of a
-leg's sink current, so the trim gate sits near pref at every corner. I_p scales with the leg count and
-nothing else needs to change, because the feed, the diode and the preset replica work per leg. The up and
-dn switches of pump_prop keep the 16 fins of the 5-leg pump.
+The band legs are 4-stacks with eight times the fins of the first 2-stack legs, so pref carries four times
+its first current, and the diode MP1 (256 fins) runs at a quarter of its first density. pump_int sinks I_i from
+vctl through MN12 (304 fins) against the diode MN11 (1536 fins), fed from pref by MP11 and, in bands 0 to
+3, by MP25 as well. It sources I_i through a fixed share from pref (MP12) and a trim share whose gate
+(trim_int) the trim amplifier sets so that the replica node rep_int sits at vctl. pump_prop is built of
+five repeated legs, each a 96-fin sink from the diode nref_prop, a 12-fin fixed source from pref and a
+3-fin trim source, and its feed is MP31 with MP45 in bands 0 to 3. I_p scales with the leg count and with
+the feed, because the diode and the preset replica work per leg. Each sink reaches its output switches
+through a cascode on vbn (MN9 and MN30). The up and dn switches of pump_prop keep the
+16 fins of the 5-leg pump. Section 7 gives the reasons for the sizes, section 8 the band feeds and section 9 the results.
 
 Every device longer than 20 nm is a series stack of 20 nm gates, and the stack's middle node is named
 after the device (mn12_mid). Middle nodes carry no wire load, since a stack shares its diffusion.
@@ -50,6 +52,12 @@ down from the upper rail (k times the sink current) and the small-signal pull, k
 g_m. The diode is a little wider than k times the trim device (18 times, 50 legs) to make up for its lower
 drain voltage. With the 11/12 pump_int and a 24 times replica (diode 27 times) this left the preset within
 1.2 mV of the trim loop's own value at tt, ss and ff (operating points at vctl = vdd/2, band 4).
+
+pump_int's replica sink MN18 hangs on its own diode MN27, fed from pref by copies of MP11 and MP25 (MP27
+and MP28, with the band switch MP29), at sixteen times the density of nref_int. Section 9 gives the reason.
+MN18 is 312 fins against the 3.167 times MN27's 96 fins that the ratio gives, because MN18 sees no cascode
+while the pump's sink does. With it the source current 2 ns after hold falls is within 1.2 %, 4.8 % and
+0.8 % of the sink current at tt, ss and ff (blocks.loop_gains at the N = 10 operating point of each corner).
 
 When hold falls, the replica's sink and its diode and fixed share are switched off and the replica node is
 parked at vss. The preset switch is a PMOS alone, so that with the replica parked it sits with its gate
@@ -269,7 +277,236 @@ On the same commit the pump bench at tt gave the figures of the table above with
 and the start-up bench at ss gave settled_ns of 37.7 ns (i_pump from the upper rail the slowest signal,
 190 CPU-seconds in ngspice) and leak_na 0.260 nA.
 
-## 7. Design failures met
+## 7. Matching under mismatch
+
+Architecture section 5 allows I_p a spread of 2.5 % and I_i 4 % (one sigma over the seeds). The first pump
+spread by 11 to 20 %. A DC study (scratch operating points of biasgen and the pump at the locked vctl, pumps
+idle, delvtrand of 15 mV / √nfin on every FinFET, mismatch kept on one device group at a time, 32 seeds)
+found the shares at tt, N = 10 (band 1) that the next table lists.
+
+| Group | First size | I_i spread | I_p spread |
+|---|---|---|---|
+| base leg MN1 | 4 fins, 2 x 20 nm | 6.3 % | 6.3 % |
+| 1x leg MN2 | 1 fin, 2 x 20 nm | 2.9 % | 2.9 % |
+| reference diode MP1 | 16 fins | 3.3 % (16 seeds) | 3.3 % (16 seeds) |
+| pump_int feed MP11 | 4 fins | 7.3 % | |
+| pump_int diode MN11 | 12 fins | 8.5 % | |
+| pump_int sink MN12 | 19 fins | 5.9 % | |
+| pump_prop feed MP31 | 10 fins | | 4.7 % |
+| pump_prop diode MN31 | 10 fins | | 9.0 % |
+| pump_prop leg sinks MN32 | 15 legs of 2 fins | | 5.2 % |
+| biasgen (every device) | | 2.4 % (16 seeds) | 2.4 % (16 seeds) |
+
+The mirrors run in weak inversion (g_m / I near 28 /V at tt and 38 /V at -40 °C), so their spread falls
+as one over the root of the fin count at any current, and wider devices cost neither current nor run
+time. With MN11 and MN12 widened together and the rest nominal, MN12's own share fell from 5.9 % to 3.55 %
+at four times the fins and 2.63 % at eight times, while a 4-stack at twice the fins (the same area) gave
+4.07 %. The mirrors were therefore widened, not lengthened. The band legs share vbn with the ring's tail
+in moderate inversion, where a longer stack does help. Their share went from 7.0 % to 3.5 % at four times
+the fins, 3.3 % as 4-stacks at twice the fins and 1.6 % as 4-stacks at eight times the fins, which is
+built (pref at four times its first current).
+
+The sizes that were built follow in this table. Each current mirror's fins are scaled with its feed, so
+the pump currents in bands 0 to 3 stay near their first values (section 8). pump_prop's 15 legs became
+five legs of three first legs each, which gives the same currents and the same spread with 60 fewer
+devices, because the zero-skew runs of the spe bench had grown to 9.3 CPU-minutes a corner.
+
+| Device | First | Built | Current |
+|---|---|---|---|
+| MN1 to MN4 (legs) | 4, 1, 2, 4 fins, 2 x 20 nm | 32, 8, 16, 32 fins, 4 x 20 nm | 4 x |
+| MN5 to MN8 (band switches) | 8, 2, 4, 8 fins | 32, 8, 16, 32 fins | 4 x |
+| MP1 (reference diode) | 16 fins | 256 fins | 4 x |
+| MP11 + MP25 (pump_int feed) | 4 fins | 100 + 25 fins | about 8 x |
+| MN11 (pump_int diode) | 12 fins | 1536 fins | about 8 x |
+| MN12 (pump_int sink) | 19 fins | 304 fins | I_i |
+| MN9 (pump_int sink cascode, gate vbn) | | 64 fins | I_i |
+| MP12 (pump_int fixed source) | 3 fins | 10 fins | about half the sink |
+| MN15, MN16, MP16, MP17 (pump_int trim amplifier) | 2 fins | 16 fins | tail unchanged |
+| MN17, MN37 (trim amplifier tails) | 1 fin | 16 fins | near 0.4 µA |
+| MP31 + MP45 (pump_prop feed) | 10 fins | 272 + 68 fins | about 8.5 x |
+| MN31 (pump_prop diode) | 10 fins | 1200 fins | about 8.5 x |
+| MN32 (leg sinks) | 15 legs of 2 fins | 5 legs of 96 fins | I_p / 5 each |
+| MP32 (leg fixed sources) | 15 legs of 1 fin | 5 legs of 12 fins | about half a leg |
+| MP33 (leg trim sources) | 15 legs of 1 fin | 5 legs of 3 fins | the rest |
+| MN30 (pump_prop sink cascode, gate vbn) | | 256 fins | I_p |
+| MP18, MN18, MP38, MN38 (preset replicas) | 48, 304, 48, 96 fins | 160, 312, 192, 1536 fins | as the pump |
+
+On the cells of commit 9c771be (before pump_prop went to five legs) the same study gave I_i a spread of
+5.55 % and I_p 5.37 % over 64 seeds at tt, N = 10, of which biasgen alone takes 3.39 % (32 seeds), the
+legs 1.74 %, MP1 1.59 %, pump_int's own mirrors 2.07 % and pump_prop's 2.35 %. biasgen's share by itself is more than the 2.5 % that I_p may spread, so
+the I_p budget cannot be met inside the pump. Note that 16 seeds do not pin a sigma down: the same
+netlist gave 3.80 % or 6.21 % for I_i over seeds 1 to 16 depending only on the order in which the
+instances draw.
+
+## 8. Band feeds
+
+ω_c follows k_p I_p / N, and k_p in the N = 10 band is about 0.55 of its value in the N = 20 band, so a
+pump current that tracks the ring's tail leaves the N = 10 bandwidth near 10.4 MHz and the N = 20
+bandwidth near 15.8 MHz at tt (design notes, notes 18 and 24). Both pumps therefore take an extra feed
+in bands 0 to 3 (MP25 for pump_int and MP45 for pump_prop), switched by band2 through a PMOS on the
+drain side (MP26 and MP46), so that the switch's drop leaves the mirror's gate drive alone. The feeds
+are 1.25 times as large in bands 0 to 3 as in bands 4 to 7. Against the first pump, I_p is about 1.17
+times as large in the N = 10 bands and 0.95 in the N = 20 bands. I_i is cut to about 0.84 in the N = 20
+bands as well, so that ζ, which goes as I_p / √I_i, holds at N = 20, where the peaking at ff is highest.
+Note that N = 12 to 16 lie in bands 2 to 4 at tt, so the step between the two feeds falls inside the
+range of N.
+
+## 9. Results of the matched pump
+
+The model bench's rows on the matched pump follow in this table (`signoff sim signoff/bausel.toml model
+--corner C` on commit af85380, whose cells are those of commit 885a724 and of the final tree).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_n10_mhz | 10 to 17 | 11.903 | 13.537 | 11.637 |
+| bw_n20_mhz | 10 to 17 | 14.739 | 13.514 | 13.863 |
+| peak_n10_db | at most 1.5 | 0.716 | 0.437 | 1.145 |
+| peak_n20_db | at most 1.5 | 0.641 | 0.490 | 1.073 |
+| lock_time_ns, worst over N | at most 2000 | 1164 | 1536 | 1048 |
+| rj_ps (estimate) | at most 4 at tt | 3.918 | 3.884 | 3.642 |
+| rj part of pump_int (ps) | | 2.129 | 1.777 | 2.198 |
+| dj_ps | stretch at most 3 | 41.243 | 42.072 | 69.032 |
+| I_i at N = 10 and 20 (µA) | | 5.637, 7.540 | 5.248, 7.615 | 7.086, 9.316 |
+| I_p at N = 10 and 20 (µA) | | 29.740, 40.448 | 26.663, 39.628 | 37.562, 50.097 |
+| I_p R at N = 10 and 20 (mV) | | 80.0, 61.1 | 96.2, 80.0 | 75.6, 57.9 |
+| CPU of the bench | 600 s (budget line) | 680 s | 811 s | 702 s |
+
+Against the first pump (section 6.5) the N = 10 bandwidth gains 12 to 23 % and the N = 20 bandwidth
+loses 1 to 8 %, so the smallest margin of a bandwidth or peaking row to its limit grows from 3.7 % (tt,
+bw_n10) to 13.3 % (tt, bw_n20). The peaking at ff falls from 1.43 to 1.15 dB at N = 10. The lock time at ss
+rose from 1380 to 1536 ns, set by N = 10 in band 2. pump_int's share of the jitter estimate at tt rose
+from 1.87 to 2.13 ps, because I_i at N = 20 is 0.81 of its first value, and rj_ps keeps 2 % of margin.
+I_p R at ss, N = 10 is 96 mV, near the 0.1 V that architecture section 2 allows the proportional step at
+15 % above nominal ω_c, so vbp's floor at the window's low end has less margin than before.
+
+At the slow cold crossing (`signoff sim signoff/bausel.toml model --corner ss --at temp=-40` on commit
+af85380) the model bench printed 13.88 MHz at N = 10 and 15.97 MHz at N = 20, with 0.58 and 0.54 dB of
+peaking, where the first pump read 12.31 and 17.58 MHz (Bausel corner crossings, section 7.1). k_p at
+N = 20 there is 4.19e13 cycles/C, as before, and the band feeds take the N = 20 bandwidth back inside
+the window. The run then failed in its lock-time step with cal_fail at N = 20, because band 7
+reaches only 3.90 GHz at the window centre there, so signoff counts none of its rows as measured. That
+failure lies in the ring's band plan at slow cold and does not involve the pump.
+
+The start-up bench gave the rows in the next table (`signoff sim signoff/bausel.toml startup --corner C`
+on commit af85380).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| settled_ns | at most 64 | 28.70 | 38.80 | 19.03 |
+| slowest signal | | trim_int, upper rail | trim_int, upper rail | trim_int, upper rail |
+| hold_settle_ns | at most 64 | 17.14 | 27.98 | 10.30 |
+| hold_pulses over 17 cycles | 0 | 0 | 0 | 0 |
+| leak_na | at most 3 | 0.128 | 0.320 | 0.118 |
+| CPU of the bench | 3 minutes | 177 s | 151 s | 180 s |
+
+## 10. Loop settling at ss
+
+### 10.1 Failure
+
+In the clean-clone CI run on commit c4fd85f the loop bench's settling run at ss failed with this pump: the
+tail did not decay (ratio 1.0054 a step) and vctl still moved by 7 µV a cycle at the end. The same bench at
+ss on commit 7020f52 (`signoff sim signoff/bausel.toml loop --corner ss`, 19.4 CPU-minutes) failed in the
+same way. Its settling run corrected the 100 ps step within three cycles, but the phase error then rose to
++69.2 ps at cycle 11 and fell back only to +19.9 ps by cycle 62, while vctl fell by 0.87 mV. The cycle
+means of that run follow in this table.
+
+| Cycle | Phase error | vctl | vdd | trim_int | trim_prop |
+|---|---|---|---|---|---|
+| 0 | -89.77 ps | 0.327524 V | 0.661909 V | 0.435528 V | 0.359990 V |
+| 12 | +68.77 ps | 0.327273 V | 0.661876 V | 0.432426 V | 0.364741 V |
+| 30 | +40.37 ps | 0.326984 V | 0.661874 V | 0.433288 V | 0.365338 V |
+| 60 | +20.93 ps | 0.326674 V | 0.661873 V | 0.432328 V | 0.363553 V |
+
+### 10.2 Cause
+
+The settling run started off its lock frequency. The bench presets vctl and vbp at the fitted lock point,
+which the trim run fixes against its own vdd of 0.662769 V, but the settling run's operating point put vdd
+at 0.661257 V. That point is taken with hold high, so the centre generator draws its current, and the deck's
+fixed supply load (the trim run's whole supply current, biasgen and pump included) is drawn on top of the
+transistor biasgen's and pump's own. vdd - vctl therefore sat 1.5 mV below its lock value at the operating
+point and 1.16 mV below it over the first cycle, which at a K_VCO of -20.5 GHz/V is 0.48 % of frequency, or
+about 19 ps of divider phase a cycle. The proportional path held that as the 60 to 70 ps error, and the integral path removed it only over the loop's slow mode. The
+loop settled to vdd - vctl of 0.335543 V against the fit's 0.335548 V, so the fit itself was right.
+
+The trims were ruled out by two runs of the same deck (scratch decks, not kept). With trim_int and
+trim_prop preset at their values at the end of the failed run, the error still rose to +60.8 ps. With C12
+at a quarter of its value, which settles pump_int's trim loop in about 130 ns instead of 400 ns after hold
+falls (idle run of biasgen and the pump at ss), the error rose to +68.7 ps and ended at +19.1 ps, as
+before. The trim loop of pump_int is underdamped all the same. After hold falls, trim_int moves from its
+preset by about 2.7 mV and swings through a ring of about 200 ns period that decays to 0.1 mV in 400 ns at
+ss, with the pumps idle. In the loop it moves the static offset by about 12 ps over the settling run.
+
+### 10.3 Fix
+
+The settling run presets vdd at the trim run's level together with vctl and vbp (loop notes, section 12).
+C_1 and C_2 then carry vdd - vctl and vdd - vbp at their fitted values while vdd settles after the
+operating point. The same deck with vdd preset (scratch run at ss) rose to no hump. Its error went from
+-108.1 ps through -20.7 ps at cycle 12 and ended at -8.4 ps, and vctl moved by 0.26 mV over the run. The
+pump is unchanged.
+
+### 10.4 Loop bench with the matched pump
+
+The loop bench with the preset of section 10.3 was run at each corner on commit 5cc209e (`signoff sim
+signoff/bausel.toml loop --corner C`, two at a time). Its figures follow in this table.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| band, trim error | | 6, -0.036 % | 7, +0.151 % | 4, -0.008 % |
+| I_i, I_p, R at vbp | | 7.74 µA, 41.50 µA, 1491 Ω | 7.75 µA, 40.35 µA, 2000 Ω | 9.68 µA, 52.03 µA, 1137 Ω |
+| vctl - vdd at release, off its settled value | | -0.94 mV | -0.29 mV | -0.88 mV |
+| settled_ns | at most 400 | 152 | 84 | 140 |
+| offset_ps | | -17.54 | -9.63 | -7.20 |
+| count_error | 0 | 0 | 0 | 0 |
+| correction_ps | at least 5 | 24.32 | 23.91 | 25.04 |
+| drift_size_ps | at most 2 | 1.39 | 0.82 | 0.38 |
+| spur_dbc | at most -35 | -53.18 | -47.68 | -47.64 |
+| power_mw | at most 20 (tt) | 1.829 | 1.532 | 2.458 |
+| model_error_pct | at most 20 | 10.2 | 4.5 | 7.9 |
+| kp_error_pct | at most 10 | **20.8** | 8.5 | **13.2** |
+| CPU time of the bench | 25 minutes | 25.9 min | 27.2 min | 28.6 min |
+
+The settling run now settles at every corner. At tt and ff vctl - vdd is still released 0.94 and 0.88 mV
+below its settled value. At tt about 0.6 mV of that comes from the hold switch's release, which moves vctl
+within 0.1 ns of hold falling, and the rest from the fitted lock point, which cannot know the pumps' static
+offsets. The tt error therefore ran on to -125.5 ps at the first edge and decayed from about -60 ps with a
+ratio of 0.973 a cycle.
+
+The model, start-up and spe benches were run on the same commit at each corner. The spe figures are in
+the spe notes, section 6.1, and the others follow in this table (`signoff sim signoff/bausel.toml model
+--corner C`, and likewise startup).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_n10_mhz | 10 to 17 | 11.913 | 13.535 | 11.639 |
+| bw_n20_mhz | 10 to 17 | 14.750 | 13.492 | 13.863 |
+| peak_n10_db | at most 1.5 | 0.714 | 0.437 | 1.145 |
+| peak_n20_db | at most 1.5 | 0.640 | 0.491 | 1.073 |
+| lock_time_ns | at most 2000 | 1176 | 1540 | 1076 |
+| rj_ps (estimate) | at most 4 at tt | 3.292 | 3.459 | 2.908 |
+| dj_ps | stretch at most 3 | 21.444 | 22.798 | 35.309 |
+| CPU of the model bench | 10 minutes | 14.1 min | 12.0 min | 11.3 min |
+| startup settled_ns | at most 64 | 28.70 | 38.80 | 19.03 |
+| startup hold_settle_ns, hold_pulses | 64 ns, 0 | 17.14, 0 | 27.98, 0 | 10.30, 0 |
+| startup leak_na | at most 3 | 0.128 | 0.320 | 0.118 |
+| CPU of the start-up bench (ngspice) | 3 minutes | 106 s | 100 s | 121 s |
+
+### 10.5 Proportional correction of the matched pump
+
+kp_agreement, met with the first pump (1.0, 3.5 and 3.5 % in the clean-clone CI run on commit e5b98e4),
+misses at tt and ff with the matched pump. The transistor run's correction a cycle fits to 0.2340, 0.2363
+and 0.2298 at tt, ss and ff, against the model's I_p k_p / (N f_REF) of 0.2826, 0.2564 and 0.2601. The kick
+shows most of the gap. Its 100 ps pulse of the pump's own switches drew 3.257, 3.488 and 4.042 fC out of vbp,
+78.5, 86.4 and 77.7 % of I_p times the pulse width, where the first pump drew 4.418, 4.188 and 5.472 fC,
+102, 104 and 100 % (same CI run). At tt the pulse current of the matched pump is flat near 39.8 µA
+from about 25 ps after the drive's edge to its fall, about 80 ps in all. The first pump's current rose
+about 10 ps earlier in the same drive and ran near 44 µA for about 90 ps. The correction a cycle computed
+from the kick's charge in place of I_p (0.222, 0.222 and 0.202) lies 5 to 12 % below the transistor run's
+fit, against 0 to 4 % above it for the first pump. The model's I_p is the steady current of a 1 ns pulse,
+so for this pump the model and the spe bench's seed loops put the correction a cycle at N = 20 9 to 21 %
+above what the transistor loop shows, and ω_c with it. Why the first pump drew more charge than its steady current in the
+same kick has not been traced, and no mend was attempted.
+
+## 11. Design failures met
 
 - The start-up deck stopped at 50 ps with 'Timestep too small' at a 10 ps largest step, blamed on node
   en. The cause was div2 and the buffer on the ring, which fail the same way at any step above 2 ps. They
@@ -290,51 +527,177 @@ and the start-up bench at ss gave settled_ns of 37.7 ns (i_pump from the upper r
   N = 10 band fell to 0.55 of its value in the N = 20 band at tt, so ω_c at N = 10 is only 0.66 to 0.78 of
   its value at N = 20. pump_prop went back to 15 legs and the sink to 19/12, which centres the rows but
   leaves about 4 % of margin.
+- With the widened pump, the model bench's pulses measured I_i at N = 10 as 4.155 µA against 5.89 µA
+  from an operating point. The sink current fell to 2.67 µA while up was asserted. The cause was the
+  release of hold at 0.1 ns, 0.8 ns before the measured pulse. The preset sink MN18, then 4864 fins on
+  nref_int, swung its drain when MN19 opened and kicked nref_int down by 23 mV through its overlap
+  capacitance, and the diode, slowed by nearly 7 pF of gate on nref_int, had not recovered 3 ns later.
+  MN18 now hangs on its own diode MN27 at sixteen times the density, and the sink current in the same
+  run reads 5.85 µA.
+- The first spe run of the widened pump (tt, on commit fc39f67) gave error_ps 13.27 ps, error_3sigma_ps
+  21.31 ps and prop_net_ps 21.84 ps, against error_ps 11.80 ps and prop_net_ps 13.97 ps for the first
+  pump (spe notes, section 6). Q_0 now spread from -80 to +117 aC. The sink drains, 304 fins for pump_int and 480 for pump_prop, sat on the
+  switched tail nodes, so any offset between the replica node and the output was delivered as charge
+  at every edge. Cascodes on vbn (MN9 and MN30) now hold the wide drains, and the switched nodes see only
+  the cascodes' drains.
+- The loop bench's settling run at ss did not settle with the matched pump (tail ratio 1.0054 a step). The
+  run was started 1.2 mV off the lock value of vdd - vctl, because its preset fixed vctl and vbp against
+  the trim run's vdd while its operating point put vdd 1.5 mV lower. The preset now holds vdd at the trim
+  run's level as well (section 10).
+- kp_agreement misses at tt and ff with the matched pump (20.8 and 13.2 % against at most 10 %). pump_prop
+  delivers 78 to 86 % of its steady current times the width in a 100 ps kick, and the model takes the
+  steady current. The cause was the 256-fin cascode's drain on sink_prop, which swung with rep_prop - vbp at
+  every edge. MN30 is now 32 slvt fins (section 12).
+- A park switch from rep_prop to vbp under hold drew the pump's preset mismatch into vbp, moved the loop
+  bench's fitted lock point by 0.64 mV at ss and broke lock_drift there (2.26 ps). It was taken out
+  (section 12.2).
 
-## 10. Matched, band-fed pump (not kept)
+## 12. Proportional pulse charge of the matched pump
 
-A matched pump was built and run at commit 2dcaf9d. Its reference legs and mirrors were widened (the
-mirrors run in weak inversion, so fins gave more than stacks), the wide sinks were cascoded on vbn, the trim
-capacitors returned to vdd, pump_int's trim pair grew from 2 to 16 fins, and both pumps took an extra feed in
-bands 0 to 3. The spe bench on commit 885a724 read the figures in the table below.
+The matched pump of sections 7 to 10 returned on commit 7f50662, with the settling run's preset of vdd on
+commit be535c4. This section gives the cause of its short pulse charge (section 10.5), the mend, and the
+figures of the mended pump.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| error_ps, worst seed | 7.91 ps | 10.44 ps | 7.76 ps |
-| mean plus three sigma | 12.34 ps | 15.20 ps | 11.48 ps |
-| I_i and I_p sigma | 5.53, 3.95 % | 3.83, 2.94 % | 7.14, 5.07 % |
-| bandwidth over the seeds, N = 10 and 20 | 12.15 to 15.89 MHz | 13.08 to 15.38 MHz | 11.31 to 15.17 MHz |
-| peaking, worst seed | 0.77 dB | 0.54 dB | 1.33 dB |
+### 12.1 Cause
 
-biasgen alone spreads both currents by about 3.4 % (tt, N = 10, 32 seeds), so the 2.5 % line for I_p
-cannot be met from inside the pump. The model rows held at tt, ss and ff with it (bandwidth 11.91 to
-14.75 MHz at tt, clean-clone CI run on commit c4fd85f), and the trims' supply slopes fell to 2.3 and
-12.9 µA/V at tt. In the same CI run the loop bench's settling run at ss did not settle: its tail did not
-decay (ratio 1.0054 a step) and vctl still moved by 7 µV a cycle at its end. The loop bench had not been run
-on this pump before, so the pump was taken out of the tree and the earlier pump stands. Its cause (a trim
-still slewing at ss, or the slower integral pole at ζ 1.83) was traced later to the bench (section 11).
+pump_prop steers its sink and its source between vbp and the replica node rep_prop. While rep_prop sits
+away from vbp, the switched nodes sink_prop and source_prop must move by the difference at every edge of
+up or dn, and the charge for that move comes from the pump's own currents instead of from vbp. The 256-fin
+cascode MN30 put 288 fins of drain on sink_prop, against 62 on each switched node of the first pump, so
+the same difference cost more than four times the charge.
 
-## 11. Matched pump, second attempt (not kept)
+rep_prop sits away from vbp in two cases. In the benches' 100 ps kick, 3 ns after hold falls, the trim loop
+has not yet pulled rep_prop in. The operating point under hold leaves it where the preset source and the
+cascoded sink balance, 0.499 V against 0.354 V at vbp at tt. The up edge then pulled sink_prop down by
+110 mV, vbp supplied nothing for about 20 ps, and the current settled about 1 % low while rep_prop rose. In
+lock rep_prop starts near vbp, but every net pulse leaves the other half's unbalanced current on rep_prop,
+and the edges of the following cycles hand a share of that charge back to vbp, against the correction.
 
-The matched pump of section 10 was restored on a branch (commits 7020f52 to 1219d4c) together with its spe
-bench part. The loop bench's failure at ss came from the bench, not the pump: the settling run preset vctl
-and vbp in absolute volts against the trim run's vdd, while its operating point, taken with hold high,
-left vdd 1.5 mV lower, so vdd - vctl started 1.16 mV off its lock value (about 19 ps of divider phase a
-cycle at ss). On that branch the settling run presets vdd with vctl and vbp. The same preset with the
-earlier pump (this tree, loop bench at tt, ss and ff and ss at -40 °C) settled at ss in 68 ns and at ff in
-120 ns, but at tt it was released 0.93 mV off its settled vctl - vdd, its tail was still at -9.8 ps at cycle
-60, and the transistor run then drifted 2.38 ps across its spur window, over the 2 ps of lock_drift. At
-slow cold it still failed (error +37.7 ps at cycle 12 and +8.9 ps at cycle 60). The preset was therefore
-not kept, and the release offset that it leaves at tt and ff, about 0.6 mV of it from the hold switch's
-release, is open.
+Both effects were measured with two scratch decks at tt (not kept). The kick deck holds biasgen, the ring,
+div2, the pump, C_1 and C_2 behind the package, and drives a 100 ps up pulse through 500 Ω at 3 ns
+against a run without it. The lock deck holds the pfd, the pump, biasgen, C_1, C_2 and the ring's gate
+loads, starts from the loop bench's settled state at tt on commit 5cc209e, and moves fb_clk by ±20 ps in
+the second of six reference cycles. Their figures follow in this table. A share is taken against the
+matched pump's current in a 1 ns pulse of the same kick deck, 39.88 µA (39.87 µA with both changes of
+section 12.2).
 
-With that preset the matched pump's loop settled at every corner (152, 84 and 140 ns at tt, ss and ff, loop
-bench on commit 5cc209e), and the spe bench met bandwidth_mismatch_low and _high and peaking_mismatch at
-every corner (11.31 to 15.89 MHz, at most 1.33 dB). It broke kp_agreement, which the earlier pump meets:
-the transistor run's correction a cycle read 20.8, 8.5 and 13.2 % below the model's I_p k_p / (N f_REF)
-against at most 10 %. In the bench's 100 ps kick the matched pump_prop delivered only 78.5, 86.4 and 77.7 %
-of its steady current times the pulse width, against 100 to 104 % for the earlier pump, because its pulse
-current turns on about 10 ps later and settles lower. The model and the seed loops take the steady current,
-so for this pump they overstate ω_c at N = 20 by 9 to 21 %, and the bandwidth margins above are optimistic
-by as much. The pump was therefore not kept. A third attempt must speed up pump_prop's switching edge, or
-take the pulse charge in place of the steady current in the model, before the seed rows can count.
+| Figure | First pump | Matched pump | MN30 at 32 slvt fins | MN57 alone | Both |
+|---|---|---|---|---|---|
+| rep_prop - vbp before the kick | -27.6 mV | +145.3 mV | +150.4 mV | +39.1 mV | +41.8 mV |
+| kick charge out of vbp | 4.409 fC | 3.251 fC, 81.5 % | 3.867 fC, 97.0 % | 3.755 fC, 94.2 % | 3.951 fC, 99.1 % |
+| charge a ps of fb_clk offset in lock | 45.0 µA | 40.6 µA | 41.0 µA | not run | not run |
+| share of it handed back over the next four cycles | 0.7 % | 5.2 % | 1.7 % | not run | not run |
+
+In the lock deck the matched pump's charge was linear in the offset from -20 to +20 ps (39.7 to 41.6 µA a
+ps in 10 ps steps), so the pulse edges themselves lose little in lock. Switch sizes, threshold flavours
+and the overlap of up and upb were left as they were, since the two effects above account for the
+shortfall.
+
+### 12.2 Fix
+
+MN30 went from 256 lvt fins to 32 slvt fins. The slvt flavour keeps its gate-source drop near that of the
+wide lvt device, so sink_prop_low sits at 0.129 V against 0.135 V and the 96-fin leg sinks stay in
+saturation, while sink_prop carries 64 fins of drain in place of 288. The legs, the trims and the matching
+are unchanged.
+
+A park switch was tried with it (MN57, 8 fins, rep_prop to vbp while hold is high, commit afa9612). It took
+the kick to 99 % of I_p at tt, but under hold it drew the mismatch of the preset source and the sink into
+vbp, about 4 mV at tt, which the trim runs of the loop bench saw after hold fell. The fitted lock point at
+ss moved by 0.64 mV, the settling run was released 0.90 mV off its settled vctl - vdd, its tail still
+stood at -21 ps after 62 cycles, and the transistor run drifted 2.26 ps across its spur window. MN57 was
+taken out again (commit 172675a).
+
+### 12.3 Release of hold in the settling run
+
+With the cascode alone the loop bench at tt was released 0.95 mV off its settled vctl - vdd. Of that,
+0.64 mV is the kick that hold's release gives vctl through the hold switches, which the preset of
+section 10.3 does not see. The tail's limit was extrapolated 23 ps beyond its last error, and the
+transistor run drifted -3.27 ps across its spur window. The loop bench now makes a 0.6 ns run of the
+settling run's own start first, reads vctl - vdd after hold's release, and moves the preset of vctl and
+vbp by the difference from the fitted lock point (commit 1f846cf). The kick read -0.637, -0.359 and
+-0.194 mV at tt, ss and ff.
+
+### 12.4 Results
+
+The loop bench was run at each corner on each of the three commits (`signoff sim signoff/bausel.toml loop
+--corner C`, up to five runs at a time on a shared machine). The tt and ss runs of commit 172675a were made
+from a copy of its tree, whose pump.sch and benches equal the commit's. Their figures follow in this table.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| kick charge against I_p times 100 ps, afa9612 | | 95.5 % | 97.5 % | 94.3 % |
+| kick charge against I_p times 100 ps, 172675a and 1f846cf | | 93.6 % | 95.8 % | 93.1 % |
+| kp_error_pct, afa9612 | at most 10 | 14.1 | 7.1 | 12.8 |
+| kp_error_pct, 172675a | at most 10 | 2.8 | 4.1 | 8.8 |
+| kp_error_pct, 1f846cf | at most 10 | 1.0 | 3.3 | 7.3 |
+| drift_size_ps, afa9612 | at most 2 | 1.33 | **2.26** | 1.41 |
+| drift_size_ps, 172675a | at most 2 | **3.27** | 0.58 | 0.42 |
+| drift_size_ps, 1f846cf | at most 2 | **4.83** | 0.27 | 0.44 |
+| vctl - vdd at release, off its settled value, 1f846cf | | -0.34 mV | -0.02 mV | -0.70 mV |
+| settled_ns, 1f846cf | at most 400 | 44 | 28 | 120 |
+| count_error, 1f846cf | 0 | 0 | 0 | 0 |
+| correction_ps, 1f846cf | at least 5 | 23.51 | 23.90 | 25.05 |
+| spur_dbc, 1f846cf | at most -35 | -65.63 | -52.96 | -50.15 |
+| power_mw, 1f846cf | at most 20 (tt) | 1.829 | 1.532 | 2.459 |
+| model_error_pct, 1f846cf | at most 20 | 15.1 | 6.7 | 3.7 |
+| CPU of the bench, 1f846cf | 28 minutes | 21.5 min | 18.7 min | 19.4 min |
+
+kp_agreement holds at every corner once MN30 is small, and lock_drift fails at tt on both later commits.
+At tt on commit 1f846cf the settling run's error fell by only 0.3 to 0.5 ps a cycle over its last 20
+cycles (-7.32 ps at cycle 44, -5.28 ps at cycle 63), the tail's fit read a ratio of 0.994 a cycle and put
+its limit at +12.02 ps, and the transistor run, started there, fell from +11.93 to +3.51 ps over its first
+five cycles. The tail at tt is slower than the loop's slow pole (about 0.97 a cycle from the model's
+ω_n and ζ), and trim_int still
+moved 116 µV over the last 20 cycles, so the extrapolation reads more than the loop's own settling. On
+commit 172675a the same run at tt was released 0.95 mV off, read a ratio of 0.982 and a limit of +9.59 ps,
+and drifted -3.27 ps. The first pump met lock_drift at tt without the preset of vdd (0.73 ps in the clean-clone
+CI run on commit 166a39d), so the settling run's start at tt, with the preset that the matched pump needs
+at ss, is open. The same bench with six cycles ahead of the spur window in place of two (a copy of the tree
+of commit 1f846cf with TRAN_SETTLE at 6, not kept, because architecture section 7 sets two) started from
+the same +11.93 ps, drifted -1.73 ps across its window, read 4.8 % for kp_error_pct and took 17.3
+CPU-minutes at tt. The kp figures of the transistor runs also depend on
+that start: the fit takes the drift before the move as constant, and refitting the runs of commit afa9612
+with no drift gave 0.2629, 0.2641 and 0.2483 against the model's 0.2804, 0.2515 and 0.2597.
+
+The model, spe and start-up benches were run at each corner on commit 172675a, whose pump and benches
+other than the loop bench equal those of 1f846cf. Their figures follow in this table.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_n10 | 10 to 17 MHz | 11.821 | 12.982 | 11.630 |
+| bandwidth_n20 | 10 to 17 MHz | 14.742 | 13.330 | 13.926 |
+| peaking_n10 | at most 1.5 dB | 0.723 | 0.465 | 1.147 |
+| peaking_n20 | at most 1.5 dB | 0.640 | 0.500 | 1.064 |
+| lock_time | at most 2000 ns | 1176 | 1516 | 1076 |
+| jitter (estimate) | at most 4 ps at tt | 3.266 | 3.476 | 2.908 |
+| supply_dj_stretch | at most 3 ps (stretch) | 21.448 | 22.916 | 35.215 |
+| static_phase_error | at most 15 ps | 7.938 | 10.438 | 7.771 |
+| static_phase_3sigma | at most 15 ps (stretch) | 12.606 | **15.441** | 11.727 |
+| bandwidth_mismatch_low | at least 10 MHz | 12.107 | 12.850 | 11.403 |
+| bandwidth_mismatch_high | at most 17 MHz | 15.820 | 15.233 | 15.236 |
+| peaking_mismatch | at most 1.5 dB | 0.776 | 0.549 | 1.326 |
+| pump_int_sigma, pump_prop_sigma | 4 %, 2.5 % | 5.528, 3.962 | 3.834, 2.945 | 7.135, 5.085 |
+| prop_net_ps | below 7 ps (architecture, section 5) | 11.237 | 14.874 | 9.751 |
+| startup | at most 64 ns | 28.70 | 38.80 | 19.03 |
+| startup_hold_settle, startup_hold_pulses | 64 ns, 0 | 17.14, 0 | 27.98, 0 | 10.30, 0 |
+| startup_leak | at most 3 nA | 0.128 | 0.320 | 0.118 |
+| CPU of the model bench | 10 minutes | 406 s | 471 s | 474 s |
+| CPU of the spe bench | 8 minutes | 348 s | 387 s | 442 s |
+| CPU of the start-up bench (ngspice) | 3 minutes | 158 s | 162 s | 175 s |
+
+The spreads of I_i and I_p equal those of commit 5cc209e within 0.02 points, so the cascode does not
+move the matching. With MN57 in (commit afa9612) the spe bench read 4.22 % for I_p at tt, because ngspice draws
+the thresholds in device order, so one more device changed every later device's draw. static_phase_3sigma at ss reads 15.44 ps against its 15 ps stretch.
+
+The crossings were run with the model bench on commit 1f846cf (`signoff sim signoff/bausel.toml model
+--corner ss --at temp=-40`, and `--corner tt --at temp=-40`). At slow cold bandwidth_n20 reads 16.068 MHz
+and bandwidth_n10 13.697 MHz, with 0.537 and 0.590 dB of peaking and a lock time of 1444 ns (616 s of
+CPU). At tt and -40 °C bandwidth_n20 reads 15.597 MHz and bandwidth_n10 11.815 MHz, with 0.705 and
+0.905 dB (565 s of CPU).
+
+The loop bench at slow cold (`signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` on commit
+1f846cf) trimmed to 0.004 %, and hold's release there moved vctl - vdd by +0.52 mV, which the preset took
+back. The settling run rose only to +7.63 ps after the step, stayed within 10 ps of zero from cycle 6 and
+ended at +1.40 ps at cycle 63, where the first pump had ended at +25.69 ps. Its last 20 cycles wobble by a
+few tenths of a ps with the trims, the tail's fit read a ratio of 1.1067 a cycle, and the bench failed
+there, before the transistor run (9.2 CPU-minutes).
