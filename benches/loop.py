@@ -68,6 +68,8 @@ GMIN_STEPS      = 0
 LOOP_NODES      = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
 LOOP_BLOCKS     = ["xpfd.", "xpump.", "xbias."]
 TAIL_FIT        = 20           # settling cycles that fit the slow tail
+TAIL_SETTLED    = 1e-12        # phase error span of a tail with nothing left to extrapolate
+NODE_SETTLED    = 20e-6        # vctl and vbp span of the same, about 0.3 ps a cycle at N = 20
 TRIM_NODES      = ["xpump.trim_int", "xpump.trim_prop"]
 PLACE_MARGIN    = 0.1e-9       # placement run past the expected first fb edge
 SYNC_LOAD       = 2e-15        # the sequencer's synchroniser input on vctl_hi and vctl_lo
@@ -256,7 +258,9 @@ def tail_start(waves, refs, errors, state):
     """
     t = waves["time"]
     window = refs[-TAIL_FIT - 1:]
-    limit, ratio = measure.tail_limit(errors[-TAIL_FIT:])
+    # a tail that has flattened out and bends with the trims has no
+    # geometric limit, so inside the settled span its last value stands
+    limit, ratio = measure.tail_limit(errors[-TAIL_FIT:], settled=TAIL_SETTLED)
     print(f"settling tail: last error {errors[-1] * 1e12:+.2f} ps, limit {limit * 1e12:+.2f} ps, "
           f"ratio {ratio:.4f} a cycle")
     start_state = dict(state)
@@ -265,7 +269,7 @@ def tail_start(waves, refs, errors, state):
         print(f"settling tail: {node} moved {(means[-1] - means[0]) * 1e6:+.1f} uV over the last "
               f"{TAIL_FIT} cycles, last cycle {np.diff(means)[-1] * 1e6:+.2f} uV")
         if node in ("vctl", "vbp"):
-            node_limit, _ = measure.tail_limit(means)
+            node_limit, _ = measure.tail_limit(means, settled=NODE_SETTLED)
             start_state[node] = state[node] + node_limit - means[-1]
             print(f"settling tail: {node} limit {node_limit:.6f} V, start moved by "
                   f"{(node_limit - means[-1]) * 1e6:+.1f} uV")
