@@ -449,9 +449,9 @@ in this tree.
      - medium
      - the model's pump supply slopes are taken with the trims settled at the pfd idle, with a test
        that the deck's trims are not railed (-105 and -308 µA/V at tt). Trim capacitors on vdd brought
-       them to 2.3 and 12.9 µA/V in the matched pump, which is not in this tree (pump notes, section 10)
+       them to 2.3 and 12.9 µA/V in the matched pump, now in this tree (pump notes, section 12)
      - model bench and its tests
-     - partial
+     - yes
    * - R47
      - I_i spread 16 to 20 % and I_p 11 % (one sigma, 16 seeds) from 1- to 4-fin reference legs, so
        a third of parts would miss the bandwidth rows
@@ -460,16 +460,17 @@ in this tree.
        cascodes on vbn for the wide sinks; the spe bench prints each seed's bandwidth and peaking
        through the model. The spread fell to 3.8 to 7.1 % (I_i) and 2.9 to 5.1 % (I_p); biasgen
        alone spreads both by 3.4 %, so the 2.5 % line is out of reach from inside the pump
-     - the matched pump met bandwidth_mismatch_low, bandwidth_mismatch_high and peaking_mismatch at
-       tt, ss and ff, but the loop bench's settling run at ss did not settle with it, so it is not in
-       this tree and the rows are pending (pump notes, section 10)
-     - no
+     - spe bench rows bandwidth_mismatch_low, bandwidth_mismatch_high and peaking_mismatch, met at
+       tt, ss and ff with the matched pump (worst seed 11.40 MHz and 1.33 dB at ff); own rows
+       pump_int_sigma and pump_prop_sigma, pending (pump notes, section 12)
+     - partial
    * - R48
      - At N = 10 the mean plus three sigma of the static phase error was 18.0 to 18.4 ps
      - medium
      - pump_int's trim pair and load widened from 2 to 16 fins; error_3sigma_ps printed
-     - with the matched pump, 12.35, 15.20 and 11.48 ps at tt, ss and ff; not in this tree
-     - no
+     - spe bench: 12.61, 15.44 and 11.73 ps at tt, ss and ff with the matched pump, so the stretch row
+       misses at ss by 0.44 ps (pending)
+     - partial
    * - R49
      - The pump noise was taken with hold asserted, so the centre generator drove vctl and vbn was
        unloaded (a floor of 4kT times 57 mS)
@@ -586,8 +587,10 @@ in this tree.
      - medium
      - I_p sigma at most 2.5 % and I_i at most 4 %; pump_int and pump_prop fed by band so that the
        smallest bandwidth margin grew from 3.7 to 13.3 %
-     - with the matched pump the worst seed read 11.31 MHz; not in this tree, rows pending
-     - no
+     - spe bench rows bandwidth_mismatch_low and _high, met at tt, ss and ff; the cold bandwidth cases
+       at tt and ss with -40 °C read 15.60 and 16.07 MHz at N = 20 (model bench); the sigma lines
+       are pending
+     - partial
    * - R65
      - hold for 4 cycles after the final band was shorter than the bias settling at ss
      - low
@@ -600,7 +603,7 @@ in this tree.
 
 The rows below were found while building, after the third review. R66 and
 R67 come from reading the RTL and the logic bench's records against
-architecture section 4, and R68 to R71 from bench runs. Each is listed with
+architecture section 4, and R68 to R73 from bench runs. Each is listed with
 the case that shows it.
 
 .. list-table::
@@ -663,8 +666,31 @@ the case that shows it.
        tt and ff, part of it from the hold switch's release, so its tail decays on the slow mode; at the
        slow cold crossing it does not settle
      - medium
-     - a preset of vdd with vctl and vbp settled the matched pump at ss, but broke lock_drift at tt
-       with the earlier pump, so it was not kept (pump notes, section 11)
-     - loop bench at tt, ss, ff and ss at -40 °C on the tree with the preset; pending row
-       crossing_lock_slow_cold
+     - the settling run presets vdd with vctl and vbp, and a 0.6 ns run of its own start measures
+       hold's release on vctl - vdd (-0.64, -0.36 and -0.19 mV at tt, ss and ff), which the preset
+       takes back (pump notes, section 12.3)
+     - loop bench at tt, ss and ff (settled in 44, 28 and 120 ns); the slow cold crossing and N = 10
+       in the pending rows crossing_lock_slow_cold and sweep_settling_n10
+     - partial
+   * - R72
+     - With the matched pump the transistor run at tt started 11 ps from the transistor loop's own
+       offset, because the settling run's tail still carried the trims' slow move and its fit read a
+       ratio of 0.994, and the run drifted 4.83 ps across its spur window; at the slow cold crossing
+       a flat tail that bends with the trims stopped the bench in its fit
+     - medium
+     - 6 cycles ahead of the spur window in place of the 2 of architecture section 7, with the window,
+       its 4 cycles and the drift limit unchanged; a tail flat within 1 ps that does not decay starts
+       the transistor run from its last value (loop bench notes, section 13)
+     - row lock_drift at tt, ss and ff (1.73, 0.01 and 0.03 ps); tests of tail_limit with a growing
+       tail inside and beyond the settled span
+     - yes
+   * - R73
+     - The jitter_stretch row (3 ps at tt) misses by 0.27 ps, biasgen's share being the largest
+     - low
+     - biasgen's replica and half-buffer at twice their fins with I_p doubled and C_2 at 2 pF gave
+       2.677 ps, and the ring at 1.5 times its fins on top 2.519 ps, both on the earlier pump and
+       not carried onto the matched pump; with either, the fault bias_reference_one_fin no longer
+       fails its jitter row (Bausel jitter budget, sections 8 and 9)
+     - model, oscillator and loop benches at tt, ss and ff on the attempts' commits; pending row
+       stretch_jitter
      - no

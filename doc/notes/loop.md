@@ -512,3 +512,49 @@ The transistor run's figures are in the pump notes, section 10.4.
 On commit 7020f52, before this change, the same bench at ss was released with vctl - vdd 1.16 mV above its
 settled value over the first cycle, and it stopped in its tail. What remains at tt and ff comes mostly from the hold
 switch's release, which moves vctl within 0.1 ns of hold falling and which the preset does not see.
+
+## 13. Transistor run's lead and a flat tail
+
+With the matched pump and the release preset of the pump notes, section 12.3, the settling run at tt
+settles in 44 ns, but its last cycles still creep by 0.1 to 0.2 ps a cycle while trim_int and trim_prop
+move (-7.90 ps at cycle 40, -5.28 ps at cycle 63). The geometric fit of the last 20 cycles then reads a
+ratio of 0.994 a cycle and puts the limit at +12.02 ps. The transistor run starts there, but the transistor
+loop's own offset lies near +1 ps, so its error fell from +11.93 ps with about 0.78 a cycle. With 2 cycles
+ahead of the spur window it drifted -4.83 ps across the window (commit 1f846cf), over the 2 ps of
+lock_drift.
+
+The start's error is the bench's, not the loop's. The settling run holds the ring and dividers as fitted
+blocks, so its offset differs from the transistor loop's by a few ps at every corner, and a tail that still
+carries the trims' slow move cannot be extrapolated to better than that. The transistor run therefore gets
+6 cycles ahead of the spur window in place of the 2 of architecture, section 7, so that a 10 ps start
+error has decayed below 2.5 ps before the window opens. The window, its 4 cycles, the drift limit and the
+move after it are unchanged, and the run spans 16 reference cycles in place of 12.
+
+At the slow cold crossing the settling run ended at +1.40 ps, flat within 0.8 ps over its last 20 cycles,
+but the steps of that record grow as the trims bend it, so the fit read a ratio of 1.107 and the bench
+stopped before its transistor run (pump notes, section 12.4). A tail whose last 20 cycles lie within 1 ps
+of the last value, and which does not decay, now starts the transistor run from that last value, and vctl
+and vbp do the same within 20 µV (about 0.3 ps a cycle at N = 20). A decaying tail is fitted as before,
+and a tail that grows beyond those spans still fails. The drift row judges the start either way.
+
+The bench with both changes was run at each corner on commit cb88911, which differs from commit c7a191f
+only in the flat-tail rule, a path that none of the three runs took (`signoff sim signoff/bausel.toml loop
+--corner C`, three at a time beside other work). Its figures follow in this table.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| hold's release on vctl - vdd, taken back by the preset | | -0.637 mV | -0.359 mV | -0.194 mV |
+| settled_ns | at most 400 | 44 | 28 | 120 |
+| settling tail's last error, limit, ratio a cycle | | -5.28, +12.02 ps, 0.994 | -1.91, -1.77 ps, 0 | -3.29, -0.71 ps, 0.958 |
+| transistor run's error at its start and at the window | | +11.93, +2.80 ps | -1.79, -3.03 ps | -0.77, -1.70 ps |
+| drift_size_ps | at most 2 | 1.73 | 0.01 | 0.03 |
+| count_error | 0 | 0 | 0 | 0 |
+| correction_ps | at least 5 | 24.54 | 24.02 | 25.15 |
+| spur_dbc | at most -35 | -60.35 | -52.80 | -49.78 |
+| power_mw | at most 20 (tt) | 1.829 | 1.532 | 2.459 |
+| model_error_pct | at most 20 | 15.1 | 6.7 | 3.3 |
+| kp_error_pct | at most 10 | 4.8 | 3.8 | 8.7 |
+| CPU of the bench | 25 minutes | 22.0 min | 19.3 min | 20.7 min |
+
+lock_drift keeps 0.27 ps of margin at tt and kp_agreement 1.3 points at ff. The bench's CPU time grew by
+about 6 minutes a corner over the first pump's (the release run and 4 more transistor cycles).

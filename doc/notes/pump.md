@@ -653,9 +653,10 @@ commit 172675a the same run at tt was released 0.95 mV off, read a ratio of 0.98
 and drifted -3.27 ps. The first pump met lock_drift at tt without the preset of vdd (0.73 ps in the clean-clone
 CI run on commit 166a39d), so the settling run's start at tt, with the preset that the matched pump needs
 at ss, is open. The same bench with six cycles ahead of the spur window in place of two (a copy of the tree
-of commit 1f846cf with TRAN_SETTLE at 6, not kept, because architecture section 7 sets two) started from
+of commit 1f846cf with TRAN_SETTLE at 6) started from
 the same +11.93 ps, drifted -1.73 ps across its window, read 4.8 % for kp_error_pct and took 17.3
-CPU-minutes at tt. The kp figures of the transistor runs also depend on
+CPU-minutes at tt. The bench now runs with that lead, and lock_drift holds at every corner with it
+(loop bench notes, section 13). The kp figures of the transistor runs also depend on
 that start: the fit takes the drift before the move as constant, and refitting the runs of commit afa9612
 with no drift gave 0.2629, 0.2641 and 0.2483 against the model's 0.2804, 0.2515 and 0.2597.
 
