@@ -125,10 +125,13 @@ Every row that the sweep judges holds from -40 to 125 °C, except those below.
 - supply_pushing misses at every temperature, as it does at the corners, and grows from -0.32 GHz/V at
   -40 °C to -0.91 GHz/V at 125 °C.
 - bandwidth_n20 reads 17.12 MHz at -40 °C, over its limit of 17 MHz, and falls to 12.80 MHz at 125 °C
-  (sweep notes, section 1). It stands in signoff/pending as sweep_bandwidth_n20_cold.
+  (sweep notes, section 1). The matched pump that replaced the sweep's pump after it was run reads
+  15.60 MHz there (model bench at tt with temp = -40 on commit 1f846cf, pump notes, section 12.4), so the
+  row holds on the tree as it stands. The sweep itself was not run again with the matched pump.
 - The stretch rows of random jitter and supply ripple miss at every temperature.
-- The spe bench on this tree prints no error_3sigma_ps, bw_min_mhz, bw_max_mhz or peak_max_db, so those
-  four rows fail at every point, as they do at the corners.
+- The spe bench of the sweep's tree printed no error_3sigma_ps, bw_min_mhz, bw_max_mhz or peak_max_db,
+  so those four rows failed at every point, as they did at the corners then. The spe bench with the matched
+  pump prints all four.
 
 The tightest margins among the rows that hold are bandwidth_n10, which reads 10.13 MHz at 85 °C against its
 floor of 10 MHz, and the static phase error at -40 °C (13.78 ps of 15 ps). The lock time rises to 1384 ns at
