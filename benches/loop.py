@@ -293,7 +293,7 @@ def control_offset(waves, refs, errors):
     if before <= t[0]:
         raise measure.MeasurementError("the settling run's first edge comes before its data")
     first = float(np.interp(before, t, control))
-    limit, _ = measure.tail_limit(cycle_means(t, control, refs[-TAIL_FIT - 1:]))
+    limit, _ = measure.tail_limit(cycle_means(t, control, refs[-TAIL_FIT - 1:]), settled=NODE_SETTLED)
     return first, limit
 
 
