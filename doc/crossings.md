@@ -341,6 +341,34 @@ The miss is therefore the bench's start at this crossing, whose trim cannot reac
 loop whose high ζ makes a frequency error slow to leave. These model figures are arithmetic on the run's fit
 and were not simulated on transistors.
 
+### 7.5 Slow cold with the matched pump
+
+The matched pump of the pump notes, section 12, went in after the runs above, and three cases were run
+again with it. The model bench at slow cold reads bandwidth_n20 16.07 MHz and bandwidth_n10 13.70 MHz,
+and at tt with -40 °C 15.60 and 11.82 MHz (commit 1f846cf, pump notes, section 12.4), so section 7.1's miss
+is gone. The pump's band feeds raise I_p where k_p is small and lower it where k_p is large.
+
+The loop bench at slow cold (`signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` on commit
+c7a191f, 23.3 CPU-minutes beside other work) trimmed to 0.004 % in band 7. The settling run's preset took
+back hold's release (+0.52 mV on vctl - vdd) and left the loop 0.06 mV off its settled value. It settled
+in 24 ns, ended flat at +1.40 ps, and its transistor run, started from that last value under the
+flat-tail rule of the loop bench notes, section 13, met every row of the bench. Its figures follow in this
+table.
+
+| Figure | Limit | Slow cold |
+|---|---|---|
+| settled_ns | at most 400 | 24 |
+| count_error | 0 | 0 |
+| correction_ps | at least 5 | 26.30 |
+| drift_size_ps | at most 2 | 0.18 |
+| spur_dbc | at most -35 | -53.29 |
+| power_mw | at most 20 (tt) | 1.470 |
+| model_error_pct | at most 20 | 8.0 |
+| kp_error_pct | at most 10 | 5.7 |
+
+The case is not a row of the CI configuration, because a fourth loop corner would add about 20 CPU-minutes
+to a run that the architecture's section 7 budgets at 200. It is recorded here and in the run record below.
+
 ## 8. Run record
 
 Every run is listed in the next table with its command, the tree it ran on and its CPU time. The CPU time is
@@ -389,8 +417,13 @@ tree.
 | model | fast hot low | `signoff sim signoff/bausel.toml model --corner ff --at vdd=0.665 --at temp=125` | a26911d | 542 s |
 | model | ss passives low | `signoff sim signoff/bausel.toml model --corner ss --at cap_scale=0.9` | a26911d | 553 s |
 | model | ff passives high | `signoff sim signoff/bausel.toml model --corner ff --at cap_scale=1.1` | a26911d | 510 s |
+| model, matched pump | slow cold | `signoff sim signoff/bausel.toml model --corner ss --at temp=-40` | 1f846cf | 616 s |
+| model, matched pump | tt at -40 °C | `signoff sim signoff/bausel.toml model --corner tt --at temp=-40` | 1f846cf | 565 s |
+| loop, matched pump | slow cold | `signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` | 1f846cf | 552 s, stopped in the tail fit |
+| loop, matched pump | slow cold | `signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` | c7a191f | 1398 s |
 
 The analysis runs of sections 7.2 and 7.3 (operating points of the pump bench's decks with probes added, and
 one transient of its net charge deck at fast hot low and at tt) were scratch decks outside the tree, about 3
 CPU-minutes in all. The runs above took about 158 CPU-minutes, 35 of them in the model bench and 63 in the
-loop bench. The four vctl_mon runs, made later, took 8.4 CPU-minutes more.
+loop bench. The four vctl_mon runs, made later, took 8.4 CPU-minutes more. The four runs with the matched pump (section 7.5) took
+about 52 CPU-minutes.
