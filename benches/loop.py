@@ -68,8 +68,8 @@ GMIN_STEPS      = 0
 LOOP_NODES      = ["vctl", "vbp", "vbn", "up", "upb", "dn", "dnb"]
 LOOP_BLOCKS     = ["xpfd.", "xpump.", "xbias."]
 TAIL_FIT        = 20           # settling cycles that fit the slow tail
-TAIL_SETTLED    = 1e-12        # phase error span of a tail with nothing left to extrapolate
-NODE_SETTLED    = 20e-6        # vctl and vbp span of the same, about 0.3 ps a cycle at N = 20
+TAIL_CREEP      = 0.1e-12      # phase error step a cycle of a tail that only creeps
+NODE_CREEP      = 1e-6         # vctl and vbp step a cycle of the same
 TRIM_NODES      = ["xpump.trim_int", "xpump.trim_prop"]
 PLACE_MARGIN    = 0.1e-9       # placement run past the expected first fb edge
 SYNC_LOAD       = 2e-15        # the sequencer's synchroniser input on vctl_hi and vctl_lo
@@ -258,9 +258,9 @@ def tail_start(waves, refs, errors, state):
     """
     t = waves["time"]
     window = refs[-TAIL_FIT - 1:]
-    # a tail that has flattened out and bends with the trims has no
-    # geometric limit, so inside the settled span its last value stands
-    limit, ratio = measure.tail_limit(errors[-TAIL_FIT:], settled=TAIL_SETTLED)
+    # a tail that only creeps with the trims has no geometric limit, so its
+    # last value stands; 0.1 ps a cycle is 0.4 ps over the spur window
+    limit, ratio = measure.tail_limit(errors[-TAIL_FIT:], creep=TAIL_CREEP)
     print(f"settling tail: last error {errors[-1] * 1e12:+.2f} ps, limit {limit * 1e12:+.2f} ps, "
           f"ratio {ratio:.4f} a cycle")
     start_state = dict(state)
@@ -269,7 +269,7 @@ def tail_start(waves, refs, errors, state):
         print(f"settling tail: {node} moved {(means[-1] - means[0]) * 1e6:+.1f} uV over the last "
               f"{TAIL_FIT} cycles, last cycle {np.diff(means)[-1] * 1e6:+.2f} uV")
         if node in ("vctl", "vbp"):
-            node_limit, _ = measure.tail_limit(means, settled=NODE_SETTLED)
+            node_limit, _ = measure.tail_limit(means, creep=NODE_CREEP)
             start_state[node] = state[node] + node_limit - means[-1]
             print(f"settling tail: {node} limit {node_limit:.6f} V, start moved by "
                   f"{(node_limit - means[-1]) * 1e6:+.1f} uV")
@@ -293,7 +293,7 @@ def control_offset(waves, refs, errors):
     if before <= t[0]:
         raise measure.MeasurementError("the settling run's first edge comes before its data")
     first = float(np.interp(before, t, control))
-    limit, _ = measure.tail_limit(cycle_means(t, control, refs[-TAIL_FIT - 1:]), settled=NODE_SETTLED)
+    limit, _ = measure.tail_limit(cycle_means(t, control, refs[-TAIL_FIT - 1:]), creep=NODE_CREEP)
     return first, limit
 
 

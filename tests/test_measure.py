@@ -654,31 +654,31 @@ def test_tail_limit_fails_on_a_growing_tail():
 
 
 def bending_tail(scale):
-    """Steps that grow by 1.1 a cycle from 0.01 ps times scale: 0.51 ps in all at scale 1."""
+    """Steps that grow by 1.1 a cycle from 0.01 ps times scale, to 0.056 ps at scale 1."""
     steps = -0.01 * PS * scale * 1.1 ** np.arange(19)
     return 1.9 * PS + np.concatenate(([0.0], np.cumsum(steps)))
 
 
-def test_tail_limit_of_a_settled_record_that_bends_is_its_last_value():
+def test_tail_limit_of_a_creeping_record_is_its_last_value():
     values = bending_tail(1)
     assert values[0] - values[-1] == pytest.approx(0.51 * PS, abs=0.01 * PS)
     with pytest.raises(MeasurementError, match="does not decay"):
         tail_limit(values)
-    found, ratio = tail_limit(values, settled=1 * PS)
+    found, ratio = tail_limit(values, creep=0.1 * PS)
     assert found == values[-1]
     assert ratio == pytest.approx(1.1, rel=1e-9)
 
 
-def test_tail_limit_fails_on_a_bending_record_wider_than_settled():
+def test_tail_limit_fails_on_a_record_faster_than_creep():
     with pytest.raises(MeasurementError, match="does not decay"):
-        tail_limit(bending_tail(4), settled=1 * PS)
+        tail_limit(bending_tail(4), creep=0.1 * PS)
     with pytest.raises(MeasurementError, match="does not decay"):
-        tail_limit(-bending_tail(4), settled=1 * PS)
+        tail_limit(-bending_tail(4), creep=0.1 * PS)
 
 
-def test_tail_limit_extrapolates_a_decaying_record_inside_settled():
+def test_tail_limit_extrapolates_a_decaying_record_slower_than_creep():
     values = 1 * PS + 0.5 * PS * 0.9 ** np.arange(20)
-    assert tail_limit(values, settled=1 * PS)[0] == pytest.approx(1 * PS, abs=1e-4 * PS)
+    assert tail_limit(values, creep=0.1 * PS)[0] == pytest.approx(1 * PS, abs=1e-4 * PS)
 
 
 @pytest.mark.parametrize("values", [[3 * PS, 2 * PS, 1.5 * PS], [1.0, np.nan, 0.5, 0.25],

@@ -365,15 +365,15 @@ def drift(errors):
     return float(slope * errors.size)
 
 
-def tail_limit(values, minimum=4, settled=None):
+def tail_limit(values, minimum=4, creep=None):
     """Limit of a record that decays geometrically, and the ratio of its steps.
 
     The ratio comes from a straight-line fit of the log of the step sizes, and
     the limit adds the rest of the series to the last value. A record whose
     steps change sign or stop has no one-sided tail, and its mean is the
-    limit, with a ratio of 0. A tail that does not shrink raises, unless the
-    whole record lies within settled of its last value, where nothing is
-    left to extrapolate and the last value is the limit.
+    limit, with a ratio of 0. A tail that does not shrink raises, unless no
+    step of the record exceeds creep, where the record only creeps and its
+    last value is the limit.
     """
     values = checked_vector("tail", values, minimum)
     steps = np.diff(values)
@@ -384,7 +384,7 @@ def tail_limit(values, minimum=4, settled=None):
     slope, intercept = np.polyfit(index, np.log(np.abs(steps)), 1)
     ratio = float(np.exp(slope))
     if not ratio < 1:
-        if settled is not None and np.max(np.abs(values - values[-1])) <= settled:
+        if creep is not None and np.max(np.abs(steps)) <= creep:
             return float(values[-1]), ratio
         raise MeasurementError(f"tail does not decay: ratio {ratio:.4f} a step")
     last_step = np.copysign(np.exp(intercept + slope * index[-1]), steps[-1])
