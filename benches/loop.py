@@ -640,6 +640,8 @@ def main(argv=None):
                         help="stop after the settling run and print its figures")
     parser.add_argument("--full-settling", action="store_true",
                         help="run the 250 ns settling run with every block as transistors")
+    parser.add_argument("--band", type=int, choices=range(8), metavar="BAND",
+                        help="run in this band in place of the band choice, as in a near tie")
     parser.add_argument("--preset", nargs=2, type=float, metavar=("BAND", "VCTL"),
                         help="skip the band search and trim, and start from this preset")
     parser.add_argument("--step", type=float, default=1e-12,
@@ -669,7 +671,11 @@ def main(argv=None):
         if args.full_settling:
             return full_settling(corner, band, vctl, trimmed, args.step, n)
         raise SimulationError("--preset serves the full settling run only")
-    band, centre_run = choose_band(corner, n)
+    if args.band is None:
+        band, centre_run = choose_band(corner, n)
+    else:
+        band = args.band
+        centre_run = short_run(corner, band, corner.vdd / 2, f"band{band}", n)
     vctl, error, trimmed, slopes = trim(corner, band, window, centre_run, n,
                                         args.step if args.full_settling else args.tran_step)
     print(f"preset_band = {band}")
