@@ -43,7 +43,7 @@ ref_clk --->+-------+---->| pump_int  |-------+-------->|  biasgen  |-------->| 
 Every figure below is from a schematic run on the ASAP7 models (no layout exists), from the model (the
 sampled phase-domain model fitted at the corner), or from the loop bench's settling run, whose ring and
 dividers are behavioural and fitted at the corner. The runs are named in the last column. All of them are
-the benches of the clean-clone CI run on commit 166a39d (`bash .ci/run`), which ran each at tt, ss and ff:
+the benches of the clean-clone CI run on commit 9572975 (`bash .ci/run`), which ran each at tt, ss and ff:
 
 - **osc**: the oscillator bench, biasgen and ring with the real div2 and buffer (oe high) as loads, and a
   10 mV supply step behind 1 Ω and 1 nH at the 5 GHz band.
@@ -128,21 +128,25 @@ Rows that miss stand in signoff/pending with their reasons.
 The supply pushing misses at every corner. The ring's NMOS load capacitors sit on vss while its output
 levels follow vdd, and every split between vss and vdd that nulled the pushing also raised the ring's gain
 from vbp by about 27 %, which took bandwidth_n20 at tt to 21.5 MHz (cell notes, section 9). A null that holds
-needs pump_prop's current retuned with the capacitors. The ripple's peak is 19.3 ps of ring and biasgen at
-tt on an earlier tree (19.2 ps in the CI run on 166a39d), and the pumps, whose trims still return to vss, add 0.5 and 2.5 ps (-105 and -308 µA/V with the trims
-settled at the pfd idle).
+needs pump_prop's current retuned with the capacitors. The ripple's peak is 19.6 ps of ring and biasgen at
+tt, and the pumps, whose trims now return to vdd, add 0.011 and 0.105 ps (2.3 and 12.8 µA/V with the
+trims settled at the pfd idle; model bench, the same CI run).
 
-The pumps spread by 11 to 20 % under mismatch, and the bandwidth at N = 10 keeps only 1.7 and 3.3 % of
-margin at tt and ff, so the worst seed would miss 10 MHz. A matched pump with extra feeds in bands 0 to 3 held the
-bandwidth and peaking on every seed at the three corners, and was tried twice. The first time the loop
-bench's settling run at ss did not settle, which was traced to the bench's preset of vdd. A preset of vdd
-settled it, but with the earlier pump it broke lock_drift at tt, so it was not kept. The second
-time its pump_prop delivered only 78 to 86 % of its steady current in a short pulse, so the transistor run
-corrected 9 to 21 % less a cycle than the model and kp_agreement missed at tt and ff. It is not in this
-tree (pump notes, sections 10 and 11), and the rows that judge each seed's bandwidth stand in
-signoff/pending. pump_prop's net pulse under mismatch is 12.7 to
-14.0 ps (spe bench, CI run on 166a39d), against the 7 ps of architecture section 5. No row judges it, and the loop bench carries no
-mismatch, so the spur under mismatch was not run.
+The pumps are matched and fed by band. Their reference legs and mirrors are wide, the wide sinks are
+cascoded, the trim capacitors return to vdd, and both pumps take an extra feed in bands 0 to 3, where k_p
+is smallest. Every mismatch seed then keeps its bandwidth inside 10 to 17 MHz and its peaking under
+1.5 dB at every corner (worst 11.40 MHz and 1.33 dB, at ff). The spreads, 3.8 to 7.1 % for I_i and 2.9 to
+5.1 % for I_p (one sigma), are still over the 4 and 2.5 % of architecture section 5, and biasgen alone
+spreads both by 3.4 %, so those two rows stand in signoff/pending. pump_prop's cascode is small (32 slvt
+fins), because a wide one put enough drain capacitance on the switched node to lose 20 % of each pulse's
+charge and miss kp_agreement (pump notes, section 12). pump_prop's net pulse under mismatch is 9.8 to
+14.9 ps (spe bench, the same CI run), against the 7 ps of architecture section 5. No row judges it, and
+the loop bench carries no mismatch, so the spur under mismatch was not run.
+
+The loop bench's settling run presets vdd with vctl and vbp, and takes back the kick that hold's release
+gives vctl - vdd, measured by a 0.6 ns run of its own start. Its transistor run gets 6 cycles before the
+spur window, in place of the 2 of architecture section 7, because its start, fitted from the settling
+run's tail, can lie about 10 ps from the transistor loop's own offset (loop notes, section 13).
 
 The random jitter is an estimate: ngspice has no periodic noise analysis, so the model takes device noise
 from .noise at 16 bias points of the cycle and the ring's sensitivity from 20 charge kicks in one transient.
@@ -151,34 +155,34 @@ follow in this table (model bench, the same CI run).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.64 ps | 2.08 ps | 1.59 ps |
-| biasgen, vbp and vbn noise through the ring's gains | 2.72 ps | 2.74 ps | 2.34 ps |
-| pump_int | 0.17 ps | 0.16 ps | 0.18 ps |
-| pump_prop | 0.34 ps | 0.37 ps | 0.25 ps |
-| total | 3.20 ps | 3.46 ps | 2.84 ps |
+| ring | 1.67 ps | 2.09 ps | 1.62 ps |
+| biasgen, vbp and vbn noise through the ring's gains | 2.79 ps | 2.76 ps | 2.40 ps |
+| pump_int | 0.15 ps | 0.14 ps | 0.15 ps |
+| pump_prop | 0.23 ps | 0.25 ps | 0.17 ps |
+| total | 3.27 ps | 3.48 ps | 2.91 ps |
 
 The loop as built has these parameters, printed by the model bench in the same run.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
 | band for 2.5 GHz and for 5.0 GHz | 1 and 6 | 2 and 7 | 0 and 4 |
-| ω_c / 2π at N = 10 and 20 | 7.40, 11.49 MHz | 7.72, 10.14 MHz | 7.06, 10.44 MHz |
-| ω_n / 2π at N = 10 and 20 | 2.91, 3.89 MHz | 2.29, 3.00 MHz | 3.77, 4.84 MHz |
-| ζ at N = 10 and 20 | 1.27, 1.48 | 1.69, 1.69 | 0.94, 1.08 |
+| ω_c / 2π at N = 10 and 20 | 8.62, 10.95 MHz | 9.19, 10.01 MHz | 8.22, 9.92 MHz |
+| ω_n / 2π at N = 10 and 20 | 2.95, 3.50 MHz | 2.39, 2.76 MHz | 3.76, 4.33 MHz |
+| ζ at N = 10 and 20 | 1.46, 1.57 | 1.92, 1.81 | 1.09, 1.15 |
 | C_2 pole at N = 10 and 20 | 59.6, 105.4 MHz | 40.1, 71.6 MHz | 87.9, 152.9 MHz |
-| I_i and I_p at N = 10 | 5.51, 25.4 µA | 4.80, 22.3 µA | 7.12, 32.3 µA |
-| I_i and I_p at N = 20 | 9.35, 42.3 µA | 9.01, 39.8 µA | 11.65, 52.7 µA |
-| I_p R at N = 10 and 20 | 67.9, 63.9 mV | 80.4, 80.3 mV | 65.0, 61.0 mV |
-| k_p from the kick at N = 10 and 20 | 1.83e13, 3.41e13 /C | 2.18e13, 3.21e13 /C | 1.37e13, 2.49e13 /C |
+| I_i and I_p at N = 10 | 5.64, 29.8 µA | 5.25, 26.6 µA | 7.09, 37.7 µA |
+| I_i and I_p at N = 20 | 7.54, 40.4 µA | 7.62, 39.2 µA | 9.32, 50.2 µA |
+| I_p R at N = 10 and 20 | 79.6, 61.0 mV | 95.9, 79.3 mV | 75.9, 58.0 mV |
+| k_p from the kick at N = 10 and 20 | 1.82e13, 3.41e13 /C | 2.17e13, 3.21e13 /C | 1.37e13, 2.48e13 /C |
 | C_1, C_2 | 24 pF, 1 pF | 26.4 pF, 1.1 pF | 21.6 pF, 0.9 pF |
 
-Four studies go beyond the corners. They were made on earlier trees, named in each, and were not all run
-again on the present tree.
+Four studies go beyond the corners. They were made on earlier trees, named in each, and were run again on
+the present pump only where the table says so.
 
 | Study | Made by | Finding |
 |---|---|---|
 | Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (336.8 CPU-minutes, commit 0453f6b) | no measured row broke at 0.30 fF. At ff bands 4 and 5 tie for 5.0 GHz, and band 5 may take bandwidth_n20 past 17 MHz (pending) |
-| Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, loop and spe at the first two, and vctl_mon at all four | bandwidth_n20 at slow cold read 17.58 MHz and the loop bench's settling run there did not settle (both pending). vctl_mon holds its 25 mV at all four |
+| Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, loop and spe at the first two, and vctl_mon at all four | with the earlier pump bandwidth_n20 at slow cold read 17.58 MHz and the loop bench's settling run there did not settle. With the matched pump the model bench reads 16.07 MHz there and 15.60 MHz at tt and -40 °C, and the loop bench at slow cold meets every row it prints (commit c7a191f). vctl_mon holds its 25 mV at all four |
 | Bausel sweeps of N and temperature | `make sweep-temp` (osc, startup, spe, duty and model at tt from -40 to 125 °C, 127.4 CPU-minutes, commits fde7198 to dbefbfc) and `make sweep-n` (the model at N = 10 to 20, and the loop bench's settling run) | every row holds over temperature except supply_pushing (every point) and bandwidth_n20 at -40 °C (17.12 MHz, pending). bandwidth_n10 reads 10.13 MHz at 85 °C. In the recorded sweep the loop bench's trim failed below N = 18 (its divider reset, since mended; at N = 10 the settling run then did not settle, pending); at N = 18 it settled in 148 ns |
 | Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer | ring and biasgen are over their budget line of 1.5 ps; the pump pair, measured at the locked point, is inside its 0.8 ps. The ripple is 19.3 ps of the ring and biasgen's pushing at tt against 1.5 ps |
 
@@ -253,29 +257,32 @@ run), each from the run named in doc/plots/README.md.
 
 ## 5. Run time
 
-Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit 166a39d against
+Each bench logs its CPU time. The table below gives the clean-clone run of .ci/run on commit 9572975 against
 the budget lines of the architecture (section 7, 200 CPU-minutes for the whole of CI). The machine carried
-no other work during that run.
+other simulations during that run (the N sweep with three jobs and two loop benches), which raises each
+bench's CPU time against an idle machine, so the earlier idle run is given beside it.
 
-| Bench | CPU-minutes a corner, measured | Budget a corner | Three corners |
-|---|---|---|---|
-| osc | 2.6 to 3.1 | 4 | 8.4 |
-| startup | 1.8 to 2.1 (ngspice) | 3 | 5.9 |
-| spe | 6.5 to 6.7 | 8 | 19.8 |
-| duty | 2.1 to 2.6 | 4 | 7.3 |
-| vctl_mon | 1.0 to 1.5 | 3 | 3.7 |
-| slices | 0.05 | | 0.2 |
-| model | 6.1 to 6.7 (ngspice) | 10 | 19.5 |
-| loop | 12.4 to 14.1 | 25 | 39.9 |
-| logic and flow | 0.3 and 4.3, once | 8 in all | 4.6 |
-| faults | startup at three corners, slices at three corners, model at tt, logic and flow once | 20 | 330 s of wall time, all five caught |
+| Bench | CPU-minutes a corner, 9572975 | On 166a39d, idle | Budget a corner | Three corners, 9572975 |
+|---|---|---|---|---|
+| osc | 3.3 to 4.0 | 2.6 to 3.1 | 4 | 10.7 |
+| startup | 2.2 to 2.5 (ngspice) | 1.8 to 2.1 | 3 | 7.0 |
+| spe | 7.8 to 8.4 | 6.5 to 6.7 | 8 | 24.2 |
+| duty | 3.2 to 3.7 | 2.1 to 2.6 | 4 | 10.1 |
+| vctl_mon | 1.3 to 1.9 | 1.0 to 1.5 | 3 | 4.7 |
+| slices | 0.06 | 0.05 | | 0.2 |
+| model | 8.9 to 9.3 (ngspice) | 6.1 to 6.7 | 10 | 27.3 |
+| loop | 16.4 to 18.8 | 12.4 to 14.1 | 25 | 52.4 |
+| logic and flow | 0.4 and 5.3, once | 0.3 and 4.3 | 8 in all | 5.7 |
+| faults | startup at three corners, slices at three corners, model at tt, logic and flow once | | 20 | 342 s of wall time, all five caught |
 
-The benches come to about 109 CPU-minutes, and the whole run, with the build, the tests and the faults,
-took 127.5 CPU-minutes and 1613 s of wall time on 8 cores, ending SIGNOFF OPEN with every failing item on
-the pending list. That is inside the budget of 200. Shared over 2 cores it is about 64 minutes of
-CPU a core, inside the 120 minutes of CI; no run on a 2-core machine was made. The last clean-clone run, on commit
-6235c2e after the loop bench's divider reset was mended, ended the same way (41 of 45 spec items, every
-failing one pending, five faults caught) in 128.5 CPU-minutes and 1705 s of wall time. The loop bench's longest chain is about 14 CPU-minutes a corner.
+The whole run, with the build, the tests and the faults, took 159.0 CPU-minutes and 2368 s of wall time on
+8 cores, and ended SIGNOFF OPEN with 44 of 47 spec items passed, every failing item on the pending list,
+and five faults caught. That is inside the budget of 200. Shared over 2 cores it is about 80 minutes of
+CPU a core, inside the 120 minutes of CI; no run on a 2-core machine was made. The spe bench read 8.1 and
+8.4 CPU-minutes at ss and ff in this loaded run, over its 8-minute line, against 5.8 to 7.4 in runs of the
+same pump beside less work (pump notes, section 12.4). The loop bench grew by about 5 CPU-minutes a
+corner with the matched pump's release run and the transistor run's four extra cycles. The longest chain
+is the loop bench, about 19 CPU-minutes a corner.
 
 The loop bench's band choice runs at a coarse step, its trim (one lock-point trim in the block code,
 shared with the duty and spe benches) steps on ln f with short runs while far off, and its trims, kick,
