@@ -11,7 +11,7 @@ The following table gives each plot with its target and the runs it was drawn fr
 | Plot                    | Target        | Run                                                                  | CPU time          |
 |-------------------------|---------------|----------------------------------------------------------------------|-------------------|
 | tuning.png              | plot-tuning   | tuning bench at tt (commit 1b2b496), ss (54d917f) and ff (80cf9c8)   | 302, 332, 365 s   |
-| lock_model.png          | plot-lock     | model bench at tt in the clean-clone CI run on commit 166a39d        | 368 s (ngspice)   |
+| lock_model.png          | plot-lock     | model bench at tt in the clean-clone CI run on commit 9572975        | 534 s (ngspice)   |
 | noise_model.png         | plot-noise    | the same model bench run                                             | (in the above)    |
 | settling_transistor.png | plot-settling | loop bench with --full-settling at tt, commit fde7198                | 81.4 CPU-minutes  |
 | flow_sequencer.png      | flow-plot     | flow bench, commit 3f29c53                                           |                   |
