@@ -248,6 +248,15 @@ proposed mend, not made here, is for the model bench to judge the bandwidth rows
 search can reach at the corner, both bands of a near tie included, and then to set the pump_prop current
 against the widest of them.
 
+The matched pump of the pump notes, section 12, went in after the study. With it the loop bench at ff and
+0.30 fF (`signoff sim signoff/bausel.toml loop --corner ff --at cwire=0.3e-15` on commit aa4fc2a, 15.2
+CPU-minutes) chose band 4 and met every row it prints, and its own model read 14.50 MHz at N = 20. The same
+bench forced into band 5 (`BAUSEL_CORNER=ff BAUSEL_AT=cwire=3e-16 python3 benches/loop.py --band 5
+--settling-only` on commit 1a79a67, 6.0 CPU-minutes) read 15.90 MHz from its own model, against 17.36 MHz with the earlier
+pump, because the matched pump's current in band 5 is lower against k_p. Since the loop bench's model
+reads above the model bench's where both share a band, bandwidth_n20 in band 5 at ff with doubled wires
+lies under 15.9 MHz, inside the 17 MHz limit. The model bench itself was not run in band 5.
+
 ### 4.6 Duty
 
 The first duty run at tt and 0.30 fF (commit e75b442) stopped at its second seed, because ngspice could
