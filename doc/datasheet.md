@@ -323,8 +323,8 @@ circuits in the netlist, and settled in 52 ns with a final mean error of -0.99 p
 plot below is drawn from that run.
 
 ![Settling from the preset on transistors at tt](plots/settling_transistor.png)
- The loop bench's 12-cycle transistor run corrects a 30 ps
-move of ref_clk by 26.9, 25.1 and 27.2 ps in 5 cycles (schematic, CI run on commit e5b98e4).
+ The loop bench's 16-cycle transistor run corrects a 30 ps
+move of ref_clk by 24.54, 24.02 and 25.15 ps in 5 cycles (schematic, CI run on commit 9572975).
 
 ### 5.3 Calibration failure and loss of lock
 
@@ -359,15 +359,15 @@ Random jitter is an estimate. ngspice has no periodic noise analysis, so the mod
 noise from .noise at 16 bias points of the cycle and the ring's impulse sensitivity from 20 charge kicks
 in one transient, and passes each source through the fitted loop. The pump noise is taken at the locked
 point with hold low. The integrated jitter from 10 kHz to 125 MHz at 5 GHz (N = 20) follows by source in
-this table (model, estimate, model bench of the CI run on commit e5b98e4). The row is judged at tt alone.
+this table (model, estimate, model bench of the CI run on commit 9572975). The row is judged at tt alone.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.688 ps | 2.087 ps | 1.573 ps |
-| biasgen, vbp and vbn noise through the ring's gains | 2.729 ps | 2.743 ps | 2.343 ps |
-| pump_int | 0.167 ps | 0.156 ps | 0.176 ps |
-| pump_prop | 0.334 ps | 0.368 ps | 0.248 ps |
-| total, in quadrature | 3.231 ps | 3.470 ps | 2.838 ps |
+| ring | 1.674 ps | 2.094 ps | 1.623 ps |
+| biasgen, vbp and vbn noise through the ring's gains | 2.791 ps | 2.760 ps | 2.402 ps |
+| pump_int | 0.149 ps | 0.142 ps | 0.154 ps |
+| pump_prop | 0.229 ps | 0.253 ps | 0.172 ps |
+| total, in quadrature | 3.266 ps | 3.476 ps | 2.908 ps |
 
 The pfd, div2, divp and buffer are left out of the model bench's figure. The jitter budget run adds 0.238,
 0.142, 0.119 and 0.027 ps at tt, which takes the total to 3.245 ps (Jitter budget, section 1, on commit
@@ -396,38 +396,38 @@ pump_prop 0.23 ps, total 3.27 ps).
 
 The reference spur at 5 GHz is -60.35, -52.80 and -49.78 dBc at tt, ss and ff (schematic, loop bench
 transistor run, CI run on commit 9572975). The transistor run carries no mismatch, and the proportional pump's net
-pulse under mismatch (9.8 to 14.9 ps worst over 16 seeds, spe bench of the same run) is larger than the
+pulse under mismatch (11.2, 14.9 and 9.8 ps at tt, ss and ff, worst over 16 seeds, spe bench of the same run) is larger than the
 architecture's 7 ps, so the spur under mismatch is not known (section 9).
 
-The static phase error without trim, worst over 16 mismatch seeds at N = 10 and 20, is 11.80, 10.53 and
-11.15 ps at tt, ss and ff (schematic, spe bench, CI run on commit e5b98e4).
+The static phase error without trim, worst over 16 mismatch seeds at N = 10 and 20, is 7.94, 10.44 and
+7.77 ps at tt, ss and ff (schematic, spe bench, CI run on commit 9572975).
 
 For 10 mV of 10 MHz ripple at the supply source the model bench gives the peak output time deviations in
-this table (model, CI run on commit e5b98e4). They add in magnitude, because their phases are not known.
+this table (model, CI run on commit 9572975). They add in magnitude, because their phases are not known.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| ring and biasgen | 19.28 ps | 20.48 ps | 33.56 ps |
-| pump_int and pump_prop | 2.96 ps | 2.54 ps | 3.05 ps |
-| pfd, divider and buffer delays | 1.76 ps | 2.35 ps | 1.22 ps |
-| total, dj_ps | 23.99 ps | 25.37 ps | 37.83 ps |
+| ring and biasgen | 19.62 ps | 20.46 ps | 33.95 ps |
+| pump_int and pump_prop | 0.12 ps | 0.13 ps | 0.11 ps |
+| pfd, divider and buffer delays | 1.72 ps | 2.33 ps | 1.16 ps |
+| total, dj_ps | 21.45 ps | 22.92 ps | 35.22 ps |
 
 This misses the 3 ps stretch row by a factor of 8 to 13, and section 7 gives the cause.
 
 ## 7. Supply and decoupling
 
-The supply power at 5 GHz in lock, with every block as transistors and clk_out into 20 fF, is 1.674 mW at
-tt (schematic, loop bench transistor run, CI run on commit e5b98e4). The same run gave 1.386 mW at ss and 2.257 mW at
+The supply power at 5 GHz in lock, with every block as transistors and clk_out into 20 fF, is 1.829 mW at
+tt (schematic, loop bench transistor run, CI run on commit 9572975). The same run gave 1.532 mW at ss and 2.459 mW at
 ff, where the row is not judged.
 
 pll.spice holds 1 nF of decoupling between vdd and vss, spread by cap_scale. The loop benches feed vdd
 through 1 Ω and 1 nH, a first value for the grid and package, which resonates with the decoupling at 159
 MHz, below the reference, with Q near 1. The 250 MHz ripple on vdd in the transistor run was 5.6, 4.4 and
-7.1 µV at tt, ss and ff (CI run on commit e5b98e4). An integrator whose supply path differs from 1 Ω and 1 nH must
+7.0 µV at tt, ss and ff (CI run on commit 9572975). An integrator whose supply path differs from 1 Ω and 1 nH must
 check the resonance against the reference and the loop bandwidth.
 
-The ring and biasgen push the output by -0.528, -0.609 and +0.348 GHz/V at tt, ss and ff (schematic, osc
-bench, CI run on commit e5b98e4, a 10 mV step behind 1 Ω and 1 nH at the 5 GHz band), against ±0.06 GHz/V in the
+The ring and biasgen push the output by -0.530, -0.649 and -0.872 GHz/V at tt, ss and ff (schematic, osc
+bench, CI run on commit 9572975, a 10 mV step behind 1 Ω and 1 nH at the 5 GHz band), against ±0.06 GHz/V in the
 project's own row. The ring's NMOS load capacitors are returned to vss while its output levels follow vdd,
 which causes this. The model bench's ripple figure of section 6.3 takes its own quasi-static slope of ring
 and biasgen, -0.802 GHz/V at tt with vctl and vbp held to vdd, which is larger than the osc bench's step
@@ -487,16 +487,11 @@ The items of the pending list follow in this table, each with its best figure.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| supply_pushing | -0.530, -0.649 and -0.872 GHz/V at tt, ss and ff against ±0.06 GHz/V (CI run on commit 166a39d) | the ring's load capacitors sit on vss. The best split between vss and vdd read +0.066, +0.117 and -0.083 GHz/V but raised bandwidth_n20 at tt to 21.52 MHz, so it was not kept (cell notes, section 9). The +0.348 GHz/V at ff of the earlier run compared two supply runs at different steps |
-| bandwidth_mismatch_low, bandwidth_mismatch_high, peaking_mismatch | not printed by the spe bench on this tree | two matched pumps met them on every seed at the three corners (11.31 to 15.89 MHz, at most 1.33 dB). The first was not kept because the loop bench's settling run at ss failed (traced to the bench's preset of vdd), the second because it missed kp_agreement at tt and ff (20.8 and 13.2 %), its pump_prop delivering only 78 to 86 % of its steady current in a short pulse (pump notes, sections 10 and 11) |
-| pump_matching | I_i spread 3.8 to 7.1 % and I_p 2.9 to 5.1 % with the matched pump that was not kept | the pumps' reference legs are not sized for 2.5 % and 4 %, and their trims still return to vss. biasgen alone spreads both by about 3.4 % |
-| stretch_jitter | 3.201 ps at tt against 3 ps (stretch, CI run on commit 166a39d) | ring 1.639 and biasgen 2.724 ps. An analysis gave 2.68 ps with biasgen's replica and half-buffer doubled (Jitter budget, section 7), which was not built |
-| stretch_static_phase_3sigma | not printed on this tree. The matched pump read 12.34, 15.20 and 11.48 ps at tt, ss and ff | as for the mismatch rows above |
-| crossing_bandwidth_n20_slow_cold | 17.58 MHz against at most 17 MHz at slow cold | k_p at N = 20 is 1.3 times that of ss, because the ring runs nearer threshold there (Bausel corner crossings, section 7.1). No mend has been attempted |
-| sweep_bandwidth_n20_cold | 17.12 MHz against at most 17 MHz at tt and -40 °C (temperature sweep on commit fde7198) | k_p at N = 20 rises and R at vbp falls in the cold (Bausel sweeps of N and temperature, section 2). The lever of the slow cold crossing applies; no mend attempted |
-| crossing_lock_slow_cold | the loop bench's settling run did not settle within 250 ns at slow cold | the lock-point trim now lands within 0.004 %, but the run is released 1.7 mV off its settled vctl - vdd. A preset of vdd with vctl and vbp cut the hump from +69 to +37.7 ps but did not settle it and broke lock_drift at tt, so it was not kept (pump notes, section 11) |
-| wire_bandwidth_n20_ff_band5 | estimated 16.7 to 17.2 MHz against at most 17 MHz | with doubled wires the search at ff and N = 20 can end in band 5, which the model bench does not judge (Bausel wire-load study, section 4.5) |
-| sweeps | run in part | in the recorded sweep the loop bench's trim failed below N = 18, because the chain deck released div_rstb before the ring's first div2 edge. The loop bench now holds the reset over those edges, and at N = 10 and tt its settling run then did not settle within 62 cycles (last error +13.74 ps, loop notes, section 4). The sweep was not run again, and its whole loop run at N = 20 was not made (Bausel sweeps of N and temperature, section 3) |
+| supply_pushing | -0.530, -0.649 and -0.872 GHz/V at tt, ss and ff against ±0.06 GHz/V (osc bench; the same in the CI run on commit 9572975) | the ring's load capacitors sit on vss. The best split between vss and vdd read +0.066, +0.117 and -0.083 GHz/V but raised bandwidth_n20 at tt to 21.52 MHz, so it was not kept (cell notes, section 9). Five attempts are recorded |
+| pump_int_sigma | I_i spread 5.53, 3.83 and 7.14 % at tt, ss and ff against 4 % (CI run on commit 9572975) | biasgen alone spreads both pump currents by 3.4 %, so the pump cannot meet the line from inside. Three pump attempts are recorded (pump notes, section 7). Every seed still meets the bandwidth and peaking rows |
+| pump_prop_sigma | I_p spread 3.96, 2.95 and 5.09 % at tt, ss and ff against 2.5 % (CI run on commit 9572975) | as for pump_int_sigma; the row needs biasgen's replica and amplifier matched as well |
+| stretch_jitter | 3.266 ps at tt against 3 ps (stretch, CI run on commit 9572975) | two built attempts met it on the earlier pump (2.677 and 2.519 ps, Bausel jitter budget, sections 8 and 9), but were not carried onto the matched pump, and with either the fault bias_reference_one_fin no longer fails its jitter row |
+| stretch_static_phase_3sigma | 12.61, 15.44 and 11.73 ps at tt, ss and ff against 15 ps (stretch, CI run on commit 9572975) | ss misses by 0.44 ps. The mean over the seeds at N = 10 is near the pump's offset without mismatch, which is the remaining lever (spe notes, section 7) |
 
 The stretch row supply_dj_stretch is missed at every corner (section 6.3) and gates nothing.
 
@@ -507,12 +502,13 @@ The following were not run, or were run only on earlier trees.
 | Item | Reason |
 |---|---|
 | extracted layout | ASAP7 analog blocks are never drawn, so every figure is schematic, model, behavioural, logic or flow. The wire-load study stands in |
-| wire-load study and corner crossings on this tree | both were made on earlier trees (the study on the cells of commit e7236e1, the crossings on those of 28a2d5b and vctl_mon on 0a9c37d) and not run again on the present pumps, buffer and vctl_mon |
+| wire-load study and corner crossings on this tree | both were made on earlier trees (the study on the cells of commit e7236e1, the crossings on those of 28a2d5b and vctl_mon on 0a9c37d). With the matched pump only the model bench at slow cold and at tt with -40 °C, the loop bench at slow cold, and the loop bench at ff with doubled wires in bands 4 and 5 were run again |
 | spe bench at the crossings | the bench was not built when the crossings were run |
 | loop bench at the two passive crossings | 31 to 32 CPU-minutes a run, so the loop rows were checked at slow cold and fast hot low alone |
-| full transistor settling run in CI | it takes about 80 CPU-minutes a corner. It ran once at each corner outside CI on commit fdcb191, and again at tt on commit fde7198 (section 5.2) |
-| spur and static error of the closed loop under mismatch | the loop bench carries no mismatch. pump_prop's net pulse under mismatch, 12.7 to 14.0 ps, has no row |
-| random jitter of pfd, div2, divp and buffer on this tree | the jitter budget run (about 24 CPU-minutes) was last made on commit 40d53c1 |
+| full transistor settling run in CI | it takes about 80 CPU-minutes a corner. It ran once at each corner outside CI on commit fdcb191, and again at tt on commit fde7198, both with the earlier pump (section 5.2) |
+| spur and static error of the closed loop under mismatch | the loop bench carries no mismatch. pump_prop's net pulse under mismatch, 9.8 to 14.9 ps, has no row |
+| random jitter of pfd, div2, divp and buffer on this tree | the jitter budget run (about 24 CPU-minutes) was last made on commit 40d53c1, before the matched pump |
+| temperature sweep with the matched pump | the sweep (127 CPU-minutes) was run on the earlier pump; with the matched pump bandwidth_n20 at tt and -40 °C reads 15.60 MHz (model bench on commit 1f846cf, Bausel sweeps of N and temperature, section 2.1) |
 | vctl_mon in the closed loop under mismatch | the cell's rows hold its own bench's 16 seeds, and the loop bench runs it without mismatch |
 | LVS and KLayout DRC of the routed sequencer | the flow's `make lvs` fails as installed. The slack figures are the flow's own after its extraction |
 | logic rows with doubled wires | cwire is a parameter of the analog decks alone |
