@@ -679,10 +679,10 @@ the case that shows it.
        a flat tail that bends with the trims stopped the bench in its fit
      - medium
      - 6 cycles ahead of the spur window in place of the 2 of architecture section 7, with the window,
-       its 4 cycles and the drift limit unchanged; a tail flat within 1 ps that does not decay starts
-       the transistor run from its last value (loop bench notes, section 13)
-     - row lock_drift at tt, ss and ff (1.73, 0.01 and 0.03 ps); tests of tail_limit with a growing
-       tail inside and beyond the settled span
+       its 4 cycles and the drift limit unchanged; a tail that does not decay but creeps by at most
+       0.1 ps a cycle starts the transistor run from its last value (loop bench notes, section 13)
+     - row lock_drift at tt, ss and ff (1.73, 0.01 and 0.03 ps); the N sweep and the slow cold loop
+       bench; tests of tail_limit with a growing tail slower and faster than the creep bound
      - yes
    * - R73
      - The jitter_stretch row (3 ps at tt) misses by 0.27 ps, biasgen's share being the largest

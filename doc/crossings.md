@@ -352,7 +352,7 @@ The loop bench at slow cold (`signoff sim signoff/bausel.toml loop --corner ss -
 c7a191f, 23.3 CPU-minutes beside other work) trimmed to 0.004 % in band 7. The settling run's preset took
 back hold's release (+0.52 mV on vctl - vdd) and left the loop 0.06 mV off its settled value. It settled
 in 24 ns, ended flat at +1.40 ps, and its transistor run, started from that last value under the
-flat-tail rule of the loop bench notes, section 13, met every row of the bench. Its figures follow in this
+creeping-tail rule of the loop bench notes, section 13, met every row of the bench. Its figures follow in this
 table.
 
 | Figure | Limit | Slow cold |

@@ -532,13 +532,16 @@ move after it are unchanged, and the run spans 16 reference cycles in place of 1
 
 At the slow cold crossing the settling run ended at +1.40 ps, flat within 0.8 ps over its last 20 cycles,
 but the steps of that record grow as the trims bend it, so the fit read a ratio of 1.107 and the bench
-stopped before its transistor run (pump notes, section 12.4). A tail whose last 20 cycles lie within 1 ps
-of the last value, and which does not decay, now starts the transistor run from that last value, and vctl
-and vbp do the same within 20 µV (about 0.3 ps a cycle at N = 20). A decaying tail is fitted as before,
-and a tail that grows beyond those spans still fails. The drift row judges the start either way.
+stopped before its transistor run (pump notes, section 12.4). The N sweep's settling runs at N = 12 and 14
+stopped in the same way (ratio 1.012 and 1.014), creeping by 0.05 to 0.09 ps a cycle. A tail that does not
+decay but whose steps are all at most 0.1 ps a cycle now starts the transistor run from its last value, and
+vctl and vbp do the same with steps of at most 1 µV a cycle. 0.1 ps a cycle is 0.4 ps over the spur
+window, a fifth of the drift row. A decaying tail is fitted as before, and a tail that moves faster still
+fails. The drift row judges the start either way. A first form of the rule bounded the span of the last
+20 cycles (1 ps, commit c7a191f), which the creep at N = 14 (1.4 ps) exceeded.
 
-The bench with both changes was run at each corner on commit cb88911, which differs from commit c7a191f
-only in the flat-tail rule, a path that none of the three runs took (`signoff sim signoff/bausel.toml loop
+The bench with both changes was run at each corner on commit cb88911, which differs from the present
+bench only in the creeping-tail rule and the --band option, paths that none of the three runs took (`signoff sim signoff/bausel.toml loop
 --corner C`, three at a time beside other work). Its figures follow in this table.
 
 | Figure | Limit | tt | ss | ff |
