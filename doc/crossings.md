@@ -349,7 +349,8 @@ and at tt with -40 °C 15.60 and 11.82 MHz (commit 1f846cf, pump notes, section 
 is gone. The pump's band feeds raise I_p where k_p is small and lower it where k_p is large.
 
 The loop bench at slow cold (`signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` on commit
-c7a191f, 23.3 CPU-minutes beside other work) trimmed to 0.004 % in band 7. The settling run's preset took
+c7a191f, 23.3 CPU-minutes beside other work, and again with the same figures on commit 470a536) trimmed
+to 0.004 % in band 7. The settling run's preset took
 back hold's release (+0.52 mV on vctl - vdd) and left the loop 0.06 mV off its settled value. It settled
 in 24 ns, ended flat at +1.40 ps, and its transistor run, started from that last value under the
 creeping-tail rule of the loop bench notes, section 13, met every row of the bench. Its figures follow in this
@@ -421,9 +422,10 @@ tree.
 | model, matched pump | tt at -40 °C | `signoff sim signoff/bausel.toml model --corner tt --at temp=-40` | 1f846cf | 565 s |
 | loop, matched pump | slow cold | `signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` | 1f846cf | 552 s, stopped in the tail fit |
 | loop, matched pump | slow cold | `signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` | c7a191f | 1398 s |
+| loop, matched pump | slow cold | `signoff sim signoff/bausel.toml loop --corner ss --at temp=-40` | 470a536 | 1110 s |
 
 The analysis runs of sections 7.2 and 7.3 (operating points of the pump bench's decks with probes added, and
 one transient of its net charge deck at fast hot low and at tt) were scratch decks outside the tree, about 3
 CPU-minutes in all. The runs above took about 158 CPU-minutes, 35 of them in the model bench and 63 in the
-loop bench. The four vctl_mon runs, made later, took 8.4 CPU-minutes more. The four runs with the matched pump (section 7.5) took
-about 52 CPU-minutes.
+loop bench. The four vctl_mon runs, made later, took 8.4 CPU-minutes more. The five runs with the matched pump (section 7.5) took
+about 71 CPU-minutes.
