@@ -181,10 +181,10 @@ the present pump only where the table says so.
 
 | Study | Made by | Finding |
 |---|---|---|
-| Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (336.8 CPU-minutes, commit 0453f6b) | no measured row broke at 0.30 fF. At ff bands 4 and 5 tie for 5.0 GHz, and band 5 may take bandwidth_n20 past 17 MHz (pending) |
+| Bausel wire-load study | `make wire-study`: osc, startup, spe, duty, model and loop at tt, ss and ff with every wire load at 0.15 and 0.30 fF (336.8 CPU-minutes, commit 0453f6b) | no measured row broke at 0.30 fF. At ff bands 4 and 5 tie for 5.0 GHz; with the matched pump the loop bench at ff and 0.30 fF met every row in band 4, and its model read 15.90 MHz in band 5 (commit 1a79a67) |
 | Bausel corner crossings | osc, startup, duty, model and the block benches at slow cold, fast hot low and both passive crossings, loop and spe at the first two, and vctl_mon at all four | with the earlier pump bandwidth_n20 at slow cold read 17.58 MHz and the loop bench's settling run there did not settle. With the matched pump the model bench reads 16.07 MHz there and 15.60 MHz at tt and -40 °C, and the loop bench at slow cold meets every row it prints (commit c7a191f). vctl_mon holds its 25 mV at all four |
-| Bausel sweeps of N and temperature | `make sweep-temp` (osc, startup, spe, duty and model at tt from -40 to 125 °C, 127.4 CPU-minutes, commits fde7198 to dbefbfc) and `make sweep-n` (the model at N = 10 to 20, and the loop bench's settling run) | every row holds over temperature except supply_pushing (every point) and bandwidth_n20 at -40 °C (17.12 MHz, pending). bandwidth_n10 reads 10.13 MHz at 85 °C. In the recorded sweep the loop bench's trim failed below N = 18 (its divider reset, since mended; at N = 10 the settling run then did not settle, pending); at N = 18 it settled in 148 ns |
-| Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer | ring and biasgen are over their budget line of 1.5 ps; the pump pair, measured at the locked point, is inside its 0.8 ps. The ripple is 19.3 ps of the ring and biasgen's pushing at tt against 1.5 ps |
+| Bausel sweeps of N and temperature | `make sweep-temp` (osc, startup, spe, duty and model at tt from -40 to 125 °C, 127.4 CPU-minutes, commits fde7198 to dbefbfc, earlier pump) and `make sweep-n` (the model at N = 10 to 20, the loop bench's settling run at N = 12 to 18 and the whole loop bench at N = 10 and 20, matched pump, commits 9572975 and 470a536) | over temperature every row held except supply_pushing (every point) and bandwidth_n20 at -40 °C (17.12 MHz with the earlier pump; 15.60 MHz with the matched pump, model bench on commit 1f846cf). Over N every point met its rows, the settling run settling in 36 to 44 ns; kp_agreement at N = 10 reads 9.4 % |
+| Jitter budget | the model bench's parts and `make jitter-budget` for the pfd, dividers and buffer | ring and biasgen are over their budget line of 1.5 ps; the pump pair, measured at the locked point, is inside its 0.8 ps (earlier pump, commit 40d53c1). The ripple is 19.6 ps of the ring and biasgen's pushing at tt against 1.5 ps (CI run on commit 9572975) |
 
 ## 3. Ports and registers
 
