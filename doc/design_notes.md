@@ -294,3 +294,27 @@ df/dvbp by 27 %, because a PMOS capacitor on vdd grows with the swing where an N
 shrinks, and bandwidth_n20 at tt rose to 21.5 MHz. The ring keeps its band plan's capacitors. A null
 that holds needs pump_prop's current cut by 0.87 at N = 10 and 0.65 at N = 20 together with it (cell
 notes, section 9).
+
+## 27. Short pulse charge of the matched pump
+
+The matched pump's pump_prop delivered 78 to 86 % of its steady current times the pulse width in the
+model bench's 100 ps kick, and the transistor loop corrected 8 to 21 % less a cycle than the model, so
+kp_agreement missed at tt and ff. The 256-fin cascode under the switches put 288 fins of drain on the
+switched node, which swings by the difference between rep_prop and vbp at every edge, and that charge came
+out of the pulse. The cascode is now 32 slvt fins, the kick delivers 93 to 96 %, and kp_agreement reads
+4.8, 3.8 and 8.7 % (pump notes, section 12).
+
+## 28. Transistor run started off the transistor loop's offset
+
+With the matched pump the settling run's tail at tt still crept with the trims, its geometric fit put the
+limit 17 ps beyond the last error, and the transistor run started 11 ps from its own offset and drifted
+4.83 ps across the spur window. The transistor run now gets 6 cycles before the window, and a tail that
+creeps by at most 0.1 ps a cycle, which the fit cannot extrapolate, starts it from its last value. The
+same rule let the slow cold crossing and N = 12 and 14 of the N sweep run through (loop bench notes,
+section 13).
+
+## 29. C_2 halved with R in the jitter attempt
+
+The first build of the second jitter attempt halved C_2 with biasgen's R, which cut R C_2 to a quarter, and
+the model bench's kick fit at N = 20 stopped because the kick pair's difference decayed to the run's floor.
+R falling by two needs C_2 doubled to hold the pole. The attempt was rebuilt with 2 pF (jitter notes).
