@@ -74,7 +74,38 @@ def test_labels_of_loop_and_logic():
 
 def test_config_order_puts_locked_rows_first():
     names = list(load(CASES))
-    assert names == ["bandwidth", "jitter", "spread", "lock", "logic_bench", "push"]
+    assert names == ["bandwidth", "jitter", "spread", "lock", "logic_bench", "push", "cold"]
+
+def test_crossing_row_stands_in_its_corner_alone():
+    line = load(CASES)["cold"]
+    assert line.cells == {"tt": "—", "ss": "16.07", "ff": "—"}
+    assert line.status == "met"
+    assert line.limit == "10 to 17 MHz at ss with temp = -40"
+
+
+def test_crossing_row_takes_only_its_own_place():
+    cold = Row(name="cold", figure="model.x", about="cold", low=10, high=17, unit="MHz",
+               corners=("ss",), stretch=False, at=(("temp", (-40.0,)),))
+    assert cold.place("ss temp=-40.0") == "ss"
+    assert cold.place("ss temp=-40") == "ss"
+    for where in ("ss", "ss temp=25.0", "tt temp=-40.0", "ss vdd=0.665", "ss temp=-40.0 vdd=0.665",
+                  "ss temp=cold"):
+        assert cold.place(where) is None
+
+
+def test_garbled_crossing_in_config_fails(tmp_path):
+    root = copy_case(tmp_path)
+    path = root / "config.toml"
+    path.write_text(path.read_text().replace("at      = {temp = [-40]}", 'at      = {temp = ["cold"]}'))
+    fails(root, "garbled at")
+
+
+@pytest.mark.parametrize("where", ["ss", "ss temp=25.0", "ff temp=-40.0"])
+def test_crossing_value_elsewhere_fails(tmp_path, where):
+    root = copy_case(tmp_path)
+    path = root / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("cold,ss temp=-40.0,", f"cold,{where},"))
+    fails(root, "unknown corner")
 
 # ============================================================================
 # Worst figure and verdict
@@ -153,7 +184,7 @@ def test_readme_table_is_the_datasheet_table(tmp_path, capsys):
     table = [line for line in printed.splitlines() if line.startswith("|")]
     doc = [line for line in (root / "doc.md").read_text().splitlines() if line.startswith("|")]
     assert table == doc
-    assert len(table) == 2 + 6
+    assert len(table) == 2 + 7
 
 
 def test_build_folder_layout(tmp_path):

@@ -80,10 +80,33 @@ class Row:
     unit: str
     corners: tuple
     stretch: bool
+    at: tuple = ()
 
     @property
     def bench(self):
         return self.figure.split(".")[0]
+
+    def place(self, where):
+        """The corner of a where label such as 'ss temp=-40.0', or None.
+
+        A row without at takes bare corner names. A row with at takes a
+        corner followed by exactly its own keys, each at one of its values.
+        """
+        corner, *items = where.split()
+        if corner not in self.corners:
+            return None
+        given = {}
+        for item in items:
+            key, sign, text = item.partition("=")
+            try:
+                given[key] = float(text) if sign else None
+            except ValueError:
+                return None
+        if set(given) != {key for key, _ in self.at}:
+            return None
+        if any(given[key] not in values for key, values in self.at):
+            return None
+        return corner
 
     def limit_text(self, all_corners=CORNERS, cornered=True):
         unit = f" {self.unit}" if self.unit else ""
@@ -95,6 +118,9 @@ class Row:
             text = f"at least {self.low:g}{unit}"
         if cornered and tuple(self.corners) != tuple(all_corners):
             text += " at " + ", ".join(self.corners)
+        if self.at:
+            text += " with " + ", ".join(f"{key} = " + " or ".join(f"{value:g}" for value in values)
+                                         for key, values in self.at)
         if self.stretch:
             text += " (stretch)"
         return text
@@ -151,6 +177,13 @@ def read_config(path, root=None):
 
     built = []
     for spec in rows:
+        at = []
+        for key, values in spec.get("at", {}).items():
+            values = values if isinstance(values, list) else [values]
+            try:
+                at.append((key, tuple(float(value) for value in values)))
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: row {spec['name']} has a garbled at: {values!r}")
         low, high = spec.get("min"), spec.get("max")
         built.append(Row(name=spec["name"], figure=spec["figure"],
                          about=spec.get("about", spec["name"]),
@@ -158,7 +191,8 @@ def read_config(path, root=None):
                          high=None if high is None else float(high),
                          unit=spec.get("unit", ""),
                          corners=tuple(spec.get("corners", corners)),
-                         stretch=bool(spec.get("stretch", False))))
+                         stretch=bool(spec.get("stretch", False)),
+                         at=tuple(at)))
     names = [row.name for row in built]
     if len(set(names)) != len(names):
         raise DatasheetError(f"{path}: a row is named twice")
@@ -224,8 +258,10 @@ def read_values(path, config):
             name, corner, text, unit, netlist = line
             if name not in rows:
                 raise DatasheetError(f"{where}: unknown row {name}")
-            if corner not in config.corners:
+            place = rows[name].place(corner) if rows[name].at else corner
+            if place not in config.corners:
                 raise DatasheetError(f"{where}: unknown corner {corner}")
+            corner = place
             if unit != rows[name].unit:
                 raise DatasheetError(f"{where}: unit '{unit}', the row's is '{rows[name].unit}'")
             if netlist not in NETLISTS:
@@ -386,7 +422,7 @@ def build(config, folder, values, netlists, table, pending):
                 cells[corner] = figure_text(values[(row.name, corner)])
             elif corner in row.corners:
                 cells[corner] = "not measured"
-            elif not config.benches.get(row.bench, True):
+            elif not config.benches.get(row.bench, True) or row.at:
                 cells[corner] = "—"
             else:
                 cells[corner] = logged_figure(folder, row, corner)
@@ -425,7 +461,11 @@ def notes(lines, run_name):
     if any(cell in ("not run", "not printed") for line in lines for cell in line.cells.values()):
         text.append("At a corner where the row is not judged, not run means that the bench left no "
                     "folder there and not printed that its log lacks the figure.")
-    once = sorted({line.row.bench for line in lines if "—" in line.cells.values()})
+    once = sorted({line.row.bench for line in lines
+                   if "—" in line.cells.values() and not line.row.at})
+    if any(line.row.at for line in lines):
+        text.append("A row whose limit names a temperature or another value beside its corner is "
+                    "judged at that crossing alone, and its figure stands in its corner's column.")
     if once:
         names = " and ".join(once) if len(once) < 3 else ", ".join(once[:-1]) + " and " + once[-1]
         text.append(f"The {names} benches run once, on no corner of the transistor models, "

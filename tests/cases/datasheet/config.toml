@@ -33,3 +33,13 @@ min    = -0.06
 max    = 0.06
 unit   = "GHz/V"
 about  = "Supply pushing"
+
+[[spec]]
+name    = "cold"
+figure  = "model.bw_n20_mhz"
+min     = 10
+max     = 17
+unit    = "MHz"
+about   = "Bandwidth at slow cold"
+at      = {temp = [-40]}
+corners = ["ss"]

@@ -6,3 +6,4 @@
 | Settling after a phase step | at most 400 | 156 | ns | ff | 144 | 156 | met on the schematic |
 | Failed checks of the sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Supply pushing | at least -0.06, at most 0.06 | -0.6087 | GHz/V | ss | -0.6087 | 0.3484 | missed on the schematic |
+| Bandwidth at slow cold | at least 10, at most 17 | 16.068 | MHz | ss temp=-40.0 | 16.068 | 16.068 | met on the schematic |
