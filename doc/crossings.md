@@ -367,8 +367,10 @@ table.
 | model_error_pct | at most 20 | 8.0 |
 | kp_error_pct | at most 10 | 5.7 |
 
-The case is not a row of the CI configuration, because a fourth loop corner would add about 20 CPU-minutes
-to a run that the architecture's section 7 budgets at 200. It is recorded here and in the run record below.
+bandwidth_n20 at slow cold is a row of the CI configuration (bandwidth_n20_slow_cold). The loop bench there
+was a row in the clean-clone run on commit 0870074, where it met settling and drift, but that run took
+204 CPU-minutes against the 200 of architecture section 7, so the loop rows at slow cold were taken out
+again and the case is recorded here. It is recorded here and in the run record below.
 
 ## 8. Run record
 
