@@ -284,6 +284,12 @@ same pump beside less work (pump notes, section 12.4). The loop bench grew by ab
 corner with the matched pump's release run and the transistor run's four extra cycles. The longest chain
 is the loop bench, about 19 CPU-minutes a corner.
 
+A later clean-clone run on commit 0870074, with the slow cold crossing added as rows of the model and loop
+benches, exited 0 with SIGNOFF OPEN (47 of 50 spec items, every failing one pending, five faults caught)
+in 2714 s, but took 204.0 CPU-minutes, over the 200. The loop rows at slow cold (23.9 CPU-minutes) were
+therefore taken out again; the model row at slow cold (8.0 CPU-minutes) stays. The tree as it stands was
+not run through .ci/run again.
+
 The loop bench's band choice runs at a coarse step, its trim (one lock-point trim in the block code,
 shared with the duty and spe benches) steps on ln f with short runs while far off, and its trims, kick,
 placement and transistor run take a 2 ps step. A one-time comparison at 1 ps at tt moved every figure of
