@@ -249,7 +249,8 @@ designing, one bench at one corner is run with `signoff sim signoff/bausel.toml 
 bench alone is `make logic`, the sequencer's flow `make flow`, and the 250 ns settling run with every block
 as transistors `make full-settling`. `make sweep-temp` and `make sweep-n` run the sweeps and write
 doc/sweeps.md, and `make datasheet RUN=build/signoff/bausel RUN_NAME="..."` regenerates the datasheet's
-electrical table and this README's results table from one signoff run. `make gains-step`, `make kick-step`
+electrical table and this README's results table from one signoff run. `python3 benches/loop.py --band B` runs the loop bench in a given band, as in a near tie of the
+search. `make gains-step`, `make kick-step`
 and `make osc-gain` run the step comparisons of the pump currents and kicks, and the ring's gains at
 5 GHz. The plots in doc/plots are drawn by `make plot-tuning`, `make
 plot-lock`, `make plot-noise`, `make flow-plot` and `make plot-settling` (the last needs a full settling
