@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc  # noqa: E402
-from bausel import blocks, cornerfit, measure, mismatch, seedspread, spice, staticphase  # noqa: E402
+from bausel import (blocks, cornerfit, measure, mismatch, seedspread, spice, staticphase,  # noqa: E402
+                    yieldspur)
 from bausel.blocks import C_1, C_2, F_REF  # noqa: E402
 from bausel.loopdesign import LoopDesignError  # noqa: E402
 
@@ -218,8 +219,8 @@ def spe_deck(corner, netlist, seed, point, loads, tmax=COARSE_STEP, fine=FINE_ST
     return "\n".join(lines) + "\n"
 
 
-def spe_run(corner, netlist, seed, point, loads, k_p, tmax, fine):
-    label = f"seed{seed}_n{point['n']}"
+def spe_run(corner, netlist, seed, point, loads, k_p, tmax, fine, label=None):
+    label = label or f"seed{seed}_n{point['n']}"
     result, _ = spice.run_retrying(
         lambda step: spe_deck(corner, netlist, seed, point, loads, step, fine),
         blocks.run_dir(label), "spe", tmax)
@@ -249,6 +250,80 @@ def row_text(row):
             f"{row['skew'] * 1e12:+8.3f} {row['steady'] * 1e9:+8.2f} "
             f"{row['q_prop'] * 1e18:+9.2f} {row['prop_net'] * 1e12:+8.3f} "
             f"{row['kick'] * 1e12:+7.3f} {row['error'] * 1e12:+8.3f} {row['cpu']:6.1f}")
+
+# ----------------------------------------------------------------------------
+# Yield over model parts and the spur
+# ----------------------------------------------------------------------------
+
+
+def part_loop(n, nominal_int, nominal_prop, point, k_p, r_vbp, cap_scale):
+    """A part's sampled loop at N from its scale factors of I_i and I_p."""
+    def loop(scale_int, scale_prop):
+        return seedspread.seed_loop(n, scale_int * nominal_int, scale_prop * nominal_prop,
+                                    point["k_vco"], k_p, r_vbp, C_1 * cap_scale,
+                                    C_2 * cap_scale, F_REF)
+    return loop
+
+
+def part_yield(rows, nominal, points, gains, resistances, cap_scale, parts=yieldspur.PARTS):
+    """Percent of model parts that miss a bandwidth or peaking row at any N.
+
+    nominal maps N to the record of the run without mismatch.
+    """
+    print(f"model parts: {parts} with seed {yieldspur.PART_SEED}, each sigma taken at the upper "
+          f"end of its two-sided {100 * yieldspur.CONFIDENCE:g} % chi-square interval over the "
+          "seeds")
+    print("the seeds' I_i and I_p errors share biasgen's part: its variance is their "
+          "covariance, and each pump's own part is the rest of that pump's variance")
+    spreads, loops = {}, {}
+    for n in sorted(points):
+        if n not in nominal:
+            raise measure.MeasurementError(f"N {n}: no run without mismatch")
+        i_int, i_prop = yieldspur.seed_currents(rows, n)
+        measured, correlation = yieldspur.split_spread(i_int, i_prop)
+        factor = yieldspur.upper_sigma_factor(len(i_int))
+        spreads[n] = measured.scaled(factor)
+        nominal_int = yieldspur.record_current(nominal[n], "i_int")
+        nominal_prop = yieldspur.record_current(nominal[n], "i_prop")
+        loops[n] = part_loop(n, nominal_int, nominal_prop, points[n], gains[n], resistances[n],
+                             cap_scale)
+        centre = loops[n](1.0, 1.0)
+        print(f"N {n}: {len(i_int)} seeds, bound {factor:.4f} times the sample sigma; "
+              f"correlation of I_i and I_p {correlation:+.3f}; shared "
+              f"{100 * measured.shared:.2f} %, I_i own {100 * measured.own_int:.2f} %, I_p own "
+              f"{100 * measured.own_prop:.2f} % measured, {100 * spreads[n].shared:.2f}, "
+              f"{100 * spreads[n].own_int:.2f} and {100 * spreads[n].own_prop:.2f} % drawn; "
+              f"seeds' mean I_i {i_int.mean() / nominal_int:.4f} and I_p "
+              f"{i_prop.mean() / nominal_prop:.4f} of nominal; nominal part "
+              f"{centre.bandwidth_hz() / 1e6:.3f} MHz, {centre.peaking_db():.3f} dB")
+
+    loss, counts = yieldspur.yield_loss(loops, spreads, parts)
+    for n in sorted(points):
+        print(f"N {n}: parts below {yieldspur.BW_LIMITS_HZ[0] / 1e6:g} MHz "
+              f"{counts[(n, 'bandwidth low')]}, above {yieldspur.BW_LIMITS_HZ[1] / 1e6:g} MHz "
+              f"{counts[(n, 'bandwidth high')]}, over {yieldspur.PEAK_MAX_DB:g} dB "
+              f"{counts[(n, 'peaking')]}; least bandwidth "
+              f"{counts[(n, 'least bandwidth')] / 1e6:.3f} MHz, greatest "
+              f"{counts[(n, 'greatest bandwidth')] / 1e6:.3f} MHz, greatest peaking "
+              f"{counts[(n, 'greatest peaking')]:.3f} dB; {counts[(n, 'direct')]} parts "
+              f"evaluated directly, {counts[(n, 'without a loop')]} without a loop")
+    print(f"parts missing a row at either N: {loss:.3f} %")
+    return loss
+
+
+def seed_spur(rows, models, n):
+    """The largest spur over the seeds at N, each seed through its own loop model.
+
+    models maps (seed, N) to the seed's LoopModel.
+    """
+    row, spur, impulse = yieldspur.worst_spur(
+        rows, {seed: model for (seed, at), model in models.items() if at == n}, n)
+    model = models[(row["seed"], n)]
+    print(f"worst spur at N {n}: seed {row['seed']}, net pulse {row['prop_net'] * 1e12:+.3f} ps, "
+          f"kick {model.omega_c * n * abs(row['prop_net']):.5f} cycles, C_2 pole "
+          f"{model.pole_hz / 1e6:.1f} MHz; {spur:.2f} dBc ({impulse:.2f} dBc on the impulse "
+          "form)")
+    return spur
 
 # ----------------------------------------------------------------------------
 # Main
@@ -299,6 +374,16 @@ def main(argv=None):
     else:
         print(f"zero-skew runs: largest step {tmax * 1e12:g} ps throughout")
 
+    # the same deck on the netlist without draws, for the parts' nominal currents
+    nominal = {}
+    for n in N_POINTS:
+        nominal[n] = spe_run(corner, corner.netlist, SEEDS.start, points[n], loads[n], gains[n],
+                             tmax, fine, label=f"nominal_n{n}")
+        print(f"N {n} without mismatch: I_i {sum(nominal[n]['i_int']) / 2 * 1e6:.3f} uA, "
+              f"I_p {sum(nominal[n]['i_prop']) / 2 * 1e6:.3f} uA, error "
+              f"{nominal[n]['error'] * 1e12:+.3f} ps, net pulse "
+              f"{nominal[n]['prop_net'] * 1e12:+.3f} ps ({nominal[n]['cpu']:.1f} s cpu)")
+
     rows = []
     print("seed   N  Q_int aC  I_up uA I_dn uA  skew ps  leak nA Q_prop aC  prop ps kick ps "
           "error ps  cpu s")
@@ -333,7 +418,7 @@ def main(argv=None):
 
     # each seed's loop through the sampled model
     cap_scale = float(corner.params.get("cap_scale", 1.0))
-    loops = []
+    loops, models = [], {}
     print("seed   N  I_i uA  I_p uA  bw MHz peak dB")
     for row in rows:
         n = row["n"]
@@ -342,6 +427,7 @@ def main(argv=None):
                                      C_1 * cap_scale, C_2 * cap_scale, F_REF)
         loop = dict(seed=row["seed"], n=n, bw=model.bandwidth_hz(), peak=model.peaking_db())
         loops.append(loop)
+        models[(row["seed"], n)] = model
         print(f"{row['seed']:4d} {n:3d} {sum(row['i_int']) / 2 * 1e6:7.3f} "
               f"{sum(row['i_prop']) / 2 * 1e6:7.3f} {loop['bw'] / 1e6:7.3f} {loop['peak']:7.3f}")
     low, high, peak = seedspread.loop_extremes(loops)
@@ -351,6 +437,12 @@ def main(argv=None):
               f"{loop['peak']:.3f} dB")
     print(f"current_sigma_pct is {current}'s sigma, the larger share of its budget "
           f"({seedspread.SIGMA_BUDGET_PCT[current]:g} %)")
+
+    # model parts under the seeds' spread, and the spur at 5 GHz
+    started = cpu_seconds()
+    loss = part_yield(rows, nominal, points, gains, resistances, cap_scale)
+    spur = seed_spur(rows, models, N_POINTS[-1])
+    print(f"model parts and spur: {cpu_seconds() - started:.1f} s cpu")
 
     print(f"cpu spe bench: {cpu_seconds():.1f} s")
     print(f"error_ps = {abs(error) * 1e12:.3f}")
@@ -364,6 +456,8 @@ def main(argv=None):
     print(f"bw_min_mhz = {low['bw'] / 1e6:.3f}")
     print(f"bw_max_mhz = {high['bw'] / 1e6:.3f}")
     print(f"peak_max_db = {peak['peak']:.3f}")
+    print(f"yield_loss_pct = {loss:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
     return 0
 
 

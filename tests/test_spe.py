@@ -325,3 +325,63 @@ def test_zero_draws_keeps_the_named_group():
 def test_zero_draws_of_a_device_without_draw_fails():
     with pytest.raises(MeasurementError):
         spe_sources.zero_draws(PUMP, "")
+
+# ----------------------------------------------------------------------------
+# Parts and spur from the seed records
+# ----------------------------------------------------------------------------
+
+BENCH_POINTS = {10: dict(k_vco=-15.3e9), 20: dict(k_vco=-29.2e9)}
+BENCH_GAINS = {10: 1.9e13, 20: 3.3e13}
+BENCH_R = {10: 2660.0, 20: 1500.0}
+BENCH_I = {10: (6.2 * UA, 36 * UA), 20: (7.7 * UA, 38 * UA)}
+
+
+def bench_records(spread_int=0.0, spread_prop=0.0, seeds=16):
+    g = np.random.default_rng(2).standard_normal((2, seeds))
+    rows = []
+    for seed in range(1, seeds + 1):
+        for n, (i_int, i_prop) in BENCH_I.items():
+            i_int *= 1 + spread_int * g[0, seed - 1]
+            i_prop *= 1 + spread_prop * g[1, seed - 1]
+            rows.append(dict(seed=seed, n=n, i_int=(i_int, i_int), i_prop=(i_prop, i_prop),
+                             prop_net=(seed - 8) * PS))
+    nominal = {n: dict(i_int=(i_int, i_int), i_prop=(i_prop, i_prop))
+               for n, (i_int, i_prop) in BENCH_I.items()}
+    return rows, nominal
+
+
+def bench_yield(rows, nominal, parts=400):
+    return spe.part_yield(rows, nominal, BENCH_POINTS, BENCH_GAINS, BENCH_R, 1.0, parts)
+
+
+def test_part_yield_of_seeds_without_spread_is_zero():
+    assert bench_yield(*bench_records()) == 0
+
+
+def test_part_yield_of_a_wide_spread_misses():
+    assert bench_yield(*bench_records(0.2, 0.2)) > 5
+
+
+@pytest.mark.parametrize("garble", [
+    lambda rows, nominal: nominal.pop(20),
+    lambda rows, nominal: nominal[10].update(i_prop=(36 * UA, None)),
+    lambda rows, nominal: rows[5].pop("i_int"),
+    lambda rows, nominal: rows.__delitem__(slice(3, None)),
+])
+def test_part_yield_of_missing_or_garbled_records_fails(garble):
+    rows, nominal = bench_records(0.02, 0.02)
+    garble(rows, nominal)
+    with pytest.raises(MeasurementError):
+        bench_yield(rows, nominal)
+
+
+def test_seed_spur_is_the_largest_pulse_at_its_n():
+    rows, _ = bench_records()
+    models = {(row["seed"], row["n"]): spe.part_loop(row["n"], *BENCH_I[row["n"]],
+                                                     BENCH_POINTS[row["n"]], BENCH_GAINS[row["n"]],
+                                                     BENCH_R[row["n"]], 1.0)(1, 1)
+              for row in rows}
+    spur = spe.seed_spur(rows, models, 20)
+    model = models[(16, 20)]
+    assert spur == pytest.approx(20 * math.log10(38 * UA * 3.3e13 * 8 * PS)
+                                 - 10 * math.log10(1 + (250e6 / model.pole_hz) ** 2))
