@@ -246,7 +246,103 @@ zero-charge skew itself, which widens pump_prop's pulse as much as pump_int's (1
 at tt). A smaller spread therefore needs a smaller Q_0 from pump_int, in its trim amplifier first.
 The architecture puts the reference spur near -35 dBc at 13 ps of net pulse.
 
-## 8. Failures met
+## 8. Yield over model parts and the reference spur
+
+### 8.1 Parts
+
+Sixteen seeds show the bandwidth and peaking of sixteen parts, and a row missed by 0.1 % of parts
+needs far more. The bench therefore draws 20,000 parts of the sampled model at each corner
+(model/bausel/yieldspur.py, generator seed 1) and prints yield_loss_pct, the percent of parts whose
+closed-loop bandwidth leaves 10 to 17 MHz or whose peaking exceeds 1.5 dB at N = 10 or N = 20. The
+own row mismatch_yield_loss holds it to at most 0.1 % (architecture, section 5).
+
+A part's currents at N are the currents of the same zero-skew deck run on the netlist without draws
+(one run at each N, about 6 s each), scaled as follows, where g_b, g_i and g_p are standard normals.
+
+| Current | Part's value |
+|---|---|
+| I_i | I_i0 (1 + s_b g_b + s_i g_i) |
+| I_p | I_p0 (1 + s_b g_b + s_p g_p) |
+
+g_b is biasgen's part, common to both pumps, and g_i and g_p are each pump's own. A part keeps its
+draw at both N, because the same devices serve both. K_VCO, k_p, R and C_2's pole are the bench's
+nominal values at the corner, as in each seed's loop (section 3).
+
+The sigmas come from the seeds' records at each N. With each current's error over its mean taken in
+the form above, the covariance of the I_i and I_p errors over the seeds is s_b², and each pump's own
+variance is the rest of its total. A negative covariance leaves no shared part. Every sigma is then
+taken at the upper end of its two-sided 90 % chi-square interval, √(15 / χ²(0.05, 15)) = 1.437 times
+the sample sigma for 16 seeds (R88), which keeps the measured correlation.
+
+Bandwidth and peaking are tabulated on 33 by 33 scale factors that span the parts' range with 0.02
+beyond it on each side, and read through bicubic splines. On 400 parts with spreads of 5, 9 and 7 %
+the table agrees with direct evaluation within 0.02 Hz and 1e-7 dB, and every part falls on the same
+side of every row (tests/test_yieldspur.py). A part outside the table, or every part when a node of
+the table has no loop, is evaluated directly, and a part without a loop (no current, or unstable)
+misses every row. The parts and the spur cost 2.2 to 2.6 s of CPU a corner.
+
+### 8.2 Reference spur
+
+A net pulse t of pump_prop draws I_p t out of vbp once a reference cycle and kicks the output by
+K = k_p I_p t cycles. The integral path takes the kick back evenly over the cycle, so on the impulse
+form the output phase is a sawtooth of 2πK radians peak to peak, and each 250 MHz sideband of that
+phase modulation stands K below the carrier. vbp's pole at 1 / (2π R C_2) passes the fundamental
+at 1 / |1 + j f_REF / f_pole|, so that
+
+spur = 20 log10(K) - 10 log10(1 + (f_REF / f_pole)²) dBc.
+
+spur_dbc is the largest of it over the seeds at N = 20 (5 GHz), each seed with its own I_p and net
+pulse and the corner's k_p and R. The own row mismatch_spur holds it to at most -35 dBc. The form
+gives R81's case (14.9 ps at I_p k_p of 0.25 ps a ps at 5 GHz) as -34.6 dBc on the impulse form and
+-45.7 dBc with R = 2000 Ω and C_2 = 1.1 pF (ss), against the -45.8 dBc of the review. It reaches -35
+dBc at 27 ps with ff's pole and at 51 ps with ss's (R of 1137 and 2000 Ω, the loop bench's on commit
+5cc209e in the pump notes, section 10.4), as architecture, section 5 states. The form gives the mean
+of the two sidebands. On the impulse form the lower one stands at K / (1 - K), 0.16 dB above it at
+14.9 ps, and with the pole the two lie within 0.01 dB of each other.
+
+The seeds' net pulses hold the pulse that the pump leaves without mismatch, +4.4 to +5.2 ps at N =
+20 and +5.8 to +9.5 ps at N = 10. prop_net_ps, the largest over both N, is at N = 10 (seed 11 at
+every corner, 14.874 ps at ss, the case of R81), so it exceeds the pulse behind spur_dbc. No loop
+bench run carries a seed's mismatch.
+
+### 8.3 Results
+
+The figures of the following table come from `signoff sim signoff/bausel.toml spe --corner C` on
+commit 9e1d515, one run at a time.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| yield_loss_pct | at most 0.1 % | **0.150 %** | 0.015 % | **1.135 %** |
+| spur_dbc | at most -35 dBc | -46.83 dBc | -49.87 dBc | -46.07 dBc |
+| spur on the impulse form | | -38.62 dBc | -38.69 dBc | -40.42 dBc |
+| worst spur's seed, net pulse at N = 20 | | 11, +8.353 ps | 11, +8.974 ps | 11, +7.582 ps |
+| C_2's pole at N = 20 | | 105.5 MHz | 71.8 MHz | 153.1 MHz |
+| I_i, I_p without mismatch at N = 10 | | 5.687, 30.204 µA | 5.398, 27.560 µA | 7.022, 37.722 µA |
+| I_i, I_p without mismatch at N = 20 | | 7.530, 39.979 µA | 7.721, 39.526 µA | 9.179, 49.363 µA |
+| correlation of I_i and I_p, N = 10 and 20 | | +0.337, +0.337 | +0.398, +0.264 | +0.374, +0.375 |
+| s_b, s_i, s_p drawn at N = 10 | | 3.67, 5.97, 4.36 % | 3.05, 4.59, 2.94 % | 5.03, 7.78, 5.30 % |
+| s_b, s_i, s_p drawn at N = 20 | | 3.58, 7.09, 3.19 % | 2.23, 5.03, 2.60 % | 5.04, 8.93, 4.26 % |
+| nominal part at N = 10 | | 12.617 MHz, 0.688 dB | 14.362 MHz, 0.396 dB | 12.121 MHz, 1.137 dB |
+| nominal part at N = 20 | | 14.524 MHz, 0.622 dB | 13.426 MHz, 0.519 dB | 13.799 MHz, 1.085 dB |
+| parts below 10 MHz, above 17 MHz, over 1.5 dB at N = 10 | | 5, 0, 0 | 0, 3, 0 | 94, 0, 152 |
+| parts below 10 MHz, above 17 MHz, over 1.5 dB at N = 20 | | 0, 25, 0 | 0, 0, 0 | 0, 8, 22 |
+| CPU of the bench | 480 s (architecture, section 7) | 372 s | 407 s | 441 s |
+
+bw_min_mhz, bw_max_mhz and peak_max_db of these runs equal the figures that section 6.1 gives for
+commit 172675a.
+
+yield_loss_pct misses at tt and ff, where the pump spreads are over their budgets (pump_int_sigma
+and pump_prop_sigma, 5.5 and 4.0 % at tt, 7.1 and 5.1 % at ff). At ff most of the parts that miss
+sit at N = 10 with I_p 6 to 29 % low, where peaking rises over 1.5 dB or bandwidth falls below 10
+MHz. At tt 25 of the 30 sit at N = 20 with I_p 14 to 19 % high, up to 17.77 MHz. The same parts and
+tables with each current's total set to its budget (4 % for I_i and 2.5 % for I_p, the shared part
+cut in the ratio of the current furthest over its budget and each own part filling the rest) miss at
+no corner, with the greatest peaking 1.416 dB at ff, N = 10. That figure was computed with
+yieldspur.yield_loss from the three runs' logged currents, spreads, K_VCO, k_p and R, which
+reproduce the bench's 0.150, 0.015 and 1.135 %, and is no bench run. The row therefore follows the
+spread budgets, and matching biasgen and the pumps is its lever.
+
+## 9. Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
