@@ -374,7 +374,8 @@ def main(argv=None):
     else:
         print(f"zero-skew runs: largest step {tmax * 1e12:g} ps throughout")
 
-    # the same deck on the netlist without draws, for the parts' nominal currents
+    # the same deck on the netlist without draws, for the parts' nominal currents;
+    # its seed option finds no agauss to act on
     nominal = {}
     for n in N_POINTS:
         nominal[n] = spe_run(corner, corner.netlist, SEEDS.start, points[n], loads[n], gains[n],
