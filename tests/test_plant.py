@@ -239,8 +239,8 @@ def test_freeze_holds_vctl_and_the_frequency():
     assert last[2] == pytest.approx(plant.ring_frequency(6, held), rel=1e-6)
 
 
-def test_missing_reference_pulls_vctl_to_the_slow_end():
-    plant = Plant(FIT, 20)
+def test_missing_reference_without_latch_pulls_vctl_to_the_slow_end():
+    plant = Plant(FIT, 20, ref_latch=False)
     run(plant, 200, 6)
     before = plant.vctl
     for _ in range(10):
@@ -248,6 +248,111 @@ def test_missing_reference_pulls_vctl_to_the_slow_end():
     rise = plant.i_int * 10 * PERIOD / plant.c_1
     assert plant.dn and not plant.up
     assert plant.vctl - before == pytest.approx(rise, rel=0.15)
+
+
+def test_missing_reference_latch_stops_dn_after_one_cycle():
+    # dn runs from the first fb edge after the stop to the next, which the
+    # slowing ring puts a little over one period later
+    plant = Plant(FIT, 20)
+    run(plant, 200, 6)
+    before, stopped = plant.vctl, plant.time
+    for _ in range(10):
+        plant.cycle(6, ref_edge=False)
+    rises = [time for time in plant.fb_rises if time > stopped - PERIOD / 2]
+    assert len(rises) >= 9
+    dn_on = rises[1] - rises[0]
+    assert PERIOD < dn_on < 1.5 * PERIOD
+    assert plant.latched and not plant.dn and not plant.up
+    assert plant.vctl - before == pytest.approx(plant.i_int * dn_on / plant.c_1, rel=0.02)
+
+
+def test_latch_eats_the_next_ref_edge_and_clears():
+    plant = Plant(FIT, 20)
+    run(plant, 200, 6)
+    for _ in range(3):
+        plant.cycle(6, ref_edge=False)
+    assert plant.latched
+    plant.cycle(6, span=1e-12)
+    assert not plant.latched and not plant.up
+    plant.cycle(6, freeze=True, ref_edge=False, ref_present=False)
+    assert not plant.latched
+
+
+def test_ref_edge_under_freeze_clears_the_latch():
+    plant = Plant(FIT, 20)
+    run(plant, 200, 6)
+    for _ in range(3):
+        plant.cycle(6, ref_edge=False)
+    plant.cycle(6, freeze=True, ref_edge=False, ref_present=False)
+    assert plant.latched
+    plant.cycle(6, freeze=True, ref_edge=False, ref_present=True)
+    assert not plant.latched
+
+
+def quiet_divider():
+    """A plant whose fb_clk edges are placed by hand: the ring's own toggle is out of reach."""
+    plant = Plant(FIT, 20)
+    plant.cycle(6, hold=True, div_rstb=False, en=False)
+    plant.next_toggle = 1e12
+    return plant
+
+
+def test_lag_then_lead_gives_two_pulses_without_the_latch():
+    # fb 20 ps after one ref edge and 20 ps before the next: two fb edges
+    # between ref edges, each pulse ended by its own reset
+    plant = quiet_divider()
+    plant.pending = [(plant.time + 20e-12, 1), (plant.time + 2e-9, 0), (plant.time + PERIOD - 20e-12, 1)]
+    plant.cycle(6)
+    assert not plant.latched and plant.dn
+    assert plant.phase_ok
+    plant.cycle(6, span=1e-9)
+    assert not plant.dn and not plant.latched
+
+# ----------------------------------------------------------------------------
+# lock_det
+# ----------------------------------------------------------------------------
+
+
+def lone_pulse(error):
+    """phase_ok of a cycle whose fb edge trails the ref edge by error seconds."""
+    plant = quiet_divider()
+    plant.pending = [(plant.time + error, 1), (plant.time + 2e-9, 0)]
+    plant.cycle(6)
+    return plant.phase_ok
+
+
+def leading_pulse(error):
+    """phase_ok of the cycle whose ref edge trails an fb edge by error seconds."""
+    plant = quiet_divider()
+    plant.pending = [(plant.time + PERIOD - error, 1)]
+    plant.cycle(6, ref_edge=False)
+    plant.cycle(6)
+    return plant.phase_ok
+
+
+@pytest.mark.parametrize("verdict", [lone_pulse, leading_pulse])
+def test_phase_ok_threshold_either_sign(verdict):
+    assert verdict(10e-12)
+    assert verdict(35e-12)
+    assert not verdict(45e-12)
+    assert not verdict(80e-12)
+
+
+def test_phase_ok_low_with_dn_held_on():
+    plant = Plant(FIT, 20, ref_latch=False)
+    run(plant, 200, 6)
+    assert plant.phase_ok
+    plant.cycle(6, ref_edge=False)
+    plant.cycle(6, ref_edge=False)
+    assert not plant.phase_ok
+
+
+def test_phase_ok_high_under_hold_and_in_lock():
+    plant = Plant(FIT, 20, start_phase=7.0)
+    run(plant, 16, 7, hold=True)
+    assert plant.phase_ok
+    run(plant, 600, 7)
+    assert plant.phase_ok
 
 
 def test_frequency_log_gives_the_table_under_hold():

@@ -11,6 +11,12 @@ P_RANGE     = (5, 10)
 MAX_EVENTS  = 10000
 MON_MARGIN  = 0.20
 
+# lock_det drops phase_ok for a reference cycle in which up or dn stays high
+# this long beyond the pfd's reset pulse. It lies above the 15 ps of static
+# phase error that the specification allows and below the 80 ps of a loop
+# that pump_prop holds just short of its target (architecture, section 3).
+PHASE_LIMIT = 40e-12
+
 
 class PlantError(ValueError):
     pass
@@ -93,7 +99,7 @@ class Plant:
     """
 
     def __init__(self, fit, n, *, start_time=0.0, start_phase=0.0, start_vctl=None, scale=1.0,
-                 pump_sign=1.0):
+                 pump_sign=1.0, ref_latch=True):
         missing = [key for key in FIT_KEYS if key not in fit]
         if missing:
             raise PlantError(f"the fit lacks {', '.join(missing)}")
@@ -115,6 +121,7 @@ class Plant:
         self.k_p = k_p_at(fit, n)
         self.pump_sign = float(pump_sign)
         self.band_scale = [float(scale)] * 8
+        self.ref_latch = bool(ref_latch)
 
         # Loop state
         self.start_time = float(start_time)
@@ -125,6 +132,10 @@ class Plant:
         self.up = False
         self.dn = False
         self.reset_at = None
+        self.latched = False
+        self.pulse_start = None
+        self.widest = 0.0
+        self.phase_ok = True
         self.pending = []
         self.next_toggle = None
         self.fb_level = 0
@@ -150,12 +161,15 @@ class Plant:
     # ------------------------------------------------------------------------
 
     def cycle(self, band, p_sel=None, hold=False, div_rstb=True, en=True, freeze=False,
-              ref_edge=True, span=None, oe=True):
+              ref_edge=True, span=None, oe=True, ref_present=None):
         """Reference edge at self.time, then one period. Returns fb_clk toggles (time, level).
 
         freeze holds the pfd in reset with the pump's centre tie off, so vctl
         stays on C_1. Without ref_edge the pfd sees no reference edge, and
-        span (seconds) replaces the reference period.
+        span (seconds) replaces the reference period. ref_present tells
+        whether ref_clk had an edge at all (default ref_edge): an edge that
+        freeze keeps from the pfd still clears its missing-reference latch.
+        phase_ok is lock_det's verdict on the cycle when it returns.
         """
         period = 1 / self.f_ref
         end = self.time + (period if span is None else float(span))
@@ -174,17 +188,19 @@ class Plant:
         elif self.next_toggle is None:
             self.next_toggle = self.phase + self.n / 2
 
-        # Reference edge
+        # Reference edge. The missing-reference latch holds the up flip-flop
+        # reset through this edge and is cleared by it.
+        held_up = self.latched
+        if hold or (ref_edge if ref_present is None else ref_present):
+            self.latched = False
+        self.widest = 0.0
         if hold:
             self.vctl = self.centre
-            self.up = self.dn = False
-            self.reset_at = None
+            self._clear()
         elif freeze:
-            self.up = self.dn = False
-            self.reset_at = None
-        elif ref_edge and self.reset_at is None:
-            self.up = True
-            self._check_reset()
+            self._clear()
+        elif ref_edge and self.reset_at is None and not held_up:
+            self._set("up")
 
         toggles = []
         for _ in range(MAX_EVENTS):
@@ -220,15 +236,24 @@ class Plant:
                 toggles.append((edge_time, level))
                 if level:
                     self.fb_rises.append(edge_time)
-                    if not hold and not freeze and self.reset_at is None:
-                        self.dn = True
-                        self._check_reset()
+                    if hold or freeze or self.reset_at is not None or self.latched:
+                        pass
+                    elif self.dn and self.ref_latch:
+                        # A second fb edge with no ref edge between: reset
+                        # until ref_clk returns
+                        self.latched = True
+                        self._clear()
+                    else:
+                        self._set("dn")
             if self.reset_at is not None and self.reset_at <= self.time + 1e-18:
                 self.up = self.dn = False
                 self.reset_at = None
         else:
             raise PlantError(f"more than {MAX_EVENTS} events in one reference cycle")
         self.time = end
+        if self.pulse_start is not None and self.reset_at is None:
+            self.widest = max(self.widest, self.time - self.pulse_start)
+        self.phase_ok = self.widest <= PHASE_LIMIT
         if end > begin:
             self.frequency_log.append((begin, end, (self.phase - begin_phase) / (end - begin), bool(oe)))
         return toggles
@@ -266,9 +291,23 @@ class Plant:
             self.vctl = min(max(self.vctl, 0.0), self.vdd)
         self.time += span
 
-    def _check_reset(self):
+    def _set(self, name):
+        """One pfd flip-flop set, and the reset started when both are."""
+        if not (self.up or self.dn):
+            self.pulse_start = self.time
+        setattr(self, name, True)
         if self.up and self.dn and self.reset_at is None:
             self.reset_at = self.time + self.reset_width
+            self.widest = max(self.widest, self.time - self.pulse_start)
+            self.pulse_start = None
+
+    def _clear(self):
+        """Both flip-flops held reset, ending a lone pulse."""
+        if self.pulse_start is not None:
+            self.widest = max(self.widest, self.time - self.pulse_start)
+        self.up = self.dn = False
+        self.reset_at = None
+        self.pulse_start = None
 
     # ------------------------------------------------------------------------
     # Phase error
