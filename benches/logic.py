@@ -43,6 +43,10 @@ def cases():
         {"name": "lost_twice_soon_after_lock", "kind": "repeat_loss", "corner": "tt"},
         {"name": "three_dips_record_cleared", "kind": "three_dips", "corner": "tt"},
         {"name": "hold_after_final_band", "kind": "release_timing", "corner": "tt"},
+        {"name": "target_0p5pct_beyond_band7_top_tt", "kind": "phase_short", "corner": "tt", "margin": 0.005},
+        {"name": "target_0p5pct_beyond_band7_top_ss", "kind": "phase_short", "corner": "ss", "margin": 0.005},
+        {"name": "ref_clk_stopped_1us_tt_n10", "kind": "ref_stopped", "corner": "tt"},
+        {"name": "ref_clk_stopped_1us_ss_n10", "kind": "ref_stopped", "corner": "ss"},
         {"name": "ref_clk_stopped_1us_ff_n10", "kind": "ref_stopped", "corner": "ff"},
         {"name": "ref_clk_stopped_band_falls_short", "kind": "ref_stopped_drift", "corner": "tt"},
         {"name": "oe_through_two_searches", "kind": "oe", "corner": "tt"},
@@ -66,6 +70,8 @@ def cases():
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="sequencer bench around the plant, and reset test")
     parser.add_argument("--rtl", default=str(RTL), help="sequencer source to run (default: the tree's own)")
+    parser.add_argument("--pfd-without-latch", action="store_true",
+                        help="plant pfd without its missing-reference latch, as before design review R80")
     options = parser.parse_args(arguments)
     rtl = Path(options.rtl).resolve()
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")) / "logic"
@@ -76,7 +82,8 @@ def main(arguments=None):
         return 1
     try:
         results = run_cocotb(["reset", "bench"], BENCH_DIR, workdir / "bench",
-                             {"fits": fits, "cases": cases(), "start": "unknown"}, rtl=rtl)
+                             {"fits": fits, "cases": cases(), "start": "unknown",
+                              "plant": {"ref_latch": not options.pfd_without_latch}}, rtl=rtl)
         zero = run_cocotb(["reset"], BENCH_DIR, workdir / "reset_zero", {"start": "zero"}, rtl=rtl,
                           toplevel="reset_top", sources=[BENCH_DIR / "reset_top.sv"])["reset"]
     except LockRunError as error:

@@ -8,6 +8,7 @@ module sequencer (
     input  logic       fb_clk,
     input  logic       vctl_hi,
     input  logic       vctl_lo,
+    input  logic       phase_ok,
     output logic [2:0] band,
     output logic [3:0] p_sel,
     output logic       hold,
@@ -38,6 +39,7 @@ module sequencer (
     localparam int EARLY_LOSS        = 16;
     localparam int RECORD_CLEAR      = 16;
     localparam int RAIL_CYCLES       = 16;
+    localparam int PHASE_CYCLES      = 16;
     localparam int CAL_TIMEOUT       = 500;
 
     // fb_sample trails the counter by two edges, so a window opened two
@@ -169,8 +171,8 @@ module sequencer (
     // ------------------------------------------------------------------------
 
     logic [7:0] gray_meta, gray_sync, fb_sample;
-    logic [1:0] hi_chain, lo_chain, missing_chain;
-    logic       vctl_high, vctl_low, vctl_outside, missing_seen;
+    logic [1:0] hi_chain, lo_chain, phase_chain, missing_chain;
+    logic       vctl_high, vctl_low, vctl_outside, phase_good, missing_seen;
 
     function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
         logic [7:0] binary;
@@ -187,6 +189,7 @@ module sequencer (
             fb_sample     <= '0;
             hi_chain      <= '0;
             lo_chain      <= '0;
+            phase_chain   <= '0;
             missing_chain <= '0;
         end else begin
             gray_meta     <= fb_gray;
@@ -194,13 +197,26 @@ module sequencer (
             fb_sample     <= gray_to_binary(gray_sync);
             hi_chain      <= {hi_chain[0], vctl_hi};
             lo_chain      <= {lo_chain[0], vctl_lo};
+            phase_chain   <= {phase_chain[0], phase_ok};
             missing_chain <= {missing_chain[0], ref_missing};
         end
 
     assign vctl_high    = hi_chain[1];
     assign vctl_low     = lo_chain[1];
     assign vctl_outside = vctl_high || vctl_low;
+    assign phase_good   = phase_chain[1];
     assign missing_seen = missing_chain[1];
+
+    // Reference cycles in a row with phase_ok high, held at PHASE_CYCLES
+    logic [4:0] phase_cycles;
+    logic       phase_steady;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)              phase_cycles <= '0;
+        else if (!phase_good)      phase_cycles <= '0;
+        else if (!phase_steady)    phase_cycles <= phase_cycles + 5'd1;
+
+    assign phase_steady = (phase_cycles == PHASE_CYCLES);
 
     // ------------------------------------------------------------------------
     // Registers
@@ -545,7 +561,12 @@ module sequencer (
 
                         if (!locked_held) begin
                             if (window_end) begin
-                                if (lock_inside && (good_windows != LOCK_WINDOWS - 1 || window_quiet)) begin
+                                if (lock_inside && good_windows == LOCK_WINDOWS - 1 && window_quiet
+                                    && !phase_steady) begin
+                                    // On frequency but not yet in phase: the sum runs on
+                                    // and the phase test is retried at the next window.
+                                    lock_sum     <= lock_sum_next;
+                                end else if (lock_inside && (good_windows != LOCK_WINDOWS - 1 || window_quiet)) begin
                                     lock_sum     <= lock_sum_next;
                                     good_windows <= good_windows + 3'd1;
                                     if (good_windows == LOCK_WINDOWS - 1) begin

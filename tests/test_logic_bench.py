@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "logic"))
@@ -105,3 +106,39 @@ def test_short_locks_pairs_each_lock_with_its_loss():
     assert bench.short_locks(harness, 0) == [(2, 5), (7, 9)]
     harness = Record("0011").harness
     assert bench.short_locks(harness, 0) == [(2, None)]
+
+
+class PhasePlant:
+    """Feedback edges with a given error at each reference edge of a 4 ns grid."""
+
+    def __init__(self, errors):
+        self.f_ref = 250e6
+        self.references = np.arange(len(errors)) * 4e-9
+        self.errors = np.asarray(errors, dtype=float)
+
+    def phase_errors(self):
+        return self.references, self.errors
+
+
+def timed_record(cycles):
+    harness = Harness(dut=None)
+    harness.history = [{"cycle": cycle, "time_ps": cycle * 4000} for cycle in range(cycles)]
+    return harness
+
+
+def test_phase_before_reads_the_cycles_that_the_lock_saw():
+    errors = [300e-12] * 10 + [20e-12] * 16 + [90e-12] * 4
+    harness = timed_record(len(errors))
+    rise = 10 + bench.PHASE_CYCLES - 1 + bench.PHASE_LAG
+    assert bench.phase_before(harness, PhasePlant(errors), rise) == pytest.approx(20e-12)
+    assert bench.phase_before(harness, PhasePlant(errors), rise - 1) == pytest.approx(300e-12)
+    negative = [-error for error in errors]
+    assert bench.phase_before(harness, PhasePlant(negative), rise - 1) == pytest.approx(300e-12)
+    assert bench.phase_before(harness, PhasePlant(errors), 5) is None
+
+
+def test_held_frequency_skips_the_settling_and_the_return():
+    log = [(0.0, 1e-9, 2.6e9, True), (60e-9, 61e-9, 2.45e9, True), (70e-9, 71e-9, 2.47e9, True),
+           (200e-9, 201e-9, 2.52e9, True)]
+    assert bench.held_frequency(LoggedPlant(log), 0, 100_000) == [2.45e9, 2.47e9]
+    assert bench.held_frequency(LoggedPlant(log), 0, 10_000) == []

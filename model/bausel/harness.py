@@ -91,6 +91,7 @@ class Harness:
         dut.we.value = 0
         dut.vctl_hi.value = 0
         dut.vctl_lo.value = 0
+        dut.phase_ok.value = 1
         await Timer(PERIOD_PS // 2, unit="ps")
         self.now_ps = int(get_sim_time(unit="ps"))
         self.next_edge_ps = self.now_ps + PERIOD_PS // 2
@@ -192,17 +193,19 @@ class Harness:
     def _plant_step(self, state, ref_edge=True, span=None):
         if not state["known"]:
             return self.plant.cycle(0, None, hold=True, div_rstb=False, en=False, ref_edge=ref_edge,
-                                    span=span, oe=False)
+                                    span=span, oe=False, ref_present=True)
         return self.plant.cycle(int(state["band"], 2), int(state["p_sel"], 2),
                                 hold=state["hold"] == "1", div_rstb=state["div_rstb"] == "1",
                                 en=state["en"] == "1", freeze=state["freeze"] == "1",
                                 ref_edge=ref_edge and state["freeze"] != "1", span=span,
-                                oe=state["oe"] == "1")
+                                oe=state["oe"] == "1", ref_present=True)
 
     def _drive_monitor(self):
+        """vctl_mon and lock_det outputs from the plant's last step."""
         high, low = self.plant.monitor(self.monitor_offset)
         self.dut.vctl_hi.value = int(high)
         self.dut.vctl_lo.value = int(low)
+        self.dut.phase_ok.value = int(self.plant.phase_ok)
 
     async def run_stopped(self, duration_ps, step_ps=1000):
         """ref_clk held low for duration_ps from its next rising edge.
@@ -229,7 +232,8 @@ class Harness:
             toggles = self.plant.cycle(int(state["band"], 2), int(state["p_sel"], 2),
                                        hold=state["hold"] == "1", div_rstb=state["div_rstb"] == "1",
                                        en=state["en"] == "1", freeze=state["freeze"] == "1",
-                                       ref_edge=False, span=step_ps * 1e-12, oe=state["oe"] == "1")
+                                       ref_edge=False, span=step_ps * 1e-12, oe=state["oe"] == "1",
+                                       ref_present=False)
             self.pending += [(max(round(time * 1e12), begin + 1), level) for time, level in toggles]
             self.pending.sort()
             await self._fb_until(begin + step_ps)

@@ -12,7 +12,7 @@ import cocotb
 from bausel.harness import (ADDR_BAND, ADDR_COUNT, ADDR_CTRL, ADDR_STATUS, Harness,
                             make_plant)
 from bausel.lockrun import LockRunError, lock_time_from
-from bausel.plant import bias_at, k_p_at
+from bausel.plant import PHASE_LIMIT, bias_at, k_p_at
 
 RESET_CYCLES   = 4
 WRITE_CYCLE    = 8
@@ -23,7 +23,18 @@ LOCK_WINDOW    = 32
 RELEASE_HOLD   = 8
 RAIL_BUDGET    = 250
 FREEZE_CYCLES  = 32
+HELD_LIMIT     = 0.015
+HELD_SETTLE_S  = 50e-9
+PHASE_CYCLES   = 16
 MONITOR_OFFSETS = {"m25": -0.025, "0": 0.0, "p25": 0.025}
+
+# locked at cycle E saw phase_ok of cycles E - 19 to E - 4, through two
+# synchroniser flip-flops and the run counter.
+PHASE_LAG      = 4
+
+# Plant options for every case, such as the pfd without its missing-reference
+# latch, set from the bench's command line.
+PLANT_OPTIONS  = {}
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -59,7 +70,7 @@ def band_reach(fit, band, scale=1.0):
 
 async def start(dut, fit, n, seed=1, fb_mode="plant", fb_period_ps=None, monitor_offset=0.0,
                 fb_after_clk=False, **options):
-    plant = make_plant(fit, n, seed=seed, **options) if fb_mode == "plant" else None
+    plant = make_plant(fit, n, seed=seed, **{**PLANT_OPTIONS, **options}) if fb_mode == "plant" else None
     harness = Harness(dut, plant, fb_mode=fb_mode, fb_period_ps=fb_period_ps,
                       monitor_offset=monitor_offset, fb_after_clk=fb_after_clk)
     await harness.start()
@@ -106,6 +117,33 @@ def max_frequency(plant, begin_s, end_s):
     return max(inside)
 
 
+def phase_before(harness, plant, rise):
+    """Largest |phase error| of the reference cycles whose phase_ok the rise of locked saw."""
+    first = rise - PHASE_LAG - PHASE_CYCLES + 1
+    if first < 0:
+        return None
+    begin = harness.history[first]["time_ps"] * 1e-12
+    end = harness.history[rise - PHASE_LAG]["time_ps"] * 1e-12
+    references, errors = plant.phase_errors()
+    period = 1 / plant.f_ref
+    inside = (references >= begin - period / 4) & (references <= end + period / 4)
+    if not inside.any():
+        return None
+    return float(abs(errors[inside]).max())
+
+
+def held_frequency(plant, freeze_ps, end_ps):
+    """clk_out frequency of each plant step from HELD_SETTLE_S after freeze to end_ps.
+
+    The wait lets pump_prop's offset on vbp decay with R C_2 once freeze has
+    stopped the pfd.
+    """
+    begin = freeze_ps * 1e-12 + HELD_SETTLE_S
+    end = end_ps * 1e-12
+    return [frequency for start, stop, frequency, _ in plant.frequency_log
+            if start >= begin - 1e-15 and stop <= end + 1e-15]
+
+
 def first_after(cycles, start):
     later = [cycle for cycle in cycles if cycle >= start]
     return later[0] if later else None
@@ -119,6 +157,10 @@ def lock_checks(case, harness, plant, fit, n, since, label=""):
     if rise is not None:
         falls = [cycle for cycle in harness.fall_cycles("locked") if cycle > rise]
         case.check(f"locked{label} held", not falls, f"fell at {falls[:3]}")
+        worst = phase_before(harness, plant, rise)
+        case.check(f"phase error{label} within {PHASE_LIMIT * 1e12:.0f} ps over the {PHASE_CYCLES} cycles "
+                   "before the lock", worst is not None and worst <= PHASE_LIMIT,
+                   f"{worst * 1e12:.1f} ps" if worst is not None else "no fb edge")
     last = harness.history[-1]
     case.check(f"cal_fail low{label}", last["cal_fail"] == "0")
     band = int(last["band"], 2)
@@ -233,6 +275,53 @@ async def case_fail(dut, case, fit, n, scale, cycles, expect_band=7, budget=RAIL
     case.check("STATUS shows cal_fail", status["cal_fail"] == 1 and status["locked"] == 0, status)
     if fail is not None and release is not None:
         case.note(f"cal_fail {(fail - release) * 4} ns after the release")
+    return harness
+
+
+async def case_phase_short(dut, case, fit, n, margin, cycles=800):
+    """Target just beyond band 7's table top, inside pump_prop's reach.
+
+    pump_prop holds the frequency with a standing phase error while the
+    integrator creeps toward vctl_mon's threshold, so the count test passes
+    and only the phase test can refuse the lock. The 2 us timer then sets
+    cal_fail.
+    """
+    scale = target_hz(fit, n) / (1 + margin) / band_reach(fit, 7)[1]
+    harness, plant = await start(dut, fit, n, scale=scale)
+    vctl = {}
+
+    async def record(harness, state):
+        vctl[state["cycle"]] = plant.vctl
+
+    await harness.run(cycles, record)
+    since = harness.release_cycle + RESET_SYNC if n == 20 else WRITE_CYCLE + 1
+    release = first_after(harness.fall_cycles("hold"), since)
+    fail = first_after(harness.rise_cycles("cal_fail"), since)
+    case.check("never locked", not harness.rise_cycles("locked", since), harness.rise_cycles("locked", since)[:3])
+    case.check("oe never high", all(state["oe"] == "0" for state in harness.history[since:]))
+    case.check(f"cal_fail {LOCK_BUDGET} cycles after the release",
+               release is not None and fail is not None and fail - release == LOCK_BUDGET,
+               f"{fail - release if fail is not None and release is not None else None} cycles")
+    last = harness.history[-1]
+    case.check("cal_fail held with hold asserted, band 7",
+               last["cal_fail"] == "1" and last["hold"] == "1" and int(last["band"], 2) == 7, last)
+
+    # The case stands only if the loop sat on frequency with the error beyond the limit
+    if fail is not None and release is not None:
+        begin = harness.history[fail - 4 * LOCK_WINDOW]["time_ps"] * 1e-12
+        end = harness.history[fail]["time_ps"] * 1e-12
+        rises = [time for time in plant.fb_rises if begin <= time < end]
+        references, errors = plant.phase_errors()
+        inside = (references >= begin) & (references < end)
+        spread = abs(errors[inside])
+        case.check("on frequency before cal_fail", abs(len(rises) - 4 * LOCK_WINDOW) <= 1,
+                   f"{len(rises)} fb_clk rises in {4 * LOCK_WINDOW} cycles")
+        case.check(f"phase error beyond {PHASE_LIMIT * 1e12:.0f} ps before cal_fail",
+                   spread.size > 0 and spread.min() > PHASE_LIMIT,
+                   f"{spread.min() * 1e12:.0f} to {spread.max() * 1e12:.0f} ps" if spread.size else "no edge")
+        if spread.size:
+            case.note(f"held by pump_prop with {spread.min() * 1e12:.0f} to {spread.max() * 1e12:.0f} ps of "
+                      f"error at vctl {vctl.get(fail - 1, float('nan')):.4f} V, cal_fail {(fail - release) * 4} ns after the release")
     return harness
 
 
@@ -384,6 +473,15 @@ async def case_ref_stopped(dut, case, fit, n=10, stop_cycles=250):
     case.check("div_rstb high, hold low and oe high through the loss",
                all(entry["div_rstb"] == "1" and entry["hold"] == "0" and entry["oe"] == "1"
                    for entry in stopped))
+    held = held_frequency(plant, freeze_at, stop_ps + stop_cycles * 4000) if freeze_at is not None else None
+    target = target_hz(fit, n)
+    case.check(f"held clk_out within {HELD_LIMIT * 100:.1f} % of the target",
+               bool(held) and all(abs(value / target - 1) <= HELD_LIMIT for value in held),
+               f"{(min(held) / target - 1) * 100:+.2f} to {(max(held) / target - 1) * 100:+.2f} %"
+               if held else "no step")
+    if held:
+        case.note(f"held clk_out {(min(held) / target - 1) * 100:+.2f} to {(max(held) / target - 1) * 100:+.2f} % "
+                  "of the target")
     back = harness.cycle
     await harness.run(700)
     relock = first_after(harness.rise_cycles("locked"), back)
@@ -741,6 +839,8 @@ async def run_case(dut, spec, fits):
             harness = await case_fail(dut, case, fit, 20, 0.45, 600)
         elif kind == "short":
             harness = await case_fail(dut, case, fit, 20, scale_short_of(fit, 20, 7, spec["margin"]), 600)
+        elif kind == "phase_short":
+            harness = await case_phase_short(dut, case, fit, 20, spec["margin"])
         elif kind == "scaled":
             harness = await case_fail(dut, case, fit, 20, spec["scale"], 4500, budget=4300, held_lock=True)
         elif kind == "dip_once":
@@ -794,6 +894,8 @@ async def run_case(dut, spec, fits):
 @cocotb.test()
 async def sequencer_cases(dut):
     config = json.loads(open(os.environ["BAUSEL_LOGIC_CONFIG"]).read())
+    PLANT_OPTIONS.clear()
+    PLANT_OPTIONS.update(config.get("plant", {}))
     fits = {corner: json.loads(open(path).read()) for corner, path in config["fits"].items()}
     results = []
     for spec in config["cases"]:

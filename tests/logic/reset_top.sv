@@ -8,6 +8,7 @@ module reset_top (
     input  logic       fb_clk,
     input  logic       vctl_hi,
     input  logic       vctl_lo,
+    input  logic       phase_ok,
     output logic [2:0] band,
     output logic [3:0] p_sel,
     output logic       hold,
