@@ -56,10 +56,11 @@ set_max_delay $fb_clk_period -ignore_clock_latency -from [get_clocks clk] -to [g
 set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks fb_clk]
 
-# vctl_mon's comparators can resolve late, so vctl_hi and vctl_lo are taken
-# as asynchronous and pass through two flip-flops. The wire to the first
-# stage is bounded by one clk period.
-set vctl_inputs [get_ports {vctl_hi vctl_lo}]
+# vctl_mon's comparators can resolve late, and lock_det's phase_ok moves on a
+# delayed copy of ref_clk, so all three are taken as asynchronous and pass
+# through two flip-flops. The wire to the first stage is bounded by one clk
+# period.
+set vctl_inputs [get_ports {vctl_hi vctl_lo phase_ok}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $vctl_inputs
 set_max_delay $clk_period -ignore_clock_latency -from $vctl_inputs
 set_false_path -hold -from $vctl_inputs
