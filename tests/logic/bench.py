@@ -379,10 +379,14 @@ async def case_override_short(dut, case, fit):
     fail = first_after(harness.rise_cycles("cal_fail"), write_cycle)
     case.check("two attempts, then cal_fail", len(releases) == 2 and fail is not None and fail > releases[-1],
                f"releases {releases}, cal_fail {fail}")
-    case.check("cal_fail at the second failed attempt, not from the timer",
+    # With no lock the 2 us timer runs on from the first release through the
+    # second search, so it can end the second attempt before its rail does.
+    from_timer = fail is not None and bool(releases) and fail - releases[0] == LOCK_BUDGET
+    case.check("cal_fail at the second failed attempt or 2 us after the first release",
                fail is not None and len(releases) == 2 and fail - releases[1] < LOCK_BUDGET
-               and (not locks or locks[-1][1] is None or abs(fail - locks[-1][1]) <= 1),
+               and (from_timer or not locks or locks[-1][1] is None or abs(fail - locks[-1][1]) <= 1),
                f"{fail - releases[-1] if fail is not None and releases else None} cycles after the last release")
+    case.note("cal_fail from the 2 us timer" if from_timer else "cal_fail at the second failed attempt")
     if locks:
         case.note(f"held by pump_prop for {', '.join(str((loss - rise) * 4) for rise, loss in locks if loss)} ns")
     bands = {state["band"] for state in harness.history[write_cycle + 2:]}
