@@ -43,9 +43,23 @@ CYCLES_AFTER  = 4
 SEARCH_CYCLES = 20
 WIDTH_LIMIT   = 5.0            # first and last pulse against the steady width, %
 GLITCH_SHARE  = 0.1            # highest clk_out while disabled, share of vdd
+RUNT_SHARE    = 0.4            # narrowest pulse from any start state, share of the period
+
+# Each latch of the retimer is shut in some operating point and can power up
+# either way, so the start-state runs set both by initial condition: the
+# master's first node and the slave's disable node, each low or high.
+START_STATES  = [(first, disable) for first in (False, True) for disable in (False, True)]
 
 
-def deck(corner, frequency, oe_points, stop, enabled, step=MAX_STEP):
+def retimer_state(buffer, first_high, disable_high):
+    """.ic text of the retimer with each latch's node set either way."""
+    def level(high):
+        return "{vdd}" if high else "0"
+    return (f"v({buffer}first)={level(first_high)} v({buffer}second)={level(not first_high)} "
+            f"v({buffer}disable)={level(disable_high)} v({buffer}enable)={level(not disable_high)}")
+
+
+def deck(corner, frequency, oe_points, stop, enabled, step=MAX_STEP, state=None):
     period = 1 / frequency
     edge = EDGE_SHARE * period
     flat = period / 2 - edge
@@ -69,7 +83,7 @@ roe src_oe oe {LOGIC_OHM}
 
 xbuf inp inn oe out vdd vss buffer
 cload out 0 {LOAD:g}
-.ic {buffer_state("xbuf.", enabled)}
+.ic {state or buffer_state("xbuf.", enabled)}
 
 .control
 tran {step / 4} {stop:.6e} 0 {step}
@@ -174,6 +188,33 @@ def toggle_run(corner, frequency, phase):
                 count=pulses.shape[0], cpu=result.cpu_s)
 
 
+def start_run(corner, frequency, first_high, disable_high):
+    """oe low from power-up with the retimer in a given start state, then one oe pulse.
+
+    clk_out must stay low until oe rises, and no pulse may fall under
+    RUNT_SHARE of the period.
+    """
+    period = 1 / frequency
+    rise = CYCLES_OFF * period
+    fall = rise + CYCLES_ON * period
+    stop = fall + CYCLES_AFTER * period
+    label = (f"{corner.name}_{frequency / 1e9:g}ghz_first{int(first_high)}_disable{int(disable_high)}")
+    state = retimer_state("xbuf.", first_high, disable_high)
+    result, step = spice.run_retrying(
+        lambda step: deck(corner, frequency, oe_points(corner.vdd, (rise, fall)), stop, False, step,
+                          state=state),
+        spice.run_dir(f"oe/{label}"), label, MAX_STEP)
+    spice.log_cpu(label, result, steps=int(stop / step))
+    t, out = measure.read_waves(result.workdir / "waves.txt", ["time", "v(out)"])
+    half = corner.vdd / 2
+    rises = measure.crossings(t, out, half, "rise")
+    falls = measure.crossings(t, out, half, "fall")
+    early = int(np.sum(rises < rise)) + int(out[0] > half)
+    pulses = high_pulses(rises, falls) if out[0] <= half else None
+    widths = (pulses[:, 1] - pulses[:, 0]) / period if pulses is not None and pulses.size else np.array([0.0])
+    return dict(early=early, narrowest=float(widths.min()), count=int(rises.size), cpu=result.cpu_s)
+
+
 def search_run(corner):
     """oe low throughout at the search's highest frequency."""
     period = 1 / SEARCH_FREQ
@@ -233,6 +274,18 @@ def main():
     cpu += seconds
     glitches.append(search_peak)
 
+    # Start states of the retimer
+    early, runts = 0, []
+    for frequency in FREQUENCIES:
+        for first_high, disable_high in START_STATES:
+            run = start_run(corner, frequency, first_high, disable_high)
+            cpu += run["cpu"]
+            early += run["early"]
+            runts.append(run["narrowest"])
+            print(f"{frequency / 1e9:.1f} GHz, master first {'high' if first_high else 'low'}, slave disable "
+                  f"{'high' if disable_high else 'low'}: {run['early']} pulses before oe rose, "
+                  f"{run['count']} in all, narrowest {run['narrowest'] * 100:.1f} % of the period")
+
     print(f"oe_first_pct     = {worst_share(firsts):.2f}")
     print(f"oe_last_pct      = {worst_share(lasts):.2f}")
     print(f"oe_narrowest_pct = {min(narrowest):.2f}")
@@ -240,6 +293,8 @@ def main():
     print(f"oe_stop_periods  = {max(stops):.2f}")
     print(f"oe_glitch_mv     = {1e3 * max(glitches):.1f}")
     print(f"oe_search_pulses = {search_pulses}")
+    print(f"oe_start_early_pulses = {early}")
+    print(f"oe_start_narrowest_pct = {100 * min(runts):.1f}")
     print(f"oe_cpu_s         = {cpu:.1f}")
 
     failures = []
@@ -251,6 +306,10 @@ def main():
         failures.append("clk_out rose while disabled")
     if search_pulses:
         failures.append(f"{search_pulses} pulses with oe low at {SEARCH_FREQ / 1e9:g} GHz")
+    if early:
+        failures.append(f"{early} pulses before oe rose from the retimer's start states")
+    if min(runts) < RUNT_SHARE:
+        failures.append(f"a pulse from a start state is under {RUNT_SHARE * 100:g} % of the period")
     if failures:
         raise SystemExit("oe bench failed: " + "; ".join(failures))
 
