@@ -2,6 +2,7 @@
 # oe.py                  output enable bench of the buffer
 # ============================================================================
 
+import itertools
 import os
 import sys
 from pathlib import Path
@@ -47,8 +48,16 @@ RUNT_SHARE    = 0.4            # narrowest pulse from any start state, share of 
 
 # Each latch of the retimer is shut in some operating point and can power up
 # either way, so the start-state runs set both by initial condition: the
-# master's first node and the slave's disable node, each low or high.
+# master's first node and the slave's disable node, each low or high. en is
+# low for the first EN_CYCLES, as the sequencer holds it through reset, while
+# the ring stand-in already runs, which is harder on the reset than the
+# stopped ring of the loop.
 START_STATES  = [(first, disable) for first in (False, True) for disable in (False, True)]
+EN_CYCLES     = 2
+
+# The stand-in starts with inp rising, or swapped with inp falling, so that
+# the first half period meets the slave open in one and shut in the other.
+START_PHASES  = (False, True)
 
 
 def retimer_state(buffer, first_high, disable_high):
@@ -59,12 +68,15 @@ def retimer_state(buffer, first_high, disable_high):
             f"v({buffer}disable)={level(disable_high)} v({buffer}enable)={level(not disable_high)}")
 
 
-def deck(corner, frequency, oe_points, stop, enabled, step=MAX_STEP, state=None):
+def deck(corner, frequency, oe_points, stop, enabled, step=MAX_STEP, state=None, en_points=None,
+         swapped=False):
     period = 1 / frequency
     edge = EDGE_SHARE * period
     flat = period / 2 - edge
     low = corner.vdd / 2
+    first, second = (corner.vdd, low) if swapped else (low, corner.vdd)
     oe = " ".join(f"{time:.6e} {level:.4g}" for time, level in oe_points)
+    en = " ".join(f"{time:.6e} {level:.4g}" for time, level in (en_points or [(0.0, corner.vdd)]))
     return f"""* output enable bench
 .include {corner.header}
 .include {corner.netlist}
@@ -72,16 +84,18 @@ def deck(corner, frequency, oe_points, stop, enabled, step=MAX_STEP, state=None)
 
 vdd vdd 0 {corner.vdd}
 vss vss 0 0
-vrp srcp 0 pulse({low} {corner.vdd} 0 {edge} {edge} {flat} {period})
-vrn srcn 0 pulse({corner.vdd} {low} 0 {edge} {edge} {flat} {period})
+vrp srcp 0 pulse({first} {second} 0 {edge} {edge} {flat} {period})
+vrn srcn 0 pulse({second} {first} 0 {edge} {edge} {flat} {period})
 rrp srcp inp {SOURCE_OHM}
 rrn srcn inn {SOURCE_OHM}
 crp inp 0 {RING_NODE}
 crn inn 0 {RING_NODE}
 voe src_oe 0 pwl({oe})
 roe src_oe oe {LOGIC_OHM}
+ven src_en 0 pwl({en})
+ren src_en en {LOGIC_OHM}
 
-xbuf inp inn oe out vdd vss buffer
+xbuf inp inn oe en out vdd vss buffer
 cload out 0 {LOAD:g}
 .ic {state or buffer_state("xbuf.", enabled)}
 
@@ -188,8 +202,8 @@ def toggle_run(corner, frequency, phase):
                 count=pulses.shape[0], cpu=result.cpu_s)
 
 
-def start_run(corner, frequency, first_high, disable_high):
-    """oe low from power-up with the retimer in a given start state, then one oe pulse.
+def start_run(corner, frequency, first_high, disable_high, swapped=False):
+    """en and oe low from power-up with the retimer in a given start state, en high, then one oe pulse.
 
     clk_out must stay low until oe rises, and no pulse may fall under
     RUNT_SHARE of the period.
@@ -198,21 +212,34 @@ def start_run(corner, frequency, first_high, disable_high):
     rise = CYCLES_OFF * period
     fall = rise + CYCLES_ON * period
     stop = fall + CYCLES_AFTER * period
-    label = (f"{corner.name}_{frequency / 1e9:g}ghz_first{int(first_high)}_disable{int(disable_high)}")
+    label = (f"{corner.name}_{frequency / 1e9:g}ghz_first{int(first_high)}_disable{int(disable_high)}"
+             f"{'_swapped' if swapped else ''}")
     state = retimer_state("xbuf.", first_high, disable_high)
     result, step = spice.run_retrying(
         lambda step: deck(corner, frequency, oe_points(corner.vdd, (rise, fall)), stop, False, step,
-                          state=state),
+                          state=state, en_points=oe_points(corner.vdd, (EN_CYCLES * period,)),
+                          swapped=swapped),
         spice.run_dir(f"oe/{label}"), label, MAX_STEP)
     spice.log_cpu(label, result, steps=int(stop / step))
     t, out = measure.read_waves(result.workdir / "waves.txt", ["time", "v(out)"])
     half = corner.vdd / 2
     rises = measure.crossings(t, out, half, "rise")
     falls = measure.crossings(t, out, half, "fall")
-    early = int(np.sum(rises < rise)) + int(out[0] > half)
-    pulses = high_pulses(rises, falls) if out[0] <= half else None
-    widths = (pulses[:, 1] - pulses[:, 0]) / period if pulses is not None and pulses.size else np.array([0.0])
-    return dict(early=early, narrowest=float(widths.min()), count=int(rises.size), cpu=result.cpu_s)
+
+    # A start state with the slave enabled and inp high puts out high at
+    # time zero. That level is no pulse, since it has no rising edge, but it
+    # must end within a period.
+    initial_high = 0.0
+    if out[0] > half:
+        if not falls.size:
+            raise measure.MeasurementError("clk_out never falls from its initial state")
+        initial_high, falls = float(falls[0]), falls[1:]
+    pulses = high_pulses(rises, falls)
+    if not pulses.shape[0]:
+        raise measure.MeasurementError("no pulse after oe rose")
+    widths = (pulses[:, 1] - pulses[:, 0]) / period
+    return dict(early=int(np.sum(rises < rise)), narrowest=float(widths.min()), count=int(rises.size),
+                initial_high=initial_high / period, cpu=result.cpu_s)
 
 
 def search_run(corner):
@@ -275,16 +302,19 @@ def main():
     glitches.append(search_peak)
 
     # Start states of the retimer
-    early, runts = 0, []
+    early, runts, initial = 0, [], []
     for frequency in FREQUENCIES:
-        for first_high, disable_high in START_STATES:
-            run = start_run(corner, frequency, first_high, disable_high)
+        for (first_high, disable_high), swapped in itertools.product(START_STATES, START_PHASES):
+            run = start_run(corner, frequency, first_high, disable_high, swapped)
             cpu += run["cpu"]
             early += run["early"]
             runts.append(run["narrowest"])
+            initial.append(run["initial_high"])
             print(f"{frequency / 1e9:.1f} GHz, master first {'high' if first_high else 'low'}, slave disable "
-                  f"{'high' if disable_high else 'low'}: {run['early']} pulses before oe rose, "
-                  f"{run['count']} in all, narrowest {run['narrowest'] * 100:.1f} % of the period")
+                  f"{'high' if disable_high else 'low'}, inp {'falling' if swapped else 'rising'} first: "
+                  f"{run['early']} pulses before oe rose, {run['count']} in all, "
+                  f"narrowest {run['narrowest'] * 100:.1f} % of the period, "
+                  f"high from the start for {run['initial_high']:.2f} periods")
 
     print(f"oe_first_pct     = {worst_share(firsts):.2f}")
     print(f"oe_last_pct      = {worst_share(lasts):.2f}")
@@ -295,6 +325,7 @@ def main():
     print(f"oe_search_pulses = {search_pulses}")
     print(f"oe_start_early_pulses = {early}")
     print(f"oe_start_narrowest_pct = {100 * min(runts):.1f}")
+    print(f"oe_start_high_periods = {max(initial):.2f}")
     print(f"oe_cpu_s         = {cpu:.1f}")
 
     failures = []
@@ -308,6 +339,8 @@ def main():
         failures.append(f"{search_pulses} pulses with oe low at {SEARCH_FREQ / 1e9:g} GHz")
     if early:
         failures.append(f"{early} pulses before oe rose from the retimer's start states")
+    if max(initial) > 1:
+        failures.append("clk_out stays high from a start state for over a period")
     if min(runts) < RUNT_SHARE:
         failures.append(f"a pulse from a start state is under {RUNT_SHARE * 100:g} % of the period")
     if failures:

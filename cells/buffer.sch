@@ -10,6 +10,7 @@ T {============================================================} 0 -200 0 0 0.3 
 C {ipin.sym} 0 -120 0 0 {name=p1 lab=inp}
 C {ipin.sym} 120 -120 0 0 {name=p2 lab=inn}
 C {ipin.sym} 240 -120 0 0 {name=p3 lab=oe}
+C {ipin.sym} 300 -120 0 0 {name=p7 lab=en}
 C {opin.sym} 360 -120 0 0 {name=p4 lab=out}
 C {iopin.sym} 480 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 600 -120 0 0 {name=p6 lab=vss}
@@ -294,6 +295,31 @@ C {lab_pin.sym} 1100 2050 0 1 {name=l204 lab=slave_keep_n}
 C {lab_pin.sym} 1100 2110 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 1100 2080 0 1 {name=l206 lab=vss}
 T {slave keeper} 1040 2125 0 0 0.15 0.15 {}
+T {retimer reset, held while en is low} -60 2190 0 0 0.3 0.3 {}
+C {pfet.sym} 0 2300 0 0 {name=MPZ1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 2300 0 0 {name=l221 lab=en}
+C {lab_pin.sym} 20 2270 0 1 {name=l222 lab=enb}
+C {lab_pin.sym} 20 2330 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 20 2300 0 1 {name=l224 lab=vdd}
+T {enb drives one 4-fin gate} -40 2345 0 0 0.15 0.15 {}
+C {nfet.sym} 360 2300 0 0 {name=MNZ1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 2300 0 0 {name=l225 lab=en}
+C {lab_pin.sym} 380 2270 0 1 {name=l226 lab=enb}
+C {lab_pin.sym} 380 2330 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 380 2300 0 1 {name=l228 lab=vss}
+T {enb} 320 2345 0 0 0.15 0.15 {}
+C {nfet.sym} 720 2300 0 0 {name=MNZ2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 700 2300 0 0 {name=l229 lab=enb}
+C {lab_pin.sym} 740 2270 0 1 {name=l230 lab=first}
+C {lab_pin.sym} 740 2330 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 740 2300 0 1 {name=l232 lab=vss}
+T {clears the master, outpulls its 2-fin keeper stack} 680 2345 0 0 0.15 0.15 {}
+C {pfet.sym} 1080 2300 0 0 {name=MPZ2 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1060 2300 0 0 {name=l233 lab=en}
+C {lab_pin.sym} 1100 2270 0 1 {name=l234 lab=disable}
+C {lab_pin.sym} 1100 2330 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 1100 2300 0 1 {name=l236 lab=vdd}
+T {sets the slave disabled, outpulls its 2-fin keeper stack} 1040 2345 0 0 0.15 0.15 {}
 T {wire loads} -60 1070 0 0 0.3 0.3 {}
 C {cap.sym} 0 1160 0 0 {name=CW1 value=\{cwire\}}
 C {lab_pin.sym} 0 1130 0 0 {name=l97 lab=da}
@@ -367,3 +393,11 @@ C {cap.sym} 1080 2500 0 0 {name=CW18 value=\{cwire\}}
 C {lab_pin.sym} 1080 2470 0 0 {name=l219 lab=enable}
 C {lab_pin.sym} 1080 2530 0 0 {name=l220 lab=vss}
 T {wire load on enable} 1040 2545 0 0 0.15 0.15 {}
+C {cap.sym} 1260 2500 0 0 {name=CW19 value=\{cwire\}}
+C {lab_pin.sym} 1260 2470 0 0 {name=l237 lab=en}
+C {lab_pin.sym} 1260 2530 0 0 {name=l238 lab=vss}
+T {wire load on en} 1220 2545 0 0 0.15 0.15 {}
+C {cap.sym} 1440 2500 0 0 {name=CW20 value=\{cwire\}}
+C {lab_pin.sym} 1440 2470 0 0 {name=l239 lab=enb}
+C {lab_pin.sym} 1440 2530 0 0 {name=l240 lab=vss}
+T {wire load on enb} 1400 2545 0 0 0.15 0.15 {}
