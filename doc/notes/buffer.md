@@ -2,8 +2,9 @@
 
 ## 1. Output enable
 
-The buffer's ports are `inp inn oe out vdd vss`. oe low holds out low, and oe is sampled on the output
-clock so that out starts and stops only with whole pulses (architecture, section 3).
+The buffer's ports are `inp inn oe en out vdd vss`. oe low holds out low, and oe is sampled on the output
+clock so that out starts and stops only with whole pulses (architecture, section 3). en is the sequencer's
+bias enable, low through reset, and holds the retimer disabled while it is low (section 1.1).
 
 The taper on side A is a NAND of pa and enable. While enable is low, MP2E holds qa high and the driver
 holds out low. The taper's NMOS is a stack of MN2A (10 fins, pa, on top) over MN2E (24 fins, enable), and
@@ -32,9 +33,35 @@ delay to reach it. The retimer's devices are listed in the following table.
 | MPE1, MNE1 | 6, 4 | enable inverter, drives the 26 fins of MN2E and MP2E |
 | MPK3, MPK4, MNK4, MNK3 | 2 each | slave keeper, open while the output is high |
 
-The buffer has 46 devices, 22 more than without the enable. A bench that runs the buffer with oe high
-sets the retimer's enabled state by an initial condition (buffer_state in blocks.py), because one of the
-two latches is shut in any operating point and a shut latch can hold either value.
+The buffer has 50 devices, 26 more than without the enable. A bench that runs the buffer with oe high
+ties en high and sets the retimer's enabled state by an initial condition (buffer_state in blocks.py),
+because one of the two latches is shut in any operating point and a shut latch can hold either value.
+
+### 1.1 Retimer reset
+
+Either latch of the retimer can power up in either state (design review, R82). The bench of commit
+fede296 ran the buffer without a reset from each of the four start states, at 5.0 and 2.5 GHz, with oe low
+for 5 periods. With the master's first node high, that is with the master holding an oe of 1, clk_out gave
+one whole pulse before oe rose at both frequencies at tt, because the slave passed the master's 1 in the
+first low half period and the master took oe's 0 only in the following high one. The retimer is therefore
+reset while en is low, which the sequencer keeps low from reset until the start window begins. Its
+devices follow in this table.
+
+| Device | Fins | Function |
+|---|---|---|
+| MPZ1, MNZ1 | 2, 2 | enb from en |
+| MNZ2 | 4 | pulls first low while en is low, against the 2-fin keeper stack |
+| MPZ2 | 4 | pulls disable high while en is low, against the 2-fin keeper stack |
+
+Both pulls agree with what the pass gates carry while oe is low, so the reset fights only the keepers
+and only once. A start state with the slave enabled and the ring's input high puts out high at time
+zero. The reset takes enable low within 20 ps at tt, but MP2E, sized to hold qa rather than move it,
+raises qa slowly, so out falls with pa at 5 GHz (0.27 of a period) and by MP2E at 2.5 GHz (0.16 of a
+period). No rising edge follows before oe.
+
+The port change needs every instance of the buffer to name en after oe. spice/pll.spice takes its own
+en (`xbuf outp outn oe en clk_out vdd vss buffer`), and every bench deck that runs the buffer enabled
+ties it to its supply (`xbuf outp outn oe vdd clk_out vdd 0 buffer`, with vddl in the oscillator bench).
 
 ## 2. Duty cycle and ring load after the gate
 
@@ -108,6 +135,29 @@ master balanced, and no run of finite length can show how long it stays so. The 
 node first near 0.25 V for about 40 ps after the output fell. It then regenerated, and enable had fallen
 to 0.04 V 62 ps after the edge, within the 100 ps low half period at 5 GHz but with no large margin.
 
+### 3.1 Start states
+
+The bench also starts the retimer from each of its four latch states, set by initial condition on the
+master's first node and the slave's disable node, at both frequencies and with the stand-in's inp rising
+or falling first, 16 runs a corner. en is low for 2 periods while the stand-in already runs, which is
+harder on the reset than the stopped ring it meets in the loop, and oe rises 3 periods after en and falls
+8 periods later. clk_out must show no rising edge before oe rises, and no pulse may be narrower than 40 %
+of the period. A start high from the initial state, with the slave enabled and inp high, is no pulse but
+must end within a period. The figures of commit 0270698 follow, with the toggling runs' figures of the
+same runs beside them.
+
+| Corner | Pulses before oe | Narrowest pulse | Start high | First pulse | Last pulse | Start | Stop | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 50.0 % | 0.27 periods | 0.00 % | -0.01 % | 1.66 periods | 1.14 periods | 160.0 s |
+| ss | 0 | 49.9 % | 0.33 periods | 0.00 % | -0.01 % | 1.68 periods | 1.16 periods | 168.6 s |
+| ff | 0 | 50.0 % | 0.23 periods | 0.00 % | -0.01 % | 1.64 periods | 1.12 periods | 156.3 s |
+
+The reset's drains load first and disable, and the start and stop moved by 0.01 to 0.03 of a period
+against commit d303660. Every other figure of the bench is unchanged: narrowest toggling pulse -0.01 %,
+highest level while disabled 0.7, 0.6 and 0.8 mV, and no pulse with oe low at 10 GHz. The bench still
+runs outside signoff/bausel.toml. The other benches that carry the buffer were not run with the reset,
+because their decks do not yet name en.
+
 ## 4. Other benches that carry the buffer
 
 The model and spe benches run the buffer with oe high as a load of the ring in their open-loop chains.
@@ -143,3 +193,6 @@ signoff/pending lists.
 3. Any flip-flop leaves one latch undefined in the operating point, and the duty bench reads clk_out from
    its second period on. Every bench that runs the buffer with oe high therefore sets the enabled state by
    an initial condition.
+4. Without a reset, a master that powered up holding an oe of 1 let one whole pulse through before oe rose
+   (oe bench of commit fede296 at tt, 5.0 and 2.5 GHz). The retimer is now reset from en (section 1.1),
+   and no start state gives a pulse before oe at tt, ss or ff.
