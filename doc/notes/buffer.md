@@ -152,7 +152,7 @@ same runs beside them.
 | ss | 0 | 49.9 % | 0.33 periods | 0.00 % | -0.01 % | 1.68 periods | 1.16 periods | 168.6 s |
 | ff | 0 | 50.0 % | 0.23 periods | 0.00 % | -0.01 % | 1.64 periods | 1.12 periods | 156.3 s |
 
-The reset's drains load first and disable, and the start and stop moved by 0.01 to 0.03 of a period
+The reset's drains load first and disable, and the start and stop moved by at most 0.01 of a period
 against commit d303660. Every other figure of the bench is unchanged: narrowest toggling pulse -0.01 %,
 highest level while disabled 0.7, 0.6 and 0.8 mV, and no pulse with oe low at 10 GHz. The bench still
 runs outside signoff/bausel.toml. The other benches that carry the buffer were not run with the reset,
