@@ -43,6 +43,7 @@ def cases():
         {"name": "lost_twice_soon_after_lock", "kind": "repeat_loss", "corner": "tt"},
         {"name": "three_dips_record_cleared", "kind": "three_dips", "corner": "tt"},
         {"name": "hold_after_final_band", "kind": "release_timing", "corner": "tt"},
+        {"name": "phase_ok_dropout_before_lock", "kind": "phase_dropout", "corner": "tt"},
         {"name": "target_0p5pct_beyond_band7_top_tt", "kind": "phase_short", "corner": "tt", "margin": 0.005},
         {"name": "target_0p5pct_beyond_band7_top_ss", "kind": "phase_short", "corner": "ss", "margin": 0.005},
         {"name": "ref_clk_stopped_1us_tt_n10", "kind": "ref_stopped", "corner": "tt"},

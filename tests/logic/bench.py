@@ -325,6 +325,36 @@ async def case_phase_short(dut, case, fit, n, margin, cycles=800):
     return harness
 
 
+async def case_phase_dropout(dut, case, fit):
+    """phase_ok forced low for one reference cycle just inside, then just outside, the 16 that a lock sees.
+
+    A lock seen at cycle E takes phase_ok of cycles E - 19 to E - 4, so a
+    drop at E - 19 must put the lock off to the next window end, with the
+    count's sum kept, and a drop at E - 20 must leave it at E.
+    """
+    harness, plant = await start(dut, fit, 20)
+    await harness.run(700)
+    rise = first_after(harness.rise_cycles("locked"), harness.release_cycle)
+    case.check("undisturbed lock", rise is not None, rise)
+    if rise is None:
+        return harness
+    for offset, expect in ((PHASE_LAG + PHASE_CYCLES - 1, rise + LOCK_WINDOW),
+                           (PHASE_LAG + PHASE_CYCLES, rise)):
+        dropped = rise - offset
+
+        async def drop(harness, state):
+            if state["cycle"] == dropped:
+                harness.dut.phase_ok.value = 0
+
+        harness, plant = await start(dut, fit, 20)
+        await harness.run(700, drop)
+        again = first_after(harness.rise_cycles("locked"), harness.release_cycle)
+        case.check(f"phase_ok low at E - {offset}: lock at {expect - rise:+d} cycles", again == expect,
+                   f"{again - rise if again is not None else None} cycles")
+    case.note(f"undisturbed lock at cycle {rise}")
+    return harness
+
+
 async def case_fb(dut, case, fit, mode, period_ps, expect_count, expect_band):
     """fb_clk from a source of its own, vctl_mon quiet: the 2 us timer ends the attempt."""
     harness, _ = await start(dut, fit, 20, fb_mode=mode, fb_period_ps=period_ps)
@@ -843,6 +873,8 @@ async def run_case(dut, spec, fits):
             harness = await case_fail(dut, case, fit, 20, 0.45, 600)
         elif kind == "short":
             harness = await case_fail(dut, case, fit, 20, scale_short_of(fit, 20, 7, spec["margin"]), 600)
+        elif kind == "phase_dropout":
+            harness = await case_phase_dropout(dut, case, fit)
         elif kind == "phase_short":
             harness = await case_phase_short(dut, case, fit, 20, spec["margin"])
         elif kind == "scaled":
