@@ -196,6 +196,7 @@ cases that the revised section 4 added or changed follow.
 |------|---------|---------------------------------|
 | ss_scale_0p802_mon_{m25,0,p25} | R53, R60, R79 | ss tables × 0.802 (band 7 tops at 5.25 GHz), N = 20, thresholds moved -25, 0 and +25 mV: lock in band 7 at vctl 0.266 V, lock time 1856 ns; on dfd1d29 locked rises at 1704 ns, once the phase error is inside 40 ps |
 | tt_top_5p25ghz_mon_{m25,0,p25} | R61, R60 | tt tables scaled to a 5.25 GHz top of band 7: lock in band 7 at 0.264 V, lock time 1728 ns; on dfd1d29 locked rises at 1576 ns |
+| phase_ok_dropout_before_lock | R79 | tt, N = 20, undisturbed lock at cycle 270: phase_ok forced low for the one cycle E - 19 puts the lock off by exactly one window, the sum kept, and at E - 20 leaves it at E (7061fbf). With a run length of 15 the first check fails |
 | target_0p5pct_beyond_band7_top_{tt,ss} | R79 | band 7 scaled so that 5.0 GHz lies 0.5 % beyond its table's top, N = 20: pump_prop holds the frequency with 69 ps (tt) and 78 ps (ss) of error while vctl creeps below the window (0.243 V at the end), never locked, cal_fail from the 2 µs timer 2000 ns after the release (dfd1d29) |
 | target_0p5pct_beyond_band7, target_1p2pct_beyond_band7 | R53 | cal_fail 648 and 660 ns after the release, never locked |
 | band_override_short_of_target | R41 | BAND = 2 at tt, N = 20: each lock held by pump_prop ends after 360 ns through vctl_mon, cal_fail at the second failed attempt |
@@ -280,7 +281,11 @@ band_override and back_to_back_writes (45.4 ps).
 Without the latch the revision failed the three held-frequency checks alone
 (26.2 CPU-seconds). With the latch `signoff sim signoff/bausel.toml logic`
 read logic_bench 0 and logic_reset 0 on the same commit (57 cases, 770
-checks, logic_cpu_s 26.5).
+checks, logic_cpu_s 26.5). The case phase_ok_dropout_before_lock came after
+these runs. On its commit, 7061fbf, the sequencer of f5527bb failed it too
+(21 checks in 15 cases, 22.5 CPU-seconds), and `signoff sim
+signoff/bausel.toml logic` read logic_bench 0 and logic_reset 0 (58 cases,
+778 checks, logic_cpu_s 22.1).
 
 ## 6. Planted fault
 
@@ -289,8 +294,8 @@ The logic fault failure_record_never_clears
 failed-attempt record after 16 windows of lock. On a patched copy the bench
 failed 2 checks, both in three_dips_record_cleared (cal_fail at cycle 3998,
 not locked at the end), and every other case passed. The phase test moved
-the patch's hunk, and on commit bc4772c a patched copy failed the same 2
-checks and nothing else (24.2 CPU-seconds). It replaces
+the patch's hunk, and on commits bc4772c and 7061fbf a patched copy failed
+the same 2 checks and nothing else. It replaces
 band7_compare_wraps, whose guarded rule (band 7 measured against the count
 floor) is gone.
 
