@@ -142,3 +142,30 @@ def test_held_frequency_skips_the_settling_and_the_return():
            (200e-9, 201e-9, 2.52e9, True)]
     assert bench.held_frequency(LoggedPlant(log), 0, 100_000) == [2.45e9, 2.47e9]
     assert bench.held_frequency(LoggedPlant(log), 0, 10_000) == []
+
+
+class Pin:
+    def __init__(self):
+        self.value = None
+
+
+class MonitorDut:
+    def __init__(self):
+        self.vctl_hi, self.vctl_lo, self.phase_ok = Pin(), Pin(), Pin()
+
+
+class MonitorPlant:
+    def __init__(self, vctl, phase_ok):
+        self.vctl = vctl
+        self.phase_ok = phase_ok
+
+    def monitor(self, offset=0.0):
+        return self.vctl > 0.5 + offset, self.vctl < 0.2 + offset
+
+
+def test_monitor_and_lock_det_pins_follow_the_plant():
+    for vctl, phase_ok, expect in ((0.1, True, (0, 1, 1)), (0.6, False, (1, 0, 0)), (0.3, False, (0, 0, 0))):
+        dut = MonitorDut()
+        harness = Harness(dut, MonitorPlant(vctl, phase_ok))
+        harness._drive_monitor()
+        assert (dut.vctl_hi.value, dut.vctl_lo.value, dut.phase_ok.value) == expect

@@ -383,3 +383,10 @@ floor) is gone.
     because dn is then held low, so dn could act again before freeze. The
     cell must keep itself set until ref clears it, which no run of the plant
     checks.
+16. lock_det's threshold holds 40 ± 15 ps at every corner (architecture,
+    section 3). The bench was run on copies of commit c923603 with
+    PHASE_LIMIT at 25 and at 55 ps, and failed no check at either. locked
+    rose at ss with N = 10 at 1460 and 1204 ns and with the ss 0.802 shape at
+    1832 and 1576 ns, each still before the phase error settled within
+    ±10 ps, so no lock time moved. The two R79 cases of 69 and 78 ps were
+    refused at both ends.
