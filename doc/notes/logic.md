@@ -11,8 +11,8 @@ register is defined from the first clk edge with rst_n low, whether or not
 rst_n ever had a falling edge, and with fb_clk stopped.
 
 vctl_hi, vctl_lo and phase_ok pass through two flip-flops each, and a counter
-of the reference cycles in a row with phase_ok high stops at 16. After reset the start
-window holds hold and en for 16 cycles with div_rstb low. The override band,
+of the reference cycles in a row with phase_ok high stops at 16. After reset
+the start window holds hold and en for 16 cycles with div_rstb low. The override band,
 or band 4 for the search, is applied as the window begins. The band search
 measures each trial band over 16 cycles after 4 cycles of settling. The count
 reaches fb_sample two edges after the counter, so each window opens 6 cycles
@@ -69,8 +69,8 @@ whole search instead of setting cal_fail.
 
 Holdover is the state between freeze and the return of ref_clk. The pfd is
 held reset, vctl stays on C_1 and clk_out keeps the frequency it had when
-freeze rose. Before freeze the pfd sees feedback edges alone for about 5
-fb_clk cycles. Its missing-reference latch (architecture, section 4) stops
+freeze rose. Before freeze the pfd sees feedback edges alone for the 4
+fb_clk cycles that the loss detector takes in the plant. Its missing-reference latch (architecture, section 4) stops
 dn at the second feedback edge without a reference edge between, so vctl
 moves by one fb_clk cycle of dn at most and the held frequency stays within
 1.5 % of the target (design review, R80).
