@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from bausel import spice  # noqa: E402
+from bausel import measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -33,6 +33,12 @@ FREEZE_SHIFT = -0.08           # vctl start under freeze, from the window centre
 REF_CYCLES   = 4               # ref_clk cycles under freeze before it stops
 LEAK_SHUNT   = 1e13
 WINDOW_ENDS  = 0.25
+LAG_LEAD     = 10e-12          # a lag then a lead, two fb edges between ref edges
+LOCK_CYCLES  = 3               # aligned cycles before ref stops
+STOP_CYCLES  = 6               # fb cycles after ref stops
+OFF_SHARE    = 0.30            # fb frequency error of the acquisition runs
+OFF_CYCLES   = 8
+START_SKEW   = 200e-12         # first fb edge after the first ref edge, slow fb
 
 
 def clock(name, vdd, rises):
@@ -155,6 +161,96 @@ def skew_test(corner, bias, workdir):
     current = np.trapezoid(waves["i(vpfd)"][window], time) / (time[-1] - time[0])
     values["p_pfd_uw"] = -1e6 * corner.vdd * current
     return values
+
+# ----------------------------------------------------------------------------
+# Reference loss and two fb edges between ref edges
+# ----------------------------------------------------------------------------
+
+
+def stop_figures(up, dn, last_ref):
+    """Pulse count and longest width of up and dn pulses that start after the last ref edge.
+
+    A pulse still high at the end of the run has an infinite width, so a dn
+    left on fails any width limit.
+    """
+    last_ref = measure.checked_number("last ref edge", last_ref)
+    values = {}
+    for name, found in (("up", up), ("dn", dn)):
+        widths = [end - start for start, end in found if start > last_ref]
+        values[f"stop_{name}_pulses"] = len(widths)
+        values[f"stop_{name}_ps"] = 1e12 * max(widths, default=0.0)
+    return values
+
+
+def stop_test(corner, bias, workdir):
+    """ref and fb aligned for LOCK_CYCLES, then ref stops low and fb runs on."""
+    rises = [FIRST_EDGE + k * PERIOD for k in range(LOCK_CYCLES + STOP_CYCLES)]
+    stop = rises[-1] + PERIOD
+    text = deck(corner, bias, rises[:LOCK_CYCLES], rises, 0.5e-9, stop, 5e-12)
+    result = spice.run_deck(text, workdir / "stop", "stop")
+    spice.log_cpu("reference stop test", result)
+    waves = result.waves()
+    half = corner.vdd / 2
+    up = pulses(waves["time"], waves["v(up)"], half)
+    dn = pulses(waves["time"], waves["v(dn)"], half)
+    return stop_figures(up, dn, rises[LOCK_CYCLES - 1] + PERIOD / 4)
+
+
+def net_widths(up, dn, windows):
+    """up less dn pulse width in each (start, stop) window, in s.
+
+    A pulse counts in the window where it starts, and only up to the
+    window's end, so a pulse still high at the end of the run counts.
+    """
+    def width(found, start, stop):
+        return sum(min(end, stop) - begin for begin, end in found if start <= begin < stop)
+    return [width(up, start, stop) - width(dn, start, stop) for start, stop in windows]
+
+
+def lag_lead_test(corner, bias, workdir):
+    """fb lags ref by LAG_LEAD in one cycle and leads it by LAG_LEAD in the next.
+
+    The pair repeats twice, so the second pair starts from the state that
+    the first left.
+    """
+    rises = [FIRST_EDGE + k * PERIOD for k in range(5)]
+    fb_rises = [rises[0], rises[1] + LAG_LEAD, rises[2] - LAG_LEAD,
+                rises[3] + LAG_LEAD, rises[4] - LAG_LEAD]
+    stop = rises[-1] + PERIOD / 2
+    text = deck(corner, bias, rises, fb_rises, 0.5e-9, stop, 1e-12)
+    result = spice.run_deck(text, workdir / "lag_lead", "lag_lead")
+    spice.log_cpu("lag and lead test", result, steps=int(stop / 1e-12))
+    waves = result.waves()
+    half = corner.vdd / 2
+    up = pulses(waves["time"], waves["v(up)"], half)
+    dn = pulses(waves["time"], waves["v(dn)"], half)
+    windows = [(rise - PERIOD / 4, rise + PERIOD / 4) for rise in rises[1:]]
+    nets = net_widths(up, dn, windows)
+    counts = [sum(start <= begin < stop_window for begin, _ in up + dn)
+              for start, stop_window in windows]
+    return dict(lag_net_ps=1e12 * min(nets[0], nets[2]), lead_net_ps=1e12 * max(nets[1], nets[3]),
+                lag_lead_pulses=min(counts))
+
+
+def off_frequency_test(corner, bias, workdir, share):
+    """fb at (1 + share) of ref's frequency from hold's release, the first edge ref's when fb is slow."""
+    rises = [FIRST_EDGE + k * PERIOD for k in range(OFF_CYCLES)]
+    fb_period = PERIOD / (1 + share)
+    first = FIRST_EDGE + (START_SKEW if share < 0 else -START_SKEW)
+    count = int((rises[-1] - first) / fb_period) + 1
+    fb_rises = [first + k * fb_period for k in range(count)]
+    stop = rises[-1] + PERIOD / 2
+    text = deck(corner, bias, rises, fb_rises, 0.5e-9, stop, 5e-12)
+    label = "fast" if share > 0 else "slow"
+    result = spice.run_deck(text, workdir / f"fb_{label}", f"fb_{label}")
+    spice.log_cpu(f"fb {label} test", result)
+    waves = result.waves()
+    half = corner.vdd / 2
+    up = pulses(waves["time"], waves["v(up)"], half)
+    dn = pulses(waves["time"], waves["v(dn)"], half)
+    first_net = net_widths(up, dn, [(0.5e-9, FIRST_EDGE + PERIOD / 2)])[0]
+    total = net_widths(up, dn, [(0.5e-9, stop)])[0]
+    return {f"fb_{label}_first_ns": 1e9 * first_net, f"fb_{label}_net_ns": 1e9 * total}
 
 # ----------------------------------------------------------------------------
 # Holdover
@@ -294,6 +390,8 @@ def main():
     parser.add_argument("--vctl", type=float, default=VCTL)
     parser.add_argument("--freeze-only", action="store_true",
                         help="run the holdover test alone")
+    parser.add_argument("--latch-only", action="store_true",
+                        help="run the reference-loss latch tests and the reset width alone")
     args = parser.parse_args()
     bias = (args.band, args.vctl)
     workdir = spice.run_dir(f"pump/pfd_{corner_name()}")
@@ -302,8 +400,14 @@ def main():
     values = {}
     if not args.freeze_only:
         values.update(skew_test(corner, bias, workdir))
+        values.update(stop_test(corner, bias, workdir))
+        values.update(lag_lead_test(corner, bias, workdir))
+        for share in (OFF_SHARE, -OFF_SHARE):
+            values.update(off_frequency_test(corner, bias, workdir, share))
+    if not (args.freeze_only or args.latch_only):
         values.update(hold_test(corner, bias, workdir))
-    values.update(freeze_test(corner, bias, workdir))
+    if not args.latch_only:
+        values.update(freeze_test(corner, bias, workdir))
     for name, value in values.items():
         print(f"{name:<16} = {value:.4g}")
 

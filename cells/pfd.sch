@@ -210,7 +210,7 @@ T {hold forces reset} 680 1345 0 0 0.15 0.15 {}
 C {pfet.sym} 1080 1300 0 0 {name=MP41 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1060 1300 0 0 {name=l125 lab=hold}
 C {lab_pin.sym} 1100 1270 0 1 {name=l126 lab=or_mid}
-C {lab_pin.sym} 1100 1330 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 1100 1330 0 1 {name=l127 lab=free_mid}
 C {lab_pin.sym} 1100 1300 0 1 {name=l128 lab=vdd}
 T {pull-up, hold low} 1040 1345 0 0 0.15 0.15 {}
 C {pfet.sym} 1440 1300 0 0 {name=MP42 model=pmos_lvt l=20n nfin=2}
@@ -298,3 +298,175 @@ C {lab_pin.sym} 0 2330 0 1 {name=l182 lab=vss}
 C {cap.sym} 360 2300 0 0 {name=CW20 value=\{cwire\}}
 C {lab_pin.sym} 360 2270 0 1 {name=l183 lab=stack_up}
 C {lab_pin.sym} 360 2330 0 1 {name=l184 lab=vss}
+T {---- reference-loss latch ----} -40 2410 0 0 0.25 0.25 {}
+C {pfet.sym} 0 2500 0 0 {name=MP51 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 2500 0 0 {name=l185 lab=dnb}
+C {lab_pin.sym} 20 2470 0 1 {name=l186 lab=arm_stack}
+C {lab_pin.sym} 20 2530 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 20 2500 0 1 {name=l188 lab=vdd}
+T {precharge only while dn is set} -40 2545 0 0 0.15 0.15 {}
+C {pfet.sym} 360 2500 0 0 {name=MP52 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 2500 0 0 {name=l189 lab=fb}
+C {lab_pin.sym} 380 2470 0 1 {name=l190 lab=seen_dn}
+C {lab_pin.sym} 380 2530 0 1 {name=l191 lab=arm_stack}
+C {lab_pin.sym} 380 2500 0 1 {name=l192 lab=vdd}
+T {and while fb is low} 320 2545 0 0 0.15 0.15 {}
+C {nfet.sym} 720 2500 0 0 {name=MN51 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 700 2500 0 0 {name=l193 lab=dnb}
+C {lab_pin.sym} 740 2470 0 1 {name=l194 lab=seen_dn}
+C {lab_pin.sym} 740 2530 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 740 2500 0 1 {name=l196 lab=vss}
+T {cleared while dn is low} 680 2545 0 0 0.15 0.15 {}
+C {pfet.sym} 1080 2500 0 0 {name=MP53 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 2500 0 0 {name=l197 lab=seen_dn}
+C {lab_pin.sym} 1100 2470 0 1 {name=l198 lab=armb}
+C {lab_pin.sym} 1100 2530 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 1100 2500 0 1 {name=l200 lab=vdd}
+T {restores armb} 1040 2545 0 0 0.15 0.15 {}
+C {nfet.sym} 1440 2500 0 0 {name=MN52 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 2500 0 0 {name=l201 lab=seen_dn}
+C {lab_pin.sym} 1460 2470 0 1 {name=l202 lab=armb}
+C {lab_pin.sym} 1460 2530 0 1 {name=l203 lab=arm_foot}
+C {lab_pin.sym} 1460 2500 0 1 {name=l204 lab=vss}
+T {evaluate} 1400 2545 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 2500 0 0 {name=MN53 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1780 2500 0 0 {name=l205 lab=fb}
+C {lab_pin.sym} 1820 2470 0 1 {name=l206 lab=arm_foot}
+C {lab_pin.sym} 1820 2530 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1820 2500 0 1 {name=l208 lab=vss}
+T {clocked foot} 1760 2545 0 0 0.15 0.15 {}
+C {pfet.sym} 0 2700 0 0 {name=MP54 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 2700 0 0 {name=l209 lab=heldb}
+C {lab_pin.sym} 20 2670 0 1 {name=l210 lab=clr_stack}
+C {lab_pin.sym} 20 2730 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 20 2700 0 1 {name=l212 lab=vdd}
+T {precharge only while held} -40 2745 0 0 0.15 0.15 {}
+C {pfet.sym} 360 2700 0 0 {name=MP55 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 2700 0 0 {name=l213 lab=ref}
+C {lab_pin.sym} 380 2670 0 1 {name=l214 lab=ref_low}
+C {lab_pin.sym} 380 2730 0 1 {name=l215 lab=clr_stack}
+C {lab_pin.sym} 380 2700 0 1 {name=l216 lab=vdd}
+T {and while ref is low} 320 2745 0 0 0.15 0.15 {}
+C {nfet.sym} 720 2700 0 0 {name=MN54 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 700 2700 0 0 {name=l217 lab=heldb}
+C {lab_pin.sym} 740 2670 0 1 {name=l218 lab=ref_low}
+C {lab_pin.sym} 740 2730 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 740 2700 0 1 {name=l220 lab=vss}
+T {cleared while not held} 680 2745 0 0 0.15 0.15 {}
+C {pfet.sym} 1080 2700 0 0 {name=MP56 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 2700 0 0 {name=l221 lab=ref_low}
+C {lab_pin.sym} 1100 2670 0 1 {name=l222 lab=clrb}
+C {lab_pin.sym} 1100 2730 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 1100 2700 0 1 {name=l224 lab=vdd}
+T {restores clrb} 1040 2745 0 0 0.15 0.15 {}
+C {nfet.sym} 1440 2700 0 0 {name=MN55 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 2700 0 0 {name=l225 lab=ref_low}
+C {lab_pin.sym} 1460 2670 0 1 {name=l226 lab=clrb}
+C {lab_pin.sym} 1460 2730 0 1 {name=l227 lab=clr_foot}
+C {lab_pin.sym} 1460 2700 0 1 {name=l228 lab=vss}
+T {evaluate} 1400 2745 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 2700 0 0 {name=MN56 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1780 2700 0 0 {name=l229 lab=ref}
+C {lab_pin.sym} 1820 2670 0 1 {name=l230 lab=clr_foot}
+C {lab_pin.sym} 1820 2730 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 1820 2700 0 1 {name=l232 lab=vss}
+T {clocked foot} 1760 2745 0 0 0.15 0.15 {}
+C {pfet.sym} 0 2900 0 0 {name=MP57 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 2900 0 0 {name=l233 lab=armb}
+C {lab_pin.sym} 20 2870 0 1 {name=l234 lab=held}
+C {lab_pin.sym} 20 2930 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 20 2900 0 1 {name=l236 lab=vdd}
+T {set side of the latch} -40 2945 0 0 0.15 0.15 {}
+C {pfet.sym} 360 2900 0 0 {name=MP58 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 2900 0 0 {name=l237 lab=heldb}
+C {lab_pin.sym} 380 2870 0 1 {name=l238 lab=held}
+C {lab_pin.sym} 380 2930 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 380 2900 0 1 {name=l240 lab=vdd}
+T {set side of the latch} 320 2945 0 0 0.15 0.15 {}
+C {nfet.sym} 720 2900 0 0 {name=MN57 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 700 2900 0 0 {name=l241 lab=armb}
+C {lab_pin.sym} 740 2870 0 1 {name=l242 lab=held}
+C {lab_pin.sym} 740 2930 0 1 {name=l243 lab=set_mid}
+C {lab_pin.sym} 740 2900 0 1 {name=l244 lab=vss}
+T {set side of the latch} 680 2945 0 0 0.15 0.15 {}
+C {nfet.sym} 1080 2900 0 0 {name=MN58 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 2900 0 0 {name=l245 lab=heldb}
+C {lab_pin.sym} 1100 2870 0 1 {name=l246 lab=set_mid}
+C {lab_pin.sym} 1100 2930 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 1100 2900 0 1 {name=l248 lab=vss}
+T {set side of the latch} 1040 2945 0 0 0.15 0.15 {}
+C {pfet.sym} 1440 2900 0 0 {name=MP59 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 2900 0 0 {name=l249 lab=clrb}
+C {lab_pin.sym} 1460 2870 0 1 {name=l250 lab=heldb}
+C {lab_pin.sym} 1460 2930 0 1 {name=l251 lab=vdd}
+C {lab_pin.sym} 1460 2900 0 1 {name=l252 lab=vdd}
+T {clear side of the latch} 1400 2945 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 2900 0 0 {name=MP60 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1780 2900 0 0 {name=l253 lab=held}
+C {lab_pin.sym} 1820 2870 0 1 {name=l254 lab=heldb}
+C {lab_pin.sym} 1820 2930 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 1820 2900 0 1 {name=l256 lab=vdd}
+T {clear side of the latch} 1760 2945 0 0 0.15 0.15 {}
+C {nfet.sym} 0 3100 0 0 {name=MN59 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 3100 0 0 {name=l257 lab=held}
+C {lab_pin.sym} 20 3070 0 1 {name=l258 lab=heldb}
+C {lab_pin.sym} 20 3130 0 1 {name=l259 lab=clr_mid}
+C {lab_pin.sym} 20 3100 0 1 {name=l260 lab=vss}
+T {clear side of the latch} -40 3145 0 0 0.15 0.15 {}
+C {nfet.sym} 360 3100 0 0 {name=MN60 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 340 3100 0 0 {name=l261 lab=clrb}
+C {lab_pin.sym} 380 3070 0 1 {name=l262 lab=clr_mid}
+C {lab_pin.sym} 380 3130 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 380 3100 0 1 {name=l264 lab=vss}
+T {clear side of the latch} 320 3145 0 0 0.15 0.15 {}
+C {nfet.sym} 720 3100 0 0 {name=MN45 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 700 3100 0 0 {name=l265 lab=held}
+C {lab_pin.sym} 740 3070 0 1 {name=l266 lab=rstb}
+C {lab_pin.sym} 740 3130 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 740 3100 0 1 {name=l268 lab=vss}
+T {held forces reset} 680 3145 0 0 0.15 0.15 {}
+C {pfet.sym} 1080 3100 0 0 {name=MP45 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1060 3100 0 0 {name=l269 lab=held}
+C {lab_pin.sym} 1100 3070 0 1 {name=l270 lab=free_mid}
+C {lab_pin.sym} 1100 3130 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 1100 3100 0 1 {name=l272 lab=vdd}
+T {pull-up, not held; wide for the third series device} 1040 3145 0 0 0.15 0.15 {}
+C {cap.sym} 0 3400 0 0 {name=CW21 value=\{cwire\}}
+C {lab_pin.sym} 0 3370 0 1 {name=l273 lab=arm_stack}
+C {lab_pin.sym} 0 3430 0 1 {name=l274 lab=vss}
+C {cap.sym} 360 3400 0 0 {name=CW22 value=\{cwire\}}
+C {lab_pin.sym} 360 3370 0 1 {name=l275 lab=seen_dn}
+C {lab_pin.sym} 360 3430 0 1 {name=l276 lab=vss}
+C {cap.sym} 720 3400 0 0 {name=CW23 value=\{cwire\}}
+C {lab_pin.sym} 720 3370 0 1 {name=l277 lab=armb}
+C {lab_pin.sym} 720 3430 0 1 {name=l278 lab=vss}
+C {cap.sym} 1080 3400 0 0 {name=CW24 value=\{cwire\}}
+C {lab_pin.sym} 1080 3370 0 1 {name=l279 lab=arm_foot}
+C {lab_pin.sym} 1080 3430 0 1 {name=l280 lab=vss}
+C {cap.sym} 1440 3400 0 0 {name=CW25 value=\{cwire\}}
+C {lab_pin.sym} 1440 3370 0 1 {name=l281 lab=clr_stack}
+C {lab_pin.sym} 1440 3430 0 1 {name=l282 lab=vss}
+C {cap.sym} 1800 3400 0 0 {name=CW26 value=\{cwire\}}
+C {lab_pin.sym} 1800 3370 0 1 {name=l283 lab=ref_low}
+C {lab_pin.sym} 1800 3430 0 1 {name=l284 lab=vss}
+C {cap.sym} 0 3600 0 0 {name=CW27 value=\{cwire\}}
+C {lab_pin.sym} 0 3570 0 1 {name=l285 lab=clrb}
+C {lab_pin.sym} 0 3630 0 1 {name=l286 lab=vss}
+C {cap.sym} 360 3600 0 0 {name=CW28 value=\{cwire\}}
+C {lab_pin.sym} 360 3570 0 1 {name=l287 lab=clr_foot}
+C {lab_pin.sym} 360 3630 0 1 {name=l288 lab=vss}
+C {cap.sym} 720 3600 0 0 {name=CW29 value=\{cwire\}}
+C {lab_pin.sym} 720 3570 0 1 {name=l289 lab=held}
+C {lab_pin.sym} 720 3630 0 1 {name=l290 lab=vss}
+C {cap.sym} 1080 3600 0 0 {name=CW30 value=\{cwire\}}
+C {lab_pin.sym} 1080 3570 0 1 {name=l291 lab=heldb}
+C {lab_pin.sym} 1080 3630 0 1 {name=l292 lab=vss}
+C {cap.sym} 1440 3600 0 0 {name=CW31 value=\{cwire\}}
+C {lab_pin.sym} 1440 3570 0 1 {name=l293 lab=set_mid}
+C {lab_pin.sym} 1440 3630 0 1 {name=l294 lab=vss}
+C {cap.sym} 1800 3600 0 0 {name=CW32 value=\{cwire\}}
+C {lab_pin.sym} 1800 3570 0 1 {name=l295 lab=clr_mid}
+C {lab_pin.sym} 1800 3630 0 1 {name=l296 lab=vss}
+C {cap.sym} 0 3800 0 0 {name=CW33 value=\{cwire\}}
+C {lab_pin.sym} 0 3770 0 1 {name=l297 lab=free_mid}
+C {lab_pin.sym} 0 3830 0 1 {name=l298 lab=vss}
