@@ -35,8 +35,8 @@ MOVE       = 30e-12            # reference move of the transistor run
 TRIM_TOL   = 2e-4              # trimmed frequency error
 TRIM_RUNS  = 6                 # trim runs after the band choice, at most
 TRIM_NEAR  = 3e-3              # error under which the trim's runs are long
-CELLS      = ["hold_gate", "pfd", "pump", "biasgen", "vco_cell", "div2", "divp", "buffer",
-              "vctl_mon"]
+CELLS      = ["hold_gate", "pfd", "lock_det", "pump", "biasgen", "vco_cell", "div2", "divp",
+              "buffer", "vctl_mon"]
 PLL_SPICE  = ROOT / "spice" / "pll.spice"
 BEHAV      = ROOT / "spice" / "behavioural.spice"
 OMEGA_C    = 2 * math.pi * 9.8e6
@@ -50,6 +50,7 @@ MOVE_BEFORE     = 1            # settling continuation: cycles before the move
 TRAN_SETTLE     = 6            # transistor run: cycles before the spur window (loop bench notes, section 13)
 TRAN_WINDOW     = 4            # cycles for spur and power
 TRAN_AFTER      = 6            # cycles after the move
+LOCK_FIRST      = 2            # transistor run: first cycle whose phase_ok counts
 TRAN_TAIL       = 0.5e-9       # run on past the last reference edge
 Y_HALF_BUFFER   = 4            # half-buffer gm is a ring stage's over y
 BAND_STOP       = 0.9e-9       # band choice and short trim runs
@@ -414,14 +415,16 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None
         ic = loop_state(state, "xpll.")
     lines += reference_pwl(ref_edges, corner.vdd)
     lines += ["xpll ref_clk band0 band1 band2 p0 p1 p2 p3 hold freeze oe div_rstb en clk_out fb_clk",
-              "+ vctl_hi vctl_lo vdd 0 pll",
+              "+ vctl_hi vctl_lo phase_ok vdd 0 pll",
               "cload clk_out 0 20f",
               f"chi vctl_hi 0 {SYNC_LOAD:g}",
               f"clo vctl_lo 0 {SYNC_LOAD:g}",
+              f"cok phase_ok 0 {SYNC_LOAD:g}",
               f".ic {ic} {ring_kick('xpll.xring.', 'xpll.')} {buffer_state('xpll.xbuf.')}"]
     lines += control_block("waves.txt", tstop, tmax,
                            ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "i(vsupply)", "v(vdd)",
-                            "v(xpll.vctl)", "v(xpll.vbp)", "v(vctl_hi)", "v(vctl_lo)"])
+                            "v(xpll.vctl)", "v(xpll.vbp)", "v(vctl_hi)", "v(vctl_lo)",
+                            "v(phase_ok)"])
     return "\n".join(lines) + "\n"
 
 
@@ -478,6 +481,27 @@ def transistor_run(corner, band, vctl, trimmed, cycles_before, cycles_after, lab
     return dict(t=t, waves=waves, edges=edges, refs=measure.crossings(t, waves["v(ref_clk)"], half, "rise"),
                 fbs=measure.crossings(t, waves["v(fb_clk)"], half, "rise"),
                 outs=measure.crossings(t, waves["v(clk_out)"], half, "rise"), result=result)
+
+
+def phase_ok_low_cycles(t, phase_ok, refs, first, stop, vdd):
+    """Reference cycles first to stop - 1 whose phase_ok reads low late in the cycle.
+
+    lock_det's own first cycles start from its operating point, so the
+    window starts LOCK_FIRST cycles in. A reading that is not a logic level
+    fails.
+    """
+    t, phase_ok = measure.checked_waveform(t, phase_ok, "phase_ok")
+    refs = measure.checked_increasing("ref edges", refs, 2)
+    if not 0 <= first < stop < refs.size:
+        raise measure.MeasurementError(f"cycles {first} to {stop} need {stop + 1} ref edges, "
+                                       f"got {refs.size}")
+    when = refs[first:stop] + 0.9 * np.diff(refs[first:stop + 1])
+    levels = np.interp(when, t, phase_ok)
+    loose = (levels > 0.1 * vdd) & (levels < 0.9 * vdd)
+    if np.any(loose):
+        raise measure.MeasurementError(f"phase_ok sits at {levels[loose][0]:.3f} V, not a logic "
+                                       f"level")
+    return int(np.sum(levels < vdd / 2))
 
 
 def transistor_figures(corner, run, n=N_DIV):
@@ -768,6 +792,9 @@ def main(argv=None):
     if failure:
         failures.append(failure)
     print(f"count_error = {figures['count_error']}")
+    low = phase_ok_low_cycles(run["t"], run["waves"]["v(phase_ok)"], run["refs"], LOCK_FIRST,
+                              TRAN_SETTLE + TRAN_WINDOW, corner.vdd)
+    print(f"phase_ok_low_cycles = {low}")
     print(f"correction_ps = {figures['correction'] * 1e12:.2f}")
     print(f"spur_dbc = {figures['spur']:.2f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")

@@ -1,12 +1,12 @@
 * ============================================================================
 * pll.spice            Bausel loop, every analog block as transistors
 * ============================================================================
-* Needs the leaf cells (hold_gate pfd pump biasgen vco_cell div2 divp buffer
-* vctl_mon) and ring.spice. C_1, C_2 and the decoupling are ideal with the
+* Needs the leaf cells (hold_gate pfd lock_det pump biasgen vco_cell div2 divp
+* buffer vctl_mon) and ring.spice. C_1, C_2 and the decoupling are ideal with the
 * corner's spread.
 
 .subckt pll ref_clk band0 band1 band2 p0 p1 p2 p3 hold freeze oe div_rstb en clk_out fb_clk
-+ vctl_hi vctl_lo vdd vss
++ vctl_hi vctl_lo phase_ok vdd vss
 + c1=24p c2=1p cdecap=1n
 
 * ----------------------------------------------------------------------------
@@ -18,6 +18,7 @@
 xhold   hold freeze pfd_hold vdd vss                              hold_gate
 xpfd    ref_clk fb_clk pfd_hold up upb dn dnb vdd vss             pfd
 xpump   up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd vss pump
+xlock   up dn ref_clk phase_ok vdd vss                            lock_det
 
 * ----------------------------------------------------------------------------
 * Bias and oscillator
@@ -65,4 +66,5 @@ cw_fb     fb_clk    vss {cwire}
 cw_clk    clk_out   vss {cwire}
 cw_hi     vctl_hi   vss {cwire}
 cw_lo     vctl_lo   vss {cwire}
+cw_ok     phase_ok  vss {cwire}
 .ends pll

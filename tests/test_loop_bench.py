@@ -445,3 +445,38 @@ def test_slopes_without_a_pair_fail():
     points = [trim_point(0.350, 5.15e9, False, 0.349), trim_point(0.355, 4.95e9, True, 0.3541)]
     with pytest.raises(measure.MeasurementError):
         loop.trim_slopes(points)
+
+# ----------------------------------------------------------------------------
+# phase_ok in the transistor run
+# ----------------------------------------------------------------------------
+
+
+def phase_ok_run(lows, start=5e-9):
+    """phase_ok that falls 0.3 ns into each cycle listed in lows and is high otherwise."""
+    refs = start + T_REF * np.arange(12)
+    t = np.arange(0, refs[-1] + T_REF / 2, 5 * PS)
+    v = np.full_like(t, VDD)
+    for k in lows:
+        v[(t >= refs[k] + 0.3e-9) & (t < refs[k + 1] + 0.3e-9)] = 0.0
+    return t, v, refs
+
+
+def test_phase_ok_low_cycles_counts_the_window_alone():
+    t, v, refs = phase_ok_run([0, 3, 4, 9])
+    assert loop.phase_ok_low_cycles(t, v, refs, 2, 8, VDD) == 2
+    assert loop.phase_ok_low_cycles(t, v, refs, 1, 10, VDD) == 3
+    t, v, refs = phase_ok_run([])
+    assert loop.phase_ok_low_cycles(t, v, refs, 2, 8, VDD) == 0
+
+
+def test_phase_ok_low_cycles_fails_on_a_level_between_rails():
+    t, v, refs = phase_ok_run([])
+    v[(t > refs[5]) & (t < refs[6])] = VDD / 2
+    with pytest.raises(measure.MeasurementError, match="logic level"):
+        loop.phase_ok_low_cycles(t, v, refs, 2, 8, VDD)
+
+
+def test_phase_ok_low_cycles_fails_past_the_last_edge():
+    t, v, refs = phase_ok_run([])
+    with pytest.raises(measure.MeasurementError, match="ref edges"):
+        loop.phase_ok_low_cycles(t, v, refs, 2, refs.size, VDD)
