@@ -22,7 +22,8 @@ from bausel.spice import (SimulationError, bench_corner, log_cpu, run_deck,  # n
 # Bench settings
 # ----------------------------------------------------------------------------
 
-SEEDS       = tuple(range(1, 17))
+SEEDS       = (1, 2, 3, 4)
+COPIES      = 4                # mismatched copies of pfd and lock_det a run, each its own draw
 CELLS       = ["pfd", "lock_det", "pump", "biasgen"]
 PERIOD      = 1 / F_REF
 EDGE        = 20e-12
@@ -104,10 +105,10 @@ def seed_thresholds(plan, oks):
     return dict(lag=threshold(plan[lag], oks[lag]), lead=threshold(-plan[lead], oks[lead]))
 
 
-def extremes(found, seeds=SEEDS):
-    """Smallest and largest threshold over the seeds and both signs, each with its seed and sign.
+def extremes(found, seeds):
+    """Smallest and largest threshold over the samples and both signs, each with its sample and sign.
 
-    Every seed must be there with both signs.
+    Every sample named in seeds must be there with both signs.
     """
     if sorted(found) != sorted(seeds):
         raise measure.MeasurementError(f"thresholds of seeds {sorted(found)}, expected "
@@ -205,50 +206,64 @@ def clock_source(name, vdd, rises):
     return [f"v{name} src_{name} 0 pwl({text})", f"r{name} src_{name} {name} {SOURCE_OHM}"]
 
 
-def seed_deck(corner, seed, loads, plan, step):
-    """The seed goes ahead of the corner header, because ngspice keeps the first seed option."""
+def seed_deck(corner, seed, loads, plan, step, copies=COPIES):
+    """COPIES pairs of pfd and lock_det, each fed from the same sources through its own resistors.
+
+    ngspice draws every instance's mismatch apart, so each copy is a sample
+    of its own. The seed goes ahead of the corner header, because ngspice
+    keeps the first seed option.
+    """
     skews = [0.0] * WARM_CYCLES + list(plan)
     refs = FIRST_EDGE + PERIOD * np.arange(len(skews) + 1)
     stop = refs[-1] - (1 - READ_AT) * PERIOD / 2
     lines = deck_head("lock_det bench", corner)
     if seed is not None:
         lines.insert(1, seed_option(seed).strip())
-    lines += clock_source("ref", corner.vdd, refs)
-    lines += clock_source("fb", corner.vdd, refs[:-1] + np.array(skews))
+    lines += clock_source("ref", corner.vdd, refs)[:1]
+    lines += clock_source("fb", corner.vdd, refs[:-1] + np.array(skews))[:1]
     lines += [f"vhold src_hold 0 pwl(0 {{vdd}} {HOLD_UNTIL:.4e} {{vdd}} "
-              f"{HOLD_UNTIL + EDGE:.4e} 0)", f"rhold src_hold hold {SOURCE_OHM}",
-              "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
-              "vdet vdd vdd_det 0",
-              "xdet up dn ref phase_ok vdd_det 0 lock_det",
-              f"cok phase_ok 0 {SYNC_LOAD:g}"]
-    lines += [f"cpump_{pin} {pin} 0 {loads[pin]:.4e}" for pin in PUMP_PINS]
-    lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("ref", "fb", "hold", "phase_ok")
-              + PUMP_PINS]
-    lines += control_block("waves.txt", stop, step,
-                           ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(phase_ok)", "v(vdd)",
-                            "i(vdet)"])
+              f"{HOLD_UNTIL + EDGE:.4e} 0)"]
+    vectors = ["v(vdd)"]
+    for copy in range(copies):
+        nodes = {name: f"{name}{copy}" for name in ("ref", "fb", "hold", "phase_ok") + PUMP_PINS}
+        lines += [f"r{nodes[name]} src_{name} {nodes[name]} {SOURCE_OHM}"
+                  for name in ("ref", "fb", "hold")]
+        lines += [f"xpfd{copy} {nodes['ref']} {nodes['fb']} {nodes['hold']} {nodes['up']} "
+                  f"{nodes['upb']} {nodes['dn']} {nodes['dnb']} vdd 0 pfd",
+                  f"vdet{copy} vdd vdd_det{copy} 0",
+                  f"xdet{copy} {nodes['up']} {nodes['dn']} {nodes['ref']} {nodes['phase_ok']} "
+                  f"vdd_det{copy} 0 lock_det",
+                  f"cok{copy} {nodes['phase_ok']} 0 {SYNC_LOAD:g}"]
+        lines += [f"cpump_{nodes[pin]} {nodes[pin]} 0 {loads[pin]:.4e}" for pin in PUMP_PINS]
+        lines += [f"cw_{node} {node} 0 {{cwire}}" for node in nodes.values()]
+        vectors += [f"v({nodes['ref']})", f"v({nodes['phase_ok']})", f"i(vdet{copy})"]
+    lines += control_block("waves.txt", stop, step, vectors)
     return "\n".join(lines) + "\n", refs
 
 
-def seed_run(corner, seed, loads, plan=None, step=STEP, label=None):
+def seed_run(corner, seed, loads, plan=None, step=STEP, label=None, copies=COPIES):
+    """Thresholds and lock_det power of each copy in one run."""
     plan = skew_plan() if plan is None else plan
     label = label or (f"seed{seed:02d}" if seed is not None else "nominal")
-    result, step = run_retrying(lambda tmax: seed_deck(corner, seed, loads, plan, tmax)[0],
+    result, step = run_retrying(lambda tmax: seed_deck(corner, seed, loads, plan, tmax, copies)[0],
                                 run_dir(label), "run", step)
-    refs = seed_deck(corner, seed, loads, plan, step)[1]
+    refs = seed_deck(corner, seed, loads, plan, step, copies)[1]
     log_cpu(f"{label} at a {1e12 * step:g} ps step", result)
     waves = result.waves()
     t = waves["time"]
     vdd = float(np.mean(waves["v(vdd)"]))
-    edges = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
-    if edges.size != refs.size - 1:
-        raise measure.MeasurementError(f"{edges.size} ref edges at the pin, {refs.size - 1} "
-                                       f"driven in the run")
-    oks = cycle_levels(t, waves["v(phase_ok)"], refs, vdd)[WARM_CYCLES:]
-    found = seed_thresholds(plan, oks)
-    # ngspice's current flows from vdd into vdd_det through vdet
-    power = measure.average_power(t, -waves["i(vdet)"], vdd, refs[WARM_CYCLES], refs[-2])
-    return found, power
+    found, powers = [], []
+    for copy in range(copies):
+        edges = measure.crossings(t, waves[f"v(ref{copy})"], vdd / 2, "rise")
+        if edges.size != refs.size - 1:
+            raise measure.MeasurementError(f"copy {copy}: {edges.size} ref edges at the pin, "
+                                           f"{refs.size - 1} driven in the run")
+        oks = cycle_levels(t, waves[f"v(phase_ok{copy})"], refs, vdd)[WARM_CYCLES:]
+        found.append(seed_thresholds(plan, oks))
+        # ngspice's current flows from vdd into vdd_det through vdet
+        powers.append(measure.average_power(t, -waves[f"i(vdet{copy})"], vdd, refs[WARM_CYCLES],
+                                            refs[-2]))
+    return found, powers
 
 # ----------------------------------------------------------------------------
 # Bench
@@ -267,10 +282,10 @@ def main():
     print("pump input loads: " + ", ".join(f"{pin} {1e15 * value:.3f} fF"
                                             for pin, value in loads.items()))
     if args.nominal:
-        found, power = seed_run(corner, None, loads, step=args.step)
-        for sign, (value, half) in found.items():
+        found, powers = seed_run(corner, None, loads, step=args.step, copies=1)
+        for sign, (value, half) in found[0].items():
             print(f"nominal {sign}: threshold {1e12 * value:.1f} ps (bracket +-{1e12 * half:.1f})")
-        print(f"nominal lock_det power {1e6 * power:.2f} uW")
+        print(f"nominal lock_det power {1e6 * powers[0]:.2f} uW")
         return
 
     # mismatched copy of the cells
@@ -283,21 +298,23 @@ def main():
 
     found, powers = {}, []
     for seed in SEEDS:
-        found[seed], power = seed_run(seeded, seed, loads, step=args.step)
-        powers.append(power)
-        lag, lead = found[seed]["lag"], found[seed]["lead"]
-        print(f"seed {seed:2d}: lag threshold {1e12 * lag[0]:.1f} ps, lead threshold "
-              f"{1e12 * lead[0]:.1f} ps (bracket +-{1e12 * lag[1]:.1f})")
+        runs, run_powers = seed_run(seeded, seed, loads, step=args.step)
+        powers += run_powers
+        for copy, run in enumerate(runs):
+            found[(seed, copy)] = run
+            lag, lead = run["lag"], run["lead"]
+            print(f"seed {seed}, copy {copy}: lag threshold {1e12 * lag[0]:.1f} ps, lead "
+                  f"threshold {1e12 * lead[0]:.1f} ps (bracket +-{1e12 * lag[1]:.1f})")
 
-    low, high = extremes(found)
+    low, high = extremes(found, sorted(found))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"smallest threshold at seed {low[1]} ({low[2]}), largest at seed {high[1]} "
-          f"({high[2]})")
+    print(f"smallest threshold at seed {low[1][0]}, copy {low[1][1]} ({low[2]}), largest at "
+          f"seed {high[1][0]}, copy {high[1][1]} ({high[2]})")
     print(f"lock_det_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"power_uw = {1e6 * max(powers):.2f}")
     print(f"threshold_min_ps = {1e12 * low[0]:.2f}")
     print(f"threshold_max_ps = {1e12 * high[0]:.2f}")
-    print(f"samples = {len(SEEDS)}")
+    print(f"samples = {len(found)}")
     print(f"sigma_mv = {1e3 * SIGMA_ONE_FIN_V:g}")
 
 
