@@ -22,8 +22,8 @@ from bausel.spice import (SimulationError, bench_corner, log_cpu, run_deck,  # n
 # Bench settings
 # ----------------------------------------------------------------------------
 
-SEEDS       = (1, 2, 3, 4)
-COPIES      = 4                # mismatched copies of pfd and lock_det a run, each its own draw
+SEEDS       = tuple(range(1, 17))
+COPIES      = 1                # pfd and lock_det pairs a run; four in one deck cost more than four decks
 CELLS       = ["pfd", "lock_det", "pump", "biasgen"]
 PERIOD      = 1 / F_REF
 EDGE        = 20e-12
@@ -206,6 +206,16 @@ def clock_source(name, vdd, rises):
     return [f"v{name} src_{name} 0 pwl({text})", f"r{name} src_{name} {name} {SOURCE_OHM}"]
 
 
+def nodeset(copy):
+    """Guesses for the operating point's latch nodes, the state that hold leaves them in.
+
+    Four copies in one deck at ff failed gmin and source stepping without them.
+    """
+    levels = {f"xpfd{copy}.held": 0.0, f"xpfd{copy}.heldb": 1.0, f"xdet{copy}.err": 0.0,
+              f"xdet{copy}.err_b": 1.0}
+    return ".nodeset " + " ".join(f"v({node})={{{level:g}*vdd}}" for node, level in levels.items())
+
+
 def seed_deck(corner, seed, loads, plan, step, copies=COPIES):
     """COPIES pairs of pfd and lock_det, each fed from the same sources through its own resistors.
 
@@ -237,6 +247,7 @@ def seed_deck(corner, seed, loads, plan, step, copies=COPIES):
         lines += [f"cpump_{nodes[pin]} {nodes[pin]} 0 {loads[pin]:.4e}" for pin in PUMP_PINS]
         lines += [f"cw_{node} {node} 0 {{cwire}}" for node in nodes.values()]
         vectors += [f"v({nodes['ref']})", f"v({nodes['phase_ok']})", f"i(vdet{copy})"]
+        lines += [nodeset(copy)]
     lines += control_block("waves.txt", stop, step, vectors)
     return "\n".join(lines) + "\n", refs
 
