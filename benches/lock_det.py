@@ -206,16 +206,6 @@ def clock_source(name, vdd, rises):
     return [f"v{name} src_{name} 0 pwl({text})", f"r{name} src_{name} {name} {SOURCE_OHM}"]
 
 
-def nodeset(copy):
-    """Guesses for the operating point's latch nodes, the state that hold leaves them in.
-
-    Four copies in one deck at ff failed gmin and source stepping without them.
-    """
-    levels = {f"xpfd{copy}.held": 0.0, f"xpfd{copy}.heldb": 1.0, f"xdet{copy}.err": 0.0,
-              f"xdet{copy}.err_b": 1.0}
-    return ".nodeset " + " ".join(f"v({node})={{{level:g}*vdd}}" for node, level in levels.items())
-
-
 def seed_deck(corner, seed, loads, plan, step, copies=COPIES):
     """COPIES pairs of pfd and lock_det, each fed from the same sources through its own resistors.
 
@@ -247,7 +237,6 @@ def seed_deck(corner, seed, loads, plan, step, copies=COPIES):
         lines += [f"cpump_{nodes[pin]} {nodes[pin]} 0 {loads[pin]:.4e}" for pin in PUMP_PINS]
         lines += [f"cw_{node} {node} 0 {{cwire}}" for node in nodes.values()]
         vectors += [f"v({nodes['ref']})", f"v({nodes['phase_ok']})", f"i(vdet{copy})"]
-        lines += [nodeset(copy)]
     lines += control_block("waves.txt", stop, step, vectors)
     return "\n".join(lines) + "\n", refs
 

@@ -42,3 +42,64 @@ about 0.006 % a microsecond of holdover.
 A copy of the freeze deck with the pump's hold source raised to vdd, which leaves the centre tie on, was run
 by hand at tt. vctl moved by +80.0 mV over the same run, to the window centre, so the test tells a tied
 vctl from a held one.
+
+## 3. Reference-loss latch
+
+A reference that stops leaves the pfd with only fb edges, so dn would stay on until the sequencer's
+freeze arrives about 5 fb_clk cycles later and pull vctl by 3.5 to 6.5 mV (design review, R80). The pfd
+therefore holds itself reset when an fb edge finds dn still set, which only happens when no ref edge came
+since the last fb edge. Two fb edges between ref edges alone do not arm it, since a lag followed by a
+lead gives that order in normal lock with dn already reset by then (design review, R84; architecture,
+section 4).
+
+The latch is drawn in the TSPC style of the two flip-flops. seen_dn is precharged while fb is low and
+dn is set, and cleared while dn is low, so at the next rising edge of fb armb falls only if dn was set
+before that edge. dn rising from the same edge cannot arm it, because by then fb is high and seen_dn can
+no longer charge. armb sets a NAND latch (held). held pulls rstb low through MN45 and breaks its pull-up
+through MP45, so both flip-flops stay reset. ref_low is precharged while held is set and ref is low, and
+the next rising edge of ref then pulls clrb low and clears the latch. rst falls about 40 ps after that
+edge, while ref is already high, so the ref flip-flop's precharge node stays low and the edge that clears
+the latch gives no up pulse. The loop then restarts from the following edges. The devices follow in this
+table.
+
+| Device | Fins | Function |
+|---|---|---|
+| MP51, MP52, MN51 | 2 | seen_dn, precharged while fb is low and dn is set |
+| MP53, MN52, MN53 | 2 | armb, falls at fb's rising edge when seen_dn is high |
+| MP54, MP55, MN54 | 2 | ref_low, precharged while held and ref is low |
+| MP56, MN55, MN56 | 2 | clrb, falls at ref's rising edge when ref_low is high |
+| MP57 to MN60 | 2 | NAND latch, held and heldb |
+| MN45 | 2 | held pulls rstb low |
+| MP45 | 4 | breaks rstb's pull-up while held, wide since it is the third device in series |
+
+The latch adds 22 devices and one dynamic load of two 2-fin gates on dnb. A reference that stops after a
+rising edge leaves ref_low floating low and the latch set, and one that stops high leaves the latch set
+with ref_low uncharged, so the pfd stays reset either way until ref toggles again.
+
+## 4. Latch tests
+
+The pfd bench (`BAUSEL_CORNER=C python3 benches/pfd.py --latch-only`, or without the option for every
+test) drives the pfd from sources with 20 ps edges through 100 Ω, with the pump pair and biasgen at band 4
+as its load. Its latch tests follow.
+
+- lag and lead: fb 10 ps after ref in one cycle and 10 ps ahead of it in the next, twice. lag_net_ps and
+  lead_net_ps are the worst up less dn width of each kind, and lag_lead_pulses the fewest pulses in one of
+  those cycles.
+- reference stop: ref and fb aligned for three cycles, then ref stops low while fb runs six cycles more.
+  stop_dn_pulses and stop_dn_ps are the count and longest width of the dn pulses after the last aligned
+  cycle, and stop_up_pulses the count of up pulses there.
+- off frequency: fb 30 % fast from an fb edge 200 ps ahead of the first ref edge, and 30 % slow from an
+  fb edge 200 ps after it, both from hold's release. fb_fast_first_ns and fb_slow_first_ns are the net
+  pulse of the first cycle, and fb_fast_net_ns and fb_slow_net_ns the net pulse over eight ref cycles.
+- reset width: reset_ps is the mean of up and dn at zero skew, and deadzone_gain the net pulse's slope
+  over ±5 ps.
+
+PFD_RESULTS
+
+## 5. Design failures
+
+The latch itself met its tests on its first run at tt. Two faults of the bench were met on the way.
+The first reference-stop test counted pulses from the last aligned ref edge plus 20 ps, which took in
+that cycle's own reset pulses and read two dn pulses on either pfd. The count now starts a quarter cycle
+after that edge. The first off-frequency test summed whole pulses, so a slow fb whose up pulse was still
+high at the end read an infinite net pulse. Pulses are now cut at the end of their window.
