@@ -237,7 +237,11 @@ def seed_deck(corner, seed, loads, plan, step, copies=COPIES):
         lines += [f"cpump_{nodes[pin]} {nodes[pin]} 0 {loads[pin]:.4e}" for pin in PUMP_PINS]
         lines += [f"cw_{node} {node} 0 {{cwire}}" for node in nodes.values()]
         vectors += [f"v({nodes['ref']})", f"v({nodes['phase_ok']})", f"i(vdet{copy})"]
+    # Every node starts at 0 V, since the operating point of some seeds failed
+    # gmin and source stepping alike. hold keeps the pfd reset through the
+    # first 0.5 ns, and the warm cycle clears lock_det's latches.
     lines += control_block("waves.txt", stop, step, vectors)
+    lines = [line + " uic" if line.startswith("tran ") else line for line in lines]
     return "\n".join(lines) + "\n", refs
 
 
@@ -263,7 +267,7 @@ def seed_run(corner, seed, loads, plan=None, step=STEP, label=None, copies=COPIE
         # ngspice's current flows from vdd into vdd_det through vdet
         powers.append(measure.average_power(t, -waves[f"i(vdet{copy})"], vdd, refs[WARM_CYCLES],
                                             refs[-2]))
-    return found, powers
+    return found, powers, step
 
 # ----------------------------------------------------------------------------
 # Bench
@@ -282,7 +286,7 @@ def main():
     print("pump input loads: " + ", ".join(f"{pin} {1e15 * value:.3f} fF"
                                             for pin, value in loads.items()))
     if args.nominal:
-        found, powers = seed_run(corner, None, loads, step=args.step, copies=1)
+        found, powers, _ = seed_run(corner, None, loads, step=args.step, copies=1)
         for sign, (value, half) in found[0].items():
             print(f"nominal {sign}: threshold {1e12 * value:.1f} ps (bracket +-{1e12 * half:.1f})")
         print(f"nominal lock_det power {1e6 * powers[0]:.2f} uW")
@@ -296,9 +300,10 @@ def main():
     print(f"mismatch: delvtrand of {1e3 * SIGMA_ONE_FIN_V:g} mV / sqrt(nfin) sigma on "
           f"{devices} FinFET lines")
 
-    found, powers = {}, []
+    # a seed starts at the step that the last one needed
+    found, powers, step = {}, [], args.step
     for seed in SEEDS:
-        runs, run_powers = seed_run(seeded, seed, loads, step=args.step)
+        runs, run_powers, step = seed_run(seeded, seed, loads, step=step)
         powers += run_powers
         for copy, run in enumerate(runs):
             found[(seed, copy)] = run
