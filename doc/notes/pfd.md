@@ -94,7 +94,40 @@ as its load. Its latch tests follow.
 - reset width: reset_ps is the mean of up and dn at zero skew, and deadzone_gain the net pulse's slope
   over ±5 ps.
 
-PFD_RESULTS
+The results follow in this table. The new pfd ran on commit bf96b3d, at tt with every test
+(`BAUSEL_CORNER=tt python3 benches/pfd.py`) and at ss and ff with `--latch-only`, one corner after another.
+The pfd of commit f5527bb ran at tt with the same bench.
+
+| Figure | f5527bb, tt | tt | ss | ff |
+|---|---|---|---|---|
+| stop_dn_pulses | 1 | 1 | 1 | 1 |
+| stop_dn_ps | still high at the end (6 fb cycles) | 4028 | 4039 | 4021 |
+| stop_up_pulses | 0 | 0 | 0 | 0 |
+| lag_net_ps, lead_net_ps | +13.75, -6.85 | +13.72, -6.79 | +14.28, -6.44 | +12.94, -7.49 |
+| lag_lead_pulses | 2 | 2 | 2 | 2 |
+| fb_fast_first_ns, fb_fast_net_ns | -0.197, -18.22 | -0.197, -16.96 | -0.197, -14.68 | -0.198, -16.94 |
+| fb_slow_first_ns, fb_slow_net_ns | +0.204, +20.14 | +0.204, +20.14 | +0.205, +20.14 | +0.204, +20.14 |
+| reset_ps | 39.12 | 40.07 | 55.24 | 30.11 |
+| deadzone_gain | 1.022 | 1.018 | 1.041 | 0.997 |
+| net_ps_0 | +3.41 | +3.41 | +3.92 | +2.62 |
+| p_pfd_uw | 1.61 | 1.69 | 1.94 | 1.96 |
+| CPU of the latch tests | 156 s | 171 s | 171 s | 173 s |
+
+The case of design review R80 fails on the pfd of commit f5527bb, whose dn stays on from the first fb edge
+after the stop to the end of the run, and passes on the new pfd, whose dn is on for one reference cycle
+plus the latch's 21 to 39 ps and then stays off. At about 4 to 8 µA of I_i, one cycle moves vctl on
+C_1 by 0.7 to 1.3 mV, against 3.5 to 6.5 mV for the 5 cycles before freeze (design review, R80). A lag then
+a lead gives two pulses whose nets match those of the old pfd within 0.1 ps at tt, the off-frequency runs
+pump in the right direction from their first cycle, and the reset pulse is within 1 ps of the old one at
+tt. The fast run's net dn over eight cycles is 1.26 ns less than on the old pfd at tt, since a dn that
+meets a second fb edge now ends there in place of at the next ref edge.
+
+At tt the full bench also gave hold_pulses = 0 over 10 cycles, freeze_pulses = 0, freeze_move_mv =
+-0.000008 and freeze_leak_na = 0.128, as in section 2. The bench's latch tests are not in CI, since
+they take near 3 CPU-minutes a corner.
+
+The loop's rows with the new pfd and lock_det in place at tt are given in the lock detector notes,
+section 4. The spe bench, which runs the pfd with the pump pair, is given in section 6.
 
 ## 5. Design failures
 
