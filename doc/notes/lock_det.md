@@ -94,13 +94,14 @@ at tt and ss but cost more CPU than the plain 10 ps step.
 
 The lock_det bench's results follow in this table. Each threshold figure is the middle of a 7.5 ps
 bracket, and the counts give how many of the 16 seeds fell in each bracket for fb lagging and leading.
-tt and ff are from `signoff sim` on commit bf96b3d, and ss from `signoff sim` on commit 72fa13d, whose
-bench differs only in starting from an operating point.
+Every corner is from `signoff sim signoff/bausel.toml lock_det --corner C` on commit bf96b3d. A run at ss
+on commit 72fa13d, whose bench started from an operating point, read the same two figures with 123 s of
+CPU.
 
 | Corner | threshold_min_ps | threshold_max_ps | Lagging seeds at 36.25 / 43.75 / 51.25 ps | Leading seeds at 36.25 / 43.75 / 51.25 ps | lock_det power | Step | CPU |
 |---|---|---|---|---|---|---|---|
 | tt | 36.25 | 43.75 | 6 / 10 / 0 | 8 / 8 / 0 | 1.76 µW | 10 ps | 110 s |
-| ss | 43.75 | 51.25 | SS_LAG | SS_LEAD | 1.81 µW | 10 ps | 123 s |
+| ss | 43.75 | 51.25 | 0 / 2 / 14 | 0 / 5 / 11 | 1.80 µW | 10 ps | 101 s |
 | ff | 36.25 | 43.75 | 15 / 1 / 0 | 16 / 0 / 0 | 1.99 µW | 5 ps | 221 s |
 
 Every row of the bench is met at the three corners. The smallest threshold lies between 32.5 and 40 ps
@@ -109,7 +110,7 @@ margin to its limit is not resolved by the bench's steps, and the ss seeds are t
 the cell changes. The spread over the corners (about 7 ps between ff and ss) is larger than that over the
 seeds at one corner (one bracket). The ff run loses its time step at 10 ps and runs at 5 ps, so it takes 3.7
 CPU-minutes against the 2 of the bench's line (architecture, section 7), while tt and ss fit at 1.8 and
-2.1 CPU-minutes.
+1.7 CPU-minutes.
 
 Without mismatch, and with 6 ps steps between 20 and 62 ps, the cell read 41 ps at tt, 47 ps at ss, and
 41 ps lagging and 35 ps leading at ff (lock_det bench with `--nominal`, outside signoff, on the cell of

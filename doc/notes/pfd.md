@@ -127,7 +127,26 @@ At tt the full bench also gave hold_pulses = 0 over 10 cycles, freeze_pulses = 0
 they take near 3 CPU-minutes a corner.
 
 The loop's rows with the new pfd and lock_det in place at tt are given in the lock detector notes,
-section 4. The spe bench, which runs the pfd with the pump pair, is given in section 6.
+section 4. The spe bench at tt, run on the pfd of commit f5527bb and on the new one with the rest of the
+tree alike, gave the figures in this table (`signoff sim signoff/bausel.toml spe --corner tt` on commit
+b616506 for the new pfd, `BAUSEL_CORNER=tt python3 benches/spe.py` for the old one).
+
+| Figure | f5527bb | new pfd |
+|---|---|---|
+| error_ps | 7.938 | 9.601 |
+| error_3sigma_ps | 12.61 | 14.77 |
+| prop_net_ps | 11.24 | 14.88 |
+| int_sigma_pct, prop_sigma_pct | 5.53, 3.96 | 4.88, 4.82 |
+| bw_min_mhz, bw_max_mhz, peak_max_db | 12.11, 15.82, 0.776 | 11.88, 15.83, 0.755 |
+| CPU | 310 s | 339 s |
+
+Every row that the spe bench met before is still met, and pump_int_sigma and pump_prop_sigma stay on the
+pending list. The pump currents' spread, which the pfd cannot move, changed as much as the static error,
+because the mismatch draws follow the netlist's device order and the pfd's 22 new devices come first, so
+each seed now draws other shifts for the pump and biasgen. At zero skew without mismatch both pfds give
+the same net pulse (net_ps_0 = +3.41 ps at tt with the pump pair as load), so the latch's load on dnb does
+not move the pfd's balance. The change of the spe figures has not been split further between the draws
+and the pfd.
 
 ## 5. Design failures
 
