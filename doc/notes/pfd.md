@@ -129,7 +129,7 @@ they take near 3 CPU-minutes a corner.
 The loop's rows with the new pfd and lock_det in place at tt are given in the lock detector notes,
 section 4. The spe bench at tt, run on the pfd of commit f5527bb and on the new one with the rest of the
 tree alike, gave the figures in this table (`signoff sim signoff/bausel.toml spe --corner tt` on commit
-b616506 for the new pfd, `BAUSEL_CORNER=tt python3 benches/spe.py` for the old one).
+bf96b3d for the new pfd, `BAUSEL_CORNER=tt python3 benches/spe.py` for the old one).
 
 | Figure | f5527bb | new pfd |
 |---|---|---|
