@@ -23,7 +23,7 @@ from bausel.spice import (SimulationError, bench_corner, log_cpu, run_deck,  # n
 # ----------------------------------------------------------------------------
 
 SEEDS       = tuple(range(1, 17))
-COPIES      = 1                # pfd and lock_det pairs a run; four in one deck cost more than four decks
+COPIES      = 1                # pairs a run; four in one deck cost more than four decks
 CELLS       = ["pfd", "lock_det", "pump", "biasgen"]
 PERIOD      = 1 / F_REF
 EDGE        = 20e-12
