@@ -58,7 +58,7 @@ crn inn 0 {RING_NODE}
 
 voe src_oe 0 {corner.vdd}
 roe src_oe oe {LOGIC_OHM}
-xbuf inp inn oe out vdd vss buffer
+xbuf inp inn oe vdd out vdd vss buffer
 cload out 0 {LOAD:g}
 .ic {buffer_state("xbuf.")}
 

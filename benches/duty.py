@@ -182,7 +182,7 @@ def deck(corner, band, vctl, tstop, seed=None, step=STEP):
               "xdiv2 outp outn d2 d2b vdd 0 div2",
               f"cd2 d2 0 {DIV_LOAD}",
               f"cd2b d2b 0 {DIV_LOAD}",
-              "xbuf outp outn oe clk_out vdd 0 buffer",
+              "xbuf outp outn oe vdd clk_out vdd 0 buffer",
               f"cload clk_out 0 {LOAD:g}"]
     lines += [f"cw_{node} {node} 0 {{cwire}}" for node in ("vctl", "vbp", "vbn", "d2", "d2b",
                                                             "clk_out")]

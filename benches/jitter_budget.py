@@ -48,7 +48,7 @@ RING_SPAN    = 0.8e-9
 # settle a whole d2 period before the terminal count's edge.
 
 CHAIN = {
-    "buffer": dict(instance="xbuf", cell="buffer", nets=["inp", "inn", "oe", "clk_out", "vdd", "0"],
+    "buffer": dict(instance="xbuf", cell="buffer", nets=["inp", "inn", "oe", "vdd", "clk_out", "vdd", "0"],
                    outputs=["out"], event="clk_out", window=(-80e-12, 5e-12)),
     "div2":   dict(instance="xdiv2", cell="div2", nets=["inp", "inn", "d2", "d2b", "vdd", "0"],
                    outputs=["out", "outb"], event="d2", window=(-80e-12, 5e-12)),
@@ -161,7 +161,7 @@ def chain_deck(corner, f_out, tstop, vdd, vectors, kicks=()):
               "xdivp d2 p0 p1 p2 p3 rstb fb vdd 0 divp",
               f"nlp fb_stack fb vdd vdd pmos_lvt l=20n nfin=2 {junction_terms('pfet', 2)}",
               f"nln fb_foot fb 0 0 nmos_lvt l=20n nfin=2 {junction_terms('nfet', 2)}",
-              "xbuf inp inn oe clk_out vdd 0 buffer",
+              "xbuf inp inn oe vdd clk_out vdd 0 buffer",
               "cload clk_out 0 20f", f".ic {blocks.buffer_state('xbuf.')}"]
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("d2", "fb", "fb_stack", "fb_foot",
                                                          "clk_out")]

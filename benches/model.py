@@ -60,7 +60,7 @@ def ring_with_loads(vctl_node="vctl"):
     return [f"xbias {vctl_node} vbp vbn band0 band1 band2 en vdd 0 biasgen",
             "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
             "xdiv2 outp outn d2 d2b vdd 0 div2",
-            "xbuf outp outn oe clk_out vdd 0 buffer",
+            "xbuf outp outn oe vdd clk_out vdd 0 buffer",
             "cload clk_out 0 20f"]
 
 
@@ -196,7 +196,7 @@ def chain_delays(corner, f_out, vdd=None, label="divider_delay"):
               f"vinn inn_s 0 pwl({' '.join(points_n)})", "rinn inn_s outn 50",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
               "xdivp d2 p0 p1 p2 p3 div_rstb fb vdd 0 divp",
-              "xbuf outp outn oe clk_out vdd 0 buffer", "cload clk_out 0 20f",
+              "xbuf outp outn oe vdd clk_out vdd 0 buffer", "cload clk_out 0 20f",
               "cfb fb 0 2f", f".ic {blocks.buffer_state('xbuf.')}"]
     lines += blocks.control_block("waves.txt", tstop, 1e-12,
                                   ["v(outp)", "v(outn)", "v(fb)", "v(clk_out)"])
@@ -290,7 +290,7 @@ def kick_run(corner, band, bias, f_guess, step=CHARGE_STEP):
               stepped("vbn", bias["vbn"], vbn_at), "rbn vbn_s vbn 100",
               "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
-              "xbuf outp outn oe clk_out vdd 0 buffer", "cload clk_out 0 20f",
+              "xbuf outp outn oe vdd clk_out vdd 0 buffer", "cload clk_out 0 20f",
               f"ikick 0 outp pwl({' '.join(points)})",
               f".ic {blocks.ring_kick('xring.', '')} {blocks.buffer_state('xbuf.')}"]
     lines += blocks.control_block("waves.txt", tstop, step,

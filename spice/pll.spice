@@ -42,7 +42,7 @@ cdecap  vdd  vss {cdecap*cap_scale}
 * ----------------------------------------------------------------------------
 xdiv2   outp outn div2_out div2_outb vdd vss                      div2
 xdivp   div2_out p0 p1 p2 p3 div_rstb fb_clk vdd vss              divp
-xbuf    outp outn oe clk_out vdd vss                              buffer
+xbuf    outp outn oe en clk_out vdd vss                           buffer
 
 * ----------------------------------------------------------------------------
 * Control window monitor

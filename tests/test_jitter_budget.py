@@ -121,7 +121,7 @@ def test_kick_spans_cover_kick_and_event():
 # Instances
 # ----------------------------------------------------------------------------
 
-NETLIST = """.subckt buffer inp inn oe out vdd vss
+NETLIST = """.subckt buffer inp inn oe en out vdd vss
 NMNA1 da inn ta vss nmos_lvt l=20n nfin=10
 NMP3A out qa vdd vdd pmos_lvt l=20n nfin=34
 NMN3A out qa vss vss nmos_lvt l=20n nfin=28

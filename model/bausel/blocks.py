@@ -207,7 +207,7 @@ def chain_deck(corner, band, vctl, tstop, p_code=P_CODE, sign=0, step=1e-12,
               f"c1 vctl vdd {{{C_1}*cap_scale}}",
               f"c2 vbp vdd {{{C_2}*cap_scale}}",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
-              "xbuf outp outn oe clk_out vdd 0 buffer",
+              "xbuf outp outn oe vdd clk_out vdd 0 buffer",
               "cload clk_out 0 20f"]
     nodes = ["vctl", "vbp", "vbn", "d2", "d2b", "clk_out"]
     vectors = ["v(outp)", "v(outn)", "v(vbp)", "v(vbn)", "v(vctl)", "v(clk_out)",
@@ -359,7 +359,7 @@ def ring_gain_deck(corner, band, vbp, vbn, tstop):
               f"vbn_src vbn_s 0 {vbn:.6f}", "rbn vbn_s vbn 100",
               "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
               "xdiv2 outp outn d2 d2b vdd 0 div2",
-              "xbuf outp outn oe clk_out vdd 0 buffer", "cload clk_out 0 20f",
+              "xbuf outp outn oe vdd clk_out vdd 0 buffer", "cload clk_out 0 20f",
               f".ic {ring_kick('xring.', '')} {buffer_state('xbuf.')}"]
     lines += control_block("waves.txt", tstop, 1e-12, ["v(outp)", "v(outn)", "i(vbp_src)",
                                                        "i(vbn_src)"])
