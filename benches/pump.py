@@ -1,5 +1,5 @@
 # ============================================================================
-# pump.py                pump pair block bench
+# pump.py                pump up and dn currents across the window
 # ============================================================================
 
 import argparse
@@ -12,265 +12,214 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import spice  # noqa: E402
+from bausel.measure import (MeasurementError, checked_number, checked_waveform,  # noqa: E402
+                            checked_window)
 
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
-# vbn comes from biasgen at the loop's band and vctl, with the ring's tail
-# gates as its load, and vbp through the half-buffer's output resistance.
+# biasgen takes its vctl from the pump's own vctl node, so vbn and vbp follow
+# every point. vbp carries a capacitor as large as C_1, so that pump_prop's
+# pulse moves it by under 2 mV and both of its currents are read at one point.
 
-BAND          = 4
-VCTL          = 0.354
+CELLS         = ["pump", "biasgen"]
+BANDS         = (0, 7)
+WINDOW_END    = 0.20
+C_1           = 24e-12
+C_VBP         = 24e-12
 VBN_LOAD      = 0.5e-12
-VBP_OHM       = 300
-C1            = 24e-12
 LOGIC_OHM     = 100
 EDGE          = 20e-12
-PERIOD        = 4e-9
-WINDOW_MARGIN = 0.25
-PULSE_START   = 0.5e-9
-PULSE         = 1e-9
+PULSE_START   = 0.3e-9
+PULSE         = 1.0e-9
 SKIP          = 0.3e-9
-SETTLE_SPAN   = 150e-9
-SETTLE_BAND   = 0.01
+IDLE          = (0.1e-9, 0.3e-9)
 STEP          = 5e-12
+PUMPS         = ("int", "prop")
+WAYS          = ("up", "dn")
+KINDS         = ("up", "dn", "both")
+# idle offsets of the replica nodes and drops across the sink cascodes (V)
+PROBES = {
+    "rep_int":   ("v(xpump.rep_int)", "v(vctl)"),
+    "rep_prop":  ("v(xpump.rep_prop)", "v(vbp)"),
+    "casc_int":  ("v(xpump.sink_int)", "v(xpump.sink_int_low)"),
+    "casc_prop": ("v(xpump.sink_prop)", "v(xpump.sink_prop_low)"),
+}
 
 
-def logic(name, node, vdd, edges=(), start_high=False):
-    """A logic source through LOGIC_OHM, toggling at the given times."""
+def window_points(vdd):
+    """The window's ends and centre, named as they are printed."""
+    return {"low": WINDOW_END, "centre": vdd / 2, "high": vdd - WINDOW_END}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+
+def logic(name, vdd, edges=(), start_high=False):
+    """A logic pin through LOGIC_OHM, toggling with EDGE-long ramps at the given times."""
     level = vdd if start_high else 0.0
     points = [f"0 {level}"]
     for time in edges:
-        points.append(f"{time} {level}")
+        points.append(f"{time:.4e} {level}")
         level = vdd - level
-        points.append(f"{time + EDGE} {level}")
-    return (f"v{name} src_{node} 0 pwl({' '.join(points)})\n"
-            f"r{name} src_{node} {node} {LOGIC_OHM}\n")
+        points.append(f"{time + EDGE:.4e} {level}")
+    return [f"v_{name} {name}_drv 0 pwl({' '.join(points)})",
+            f"r_{name} {name}_drv {name} {LOGIC_OHM}"]
 
 
-def band_bits(code, vdd):
-    return "".join(f"vband{k} band{k} 0 {vdd if (code >> k) & 1 else 0}\n" for k in range(3))
-
-
-def common(corner, code, vctl):
-    return f""".include {corner.header}
-.include {corner.netlist}
-* 1 Tohm on every node: the operating point fails at slow cold without it
-.options method=trap rshunt=1e12
-
-vdd vdd 0 {corner.vdd}
-vss vss 0 0
-ven en 0 {corner.vdd}
-vctl_bias vctl_bias 0 {vctl}
-xbias vctl_bias vbp_bias vbn band0 band1 band2 en vdd vss biasgen
-cbias vbn 0 {VBN_LOAD}
-cbias_vbp vbp_bias 0 {VBN_LOAD}
-{band_bits(code, corner.vdd)}"""
-
-
-def outputs(level, vdd):
-    """C_1 on vctl, the half-buffer on vbp, and ammeters at both pump pins."""
-    return (f"vmi vctl_pin vctl 0\n"
-            f"c1 vctl 0 {{{C1}*cap_scale}}\n"
-            f".ic v(vctl)={level}\n"
-            f"vmp vbp_pin vbp 0\n"
-            f"rbp vbp vbp_source {VBP_OHM}\n"
-            f"vbp vbp_source 0 {level}\n")
-
-
-# ----------------------------------------------------------------------------
-# Pump currents at one end of the window
-# ----------------------------------------------------------------------------
-# Each of up alone, dn alone and both together is a fresh run from the idle
-# operating point, because a one-sided pulse displaces the replica node for
-# longer than the trim loop's settling time.
-
-def current_deck(corner, code, vctl, level, kind):
+def current_deck(corner, band, level, kind):
+    """One pulse of up, dn or both from the idle operating point at vctl = level."""
     vdd = corner.vdd
     edges = (PULSE_START, PULSE_START + PULSE)
     up_edges = edges if kind in ("up", "both") else ()
     dn_edges = edges if kind in ("dn", "both") else ()
-    measures = "\n".join(
-        f"meas tran q_{pin} integ i(vm{pin[0]}) from={PULSE_START + SKIP} to={PULSE_START + PULSE}"
-        for pin in ("int", "prop"))
-    return f"""* pump current, {kind}
-{common(corner, code, vctl)}
-{logic("up", "up", vdd, up_edges)}{logic("upb", "upb", vdd, up_edges, True)}\
-{logic("dn", "dn", vdd, dn_edges)}{logic("dnb", "dnb", vdd, dn_edges, True)}\
-{logic("hold", "hold", vdd)}
-xpump up upb dn dnb vctl_pin vbp_pin vbn hold band0 band1 band2 vdd vss pump
-{outputs(level, vdd)}
-.control
-tran {STEP / 5} {PULSE_START + PULSE + 0.2e-9} 0 {STEP}
-{measures}
-echo bench_done = 1
-.endc
-.end
-"""
+    lines = [f"* pump {kind} current, band {band}, vctl {level:.4f} V",
+             f".include {corner.header}", f".include {corner.netlist}",
+             # the middle nodes of the off band legs float at DC
+             ".options method=trap rshunt=1e12",
+             "vsupply vdd 0 {vdd}", "v_en en 0 {vdd}"]
+    for k in range(3):
+        lines.append(f"v_band{k} band{k} 0 {'{vdd}' if (band >> k) & 1 else 0}")
+    lines += logic("up", vdd, up_edges)
+    lines += logic("upb", vdd, up_edges, start_high=True)
+    lines += logic("dn", vdd, dn_edges)
+    lines += logic("dnb", vdd, dn_edges, start_high=True)
+    lines += logic("hold", vdd)
+    lines += ["xpump up upb dn dnb vctl_pin vbp_pin vbn hold band0 band1 band2 vdd 0 pump",
+              "xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
+              "v_meter_int vctl_pin vctl 0",
+              "v_meter_prop vbp_pin vbp 0",
+              f"c1 vctl vdd {{{C_1}*cap_scale}}",
+              f"c_vbp vbp vdd {C_VBP}",
+              f"c_vbn vbn 0 {VBN_LOAD}",
+              f".ic v(vctl)={level:.5f}",
+              ".control"]
+    nodes = sorted({node for pair in PROBES.values() for node in pair})
+    lines += [f"tran {STEP / 5:.4e} {PULSE_START + PULSE:.4e} 0 {STEP:.4e}",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=9",
+              "wrdata pulse.txt i(v_meter_int) i(v_meter_prop) " + " ".join(nodes),
+              "echo bench_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
 
-def currents(corner, code, vctl, workdir):
+def mean_current(time, current, start, stop):
+    """Mean of a current over a window, trapezoidal between interpolated ends."""
+    time, current = checked_waveform(time, current, "current")
+    start, stop = checked_window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(times, time, current), times) / (stop - start))
+
+
+def pulse_currents(waves, kind):
+    """Both pumps' switched currents in one pulse, and their idle currents.
+
+    A switched current is the pin's current in the pulse less its current
+    before it. up and dn give each pump's current, positive for a working
+    pump. both gives the net current with up and dn on together, dn's
+    current less up's, at the trim state of the idle point. The idle current
+    is the pin's leakage, which flows whether or not a pulse is on. The
+    meters read the current out of each pump pin, so up (sinking) reads
+    negative and dn (sourcing) positive.
+    """
+    if kind not in KINDS:
+        raise MeasurementError(f"unknown pulse {kind!r}")
+    found, idle = {}, {}
+    for pump in PUMPS:
+        vector = f"i(v_meter_{pump})"
+        if vector not in waves or "time" not in waves:
+            raise MeasurementError(f"pulse run lacks {vector}")
+        idle[pump] = mean_current(waves["time"], waves[vector], *IDLE)
+        pulse = mean_current(waves["time"], waves[vector], PULSE_START + SKIP,
+                             PULSE_START + PULSE)
+        value = pulse - idle[pump]
+        if kind == "up":
+            value = -value
+        if kind != "both" and value <= 0:
+            raise MeasurementError(f"pump_{pump} delivers {value:.4g} A on {kind}, "
+                                   f"against the pulse's direction")
+        found[pump] = value
+    return found, idle
+
+
+def mismatch_pct(currents, points, pumps=PUMPS):
+    """Worst |net| / mean of up and dn of the given pumps over the given points.
+
+    currents maps (point, pump, kind) to a current, with kind up, dn (each
+    positive) and both (the net of up and dn on together). Returns the
+    figure in percent and the (point, pump) that sets it.
+    """
+    worst, where = None, None
+    for point in points:
+        for pump in pumps:
+            values = {}
+            for kind in KINDS:
+                if (point, pump, kind) not in currents:
+                    raise MeasurementError(f"no {kind} current of pump_{pump} at {point}")
+                values[kind] = checked_number(f"{kind} current of pump_{pump} at {point}",
+                                              currents[point, pump, kind])
+            for kind in WAYS:
+                if values[kind] <= 0:
+                    raise MeasurementError(f"{kind} current of pump_{pump} at {point} is "
+                                           f"{values[kind]:.4g}, not positive")
+            share = 200 * abs(values["both"]) / (values["up"] + values["dn"])
+            if worst is None or share > worst:
+                worst, where = share, (point, pump)
+    if worst is None:
+        raise MeasurementError("no points to judge")
+    return worst, where
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+
+def run(corner, workdir, bands=BANDS):
+    currents, idles, points, cpu = {}, {}, [], 0.0
+    for band in bands:
+        for name, level in window_points(corner.vdd).items():
+            point = f"band {band}, vctl {name}"
+            points.append(point)
+            for kind in KINDS:
+                label = f"band{band}_{name}_{kind}"
+                result = spice.run_deck(current_deck(corner, band, level, kind), workdir / label,
+                                        "pulse")
+                spice.log_cpu(f"{kind} pulse, {point}", result)
+                cpu += result.cpu_s
+                waves = result.waves("pulse.txt")
+                found, idle = pulse_currents(waves, kind)
+                for pump in PUMPS:
+                    currents[point, pump, kind] = found[pump]
+                    idles[point, pump, kind] = idle[pump]
+
+            # idle point and currents
+            probes = "  ".join(f"{probe} {1e3 * (waves[high][0] - waves[low][0]):+.2f} mV"
+                               for probe, (high, low) in PROBES.items())
+            leaks = "  ".join(f"{pump} {1e9 * idles[point, pump, 'both']:+.3f} nA"
+                              for pump in PUMPS)
+            print(f"{point} ({level:.4f} V), idle: {probes}  {leaks}")
+            for pump in PUMPS:
+                up, dn, net = (currents[point, pump, kind] for kind in KINDS)
+                print(f"  pump_{pump:<5} up {1e6 * up:9.4f} uA  dn {1e6 * dn:9.4f} uA  "
+                      f"net {1e9 * net:+9.3f} nA  dn - up {1e9 * (dn - up):+9.3f} nA",
+                      flush=True)
+    print(f"cpu pump bench: {cpu:.1f} s cpu in ngspice", flush=True)
+
     values = {}
-    span = PULSE - SKIP
-    for end, level in (("lo", WINDOW_MARGIN), ("hi", corner.vdd - WINDOW_MARGIN)):
-        found = {}
-        for kind in ("up", "dn", "both"):
-            result = spice.run_deck(current_deck(corner, code, vctl, level, kind), workdir,
-                                    f"current_{end}_{kind}")
-            spice.log_cpu(f"{kind} current at {level:.3f} V", result)
-            for pin in ("int", "prop"):
-                found[pin, kind] = result.values[f"q_{pin}"] / span * 1e6
-        for pin in ("int", "prop"):
-            up = -found[pin, "up"]
-            dn = found[pin, "dn"]
-            values[f"i_{pin}_up_ua_{end}"] = up
-            values[f"i_{pin}_dn_ua_{end}"] = dn
-            values[f"i_{pin}_net_ua_{end}"] = found[pin, "both"]
-            values[f"{pin}_mismatch_pct_{end}"] = -200 * found[pin, "both"] / (up + dn)
-    for pin in ("int", "prop"):
-        for way in ("up", "dn"):
-            values[f"i_{pin}_{way}_ua"] = np.mean([values[f"i_{pin}_{way}_ua_{end}"]
-                                                   for end in ("lo", "hi")])
-        values[f"{pin}_mismatch_pct"] = max(abs(values[f"{pin}_mismatch_pct_{end}"])
-                                            for end in ("lo", "hi"))
+    for pump in PUMPS:
+        share, (point, _) = mismatch_pct(currents, points, (pump,))
+        values[f"{pump}_mismatch_pct"] = share
+        print(f"pump_{pump} worst at {point}: {share:.4f} %")
+    values["mismatch_pct"], _ = mismatch_pct(currents, points)
+    for pump in PUMPS:
+        values[f"idle_{pump}_na"] = max(1e9 * abs(value) for key, value in idles.items()
+                                        if key[1] == pump)
     return values
-
-# ----------------------------------------------------------------------------
-# Net charge with the pfd driving at zero skew
-# ----------------------------------------------------------------------------
-# hold is pulsed for the pfd alone, whose TSPC nodes float at DC. The pump
-# starts from its operating point with hold low, because under hold its trims
-# are preset and take about 150 ns to settle after release.
-
-
-def charge_deck(corner, code, vctl):
-    vdd = corner.vdd
-    edges = [k * PERIOD / 2 + 0.5e-9 for k in range(8)]
-    return f"""* pump net charge, pfd at zero skew
-{common(corner, code, vctl)}
-{logic("ref", "ref", vdd, edges)}{logic("fb", "fb", vdd, edges)}\
-{logic("hold", "hold", vdd, (0.3e-9,), True)}
-vhold_pump hold_pump 0 0
-vpfd vdd_pfd 0 {vdd}
-vpump vdd_pump 0 {vdd}
-xpfd ref fb hold up upb dn dnb vdd_pfd vss pfd
-xpump up upb dn dnb vctl_pin vbp_pin vbn hold_pump band0 band1 band2 vdd_pump vss pump
-{outputs(vdd / 2, vdd)}
-.control
-tran {STEP / 5} {0.5e-9 + 4 * PERIOD} 0 1e-12
-meas tran q_int integ i(vmi) from={0.5e-9 + 2 * PERIOD - 0.2e-9} to={0.5e-9 + 4 * PERIOD - 0.2e-9}
-meas tran q_prop integ i(vmp) from={0.5e-9 + 2 * PERIOD - 0.2e-9} to={0.5e-9 + 4 * PERIOD - 0.2e-9}
-meas tran i_pfd avg i(vpfd) from={0.5e-9 + 2 * PERIOD} to={0.5e-9 + 4 * PERIOD}
-meas tran i_pump avg i(vpump) from={0.5e-9 + 2 * PERIOD} to={0.5e-9 + 4 * PERIOD}
-set wr_singlescale
-set wr_vecnames
-wrdata charge.txt v(up) v(dn) i(vmi) i(vmp)
-echo bench_done = 1
-.endc
-.end
-"""
-
-
-def charge(corner, code, vctl, workdir, currents_found):
-    result = spice.run_deck(charge_deck(corner, code, vctl), workdir, "charge")
-    spice.log_cpu("net charge", result)
-    values = {}
-    for pin in ("int", "prop"):
-        per_cycle = result.values[f"q_{pin}"] / 2
-        scale = 0.5 * (currents_found[f"i_{pin}_up_ua"] + currents_found[f"i_{pin}_dn_ua"]) * 1e-6
-        values[f"q_{pin}_fc"] = per_cycle * 1e15
-        values[f"{pin}_net_ps"] = per_cycle / scale * 1e12
-    values["p_pfd_uw"] = -result.values["i_pfd"] * corner.vdd * 1e6
-    values["p_pump_uw"] = -result.values["i_pump"] * corner.vdd * 1e6
-    return values
-
-# ----------------------------------------------------------------------------
-# Hold settling from either rail
-# ----------------------------------------------------------------------------
-
-
-def hold_deck(corner, code, vctl):
-    vdd = corner.vdd
-    pumps = ""
-    for start, level in (("low", 0.0), ("high", vdd)):
-        pumps += (f"xpump_{start} idle vdd idle vdd vctl_{start} vbp_{start} vbn hold "
-                  f"band0 band1 band2 vdd vss pump\n"
-                  f"c1_{start} vctl_{start} 0 {{{C1}*cap_scale}}\n"
-                  f".ic v(vctl_{start})={level}\n"
-                  f"rbp_{start} vbp_{start} vbp_source {VBP_OHM}\n")
-    return f"""* hold settling
-{common(corner, code, vctl)}
-vidle idle 0 0
-vbp vbp_source 0 {vdd / 2}
-{logic("hold", "hold", vdd, (0.1e-9,))}
-{pumps}
-.control
-tran 10p {SETTLE_SPAN} 0 50p
-set wr_singlescale
-set wr_vecnames
-wrdata hold.txt v(vctl_low) v(vctl_high)
-echo bench_done = 1
-.endc
-.end
-"""
-
-
-def settle_time(time, wave):
-    final = wave[-1]
-    outside = np.nonzero(np.abs(wave - final) > SETTLE_BAND * final)[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == len(wave) - 1:
-        return float("inf")
-    return time[outside[-1] + 1]
-
-
-def hold(corner, code, vctl, workdir):
-    result = spice.run_deck(hold_deck(corner, code, vctl), workdir, "hold")
-    spice.log_cpu("hold settling", result)
-    waves = result.waves("hold.txt")
-    time = waves["time"] - 0.1e-9
-    low = settle_time(time, waves["v(vctl_low)"])
-    high = settle_time(time, waves["v(vctl_high)"])
-    return dict(hold_settle_ns=max(low, high) * 1e9, hold_settle_low_ns=low * 1e9,
-                hold_settle_high_ns=high * 1e9, centre_v=waves["v(vctl_low)"][-1],
-                centre_error_mv=1e3 * (waves["v(vctl_low)"][-1] - waves["v(vctl_high)"][-1]))
-
-# ----------------------------------------------------------------------------
-# vctl leakage with hold released and the pumps idle
-# ----------------------------------------------------------------------------
-
-
-def leak_deck(corner, code, vctl):
-    vdd = corner.vdd
-    return f"""* vctl leakage
-{common(corner, code, vctl)}
-vup up 0 0
-vupb upb 0 {vdd}
-vhold hold 0 0
-xpump up upb up upb vctl vbp vbn hold band0 band1 band2 vdd vss pump
-vctl vctl 0 {vdd / 2}
-rbp vbp vbp_source {VBP_OHM}
-vbp vbp_source 0 {vdd / 2}
-.control
-foreach level {WINDOW_MARGIN} {vdd / 2} {vdd - WINDOW_MARGIN}
-  alter vctl = $level
-  alter vbp = $level
-  op
-  let leak = i(vctl)
-  echo leak_at_$level = $&leak
-end
-echo bench_done = 1
-.endc
-.end
-"""
-
-
-def leak(corner, code, vctl, workdir):
-    result = spice.run_deck(leak_deck(corner, code, vctl), workdir, "leak")
-    spice.log_cpu("leakage", result)
-    found = [abs(value) for key, value in result.values.items() if key.startswith("leak_at_")]
-    return dict(leak_na=max(found) * 1e9)
 
 # ----------------------------------------------------------------------------
 # Main
@@ -283,20 +232,14 @@ def corner_name():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=BAND)
-    parser.add_argument("--vctl", type=float, default=VCTL)
+    parser.add_argument("--band", type=int, action="append", help="band to run, repeatable")
     args = parser.parse_args()
-    workdir = spice.run_dir(f"pump/pump_{corner_name()}")
-    corner = spice.bench_corner(workdir=workdir, cells=["pfd", "pump", "biasgen"])
-    print(f"corner {corner.name}, band {args.band}, biasgen vctl {args.vctl:.4f} V", flush=True)
-
-    values = dict(band=args.band)
-    values.update(currents(corner, args.band, args.vctl, workdir))
-    values.update(charge(corner, args.band, args.vctl, workdir, values))
-    values.update(hold(corner, args.band, args.vctl, workdir))
-    values.update(leak(corner, args.band, args.vctl, workdir))
+    workdir = spice.run_dir(f"pump_{corner_name()}")
+    corner = spice.bench_corner(workdir=workdir, cells=CELLS)
+    print(f"corner {corner.name}", flush=True)
+    values = run(corner, workdir, tuple(args.band) if args.band else BANDS)
     for name, value in values.items():
-        print(f"{name:<24} = {value:.4g}")
+        print(f"{name:<16} = {value:.6g}")
 
 
 if __name__ == "__main__":
