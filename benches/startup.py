@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import settle, spice  # noqa: E402
+from bausel import measure  # noqa: E402
 from bausel.measure import MeasurementError, crossings  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -36,6 +37,13 @@ HOLD_CYCLES   = 10
 LEAK_LIMIT    = 3e-9         # the startup_leak row
 WINDOW_MARGIN = 0.25
 LEAK_SHUNT    = 1e13
+C_2           = 1e-12
+RELEASE       = 0.3e-9
+RELEASE_SPAN  = 2.0e-9
+RELEASE_STEP  = 2e-12
+RELEASE_NODES = {"vctl": "v(vctl)", "vbp": "v(vbp)"}
+RELEASE_SHOWN = {"trim_int": "v(xpump.trim_int)", "trim_prop": "v(xpump.trim_prop)",
+                 "centre": "v(xpump.centre)", "hold": "v(hold)", "holdb": "v(xpump.holdb)"}
 
 # judged signals and the vectors that carry them
 SIGNALS = {
@@ -157,9 +165,62 @@ def leak_deck(corner, band):
     lines += ["echo bench_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
+def release_deck(corner, band, step=RELEASE_STEP):
+    """hold falling at RELEASE from the operating point with en and hold high.
+
+    vctl sits at the hold centre, as it does at every release. vbp carries
+    C_2 to vdd as in the loop. ref and fb stay low, so both pumps stay idle
+    and only the release moves vctl and vbp. The ring has no start kick and
+    stays at its balanced operating point, so its switching does not ride
+    on vbp.
+    """
+    lines = [f"* hold release, band {band}",
+             f".include {corner.header}", f".include {corner.netlist}", f".include {RING_SPICE}",
+             ".options method=trap rshunt=1e10 noopiter",
+             "vsupply vdd 0 {vdd}",
+             "v_en en_drv 0 {vdd}", f"r_en en_drv en {SOURCE_OHM}",
+             f"v_hold hold_drv 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + EDGE:.4e} 0)",
+             f"r_hold hold_drv hold {SOURCE_OHM}",
+             "v_ref ref 0 0", "v_fb fb 0 0"]
+    lines += band_sources(band)
+    lines += ["xbias vctl vbp vbn band0 band1 band2 en vdd 0 biasgen",
+              "xring vbp vbn band0 band1 band2 outp outn vdd 0 ring",
+              "xpfd ref fb hold up upb dn dnb vdd 0 pfd",
+              "xpump up upb dn dnb vctl vbp vbn hold band0 band1 band2 vdd 0 pump",
+              f"c1 vctl vdd {{{C_1}*cap_scale}}",
+              f"c2 vbp vdd {{{C_2}*cap_scale}}"]
+    vectors = list(RELEASE_NODES.values()) + list(RELEASE_SHOWN.values()) + ["v(up)", "v(dn)"]
+    lines += [".control",
+              f"tran {step / 5:.4e} {RELEASE + RELEASE_SPAN:.4e} 0 {step:.4e}",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "wrdata release.txt " + " ".join(vectors),
+              "echo bench_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+
+
+def release_moves(waves, release=RELEASE):
+    """Largest move (V) of each node from its level at hold's release, over the rest of the run.
+
+    The level is the node's value at the release itself, since the run starts
+    from an operating point and nothing moves before it.
+    """
+    time = measure.checked_increasing("time", waves.get("time"), 2)
+    if not time[0] < release < time[-1]:
+        raise MeasurementError(f"release at {release:.4e} s lies outside the run, "
+                               f"{time[0]:.4e} to {time[-1]:.4e} s")
+    moves = {}
+    for name, vector in RELEASE_NODES.items():
+        if vector not in waves:
+            raise MeasurementError(f"release run lacks {vector}")
+        _, wave = measure.checked_waveform(time, waves[vector], vector)
+        before = float(np.interp(release, time, wave))
+        after = wave[time >= release]
+        moves[name] = float(np.max(np.abs(after - before)))
+    return moves
 
 
 def hold_pulses(waves, vdd, hold_cycles=HOLD_CYCLES):
@@ -226,6 +287,18 @@ def run(corner, band, workdir, step=STEP):
         print(f"unsettled: {error}; hold_settle_ns is the span of the run, a lower bound")
         hold_settle = EN_RISE + SPAN
 
+    # release of hold
+    result = spice.run_deck(release_deck(corner, band), workdir / "release", "release")
+    spice.log_cpu("hold release", result)
+    cpu += result.cpu_s
+    waves = result.waves("release.txt")
+    moves = release_moves(waves)
+    for name, vector in {**RELEASE_NODES, **RELEASE_SHOWN}.items():
+        wave = waves[vector]
+        before = float(np.interp(RELEASE, waves["time"], wave))
+        print(f"release {name:<10} {before:.6f} V before, {wave[-1] - before:+.6f} V at the end, "
+              f"{wave.min() - before:+.6f} to {wave.max() - before:+.6f} V")
+
     # leakage
     result = spice.run_deck(leak_deck(corner, band), workdir / "leak", "leak")
     spice.log_cpu("leakage", result)
@@ -239,7 +312,9 @@ def run(corner, band, workdir, step=STEP):
                   hold_pulses=sum(count for count, _, _ in pulses),
                   hold_cycles=min(cycles for _, _, cycles in pulses),
                   hold_peak_mv=1e3 * max(peak for _, peak, _ in pulses),
-                  leak_na=1e9 * max(abs(value) for value in leaks))
+                  leak_na=1e9 * max(abs(value) for value in leaks),
+                  release_vctl_mv=1e3 * moves["vctl"],
+                  release_vbp_mv=1e3 * moves["vbp"])
     for name, value in values.items():
         print(f"{name:<16} = {value:.6g}", flush=True)
 
@@ -273,6 +348,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, default=BAND)
     parser.add_argument("--step", type=float, default=STEP, help="largest step of the starts")
+    parser.add_argument("--release", action="store_true", help="the release run alone")
     args = parser.parse_args()
     folder = f"startup_{corner_name()}"
     if args.step != STEP:
@@ -281,6 +357,18 @@ def main():
     corner = spice.bench_corner(workdir=workdir, cells=CELLS)
     print(f"corner {corner.name}, band {args.band}, largest step {args.step * 1e12:g} ps",
           flush=True)
+    if args.release:
+        result = spice.run_deck(release_deck(corner, args.band), workdir / "release", "release")
+        spice.log_cpu("hold release", result)
+        waves = result.waves("release.txt")
+        for name, vector in {**RELEASE_NODES, **RELEASE_SHOWN}.items():
+            wave = waves[vector]
+            before = float(np.interp(RELEASE, waves["time"], wave))
+            print(f"release {name:<10} {before:.6f} V before, {wave[-1] - before:+.6f} V at the "
+                  f"end, {wave.min() - before:+.6f} to {wave.max() - before:+.6f} V")
+        for name, value in release_moves(waves).items():
+            print(f"release_{name}_mv = {1e3 * value:.6g}")
+        return
     values = run(corner, args.band, workdir, args.step)
     for name, value in values.items():
         print(f"{name:<16} = {value:.6g}")

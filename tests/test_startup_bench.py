@@ -151,3 +151,66 @@ def test_missing_signal_is_not_a_figure():
     with pytest.raises(MeasurementError):
         startup.settled_ns(start_runs(4e-9, 8e-9), {"vctl": 0.35})
 
+
+# ----------------------------------------------------------------------------
+# Release of hold
+# ----------------------------------------------------------------------------
+
+
+def release_waves(vctl_step=-0.5e-3, vbp_dip=-2e-3, vbp_bump=0.0, early=0.0):
+    """vctl steps at the release and vbp dips and recovers within 1 ns, from 0.35 V."""
+    time = np.linspace(0, startup.RELEASE + startup.RELEASE_SPAN, 2301)
+    after = np.clip(time - startup.RELEASE, 0, None)
+    vctl = 0.35 + vctl_step * (1 - np.exp(-after / 20e-12))
+    vbp = (0.35 + vbp_dip * np.sin(np.pi * np.clip(after / 1e-9, 0, 1))
+           + vbp_bump * np.sin(np.pi * np.clip((after - 1e-9) / 0.5e-9, 0, 1)))
+    vbp = np.where(time < startup.RELEASE / 2, vbp + early, vbp)
+    return {"time": time, "v(vctl)": vctl, "v(vbp)": vbp}
+
+
+def test_release_moves_known_answer():
+    moves = startup.release_moves(release_waves())
+    assert moves["vctl"] == pytest.approx(0.5e-3, rel=1e-3)
+    assert moves["vbp"] == pytest.approx(2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("dip, bump", [(-2e-3, 1e-3), (-1e-3, 2e-3)])
+def test_release_move_is_the_larger_excursion_either_way(dip, bump):
+    moves = startup.release_moves(release_waves(vbp_dip=dip, vbp_bump=bump))
+    assert moves["vbp"] == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_release_move_ignores_the_run_before_the_release():
+    moves = startup.release_moves(release_waves(vbp_dip=-0.2e-3, early=5e-3))
+    assert moves["vbp"] == pytest.approx(0.2e-3, rel=1e-3)
+
+
+def test_release_without_vbp_fails():
+    waves = release_waves()
+    del waves["v(vbp)"]
+    with pytest.raises(MeasurementError, match="lacks"):
+        startup.release_moves(waves)
+
+
+def test_release_outside_the_run_fails():
+    waves = release_waves()
+    with pytest.raises(MeasurementError, match="outside"):
+        startup.release_moves(waves, release=waves["time"][-1] + 1e-9)
+
+
+def test_garbled_release_run_fails():
+    waves = release_waves()
+    waves["v(vctl)"][100] = np.inf
+    with pytest.raises(MeasurementError):
+        startup.release_moves(waves)
+
+
+def test_release_deck_drops_hold_from_the_operating_point_with_c_2():
+    text = startup.release_deck(corner(), 4)
+    assert (f"v_hold hold_drv 0 pwl(0 {{vdd}} {startup.RELEASE:.4e} {{vdd}} "
+            f"{startup.RELEASE + startup.EDGE:.4e} 0)") in text
+    assert "v_en en_drv 0 {vdd}" in text
+    assert "v_ref ref 0 0" in text and "v_fb fb 0 0" in text
+    assert "c1 vctl vdd" in text and "c2 vbp vdd" in text
+    assert ".ic" not in text
+    assert f"{startup.RELEASE + startup.RELEASE_SPAN:.4e} 0 {startup.RELEASE_STEP:.4e}" in text
