@@ -165,21 +165,22 @@ def leak_deck(corner, band):
     lines += ["echo bench_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
-def release_deck(corner, band, step=RELEASE_STEP):
+def release_deck(corner, band, step=RELEASE_STEP, released=True):
     """hold falling at RELEASE from the operating point with en and hold high.
 
     vctl sits at the hold centre, as it does at every release. vbp carries
     C_2 to vdd as in the loop. ref and fb stay low, so both pumps stay idle
-    and only the release moves vctl and vbp. The ring has no start kick and
-    stays at its balanced operating point, so its switching does not ride
-    on vbp.
+    and only the release moves vctl and vbp. The ring has no start kick, so
+    it leaves its balanced operating point only slowly. The base run
+    (released False) keeps hold high.
     """
     lines = [f"* hold release, band {band}",
              f".include {corner.header}", f".include {corner.netlist}", f".include {RING_SPICE}",
              ".options method=trap rshunt=1e10 noopiter",
              "vsupply vdd 0 {vdd}",
              "v_en en_drv 0 {vdd}", f"r_en en_drv en {SOURCE_OHM}",
-             f"v_hold hold_drv 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + EDGE:.4e} 0)",
+             (f"v_hold hold_drv 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + EDGE:.4e} 0)"
+              if released else "v_hold hold_drv 0 {vdd}"),
              f"r_hold hold_drv hold {SOURCE_OHM}",
              "v_ref ref 0 0", "v_fb fb 0 0"]
     lines += band_sources(band)
@@ -202,24 +203,28 @@ def release_deck(corner, band, step=RELEASE_STEP):
 # ----------------------------------------------------------------------------
 
 
-def release_moves(waves, release=RELEASE):
-    """Largest move (V) of each node from its level at hold's release, over the rest of the run.
+def release_moves(waves, base, release=RELEASE):
+    """Largest move (V) of each node against the base run, from hold's release to the end.
 
-    The level is the node's value at the release itself, since the run starts
-    from an operating point and nothing moves before it.
+    The base run starts from the same operating point with hold kept high,
+    so whatever the deck does by itself (the ring leaving its balanced
+    point, at ff about 0.4 mV on vbp over 12 ns) drops out.
     """
     time = measure.checked_increasing("time", waves.get("time"), 2)
+    base_time = measure.checked_increasing("base time", base.get("time"), 2)
     if not time[0] < release < time[-1]:
         raise MeasurementError(f"release at {release:.4e} s lies outside the run, "
                                f"{time[0]:.4e} to {time[-1]:.4e} s")
+    if base_time[0] > time[0] or base_time[-1] < time[-1] * (1 - 1e-6):
+        raise MeasurementError("the base run does not span the release run")
     moves = {}
     for name, vector in RELEASE_NODES.items():
-        if vector not in waves:
-            raise MeasurementError(f"release run lacks {vector}")
+        if vector not in waves or vector not in base:
+            raise MeasurementError(f"release or base run lacks {vector}")
         _, wave = measure.checked_waveform(time, waves[vector], vector)
-        before = float(np.interp(release, time, wave))
-        after = wave[time >= release]
-        moves[name] = float(np.max(np.abs(after - before)))
+        _, held = measure.checked_waveform(base_time, base[vector], vector)
+        after = time >= release
+        moves[name] = float(np.max(np.abs(wave[after] - np.interp(time[after], base_time, held))))
     return moves
 
 
@@ -288,16 +293,8 @@ def run(corner, band, workdir, step=STEP):
         hold_settle = EN_RISE + SPAN
 
     # release of hold
-    result = spice.run_deck(release_deck(corner, band), workdir / "release", "release")
-    spice.log_cpu("hold release", result)
-    cpu += result.cpu_s
-    waves = result.waves("release.txt")
-    moves = release_moves(waves)
-    for name, vector in {**RELEASE_NODES, **RELEASE_SHOWN}.items():
-        wave = waves[vector]
-        before = float(np.interp(RELEASE, waves["time"], wave))
-        print(f"release {name:<10} {before:.6f} V before, {wave[-1] - before:+.6f} V at the end, "
-              f"{wave.min() - before:+.6f} to {wave.max() - before:+.6f} V")
+    moves, seconds = release(corner, band, workdir)
+    cpu += seconds
 
     # leakage
     result = spice.run_deck(leak_deck(corner, band), workdir / "leak", "leak")
@@ -319,6 +316,23 @@ def run(corner, band, workdir, step=STEP):
         print(f"{name:<16} = {value:.6g}", flush=True)
 
     return dict(settled_ns=settled_ns(runs, {name: finals[name] for name in SIGNALS}))
+
+
+def release(corner, band, workdir):
+    """Moves of vctl and vbp at hold's release, and the CPU seconds of both runs."""
+    waves, cpu = {}, 0.0
+    for label, released in (("release", True), ("base", False)):
+        result = spice.run_deck(release_deck(corner, band, released=released), workdir / label,
+                                "release")
+        spice.log_cpu(f"hold {label} run", result)
+        cpu += result.cpu_s
+        waves[label] = result.waves("release.txt")
+    for name, vector in {**RELEASE_NODES, **RELEASE_SHOWN}.items():
+        time, wave = waves["release"]["time"], waves["release"][vector]
+        moved = wave - np.interp(time, waves["base"]["time"], waves["base"][vector])
+        print(f"release {name:<10} {np.interp(RELEASE, time, wave):.6f} V at release, "
+              f"{moved[-1]:+.6f} V at the end, {moved.min():+.6f} to {moved.max():+.6f} V")
+    return release_moves(waves["release"], waves["base"]), cpu
 
 
 def settled_ns(runs, finals):
@@ -358,15 +372,8 @@ def main():
     print(f"corner {corner.name}, band {args.band}, largest step {args.step * 1e12:g} ps",
           flush=True)
     if args.release:
-        result = spice.run_deck(release_deck(corner, args.band), workdir / "release", "release")
-        spice.log_cpu("hold release", result)
-        waves = result.waves("release.txt")
-        for name, vector in {**RELEASE_NODES, **RELEASE_SHOWN}.items():
-            wave = waves[vector]
-            before = float(np.interp(RELEASE, waves["time"], wave))
-            print(f"release {name:<10} {before:.6f} V before, {wave[-1] - before:+.6f} V at the "
-                  f"end, {wave.min() - before:+.6f} to {wave.max() - before:+.6f} V")
-        for name, value in release_moves(waves).items():
+        moves, _ = release(corner, args.band, workdir)
+        for name, value in moves.items():
             print(f"release_{name}_mv = {1e3 * value:.6g}")
         return
     values = run(corner, args.band, workdir, args.step)

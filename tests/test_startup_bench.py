@@ -157,31 +157,47 @@ def test_missing_signal_is_not_a_figure():
 # ----------------------------------------------------------------------------
 
 
-def release_waves(vctl_step=-0.5e-3, vbp_dip=-2e-3, vbp_bump=0.0, early=0.0):
-    """vctl steps at the release and vbp dips and recovers within 1 ns, from 0.35 V."""
-    time = np.linspace(0, startup.RELEASE + startup.RELEASE_SPAN, 2301)
+def release_waves(vctl_step=-0.5e-3, vbp_dip=-2e-3, vbp_bump=0.0, early=0.0, drift=0.0,
+                  points=2301):
+    """vctl steps at the release and vbp dips and recovers within 1 ns, from 0.35 V.
+
+    drift is a ramp on vbp from the start of the run that the base run shares.
+    """
+    time = np.linspace(0, startup.RELEASE + startup.RELEASE_SPAN, points)
     after = np.clip(time - startup.RELEASE, 0, None)
     vctl = 0.35 + vctl_step * (1 - np.exp(-after / 20e-12))
-    vbp = (0.35 + vbp_dip * np.sin(np.pi * np.clip(after / 1e-9, 0, 1))
+    vbp = (0.35 + drift * time / time[-1] + vbp_dip * np.sin(np.pi * np.clip(after / 1e-9, 0, 1))
            + vbp_bump * np.sin(np.pi * np.clip((after - 1e-9) / 0.5e-9, 0, 1)))
     vbp = np.where(time < startup.RELEASE / 2, vbp + early, vbp)
     return {"time": time, "v(vctl)": vctl, "v(vbp)": vbp}
 
 
+def base_waves(drift=0.0, points=1701):
+    return release_waves(vctl_step=0.0, vbp_dip=0.0, drift=drift, points=points)
+
+
 def test_release_moves_known_answer():
-    moves = startup.release_moves(release_waves())
+    moves = startup.release_moves(release_waves(), base_waves())
     assert moves["vctl"] == pytest.approx(0.5e-3, rel=1e-3)
     assert moves["vbp"] == pytest.approx(2e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("dip, bump", [(-2e-3, 1e-3), (-1e-3, 2e-3)])
 def test_release_move_is_the_larger_excursion_either_way(dip, bump):
-    moves = startup.release_moves(release_waves(vbp_dip=dip, vbp_bump=bump))
+    moves = startup.release_moves(release_waves(vbp_dip=dip, vbp_bump=bump), base_waves())
     assert moves["vbp"] == pytest.approx(2e-3, rel=1e-3)
 
 
+def test_release_move_takes_off_what_the_base_run_does_too():
+    moves = startup.release_moves(release_waves(vbp_dip=-0.2e-3, drift=0.4e-3),
+                                  base_waves(drift=0.4e-3))
+    assert moves["vbp"] == pytest.approx(0.2e-3, rel=1e-2)
+    unmatched = startup.release_moves(release_waves(vbp_dip=-0.2e-3, drift=0.4e-3), base_waves())
+    assert unmatched["vbp"] == pytest.approx(0.4e-3, rel=1e-2)
+
+
 def test_release_move_ignores_the_run_before_the_release():
-    moves = startup.release_moves(release_waves(vbp_dip=-0.2e-3, early=5e-3))
+    moves = startup.release_moves(release_waves(vbp_dip=-0.2e-3, early=5e-3), base_waves())
     assert moves["vbp"] == pytest.approx(0.2e-3, rel=1e-3)
 
 
@@ -189,20 +205,33 @@ def test_release_without_vbp_fails():
     waves = release_waves()
     del waves["v(vbp)"]
     with pytest.raises(MeasurementError, match="lacks"):
-        startup.release_moves(waves)
+        startup.release_moves(waves, base_waves())
+
+
+def test_base_without_vctl_fails():
+    base = base_waves()
+    del base["v(vctl)"]
+    with pytest.raises(MeasurementError, match="lacks"):
+        startup.release_moves(release_waves(), base)
+
+
+def test_short_base_run_fails():
+    base = {name: values[:1000] for name, values in base_waves().items()}
+    with pytest.raises(MeasurementError, match="span"):
+        startup.release_moves(release_waves(), base)
 
 
 def test_release_outside_the_run_fails():
     waves = release_waves()
     with pytest.raises(MeasurementError, match="outside"):
-        startup.release_moves(waves, release=waves["time"][-1] + 1e-9)
+        startup.release_moves(waves, base_waves(), release=waves["time"][-1] + 1e-9)
 
 
 def test_garbled_release_run_fails():
     waves = release_waves()
     waves["v(vctl)"][100] = np.inf
     with pytest.raises(MeasurementError):
-        startup.release_moves(waves)
+        startup.release_moves(waves, base_waves())
 
 
 def test_release_deck_drops_hold_from_the_operating_point_with_c_2():
@@ -214,3 +243,9 @@ def test_release_deck_drops_hold_from_the_operating_point_with_c_2():
     assert "c1 vctl vdd" in text and "c2 vbp vdd" in text
     assert ".ic" not in text
     assert f"{startup.RELEASE + startup.RELEASE_SPAN:.4e} 0 {startup.RELEASE_STEP:.4e}" in text
+
+
+def test_base_deck_keeps_hold_high():
+    text = startup.release_deck(corner(), 4, released=False)
+    assert "v_hold hold_drv 0 {vdd}" in text
+    assert "pwl" not in text.split("v_hold", 1)[1].splitlines()[0]
