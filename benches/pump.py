@@ -76,8 +76,10 @@ def current_deck(corner, band, level, kind):
     dn_edges = edges if kind in ("dn", "both") else ()
     lines = [f"* pump {kind} current, band {band}, vctl {level:.4f} V",
              f".include {corner.header}", f".include {corner.netlist}",
-             # the middle nodes of the off band legs float at DC
-             ".options method=trap rshunt=1e12",
+             # The middle nodes of the off band legs float at DC. The operating point goes
+             # straight to gmin stepping, because at ff, band 0, vdd - 0.20 V a first Newton
+             # pass left a singular matrix that neither stepping then resolved.
+             ".options method=trap rshunt=1e12 noopiter",
              "vsupply vdd 0 {vdd}", "v_en en 0 {vdd}"]
     for k in range(3):
         lines.append(f"v_band{k} band{k} 0 {'{vdd}' if (band >> k) & 1 else 0}")
