@@ -551,6 +551,26 @@ same kick has not been traced, and no mend was attempted.
 - A park switch from rep_prop to vbp under hold drew the pump's preset mismatch into vbp, moved the loop
   bench's fitted lock point by 0.64 mV at ss and broke lock_drift there (2.26 ps). It was taken out
   (section 12.2).
+- The trim amplifiers' tails were mirrored from nref_int, so they followed the band and vctl. At ss, band 0,
+  vctl = vdd - 0.20 V the tail of pump_int's amplifier carried 74 nA, rep_int settled 28.5 mV below vctl
+  and the pump bench read 1.54 % between up and dn. Both tails now mirror a fixed reference (section 13).
+- With the fixed tails the amplifiers still left rep_int up to 10 mV below vctl at ss, because the lvt load
+  diode MP16 ran at about 2 U_T at 0.2 uA and so mirrored low. The loads are now rvt.
+- pump_prop still read 0.54 % at ss, band 7, vctl = 0.20 V, where the sink cascode is in triode and the pump's
+  output conductance is about 110 uS, against a 4.5 mV offset of an amplifier with a gain near 35. The
+  proportional amplifier is now a 4-stack.
+- Separate up and dn runs read dn 0.3 to 0.6 % high at ff with no amplifier offset at all, because a one-sided
+  pulse leaves rep_int on one current (about 150 mV/ns) and the amplifier moves the trim within the pulse. The
+  pump bench takes the net from a run with up and dn on together.
+- At ss the parked centre draws about 0.15 uA out of vbp through MN55 (MN52 off at a gate drive of zero),
+  which the first pump bench read as a 5.5 % error of pump_prop. The bench takes each pin's idle current off
+  its pulse and prints the idle currents apart. The footer MN60 brought it to 0.10 uA.
+- A sized hold driver alone left vbp moving by 0.72 mV at release (tt), because the falling gate of MN51
+  pulled the centre down by 126 mV and MN55 refilled it from vbp. The lower half now turns off first, the
+  dummy MN59 takes back MN51's charge, and MN55 is a 2-stack (section 14).
+- The footer moved the hold centre 7 mV above vdd/2, which MN52 at 100 fins takes back.
+- The release run without a start kick for the ring is not at rest: with hold held high, vbp moved by +0.40 to
+  -0.36 mV over 12 ns at ff. The release figures are taken against a base run with hold kept high.
 
 ## 12. Proportional pulse charge of the matched pump
 
@@ -702,3 +722,144 @@ back. The settling run rose only to +7.63 ps after the step, stayed within 10 ps
 ended at +1.40 ps at cycle 63, where the first pump had ended at +25.69 ps. Its last 20 cycles wobble by a
 few tenths of a ps with the trims, the tail's fit read a ratio of 1.1067 a cycle, and the bench failed
 there, before the transistor run (9.2 CPU-minutes).
+
+## 13. Trim amplifier bias
+
+### 13.1 Design
+
+The tails of both trim amplifiers (MN17 and MN37) mirror trim_bias, a reference that follows neither the band
+nor vctl. MP61A to MP61D, a 4-stack of 1-fin sram PMOS with their gates at vss, feed the diode MN61 (a 2-stack
+of 160 fins), and each 16-fin tail carries a tenth of the reference. The pump has no en pin, so the reference
+runs whenever the supply is up, also with en low. The loads MP16, MP17, MP36 and MP37 are rvt, so that the
+load diode keeps more than 3 U_T across it at 0.5 uA. The proportional amplifier (MN35, MN36, MP36, MP37) is a
+4-stack, which about halves its offset at the window's low end.
+
+The tail currents and the replica offsets follow in this table, from scratch operating points of biasgen and
+the pump at bands 0 and 7, vctl at 0.20 V, the centre and vdd - 0.20 V (not kept). The offsets of the built
+pump are those of the same scratch operating points on the built cells.
+
+| Figure | Before | After |
+|---|---|---|
+| trim amplifier tail, least and most over the points and corners | 14 nA to 2.10 uA | 0.34 to 1.04 uA |
+| tail at ss, band 0, vctl = vdd - 0.20 V (pump_int) | 74 nA | 0.42 uA |
+| rep_int - vctl at the same point | -28.5 mV | +0.12 mV |
+| trim reference current, tt / ss / ff (4-stack alone, drain at 0.25 V) | | 5.9 / 3.6 / about 9 uA |
+
+### 13.2 Pump bench
+
+benches/pump.py is the signoff bench pump. It runs biasgen and the pump at bands 0 and 7, with vctl held on
+C_1 (24 pF to vdd) at 0.20 V, vdd/2 and vdd - 0.20 V. biasgen takes the same vctl, so vbn and vbp follow it,
+and vbp carries 24 pF to vdd so that a pulse of pump_prop moves it by under 2 mV. Each point has three runs of
+1.3 ns from the idle operating point, with up, dn or both pulsed for 1 ns through 100 ohm with 20 ps edges.
+A switched current is the pin's mean current from 0.3 ns after the edge to the end of the pulse, less its mean
+before the pulse. mismatch_pct is the worst over both pumps and the six points of the net current with up
+and dn on together, as a share of the mean of the up and dn currents. The run with both on is the figure's
+numerator because a one-sided pulse leaves the replica node on one current, and the trim amplifier then moves
+the trim within the pulse (section 11). The bench also prints each pin's idle current (idle_int_na,
+idle_prop_na) and, for each point, the replica offsets and the drops across the sink cascodes.
+
+At tt a 2 ps largest step gave 0.2115 % against 0.2122 % at the bench's 5 ps, in 54 against 32 CPU-seconds
+(local runs on commit acbcecb).
+
+### 13.3 Results
+
+The attempts follow in this table (`BAUSEL_CORNER=C python3 benches/pump.py` for the first three columns, on
+scratch netlists of the pump built from the tree of commit f5527bb; the last column is `signoff sim
+signoff/bausel.toml pump --corner C`).
+
+| mismatch_pct | tt | ss | ff |
+|---|---|---|---|
+| pump of commit f5527bb | 0.629 (int, band 0, high) | **1.540** (int, band 0, high) | 0.491 (prop, band 7, low) |
+| fixed reference and rvt loads | 0.324 (prop, band 7, low) | **0.542** (prop, band 7, low) | 0.378 (int, band 0, high) |
+| and the proportional amplifier as a 4-stack | 0.212 | 0.297 | 0.433 |
+| built, commit 60276d2 | 0.212 (prop, band 0, high) | 0.297 (int, band 7, low) | 0.432 (prop, band 0, high) |
+
+The reference alone (lvt loads) was run only with the bench's first form, in which separate up and dn runs
+gave the numerator. It read 0.286 % at tt and 0.534 % at ss. Both amplifiers as 4-stacks read 0.212, 0.240
+and 0.433 % and were not built, since the eight further devices gained only at ss.
+
+The built pump's runs took 35, 24 and 27 CPU-seconds in ngspice at tt, ss and ff, against the bench's
+1 CPU-minute a corner. Their other figures follow in this table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| int_mismatch_pct | 0.149 | 0.297 | 0.384 |
+| prop_mismatch_pct | 0.212 | 0.240 | 0.432 |
+| rep_int - vctl, idle, over the six points | -2.87 to +1.92 mV | -5.00 to +0.12 mV | -2.32 to +2.83 mV |
+| rep_prop - vbp, idle, over the six points | -1.50 to +4.11 mV | -2.01 to +4.45 mV | -1.45 to +5.19 mV |
+| drop across MN9 (pump_int cascode) at vctl = 0.20 V | 6.2, 11.9 mV | 7.0, 12.9 mV | 4.7, 9.0 mV |
+| drop across MN30 (pump_prop cascode) at vctl = 0.20 V | 27.2, 45.4 mV | 29.6, 47.7 mV | 26.6, 45.4 mV |
+| idle_int_na | 0.14 | 2.92 | 0.24 |
+| idle_prop_na | 6.8 | 113.6 | 1.1 |
+
+The cascode drops are at band 0 and band 7. Both sink cascodes stay in triode at vctl = 0.20 V, as the
+design review found, because their gate is vbn and vbn is highest at that end of the window. The sink
+mirrors beneath them keep their own drop, so the pumps' currents hold, but their output conductance there is
+high (about 110 uS for pump_prop at ss, band 7). The row is met at 0.20 V only because the replica offsets
+are small. A lower cascode bias for that end of the window was not tried. The idle current of vbp at ss is
+the parked centre's leakage of section 14, which biasgen's half-buffer supplies.
+
+## 14. Release of hold
+
+### 14.1 Design
+
+When hold falls the centre tie (MN56, MP56) must open before the centre generator (MN51, MN52) turns off,
+and the generator must turn off without moving the centre, because MN55 parks the centre at vbp once holdb
+is high. The signals follow in this table, in the order in which they switch at release.
+
+| Signal | Driver | Load | Switches |
+|---|---|---|---|
+| hold | pin, through the sequencer's 1 kohm | MN19, MN39, MN56, MP50 and MN50 | MN56 (tie), the preset sinks |
+| holdb | MP50 24 fins, MN50 12 fins | 378 fins (MP56, the preset switches and feeds, MN54, MN55, MP57, MN57) | MP56 (tie), the trim presets, MN54, MN55 |
+| hold_late | MP57 12 fins, MN57 24 fins | 256 fins | MN51, MN53, the footer MN60 |
+| hold_lateb | MP58 8 fins, MN58 4 fins | the dummy MN59 | MN59 |
+
+MN54 (16 fins, on holdb) pulls the lower half's gate down while MN53 still links it to the centre, so the
+lower half turns off a little before the upper half. MN51's falling gate then drives charge into the centre,
+which the dummy MN59 (24 fins, source and drain on the centre) takes back one stage later. MN55 is a 2-stack,
+so that what is left is refilled from vbp slowly enough for biasgen's half-buffer to supply it. The footer
+MN60 (160 fins) stacks the off lower half and cuts its leakage, which MN55 draws out of vbp, from 0.15 to
+about 0.11 uA at ss. MN52 has 100 fins against MN51's 80 to make up for the footer, so the centre sits within
+1.1 mV of vdd/2 at tt, ss and ff (scratch operating points, not kept). In the release runs of the built cells
+holdb crosses vdd/2 10 to 15 ps after hold and rises in 13 to 22 ps (10 to 90 %), where the 2-fin inverter
+took 30 to 145 ps. MN53 now takes its gate from hold_late, not hold.
+
+### 14.2 Attempts
+
+The release run of the start-up bench (start-up bench notes, section 3) was run on scratch netlists of the
+pump at each step. The first rows read the move against the run's own level at release, the last rows
+against the base run. Figures are in mV.
+
+| Cells | release_vctl_mv | release_vbp_mv |
+|---|---|---|
+| commit f5527bb, tt | **0.553** | **1.760** |
+| holdb driver 24/12 fins, generator on hold_late, MN54 8 fins on holdb, tt | 0.031 | **0.725** |
+| the same with MN54 at 16 fins and hold_late's inverter 12/24 fins, tt | 0.031 | 0.419 |
+| MN54 on a third stage after hold_late, tt | 0.031 | **1.475** |
+| MN55 as a 2-stack, tt / ss / ff | 0.031 / 0.025 / 0.041 | 0.257 / **0.527** / **0.812** |
+| with the dummy at 40, 60 and 24 fins, tt | 0.031 | 0.419, **0.594**, 0.255 |
+| dummy 24 fins and footer 160 fins, tt / ss / ff | 0.031 / 0.025 / 0.041 | 0.238 / 0.254 / 0.361 |
+| and MN52 at 100 fins, against the base run, tt / ss / ff | 0.031 / 0.025 / 0.041 | 0.333 / 0.382 / 0.425 |
+
+A later MN54 made the move worse, because the lower half then stayed on after the upper half and pulled the
+centre down by 268 mV. MN52 at 88 and 92 fins were run too, but against the run's own level, which at ff
+includes the deck's own drift (section 11).
+
+### 14.3 Results
+
+The start-up bench on commit 3b8725a (`signoff sim signoff/bausel.toml startup --corner C`, whose cells and
+start-up bench equal those of commit 60276d2) gave the figures in the next table.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| release_vctl_mv | at most 0.1 | 0.0313 | 0.0249 | 0.0411 |
+| release_vbp_mv | at most 0.5 | 0.333 | 0.382 | 0.425 |
+| settled_ns | at most 64 | 28.73 | 39.10 | 19.01 |
+| hold_settle_ns | at most 64 | 17.73 | 28.88 | 10.75 |
+| hold_pulses | 0 | 0 | 0 | 0 |
+| leak_na | at most 3 | 0.128 | 0.347 | 0.118 |
+| CPU of the bench (ngspice) | 3 minutes | 135 s | 167 s | 142 s |
+
+The centre still dips by 45 to 75 mV at release, and vbp's move is its refill through MN55 and, at ss, the
+step of the parked centre's leakage. ff keeps 15 % of margin. The loop bench's settling run takes the release
+kick back (release_shift in benches/loop.py), so lock and lock_tt were not rerun here with the new release.

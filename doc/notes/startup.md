@@ -43,3 +43,23 @@ tree, both with the 10 TΩ shunt. Their figures follow.
 
 The start decks are unchanged, and the clean settled_ns is the 20.6 ns
 that the README gives for ff.
+
+## 3. Release of hold
+
+The release run starts from the operating point of the start-up circuit with en and hold high, with C_2
+(1 pF times cap_scale) on vbp to vdd as in the loop and ref and fb held low, so that both pumps stay idle.
+vctl therefore sits at the hold centre, where it sits at every release, and the band is 4, as in the design
+review's case (R77). hold falls at 0.3 ns through the sequencer's 1 kohm with a 20 ps edge, and the run goes
+on for 2 ns at a 2 ps largest step. A base run from the same operating point keeps hold high.
+release_vctl_mv and release_vbp_mv are the largest difference of vctl and vbp between the two runs from the
+release to the end.
+
+The base run is needed because the ring has no start kick and leaves its balanced operating point by itself.
+With hold kept high, vbp moved by +0.40 to -0.36 mV over 12 ns at ff (a local run on commit 18769e7). On the
+same cells a 10 ns run against the base run read 0.413 mV at ff, as the 2 ns run did, and vbp ended within
+0.03 mV of the base run, so the 2 ns window holds the largest move.
+
+The figures per corner are in the pump notes, section 14.3. The fault trim_preset_open still applies to
+cells/pump.sch and fails the startup row: `signoff sim signoff/bausel.toml startup` on a copy of the tree
+with the patch applied read settled_ns of 70 ns at tt (commit 18769e7) and at ss (commit 3b8725a), against
+at most 64 ns. It was not run at ff.
