@@ -799,6 +799,29 @@ high (about 110 uS for pump_prop at ss, band 7). The row is met at 0.20 V only b
 are small. A lower cascode bias for that end of the window was not tried. The idle current of vbp at ss is
 the parked centre's leakage of section 14, which biasgen's half-buffer supplies.
 
+### 13.4 Static phase error and spreads
+
+The spe bench at tt (`signoff sim signoff/bausel.toml spe --corner tt`) was run on commit 60276d2 and, for
+comparison, on two copies of that tree with the pump of commit f5527bb, one as it was and one with 21 inert
+devices (every terminal on vss) added at the end of the pump. ngspice draws the thresholds in device order,
+so the 21 new devices of the built pump change every later device's draw, and the copy with inert devices
+shares the built pump's draws. The figures follow in this table.
+
+| Figure | pump of f5527bb | the same with 21 inert devices | built pump |
+|---|---|---|---|
+| error_ps | 7.938 | 8.026 | 6.783 |
+| error_3sigma_ps | 12.606 | 12.364 | 11.363 |
+| prop_net_ps | 11.237 | 11.581 | 10.534 |
+| int_sigma_pct | 5.528 | 5.796 | 5.797 |
+| prop_sigma_pct | 3.962 | 5.749 | 5.755 |
+| bw_min_mhz, bw_max_mhz | 12.107, 15.820 | 11.894, 16.595 | 11.744, 16.473 |
+| peak_max_db | 0.776 | 0.767 | 0.784 |
+
+Against the same draws the built pump lowers the static phase error by 1.2 ps and its three-sigma figure by
+1.0 ps. The spreads of I_i and I_p are those of the draws alone, and prop_sigma_pct rises from 3.96 to 5.75 %
+with the new order of the draws. 16 seeds do not pin the spread down (section 7), and both spread rows were
+missed before. The spe bench was not run at ss or ff.
+
 ## 14. Release of hold
 
 ### 14.1 Design
