@@ -165,6 +165,7 @@ def leak_deck(corner, band):
     lines += ["echo bench_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
+
 def release_deck(corner, band, step=RELEASE_STEP, released=True):
     """hold falling at RELEASE from the operating point with en and hold high.
 
