@@ -564,10 +564,10 @@ same kick has not been traced, and no mend was attempted.
   pump bench takes the net from a run with up and dn on together.
 - At ss the parked centre draws about 0.15 uA out of vbp through MN55 (MN52 off at a gate drive of zero),
   which the first pump bench read as a 5.5 % error of pump_prop. The bench takes each pin's idle current off
-  its pulse and prints the idle currents apart. The footer MN60 brought it to 0.10 uA.
+  its pulse and prints the idle currents apart. The footer MN52F brought it to 0.10 uA.
 - A sized hold driver alone left vbp moving by 0.72 mV at release (tt), because the falling gate of MN51
   pulled the centre down by 126 mV and MN55 refilled it from vbp. The lower half now turns off first, the
-  dummy MN59 takes back MN51's charge, and MN55 is a 2-stack (section 14).
+  dummy MN51D takes back MN51's charge, and MN55 is a 2-stack (section 14).
 - The footer moved the hold centre 7 mV above vdd/2, which MN52 at 100 fins takes back.
 - The release run without a start kick for the ring is not at rest: with hold held high, vbp moved by +0.40 to
   -0.36 mV over 12 ns at ff. The release figures are taken against a base run with hold kept high.
@@ -728,7 +728,7 @@ there, before the transistor run (9.2 CPU-minutes).
 ### 13.1 Design
 
 The tails of both trim amplifiers (MN17 and MN37) mirror trim_bias, a reference that follows neither the band
-nor vctl. MP61A to MP61D, a 4-stack of 1-fin sram PMOS with their gates at vss, feed the diode MN61 (a 2-stack
+nor vctl. MP17RA to MP17RD, a 4-stack of 1-fin sram PMOS with their gates at vss, feed the diode MN17R (a 2-stack
 of 160 fins), and each 16-fin tail carries a tenth of the reference. The pump has no en pin, so the reference
 runs whenever the supply is up, also with en low. The loads MP16, MP17, MP36 and MP37 are rvt, so that the
 load diode keeps more than 3 U_T across it at 0.5 uA. The proportional amplifier (MN35, MN36, MP36, MP37) is a
@@ -833,15 +833,15 @@ is high. The signals follow in this table, in the order in which they switch at 
 | Signal | Driver | Load | Switches |
 |---|---|---|---|
 | hold | pin, through the sequencer's 1 kohm | MN19, MN39, MN56, MP50 and MN50 | MN56 (tie), the preset sinks |
-| holdb | MP50 24 fins, MN50 12 fins | 378 fins (MP56, the preset switches and feeds, MN54, MN55, MP57, MN57) | MP56 (tie), the trim presets, MN54, MN55 |
-| hold_late | MP57 12 fins, MN57 24 fins | 256 fins | MN51, MN53, the footer MN60 |
-| hold_lateb | MP58 8 fins, MN58 4 fins | the dummy MN59 | MN59 |
+| holdb | MP50 24 fins, MN50 12 fins | 378 fins (MP56, the preset switches and feeds, MN54, MN55, MP50L, MN50L) | MP56 (tie), the trim presets, MN54, MN55 |
+| hold_late | MP50L 12 fins, MN50L 24 fins | 256 fins | MN51, MN53, the footer MN52F |
+| hold_lateb | MP50D 8 fins, MN50D 4 fins | the dummy MN51D | MN51D |
 
 MN54 (16 fins, on holdb) pulls the lower half's gate down while MN53 still links it to the centre, so the
 lower half turns off a little before the upper half. MN51's falling gate then drives charge into the centre,
-which the dummy MN59 (24 fins, source and drain on the centre) takes back one stage later. MN55 is a 2-stack,
+which the dummy MN51D (24 fins, source and drain on the centre) takes back one stage later. MN55 is a 2-stack,
 so that what is left is refilled from vbp slowly enough for biasgen's half-buffer to supply it. The footer
-MN60 (160 fins) stacks the off lower half and cuts its leakage, which MN55 draws out of vbp, from 0.15 to
+MN52F (160 fins) stacks the off lower half and cuts its leakage, which MN55 draws out of vbp, from 0.15 to
 about 0.11 uA at ss. MN52 has 100 fins against MN51's 80 to make up for the footer, so the centre sits within
 1.1 mV of vdd/2 at tt, ss and ff (scratch operating points, not kept). In the release runs of the built cells
 holdb crosses vdd/2 10 to 15 ps after hold and rises in 13 to 22 ps (10 to 90 %), where the 2-fin inverter
