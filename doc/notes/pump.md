@@ -886,3 +886,13 @@ start-up bench equal those of commit 60276d2) gave the figures in the next table
 The centre still dips by 45 to 75 mV at release, and vbp's move is its refill through MN55 and, at ss, the
 step of the parked centre's leakage. ff keeps 15 % of margin. The loop bench's settling run takes the release
 kick back (release_shift in benches/loop.py), so lock and lock_tt were not rerun here with the new release.
+
+### 14.4 Other benches on the built pump
+
+The loop bench at tt (`signoff sim signoff/bausel.toml loop --corner tt` on a copy of commit 4848f26, whose
+cells differ from the final ones only in device names) met every row: settled_ns 92 ns, drift_size_ps 0.04,
+correction_ps 25.19, spur_dbc -54.8, power_mw 1.834, model_error_pct 6 and kp_error_pct 7.6, in 17
+CPU-minutes. The kick that its settling run takes back at hold's release read -0.146 mV there, against
+-0.637 mV at tt on commit 1f846cf (section 12.3). The model bench at ff (commit bfc387d) read 11.476 and
+13.877 MHz, 1.174 and 1.074 dB, a lock time of 1076 ns, rj_ps 2.914 and dj_ps 35.3 (the stretch row stays
+missed, as before). The loop bench at ss and ff and the model bench at tt and ss were not run on these cells.
