@@ -24,7 +24,7 @@ F_REF         = 250e6
 N_POINTS      = (10, 20)
 N_LOCK        = range(10, 21, 2)
 C_1           = 24e-12
-C_2           = 1e-12
+C_2           = 2e-12
 WINDOW_EDGE   = 0.25           # window is 0.25 V to vdd - 0.25 V
 TABLE_SPANS   = (0.45e-9, 0.8e-9, 1.5e-9)     # band 0 at the window's low, centre, high
 TABLE_STEP    = 4e-12          # 1.3 % slow on a ring period, for the band table only
@@ -820,6 +820,7 @@ def main():
     if lock is not None:
         print(f"lock_time_ns = {lock:.1f}")
     print(f"rj_ps = {rj * 1e12:.3f}")
+    print(f"rj_biasgen_ps = {noise.integrated_rms(f, sources['biasgen']) * 1e12:.3f}")
     print(f"dj_ps = {dj * 1e12:.3f}")
     return 0
 

@@ -61,7 +61,7 @@ R_SUPPLY      = 1.0
 L_SUPPLY      = 1e-9
 DECAP         = 1e-9
 C_1           = 24e-12
-C_2           = 1e-12
+C_2           = 2e-12
 
 # vco_cell DC transfer at band 0
 RAILS         = ("vdd", "vss")

@@ -7,7 +7,7 @@
 
 .subckt pll ref_clk band0 band1 band2 p0 p1 p2 p3 hold freeze oe div_rstb en clk_out fb_clk
 + vctl_hi vctl_lo vdd vss
-+ c1=24p c2=1p cdecap=1n
++ c1=24p c2=2p cdecap=1n
 
 * ----------------------------------------------------------------------------
 * Phase detector and pumps

@@ -20,7 +20,7 @@ from bausel.spice import ROOT, SimulationError, log_cpu, run_deck
 F_REF       = 250e6
 P_CODE      = 10
 C_1         = 24e-12
-C_2         = 1e-12
+C_2         = 2e-12
 DECAP       = 1e-9             # the IP's own decoupling, as in pll.spice
 R_SUPPLY    = 1.0              # grid and package
 L_SUPPLY    = 1e-9
