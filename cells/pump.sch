@@ -30,7 +30,7 @@ C {nfet.sym} 0 160 0 0 {name=MN1B model=nmos_lvt l=20n nfin=128}
 C {lab_pin.sym} -20 160 0 0 {name=l5 lab=vbn}
 C {lab_pin.sym} 20 190 0 1 {name=l6 lab=mn1_mid2}
 C {lab_pin.sym} 20 160 0 1 {name=l7 lab=vss}
-T {base leg, 4 x 20 nm at 8 x the fins, 4 x the first current, 1.6 % of spread at tt} -40 205 0 0 0.15 0.15 {}
+T {base leg, 4 x 20 nm at 32 x the fins, 16 x the first current, for the pumps' spread} -40 205 0 0 0.15 0.15 {}
 C {nfet.sym} 360 100 0 0 {name=MN2A model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 340 100 0 0 {name=l8 lab=vbn}
 C {lab_pin.sym} 380 70 0 1 {name=l9 lab=leg1}
@@ -94,7 +94,7 @@ C {pfet.sym} 720 400 0 0 {name=MP1B model=pmos_lvt l=20n nfin=1024}
 C {lab_pin.sym} 700 400 0 0 {name=l49 lab=pref}
 C {lab_pin.sym} 740 430 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 740 400 0 1 {name=l51 lab=vdd}
-T {reference diode, 4 x the leg current at a quarter of the density, weak inversion for matching} 680 445 0 0 0.15 0.15 {}
+T {reference diode, 16 x the first leg current at a quarter of the density, weak inversion for matching} 680 445 0 0 0.15 0.15 {}
 T {---- integrating pump ----} -40 590 0 0 0.25 0.25 {}
 C {pfet.sym} 0 680 0 0 {name=MP11A model=pmos_lvt l=20n nfin=400}
 C {lab_pin.sym} -20 680 0 0 {name=l52 lab=pref}
@@ -105,7 +105,7 @@ C {pfet.sym} 0 740 0 0 {name=MP11B model=pmos_lvt l=20n nfin=400}
 C {lab_pin.sym} -20 740 0 0 {name=l56 lab=pref}
 C {lab_pin.sym} 20 770 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 740 0 1 {name=l58 lab=vdd}
-T {base feed for bands 4 to 7, about 6 x the first current, so that the wide diode matches} -40 785 0 0 0.15 0.15 {}
+T {base feed for bands 4 to 7, about 24 x the first current, so that the wide diode matches} -40 785 0 0 0.15 0.15 {}
 C {nfet.sym} 360 680 0 0 {name=MN11A model=nmos_lvt l=20n nfin=24576}
 C {lab_pin.sym} 340 680 0 0 {name=l59 lab=nref_int}
 C {lab_pin.sym} 380 650 0 1 {name=l60 lab=nref_int}
@@ -115,7 +115,7 @@ C {nfet.sym} 360 740 0 0 {name=MN11B model=nmos_lvt l=20n nfin=24576}
 C {lab_pin.sym} 340 740 0 0 {name=l63 lab=nref_int}
 C {lab_pin.sym} 380 770 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 380 740 0 1 {name=l65 lab=vss}
-T {sink mirror diode, 128 x the fins, weak inversion, so spread falls as 1/sqrt(fins)} 320 785 0 0 0.15 0.15 {}
+T {sink mirror diode, 2048 x the fins, weak inversion, so spread falls as 1/sqrt(fins)} 320 785 0 0 0.15 0.15 {}
 C {nfet.sym} 720 680 0 0 {name=MN12A model=nmos_lvt l=20n nfin=1216}
 C {lab_pin.sym} 700 680 0 0 {name=l66 lab=nref_int}
 C {lab_pin.sym} 740 650 0 1 {name=l67 lab=sink_int_low}
@@ -125,7 +125,7 @@ C {nfet.sym} 720 740 0 0 {name=MN12B model=nmos_lvt l=20n nfin=1216}
 C {lab_pin.sym} 700 740 0 0 {name=l70 lab=nref_int}
 C {lab_pin.sym} 740 770 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 740 740 0 1 {name=l72 lab=vss}
-T {sink, 16 x the fins at I_i for its spread} 680 785 0 0 0.15 0.15 {}
+T {sink, 64 x the fins at I_i for its spread} 680 785 0 0 0.15 0.15 {}
 C {nfet.sym} 1080 680 0 0 {name=MN13 model=nmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 1060 680 0 0 {name=l73 lab=up}
 C {lab_pin.sym} 1100 650 0 1 {name=l74 lab=vctl}
@@ -293,7 +293,7 @@ C {pfet.sym} 0 2140 0 0 {name=MP31B model=pmos_lvt l=20n nfin=816}
 C {lab_pin.sym} -20 2140 0 0 {name=l183 lab=pref}
 C {lab_pin.sym} 20 2170 0 1 {name=l184 lab=vdd}
 C {lab_pin.sym} 20 2140 0 1 {name=l185 lab=vdd}
-T {base feed of the proportional legs, bands 4 to 7, 27 x the first fins at a quarter of the density} -40 2185 0 0 0.15 0.15 {}
+T {base feed of the proportional legs, bands 4 to 7, 81 x the first fins at a quarter of the density} -40 2185 0 0 0.15 0.15 {}
 C {nfet.sym} 360 2080 0 0 {name=MN31A model=nmos_lvt l=20n nfin=3600}
 C {lab_pin.sym} 340 2080 0 0 {name=l186 lab=nref_prop}
 C {lab_pin.sym} 380 2050 0 1 {name=l187 lab=nref_prop}
@@ -303,7 +303,7 @@ C {nfet.sym} 360 2140 0 0 {name=MN31B model=nmos_lvt l=20n nfin=3600}
 C {lab_pin.sym} 340 2140 0 0 {name=l190 lab=nref_prop}
 C {lab_pin.sym} 380 2170 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 380 2140 0 1 {name=l192 lab=vss}
-T {sink mirror diode, density set for the 96-fin leg sinks} 320 2185 0 0 0.15 0.15 {}
+T {sink mirror diode, density set for the 192-fin leg sinks} 320 2185 0 0 0.15 0.15 {}
 C {nfet.sym} 720 2080 0 0 {name=MN33 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 700 2080 0 0 {name=l193 lab=up}
 C {lab_pin.sym} 740 2050 0 1 {name=l194 lab=vbp}
@@ -386,7 +386,7 @@ C {cap.sym} 0 2560 0 0 {name=C32 value=\{0.2p*cap_scale\}}
 C {lab_pin.sym} 0 2530 0 1 {name=l246 lab=rep_prop}
 C {lab_pin.sym} 0 2590 0 1 {name=l247 lab=vss}
 T {replica node, keeps its pole above crossover} -40 2605 0 0 0.15 0.15 {}
-T {---- proportional pump legs, five of three first legs each ----} -40 2810 0 0 0.25 0.25 {}
+T {---- proportional pump legs, five of six first legs each ----} -40 2810 0 0 0.25 0.25 {}
 C {nfet.sym} 0 2900 0 0 {name=MN32_1A model=nmos_lvt l=20n nfin=192}
 C {lab_pin.sym} -20 2900 0 0 {name=l248 lab=nref_prop}
 C {lab_pin.sym} 20 2870 0 1 {name=l249 lab=sink_prop_low}
@@ -396,7 +396,7 @@ C {nfet.sym} 0 2960 0 0 {name=MN32_1B model=nmos_lvt l=20n nfin=192}
 C {lab_pin.sym} -20 2960 0 0 {name=l252 lab=nref_prop}
 C {lab_pin.sym} 20 2990 0 1 {name=l253 lab=vss}
 C {lab_pin.sym} 20 2960 0 1 {name=l254 lab=vss}
-T {leg 1 sink, 96 fins for its spread} -40 3005 0 0 0.15 0.15 {}
+T {leg 1 sink, 192 fins for its spread} -40 3005 0 0 0.15 0.15 {}
 C {pfet.sym} 360 2900 0 0 {name=MP32_1A model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 340 2900 0 0 {name=l255 lab=pref}
 C {lab_pin.sym} 380 2870 0 1 {name=l256 lab=source_prop}
@@ -426,7 +426,7 @@ C {nfet.sym} 1080 2960 0 0 {name=MN32_2B model=nmos_lvt l=20n nfin=192}
 C {lab_pin.sym} 1060 2960 0 0 {name=l273 lab=nref_prop}
 C {lab_pin.sym} 1100 2990 0 1 {name=l274 lab=vss}
 C {lab_pin.sym} 1100 2960 0 1 {name=l275 lab=vss}
-T {leg 2 sink, 96 fins for its spread} 1040 3005 0 0 0.15 0.15 {}
+T {leg 2 sink, 192 fins for its spread} 1040 3005 0 0 0.15 0.15 {}
 C {pfet.sym} 1440 2900 0 0 {name=MP32_2A model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1420 2900 0 0 {name=l276 lab=pref}
 C {lab_pin.sym} 1460 2870 0 1 {name=l277 lab=source_prop}
@@ -456,7 +456,7 @@ C {nfet.sym} 0 3200 0 0 {name=MN32_3B model=nmos_lvt l=20n nfin=192}
 C {lab_pin.sym} -20 3200 0 0 {name=l294 lab=nref_prop}
 C {lab_pin.sym} 20 3230 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 20 3200 0 1 {name=l296 lab=vss}
-T {leg 3 sink, 96 fins for its spread} -40 3245 0 0 0.15 0.15 {}
+T {leg 3 sink, 192 fins for its spread} -40 3245 0 0 0.15 0.15 {}
 C {pfet.sym} 360 3140 0 0 {name=MP32_3A model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 340 3140 0 0 {name=l297 lab=pref}
 C {lab_pin.sym} 380 3110 0 1 {name=l298 lab=source_prop}
@@ -486,7 +486,7 @@ C {nfet.sym} 1080 3200 0 0 {name=MN32_4B model=nmos_lvt l=20n nfin=192}
 C {lab_pin.sym} 1060 3200 0 0 {name=l315 lab=nref_prop}
 C {lab_pin.sym} 1100 3230 0 1 {name=l316 lab=vss}
 C {lab_pin.sym} 1100 3200 0 1 {name=l317 lab=vss}
-T {leg 4 sink, 96 fins for its spread} 1040 3245 0 0 0.15 0.15 {}
+T {leg 4 sink, 192 fins for its spread} 1040 3245 0 0 0.15 0.15 {}
 C {pfet.sym} 1440 3140 0 0 {name=MP32_4A model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1420 3140 0 0 {name=l318 lab=pref}
 C {lab_pin.sym} 1460 3110 0 1 {name=l319 lab=source_prop}
@@ -516,7 +516,7 @@ C {nfet.sym} 0 3440 0 0 {name=MN32_5B model=nmos_lvt l=20n nfin=192}
 C {lab_pin.sym} -20 3440 0 0 {name=l336 lab=nref_prop}
 C {lab_pin.sym} 20 3470 0 1 {name=l337 lab=vss}
 C {lab_pin.sym} 20 3440 0 1 {name=l338 lab=vss}
-T {leg 5 sink, 96 fins for its spread} -40 3485 0 0 0.15 0.15 {}
+T {leg 5 sink, 192 fins for its spread} -40 3485 0 0 0.15 0.15 {}
 C {pfet.sym} 360 3380 0 0 {name=MP32_5A model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 340 3380 0 0 {name=l339 lab=pref}
 C {lab_pin.sym} 380 3350 0 1 {name=l340 lab=source_prop}
@@ -547,7 +547,7 @@ C {pfet.sym} 0 4500 0 0 {name=MP38B model=pmos_lvt l=20n nfin=192}
 C {lab_pin.sym} -20 4500 0 0 {name=l504 lab=pref}
 C {lab_pin.sym} 20 4530 0 1 {name=l505 lab=vdd}
 C {lab_pin.sym} 20 4500 0 1 {name=l506 lab=vdd}
-T {fixed share, 16 legs} -40 4545 0 0 0.15 0.15 {}
+T {fixed share, 8 legs} -40 4545 0 0 0.15 0.15 {}
 C {pfet.sym} 360 4440 0 0 {name=MP39A model=pmos_lvt l=20n nfin=50}
 C {lab_pin.sym} 340 4440 0 0 {name=l507 lab=preset_prop}
 C {lab_pin.sym} 380 4410 0 1 {name=l508 lab=preset_feed_prop}
@@ -557,7 +557,7 @@ C {pfet.sym} 360 4500 0 0 {name=MP39B model=pmos_lvt l=20n nfin=50}
 C {lab_pin.sym} 340 4500 0 0 {name=l511 lab=preset_prop}
 C {lab_pin.sym} 380 4530 0 1 {name=l512 lab=vdd}
 C {lab_pin.sym} 380 4500 0 1 {name=l513 lab=vdd}
-T {trim share as a diode, 16 legs and 2 fins more for its lower drain voltage} 320 4545 0 0 0.15 0.15 {}
+T {trim share as a diode, 8 legs and 2 fins more for its lower drain voltage} 320 4545 0 0 0.15 0.15 {}
 C {pfet.sym} 720 4440 0 0 {name=MP41 model=pmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 700 4440 0 0 {name=l514 lab=holdb}
 C {lab_pin.sym} 740 4410 0 1 {name=l515 lab=preset_prop}
@@ -573,7 +573,7 @@ C {nfet.sym} 1080 4500 0 0 {name=MN38B model=nmos_lvt l=20n nfin=1536}
 C {lab_pin.sym} 1060 4500 0 0 {name=l522 lab=nref_prop}
 C {lab_pin.sym} 1100 4530 0 1 {name=l523 lab=vss}
 C {lab_pin.sym} 1100 4500 0 1 {name=l524 lab=vss}
-T {sink, 16 legs} 1040 4545 0 0 0.15 0.15 {}
+T {sink, 8 legs} 1040 4545 0 0 0.15 0.15 {}
 C {nfet.sym} 1440 4440 0 0 {name=MN39 model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 1420 4440 0 0 {name=l525 lab=hold}
 C {lab_pin.sym} 1460 4410 0 1 {name=l526 lab=preset_prop}
@@ -825,7 +825,7 @@ C {pfet.sym} 2200 1560 0 0 {name=MP27B model=pmos_lvt l=20n nfin=100}
 C {lab_pin.sym} 2180 1560 0 0 {name=l764 lab=pref}
 C {lab_pin.sym} 2220 1590 0 1 {name=l766 lab=vdd}
 C {lab_pin.sym} 2220 1560 0 1 {name=l767 lab=vdd}
-T {preset feed, a copy of MP11} 2160 1605 0 0 0.15 0.15 {}
+T {preset feed, a quarter of MP11} 2160 1605 0 0 0.15 0.15 {}
 C {pfet.sym} 2560 1500 0 0 {name=MP28A model=pmos_lvt l=20n nfin=25}
 C {lab_pin.sym} 2540 1500 0 0 {name=l768 lab=pref}
 C {lab_pin.sym} 2580 1470 0 1 {name=l769 lab=feed_preset_int}
@@ -835,7 +835,7 @@ C {pfet.sym} 2560 1560 0 0 {name=MP28B model=pmos_lvt l=20n nfin=25}
 C {lab_pin.sym} 2540 1560 0 0 {name=l772 lab=pref}
 C {lab_pin.sym} 2580 1590 0 1 {name=l774 lab=vdd}
 C {lab_pin.sym} 2580 1560 0 1 {name=l775 lab=vdd}
-T {preset extra feed, a copy of MP25} 2520 1605 0 0 0.15 0.15 {}
+T {preset extra feed, a quarter of MP25} 2520 1605 0 0 0.15 0.15 {}
 C {pfet.sym} 2920 1500 0 0 {name=MP29 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2900 1500 0 0 {name=l776 lab=band2}
 C {lab_pin.sym} 2940 1470 0 1 {name=l777 lab=nref_preset_int}
@@ -851,7 +851,7 @@ C {nfet.sym} 3280 1560 0 0 {name=MN27B model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 3260 1560 0 0 {name=l784 lab=nref_preset_int}
 C {lab_pin.sym} 3300 1590 0 1 {name=l786 lab=vss}
 C {lab_pin.sym} 3300 1560 0 1 {name=l787 lab=vss}
-T {preset diode at a sixteenth of MN11's fins, so the hold release kicks this node and not nref_int} 3240 1605 0 0 0.15 0.15 {}
+T {preset diode at 1/256 of MN11's fins, so the hold release kicks this node and not nref_int} 3240 1605 0 0 0.15 0.15 {}
 C {cap.sym} 720 6800 0 0 {name=CW33 value=\{cwire\}}
 C {lab_pin.sym} 720 6770 0 1 {name=l788 lab=nref_preset_int}
 C {lab_pin.sym} 720 6830 0 1 {name=l789 lab=vss}
@@ -863,13 +863,13 @@ C {lab_pin.sym} 2900 680 0 0 {name=l800 lab=vbn}
 C {lab_pin.sym} 2940 650 0 1 {name=l801 lab=sink_int}
 C {lab_pin.sym} 2940 710 0 1 {name=l802 lab=sink_int_low}
 C {lab_pin.sym} 2940 680 0 1 {name=l803 lab=vss}
-T {cascode on vbn, so MN12's 304-fin drain stays off the switched node} 2880 725 0 0 0.15 0.15 {}
+T {cascode on vbn, so MN12's 1216-fin drain stays off the switched node} 2880 725 0 0 0.15 0.15 {}
 C {nfet.sym} 2920 2080 0 0 {name=MN30 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 2900 2080 0 0 {name=l804 lab=vbn}
 C {lab_pin.sym} 2940 2050 0 1 {name=l805 lab=sink_prop}
 C {lab_pin.sym} 2940 2110 0 1 {name=l806 lab=sink_prop_low}
 C {lab_pin.sym} 2940 2080 0 1 {name=l807 lab=vss}
-T {cascode on vbn, so the legs' 480 fins of drain stay off the switched node; 32 slvt fins keep its own drain small, since sink_prop swings with rep_prop - vbp at every up edge, and leave the legs 0.13 V} 2880 2125 0 0 0.15 0.15 {}
+T {cascode on vbn, so the legs' 960 fins of drain stay off the switched node; 64 slvt fins keep its own drain small, since sink_prop swings with rep_prop - vbp at every up edge, and leave the legs 0.13 V} 2880 2125 0 0 0.15 0.15 {}
 C {cap.sym} 1440 6800 0 0 {name=CW35 value=\{cwire\}}
 C {lab_pin.sym} 1440 6770 0 1 {name=l808 lab=sink_int_low}
 C {lab_pin.sym} 1440 6830 0 1 {name=l809 lab=vss}

@@ -12,13 +12,13 @@ PUMP   = ROOT / "cells" / "pump.sch"
 DEVICE = re.compile(r"\{name=(\w+) model=(\w+) l=20n nfin=(\d+)\}")
 
 # Designed values of the pump pair
-INT_SINK_FINS    = 304
-INT_DIODE_FINS   = 1536
+INT_SINK_FINS    = 1216
+INT_DIODE_FINS   = 24576
 PROP_LEGS        = 5
-PROP_SINK_FINS   = 96
-PROP_FIXED_FINS  = 12
-PROP_TRIM_FINS   = 3
-PROP_PRESET_LEGS = 16
+PROP_SINK_FINS   = 192
+PROP_FIXED_FINS  = 24
+PROP_TRIM_FINS   = 6
+PROP_PRESET_LEGS = 8
 INT_PRESET_SCALE = 16
 PREF_DENSITY     = 4           # MP1's fins over the leg current, against the first pump
 BAND_FEED_GAIN   = 1.25        # feed in bands 0 to 3 over bands 4 to 7
@@ -71,11 +71,12 @@ def test_integral_sources_follow_the_sink(devices):
 def test_integral_preset_scales_with_the_pump(devices):
     assert stack(devices, "MP18") == INT_PRESET_SCALE * stack(devices, "MP12")
 
-    # the preset sink has its own diode, fed by copies of the pump's feeds
-    assert stack(devices, "MP27") == stack(devices, "MP11")
-    assert stack(devices, "MP28") == stack(devices, "MP25")
-    preset = stack(devices, "MN18") / stack(devices, "MN27")
-    assert 1.0 <= preset / (INT_PRESET_SCALE * INT_SINK_FINS / INT_DIODE_FINS) <= 1.15
+    # the preset sink has its own diode, fed at the pump's feed density
+    assert (stack(devices, "MP28") / stack(devices, "MP27")
+            == stack(devices, "MP25") / stack(devices, "MP11"))
+    sink = stack(devices, "MP11") * INT_SINK_FINS / INT_DIODE_FINS
+    preset = stack(devices, "MP27") * stack(devices, "MN18") / stack(devices, "MN27")
+    assert 1.0 <= preset / (INT_PRESET_SCALE * sink) <= 1.15
     assert stack(devices, "MP19") * 24 == INT_PRESET_SCALE * 27 * stack(devices, "MP13")
 
 # ----------------------------------------------------------------------------
