@@ -21,111 +21,111 @@ C {ipin.sym} 1200 -120 0 0 {name=p11 lab=band2}
 C {iopin.sym} 1320 -120 0 0 {name=p12 lab=vdd}
 C {iopin.sym} 1440 -120 0 0 {name=p13 lab=vss}
 T {---- band reference legs ----} -40 10 0 0 0.25 0.25 {}
-C {nfet.sym} 0 100 0 0 {name=MN1A model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 0 100 0 0 {name=MN1A model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=vbn}
 C {lab_pin.sym} 20 70 0 1 {name=l2 lab=leg0}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=mn1_mid}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vss}
-C {nfet.sym} 0 160 0 0 {name=MN1B model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 0 160 0 0 {name=MN1B model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} -20 160 0 0 {name=l5 lab=vbn}
 C {lab_pin.sym} 20 190 0 1 {name=l6 lab=mn1_mid2}
 C {lab_pin.sym} 20 160 0 1 {name=l7 lab=vss}
-T {base leg, 4 x 20 nm at 32 x the fins, 16 x the first current, for the pumps' spread} -40 205 0 0 0.15 0.15 {}
-C {nfet.sym} 360 100 0 0 {name=MN2A model=nmos_lvt l=20n nfin=32}
+T {base leg, 4 x 20 nm at 8 x the fins, 4 x the first current, 1.6 % of spread at tt} -40 205 0 0 0.15 0.15 {}
+C {nfet.sym} 360 100 0 0 {name=MN2A model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 100 0 0 {name=l8 lab=vbn}
 C {lab_pin.sym} 380 70 0 1 {name=l9 lab=leg1}
 C {lab_pin.sym} 380 130 0 1 {name=l10 lab=mn2_mid}
 C {lab_pin.sym} 380 100 0 1 {name=l11 lab=vss}
-C {nfet.sym} 360 160 0 0 {name=MN2B model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 360 160 0 0 {name=MN2B model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 160 0 0 {name=l12 lab=vbn}
 C {lab_pin.sym} 380 190 0 1 {name=l13 lab=mn2_mid2}
 C {lab_pin.sym} 380 160 0 1 {name=l14 lab=vss}
 T {1x band leg, 4 x 20 nm} 320 205 0 0 0.15 0.15 {}
-C {nfet.sym} 720 100 0 0 {name=MN3A model=nmos_lvt l=20n nfin=64}
+C {nfet.sym} 720 100 0 0 {name=MN3A model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 700 100 0 0 {name=l15 lab=vbn}
 C {lab_pin.sym} 740 70 0 1 {name=l16 lab=leg2}
 C {lab_pin.sym} 740 130 0 1 {name=l17 lab=mn3_mid}
 C {lab_pin.sym} 740 100 0 1 {name=l18 lab=vss}
-C {nfet.sym} 720 160 0 0 {name=MN3B model=nmos_lvt l=20n nfin=64}
+C {nfet.sym} 720 160 0 0 {name=MN3B model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 700 160 0 0 {name=l19 lab=vbn}
 C {lab_pin.sym} 740 190 0 1 {name=l20 lab=mn3_mid2}
 C {lab_pin.sym} 740 160 0 1 {name=l21 lab=vss}
 T {2x band leg, 4 x 20 nm} 680 205 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 100 0 0 {name=MN4A model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 1080 100 0 0 {name=MN4A model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1060 100 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 1100 70 0 1 {name=l23 lab=leg4}
 C {lab_pin.sym} 1100 130 0 1 {name=l24 lab=mn4_mid}
 C {lab_pin.sym} 1100 100 0 1 {name=l25 lab=vss}
-C {nfet.sym} 1080 160 0 0 {name=MN4B model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 1080 160 0 0 {name=MN4B model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1060 160 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 1100 190 0 1 {name=l27 lab=mn4_mid2}
 C {lab_pin.sym} 1100 160 0 1 {name=l28 lab=vss}
 T {4x band leg, 4 x 20 nm} 1040 205 0 0 0.15 0.15 {}
-C {nfet.sym} 1440 100 0 0 {name=MN5 model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 1440 100 0 0 {name=MN5 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1420 100 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1460 70 0 1 {name=l30 lab=pref}
 C {lab_pin.sym} 1460 130 0 1 {name=l31 lab=leg0}
 C {lab_pin.sym} 1460 100 0 1 {name=l32 lab=vss}
 T {always on, same drop as a band switch} 1400 145 0 0 0.15 0.15 {}
-C {nfet.sym} 1800 100 0 0 {name=MN6 model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 1800 100 0 0 {name=MN6 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1780 100 0 0 {name=l33 lab=band0}
 C {lab_pin.sym} 1820 70 0 1 {name=l34 lab=pref}
 C {lab_pin.sym} 1820 130 0 1 {name=l35 lab=leg1}
 C {lab_pin.sym} 1820 100 0 1 {name=l36 lab=vss}
 T {band0 switch, twice the leg} 1760 145 0 0 0.15 0.15 {}
-C {nfet.sym} 0 340 0 0 {name=MN7 model=nmos_lvt l=20n nfin=64}
+C {nfet.sym} 0 340 0 0 {name=MN7 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} -20 340 0 0 {name=l37 lab=band1}
 C {lab_pin.sym} 20 310 0 1 {name=l38 lab=pref}
 C {lab_pin.sym} 20 370 0 1 {name=l39 lab=leg2}
 C {lab_pin.sym} 20 340 0 1 {name=l40 lab=vss}
 T {band1 switch, twice the leg} -40 385 0 0 0.15 0.15 {}
-C {nfet.sym} 360 340 0 0 {name=MN8 model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 360 340 0 0 {name=MN8 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 340 340 0 0 {name=l41 lab=band2}
 C {lab_pin.sym} 380 310 0 1 {name=l42 lab=pref}
 C {lab_pin.sym} 380 370 0 1 {name=l43 lab=leg4}
 C {lab_pin.sym} 380 340 0 1 {name=l44 lab=vss}
 T {band2 switch, twice the leg} 320 385 0 0 0.15 0.15 {}
-C {pfet.sym} 720 340 0 0 {name=MP1A model=pmos_lvt l=20n nfin=1024}
+C {pfet.sym} 720 340 0 0 {name=MP1A model=pmos_lvt l=20n nfin=256}
 C {lab_pin.sym} 700 340 0 0 {name=l45 lab=pref}
 C {lab_pin.sym} 740 310 0 1 {name=l46 lab=pref}
 C {lab_pin.sym} 740 370 0 1 {name=l47 lab=mp1_mid}
 C {lab_pin.sym} 740 340 0 1 {name=l48 lab=vdd}
-C {pfet.sym} 720 400 0 0 {name=MP1B model=pmos_lvt l=20n nfin=1024}
+C {pfet.sym} 720 400 0 0 {name=MP1B model=pmos_lvt l=20n nfin=256}
 C {lab_pin.sym} 700 400 0 0 {name=l49 lab=pref}
 C {lab_pin.sym} 740 430 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 740 400 0 1 {name=l51 lab=vdd}
-T {reference diode, 16 x the first leg current at a quarter of the density, weak inversion for matching} 680 445 0 0 0.15 0.15 {}
+T {reference diode, 4 x the leg current at a quarter of the density, weak inversion for matching} 680 445 0 0 0.15 0.15 {}
 T {---- integrating pump ----} -40 590 0 0 0.25 0.25 {}
-C {pfet.sym} 0 680 0 0 {name=MP11A model=pmos_lvt l=20n nfin=400}
+C {pfet.sym} 0 680 0 0 {name=MP11A model=pmos_lvt l=20n nfin=100}
 C {lab_pin.sym} -20 680 0 0 {name=l52 lab=pref}
 C {lab_pin.sym} 20 650 0 1 {name=l53 lab=nref_int}
 C {lab_pin.sym} 20 710 0 1 {name=l54 lab=mp11_mid}
 C {lab_pin.sym} 20 680 0 1 {name=l55 lab=vdd}
-C {pfet.sym} 0 740 0 0 {name=MP11B model=pmos_lvt l=20n nfin=400}
+C {pfet.sym} 0 740 0 0 {name=MP11B model=pmos_lvt l=20n nfin=100}
 C {lab_pin.sym} -20 740 0 0 {name=l56 lab=pref}
 C {lab_pin.sym} 20 770 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 740 0 1 {name=l58 lab=vdd}
-T {base feed for bands 4 to 7, about 24 x the first current, so that the wide diode matches} -40 785 0 0 0.15 0.15 {}
-C {nfet.sym} 360 680 0 0 {name=MN11A model=nmos_lvt l=20n nfin=24576}
+T {base feed for bands 4 to 7, about 6 x the first current, so that the wide diode matches} -40 785 0 0 0.15 0.15 {}
+C {nfet.sym} 360 680 0 0 {name=MN11A model=nmos_lvt l=20n nfin=1536}
 C {lab_pin.sym} 340 680 0 0 {name=l59 lab=nref_int}
 C {lab_pin.sym} 380 650 0 1 {name=l60 lab=nref_int}
 C {lab_pin.sym} 380 710 0 1 {name=l61 lab=mn11_mid}
 C {lab_pin.sym} 380 680 0 1 {name=l62 lab=vss}
-C {nfet.sym} 360 740 0 0 {name=MN11B model=nmos_lvt l=20n nfin=24576}
+C {nfet.sym} 360 740 0 0 {name=MN11B model=nmos_lvt l=20n nfin=1536}
 C {lab_pin.sym} 340 740 0 0 {name=l63 lab=nref_int}
 C {lab_pin.sym} 380 770 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 380 740 0 1 {name=l65 lab=vss}
-T {sink mirror diode, 2048 x the fins, weak inversion, so spread falls as 1/sqrt(fins)} 320 785 0 0 0.15 0.15 {}
-C {nfet.sym} 720 680 0 0 {name=MN12A model=nmos_lvt l=20n nfin=1216}
+T {sink mirror diode, 128 x the fins, weak inversion, so spread falls as 1/sqrt(fins)} 320 785 0 0 0.15 0.15 {}
+C {nfet.sym} 720 680 0 0 {name=MN12A model=nmos_lvt l=20n nfin=304}
 C {lab_pin.sym} 700 680 0 0 {name=l66 lab=nref_int}
 C {lab_pin.sym} 740 650 0 1 {name=l67 lab=sink_int_low}
 C {lab_pin.sym} 740 710 0 1 {name=l68 lab=mn12_mid}
 C {lab_pin.sym} 740 680 0 1 {name=l69 lab=vss}
-C {nfet.sym} 720 740 0 0 {name=MN12B model=nmos_lvt l=20n nfin=1216}
+C {nfet.sym} 720 740 0 0 {name=MN12B model=nmos_lvt l=20n nfin=304}
 C {lab_pin.sym} 700 740 0 0 {name=l70 lab=nref_int}
 C {lab_pin.sym} 740 770 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 740 740 0 1 {name=l72 lab=vss}
-T {sink, 64 x the fins at I_i for its spread} 680 785 0 0 0.15 0.15 {}
+T {sink, 16 x the fins at I_i for its spread} 680 785 0 0 0.15 0.15 {}
 C {nfet.sym} 1080 680 0 0 {name=MN13 model=nmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 1060 680 0 0 {name=l73 lab=up}
 C {lab_pin.sym} 1100 650 0 1 {name=l74 lab=vctl}
@@ -284,26 +284,26 @@ C {lab_pin.sym} 20 1770 0 1 {name=l177 lab=preset_int}
 C {lab_pin.sym} 20 1740 0 1 {name=l178 lab=vdd}
 T {preset switch, a PMOS alone so that it sits at -0.28 V gate drive when off} -40 1785 0 0 0.15 0.15 {}
 T {---- proportional pump ----} -40 1990 0 0 0.25 0.25 {}
-C {pfet.sym} 0 2080 0 0 {name=MP31A model=pmos_lvt l=20n nfin=816}
+C {pfet.sym} 0 2080 0 0 {name=MP31A model=pmos_lvt l=20n nfin=272}
 C {lab_pin.sym} -20 2080 0 0 {name=l179 lab=pref}
 C {lab_pin.sym} 20 2050 0 1 {name=l180 lab=nref_prop}
 C {lab_pin.sym} 20 2110 0 1 {name=l181 lab=mp31_mid}
 C {lab_pin.sym} 20 2080 0 1 {name=l182 lab=vdd}
-C {pfet.sym} 0 2140 0 0 {name=MP31B model=pmos_lvt l=20n nfin=816}
+C {pfet.sym} 0 2140 0 0 {name=MP31B model=pmos_lvt l=20n nfin=272}
 C {lab_pin.sym} -20 2140 0 0 {name=l183 lab=pref}
 C {lab_pin.sym} 20 2170 0 1 {name=l184 lab=vdd}
 C {lab_pin.sym} 20 2140 0 1 {name=l185 lab=vdd}
-T {base feed of the proportional legs, bands 4 to 7, 81 x the first fins at a quarter of the density} -40 2185 0 0 0.15 0.15 {}
-C {nfet.sym} 360 2080 0 0 {name=MN31A model=nmos_lvt l=20n nfin=3600}
+T {base feed of the proportional legs, bands 4 to 7, 27 x the first fins at a quarter of the density} -40 2185 0 0 0.15 0.15 {}
+C {nfet.sym} 360 2080 0 0 {name=MN31A model=nmos_lvt l=20n nfin=1200}
 C {lab_pin.sym} 340 2080 0 0 {name=l186 lab=nref_prop}
 C {lab_pin.sym} 380 2050 0 1 {name=l187 lab=nref_prop}
 C {lab_pin.sym} 380 2110 0 1 {name=l188 lab=mn31_mid}
 C {lab_pin.sym} 380 2080 0 1 {name=l189 lab=vss}
-C {nfet.sym} 360 2140 0 0 {name=MN31B model=nmos_lvt l=20n nfin=3600}
+C {nfet.sym} 360 2140 0 0 {name=MN31B model=nmos_lvt l=20n nfin=1200}
 C {lab_pin.sym} 340 2140 0 0 {name=l190 lab=nref_prop}
 C {lab_pin.sym} 380 2170 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 380 2140 0 1 {name=l192 lab=vss}
-T {sink mirror diode, density set for the 192-fin leg sinks} 320 2185 0 0 0.15 0.15 {}
+T {sink mirror diode, density set for the 96-fin leg sinks} 320 2185 0 0 0.15 0.15 {}
 C {nfet.sym} 720 2080 0 0 {name=MN33 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 700 2080 0 0 {name=l193 lab=up}
 C {lab_pin.sym} 740 2050 0 1 {name=l194 lab=vbp}
@@ -386,153 +386,153 @@ C {cap.sym} 0 2560 0 0 {name=C32 value=\{0.2p*cap_scale\}}
 C {lab_pin.sym} 0 2530 0 1 {name=l246 lab=rep_prop}
 C {lab_pin.sym} 0 2590 0 1 {name=l247 lab=vss}
 T {replica node, keeps its pole above crossover} -40 2605 0 0 0.15 0.15 {}
-T {---- proportional pump legs, five of six first legs each ----} -40 2810 0 0 0.25 0.25 {}
-C {nfet.sym} 0 2900 0 0 {name=MN32_1A model=nmos_lvt l=20n nfin=192}
+T {---- proportional pump legs, five of three first legs each ----} -40 2810 0 0 0.25 0.25 {}
+C {nfet.sym} 0 2900 0 0 {name=MN32_1A model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} -20 2900 0 0 {name=l248 lab=nref_prop}
 C {lab_pin.sym} 20 2870 0 1 {name=l249 lab=sink_prop_low}
 C {lab_pin.sym} 20 2930 0 1 {name=l250 lab=mn32_1_mid}
 C {lab_pin.sym} 20 2900 0 1 {name=l251 lab=vss}
-C {nfet.sym} 0 2960 0 0 {name=MN32_1B model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 0 2960 0 0 {name=MN32_1B model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} -20 2960 0 0 {name=l252 lab=nref_prop}
 C {lab_pin.sym} 20 2990 0 1 {name=l253 lab=vss}
 C {lab_pin.sym} 20 2960 0 1 {name=l254 lab=vss}
-T {leg 1 sink, 192 fins for its spread} -40 3005 0 0 0.15 0.15 {}
-C {pfet.sym} 360 2900 0 0 {name=MP32_1A model=pmos_lvt l=20n nfin=24}
+T {leg 1 sink, 96 fins for its spread} -40 3005 0 0 0.15 0.15 {}
+C {pfet.sym} 360 2900 0 0 {name=MP32_1A model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 340 2900 0 0 {name=l255 lab=pref}
 C {lab_pin.sym} 380 2870 0 1 {name=l256 lab=source_prop}
 C {lab_pin.sym} 380 2930 0 1 {name=l257 lab=mp32_1_mid}
 C {lab_pin.sym} 380 2900 0 1 {name=l258 lab=vdd}
-C {pfet.sym} 360 2960 0 0 {name=MP32_1B model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 360 2960 0 0 {name=MP32_1B model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 340 2960 0 0 {name=l259 lab=pref}
 C {lab_pin.sym} 380 2990 0 1 {name=l260 lab=vdd}
 C {lab_pin.sym} 380 2960 0 1 {name=l261 lab=vdd}
 T {leg 1 fixed source, half the sink} 320 3005 0 0 0.15 0.15 {}
-C {pfet.sym} 720 2900 0 0 {name=MP33_1A model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 720 2900 0 0 {name=MP33_1A model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 700 2900 0 0 {name=l262 lab=trim_prop}
 C {lab_pin.sym} 740 2870 0 1 {name=l263 lab=source_prop}
 C {lab_pin.sym} 740 2930 0 1 {name=l264 lab=mp33_1_mid}
 C {lab_pin.sym} 740 2900 0 1 {name=l265 lab=vdd}
-C {pfet.sym} 720 2960 0 0 {name=MP33_1B model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 720 2960 0 0 {name=MP33_1B model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 700 2960 0 0 {name=l266 lab=trim_prop}
 C {lab_pin.sym} 740 2990 0 1 {name=l267 lab=vdd}
 C {lab_pin.sym} 740 2960 0 1 {name=l268 lab=vdd}
 T {leg 1 trim source} 680 3005 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 2900 0 0 {name=MN32_2A model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 1080 2900 0 0 {name=MN32_2A model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 1060 2900 0 0 {name=l269 lab=nref_prop}
 C {lab_pin.sym} 1100 2870 0 1 {name=l270 lab=sink_prop_low}
 C {lab_pin.sym} 1100 2930 0 1 {name=l271 lab=mn32_2_mid}
 C {lab_pin.sym} 1100 2900 0 1 {name=l272 lab=vss}
-C {nfet.sym} 1080 2960 0 0 {name=MN32_2B model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 1080 2960 0 0 {name=MN32_2B model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 1060 2960 0 0 {name=l273 lab=nref_prop}
 C {lab_pin.sym} 1100 2990 0 1 {name=l274 lab=vss}
 C {lab_pin.sym} 1100 2960 0 1 {name=l275 lab=vss}
-T {leg 2 sink, 192 fins for its spread} 1040 3005 0 0 0.15 0.15 {}
-C {pfet.sym} 1440 2900 0 0 {name=MP32_2A model=pmos_lvt l=20n nfin=24}
+T {leg 2 sink, 96 fins for its spread} 1040 3005 0 0 0.15 0.15 {}
+C {pfet.sym} 1440 2900 0 0 {name=MP32_2A model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1420 2900 0 0 {name=l276 lab=pref}
 C {lab_pin.sym} 1460 2870 0 1 {name=l277 lab=source_prop}
 C {lab_pin.sym} 1460 2930 0 1 {name=l278 lab=mp32_2_mid}
 C {lab_pin.sym} 1460 2900 0 1 {name=l279 lab=vdd}
-C {pfet.sym} 1440 2960 0 0 {name=MP32_2B model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 1440 2960 0 0 {name=MP32_2B model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1420 2960 0 0 {name=l280 lab=pref}
 C {lab_pin.sym} 1460 2990 0 1 {name=l281 lab=vdd}
 C {lab_pin.sym} 1460 2960 0 1 {name=l282 lab=vdd}
 T {leg 2 fixed source, half the sink} 1400 3005 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 2900 0 0 {name=MP33_2A model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1800 2900 0 0 {name=MP33_2A model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1780 2900 0 0 {name=l283 lab=trim_prop}
 C {lab_pin.sym} 1820 2870 0 1 {name=l284 lab=source_prop}
 C {lab_pin.sym} 1820 2930 0 1 {name=l285 lab=mp33_2_mid}
 C {lab_pin.sym} 1820 2900 0 1 {name=l286 lab=vdd}
-C {pfet.sym} 1800 2960 0 0 {name=MP33_2B model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1800 2960 0 0 {name=MP33_2B model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1780 2960 0 0 {name=l287 lab=trim_prop}
 C {lab_pin.sym} 1820 2990 0 1 {name=l288 lab=vdd}
 C {lab_pin.sym} 1820 2960 0 1 {name=l289 lab=vdd}
 T {leg 2 trim source} 1760 3005 0 0 0.15 0.15 {}
-C {nfet.sym} 0 3140 0 0 {name=MN32_3A model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 0 3140 0 0 {name=MN32_3A model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} -20 3140 0 0 {name=l290 lab=nref_prop}
 C {lab_pin.sym} 20 3110 0 1 {name=l291 lab=sink_prop_low}
 C {lab_pin.sym} 20 3170 0 1 {name=l292 lab=mn32_3_mid}
 C {lab_pin.sym} 20 3140 0 1 {name=l293 lab=vss}
-C {nfet.sym} 0 3200 0 0 {name=MN32_3B model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 0 3200 0 0 {name=MN32_3B model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} -20 3200 0 0 {name=l294 lab=nref_prop}
 C {lab_pin.sym} 20 3230 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 20 3200 0 1 {name=l296 lab=vss}
-T {leg 3 sink, 192 fins for its spread} -40 3245 0 0 0.15 0.15 {}
-C {pfet.sym} 360 3140 0 0 {name=MP32_3A model=pmos_lvt l=20n nfin=24}
+T {leg 3 sink, 96 fins for its spread} -40 3245 0 0 0.15 0.15 {}
+C {pfet.sym} 360 3140 0 0 {name=MP32_3A model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 340 3140 0 0 {name=l297 lab=pref}
 C {lab_pin.sym} 380 3110 0 1 {name=l298 lab=source_prop}
 C {lab_pin.sym} 380 3170 0 1 {name=l299 lab=mp32_3_mid}
 C {lab_pin.sym} 380 3140 0 1 {name=l300 lab=vdd}
-C {pfet.sym} 360 3200 0 0 {name=MP32_3B model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 360 3200 0 0 {name=MP32_3B model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 340 3200 0 0 {name=l301 lab=pref}
 C {lab_pin.sym} 380 3230 0 1 {name=l302 lab=vdd}
 C {lab_pin.sym} 380 3200 0 1 {name=l303 lab=vdd}
 T {leg 3 fixed source, half the sink} 320 3245 0 0 0.15 0.15 {}
-C {pfet.sym} 720 3140 0 0 {name=MP33_3A model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 720 3140 0 0 {name=MP33_3A model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 700 3140 0 0 {name=l304 lab=trim_prop}
 C {lab_pin.sym} 740 3110 0 1 {name=l305 lab=source_prop}
 C {lab_pin.sym} 740 3170 0 1 {name=l306 lab=mp33_3_mid}
 C {lab_pin.sym} 740 3140 0 1 {name=l307 lab=vdd}
-C {pfet.sym} 720 3200 0 0 {name=MP33_3B model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 720 3200 0 0 {name=MP33_3B model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 700 3200 0 0 {name=l308 lab=trim_prop}
 C {lab_pin.sym} 740 3230 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} 740 3200 0 1 {name=l310 lab=vdd}
 T {leg 3 trim source} 680 3245 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 3140 0 0 {name=MN32_4A model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 1080 3140 0 0 {name=MN32_4A model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 1060 3140 0 0 {name=l311 lab=nref_prop}
 C {lab_pin.sym} 1100 3110 0 1 {name=l312 lab=sink_prop_low}
 C {lab_pin.sym} 1100 3170 0 1 {name=l313 lab=mn32_4_mid}
 C {lab_pin.sym} 1100 3140 0 1 {name=l314 lab=vss}
-C {nfet.sym} 1080 3200 0 0 {name=MN32_4B model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 1080 3200 0 0 {name=MN32_4B model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 1060 3200 0 0 {name=l315 lab=nref_prop}
 C {lab_pin.sym} 1100 3230 0 1 {name=l316 lab=vss}
 C {lab_pin.sym} 1100 3200 0 1 {name=l317 lab=vss}
-T {leg 4 sink, 192 fins for its spread} 1040 3245 0 0 0.15 0.15 {}
-C {pfet.sym} 1440 3140 0 0 {name=MP32_4A model=pmos_lvt l=20n nfin=24}
+T {leg 4 sink, 96 fins for its spread} 1040 3245 0 0 0.15 0.15 {}
+C {pfet.sym} 1440 3140 0 0 {name=MP32_4A model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1420 3140 0 0 {name=l318 lab=pref}
 C {lab_pin.sym} 1460 3110 0 1 {name=l319 lab=source_prop}
 C {lab_pin.sym} 1460 3170 0 1 {name=l320 lab=mp32_4_mid}
 C {lab_pin.sym} 1460 3140 0 1 {name=l321 lab=vdd}
-C {pfet.sym} 1440 3200 0 0 {name=MP32_4B model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 1440 3200 0 0 {name=MP32_4B model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1420 3200 0 0 {name=l322 lab=pref}
 C {lab_pin.sym} 1460 3230 0 1 {name=l323 lab=vdd}
 C {lab_pin.sym} 1460 3200 0 1 {name=l324 lab=vdd}
 T {leg 4 fixed source, half the sink} 1400 3245 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 3140 0 0 {name=MP33_4A model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1800 3140 0 0 {name=MP33_4A model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1780 3140 0 0 {name=l325 lab=trim_prop}
 C {lab_pin.sym} 1820 3110 0 1 {name=l326 lab=source_prop}
 C {lab_pin.sym} 1820 3170 0 1 {name=l327 lab=mp33_4_mid}
 C {lab_pin.sym} 1820 3140 0 1 {name=l328 lab=vdd}
-C {pfet.sym} 1800 3200 0 0 {name=MP33_4B model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1800 3200 0 0 {name=MP33_4B model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1780 3200 0 0 {name=l329 lab=trim_prop}
 C {lab_pin.sym} 1820 3230 0 1 {name=l330 lab=vdd}
 C {lab_pin.sym} 1820 3200 0 1 {name=l331 lab=vdd}
 T {leg 4 trim source} 1760 3245 0 0 0.15 0.15 {}
-C {nfet.sym} 0 3380 0 0 {name=MN32_5A model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 0 3380 0 0 {name=MN32_5A model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} -20 3380 0 0 {name=l332 lab=nref_prop}
 C {lab_pin.sym} 20 3350 0 1 {name=l333 lab=sink_prop_low}
 C {lab_pin.sym} 20 3410 0 1 {name=l334 lab=mn32_5_mid}
 C {lab_pin.sym} 20 3380 0 1 {name=l335 lab=vss}
-C {nfet.sym} 0 3440 0 0 {name=MN32_5B model=nmos_lvt l=20n nfin=192}
+C {nfet.sym} 0 3440 0 0 {name=MN32_5B model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} -20 3440 0 0 {name=l336 lab=nref_prop}
 C {lab_pin.sym} 20 3470 0 1 {name=l337 lab=vss}
 C {lab_pin.sym} 20 3440 0 1 {name=l338 lab=vss}
-T {leg 5 sink, 192 fins for its spread} -40 3485 0 0 0.15 0.15 {}
-C {pfet.sym} 360 3380 0 0 {name=MP32_5A model=pmos_lvt l=20n nfin=24}
+T {leg 5 sink, 96 fins for its spread} -40 3485 0 0 0.15 0.15 {}
+C {pfet.sym} 360 3380 0 0 {name=MP32_5A model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 340 3380 0 0 {name=l339 lab=pref}
 C {lab_pin.sym} 380 3350 0 1 {name=l340 lab=source_prop}
 C {lab_pin.sym} 380 3410 0 1 {name=l341 lab=mp32_5_mid}
 C {lab_pin.sym} 380 3380 0 1 {name=l342 lab=vdd}
-C {pfet.sym} 360 3440 0 0 {name=MP32_5B model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 360 3440 0 0 {name=MP32_5B model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 340 3440 0 0 {name=l343 lab=pref}
 C {lab_pin.sym} 380 3470 0 1 {name=l344 lab=vdd}
 C {lab_pin.sym} 380 3440 0 1 {name=l345 lab=vdd}
 T {leg 5 fixed source, half the sink} 320 3485 0 0 0.15 0.15 {}
-C {pfet.sym} 720 3380 0 0 {name=MP33_5A model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 720 3380 0 0 {name=MP33_5A model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 700 3380 0 0 {name=l346 lab=trim_prop}
 C {lab_pin.sym} 740 3350 0 1 {name=l347 lab=source_prop}
 C {lab_pin.sym} 740 3410 0 1 {name=l348 lab=mp33_5_mid}
 C {lab_pin.sym} 740 3380 0 1 {name=l349 lab=vdd}
-C {pfet.sym} 720 3440 0 0 {name=MP33_5B model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 720 3440 0 0 {name=MP33_5B model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 700 3440 0 0 {name=l350 lab=trim_prop}
 C {lab_pin.sym} 740 3470 0 1 {name=l351 lab=vdd}
 C {lab_pin.sym} 740 3440 0 1 {name=l352 lab=vdd}
@@ -547,7 +547,7 @@ C {pfet.sym} 0 4500 0 0 {name=MP38B model=pmos_lvt l=20n nfin=192}
 C {lab_pin.sym} -20 4500 0 0 {name=l504 lab=pref}
 C {lab_pin.sym} 20 4530 0 1 {name=l505 lab=vdd}
 C {lab_pin.sym} 20 4500 0 1 {name=l506 lab=vdd}
-T {fixed share, 8 legs} -40 4545 0 0 0.15 0.15 {}
+T {fixed share, 16 legs} -40 4545 0 0 0.15 0.15 {}
 C {pfet.sym} 360 4440 0 0 {name=MP39A model=pmos_lvt l=20n nfin=50}
 C {lab_pin.sym} 340 4440 0 0 {name=l507 lab=preset_prop}
 C {lab_pin.sym} 380 4410 0 1 {name=l508 lab=preset_feed_prop}
@@ -557,7 +557,7 @@ C {pfet.sym} 360 4500 0 0 {name=MP39B model=pmos_lvt l=20n nfin=50}
 C {lab_pin.sym} 340 4500 0 0 {name=l511 lab=preset_prop}
 C {lab_pin.sym} 380 4530 0 1 {name=l512 lab=vdd}
 C {lab_pin.sym} 380 4500 0 1 {name=l513 lab=vdd}
-T {trim share as a diode, 8 legs and 2 fins more for its lower drain voltage} 320 4545 0 0 0.15 0.15 {}
+T {trim share as a diode, 16 legs and 2 fins more for its lower drain voltage} 320 4545 0 0 0.15 0.15 {}
 C {pfet.sym} 720 4440 0 0 {name=MP41 model=pmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 700 4440 0 0 {name=l514 lab=holdb}
 C {lab_pin.sym} 740 4410 0 1 {name=l515 lab=preset_prop}
@@ -573,7 +573,7 @@ C {nfet.sym} 1080 4500 0 0 {name=MN38B model=nmos_lvt l=20n nfin=1536}
 C {lab_pin.sym} 1060 4500 0 0 {name=l522 lab=nref_prop}
 C {lab_pin.sym} 1100 4530 0 1 {name=l523 lab=vss}
 C {lab_pin.sym} 1100 4500 0 1 {name=l524 lab=vss}
-T {sink, 8 legs} 1040 4545 0 0 0.15 0.15 {}
+T {sink, 16 legs} 1040 4545 0 0 0.15 0.15 {}
 C {nfet.sym} 1440 4440 0 0 {name=MN39 model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 1420 4440 0 0 {name=l525 lab=hold}
 C {lab_pin.sym} 1460 4410 0 1 {name=l526 lab=preset_prop}
@@ -738,73 +738,73 @@ C {lab_pin.sym} 1440 6590 0 1 {name=l630 lab=vss}
 C {cap.sym} 1800 6560 0 0 {name=CW30 value=\{cwire\}}
 C {lab_pin.sym} 1800 6530 0 1 {name=l631 lab=preset_sink_prop}
 C {lab_pin.sym} 1800 6590 0 1 {name=l632 lab=vss}
-C {nfet.sym} 2200 100 0 0 {name=MN1C model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 2200 100 0 0 {name=MN1C model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2180 100 0 0 {name=l700 lab=vbn}
 C {lab_pin.sym} 2220 70 0 1 {name=l701 lab=mn1_mid2}
 C {lab_pin.sym} 2220 130 0 1 {name=l702 lab=mn1_mid3}
 C {lab_pin.sym} 2220 100 0 1 {name=l703 lab=vss}
-C {nfet.sym} 2200 160 0 0 {name=MN1D model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 2200 160 0 0 {name=MN1D model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2180 160 0 0 {name=l704 lab=vbn}
 C {lab_pin.sym} 2220 190 0 1 {name=l706 lab=vss}
 C {lab_pin.sym} 2220 160 0 1 {name=l707 lab=vss}
 T {MN1 stack continued, 4 x 20 nm} 2160 205 0 0 0.15 0.15 {}
-C {nfet.sym} 2560 100 0 0 {name=MN2C model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 2560 100 0 0 {name=MN2C model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2540 100 0 0 {name=l708 lab=vbn}
 C {lab_pin.sym} 2580 70 0 1 {name=l709 lab=mn2_mid2}
 C {lab_pin.sym} 2580 130 0 1 {name=l710 lab=mn2_mid3}
 C {lab_pin.sym} 2580 100 0 1 {name=l711 lab=vss}
-C {nfet.sym} 2560 160 0 0 {name=MN2D model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 2560 160 0 0 {name=MN2D model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2540 160 0 0 {name=l712 lab=vbn}
 C {lab_pin.sym} 2580 190 0 1 {name=l714 lab=vss}
 C {lab_pin.sym} 2580 160 0 1 {name=l715 lab=vss}
 T {MN2 stack continued, 4 x 20 nm} 2520 205 0 0 0.15 0.15 {}
-C {nfet.sym} 2920 100 0 0 {name=MN3C model=nmos_lvt l=20n nfin=64}
+C {nfet.sym} 2920 100 0 0 {name=MN3C model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2900 100 0 0 {name=l716 lab=vbn}
 C {lab_pin.sym} 2940 70 0 1 {name=l717 lab=mn3_mid2}
 C {lab_pin.sym} 2940 130 0 1 {name=l718 lab=mn3_mid3}
 C {lab_pin.sym} 2940 100 0 1 {name=l719 lab=vss}
-C {nfet.sym} 2920 160 0 0 {name=MN3D model=nmos_lvt l=20n nfin=64}
+C {nfet.sym} 2920 160 0 0 {name=MN3D model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2900 160 0 0 {name=l720 lab=vbn}
 C {lab_pin.sym} 2940 190 0 1 {name=l722 lab=vss}
 C {lab_pin.sym} 2940 160 0 1 {name=l723 lab=vss}
 T {MN3 stack continued, 4 x 20 nm} 2880 205 0 0 0.15 0.15 {}
-C {nfet.sym} 3280 100 0 0 {name=MN4C model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 3280 100 0 0 {name=MN4C model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 3260 100 0 0 {name=l724 lab=vbn}
 C {lab_pin.sym} 3300 70 0 1 {name=l725 lab=mn4_mid2}
 C {lab_pin.sym} 3300 130 0 1 {name=l726 lab=mn4_mid3}
 C {lab_pin.sym} 3300 100 0 1 {name=l727 lab=vss}
-C {nfet.sym} 3280 160 0 0 {name=MN4D model=nmos_lvt l=20n nfin=128}
+C {nfet.sym} 3280 160 0 0 {name=MN4D model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 3260 160 0 0 {name=l728 lab=vbn}
 C {lab_pin.sym} 3300 190 0 1 {name=l730 lab=vss}
 C {lab_pin.sym} 3300 160 0 1 {name=l731 lab=vss}
 T {MN4 stack continued, 4 x 20 nm} 3240 205 0 0 0.15 0.15 {}
-C {pfet.sym} 2200 680 0 0 {name=MP25A model=pmos_lvt l=20n nfin=100}
+C {pfet.sym} 2200 680 0 0 {name=MP25A model=pmos_lvt l=20n nfin=25}
 C {lab_pin.sym} 2180 680 0 0 {name=l732 lab=pref}
 C {lab_pin.sym} 2220 650 0 1 {name=l733 lab=feed_int}
 C {lab_pin.sym} 2220 710 0 1 {name=l734 lab=mp25_mid}
 C {lab_pin.sym} 2220 680 0 1 {name=l735 lab=vdd}
-C {pfet.sym} 2200 740 0 0 {name=MP25B model=pmos_lvt l=20n nfin=100}
+C {pfet.sym} 2200 740 0 0 {name=MP25B model=pmos_lvt l=20n nfin=25}
 C {lab_pin.sym} 2180 740 0 0 {name=l736 lab=pref}
 C {lab_pin.sym} 2220 770 0 1 {name=l737 lab=vdd}
 C {lab_pin.sym} 2220 740 0 1 {name=l738 lab=vdd}
 T {extra feed, I_i 1.25 x in bands 0 to 3 where k_p and K_VCO are low} 2160 785 0 0 0.15 0.15 {}
-C {pfet.sym} 2560 680 0 0 {name=MP26 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 2560 680 0 0 {name=MP26 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2540 680 0 0 {name=l739 lab=band2}
 C {lab_pin.sym} 2580 710 0 1 {name=l740 lab=feed_int}
 C {lab_pin.sym} 2580 650 0 1 {name=l741 lab=nref_int}
 C {lab_pin.sym} 2580 680 0 1 {name=l742 lab=vdd}
 T {band switch on the drain side, so its drop leaves the mirror's gate drive alone} 2520 725 0 0 0.15 0.15 {}
-C {pfet.sym} 2200 2080 0 0 {name=MP45A model=pmos_lvt l=20n nfin=204}
+C {pfet.sym} 2200 2080 0 0 {name=MP45A model=pmos_lvt l=20n nfin=68}
 C {lab_pin.sym} 2180 2080 0 0 {name=l743 lab=pref}
 C {lab_pin.sym} 2220 2050 0 1 {name=l744 lab=feed_prop}
 C {lab_pin.sym} 2220 2110 0 1 {name=l745 lab=mp45_mid}
 C {lab_pin.sym} 2220 2080 0 1 {name=l746 lab=vdd}
-C {pfet.sym} 2200 2140 0 0 {name=MP45B model=pmos_lvt l=20n nfin=204}
+C {pfet.sym} 2200 2140 0 0 {name=MP45B model=pmos_lvt l=20n nfin=68}
 C {lab_pin.sym} 2180 2140 0 0 {name=l747 lab=pref}
 C {lab_pin.sym} 2220 2170 0 1 {name=l748 lab=vdd}
 C {lab_pin.sym} 2220 2140 0 1 {name=l749 lab=vdd}
 T {extra feed, I_p 1.25 x in bands 0 to 3, so omega_c holds over N} 2160 2185 0 0 0.15 0.15 {}
-C {pfet.sym} 2560 2080 0 0 {name=MP46 model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 2560 2080 0 0 {name=MP46 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2540 2080 0 0 {name=l750 lab=band2}
 C {lab_pin.sym} 2580 2110 0 1 {name=l751 lab=feed_prop}
 C {lab_pin.sym} 2580 2050 0 1 {name=l752 lab=nref_prop}
@@ -825,7 +825,7 @@ C {pfet.sym} 2200 1560 0 0 {name=MP27B model=pmos_lvt l=20n nfin=100}
 C {lab_pin.sym} 2180 1560 0 0 {name=l764 lab=pref}
 C {lab_pin.sym} 2220 1590 0 1 {name=l766 lab=vdd}
 C {lab_pin.sym} 2220 1560 0 1 {name=l767 lab=vdd}
-T {preset feed, a quarter of MP11} 2160 1605 0 0 0.15 0.15 {}
+T {preset feed, a copy of MP11} 2160 1605 0 0 0.15 0.15 {}
 C {pfet.sym} 2560 1500 0 0 {name=MP28A model=pmos_lvt l=20n nfin=25}
 C {lab_pin.sym} 2540 1500 0 0 {name=l768 lab=pref}
 C {lab_pin.sym} 2580 1470 0 1 {name=l769 lab=feed_preset_int}
@@ -835,7 +835,7 @@ C {pfet.sym} 2560 1560 0 0 {name=MP28B model=pmos_lvt l=20n nfin=25}
 C {lab_pin.sym} 2540 1560 0 0 {name=l772 lab=pref}
 C {lab_pin.sym} 2580 1590 0 1 {name=l774 lab=vdd}
 C {lab_pin.sym} 2580 1560 0 1 {name=l775 lab=vdd}
-T {preset extra feed, a quarter of MP25} 2520 1605 0 0 0.15 0.15 {}
+T {preset extra feed, a copy of MP25} 2520 1605 0 0 0.15 0.15 {}
 C {pfet.sym} 2920 1500 0 0 {name=MP29 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2900 1500 0 0 {name=l776 lab=band2}
 C {lab_pin.sym} 2940 1470 0 1 {name=l777 lab=nref_preset_int}
@@ -851,7 +851,7 @@ C {nfet.sym} 3280 1560 0 0 {name=MN27B model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 3260 1560 0 0 {name=l784 lab=nref_preset_int}
 C {lab_pin.sym} 3300 1590 0 1 {name=l786 lab=vss}
 C {lab_pin.sym} 3300 1560 0 1 {name=l787 lab=vss}
-T {preset diode at 1/256 of MN11's fins, so the hold release kicks this node and not nref_int} 3240 1605 0 0 0.15 0.15 {}
+T {preset diode at a sixteenth of MN11's fins, so the hold release kicks this node and not nref_int} 3240 1605 0 0 0.15 0.15 {}
 C {cap.sym} 720 6800 0 0 {name=CW33 value=\{cwire\}}
 C {lab_pin.sym} 720 6770 0 1 {name=l788 lab=nref_preset_int}
 C {lab_pin.sym} 720 6830 0 1 {name=l789 lab=vss}
@@ -863,13 +863,13 @@ C {lab_pin.sym} 2900 680 0 0 {name=l800 lab=vbn}
 C {lab_pin.sym} 2940 650 0 1 {name=l801 lab=sink_int}
 C {lab_pin.sym} 2940 710 0 1 {name=l802 lab=sink_int_low}
 C {lab_pin.sym} 2940 680 0 1 {name=l803 lab=vss}
-T {cascode on vbn, so MN12's 1216-fin drain stays off the switched node} 2880 725 0 0 0.15 0.15 {}
-C {nfet.sym} 2920 2080 0 0 {name=MN30 model=nmos_slvt l=20n nfin=64}
+T {cascode on vbn, so MN12's 304-fin drain stays off the switched node} 2880 725 0 0 0.15 0.15 {}
+C {nfet.sym} 2920 2080 0 0 {name=MN30 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 2900 2080 0 0 {name=l804 lab=vbn}
 C {lab_pin.sym} 2940 2050 0 1 {name=l805 lab=sink_prop}
 C {lab_pin.sym} 2940 2110 0 1 {name=l806 lab=sink_prop_low}
 C {lab_pin.sym} 2940 2080 0 1 {name=l807 lab=vss}
-T {cascode on vbn, so the legs' 960 fins of drain stay off the switched node; 64 slvt fins keep its own drain small, since sink_prop swings with rep_prop - vbp at every up edge, and leave the legs 0.13 V} 2880 2125 0 0 0.15 0.15 {}
+T {cascode on vbn, so the legs' 480 fins of drain stay off the switched node; 32 slvt fins keep its own drain small, since sink_prop swings with rep_prop - vbp at every up edge, and leave the legs 0.13 V} 2880 2125 0 0 0.15 0.15 {}
 C {cap.sym} 1440 6800 0 0 {name=CW35 value=\{cwire\}}
 C {lab_pin.sym} 1440 6770 0 1 {name=l808 lab=sink_int_low}
 C {lab_pin.sym} 1440 6830 0 1 {name=l809 lab=vss}
