@@ -12,8 +12,8 @@ PUMP   = ROOT / "cells" / "pump.sch"
 DEVICE = re.compile(r"\{name=(\w+) model=(\w+) l=20n nfin=(\d+)\}")
 
 # Designed values of the pump pair
-INT_SINK_FINS    = 1216
-INT_DIODE_FINS   = 24576
+INT_SINK_FINS    = 304
+INT_DIODE_FINS   = 6144
 PROP_LEGS        = 5
 PROP_SINK_FINS   = 192
 PROP_FIXED_FINS  = 24

@@ -2,13 +2,14 @@
 
 ## 1. Design
 
-biasgen sets vbn so that its replica, a half ring stage with the same band legs and its bias loads gated by
-vctl, pulls its output rep down to vctl. The amplifier is a symmetric OTA with a PMOS input pair (slvt, so
+biasgen sets vbn so that its replica, two ring stages' worth of the same band legs with its bias loads gated
+by vctl, pulls its output rep down to vctl. The amplifier is a symmetric OTA with a PMOS input pair (slvt, so
 that it accepts the whole control window at 0.665 V). Its vctl branch is turned through an NMOS and a PMOS
 mirror to source current into vbn, and its rep branch sinks through one NMOS mirror, both at twice the
 branch current. CC at vbn is the dominant pole. vbn drives the tails of the replica, the ring, the vbp
-half-buffer and both pumps. The half-buffer, a quarter ring stage with diode-connected loads, sets vbp with
-the output resistance R = y/g_m that the proportional path needs.
+half-buffer and both pumps. The half-buffer, half a ring stage with diode-connected loads, sets vbp with
+the output resistance R = y/g_m that the proportional path needs. The replica, the half-buffer and the
+amplifier's mirrors are sized for the pumps' spread under mismatch and for the jitter (section 4).
 
 The amplifier carries the currents in this table at tt with band 6 and vctl 0.356 V (operating point of
 biasgen with four ring stages as load, outside the benches).
