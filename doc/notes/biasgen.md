@@ -109,3 +109,151 @@ commit 23c16fb, whose kick pair runs at a 2 ps step, gave 4.05 ps again (biasgen
 bw_n20_mhz 15.07, lock_time_ns 1452) in 622 CPU-seconds. Of the parts outside
 biasgen, pump_int (2.44 ps) is the largest, and the whole-stage replica of section 2 would give about
 3.8 ps by the same sum.
+
+## 4. Matching for the pump spread, and the jitter stretch
+
+### 4.1 Design
+
+Architecture section 5 holds I_p to a spread of 2.5 % and I_i to 4 % (one sigma over the spe bench's 16
+seeds, worst over N) at every corner. biasgen moves both pump currents together through vbn, and the pump
+notes (section 7) put its own share at 3.4 % at tt. A study of operating points of biasgen and the pump at
+the spe bench's locked vctl, pumps idle, with delvtrand of 15 mV / √nfin on one device group at a time and
+32 seeds (a scratch deck outside the benches), gave the shares in the next table at ff, N = 10 (band 0),
+where the spread is largest because the mirrors run in weak inversion at -40 °C.
+
+| Group | I_p spread, as built before | I_i spread, as built before |
+|---|---|---|
+| replica tails (MRT) | 3.30 % | 3.30 % |
+| replica loads (MRLD, MRLB) | 2.45 % | 2.45 % |
+| replica inputs and switches | 0.01 % | 0.01 % |
+| amplifier NMOS mirrors (MAM1 to MAM3, MA3) | 0.90 % | 0.90 % |
+| amplifier PMOS mirrors (MAP1, MA4) | 0.51 % | 0.51 % |
+| amplifier input pair (MA1, MA2) | 0.39 % | 0.39 % |
+| amplifier reference (MRP, MRN, MAT) | 0.02 % | 0.02 % |
+| vbp half-buffer | 0.01 % | 0.00 % |
+| pump band legs and switches (MN1 to MN8) | 2.06 % | 2.07 % |
+| pump reference diode (MP1) | 2.28 % | 2.29 % |
+| pump_prop feeds (MP31, MP45) | 2.00 % | |
+| pump_prop diode (MN31) | 1.47 % | |
+| pump_prop leg sinks (MN32) | 2.18 % | |
+| pump_int feeds (MP11, MP25) | | 3.31 % |
+| pump_int diode (MN11) | | 1.39 % |
+| pump_int sink (MN12) | | 3.17 % |
+| every device | 6.26 % | 5.63 % |
+
+The replica's tail and loads set vbn for the pumps, and the half-buffer does not reach either current.
+Every group is a mirror in weak or moderate inversion, so its spread falls as one over the root of its fins
+at a fixed density. The design scales the groups as follows, each at its former current density.
+
+| Part | Devices | Fins against before | Current |
+|---|---|---|---|
+| replica | loads, inputs, tails and switches of every band leg | 4 x | two ring stages instead of half of one |
+| vbp half-buffer | every leg | 2 x | half a ring stage, so R = y/g_m halves |
+| amplifier | MAM1 to MAM3, MAP1, MA3, MA4 | 4 x | unchanged |
+| amplifier | MA1, MA2 | 2 x | unchanged |
+| pump band legs, switches, MP1 | MN1 to MN8, MP1 | 4 x | 4 x in the pumps' reference branch |
+| pump_int feeds and diode | MP11, MP25, MP26, MN11 | 4 x | 4 x in the feed, I_i unchanged |
+| pump_prop feeds and diode | MP31, MP45, MP46, MN31 | 3 x | 3 x in the feed |
+| pump_prop legs | MN32, MP32, MP33 of each of the 5 legs, cascode MN30 | 2 x | I_p 2 x in every band |
+
+I_p doubles with the legs, so I_p R holds at every N and corner, and C_2 is 2 pF so that its pole at
+1 / (2π R C_2) stays where it was. The factor on pump_prop's legs is 2 in every band and the factor on
+pump_int's current is 1. A later rescaling of I_p by band (for the ring's pushing null) is a change of the
+legs' fin counts from 192, 24 and 6 for sink, fixed source and trim source, or of the leg count. pump_int's
+sink MN12 keeps its 304 fins at the diode's density (section 4.4).
+
+### 4.2 Attempts
+
+Three attempts were made before the design of section 4.1 was settled. The first and third were judged by
+the operating-point study of section 4.1 alone (ff, N = 10, 32 seeds, every device drawn), the second by
+the spe and model benches.
+
+| Attempt | Change against the design before | I_i spread | I_p spread | biasgen's part |
+|---|---|---|---|---|
+| before | | 5.63 % | 6.26 % | 4.03 % |
+| 1 | replica and half-buffer 2 x, pump_prop feeds, diode and legs 2 x (the earlier jitter attempt) | 4.93 % | 5.07 % | 2.96 % |
+| 2 | section 4.1, with pump_int's sink MN12 at 4 x and its diode MN11 at 16 x | 2.82 % | 3.44 % | 2.08 % |
+| 3 | attempt 2 with the replica at 8 x | 2.50 % | 3.11 % | 1.57 % |
+
+The first attempt halves biasgen's share of the noise but leaves every spread above its line. The second
+was built (commits 9588517 and c6affc9) and run on the spe bench at every corner. It met both spread rows
+at tt (2.746 and 2.257 %) and ss (1.816 and 1.705 %), and I_i at ff (3.534 %), but I_p read 2.830 % at ff,
+and static_phase_error read 20.11 ps at ss (section 4.4). The third takes a further 0.4 mA at ff, band 0,
+and brings I_p only from 3.44 to 3.11 % in the study, because the pump's own mirrors then make most of the
+rest, so it was not built.
+
+### 4.3 Figures
+
+The design of section 4.1 was run on commit 8c979eb with `signoff sim signoff/bausel.toml spe --corner C`
+and `signoff sim signoff/bausel.toml model --corner C`, two runs at a time. The spe bench's figures follow
+in this table, beside those of the matched pump before this change (spe bench on commit 172675a, from the
+pending list and the spe notes, section 6.1).
+
+| Figure | Limit | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|---|
+| int_sigma_pct | at most 4 % | 5.53 % | 3.845 % | 3.83 % | 2.752 % | 7.14 % | 4.923 % |
+| prop_sigma_pct | at most 2.5 % | 3.96 % | 2.257 % | 2.95 % | 1.705 % | 5.09 % | 2.830 % |
+| error_ps | at most 15 ps | 7.92 ps | 7.649 ps | 10.44 ps | 10.181 ps | 7.75 ps | 7.514 ps |
+| error_3sigma_ps | at most 15 ps (stretch) | 12.61 ps | 12.303 ps | 15.44 ps | 15.118 ps | 11.73 ps | 11.436 ps |
+| prop_net_ps | | 14.45 ps | 12.490 ps | 17.84 ps | 16.141 ps | 12.60 ps | 10.888 ps |
+| bw_min_mhz | at least 10 MHz | 12.12 | 12.125 | 13.08 | 12.996 | 11.33 | 11.531 |
+| bw_max_mhz | at most 17 MHz | 15.89 | 15.084 | 15.38 | 14.626 | 15.19 | 14.356 |
+| peak_max_db | at most 1.5 dB | 0.774 | 0.762 | 0.537 | 0.550 | 1.334 | 1.321 |
+| CPU of the bench | 480 s | | 315 s | | 310 s | | 385 s |
+
+I_i misses at ff at N = 20 (4.92 %, 4.32 % at N = 10) and I_p misses at ff at N = 10 (2.83 %, 2.65 % at
+N = 20). Both rows are met at tt and ss. pump_int's sink MN12, kept at its former fins for section 4.4,
+is the largest single part of I_i at ff (3.17 % in the study).
+
+The model bench's figures follow in the next table. Before is the model bench at tt on commit 172675a
+(pending list), the other corners were not recorded on that commit. Each model run of signoff sim also ran
+the corner at -40 °C, and the slow cold crossing is the ss run's.
+
+| Figure | Limit | tt before | tt | ss | ff | ss at -40 °C |
+|---|---|---|---|---|---|---|
+| bw_n10_mhz | 10 to 17 MHz | | 11.797 | 12.873 | 11.546 | 13.664 |
+| bw_n20_mhz | 10 to 17 MHz | | 14.679 | 13.167 | 13.882 | 16.016 |
+| peak_n10_db | at most 1.5 dB | | 0.729 | 0.470 | 1.147 | 0.588 |
+| peak_n20_db | at most 1.5 dB | | 0.644 | 0.511 | 1.069 | 0.541 |
+| lock_time_ns | at most 2000 ns | | 1168 | 1600 | 1076 | 1444 |
+| rj_ps | at most 4 ps, stretch 3 ps at tt | 3.266 | 2.548 | 2.858 | 2.270 | 2.388 |
+| ring share | | | 1.709 ps | 2.106 ps | 1.636 ps | |
+| biasgen share (rj_biasgen_ps) | at most 2.4 ps at tt | | 1.879 ps | 1.919 ps | 1.563 ps | 1.948 ps |
+| pump_int share | | | 0.141 ps | 0.136 ps | 0.145 ps | |
+| pump_prop share | | | 0.153 ps | 0.169 ps | 0.115 ps | |
+| dj_ps | at most 3 ps (stretch) | | 18.588 | 22.303 | 29.243 | 7.098 |
+| I_p at N = 10 and 20 | | | 59.9, 80.6 µA | 53.3, 77.7 µA | 75.5, 100.1 µA | |
+| R at N = 10 and 20 | | | 1338, 756 Ω | 1806, 1011 Ω | 1009, 579 Ω | |
+| C_2 pole at N = 10 and 20 | | | 59.5, 105.3 MHz | 40.1, 71.5 MHz | 87.7, 152.7 MHz | |
+| CPU of the bench, corner and -40 °C | 600 s each | | 349, 384 s | 382, 377 s | 387, 382 s | |
+
+rj_ps meets the stretch row at tt with 0.45 ps of margin, and the bandwidth, peaking, lock-time and static
+phase error rows of the model and spe benches hold at every corner run. dj_ps stays far over its stretch row, since the ring's pushing is not nulled
+(architecture, section 5).
+
+### 4.4 Design failure: pump_int's sink at a quarter density
+
+The second attempt widened pump_int's sink MN12 to 1216 fins and its diode MN11 to 24576, so that I_i
+held while MN12 ran at a quarter of its former density. static_phase_error then read 20.11 ps at ss
+(seed 9, N = 10), against 10.44 ps before. A zero-skew run of the spe deck at ss, N = 10, without
+mismatch, with one part reverted at a time (scratch runs outside the bench), put it on MN12's density
+alone, as this table shows.
+
+| pump_int mirrors | I_i | Q_0 | skew |
+|---|---|---|---|
+| as before | 5.381 µA | -36.4 aC | +6.77 ps |
+| feeds and MN11 4 x, MN12 unchanged | 5.378 µA | -36.4 aC | +6.78 ps |
+| feeds 4 x, MN11 8 x, MN12 2 x (half density) | 5.655 µA | -57.7 aC | +10.20 ps |
+| feeds 4 x, MN11 16 x, MN12 4 x (quarter density) | 6.145 µA | -99.0 aC | +16.13 ps |
+
+biasgen's change, pump_prop's change and C_2 at 2 pF moved the skew by less than 0.3 ps in the same runs.
+MN12 was therefore kept at 304 fins, at its diode's density.
+
+### 4.5 Jitter row and planted fault
+
+The jitter row (4 ps at tt) no longer catches a weak bias amplifier, since rj_ps stays below it with the
+amplifier's reference at one fin. The model bench therefore prints biasgen's share as rj_biasgen_ps, and
+the row jitter_biasgen holds it to 2.4 ps at tt, what the 3 ps stretch leaves once the ring's 1.71 ps and
+the pumps' 0.14 and 0.15 ps are taken out in quadrature. The fault bias_reference_one_fin is aimed at that
+row. On a copy of commit fee7237 with the patch applied, the model bench at tt read rj_biasgen_ps 3.43 ps
+and rj_ps 3.835 ps, so the fault fails the new row and would pass the old one.

@@ -254,3 +254,4 @@ The architecture puts the reference spur near -35 dBc at 13 ps of net pulse.
 | 'Timestep too small' at the supply inductor, on the first edge and, for seed 3 at tt, at the hold release | a 20 ps step over the pfd's switching | breakpoints every 2 ps over both, and the runner's retry at half the step |
 | Q_0 1.8 % low against a 1 ps run | a trapezoidal sum of the probe current, across the backward Euler steps that follow each breakpoint | charge meters on the probes |
 | prop_net_ps of 23 to 36 ps at ss | pump_prop's 150 nA of leakage at 125 °C was counted as net pulse | the steady current is read before the edge and left out |
+| error_ps of 20.11 ps at ss with the matched biasgen (commit fee7237) | pump_int's sink MN12 at 4 times its fins and a quarter of its diode's density, which raised I_i by 14 % and the zero-skew charge without mismatch at N = 10 from -36 to -99 aC at ss | MN12 kept at the diode's density (Bias generator notes, section 4.4) |
