@@ -162,6 +162,10 @@ pump_int's current is 1. A later rescaling of I_p by band (for the ring's pushin
 legs' fin counts from 192, 24 and 6 for sink, fixed source and trim source, or of the leg count. pump_int's
 sink MN12 keeps its 304 fins at the diode's density (section 4.4).
 
+The operating point of the study draws 2.09 mA from the supply for biasgen and the pump at ff, N = 10,
+against 1.16 mA before, most of it in the replica's two ring stages and in the feeds. The supply current of
+section 1 was not measured again.
+
 ### 4.2 Attempts
 
 Three attempts were made before the design of section 4.1 was settled. The first and third were judged by
@@ -255,5 +259,9 @@ The jitter row (4 ps at tt) no longer catches a weak bias amplifier, since rj_ps
 amplifier's reference at one fin. The model bench therefore prints biasgen's share as rj_biasgen_ps, and
 the row jitter_biasgen holds it to 2.4 ps at tt, what the 3 ps stretch leaves once the ring's 1.71 ps and
 the pumps' 0.14 and 0.15 ps are taken out in quadrature. The fault bias_reference_one_fin is aimed at that
-row. On a copy of commit fee7237 with the patch applied, the model bench at tt read rj_biasgen_ps 3.43 ps
-and rj_ps 3.835 ps, so the fault fails the new row and would pass the old one.
+row. On a copy of commit 8c979eb with the patch applied, the model bench at tt read rj_biasgen_ps 3.435 ps
+and rj_ps 3.840 ps, so the fault fails the new row and would pass the old one. The unplanted bench on commit
+8c979eb read 1.879 ps (section 4.3).
+
+The startup bench at ss on commit 8c979eb read settled_ns 37.40 ns (41.7 ns before, section 3), hold_settle_ns
+28.00 ns and leak_na 0.310 nA, so the fourfold pump_int diode and feeds leave the start inside its window.
