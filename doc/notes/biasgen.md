@@ -264,4 +264,9 @@ and rj_ps 3.840 ps, so the fault fails the new row and would pass the old one. T
 8c979eb read 1.879 ps (section 4.3).
 
 The startup bench at ss on commit 8c979eb read settled_ns 37.40 ns (41.7 ns before, section 3), hold_settle_ns
-28.00 ns and leak_na 0.310 nA, so the fourfold pump_int diode and feeds leave the start inside its window.
+28.00 ns and leak_na 0.310 nA, so the fourfold pump_int diode and feeds leave the start inside its window. With the
+fault trim_preset_open applied to a copy of the same commit, the bench at ss read 70 ns, so that fault
+still fails its row. The oscillator bench at tt on commit 47ab3c9, whose cells are those of 8c979eb, read
+fmin_ghz 0.7709, fmax_ghz 8.7847, overlap_pct 90.17, push_ghz_per_v -0.5323 (pending) and power_max_mw
+3.419 for the ring and biasgen at the band ends (2.582 mW before, jitter budget, section 8.1), within the
+4.0 mW line of architecture section 5, in 119 CPU-seconds.
