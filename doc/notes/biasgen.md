@@ -142,7 +142,7 @@ where the spread is largest because the mirrors run in weak inversion at -40 °C
 | every device | 6.26 % | 5.63 % |
 
 The replica's tail and loads set vbn for the pumps, and the half-buffer does not reach either current.
-Every group is a mirror in weak or moderate inversion, so its spread falls as one over the root of its fins
+Every group works as a mirror in weak or moderate inversion, so its spread falls as one over the root of its fins
 at a fixed density. The design scales the groups as follows, each at its former current density.
 
 | Part | Devices | Fins against before | Current |
@@ -179,19 +179,22 @@ the spe and model benches.
 | 2 | section 4.1, with pump_int's sink MN12 at 4 x and its diode MN11 at 16 x | 2.82 % | 3.44 % | 2.08 % |
 | 3 | attempt 2 with the replica at 8 x | 2.50 % | 3.11 % | 1.57 % |
 
-The first attempt halves biasgen's share of the noise but leaves every spread above its line. The second
-was built (commits 9588517 and c6affc9) and run on the spe bench at every corner. It met both spread rows
+The first attempt, the form that the jitter budget's second attempt ran on the earlier pump, leaves every
+spread above its line. The second was built (commit 9588517, and c6affc9 and fee7237 with the same cells)
+and run on the spe bench at every corner (ff on 9588517, whose seed loops still took C_2 as 1 pF). It met both spread rows
 at tt (2.746 and 2.257 %) and ss (1.816 and 1.705 %), and I_i at ff (3.534 %), but I_p read 2.830 % at ff,
 and static_phase_error read 20.11 ps at ss (section 4.4). The third takes a further 0.4 mA at ff, band 0,
 and brings I_p only from 3.44 to 3.11 % in the study, because the pump's own mirrors then make most of the
-rest, so it was not built.
+rest, so it was not built. The model bench on the second attempt's cells read rj_ps 2.546, 2.855 and
+2.267 ps at tt, ss and ff (commits ffe2201, fee7237 and c6affc9), with every bandwidth, peaking and lock-time
+row met.
 
 ### 4.3 Figures
 
 The design of section 4.1 was run on commit 8c979eb with `signoff sim signoff/bausel.toml spe --corner C`
 and `signoff sim signoff/bausel.toml model --corner C`, two runs at a time. The spe bench's figures follow
-in this table, beside those of the matched pump before this change (spe bench on commit 172675a, from the
-pending list and the spe notes, section 6.1).
+in this table, beside those of the matched pump before this change (spe bench on commits 885a724 and
+172675a, from the spe notes, section 6.1, and the pending list).
 
 | Figure | Limit | tt before | tt | ss before | ss | ff before | ff |
 |---|---|---|---|---|---|---|---|
