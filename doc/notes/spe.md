@@ -19,7 +19,7 @@ nodes, vbp and the pump's replica nodes to their cycle, and the second is measur
 |---|---|
 | vdd | 1 Ω and 1 nH to the source, 1 nF of decoupling times cap_scale |
 | vctl | C_1 (24 pF times cap_scale) to vdd, through the probe vc1 |
-| vbp | C_2 (1 pF times cap_scale) to vdd, pump_prop through the probe vprop, the ring's gate load to vss |
+| vbp | C_2 (2 pF times cap_scale) to vdd, pump_prop through the probe vprop, the ring's gate load to vss |
 | vbn | the ring's gate load to vss |
 | ref_clk, fb | 20 ps edges through 50 Ω |
 | up, upb, dn, dnb, vctl, vbp, vbn | {cwire} to vss |
@@ -73,7 +73,7 @@ K_VCO, k_p and R measured by this bench at the corner with nominal devices. K_VC
 of the straight line in ln f through the two band points that place vctl (section 4). k_p is the kick of
 section 5. R is biasgen's output resistance at vbp, from two operating points of biasgen and the pump at
 the locked vctl, the second with 1 µA drawn out of vbp, as the model bench defines it. C_1 and C_2 are
-24 pF and 1 pF times cap_scale. bw_min_mhz and bw_max_mhz are the least and greatest bandwidth over the
+24 pF and 2 pF times cap_scale. bw_min_mhz and bw_max_mhz are the least and greatest bandwidth over the
 seeds and both N, and peak_max_db the greatest peaking.
 
 error_3sigma_ps is the magnitude of the mean of the signed static phase error over the seeds plus three
@@ -188,7 +188,28 @@ and ff. The loop bench's kick then draws 93 to 96 % of I_p times its width, and 
 correction a cycle lies within 1.0 to 7.3 % of the model's (loop bench on commit 1f846cf, pump notes,
 section 12.4).
 
-### 6.2 First pump
+### 6.2 Matched biasgen
+
+With biasgen's replica, half-buffer and amplifier mirrors widened, the pump's mirrors widened, pump_prop's
+legs doubled and C_2 at 2 pF (Bias generator notes, section 4), the bench gave the figures in this table
+on commit 8c979eb (`signoff sim signoff/bausel.toml spe --corner C`).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| error_ps | at most 15 ps | 7.649 ps | 10.181 ps | 7.514 ps |
+| error_3sigma_ps | at most 15 ps (stretch) | 12.303 ps | 15.118 ps | 11.436 ps |
+| samples, sigma_mv | 16, 15 mV | 16, 15 mV | 16, 15 mV | 16, 15 mV |
+| prop_net_ps | below 7 ps (architecture, section 5) | 12.490 ps | 16.141 ps | 10.888 ps |
+| int_sigma_pct | at most 4 % | 3.845 % | 2.752 % | 4.923 % |
+| prop_sigma_pct | at most 2.5 % | 2.257 % | 1.705 % | 2.830 % |
+| bw_min_mhz | at least 10 MHz | 12.125 MHz | 12.996 MHz | 11.531 MHz |
+| bw_max_mhz | at most 17 MHz | 15.084 MHz | 14.626 MHz | 14.356 MHz |
+| peak_max_db | at most 1.5 dB | 0.762 dB | 0.550 dB | 1.321 dB |
+| CPU of the bench | 480 s (architecture, section 7) | 315 s | 310 s | 385 s |
+
+Both spreads still miss at ff, where every mirror runs in weak inversion at -40 °C.
+
+### 6.3 First pump
 
 The figures of the first pump at each corner follow, each from `signoff sim signoff/bausel.toml spe
 --corner C` on commit d4764ed. Runs on commit e8d6342 gave the same figures. The worst seed is at N = 10 at every corner, where I_i over the seeds is 4.4 to
