@@ -272,4 +272,8 @@ fault trim_preset_open applied to a copy of the same commit, the bench at ss rea
 still fails its row. The oscillator bench at tt on commit 47ab3c9, whose cells are those of 8c979eb, read
 fmin_ghz 0.7709, fmax_ghz 8.7847, overlap_pct 90.17, push_ghz_per_v -0.5323 (pending) and power_max_mw
 3.419 for the ring and biasgen at the band ends (2.582 mW before, jitter budget, section 8.1), within the
-4.0 mW line of architecture section 5, in 119 CPU-seconds.
+4.0 mW line of architecture section 5, in 119 CPU-seconds. The duty bench at tt on commit 709e29e read min_pct 48.324 and
+max_pct 51.186 (48.3 and 51.19 before), and the slices bench gain_loss_pct 0.08 and swing_loss_pct 0.01.
+The startup bench on commit 5893fa3 (the same cells) read settled_ns 27.54 and 18.29 ns and leak_na
+0.224 and 0.148 nA at tt and ff. The loop bench and the oscillator and duty benches at ss and ff were not
+run on these cells.
