@@ -344,42 +344,42 @@ C {lab_pin.sym} 4380 800 0 1 {name=l346 lab=vss}
 T {tail, 12 fins a unit, 2 x 20 nm as pump mirror} 4320 845 0 0 0.15 0.15 {}
 T {load capacitors and band complements} 5200 -20 0 0 0.25 0.25 {}
 T {Each cap is a pair in series, because one device with drain and source on a rail leaves its internal drain node singular at the operating point.} 5200 10 0 0 0.15 0.15 {}
-C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=78}
+C {nfet.sym} 5240 260 0 0 {name=MCNP_1 model=nmos_lvt l=20n nfin=11}
 C {lab_pin.sym} 5220 260 0 0 {name=l471 lab=outp}
 C {lab_pin.sym} 5260 230 0 1 {name=l472 lab=vss}
 C {lab_pin.sym} 5260 290 0 1 {name=l473 lab=cnp_1}
 C {lab_pin.sym} 5260 260 0 1 {name=l474 lab=vss}
-C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=78}
+C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=11}
 C {lab_pin.sym} 5220 320 0 0 {name=l475 lab=outp}
 C {lab_pin.sym} 5260 350 0 1 {name=l476 lab=vss}
 C {lab_pin.sym} 5260 320 0 1 {name=l477 lab=vss}
-T {NMOS load cap, with MCPP puts band 6 near 5.1 GHz at tt, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
-C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=78}
+T {NMOS load cap on vss, always in, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
+C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=11}
 C {lab_pin.sym} 5520 260 0 0 {name=l478 lab=outn}
 C {lab_pin.sym} 5560 230 0 1 {name=l479 lab=vss}
 C {lab_pin.sym} 5560 290 0 1 {name=l480 lab=cnn_1}
 C {lab_pin.sym} 5560 260 0 1 {name=l481 lab=vss}
-C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=78}
+C {nfet.sym} 5540 320 0 0 {name=MCNN_2 model=nmos_lvt l=20n nfin=11}
 C {lab_pin.sym} 5520 320 0 0 {name=l482 lab=outn}
 C {lab_pin.sym} 5560 350 0 1 {name=l483 lab=vss}
 C {lab_pin.sym} 5560 320 0 1 {name=l484 lab=vss}
 T {matches MCNP} 5500 365 0 0 0.15 0.15 {}
-C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=156}
+C {pfet.sym} 5840 260 0 0 {name=MCPP_1 model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 5820 260 0 0 {name=l485 lab=outp}
 C {lab_pin.sym} 5860 230 0 1 {name=l486 lab=vdd}
 C {lab_pin.sym} 5860 290 0 1 {name=l487 lab=cpp_1}
 C {lab_pin.sym} 5860 260 0 1 {name=l488 lab=vdd}
-C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=156}
+C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 5820 320 0 0 {name=l489 lab=outp}
 C {lab_pin.sym} 5860 350 0 1 {name=l490 lab=vdd}
 C {lab_pin.sym} 5860 320 0 1 {name=l491 lab=vdd}
-T {PMOS load cap, narrows the bands at ff} 5800 365 0 0 0.15 0.15 {}
-C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=156}
+T {lvt PMOS load cap on vdd, always in} 5800 365 0 0 0.15 0.15 {}
+C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 6120 260 0 0 {name=l492 lab=outn}
 C {lab_pin.sym} 6160 230 0 1 {name=l493 lab=vdd}
 C {lab_pin.sym} 6160 290 0 1 {name=l494 lab=cpn_1}
 C {lab_pin.sym} 6160 260 0 1 {name=l495 lab=vdd}
-C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=156}
+C {pfet.sym} 6140 320 0 0 {name=MCPN_2 model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 6120 320 0 0 {name=l496 lab=outn}
 C {lab_pin.sym} 6160 350 0 1 {name=l497 lab=vdd}
 C {lab_pin.sym} 6160 320 0 1 {name=l498 lab=vdd}
@@ -485,3 +485,188 @@ C {lab_pin.sym} 1480 1130 0 1 {name=l468 lab=vss}
 C {cap.sym} 40 1240 0 0 {name=CW21 value=\{cwire\}}
 C {lab_pin.sym} 40 1210 0 1 {name=l469 lab=csn_4}
 C {lab_pin.sym} 40 1270 0 1 {name=l470 lab=vss}
+C {cap.sym} 200 1240 0 0 {name=CW22 value=\{cwire\}}
+C {lab_pin.sym} 200 1210 0 1 {name=l545 lab=scn_1}
+C {lab_pin.sym} 200 1270 0 1 {name=l546 lab=vss}
+C {cap.sym} 360 1240 0 0 {name=CW23 value=\{cwire\}}
+C {lab_pin.sym} 360 1210 0 1 {name=l547 lab=scp_1}
+C {lab_pin.sym} 360 1270 0 1 {name=l548 lab=vss}
+C {cap.sym} 520 1240 0 0 {name=CW24 value=\{cwire\}}
+C {lab_pin.sym} 520 1210 0 1 {name=l581 lab=scn_2}
+C {lab_pin.sym} 520 1270 0 1 {name=l582 lab=vss}
+C {cap.sym} 680 1240 0 0 {name=CW25 value=\{cwire\}}
+C {lab_pin.sym} 680 1210 0 1 {name=l583 lab=scp_2}
+C {lab_pin.sym} 680 1270 0 1 {name=l584 lab=vss}
+C {cap.sym} 840 1240 0 0 {name=CW26 value=\{cwire\}}
+C {lab_pin.sym} 840 1210 0 1 {name=l617 lab=scn_4}
+C {lab_pin.sym} 840 1270 0 1 {name=l618 lab=vss}
+C {cap.sym} 1000 1240 0 0 {name=CW27 value=\{cwire\}}
+C {lab_pin.sym} 1000 1210 0 1 {name=l619 lab=scp_4}
+C {lab_pin.sym} 1000 1270 0 1 {name=l620 lab=vss}
+C {pfet.sym} 6440 260 0 0 {name=MCLP_1 model=pmos_slvt l=20n nfin=148}
+C {lab_pin.sym} 6420 260 0 0 {name=l499 lab=outp}
+C {lab_pin.sym} 6460 230 0 1 {name=l500 lab=vdd}
+C {lab_pin.sym} 6460 290 0 1 {name=l501 lab=clp_1}
+C {lab_pin.sym} 6460 260 0 1 {name=l502 lab=vdd}
+C {pfet.sym} 6440 320 0 0 {name=MCLP_2 model=pmos_slvt l=20n nfin=148}
+C {lab_pin.sym} 6420 320 0 0 {name=l503 lab=outp}
+C {lab_pin.sym} 6460 350 0 1 {name=l504 lab=vdd}
+C {lab_pin.sym} 6460 320 0 1 {name=l505 lab=vdd}
+T {slvt PMOS load cap on vdd, always in} 6400 365 0 0 0.15 0.15 {}
+C {pfet.sym} 6740 260 0 0 {name=MCLN_1 model=pmos_slvt l=20n nfin=148}
+C {lab_pin.sym} 6720 260 0 0 {name=l506 lab=outn}
+C {lab_pin.sym} 6760 230 0 1 {name=l507 lab=vdd}
+C {lab_pin.sym} 6760 290 0 1 {name=l508 lab=cln_1}
+C {lab_pin.sym} 6760 260 0 1 {name=l509 lab=vdd}
+C {pfet.sym} 6740 320 0 0 {name=MCLN_2 model=pmos_slvt l=20n nfin=148}
+C {lab_pin.sym} 6720 320 0 0 {name=l510 lab=outn}
+C {lab_pin.sym} 6760 350 0 1 {name=l511 lab=vdd}
+C {lab_pin.sym} 6760 320 0 1 {name=l512 lab=vdd}
+T {matches MCLP} 6700 365 0 0 0.15 0.15 {}
+T {1x slice load capacitors, in with band0} 1300 1380 0 0 0.25 0.25 {}
+C {nfet.sym} 1340 1500 0 0 {name=MSCNP_1 model=nmos_lvt l=20n nfin=7}
+C {lab_pin.sym} 1320 1500 0 0 {name=l513 lab=outp}
+C {lab_pin.sym} 1360 1470 0 1 {name=l514 lab=scn_1}
+C {lab_pin.sym} 1360 1530 0 1 {name=l515 lab=scnm_1}
+C {lab_pin.sym} 1360 1500 0 1 {name=l516 lab=vss}
+T {NMOS cap, returns to vss with the slice on} 1300 1545 0 0 0.15 0.15 {}
+C {nfet.sym} 1640 1500 0 0 {name=MSCNN_1 model=nmos_lvt l=20n nfin=7}
+C {lab_pin.sym} 1620 1500 0 0 {name=l517 lab=outn}
+C {lab_pin.sym} 1660 1470 0 1 {name=l518 lab=scnm_1}
+C {lab_pin.sym} 1660 1530 0 1 {name=l519 lab=scn_1}
+C {lab_pin.sym} 1660 1500 0 1 {name=l520 lab=vss}
+T {matches MSCNP, in series with it} 1600 1545 0 0 0.15 0.15 {}
+C {pfet.sym} 1940 1500 0 0 {name=MSCPP_1 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1920 1500 0 0 {name=l521 lab=outp}
+C {lab_pin.sym} 1960 1470 0 1 {name=l522 lab=scp_1}
+C {lab_pin.sym} 1960 1530 0 1 {name=l523 lab=scpm_1}
+C {lab_pin.sym} 1960 1500 0 1 {name=l524 lab=vdd}
+T {PMOS cap, returns to vdd with the slice on} 1900 1545 0 0 0.15 0.15 {}
+C {pfet.sym} 2240 1500 0 0 {name=MSCPN_1 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2220 1500 0 0 {name=l525 lab=outn}
+C {lab_pin.sym} 2260 1470 0 1 {name=l526 lab=scpm_1}
+C {lab_pin.sym} 2260 1530 0 1 {name=l527 lab=scp_1}
+C {lab_pin.sym} 2260 1500 0 1 {name=l528 lab=vdd}
+T {matches MSCPP, in series with it} 2200 1545 0 0 0.15 0.15 {}
+C {nfet.sym} 1340 1660 0 0 {name=MSRN_1 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1320 1660 0 0 {name=l529 lab=band0}
+C {lab_pin.sym} 1360 1630 0 1 {name=l530 lab=scn_1}
+C {lab_pin.sym} 1360 1690 0 1 {name=l531 lab=vss}
+C {lab_pin.sym} 1360 1660 0 1 {name=l532 lab=vss}
+T {return, carries the pair's common current} 1300 1705 0 0 0.15 0.15 {}
+C {pfet.sym} 1640 1660 0 0 {name=MSRNH_1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1620 1660 0 0 {name=l533 lab=band0}
+C {lab_pin.sym} 1660 1630 0 1 {name=l534 lab=scn_1}
+C {lab_pin.sym} 1660 1690 0 1 {name=l535 lab=vdd}
+C {lab_pin.sym} 1660 1660 0 1 {name=l536 lab=vdd}
+T {holds the NMOS caps off, minimum drive} 1600 1705 0 0 0.15 0.15 {}
+C {pfet.sym} 1940 1660 0 0 {name=MSRP_1 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1920 1660 0 0 {name=l537 lab=band0b}
+C {lab_pin.sym} 1960 1630 0 1 {name=l538 lab=scp_1}
+C {lab_pin.sym} 1960 1690 0 1 {name=l539 lab=vdd}
+C {lab_pin.sym} 1960 1660 0 1 {name=l540 lab=vdd}
+T {return, carries the pair's common current} 1900 1705 0 0 0.15 0.15 {}
+C {nfet.sym} 2240 1660 0 0 {name=MSRPL_1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2220 1660 0 0 {name=l541 lab=band0b}
+C {lab_pin.sym} 2260 1630 0 1 {name=l542 lab=scp_1}
+C {lab_pin.sym} 2260 1690 0 1 {name=l543 lab=vss}
+C {lab_pin.sym} 2260 1660 0 1 {name=l544 lab=vss}
+T {holds the PMOS caps off, minimum drive} 2200 1705 0 0 0.15 0.15 {}
+T {2x slice load capacitors, in with band1} 2600 1380 0 0 0.25 0.25 {}
+C {nfet.sym} 2640 1500 0 0 {name=MSCNP_2 model=nmos_lvt l=20n nfin=18}
+C {lab_pin.sym} 2620 1500 0 0 {name=l549 lab=outp}
+C {lab_pin.sym} 2660 1470 0 1 {name=l550 lab=scn_2}
+C {lab_pin.sym} 2660 1530 0 1 {name=l551 lab=scnm_2}
+C {lab_pin.sym} 2660 1500 0 1 {name=l552 lab=vss}
+T {NMOS cap, returns to vss with the slice on} 2600 1545 0 0 0.15 0.15 {}
+C {nfet.sym} 2940 1500 0 0 {name=MSCNN_2 model=nmos_lvt l=20n nfin=18}
+C {lab_pin.sym} 2920 1500 0 0 {name=l553 lab=outn}
+C {lab_pin.sym} 2960 1470 0 1 {name=l554 lab=scnm_2}
+C {lab_pin.sym} 2960 1530 0 1 {name=l555 lab=scn_2}
+C {lab_pin.sym} 2960 1500 0 1 {name=l556 lab=vss}
+T {matches MSCNP, in series with it} 2900 1545 0 0 0.15 0.15 {}
+C {pfet.sym} 3240 1500 0 0 {name=MSCPP_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 3220 1500 0 0 {name=l557 lab=outp}
+C {lab_pin.sym} 3260 1470 0 1 {name=l558 lab=scp_2}
+C {lab_pin.sym} 3260 1530 0 1 {name=l559 lab=scpm_2}
+C {lab_pin.sym} 3260 1500 0 1 {name=l560 lab=vdd}
+T {PMOS cap, returns to vdd with the slice on} 3200 1545 0 0 0.15 0.15 {}
+C {pfet.sym} 3540 1500 0 0 {name=MSCPN_2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 3520 1500 0 0 {name=l561 lab=outn}
+C {lab_pin.sym} 3560 1470 0 1 {name=l562 lab=scpm_2}
+C {lab_pin.sym} 3560 1530 0 1 {name=l563 lab=scp_2}
+C {lab_pin.sym} 3560 1500 0 1 {name=l564 lab=vdd}
+T {matches MSCPP, in series with it} 3500 1545 0 0 0.15 0.15 {}
+C {nfet.sym} 2640 1660 0 0 {name=MSRN_2 model=nmos_lvt l=20n nfin=9}
+C {lab_pin.sym} 2620 1660 0 0 {name=l565 lab=band1}
+C {lab_pin.sym} 2660 1630 0 1 {name=l566 lab=scn_2}
+C {lab_pin.sym} 2660 1690 0 1 {name=l567 lab=vss}
+C {lab_pin.sym} 2660 1660 0 1 {name=l568 lab=vss}
+T {return, carries the pair's common current} 2600 1705 0 0 0.15 0.15 {}
+C {pfet.sym} 2940 1660 0 0 {name=MSRNH_2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2920 1660 0 0 {name=l569 lab=band1}
+C {lab_pin.sym} 2960 1630 0 1 {name=l570 lab=scn_2}
+C {lab_pin.sym} 2960 1690 0 1 {name=l571 lab=vdd}
+C {lab_pin.sym} 2960 1660 0 1 {name=l572 lab=vdd}
+T {holds the NMOS caps off, minimum drive} 2900 1705 0 0 0.15 0.15 {}
+C {pfet.sym} 3240 1660 0 0 {name=MSRP_2 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 3220 1660 0 0 {name=l573 lab=band1b}
+C {lab_pin.sym} 3260 1630 0 1 {name=l574 lab=scp_2}
+C {lab_pin.sym} 3260 1690 0 1 {name=l575 lab=vdd}
+C {lab_pin.sym} 3260 1660 0 1 {name=l576 lab=vdd}
+T {return, carries the pair's common current} 3200 1705 0 0 0.15 0.15 {}
+C {nfet.sym} 3540 1660 0 0 {name=MSRPL_2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3520 1660 0 0 {name=l577 lab=band1b}
+C {lab_pin.sym} 3560 1630 0 1 {name=l578 lab=scp_2}
+C {lab_pin.sym} 3560 1690 0 1 {name=l579 lab=vss}
+C {lab_pin.sym} 3560 1660 0 1 {name=l580 lab=vss}
+T {holds the PMOS caps off, minimum drive} 3500 1705 0 0 0.15 0.15 {}
+T {4x slice load capacitors, in with band2} 3900 1380 0 0 0.25 0.25 {}
+C {nfet.sym} 3940 1500 0 0 {name=MSCNP_4 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 3920 1500 0 0 {name=l585 lab=outp}
+C {lab_pin.sym} 3960 1470 0 1 {name=l586 lab=scn_4}
+C {lab_pin.sym} 3960 1530 0 1 {name=l587 lab=scnm_4}
+C {lab_pin.sym} 3960 1500 0 1 {name=l588 lab=vss}
+T {NMOS cap, returns to vss with the slice on} 3900 1545 0 0 0.15 0.15 {}
+C {nfet.sym} 4240 1500 0 0 {name=MSCNN_4 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 4220 1500 0 0 {name=l589 lab=outn}
+C {lab_pin.sym} 4260 1470 0 1 {name=l590 lab=scnm_4}
+C {lab_pin.sym} 4260 1530 0 1 {name=l591 lab=scn_4}
+C {lab_pin.sym} 4260 1500 0 1 {name=l592 lab=vss}
+T {matches MSCNP, in series with it} 4200 1545 0 0 0.15 0.15 {}
+C {pfet.sym} 4540 1500 0 0 {name=MSCPP_4 model=pmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 4520 1500 0 0 {name=l593 lab=outp}
+C {lab_pin.sym} 4560 1470 0 1 {name=l594 lab=scp_4}
+C {lab_pin.sym} 4560 1530 0 1 {name=l595 lab=scpm_4}
+C {lab_pin.sym} 4560 1500 0 1 {name=l596 lab=vdd}
+T {PMOS cap, returns to vdd with the slice on} 4500 1545 0 0 0.15 0.15 {}
+C {pfet.sym} 4840 1500 0 0 {name=MSCPN_4 model=pmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 4820 1500 0 0 {name=l597 lab=outn}
+C {lab_pin.sym} 4860 1470 0 1 {name=l598 lab=scpm_4}
+C {lab_pin.sym} 4860 1530 0 1 {name=l599 lab=scp_4}
+C {lab_pin.sym} 4860 1500 0 1 {name=l600 lab=vdd}
+T {matches MSCPP, in series with it} 4800 1545 0 0 0.15 0.15 {}
+C {nfet.sym} 3940 1660 0 0 {name=MSRN_4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3920 1660 0 0 {name=l601 lab=band2}
+C {lab_pin.sym} 3960 1630 0 1 {name=l602 lab=scn_4}
+C {lab_pin.sym} 3960 1690 0 1 {name=l603 lab=vss}
+C {lab_pin.sym} 3960 1660 0 1 {name=l604 lab=vss}
+T {return, carries the pair's common current} 3900 1705 0 0 0.15 0.15 {}
+C {pfet.sym} 4240 1660 0 0 {name=MSRNH_4 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 4220 1660 0 0 {name=l605 lab=band2}
+C {lab_pin.sym} 4260 1630 0 1 {name=l606 lab=scn_4}
+C {lab_pin.sym} 4260 1690 0 1 {name=l607 lab=vdd}
+C {lab_pin.sym} 4260 1660 0 1 {name=l608 lab=vdd}
+T {holds the NMOS caps off, minimum drive} 4200 1705 0 0 0.15 0.15 {}
+C {pfet.sym} 4540 1660 0 0 {name=MSRP_4 model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 4520 1660 0 0 {name=l609 lab=band2b}
+C {lab_pin.sym} 4560 1630 0 1 {name=l610 lab=scp_4}
+C {lab_pin.sym} 4560 1690 0 1 {name=l611 lab=vdd}
+C {lab_pin.sym} 4560 1660 0 1 {name=l612 lab=vdd}
+T {return, carries the pair's common current} 4500 1705 0 0 0.15 0.15 {}
+C {nfet.sym} 4840 1660 0 0 {name=MSRPL_4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 4820 1660 0 0 {name=l613 lab=band2b}
+C {lab_pin.sym} 4860 1630 0 1 {name=l614 lab=scp_4}
+C {lab_pin.sym} 4860 1690 0 1 {name=l615 lab=vss}
+C {lab_pin.sym} 4860 1660 0 1 {name=l616 lab=vss}
+T {holds the PMOS caps off, minimum drive} 4800 1705 0 0 0.15 0.15 {}
