@@ -49,14 +49,17 @@ FAST_GUESS    = {0: 2.5e9}
 OUTER_RATIO   = 2.7
 SPAN_GUESS    = 8.5
 
-# Supply pushing at the 5 GHz band. The supply and the loop capacitors are
-# those of pll.spice, and the logic pins keep the sequencer's quiet level.
-PUSH_TARGET   = 5.0e9
+# Supply pushing at the 5 GHz band, and at the 2.5 GHz band beside it with
+# no row. The supply and the loop capacitors are those of pll.spice, and the
+# logic pins keep the sequencer's quiet level. Both points take a 4 ps step,
+# because 5 ps lost its step at ff and 8 ps at 2.5 GHz lost it at tt.
+PUSH_POINTS   = {"push": (5.0e9, 4e-12), "push_low": (2.5e9, 4e-12)}
+PUSH_TARGET   = PUSH_POINTS["push"][0]
+PUSH_TMAX     = PUSH_POINTS["push"][1]
 PUSH_STEP     = 0.010
 PUSH_EDGE     = 50e-12
 PUSH_AT       = 1.0e-9
 PUSH_WINDOW   = (7.0e-9, 9.0e-9)
-PUSH_TMAX     = 4e-12          # 5 ps lost its step at ff
 R_SUPPLY      = 1.0
 L_SUPPLY      = 1e-9
 DECAP         = 1e-9
@@ -529,33 +532,46 @@ def push_run(corner, name, band, vctl, rise, step=PUSH_TMAX):
 
 
 def supply_push(corner, results, low, high, jobs):
-    """Band the search picks for 5 GHz, its vctl, frequency, IP vdd step and pushing."""
+    """Band the search picks for each target of PUSH_POINTS, its vctl, frequency, IP vdd step and pushing."""
     middle = (low + high) / 2
     centres = Centres(lambda band: measure_point(
         corner, f"mid_b{band}", band, middle,
         (results[(band, low)]["f"] + results[(band, high)]["f"]) / 2)["f"])
-    band = cornerfit.search_band(centres, PUSH_TARGET)
-    vctl = push_vctl([(low, results[(band, low)]["f"]), (middle, centres[band]),
-                      (high, results[(band, high)]["f"])])
-    runs = {"push_still": 0.0, "push_step": PUSH_STEP}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(push_run, corner, name, band, vctl, rise)
-                   for name, rise in runs.items()}
-        done = {name: future.result() for name, future in futures.items()}
+    points = {}
+    for point, (target, step) in PUSH_POINTS.items():
+        band = cornerfit.search_band(centres, target)
+        vctl = push_vctl([(low, results[(band, low)]["f"]), (middle, centres[band]),
+                          (high, results[(band, high)]["f"])], target)
+        points[point] = (band, vctl, step)
 
-    # Both runs must take one step, so that its period error cancels in the
-    # difference. A run that lost its step is matched by the other at the
-    # finer step.
-    finer = min(result[2] for result in done.values())
-    for name, rise in runs.items():
-        if done[name][2] > finer:
-            print(f"{name}: repeated at {finer * 1e12:g} ps to match the other supply run")
-            done[name] = push_run(corner, name, band, vctl, rise, step=finer)
-    if len({result[2] for result in done.values()}) != 1:
-        raise measure.MeasurementError("the supply runs took different steps")
-    (still, vdd_still, step), (stepped, vdd_step, _) = done["push_still"], done["push_step"]
-    return dict(band=band, vctl=vctl, f=window_frequency(still, *PUSH_WINDOW), step=step,
-                vdd_step=vdd_step - vdd_still, push=pushing(stepped, still, PUSH_STEP))
+    runs = {(point, kind): rise for point in points
+            for kind, rise in (("still", 0.0), ("step", PUSH_STEP))}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {run: pool.submit(push_run, corner, f"{run[0]}_{run[1]}", *points[run[0]][:2],
+                                    rise, points[run[0]][2])
+                   for run, rise in runs.items()}
+        done = {run: future.result() for run, future in futures.items()}
+
+    # Both runs of a point must take one step, so that its period error
+    # cancels in the difference. A run that lost its step is matched by the
+    # other at the finer step.
+    figures = {}
+    for point, (band, vctl, _) in points.items():
+        pair = [(point, "still"), (point, "step")]
+        finer = min(done[run][2] for run in pair)
+        for run in pair:
+            if done[run][2] > finer:
+                print(f"{run[0]}_{run[1]}: repeated at {finer * 1e12:g} ps to match the other "
+                      "supply run")
+                done[run] = push_run(corner, f"{run[0]}_{run[1]}", band, vctl, runs[run],
+                                     step=finer)
+        if len({done[run][2] for run in pair}) != 1:
+            raise measure.MeasurementError(f"the {point} supply runs took different steps")
+        (still, vdd_still, step), (stepped, vdd_step, _) = done[pair[0]], done[pair[1]]
+        figures[point] = dict(band=band, vctl=vctl, f=window_frequency(still, *PUSH_WINDOW),
+                              step=step, vdd_step=vdd_step - vdd_still,
+                              push=pushing(stepped, still, PUSH_STEP))
+    return figures
 
 
 def main():
@@ -608,18 +624,20 @@ def main():
     print(f"power_max_mw = {power * 1e3:.3f}")
 
     push = supply_push(corner, results, low, high, jobs)
-    print(f"push_band = {push['band']}")
-    print(f"push_vctl_v = {push['vctl']:.4f}")
-    print(f"push_f_ghz = {push['f'] / 1e9:.4f}")
-    print(f"push_vdd_mv = {push['vdd_step'] * 1e3:.3f}")
-    print(f"push_step_ps = {push['step'] * 1e12:g}")
+    for point, figures in push.items():
+        print(f"{point}_band = {figures['band']}")
+        print(f"{point}_vctl_v = {figures['vctl']:.4f}")
+        print(f"{point}_f_ghz = {figures['f'] / 1e9:.4f}")
+        print(f"{point}_vdd_mv = {figures['vdd_step'] * 1e3:.3f}")
+        print(f"{point}_step_ps = {figures['step'] * 1e12:g}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"osc_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"fmin_ghz = {bands[0][0] / 1e9:.4f}")
     print(f"fmax_ghz = {bands[-1][1] / 1e9:.4f}")
     print(f"overlap_pct = {least_overlap(bands):.2f}")
-    print(f"push_ghz_per_v = {push['push'] / 1e9:.4f}")
+    print(f"push_ghz_per_v = {push['push']['push'] / 1e9:.4f}")
+    print(f"push_low_ghz_per_v = {push['push_low']['push'] / 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -69,6 +69,14 @@ def test_push_vctl_between_centre_and_end():
     assert osc.push_vctl([(0.25, 7.0e9), (0.35, 6.0e9), (0.45, 2.0e9)]) == pytest.approx(0.375)
 
 
+def test_push_vctl_at_the_low_target():
+    points = [(0.25, 3.8e9), (0.35, 2.4e9), (0.45, 1.0e9)]
+    assert osc.push_vctl(points, 2.5e9) == pytest.approx(0.25 + 0.1 * 1.3 / 1.4)
+    assert osc.push_vctl(points, 2.0e9) == pytest.approx(0.35 + 0.1 * 0.4 / 1.4)
+    with pytest.raises(MeasurementError):
+        osc.push_vctl(points, 5.0e9)
+
+
 @pytest.mark.parametrize("points", [[], [(0.25, 7e9)], [(0.25, 7e9, 1.0), (0.45, 2e9, 1.0)],
                                     [(0.25, np.nan), (0.45, 2e9)], [(0.25, 2e9), (0.45, 7e9)],
                                     [(0.25, 4.9e9), (0.45, 2e9)], [(0.25, 7e9), (0.25, 2e9)]])
@@ -100,8 +108,13 @@ def test_push_run_fails_without_its_waveform(monkeypatch, tmp_path):
         osc.push_run(corner, "push_still", 6, 0.35, 0.0)
 
 # ----------------------------------------------------------------------------
-# Both supply runs at one step
+# Both supply runs of a point at one step
 # ----------------------------------------------------------------------------
+# The stand-in ring moves by -5.3 MHz at 5 GHz (band 6) and by +0.8 MHz at
+# 2.5 GHz (band 1) for the 10 mV step.
+
+MOVED = {"push": (6, 0.356, 5.0e9, -5.3e6), "push_low": (1, 0.344, 2.5e9, 0.8e6)}
+LOW_STEP = osc.PUSH_POINTS["push_low"][1]
 
 
 def fake_push_runs(monkeypatch, lost):
@@ -109,32 +122,55 @@ def fake_push_runs(monkeypatch, lost):
     calls = []
 
     def push_run(corner, name, band, vctl, rise, step=osc.PUSH_TMAX):
-        if name in lost and step == osc.PUSH_TMAX:
+        point = name.rsplit("_", 1)[0]
+        if name in lost and step == osc.PUSH_POINTS[point][1]:
             step = step / 2
-        calls.append((name, step))
-        frequency = 5.0e9 + (-5.3e6 if rise else 0.0)
-        return edges(frequency), 0.7 + rise, step
+        calls.append((name, band, vctl, step))
+        _, _, frequency, moved = MOVED[point]
+        return edges(frequency + (moved if rise else 0.0)), 0.7 + rise, step
+
+    def search_band(centres, target):
+        return {5.0e9: 6, 2.5e9: 1}[target]
+
+    def push_vctl(points, target):
+        return {5.0e9: 0.356, 2.5e9: 0.344}[target]
 
     monkeypatch.setattr(osc, "push_run", push_run)
-    monkeypatch.setattr(osc, "push_vctl", lambda points: 0.356)
-    monkeypatch.setattr(osc, "measure_point", lambda *args: {"f": 5.0e9})
-    monkeypatch.setattr(osc.cornerfit, "search_band", lambda centres, target: 6)
+    monkeypatch.setattr(osc, "push_vctl", push_vctl)
+    monkeypatch.setattr(osc, "measure_point", lambda *args: {"f": 4.0e9})
+    monkeypatch.setattr(osc.cornerfit, "search_band", search_band)
     corner = type("Corner", (), {"vdd": 0.7, "name": "tt"})()
-    results = {(6, 0.25): {"f": 7.9e9}, (6, 0.45): {"f": 2.2e9}}
+    results = {(6, 0.25): {"f": 7.9e9}, (6, 0.45): {"f": 2.2e9},
+               (1, 0.25): {"f": 3.8e9}, (1, 0.45): {"f": 1.0e9}}
     return osc.supply_push(corner, results, 0.25, 0.45, 1), calls
 
 
 def test_supply_runs_share_their_step(monkeypatch):
     push, calls = fake_push_runs(monkeypatch, ())
-    assert calls == [("push_still", osc.PUSH_TMAX), ("push_step", osc.PUSH_TMAX)]
-    assert push["step"] == osc.PUSH_TMAX
-    assert push["push"] == pytest.approx(-0.53e9, rel=0.01)
+    assert calls == [("push_still", 6, 0.356, osc.PUSH_TMAX), ("push_step", 6, 0.356, osc.PUSH_TMAX),
+                     ("push_low_still", 1, 0.344, LOW_STEP), ("push_low_step", 1, 0.344, LOW_STEP)]
+    assert push["push"]["step"] == osc.PUSH_TMAX
+    assert push["push_low"]["step"] == LOW_STEP
 
 
-@pytest.mark.parametrize("lost", [("push_step",), ("push_still",)])
+def test_each_point_keeps_its_own_figures(monkeypatch):
+    push, _ = fake_push_runs(monkeypatch, ())
+    assert push["push"]["push"] == pytest.approx(-0.53e9, rel=0.01)
+    assert push["push_low"]["push"] == pytest.approx(0.08e9, rel=0.01)
+    assert (push["push"]["band"], push["push_low"]["band"]) == (6, 1)
+    assert push["push"]["f"] == pytest.approx(5.0e9, rel=1e-3)
+    assert push["push_low"]["f"] == pytest.approx(2.5e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("lost", [("push_step",), ("push_still",), ("push_low_step",),
+                                  ("push_low_still",)])
 def test_a_run_that_lost_its_step_is_matched(monkeypatch, lost):
     push, calls = fake_push_runs(monkeypatch, lost)
-    other = ({"push_still", "push_step"} - set(lost)).pop()
-    assert calls[-1] == (other, osc.PUSH_TMAX / 2)
-    assert push["step"] == osc.PUSH_TMAX / 2
-    assert push["push"] == pytest.approx(-0.53e9, rel=0.01)
+    point = lost[0].rsplit("_", 1)[0]
+    other = ({f"{point}_still", f"{point}_step"} - set(lost)).pop()
+    finer = osc.PUSH_POINTS[point][1] / 2
+    assert calls[-1] == (other, *MOVED[point][:2], finer)
+    assert push[point]["step"] == finer
+    assert push[point]["push"] == pytest.approx(MOVED[point][3] / 0.010, rel=0.01)
+    unmoved = ({"push", "push_low"} - {point}).pop()
+    assert push[unmoved]["step"] == osc.PUSH_POINTS[unmoved][1]
