@@ -102,7 +102,7 @@ The stacks slowed the ring, already carrying its junction terms, from 1.16 to 8.
 5.22 GHz at tt, which would have left range_high short at ss. Runs at tt with the MOS load capacitors
 scaled showed that they carried about three quarters of each output node's charge, so they were resized
 rather than the stage. Each capacitor is a pair of 20 nm devices in
-series, then 96 fins each for the NMOS capacitor and 192 for the PMOS one (section 7 gives the present
+series, then 96 fins each for the NMOS capacitor and 192 for the PMOS one (section 10 gives the present
 sizes). A single device with its drain and
 source on one rail leaves BSIM-CMG's internal drain node singular at the operating point, and the pair
 avoids it.
@@ -276,6 +276,17 @@ Each note gives a failure met while these changes were made, with its cause and 
 13. The guesses of a span of 4 and of 7 GHz for band 7's fast end cost three extra runs at ff (27 s of
     CPU time), because ff's bands span 7.0 to 8.3 and band 7 reaches 11.5 GHz. The outer bands are now
     planned from the runs before them (section 6).
+14. Slice capacitors whose return was left floating while the slice was off (attempts B to C3 of
+    section 10), and PMOS capacitors returned through the slice's own load switch, still loaded the
+    outputs of an off slice. Their residual moved the pushing of the bands below by up to -0.09 GHz/V
+    (C2 against C1 at tt), and a larger return switch changed nothing. Each slice's returns are now
+    driven to the other rail while the slice is off.
+15. A slice capacitor drawn as one device with drain and source on its driven return gave "singular
+    matrix" at the device's internal nodes in the operating point of band 5 at vctl 0.485 V at ff. The
+    two capacitors of a slice and type are drawn as one series pair with one gate on each output, so
+    no device has its drain and source on one node.
+16. An 8 ps largest step for the 2.5 GHz supply runs lost its step at tt, and the repeats at 4 ps cost
+    more than the step saved. Both points take the 4 ps step.
 
 ## 9. Supply pushing
 
@@ -385,3 +396,145 @@ next table, and supply_pushing stays pending with them.
 | tt | 6 | 0.3560 V | 4.993 GHz | -0.530 | 0.762 GHz | 8.756 GHz | 90.3 % | 123 s |
 | ss | 7 | 0.3289 V | 5.002 GHz | -0.649 | 1.026 GHz | 6.552 GHz | 76.3 % | 125 s |
 | ff | 4 | 0.3614 V | 5.028 GHz | -0.872 | 0.496 GHz | 11.518 GHz | 95.9 % | 193 s |
+
+## 10. Load capacitance switched with the bands
+
+### 10.1 Design
+
+The 5 GHz point falls in a different band at each corner (band 4 at ff, band 6 at tt and band 7 at ss),
+and no one split of the load capacitance between vss and vdd nulled the pushing at all three (section
+9). Each band slice therefore carries its own NMOS capacitors on vss and slvt PMOS capacitors on vdd,
+which are in only while the slice is on. The always-in capacitors keep the series pairs of section 5.
+The NMOS capacitors of the ring of section 7 were cut from 78 to 11 fins and part of the PMOS
+capacitance moved to slvt devices, whose pushing differs from lvt's at ss and ff.
+
+A slice's two NMOS capacitors (one gate on each output) form one series pair between the slice's return
+scn_k and a middle node, and its two PMOS capacitors form another on scp_k. While the slice is on, MSRN
+holds scn_k at vss and MSRP holds scp_k at vdd. Both returns carry only the pair's common current,
+because the differential currents of the two outputs cancel there. While the slice is off, MSRNH pulls
+scn_k to vdd and MSRPL pulls scp_k to vss, so both capacitors are out of inversion and leave only their
+overlap capacitance on the outputs. The band slices of section 4 are unchanged, and the slices bench's
+copy without the slices drops the new devices too, because the band ports reach them.
+
+The fins are given in the following table, for each device.
+
+| Capacitor | Always in | 1x slice | 2x slice | 4x slice |
+|---|---|---|---|---|
+| NMOS lvt on vss | 11, pair on each output | 7 | 18 | 4 |
+| PMOS lvt on vdd | 72, pair on each output | | | |
+| PMOS slvt on vdd | 148, pair on each output | 8 | 16 | 32 |
+| return switch to vss (MSRN) | | 3 | 9 | 2 |
+| return switch to vdd (MSRP) | | 4 | 8 | 16 |
+| off holders (MSRNH, MSRPL) | | 2 | 2 | 2 |
+
+The ff band 4 holds the always-in capacitors and the 4x slice's, so those set the pushing at ff. The 2x
+slice's NMOS share then nulls tt's band 6 and the 1x slice's nulls ss's band 7. Each slice's return
+switch is sized at half its capacitor's fins. The cell has 102 devices against 74, and the ring 408
+against 296.
+
+### 10.2 Attempts
+
+The attempts were sized with the oscillator bench's own functions (all eight band centres, the search's
+pick, the picked band's window ends, push_vctl and the two supply runs at 4 ps) on copies of the cell
+netlist of commit f5527bb with the capacitors edited. Fins are for each device, on each output. An
+always-in capacitor is a series pair, and in attempts B to C3 the switched capacitors hung on returns
+left floating while the slice was off. The results are listed in this table, in GHz/V at each corner's
+own 5 GHz point.
+
+| Design | Always in: NMOS, lvt, slvt | Slices (NMOS, PMOS) | tt | ss | ff |
+|---|---|---|---|---|---|
+| 3 of section 9, this tree | 17, 144, 136 | none | +0.069 | +0.118 | -0.038 |
+| B, floating NMOS returns, pairs | 17, 126, 117 | 1x (12, 0), 2x (3, 0) | +0.064 | -0.107 | -0.041 |
+| C1, floating, PMOS on the load switch node | 15, 86, 117 | 2x (22, 0), 4x (0, 80 lvt) | -0.035 | -0.165 | -0.010 |
+| C2, as C1 with every slice carrying both | 11, 82, 117 | 1x (4, 52), 2x (28, 8), 4x (8, 88) | -0.122 | -0.134 | -0.072 |
+| C3, C2 with return switches 4 times wider | 11, 82, 117 | as C2 | -0.118 | -0.134 | |
+| D1, driven returns | 14, 130, 124 | 1x (7, 0), 2x (14, 0) | +0.057 | -0.040 | +0.026 |
+| D2, every always-in PMOS slvt | 15, 0, 240 | as D1 | -0.041 | +0.023 | -0.113 |
+| D3, driven returns, slvt slice PMOS | 11, 72, 148 | 1x (7, 8), 2x (18, 16), 4x (4, 32) | +0.004 | -0.004 | +0.019 |
+
+The floating returns of B to C3 failed for the reason of section 8, note 14. D1 and D2 bracket the null
+at every corner, and D3 sits between them with the NMOS moved from the always-in pair and the 4x slice
+to the 2x slice, which cuts ff's share without moving tt's or ss's. D3 was drawn with one device for
+each output's capacitor and then, after section 8, note 15, with the two outputs' capacitors as one
+series pair, which is the committed cell. On the first form the oscillator bench read +0.003 and
+-0.004 GHz/V at tt and ss (uncommitted cell, bench of commit 02de8bd) and lost its operating point at
+ff.
+
+### 10.3 Results
+
+The oscillator bench on commit 02de8bd (`BAUSEL_JOBS=1 signoff sim signoff/bausel.toml osc --corner C
+-j 1`, two corners at a time) gave the figures of the next table. The machine's other cores were busy
+throughout.
+
+| Corner | Band | vctl | f | push_ghz_per_v | range_low | range_high | band_overlap | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.3513 V | 4.998 GHz | +0.0110 | 0.806 GHz | 8.055 GHz | 89.3 % | 210 s |
+| ss | 7 | 0.3031 V | 5.024 GHz | -0.0033 | 1.010 GHz | 5.889 GHz | 76.0 % | 229 s |
+| ff | 4 | 0.3728 V | 5.003 GHz | +0.0171 | 0.583 GHz | 10.838 GHz | 95.0 % | 237 s |
+
+The 5 GHz point's vctl keeps 53 mV from the window's fast end at ss, 101 mV at tt and 123 mV at ff. The
+pushing at the 2.5 GHz point (push_low_ghz_per_v), from the same runs, is listed in this table.
+
+| Corner | Band | vctl | f | push_low_ghz_per_v |
+|---|---|---|---|---|
+| tt | 1 | 0.3414 V | 2.509 GHz | +0.0121 |
+| ss | 2 | 0.3209 V | 2.505 GHz | -0.0409 |
+| ff | 0 | 0.3579 V | 2.522 GHz | +0.0769 |
+
+At ff the 2.5 GHz point falls in band 0, which holds only the always-in capacitors, so its NMOS share
+is the smallest of any band and the pushing is the largest. It has no row.
+
+The CPU time of the bench divides as in this table, in seconds.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| band ends, 16 runs | 102 | 108 | 114 |
+| band centres for the search | 23 | 29 | 26 |
+| supply runs at 5 GHz | 45 | 47 | 55 |
+| supply runs at 2.5 GHz | 40 | 45 | 42 |
+| total (osc_cpu_s) | 210 | 229 | 237 |
+
+The supply runs were not shortened, because the figure still moves with its window. Read over earlier
+windows of the same runs, they gave the figures of the next table, in GHz/V.
+
+| Point | 7 to 9 ns | 6 to 8 ns | 5 to 7 ns | 4 to 6 ns | 3 to 5 ns |
+|---|---|---|---|---|---|
+| tt, 5 GHz | +0.011 | +0.005 | -0.017 | -0.053 | -0.087 |
+| tt, 2.5 GHz | +0.012 | +0.006 | -0.010 | -0.013 | +0.011 |
+| ss, 5 GHz | -0.003 | -0.007 | -0.021 | -0.042 | -0.056 |
+| ss, 2.5 GHz | -0.041 | -0.053 | -0.064 | -0.065 | -0.035 |
+| ff, 5 GHz | +0.017 | +0.018 | +0.004 | -0.026 | -0.059 |
+| ff, 2.5 GHz | +0.077 | +0.067 | +0.061 | +0.055 | +0.090 |
+
+### 10.4 Oscillator gains
+
+The loop bandwidth follows df/dvbp and K_VCO, so both were measured at the 5.0 and 2.5 GHz points of
+each corner on the cells before (commit f5527bb, capacitors of section 7) and after (commit 4490345).
+vctl was found within 0.3 % of the target in the band the bench picks. K_VCO is the secant of biasgen
+and ring over 5 mV of vctl. df/dvbp is from the ring alone with vbp and vbn held by ideal sources at
+the levels of that run and vbp raised by 5 mV. Both use the oscillator bench's runs (measure_point) with
+its loads, on an ideal supply. The figures follow, in GHz/V.
+
+| Corner | Point | Band | vctl before, after | K_VCO before | K_VCO after | Ratio | df/dvbp before | df/dvbp after | Ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.0 GHz | 6 | 0.3559, 0.3514 V | -30.59 | -27.15 | 0.888 | -21.20 | -26.13 | 1.232 |
+| tt | 2.5 GHz | 1 | 0.3444, 0.3421 V | -15.00 | -13.67 | 0.911 | -6.21 | -8.20 | 1.321 |
+| ss | 5.0 GHz | 7 | 0.3291, 0.3047 V | -20.86 | -17.41 | 0.835 | -15.15 | -15.50 | 1.023 |
+| ss | 2.5 GHz | 2 | 0.3366, 0.3214 V | -11.23 | -9.98 | 0.889 | -5.56 | -6.12 | 1.101 |
+| ff | 5.0 GHz | 4 | 0.3622, 0.3728 V | -34.17 | -32.90 | 0.963 | -20.31 | -30.95 | 1.523 |
+| ff | 2.5 GHz | 0 | 0.3515, 0.3590 V | -17.24 | -16.33 | 0.948 | not measured | not measured | |
+
+At ff band 0 the ring-alone run lost its operating point (singular matrix in the buffer and the ring's
+capacitors, then "timestep too small") with ideal bias sources and again with 10 Ω and 100 Ω in series,
+on both cells, so df/dvbp there was not measured. The PMOS capacitors on vdd grow with the swing, which
+raises df/dvbp most where the split holds the most PMOS relative to NMOS (ff's band 4). K_VCO falls at
+every point, because the slice capacitors slow the upper bands and the 5 GHz point moves towards the
+window's fast end.
+
+### 10.5 Outcome
+
+supply_pushing is met at tt, ss and ff, and its pending row is removed. The band-slice rows held
+(slices bench at tt on commit 02de8bd: gain_loss_pct 0.15, swing_loss_pct 0.01), and the fault
+band_slice_loads_joined still applies and, run by hand on a copy of commit 02de8bd with the patch,
+gave gain_loss_pct 23.43 at tt. The pumps are not yet rescaled for the gains of section 10.4, so the
+bandwidth rows must be rerun once they are.
