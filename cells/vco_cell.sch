@@ -353,7 +353,7 @@ C {nfet.sym} 5240 320 0 0 {name=MCNP_2 model=nmos_lvt l=20n nfin=11}
 C {lab_pin.sym} 5220 320 0 0 {name=l475 lab=outp}
 C {lab_pin.sym} 5260 350 0 1 {name=l476 lab=vss}
 C {lab_pin.sym} 5260 320 0 1 {name=l477 lab=vss}
-T {NMOS load cap on vss, always in, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
+T {NMOS load cap on vss, always in, with the 4x slice's sets ff's band 4 share, 2 x 20 nm} 5200 365 0 0 0.15 0.15 {}
 C {nfet.sym} 5540 260 0 0 {name=MCNN_1 model=nmos_lvt l=20n nfin=11}
 C {lab_pin.sym} 5520 260 0 0 {name=l478 lab=outn}
 C {lab_pin.sym} 5560 230 0 1 {name=l479 lab=vss}
@@ -373,7 +373,7 @@ C {pfet.sym} 5840 320 0 0 {name=MCPP_2 model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 5820 320 0 0 {name=l489 lab=outp}
 C {lab_pin.sym} 5860 350 0 1 {name=l490 lab=vdd}
 C {lab_pin.sym} 5860 320 0 1 {name=l491 lab=vdd}
-T {lvt PMOS load cap on vdd, always in} 5800 365 0 0 0.15 0.15 {}
+T {lvt PMOS load cap on vdd, always in, with MCLP holds the band plan} 5800 365 0 0 0.15 0.15 {}
 C {pfet.sym} 6140 260 0 0 {name=MCPN_1 model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 6120 260 0 0 {name=l492 lab=outn}
 C {lab_pin.sym} 6160 230 0 1 {name=l493 lab=vdd}
@@ -512,7 +512,7 @@ C {pfet.sym} 6440 320 0 0 {name=MCLP_2 model=pmos_slvt l=20n nfin=148}
 C {lab_pin.sym} 6420 320 0 0 {name=l503 lab=outp}
 C {lab_pin.sym} 6460 350 0 1 {name=l504 lab=vdd}
 C {lab_pin.sym} 6460 320 0 1 {name=l505 lab=vdd}
-T {slvt PMOS load cap on vdd, always in} 6400 365 0 0 0.15 0.15 {}
+T {slvt PMOS load cap on vdd, always in, pushes ss up and tt, ff down against lvt} 6400 365 0 0 0.15 0.15 {}
 C {pfet.sym} 6740 260 0 0 {name=MCLN_1 model=pmos_slvt l=20n nfin=148}
 C {lab_pin.sym} 6720 260 0 0 {name=l506 lab=outn}
 C {lab_pin.sym} 6760 230 0 1 {name=l507 lab=vdd}
@@ -529,7 +529,7 @@ C {lab_pin.sym} 1320 1500 0 0 {name=l513 lab=outp}
 C {lab_pin.sym} 1360 1470 0 1 {name=l514 lab=scn_1}
 C {lab_pin.sym} 1360 1530 0 1 {name=l515 lab=scnm_1}
 C {lab_pin.sym} 1360 1500 0 1 {name=l516 lab=vss}
-T {NMOS cap, returns to vss with the slice on} 1300 1545 0 0 0.15 0.15 {}
+T {NMOS cap on vss with the slice on, sized to null ss in band 7} 1300 1545 0 0 0.15 0.15 {}
 C {nfet.sym} 1640 1500 0 0 {name=MSCNN_1 model=nmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 1620 1500 0 0 {name=l517 lab=outn}
 C {lab_pin.sym} 1660 1470 0 1 {name=l518 lab=scnm_1}
@@ -541,7 +541,7 @@ C {lab_pin.sym} 1920 1500 0 0 {name=l521 lab=outp}
 C {lab_pin.sym} 1960 1470 0 1 {name=l522 lab=scp_1}
 C {lab_pin.sym} 1960 1530 0 1 {name=l523 lab=scpm_1}
 C {lab_pin.sym} 1960 1500 0 1 {name=l524 lab=vdd}
-T {PMOS cap, returns to vdd with the slice on} 1900 1545 0 0 0.15 0.15 {}
+T {slvt PMOS cap on vdd with the slice on, 8 fins a unit} 1900 1545 0 0 0.15 0.15 {}
 C {pfet.sym} 2240 1500 0 0 {name=MSCPN_1 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2220 1500 0 0 {name=l525 lab=outn}
 C {lab_pin.sym} 2260 1470 0 1 {name=l526 lab=scpm_1}
@@ -553,7 +553,7 @@ C {lab_pin.sym} 1320 1660 0 0 {name=l529 lab=band0}
 C {lab_pin.sym} 1360 1630 0 1 {name=l530 lab=scn_1}
 C {lab_pin.sym} 1360 1690 0 1 {name=l531 lab=vss}
 C {lab_pin.sym} 1360 1660 0 1 {name=l532 lab=vss}
-T {return, carries the pair's common current} 1300 1705 0 0 0.15 0.15 {}
+T {return, half the cap fins, carries the pair's common current} 1300 1705 0 0 0.15 0.15 {}
 C {pfet.sym} 1640 1660 0 0 {name=MSRNH_1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 1660 0 0 {name=l533 lab=band0}
 C {lab_pin.sym} 1660 1630 0 1 {name=l534 lab=scn_1}
@@ -565,7 +565,7 @@ C {lab_pin.sym} 1920 1660 0 0 {name=l537 lab=band0b}
 C {lab_pin.sym} 1960 1630 0 1 {name=l538 lab=scp_1}
 C {lab_pin.sym} 1960 1690 0 1 {name=l539 lab=vdd}
 C {lab_pin.sym} 1960 1660 0 1 {name=l540 lab=vdd}
-T {return, carries the pair's common current} 1900 1705 0 0 0.15 0.15 {}
+T {return, half the cap fins, carries the pair's common current} 1900 1705 0 0 0.15 0.15 {}
 C {nfet.sym} 2240 1660 0 0 {name=MSRPL_1 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2220 1660 0 0 {name=l541 lab=band0b}
 C {lab_pin.sym} 2260 1630 0 1 {name=l542 lab=scp_1}
@@ -578,7 +578,7 @@ C {lab_pin.sym} 2620 1500 0 0 {name=l549 lab=outp}
 C {lab_pin.sym} 2660 1470 0 1 {name=l550 lab=scn_2}
 C {lab_pin.sym} 2660 1530 0 1 {name=l551 lab=scnm_2}
 C {lab_pin.sym} 2660 1500 0 1 {name=l552 lab=vss}
-T {NMOS cap, returns to vss with the slice on} 2600 1545 0 0 0.15 0.15 {}
+T {NMOS cap on vss with the slice on, sized to null tt in band 6} 2600 1545 0 0 0.15 0.15 {}
 C {nfet.sym} 2940 1500 0 0 {name=MSCNN_2 model=nmos_lvt l=20n nfin=18}
 C {lab_pin.sym} 2920 1500 0 0 {name=l553 lab=outn}
 C {lab_pin.sym} 2960 1470 0 1 {name=l554 lab=scnm_2}
@@ -590,7 +590,7 @@ C {lab_pin.sym} 3220 1500 0 0 {name=l557 lab=outp}
 C {lab_pin.sym} 3260 1470 0 1 {name=l558 lab=scp_2}
 C {lab_pin.sym} 3260 1530 0 1 {name=l559 lab=scpm_2}
 C {lab_pin.sym} 3260 1500 0 1 {name=l560 lab=vdd}
-T {PMOS cap, returns to vdd with the slice on} 3200 1545 0 0 0.15 0.15 {}
+T {slvt PMOS cap on vdd with the slice on, 8 fins a unit} 3200 1545 0 0 0.15 0.15 {}
 C {pfet.sym} 3540 1500 0 0 {name=MSCPN_2 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 3520 1500 0 0 {name=l561 lab=outn}
 C {lab_pin.sym} 3560 1470 0 1 {name=l562 lab=scpm_2}
@@ -602,7 +602,7 @@ C {lab_pin.sym} 2620 1660 0 0 {name=l565 lab=band1}
 C {lab_pin.sym} 2660 1630 0 1 {name=l566 lab=scn_2}
 C {lab_pin.sym} 2660 1690 0 1 {name=l567 lab=vss}
 C {lab_pin.sym} 2660 1660 0 1 {name=l568 lab=vss}
-T {return, carries the pair's common current} 2600 1705 0 0 0.15 0.15 {}
+T {return, half the cap fins, carries the pair's common current} 2600 1705 0 0 0.15 0.15 {}
 C {pfet.sym} 2940 1660 0 0 {name=MSRNH_2 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2920 1660 0 0 {name=l569 lab=band1}
 C {lab_pin.sym} 2960 1630 0 1 {name=l570 lab=scn_2}
@@ -614,7 +614,7 @@ C {lab_pin.sym} 3220 1660 0 0 {name=l573 lab=band1b}
 C {lab_pin.sym} 3260 1630 0 1 {name=l574 lab=scp_2}
 C {lab_pin.sym} 3260 1690 0 1 {name=l575 lab=vdd}
 C {lab_pin.sym} 3260 1660 0 1 {name=l576 lab=vdd}
-T {return, carries the pair's common current} 3200 1705 0 0 0.15 0.15 {}
+T {return, half the cap fins, carries the pair's common current} 3200 1705 0 0 0.15 0.15 {}
 C {nfet.sym} 3540 1660 0 0 {name=MSRPL_2 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 3520 1660 0 0 {name=l577 lab=band1b}
 C {lab_pin.sym} 3560 1630 0 1 {name=l578 lab=scp_2}
@@ -627,7 +627,7 @@ C {lab_pin.sym} 3920 1500 0 0 {name=l585 lab=outp}
 C {lab_pin.sym} 3960 1470 0 1 {name=l586 lab=scn_4}
 C {lab_pin.sym} 3960 1530 0 1 {name=l587 lab=scnm_4}
 C {lab_pin.sym} 3960 1500 0 1 {name=l588 lab=vss}
-T {NMOS cap, returns to vss with the slice on} 3900 1545 0 0 0.15 0.15 {}
+T {NMOS cap on vss with the slice on, small, ff's band 4 needs little} 3900 1545 0 0 0.15 0.15 {}
 C {nfet.sym} 4240 1500 0 0 {name=MSCNN_4 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 4220 1500 0 0 {name=l589 lab=outn}
 C {lab_pin.sym} 4260 1470 0 1 {name=l590 lab=scnm_4}
@@ -639,7 +639,7 @@ C {lab_pin.sym} 4520 1500 0 0 {name=l593 lab=outp}
 C {lab_pin.sym} 4560 1470 0 1 {name=l594 lab=scp_4}
 C {lab_pin.sym} 4560 1530 0 1 {name=l595 lab=scpm_4}
 C {lab_pin.sym} 4560 1500 0 1 {name=l596 lab=vdd}
-T {PMOS cap, returns to vdd with the slice on} 4500 1545 0 0 0.15 0.15 {}
+T {slvt PMOS cap on vdd with the slice on, 8 fins a unit} 4500 1545 0 0 0.15 0.15 {}
 C {pfet.sym} 4840 1500 0 0 {name=MSCPN_4 model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 4820 1500 0 0 {name=l597 lab=outn}
 C {lab_pin.sym} 4860 1470 0 1 {name=l598 lab=scpm_4}
@@ -651,7 +651,7 @@ C {lab_pin.sym} 3920 1660 0 0 {name=l601 lab=band2}
 C {lab_pin.sym} 3960 1630 0 1 {name=l602 lab=scn_4}
 C {lab_pin.sym} 3960 1690 0 1 {name=l603 lab=vss}
 C {lab_pin.sym} 3960 1660 0 1 {name=l604 lab=vss}
-T {return, carries the pair's common current} 3900 1705 0 0 0.15 0.15 {}
+T {return, half the cap fins, carries the pair's common current} 3900 1705 0 0 0.15 0.15 {}
 C {pfet.sym} 4240 1660 0 0 {name=MSRNH_4 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 4220 1660 0 0 {name=l605 lab=band2}
 C {lab_pin.sym} 4260 1630 0 1 {name=l606 lab=scn_4}
@@ -663,7 +663,7 @@ C {lab_pin.sym} 4520 1660 0 0 {name=l609 lab=band2b}
 C {lab_pin.sym} 4560 1630 0 1 {name=l610 lab=scp_4}
 C {lab_pin.sym} 4560 1690 0 1 {name=l611 lab=vdd}
 C {lab_pin.sym} 4560 1660 0 1 {name=l612 lab=vdd}
-T {return, carries the pair's common current} 4500 1705 0 0 0.15 0.15 {}
+T {return, half the cap fins, carries the pair's common current} 4500 1705 0 0 0.15 0.15 {}
 C {nfet.sym} 4840 1660 0 0 {name=MSRPL_4 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 4820 1660 0 0 {name=l613 lab=band2b}
 C {lab_pin.sym} 4860 1630 0 1 {name=l614 lab=scp_4}
