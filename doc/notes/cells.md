@@ -538,3 +538,25 @@ supply_pushing is met at tt, ss and ff, and its pending row is removed. The band
 band_slice_loads_joined still applies and, run by hand on a copy of commit 02de8bd with the patch,
 gave gain_loss_pct 23.43 at tt. The pumps are not yet rescaled for the gains of section 10.4, so the
 bandwidth rows must be rerun once they are.
+
+The model bench at tt on commit 73d8b90 (`BAUSEL_JOBS=2 signoff sim signoff/bausel.toml model --corner tt
+-j 1`), with the pumps unchanged, gave the figures of the next table.
+
+| Figure | Value | Limit |
+|---|---|---|
+| bw_n10_mhz | 15.92 | 10 to 17 |
+| bw_n20_mhz | 18.97 | 10 to 17, missed |
+| bandwidth_n20 at tt, -40 °C | 20.33 MHz | 10 to 17, missed |
+| peak_n10_db, peak_n20_db | 0.42, 0.40 | at most 1.5 |
+| lock_time_ns | 1424 | at most 2000 |
+| rj_ps | 3.03 | at most 4 |
+| dj_ps | 8.30 | stretch, 3 |
+| ripple part, ring and biasgen | 6.39 ps | 1.5 ps |
+| ripple part, pumps | 0.12 ps | 1.0 ps |
+| ripple part, delays | 1.79 ps | 0.5 ps |
+
+Its own supply figure for ring and biasgen read -0.308 GHz/V, against +0.011 GHz/V from the oscillator
+bench, for the reason given at the end of section 9.2 (its runs are read within 0.75 ns of their
+operating points on an ideal supply). Its kick run gave df/dvbp -26.20 GHz/V at N = 20 (band 6), in line
+with section 10.4.
+
