@@ -687,10 +687,175 @@ the case that shows it.
    * - R73
      - The jitter_stretch row (3 ps at tt) misses by 0.27 ps, biasgen's share being the largest
      - low
-     - biasgen's replica and half-buffer at twice their fins with I_p doubled and C_2 at 2 pF gave
-       2.677 ps, and the ring at 1.5 times its fins on top 2.519 ps, both on the earlier pump and
-       not carried onto the matched pump; with either, the fault bias_reference_one_fin no longer
-       fails its jitter row (Bausel jitter budget, sections 8 and 9)
-     - model, oscillator and loop benches at tt, ss and ff on the attempts' commits; pending row
-       stretch_jitter
+     - biasgen's replica at four times and its vbp half-buffer at twice their fins, the amplifier's
+       mirrors at four times, pump_prop's legs doubled and C_2 at 2 pF, on the matched pump
+       (bias generator notes, section 4). biasgen's share has its own row, jitter_biasgen, which
+       the fault bias_reference_one_fin now fails
+     - model bench rows jitter_stretch and jitter_biasgen at tt (rj_ps 2.548 ps, biasgen's share
+       1.879 ps, model bench on commit 8c979eb); the fault bias_reference_one_fin
+     - yes
+
+7. Findings on the finished specification
+=========================================
+
+The finished specification was reviewed on the tree of commit f5527bb after
+a clean-clone run. The analog netlists were read with short runs of their
+own at ss and ff, the loop bench's measurements were checked against the
+sampled model, 2000 model parts were drawn at the measured pump spreads,
+and the sequencer was run in a plant that the project's own bench does not
+share. R84 to R90 were found in the same review of the revised architecture,
+R89 and R90 in its spread-spectrum mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 17 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R74
+     - At tt the settling tail's free geometric fit read a ratio of 0.994 a cycle and put the limit
+       at +12.02 ps against a last error of -5.28 ps, so the transistor run's start decayed across
+       the spur window (lock_drift 1.73 ps) and model_agreement compared about the wrong limit
+     - high
+     - the limit is fitted with the sampled model's slow-pole ratio held, at most 2 ps beyond the
+       last value, and the transistor run starts from the settling run's last state (loop bench
+       notes, sections 14 and 15)
+     - tests of synthetic tails at 0.994 and 0.999 a cycle; loop bench rows lock_drift and
+       model_agreement at tt, ss and ff
+     - see the loop bench notes
+   * - R75
+     - The model's record plus a ramp of 1 ps a cycle read settled at 172 ns, because the ±10 ps
+       band was centred on the run's own final mean
+     - medium
+     - settled_ns is judged on the residual against the sampled model's response and fails when its
+       last 20 cycles trend over 0.1 ps a cycle or sit over 2 ps from the limit; settled_2ps_ns is
+       printed beside it
+     - tests of the ramp case and of a clean decay with a known time; loop bench rows lock and
+       lock_tt
+     - see the loop bench notes
+   * - R76
+     - kp_agreement read 8.7 % at ff, partly because the model's I_p was the steady current of a long
+       pulse and the fit took the start's decay as a constant drift
+     - medium
+     - the model's I_p is the charge a 100 ps pulse delivers per ps, and the fit takes the start as a
+       geometric term
+     - tests of a perfect record with the tt start (0.3 %) and of k_p 30 % off (30.2 and 29.6 %);
+       loop bench row kp_agreement
+     - see the loop bench notes
+   * - R77
+     - holdb, from a 2-fin inverter on about 326 fins of gate, rose 30 to 145 ps after hold and the
+       centre generator turned off before the tie opened, so vctl moved 0.49 mV and vbp 2.27 mV at
+       release, and the settling run took the vctl part back
+     - medium
+     - holdb's driver at 24 and 12 fins, and a delayed hold_late turns the centre generator off after
+       the tie has opened; the settling run takes nothing back (pump notes, sections 13 and 14)
+     - startup bench rows startup_release_vctl and startup_release_vbp (0.031, 0.025 and 0.041 mV;
+       0.333, 0.382 and 0.425 mV at tt, ss and ff, commit 3b8725a)
+     - yes
+   * - R78
+     - At ss, band 0 and vctl = vdd - 0.20 V the trim amplifier's tail carried 74 nA, and pump_int's
+       up and dn differed by 1.49 %
+     - medium
+     - both trim amplifiers' tails mirror a fixed reference that follows neither band nor vctl, with
+       rvt loads and pump_prop's amplifier as a 4-stack
+     - pump bench row pump_mismatch (0.212, 0.297 and 0.432 % at tt, ss and ff, commit 60276d2)
+     - yes
+   * - R79
+     - A 5.0 GHz target 0.5 % beyond band 7's reach raised locked at 1.2 µs with 80 to 305 ps of
+       error and held it for 7.7 µs; the ss 0.802 shape locked with 380 ps of error
+     - medium
+     - lock_det gives phase_ok, low for a reference cycle with over 40 ps of error beyond the pfd's
+       reset, and the sequencer needs phase_ok high for the last 16 cycles before locked
+     - lock_det bench rows (threshold 36.25 to 51.25 ps over the corners and seeds); logic bench
+       cases of both plants, which fail on the sequencer of commit f5527bb; loop bench row
+       loop_phase_ok
+     - yes
+   * - R80
+     - With the reference stopped the pfd held dn on for the 5 fb_clk cycles before freeze, and the
+       held frequency landed 1.6 to 4.2 % low
+     - medium-low
+     - the pfd holds itself reset when an fb edge finds dn still set, through the next ref edge
+     - pfd bench (one dn pulse, then none, at tt, ss and ff, outside CI); logic cases of the
+       reference stopped for 1 µs (-0.57, -0.36 and -0.97 %, against -1.95, -1.64 and -4.29 %
+       without the latch)
+     - yes
+   * - R81
+     - 2000 model parts at the measured spreads missed peaking_n10 or bandwidth_n10 on 0.55 to
+       0.60 % at ff, and no figure covered the spur under mismatch
+     - medium
+     - the spe bench prints yield_loss_pct over 20,000 model parts and the worst seed's spur_dbc
+       through C_2's pole, each with its own row; biasgen matched (bias generator notes, section 4)
+     - spe bench rows mismatch_yield_loss and mismatch_spur. The loop bench run with the worst
+       seed's mismatch was not made
+     - partial
+   * - R82
+     - The oe retimer has no reset, so either latch can power up in either state
+     - low
+     - the retimer is reset from en through a new buffer port, and the oe bench starts from both
+       states of each latch
+     - oe bench at tt, ss and ff outside CI (no pulse before oe, narrowest pulse 49.9 % of the
+       period, commit 0270698)
+     - yes
+   * - R83
+     - A load-capacitor split that nulled the pushing raised df/dvbp by 27 % and took bandwidth_n20
+       to 21.5 MHz, so it was dropped
+     - medium
+     - the split switched with the band slices met supply_pushing but raised df/dvbp by 1.23, 1.02
+       and 1.52 at tt, ss and ff, which no one pump_prop scale absorbs; a pump_prop feed that
+       follows the slices is the lever, not built (cell notes, section 10)
+     - pending row supply_pushing; osc bench prints push_low_ghz_per_v
+     - no
+   * - R84
+     - A lag followed by a lead puts two fb edges between ref edges in normal lock, so a latch armed
+       by two fb edges alone would drop a pulse
+     - medium
+     - the latch is armed only by an fb edge that finds dn still set
+     - pfd bench case of a 10 ps lag then a 10 ps lead (two normal pulses at tt, ss and ff)
+     - yes
+   * - R85
+     - lock_det's threshold must lie above the 15 ps of static phase error and below the 80 ps of a
+       loop held short of its target, at every corner and under mismatch
+     - medium
+     - the threshold is an RC delay of the lone pulse against itself, 40 ± 15 ps
+     - lock_det bench rows lock_det_threshold_min and lock_det_threshold_max over 16 seeds
+     - yes
+   * - R86
+     - One fixed split cannot null the pushing at every corner's 5 GHz point, since the pushing
+       moves with band and vctl
+     - medium
+     - the split is switched with the band bits (cell notes, section 10), not kept for R83's reason
+     - pending row supply_pushing
+     - no
+   * - R87
+     - The loop's own slow pole leaves 2 to 3 ps, trending 0.07 to 0.11 ps a cycle, at the end of
+       a 62-cycle run, so a guard on the raw record fails a correct loop
+     - medium
+     - the guard is judged on the residual against the sampled model
+     - tests of the guard; loop bench rows lock and lock_tt
+     - see the loop bench notes
+   * - R88
+     - 16 seeds do not pin a sigma down, so parts drawn at the measured sigma understate the loss
+     - medium
+     - the parts are drawn from the upper 90 % bound of each sigma (1.437 times the measured)
+     - spe bench row mismatch_yield_loss and its tests
+     - yes
+   * - R89
+     - The spread-spectrum mode's 4 ps row at tt needs the integer-mode jitter near 3 ps, since the
+       modulator adds 2.0 ps on the sampled model
+     - medium
+     - the integer-mode jitter now reads 2.548 ps at tt (model bench on commit 8c979eb); the mode
+       itself is not built
+     - none yet
+     - no
+   * - R90
+     - fb's falling edge cannot capture phase_sel's request, since divp's output is high for only
+       0.39 ns at P = 10, and a count of clk_out a reference cycle cannot show a lost step
+     - medium
+     - phase_sel captures on fb's rising edge, and the spread's transistor run counts its edges;
+       the mode is not built
+     - none yet
      - no
