@@ -16,7 +16,9 @@ schematic, behavioural, logic or flow) and the run that made it, and lists what 
 C_1 and C_2 are tied to vdd, because the ring's speed follows vdd - vctl and vdd - vbp. The IP is fed through
 the package (1 Ω and 1 nH in the loop benches) and carries its own 1 nF of decoupling. vctl_mon samples vctl
 at each reference edge against 0.20 V and vdd - 0.20 V, just outside the control window, so the sequencer
-can judge a band's reach and a railed integrator.
+can judge a band's reach and a railed integrator. lock_det watches the pfd's up and dn and drives phase_ok
+low for any reference cycle with more than about 40 ps of phase error beyond the pfd's reset pulse, so
+that locked means phase lock and not only the right frequency.
 
 ```
                    up/dn  +-----------+ vctl            +-----------+ vbn     +-----------------+
@@ -34,8 +36,9 @@ ref_clk --->+-------+---->| pump_int  |-------+-------->|  biasgen  |-------->| 
         p_sel<3:0>, div_rstb                                 (20 fF)      | oe     |
                                                                           +--------+
    sequencer (SystemVerilog, ref_clk domain): band<2:0>, p_sel<3:0>, hold, freeze, oe, div_rstb, en, registers
-        ^ vctl_hi, vctl_lo
+        ^ vctl_hi, vctl_lo, phase_ok
    vctl_mon (vctl against 0.20 V and vdd - 0.20 V, sampled at ref_clk)
+   lock_det (up or dn beyond the reset pulse by more than 40 ps, sampled by a delayed ref_clk)
 ```
 
 ## 2. Results
@@ -199,10 +202,11 @@ The pll subcircuit (spice/pll.spice) has the ports below, in its port order afte
 | freeze | in | resets the pfd with the centre tie off, so vctl holds on C_1 (holdover) |
 | oe | in | output enable, retimed on the output clock so that clk_out starts and stops on whole pulses |
 | div_rstb | in | divider reset, active low |
-| en | in | bias enable |
+| en | in | bias enable; also resets the output retimer, so clk_out stays low from power-up until oe rises |
 | clk_out | out | 2.5 to 5.0 GHz into 20 fF |
 | fb_clk | out | divider output to the pfd and the sequencer |
 | vctl_hi, vctl_lo | out | vctl_mon: vctl above vdd - 0.20 V, or below 0.20 V, sampled at each ref_clk edge |
+| phase_ok | out | lock_det: low for a reference cycle in which up or dn stays high more than 40 ± 15 ps beyond the pfd's reset pulse |
 | vdd, vss | supply | 0.7 V ±5 % |
 
 The sequencer (rtl/sequencer.sv) runs on ref_clk and counts fb_clk in its own domain through a Gray
@@ -225,11 +229,14 @@ bad write, and an accepted write of CTRL or BAND restarts the hold-and-search se
 | 3 | COUNT | 7:0 | last window's feedback count | r | 0 |
 
 Band 7's reach is judged after the release: vctl_mon's lo output for 16 consecutive cycles in band 7 (or hi
-in band 0) sets cal_fail at once, and lock needs vctl_mon quiet over its last window. A failed attempt is
+in band 0) sets cal_fail at once. locked needs the count windows, vctl_mon quiet over the last window, and
+phase_ok high for the last 16 reference cycles, so a loop held on frequency by pump_prop with tens of
+picoseconds of error (a target just beyond band 7's reach, for example) is not reported as locked. A failed attempt is
 one that rails or loses lock within 16 windows of lock, and its record clears after 16 windows of
 continuous lock. oe holds clk_out low from reset until the first lock and in every search. When ref_clk
-stops, ref_lost asserts freeze within a few fb_clk cycles, locked falls and the loop holds its frequency on
-C_1; when ref_clk returns the loop re-acquires from there, and runs the whole search only if that fails.
+stops, the pfd holds itself reset from the first fb edge that finds dn still set, ref_lost asserts freeze
+within a few fb_clk cycles, locked falls and the loop holds its frequency on C_1 (within 1.5 % of the
+target; logic bench plants at tt, ss and ff read -0.57, -0.36 and -0.97 % after 1 µs at N = 10); when ref_clk returns the loop re-acquires from there, and runs the whole search only if that fails.
 
 ## 4. Running
 
