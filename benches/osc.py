@@ -94,7 +94,7 @@ def output_loads(vdd):
             f"cdiv1 div_out 0 {DIV_LOAD}\n"
             f"cdiv2 div_outb 0 {DIV_LOAD}\n"
             f"{logic_level('oe', 'oe', 1, vdd)}"
-            "xbuf outp outn oe clk_out vddl 0 buffer\n"
+            "xbuf outp outn oe vddl clk_out vddl 0 buffer\n"
             f"cbuf clk_out 0 {BUFFER_LOAD:g}\n"
             f".ic {buffer_state('xbuf.')}\n")
 
