@@ -487,3 +487,50 @@ Neither attempt's cells are in this tree. They were built on the earlier pump wh
 the pump notes, section 12, replaced it, and they were not carried onto the matched pump or run with it.
 That step, together with a new row for the fault bias_reference_one_fin, is still open, so the stretch
 row stands in pending with the figure of the design as built.
+
+## 10. Stretch row on the matched pump
+
+The second attempt of section 8 was carried onto the matched pump together with the matching of biasgen
+(bias generator notes, section 4). biasgen's replica is at four times and its vbp half-buffer at twice
+their fins, the amplifier's mirrors at four times, pump_prop's legs are doubled to hold I_p R, and C_2 is
+2 pF to hold its pole. The ring keeps its fins. The model bench of the clean-clone CI run on commit 816fdc5
+gave the shares in this table, in ps rms.
+
+| Source | tt | ss | ff | Budget line |
+|---|---|---|---|---|
+| ring | 1.708 | 2.105 | 1.636 | ring and biasgen, 1.5 |
+| biasgen | 1.879 | 1.917 | 1.562 | (with the ring) |
+| pump_int | 0.142 | 0.137 | 0.147 | pump pair, 0.8 |
+| pump_prop | 0.154 | 0.171 | 0.116 | (with pump_int) |
+| total, rj_ps | 2.548 | 2.855 | 2.270 | 4 at tt, stretch 3 at tt |
+
+The stretch row jitter_stretch is met at tt (2.548 ps) and its pending row is gone. The four shares add in
+quadrature to 2.548, 2.855 and 2.270 ps, the model's totals. biasgen's share has its own row,
+jitter_biasgen, at most 2.4 ps at tt. The line leaves 0.5 ps over the repaired design's 1.879 ps, and with
+the ring's 1.708 ps it still keeps the total inside the stretch row's 3 ps. The fault
+bias_reference_one_fin, the amplifier's reference stack at one fin, reads 3.435 ps there on a copy of
+commit 8c979eb and so fails this row, while its total of 3.840 ps would pass the 4 ps jitter row.
+
+The ring and biasgen together (2.54 ps at tt) are still over their line of 1.5 ps. The ring's part is now
+the larger at ss. The next lever is the ring at 1.5 times its fins, which took 0.16 ps off the total at tt
+in the third attempt of section 9 on the earlier pump, for about 1.2 mW more at 5 GHz.
+
+## 11. Supply ripple on the matched pump
+
+The ripple's parts from the same run follow in this table, in ps peak for 10 mV of 10 MHz at the supply
+source.
+
+| Part | tt | ss | ff | Budget line |
+|---|---|---|---|---|
+| ring and biasgen | 16.744 | 19.819 | 27.969 | 1.5 |
+| pumps | 0.134 | 0.163 | 0.117 | 1.0 |
+| delays (pfd, divider, buffer) | 1.718 | 2.326 | 1.161 | 0.5 |
+| total, dj_ps | 18.596 | 22.307 | 29.247 | stretch 3 |
+
+supply_dj_stretch is missed at every corner. The ring's pushing (osc bench: -0.532, -0.653 and
+-0.820 GHz/V at tt, ss and ff, on commit 816fdc5 with the buffer's en fixed) makes nearly all of it. A load
+split switched with the band slices nulled the pushing (cell notes, section 10) and took the ring's part
+to 6.39 ps at tt, but it raised df/dvbp unevenly over the corners and was not kept. A pump_prop feed that
+follows the band slices is the lever for that part. With it nulled, the delays would be left over their
+0.5 ps line, the divider taking 1.16 ps at tt. The lever there is div2 and divp on a supply filtered from
+vdd, or a divider whose delay is referred to the ring's own swing.
