@@ -527,8 +527,8 @@ source.
 | delays (pfd, divider, buffer) | 1.718 | 2.326 | 1.161 | 0.5 |
 | total, dj_ps | 18.596 | 22.307 | 29.247 | stretch 3 |
 
-supply_dj_stretch is missed at every corner. The ring's pushing (osc bench: -0.532, -0.653 and
--0.820 GHz/V at tt, ss and ff, on commit 816fdc5 with the buffer's en fixed) makes nearly all of it. A load
+supply_dj_stretch is missed at every corner. The ring's pushing (-0.532, -0.653 and
+-0.820 GHz/V at tt, ss and ff, osc bench on commit d933287) makes nearly all of it. A load
 split switched with the band slices nulled the pushing (cell notes, section 10) and took the ring's part
 to 6.39 ps at tt, but it raised df/dvbp unevenly over the corners and was not kept. A pump_prop feed that
 follows the band slices is the lever for that part. With it nulled, the delays would be left over their
