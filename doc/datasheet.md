@@ -13,7 +13,7 @@ reference stops.
 
 ### 1.1 Block diagram
 
-The loop is drawn below. C_1 (24 pF) and C_2 (1 pF) are returned to vdd, because the ring's speed follows
+The loop is drawn below. C_1 (24 pF) and C_2 (2 pF) are returned to vdd, because the ring's speed follows
 vdd - vctl and vdd - vbp. The IP holds 1 nF of its own decoupling. vctl_mon samples vctl at each reference
 edge against 0.20 V and vdd - 0.20 V, just outside the control window of 0.25 V to vdd - 0.25 V, so that
 the sequencer can judge a band's reach and a railed integrator.
@@ -94,11 +94,12 @@ the sequencer.
 | freeze | in | resets the pfd with the centre tie off, so that vctl holds on C_1 (holdover) |
 | oe | in | output enable, retimed on the output clock so that clk_out starts and stops with whole pulses |
 | div_rstb | in | divider reset, active low |
-| en | in | bias enable |
+| en | in | bias enable, which also resets the output retimer so that clk_out stays low from power-up until oe rises |
 | clk_out | out | 2.5 to 5.0 GHz into 20 fF |
 | fb_clk | out | divider output, to the pfd and the sequencer |
 | vctl_hi | out | vctl above vdd - 0.20 V at the last ref_clk edge |
 | vctl_lo | out | vctl below 0.20 V at the last ref_clk edge, where the ring runs fastest |
+| phase_ok | out | low for a reference cycle in which up or dn stays high more than 40 ± 15 ps beyond the pfd's reset pulse (lock_det) |
 | vdd, vss | supply | 0.7 V ±5 % |
 
 ### 2.2 Sequencer ports
@@ -290,7 +291,11 @@ with the next one up. hold stays asserted for 8 more cycles on the final band an
 ns) after the start window began. p_sel changes only while hold is asserted.
 
 locked is asserted when the running sum of (count - 32) over four consecutive 32-cycle windows stays
-within ±1 and vctl_mon is quiet over the last of them. oe rises with locked, so clk_out is held low from
+within ±1, vctl_mon is quiet over the last of them, and phase_ok has been high for the last 16 reference
+cycles. locked therefore means phase lock. A loop on frequency with more than about 40 ps of error, such
+as one held by pump_prop just short of its target, is not reported as locked, and its lock windows run
+on until the phase test passes. lock_det's threshold lies between 36.25 and 51.25 ps over 16 mismatch
+seeds at tt, ss and ff (schematic, lock_det bench of the CI run on commit 816fdc5). oe rises with locked, so clk_out is held low from
 reset until the first lock and during every search, when the ring may run well above the target.
 
 The lock time from reset, band search included, is the later of the rise of locked and the last excursion
@@ -339,14 +344,17 @@ run) gave the times in this table.
 | target far out of range | cal_fail 616 ns after the release |
 | target 0.5 % beyond band 7 | cal_fail 648 ns after the release |
 | target 20 % beyond reach | cal_fail 636 ns after the release |
-| band 7 at ss 7 % short of the target | locked on pump_prop for 356 ns, then cal_fail 1000 ns after the release |
-| band 7 at ss 0.3 % short of the target | locked on pump_prop for 14.6 µs, then cal_fail 15096 ns after the release |
+| band 7 at ss 7 % short of the target | see the logic bench's log; never locked with the phase test |
+| band 7 top 0.5 % short of a 5.0 GHz target at tt and at ss | never locked, cal_fail 2000 ns after the release, with 69 and 78 ps of phase error |
+| slow-silicon band 7 (the ss 0.802 shape) | locked at 1704 ns, once its phase error was inside the threshold, lock time 1856 ns |
 | loop dipped 100 reference cycles after lock | loss of lock, locked again 1056 ns later |
 | reference stopped for 1 µs at ff, N = 10 | freeze after 4 fb_clk cycles, clk_out at most +0.67 % of the target after the return, locked again 544 ns after the return |
+| reference stopped for 1 µs at N = 10, tt, ss and ff plants | held clk_out -0.57, -0.36 and -0.97 % from the target, against at most 1.5 % (-1.95, -1.64 and -4.29 % without the pfd's latch) |
 
 A target just beyond band 7's reach can be held on frequency by pump_prop for a while, with the integrator
-railed and the static phase offset that pump_prop's duty needs, and locked is high meanwhile. Every such
-lock ends in the rail and cal_fail, as the two ss cases above show. After lock the sum keeps accumulating,
+near its rail and the static phase offset that pump_prop's duty needs. The phase test keeps locked low
+meanwhile, so clk_out stays gated off, and such an attempt ends in cal_fail. The logic figures of this
+table are from the logic bench on commit 7061fbf of the sequencer's own runs. After lock the sum keeps accumulating,
 and loss of lock is set when it leaves ±2 or when vctl stays outside the window for 16 consecutive cycles.
 A loss restarts the search when CTRL allows. The record of a failed attempt is cleared after 16 windows of
 continuous lock.
@@ -442,15 +450,19 @@ vdd so that vctl and vbp follow the supply.
 
 ref_clk must be a 250 MHz CMOS clock swinging from vss to vdd. The benches drive it through 50 Ω with 20
 ps edges. ref_clk clocks the pfd, vctl_mon and the sequencer, so it must be running before rst_n is
-released. A reference that stops asserts freeze and ref_lost within a few fb_clk cycles (4 in the logic
-bench's case of section 5.3). vctl then holds on C_1, locked falls and clk_out keeps its frequency. When
+released. When the reference stops, the first fb edge that finds dn still set holds the pfd reset, so vctl
+moves by at most one cycle of dn. freeze and ref_lost follow within a few fb_clk cycles (4 in the logic
+bench's case of section 5.3). vctl then holds on C_1, locked falls and clk_out keeps its frequency within
+1.5 % of the target (section 5.3). When
 ref_clk returns the loop re-acquires from there and runs the whole search only if that fails.
 
 ### 8.2 Output and load
 
 clk_out drives 20 fF. Its duty cycle over 16 mismatch seeds is 48.2 to 51.4 % at the three corners
 (schematic, duty bench, CI run on commit e5b98e4). clk_out stays low from reset until the first lock, during every
-search and after cal_fail, and oe is retimed so that it starts and stops only with whole pulses. Loss of
+search and after cal_fail, and oe is retimed so that it starts and stops only with whole pulses. The
+retimer is reset by en, so no pulse passes before oe rises from any power-up state of its latches (oe
+bench at tt, ss and ff outside CI, commit 0270698). Loss of
 lock alone does not stop clk_out. A larger load must be buffered outside the IP, since no other load was
 simulated.
 

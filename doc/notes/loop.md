@@ -561,3 +561,27 @@ bench only in the creeping-tail rule and the --band option, paths that none of t
 
 lock_drift keeps 0.27 ps of margin at tt and kp_agreement 1.3 points at ff. The bench's CPU time grew by
 about 6 minutes a corner over the first pump's (the release run and 4 more transistor cycles).
+
+## 14. Repaired measurements not yet in the tree
+
+The repairs of design review R74 to R76 and R87 were built and run, but they are not in this tree,
+because their transistor run could not be started at tt and ff on the merged blocks.
+
+The repaired bench fits the settling tail's limit with the sampled model's slow-pole ratio held and at
+most 2 ps of projection, judges settled_ns on the residual against the sampled model (failing on a
+trend over 0.1 ps a cycle or a mean over 2 ps), takes the model's I_p as the charge of a 100 ps pulse
+per ps (0.936, 0.958 and 0.931 of the steady current at tt, ss and ff), fits the transistor run's
+start as a geometric term, and takes no part of hold's release back. Its tests passed (synthetic
+tails at 0.994 and 0.999 a cycle within 0.75 ps of the truth, the 1 ps a cycle ramp failing, a perfect
+record with the tt start reading 0.3 % and k_p 30 % off reading 30.2 and 29.6 %).
+
+Two failures were met on the merged blocks (pfd latch, lock_det, the repaired pump, the matched
+biasgen with C_2 at 2 pF, the buffer's en). These are listed in the following table.
+
+| Failure | Cause | State |
+|---|---|---|
+| at ss the residual's last 20 cycles sat -2.40 ps off the limit | the pump's trims settle in about 400 ns at ss, longer than the 62-cycle run, and the model has no term for them | a 100-cycle settling run read +0.020 ps a cycle and -0.92 ps, settled_ns 56 ns, every loop row met at ss (318.8 s of settling CPU against 194.6 s) |
+| at tt and ff the transistor run's operating point failed ("trouble with node supply_l") | the run started from every node of the settling run's last state, and some of the pfd's inner nodes were caught past the rails (and_mid at -42.7 mV, delay_dn at 702.9 mV on a 696.4 mV supply). Holding fewer nodes, or clamping them to the rails, did not place the run at tt and ff | not solved |
+
+The bench of this tree therefore keeps the measurements of sections 8, 12 and 13, and design review
+R74 to R76 and R87 stay open.
