@@ -726,7 +726,7 @@ R89 and R90 in its spread-spectrum mode.
        notes, sections 14 and 15)
      - tests of synthetic tails at 0.994 and 0.999 a cycle; loop bench rows lock_drift and
        model_agreement at tt, ss and ff
-     - see the loop bench notes
+     - no, built but not in the tree (loop bench notes, section 14)
    * - R75
      - The model's record plus a ramp of 1 ps a cycle read settled at 172 ns, because the ±10 ps
        band was centred on the run's own final mean
@@ -736,7 +736,7 @@ R89 and R90 in its spread-spectrum mode.
        printed beside it
      - tests of the ramp case and of a clean decay with a known time; loop bench rows lock and
        lock_tt
-     - see the loop bench notes
+     - no, built but not in the tree (loop bench notes, section 14)
    * - R76
      - kp_agreement read 8.7 % at ff, partly because the model's I_p was the steady current of a long
        pulse and the fit took the start's decay as a constant drift
@@ -745,7 +745,7 @@ R89 and R90 in its spread-spectrum mode.
        geometric term
      - tests of a perfect record with the tt start (0.3 %) and of k_p 30 % off (30.2 and 29.6 %);
        loop bench row kp_agreement
-     - see the loop bench notes
+     - no, built but not in the tree (loop bench notes, section 14)
    * - R77
      - holdb, from a 2-fin inverter on about 326 fins of gate, rose 30 to 145 ps after hold and the
        centre generator turned off before the tie opened, so vctl moved 0.49 mV and vbp 2.27 mV at
@@ -836,7 +836,7 @@ R89 and R90 in its spread-spectrum mode.
      - medium
      - the guard is judged on the residual against the sampled model
      - tests of the guard; loop bench rows lock and lock_tt
-     - see the loop bench notes
+     - no, built but not in the tree (loop bench notes, section 14)
    * - R88
      - 16 seeds do not pin a sigma down, so parts drawn at the measured sigma understate the loss
      - medium
