@@ -499,11 +499,9 @@ The items of the pending list follow in this table, each with its best figure.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| supply_pushing | -0.530, -0.649 and -0.872 GHz/V at tt, ss and ff against ±0.06 GHz/V (osc bench; the same in the CI run on commit 9572975) | the ring's load capacitors sit on vss. The best split between vss and vdd read +0.066, +0.117 and -0.083 GHz/V but raised bandwidth_n20 at tt to 21.52 MHz, so it was not kept (cell notes, section 9). Five attempts are recorded |
-| pump_int_sigma | I_i spread 5.53, 3.83 and 7.14 % at tt, ss and ff against 4 % (CI run on commit 9572975) | biasgen alone spreads both pump currents by 3.4 %, so the pump cannot meet the line from inside. Three pump attempts are recorded (pump notes, section 7). Every seed still meets the bandwidth and peaking rows |
-| pump_prop_sigma | I_p spread 3.96, 2.95 and 5.09 % at tt, ss and ff against 2.5 % (CI run on commit 9572975) | as for pump_int_sigma; the row needs biasgen's replica and amplifier matched as well |
-| stretch_jitter | 3.266 ps at tt against 3 ps (stretch, CI run on commit 9572975) | two built attempts met it on the earlier pump (2.677 and 2.519 ps, Bausel jitter budget, sections 8 and 9), but were not carried onto the matched pump, and with either the fault bias_reference_one_fin no longer fails its jitter row |
-| stretch_static_phase_3sigma | 12.61, 15.44 and 11.73 ps at tt, ss and ff against 15 ps (stretch, CI run on commit 9572975) | ss misses by 0.44 ps. The mean over the seeds at N = 10 is near the pump's offset without mismatch, which is the remaining lever (spe notes, section 7) |
+| supply_pushing | -0.532, -0.653 and -0.820 GHz/V at tt, ss and ff against ±0.06 GHz/V (osc bench on commit d933287) | the ring's load capacitors sit on vss. A split switched with the band slices met the row (+0.011, -0.003 and +0.017 GHz/V) but raised df/dvbp by 1.23, 1.02 and 1.52 at the 5 GHz point of tt, ss and ff, which no one pump_prop scale absorbs, so it was not kept (cell notes, section 10). Four attempts are recorded |
+| pump_int_sigma | I_i spread 3.024, 2.282 and 4.008 % at tt, ss and ff against 4 % (spe bench on commit d933287) | ff misses by 0.008 points. At -40 °C every mirror runs in weak inversion. biasgen was matched (bias generator notes, section 4) and three attempts are recorded. Every seed meets the bandwidth and peaking rows, and the yield row holds |
+| pump_prop_sigma | I_p spread 2.439, 1.938 and 2.767 % at tt, ss and ff against 2.5 % (spe bench on commit d933287) | as for pump_int_sigma; the rest needs about four times the fins again in each stage of the chain, or longer stacks in the pump's mirrors |
 
 The stretch row supply_dj_stretch is missed at every corner (section 6.3) and gates nothing.
 
@@ -518,9 +516,12 @@ The following were not run, or were run only on earlier trees.
 | spe bench at the crossings | the bench was not built when the crossings were run |
 | loop bench at the two passive crossings | 31 to 32 CPU-minutes a run, so the loop rows were checked at slow cold and fast hot low alone |
 | full transistor settling run in CI | it takes about 80 CPU-minutes a corner. It ran once at each corner outside CI on commit fdcb191, and again at tt on commit fde7198, both with the earlier pump (section 5.2) |
-| spur and static error of the closed loop under mismatch | the loop bench carries no mismatch. pump_prop's net pulse under mismatch, 9.8 to 14.9 ps, has no row |
 | random jitter of pfd, div2, divp and buffer on this tree | the jitter budget run (about 24 CPU-minutes) was last made on commit 40d53c1, before the matched pump |
 | temperature sweep with the matched pump | the sweep (127 CPU-minutes) was run on the earlier pump; with the matched pump bandwidth_n20 at tt and -40 °C reads 15.60 MHz (model bench on commit 1f846cf, Bausel sweeps of N and temperature, section 2.1) |
 | vctl_mon in the closed loop under mismatch | the cell's rows hold its own bench's 16 seeds, and the loop bench runs it without mismatch |
 | LVS and KLayout DRC of the routed sequencer | the flow's `make lvs` fails as installed. The slack figures are the flow's own after its extraction |
 | logic rows with doubled wires | cwire is a parameter of the analog decks alone |
+| loop bench with the worst seed's mismatch | the spe bench's spur_dbc through the model stands in (-45.20, -50.42 and -44.17 dBc at tt, ss and ff, spe bench on commit d933287); the transistor loop run with that seed was not made |
+| repaired settling, tail and kp measurements of the loop bench | built, but their transistor run did not start at tt and ff on the merged blocks, so the loop rows keep the earlier measurements (loop bench notes, section 14) |
+| pfd bench and oe bench in CI | the pfd's reference-loss latch (one dn pulse, then none, at tt, ss and ff) and the output retimer's reset (no pulse before oe from any latch state) were run outside CI, about 3 CPU-minutes a corner each |
+| the spread-spectrum mode | not built (architecture, section 9) |
