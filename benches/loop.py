@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from bausel import measure                                        # noqa: E402
 from bausel.blocks import (C_1, C_2, F_REF, START_NS, START_PULSE,  # noqa: E402
-                           buffer_state, chain_run, lock_trim, run_stepping,
+                           chain_run, lock_trim, run_stepping,
                            control_block, deck_head, gate_loads, kick, logic_sources,
                            loop_gains, reference_pwl, ring_kick, run_dir)
 from bausel.loopdesign import LoopDesignError                     # noqa: E402
@@ -420,7 +420,9 @@ def transistor_deck(corner, band, vctl, ref_edges, tstop, tmax=1e-12, state=None
               f"chi vctl_hi 0 {SYNC_LOAD:g}",
               f"clo vctl_lo 0 {SYNC_LOAD:g}",
               f"cok phase_ok 0 {SYNC_LOAD:g}",
-              f".ic {ic} {ring_kick('xpll.xring.', 'xpll.')} {buffer_state('xpll.xbuf.')}"]
+              # The output retimer is left to en and oe, because forcing its latches as
+              # well made the operating point of this deck fail at tt.
+              f".ic {ic} {ring_kick('xpll.xring.', 'xpll.')}"]
     lines += control_block("waves.txt", tstop, tmax,
                            ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "i(vsupply)", "v(vdd)",
                             "v(xpll.vctl)", "v(xpll.vbp)", "v(vctl_hi)", "v(vctl_lo)",
