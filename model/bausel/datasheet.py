@@ -41,6 +41,8 @@ BENCH_SOURCES = {
     "model":    ("model", "model bench"),
     "logic":    ("logic", "logic bench"),
     "flow":     ("flow", "flow bench"),
+    "pump":     ("schematic", "pump bench"),
+    "lock_det": ("schematic", "lock_det bench"),
 }
 
 FIGURE_SOURCES = {
@@ -49,6 +51,10 @@ FIGURE_SOURCES = {
     "spe.peak_max_db":     ("model", "spe bench, each seed's pump currents"),
     "model.lock_time_ns":  ("model", "model bench, sequencer RTL around the fitted plant"),
     "model.rj_ps":         ("model, estimate", "model bench, .noise and impulse sensitivity"),
+    "model.rj_biasgen_ps": ("model, estimate", "model bench, .noise and impulse sensitivity"),
+    "spe.yield_loss_pct":  ("model", "spe bench, 20,000 model parts at the seeds' spread"),
+    "spe.spur_dbc":        ("model", "spe bench, worst seed's net pulse through C_2's pole"),
+    "loop.phase_ok_low_cycles": ("schematic", "loop bench, transistor run"),
     "loop.settled_ns":     ("behavioural", "loop bench, settling run"),
     "loop.offset_ps":      ("behavioural", "loop bench, settling run"),
     "loop.count_error":    ("schematic", "loop bench, transistor run"),
