@@ -585,3 +585,13 @@ biasgen with C_2 at 2 pF, the buffer's en). These are listed in the following ta
 
 The bench of this tree therefore keeps the measurements of sections 8, 12 and 13, and design review
 R74 to R76 and R87 stay open.
+
+The bench of this tree met a failure of its own on the merged blocks. At tt the transistor run's
+placement lost its operating point ("trouble with node supply_l") in the clean-clone CI run on commit
+816fdc5, while ss and ff placed. Runs of copies at tt showed that the run placed with the output
+retimer's latches left out of the .ic line, or with lock_det left out of the deck, and failed with the
+earlier buffer and the .ic line kept. The cause was the forced latch states of the retimer, which the
+buffer's new reset from en drives as well. The fix leaves the retimer to en and oe. The loop bench at tt
+then met every row (settled 92 ns, drift 0.84 ps, spur -52.70 dBc, power 2.624 mW, kp 4.7 %), and the
+clean-clone CI run on commit c173433 met them at tt, ss and ff. Why the forced states fail only with
+lock_det in the deck was not traced.
