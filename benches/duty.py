@@ -25,7 +25,8 @@ from bausel.spice import SimulationError, bench_corner, log_cpu, run_retrying  #
 # ----------------------------------------------------------------------------
 
 F_TARGET     = 5.0e9
-SEEDS        = tuple(range(1, 17))
+DRAWS        = 16              # the specification's seed count at each corner
+SEEDS        = tuple(range(1, DRAWS + 1))
 CELLS        = ["biasgen", "vco_cell", "div2", "buffer"]
 WINDOW_EDGE  = 0.25
 LOAD         = 20e-15
@@ -277,9 +278,14 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", choices=CELLS,
                         help="draw mismatch on these cells alone (analysis, prints no row)")
     parser.add_argument("--seeds", nargs="+", type=int, help="run these seeds alone (analysis)")
+    parser.add_argument("--draws", type=int, default=DRAWS,
+                        help="draw seeds 1 to this count (the hot crossings take 64, since a "
+                             "tail of 1.5 points one sigma can pass 16 draws by chance)")
     args = parser.parse_args(argv)
+    if args.draws < 2:
+        parser.error("--draws needs at least 2 seeds, so that their spread shows")
     partial = args.cells is not None or args.seeds is not None
-    seeds = tuple(args.seeds or SEEDS)
+    seeds = tuple(args.seeds or range(1, args.draws + 1))
 
     local = os.environ.get("BAUSEL_CORNER", "tt")
     corner = bench_corner(workdir=run_dir(f"corner_{local}"), cells=CELLS)
@@ -313,6 +319,7 @@ def main(argv=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu search: {centres.cpu + trim_cpu:.1f} s, seeds: {seed_cpu:.1f} s")
     print(f"duty_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"spread_pct = {np.std(list(duties.values()), ddof=1):.3f}")
     if partial:
         print(f"analysis run: least {low:.3f} %, greatest {high:.3f} %, no row figures")
         return

@@ -148,6 +148,22 @@ def test_extremes_garbled(duties):
     with pytest.raises(MeasurementError):
         duty.extremes(duties, (1, 2, 3))
 
+
+def test_extremes_over_64_draws_see_the_tail():
+    seeds = tuple(range(1, 65))
+    duties = {seed: 50.0 + 0.01 * seed for seed in seeds}
+    duties[17], duties[64] = 46.5, 53.4
+    assert duty.extremes(duties, seeds) == (46.5, 53.4)
+    with pytest.raises(MeasurementError):
+        duty.extremes(duties, tuple(range(1, 17)))
+
+
+@pytest.mark.parametrize("draws", ["1", "0", "-4", "x"])
+def test_too_few_draws_fail(draws):
+    with pytest.raises(SystemExit) as stop:
+        duty.main(["--draws", draws])
+    assert stop.value.code == 2
+
 # ----------------------------------------------------------------------------
 # Deck, band search and trim
 # ----------------------------------------------------------------------------
