@@ -115,6 +115,19 @@ def extremes(duties, seeds=SEEDS):
                                        "reach the draws")
     return min(values), max(values)
 
+
+
+def three_sigma(duties, seeds=SEEDS):
+    """Mean less and plus three standard deviations of the duty over the seeds.
+
+    The least and greatest of 64 draws sit about 2.4 sigma from the mean, so
+    this bound sees a tail that the extremes can miss.
+    """
+    extremes(duties, seeds)
+    values = np.array([duties[seed] for seed in seeds], dtype=float)
+    mean, spread = float(np.mean(values)), float(np.std(values, ddof=1))
+    return mean - 3 * spread, mean + 3 * spread
+
 # ----------------------------------------------------------------------------
 # Mismatch on chosen cells
 # ----------------------------------------------------------------------------
@@ -319,12 +332,15 @@ def main(argv=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu search: {centres.cpu + trim_cpu:.1f} s, seeds: {seed_cpu:.1f} s")
     print(f"duty_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"spread_pct = {np.std(list(duties.values()), ddof=1):.3f}")
+    bound_low, bound_high = three_sigma(duties, seeds)
+    print(f"spread_pct = {(bound_high - bound_low) / 6:.3f}")
     if partial:
         print(f"analysis run: least {low:.3f} %, greatest {high:.3f} %, no row figures")
         return
     print(f"min_pct = {low:.3f}")
     print(f"max_pct = {high:.3f}")
+    print(f"low_3sigma_pct = {bound_low:.3f}")
+    print(f"high_3sigma_pct = {bound_high:.3f}")
     print(f"samples = {len(duties)}")
     print(f"sigma_mv = {1e3 * SIGMA_ONE_FIN_V:g}")
 

@@ -158,6 +158,27 @@ def test_extremes_over_64_draws_see_the_tail():
         duty.extremes(duties, tuple(range(1, 17)))
 
 
+def test_three_sigma_bound_in_both_orders():
+    seeds = tuple(range(1, 5))
+    spread = math.sqrt(10 / 3)
+    for duties in ({1: 49.0, 2: 51.0, 3: 48.0, 4: 52.0}, {1: 52.0, 2: 48.0, 3: 51.0, 4: 49.0}):
+        low, high = duty.three_sigma(duties, seeds)
+        assert low == pytest.approx(50.0 - 3 * spread)
+        assert high == pytest.approx(50.0 + 3 * spread)
+
+
+def test_three_sigma_follows_the_mean():
+    seeds = (1, 2, 3)
+    low, high = duty.three_sigma({1: 47.0, 2: 48.0, 3: 49.0}, seeds)
+    assert (low, high) == (pytest.approx(45.0), pytest.approx(51.0))
+
+
+@pytest.mark.parametrize("duties", [{1: 48.2, 2: 50.1}, {1: 48.2, 2: float("nan"), 3: 52.7}, {}])
+def test_three_sigma_garbled(duties):
+    with pytest.raises(MeasurementError):
+        duty.three_sigma(duties, (1, 2, 3))
+
+
 @pytest.mark.parametrize("draws", ["1", "0", "-4", "x"])
 def test_too_few_draws_fail(draws):
     with pytest.raises(SystemExit) as stop:
