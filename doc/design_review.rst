@@ -859,3 +859,26 @@ R89 and R90 in its spread-spectrum mode.
        the mode is not built
      - none yet
      - no
+
+8. Later findings
+=================
+
+These were found on released trees, each with the runs named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 17 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R92
+     - The datasheet's prose gave loop, jitter, power, spur and settling figures of the run before
+       biasgen was matched beside the table's later ones
+     - low
+     - the prose gives the table's run, and each earlier figure is marked as before the match
+     - the datasheet, sections 1.3 to 7
+     - yes

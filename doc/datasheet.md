@@ -57,11 +57,10 @@ listed in this table.
 
 ### 1.3 How each figure is made
 
-The electrical table of section 4 is generated from the clean-clone CI run on commit 9572975, the first
-with the matched pump. The loop parameters of section 4.2, the lock times of section 5.1, the settling
-figures of section 5.2 and the phase noise and spur of section 6 are from the same run. Figures that name
-an earlier CI run (commits e5b98e4 and 166a39d) were made with the earlier pump; they belong to blocks that
-the pump does not touch, or are marked as earlier where it does.
+The electrical table of section 4 is generated from the clean-clone CI run on commit c173433, and the
+figures of sections 5 to 7 that repeat or split its rows come from the same run. The loop parameters of
+section 4.2, the lock times by N of section 5.1 and the phase noise of section 6.2 are from the CI run on
+commit 9572975, made before biasgen was matched, and are marked so. Other figures name their own run.
 
 No layout exists, because ASAP7 analog blocks are never drawn, so no figure in this datasheet is from an
 extracted netlist. The Bausel wire-load study takes the place of a layout. Every figure carries one of the
@@ -254,7 +253,8 @@ tt column.
 ### 4.1 Oscillator bands
 
 The ring's frequency at both ends of the control window in each band follows in this table (osc bench,
-schematic, CI run on commit e5b98e4). The search picks the band, and vctl tunes within it.
+schematic, CI run on commit e5b98e4, an earlier tree whose band ends lie within 1.6 % of the range rows of
+section 4). The search picks the band, and vctl tunes within it.
 
 | Band | tt | ss | ff |
 |---|---|---|---|
@@ -275,8 +275,10 @@ ends agree with the table within 0.3 %.
 
 ### 4.2 Loop parameters
 
-The loop as built has the parameters in this table, printed by the model bench of the CI run on commit 9572975 at the
-operating points that the sequencer's search picks.
+The table below gives the loop before biasgen was matched, with C_2 = 1 pF, as the model bench of the CI
+run on commit 9572975 printed it at the operating points that the sequencer's search picks. With biasgen
+matched, R is halved, I_p doubled and C_2 is 2 pF, so I_p R, ω_c and C_2's pole are unchanged. The table
+was not printed again.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
@@ -298,8 +300,8 @@ operating points that the sequencer's search picks.
 
 After rst_n is released the sequencer raises en, holds div_rstb low and asserts hold for a start window of
 16 reference cycles (64 ns), in which the bias, vctl and the pump trims settle. The start-up bench
-(schematic, CI run on commit 9572975) measured the slowest of these within 1 % of final at 28.7, 38.8 and 19.0 ns at
-tt, ss and ff, from either rail. The binary search then tries bands from the top bit down in windows of 16
+(schematic, CI run on commit c173433) measured the slowest of these within 1 % of final at 27.58, 37.71 and
+18.27 ns at tt, ss and ff, from either rail. The binary search then tries bands from the top bit down in windows of 16
 cycles, each opened 6 cycles after the band change, and a last 32-cycle window compares the chosen band
 with the next one up. hold stays asserted for 8 more cycles on the final band and falls 135 cycles (540
 ns) after the start window began. p_sel changes only while hold is asserted.
@@ -309,12 +311,13 @@ within ±1, vctl_mon is quiet over the last of them, and phase_ok has been high 
 cycles. locked therefore means phase lock. A loop on frequency with more than about 40 ps of error, such
 as one held by pump_prop just short of its target, is not reported as locked, and its lock windows run
 on until the phase test passes. lock_det's threshold lies between 36.25 and 51.25 ps over 16 mismatch
-seeds at tt, ss and ff (schematic, lock_det bench of the CI run on commit 816fdc5). oe rises with locked, so clk_out is held low from
+seeds at tt, ss and ff (schematic, lock_det bench of the CI run on commit c173433). oe rises with locked, so clk_out is held low from
 reset until the first lock and during every search, when the ring may run well above the target.
 
 The lock time from reset, band search included, is the later of the rise of locked and the last excursion
 of the phase error beyond ±10 ps about its final mean. It follows in this table for every N (model with
-the sequencer's RTL, model bench of the CI run on commit 9572975).
+the sequencer's RTL, model bench of the CI run on commit 9572975, before biasgen was matched). The CI run on
+commit c173433 gives the worst over N as 1164, 1588 and 1076 ns at tt, ss and ff (row lock_time).
 
 | N | tt | ss | ff |
 |---|---|---|---|
@@ -328,22 +331,23 @@ the sequencer's RTL, model bench of the CI run on commit 9572975).
 ![Lock from reset at N = 20 and 10](plots/lock_model.png)
 
 The lock plot above was drawn by `make plot-lock` from the model bench at tt of the CI run on commit
-9572975, whose lock times were 1116 ns at N = 20 and 1088 ns at N = 10.
+9572975, before biasgen was matched, whose lock times were 1116 ns at N = 20 and 1088 ns at N = 10.
 
 ### 5.2 Settling from the preset
 
 The loop bench's settling run starts at N = 20 from the preset band with vctl and vbp at their locked
-values and ref_clk delayed by 100 ps. It settled within ±10 ps of its final mean in 44, 28 and 120 ns at
-tt, ss and ff, with a mean error over its last 20 cycles of -6.28, -1.77 and -4.72 ps (behavioural, same CI
-run). Its preset takes back the kick that hold's release gives vctl - vdd (-0.64, -0.36 and -0.19 mV). The same start with every block as transistors (`make full-settling`, 1 ps step, first phase error
+values and ref_clk delayed by 100 ps. It settled within ±10 ps of its final mean in 92, 40 and 132 ns at
+tt, ss and ff (behavioural, CI run on commit c173433). Its preset takes back the kick that hold's release
+gives vctl - vdd. The same start with every block as transistors (`make full-settling`, 1 ps step, first phase error
 near -115 ps) ran once at each corner outside CI on commit fdcb191 and settled in 56, 60 and 28 ns, with a
 final mean error of -1.37, -2.99 and +1.36 ps. It ran again at tt on commit fde7198, with the reference loss, oe and vctl_mon
 circuits in the netlist, and settled in 52 ns with a final mean error of -0.99 ps (81.4 CPU-minutes); the
 plot below is drawn from that run.
 
 ![Settling from the preset on transistors at tt](plots/settling_transistor.png)
- The loop bench's 16-cycle transistor run corrects a 30 ps
-move of ref_clk by 24.54, 24.02 and 25.15 ps in 5 cycles (schematic, CI run on commit 9572975).
+
+The loop bench's transistor run corrects a 30 ps move of ref_clk by 25.16, 24.24 and 26.73 ps in 5 cycles
+(schematic, CI run on commit c173433).
 
 ### 5.3 Calibration failure and loss of lock
 
@@ -381,26 +385,27 @@ Random jitter is an estimate. ngspice has no periodic noise analysis, so the mod
 noise from .noise at 16 bias points of the cycle and the ring's impulse sensitivity from 20 charge kicks
 in one transient, and passes each source through the fitted loop. The pump noise is taken at the locked
 point with hold low. The integrated jitter from 10 kHz to 125 MHz at 5 GHz (N = 20) follows by source in
-this table (model, estimate, model bench of the CI run on commit 9572975). The row is judged at tt alone.
+this table (model, estimate, model bench of the CI run on commit c173433). The row is judged at tt alone.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.674 ps | 2.094 ps | 1.623 ps |
-| biasgen, vbp and vbn noise through the ring's gains | 2.791 ps | 2.760 ps | 2.402 ps |
-| pump_int | 0.149 ps | 0.142 ps | 0.154 ps |
-| pump_prop | 0.229 ps | 0.253 ps | 0.172 ps |
-| total, in quadrature | 3.266 ps | 3.476 ps | 2.908 ps |
+| ring | 1.71 ps | 2.11 ps | 1.64 ps |
+| biasgen, vbp and vbn noise through the ring's gains | 1.88 ps | 1.92 ps | 1.56 ps |
+| pump_int | 0.14 ps | 0.14 ps | 0.15 ps |
+| pump_prop | 0.15 ps | 0.17 ps | 0.12 ps |
+| total, in quadrature | 2.55 ps | 2.86 ps | 2.27 ps |
 
-The pfd, div2, divp and buffer are left out of the model bench's figure. The jitter budget run adds 0.238,
-0.142, 0.119 and 0.027 ps at tt, which takes the total to 3.245 ps (Jitter budget, section 1, on commit
-40d53c1 for these four blocks). C_1 is an ideal capacitor and contributes no noise. At the fast hot low
+The pfd, div2, divp and buffer are left out of the model bench's figure. The jitter budget run on commit
+40d53c1, before the matched pump, gave them 0.238, 0.142, 0.119 and 0.027 ps at tt (Jitter budget, section
+1), and it was not run again on this tree. C_1 is an ideal capacitor and contributes no noise. At the fast hot low
 crossing an earlier model bench read 4.01 ps, with pump_int's noise still taken under hold (Bausel corner
 crossings, section 5). The row is not judged there, and the crossing was not run again.
 
 ### 6.2 Phase noise
 
 The output phase noise at 5 GHz follows in this table. Each figure is the power sum of the four sources'
-L(f) that the model bench printed at that offset (model, estimate, CI run on commit 9572975).
+L(f) that the model bench printed at that offset (model, estimate, CI run on commit 9572975, before biasgen
+was matched).
 
 | Offset | tt | ss | ff |
 |---|---|---|---|
@@ -411,51 +416,52 @@ L(f) that the model bench printed at that offset (model, estimate, CI run on com
 ![Phase noise by source at tt](plots/noise_model.png)
 
 The noise plot above was drawn by `make plot-noise` from the model bench at tt of the CI run on commit
-9572975, with pump_int's noise taken at the locked point (ring 1.67, biasgen 2.79, pump_int 0.15 and
-pump_prop 0.23 ps, total 3.27 ps).
+9572975, before biasgen was matched, with pump_int's noise taken at the locked point (ring 1.67, biasgen
+2.79, pump_int 0.15 and pump_prop 0.23 ps, total 3.27 ps there).
 
 ### 6.3 Spur, static phase error and supply ripple
 
-The reference spur at 5 GHz is -60.35, -52.80 and -49.78 dBc at tt, ss and ff (schematic, loop bench
-transistor run, CI run on commit 9572975). The transistor run carries no mismatch, and the proportional pump's net
-pulse under mismatch (11.2, 14.9 and 9.8 ps at tt, ss and ff, worst over 16 seeds, spe bench of the same run) is larger than the
-architecture's 7 ps, so the spur under mismatch is not known (section 9).
+The reference spur at 5 GHz is -52.70, -52.05 and -45.82 dBc at tt, ss and ff (schematic, loop bench
+transistor run, CI run on commit c173433). The transistor run carries no mismatch. The worst seed's net
+pulse of pump_prop, passed through the model with C_2's pole, gives -45.20, -50.42 and -44.17 dBc (model,
+spe bench of the same run, row mismatch_spur).
 
-The static phase error without trim, worst over 16 mismatch seeds at N = 10 and 20, is 7.94, 10.44 and
-7.77 ps at tt, ss and ff (schematic, spe bench, CI run on commit 9572975).
+The static phase error without trim, worst over 16 mismatch seeds at N = 10 and 20, is 8.608, 7.24 and
+8.625 ps at tt, ss and ff (schematic, spe bench, CI run on commit c173433).
 
 For 10 mV of 10 MHz ripple at the supply source the model bench gives the peak output time deviations in
-this table (model, CI run on commit 9572975). They add in magnitude, because their phases are not known.
+this table (model, model bench of the CI run on commit 816fdc5, Jitter budget, section 11, whose totals the
+run on commit c173433 repeats). They add in magnitude, because their phases are not known.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| ring and biasgen | 19.62 ps | 20.46 ps | 33.95 ps |
-| pump_int and pump_prop | 0.12 ps | 0.13 ps | 0.11 ps |
+| ring and biasgen | 16.74 ps | 19.82 ps | 27.97 ps |
+| pump_int and pump_prop | 0.13 ps | 0.16 ps | 0.12 ps |
 | pfd, divider and buffer delays | 1.72 ps | 2.33 ps | 1.16 ps |
-| total, dj_ps | 21.45 ps | 22.92 ps | 35.22 ps |
+| total, dj_ps | 18.60 ps | 22.31 ps | 29.25 ps |
 
-This misses the 3 ps stretch row by a factor of 8 to 13, and section 7 gives the cause.
+This misses the 3 ps stretch row by a factor of 6 to 10, and section 7 gives the cause.
 
 ## 7. Supply and decoupling
 
-The supply power at 5 GHz in lock, with every block as transistors and clk_out into 20 fF, is 1.829 mW at
-tt (schematic, loop bench transistor run, CI run on commit 9572975). The same run gave 1.532 mW at ss and 2.459 mW at
-ff, where the row is not judged.
+The supply power at 5 GHz in lock, with every block as transistors and clk_out into 20 fF, is 2.624 mW at
+tt (schematic, loop bench transistor run, CI run on commit c173433). The same run gave 2.258 mW at ss and
+3.323 mW at ff, where the row is not judged.
 
 pll.spice holds 1 nF of decoupling between vdd and vss, spread by cap_scale. The loop benches feed vdd
 through 1 Ω and 1 nH, a first value for the grid and package, which resonates with the decoupling at 159
 MHz, below the reference, with Q near 1. The 250 MHz ripple on vdd in the transistor run was 5.6, 4.4 and
-7.0 µV at tt, ss and ff (CI run on commit 9572975). An integrator whose supply path differs from 1 Ω and 1 nH must
+7.0 µV at tt, ss and ff (CI run on commit 9572975, before biasgen was matched). An integrator whose supply path differs from 1 Ω and 1 nH must
 check the resonance against the reference and the loop bandwidth.
 
-The ring and biasgen push the output by -0.530, -0.649 and -0.872 GHz/V at tt, ss and ff (schematic, osc
-bench, CI run on commit 9572975, a 10 mV step behind 1 Ω and 1 nH at the 5 GHz band), against ±0.06 GHz/V in the
-project's own row. The ring's NMOS load capacitors are returned to vss while its output levels follow vdd,
+The ring and biasgen push the output by -0.532, -0.653 and -0.820 GHz/V at tt, ss and ff (schematic, osc
+bench, CI run on commit c173433, a 10 mV step behind 1 Ω and 1 nH at the 5 GHz band), against ±0.06 GHz/V
+in the project's own row. The ring's NMOS load capacitors are returned to vss while its output levels follow vdd,
 which causes this. The model bench's ripple figure of section 6.3 takes its own quasi-static slope of ring
-and biasgen, -0.802 GHz/V at tt with vctl and vbp held to vdd, which is larger than the osc bench's step
-gives. Ripple near the loop bandwidth reaches the output through |1 - H|, which the model bench gives as
-0.756 at 10 MHz at tt, so each mV of 10 MHz ripple gives about 2.4 ps peak there (the dj figure of section
-6.3 over its 10 mV). The supply must be kept quiet around the loop bandwidth. C_1 and C_2 are returned to
+and biasgen with vctl and vbp held to vdd (-0.802 GHz/V at tt on commit 9572975, before biasgen was
+matched), which is larger than the osc bench's step gives. Ripple near the loop bandwidth reaches the
+output through |1 - H| (0.756 at 10 MHz at tt on the same commit), and each mV of 10 MHz ripple gives about
+1.9 ps peak at tt (the dj figure of section 6.3 over its 10 mV). The supply must be kept quiet around the loop bandwidth. C_1 and C_2 are returned to
 vdd so that vctl and vbp follow the supply.
 
 ## 8. Integration notes
@@ -472,8 +478,8 @@ ref_clk returns the loop re-acquires from there and runs the whole search only i
 
 ### 8.2 Output and load
 
-clk_out drives 20 fF. Its duty cycle over 16 mismatch seeds is 48.2 to 51.4 % at the three corners
-(schematic, duty bench, CI run on commit e5b98e4). clk_out stays low from reset until the first lock, during every
+clk_out drives 20 fF. Its duty cycle over 16 mismatch seeds is 48.22 to 51.36 % at the three corners
+(schematic, duty bench, CI run on commit c173433). clk_out stays low from reset until the first lock, during every
 search and after cal_fail, and oe is retimed so that it starts and stops only with whole pulses. The
 retimer is reset by en, so no pulse passes before oe rises from any power-up state of its latches (oe
 bench at tt, ss and ff outside CI, commit 0270698). Loss of
