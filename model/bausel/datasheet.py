@@ -37,6 +37,7 @@ BENCH_SOURCES = {
     "startup":  ("schematic", "startup bench"),
     "spe":      ("schematic", "spe bench"),
     "duty":     ("schematic", "duty bench"),
+    "duty_hot": ("schematic", "duty bench, 64 draws at the hot crossing"),
     "vctl_mon": ("schematic", "vctl_mon bench"),
     "model":    ("model", "model bench"),
     "logic":    ("logic", "logic bench"),
