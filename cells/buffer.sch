@@ -15,111 +15,111 @@ C {opin.sym} 360 -120 0 0 {name=p4 lab=out}
 C {iopin.sym} 480 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 600 -120 0 0 {name=p6 lab=vss}
 T {converter A, na follows inn} -60 -90 0 0 0.3 0.3 {}
-C {nfet.sym} 0 0 0 0 {name=MNA1 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 0 0 0 0 {name=MNA1 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=inn}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=da}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ta}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {10 fins hold the duty spread from offset near 0.5 %} -40 45 0 0 0.15 0.15 {}
-C {nfet.sym} 360 0 0 0 {name=MNA2 model=nmos_lvt l=20n nfin=10}
+T {20 fins, pair offset near 0.5 % duty sigma at 125 C} -40 45 0 0 0.15 0.15 {}
+C {nfet.sym} 360 0 0 0 {name=MNA2 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 340 0 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 380 -30 0 1 {name=l6 lab=na}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=ta}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
 T {input pair, matches the other half} 320 45 0 0 0.15 0.15 {}
-C {nfet.sym} 720 0 0 0 {name=MNA3 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 720 0 0 0 {name=MNA3 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 700 0 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 740 -30 0 1 {name=l10 lab=ta}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-T {tail in triode, gate at vdd} 680 45 0 0 0.15 0.15 {}
-C {pfet.sym} 1080 0 0 0 {name=MPA1 model=pmos_lvt l=20n nfin=10}
+T {tail in triode, gate at vdd, 16 fins scale with the pair} 680 45 0 0 0.15 0.15 {}
+C {pfet.sym} 1080 0 0 0 {name=MPA1 model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1060 0 0 0 {name=l13 lab=da}
 C {lab_pin.sym} 1100 -30 0 1 {name=l14 lab=da}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vdd}
-T {mirror diode, 10 fins for matching} 1040 45 0 0 0.15 0.15 {}
-C {pfet.sym} 1440 0 0 0 {name=MPA2 model=pmos_lvt l=20n nfin=10}
+T {mirror diode, 20 fins scale with the pair for matching} 1040 45 0 0 0.15 0.15 {}
+C {pfet.sym} 1440 0 0 0 {name=MPA2 model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1420 0 0 0 {name=l17 lab=da}
 C {lab_pin.sym} 1460 -30 0 1 {name=l18 lab=na}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vdd}
 T {mirror output, matches the diode} 1400 45 0 0 0.15 0.15 {}
 T {converter B, nb follows inp} -60 130 0 0 0.3 0.3 {}
-C {nfet.sym} 0 220 0 0 {name=MNB1 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 0 220 0 0 {name=MNB1 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} -20 220 0 0 {name=l21 lab=inp}
 C {lab_pin.sym} 20 190 0 1 {name=l22 lab=db}
 C {lab_pin.sym} 20 250 0 1 {name=l23 lab=tb}
 C {lab_pin.sym} 20 220 0 1 {name=l24 lab=vss}
-T {10 fins hold the duty spread from offset near 0.5 %} -40 265 0 0 0.15 0.15 {}
-C {nfet.sym} 360 220 0 0 {name=MNB2 model=nmos_lvt l=20n nfin=10}
+T {20 fins, pair offset near 0.5 % duty sigma at 125 C} -40 265 0 0 0.15 0.15 {}
+C {nfet.sym} 360 220 0 0 {name=MNB2 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 340 220 0 0 {name=l25 lab=inn}
 C {lab_pin.sym} 380 190 0 1 {name=l26 lab=nb}
 C {lab_pin.sym} 380 250 0 1 {name=l27 lab=tb}
 C {lab_pin.sym} 380 220 0 1 {name=l28 lab=vss}
 T {input pair, matches the other half} 320 265 0 0 0.15 0.15 {}
-C {nfet.sym} 720 220 0 0 {name=MNB3 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 720 220 0 0 {name=MNB3 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 700 220 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 740 190 0 1 {name=l30 lab=tb}
 C {lab_pin.sym} 740 250 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 740 220 0 1 {name=l32 lab=vss}
-T {tail in triode, gate at vdd} 680 265 0 0 0.15 0.15 {}
-C {pfet.sym} 1080 220 0 0 {name=MPB1 model=pmos_lvt l=20n nfin=10}
+T {tail in triode, gate at vdd, 16 fins scale with the pair} 680 265 0 0 0.15 0.15 {}
+C {pfet.sym} 1080 220 0 0 {name=MPB1 model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1060 220 0 0 {name=l33 lab=db}
 C {lab_pin.sym} 1100 190 0 1 {name=l34 lab=db}
 C {lab_pin.sym} 1100 250 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1100 220 0 1 {name=l36 lab=vdd}
-T {mirror diode, 10 fins for matching} 1040 265 0 0 0.15 0.15 {}
-C {pfet.sym} 1440 220 0 0 {name=MPB2 model=pmos_lvt l=20n nfin=10}
+T {mirror diode, 20 fins scale with the pair for matching} 1040 265 0 0 0.15 0.15 {}
+C {pfet.sym} 1440 220 0 0 {name=MPB2 model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1420 220 0 0 {name=l37 lab=db}
 C {lab_pin.sym} 1460 190 0 1 {name=l38 lab=nb}
 C {lab_pin.sym} 1460 250 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1460 220 0 1 {name=l40 lab=vdd}
 T {mirror output, matches the diode} 1400 265 0 0 0.15 0.15 {}
 T {restoring inverters and cross-coupled pair that averages the two edges} -60 350 0 0 0.3 0.3 {}
-C {pfet.sym} 0 440 0 0 {name=MP1A model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 0 440 0 0 {name=MP1A model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} -20 440 0 0 {name=l41 lab=na}
 C {lab_pin.sym} 20 410 0 1 {name=l42 lab=pa}
 C {lab_pin.sym} 20 470 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 20 440 0 1 {name=l44 lab=vdd}
-T {restoring, 4 fins outdrive the cross pair} -40 485 0 0 0.15 0.15 {}
-C {nfet.sym} 360 440 0 0 {name=MN1A model=nmos_lvt l=20n nfin=4}
+T {restoring, 8 fins halve the offset variance, outdrive the cross pair} -40 485 0 0 0.15 0.15 {}
+C {nfet.sym} 360 440 0 0 {name=MN1A model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 440 0 0 {name=l45 lab=na}
 C {lab_pin.sym} 380 410 0 1 {name=l46 lab=pa}
 C {lab_pin.sym} 380 470 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 380 440 0 1 {name=l48 lab=vss}
-T {restoring, 4 fins outdrive the cross pair} 320 485 0 0 0.15 0.15 {}
-C {pfet.sym} 720 440 0 0 {name=MP1B model=pmos_lvt l=20n nfin=4}
+T {restoring, 8 fins halve the offset variance, outdrive the cross pair} 320 485 0 0 0.15 0.15 {}
+C {pfet.sym} 720 440 0 0 {name=MP1B model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 700 440 0 0 {name=l49 lab=nb}
 C {lab_pin.sym} 740 410 0 1 {name=l50 lab=pb}
 C {lab_pin.sym} 740 470 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 740 440 0 1 {name=l52 lab=vdd}
 T {restoring, matches side A} 680 485 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 440 0 0 {name=MN1B model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 1080 440 0 0 {name=MN1B model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1060 440 0 0 {name=l53 lab=nb}
 C {lab_pin.sym} 1100 410 0 1 {name=l54 lab=pb}
 C {lab_pin.sym} 1100 470 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1100 440 0 1 {name=l56 lab=vss}
 T {restoring, matches side A} 1040 485 0 0 0.15 0.15 {}
-C {pfet.sym} 1440 440 0 0 {name=MPXA model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 1440 440 0 0 {name=MPXA model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1420 440 0 0 {name=l57 lab=pa}
 C {lab_pin.sym} 1460 410 0 1 {name=l58 lab=pb}
 C {lab_pin.sym} 1460 470 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1460 440 0 1 {name=l60 lab=vdd}
-T {cross pair, 3 fins, stronger raises mismatch} 1400 485 0 0 0.15 0.15 {}
-C {nfet.sym} 1800 440 0 0 {name=MNXA model=nmos_lvt l=20n nfin=3}
+T {cross pair, 6 fins, 3 to 4 of the inverters, stronger raises mismatch} 1400 485 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 440 0 0 {name=MNXA model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1780 440 0 0 {name=l61 lab=pa}
 C {lab_pin.sym} 1820 410 0 1 {name=l62 lab=pb}
 C {lab_pin.sym} 1820 470 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 440 0 1 {name=l64 lab=vss}
-T {cross pair, 3 fins, stronger raises mismatch} 1760 485 0 0 0.15 0.15 {}
-C {pfet.sym} 0 660 0 0 {name=MPXB model=pmos_lvt l=20n nfin=3}
+T {cross pair, 6 fins, 3 to 4 of the inverters, stronger raises mismatch} 1760 485 0 0 0.15 0.15 {}
+C {pfet.sym} 0 660 0 0 {name=MPXB model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} -20 660 0 0 {name=l65 lab=pb}
 C {lab_pin.sym} 20 630 0 1 {name=l66 lab=pa}
 C {lab_pin.sym} 20 690 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 660 0 1 {name=l68 lab=vdd}
 T {cross pair, matches XA} -40 705 0 0 0.15 0.15 {}
-C {nfet.sym} 360 660 0 0 {name=MNXB model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 360 660 0 0 {name=MNXB model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 340 660 0 0 {name=l69 lab=pb}
 C {lab_pin.sym} 380 630 0 1 {name=l70 lab=pa}
 C {lab_pin.sym} 380 690 0 1 {name=l71 lab=vss}
