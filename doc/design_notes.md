@@ -100,6 +100,7 @@ The block benches met these failures on the way.
 | divp | stage-3 dip to 0.31 V when a flip-flop holds a high at ff | weak evaluate devices | two-fin evaluate devices, and only static copies are read |
 | buffer | 48.2 % duty into 20 fF | slow rise of a 9/9-fin driver | an 8-fin taper and a 34P/28N driver |
 | buffer | 0.9 % duty sigma under mismatch | 4-fin converters | 10-fin converters |
+| buffer | 1.10 points duty sigma at ff, 0.665 V, 125 °C, least of 64 draws 47.52 % | the converter's threshold offsets at 125 °C, where the three corners never ran typical or fast transistors | first stage, pa/pb inverters and cross pair at twice their fins, 48.34 % (buffer notes, section 5) |
 | duty | every seed gave the same duty, 51.084 % at tt | signoff's corner header carries its own seed option, and ngspice keeps the first in a deck | the seed line goes ahead of the header's include, and two seeds with the same duty fail the bench |
 | duty | the first tt run took 254 CPU-seconds, over its line | a 0.5 ns ring start and long band runs | a 0.25 ns start and 0.9 ns band runs |
 | duty | no operating point for seed 2 at tt with 0.30 fF wires, at any step | 10 GΩ shunts too weak for that draw, as in the osc bench at ff | 1 GΩ shunts on every node; the tt figures at 0.15 fF did not move (48.309 and 51.195 %) |

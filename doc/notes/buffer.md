@@ -63,47 +63,54 @@ The port change needs every instance of the buffer to name en after oe. spice/pl
 en (`xbuf outp outn oe en clk_out vdd vss buffer`), and every bench deck that runs the buffer enabled
 ties it to its supply (`xbuf outp outn oe vdd clk_out vdd 0 buffer`, with vddl in the oscillator bench).
 
-## 2. Duty cycle and ring load after the gate
+## 2. Converter, duty cycle and ring load
+
+The differential-to-CMOS converter has two halves, each an NMOS input pair on a triode tail with a PMOS
+mirror load. na follows inn and nb follows inp. Two restoring inverters make pa and pb from them, and a
+weaker cross-coupled pair between pa and pb averages the edges of the two halves. pa then drives the gated
+taper and the 20 fF driver, and pb drives the taper's twin, which clocks the retimer. The devices up to
+the driver are listed in the following table.
+
+| Device | Fins | Function |
+|---|---|---|
+| MNA1, MNA2, MNB1, MNB2 | 20 each | input pairs, two gates on each ring output |
+| MPA1, MPA2, MPB1, MPB2 | 20 each | mirror loads, diode and output |
+| MNA3, MNB3 | 16, 16 | tails in triode, gate at vdd |
+| MP1A, MN1A, MP1B, MN1B | 8 each | restoring inverters, na to pa and nb to pb |
+| MPXA, MNXA, MPXB, MNXB | 6 each | cross-coupled pair between pa and pb |
+| MP2A, MN2A | 8, 10 | taper of side A, NAND with enable (section 1) |
+| MP2B, MN2B | 8, 10 | taper's twin on side B |
+| MP3A, MN3A | 34, 28 | driver for 20 fF |
+
+The first stage, the inverters and the cross pair are sized for the duty cycle's spread under mismatch
+at the hot crossings, where their threshold offsets set most of it (section 5, item 5). They have twice
+the fins of the earlier converter with every ratio kept, so the node time constants and the nominal duty
+moved little. Each ring output carries 40 fins of input gate.
 
 The buffer bench (`BAUSEL_CORNER=C python3 benches/buffer.py`) drives the buffer from the ring stand-in at
-5 GHz with oe high. The duty cycle at the middle of the window was 50.01 % at tt before the gate. With
-MN2A and MN2E of 8 and 16 fins it fell to 48.99 %, and the sizes of section 1 brought it back, as listed
-in this table.
+5 GHz with oe high. Its figures on commit 9a069b1 follow in this table. The bench's CPU time was 5.4,
+6.3 and 5.4 s at tt, ss and ff.
 
 | Corner | Window low end | Window centre | Window high end | Buffer power at the centre |
 |---|---|---|---|---|
-| tt | 50.11 % | 50.00 % | 49.91 % | 268.0 µW |
-| ss | 50.03 % | 49.93 % | 49.84 % | 198.6 µW |
-| ff | 50.13 % | 50.02 % | 49.92 % | 374.9 µW |
+| tt | 50.27 % | 50.21 % | 50.16 % | 454.1 µW |
+| ss | 50.31 % | 50.25 % | 50.21 % | 324.5 µW |
+| ff | 50.23 % | 50.16 % | 50.10 % | 655.4 µW |
 
-The duty bench (`signoff sim signoff/bausel.toml duty --corner C`) was run again with the gated buffer,
-one corner after another with one other run beside it, on commit 8a2cabd at tt and ss and on d303660 at
-ff (the two differ only in the pfd bench). Its figures follow, beside those of the same bench on commit
-70c6a7d from the duty bench notes.
+The power stays within the buffer's 0.8 mW line of the budget (architecture, section 5). The duty cycle
+under mismatch, at the three corners and at the hot crossings, is given in the duty cycle bench notes
+(sections 3 and 4).
 
-| Corner | clk_out duty, 70c6a7d | clk_out duty, gated buffer | duty_cpu_s |
-|---|---|---|---|
-| tt | 48.309 to 51.195 % | 48.302 to 51.186 % | 207.7 s |
-| ss | 48.195 to 51.236 % | 48.197 to 51.259 % | 212.9 s |
-| ff | 48.537 to 51.351 % | 48.526 to 51.356 % | 174.9 s |
+The oscillator bench loads the ring with div2 and the enabled buffer. Its figures from `signoff sim
+signoff/bausel.toml osc --corner C` on commit 9a069b1 follow, with the supply pushing at the 5 GHz band
+and vctl, which is a pending row. The runs took their CPU time under a load average of about 6 on the 8
+cores, and stay within the line of 4 CPU-minutes a corner (architecture, section 7).
 
-Every corner stays within the specification's 47 to 53 %, and the least margin is 1.20 points (ss). The
-22 new devices draw their own thresholds, so the other devices' draws move with them, and the spread
-moved by at most 0.03 points.
-
-The oscillator bench loads the ring with div2 and the enabled buffer. It was run again on commit d303660
-(`signoff sim signoff/bausel.toml osc --corner C`, two corners at a time), and its figures follow. They
-are those of the README's results on commit 0453f6b to the last digit given there, because the buffer's
-input stage, the ring's only load from the buffer, did not change.
-
-| Corner | range_low | range_high | band_overlap | osc_cpu_s |
-|---|---|---|---|---|
-| tt | 0.7623 GHz | 8.7531 GHz | 90.26 % | 147.9 s |
-| ss | 1.0259 GHz | 6.5549 GHz | 76.29 % | 152.0 s |
-| ff | 0.4958 GHz | 11.5184 GHz | 95.90 % | 200.3 s |
-
-The CPU times were taken under a load average of 6 to 7.5 on the 8 cores, and stay within the line of
-4 CPU-minutes a corner (architecture, section 7).
+| Corner | range_low | range_high | band_overlap | push_ghz_per_v | osc_cpu_s |
+|---|---|---|---|---|---|
+| tt | 0.7611 GHz | 8.7046 GHz | 90.24 % | -0.5557 GHz/V | 184.5 s |
+| ss | 1.0236 GHz | 6.5363 GHz | 76.41 % | -0.6642 GHz/V | 178.8 s |
+| ff | 0.4963 GHz | 11.4334 GHz | 95.88 % | -0.8675 GHz/V | 239.2 s |
 
 ## 3. Output enable bench
 
@@ -118,13 +125,15 @@ each pulse by a quarter period. A last run holds oe low at 10 GHz, the highest r
 bands reach, and must show no pulse. A run that fails to read fails the bench, and a pulse outside these
 bounds makes it exit with an error.
 
-The results on commit d303660 follow in this table. The first and last pulse figures are the worst over
-the toggling runs of a corner (38 at tt and ss, 36 at ff), and the start and stop figures are the longest
-delay from the oe edge to the first rising and the last falling edge of out.
+The results follow in this table, at tt from commit 9a069b1, and at ss and ff from commit d303660, before
+the reset and the converter's present sizes. The first and last pulse figures are the worst over the
+toggling runs of a corner (35 at tt, 38 at ss, 36 at ff), and the start and stop figures are the longest
+delay from the oe edge to the first rising and the last falling edge of out. The CPU time at tt includes
+the start-state runs of section 3.1.
 
 | Corner | First pulse | Last pulse | Narrowest pulse | Start | Stop | Highest while disabled | 10 GHz pulses | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.00 % | -0.01 % | -0.01 % | 1.65 periods | 1.13 periods | 0.7 mV | 0 | 143.3 s |
+| tt | 0.00 % | 0.01 % | -0.00 % | 1.65 periods | 1.14 periods | 0.9 mV | 0 | 166.9 s |
 | ss | 0.00 % | -0.01 % | -0.01 % | 1.68 periods | 1.15 periods | 0.6 mV | 0 | 126.5 s |
 | ff | 0.00 % | -0.01 % | -0.01 % | 1.64 periods | 1.12 periods | 0.8 mV | 0 | 111.5 s |
 
@@ -143,42 +152,63 @@ or falling first, 16 runs a corner. en is low for 2 periods while the stand-in a
 harder on the reset than the stopped ring it meets in the loop, and oe rises 3 periods after en and falls
 8 periods later. clk_out must show no rising edge before oe rises, and no pulse may be narrower than 40 %
 of the period. A start high from the initial state, with the slave enabled and inp high, is no pulse but
-must end within a period. The figures of commit 0270698 follow, with the toggling runs' figures of the
-same runs beside them.
+must end within a period. The figures follow, at tt from the run of section 3 on commit 9a069b1 and at
+ss and ff from commit 0270698, with the toggling runs' figures of the same runs beside them.
 
 | Corner | Pulses before oe | Narrowest pulse | Start high | First pulse | Last pulse | Start | Stop | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 50.0 % | 0.27 periods | 0.00 % | -0.01 % | 1.66 periods | 1.14 periods | 160.0 s |
+| tt | 0 | 50.1 % | 0.26 periods | 0.00 % | 0.01 % | 1.65 periods | 1.14 periods | 166.9 s |
 | ss | 0 | 49.9 % | 0.33 periods | 0.00 % | -0.01 % | 1.68 periods | 1.16 periods | 168.6 s |
 | ff | 0 | 50.0 % | 0.23 periods | 0.00 % | -0.01 % | 1.64 periods | 1.12 periods | 156.3 s |
 
-The reset's drains load first and disable, and the start and stop moved by at most 0.01 of a period
-against commit d303660. Every other figure of the bench is unchanged: narrowest toggling pulse -0.01 %,
-highest level while disabled 0.7, 0.6 and 0.8 mV, and no pulse with oe low at 10 GHz. The bench still
-runs outside signoff/bausel.toml. The other benches that carry the buffer were not run with the reset,
-because their decks do not yet name en.
+The reset's drains load first and disable, and at ss and ff the start and stop moved by at most 0.01 of
+a period against commit d303660, with every other figure of the bench unchanged. The bench runs outside
+signoff/bausel.toml.
 
 ## 4. Other benches that carry the buffer
 
-The model and spe benches run the buffer with oe high as a load of the ring in their open-loop chains.
-Both were run again with `signoff sim signoff/bausel.toml BENCH --corner C`, the model bench on commit
-d303660 at tt and 1e9f38b at ss and ff, and the spe bench on commit 394f3c6. Their figures follow, and
-each equals the README's figure on commit 0453f6b to the digits given there, except bandwidth_n10, which
-the README gives as 10.37, 10.98 and 10.40 MHz.
+The model and spe benches run the buffer with oe and en high as a load of the ring in their open-loop
+chains. With the converter's present sizes the model bench was run at tt and ss and the spe bench at ff
+(`signoff sim signoff/bausel.toml BENCH --corner C`, commit 9a069b1). The model bench at tt was also run
+on a copy of commit 159eddf, which has the smaller converter. Each model run covers the corner and the
+same process at -40 °C, and the figures follow in this table.
 
-| Figure | tt | ss | ff |
+| Figure | tt, commit 159eddf | tt | ss |
 |---|---|---|---|
-| bandwidth_n10, bandwidth_n20 | 10.362, 15.804 MHz | 10.990, 13.659 MHz | 10.388, 15.108 MHz |
-| peaking_n10, peaking_n20 | 0.878, 0.714 dB | 0.549, 0.570 dB | 1.431, 1.178 dB |
-| lock_time | 1072 ns | 1484 ns | 1048 ns |
-| jitter (estimate) | 3.731 ps | 3.835 ps | 3.421 ps |
-| model bench CPU | 664.1 s | 784.7 s | 825.3 s |
-| static_phase_error | 11.802 ps | 10.531 ps | 11.152 ps |
-| pump_prop net pulse | 13.966 ps | 13.728 ps | 12.729 ps |
-| spe bench CPU | 594.8 s | 608.5 s | 679.8 s |
+| bandwidth_n10, bandwidth_n20 | 11.734, 14.696 MHz | 11.743, 14.666 MHz | 12.805, 13.155 MHz |
+| peaking_n10, peaking_n20 | 0.738, 0.646 dB | 0.743, 0.653 dB | 0.480, 0.518 dB |
+| lock_time | 1164 ns | 1156 ns | 1376 ns |
+| jitter (estimate) | 2.548 ps | 2.535 ps | 2.776 ps |
+| jitter_biasgen | 1.879 ps | 1.857 ps | 1.897 ps |
+| supply_dj_stretch | 18.596 ps | 19.351 ps | 22.916 ps |
+| buffer delay against supply | -54.54 ps/V | -50.18 ps/V | -68.88 ps/V |
+| bandwidth_n20 at -40 °C | 15.524 MHz | 16.457 MHz | 15.941 MHz |
+| model bench CPU, corner and -40 °C | 359.4, 392.4 s | 375.0, 405.4 s | 391.7, 401.3 s |
 
-The spe bench still prints no error_3sigma_ps, bw_min_mhz, bw_max_mhz or peak_max_db, which
-signoff/pending lists.
+The ring's heavier last stage raises its supply pushing in the model from -0.683 to -0.715 GHz/V at tt,
+which accounts for the rise of supply_dj_stretch (a stretch row that is missed either way), while the
+buffer's own delay part falls from 0.545 to 0.502 ps. At tt and -40 °C the 5 GHz point at N = 20 moved
+from band 6 to band 7, because band 6 now runs 1.1 % slower (4.746 against 4.801 GHz at vctl 0.35 V).
+K_VCO there rose from 7.70 to 8.36 per volt, and with it the bandwidth at N = 20. That crossing has no
+row, and the slow cold row at ss reads 15.941 MHz against its 17 MHz limit.
+
+The spe bench's figures at ff follow in this table, beside those of the same bench on a copy of commit
+159eddf.
+
+| Figure | ff, commit 159eddf | ff |
+|---|---|---|
+| static_phase_error, static_phase_3sigma | 8.625, 12.64 ps | 8.375, 12.331 ps |
+| pump_int_sigma, pump_prop_sigma | 4.008, 2.767 % | 3.991, 2.753 % |
+| bandwidth_mismatch_low, bandwidth_mismatch_high | 11.359, 14.501 MHz | 11.405, 14.492 MHz |
+| peaking_mismatch | 1.293 dB | 1.304 dB |
+| mismatch_yield_loss | 0.05 % | 0.065 % |
+| mismatch_spur | -44.17 dBc | -44.34 dBc |
+| spe bench CPU | 412.8 s | 463.6 s |
+
+The buffer is a load of the ring in the bench's lock-point search, and the seeds' decks hold the pfd,
+pump and biasgen alone, so their draws did not change. The figures moved only with the locked vctl,
+which the heavier ring output shifts. pump_int_sigma reads 0.009 points under its 4 % limit at ff, which
+is that shift and not a change in the pump's matching.
 
 ## 5. Design failures met
 
@@ -196,3 +226,31 @@ signoff/pending lists.
 4. Without a reset, a master that powered up holding an oe of 1 let one whole pulse through before oe rose
    (oe bench of commit fede296 at tt, 5.0 and 2.5 GHz). The retimer is now reset from en (section 1.1),
    and no start state gives a pulse before oe at tt, ss or ff.
+5. The duty_hot bench (64 draws) read 47.519 to 51.702 % at ff, 0.665 V and 125 °C, and 47.670 to
+   51.583 % at tt, 0.735 V and 125 °C, on commit 159eddf, one sigma 1.095 and 1.021 points. Both rows
+   held, but at that spread the least of 64 draws is expected near 47.1 %, so they held by the draw and
+   not by margin. The cause was the buffer's offset at 125 °C, which spread the duty by 1.00 points one
+   sigma on its own (64 draws with mismatch on the buffer alone at the fast hot crossing) against 0.44
+   points from biasgen, the ring and div2. The three corners (tt at 25 °C, ss at 125 °C, ff at -40 °C)
+   never ran typical or fast transistors hot, and at those corners the 16-draw duty bench read 48.22
+   to 51.36 % (CI run on commit c173433).
+   Runs at the fast hot crossing with the full run's draws and the mismatch of one device group at a
+   time gave one sigma of 0.745 points for the input pairs, 0.574 for the mirrors, 0.365 for the pa/pb
+   inverters, 0.142 for the cross pair, 0.113 for the devices from qa and qb on, and 0.028 for the tails.
+   Every other device kept its draw at 1e-6 of its sigma, so that the draws stayed those of the full run,
+   which the bench itself has no option for. The sum of the groups' shifts from the nominal 49.85 %
+   matched every draw of the full run within 0.13 points, and so predicted each sizing below from the
+   shares scaled as 1/√fins.
+   - Twice the fins in the first stage and in the inverters and cross pair, predicted least 48.12 %.
+     Built (section 2), it read 48.340 to 51.518 % (one sigma 0.810 points) at the fast hot crossing and
+     48.498 to 51.389 % (0.750 points) at the typical one (duty_hot bench on commit 9a069b1). The reading
+     is 0.22 points over the prediction, because the nominal duty rose by 0.25 points to 50.10 %.
+     The 20 more fins on each ring output raised the supply pushing, a pending row, from -0.532, -0.653
+     and -0.820 GHz/V (osc bench on commit d933287) to -0.5557, -0.6642 and -0.8675 GHz/V at tt, ss and
+     ff, within a tenth of each figure.
+   - Three times the fins in the first stage, with the inverters and cross pair at twice, predicted
+     48.40 %. A 64-draw study at the fast hot crossing read 48.629 to 51.316 % (one sigma 0.716 points),
+     but the osc bench on the same netlist at ff read -0.9214 GHz/V, 12 % past the earlier pushing, so
+     it was left out. That osc run was made outside signoff, where the built sizing reads the signoff
+     run's -0.8675 GHz/V.
+   - Four times in both, predicted 48.54 %, not built, since it loads the ring more again.
