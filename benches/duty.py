@@ -292,8 +292,8 @@ def main(argv=None):
                         help="draw mismatch on these cells alone (analysis, prints no row)")
     parser.add_argument("--seeds", nargs="+", type=int, help="run these seeds alone (analysis)")
     parser.add_argument("--draws", type=int, default=DRAWS,
-                        help="draw seeds 1 to this count (the hot crossings take 64, since a "
-                             "tail of 1.5 points one sigma can pass 16 draws by chance)")
+                        help="draw seeds 1 to this count (the hot crossings take 64, since the "
+                             "extremes of 16 draws sit only about 1.8 sigma from the mean)")
     args = parser.parse_args(argv)
     if args.draws < 2:
         parser.error("--draws needs at least 2 seeds, so that their spread shows")

@@ -875,6 +875,13 @@ These were found on released trees, each with the runs named in its row.
      - Fix
      - Covered by
      - Exists
+   * - R91
+     - No corner ran typical or fast transistors at 125 °C, where the buffer's offsets spread the duty
+       1.10 points one sigma and its three-sigma bound read 46.43 %
+     - medium
+     - converter first stage, pa/pb inverters and cross pair at twice their fins
+     - duty_hot rows at both hot crossings, 64 draws
+     - yes
    * - R92
      - The datasheet's prose gave loop, jitter, power, spur and settling figures of the run before
        biasgen was matched beside the table's later ones

@@ -65,8 +65,9 @@ The three corners run typical transistors at 25 °C, slow ones at 125 °C and fa
 corner runs typical or fast transistors hot, where the buffer's threshold offsets spread the duty most.
 The bench `duty_hot` therefore runs 64 draws, and its rows judge the least and greatest duty at ff,
 0.665 V and 125 °C (duty_low_fast_hot, duty_high_fast_hot) and at tt, 0.735 V and 125 °C
-(duty_low_typical_hot, duty_high_typical_hot), each against 47 to 53 %. With 16 draws a spread of one
-point can miss the tail by chance. `signoff sim signoff/bausel.toml duty_hot --corner C` runs both
+(duty_low_typical_hot, duty_high_typical_hot), each against 47 to 53 %. The extremes of 64 draws sit
+about 2.4 sigma from the mean, so the rows duty_low_3sigma and duty_high_3sigma at the same two crossings
+hold the mean less and plus three sigma (low_3sigma_pct, high_3sigma_pct) to the same window. `signoff sim signoff/bausel.toml duty_hot --corner C` runs both
 supplies of the rows at 125 °C, so each corner also gives the crossing that has no row. The runs on
 commit 9a069b1, one corner beside the other, follow in this table.
 
@@ -78,7 +79,11 @@ commit 9a069b1, one corner beside the other, follow in this table.
 | tt, 0.735 V, 125 °C | typical hot | 5 | 0.37779 V | 0.7316 V | 4.8572 to 5.1059 GHz | 48.498 to 51.389 % | 0.750 points | 49.055 to 50.741 % | 501.1 s |
 
 Both rows hold with 1.34 points of margin at the fast hot crossing and 1.50 points at the typical one,
-each to the least duty. Seed 47 gives the least duty at three crossings and seed 40 at the other. At a
+each to the least duty. The mean and three-sigma bounds are 49.985 % and 47.555 to 52.415 % at the fast
+hot crossing, and 50.016 % and 47.766 to 52.266 % at the typical one. Before the resize the same seeds
+read 47.519 to 51.702 % with one sigma of 1.095 points at the fast hot crossing, and 47.670 to 51.583 %
+with 1.021 points at the typical one, so their least draws met 47 % while their three-sigma bounds, 46.434
+and 46.666 %, did not (`signoff sim signoff/bausel.toml duty_hot` on commit 2d2c072). Seed 47 gives the least duty at three crossings and seed 40 at the other. At a
 one-sigma spread of 0.81 points the least of 64 draws is expected about 1.95 points under the mean of
 50.0 %, near 48.0 %. Each crossing takes under 9 CPU-minutes.
 
