@@ -11,7 +11,7 @@ The following table gives each plot with its target and the runs it was drawn fr
 | Plot                    | Target        | Run                                                                  | CPU time          |
 |-------------------------|---------------|----------------------------------------------------------------------|-------------------|
 | tuning.png              | plot-tuning   | tuning bench at tt (commit 1b2b496), ss (54d917f) and ff (80cf9c8)   | 302, 332, 365 s   |
-| lock_model.png          | plot-lock     | model bench at tt in the clean-clone CI run on commit 9572975        | 534 s (ngspice)   |
+| lock_model.png          | plot-lock     | model bench at tt in the clean-clone CI run on commit 5e5e040        | 356 s (ngspice)   |
 | noise_model.png         | plot-noise    | the same model bench run                                             | (in the above)    |
 | settling_transistor.png | plot-settling | loop bench with --full-settling at tt, commit fde7198                | 81.4 CPU-minutes  |
 | flow_sequencer.png      | flow-plot     | flow bench, commit 3f29c53                                           |                   |
@@ -56,12 +56,12 @@ The lock times of the plotted run are given in the following table.
 
 | N  | Band | Lock time |
 |----|------|-----------|
-| 20 | 6    | 1064 ns   |
-| 10 | 1    | 1076 ns   |
+| 20 | 6    | 1156 ns   |
+| 10 | 1    | 1108 ns   |
 
 ## 4. Phase noise by source
 
-noise_model.png shows the model's output phase noise at N = 20 (5.006 GHz in the kick run) from 10 kHz to
+noise_model.png shows the model's output phase noise at N = 20 (5.007 GHz in the kick run) from 10 kHz to
 125 MHz at tt, one curve a source and their total, with each source's integrated random jitter in the
 legend. The model bench writes the output time error spectrum of each source to record/noise.json in its
 run folder, and the plot takes L(f) and the rms jitter from it with the model's own functions. The
@@ -69,11 +69,11 @@ integrated figures of the plotted run are given in the following table.
 
 | Source    | rj, 10 kHz to 125 MHz |
 |-----------|-----------------------|
-| ring      | 1.639 ps rms          |
-| biasgen   | 2.724 ps rms          |
-| pump_int  | 0.166 ps rms          |
-| pump_prop | 0.335 ps rms          |
-| total     | 3.201 ps rms          |
+| ring      | 1.714 ps rms          |
+| biasgen   | 1.857 ps rms          |
+| pump_int  | 0.142 ps rms          |
+| pump_prop | 0.153 ps rms          |
+| total     | 2.535 ps rms          |
 
 ## 5. Transistor settling from the preset
 
