@@ -229,7 +229,8 @@ is that shift and not a change in the pump's matching.
 5. The duty_hot bench (64 draws) read 47.519 to 51.702 % at ff, 0.665 V and 125 °C, and 47.670 to
    51.583 % at tt, 0.735 V and 125 °C, on commit 159eddf, one sigma 1.095 and 1.021 points. Both rows
    held, but at that spread the least of 64 draws is expected near 47.1 %, so they held by the draw and
-   not by margin. The cause was the buffer's offset at 125 °C, which spread the duty by 1.00 points one
+   not by margin, and the mean less three sigma read 46.434 and 46.666 % against 47 % (rows
+   duty_low_3sigma, `signoff sim signoff/bausel.toml duty_hot` on commit 2d2c072). The cause was the buffer's offset at 125 °C, which spread the duty by 1.00 points one
    sigma on its own (64 draws with mismatch on the buffer alone at the fast hot crossing) against 0.44
    points from biasgen, the ring and div2. The three corners (tt at 25 °C, ss at 125 °C, ff at -40 °C)
    never ran typical or fast transistors hot, and at those corners the 16-draw duty bench read 48.22
